@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# Makefile   Build and check the PLL
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+XSCHEM  ?= xschem
+LEAVES  := $(basename $(notdir $(wildcard circuits/leaves/*.sch)))
+LEVELS  := $(wildcard circuits/*.spice)
+NETLIST := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlists lint test lock-tt lock-full clean
+
+all: netlists lint
+
+# ------------------------------------------------------------ netlists ---
+# xschem needs its own folder under HOME, and a memory undo store so that
+# parallel runs do not collide.
+
+netlists: $(NETLIST)
+
+build/netlist/%.spice: circuits/leaves/%.sch $(wildcard xschem/devices/*.sym) xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1' -o $(@D) -N $(@F) $< >$@.log 2>&1
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*, see $@.log"; rm -f $@; exit 1; }
+
+lint: $(NETLIST)
+	$(PYTHON) tools/netlist_rules.py $(NETLIST) $(LEVELS)
+
+# --------------------------------------------------------------- tests ---
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# --------------------------------------------------------------- loops ---
+
+lock-tt: all
+	signoff sim signoff/pll.toml loop --corner tt
+
+lock-full: all
+	$(PYTHON) benches/lock_full.py --corner tt --out build/lock_full
+
+clean:
+	rm -rf build

@@ -1,0 +1,4 @@
+* ----------------------------------------------------------------------------
+* wires.spice   Estimated load of every local net
+* ----------------------------------------------------------------------------
+.param cwire=0.15f
