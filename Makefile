@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 XSCHEM  ?= xschem
 LEAVES  := $(basename $(notdir $(wildcard circuits/leaves/*.sch)))
-LEVELS  := $(wildcard circuits/*.spice)
+LEVELS  := $(filter-out circuits/wires.spice,$(wildcard circuits/*.spice))
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists lint test lock-tt lock-full clean

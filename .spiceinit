@@ -1,0 +1,2 @@
+osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+set num_threads=1

@@ -1,0 +1,475 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# loop.py   Closed-loop bench: settling and in-lock runs
+# ----------------------------------------------------------------------------
+import argparse
+import concurrent.futures
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure                                        # noqa: E402
+import spicerun                                       # noqa: E402
+from spicerun import ROOT, WIRES, SpiceError          # noqa: E402
+
+LEAVES = ["inbuf", "pfd", "cp", "cpamp", "bias", "calref", "lf",
+          "osc_stage", "outbuf", "prescaler"]
+LEVELS = [ROOT / "circuits" / name for name in ("osc.spice", "divider.spice", "pll.spice")]
+
+# ------------------------------------------------------------ loop plan ---
+
+N           = 28
+P, S        = 7, 0
+FREF        = 250e6
+TREF        = 1 / FREF
+ICP_UNIT    = 6.25e-6
+R_FILTER    = 7.0e3
+ICPR_TARGET = 0.70        # V, at Kvco = 2.5 GHz/V and N = 28
+KVCO_PLAN   = 2.5e9
+SHIFT_PLAN  = 0.10        # V, vhi - vlo of calref at the planned I x R
+STEP        = 0.5e-9      # phase step
+SETTLE_TIME = 600e-9
+STEP_AT     = 40e-9
+SOURCE_OHMS = 1e3         # reference and fb drive impedance
+EDGE        = 20e-12      # source edges
+INBUF_DELAY = 22e-12      # reference source to PFD input, measured at tt
+MAX_STEP    = "40p"
+
+
+class BenchError(Exception):
+    pass
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def level(bit, vdd):
+    return f"{vdd if bit else 0}"
+
+
+# ------------------------------------------------------------- sources ---
+
+def clock_pwl(edges, vdd, high):
+    """PWL text of a square wave with a rising edge at each time in edges."""
+    points = ["0 0"]
+    for start in edges:
+        points.append(f"{start:.6e} 0")
+        points.append(f"{start + EDGE:.6e} {vdd}")
+        points.append(f"{start + high:.6e} {vdd}")
+        points.append(f"{start + high + EDGE:.6e} 0")
+    return " ".join(points)
+
+
+def step_edges(first, count, step_at, step):
+    """Reference edges every TREF, advanced by step from step_at on (ref leads)."""
+    edges = first + TREF * np.arange(count)
+    edges[edges >= step_at] -= step
+    return edges
+
+
+# ------------------------------------------------------- block figures ---
+
+def band_search(header, netlist, folder, vdd):
+    """Six-step search for the band nearest N x fref at vdd/2, then the neighbour compare."""
+    import osc
+    target = N * FREF
+
+    def frequency(band):
+        return osc.tuning_curve(header, netlist, band, [vdd / 2], folder / f"band{band}")[0][1]
+
+    band, seen = 0, {}
+    for k in reversed(range(6)):
+        trial = band | (1 << k)
+        seen[trial] = frequency(trial)
+        if seen[trial] >= target:
+            band = trial
+    for candidate in (band, band + 1):
+        if 0 <= candidate < 64 and candidate not in seen:
+            seen[candidate] = frequency(candidate)
+    near = [b for b in (band, band + 1) if b in seen]
+    return min(near, key=lambda b: abs(seen[b] - target)), seen
+
+
+def lock_point(curve):
+    """vctrl at N x fref and the local gain there, from the measured curve."""
+    volts = np.array([v for v, _ in curve])
+    freqs = np.array([f for _, f in curve])
+    target = N * FREF
+    if not np.all(np.diff(freqs) > 0):
+        raise BenchError(f"tuning curve is not monotonic: {list(zip(volts, freqs))}")
+    if not freqs[0] <= target <= freqs[-1]:
+        raise BenchError(f"{target / 1e9:.2f} GHz lies outside the band, "
+                         f"{freqs[0] / 1e9:.3f} to {freqs[-1] / 1e9:.3f} GHz")
+    vlock = float(np.interp(target, freqs, volts))
+    k = int(np.clip(np.searchsorted(volts, vlock), 1, len(volts) - 1))
+    kvco = (freqs[k] - freqs[k - 1]) / (volts[k] - volts[k - 1])
+    return vlock, float(kvco)
+
+
+# --------------------------------------------------------- deck pieces ---
+
+def deck_head(title, header, netlist, vdd):
+    return "\n".join([
+        f"* {title}",
+        header,
+        f".include {WIRES}",
+        netlist,
+        f".param vdd={vdd}",
+        # BSIM-CMG adds no gmin and its charges are far below the default
+        # chgtol, so floating stack nodes get rshunt and every wire load
+        # takes part in the time-step control through a small chgtol.
+        ".options method=trap rshunt=1e10 chgtol=1e-18",
+    ])
+
+
+def static_codes(vdd, band, trim, cal_en=0, sel=0, p_sel=1, s=0):
+    lines = []
+    for k, bit in enumerate(bits(band, 6)):
+        lines.append(f"vband{k} band{k} 0 {level(bit, vdd)}")
+    for k, bit in enumerate(bits(trim, 5)):
+        lines.append(f"vtrim{k} trim{k} 0 {level(bit, vdd)}")
+    for k, bit in enumerate(bits(sel, 2)):
+        lines.append(f"vsel{k} sel{k} 0 {level(bit, vdd)}")
+    for k, bit in enumerate(bits(s, 3)):
+        lines.append(f"vs{k} s{k} 0 {level(bit, vdd)}")
+    lines += [f"vcal_en cal_en 0 {level(cal_en, vdd)}",
+              f"vcal_enb cal_enb 0 {level(1 - cal_en, vdd)}",
+              f"vp_sel p_sel 0 {level(p_sel, vdd)}"]
+    return "\n".join(lines)
+
+
+def filter_capacitors(netlist):
+    """Names of the filter's own capacitors, read from the lf subcircuit."""
+    found = re.search(r"(?ims)^\.subckt\s+lf\s(.*?)^\.ends", netlist)
+    if not found:
+        raise BenchError("the netlist has no lf subcircuit")
+    names = [line.split()[0].lower() for line in found[1].splitlines()
+             if re.match(r"(?i)c\w*\s", line) and "cwire" not in line]
+    if len(names) < 2:
+        raise BenchError(f"lf has {len(names)} capacitors, expected C1 and C2")
+    return names
+
+
+def core_lines(prefix, vdd, trim):
+    """Static codes and the pll_core instance, loop closed (calibration gate open)."""
+    return "\n".join([
+        static_codes(vdd, 0, trim),
+        f"vpfd_en pfd_en_src 0 pwl(0 0 {2 * EDGE} 0 {3 * EDGE} {vdd})",
+        f"rpfd_en pfd_en_src pfd_en {SOURCE_OHMS}",
+        f"x{prefix} vdd 0 ref_in fb vctrl trim0 trim1 trim2 trim3 trim4",
+        f"+ cal_en cal_enb sel0 sel1 pfd_en pll_core",
+    ])
+
+
+# ------------------------------------------------------- settling deck ---
+
+def behavioural_ring(vdd, curve, divider_delay):
+    """XSPICE ring fitted to the measured tuning curve, and the divider by N."""
+    volts = " ".join(f"{v:.4f}" for v, _ in curve)
+    freqs = " ".join(f"{f:.6e}" for _, f in curve)
+    return "\n".join([
+        "aring vctrl ring ring_model",
+        f".model ring_model d_osc(cntl_array=[{volts}] freq_array=[{freqs}]",
+        "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
+        "adiv ring fb_digital div_model",
+        f".model div_model d_fdiv(div_factor={N} high_cycles={N // 2} i_count=0",
+        f"+ rise_delay={divider_delay:.4e} fall_delay={divider_delay:.4e})",
+        "afb [fb_digital] [fb_src] fb_bridge",
+        f".model fb_bridge dac_bridge(out_low=0 out_high={vdd} t_rise={EDGE} t_fall={EDGE})",
+    ])
+
+
+def ring_prelude(vdd, curve, divider_delay, vlock, folder):
+    """fb edge times of the behavioural ring and divider held at the lock voltage."""
+    deck = "\n".join([
+        "* behavioural ring and divider alone",
+        f"vctrl vctrl 0 {vlock:.4f}",
+        behavioural_ring(vdd, curve, divider_delay),
+        "rload fb_src 0 1meg",
+        ".tran 1p 12n 0 10p",
+        ".control",
+        "run",
+        "wrdata prelude.txt v(fb_src)",
+        ".endc",
+        ".end",
+    ])
+    spicerun.run(deck, folder, "prelude")
+    t, v = measure.read_wrdata(folder / "prelude.txt", ["fb_src"])["fb_src"]
+    edges = measure.edge_times(t, v, vdd / 2, "rise")
+    if len(edges) < 3:
+        raise BenchError(f"the behavioural divider gave {len(edges)} fb edges in 12 ns")
+    return edges
+
+
+def settling_deck(header, netlist, vdd, trim, curve, divider_delay, fb_edges, vlock):
+    """pll_core on transistors, ring and divider behavioural and fitted."""
+    # Reference edges sit on the free-running fb grid less the inbuf delay,
+    # so the loop starts in lock, and the step then advances them.
+    count = int(SETTLE_TIME / TREF) + 1
+    edges = step_edges(fb_edges[1] - INBUF_DELAY, count, STEP_AT, STEP)
+    edges = edges[edges < SETTLE_TIME - TREF / 2]
+    capacitors = filter_capacitors(netlist)
+    probes = " ".join(f"@c.xcore.xlf.{name}[i]" for name in capacitors)
+    return "\n".join([
+        deck_head("settling deck, behavioural ring and divider", header, netlist, vdd),
+        f".include {ROOT / 'circuits' / 'pll.spice'}",
+        f"vdd vdd 0 {vdd}",
+        f"vref ref_src 0 pwl({clock_pwl(edges, vdd, TREF / 2)})",
+        f"rref ref_src ref_in {SOURCE_OHMS}",
+        core_lines("core", vdd, trim),
+        "cw_vctrl vctrl 0 {cwire}",
+        behavioural_ring(vdd, curve, divider_delay),
+        f"rfb fb_src fb {SOURCE_OHMS}",
+        f".ic v(vctrl)={vlock:.4f} "
+        + " ".join(f"v(xcore.xlf.{n})={vlock:.4f}" for n in filter_nodes(netlist)),
+        f".tran 1p {SETTLE_TIME:.4e} 0 {MAX_STEP}",
+        ".control",
+        "run",
+        f"wrdata settle.txt v(xcore.ref) v(fb) v(vctrl) {probes}",
+        ".endc",
+        ".end",
+    ])
+
+
+def filter_nodes(netlist):
+    """Inner nets of the filter (the C1 node), for initial conditions."""
+    found = re.search(r"(?ims)^\.subckt\s+lf\s+([^\n]*)\n(.*?)^\.ends", netlist)
+    if not found:
+        raise BenchError("the netlist has no lf subcircuit")
+    ports = set(found[1].lower().split())
+    nets = set()
+    for line in found[2].splitlines():
+        if re.match(r"(?i)[rc]\w*\s", line) and "cwire" not in line:
+            nets.update(word.lower() for word in line.split()[1:3])
+    return sorted(nets - ports - {"0"})
+
+
+# ---------------------------------------------------- transistor decks ---
+
+LATE        = 20e-12      # fb behind ref at the start of the in-lock run
+CYCLES      = 10
+PRELUDE     = 10e-9       # free-running ring and divider, pump disabled
+
+
+def transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edges, stop, probes, name):
+    """The whole PLL on transistors. The pump is enabled at enable_at."""
+    ref = f"pwl({clock_pwl(ref_edges, vdd, TREF / 2)})" if len(ref_edges) else "0"
+    enable = (f"pwl(0 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {vdd})"
+              if enable_at < stop else "0")
+    return "\n".join([
+        deck_head(f"{name}, every block on transistors", header, netlist, vdd),
+        *(f".include {path}" for path in LEVELS),
+        f"vdd vdd 0 {vdd}",
+        f"vref ref_src 0 {ref}",
+        f"rref ref_src ref_in {SOURCE_OHMS}",
+        static_codes(vdd, band, trim),
+        f"vpfd_en pfd_en_src 0 {enable}",
+        f"rpfd_en pfd_en_src pfd_en {SOURCE_OHMS}",
+        "xpll vdd 0 ref_in clk_out band0 band1 band2 band3 band4 band5",
+        "+ trim0 trim1 trim2 trim3 trim4 cal_en cal_enb sel0 sel1 pfd_en p_sel s0 s1 s2 pll",
+        "cload clk_out 0 20f",
+        f".ic v(xpll.vctrl)={vlock:.4f} "
+        + " ".join(f"v(xpll.xcore.xlf.{n})={vlock:.4f}" for n in filter_nodes(netlist))
+        + f" v(xpll.p1)=0 v(xpll.p2)={vdd}",
+        f".tran 1p {stop:.4e} 0 5p",
+        ".control",
+        "run",
+        f"wrdata {name}.txt {probes}",
+        ".endc",
+        ".end",
+    ])
+
+
+def free_run_edges(header, netlist, vdd, band, trim, vlock, folder):
+    """Pass one: fb edge times of the transistor loop with the pump held off."""
+    deck = transistor_deck(header, netlist, vdd, band, trim, vlock, PRELUDE, [], PRELUDE,
+                           "v(xpll.fb)", "free_run")
+    spicerun.run(deck, folder, "free_run")
+    t, v = measure.read_wrdata(folder / "free_run.txt", ["fb"])["fb"]
+    edges = measure.edge_times(t, v, vdd / 2, "rise")
+    if len(edges) < 2:
+        raise BenchError(f"the transistor divider gave {len(edges)} fb edges in {PRELUDE * 1e9:.0f} ns")
+    return edges
+
+
+def in_lock_run(header, netlist, vdd, band, trim, vlock, fb_edges, inbuf_delay, folder):
+    """Pass two: the same start, with ref placed LATE ahead of fb from the last free edge on."""
+    enable_at = fb_edges[-1] - TREF / 4
+    first_ref = fb_edges[-1] - LATE - inbuf_delay
+    ref_edges = first_ref + TREF * np.arange(CYCLES + 2)
+    stop = ref_edges[CYCLES] + TREF / 2
+    capacitors = filter_capacitors(netlist)
+    probes = " ".join(["v(xpll.xcore.ref)", "v(xpll.fb)", "v(xpll.p2)", "i(vdd)",
+                       *(f"@c.xpll.xcore.xlf.{name}[i]" for name in capacitors)])
+    deck = transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edges, stop,
+                           probes, "in_lock")
+    spicerun.run(deck, folder, "in_lock")
+    names = ["ref", "fb", "ring", "supply", *capacitors]
+    return measure.read_wrdata(folder / "in_lock.txt", names), enable_at, stop
+
+
+def calref_shift(header, netlist, vdd, folder):
+    """vhi - vlo of calref, the I x R that pump trim divides by."""
+    lines = [deck_head("calref taps", header, netlist, vdd), f"vdd vdd 0 {vdd}",
+             "vzero zero 0 0", "vone one 0 {vdd}"]
+    for name, sel0, sel1 in (("lo", "one", "zero"), ("hi", "zero", "one")):
+        lines += [f"xbias_{name} vdd 0 zero zero zero zero one vbn_{name} vbp_{name} ibias_{name} iunit_{name} bias",
+                  f"xcalref_{name} vdd 0 iunit_{name} {sel0} {sel1} vcal_{name} calref",
+                  f"cload_{name} vcal_{name} 0 10p"]
+    lines += [".op", ".end"]
+    text = spicerun.run("\n".join(lines), folder, "calref")
+    values = {}
+    for name in ("lo", "hi"):
+        found = re.search(rf"(?im)^\s*v\(vcal_{name}\)\s*=\s*(\S+)", text) or re.search(rf"(?im)^\s*vcal_{name}\s+(\S+)", text)
+        if not found:
+            raise BenchError(f"calref gave no vcal_{name}")
+        values[name] = float(found[1])
+    shift = values["hi"] - values["lo"]
+    if not 0.02 < shift < 0.3:
+        raise BenchError(f"calref vhi - vlo is {shift * 1e3:.1f} mV")
+    return shift
+
+
+def pump_current(folder, files, trim, vlock):
+    """Mean of the UP and DN currents at the lock voltage, from the pump bench's DC sweep."""
+    import pump
+    folder.mkdir(parents=True, exist_ok=True)
+    spicerun.spiceinit(folder)
+    currents = []
+    for state, sign in (("up", 1), ("dn", -1)):
+        rows = np.array(pump.run(folder, *files, trim, state))
+        currents.append(sign * float(np.interp(vlock, rows[:, 0], rows[:, 1])))
+    if min(currents) <= 0:
+        raise BenchError(f"no pump current at {vlock:.3f} V: {currents}")
+    return sum(currents) / 2
+
+
+# --------------------------------------------------------------- figures ---
+
+def settling_figures(data, vdd):
+    ref = measure.edge_times(*data["ref"], vdd / 2, "rise")
+    fb = measure.edge_times(*data["fb"], vdd / 2, "rise")
+    end = fb[-1] - TREF / 2
+    ref = ref[ref < end]
+    return {"settled_ps": measure.settled_error(ref, fb, 10) * 1e12,
+            "freq_error_ppm": measure.frequency_error_ppm(ref, fb, 40)}
+
+
+def in_lock_figures(data, enable_at, stop, vdd, icp, capacitors):
+    ref = measure.edge_times(*data["ref"], vdd / 2, "rise")
+    fb = measure.edge_times(*data["fb"], vdd / 2, "rise")
+    ring = measure.edge_times(*data["ring"], vdd / 2, "rise")
+    ref, fb = ref[ref > enable_at], fb[fb > enable_at - TREF / 4]
+    t = data[capacitors[0]][0]
+    current = sum(np.interp(t, *data[name]) for name in capacitors)
+    return {"count_error": measure.count_error(ring, fb, N),
+            "correction_ratio": measure.charge_ratio(t, current, ref, fb, icp),
+            "power_mw": measure.supply_power_mw(*data["supply"], vdd, enable_at, stop)}
+
+
+# ------------------------------------------------------------------ main ---
+
+def read_inputs():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, OSError, ValueError) as error:
+        raise BenchError(f"the sign-off environment is incomplete: {error}") from None
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist)}
+    missing = [cell for cell in LEAVES if cell not in defined]
+    if missing:
+        raise BenchError(f"the netlist lacks the cells {', '.join(missing)}")
+    for level in LEVELS:
+        if not level.is_file():
+            raise BenchError(f"{level} is missing")
+    return header, netlist, folder, vdd
+
+
+CORNERS = {"tt": ("TT", 0.70, 25, 1.0), "ss": ("SS", 0.665, 125, 1.2), "ff": ("FF", 0.735, -40, 0.8)}
+
+
+def standalone_inputs(corner, folder):
+    """Header and netlist for a run outside sign-off, from the kit and build/netlist."""
+    models, vdd, temp, scale = CORNERS[corner]
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice"
+    header = "\n".join([f".include {kit / f'7nm_{models}.pm'}", f".temp {temp}",
+                        f".param vdd={vdd}", f".param rscale={scale}", f".param cscale={scale}"])
+    cells = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in LEAVES]
+    absent = [str(path) for path in cells if not path.is_file()]
+    if absent:
+        raise BenchError(f"run make first, missing {', '.join(absent)}")
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = "\n".join(path.read_text() for path in cells)
+    (folder / "header.spice").write_text(header + "\n")
+    (folder / "cells.spice").write_text(netlist + "\n")
+    return header, netlist, folder, vdd
+
+
+def main():
+    parser = argparse.ArgumentParser(description="closed-loop bench of the PLL")
+    parser.add_argument("--full", action="store_true", help="the whole transistor lock from the phase step")
+    parser.add_argument("--corner", choices=sorted(CORNERS), help="run outside sign-off at this corner")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "loop")
+    options = parser.parse_args()
+    started = time.time()
+    if options.corner:
+        header, netlist, folder, vdd = standalone_inputs(options.corner, options.out)
+        files = (folder / "header.spice", folder / "cells.spice")
+    else:
+        header, netlist, folder, vdd = read_inputs()
+        files = (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+
+    band, seen = band_search(header, netlist, folder / "search", vdd)
+    print(f"band: {band} ({', '.join(f'{b}: {f / 1e9:.3f} GHz' for b, f in sorted(seen.items()))})")
+    import osc
+    volts = [round(0.15 + 0.05 * k, 2) for k in range(9)]
+    curve = osc.tuning_curve(header, netlist, band, volts, folder / "curve")
+    vlock, kvco = lock_point(curve)
+    print(f"ring: vlock {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
+
+    shift = calref_shift(header, netlist, vdd, folder / "calref")
+    trim = int(np.clip(round(16 * (SHIFT_PLAN / shift) * (KVCO_PLAN / kvco)), 1, 31))
+    icp = pump_current(folder / "pump", files, trim, vlock)
+    delay = measure_divider_delay(header, netlist, vdd, folder / "divider")
+    print(f"trim: code {trim}, vhi - vlo {shift * 1e3:.1f} mV, Icp {icp * 1e6:.1f} uA, "
+          f"divider delay {delay * 1e12:.1f} ps")
+
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        settling = pool.submit(run_settling, header, netlist, vdd, trim, curve, delay, vlock, folder / "settle")
+        in_lock = pool.submit(run_in_lock, header, netlist, vdd, band, trim, vlock, icp, folder / "in_lock")
+        figures = settling.result() | in_lock.result()
+
+    print(f"run time: {time.time() - started:.0f} s")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run_settling(header, netlist, vdd, trim, curve, delay, vlock, folder):
+    fb_edges = ring_prelude(vdd, curve, delay, vlock, folder)
+    deck = settling_deck(header, netlist, vdd, trim, curve, delay, fb_edges, vlock)
+    spicerun.run(deck, folder, "settle")
+    capacitors = filter_capacitors(netlist)
+    data = measure.read_wrdata(folder / "settle.txt", ["ref", "fb", "vctrl", *capacitors])
+    return settling_figures(data, vdd)
+
+
+def run_in_lock(header, netlist, vdd, band, trim, vlock, icp, folder):
+    fb_edges = free_run_edges(header, netlist, vdd, band, trim, vlock, folder)
+    data, enable_at, stop = in_lock_run(header, netlist, vdd, band, trim, vlock, fb_edges, INBUF_DELAY, folder)
+    return in_lock_figures(data, enable_at, stop, vdd, icp, filter_capacitors(netlist))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, SpiceError, measure.MeasureError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

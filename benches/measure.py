@@ -1,0 +1,290 @@
+# ----------------------------------------------------------------------------
+# measure.py   Edge, phase, charge and power measurements
+# ----------------------------------------------------------------------------
+"""Every function raises MeasureError on input it cannot measure, and never
+returns a default value in place of a figure. Times are in seconds."""
+
+import re
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """Input that cannot give a trustworthy figure."""
+
+
+# ------------------------------------------------------------------ checks ---
+
+def _signal(t, v):
+    try:
+        t = np.asarray(t, dtype=float)
+        v = np.asarray(v, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"signal is not numeric: {error}") from None
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError("time and value must be 1-D arrays of one length")
+    if t.size < 2:
+        raise MeasureError(f"signal has {t.size} samples, needs at least 2")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("signal holds NaN or infinity")
+    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise MeasureError("signal time is not increasing")
+    return t, v
+
+
+def _edges(x, name, minimum=1):
+    try:
+        x = np.asarray(x, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} edges are not numeric: {error}") from None
+    if x.ndim != 1 or x.size < minimum:
+        raise MeasureError(f"{name} edges: need at least {minimum} in a 1-D array")
+    if not np.all(np.isfinite(x)):
+        raise MeasureError(f"{name} edges hold NaN or infinity")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{name} edges are not strictly increasing")
+    return x
+
+
+def _positive(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
+    if not value > 0:
+        raise MeasureError(f"{name} must be positive, not {value}")
+    return value
+
+
+def _integral(t, y, t0, t1):
+    """Trapezoid integral of y over [t0, t1], ends interpolated."""
+    if not (np.isfinite(t0) and np.isfinite(t1) and t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"window [{t0}, {t1}] is empty or outside "
+                           f"the signal [{t[0]}, {t[-1]}]")
+    inside = (t > t0) & (t < t1)
+    ts = np.concatenate(([t0], t[inside], [t1]))
+    ys = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+    return float(np.sum(np.diff(ts) * (ys[1:] + ys[:-1])) / 2)
+
+
+# ------------------------------------------------------------ wrdata files ---
+
+def _vector_key(name):
+    key = name.strip().lower()
+    match = re.fullmatch(r"([vi])\(([^,()]+)\)", key)
+    if not match:
+        return key
+    return match[2] if match[1] == "v" else match[2] + "#branch"
+
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path, names):
+    """Vectors of an ngspice wrdata file as {name: (t, v)}.
+
+    The file holds one time and value column pair a vector, in the order of
+    names, with or without the header line that wr_vecnames adds.
+    """
+    names = list(names)
+    if not names:
+        raise MeasureError("no vector names given")
+    try:
+        with open(path) as file:
+            lines = list(enumerate(file, 1))
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    rows = [(number, line.split()) for number, line in lines if line.strip()]
+    width = 2 * len(names)
+
+    # header from wr_vecnames
+    if rows and not _is_number(rows[0][1][0]):
+        header = rows.pop(0)[1]
+        found = [_vector_key(token) for token in header[1::2]]
+        if len(header) != width or found != [_vector_key(name) for name in names]:
+            raise MeasureError(f"{path}: header {header} does not match {names}")
+
+    # data rows
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data rows, needs at least 2")
+    for number, row in rows:
+        if len(row) != width:
+            raise MeasureError(f"{path}:{number}: {len(row)} columns, expected {width}")
+    try:
+        data = np.array([row for _, row in rows], dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+    vectors = {}
+    for k, name in enumerate(names):
+        try:
+            vectors[name] = _signal(data[:, 2 * k], data[:, 2 * k + 1])
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {name}: {error}") from None
+    return vectors
+
+
+# ------------------------------------------------------------------- edges ---
+
+def edge_times(t, v, level, edge="rise"):
+    """Times at which v crosses level, interpolated between samples."""
+    t, v = _signal(t, v)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    try:
+        level = float(level)
+    except (TypeError, ValueError):
+        raise MeasureError(f"level is not a number: {level!r}") from None
+    if not np.isfinite(level):
+        raise MeasureError("level is not finite")
+
+    before, after = v[:-1], v[1:]
+    if edge == "rise":
+        hit = (before < level) & (after >= level)
+    else:
+        hit = (before > level) & (after <= level)
+    k = np.flatnonzero(hit)
+    fraction = (level - v[k]) / (v[k + 1] - v[k])
+    return t[k] + fraction * (t[k + 1] - t[k])
+
+
+def _pairing(ref, fb):
+    ref = _edges(ref, "reference", 2)
+    fb = _edges(fb, "feedback")
+    period = float(np.median(np.diff(ref)))
+
+    # nearest feedback edge to each reference edge
+    upper = np.minimum(np.searchsorted(fb, ref), fb.size - 1)
+    lower = np.maximum(upper - 1, 0)
+    nearest = np.where(np.abs(fb[lower] - ref) <= np.abs(fb[upper] - ref), lower, upper)
+    offset = fb[nearest] - ref
+    paired = np.abs(offset) < period / 2
+
+    # A feedback edge can lie within half a period of two reference edges
+    # while the reference period moves. It stays with the closer one, so
+    # that no feedback edge is counted twice.
+    twice = np.flatnonzero(paired[:-1] & paired[1:] & (nearest[:-1] == nearest[1:]))
+    drop = np.where(np.abs(offset[twice]) <= np.abs(offset[twice + 1]), twice + 1, twice)
+    paired[drop] = False
+    return ref, fb[nearest], paired
+
+
+def pair_edges(ref, fb):
+    """Reference edges and their nearest feedback edges within half a period.
+
+    The period is the median reference spacing. Unpaired reference edges are
+    left out.
+    """
+    ref, near, paired = _pairing(ref, fb)
+    if np.count_nonzero(paired) < 2:
+        raise MeasureError(f"{np.count_nonzero(paired)} edge pairs, needs at least 2")
+    return ref[paired], near[paired]
+
+
+def _last_cycles(ref, fb, cycles, minimum=1):
+    if int(cycles) != cycles or cycles < minimum:
+        raise MeasureError(f"cycles must be an integer of at least {minimum}")
+    ref, near, paired = _pairing(ref, fb)
+    if ref.size < cycles:
+        raise MeasureError(f"{ref.size} reference cycles, needs {cycles}")
+    if not np.all(paired[-cycles:]):
+        raise MeasureError(f"a reference edge of the last {cycles} cycles has "
+                           "no feedback edge within half a period")
+    return ref[-cycles:], near[-cycles:]
+
+
+# ------------------------------------------------------------------- phase ---
+
+def phase_errors(ref, fb):
+    """Feedback minus reference time of each paired cycle (positive = fb late)."""
+    ref, fb = pair_edges(ref, fb)
+    return fb - ref
+
+
+def settled_error(ref, fb, cycles=10):
+    """Largest phase error magnitude over the last cycles reference edges.
+
+    Every one of those edges must have its feedback edge, so the reference
+    edges given must stop where the run can still show the feedback edge.
+    """
+    ref, fb = _last_cycles(ref, fb, cycles)
+    return float(np.max(np.abs(fb - ref)))
+
+
+def frequency_error_ppm(ref, fb, cycles=40):
+    """Frequency error magnitude in ppm from the phase drift over the last cycles.
+
+    A phase error growing by s seconds a second (fb later each cycle, so fb
+    slower) is a frequency error of -s.
+    """
+    ref, fb = _last_cycles(ref, fb, cycles, minimum=2)
+    x = ref - ref.mean()
+    error = fb - ref
+    slope = np.sum(x * (error - error.mean())) / np.sum(x * x)
+    return 1e6 * abs(float(slope))
+
+
+# ----------------------------------------------------------------- counts ---
+
+def cycles_per_period(ring, fb):
+    """Ring edges in each feedback period, counted over [fb_k, fb_k+1).
+
+    A ring edge at exactly a feedback edge is counted once, in the period
+    that feedback edge starts. The ring edges must begin no later than the
+    first feedback edge and end no earlier than the last.
+    """
+    ring = _edges(ring, "ring")
+    fb = _edges(fb, "feedback", 2)
+    if ring[0] > fb[0] or ring[-1] < fb[-1]:
+        raise MeasureError(f"ring edges [{ring[0]}, {ring[-1]}] do not cover "
+                           f"the feedback edges [{fb[0]}, {fb[-1]}]")
+    return np.diff(np.searchsorted(ring, fb, side="left"))
+
+
+def count_error(ring, fb, n):
+    """Largest |ring cycles per feedback period - n|."""
+    if int(n) != n or n < 1:
+        raise MeasureError(f"division ratio must be a positive integer, not {n}")
+    counts = cycles_per_period(ring, fb)
+    return int(np.max(np.abs(counts - int(n))))
+
+
+# ---------------------------------------------------------- charge, power ---
+
+def charge_ratio(t, i, ref, fb, icp, sign_up_positive=True):
+    """Net pump charge over icp times the summed offsets of the paired cycles.
+
+    Current into the filter counts positive, so a pump that corrects a late
+    feedback edge gives a positive ratio. Pass sign_up_positive=False for a
+    current probed the other way round. The charge is integrated from a
+    quarter period before the first paired edge to a quarter after the last.
+    """
+    t, i = _signal(t, i)
+    icp = _positive(icp, "icp")
+    ref_paired, fb_paired = pair_edges(ref, fb)
+    offsets = float(np.sum(fb_paired - ref_paired))
+    if abs(offsets) < 1e-12:
+        raise MeasureError(f"offsets sum to {offsets:.3g} s, under 1 ps")
+
+    quarter = float(np.median(np.diff(np.asarray(ref, dtype=float)))) / 4
+    start = min(ref_paired[0], fb_paired[0]) - quarter
+    stop = max(ref_paired[-1], fb_paired[-1]) + quarter
+    charge = _integral(t, i, start, stop)
+    if not sign_up_positive:
+        charge = -charge
+    return charge / (icp * offsets)
+
+
+def supply_power_mw(t, i, vdd, t0, t1):
+    """Average power in mW delivered by a supply source over [t0, t1].
+
+    An ngspice voltage source that delivers power carries a negative current.
+    """
+    t, i = _signal(t, i)
+    vdd = _positive(vdd, "vdd")
+    return -1e3 * vdd * _integral(t, i, t0, t1) / (t1 - t0)

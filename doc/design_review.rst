@@ -1,0 +1,123 @@
+.. --------------------------------------------------------------------------
+.. design_review.rst   Review findings and what covers them
+.. --------------------------------------------------------------------------
+
+==============================
+1. Design review of the plan
+==============================
+
+The plan was reviewed before design work by reviewers who had no part in it
+and were given only the requirements and the plan. They worked concrete
+cases by reading and arithmetic and ran no circuit. A second review of the
+same kind followed. Every finding below was fixed in the plan. The last
+column names the test or run that covers it, and says plainly where that
+test does not exist yet. Open items are also rows of signoff/pending.
+
+1.1 First review
+================
+
+The first review found nine faults, listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - vmid was a bias current through a resistor, so it moved from 0.27 V
+       (ff) to 0.46 V (ss). A coarse search then locked at 0.55 V (ss) or
+       0.18 V (ff), outside the pump's headroom, and no row read the lock
+       voltage.
+     - high
+     - vmid is vdd/2 through a transistor follower and only vhi - vlo
+       comes from I x R. The search uses W = 256, six steps and a
+       neighbour compare. Row lock_control_voltage reads the lock point.
+     - calref is built and its vmid, vlo and vhi are recorded in its
+       datasheet section. The loop bench emulates the search at vdd/2 on
+       the transistor ring. The model bench and the logic search cases
+       do not exist yet (pending).
+   * - 2
+     - A resistor string fed by 6.25 uA put 56 kOhm behind vmid, so the
+       filter settled with a time constant of 0.66 to 1.02 us against a
+       256 ns window. The search ended 1 to 5 bands fast and trim read dC
+       about 20 % low.
+     - high
+     - calref drives the filter through a transistor follower that
+       settles in under 0.15 us, and a settle-wait register (256 cycles)
+       follows every tap change.
+     - calref settling into the filter capacitance is measured in its
+       datasheet section. The logic bench cases from 0 V and from the
+       rail do not exist yet (pending).
+   * - 3
+     - delvtrand draws 15 mV for each instance whatever its fins. Pump
+       bits drawn as single devices gave a mismatch sigma of 24 to 42 %
+       against the 15 % row.
+     - high
+     - UP, DN and both replica groups are at least 32 unit instances of
+       at most 4 fins. Trim moves the master current, so every unit stays
+       active. The amplifier pair is built from units.
+     - cp is built this way. The mismatch bench (30 seeds, both ends of
+       the trim range) does not exist yet (pending).
+   * - 4
+     - Once vout passes the off source's gate bias the drain acts as the
+       source and the pump leaks. At ss, 0.5 V leaked 1.2 % of Icp, about
+       -38.7 dBc of spur and 47 ps of static offset.
+     - high
+     - vbp is kept above 0.45 V and vbn below 0.25 V, and calibration
+       holds the lock point in 0.27 to 0.43 V.
+     - The pump datasheet section records vbn, vbp and the off leak at
+       0.2 and 0.5 V. The pump bench spur figure does not exist yet
+       (pending).
+   * - 5
+     - Each bank bit's switch net carried a fixed 0.15 fF, so the LSB
+       switched 46 % of its weight and the overlap at one step fell to
+       0.9 % against 3 %.
+     - medium
+     - Bit k of the bank is 2^k repeated unit cells, each with its own
+       capacitor, switch and nets.
+     - osc_stage is built this way. The osc bench prints overlap_pct at
+       every corner and both temperatures.
+   * - 6
+     - The ring spread over corners was underestimated. With caps at 0.8
+       the fast corner runs at 1.74 times typical, so N = 24 and 25 had no
+       band.
+     - high
+     - A 6-bit bank spanning 1:4 at the typical corner.
+     - osc bench rows osc_low_edge and osc_high_edge.
+   * - 7
+     - Trim measures the 0.30 to 0.40 V chord but the loop locks wherever
+       the band lands. A square-law starving device gives a local slope of
+       0.33 to 1.67 times the chord, so fc spans 3.7 to 14.6 MHz.
+     - high
+     - A degenerated starving device keeps the local gain within 10 % of
+       the chord over 0.27 to 0.43 V. Bandwidth and margin are computed
+       at the lock point.
+     - The osc datasheet section records the local gain against the
+       chord. The model rows bandwidth and phase_margin do not exist yet
+       (pending).
+   * - 8
+     - A 250 ns transistor run cannot show lock. At ss a 0.5 ns step
+       enters 10 ps only at 257 ns, and a cycle count over 250 ns resolves
+       570 ppm.
+     - high
+     - Two runs at each corner: a 600 ns settling deck with behavioural
+       ring and dividers fitted at that corner, and ten reference cycles
+       on transistors started in lock. Frequency comes from the drift of
+       fb edge times. The full transistor lock is a recorded make target.
+     - Loop bench rows lock, lock_frequency, lock_count, lock_correction
+       and their typical twins. ``make lock-full`` is recorded in the loop
+       datasheet section.
+   * - 9
+     - The logic could report success on failure. A lock window of one
+       count in 32 read a 2 % slip as locked, the division saturated at
+       31, and a search ending at the bank edge was not flagged.
+     - high
+     - A running count difference never cleared while locked, cal_fail
+       for dC = 0, dC below K/31.5, a search ending at an edge on the
+       wrong side or a final count over half a band off. Writing N
+       restarts calibration.
+     - The logic bench does not exist yet (pending).

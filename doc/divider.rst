@@ -1,0 +1,197 @@
+.. --------------------------------------------------------------------------
+.. divider.rst   Feedback divider datasheet
+.. --------------------------------------------------------------------------
+
+=====================
+1. Feedback divider
+=====================
+
+The feedback divider divides the ring output by N = 4P + S, with P = 6 or 7
+and S = 0 to 4 (N = 24 to 32). A TSPC 4/5 prescaler runs at the ring
+frequency. A program counter of static flip-flops counts P prescaler cycles,
+and a swallow decode holds the modulus control mc high for the first S of
+them. Every device is a transistor of the kit. Figures below are from the
+schematic netlist (no extraction) in ngspice-45.
+
+1.1 Prescaler
+=============
+
+The prescaler holds three positive-edge TSPC flip-flops (Q1, Q2, Q3). The
+next state is Q1 = not (Q2 or (Q3 and mc)), Q2 = Q1 and Q3 = Q2. With mc low
+Q1 and Q2 form a four-state Johnson counter. With mc high the state 000 is
+added after 001, so the cycle lasts five clock periods. The logic of Q1 is
+placed in the input stage of its flip-flop as a clocked NAND of not Q2 and
+not (Q3 and mc), so no static gate sits between a flip-flop and the next
+input stage except the inverter that makes not Q2.
+
+The clock input is one inverter of 2 + 2 fins, so the ring sees one
+minimum gate. A second inverter of 4 + 4 fins drives the twelve clock gates.
+The output is an inverter on Q1b, so its rising edge starts each prescaler
+cycle. That inverter has 2 NMOS fins and 1 PMOS fin, which lowers its
+threshold, because Q1b dips briefly when the clock rises while it stays high
+(the usual TSPC output glitch). The mc input drives the upper NMOS of the
+modulus NAND, so an mc edge does not couple into the dynamic Q3 node during
+the low clock phase.
+
+1.2 Counters
+============
+
+The program counter is a four-bit shift register (q0 to q3) fed back by
+d0 = nand(q2, q3 or (q1 and not p_sel)). It steps through 7 states when
+p_sel is high and 6 when it is low, and every other state falls into that
+cycle within a few clocks, so no reset is needed. The states of one period
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Position
+     - q0 q1 q2 q3, P = 7
+     - q0 q1 q2 q3, P = 6
+   * - 0
+     - 1000
+     - 1000
+   * - 1
+     - 1100
+     - 1100
+   * - 2
+     - 1110
+     - 1110
+   * - 3
+     - 1111
+     - 0111
+   * - 4
+     - 0111
+     - 0011
+   * - 5
+     - 0011
+     - 0001
+   * - 6
+     - 0001
+     -
+
+Prescaler cycle k of the period divides by 5 when k < S. The prescaler reads
+mc at the clock edge that leaves its state 001, four clock periods after the
+counter edge (0.52 ns at N = 31 and 7.75 GHz). A late mc loses a swallow and
+the loop would lock at the wrong frequency. So mc is never decoded from the
+present state. The swallow decode looks at the state before each of the
+positions 0 to 3 (0001, 1000, 1100, 1110, each found from two adjacent bits)
+and enables each term with a threshold g1 to g4 (S at least 1 to 4). The
+result is retimed by its own flip-flop on the same counter edge, so mc
+settles one flip-flop delay after that edge.
+
+The flip-flops are clocked-inverter master-slave latches with clocked
+keepers, static at any clock rate. The slave reads the master node directly,
+so the one-inverter skew between ck and ckb cannot race data through. fb is
+an inverter on q3b and rises once a period at position 3.
+
+1.3 Ports
+=========
+
+The prescaler ports are listed in the following table, in subcircuit order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 0.70 V
+   * - clk
+     - in
+     - ring node, full swing, 2 + 2 fins of gate
+   * - mc
+     - in
+     - high: divide by 5, low: divide by 4
+   * - out
+     - out
+     - prescaler output, rises once a cycle
+
+The divider ports are listed in the following table, in subcircuit order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 0.70 V
+   * - clk
+     - in
+     - prescaler output
+   * - p_sel
+     - in
+     - P = 7 when high, 6 when low
+   * - s0 s1 s2
+     - in
+     - S = 0 to 4, LSB first, S never above P
+   * - fb
+     - out
+     - one rising edge per N ring cycles, drives the PFD (about 1 fF)
+   * - mc
+     - out
+     - modulus control to the prescaler
+
+1.4 Sizes
+=========
+
+Every device is RVT at l = 20 nm. The sizes are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Fins (N / P)
+     - Reason
+   * - prescaler clock input
+     - 2 / 2
+     - the load the ring sees
+   * - prescaler clock driver
+     - 4 / 4
+     - twelve clock gates
+   * - TSPC input stage
+     - 1 to 2 / 2
+     - settles in half a clock period at 12 GHz
+   * - TSPC evaluate stage
+     - 2 + 2 / 1
+     - fast evaluate, precharge only needs 1 fin
+   * - TSPC output stage
+     - 1 + 1 / 2
+     - weaker than the evaluate stage, which keeps the output dip small
+   * - prescaler output
+     - 2 / 1
+     - low threshold against the dip on Q1b
+   * - counter flip-flops
+     - 1 / 1, output 2 / 2
+     - 400 ps prescaler cycle at the fastest
+   * - swallow decode
+     - 1 / 2
+     - four PMOS in series
+   * - fb driver
+     - 2 / 2
+     - PFD input
+
+1.5 Measured figures
+====================
+
+FIGURES
+
+1.6 Bench
+=========
+
+The divider bench drives the prescaler clock from an ideal pulse through two
+inverters of 2 + 2 fins, so edges and source impedance are real. For every
+N it runs at N x 250 MHz, and at 1.25 times that for N = 24 and 32 (the
+fastest band-search trial). Each run lasts 5.1 fb periods and ignores the
+first, which leaves at least three periods to count. Clock and fb waveforms
+are written out and their rising edges found at vdd/2. Each fb edge is
+tagged with the number of clock edges before it, and the difference of
+tags is the count of that period. The delay is taken from the clock edge
+that starts the prescaler cycle (the last clock edge before the prescaler
+output rises) to the fb edge. The supplies ramp up in 50 ps and the run
+starts without an operating point, because the latches do not converge to
+one. The time step is at most 1 ps.

@@ -1,0 +1,252 @@
+.. ----------------------------------------------------------------------------
+.. pfd.rst   Datasheet of the reference path and filter cells
+.. ----------------------------------------------------------------------------
+
+=====================================================
+Reference Buffer, PFD, Calibration Reference, Filter
+=====================================================
+
+Every figure below comes from run pfd-r1: transient ngspice simulations of
+the schematic netlists (build/netlist) with the ASAP7 BSIM-CMG cards, trap
+integration, 0.5 ps steps for the logic and 0.5 ns steps for the analog
+cells. No figure comes from the model. Corners are tt (0.70 V, 25 C), ss
+(0.665 V, 125 C, R and C +20 %) and ff (0.735 V, -40 C, R and C -20 %).
+
+1. Reference Buffer (inbuf)
+===========================
+
+1.1 Design
+----------
+
+Two rvt inverters square the 250 MHz reference before it reaches the PFD.
+The first has 2 fins per device, so it loads the 1 kOhm source lightly and
+trips near vdd/2. The second has 3 fins and drives the ref gates of the PFD.
+
+The ports are listed in netlist order.
+
+====== ====== =====================================
+Port   Dir    Function
+====== ====== =====================================
+vdd    inout  supply
+vss    inout  ground
+in     in     reference from the pad
+out    out    sharpened reference to pfd ref
+====== ====== =====================================
+
+1.2 Measured
+------------
+
+The source was 1 kOhm with 50 ps edges, and the load was a PFD instance.
+Edges are 10-90 %.
+
+====== ================ ============= ===========
+Corner Rise/fall (ps)   Delay (ps)    Power (mW)
+====== ================ ============= ===========
+tt     4.8 / 5.0        16.4          0.0001
+ss     6.8 / 6.7        19.3          0.0001
+ff     3.7 / 4.0        13.6          0.0002
+====== ================ ============= ===========
+
+2. Phase-Frequency Detector (pfd)
+=================================
+
+2.1 Design
+----------
+
+Each side is a static flip-flop with its data input held high. An arming
+latch (AOI21 and inverter) is set while the clock input is low, and the
+rising edge then sets the output latch (NAND2 into AOI21 and inverter). The
+reset enters both latches as the OR input of the AOI gates, so a reset that
+is released while the clock is still high leaves the side disarmed until the
+next rising edge. The reset is NAND(en, delayed NAND(up, dn)) through two
+1-fin inverters, so en low holds both sides in reset.
+
+Each output pair is matched. The true output is the latch node through two
+inverters and the complement goes through an always-on pass gate and one
+inverter, so up and upb (and dn and dnb) switch within 1 ps of each other.
+The 8-fin output inverters drive 3 fF of pump switch gate.
+
+The ports are listed in netlist order.
+
+====== ====== ===================================================
+Port   Dir    Function
+====== ====== ===================================================
+vdd    inout  supply
+vss    inout  ground
+ref    in     reference from inbuf, rising edge sets up
+fb     in     divided clock, rising edge sets dn
+en     in     high enables, low holds up and dn low
+up     out    pump up, active high
+upb    out    complement of up, matched
+dn     out    pump down, active high
+dnb    out    complement of dn, matched
+====== ====== ===================================================
+
+2.2 Measured
+------------
+
+ref and fb had 30 ps edges and every output carried 3 fF. The reset pulse
+is the width of up and dn at vdd/2 with ref and fb aligned, which is the
+reset path delay. Edges are 10-90 %, worst of rise and fall over the four
+outputs. Skew is the time between up rising and dnb falling (equal to that
+between dn rising and upb falling) with aligned inputs.
+
+====== ================ =============== ========= ===========
+Corner Reset pulse (ps) Worst edge (ps) Skew (ps) Power (mW)
+====== ================ =============== ========= ===========
+tt     44.0             14.7            0.5       0.004
+ss     60.9             22.0            0.8       0.003
+ff     32.6             10.3            0.1       0.004
+====== ================ =============== ========= ===========
+
+The sign was correct at every corner for ref leading and fb leading by
+20 ps, 100 ps and 1 ns, and the net pulse (up width minus dn width) was
+within 1.5 ps of the lead at 20 ps and within 3 ps at 1 ns. With en low, up
+and dn stayed at 0 V while both inputs toggled.
+
+The reset delay moves by a factor of 1.9 from ff to ss, as every gate delay
+on this PDK does, so the 40 to 60 ps target holds only at tt. The ss pulse
+is 0.9 ps long and the ff pulse is 7.4 ps short. At ff the outputs still
+reach the rail for about 20 ps, because their edges are under 11 ps.
+
+3. Calibration Reference (calref)
+=================================
+
+3.1 Design
+----------
+
+A divider of two 124 kOhm resistors sets the tap at vdd/2. An lvt PMOS diode
+of 8 units (4 fins, l = 40 nm) takes the unit current from iunit, and one
+unit copies iunit / 8 into the tap for vhi. A second unit feeds an NMOS diode
+whose copy takes iunit / 8 out of the tap for vlo. The shift is iunit R / 16
+on each side, so vhi - vlo follows the pump current times a resistor of the
+filter's own kind. The tap copies are steered by switches, and vmid carries
+no copy at all, so vmid does not depend on iunit.
+
+A single-stage follower with a slvt PMOS input pair (12 units of 4 fins a
+side) and an lvt NMOS mirror load buffers the tap into vcal. Its tail (320
+fins) is mirrored from the same diode and carries about 62 uA. The load is
+compensated by the filter capacitance, so the follower is stable with or
+without the filter resistor.
+
+The select code is decoded as below. Code 11 repeats vmid.
+
+===== ===== ====== ============
+sel1  sel0  Output Tap copy
+===== ===== ====== ============
+0     0     vmid   none
+0     1     vlo    sink
+1     0     vhi    source
+1     1     vmid   none
+===== ===== ====== ============
+
+The ports are listed in netlist order.
+
+====== ====== ===================================================
+Port   Dir    Function
+====== ====== ===================================================
+vdd    inout  supply
+vss    inout  ground
+iunit  inout  unit current sunk by the bias cell (6.25 uA)
+sel0   in     select, LSB
+sel1   in     select, MSB
+vcal   out    calibration voltage to lf
+====== ====== ===================================================
+
+3.2 Measured
+------------
+
+iunit was an ideal 6.25 uA sink. The load was the calibration gate of lf
+with 10.5 pF (times cscale) behind it. Settling is the time from a select
+change until vctrl stays within 1 mV of its final value. Tap steps are
+vmid to vlo, vlo to vhi and vhi to vmid. Power includes the 6.25 uA of the
+iunit diode.
+
+====== ======= ======= ======= ======= ========== =========== ===========
+Corner vmid    vlo     vhi     vhi-vlo Tap steps  From 0 V or iunit (V)
+       (V)     (V)     (V)     (V)     (ns)       0.7 V (ns)
+====== ======= ======= ======= ======= ========== =========== ===========
+tt     0.3482  0.2962  0.3965  0.1003  87         130         0.472
+ss     0.3297  0.2689  0.3870  0.1181  146        197         0.492
+ff     0.3658  0.3231  0.4048  0.0817  50         87          0.474
+====== ======= ======= ======= ======= ========== =========== ===========
+
+Every tap step settles in under 150 ns at every corner, with 4 ns to spare
+at ss. A start from either rail takes 197 ns at ss, which misses 150 ns.
+
+The follower offset (vcal minus tap) is -1.8 mV at vmid, -0.2 mV at vlo and
+-3.1 mV at vhi at tt. At ss it is -3.2, +1.4 and -5.8 mV, and at ff -1.7,
+-0.7 and -2.5 mV. The common part moves all three voltages by about 2 mV,
+which is small against the 0.27 to 0.43 V lock window. The part that moves
+with the tap is the finite loop gain (about 35, and 18 at ss), and it
+shrinks vhi - vlo by 3 % at tt and 6 % at ss. The divider was sized so that
+vhi - vlo is 0.100 V at tt with that loss included. At ss and ff the
+difference follows R within 2 % (0.1181 V against 0.120 V, and 0.0817 V
+against 0.080 V), as the trim requires.
+
+Power is 0.049 mW at vmid, 0.047 mW at vhi and 0.051 mW at vlo (tt).
+
+With the real filter (7.0 kOhm in series with C1) vctrl settles within 1 mV
+in 188 to 249 ns at tt, 249 to 322 ns at ss and 110 to 153 ns at ff, and the
+C1 node in 300 to 340, 350 to 380 and 200 to 240 ns. This is set by R C1 (70
+ns at tt) rather than by the follower, and it fits well inside the 1 us
+settle wait.
+
+4. Loop Filter (lf)
+===================
+
+4.1 Design
+----------
+
+R1 (7.0 kOhm) in series with C1 (10 pF), and C2 (0.5 pF), go from vctrl to
+vss. The calibration gate is an lvt pass gate of 32 fins a device. Its on-
+resistance over 0.25 to 0.45 V is 0.22 to 0.31 kOhm at tt, 0.31 to 0.45 kOhm
+at ss and 0.15 to 0.20 kOhm at ff. When the gate is off, both devices see a
+reverse gate bias, so the leak stays low. The PMOS body needs vdd, which is
+therefore the first port.
+
+The ports are listed in netlist order.
+
+========= ====== ============================================
+Port      Dir    Function
+========= ====== ============================================
+vdd       inout  body of the gate PMOS
+vss       inout  ground
+vctrl     inout  control voltage
+vcal      in     calibration voltage from calref
+cal_en    in     high ties vctrl to vcal
+cal_enb   in     complement of cal_en
+========= ====== ============================================
+
+4.2 Measured
+------------
+
+vctrl was left at 0.3 V, the gate was turned off and vcal was stepped to 0.2
+or 0.5 V. The droop was read from 20 to 24 ns after turn-off, and the
+leak current was read with vctrl held at 0.3 V.
+
+====== ====== ============== =============== ===================
+Corner vcal   Leak (pA)      Droop in 4 ns   Switch-off step
+                             (uV)            (mV)
+====== ====== ============== =============== ===================
+ss     0.2 V  -169           -0.1            -0.001
+ss     0.5 V  +1203          +0.5            +0.011
+ff     0.2 V  -10            0.0             -0.010
+ff     0.5 V  -10            0.0             -0.010
+====== ====== ============== =============== ===================
+
+The worst leak (1.2 nA at ss) is 1.2e-5 of Icp, which is a static phase
+offset of 0.05 ps.
+
+5. Simulation Notes
+===================
+
+At -40 C the operating point of the PFD (and of its inbuf bench) does not
+converge in ngspice, and Newton returns NaN. It fails in the same way with
+the TT and SS cards at -40 C and converges at -10 C. Gate leakage is not the
+cause. A shunt of 1e-11 S or more on every node makes it converge, so the
+off stack nodes are the likely cause, since the OSDI devices add no gmin.
+The benches of run pfd-r1 therefore set ``.options rshunt=1e10`` (70 pA at
+most on any node), which changes no figure above. The filter leak runs used
+no shunt. Any deck that holds these cells at -40 C needs the same option, or
+a start with ``uic``.
