@@ -37,7 +37,7 @@ lock-tt: all
 	signoff sim signoff/pll.toml loop --corner tt
 
 lock-full: all
-	$(PYTHON) benches/lock_full.py --corner tt --out build/lock_full
+	$(PYTHON) benches/loop.py --full --corner tt --out build/lock_full
 
 clean:
 	rm -rf build

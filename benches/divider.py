@@ -12,24 +12,25 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT    = Path(__file__).resolve().parents[1]
 DIVIDER = ROOT / "circuits" / "divider.spice"
-WIRES = ROOT / "circuits" / "wires.spice"
-OSDI = "asap7/models/osdi/bsimcmg.osdi"
+WIRES   = ROOT / "circuits" / "wires.spice"
+OSDI    = "asap7/models/osdi/bsimcmg.osdi"
 
-F_REFERENCE = 250e6
-RATIOS = range(24, 33)
-FAST = 1.25
-FAST_RATIOS = (24, 32)
-DELAY_RATIO = 28
+F_REFERENCE     = 250e6
+RATIOS          = range(24, 33)
+FAST            = 1.25
+FAST_RATIOS     = (24, 32)
+DELAY_RATIO     = 28
 STARTUP_PERIODS = 1.0
-RUN_PERIODS = 5.1
-MIN_PERIODS = 3
+RUN_PERIODS     = 5.1
+MIN_PERIODS     = 3
 STEPS_PER_CYCLE = 50
+RAMP            = 50e-12
+
 # A 2 ps step ended a 10 GHz run with 'timestep too small', so the step
 # is held at 1 ps or less.
 MAX_STEP = 1e-12
-RAMP = 50e-12
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                     r"unable to open|undefined parameter|no such (command|vector)|unknown subckt|"
@@ -221,7 +222,8 @@ def measure(name, folder, header, netlist, vdd, ratio, frequency):
         delay = clock_to_fb_delay(clk_edges, mid_edges, fb_edges, start)
     except ValueError as error:
         raise BenchError(f"{name}: {error}") from None
-    if counts.size < MIN_PERIODS:
+    # A gross miscount leaves fewer periods in the run; it is still a count.
+    if counts.size < MIN_PERIODS and count_error(counts, ratio) == 0:
         raise BenchError(f"{name}: {counts.size} fb periods after start-up, need {MIN_PERIODS}")
     fb_after = fb_edges[fb_edges > start]
     span = (time_axis >= fb_after[0]) & (time_axis <= fb_after[-1])

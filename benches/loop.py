@@ -156,11 +156,11 @@ def filter_capacitors(netlist):
     return names
 
 
-def core_lines(prefix, vdd, trim):
+def core_lines(prefix, vdd, trim, enable_at):
     """Static codes and the pll_core instance, loop closed (calibration gate open)."""
     return "\n".join([
         static_codes(vdd, 0, trim),
-        f"vpfd_en pfd_en_src 0 pwl(0 0 {2 * EDGE} 0 {3 * EDGE} {vdd})",
+        f"vpfd_en pfd_en_src 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {vdd})",
         f"rpfd_en pfd_en_src pfd_en {SOURCE_OHMS}",
         f"x{prefix} vdd 0 ref_in fb vctrl trim0 trim1 trim2 trim3 trim4",
         f"+ cal_en cal_enb sel0 sel1 pfd_en pll_core",
@@ -210,7 +210,9 @@ def ring_prelude(vdd, curve, divider_delay, vlock, folder):
 def settling_deck(header, netlist, vdd, trim, curve, divider_delay, fb_edges, vlock):
     """pll_core on transistors, ring and divider behavioural and fitted."""
     # Reference edges sit on the free-running fb grid less the inbuf delay,
-    # so the loop starts in lock, and the step then advances them.
+    # so the loop starts in lock, and the step then advances them. The PFD is
+    # enabled a quarter cycle before the second fb edge, because the first
+    # has no reference edge to pair with.
     count = int(SETTLE_TIME / TREF) + 1
     edges = step_edges(fb_edges[1] - INBUF_DELAY, count, STEP_AT, STEP)
     edges = edges[edges < SETTLE_TIME - TREF / 2]
@@ -222,7 +224,7 @@ def settling_deck(header, netlist, vdd, trim, curve, divider_delay, fb_edges, vl
         f"vdd vdd 0 {vdd}",
         f"vref ref_src 0 pwl({clock_pwl(edges, vdd, TREF / 2)})",
         f"rref ref_src ref_in {SOURCE_OHMS}",
-        core_lines("core", vdd, trim),
+        core_lines("core", vdd, trim, fb_edges[1] - TREF / 4),
         "cw_vctrl vctrl 0 {cwire}",
         behavioural_ring(vdd, curve, divider_delay),
         f"rfb fb_src fb {SOURCE_OHMS}",
@@ -350,6 +352,32 @@ def pump_current(folder, files, trim, vlock):
     return sum(currents) / 2
 
 
+def measure_divider_delay(folder, files, vdd):
+    """Prescaler clock edge to fb edge at N, from the divider bench's transistor run."""
+    import divider
+    folder.mkdir(parents=True, exist_ok=True)
+    spicerun.spiceinit(folder)
+    counts, delay, _ = divider.measure("delay", folder, *files, vdd, N, N * FREF)
+    if any(count != N for count in counts):
+        raise BenchError(f"the transistor divider counts {list(counts)} at N = {N}")
+    return delay
+
+
+def run_full(header, netlist, vdd, band, trim, vlock, folder):
+    """The phase step on the whole transistor loop, started in lock."""
+    fb_edges = free_run_edges(header, netlist, vdd, band, trim, vlock, folder)
+    enable_at = fb_edges[-1] - TREF / 4
+    count = int(SETTLE_TIME / TREF) + 2
+    ref_edges = step_edges(fb_edges[-1] - INBUF_DELAY, count, fb_edges[-1] + STEP_AT, STEP)
+    stop = fb_edges[-1] + SETTLE_TIME
+    ref_edges = ref_edges[ref_edges < stop - TREF / 2]
+    probes = "v(xpll.xcore.ref) v(xpll.fb) v(xpll.vctrl)"
+    deck = transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edges, stop, probes, "full")
+    spicerun.run(deck, folder, "full")
+    data = measure.read_wrdata(folder / "full.txt", ["ref", "fb", "vctrl"])
+    return settling_figures(data, vdd)
+
+
 # --------------------------------------------------------------- figures ---
 
 def settling_figures(data, vdd):
@@ -421,7 +449,7 @@ def main():
     options = parser.parse_args()
     started = time.time()
     if options.corner:
-        header, netlist, folder, vdd = standalone_inputs(options.corner, options.out)
+        header, netlist, folder, vdd = standalone_inputs(options.corner, options.out.resolve())
         files = (folder / "header.spice", folder / "cells.spice")
     else:
         header, netlist, folder, vdd = read_inputs()
@@ -438,9 +466,16 @@ def main():
     shift = calref_shift(header, netlist, vdd, folder / "calref")
     trim = int(np.clip(round(16 * (SHIFT_PLAN / shift) * (KVCO_PLAN / kvco)), 1, 31))
     icp = pump_current(folder / "pump", files, trim, vlock)
-    delay = measure_divider_delay(header, netlist, vdd, folder / "divider")
+    delay = measure_divider_delay(folder / "divider", files, vdd)
     print(f"trim: code {trim}, vhi - vlo {shift * 1e3:.1f} mV, Icp {icp * 1e6:.1f} uA, "
           f"divider delay {delay * 1e12:.1f} ps")
+
+    if options.full:
+        figures = run_full(header, netlist, vdd, band, trim, vlock, folder / "full")
+        print(f"run time: {time.time() - started:.0f} s")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
 
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         settling = pool.submit(run_settling, header, netlist, vdd, trim, curve, delay, vlock, folder / "settle")

@@ -178,7 +178,56 @@ Every device is RVT at l = 20 nm. The sizes are given in the following table.
 1.5 Measured figures
 ====================
 
-FIGURES
+The bench figures at each corner are given in the following table. Each
+column is one run of the divider bench on the schematic netlist, with
+transistors at the corner's models, supply, temperature and passive scale.
+The count errors are the largest difference from N over every period
+counted, at N x 250 MHz for N = 24 to 32 (count_error) and at 1.25 times
+that for N = 24 and 32 (count_error_fast). The delay runs from the clock
+edge to the fb edge at N = 28.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (0.70 V, 25 C)
+     - ss (0.665 V, 125 C)
+     - ff (0.735 V, -40 C)
+   * - count_error
+     - 0
+     - 0
+     - 0
+   * - count_error_fast
+     - 0
+     - 0
+     - 0
+   * - divider_delay_ps
+     - 85.6
+     - 118.4
+     - 63.7
+   * - prescaler power at 8 GHz (mW)
+     - 0.0138
+     - 0.0118
+     - 0.0168
+   * - counter power at 8 GHz (mW)
+     - 0.0040
+     - 0.0035
+     - 0.0047
+   * - highest correct clock (GHz)
+     - FTT
+     - FSS
+     - FFF
+   * - bench CPU time (s)
+     - 1014
+     - 958
+     - 918
+
+The power is taken at N = 32 over whole fb periods of the same runs. It is
+about 1 % of the budget of 1.0 mW for the prescaler and 0.8 mW for the
+counters, because every device is one or two fins and only the prescaler
+runs at the ring frequency.
+
+FREQ
 
 1.6 Bench
 =========

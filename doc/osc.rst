@@ -54,19 +54,19 @@ Both loads are below 2 % of a stage load, so p3 has no dummy load.
 
 The device sizes of one stage and of the buffer are given in the table.
 
-======== ============= ========= ====== ========================================
-Device   Model         l         nfin   Role
-======== ============= ========= ====== ========================================
-N1       pmos_rvt      40n       96     pull-up
-N2       nmos_rvt      40n       56     unstarved pull-down
-N3       nmos_rvt      40n       96     starved pull-down
-N4       nmos_slvt     20n       32     starving device, degenerated
-R1       resistor      500 Ohm          degeneration of N4
-N5       nmos_rvt      20n       8      starving device, gain at high vctrl
-C1-C63   capacitor     1.8 fF           band unit
-N6-N68   nmos_rvt      20n       6      band unit switch
-outbuf   rvt inverters 20n       4, 16, 64 (NMOS and PMOS alike)
-======== ============= ========= ====== ========================================
+========= ============= ======== ======== =========================================
+Device    Model         l        nfin     Role
+========= ============= ======== ======== =========================================
+N1        pmos_rvt      40n      96       pull-up
+N2        nmos_rvt      40n      56       unstarved pull-down
+N3        nmos_rvt      40n      96       starved pull-down
+N4        nmos_slvt     20n      32       starving device, degenerated
+R1        resistor      500 Ohm  -        degeneration of N4
+N5        nmos_rvt      20n      8        starving device, gain at high vctrl
+C1-C63    capacitor     1.8 fF   -        band unit
+N6-N68    nmos_rvt      20n      6        band unit switch
+outbuf    rvt inverter  20n      4/16/64  three stages, NMOS and PMOS alike
+========= ============= ======== ======== =========================================
 
 1.4 Measured performance
 ========================
@@ -118,9 +118,34 @@ The band edges at 0.2 and 0.5 V over the bands that meet 6 to 8 GHz are
 given for each corner. The overlap is the least overlap of adjacent bands
 inside 6 to 8 GHz, as a percentage of the frequency.
 
-CORNER_TABLE
+=========================== ============ ============ ============ ========= ==========
+Corner                      Bands used   fmin (GHz)   fmax (GHz)   Overlap   Run time
+=========================== ============ ============ ============ ========= ==========
+tt, 0.70 V, 25 C            13 to 32     5.28         8.91         10.3 %    240 s
+ss, 0.665 V, 125 C          2 to 13      5.40         8.97         8.2 %     146 s
+ff, 0.735 V, -40 C          37 to 63     5.84         9.02         11.1 %    258 s
+ss, 0.665 V, -40 C          5 to 17      5.34         8.96         9.7 %     194 s
+ff, 0.735 V, 125 C          27 to 58     5.33         8.96         10.6 %    360 s
+=========================== ============ ============ ============ ========= ==========
+
+Every corner covers 6.0 to 8.0 GHz with vctrl within 0.2 to 0.5 V, and the
+least overlap is 8.2 % (ss, 125 C) against the 3 % that the specification
+asks for.
 
 1.5 Limitations
 ===============
 
-LIMITS_SECTION
+The local gain of band 21 at tt is 0.87 of the chord at 0.27 V and 0.90 at
+0.43 V, so the 10 % target is missed at the low end by about 3 %. The
+degenerated SLVT device alone gave 1.10 and 0.69, and the RVT device trades
+the high end against the low end. The loop must use the local gain at its
+lock point, as the model does.
+
+At ff and -40 C band 63 reaches 6.0 GHz only at about vctrl = 0.25 V, below
+the 0.27 V edge of the lock window, so N = 24 locks outside that window at
+that corner. A slower band 63 (a wider bank) would move it inside.
+
+The ring power at tt is 0.69 mW, below the 1.2 mW budget. The crossing
+at ff and 125 C was run at 0.735 V, not 0.665 V. Frequencies come from
+schematic netlists with estimated wire loads, and an extracted ring will run
+slower.

@@ -7,6 +7,7 @@ E {}
 T {------------------------------------------------------------
 calref.sch   Calibration reference for the loop filter
 ------------------------------------------------------------} -600 -620 0 0 0.4 0.4 {}
+T {Written by tools/draw/calref.py and edited there} -600 -530 0 0 0.2 0.2 {}
 T {-- wire loads ----------------------------} -600 3410 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -370 0 0 {name=p2 lab=vss}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {cpamp.sch   Rail-to-rail replica amplifier} 0 -400 0 0 0.4 0.4 {}
+T {Written by tools/draw/pump.py and edited there} 0 -350 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=inp}

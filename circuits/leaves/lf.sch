@@ -7,6 +7,7 @@ E {}
 T {------------------------------------------------------------
 lf.sch   Loop filter with calibration gate
 ------------------------------------------------------------} -600 -620 0 0 0.4 0.4 {}
+T {Written by tools/draw/lf.py and edited there} -600 -530 0 0 0.2 0.2 {}
 T {-- wire loads ----------------------------} -600 410 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -370 0 0 {name=p2 lab=vss}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {outbuf.sch   Fanout-4 clock output buffer} 0 -500 0 0 0.4 0.4 {}
+T {Written by tools/draw/osc.py and edited there} 0 -465 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=in}

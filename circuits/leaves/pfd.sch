@@ -7,6 +7,7 @@ E {}
 T {------------------------------------------------------------
 pfd.sch   Tri-state phase-frequency detector
 ------------------------------------------------------------} -600 -620 0 0 0.4 0.4 {}
+T {Written by tools/draw/pfd.py and edited there} -600 -530 0 0 0.2 0.2 {}
 T {-- wire loads ----------------------------} -600 3410 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -370 0 0 {name=p2 lab=vss}

@@ -7,6 +7,7 @@ E {}
 T {--------------------------------------------------------------------} -400 -560 0 0 0.4 0.4 {}
 T {prescaler.sch   TSPC dual-modulus 4/5 prescaler} -400 -530 0 0 0.4 0.4 {}
 T {--------------------------------------------------------------------} -400 -500 0 0 0.4 0.4 {}
+T {Written by tools/draw/prescaler.py and edited there} -400 -465 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=clk}

@@ -1,0 +1,82 @@
+.. --------------------------------------------------------------------------
+.. failures.rst   Design failures met, with cause and fix
+.. --------------------------------------------------------------------------
+
+=========================
+1. Design failures met
+=========================
+
+Each note gives what failed, its cause and the fix. The figures are from
+schematic runs at the corner named.
+
+1.1 Simulator and benches
+=========================
+
+**Transient stopped with "timestep too small" in the settling deck (tt).**
+The run stopped at the first PFD event with the time step pinned at its
+maximum of 10 ps until then. The BSIM-CMG devices add no charge large enough
+to pass ngspice's default chgtol of 1e-14 C, so neither they nor the
+0.15 fF wire loads took part in the time-step control, and the trapezoidal
+rule rang at every edge. Every loop deck now sets chgtol = 1e-18, which
+brings every wire load into the control. With that set, XSPICE d_osc runs
+without trouble.
+
+**Operating point fails at -40 C (pfd, divider).** Nodes inside series stacks
+float when every device of the stack is off, and the OSDI devices add no
+gmin. The loop decks set rshunt = 1e10 (at most 70 pA on any node). The
+divider bench ramps its supplies from zero instead.
+
+1.2 Charge pump and bias
+========================
+
+**Replica amplifier offset at ss (17 % mismatch).** A single-stage amplifier
+with a PMOS output source had 0.17 V of headroom at ss and up to 67 mV of
+offset. The amplifier is now two stages, with a diode of UP units as its
+output.
+
+**Trim DAC non-linear (10 % step error).** NMOS legs followed by a PMOS mirror
+stacked the channel-length errors. The PMOS legs now feed the master diode
+directly.
+
+**DAC bit 4 starved at ss (92 uA at code 16).** 4-fin pass switches carried
+50 uA. Each pass switch is now half the fins of its leg.
+
+**iunit low (4.1 uA).** An l = 40n mirror did not match the diode. The mirror
+is built from l = 22n units matched to the diode at 0.475 V.
+
+**Start-up aborted at ff.** The beta multiplier's PMOS gate stepped too fast
+for the solver. 0.2 pF is placed on vbp and ibias.
+
+**vbn moved with the pump state at ss.** DN leakage loaded the master. The
+master diode now runs at Icp/2.
+
+**Icp spread of 11 to 210 uA over seeds.** Single-device mirror and beta
+multiplier devices. They are built from units, and the spread is now 58 to
+156 uA.
+
+1.3 Phase detector and calibration reference
+============================================
+
+**Slow upb and dnb edges at ss (27 to 33 ps).** The latch output gate was too
+weak for the pass gate and output inverter. The gate is 5 fins and the first
+inverter 6, and the edges are now 22 ps.
+
+**calref follower offset at ss vlo (+9.8 mV).** The input pair ran out of
+headroom. A 6-unit NMOS load fixed it.
+
+**calref settled in 190 to 236 ns at ss.** Input transconductance was too low.
+The input pair is 12 units with a 62 uA tail.
+
+1.4 Ring oscillator
+===================
+
+**Ring crawled at 0.35 V (tt).** An RVT starving device sat at threshold. The
+starving device is SLVT.
+
+**Gain collapsed at high vctrl.** A gate-to-vdd bypass on the starved node lost
+current as the starving device strengthened. The pull-down is split into an
+unstarved and a starved branch.
+
+**Local gain 1.10 and 0.69 of the chord at 0.27 and 0.43 V.** A degenerated
+SLVT alone. A small RVT starving device in parallel brings this to 0.87 and
+0.90.
