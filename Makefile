@@ -8,7 +8,7 @@ LEAVES  := $(basename $(notdir $(wildcard circuits/leaves/*.sch)))
 LEVELS  := $(filter-out circuits/wires.spice,$(wildcard circuits/*.spice))
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists lint test lock-tt lock-full clean
+.PHONY: all netlists lint test lock-tt lock-full plots clean
 
 all: netlists lint
 
@@ -41,3 +41,11 @@ lock-full: all
 
 clean:
 	rm -rf build
+
+# --------------------------------------------------------------- plots ---
+# Needs matplotlib. The transient plot reads the settling deck of the last
+# standalone tt loop run (python3 benches/loop.py --corner tt --out build/loop_tt).
+
+plots: all
+	$(PYTHON) tools/plots.py --tuning
+	$(PYTHON) tools/plots.py --transient build/loop_tt/settle

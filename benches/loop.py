@@ -123,8 +123,9 @@ def deck_head(title, header, netlist, vdd):
         f".param vdd={vdd}",
         # BSIM-CMG adds no gmin and its charges are far below the default
         # chgtol, so floating stack nodes get rshunt and every wire load
-        # takes part in the time-step control through a small chgtol.
-        ".options method=trap rshunt=1e10 chgtol=1e-18",
+        # takes part in the time-step control through a small chgtol. XSPICE
+        # would lower trtol to 1 and double the run for under 0.1 % of phase.
+        ".options method=trap rshunt=1e10 chgtol=1e-18 xtrtol=7",
     ])
 
 
@@ -230,6 +231,7 @@ def settling_deck(header, netlist, vdd, trim, curve, divider_delay, fb_edges, vl
         f"rfb fb_src fb {SOURCE_OHMS}",
         f".ic v(vctrl)={vlock:.4f} "
         + " ".join(f"v(xcore.xlf.{n})={vlock:.4f}" for n in filter_nodes(netlist)),
+        f".save v(xcore.ref) v(fb) v(vctrl) {probes}",
         f".tran 1p {SETTLE_TIME:.4e} 0 {MAX_STEP}",
         ".control",
         "run",
@@ -259,11 +261,17 @@ CYCLES      = 10
 PRELUDE     = 10e-9       # free-running ring and divider, pump disabled
 
 
-def transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edges, stop, probes, name):
-    """The whole PLL on transistors. The pump is enabled at enable_at."""
+def transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edges, stop, probes, name,
+                    stream=False):
+    """The whole PLL on transistors. The pump is enabled at enable_at.
+
+    A streamed deck has no control block, so a batch run writes its rawfile
+    while it runs and a long run can be read before it ends.
+    """
     ref = f"pwl({clock_pwl(ref_edges, vdd, TREF / 2)})" if len(ref_edges) else "0"
     enable = (f"pwl(0 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {vdd})"
               if enable_at < stop else "0")
+    finish = [".end"] if stream else [".control", "run", f"wrdata {name}.txt {probes}", ".endc", ".end"]
     return "\n".join([
         deck_head(f"{name}, every block on transistors", header, netlist, vdd),
         *(f".include {path}" for path in LEVELS),
@@ -279,12 +287,9 @@ def transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edge
         f".ic v(xpll.vctrl)={vlock:.4f} "
         + " ".join(f"v(xpll.xcore.xlf.{n})={vlock:.4f}" for n in filter_nodes(netlist))
         + f" v(xpll.p1)=0 v(xpll.p2)={vdd}",
+        f".save {probes}",
         f".tran 1p {stop:.4e} 0 5p",
-        ".control",
-        "run",
-        f"wrdata {name}.txt {probes}",
-        ".endc",
-        ".end",
+        *finish,
     ])
 
 
@@ -363,6 +368,9 @@ def measure_divider_delay(folder, files, vdd):
     return delay
 
 
+FULL_PROBES = ["v(xpll.xcore.ref)", "v(xpll.fb)", "v(xpll.vctrl)"]
+
+
 def run_full(header, netlist, vdd, band, trim, vlock, folder):
     """The phase step on the whole transistor loop, started in lock."""
     fb_edges = free_run_edges(header, netlist, vdd, band, trim, vlock, folder)
@@ -371,10 +379,29 @@ def run_full(header, netlist, vdd, band, trim, vlock, folder):
     ref_edges = step_edges(fb_edges[-1] - INBUF_DELAY, count, fb_edges[-1] + STEP_AT, STEP)
     stop = fb_edges[-1] + SETTLE_TIME
     ref_edges = ref_edges[ref_edges < stop - TREF / 2]
-    probes = "v(xpll.xcore.ref) v(xpll.fb) v(xpll.vctrl)"
-    deck = transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edges, stop, probes, "full")
-    spicerun.run(deck, folder, "full")
-    data = measure.read_wrdata(folder / "full.txt", ["ref", "fb", "vctrl"])
+    deck = transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edges, stop,
+                           " ".join(FULL_PROBES), "full", stream=True)
+    (folder / "plan.txt").write_text(f"enable_at {enable_at:.6e}\nstep_at {fb_edges[-1] + STEP_AT:.6e}\nstop {stop:.6e}\n")
+    spicerun.run(deck, folder, "full", raw="full.raw")
+    return full_figures(folder, vdd, partial=False)
+
+
+def full_figures(folder, vdd, partial):
+    """Figures of the full run so far: phase error each 100 ns after the step."""
+    data = measure.read_raw_ascii(folder / "full.raw", FULL_PROBES, partial=partial)
+    data = {"ref": data[FULL_PROBES[0]], "fb": data[FULL_PROBES[1]], "vctrl": data[FULL_PROBES[2]]}
+    plan = dict(line.split() for line in (folder / "plan.txt").read_text().splitlines())
+    ref = measure.edge_times(*data["ref"], vdd / 2, "rise")
+    fb = measure.edge_times(*data["fb"], vdd / 2, "rise")
+    paired_ref, paired_fb = measure.pair_edges(ref[ref < fb[-1] - TREF / 2], fb)
+    step_at = float(plan["step_at"])
+    print(f"full run: {data['ref'][0][-1] * 1e9:.1f} ns of {float(plan['stop']) * 1e9:.1f} ns simulated")
+    for mark in np.arange(0, 601e-9, 50e-9):
+        near = np.searchsorted(paired_ref, step_at + mark)
+        if near < len(paired_ref):
+            print(f"  {mark * 1e9:5.0f} ns after the step: phase error {(paired_fb[near] - paired_ref[near]) * 1e12:8.2f} ps")
+    if partial:
+        return {}
     return settling_figures(data, vdd)
 
 
@@ -446,8 +473,12 @@ def main():
     parser.add_argument("--full", action="store_true", help="the whole transistor lock from the phase step")
     parser.add_argument("--corner", choices=sorted(CORNERS), help="run outside sign-off at this corner")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "loop")
+    parser.add_argument("--read-full", action="store_true", help="report a full run so far, and run nothing")
     options = parser.parse_args()
     started = time.time()
+    if options.read_full:
+        full_figures(options.out.resolve() / "full", CORNERS[options.corner or "tt"][1], partial=True)
+        return
     if options.corner:
         header, netlist, folder, vdd = standalone_inputs(options.corner, options.out.resolve())
         files = (folder / "header.spice", folder / "cells.spice")

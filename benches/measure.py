@@ -129,6 +129,54 @@ def read_wrdata(path, names):
     return vectors
 
 
+def read_raw_ascii(path, names, partial=False):
+    """Vectors of an ngspice ASCII rawfile as {name: (t, v)}.
+
+    A batch run streams its rawfile while it runs. With partial set, a file
+    cut off inside its last point gives the complete points before it.
+    """
+    names = list(names)
+    if not names:
+        raise MeasureError("no vector names given")
+    try:
+        lines = open(path).read().split("\n")
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: not an ngspice ASCII rawfile") from None
+    variables = [line.split() for line in lines[start:start + count]]
+    if count < 2 or any(len(words) < 3 for words in variables) or variables[0][1] != "time":
+        raise MeasureError(f"{path}: garbled variable list")
+    keys = [_vector_key(words[1]) for words in variables]
+    wanted = [_vector_key(name) for name in names]
+    missing = [name for name, key in zip(names, wanted) if key not in keys]
+    if missing:
+        raise MeasureError(f"{path}: no vector {', '.join(missing)}")
+
+    # points
+    words = " ".join(lines[values:]).split()
+    points, rest = divmod(len(words), count + 1)
+    if rest and not partial:
+        raise MeasureError(f"{path}: the last point is cut off")
+    try:
+        data = np.array(words[:points * (count + 1)], dtype=float).reshape(points, count + 1)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if points < 2 or not np.array_equal(data[:, 0], np.arange(points)):
+        raise MeasureError(f"{path}: {points} points, or their indices are out of order")
+    vectors = {}
+    for name, key in zip(names, wanted):
+        try:
+            vectors[name] = _signal(data[:, 1], data[:, 1 + keys.index(key)])
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {name}: {error}") from None
+    return vectors
+
+
 # ------------------------------------------------------------------- edges ---
 
 def edge_times(t, v, level, edge="rise"):

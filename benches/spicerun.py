@@ -22,14 +22,17 @@ class SpiceError(Exception):
     pass
 
 
-def spiceinit(folder):
+def spiceinit(folder, ascii_raw=False):
     """Make the folder a place where ngspice loads BSIM-CMG on one thread."""
     if "SPICE_USERINIT_DIR" in os.environ:
+        if ascii_raw:
+            raise SpiceError("an ASCII rawfile needs a run outside sign-off")
         return
-    (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n"
+                                       + ("set filetype=ascii\n" if ascii_raw else ""))
 
 
-def run(deck, folder, name, analyses=None):
+def run(deck, folder, name, analyses=None, raw=None):
     """Run a deck in batch mode. Returns the log text, or raises on any fault.
 
     ASAP7 runs can abort and still exit 0, so the log must show the end of
@@ -37,10 +40,11 @@ def run(deck, folder, name, analyses=None):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
+    spiceinit(folder, ascii_raw=bool(raw))
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    stream = ["-r", raw] if raw else []
+    done = subprocess.run(["ngspice", "-b", *stream, path.name], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
     if done.returncode != 0:

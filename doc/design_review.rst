@@ -121,3 +121,74 @@ The first review found nine faults, listed in the following table.
        wrong side or a final count over half a band off. Writing N
        restarts calibration.
      - The logic bench does not exist yet (pending).
+
+1.2 Second review
+=================
+
+A second review worked five further cases through the plan and the
+specification, again by reading alone. Each case was then run as the
+shortest simulation that shows it, or, for a part that is not built yet,
+written into that part's description and the pending list. The following
+table gives the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The transistor divider was counted at one N (28, so S = 0 and mc
+       never rises). At ss and N = 31 a late mc loses a swallow, the loop
+       locks at 7.50 GHz instead of 7.75 GHz, and lock detect still
+       reports lock.
+     - high
+     - mc is decoded from the state before each swallow position and
+       retimed by its own flip-flop, so it settles one flip-flop delay
+       after the counter edge.
+     - Divider bench at every corner: every N from 24 to 32 at its own
+       output frequency, on transistors. Project row divider.count_error
+       (largest magnitude, at most 0).
+   * - 2
+     - The divider was specified for 8 GHz, but band search trials and
+       acquisition with vctrl at the rail drive it faster. Dropped counts
+       would push the search towards fast bands or latch the loop with UP
+       on.
+     - high
+     - Division is required up to 1.25 times the in-lock clock, which
+       covers the fastest search trial and vctrl at vdd in the selected
+       band.
+     - Divider bench at every corner: N = 24 and 32 at 1.25 times their
+       clock. Project row divider.count_error_fast.
+   * - 3
+     - Signed error figures passed one-sided limits. A lost swallow gives
+       a count error of -1, and a settled error of -300 ps passes a
+       maximum of 10 ps.
+     - high
+     - Every error figure is the largest magnitude over its cycles and
+       runs. A figure with a minimum and a maximum must print the value
+       with least margin.
+     - The measurement tests check magnitudes with the worst value first
+       and last. The two-limit rule for the model's bandwidth is not built
+       yet (pending).
+   * - 4
+     - The pump rows named no trim code. A corner that calibrates to a
+       high code has less headroom and more off-state leak than code 16.
+     - medium
+     - The pump bench runs at codes 8, 16 and 31. The mismatch bench must
+       run at the lowest and highest codes that calibration gives.
+     - Pump bench. At ss, code 31 and vout 0.5 V it reads 9.3 % against
+       5 %, so the case held. The mismatch bench and the calibrated code
+       range are not built yet (pending).
+   * - 5
+     - cal_fail was set on a working part at the end of the band range.
+       At ss and N = 32 the end band reaches 8 GHz only at 0.34 V, but the
+       count at vdd/2 reads slow.
+     - medium
+     - At band 0 or 63, cal_fail is set only when the remaining error is
+       more than vctrl can correct within 0.2 to 0.5 V.
+     - Not built yet: the rule stands in the pending list until the
+       logic exists.

@@ -214,20 +214,34 @@ edge to the fb edge at N = 28.
      - 0.0035
      - 0.0047
    * - highest correct clock (GHz)
-     - FTT
-     - FSS
-     - FFF
+     - 31.0
+     - 22.0
+     - 42.0
    * - bench CPU time (s)
-     - 1014
+     - 926
      - 958
      - 918
 
-The power is taken at N = 32 over whole fb periods of the same runs. It is
-about 1 % of the budget of 1.0 mW for the prescaler and 0.8 mW for the
-counters, because every device is one or two fins and only the prescaler
-runs at the ring frequency.
+The power is taken at N = 32 over whole fb periods of the same runs. At tt
+it is 1.4 % of the 1.0 mW budget of the prescaler and 0.5 % of the 0.8 mW
+budget of the counters, because every device is one to four fins and only
+the prescaler runs at the ring frequency.
 
-FREQ
+The highest correct clock was found by separate runs of the same bench
+functions at raised clock frequency, stepping up and then halving the
+interval to 0.5 GHz. The search used N = 24 (divide by 4 only) and N = 31
+(both moduli), because only the prescaler runs at the clock rate. At ss the
+result was then checked for every N from 24 to 32. The tt and ff figures
+rest on N = 24 and 31 alone. The first failures were
+at 22.5 GHz (ss), 31.5 GHz (tt) and 42.5 GHz (ff), where the prescaler
+divides by 6 in place of 5. The highest clock in lock and band search is
+about 12 GHz, so the margin is nearly a factor of two at ss.
+
+The timing of mc was measured at ss with N = 31 at 7.75 GHz, in one run of
+the same deck with mc written out as well. mc crossed vdd/2 between 86 and
+90 ps after the clock edge that starts the prescaler cycle, and at least
+426 ps before the clock edge at which the prescaler reads it (516 ps after
+the start). Every period counted 31.
 
 1.6 Bench
 =========

@@ -80,3 +80,22 @@ unstarved and a starved branch.
 **Local gain 1.10 and 0.69 of the chord at 0.27 and 0.43 V.** A degenerated
 SLVT alone. A small RVT starving device in parallel brings this to 0.87 and
 0.90.
+
+1.5 Divider
+===========
+
+**Latch operating point did not converge (tt).** The latch loops have no
+unique DC state. The divider bench ramps its supplies over 50 ps and starts
+with ``uic``.
+
+**Timestep too small at 10 GHz.** A 2 ps maximum step was too coarse for the
+TSPC edges. The divider bench caps the step at 1 ps or a fiftieth of the
+clock period.
+
+**False prescaler edge from mc.** In the first prescaler an mc edge coupled
+through the modulus NAND into the floating TSPC node (0.83 V to 0.19 V). mc
+now drives the upper NMOS of the NAND, and q3 sits at the rail side.
+
+**Program counter lock-up at P = 6.** A plain 3-bit Johnson counter has a
+divide-by-2 lock-up cycle (1010, 0101). The feedback is now self-correcting
+from every one of the 16 states for both values of P.

@@ -11,7 +11,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from measure import (MeasureError, charge_ratio, count_error,  # noqa: E402
                      cycles_per_period, edge_times, frequency_error_ppm,
-                     pair_edges, phase_errors, read_wrdata, settled_error,
+                     pair_edges, phase_errors, read_raw_ascii, read_wrdata,
+                     settled_error,
                      supply_power_mw)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -512,3 +513,47 @@ def test_supply_garbled_input_raises():
         supply_power_mw([], [], 0.7, 0, 2e-9)
     with pytest.raises(MeasureError):
         supply_power_mw(t, np.full(3, -1e-3), 0, 0, 2e-9)
+
+
+# ---------------------------------------------------------- ASCII rawfile ---
+
+RAW = CASES / "raw_probe.raw"
+
+
+def test_raw_ramp_crosses_at_half_nanosecond():
+    vectors = read_raw_ascii(RAW, ["a", "v(b)"])
+    t, v = vectors["a"]
+    assert edge_times(t, v, 0.35, "rise") == pytest.approx([0.5e-9], abs=1e-12)
+    assert edge_times(t, v, 0.35, "fall") == pytest.approx([2.5e-9], abs=1e-12)
+    assert vectors["v(b)"][1].max() < 0.7
+
+
+def test_raw_cut_point_only_with_partial(tmp_path):
+    text = RAW.read_text()
+    cut = tmp_path / "cut.raw"
+    cut.write_text(text[:text.rstrip().rfind("\n")])
+    with pytest.raises(MeasureError):
+        read_raw_ascii(cut, ["a"])
+    whole = read_raw_ascii(RAW, ["a"])["a"][0]
+    part = read_raw_ascii(cut, ["a"], partial=True)["a"][0]
+    assert len(part) == len(whole) - 1
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("Values:", "Numbers:"),
+    lambda text: text.replace("\t1\tv(a)\tvoltage", "\t1"),
+    lambda text: text.replace("2.100000000000000e-04", "seven", 1),
+    lambda text: text.replace("\n1\t", "\n5\t", 1),
+])
+def test_raw_garbled_fails(tmp_path, change):
+    bad = tmp_path / "bad.raw"
+    bad.write_text(change(RAW.read_text()))
+    with pytest.raises(MeasureError):
+        read_raw_ascii(bad, ["a"])
+
+
+def test_raw_missing_file_or_vector_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_raw_ascii(tmp_path / "none.raw", ["a"])
+    with pytest.raises(MeasureError):
+        read_raw_ascii(RAW, ["c"])
