@@ -266,7 +266,9 @@ def transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edge
     """The whole PLL on transistors. The pump is enabled at enable_at.
 
     A streamed deck has no control block, so a batch run writes its rawfile
-    while it runs and a long run can be read before it ends.
+    while it runs and a long run can be read before it ends. The ring starts
+    from p1 high and p2 low. With p2 high, the prescaler and counter latches
+    had no operating point at ss.
     """
     ref = f"pwl({clock_pwl(ref_edges, vdd, TREF / 2)})" if len(ref_edges) else "0"
     enable = (f"pwl(0 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {vdd})"
@@ -286,7 +288,7 @@ def transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edge
         "cload clk_out 0 20f",
         f".ic v(xpll.vctrl)={vlock:.4f} "
         + " ".join(f"v(xpll.xcore.xlf.{n})={vlock:.4f}" for n in filter_nodes(netlist))
-        + f" v(xpll.p1)=0 v(xpll.p2)={vdd}",
+        + f" v(xpll.p1)={vdd} v(xpll.p2)=0",
         f".save {probes}",
         f".tran 1p {stop:.4e} 0 5p",
         *finish,

@@ -99,3 +99,21 @@ now drives the upper NMOS of the NAND, and q3 sits at the rail side.
 **Program counter lock-up at P = 6.** A plain 3-bit Johnson counter has a
 divide-by-2 lock-up cycle (1010, 0101). The feedback is now self-correcting
 from every one of the 16 states for both values of P.
+
+1.6 Closed loop
+===============
+
+**Correction ratio read 13.2 at tt.** The filter capacitor currents were
+written with wrdata but not saved during the run, so ngspice wrote their
+last value at every time point. Every probed vector is now named in a
+``.save`` line.
+
+**Settling deck started out of lock (tt).** The PFD was enabled at the
+start, and the first fb edge, which has no reference edge to pair with,
+held DN on for 4 ns and pulled vctrl to 0.07 V. The PFD is now enabled a
+quarter cycle before the second fb edge.
+
+**No operating point for the whole transistor loop at ss.** With the ring
+started from p1 low and p2 high, the prescaler and counter latches found no
+operating point at 125 C. Starting the ring from p1 high and p2 low
+converges at tt, ss and ff and oscillates at 7 GHz within 2 ns.

@@ -39,7 +39,7 @@ def tuning(folder, out):
 
 
 def transient(settle, out, vdd=0.70):
-    data = measure.read_wrdata(settle / "settle.txt", ["ref", "fb", "vctrl"])
+    data = measure.read_wrdata(settle / "settle.txt", ["ref", "fb", "vctrl", "c1", "c2"])
     ref = measure.edge_times(*data["ref"], vdd / 2, "rise")
     fb = measure.edge_times(*data["fb"], vdd / 2, "rise")
     paired_ref, paired_fb = measure.pair_edges(ref[ref < fb[-1] - loop.TREF / 2], fb)
@@ -47,9 +47,10 @@ def transient(settle, out, vdd=0.70):
     top.plot(paired_ref * 1e9, (paired_fb - paired_ref) * 1e12, marker=".", markersize=3)
     top.set_ylabel("fb - ref (ps)")
     top.grid(alpha=0.3)
-    top.set_title("0.5 ns phase step, tt settling deck (make lock-tt), schematic", fontsize=10)
+    top.set_title("0.5 ns phase step, settling deck at tt (loop.py --corner tt), schematic", fontsize=10)
     t, v = data["vctrl"]
-    bottom.plot(t * 1e9, v * 1e3, linewidth=0.6)
+    shown = t < paired_ref[-1] + loop.TREF / 2
+    bottom.plot(t[shown] * 1e9, v[shown] * 1e3, linewidth=0.6)
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)

@@ -1,0 +1,102 @@
+.. --------------------------------------------------------------------------
+.. loop.rst   Closed-loop bench and lock results
+.. --------------------------------------------------------------------------
+
+==================
+1. Closed loop
+==================
+
+The loop is closed at N = 28 (P = 7, S = 0) from a 250 MHz reference. The
+loop bench (``benches/loop.py``) first measures the blocks it needs at the
+corner, then picks the band and the trim code from those measurements, and
+then makes two runs. Calibration logic will take over the choice of band and
+trim later. Until then the bench does the same arithmetic on transistor
+figures.
+
+1.1 Choice of band and trim
+===========================
+
+The band is found by a six-step successive approximation at vctrl = vdd/2
+on the transistor ring, followed by a compare with the neighbouring band,
+as the calibration will do it. The tuning curve of that band is then
+measured from 0.15 to 0.55 V, and the lock voltage and the local gain Kvco
+are read from it. calref's vhi - vlo is measured on transistors, and the
+trim code is
+
+    code = round(16 x (0.10 V / (vhi - vlo)) x (2.5 GHz/V / Kvco))
+
+which holds Icp R Kvco / N at the value the loop was designed for. The pump
+current at that code and the lock voltage is read from the pump bench's DC
+sweep. The divider delay (prescaler clock edge to fb edge at N = 28) comes
+from the divider bench's transistor run.
+
+The following table gives these figures at tt (standalone run
+``loop.py --corner tt``, schematic).
+
+============================  ============
+Figure                        tt
+============================  ============
+band                          21
+lock voltage                  0.357 V
+Kvco at the lock voltage      3.55 GHz/V
+calref vhi - vlo              99.1 mV
+trim code                     11
+Icp at the lock voltage       72.8 uA
+divider delay                 85.6 ps
+============================  ============
+
+1.2 Settling deck
+=================
+
+pfd, cp, cpamp, bias, calref, lf and inbuf are transistors. The ring is an
+XSPICE d_osc fitted to the measured tuning curve and the divider an XSPICE
+d_fdiv with the measured delay, so the deck runs 600 ns in about 20 minutes.
+The PFD is enabled a quarter cycle before the second fb edge, and the
+reference edges sit on the free-running fb grid, so the loop starts in lock.
+At 40 ns the reference edges advance by 0.5 ns. settled_ps is the largest
+magnitude of fb - ref over the last 10 reference cycles, and freq_error_ppm
+is the magnitude of the drift of fb against ref, fitted over the last 40
+cycles. The transient at tt is shown in ``lock_transient.png``.
+
+1.3 In-lock run on transistors
+==============================
+
+Every block is a transistor (about 860 devices), with static codes. A first
+pass runs the ring and divider for 10 ns with the PFD held in reset and
+finds the fb edges. The second pass is the same deck with the PFD enabled a
+quarter cycle before the last of those edges and the reference placed 20 ps
+ahead of it, and runs ten reference cycles. count_error is the largest
+magnitude of ring cycles (prescaler clock) per fb period less N.
+correction_ratio is the net charge into C1 and C2 over Icp times the sum
+of the measured fb - ref offsets of the same cycles. power_mw is the mean
+supply power of the whole PLL over the ten cycles.
+
+1.4 Results
+===========
+
+The following table gives the loop figures. Every figure is from the
+schematic netlists. The tt column is the standalone run
+``loop.py --corner tt`` (run time 1693 s on one core for the settling deck
+and one for the transistor run).
+
+====================  ========  ==========  ======================
+Figure                tt        Limit       Run
+====================  ========  ==========  ======================
+settled_ps            4.70      10          settling deck
+freq_error_ppm        0.60      100         settling deck
+count_error           0         0           in-lock, transistors
+correction_ratio      1.20      0.5 to 2    in-lock, transistors
+power_mw              0.98      12          in-lock, transistors
+====================  ========  ==========  ======================
+
+The static phase error of the settling deck at tt is -4.7 ps (fb early).
+
+1.5 Full transistor lock
+========================
+
+``make lock-full`` runs the 0.5 ns phase step on the whole transistor loop
+at tt, started in lock as in section 1.3, for 600 ns after the PFD is
+enabled. The run streams an ASCII rawfile, and ``loop.py --read-full``
+reports the phase error of a run so far.
+
+FULL_RUN_RECORD
