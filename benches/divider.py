@@ -3,6 +3,7 @@
 # divider.py   Prescaler and counters: count and delay for every N
 # ----------------------------------------------------------------------------
 
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -250,10 +251,17 @@ def main():
     plan = [(ratio, 1.0) for ratio in RATIOS] + [(ratio, FAST) for ratio in FAST_RATIOS]
     worst = {1.0: 0, FAST: 0}
     delay_ps = None
-    for ratio, scale in plan:
-        frequency = ratio * F_REFERENCE * scale
+    # two ngspice runs at a time
+    def one(step):
+        ratio, scale = step
         name = f"div_n{ratio}" + ("_fast" if scale != 1.0 else "")
-        counts, delay, power = measure(name, folder, header, netlist, vdd, ratio, frequency)
+        return measure(name, folder, header, netlist, vdd, ratio, ratio * F_REFERENCE * scale)
+
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(one, plan))
+
+    for (ratio, scale), (counts, delay, power) in zip(plan, results):
+        frequency = ratio * F_REFERENCE * scale
         error = count_error(counts, ratio)
         worst[scale] = max(worst[scale], error)
         print(f"N {ratio} at {frequency / 1e9:.3f} GHz: cycles per fb period {' '.join(map(str, counts))}, "

@@ -290,7 +290,7 @@ def transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edge
         + " ".join(f"v(xpll.xcore.xlf.{n})={vlock:.4f}" for n in filter_nodes(netlist))
         + f" v(xpll.p1)={vdd} v(xpll.p2)=0",
         f".save {probes}",
-        f".tran 1p {stop:.4e} 0 5p",
+        f".tran 1p {stop:.6e} 0 5p",
         *finish,
     ])
 
@@ -427,7 +427,7 @@ def in_lock_figures(data, enable_at, stop, vdd, icp, capacitors):
     current = sum(np.interp(t, *data[name]) for name in capacitors)
     return {"count_error": measure.count_error(ring, fb, N),
             "correction_ratio": measure.charge_ratio(t, current, ref, fb, icp),
-            "power_mw": measure.supply_power_mw(*data["supply"], vdd, enable_at, stop)}
+            "power_mw": measure.supply_power_mw(*data["supply"], vdd, enable_at, min(stop, t[-1]))}
 
 
 # ------------------------------------------------------------------ main ---
