@@ -399,7 +399,7 @@ def full_figures(folder, vdd, partial):
     step_at = float(plan["step_at"])
     print(f"full run: {data['ref'][0][-1] * 1e9:.1f} ns of {float(plan['stop']) * 1e9:.1f} ns simulated")
     for mark in np.arange(0, 601e-9, 50e-9):
-        near = np.searchsorted(paired_ref, step_at + mark)
+        near = np.searchsorted(paired_ref, step_at + mark + TREF / 4)
         if near < len(paired_ref):
             print(f"  {mark * 1e9:5.0f} ns after the step: phase error {(paired_fb[near] - paired_ref[near]) * 1e12:8.2f} ps")
     if partial:

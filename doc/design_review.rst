@@ -70,7 +70,9 @@ The first review found nine faults, listed in the following table.
      - vbp is kept above 0.45 V and vbn below 0.25 V, and calibration
        holds the lock point in 0.27 to 0.43 V.
      - The pump datasheet section records vbn, vbp and the off leak at
-       0.2 and 0.5 V. The pump bench spur figure does not exist yet
+       0.2 and 0.5 V. The loop bench shows the cost: at ss the settling
+       deck ends with a static phase error of -83.9 ps, so the row lock is
+       open (pending). The pump bench spur figure does not exist yet
        (pending).
    * - 5
      - Each bank bit's switch net carried a fixed 0.15 fF, so the LSB
@@ -150,8 +152,9 @@ table gives the result.
        retimed by its own flip-flop, so it settles one flip-flop delay
        after the counter edge.
      - Divider bench at every corner: every N from 24 to 32 at its own
-       output frequency, on transistors. Project row divider.count_error
-       (largest magnitude, at most 0).
+       output frequency, on transistors. Own sign-off row divider_count
+       (largest magnitude, at most 0). Every N counted right at tt, ss
+       and ff.
    * - 2
      - The divider was specified for 8 GHz, but band search trials and
        acquisition with vctrl at the rail drive it faster. Dropped counts
@@ -162,7 +165,9 @@ table gives the result.
        covers the fastest search trial and vctrl at vdd in the selected
        band.
      - Divider bench at every corner: N = 24 and 32 at 1.25 times their
-       clock. Project row divider.count_error_fast.
+       clock. Own sign-off row divider_count_fast. The highest clock that
+       still divides right is 31 GHz at tt, 22 GHz at ss and 42 GHz at ff
+       (divider datasheet section).
    * - 3
      - Signed error figures passed one-sided limits. A lost swallow gives
        a count error of -1, and a settled error of -300 ps passes a

@@ -117,3 +117,12 @@ quarter cycle before the second fb edge.
 started from p1 low and p2 high, the prescaler and counter latches found no
 operating point at 125 C. Starting the ring from p1 high and p2 low
 converges at tt, ss and ff and oscillates at 7 GHz within 2 ns.
+
+**Static phase error of -84 ps at ss.** The settling deck at ss locks in
+frequency (6.7 ppm) but settles with fb 84 ps early, and the error is there
+before the step too. The net pump charge over a cycle must cancel the off
+sources' leak, which at 125 C is 1 to 4 % of Icp (pump datasheet section).
+84 ps of a 4 ns cycle is 2.1 % of the 58.6 uA Icp, or about 1.2 uA. This is
+not mended yet. The fix is at the cause: less leak from the off UP and DN
+sources at 125 C (gate bias further from the rail, or a longer source
+device), and it is listed as the open row lock.

@@ -30,20 +30,20 @@ current at that code and the lock voltage is read from the pump bench's DC
 sweep. The divider delay (prescaler clock edge to fb edge at N = 28) comes
 from the divider bench's transistor run.
 
-The following table gives these figures at tt (standalone run
-``loop.py --corner tt``, schematic).
+The following table gives these figures (standalone runs
+``loop.py --corner CORNER``, schematic).
 
-============================  ============
-Figure                        tt
-============================  ============
-band                          21
-lock voltage                  0.357 V
-Kvco at the lock voltage      3.55 GHz/V
-calref vhi - vlo              99.1 mV
-trim code                     11
-Icp at the lock voltage       72.8 uA
-divider delay                 85.6 ps
-============================  ============
+============================  ============  ============  ============
+Figure                        tt            ss            ff
+============================  ============  ============  ============
+band                          21            7             53
+lock voltage                  0.357 V       0.329 V       0.371 V
+Kvco at the lock voltage      3.55 GHz/V    3.70 GHz/V    3.44 GHz/V
+calref vhi - vlo              99.1 mV       129.1 mV      81.3 mV
+trim code                     11            8             14
+Icp at the lock voltage       72.8 uA       58.6 uA       93.0 uA
+divider delay                 85.6 ps       118.3 ps      63.7 ps
+============================  ============  ============  ============
 
 1.2 Settling deck
 =================
@@ -75,21 +75,28 @@ supply power of the whole PLL over the ten cycles.
 ===========
 
 The following table gives the loop figures. Every figure is from the
-schematic netlists. The tt column is the standalone run
-``loop.py --corner tt`` (run time 1693 s on one core for the settling deck
-and one for the transistor run).
+schematic netlists. The settling figures at tt, ss and ff and the in-lock
+figures at tt are from the sign-off run of the loop bench. The in-lock
+figures at ss and ff are from standalone runs ``loop.py --corner ss`` and
+``loop.py --corner ff`` of the same revision.
 
-====================  ========  ==========  ======================
-Figure                tt        Limit       Run
-====================  ========  ==========  ======================
-settled_ps            4.70      10          settling deck
-freq_error_ppm        0.60      100         settling deck
-count_error           0         0           in-lock, transistors
-correction_ratio      1.20      0.5 to 2    in-lock, transistors
-power_mw              0.98      12          in-lock, transistors
-====================  ========  ==========  ======================
+====================  ========  ========  ========  ==========  ======================
+Figure                tt        ss        ff        Limit       Run
+====================  ========  ========  ========  ==========  ======================
+settled_ps            4.70      83.9      2.32      10          settling deck
+freq_error_ppm        0.64      6.70      0.01      100         settling deck
+count_error           0         0         0         0           in-lock, transistors
+correction_ratio      1.20      4.85      1.02      0.5 to 2    in-lock, transistors
+power_mw              0.98      0.67      1.52      12 (tt)     in-lock, transistors
+====================  ========  ========  ========  ==========  ======================
 
-The static phase error of the settling deck at tt is -4.7 ps (fb early).
+The static phase error of the settling deck is -4.7 ps at tt and -83.9 ps
+at ss (fb early). At ss the loop must cancel about 1.2 uA of off-state pump
+leak at 125 C, which sets both misses (section 1.6 of the design failures).
+
+The loop bench takes about 31 minutes at one corner on two cores: about 4
+minutes of block runs, then the settling deck (11 to 20 minutes) and the
+in-lock run (about 25 minutes) side by side.
 
 1.5 Full transistor lock
 ========================

@@ -26,13 +26,64 @@ pump current.
 
 ## 1. Results
 
-The table gives every figure measured so far. Each names its bench, corner
-and run, and whether it comes from the schematic or the model. No figure comes
-from an extracted layout, because there is no layout yet. Rows that are not
-met, and every part of the specification that is not built, are listed in
-`signoff/pending`.
+No figure comes from an extracted layout, because there is no layout yet.
+Rows that are not met, and every part of the specification that is not
+built, are listed in `signoff/pending`.
 
-RESULTS_TABLE
+The first table gives the figures of the locked rows. "sign-off" is the
+run `signoff run signoff/pll.toml` of this revision, "loop tt" the
+standalone run `python3 benches/loop.py --corner tt`. Every figure comes
+from the schematic netlists (xschem leaves with wire loads), none from the
+model.
+
+| Row | Figure | Limit | Worst | Corner | Bench and run |
+|---|---|---|---|---|---|
+| osc_low_edge | fmin_ghz | at most 6.0 GHz | 5.84 GHz | ff -40 C | osc, sign-off |
+| osc_high_edge | fmax_ghz | at least 8.0 GHz | 8.82 GHz | tt 125 C | osc, sign-off |
+| osc_band_overlap | overlap_pct | at least 3 % | 8.2 % | ss 125 C | osc, sign-off |
+| cp_mismatch | mismatch_pct | at most 5 % | 9.28 % (missed) | ss 125 C | pump, sign-off |
+| lock_tt | settled_ps | at most 10 ps | 4.70 ps | tt | loop settling deck, sign-off |
+| lock_frequency_tt | freq_error_ppm | at most 100 ppm | 0.64 ppm | tt | loop settling deck, sign-off |
+| lock_count_tt | count_error | 0 | 0 | tt | loop in-lock run, transistors, sign-off |
+| lock_correction_tt | correction_ratio | 0.5 to 2 | 1.20 | tt | loop in-lock run, transistors, sign-off |
+| power | power_mw | at most 12 mW | 0.98 mW | tt | loop in-lock run, transistors, sign-off |
+| divider_count (own row) | count_error | 0 | 0 | tt, ss, ff | divider, standalone runs of the bench |
+| divider_count_fast (own row) | count_error_fast | 0 | 0 | tt, ss, ff | divider, standalone runs of the bench |
+
+The rows lock, lock_frequency, lock_count and lock_correction hold at every
+corner. Their figures come from the loop bench (standalone runs at ss and ff
+of this revision, and the sign-off run for the settling figures).
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| lock (settled_ps) | at most 10 ps | 4.70 | 83.9 (missed) | 2.32 |
+| lock_frequency (freq_error_ppm) | at most 100 ppm | 0.64 | 6.70 | 0.01 |
+| lock_count (count_error) | 0 | 0 | 0 | 0 |
+| lock_correction (correction_ratio) | 0.5 to 2 | 1.20 | 4.85 (missed) | 1.02 |
+| power_mw (tt row only) | at most 12 mW | 0.98 | 0.67 | 1.52 |
+
+At ss the off pump sources leak about 1.2 uA at 125 C, so the loop settles
+with fb 84 ps early and the in-lock charge is dominated by the leak. Both
+misses are open rows in `signoff/pending`.
+
+The second table gives block figures that the loop rests on, from the
+standalone loop run at each corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band chosen at vdd/2 for N = 28 | 21 | 7 | 53 |
+| lock voltage | 0.357 V | 0.329 V | 0.371 V |
+| Kvco at the lock voltage | 3.55 GHz/V | 3.70 GHz/V | 3.44 GHz/V |
+| calref vhi - vlo | 99.1 mV | 129.1 mV | 81.3 mV |
+| trim code | 11 | 8 | 14 |
+| Icp at the lock voltage | 72.8 uA | 58.6 uA | 93.0 uA |
+| divider delay, clock to fb at N = 28 | 85.6 ps | 118.3 ps | 63.7 ps |
+
+The reference spur, the random mismatch, every model row and every logic row
+are not measured yet, because their benches, the model and the logic are not
+built. `signoff/pending` lists each with its reason. The datasheet sections
+in `doc/` give the block figures with the run behind each.
+
 
 ## 2. Commands
 
@@ -47,7 +98,8 @@ rules and run the measurement tests:
     make test
 
 `make lock-full` runs the whole transistor loop from the phase step at the
-typical corner. It is not part of CI (section 4.3 of `doc/loop.rst`).
+typical corner. It is not part of CI, and its record is in section 1.5 of
+`doc/loop.rst`.
 
 ## 3. Tools
 
