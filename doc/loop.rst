@@ -96,7 +96,9 @@ leak at 125 C, which sets both misses (section 1.6 of the design failures).
 
 The loop bench takes about 31 minutes at one corner on two cores: about 4
 minutes of block runs, then the settling deck (11 to 20 minutes) and the
-in-lock run (about 25 minutes) side by side.
+in-lock run (about 25 minutes) side by side. A whole CI run (``.ci/run`` on
+a clean clone, 8 cores) took 42 minutes, of which sign-off took 41, over the
+30 minutes that CI aims at.
 
 1.5 Full transistor lock
 ========================
@@ -106,4 +108,26 @@ at tt, started in lock as in section 1.3, for 600 ns after the PFD is
 enabled. The run streams an ASCII rawfile, and ``loop.py --read-full``
 reports the phase error of a run so far.
 
-FULL_RUN_RECORD
+The run was made once at tt, from the standalone netlists of this revision.
+It runs at about 27 s of CPU for each nanosecond, so the whole 606 ns take
+about 4.5 hours on one core. It was stopped unfinished at 314 ns, 268 ns
+after the step, after 139 minutes, so the rows were not judged on it. The
+following table gives fb - ref at the first reference edge after each mark
+(``loop.py --read-full`` on that run).
+
+===================  ==================
+After the step       fb - ref
+===================  ==================
+0 ns                 510.8 ps
+50 ns                -71.6 ps
+100 ns               -43.4 ps
+150 ns               -18.2 ps
+200 ns               -7.8 ps
+250 ns               -4.7 ps
+===================  ==================
+
+The transistor loop follows the settling deck closely. Its first
+undershoot is -75 ps against about -90 ps, and at 250 ns it is within
+10 ps, where the settling deck ends at -4.7 ps. Before the step the
+transistor loop sat 16 to 18 ps late, still drifting from its start, which
+the settling deck does not show.

@@ -47,8 +47,8 @@ model.
 | lock_count_tt | count_error | 0 | 0 | tt | loop in-lock run, transistors, sign-off |
 | lock_correction_tt | correction_ratio | 0.5 to 2 | 1.20 | tt | loop in-lock run, transistors, sign-off |
 | power | power_mw | at most 12 mW | 0.98 mW | tt | loop in-lock run, transistors, sign-off |
-| divider_count (own row) | count_error | 0 | 0 | tt, ss, ff | divider, standalone runs of the bench |
-| divider_count_fast (own row) | count_error_fast | 0 | 0 | tt, ss, ff | divider, standalone runs of the bench |
+| divider_count (own row) | count_error | 0 | 0 | tt, ss, ff | divider, sign-off |
+| divider_count_fast (own row) | count_error_fast | 0 | 0 | tt, ss, ff | divider, sign-off |
 
 The rows lock, lock_frequency, lock_count and lock_correction hold at every
 corner. Their figures come from the loop bench (standalone runs at ss and ff
@@ -98,8 +98,8 @@ rules and run the measurement tests:
     make test
 
 `make lock-full` runs the whole transistor loop from the phase step at the
-typical corner. It is not part of CI, and its record is in section 1.5 of
-`doc/loop.rst`.
+typical corner. It is not part of CI, and its record is in the closed-loop
+datasheet section (Closed loop, section 1.5).
 
 ## 3. Tools
 
