@@ -101,7 +101,7 @@ ff     32.6             10.3            0.1       0.004
 
 The sign was correct at every corner for ref leading and fb leading by
 20 ps, 100 ps and 1 ns, and the net pulse (up width minus dn width) was
-within 1.5 ps of the lead at 20 ps and within 3 ps at 1 ns. With en low, up
+within 1.5 ps of the input offset at 20 ps and within 3 ps at 1 ns. With en low, up
 and dn stayed at 0 V while both inputs toggled.
 
 The reset delay moves by a factor of 1.9 from ff to ss, as every gate delay

@@ -517,24 +517,41 @@ def test_supply_garbled_input_raises():
 
 # ---------------------------------------------------------- ASCII rawfile ---
 
-RAW = CASES / "raw_probe.raw"
+def _raw_text():
+    """ASCII rawfile as ngspice writes it: v(a) ramps 0 to 0.7 V over 0 to 1 ns,
+    holds, and falls back over 2 to 3 ns, so it crosses 0.35 V at 0.5 and 2.5 ns."""
+    times = np.linspace(0, 3e-9, 25)
+    ramp = np.interp(times, [0, 1e-9, 2e-9, 3e-9], [0, 0.7, 0.7, 0])
+    lines = ["Title: raw probe", "Plotname: Transient Analysis", "Flags: real",
+             "No. Variables: 3", f"No. Points: {len(times)}", "Variables:",
+             "\t0\ttime\ttime", "\t1\tv(a)\tvoltage", "\t2\tv(b)\tvoltage", "Values:"]
+    for k, (time, value) in enumerate(zip(times, ramp)):
+        lines += [f"{k}\t\t{time:.15e}", f"\t{value:.15e}", f"\t{0.9 * value:.15e}"]
+    return "\n".join(lines) + "\n"
 
 
-def test_raw_ramp_crosses_at_half_nanosecond():
-    vectors = read_raw_ascii(RAW, ["a", "v(b)"])
+@pytest.fixture
+def raw_file(tmp_path):
+    path = tmp_path / "probe.raw"
+    path.write_text(_raw_text())
+    return path
+
+
+def test_raw_ramp_crosses_at_half_nanosecond(raw_file):
+    vectors = read_raw_ascii(raw_file, ["a", "v(b)"])
     t, v = vectors["a"]
     assert edge_times(t, v, 0.35, "rise") == pytest.approx([0.5e-9], abs=1e-12)
     assert edge_times(t, v, 0.35, "fall") == pytest.approx([2.5e-9], abs=1e-12)
     assert vectors["v(b)"][1].max() < 0.7
 
 
-def test_raw_cut_point_only_with_partial(tmp_path):
-    text = RAW.read_text()
+def test_raw_cut_point_only_with_partial(tmp_path, raw_file):
+    text = raw_file.read_text()
     cut = tmp_path / "cut.raw"
     cut.write_text(text[:text.rstrip().rfind("\n")])
     with pytest.raises(MeasureError):
         read_raw_ascii(cut, ["a"])
-    whole = read_raw_ascii(RAW, ["a"])["a"][0]
+    whole = read_raw_ascii(raw_file, ["a"])["a"][0]
     part = read_raw_ascii(cut, ["a"], partial=True)["a"][0]
     assert len(part) == len(whole) - 1
 
@@ -542,18 +559,18 @@ def test_raw_cut_point_only_with_partial(tmp_path):
 @pytest.mark.parametrize("change", [
     lambda text: text.replace("Values:", "Numbers:"),
     lambda text: text.replace("\t1\tv(a)\tvoltage", "\t1"),
-    lambda text: text.replace("2.100000000000000e-04", "seven", 1),
+    lambda text: text.replace("\t8.749999999999999e-02", "\tseven", 1),
     lambda text: text.replace("\n1\t", "\n5\t", 1),
 ])
-def test_raw_garbled_fails(tmp_path, change):
+def test_raw_garbled_fails(tmp_path, raw_file, change):
     bad = tmp_path / "bad.raw"
-    bad.write_text(change(RAW.read_text()))
+    bad.write_text(change(raw_file.read_text()))
     with pytest.raises(MeasureError):
         read_raw_ascii(bad, ["a"])
 
 
-def test_raw_missing_file_or_vector_fails(tmp_path):
+def test_raw_missing_file_or_vector_fails(tmp_path, raw_file):
     with pytest.raises(MeasureError):
         read_raw_ascii(tmp_path / "none.raw", ["a"])
     with pytest.raises(MeasureError):
-        read_raw_ascii(RAW, ["c"])
+        read_raw_ascii(raw_file, ["c"])
