@@ -31,10 +31,9 @@ Rows that are not met, and every part of the specification that is not
 built, are listed in `signoff/pending`.
 
 The first table gives the figures of the locked rows. "sign-off" is the
-run `signoff run signoff/pll.toml` of this revision, "loop tt" the
-standalone run `python3 benches/loop.py --corner tt`. Every figure comes
-from the schematic netlists (xschem leaves with wire loads), none from the
-model.
+run `signoff run signoff/pll.toml` of this revision, made by `.ci/run` on a
+clean clone. Every figure comes from the schematic netlists (xschem leaves
+with wire loads), none from the model.
 
 | Row | Figure | Limit | Worst | Corner | Bench and run |
 |---|---|---|---|---|---|
@@ -50,9 +49,9 @@ model.
 | divider_count (own row) | count_error | 0 | 0 | tt, ss, ff | divider, sign-off |
 | divider_count_fast (own row) | count_error_fast | 0 | 0 | tt, ss, ff | divider, sign-off |
 
-The rows lock, lock_frequency, lock_count and lock_correction hold at every
-corner. Their figures come from the loop bench (standalone runs at ss and ff
-of this revision, and the sign-off run for the settling figures).
+The rows lock, lock_frequency, lock_count and lock_correction apply at
+every corner. The next table gives their figures at each corner, from the
+same sign-off run of the loop bench.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -66,8 +65,8 @@ At ss the off pump sources leak about 1.2 uA at 125 C, so the loop settles
 with fb 84 ps early and the in-lock charge is dominated by the leak. Both
 misses are open rows in `signoff/pending`.
 
-The second table gives block figures that the loop rests on, from the
-standalone loop run at each corner.
+The last table gives block figures that the loop rests on, printed by the
+loop bench at each corner in the same run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
