@@ -8,7 +8,7 @@ LEAVES  := $(basename $(notdir $(wildcard circuits/leaves/*.sch)))
 LEVELS  := $(filter-out circuits/wires.spice,$(wildcard circuits/*.spice))
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists lint test lock-tt lock-full plots clean
+.PHONY: all netlists lint device-lists test lock-tt lock-full plots clean
 
 all: netlists lint
 
@@ -25,6 +25,13 @@ build/netlist/%.spice: circuits/leaves/%.sch $(wildcard xschem/devices/*.sym) xs
 
 lint: $(NETLIST)
 	$(PYTHON) tools/netlist_rules.py $(NETLIST) $(LEVELS)
+
+# -------------------------------------------------------- device lists ---
+# The lists in tests/cases/devices are the reference that test_sheets.py
+# holds every sheet to. Renew them only for a change of circuit.
+
+device-lists: $(NETLIST)
+	$(PYTHON) tools/devices.py --out tests/cases/devices $(NETLIST)
 
 # --------------------------------------------------------------- tests ---
 
