@@ -21,5 +21,6 @@ B 5 17.5 -32.5 22.5 -27.5 {name=d dir=inout}
 B 5 -22.5 -2.5 -17.5 2.5 {name=g dir=in}
 B 5 17.5 27.5 22.5 32.5 {name=s dir=inout}
 B 5 17.5 -2.5 22.5 2.5 {name=b dir=in}
-T {@name @model} 25 -15 0 0 0.2 0.2 {}
-T {nfin=@nfin} 25 5 0 0 0.2 0.2 {}
+T {@name} 25 -32 0 0 0.2 0.2 {}
+T {@model} 25 6 0 0 0.15 0.15 {}
+T {l=@l nfin=@nfin} 25 16 0 0 0.15 0.15 {}
