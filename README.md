@@ -118,6 +118,6 @@ failure is on the pending list, and is not a sign-off.
 | xschem | device symbols and the xschemrc |
 | benches | benches and the measurement code |
 | tests | measurement tests and their cases |
-| tools | netlist rules and schematic drawing scripts |
+| tools | netlist rules, device lists and plots |
 | signoff | sign-off configuration, locked limits and the pending list |
 | doc | datasheet sections, design review, design failures |
