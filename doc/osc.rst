@@ -10,16 +10,16 @@
 ==========
 
 The oscillator is a ring of three ``osc_stage`` cells. Each stage is an
-inverter whose pull-down is split in two. One NMOS (N2) goes straight to vss
-and carries most of the fall current. A second NMOS (N3) goes to vss through
+inverter whose pull-down is split in two. One NMOS (NNFAST) goes straight to vss
+and carries most of the fall current. A second NMOS (NNSTARVED) goes to vss through
 the starving devices, so vctrl moves only part of the fall current and the
 ring is lightly starved. The pull-up is not starved.
 
-The starving devices are an SLVT NMOS (N4) with a 500 Ohm source resistor
-(R1) and a small RVT NMOS (N5) in parallel. N4 stays on across the whole
-0.2 to 0.5 V control range and R1 flattens its gain near threshold. The ring's
-own frequency gain falls as the starved branch gets stronger, and N5, whose
-gain rises above 0.35 V, offsets part of that fall. Note that R1 carries
+The starving devices are an SLVT NMOS (NNSTARVE) with a 500 Ohm source resistor
+(RDEGEN) and a small RVT NMOS (NNBOOST) in parallel. NNSTARVE stays on across the whole
+0.2 to 0.5 V control range and RDEGEN flattens its gain near threshold. The ring's
+own frequency gain falls as the starved branch gets stronger, and NNBOOST, whose
+gain rises above 0.35 V, offsets part of that fall. Note that RDEGEN carries
 rscale, so the gain moves with the resistor spread in the same direction as
 the filter resistor.
 
@@ -57,14 +57,14 @@ The device sizes of one stage and of the buffer are given in the table.
 ========= ============= ======== ======== =========================================
 Device    Model         l        nfin     Role
 ========= ============= ======== ======== =========================================
-N1        pmos_rvt      40n      96       pull-up
-N2        nmos_rvt      40n      56       unstarved pull-down
-N3        nmos_rvt      40n      96       starved pull-down
-N4        nmos_slvt     20n      32       starving device, degenerated
-R1        resistor      500 Ohm  -        degeneration of N4
-N5        nmos_rvt      20n      8        starving device, gain at high vctrl
-C1-C63    capacitor     1.8 fF   -        band unit
-N6-N68    nmos_rvt      20n      6        band unit switch
+NPUP      pmos_rvt      40n      96       pull-up
+NNFAST    nmos_rvt      40n      56       unstarved pull-down
+NNSTARVED nmos_rvt      40n      96       starved pull-down
+NNSTARVE  nmos_slvt     20n      32       starving device, degenerated
+RDEGEN    resistor      500 Ohm  -        degeneration of NNSTARVE
+NNBOOST   nmos_rvt      20n      8        starving device, gain at high vctrl
+CUNIT1-63 capacitor     1.8 fF   -        band unit
+NSWITCH*  nmos_rvt      20n      6        band unit switch
 outbuf    rvt inverter  20n      4/16/64  three stages, NMOS and PMOS alike
 ========= ============= ======== ======== =========================================
 

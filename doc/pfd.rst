@@ -198,7 +198,7 @@ settle wait.
 4.1 Design
 ----------
 
-R1 (7.0 kOhm) in series with C1 (10 pF), and C2 (0.5 pF), go from vctrl to
+RZERO (R, 7.0 kOhm) in series with CZERO (C1, 10 pF), and CPOLE (C2, 0.5 pF), go from vctrl to
 vss. The calibration gate is an lvt pass gate of 32 fins a device. Its on-
 resistance over 0.25 to 0.45 V is 0.22 to 0.31 kOhm at tt, 0.31 to 0.45 kOhm
 at ss and 0.15 to 0.20 kOhm at ff. When the gate is off, both devices see a
