@@ -1,0 +1,135 @@
+// ----------------------------------------------------------------------------
+// tb_reset.sv   Reset test: no unknown output on any cycle
+// ----------------------------------------------------------------------------
+
+`timescale 1ps / 1ps
+
+module tb_reset;
+
+    localparam int REF_HALF = 2000;
+    localparam int CYCLES   = 12000;
+
+    logic       ref_clk = 1'b0;
+    logic       rst_n;
+    logic       fb      = 1'b0;
+    logic [3:0] addr    = 4'd0;
+    logic [7:0] wdata   = 8'd0;
+    logic       we      = 1'b0;
+    logic       re      = 1'b0;
+
+    logic [7:0] rdata;
+    logic [5:0] band;
+    logic [4:0] trim;
+    logic       cal_en;
+    logic [1:0] cal_sel;
+    logic       pfd_en;
+    logic       p_sel;
+    logic [2:0] s;
+
+    int unknown_cycles = 0;
+    int checked_cycles = 0;
+    int seed           = 7;
+
+    pll_ctrl dut (.*);
+
+    // ----------------------------------------------------------- clocks ---
+    // fb runs near 430 MHz, an unrelated rate, so its edges fall on every
+    // phase of ref.
+
+    always #REF_HALF ref_clk = !ref_clk;
+    always #1163 fb = !fb;
+
+    // ------------------------------------------------------------ check ---
+
+    logic [26:0] outputs;
+    logic        outputs_unknown;
+
+    assign outputs         = {rdata, band, trim, cal_en, cal_sel, pfd_en, p_sel, s};
+    assign outputs_unknown = ^outputs === 1'bx;
+
+    always @(ref_clk) begin
+        #1;
+        checked_cycles++;
+        if (outputs_unknown) begin
+            unknown_cycles++;
+            if (unknown_cycles <= 10)
+                $display("reset test: unknown output at %0t ps: rdata %b band %b trim %b cal_en %b cal_sel %b pfd_en %b p_sel %b s %b",
+                         $time, rdata, band, trim, cal_en, cal_sel, pfd_en, p_sel, s);
+        end
+    end
+
+    // -------------------------------------------------------- stimulus ---
+    // Bus traffic covers every address, a calibration start, manual mode
+    // and a second reset in the middle of a calibration.
+
+    task automatic bus_write(input logic [3:0] address, input logic [7:0] data);
+        @(negedge ref_clk);
+        addr  = address;
+        wdata = data;
+        we    = 1'b1;
+        @(negedge ref_clk);
+        we    = 1'b0;
+    endtask
+
+    task automatic bus_read(input logic [3:0] address);
+        @(negedge ref_clk);
+        addr = address;
+        re   = 1'b1;
+        @(negedge ref_clk);
+        re   = 1'b0;
+    endtask
+
+    // Reset is asserted by an edge at time zero, as a power-on reset
+    // would be, so that every asynchronous reset takes effect.
+    initial begin
+        rst_n = 1'b0;
+        #1;
+        if (outputs_unknown) begin
+            unknown_cycles++;
+            $display("reset test: unknown output while reset is asserted");
+        end
+        repeat (4) @(posedge ref_clk);
+        #700 rst_n = 1'b1;
+
+        for (int address = 0; address < 16; address++)
+            bus_read(4'(address));
+        bus_write(4'h4, 8'd32);
+        bus_write(4'h5, 8'd0);
+        bus_write(4'h3, 8'h86);
+        bus_write(4'h0, 8'd30);
+        repeat (400) @(posedge ref_clk);
+
+        rst_n = 1'b0;
+        repeat (3) @(posedge ref_clk);
+        #900 rst_n = 1'b1;
+
+        bus_write(4'h4, 8'd16);
+        bus_write(4'h5, 8'd0);
+        bus_write(4'h3, 8'h65);
+        bus_write(4'h8, 8'h01);
+        for (int cycle = 0; cycle < 3000; cycle++) begin
+            bus_read(4'($urandom(seed) % 16));
+            if (!dut.u_sequencer.busy)
+                break;
+        end
+
+        bus_write(4'h6, 8'd40);
+        bus_write(4'h7, 8'd12);
+        bus_write(4'h8, 8'h06);
+        bus_write(4'h0, 8'd25);
+        repeat (600) @(posedge ref_clk);
+        bus_write(4'h8, 8'h00);
+        bus_write(4'h0, 8'd99);
+        for (int address = 0; address < 16; address++)
+            bus_read(4'(address));
+
+        while (checked_cycles < 2 * CYCLES)
+            @(posedge ref_clk);
+        $display("reset test: %0d half cycles checked, %0d with an unknown output", checked_cycles, unknown_cycles);
+        if (unknown_cycles != 0)
+            $fatal(1, "reset test: FAIL");
+        $display("reset test: PASS");
+        $finish;
+    end
+
+endmodule
