@@ -8,7 +8,7 @@ LEAVES  := $(basename $(notdir $(wildcard circuits/leaves/*.sch)))
 LEVELS  := $(filter-out circuits/wires.spice,$(wildcard circuits/*.spice))
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists lint test lock-tt lock-full plots clean
+.PHONY: all netlists lint test lock-tt lock-full plots clean fw reset-test logic
 
 all: netlists lint
 
@@ -41,6 +41,27 @@ lock-full: all
 
 clean:
 	rm -rf build
+
+# --------------------------------------------------------------- logic ---
+# The logic bench needs cocotb, which .ci/run installs into build/venv.
+
+CC      ?= gcc
+RTL     := $(addprefix rtl/,pll_ctrl.sv regs.sv sequencer.sv band_search.sv \
+           pump_trim.sv freq_counter.sv lock_detect.sv)
+
+fw: build/fw/libpllfw.so
+
+build/fw/libpllfw.so: fw/pll_fw.c fw/pll_fw.h
+	@mkdir -p $(@D)
+	$(CC) -O2 -fPIC -shared -std=c11 -Wall -Wextra -Werror -o $@ fw/pll_fw.c
+
+reset-test: $(RTL) tb/tb_reset.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/tb_reset.vvp -s tb_reset tb/tb_reset.sv $(RTL)
+	vvp -n build/logic/tb_reset.vvp
+
+logic: fw
+	$(PYTHON) benches/logic.py
 
 # --------------------------------------------------------------- plots ---
 # Needs matplotlib. The transient plot reads the settling deck of the last

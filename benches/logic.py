@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# logic.py   Logic bench: reset test and cocotb bench of pll_ctrl
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT     = Path(__file__).resolve().parents[1]
+RTL      = ["pll_ctrl", "regs", "sequencer", "band_search", "pump_trim", "freq_counter", "lock_detect"]
+SOURCES  = [ROOT / "rtl" / f"{name}.sv" for name in RTL]
+FIRMWARE = ROOT / "build" / "fw" / "libpllfw.so"
+CORNERS  = ("tt", "ss", "ff")
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------ reset test ---
+
+def run_reset_test(out):
+    """Compile and run the Icarus reset test; returns its failure count."""
+    image = out / "tb_reset.vvp"
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", "tb_reset",
+               str(ROOT / "tb" / "tb_reset.sv"), *map(str, SOURCES)]
+    subprocess.run(command, check=True)
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    (out / "reset.log").write_text(run.stdout + run.stderr)
+    return reset_failures(run.stdout + run.stderr, run.returncode)
+
+
+def reset_failures(log, returncode):
+    """1 for a failed reset test, 0 for a pass; anything else cannot be judged."""
+    if "reset test: PASS" in log and returncode == 0:
+        return 0
+    if "reset test: FAIL" in log:
+        return 1
+    raise BenchError(f"reset test ended without a verdict (exit {returncode})")
+
+
+# ---------------------------------------------------------- cocotb bench ---
+
+def run_cocotb(out, testcase=None):
+    from cocotb_tools.runner import get_runner
+
+    checks = out / "checks.jsonl"
+    checks.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=[ROOT / "tb" / "tb_logic.sv", *SOURCES], hdl_toplevel="tb_logic",
+                 build_dir=out / "sim", build_args=["-g2012"], timescale=("1ps", "1ps"),
+                 always=True, log_file=out / "build.log")
+    environment = {
+        "LOGIC_ROOT":     str(ROOT),
+        "LOGIC_CHECKS":   str(checks),
+        "LOGIC_FIRMWARE": str(FIRMWARE),
+    }
+
+    # The runner hands this process's sys.path to the simulator's Python.
+    sys.path.insert(0, str(ROOT / "tb"))
+    results = runner.test(test_module="test_logic", hdl_toplevel="tb_logic", build_dir=out / "sim",
+                          test_dir=out / "sim", extra_env=environment, test_filter=testcase,
+                          results_xml=str(out / "results.xml"), seed=1, log_file=out / "sim.log")
+    return read_results(Path(results), checks)
+
+
+def read_results(results_xml, checks):
+    """Failed checks, plus every test that ended in an error before its checks ran."""
+    if not results_xml.exists():
+        raise BenchError(f"{results_xml} is missing")
+    if not checks.exists():
+        raise BenchError(f"{checks} is missing")
+    tests = ElementTree.parse(results_xml).getroot().iter("testcase")
+    records = [json.loads(line) for line in checks.read_text().splitlines() if line.strip()]
+    if not records:
+        raise BenchError("the cocotb bench recorded no check")
+    for record in records:
+        if set(record) != {"case", "check", "pass", "detail"} or not isinstance(record["pass"], bool):
+            raise BenchError(f"garbled check record {record}")
+    failed = [record for record in records if not record["pass"]]
+    errors = []
+    for test in tests:
+        if test.find("failure") is not None or test.find("error") is not None:
+            errors.append(test.get("name"))
+    ran = [test for test in ElementTree.parse(results_xml).getroot().iter("testcase")]
+    if not ran:
+        raise BenchError("results hold no test")
+    return failed, errors, records
+
+
+# ----------------------------------------------------------------- main ---
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "logic")
+    parser.add_argument("--testcase", help="run only the cocotb tests that match this expression")
+    arguments = parser.parse_args()
+    out = arguments.out.resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    started = time.process_time()
+
+    try:
+        for corner in CORNERS:
+            if not (ROOT / "tests" / "cases" / f"model_{corner}.json").exists():
+                raise BenchError(f"tests/cases/model_{corner}.json is missing")
+        subprocess.run(["make", "-s", "-C", str(ROOT), "fw"], check=True)
+        reset = run_reset_test(out)
+        failed, errors, records = run_cocotb(out, arguments.testcase)
+    except (BenchError, subprocess.SubprocessError, OSError, ImportError, ElementTree.ParseError,
+            json.JSONDecodeError) as error:
+        print(f"logic: cannot run: {error}")
+        return 2
+
+    children = os.times()
+    cpu = time.process_time() - started + children.children_user + children.children_system
+    print(f"logic: reset test {'FAIL' if reset else 'PASS'}")
+    for record in failed:
+        print(f"logic: FAIL {record['case']}: {record['check']} ({record['detail']})")
+    for name in errors:
+        print(f"logic: ERROR in test {name}")
+    print(f"logic: {len(records)} checks, {len(failed)} failed, {len(errors)} tests ended in an error")
+    print(f"logic: {cpu / 60:.2f} CPU-minutes")
+    print(f"failures = {reset + len(failed) + len(errors)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
