@@ -100,6 +100,16 @@ class Loop:
         self._jitter = self._ref_noise()
         self.time = self._nominal + self._jitter
 
+    def align(self, offset=0.0):
+        """Place the next fb edge offset after the current reference edge, as in lock."""
+        self._band = int(self.band)
+        self._freq_offset = float(self.freq_offset)
+        self._n = self._n_next = int(self.n)
+        frequency, _ = self._frequency(self.vctrl)
+        self._phase = frequency * (self.params.divider_delay - offset)
+        self._target = float(self._n)
+        self._fb_pending = [self.time + offset]
+
     def _ref_noise(self):
         sigma = self.params.ref_jitter
         return float(self.rng.normal(0.0, sigma)) if sigma > 0 else 0.0

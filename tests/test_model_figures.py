@@ -1,0 +1,159 @@
+# ----------------------------------------------------------------------------
+# test_model_figures.py   Linear loop, lock, steps and limit margins
+# ----------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from model_plan import plan_params
+from model.figures import (figure_pct, least_margin, lock_run, step_errors,
+                           worst_high, worst_low)
+from model.linear import integrate_jitter, margins, open_loop, transfers
+
+TREF = 4e-9
+PLAN = dict(icp=100e-6, kvco=2.5e9, n=28, r=7e3, c1=10e-12, c2=0.5e-12, tref=TREF)
+
+
+# ---------------------------------------------------------------- linear ---
+
+def test_plan_crossover_and_margin():
+    fc, pm = margins(**PLAN)
+    assert fc == pytest.approx(9.55e6, rel=0.01)
+    assert pm == pytest.approx(58.4, abs=0.3)
+
+
+def test_crossover_follows_icp_r_kvco_over_n():
+    fc, _ = margins(**PLAN)
+    doubled, _ = margins(**(PLAN | {"icp": 200e-6}))
+    assert doubled / fc == pytest.approx(2.0, rel=0.08)
+    halved, _ = margins(**(PLAN | {"n": 56}))
+    assert fc / halved == pytest.approx(2.0, rel=0.08)
+
+
+def test_delay_costs_margin():
+    _, with_delay = margins(**PLAN)
+    _, without = margins(**(PLAN | {"tref": 0.0}))
+    fc, _ = margins(**PLAN)
+    assert without - with_delay == pytest.approx(math.degrees(math.pi * fc * TREF), rel=0.01)
+
+
+def test_small_c1_loses_margin():
+    _, pm = margins(**(PLAN | {"c1": 1e-12}))
+    assert pm < 50
+
+
+def test_gain_is_unity_at_crossover():
+    fc, pm = margins(**PLAN)
+    g = open_loop(fc, **PLAN)
+    assert abs(g) == pytest.approx(1.0, rel=1e-6)
+    assert 180 + math.degrees(np.angle(g)) == pytest.approx(pm, abs=1e-6)
+
+
+def test_transfers_at_the_band_ends():
+    h = transfers([1e3, 1e9], **PLAN)
+    assert abs(h["reference"][0]) == pytest.approx(28, rel=1e-3)
+    assert abs(h["reference"][1]) < 0.5
+    assert abs(h["ring"][0]) < 1e-3
+    assert abs(h["ring"][1]) == pytest.approx(1, rel=0.1)
+    assert abs(h["pump"][0]) == pytest.approx(28 * 2 * math.pi / 100e-6, rel=1e-3)
+
+
+def test_jitter_of_a_flat_phase_floor():
+    f = np.logspace(3, 9, 601)
+    psd = np.full_like(f, 2e-15)
+    expected = math.sqrt(2e-15 * (100e6 - 10e3)) / (2 * math.pi * 7e9)
+    assert integrate_jitter(f, psd, 7e9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_jitter_needs_the_band():
+    with pytest.raises(ValueError):
+        integrate_jitter(np.logspace(8.5, 9, 20), np.ones(20), 7e9)
+
+
+# --------------------------------------------------------------- margins ---
+
+@pytest.mark.parametrize("values", [[7.5, 12.0, 10.0], [10.0, 12.0, 7.5]])
+def test_least_margin_takes_the_low_side(values):
+    assert least_margin(values, 7, 13) == 7.5
+
+
+@pytest.mark.parametrize("values", [[7.9, 12.5], [12.5, 7.9]])
+def test_least_margin_takes_the_high_side(values):
+    assert least_margin(values, 7, 13) == 12.5
+
+
+@pytest.mark.parametrize("values", [[14.0, 6.5], [6.5, 14.0]])
+def test_least_margin_takes_the_worst_outside(values):
+    assert least_margin(values, 7, 13) == 14.0
+
+
+@pytest.mark.parametrize("values", [[0.31, 0.47, 0.22], [0.22, 0.47, 0.31]])
+def test_least_margin_of_control_voltage(values):
+    assert least_margin(values, 0.2, 0.5) == 0.22
+
+
+@pytest.mark.parametrize("values", [[1.2, 0.8], [0.8, 1.2]])
+def test_worst_in_both_orders(values):
+    assert worst_high(values) == 1.2
+    assert worst_low(values) == 0.8
+
+
+def test_margin_rejects_missing_values():
+    with pytest.raises(ValueError):
+        least_margin([], 7, 13)
+    with pytest.raises(ValueError):
+        worst_high([1.0, float("nan")])
+
+
+# ------------------------------------------------------------------ lock ---
+
+def test_lock_after_calibration():
+    result = lock_run(plan_params(), 28, 1170)
+    assert result["cal_fail"] == 0
+    assert result["vctrl"] == pytest.approx(0.35, abs=0.02)
+    assert 1.0e-6 < result["lock_time"] < 2.0e-6
+    assert result["bw"] == pytest.approx(9.55e6, rel=0.05)
+
+
+# ----------------------------------------------------------------- steps ---
+
+def test_phase_step_starts_late_and_undershoots():
+    e = step_errors(plan_params(), 21, 16, 0.35, 28, "phase")
+    assert len(e) == 60
+    assert e[0] == pytest.approx(0.5e-9, rel=0.03)
+    assert e.min() < -20e-12
+    assert abs(e[-1]) < 20e-12
+
+
+def test_frequency_step_lags_then_returns():
+    e = step_errors(plan_params(), 21, 16, 0.35, 28, "frequency")
+    assert 0 < e[0] < e[3]
+    assert e.max() == pytest.approx(e[np.argmax(e)])
+    assert e.max() > 30e-12
+    assert abs(e[-1]) < e.max() / 3
+
+
+def test_figure_pct_known_answer():
+    deck = np.array([100.0, -50.0, 10.0])
+    assert figure_pct(deck + [0, 20, 0], deck) == pytest.approx(20.0)
+    assert figure_pct(deck, deck) == 0.0
+
+
+def test_figure_pct_catches_gain_error():
+    # A loop with 1.5 times the gain must read far outside 20 %
+    params = plan_params()
+    deck = step_errors(params, 21, 16, 0.35, 28, "phase")
+    strong = step_errors(params, 21, 24, 0.35, 28, "phase")
+    assert figure_pct(strong, deck) > 10
+
+
+def test_figure_pct_rejects_bad_input():
+    with pytest.raises(ValueError):
+        figure_pct([1.0, 2.0], [1.0])
+    with pytest.raises(ValueError):
+        figure_pct([], [])
+    with pytest.raises(ValueError):
+        figure_pct([1.0], [0.0])
+    with pytest.raises(ValueError):
+        figure_pct([float("nan")], [1.0])
