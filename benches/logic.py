@@ -71,26 +71,24 @@ def run_cocotb(out, testcase=None):
 
 
 def read_results(results_xml, checks):
-    """Failed checks, plus every test that ended in an error before its checks ran."""
+    """Failed checks, and the tests that ended in an error or failure."""
     if not results_xml.exists():
         raise BenchError(f"{results_xml} is missing")
-    if not checks.exists():
-        raise BenchError(f"{checks} is missing")
-    tests = ElementTree.parse(results_xml).getroot().iter("testcase")
-    records = [json.loads(line) for line in checks.read_text().splitlines() if line.strip()]
-    if not records:
+    tests = list(ElementTree.parse(results_xml).getroot().iter("testcase"))
+    if not tests:
+        raise BenchError("the results hold no test")
+    errors = [test.get("name") for test in tests
+              if test.find("failure") is not None or test.find("error") is not None]
+
+    records = []
+    if checks.exists():
+        records = [json.loads(line) for line in checks.read_text().splitlines() if line.strip()]
+    if not records and not errors:
         raise BenchError("the cocotb bench recorded no check")
     for record in records:
         if set(record) != {"case", "check", "pass", "detail"} or not isinstance(record["pass"], bool):
             raise BenchError(f"garbled check record {record}")
     failed = [record for record in records if not record["pass"]]
-    errors = []
-    for test in tests:
-        if test.find("failure") is not None or test.find("error") is not None:
-            errors.append(test.get("name"))
-    ran = [test for test in ElementTree.parse(results_xml).getroot().iter("testcase")]
-    if not ran:
-        raise BenchError("results hold no test")
     return failed, errors, records
 
 

@@ -36,8 +36,8 @@ module band_search #(
     logic        pick_upper;
 
     // ------------------------------------------------------ neighbours ---
-    // Band 0 is the fastest. A count above the window means the ring is too
-    // fast, so the bit is kept and more capacitance is switched in.
+    // Band 0 is the fastest. A count of at least the window means the ring
+    // is not slow, so the bit is kept and more capacitance is switched in.
 
     assign error_lower = (count_lower > window) ? count_lower - window : window - count_lower;
     assign error_upper = (count_upper > window) ? count_upper - window : window - count_upper;
@@ -52,7 +52,7 @@ module band_search #(
     logic        wrong_fast;
     logic        wrong_slow;
 
-    assign kept         = (count > window) ? band : result;
+    assign kept         = (count >= window) ? band : result;
     assign chosen       = pick_upper ? lower_band + 6'd1 : lower_band;
     assign chosen_count = pick_upper ? count_upper : count_lower;
     assign chosen_error = pick_upper ? error_upper : error_lower;
@@ -134,7 +134,7 @@ module band_search #(
                 end
 
                 // Interior bands must land within half a band step of the
-                // window. End bands on the wrong side are judged later
+                // window. End bands on the wrong side are judged after trim,
                 // against the gain that dC measures.
                 DECIDE: begin
                     band        <= chosen;

@@ -62,7 +62,7 @@ module pll_ctrl #(
     logic [15:0] count_low;
     logic [15:0] count_high;
     logic [15:0] delta_count;
-    logic [7:0]  code;
+    logic [4:0]  code;
     logic [4:0]  trim_code;
     logic        fail_zero;
     logic        fail_high;
@@ -116,7 +116,7 @@ module pll_ctrl #(
         .band          (band),
         .trim          (trim),
         .delta_count   (delta_count),
-        .code          (code),
+        .code          ({3'd0, code}),
         .fail_reason   ({fail_final, fail_end, fail_clamp, fail_high, fail_zero})
     );
 
@@ -186,8 +186,10 @@ module pll_ctrl #(
         .start       (trim_start),
         .count_low   (count_low),
         .count_high  (count_high),
+        .count_final (count_final),
         .k           (k),
-        .window      (window),
+        .search_log2 (search_log2),
+        .trim_log2   (trim_log2),
         .end_fast    (end_fast),
         .end_slow    (end_slow),
         .done        (trim_done),

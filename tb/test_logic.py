@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import ctypes
+import importlib
 import json
 import os
 import sys
@@ -15,9 +16,11 @@ from cocotb.triggers import ClockCycles, FallingEdge
 ROOT = Path(os.environ["LOGIC_ROOT"])
 sys.path.insert(0, str(ROOT))
 
-import model.calibrate as model_calibrate  # noqa: E402
 from model.loop import Loop  # noqa: E402
 from model.params import Params  # noqa: E402
+
+# The package exports the function under the module's own name
+model_calibrate = importlib.import_module("model.calibrate")
 
 CHECKS   = Path(os.environ["LOGIC_CHECKS"])
 FIRMWARE = ctypes.CDLL(os.environ["LOGIC_FIRMWARE"])
@@ -260,19 +263,16 @@ class Bench:
     # ---------------------------------------------------------- checks ---
 
     def compare(self, state, reference, label=""):
-        """Band, code and cal_fail of the logic against the model's calibration."""
+        """Band, trim code and cal_fail of the logic against the model's calibration."""
         case = self.case + label
         logic_fail = bool(state.status & STATUS_FAIL)
-        detail = (f"logic band {state.band} code {state.code} dC {state.delta_count} "
+        detail = (f"logic band {state.band} trim {state.trim} dC {state.delta_count} "
                   f"cal_fail {int(logic_fail)} reason {state.fail_reason:#04x}, model band "
-                  f"{reference['band']} code {reference['code']} dC {reference['dC']} "
-                  f"cal_fail {int(bool(reference['cal_fail']))}")
+                  f"{reference['band']} trim {reference['code']} dC {reference['dC']} "
+                  f"cal_fail {int(bool(reference['cal_fail']))} {reference.get('reasons', '')}")
         check(case, "band", state.band == reference["band"], detail)
-        check(case, "code", state.code == min(int(reference["code"]), 255), detail)
+        check(case, "trim code", state.trim == int(reference["code"]), detail)
         check(case, "cal_fail", logic_fail == bool(reference["cal_fail"]), detail)
-        if not logic_fail:
-            clamped = min(max(int(reference["code"]), model_calibrate.TRIM_MIN), model_calibrate.TRIM_MAX)
-            check(case, "trim output", state.trim == clamped, f"trim {state.trim}")
 
     def final_checks(self):
         check(self.case, "no unknown output", self.unknown_cycles == 0,
