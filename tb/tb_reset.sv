@@ -32,6 +32,44 @@ module tb_reset;
 
     pll_ctrl dut (.*);
 
+    // --------------------------------------------------------- preset ---
+    // A second instance holds a manual preset from reset with an idle bus,
+    // as the co-simulation wrapper sets it.
+
+    logic [7:0] preset_rdata;
+    logic [5:0] preset_band;
+    logic [4:0] preset_trim;
+    logic       preset_cal_en;
+    logic [1:0] preset_cal_sel;
+    logic       preset_pfd_en;
+    logic       preset_p_sel;
+    logic [2:0] preset_s;
+    int         preset_errors = 0;
+
+    pll_ctrl #(
+        .N_RESET      (26),
+        .MANUAL_RESET (1'b1),
+        .BAND_RESET   (6'd21),
+        .TRIM_RESET   (5'd11),
+        .PFD_EN_RESET (1'b1)
+    ) preset (
+        .ref_clk (ref_clk),
+        .rst_n   (rst_n),
+        .fb      (fb),
+        .addr    (4'd0),
+        .wdata   (8'd0),
+        .we      (1'b0),
+        .re      (1'b0),
+        .rdata   (preset_rdata),
+        .band    (preset_band),
+        .trim    (preset_trim),
+        .cal_en  (preset_cal_en),
+        .cal_sel (preset_cal_sel),
+        .pfd_en  (preset_pfd_en),
+        .p_sel   (preset_p_sel),
+        .s       (preset_s)
+    );
+
     // ----------------------------------------------------------- clocks ---
     // fb runs near 430 MHz, an unrelated rate, so its edges fall on every
     // phase of ref.
@@ -44,12 +82,24 @@ module tb_reset;
     logic [26:0] outputs;
     logic        outputs_unknown;
 
+    logic [26:0] preset_outputs;
+    logic        preset_held;
+
     assign outputs         = {rdata, band, trim, cal_en, cal_sel, pfd_en, p_sel, s};
-    assign outputs_unknown = ^outputs === 1'bx;
+    assign preset_outputs  = {preset_rdata, preset_band, preset_trim, preset_cal_en,
+                              preset_cal_sel, preset_pfd_en, preset_p_sel, preset_s};
+    assign outputs_unknown = (^outputs === 1'bx) || (^preset_outputs === 1'bx);
+    assign preset_held     = preset_outputs === {8'd0, 6'd21, 5'd11, 1'b0, 2'b00, 1'b1, 1'b0, 3'd2};
 
     always @(ref_clk) begin
         #1;
         checked_cycles++;
+        if (!preset_held) begin
+            preset_errors++;
+            if (preset_errors <= 10)
+                $display("reset test: preset not held at %0t ps: band %b trim %b cal_en %b pfd_en %b",
+                         $time, preset_band, preset_trim, preset_cal_en, preset_pfd_en);
+        end
         if (outputs_unknown) begin
             unknown_cycles++;
             if (unknown_cycles <= 10)
@@ -88,6 +138,10 @@ module tb_reset;
             unknown_cycles++;
             $display("reset test: unknown output while reset is asserted");
         end
+        if (!preset_held) begin
+            preset_errors++;
+            $display("reset test: preset not held while reset is asserted");
+        end
         repeat (4) @(posedge ref_clk);
         #700 rst_n = 1'b1;
 
@@ -125,8 +179,9 @@ module tb_reset;
 
         while (checked_cycles < 2 * CYCLES)
             @(posedge ref_clk);
-        $display("reset test: %0d half cycles checked, %0d with an unknown output", checked_cycles, unknown_cycles);
-        if (unknown_cycles != 0)
+        $display("reset test: %0d half cycles checked, %0d with an unknown output, %0d without the preset",
+                 checked_cycles, unknown_cycles, preset_errors);
+        if (unknown_cycles != 0 || preset_errors != 0)
             $fatal(1, "reset test: FAIL");
         $display("reset test: PASS");
         $finish;
