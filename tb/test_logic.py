@@ -347,6 +347,8 @@ async def every_ratio(dut, corner, n):
     result = await bench.bring_up(bench.setup(n), state)
     reference = model_reference(bench.params, n)
     bench.compare(state, reference)
+    check(bench.case, "calibrates", result != CAL_FAIL and not state.status & STATUS_FAIL,
+          f"firmware {RESULT_NAMES.get(result, result)}, reason {state.fail_reason:#04x}")
     if reference["cal_fail"]:
         check(bench.case, "lock not claimed", not bench.lock_cycles, locked_detail(result, state, bench))
     else:
