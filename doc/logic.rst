@@ -1,0 +1,405 @@
+.. --------------------------------------------------------------------------
+.. logic.rst   Calibration and lock logic datasheet
+.. --------------------------------------------------------------------------
+
+================================
+1. Calibration and lock logic
+================================
+
+pll_ctrl picks the ring band and the pump trim code, closes the loop and
+watches lock. It is synthesisable SystemVerilog in ``rtl/``, one module a
+file: pll_ctrl (top), regs, sequencer, band_search, pump_trim, freq_counter
+and lock_detect. Its only functional clock is the 250 MHz reference. The
+feedback clock fb (up to 600 MHz during the band search) clocks nothing but
+a 4-bit counter, whose Gray code crosses into the reference domain through
+a two-flop synchroniser. The reference domain turns the Gray count back
+into binary and takes its difference each cycle, which gives the number of
+fb edges in that cycle (0 to 3). Every count window and the lock detector
+work on that per-cycle figure.
+
+Bring-up code in C (``fw/``) drives the register bus. The logic bench
+closes pll_ctrl and the C code around the edge-by-edge model of the loop
+at the model's tt, ss and ff parameter sets (section 1.9).
+
+1.1 Ports
+=========
+
+The ports of pll_ctrl are listed in the following table.
+
+===========  =====  =========  ==============================================
+Port         Width  Direction  Function
+===========  =====  =========  ==============================================
+ref_clk      1      in         250 MHz reference, the only functional clock
+rst_n        1      in         asynchronous reset, active low
+fb           1      in         divider output
+addr         4      in         register address
+wdata        8      in         write data, taken on a rising ref_clk with we
+we           1      in         write enable
+re           1      in         read enable, rdata is valid after the edge
+rdata        8      out        read data, registered
+band         6      out        ring band, 0 is the fastest
+trim         5      out        pump trim code
+cal_en       1      out        ties vctrl to vcal through the calibration gate
+cal_sel      2      out        calref tap: 00 vmid, 01 vlo, 10 vhi
+pfd_en       1      out        PFD enable, low holds the PFD in reset
+p_sel        1      out        program counter, 0 for P = 6, 1 for P = 7
+s            3      out        swallow count, N = 4P + S
+===========  =====  =========  ==============================================
+
+1.2 Parameters
+==============
+
+The parameters of pll_ctrl are listed in the following table. The manual
+presets serve the co-simulation of the in-lock transistor run, which sets
+them in its wrapper so that band, trim and pfd_en hold from the first edge.
+
+============  =======  ==================================================
+Parameter     Default  Function
+============  =======  ==================================================
+TRIM_MIN      6        lowest trim code that calibration may give
+TRIM_MAX      20       highest trim code that calibration may give
+N_RESET       28       reset value of N
+MANUAL_RESET  0        reset value of the manual bit
+BAND_RESET    32       reset value of the band register
+TRIM_RESET    16       reset value of the trim register
+PFD_EN_RESET  0        reset value of the manual pfd_en bit
+============  =======  ==================================================
+
+1.3 Registers
+=============
+
+The register map is given in the following table. Writing N starts
+calibration unless the manual bit is set. A value of N outside 24 to 32 is
+held at the nearer end. The window fields are log2 of the window length in
+reference cycles and are held at 14 or below, so that a count of three edges
+a cycle fits in 16 bits. K sets the trim code to round(K / dC) with dC
+counted in the trim window, so K must scale with that window.
+
+=======  ==========  ======  ========  ========================================
+Address  Name        Access  Reset     Contents
+=======  ==========  ======  ========  ========================================
+0x0      N           rw      28        divide ratio, 24 to 32
+0x1      K_LOW       rw      0x92      K bits 7 to 0
+0x2      K_HIGH      rw      0x04      K bits 15 to 8 (K = 1170)
+0x3      WINDOW      rw      0xB8      bits 3 to 0 search window (2^8 = 256),
+                                       bits 7 to 4 trim window (2^11 = 2048)
+0x4      SETTLE_LOW  rw      0x00      settle wait bits 7 to 0
+0x5      SETTLE_HI   rw      0x01      settle wait bits 15 to 8 (256 cycles)
+0x6      BAND        rw      32        band in manual mode and before the
+                                       first calibration
+0x7      TRIM        rw      16        trim in manual mode and before the
+                                       first calibration
+0x8      CONTROL     rw      0x00      bit 0 start (write 1, reads 0),
+                                       bit 1 manual, bit 2 pfd_en in manual
+0x9      STATUS      r       0x00      bit 0 lock, bit 1 loss of lock,
+                                       bit 2 cal_done, bit 3 cal_fail,
+                                       bit 4 busy
+0xA      BAND_OUT    r       32        band driven to the ring
+0xB      TRIM_OUT    r       16        trim driven to the pump
+0xC      DC_LOW      r       0         dC bits 7 to 0
+0xD      DC_HIGH     r       0         dC bits 15 to 8
+0xE      CODE        r       0         trim code before the clamp, 0 to 31
+0xF      FAIL        r       0x00      cal_fail reasons (section 1.5)
+=======  ==========  ======  ========  ========================================
+
+Loss of lock is sticky and is cleared when calibration starts. The reset
+values of BAND, TRIM and CONTROL come from the parameters of section 1.2.
+
+1.4 Calibration sequence
+========================
+
+Calibration runs with the loop open (pfd_en low, cal_en high) and follows
+the steps below. A write of N or of the start bit starts it from step 1 in
+any state, and opens the loop first.
+
+1. vcal is set to vmid and the settle wait runs (256 cycles at reset).
+2. Band search at vmid. Six trials set one bit each, from bit 5 down, and
+   count fb edges over the search window. A bit is kept when the count is
+   at least the window, because band 0 is the fastest and a higher band
+   switches more capacitance in.
+3. Neighbour compare. The result b and b + 1 are counted again (62 and 63
+   when b is 63), and the band whose count is nearer the window is kept. A
+   tie keeps the lower band.
+4. vcal is set to vlo, the settle wait runs, and the trim window is counted
+   (C_lo). The same is done at vhi (C_hi). dC = C_hi - C_lo, or 0 when C_hi
+   is not above C_lo.
+5. The code round(K / dC) is found by a 5-bit restoring division of
+   2K + dC by 2 dC, one quotient bit a cycle, and saturates at 31. The trim
+   output takes the code clamped to [TRIM_MIN, TRIM_MAX].
+6. The checks of section 1.5 are made. If any fails, cal_done and cal_fail
+   are set and the loop stays open with vcal at vmid.
+7. Close. vcal returns to vmid for one settle wait, then cal_en falls,
+   pfd_en rises and cal_done is set.
+
+Every count window starts 8 cycles after the band changes, because the
+synchroniser and the step register still hold about four cycles of edges
+from the previous band. A count of W reference cycles at N x fref reads W,
+so one count is 0.39 % at W = 256 and 0.05 % at W = 2048. With the reset
+values the sequence lasts about 7,250 reference cycles (29 us).
+
+1.5 Calibration checks
+======================
+
+cal_fail is set when any of the checks below fails. Each has its own bit
+in the FAIL register.
+
+===  ==========  ============================================================
+Bit  Name        Condition
+===  ==========  ============================================================
+0    zero        dC is 0
+1    high        63 dC < 2K, so the code would be above 31
+2    clamp       the code lies outside [TRIM_MIN, TRIM_MAX]
+3    end         an end band is on the wrong side and vctrl cannot make up
+                 the rest (below)
+4    final       away from the end bands, the final count is more than half
+                 a band step from the window
+===  ==========  ============================================================
+
+An end band is on the wrong side when band 63 still counts above the
+window or band 0 still counts below it. vctrl can then move 0.15 V from
+vmid, which is 3/2 of the 0.10 V between vlo and vhi, so the count it can
+make up in the search window is 3/2 dC scaled from the trim window. The
+check fails when 2 |C_final - W_search| W_trim > 3 dC W_search. Note that
+vmid is vdd/2, so at ss (0.3325 V) 0.15 V below vmid is 0.18 V, and a part
+forgiven at band 63 by a narrow margin can lock up to 18 mV below the
+0.2 V edge of the control range. The half-band rule takes the band step from
+the two counts of the neighbour compare.
+
+1.6 Lock detect
+===============
+
+Lock detect runs while pfd_en is high. It keeps the running difference of
+fb and ref counts, which is never cleared while it runs. Lock is asserted
+when the difference stays within 1 of its value at the start of a 256-cycle
+stretch, and is lost (and the sticky status bit set) as soon as it moves by
+2. A loop slipping at 2 % moves the difference by 2 in 100 cycles, so it
+can never be claimed as locked, and a slip after lock is seen within about
+100 cycles.
+
+1.7 Manual mode
+===============
+
+With the manual bit set, band, trim and pfd_en follow the BAND and TRIM
+registers and the pfd_en bit of CONTROL, cal_en is the inverse of that bit,
+vcal stays at vmid, and neither a write of N nor the start bit starts a
+calibration. N still sets p_sel and s.
+
+1.8 Bring-up code
+=================
+
+The C code in ``fw/`` is built by ``make fw`` with gcc (-O2 -fPIC -shared)
+into ``build/fw/libpllfw.so``. Every bus access goes through two function
+pointers in ``struct pll_bus`` (read, write), which the caller provides.
+Every wait polls STATUS and gives up after a number of polls, never after a
+time. The entry points are listed in the following table.
+
+====================  ======================================================
+Function              Action
+====================  ======================================================
+pll_configure         writes K, the windows, the settle wait and then N,
+                      which starts calibration
+pll_wait_calibration  polls until cal_done, reads band, trim, dC, code and
+                      the fail reasons
+pll_wait_lock         polls until lock or cal_fail
+pll_bring_up          pll_configure, then waits for calibration and lock
+pll_recalibrate       writes the start bit, then waits for calibration and
+                      lock
+pll_set_ratio         writes N, then waits for calibration and lock
+pll_supervise         polls STATUS and recalibrates on loss of lock, up to
+                      a set number of times
+pll_manual            writes BAND and TRIM and sets manual mode
+====================  ======================================================
+
+The functions return PLL_LOCKED (0), PLL_CAL_FAIL (1), PLL_TIMEOUT (2) or
+PLL_LOST (3).
+
+1.9 Logic bench
+===============
+
+The logic bench (``python3 benches/logic.py``, or ``make logic``) runs the
+Icarus reset test and then the cocotb bench on Icarus. It prints
+``failures = N``, the count of failed checks with the reset test and every
+test that ended in an error included, and exits non-zero when either part
+cannot run. It needs cocotb, which CI installs into ``build/venv``.
+
+The reset test (``tb/tb_reset.sv``, also ``make reset-test``) asserts reset
+by an edge at time zero, drives every input (fb at an unrelated 430 MHz,
+bus traffic on every address, a calibration, manual mode and a second reset
+during a calibration) and checks every output on both edges of ref for
+12,000 cycles. Any X or Z fails it. A second instance with the manual
+presets set by parameter must hold band 21, trim 11 and pfd_en high on
+every one of those checks.
+
+In the cocotb bench (``tb/test_logic.py`` around ``tb/tb_logic.sv``) ref
+is generated in the HDL. At every falling edge of ref the bench reads
+band, trim, cal_en, cal_sel, pfd_en, p_sel and s, hands them to
+``model.loop.Loop`` (N from p_sel and s), runs one reference period of the
+model and schedules the fb edges it returns after the next rising edge.
+The C library is loaded with ctypes and runs in a thread started with
+``bridge``. Its bus pointers are Python callbacks that call functions
+marked ``resume``, which drive the bus on falling edges of ref. In the
+installed cocotb (2.1) both decorators are in ``cocotb.task``. Every access
+waits 8 reference cycles first, as a processor's bus bridge would.
+
+Each band, trim code and cal_fail that the logic gives is compared with
+``model.calibrate.calibrate`` for the same parameter set, N, K and start
+voltage. A count window holds one edge more or less with the fb phase at
+its start, and the logic's windows start a few cycles later than the
+model's, so dC may differ by one count. The bench therefore requires dC
+within one count of the model's, the band and cal_fail exactly, and the
+trim code equal to the model's or, when dC differs, to the model's own
+division applied to the logic's dC.
+
+1.10 Cases and results
+======================
+
+The cases are listed in the following table. Every case starts the model
+at vctrl = 0 V unless it says otherwise, and every case also checks that no
+output is unknown and that s never exceeds 3 (P = 6) or 4 (P = 7).
+
+===========================  ====================================================
+Case                         Checks
+===========================  ====================================================
+every N, tt ss ff            N from 24 to 32 at each set: band, dC, trim code
+                             and cal_fail against the model, lock claimed with
+                             vctrl in 0.2 to 0.5 V (or, on cal_fail, never
+                             claimed), p_sel and s
+cannot calibrate             ss, N = 32, ring offset so that band 0 at vmid is
+                             30 % slow: cal_fail with the end-band reason, band
+                             0, loop left open, lock never claimed in 1,000
+                             further cycles, agreement with the model at the
+                             same offset
+end band correctable         ss, N = 32, band 0 at vmid 1.5 % slow: band 0
+                             without cal_fail, lock with vctrl in 0.2 to
+                             0.5 V, agreement with the model
+slip 2 %                     tt, N = 28, in lock, one fb edge in 50 dropped
+                             between the model and the logic: loss of lock
+                             within 150 cycles, no lock claimed for the next
+                             1,000 cycles of slip, then recalibration by
+                             pll_supervise once the slip ends, and lock
+dC zero                      tt, N = 28, calref held at vmid: cal_fail with
+                             the zero or high reason, lock never claimed
+N written in lock            tt, lock at N = 26, then N = 30 written: lock
+                             drops within 12 cycles of the call, calibration
+                             matches the model started from the vctrl of that
+                             moment, lock at 30
+reset mid calibration        tt, N = 27, reset 900 cycles into calibration:
+                             busy before it, every output at its reset value,
+                             no cal_done after it, then a full bring-up that
+                             matches the model and locks
+settle from ground, rail     ss, N = 28, model started at 0 V and at vdd:
+                             agreement with the model from that voltage and
+                             with the model started at vmid, lock
+trim clamp K 300, 2500,      tt, N = 28: code below TRIM_MIN, above TRIM_MAX,
+4000                         and above 31; cal_fail with the matching reason,
+                             agreement with the model, lock never claimed
+manual mode                  band, trim and pfd_en follow the registers, a
+                             write of N does not start calibration and sets
+                             p_sel and s
+===========================  ====================================================
+
+The results below come from the model, not from transistors. They were
+made by ``signoff sim signoff/pll.toml logic --corner tt``, which ran 39
+cocotb tests with 371 checks and the reset test, with 0 failures
+(``failures = 0``) in 3.57 CPU-minutes. The parameter sets in
+``tests/cases/model_*.json`` were typed from datasheet figures, not measured
+in block runs, so the bands and codes will move once ``make model-params``
+replaces them.
+
+The following table gives band, trim code and dC of the logic for every N,
+and vctrl of the model once lock was claimed. Every one of the 27 cases
+calibrated without cal_fail and locked, and every band and cal_fail equals
+the model's.
+
+====  ====================  ====================  ====================
+N     tt band, trim, dC     ss band, trim, dC     ff band, trim, dC
+====  ====================  ====================  ====================
+24    28, 11, 102           12, 9, 130            63, 14, 86
+25    26, 12, 101           11, 9, 128            63, 14, 83
+26    24, 12, 101           9, 9, 130             60, 14, 82
+27    22, 11, 102           8, 9, 130             56, 14, 82
+28    21, 12, 101           7, 9, 129             53, 14, 82
+29    19, 11, 103           6, 9, 130             50, 14, 82
+30    18, 11, 102           5, 9, 130             47, 14, 83
+31    17, 12, 100           4, 9, 131             44, 14, 82
+32    16, 12, 100           4, 9, 127             42, 14, 82
+====  ====================  ====================  ====================
+
+vctrl at lock lies between 0.330 and 0.374 V at tt, 0.307 and 0.371 V at ss
+and 0.271 and 0.376 V at ff. The lowest is ff at N = 24, where band 63 still
+counts above the window at vmid and the end-band rule lets vctrl make up
+the rest. At N = 24 and 25 at tt the logic counted dC one away from the
+model (102 against 101, 101 against 102) across the rounding point of
+K / dC = 11.5, so its trim code differs from the model's by one. Twelve of
+the 27 cases count dC one away from the model, and the other fifteen agree
+exactly.
+
+The special cases gave the figures in the following table (same run).
+
+=======================  ===================================================
+Case                     Result
+=======================  ===================================================
+cannot calibrate         ring offset -0.400, band 0, cal_fail with the end
+                         reason (FAIL = 0x08), as the model, no lock claimed
+end band correctable     ring offset -0.156, band 0, trim 9, no cal_fail,
+                         lock at vctrl = 0.370 V
+slip 2 %                 lock fell 109 cycles after the slip began, none
+                         claimed in 1,107 cycles of slip, lock after one
+                         recalibration
+dC zero                  dC = 0, FAIL = 0x07 (zero, high, clamp), no lock
+N written in lock        lock fell 10 cycles after the call, band 18, trim
+                         12 at N = 30 as the model, lock at 0.346 V
+reset mid calibration    outputs at reset values, no cal_done, then band 22,
+                         trim 11 as the model, lock at 0.331 V
+settle from ground       band 7, trim 9, the same as from vmid, lock
+settle from rail         band 7, trim 9, the same as from vmid, lock
+trim clamp K = 300       code 3, trim 6, FAIL = 0x04
+trim clamp K = 2500      code 25, trim 20, FAIL = 0x04
+trim clamp K = 4000      code 31, trim 20, FAIL = 0x06 (high, clamp)
+manual mode              band 21, trim 11, pfd_en high, no restart on N = 25
+=======================  ===================================================
+
+The planted fault ``tests/faults/search_reversed.patch`` reverses the
+comparison of the band search. Applied to a copy and run on the tt cases
+at N = 24 and 28 only (``benches/logic.py --testcase
+'every_ratio.*tt.*n=2[48]'``), it gave 10 failed checks of 20 (band 62,
+cal_fail with the final-count reason). The sign-off fault check, which runs
+the whole bench, was not run.
+
+1.11 Failures met
+=================
+
+**Reset test reported unknown outputs while reset was asserted.** rst_n
+was initialised low, so no negative edge reached the asynchronous resets
+and every flip-flop stayed X until the first clock. The test now asserts
+reset by an edge at time zero, as a power-on reset does.
+
+**Trim code one away from the model at tt, N = 25.** The logic counted
+dC = 101 and the model 102, and 1170 / 101.5 is 11.5, so the codes were 12
+and 11. A count window holds one edge more or less with the fb phase at its
+start, and the logic's windows start a few cycles after the model's because
+of the synchroniser. The bench now takes dC within one count and checks the
+code against the model's own division of the logic's dC (section 1.9).
+
+**Clamp case did not reach above TRIM_MAX.** K = 1800 gave code 18 at tt,
+because dC is 101 in the model's tt set against the 73 of the plan. The case
+uses K = 2500 (code 25).
+
+**The bench cost 4.1 CPU-minutes** when every bus access took one cycle,
+because the C code polled STATUS every other cycle through a thread
+switch. An 8-cycle wait before every access, and a slip case that no
+longer waits out a full lock time-out, brought the bench to 3.5
+CPU-minutes.
+
+**ctypes functions could not be bridged.** ``bridge`` needs a function
+with a qualified name, which a ctypes function pointer does not have, so
+every C entry point is wrapped in a Python function first.
+
+1.12 Open items
+==============
+
+The co-simulation wrapper for d_cosim, which sets the manual presets of
+section 1.2 for the in-lock transistor run, is not built. The presets were
+checked only in the reset test. The OpenROAD flow script of pll_ctrl is not
+built, so no slack or routing figure exists. Yosys (read_slang, synth)
+reads the RTL without a warning and Verilator lint reports one unused bit.
