@@ -254,8 +254,10 @@ division applied to the logic's dC.
 ======================
 
 The cases are listed in the following table. Every case starts the model
-at vctrl = 0 V unless it says otherwise, and every case also checks that no
-output is unknown and that s never exceeds 3 (P = 6) or 4 (P = 7).
+at vctrl = 0 V unless it says otherwise. Every case also checks that no
+output is unknown, that s never exceeds 3 (P = 6) or 4 (P = 7), and that
+the model never gives more than four fb edges in a period or an edge
+outside it.
 
 ===========================  ====================================================
 Case                         Checks

@@ -169,8 +169,8 @@ class Bench:
         self.lock_cycles = []
         self.unknown_cycles = 0
         self.divider_errors = 0
+        self.plan_errors = 0
         self.vctrl_at_lock = None
-        self.task = None
 
         # Every access waits BUS_WAIT cycles first, as a processor bus
         # bridge would, which also keeps the polling cost of the bench down.
@@ -194,8 +194,8 @@ class Bench:
 
         self.bus_read = bus_read
         self.bus_write = bus_write
-        self.read_callback = READ_FN(lambda address: bus_read(address))
-        self.write_callback = WRITE_FN(lambda address, data: bus_write(address, data))
+        self.read_callback = READ_FN(bus_read)
+        self.write_callback = WRITE_FN(bus_write)
         self.bus = Bus(self.read_callback, self.write_callback)
 
     # ------------------------------------------------------------ loop ---
@@ -208,7 +208,7 @@ class Bench:
         dut.rst_n.value = 0
         await ClockCycles(dut.ref_clk, 3)
         dut.rst_n.value = 1
-        self.task = cocotb.start_soon(self.run_model())
+        cocotb.start_soon(self.run_model())
 
     async def run_model(self):
         dut = self.dut
@@ -242,13 +242,14 @@ class Bench:
                 edges = edges[1:]
             self.cycles += 1
 
-            plan = min(len(edges), 4) << 64
-            for slot, edge in enumerate(edges[:4]):
-                plan |= int(round(edge * 1e12)) << 16 * slot
+            times = [int(round(edge * 1e12)) for edge in edges]
+            if len(times) > 4 or any(not 0 <= time <= 4000 for time in times):
+                self.plan_errors += 1
+                times = [min(max(time, 0), 4000) for time in times[:4]]
+            plan = len(times) << 64
+            for slot, time in enumerate(times):
+                plan |= time << 16 * slot
             dut.fb_plan.value = plan
-
-    def lock_claimed_since(self, cycle):
-        return any(lock_cycle >= cycle for lock_cycle in self.lock_cycles)
 
     # -------------------------------------------------------- firmware ---
 
@@ -303,6 +304,8 @@ class Bench:
     def final_checks(self):
         check(self.case, "no unknown output", self.unknown_cycles == 0,
               f"{self.unknown_cycles} cycles with an unknown output")
+        check(self.case, "fb edges in the period", self.plan_errors == 0,
+              f"{self.plan_errors} periods with more than 4 edges or an edge outside 0 to 4 ns")
         check(self.case, "divider code", self.divider_errors == 0,
               f"{self.divider_errors} cycles with s above 3 (P = 6) or 4 (P = 7)")
 
