@@ -99,7 +99,7 @@ Address  Name        Access  Reset     Contents
 0xC      DC_LOW      r       0         dC bits 7 to 0
 0xD      DC_HIGH     r       0         dC bits 15 to 8
 0xE      CODE        r       0         trim code before the clamp, 0 to 31
-0xF      FAIL        r       0x00      cal_fail reasons (section 1.5)
+0xF      FAIL        r       0x00      cal_fail reasons of the last calibration
 =======  ==========  ======  ========  ========================================
 
 Loss of lock is sticky and is cleared when calibration starts. The reset

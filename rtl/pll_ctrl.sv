@@ -111,7 +111,7 @@ module pll_ctrl #(
         .lock          (lock),
         .lost          (lost),
         .cal_done      (cal_done),
-        .cal_fail      (cal_fail),
+        .cal_fail      (cal_fail & cal_done),
         .busy          (busy),
         .band          (band),
         .trim          (trim),

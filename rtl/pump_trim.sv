@@ -87,6 +87,10 @@ module pump_trim #(
                     divisor     <= {5'd0, delta, 1'b0};
                     bit_index   <= 3'd4;
                     quotient    <= 5'd0;
+                    fail_zero   <= 1'b0;
+                    fail_high   <= 1'b0;
+                    fail_clamp  <= 1'b0;
+                    fail_end    <= 1'b0;
                     if (delta == 16'd0)
                         state <= CHECK;
                     else
