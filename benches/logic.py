@@ -18,6 +18,9 @@ SOURCES  = [ROOT / "rtl" / f"{name}.sv" for name in RTL]
 FIRMWARE = ROOT / "build" / "fw" / "libpllfw.so"
 CORNERS  = ("tt", "ss", "ff")
 
+# 27 ratio cases, 12 special cases
+TESTS    = 39
+
 
 class BenchError(Exception):
     pass
@@ -67,7 +70,10 @@ def run_cocotb(out, testcase=None):
     results = runner.test(test_module="test_logic", hdl_toplevel="tb_logic", build_dir=out / "sim",
                           test_dir=out / "sim", extra_env=environment, test_filter=testcase,
                           results_xml=str(out / "results.xml"), seed=1, log_file=out / "sim.log")
-    return read_results(Path(results), checks)
+    failed, errors, records, tests = read_results(Path(results), checks)
+    if testcase is None and tests != TESTS:
+        raise BenchError(f"{tests} tests ran, {TESTS} expected")
+    return failed, errors, records
 
 
 def read_results(results_xml, checks):
@@ -89,7 +95,7 @@ def read_results(results_xml, checks):
         if set(record) != {"case", "check", "pass", "detail"} or not isinstance(record["pass"], bool):
             raise BenchError(f"garbled check record {record}")
     failed = [record for record in records if not record["pass"]]
-    return failed, errors, records
+    return failed, errors, records, len(tests)
 
 
 # ----------------------------------------------------------------- main ---

@@ -60,7 +60,8 @@ def test_reset_without_verdict_cannot_be_judged(log):
 def test_failed_checks_and_errors_both_count(tmp_path):
     xml = results(tmp_path / "r.xml", [("a", "pass"), ("b", "failure"), ("c", "error")])
     lines = checks(tmp_path / "c.jsonl", [True, False, True, False, False])
-    failed, errors, records = bench.read_results(xml, lines)
+    failed, errors, records, tests = bench.read_results(xml, lines)
+    assert tests == 3
     assert len(records) == 5
     assert [record["case"] for record in failed] == ["case 1", "case 3", "case 4"]
     assert errors == ["b", "c"]
@@ -68,7 +69,7 @@ def test_failed_checks_and_errors_both_count(tmp_path):
 
 def test_all_passing(tmp_path):
     xml = results(tmp_path / "r.xml", [("a", "pass"), ("b", "pass")])
-    failed, errors, _ = bench.read_results(xml, checks(tmp_path / "c.jsonl", [True, True]))
+    failed, errors, _, _ = bench.read_results(xml, checks(tmp_path / "c.jsonl", [True, True]))
     assert failed == [] and errors == []
 
 
