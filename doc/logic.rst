@@ -302,8 +302,8 @@ manual mode                  band, trim and pfd_en follow the registers, a
 
 The results below come from the model, not from transistors. They were
 made by ``signoff sim signoff/pll.toml logic --corner tt``, which ran 39
-cocotb tests with 371 checks and the reset test, with 0 failures
-(``failures = 0``) in 3.57 CPU-minutes. The parameter sets in
+cocotb tests with 410 checks and the reset test, with 0 failures
+(``failures = 0``) in 3.54 CPU-minutes. The parameter sets in
 ``tests/cases/model_*.json`` were typed from datasheet figures, not measured
 in block runs, so the bands and codes will move once ``make model-params``
 replaces them.
@@ -364,7 +364,7 @@ manual mode              band 21, trim 11, pfd_en high, no restart on N = 25
 The planted fault ``tests/faults/search_reversed.patch`` reverses the
 comparison of the band search. Applied to a copy and run on the tt cases
 at N = 24 and 28 only (``benches/logic.py --testcase
-'every_ratio.*tt.*n=2[48]'``), it gave 10 failed checks of 20 (band 62,
+'every_ratio.*tt.*n=2[48]'``), it gave 10 failed checks of 22 (band 62,
 cal_fail with the final-count reason). The sign-off fault check, which runs
 the whole bench, was not run.
 
