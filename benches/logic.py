@@ -29,7 +29,7 @@ class BenchError(Exception):
 # ------------------------------------------------------------ reset test ---
 
 def run_reset_test(out):
-    """Compile and run the Icarus reset test; returns its failure count."""
+    """Compile and run the Icarus reset test, and return its failure count."""
     image = out / "tb_reset.vvp"
     command = ["iverilog", "-g2012", "-o", str(image), "-s", "tb_reset",
                str(ROOT / "tb" / "tb_reset.sv"), *map(str, SOURCES)]
@@ -40,7 +40,7 @@ def run_reset_test(out):
 
 
 def reset_failures(log, returncode):
-    """1 for a failed reset test, 0 for a pass; anything else cannot be judged."""
+    """1 for a failed reset test and 0 for a pass. Anything else cannot be judged."""
     if "reset test: PASS" in log and returncode == 0:
         return 0
     if "reset test: FAIL" in log:

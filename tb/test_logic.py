@@ -101,7 +101,7 @@ def firmware(name):
 # --------------------------------------------------------------- checks ---
 
 def check(case, name, passed, detail=""):
-    """Record one check of the bench; every failed check counts once."""
+    """Record one check of the bench."""
     record = {"case": case, "check": name, "pass": bool(passed), "detail": detail}
     with CHECKS.open("a") as stream:
         stream.write(json.dumps(record) + "\n")
