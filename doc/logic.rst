@@ -131,7 +131,7 @@ any state, and opens the loop first.
 7. Close. vcal returns to vmid for one settle wait, then cal_en falls,
    pfd_en rises and cal_done is set.
 
-Every count window starts 8 cycles after the band changes, because the
+Every search window starts 8 cycles after the band changes, because the
 synchroniser and the step register still hold about four cycles of edges
 from the previous band. A count of W reference cycles at N x fref reads W,
 so one count is 0.39 % at W = 256 and 0.05 % at W = 2048. With the reset
@@ -196,8 +196,8 @@ time. The entry points are listed in the following table.
 ====================  ======================================================
 Function              Action
 ====================  ======================================================
-pll_configure         writes K, the windows, the settle wait and then N,
-                      which starts calibration
+pll_configure         clears CONTROL, writes K, the windows, the settle
+                      wait and then N, which starts calibration
 pll_wait_calibration  polls until cal_done, reads band, trim, dC, code and
                       the fail reasons
 pll_wait_lock         polls until lock or cal_fail
