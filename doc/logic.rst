@@ -362,11 +362,10 @@ manual mode              band 21, trim 11, pfd_en high, no restart on N = 25
 =======================  ===================================================
 
 The planted fault ``tests/faults/search_reversed.patch`` reverses the
-comparison of the band search. Applied to a copy and run on the tt cases
-at N = 24 and 28 only (``benches/logic.py --testcase
-'every_ratio.*tt.*n=2[48]'``), it gave 10 failed checks of 22 (band 62,
-cal_fail with the final-count reason). The sign-off fault check, which runs
-the whole bench, was not run.
+comparison of the band search. ``signoff run signoff/pll.toml --only
+faults`` ran the whole bench on a clean copy (``failures = 0``) and on a
+copy with the patch, where the row logic_bench read 174 failures, so the
+fault is caught.
 
 1.11 Failures met
 =================
