@@ -8,7 +8,7 @@ LEAVES  := $(basename $(notdir $(wildcard circuits/leaves/*.sch)))
 LEVELS  := $(filter-out circuits/wires.spice,$(wildcard circuits/*.spice))
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists lint test lock-tt lock-full plots clean
+.PHONY: all netlists lint test lock-tt lock-full model-params plots clean
 
 all: netlists lint
 
@@ -39,13 +39,24 @@ lock-tt: all
 lock-full: all
 	$(PYTHON) benches/loop.py --full --corner tt --out build/lock_full
 
+# --------------------------------------------------------------- model ---
+# The model's parameter sets for the logic bench, from block runs at each
+# corner outside sign-off.
+
+model-params: all
+	$(PYTHON) benches/model.py --corner tt --params tests/cases/model_tt.json
+	$(PYTHON) benches/model.py --corner ss --params tests/cases/model_ss.json
+	$(PYTHON) benches/model.py --corner ff --params tests/cases/model_ff.json
+
 clean:
 	rm -rf build
 
 # --------------------------------------------------------------- plots ---
 # Needs matplotlib. The transient plot reads the settling deck of the last
-# standalone tt loop run (python3 benches/loop.py --corner tt --out build/loop_tt).
+# standalone tt loop run (python3 benches/loop.py --corner tt --out build/loop_tt),
+# and the phase-noise plot the tt parameter set of make model-params.
 
 plots: all
 	$(PYTHON) tools/plots.py --tuning
 	$(PYTHON) tools/plots.py --transient build/loop_tt/settle
+	$(PYTHON) tools/plots.py --phase-noise tests/cases/model_tt.json

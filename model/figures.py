@@ -40,19 +40,25 @@ def worst_low(values):
 # ------------------------------------------------------------------ lock ---
 
 def settle_lock(loop, start):
-    """Run until the phase error stays inside the window; time from start."""
-    inside, first = 0, None
-    vctrl = []
+    """Run until the phase error stays inside the window; time from start.
+
+    The window is judged on every fb edge, not on every reference period,
+    because jitter moves an fb edge that sits on a reference edge from one
+    period into the next.
+    """
+    inside, first, vctrl = 0, None, []
     for _ in range(LOCK_LIMIT):
-        edge_start = loop.time
-        edges = loop.cycle()
-        if len(edges) == 1 and abs(loop.phase_error) <= LOCK_WINDOW:
-            if inside == 0:
-                first = edge_start
-            inside += 1
+        edge = loop.time
+        loop.cycle()
+        for error in loop.errors:
+            if abs(error) <= LOCK_WINDOW:
+                if inside == 0:
+                    first = edge
+                inside += 1
+            else:
+                inside, vctrl = 0, []
+        if inside:
             vctrl.append(loop.vctrl)
-        else:
-            inside, vctrl = 0, []
         if inside >= LOCK_HOLD:
             return first - start, float(np.mean(vctrl))
     return None, loop.vctrl

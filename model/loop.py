@@ -84,6 +84,7 @@ class Loop:
         self.vctrl = float(vctrl)
         self.v1 = float(vctrl)
         self.phase_error = 0.0
+        self.errors = []
 
         self._phase = 0.0
         self._n = self._n_next = int(self.n)
@@ -237,6 +238,7 @@ class Loop:
         end = self._nominal + self._jitter
         self._now = start
         edges = []
+        self.errors = []
 
         if self._pfd_en:
             self._pfd_set("up")
@@ -275,6 +277,7 @@ class Loop:
             edges.append(edge - start)
             nearest = start if edge - start <= end - edge else end
             self.phase_error = edge - nearest
+            self.errors.append(self.phase_error)
             self._pfd_set("dn")
 
         if self._reset_at is not None and self._reset_at <= when:

@@ -44,6 +44,13 @@ class Params:
     ring_jitter:   float = 0.0         # s rms, white period jitter of one ring cycle
     ref_jitter:    float = 0.0         # s rms, white jitter of each reference edge
 
+    # noise at each offset frequency, one-sided
+    noise_freq:    list = field(default_factory=list)
+    ring_psd:      list = field(default_factory=list)   # rad^2/Hz, free-running ring
+    pump_psd:      list = field(default_factory=list)   # A^2/Hz, time-averaged pump output
+    resistor_psd:  list = field(default_factory=list)   # V^2/Hz, in series with R
+    ref_floor_dbc: float = -150.0
+
     source:        dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -103,6 +110,9 @@ class Params:
         for name in ("vdd", "fref", "r", "c1", "c2", "cal_resistance"):
             if not getattr(self, name) > 0:
                 problems.append(f"{name} must be positive")
+        spectra = [self.ring_psd, self.pump_psd, self.resistor_psd]
+        if any(len(item) != len(self.noise_freq) for item in spectra):
+            problems.append("every noise spectrum must match noise_freq")
         if not self.vlo < self.vmid < self.vhi:
             problems.append("calref taps must satisfy vlo < vmid < vhi")
         if problems:

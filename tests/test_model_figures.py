@@ -157,3 +157,42 @@ def test_figure_pct_rejects_bad_input():
         figure_pct([1.0], [0.0])
     with pytest.raises(ValueError):
         figure_pct([float("nan")], [1.0])
+
+
+# ----------------------------------------------------------------- noise ---
+
+def noisy_plan(ring=0.0, pump=0.0, resistor=0.0):
+    f = list(np.logspace(3, 10, 71))
+    return plan_params(noise_freq=f, ring_psd=[ring / x ** 2 for x in f], pump_psd=[pump] * len(f),
+                       resistor_psd=[resistor] * len(f))
+
+
+def test_reference_floor_jitter():
+    from model.noise import jitter_budget
+    jitter, _ = jitter_budget(noisy_plan(), 28, 21, 16, 0.35)
+    assert 80e-15 < jitter["reference"] < 200e-15
+    assert jitter["total"] == pytest.approx(jitter["reference"], rel=1e-9)
+
+
+def test_sources_add_in_power():
+    from model.noise import jitter_budget
+    jitter, _ = jitter_budget(noisy_plan(ring=1e3, pump=1e-22, resistor=1e-17), 28, 21, 16, 0.35)
+    parts = sum(jitter[name] ** 2 for name in ("ring", "pump", "resistor", "reference"))
+    assert jitter["total"] == pytest.approx(math.sqrt(parts), rel=1e-9)
+    doubled, _ = jitter_budget(noisy_plan(ring=1e3, pump=4e-22, resistor=1e-17), 28, 21, 16, 0.35)
+    assert doubled["pump"] == pytest.approx(2 * jitter["pump"], rel=1e-9)
+
+
+def test_loop_suppresses_ring_noise():
+    from model.noise import jitter_budget
+    jitter, spectra = jitter_budget(noisy_plan(ring=1e3), 28, 21, 16, 0.35)
+    f = np.logspace(3, 10, 71)
+    free = 1e3 / f ** 2
+    assert spectra["ring"][0] < 1e-4 * free[0]
+    assert spectra["ring"][-1] == pytest.approx(free[-1], rel=0.05)
+
+
+def test_budget_needs_spectra():
+    from model.noise import jitter_budget
+    with pytest.raises(ValueError):
+        jitter_budget(plan_params(), 28, 21, 16, 0.35)

@@ -18,6 +18,11 @@ import loop                                           # noqa: E402
 import measure                                        # noqa: E402
 import osc                                            # noqa: E402
 
+sys.path.insert(0, str(ROOT))
+from model import Params                              # noqa: E402
+from model.figures import lock_run                    # noqa: E402
+from model.noise import SOURCES, jitter_budget        # noqa: E402
+
 BANDS = [0, 8, 16, 21, 26, 32, 40, 48, 63]
 VOLTS = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
 
@@ -58,15 +63,41 @@ def transient(settle, out, vdd=0.70):
     figure.savefig(out)
 
 
+def phase_noise(params_path, out, n=28):
+    params = Params.load(params_path)
+    result = lock_run(params, n, 1170)
+    jitter, spectra = jitter_budget(params, n, result["band"], result["code"], result["vctrl"])
+    f = np.array(params.noise_freq)
+    shown = (f >= 1e3) & (f <= 1e9)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for name in (*SOURCES, "total"):
+        level = 10 * np.log10(np.maximum(spectra[name][shown] / 2, 1e-30))
+        axes.semilogx(f[shown], level, linewidth=1.6 if name == "total" else 1.0,
+                      label=f"{name} ({jitter[name] * 1e12:.3f} ps)")
+    axes.axvspan(10e3, 100e6, color="0.93", zorder=0)
+    axes.set_ylim(-180, -60)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Phase noise by source, {params.corner}, N = {n}, model estimate\n"
+                   f"(make model-params, BSIM-CMG flicker defaults NOIA 6.25e39, EF 1)", fontsize=9)
+    axes.legend(fontsize=7, title="rms jitter, 10 kHz to 100 MHz", title_fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots")
     parser.add_argument("--tuning", action="store_true")
     parser.add_argument("--transient", type=Path, help="settle folder of a loop run")
+    parser.add_argument("--phase-noise", type=Path, help="model parameter set, such as tests/cases/model_tt.json")
     options = parser.parse_args()
     if options.tuning:
         tuning(ROOT / "build" / "plots", ROOT / "doc" / "osc_tuning.png")
     if options.transient:
         transient(options.transient, ROOT / "doc" / "lock_transient.png")
+    if options.phase_noise:
+        phase_noise(options.phase_noise, ROOT / "doc" / "phase_noise.png")
 
 
 if __name__ == "__main__":

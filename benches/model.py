@@ -1,0 +1,668 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model.py   Model bench: block runs, calibration, lock and noise
+# ----------------------------------------------------------------------------
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+# The model package is imported before the benches, because loop.py puts
+# benches/ first on the path and this file is also called model.
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+from model import Params                              # noqa: E402
+from model.calibrate import calibrate                 # noqa: E402
+from model.figures import least_margin, lock_run, worst_high, worst_low  # noqa: E402
+from model.noise import jitter_budget                 # noqa: E402
+
+sys.path.insert(0, str(HERE))
+import divider                                        # noqa: E402
+import loop as loopbench                              # noqa: E402
+import measure                                        # noqa: E402
+import osc                                            # noqa: E402
+import pump                                           # noqa: E402
+import spicerun                                       # noqa: E402
+from spicerun import ROOT, WIRES, SpiceError          # noqa: E402
+
+K_RESET     = 1170
+RATIOS      = range(24, 33)
+FREF        = 250e6
+TREF        = 1 / FREF
+CURVE_VOLTS = [0.20, 0.30, 0.40, 0.50]
+GRID        = [round(0.025 * k, 3) for k in range(29)]       # 0 to 0.7 V
+END_BANDS   = [0, 63]
+REF_FLOOR   = -150.0                                          # dBc/Hz
+NOISE_FREQ  = np.logspace(3, 10, 71)
+CPU_BUDGET  = 300.0                                           # s a corner
+
+# ISF run: kicks of KICK_CHARGE into p1, KICKS of them, SPACING ring periods
+# apart, each a further 1/KICKS of a period along the cycle.
+KICKS       = 20
+SPACING     = 2
+PRELUDE     = 8
+KICK_CHARGE = 1e-15
+KICK_WIDTH  = 2e-12
+BIAS_POINTS = 12
+
+
+class BenchError(Exception):
+    pass
+
+
+def spice_value(text, params):
+    """A netlist value such as {7.0k * rscale} or 10p, in SI units."""
+    suffixes = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+                "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    expression = text.strip().strip("{}'").lower()
+
+    def number(found):
+        value, suffix = float(found[1]), found[2] or ""
+        for name in sorted(suffixes, key=len, reverse=True):
+            if suffix.startswith(name):
+                return repr(value * suffixes[name])
+        return repr(value)
+
+    expression = re.sub(r"(?<![a-z_])(\d+\.?\d*(?:e[+-]?\d+)?)([a-z]*)", number, expression)
+    for name, value in params.items():
+        expression = re.sub(rf"\b{name}\b", repr(value), expression)
+    if not re.fullmatch(r"[0-9.e+\-*/() ]+", expression):
+        raise BenchError(f"cannot evaluate the netlist value {text!r}")
+    return float(eval(expression, {"__builtins__": {}}))
+
+
+def header_params(header):
+    values = {}
+    for name, value in re.findall(r"(?im)^\s*\.param\s+(\w+)\s*=\s*(\S+)", header):
+        try:
+            values[name.lower()] = float(value)
+        except ValueError:
+            continue
+    for name in ("rscale", "cscale"):
+        if name not in values:
+            raise BenchError(f"the header sets no {name}")
+    return values
+
+
+# ------------------------------------------------------------------ filter ---
+
+def filter_values(netlist, header):
+    """R, C1 and C2 of the lf subcircuit, with the corner's scales applied."""
+    found = re.search(r"(?ims)^\.subckt\s+lf\s+([^\n]*)\n(.*?)^\.ends", netlist)
+    if not found:
+        raise BenchError("the netlist has no lf subcircuit")
+    params = header_params(header)
+    resistors, capacitors = [], []
+    for line in found[2].splitlines():
+        words = line.split()
+        if len(words) < 4 or "cwire" in line.lower():
+            continue
+        kind = words[0][0].lower()
+        if kind not in "rc":
+            continue
+        braced = re.search(r"\{[^}]*\}", line)
+        value = spice_value(braced[0] if braced else words[3], params)
+        (resistors if kind == "r" else capacitors).append((words[1].lower(), words[2].lower(), value))
+    if len(resistors) != 1:
+        raise BenchError(f"lf has {len(resistors)} resistors, expected R alone")
+    a, b, r = resistors[0]
+    inner = b if a == "vctrl" else a
+    if "vctrl" not in (a, b):
+        raise BenchError("the filter resistor does not reach vctrl")
+    c1 = sum(value for p, q, value in capacitors if inner in (p, q))
+    c2 = sum(value for p, q, value in capacitors if "vctrl" in (p, q))
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise BenchError(f"lf gives R {r}, C1 {c1}, C2 {c2}")
+    return r, c1, c2
+
+
+# -------------------------------------------------------------------- ring ---
+
+def curve_fit(curve):
+    """Cubic through the measured points, straight beyond them, on GRID."""
+    volts = np.array([v for v, _ in curve])
+    freqs = np.array([f for _, f in curve])
+    if np.any(np.diff(freqs) <= 0):
+        raise BenchError(f"tuning curve is not monotonic: {freqs}")
+    fit = np.polyfit(volts, freqs, min(3, len(volts) - 1))
+    slope = np.polyder(fit)
+    grid = np.array(GRID)
+    inside = np.clip(grid, volts[0], volts[-1])
+    return np.polyval(fit, inside) + np.polyval(slope, inside) * (grid - inside)
+
+
+def bank_fit(rows):
+    """Table of every band from fitted rows of a few, 1/f quadratic in band."""
+    bands = sorted(rows)
+    table = np.zeros((64, len(GRID)))
+    for k in range(len(GRID)):
+        fit = np.polyfit(bands, [1 / rows[b][k] for b in bands], 2)
+        table[:, k] = 1 / np.polyval(fit, np.arange(64))
+    error = max(abs(table[b] / rows[b] - 1).max() for b in bands)
+    return table, float(error)
+
+
+def ring_table(header, netlist, vdd, folder, pool):
+    """Tuning table of the bank from the end bands and the bands of N = 24, 28, 32."""
+    vmid = vdd / 2
+    ends = {band: pool.submit(osc.tuning_curve, header, netlist, band, [vmid], folder / f"end{band}")
+            for band in END_BANDS}
+    coarse = {band: job.result()[0][1] for band, job in ends.items()}
+
+    chosen = set()
+    for ratio in (24, 28, 32):
+        chosen.add(min(range(64), key=lambda b: abs(osc.predict(coarse, b) - ratio * FREF)))
+    jobs = {band: pool.submit(osc.tuning_curve, header, netlist, band, CURVE_VOLTS, folder / f"band{band}",
+                              osc.predict(coarse, band)) for band in sorted(chosen)}
+    curves = {band: job.result() for band, job in jobs.items()}
+
+    rows = {band: curve_fit(curve) for band, curve in curves.items()}
+    nearest = {band: min(rows, key=lambda b: abs(b - band)) for band in coarse}
+    for band, value in coarse.items():
+        if band not in rows:
+            shape = rows[nearest[band]] / np.interp(vmid, GRID, rows[nearest[band]])
+            rows[band] = value * shape
+    table, error = bank_fit(rows)
+    for band in curves:
+        table[band] = rows[band]
+    return table, sorted(curves), curves, coarse, error
+
+
+# ------------------------------------------------------------ block decks ---
+
+def deck_head(title, header, netlist, vdd):
+    return "\n".join([f"* {title}", header, f".include {WIRES}", netlist, f".param vdd={vdd}",
+                      ".options method=trap"])
+
+
+def level(bit, vdd):
+    return f"{vdd if bit else 0}"
+
+
+def band_sources(band, vdd):
+    return "\n".join(f"vband{k} band{k} 0 {level(band >> k & 1, vdd)}" for k in range(6))
+
+
+def op_value(text, name):
+    found = re.search(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+    if not found:
+        raise BenchError(f"the run printed no {name}")
+    try:
+        return float(found[1])
+    except ValueError:
+        raise BenchError(f"{name} reads {found[1]!r}") from None
+
+
+def calref_run(header, netlist, vdd, folder):
+    """vmid, vlo, vhi of calref, and the resistance from vcal to vctrl."""
+    test = 1e-6
+    lines = [deck_head("calref taps and the calibration gate", header, netlist, vdd),
+             f"vdd vdd 0 {vdd}", "vzero zero 0 0", f"vone one 0 {vdd}"]
+    for name, sel0, sel1 in (("mid", "zero", "zero"), ("lo", "one", "zero"), ("hi", "zero", "one"),
+                             ("load", "zero", "zero")):
+        lines += [f"xbias_{name} vdd 0 zero zero zero zero one vbn_{name} vbp_{name} ibias_{name} iunit_{name} bias",
+                  f"xcalref_{name} vdd 0 iunit_{name} {sel0} {sel1} vcal_{name} calref",
+                  f"cload_{name} vcal_{name} 0 10p"]
+    lines += [f"iload vcal_load 0 {test}",
+              f"vgate vcal_gate 0 {vdd / 2}",
+              "xlf vdd 0 vctrl_gate vcal_gate one zero lf",
+              f"igate 0 vctrl_gate {test}",
+              ".control", "op",
+              *(f"print v(vcal_{name})" for name in ("mid", "lo", "hi", "load")),
+              "print v(vctrl_gate)", ".endc", ".end"]
+    text = spicerun.run("\n".join(lines), folder, "calref", analyses=0)
+    if "v(vctrl_gate)" not in text.lower():
+        raise BenchError("the calref run did not finish")
+    values = {name: op_value(text, f"v(vcal_{name})") for name in ("mid", "lo", "hi", "load")}
+    gate = op_value(text, "v(vctrl_gate)")
+    output = (values["mid"] - values["load"]) / test
+    switch = (gate - vdd / 2) / test
+    if not values["lo"] < values["mid"] < values["hi"]:
+        raise BenchError(f"calref taps out of order: {values}")
+    if not (0 < output < 1e6 and 0 < switch < 1e6):
+        raise BenchError(f"calref output {output:.0f} Ohm or gate {switch:.0f} Ohm is not credible")
+    return values["mid"], values["lo"], values["hi"], output + switch
+
+
+def pfd_reset_run(header, netlist, vdd, folder):
+    """Width of up with ref and fb aligned, which is the reset delay."""
+    edge = 20e-12
+    pulse = f"pulse(0 {vdd} 100p {edge} {edge} 1.98n 4n)"
+    deck = "\n".join([
+        deck_head("pfd reset pulse, ref and fb aligned", header, netlist, vdd),
+        f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}",
+        f"vref ref_src 0 {pulse}", "rref ref_src ref 1k",
+        f"vfb fb_src 0 {pulse}", "rfb fb_src fb 1k",
+        "xpfd vdd 0 ref fb en up upb dn dnb pfd",
+        *(f"c{name} {name} 0 3f" for name in ("up", "upb", "dn", "dnb")),
+        ".tran 1p 4.5n 0 1p",
+        f".meas tran width_up trig v(up) val={vdd / 2} rise=1 targ v(up) val={vdd / 2} fall=1",
+        f".meas tran width_dn trig v(dn) val={vdd / 2} rise=1 targ v(dn) val={vdd / 2} fall=1",
+        ".end"])
+    text = spicerun.run(deck, folder, "pfd")
+    widths = spicerun.measures(text, ["width_up", "width_dn"])
+    reset = max(widths.values())
+    if not 5e-12 < reset < 500e-12:
+        raise BenchError(f"pfd reset pulse {reset * 1e12:.1f} ps is not credible")
+    return reset
+
+
+def divider_delay_run(files, vdd, folder):
+    """Clock to fb delay at N = 28, from a short copy of the divider bench deck."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spicerun.spiceinit(folder)
+    ratio, frequency = 28, 28 * FREF
+    text = divider.deck("delay", *files, ratio, frequency)
+    stop = 2.4 * ratio / frequency
+    text, count = re.subn(r"(?m)^\.tran (\S+) \S+", lambda m: f".tran {m[1]} {stop:.6e}", text)
+    if count != 1:
+        raise BenchError("the divider deck has no single .tran line")
+    end, values = divider.run("delay", text, folder)
+    if end < 0.999 * stop:
+        raise BenchError(f"the divider run stopped at {end:.3e} s")
+    t = values[:, 0]
+    clk, mid, fb = (divider.rising_edges(t, values[:, column], vdd / 2) for column in (1, 3, 5))
+    start = divider.STARTUP_PERIODS * ratio / frequency
+    counts = divider.cycles_per_period(clk, fb, 0.0)
+    if counts.size and divider.count_error(counts, ratio):
+        raise BenchError(f"the divider counts {list(counts)} at N = 28")
+    return divider.clock_to_fb_delay(clk, mid, fb, start)
+
+
+# -------------------------------------------------------------------- pump ---
+
+PUMP_STATES = {
+    "off":  {"up": 0, "upb": 1, "dn": 0, "dnb": 1},
+    "up":   {"up": 1, "upb": 0, "dn": 0, "dnb": 1},
+    "both": {"up": 1, "upb": 0, "dn": 1, "dnb": 0},
+}
+
+
+def pump_noise_run(header, netlist, vdd, code, vout, folder):
+    """Leak and output current noise of the pump, off and with both sides on.
+
+    vout is held through a noiseless 1 Ohm, so the noise voltage across it is
+    the output current noise in A/sqrt(Hz).
+    """
+    trim = "\n".join(f"vtrim{k} trim{k} 0 {level(code >> k & 1, vdd)}" for k in range(5))
+    lines = [deck_head(f"pump leak and noise, code {code}", header, netlist, vdd),
+             f"vvdd vdd 0 {vdd}", trim,
+             *(f"v{name} {name} 0 0" for name in ("up", "upb", "dn", "dnb")),
+             "vunit iunit 0 dc 0.45 ac 1",
+             f"vo vo 0 {vout}", "rsense vout vo 1 noisy=0",
+             "xbias vdd 0 trim0 trim1 trim2 trim3 trim4 vbn vbpo ibias iunit bias",
+             "xcp vdd 0 up upb dn dnb vbn vbp vout vrep cp",
+             "xamp vdd 0 vrep vout vbp ibias cpamp",
+             ".control"]
+    for state, levels in PUMP_STATES.items():
+        lines += [f"alter v{name} dc = {level(bit, vdd)}" for name, bit in levels.items()]
+        lines += ["op", "let current = i(vo)", f"echo pump_current_{state} $&current"]
+        if state != "up":
+            lines += ["destroy all", f"noise v(vout,vo) vunit dec 10 {NOISE_FREQ[0]:.3g} {NOISE_FREQ[-1]:.3g}",
+                      "setplot noise1", f"wrdata pump_{state}.txt onoise_spectrum", "destroy all",
+                      f"echo pump_noise_{state}"]
+    lines += [".endc", ".end"]
+    text = spicerun.run("\n".join(lines), folder, "pump_noise", analyses=0)
+    currents = {name: float(value) for name, value in re.findall(r"(?m)^pump_current_(\w+)\s+(\S+)", text)}
+    for state in PUMP_STATES:
+        if state not in currents or (state != "up" and f"pump_noise_{state}" not in text):
+            raise BenchError(f"the pump run did not finish the {state} state")
+    if not currents["up"] > 10 * abs(currents["off"]):
+        raise BenchError(f"the UP current {currents['up']:.3e} A does not flow into vout")
+    spectra = {state: noise_spectrum(folder / f"pump_{state}.txt") for state in ("off", "both")}
+    return currents["off"], spectra
+
+
+def noise_spectrum(path):
+    """Density squared at NOISE_FREQ from a wrdata file of onoise_spectrum."""
+    if not Path(path).is_file():
+        raise BenchError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 or len(data) < 10 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} is garbled")
+    return np.interp(np.log(NOISE_FREQ), np.log(data[:, 0]), data[:, 1] ** 2)
+
+
+def pump_table(sweeps, vlock):
+    """UP and DN current of every code at the lock voltage, from the pump bench sweeps."""
+    measured = {}
+    for code in sorted({code for code, _ in sweeps}):
+        up, dn = np.array(sweeps[code, "up"]), np.array(sweeps[code, "dn"])
+        measured[code] = (float(np.interp(vlock, up[:, 0], up[:, 1])),
+                          -float(np.interp(vlock, dn[:, 0], dn[:, 1])))
+        if min(measured[code]) <= 0:
+            raise BenchError(f"no pump current at code {code}: {measured[code]}")
+
+    # Codes not run take a straight line through those that were.
+    known = sorted(measured)
+    every = np.arange(32)
+    table = []
+    for side in range(2):
+        values = [measured[code][side] for code in known]
+        if len(known) == 1:
+            line = every * values[0] / known[0]
+        else:
+            line = np.polyval(np.polyfit(known, values, 1), every)
+        line = np.maximum(line, 0.0)
+        for code in known:
+            line[code] = measured[code][side]
+        table.append(line.tolist())
+    return table[0], table[1], measured
+
+
+# -------------------------------------------------------------- ring noise ---
+
+def isf_run(header, netlist, vdd, band, vlock, frequency, folder):
+    """Phase shift per kick charge at KICKS points of the cycle, and the waveforms."""
+    period = 1 / frequency
+    kicks = [(PRELUDE + k * (SPACING + 1 / KICKS)) * period for k in range(KICKS)]
+    stop = kicks[-1] + (SPACING + 2) * period
+    peak = KICK_CHARGE / (KICK_WIDTH / 2)
+    points = ["0 0"]
+    for start in kicks:
+        points += [f"{start:.6e} 0", f"{start + KICK_WIDTH / 2:.6e} {peak:.6e}", f"{start + KICK_WIDTH:.6e} 0"]
+    deck = "\n".join([
+        deck_head(f"ring impulse sensitivity, band {band}, vctrl {vlock:.3f} V", header, netlist, vdd),
+        f".include {osc.OSC_DECK}",
+        f"vring vdd 0 {vdd}", f"vctrl vctrl 0 {vlock:.4f}", band_sources(band, vdd),
+        "xosc vdd 0 vctrl band0 band1 band2 band3 band4 band5 p1 p2 p3 osc",
+        "xbuf vdd 0 p1 clk_out outbuf", "cload clk_out 0 {20f * cscale}",
+        "npre_p pre p2 vdd vdd pmos_rvt l=20n nfin=2", "npre_n pre p2 0 0 nmos_rvt l=20n nfin=2",
+        "cpre pre 0 {cwire}", "cw_p1 p1 0 {cwire}", "cw_p2 p2 0 {cwire}", "cw_p3 p3 0 {cwire}",
+        f"ikick 0 p1 pwl({' '.join(points)})",
+        f".ic v(p1)=0 v(p2)={vdd} v(p3)=0",
+        f".tran 0.5p {stop:.6e} 0 1p",
+        ".control", "run", "wrdata isf.txt v(p1) v(p3)", ".endc", ".end"])
+    spicerun.run(deck, folder, "isf")
+    data = measure.read_wrdata(folder / "isf.txt", ["p1", "p3"])
+    t, p1 = data["p1"]
+    edges = measure.edge_times(t, p1, vdd / 2, "rise")
+    edges = edges[edges > (PRELUDE - 4) * period]
+    return kicks, edges, data, period
+
+
+def isf_solve(kicks, edges, period):
+    """Least-squares fit of the edge train: start, period and a shift at each kick.
+
+    Returns the phase of each kick along the cycle (0 to 1, from a p1 rising
+    edge) and the phase advance (rad) that it caused.
+    """
+    every = edges = np.asarray(edges)
+    count = np.round((edges - edges[0]) / period).astype(int)
+
+    # The edge in the period after a kick still carries the amplitude
+    # disturbance, so it is left out of the fit.
+    settled = np.ones(len(edges), dtype=bool)
+    for start in kicks:
+        settled &= ~((edges > start) & (edges <= start + period))
+    edges, count = edges[settled], count[settled]
+    columns = [np.ones_like(edges), count.astype(float)]
+    for start in kicks:
+        columns.append((edges > start).astype(float))
+    matrix = np.array(columns).T
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise BenchError("the kicked ring gave too few edges between kicks")
+    solution, *_ = np.linalg.lstsq(matrix, edges, rcond=None)
+    fitted_period, shifts = solution[1], solution[2:]
+    phases = []
+    for start in kicks:
+        before = every[every <= start]
+        if len(before) == 0:
+            raise BenchError("a kick came before the first measured edge")
+        phases.append(((start - before[-1]) / fitted_period) % 1.0)
+    advance = -2 * np.pi * shifts / fitted_period
+    return np.array(phases), advance, fitted_period
+
+
+def bias_points(data, edges, kicks, period, vdd):
+    """Input (p3) and output (p1) of stage one at BIAS_POINTS phases of an unkicked cycle."""
+    quiet = edges[(edges < kicks[0] - period) & (edges > kicks[0] - 4 * period)]
+    if len(quiet) < 1:
+        raise BenchError("no quiet ring cycle before the first kick")
+    start = quiet[0]
+    t, p1 = data["p1"]
+    _, p3 = data["p3"]
+    phases = np.arange(BIAS_POINTS) / BIAS_POINTS
+    times = start + phases * period
+    return phases, np.interp(times, t, p3), np.interp(times, t, p1)
+
+
+def stage_noise_run(header, netlist, vdd, band, vlock, inputs, outputs, folder):
+    """Output current noise of one stage held at each bias point."""
+    lines = [deck_head("ring stage noise at points of the cycle", header, netlist, vdd),
+             f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vlock:.4f}", band_sources(band, vdd),
+             "vin in 0 dc 0 ac 1", "vo vo 0 0", "rsense out vo 1 noisy=0",
+             "xstage vdd 0 in out vctrl band0 band1 band2 band3 band4 band5 osc_stage",
+             ".control"]
+    for k, (vin, vout) in enumerate(zip(inputs, outputs)):
+        lines += [f"alter vin dc = {vin:.5f}", f"alter vo dc = {vout:.5f}",
+                  f"noise v(out,vo) vin dec 10 {NOISE_FREQ[0]:.3g} {NOISE_FREQ[-1]:.3g}",
+                  "setplot noise1", f"wrdata stage_{k}.txt onoise_spectrum", "destroy all",
+                  f"echo stage_point_{k}"]
+    lines += [".endc", ".end"]
+    text = spicerun.run("\n".join(lines), folder, "stage_noise", analyses=0)
+    for k in range(len(inputs)):
+        if f"stage_point_{k}" not in text:
+            raise BenchError(f"the stage noise run did not reach point {k}")
+    return np.array([noise_spectrum(folder / f"stage_{k}.txt") for k in range(len(inputs))])
+
+
+def ring_phase_noise(kick_phases, advance, bias_phases, spectra):
+    """Free-running phase PSD (rad^2/Hz) of the three-stage ring.
+
+    The white part of each bias point's noise (its value at the top of the
+    grid) is weighted by the ISF squared. The rest, taken as slow, is
+    weighted by the ISF itself, which is how flicker upconverts.
+    """
+    order = np.argsort(kick_phases)
+    x, h = np.asarray(kick_phases)[order], (np.asarray(advance) / KICK_CHARGE)[order]
+    h_at = np.interp(bias_phases, np.concatenate([x - 1, x, x + 1]), np.tile(h, 3))
+    white = spectra[:, -1]
+    slow = np.clip(spectra - white[:, None], 0.0, None)
+    white_rate = np.mean(h_at ** 2 * white)
+    slow_rate = np.mean(h_at[:, None] * np.sqrt(slow), axis=0) ** 2
+    psd = 3 * (white_rate + slow_rate) / (2 * np.pi * NOISE_FREQ) ** 2
+    return psd, 3 * white_rate, h
+
+
+def resistor_noise_run(header, netlist, vdd, vlock, r, c1, c2, folder):
+    """Noise voltage in series with R, from .noise of the lf cell at vctrl."""
+    deck = "\n".join([
+        deck_head("filter resistor noise", header, netlist, vdd),
+        f"vdd vdd 0 {vdd}", f"vcal vcal 0 {vlock:.4f}", "ven cal_en 0 0", f"venb cal_enb 0 {vdd}",
+        "xlf vdd 0 vctrl vcal cal_en cal_enb lf",
+        f"vhold hold 0 dc {vlock:.4f} ac 1", "rhold hold vctrl 1e12 noisy=0",
+        ".control",
+        f"noise v(vctrl) vhold dec 10 {NOISE_FREQ[0]:.3g} {NOISE_FREQ[-1]:.3g}",
+        "setplot noise1", "wrdata lf_noise.txt onoise_spectrum", "echo lf_noise_done",
+        ".endc", ".end"])
+    text = spicerun.run(deck, folder, "lf_noise", analyses=0)
+    if "lf_noise_done" not in text:
+        raise BenchError("the filter noise run did not finish")
+    at_vctrl = noise_spectrum(folder / "lf_noise.txt")
+    s = 2j * np.pi * NOISE_FREQ
+    divider_gain = c1 / ((c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    return at_vctrl / abs(divider_gain) ** 2
+
+
+# -------------------------------------------------------------------- bench ---
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def measure_blocks(corner, header, netlist, folder, vdd, files, log=print):
+    """Every block figure that the model needs, at this corner, as a Params.
+
+    Every simulation goes through one pool of two workers, so no more than
+    two ngspice processes run at once.
+    """
+    r, c1, c2 = filter_values(netlist, header)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        side = {"calref": pool.submit(calref_run, header, netlist, vdd, folder / "calref"),
+                "pfd": pool.submit(pfd_reset_run, header, netlist, vdd, folder / "pfd")}
+        table, curve_bands, curves, coarse, bank_error = ring_table(header, netlist, vdd, folder / "ring", pool)
+        side["divider"] = pool.submit(divider_delay_run, files, vdd, folder / "divider")
+        vmid, vlo, vhi, cal_resistance = side["calref"].result()
+        reset = side["pfd"].result()
+        log(f"ring: bands {', '.join(str(b) for b in curve_bands)} measured at "
+            f"{', '.join(f'{v:.2f}' for v in CURVE_VOLTS)} V, ends "
+            f"{', '.join(f'{b}: {f / 1e9:.3f} GHz' for b, f in sorted(coarse.items()))}, "
+            f"bank fit within {bank_error * 100:.2f} %")
+        log(f"calref: vmid {vmid:.4f} V, vlo {vlo:.4f} V, vhi {vhi:.4f} V, "
+            f"vcal to vctrl {cal_resistance / 1e3:.2f} kOhm; pfd reset {reset * 1e12:.1f} ps; "
+            f"filter R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
+
+        # Calibration needs no pump figure, so it picks the codes to measure.
+        draft = Params(corner=corner, vdd=vdd, fref=FREF, volts=GRID, frequencies=table.tolist(),
+                       measured=curve_bands, icp_up=[0.0] * 32, icp_dn=[0.0] * 32,
+                       pfd_reset=reset, r=r, c1=c1, c2=c2, vmid=vmid, vlo=vlo, vhi=vhi,
+                       cal_resistance=cal_resistance).check()
+        picks = {}
+        for ratio in RATIOS:
+            result = calibrate(draft, ratio, K_RESET)
+            vlock = draft.lock_voltage(result["band"], ratio * FREF)
+            picks[ratio] = (result["band"], result["code"], vlock if vlock is not None else vmid)
+        codes = sorted({code for _, code, _ in picks.values()})
+        vlock = float(np.median([v for _, _, v in picks.values()]))
+        band28, _, vlock28 = picks[28]
+        code_mid = int(np.median([code for _, code, _ in picks.values()]))
+
+        frequency = draft.frequency(band28, vlock28)[0]
+        isf_job = pool.submit(isf_run, header, netlist, vdd, band28, vlock28, frequency, folder / "isf")
+        folder.joinpath("pump").mkdir(parents=True, exist_ok=True)
+        spicerun.spiceinit(folder / "pump")
+        sweeps = {(code, state): pool.submit(pump.run, folder / "pump", *files, code, state)
+                  for code in codes for state in ("up", "dn")}
+        noise_job = pool.submit(pump_noise_run, header, netlist, vdd, code_mid, vlock, folder / "pump_noise")
+        resistor_job = pool.submit(resistor_noise_run, header, netlist, vdd, vlock, r, c1, c2, folder / "lf_noise")
+
+        kicks, edges, waves, period = isf_job.result()
+        kick_phases, advance, fitted = isf_solve(kicks, edges, period)
+        phases, inputs, outputs = bias_points(waves, edges, kicks, fitted, vdd)
+        spectra = pool.submit(stage_noise_run, header, netlist, vdd, band28, vlock28, inputs, outputs,
+                              folder / "stage").result()
+        icp_up, icp_dn, measured = pump_table({key: job.result() for key, job in sweeps.items()}, vlock)
+        leak, pump_spectra = noise_job.result()
+        resistor = resistor_job.result()
+        delay = side["divider"].result()
+
+    ring_psd, white_rate, isf = ring_phase_noise(kick_phases, advance, phases, spectra)
+    duty = reset / TREF
+    pump_psd = pump_spectra["off"] + duty * np.clip(pump_spectra["both"] - pump_spectra["off"], 0, None)
+    ring_jitter = math.sqrt(white_rate * fitted / 2) * fitted / (2 * math.pi) if white_rate > 0 else 0.0
+    ref_jitter = math.sqrt(2 * 10 ** (REF_FLOOR / 10) * FREF / 2) / (2 * math.pi * FREF)
+    log(f"pump: {', '.join(f'code {c}: UP {u * 1e6:.2f} uA, DN {d * 1e6:.2f} uA' for c, (u, d) in measured.items())} "
+        f"at {vlock:.3f} V; leak {leak * 1e9:.1f} nA at code {code_mid}; divider delay {delay * 1e12:.1f} ps")
+    log(f"ring noise: band {band28} at {vlock28:.3f} V, ISF peak {np.abs(isf).max() * 1e-15:.3f} rad/fC "
+        f"over {KICKS} kicks, white period jitter {ring_jitter * 1e15:.1f} fs a ring cycle "
+        f"(BSIM-CMG flicker defaults, NOIA 6.25e39, EF 1)")
+
+    return Params(
+        corner=corner, vdd=vdd, fref=FREF, volts=GRID, frequencies=table.tolist(), measured=curve_bands,
+        icp_up=icp_up, icp_dn=icp_dn, leak=leak, turn_on=0.0, pfd_reset=reset,
+        r=r, c1=c1, c2=c2, vmid=vmid, vlo=vlo, vhi=vhi, cal_resistance=cal_resistance,
+        divider_delay=delay, ring_jitter=ring_jitter, ref_jitter=ref_jitter,
+        noise_freq=NOISE_FREQ.tolist(), ring_psd=ring_psd.tolist(), pump_psd=pump_psd.tolist(),
+        resistor_psd=resistor.tolist(), ref_floor_dbc=REF_FLOOR,
+        source={"ring": f"osc tuning runs of bands {curve_bands} at {CURVE_VOLTS} V and of bands "
+                        f"{END_BANDS} at vdd/2, 1/f quadratic bank fit within {bank_error * 100:.2f} %",
+                "pump": f"pump bench DC sweeps at codes {codes}, read at {vlock:.3f} V; leak and noise "
+                        f"at code {code_mid}",
+                "calref": "operating point of bias and calref at each tap, 1 uA load steps",
+                "filter": "lf subcircuit values with rscale and cscale",
+                "pfd": "reset pulse with ref and fb aligned",
+                "divider": "clock to fb at N = 28, divider bench deck cut to 2.4 fb periods",
+                "noise": f"ISF from {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC at band {band28}, "
+                         f"stage .noise at {BIAS_POINTS} points of the cycle, pump and lf .noise; "
+                         "BSIM-CMG flicker defaults (NOIA 6.25e39, EF 1)",
+                "turn_on": "not modelled; the pump bench charge per 100 ps pulse is within 1 % of Icp x width"},
+    ).check()
+
+
+def loop_figures(params, log=print):
+    """Calibration, lock and noise at every N."""
+    rows = {}
+    for ratio in RATIOS:
+        result = lock_run(params, ratio, K_RESET)
+        jitter, _ = jitter_budget(params, ratio, result["band"], result["code"], result["vctrl"])
+        rows[ratio] = result | {"jitter": jitter}
+        lock = "not locked" if result["lock_time"] is None else f"{result['lock_time'] * 1e6:.3f} us"
+        log(f"N {ratio}: band {result['band']}, code {result['code']}, cal_fail {result['cal_fail']}"
+            f"{' (' + '; '.join(result['reasons']) + ')' if result['reasons'] else ''}, dC {result['dC']}, "
+            f"lock {lock}, vctrl {result['vctrl']:.4f} V, Kvco {result['kvco'] / 1e9:.3f} GHz/V, "
+            f"Icp {params.icp(result['code']) * 1e6:.1f} uA, bandwidth {result['bw'] / 1e6:.2f} MHz, "
+            f"margin {result['pm']:.1f} deg, static error {result['static_error'] * 1e12:.2f} ps, "
+            f"jitter {jitter['total'] * 1e12:.3f} ps rms (estimate; ring "
+            f"{jitter['ring'] * 1e12:.3f}, pump {jitter['pump'] * 1e12:.3f}, "
+            f"resistor {jitter['resistor'] * 1e12:.3f}, reference {jitter['reference'] * 1e12:.3f})")
+    return rows
+
+
+def summary(rows):
+    """The printed figures: worst over N, or least margin to a two-sided limit."""
+    failed = [n for n, row in rows.items() if row["lock_time"] is None]
+    if failed:
+        raise BenchError(f"the model did not lock at N = {failed}")
+    return {
+        "lock_us": worst_high([row["lock_time"] * 1e6 for row in rows.values()]),
+        "bw_mhz": least_margin([row["bw"] / 1e6 for row in rows.values()], 7.0, 13.0),
+        "pm_deg": worst_low([row["pm"] for row in rows.values()]),
+        "jitter_ps": worst_high([row["jitter"]["total"] * 1e12 for row in rows.values()]),
+        "vctrl_v": least_margin([row["vctrl"] for row in rows.values()], 0.2, 0.5),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="model bench of the PLL")
+    parser.add_argument("--corner", choices=sorted(loopbench.CORNERS), help="run outside sign-off at this corner")
+    parser.add_argument("--out", type=Path, help="work folder of a standalone run")
+    parser.add_argument("--params", type=Path, help="write the measured parameter set here")
+    options = parser.parse_args()
+    started = time.time()
+    sys.stdout.reconfigure(line_buffering=True)
+
+    if options.corner:
+        out = (options.out or ROOT / "build" / f"model_{options.corner}").resolve()
+        header, netlist, folder, vdd = loopbench.standalone_inputs(options.corner, out)
+        files = (folder / "header.spice", folder / "cells.spice")
+        corner = options.corner
+    else:
+        header, netlist, folder, vdd = loopbench.read_inputs()
+        files = (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+
+    params = measure_blocks(corner, header, netlist, folder, vdd, files)
+    if options.params:
+        params.save(options.params, note=f"Generated by make model-params (benches/model.py --corner {corner}) "
+                                         "from block runs of the schematic netlists.")
+    rows = loop_figures(params)
+    failures = [n for n, row in rows.items() if row["cal_fail"]]
+    if failures:
+        print(f"model: cal_fail at N = {failures}")
+    cpu = cpu_seconds()
+    print(f"model: CPU time {cpu:.0f} s (budget {CPU_BUDGET:.0f} s), wall time {time.time() - started:.0f} s")
+    figures = summary(rows)
+
+    print("model: jitter is an estimate from the ISF, .noise and the reference floor; ASAP7 has no "
+          "flicker parameters of its own, so BSIM-CMG defaults apply (NOIA 6.25e39, EF 1)")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, SpiceError, measure.MeasureError, osc.BenchError, pump.BenchError,
+            divider.BenchError, loopbench.BenchError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

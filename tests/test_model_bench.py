@@ -1,0 +1,185 @@
+# ----------------------------------------------------------------------------
+# test_model_bench.py   Known-answer tests of the model bench measurements
+# ----------------------------------------------------------------------------
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+HEADER = ".include models.pm\n.param vdd=0.665\n.param rscale=1.2\n.param cscale=1.2\n"
+LF = """.subckt lf vdd vss vctrl vcal cal_en cal_enb
+R1 vctrl zero {7.0k * rscale}
+C1 zero vss {10p * cscale}
+C2 vctrl vss {0.5p * cscale}
+N1 vctrl cal_en vcal vss nmos_lvt l=20n nfin=32
+CW1 zero 0 {cwire}
+.ends
+"""
+
+
+# ---------------------------------------------------------------- filter ---
+
+def test_filter_values_apply_the_scales():
+    r, c1, c2 = bench.filter_values(LF, HEADER)
+    assert r == pytest.approx(8.4e3)
+    assert c1 == pytest.approx(12e-12)
+    assert c2 == pytest.approx(0.6e-12)
+
+
+def test_filter_values_follow_the_sheet():
+    r, c1, c2 = bench.filter_values(LF.replace("{10p * cscale}", "{1p * cscale}"), HEADER)
+    assert c1 == pytest.approx(1.2e-12)
+    assert c2 == pytest.approx(0.6e-12)
+
+
+def test_filter_values_tell_c1_from_c2():
+    swapped = LF.replace("C1 zero vss", "C1 vss zero").replace("C2 vctrl vss", "C2 vss vctrl")
+    assert bench.filter_values(swapped, HEADER)[1:] == pytest.approx((12e-12, 0.6e-12))
+
+
+def test_filter_values_fail_on_missing_input():
+    with pytest.raises(bench.BenchError):
+        bench.filter_values(LF.replace(".subckt lf", ".subckt other"), HEADER)
+    with pytest.raises(bench.BenchError):
+        bench.filter_values(LF, ".include models.pm\n")
+    with pytest.raises(bench.BenchError):
+        bench.filter_values(LF.replace("{7.0k * rscale}", "{7.0k * unknown}"), HEADER)
+
+
+@pytest.mark.parametrize("text, value", [("10p", 1e-11), ("{2.5meg}", 2.5e6), ("{3m*2}", 6e-3), ("1e-12", 1e-12)])
+def test_spice_values(text, value):
+    assert bench.spice_value(text, {}) == pytest.approx(value)
+
+
+# ------------------------------------------------------------------ ring ---
+
+def test_bank_fit_returns_a_hyperbolic_bank():
+    grid = len(bench.GRID)
+    rows = {band: np.full(grid, 1 / (1e-10 + 2e-12 * band)) for band in (0, 20, 27, 40, 63)}
+    table, error = bench.bank_fit(rows)
+    assert error < 1e-9
+    assert table[33, 0] == pytest.approx(1 / (1e-10 + 66e-12))
+
+
+def test_curve_fit_extends_straight():
+    curve = [(0.2, 6.0e9), (0.3, 6.3e9), (0.4, 6.6e9), (0.5, 6.9e9)]
+    row = bench.curve_fit(curve)
+    assert row[bench.GRID.index(0.35)] == pytest.approx(6.45e9)
+    assert row[0] == pytest.approx(5.4e9)
+    with pytest.raises(bench.BenchError):
+        bench.curve_fit(curve[::-1])
+
+
+# ------------------------------------------------------------------- ISF ---
+
+def kicked_edges(shape, period=140e-12, charge=bench.KICK_CHARGE):
+    """Edges of an ideal ring whose phase advances by shape(x) q at each kick."""
+    kicks = [(bench.PRELUDE + 0.37 + k * (bench.SPACING + 1 / bench.KICKS)) * period for k in range(bench.KICKS)]
+    edges, t, shift = [], 0.0, 0.0
+    for n in range(int(kicks[-1] / period) + 4):
+        edge = n * period - shift
+        for start in kicks:
+            if t < start < edge:
+                x = (start - (edge - period)) / period % 1.0
+                shift += shape(x) * charge * period / (2 * np.pi)
+                edge = n * period - shift
+        edges.append(edge)
+        t = edge
+    return kicks, np.array(edges), period
+
+
+def test_isf_solve_recovers_a_known_sensitivity():
+    def shape(x):
+        return 1e13 * math.cos(2 * math.pi * x)
+
+    kicks, edges, period = kicked_edges(shape)
+    phases, advance, fitted = bench.isf_solve(kicks, edges, period)
+    assert fitted == pytest.approx(period, rel=1e-9)
+    for x, a in zip(phases, advance):
+        assert a == pytest.approx(shape(x) * bench.KICK_CHARGE, abs=2e-3 * 1e13 * bench.KICK_CHARGE)
+
+
+def test_isf_solve_sign():
+    kicks, edges, period = kicked_edges(lambda x: 5e12)
+    _, advance, _ = bench.isf_solve(kicks, edges, period)
+    assert np.all(advance > 0)
+
+
+def test_ring_phase_noise_of_white_sources():
+    phases = np.arange(bench.KICKS) / bench.KICKS
+    advance = np.full(bench.KICKS, 2e12 * bench.KICK_CHARGE)
+    spectra = np.full((bench.BIAS_POINTS, len(bench.NOISE_FREQ)), 1e-22)
+    psd, white, _ = bench.ring_phase_noise(phases, advance, np.arange(bench.BIAS_POINTS) / bench.BIAS_POINTS,
+                                           spectra)
+    assert white == pytest.approx(3 * 4e24 * 1e-22)
+    assert psd[0] == pytest.approx(white / (2 * np.pi * bench.NOISE_FREQ[0]) ** 2)
+
+
+def test_ring_phase_noise_upconverts_flicker_by_the_mean_isf():
+    phases = np.arange(bench.KICKS) / bench.KICKS
+    advance = np.cos(2 * np.pi * phases) * 1e12 * bench.KICK_CHARGE
+    bias = np.arange(bench.BIAS_POINTS) / bench.BIAS_POINTS
+    flicker = 1e-18 / bench.NOISE_FREQ
+    spectra = np.tile(flicker, (bench.BIAS_POINTS, 1))
+    psd, _, _ = bench.ring_phase_noise(phases, advance, bias, spectra)
+    assert psd[0] < 1e-6 * 3 * (1e12) ** 2 * flicker[0] / (2 * np.pi * bench.NOISE_FREQ[0]) ** 2
+    advance = np.full(bench.KICKS, 1e12 * bench.KICK_CHARGE)
+    psd, _, _ = bench.ring_phase_noise(phases, advance, bias, spectra)
+    expected = 3 * 1e24 * (flicker[0] - flicker[-1]) / (2 * np.pi * bench.NOISE_FREQ[0]) ** 2
+    assert psd[0] == pytest.approx(expected, rel=1e-6)
+
+
+def test_noise_spectrum_fails_on_garbled_file(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.noise_spectrum(tmp_path / "absent.txt")
+    (tmp_path / "bad.txt").write_text("1e3 2e-12 5\n")
+    with pytest.raises(bench.BenchError):
+        bench.noise_spectrum(tmp_path / "bad.txt")
+
+
+# ------------------------------------------------------------------ pump ---
+
+def sweep(current):
+    return [[0.2 + 0.05 * k, current, 0, 0, 0, 0] for k in range(7)]
+
+
+def test_pump_table_measured_and_filled():
+    sweeps = {(8, "up"): sweep(50e-6), (8, "dn"): sweep(-49e-6),
+              (16, "up"): sweep(100e-6), (16, "dn"): sweep(-98e-6)}
+    up, dn, measured = bench.pump_table(sweeps, 0.35)
+    assert up[8] == pytest.approx(50e-6) and dn[16] == pytest.approx(98e-6)
+    assert up[12] == pytest.approx(75e-6)
+    assert measured[16] == pytest.approx((100e-6, 98e-6))
+
+
+def test_pump_table_rejects_a_reversed_sign():
+    sweeps = {(8, "up"): sweep(-50e-6), (8, "dn"): sweep(-49e-6)}
+    with pytest.raises(bench.BenchError):
+        bench.pump_table(sweeps, 0.35)
+
+
+# ------------------------------------------------------------------ summary ---
+
+def row(lock, bw, pm, jitter, vctrl):
+    return {"lock_time": lock, "bw": bw, "pm": pm, "jitter": {"total": jitter}, "vctrl": vctrl}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_picks_worst_and_least_margin(order):
+    rows = [row(1.2e-6, 7.6e6, 55.0, 2e-12, 0.31), row(1.5e-6, 12.1e6, 52.0, 1e-12, 0.45)]
+    figures = bench.summary(dict(enumerate(rows[::order])))
+    assert figures == pytest.approx({"lock_us": 1.5, "bw_mhz": 7.6, "pm_deg": 52.0,
+                                     "jitter_ps": 2.0, "vctrl_v": 0.45})
+
+
+def test_summary_fails_without_lock():
+    with pytest.raises(bench.BenchError):
+        bench.summary({24: row(None, 10e6, 55, 1e-12, 0.35)})
