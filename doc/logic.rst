@@ -303,7 +303,7 @@ manual mode                  band, trim and pfd_en follow the registers, a
 The results below come from the model, not from transistors. They were
 made by ``signoff sim signoff/pll.toml logic --corner tt``, which ran 39
 cocotb tests with 410 checks and the reset test, with 0 failures
-(``failures = 0``) in 3.54 CPU-minutes. The parameter sets in
+(``failures = 0``) in 3.03 CPU-minutes. The parameter sets in
 ``tests/cases/model_*.json`` were typed from datasheet figures, not measured
 in block runs, so the bands and codes will move once ``make model-params``
 replaces them.
@@ -389,7 +389,7 @@ uses K = 2500 (code 25).
 **The bench cost 4.1 CPU-minutes** when every bus access took one cycle,
 because the C code polled STATUS every other cycle through a thread
 switch. An 8-cycle wait before every access, and a slip case that no
-longer waits out a full lock time-out, brought the bench to 3.5
+longer waits out a full lock time-out, brought the bench to 3.0 to 3.5
 CPU-minutes.
 
 **ctypes functions could not be bridged.** ``bridge`` needs a function
