@@ -20,7 +20,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 from model import Params                              # noqa: E402
 from model.calibrate import calibrate                 # noqa: E402
-from model.figures import least_margin, lock_run, worst_high, worst_low  # noqa: E402
+from model.figures import LOCK_LIMIT, least_margin, lock_run, worst_high, worst_low  # noqa: E402
 from model.noise import jitter_budget                 # noqa: E402
 
 sys.path.insert(0, str(HERE))
@@ -45,9 +45,9 @@ CPU_BUDGET  = 300.0                                           # s a corner
 
 # ISF run: kicks of KICK_CHARGE into p1, KICKS of them, SPACING ring periods
 # apart, each a further 1/KICKS of a period along the cycle.
-KICKS       = 20
+KICKS       = 16
 SPACING     = 2
-PRELUDE     = 8
+PRELUDE     = 7
 KICK_CHARGE = 1e-15
 KICK_WIDTH  = 2e-12
 BIAS_POINTS = 12
@@ -178,8 +178,10 @@ def ring_table(header, netlist, vdd, folder, pool):
 # ------------------------------------------------------------ block decks ---
 
 def deck_head(title, header, netlist, vdd):
+    # rshunt gives the floating stack nodes of the calref and bias copies a
+    # path, without which the ff operating point failed to converge.
     return "\n".join([f"* {title}", header, f".include {WIRES}", netlist, f".param vdd={vdd}",
-                      ".options method=trap"])
+                      ".options method=trap rshunt=1e10"])
 
 
 def level(bit, vdd):
@@ -255,12 +257,16 @@ def pfd_reset_run(header, netlist, vdd, folder):
 
 
 def divider_delay_run(files, vdd, folder):
-    """Clock to fb delay at N = 28, from a short copy of the divider bench deck."""
+    """Clock to fb delay at N = 28, from the divider bench deck cut short.
+
+    The count is checked by the divider bench itself, so this run only has
+    to reach the first fb edges after start-up.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     spicerun.spiceinit(folder)
     ratio, frequency = 28, 28 * FREF
     text = divider.deck("delay", *files, ratio, frequency)
-    stop = 2.4 * ratio / frequency
+    stop = 1.8 * ratio / frequency
     text, count = re.subn(r"(?m)^\.tran (\S+) \S+", lambda m: f".tran {m[1]} {stop:.6e}", text)
     if count != 1:
         raise BenchError("the divider deck has no single .tran line")
@@ -269,7 +275,7 @@ def divider_delay_run(files, vdd, folder):
         raise BenchError(f"the divider run stopped at {end:.3e} s")
     t = values[:, 0]
     clk, mid, fb = (divider.rising_edges(t, values[:, column], vdd / 2) for column in (1, 3, 5))
-    start = divider.STARTUP_PERIODS * ratio / frequency
+    start = 0.6 * ratio / frequency
     counts = divider.cycles_per_period(clk, fb, 0.0)
     if counts.size and divider.count_error(counts, ratio):
         raise BenchError(f"the divider counts {list(counts)} at N = 28")
@@ -527,9 +533,9 @@ def measure_blocks(corner, header, netlist, folder, vdd, files, log=print):
                        measured=curve_bands, icp_up=[0.0] * 32, icp_dn=[0.0] * 32,
                        pfd_reset=reset, r=r, c1=c1, c2=c2, vmid=vmid, vlo=vlo, vhi=vhi,
                        cal_resistance=cal_resistance).check()
-        picks = {}
+        picks, calibrations = {}, {}
         for ratio in RATIOS:
-            result = calibrate(draft, ratio, K_RESET)
+            result = calibrations[ratio] = calibrate(draft, ratio, K_RESET)
             vlock = draft.lock_voltage(result["band"], ratio * FREF)
             picks[ratio] = (result["band"], result["code"], vlock if vlock is not None else vmid)
         codes = sorted({code for _, code, _ in picks.values()})
@@ -567,7 +573,7 @@ def measure_blocks(corner, header, netlist, folder, vdd, files, log=print):
         f"over {KICKS} kicks, white period jitter {ring_jitter * 1e15:.1f} fs a ring cycle "
         f"(BSIM-CMG flicker defaults, NOIA 6.25e39, EF 1)")
 
-    return Params(
+    params = Params(
         corner=corner, vdd=vdd, fref=FREF, volts=GRID, frequencies=table.tolist(), measured=curve_bands,
         icp_up=icp_up, icp_dn=icp_dn, leak=leak, turn_on=0.0, pfd_reset=reset,
         r=r, c1=c1, c2=c2, vmid=vmid, vlo=vlo, vhi=vhi, cal_resistance=cal_resistance,
@@ -581,19 +587,20 @@ def measure_blocks(corner, header, netlist, folder, vdd, files, log=print):
                 "calref": "operating point of bias and calref at each tap, 1 uA load steps",
                 "filter": "lf subcircuit values with rscale and cscale",
                 "pfd": "reset pulse with ref and fb aligned",
-                "divider": "clock to fb at N = 28, divider bench deck cut to 2.4 fb periods",
+                "divider": "clock to fb at N = 28, divider bench deck cut to 1.8 fb periods",
                 "noise": f"ISF from {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC at band {band28}, "
                          f"stage .noise at {BIAS_POINTS} points of the cycle, pump and lf .noise; "
                          "BSIM-CMG flicker defaults (NOIA 6.25e39, EF 1)",
                 "turn_on": "not modelled; the pump bench charge per 100 ps pulse is within 1 % of Icp x width"},
     ).check()
+    return params, calibrations
 
 
-def loop_figures(params, log=print):
+def loop_figures(params, calibrations=None, log=print):
     """Calibration, lock and noise at every N."""
     rows = {}
     for ratio in RATIOS:
-        result = lock_run(params, ratio, K_RESET)
+        result = lock_run(params, ratio, K_RESET, (calibrations or {}).get(ratio))
         jitter, _ = jitter_budget(params, ratio, result["band"], result["code"], result["vctrl"])
         rows[ratio] = result | {"jitter": jitter}
         lock = "not locked" if result["lock_time"] is None else f"{result['lock_time'] * 1e6:.3f} us"
@@ -610,11 +617,16 @@ def loop_figures(params, log=print):
 
 def summary(rows):
     """The printed figures: worst over N, or least margin to a two-sided limit."""
+    # A loop that never holds the window is given the whole run as its lock
+    # time, which is a lower bound and fails the row.
+    limit = LOCK_LIMIT * TREF
     failed = [n for n, row in rows.items() if row["lock_time"] is None]
     if failed:
-        raise BenchError(f"the model did not lock at N = {failed}")
+        print(f"model: the phase error never stayed within 20 ps at N = {failed}, so lock_us "
+              f"is printed as the run length after calibration, {limit * 1e6:.0f} us")
     return {
-        "lock_us": worst_high([row["lock_time"] * 1e6 for row in rows.values()]),
+        "lock_us": worst_high([(row["lock_time"] if row["lock_time"] is not None else limit) * 1e6
+                               for row in rows.values()]),
         "bw_mhz": least_margin([row["bw"] / 1e6 for row in rows.values()], 7.0, 13.0),
         "pm_deg": worst_low([row["pm"] for row in rows.values()]),
         "jitter_ps": worst_high([row["jitter"]["total"] * 1e12 for row in rows.values()]),
@@ -641,11 +653,11 @@ def main():
         files = (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
         corner = os.environ.get("SIGNOFF_CORNER", "unknown")
 
-    params = measure_blocks(corner, header, netlist, folder, vdd, files)
+    params, calibrations = measure_blocks(corner, header, netlist, folder, vdd, files)
     if options.params:
         params.save(options.params, note=f"Generated by make model-params (benches/model.py --corner {corner}) "
                                          "from block runs of the schematic netlists.")
-    rows = loop_figures(params)
+    rows = loop_figures(params, calibrations)
     failures = [n for n, row in rows.items() if row["cal_fail"]]
     if failures:
         print(f"model: cal_fail at N = {failures}")

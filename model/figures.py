@@ -64,10 +64,16 @@ def settle_lock(loop, start):
     return None, loop.vctrl
 
 
-def lock_run(params, n, k, **options):
-    """Calibration, then lock. Figures of one N."""
-    result = calibrate(params, n, k, **options)
+def lock_run(params, n, k, calibration=None, **options):
+    """Calibration, then lock. Figures of one N.
+
+    A calibration already run on a set that differs only in pump and noise
+    figures can be given, because the loop is open while it runs. Its loop
+    then continues on params.
+    """
+    result = dict(calibration) if calibration is not None else calibrate(params, n, k, **options)
     loop = result.pop("loop")
+    loop.params = params
     lock_time, vctrl = settle_lock(loop, result["close_at"])
     kvco = params.kvco(result["band"], vctrl)
     fc, pm = margins(params.icp(result["code"]), kvco, n, params.r, params.c1, params.c2, 1 / params.fref)

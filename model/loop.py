@@ -127,11 +127,21 @@ class Loop:
     def _current(self):
         p = self.params
         current = p.leak
-        if self._pump_up:
+        if self._pump_up and self.vctrl < p.vdd:
             current += p.icp_up[self._trim]
-        if self._pump_dn:
+        if self._pump_dn and self.vctrl > 0.0:
             current -= p.icp_dn[self._trim]
         return current
+
+    def _settle_at(self, stretch, span):
+        """Filter state at span into a stretch, held inside the rails.
+
+        A pump source has no headroom at the rail, so its current is dropped
+        there and vctrl is clipped to 0 to vdd.
+        """
+        v1, v2, _ = stretch.at(span)
+        self.v1 = min(max(v1, 0.0), self.params.vdd)
+        self.vctrl = min(max(v2, 0.0), self.params.vdd)
 
     def _vcal(self):
         if not self._cal_en:
@@ -164,7 +174,7 @@ class Loop:
             need = self._target - self._phase
             reached, _ = phase(span)
             if reached < need:
-                self.v1, self.vctrl, _ = stretch.at(span)
+                self._settle_at(stretch, span)
                 self._phase += reached
                 self._now += span
                 continue
@@ -182,7 +192,7 @@ class Loop:
                     high = guess
                 step = guess + (need - value) / rate if rate > 0 else low
                 guess = step if low <= step <= high else (low + high) / 2
-            self.v1, self.vctrl, _ = stretch.at(guess)
+            self._settle_at(stretch, guess)
             self._now += guess
             self._wrap()
             return

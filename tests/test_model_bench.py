@@ -180,6 +180,7 @@ def test_summary_picks_worst_and_least_margin(order):
                                      "jitter_ps": 2.0, "vctrl_v": 0.45})
 
 
-def test_summary_fails_without_lock():
-    with pytest.raises(bench.BenchError):
-        bench.summary({24: row(None, 10e6, 55, 1e-12, 0.35)})
+def test_summary_without_lock_reads_the_run_length():
+    figures = bench.summary({24: row(None, 10e6, 55, 1e-12, 0.35), 25: row(1.1e-6, 10e6, 55, 1e-12, 0.35)})
+    assert figures["lock_us"] == pytest.approx(bench.LOCK_LIMIT * bench.TREF * 1e6)
+    assert figures["lock_us"] > 2.0

@@ -165,3 +165,28 @@ def test_params_missing_or_garbled_fail(tmp_path):
     (tmp_path / "short.json").write_text(json.dumps(data))
     with pytest.raises(ValueError):
         Params.load(tmp_path / "short.json")
+
+
+# ------------------------------------------------------------ mode changes ---
+
+def test_n_change_relocks_at_the_new_frequency():
+    params = plan_params()
+    loop = Loop(params, vctrl=0.35)
+    loop.n, loop.band, loop.trim, loop.pfd_en = 28, 21, 16, 1
+    run(loop, 300)
+    loop.n = 29
+    errors = run(loop, 1500)
+    assert np.abs(errors[:20]).max() > 100e-12
+    assert abs(errors[-1]) < 0.05e-12
+    assert loop.vctrl == pytest.approx(0.35 + 250e6 / 2.5e9, abs=1e-3)
+
+
+def test_ring_beyond_reach_slips():
+    params = plan_params()
+    loop = Loop(params, vctrl=0.35)
+    loop.n, loop.band, loop.trim, loop.pfd_en = 28, 21, 16, 1
+    run(loop, 300)
+    loop.freq_offset = -0.4
+    counts = [len(loop.cycle()) for _ in range(400)]
+    assert loop.vctrl == pytest.approx(params.vdd, abs=1e-3)
+    assert sum(counts[-200:]) == pytest.approx(200 * 0.6 * (7e9 + 2.5e9 * 0.35) / 7e9, rel=0.02)
