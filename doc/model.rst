@@ -39,7 +39,8 @@ The events of a period are handled in time order:
 * When UP and DN are both set, both are cleared after the measured reset
   pulse.
 * Between events the pump current is constant: Iup(code) with UP, -Idn(code)
-  with DN, plus the leak at all times.
+  with DN, plus the leak at all times. A pump source has no headroom at a
+  rail, so its current is dropped there and vctrl is held within 0 to vdd.
 
 The filter is solved in closed form between events. Without the
 calibration gate the charge Q = C1 v1 + C2 vctrl rises as I t, and the
@@ -112,8 +113,9 @@ e[k] = t_fb[k] - t_ref[k] for the next 60 reference edges after a 0.5 ns
 phase step (reference leads) or a +0.5 % reference frequency step.
 ``figure_pct(e_model, e_deck)`` gives 100 max|e_model - e_deck| / max|e_deck|
 and refuses arrays that differ in length, are empty or hold a value that is
-not finite. The deck's arrays come from the loop bench. Their comparison
-is not made here.
+not finite. The deck's arrays are to come from the loop bench, which does
+not print the comparison yet. One comparison made outside CI is given in
+section 1.7.5.
 
 1.4 Linear loop
 ===============
@@ -163,6 +165,8 @@ W(x) is S at 10 GHz and the rest is taken as slow. For three stages,
 so white noise enters through the rms of the sensitivity and slow noise
 through its mean. The time-domain ring jitter is the white part alone,
 ring_jitter = sqrt(3 mean_x(h² W) T / 2) T / (2 pi) for a ring period T.
+The reference edges carry the floor's rms over 0 to fref/2, which is
+0.32 ps.
 
 The pump's output current noise comes from ``.noise`` of bias, cp and cpamp
 at the median lock voltage and code, with both commands low and both high.
@@ -204,7 +208,163 @@ is left out.
 1.7 Results
 ===========
 
-RESULTS
+All figures in this section come from the model, whose parameters come
+from block runs of the schematic netlists. No figure comes from an
+extracted layout. The rows are from one run of
+``signoff sim signoff/pll.toml model --corner CORNER`` at each of tt, ss
+and ff, on this revision.
+
+1.7.1 Specification rows
+------------------------
+
+The figures of the model rows are given below. Lock time, jitter and phase
+margin are the worst over N = 24 to 32. Bandwidth and lock voltage are the
+value with the least margin to either of their two limits.
+
+=================  ==========  ==============  ==========  ==================
+Figure             tt          ss              ff          Limit
+=================  ==========  ==============  ==========  ==================
+lock_us            1.284       20 (no lock)    1.236       at most 2
+bw_mhz             10.57       10.59           8.67        7 to 13
+pm_deg             57.8        56.2            54.9        at least 50
+jitter_ps          1.02        2.07            0.63        at most 5
+vctrl_v            0.375       0.293           0.279       0.2 to 0.5
+CPU time           216 s       250 s           215 s       300 s a corner
+=================  ==========  ==============  ==========  ==================
+
+The jitter figures are estimates from the ISF, device noise from ``.noise``
+and the reference floor. ASAP7 has no flicker parameters of its own, so
+BSIM-CMG defaults apply (NOIA 6.25e39, EF 1).
+
+At ss the phase error never stays within 20 ps, so lock_us is printed as
+the 20 us run and the row is missed. The off pump leaks 1.14 uA into vctrl
+at code 9 and 125 C, and the loop settles with fb 73 ps early at every N,
+as the settling deck of the loop bench does (-83.9 ps). The same parameter
+set with the leak set to zero locks in 1.26, 1.28 and 1.36 us at N = 24, 28
+and 32 (a model run outside the bench), so the leak alone sets the miss.
+
+1.7.2 Block figures
+-------------------
+
+The block figures that the same runs measured are given below.
+
+==============================  ==================  ==================  ==================
+Figure                          tt                  ss                  ff
+==============================  ==================  ==================  ==================
+bands with measured curves      15, 20, 27          4, 7, 10            42, 53, 63
+band 0 and band 63 at vdd/2     13.44, 3.49 GHz     9.80, 2.02 GHz      18.29, 6.24 GHz
+bank fit error                  0.31 %              0.48 %              0.03 %
+vmid, vlo, vhi                  348, 297, 396 mV    330, 264, 393 mV    366, 323, 405 mV
+vcal to vctrl resistance        1.73 kOhm           2.21 kOhm           1.30 kOhm
+R, C1, C2                       7.0k, 10p, 0.5p     8.4k, 12p, 0.6p     5.6k, 8p, 0.4p
+PFD reset pulse                 44.0 ps             60.9 ps             32.7 ps
+Iup, Idn                        72.66, 72.51 uA     66.51, 64.59 uA     99.15, 99.09 uA
+at code                         11                  9                   15
+leak into vctrl                 +18.7 nA            +1136 nA            -5.1 nA
+divider delay (N = 28)          85.6 ps             118.3 ps            63.7 ps
+ISF peak at p1                  0.042 rad/fC        0.108 rad/fC        0.020 rad/fC
+ring white jitter a cycle       88.7 fs             187.7 fs            47.9 fs
+==============================  ==================  ==================  ==================
+
+The ISF grows at ss because the band there switches in far less bank
+capacitance, so each node holds less charge.
+
+1.7.3 Calibration and lock at each N
+------------------------------------
+
+The tables below give, for each N, the band and code that calibration
+chose, its count difference dC, the lock time, the lock voltage, the local
+gain there and the bandwidth, margin and jitter estimate at that point.
+cal_fail stayed low at every N and corner. At ff, N = 24 ends at band 63
+with the count on the high side at vmid, which the end-band rule forgives,
+and the loop locks at 0.279 V.
+
+The figures at tt are given first.
+
+=====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
+N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
+=====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
+24     28     12     100   1.212 us  0.348 V   3.04 GHz/V  10.56 MHz  57.8     1.02 ps
+25     26     12     101   1.212 us  0.348 V   3.16 GHz/V  10.57 MHz  57.8     0.99 ps
+26     24     11     102   1.272 us  0.341 V   3.30 GHz/V  9.82 MHz   58.3     0.99 ps
+27     22     11     103   1.196 us  0.328 V   3.42 GHz/V  9.80 MHz   58.3     0.96 ps
+28     21     11     102   1.124 us  0.354 V   3.53 GHz/V  9.77 MHz   58.3     0.94 ps
+29     19     11     102   1.272 us  0.329 V   3.67 GHz/V  9.81 MHz   58.3     0.91 ps
+30     18     12     101   1.228 us  0.348 V   3.79 GHz/V  10.56 MHz  57.8     0.87 ps
+31     17     12     100   1.284 us  0.363 V   3.90 GHz/V  10.50 MHz  57.8     0.85 ps
+32     16     12     100   1.244 us  0.375 V   3.95 GHz/V  10.34 MHz  57.9     0.83 ps
+=====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
+
+The figures at ss are given next. The lock voltage is the vctrl where the
+run ended, because the loop never held the window.
+
+=====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
+N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
+=====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
+24     11     9      136   none      0.324 V   3.16 GHz/V  10.57 MHz  56.2     2.07 ps
+25     10     9      135   none      0.337 V   3.25 GHz/V  10.47 MHz  56.4     2.00 ps
+26     9      9      134   none      0.336 V   3.37 GHz/V  10.44 MHz  56.4     1.94 ps
+27     8      9      134   none      0.333 V   3.50 GHz/V  10.44 MHz  56.4     1.87 ps
+28     7      9      135   none      0.323 V   3.66 GHz/V  10.52 MHz  56.3     1.81 ps
+29     6      9      135   none      0.312 V   3.82 GHz/V  10.59 MHz  56.2     1.75 ps
+30     5      9      135   none      0.293 V   3.94 GHz/V  10.56 MHz  56.2     1.70 ps
+31     5      9      133   none      0.356 V   3.85 GHz/V  10.03 MHz  57.0     1.68 ps
+32     4      9      133   none      0.322 V   4.12 GHz/V  10.38 MHz  56.5     1.62 ps
+=====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
+
+The figures at ff are given last.
+
+=====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
+N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
+=====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
+24     63     14     81    1.236 us  0.279 V   2.46 GHz/V  8.67 MHz   54.9     0.63 ps
+25     63     15     79    1.180 us  0.369 V   2.98 GHz/V  10.47 MHz  55.7     0.59 ps
+26     59     15     79    1.172 us  0.359 V   3.10 GHz/V  10.49 MHz  55.7     0.58 ps
+27     56     15     79    1.176 us  0.367 V   3.22 GHz/V  10.48 MHz  55.7     0.57 ps
+28     53     15     78    1.160 us  0.370 V   3.34 GHz/V  10.48 MHz  55.7     0.55 ps
+29     50     15     79    1.180 us  0.367 V   3.46 GHz/V  10.49 MHz  55.7     0.54 ps
+30     47     15     79    1.156 us  0.359 V   3.58 GHz/V  10.50 MHz  55.7     0.53 ps
+31     45     15     79    1.152 us  0.373 V   3.70 GHz/V  10.49 MHz  55.7     0.52 ps
+32     42     15     79    1.148 us  0.355 V   3.81 GHz/V  10.48 MHz  55.7     0.52 ps
+=====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
+
+Every lock time includes the settle wait of 1.024 us in the close step, so
+the loop itself settles to 20 ps in 0.10 to 0.26 us.
+
+1.7.4 Noise budget
+------------------
+
+The jitter estimate of each source at N = 28 is given below, integrated
+from 10 kHz to 100 MHz (same runs, BSIM-CMG flicker defaults).
+
+==============  ==========  ==========  ==========
+Source          tt          ss          ff
+==============  ==========  ==========  ==========
+ring            0.805 ps    1.688 ps    0.417 ps
+pump            0.277 ps    0.443 ps    0.193 ps
+resistor        0.367 ps    0.457 ps    0.272 ps
+reference       0.136 ps    0.140 ps    0.145 ps
+total           0.937 ps    1.809 ps    0.554 ps
+==============  ==========  ==========  ==========
+
+``phase_noise.png`` shows the phase noise of each source at tt and N = 28,
+from the model with the tt parameter set of ``make model-params``
+(``python3 tools/plots.py --phase-noise tests/cases/model_tt.json``). The
+pump's flicker dominates below about 500 kHz and the ring above 1 MHz.
+The free-running ring alone gives -84.9 dBc/Hz at 1 MHz offset at tt.
+
+1.7.5 Agreement with the settling deck
+--------------------------------------
+
+The model's phase step was compared once, outside CI, with the settling
+deck of a sign-off run of the loop bench at tt (band 21, code 11, schematic,
+settled_ps 4.70 as in the closed-loop datasheet). The model started in lock
+at band 21, code 11 and the lock voltage of band 21 at 7 GHz in
+``model_tt.json`` (0.354 V), and the figure over the first 60 cycles after
+the 0.5 ns step was 1.8 %. The first undershoot is -80.1 ps in the model,
+13 cycles after the step, against -84.4 ps in the deck, 14 cycles after.
+The frequency step was not compared, because that deck has no frequency
+step.
 
 1.8 What the estimate leaves out
 ================================
