@@ -45,7 +45,7 @@ CPU_BUDGET  = 300.0                                           # s a corner
 
 # ISF run: kicks of KICK_CHARGE into p1, KICKS of them, SPACING ring periods
 # apart, each a further 1/KICKS of a period along the cycle.
-KICKS       = 16
+KICKS       = 20
 SPACING     = 2
 PRELUDE     = 7
 KICK_CHARGE = 1e-15
@@ -570,7 +570,8 @@ def measure_blocks(corner, header, netlist, folder, vdd, files, log=print):
     log(f"pump: {', '.join(f'code {c}: UP {u * 1e6:.2f} uA, DN {d * 1e6:.2f} uA' for c, (u, d) in measured.items())} "
         f"at {vlock:.3f} V; leak {leak * 1e9:.1f} nA at code {code_mid}; divider delay {delay * 1e12:.1f} ps")
     log(f"ring noise: band {band28} at {vlock28:.3f} V, ISF peak {np.abs(isf).max() * 1e-15:.3f} rad/fC "
-        f"over {KICKS} kicks, white period jitter {ring_jitter * 1e15:.1f} fs a ring cycle "
+        f"over {KICKS} kicks, white period jitter {ring_jitter * 1e15:.1f} fs a ring cycle, "
+        f"free-running L(1 MHz) {10 * math.log10(np.interp(1e6, NOISE_FREQ, ring_psd) / 2):.1f} dBc/Hz "
         f"(BSIM-CMG flicker defaults, NOIA 6.25e39, EF 1)")
 
     params = Params(

@@ -87,8 +87,8 @@ dC = 0                              dC at most 0
 code above 31                       63 dC below 2K (dC below K/31.5)
 code outside the trim range         code below TRIM_MIN (6) or above TRIM_MAX (20), then clamped
 end band out of reach               band 0 with the count low or band 63 with the count
-                                    high, and 2 |C - W| W_trim above 3 dC W_search
-residual count                      elsewhere, |C - W| above half the count step between
+                                    high, and 2 abs(C - W) W_trim above 3 dC W_search
+residual count                      elsewhere, abs(C - W) above half the count step between
                                     the two compared bands
 ==================================  ======================================================
 
@@ -127,7 +127,7 @@ around the lock voltage and Icp the mean of Iup and Idn at the chosen code:
     G(s) = Icp Kvco Z(s) exp(-s Tref / 2) / (s N)
     Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s tau_p))
 
-The bandwidth is the frequency where |G| = 1, found by bisection, and the
+The bandwidth is the frequency where abs(G) = 1, found by bisection, and the
 margin is 180 degrees plus the phase of G there. At the plan values
 (Icp 100 uA, Kvco 2.5 GHz/V, N = 28) this gives 9.55 MHz and 58.4 degrees.
 
@@ -150,8 +150,8 @@ reference       floor of -150 dBc/Hz, phase PSD 2 x 10^-15 rad²/Hz   N G / (1 +
 ==============  ===================================================  ================================================
 
 The ring's sensitivity comes from one transient of the transistor ring at
-the band and lock voltage of N = 28, with 16 triangular kicks of 1 fC into
-p1, two periods apart and a sixteenth of a period further along the cycle
+the band and lock voltage of N = 28, with 20 triangular kicks of 1 fC into
+p1, two periods apart and a twentieth of a period further along the cycle
 each time. A least-squares fit of the p1 edge train (start, period and one
 step at each kick, leaving out the period after each kick) gives the phase
 advance h(x) per coulomb at each point x of the cycle. The stage's device
@@ -227,9 +227,9 @@ Figure             tt          ss              ff          Limit
 lock_us            1.284       20 (no lock)    1.236       at most 2
 bw_mhz             10.57       10.59           8.67        7 to 13
 pm_deg             57.8        56.2            54.9        at least 50
-jitter_ps          1.02        2.07            0.63        at most 5
+jitter_ps          1.03        2.13            0.63        at most 5
 vctrl_v            0.375       0.293           0.279       0.2 to 0.5
-CPU time           216 s       250 s           215 s       300 s a corner
+CPU time           236 s       245 s           272 s       300 s a corner
 =================  ==========  ==============  ==========  ==================
 
 The jitter figures are estimates from the ISF, device noise from ``.noise``
@@ -262,8 +262,9 @@ Iup, Idn                        72.66, 72.51 uA     66.51, 64.59 uA     99.15, 9
 at code                         11                  9                   15
 leak into vctrl                 +18.7 nA            +1136 nA            -5.1 nA
 divider delay (N = 28)          85.6 ps             118.3 ps            63.7 ps
-ISF peak at p1                  0.042 rad/fC        0.108 rad/fC        0.020 rad/fC
-ring white jitter a cycle       88.7 fs             187.7 fs            47.9 fs
+ISF peak at p1                  0.043 rad/fC        0.117 rad/fC        0.020 rad/fC
+ring white jitter a cycle       89.4 fs             193.7 fs            48.1 fs
+free-running ring at 1 MHz      -84.8 dBc/Hz        -78.1 dBc/Hz        -90.7 dBc/Hz
 ==============================  ==================  ==================  ==================
 
 The ISF grows at ss because the band there switches in far less bank
@@ -284,12 +285,12 @@ The figures at tt are given first.
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
-24     28     12     100   1.212 us  0.348 V   3.04 GHz/V  10.56 MHz  57.8     1.02 ps
-25     26     12     101   1.212 us  0.348 V   3.16 GHz/V  10.57 MHz  57.8     0.99 ps
-26     24     11     102   1.272 us  0.341 V   3.30 GHz/V  9.82 MHz   58.3     0.99 ps
-27     22     11     103   1.196 us  0.328 V   3.42 GHz/V  9.80 MHz   58.3     0.96 ps
+24     28     12     100   1.212 us  0.348 V   3.04 GHz/V  10.56 MHz  57.8     1.03 ps
+25     26     12     101   1.212 us  0.348 V   3.16 GHz/V  10.57 MHz  57.8     1.00 ps
+26     24     11     102   1.272 us  0.341 V   3.30 GHz/V  9.82 MHz   58.3     1.00 ps
+27     22     11     103   1.196 us  0.328 V   3.42 GHz/V  9.80 MHz   58.3     0.97 ps
 28     21     11     102   1.124 us  0.354 V   3.53 GHz/V  9.77 MHz   58.3     0.94 ps
-29     19     11     102   1.272 us  0.329 V   3.67 GHz/V  9.81 MHz   58.3     0.91 ps
+29     19     11     102   1.272 us  0.329 V   3.67 GHz/V  9.81 MHz   58.3     0.92 ps
 30     18     12     101   1.228 us  0.348 V   3.79 GHz/V  10.56 MHz  57.8     0.87 ps
 31     17     12     100   1.284 us  0.363 V   3.90 GHz/V  10.50 MHz  57.8     0.85 ps
 32     16     12     100   1.244 us  0.375 V   3.95 GHz/V  10.34 MHz  57.9     0.83 ps
@@ -301,15 +302,15 @@ run ended, because the loop never held the window.
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
-24     11     9      136   none      0.324 V   3.16 GHz/V  10.57 MHz  56.2     2.07 ps
-25     10     9      135   none      0.337 V   3.25 GHz/V  10.47 MHz  56.4     2.00 ps
-26     9      9      134   none      0.336 V   3.37 GHz/V  10.44 MHz  56.4     1.94 ps
-27     8      9      134   none      0.333 V   3.50 GHz/V  10.44 MHz  56.4     1.87 ps
-28     7      9      135   none      0.323 V   3.66 GHz/V  10.52 MHz  56.3     1.81 ps
-29     6      9      135   none      0.312 V   3.82 GHz/V  10.59 MHz  56.2     1.75 ps
-30     5      9      135   none      0.293 V   3.94 GHz/V  10.56 MHz  56.2     1.70 ps
-31     5      9      133   none      0.356 V   3.85 GHz/V  10.03 MHz  57.0     1.68 ps
-32     4      9      133   none      0.322 V   4.12 GHz/V  10.38 MHz  56.5     1.62 ps
+24     11     9      136   none      0.324 V   3.15 GHz/V  10.57 MHz  56.2     2.13 ps
+25     10     9      135   none      0.337 V   3.25 GHz/V  10.47 MHz  56.4     2.06 ps
+26     9      9      134   none      0.336 V   3.37 GHz/V  10.44 MHz  56.4     1.99 ps
+27     8      9      134   none      0.333 V   3.50 GHz/V  10.44 MHz  56.4     1.93 ps
+28     7      9      135   none      0.323 V   3.66 GHz/V  10.52 MHz  56.3     1.86 ps
+29     6      9      135   none      0.312 V   3.82 GHz/V  10.59 MHz  56.2     1.80 ps
+30     5      9      135   none      0.293 V   3.94 GHz/V  10.56 MHz  56.2     1.75 ps
+31     5      9      133   none      0.356 V   3.85 GHz/V  10.03 MHz  57.0     1.72 ps
+32     4      9      133   none      0.322 V   4.12 GHz/V  10.38 MHz  56.5     1.66 ps
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 
 The figures at ff are given last.
@@ -317,14 +318,14 @@ The figures at ff are given last.
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
-24     63     14     81    1.236 us  0.279 V   2.46 GHz/V  8.67 MHz   54.9     0.63 ps
+24     63     14     81    1.236 us  0.279 V   2.46 GHz/V  8.67 MHz   54.9     0.64 ps
 25     63     15     79    1.180 us  0.369 V   2.98 GHz/V  10.47 MHz  55.7     0.59 ps
 26     59     15     79    1.172 us  0.359 V   3.10 GHz/V  10.49 MHz  55.7     0.58 ps
 27     56     15     79    1.176 us  0.367 V   3.22 GHz/V  10.48 MHz  55.7     0.57 ps
-28     53     15     78    1.160 us  0.370 V   3.34 GHz/V  10.48 MHz  55.7     0.55 ps
-29     50     15     79    1.180 us  0.367 V   3.46 GHz/V  10.49 MHz  55.7     0.54 ps
+28     53     15     78    1.160 us  0.370 V   3.34 GHz/V  10.48 MHz  55.7     0.56 ps
+29     50     15     79    1.180 us  0.366 V   3.46 GHz/V  10.49 MHz  55.7     0.54 ps
 30     47     15     79    1.156 us  0.359 V   3.58 GHz/V  10.50 MHz  55.7     0.53 ps
-31     45     15     79    1.152 us  0.373 V   3.70 GHz/V  10.49 MHz  55.7     0.52 ps
+31     45     15     79    1.152 us  0.373 V   3.70 GHz/V  10.49 MHz  55.7     0.53 ps
 32     42     15     79    1.148 us  0.355 V   3.81 GHz/V  10.48 MHz  55.7     0.52 ps
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 
@@ -340,18 +341,17 @@ from 10 kHz to 100 MHz (same runs, BSIM-CMG flicker defaults).
 ==============  ==========  ==========  ==========
 Source          tt          ss          ff
 ==============  ==========  ==========  ==========
-ring            0.805 ps    1.688 ps    0.417 ps
+ring            0.812 ps    1.743 ps    0.419 ps
 pump            0.277 ps    0.443 ps    0.193 ps
 resistor        0.367 ps    0.457 ps    0.272 ps
 reference       0.136 ps    0.140 ps    0.145 ps
-total           0.937 ps    1.809 ps    0.554 ps
+total           0.943 ps    1.861 ps    0.555 ps
 ==============  ==========  ==========  ==========
 
 ``phase_noise.png`` shows the phase noise of each source at tt and N = 28,
 from the model with the tt parameter set of ``make model-params``
 (``python3 tools/plots.py --phase-noise tests/cases/model_tt.json``). The
 pump's flicker dominates below about 500 kHz and the ring above 1 MHz.
-The free-running ring alone gives -84.9 dBc/Hz at 1 MHz offset at tt.
 
 1.7.5 Agreement with the settling deck
 --------------------------------------
@@ -365,6 +365,31 @@ the 0.5 ns step was 1.8 %. The first undershoot is -80.1 ps in the model,
 13 cycles after the step, against -84.4 ps in the deck, 14 cycles after.
 The frequency step was not compared, because that deck has no frequency
 step.
+
+1.7.6 N change and loss of lock
+-------------------------------
+
+Writing N restarts calibration, so each N in section 1.7.3 is a new
+calibration and lock. The model can also take a new N in lock, as the
+logic's manual mode does. The figures below come from
+``relock_after_n_change`` and ``slip_rate`` in ``model/figures.py`` on
+``tests/cases/model_tt.json``, started in lock at band 21, code 11 and
+N = 28.
+
+==========================================  ===============  ===============
+Case                                        Result           vctrl
+==========================================  ===============  ===============
+N 28 to 27, time to hold 20 ps              0.21 us          0.281 V
+N 28 to 29, time to hold 20 ps              0.20 us          0.427 V
+N 28 to 30, time to hold 20 ps              0.28 us          0.526 V
+ring forced 15 % slow, fb per ref period    0.955            0.700 V
+ring forced 15 % fast, fb per ref period    1.006            0.000 V
+==========================================  ===============  ===============
+
+A step of two in N leaves the lock voltage outside 0.2 to 0.5 V, which is
+why the band must be searched again. Beyond 0.2 to 0.5 V the band table
+follows the end slopes of the measured curves, so the slip rates are
+indicative only.
 
 1.8 What the estimate leaves out
 ================================

@@ -141,3 +141,27 @@ def figure_pct(e_model, e_deck):
     if scale == 0:
         raise ValueError("the deck's step response is zero")
     return float(100 * np.max(np.abs(model - deck)) / scale)
+
+
+# ----------------------------------------------------------- mode changes ---
+
+def relock_after_n_change(params, band, code, vlock, n_from, n_to):
+    """Lock time and voltage after N is written in lock, with no recalibration."""
+    loop = locked_loop(params, band, code, vlock, n_from)
+    for _ in range(400):
+        loop.cycle()
+    start = loop.time
+    loop.n = n_to
+    return settle_lock(loop, start)
+
+
+def slip_rate(params, band, code, vlock, n, offset, cycles=1000):
+    """fb edges per reference period and vctrl with the ring forced off frequency."""
+    loop = locked_loop(params, band, code, vlock, n)
+    for _ in range(400):
+        loop.cycle()
+    loop.freq_offset = offset
+    for _ in range(200):
+        loop.cycle()
+    edges = sum(len(loop.cycle()) for _ in range(cycles))
+    return edges / cycles, loop.vctrl

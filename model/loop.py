@@ -11,7 +11,7 @@ CHUNK = 0.5e-9          # longest stretch over which the ring gain is held
 # ------------------------------------------------------------------ filter ---
 
 class Stretch:
-    """Filter and ring phase over one stretch of constant pump current.
+    """Filter state and the area under vctrl over one stretch of constant current.
 
     Without the calibration gate the total charge rises as I t and the
     difference d = vctrl - v1 relaxes with tau = R C1 C2 / (C1 + C2). With the

@@ -134,21 +134,3 @@ class Params:
         data |= {item.name: getattr(self, item.name) for item in dataclasses.fields(self)}
         Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
-
-def band_bank(volts, measured, bands=BANDS):
-    """Frequency table of every band from measured curves of a few.
-
-    Each band adds capacitance in proportion to its number, so 1/f is fitted
-    by a quadratic in the band at each voltage, through the measured bands.
-    """
-    numbers = sorted(measured)
-    if len(numbers) < 3:
-        raise ValueError(f"the band bank fit needs three measured bands, got {numbers}")
-    table = np.zeros((bands, len(volts)))
-    for k in range(len(volts)):
-        periods = [1 / measured[band][k] for band in numbers]
-        fit = np.polyfit(numbers, periods, 2)
-        table[:, k] = 1 / np.polyval(fit, np.arange(bands))
-    for band in numbers:
-        table[band] = measured[band]
-    return table

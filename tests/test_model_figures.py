@@ -196,3 +196,22 @@ def test_budget_needs_spectra():
     from model.noise import jitter_budget
     with pytest.raises(ValueError):
         jitter_budget(plan_params(), 28, 21, 16, 0.35)
+
+
+# ----------------------------------------------------------- mode changes ---
+
+def test_relock_after_n_change():
+    from model.figures import relock_after_n_change
+    lock_time, vctrl = relock_after_n_change(plan_params(), 21, 16, 0.35, 28, 29)
+    assert 0.1e-6 < lock_time < 1.5e-6
+    assert vctrl == pytest.approx(0.45, abs=2e-3)
+
+
+@pytest.mark.parametrize("offset", [-0.4, 0.4])
+def test_slip_beyond_the_rails(offset):
+    from model.figures import slip_rate
+    rate, vctrl = slip_rate(plan_params(), 21, 16, 0.35, 28, offset)
+    rail = 0.7 if offset < 0 else 0.0
+    frequency = (7e9 + 2.5e9 * (rail - 0.35)) * (1 + offset)
+    assert vctrl == pytest.approx(rail, abs=0.02)
+    assert rate == pytest.approx(frequency / 7e9, rel=0.02)
