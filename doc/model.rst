@@ -240,7 +240,7 @@ At ss the phase error never stays within 20 ps, so lock_us is printed as
 the 20 us run and the row is missed. The off pump leaks 1.14 uA into vctrl
 at code 9 and 125 C, and the loop settles with fb 73 ps early at every N,
 as the settling deck of the loop bench does (-83.9 ps). The same parameter
-set with the leak set to zero locks in 1.26, 1.28 and 1.36 us at N = 24, 28
+set with the leak set to zero locks in 1.26, 1.29 and 1.37 us at N = 24, 28
 and 32 (a model run outside the bench), so the leak alone sets the miss.
 
 1.7.2 Block figures
@@ -267,8 +267,8 @@ ring white jitter a cycle       89.4 fs             193.7 fs            48.1 fs
 free-running ring at 1 MHz      -84.8 dBc/Hz        -78.1 dBc/Hz        -90.7 dBc/Hz
 ==============================  ==================  ==================  ==================
 
-The ISF grows at ss because the band there switches in far less bank
-capacitance, so each node holds less charge.
+The ISF is largest at ss, where the chosen band switches in the least bank
+capacitance (band 7, against 21 at tt and 53 at ff).
 
 1.7.3 Calibration and lock at each N
 ------------------------------------
