@@ -64,10 +64,16 @@ def settle_lock(loop, start):
     return None, loop.vctrl
 
 
-def lock_run(params, n, k, **options):
-    """Calibration, then lock. Figures of one N."""
-    result = calibrate(params, n, k, **options)
+def lock_run(params, n, k, calibration=None, **options):
+    """Calibration, then lock. Figures of one N.
+
+    A calibration already run on a set that differs only in pump and noise
+    figures can be given, because the loop is open while it runs. Its loop
+    then continues on params.
+    """
+    result = dict(calibration) if calibration is not None else calibrate(params, n, k, **options)
     loop = result.pop("loop")
+    loop.params = params
     lock_time, vctrl = settle_lock(loop, result["close_at"])
     kvco = params.kvco(result["band"], vctrl)
     fc, pm = margins(params.icp(result["code"]), kvco, n, params.r, params.c1, params.c2, 1 / params.fref)
@@ -135,3 +141,27 @@ def figure_pct(e_model, e_deck):
     if scale == 0:
         raise ValueError("the deck's step response is zero")
     return float(100 * np.max(np.abs(model - deck)) / scale)
+
+
+# ----------------------------------------------------------- mode changes ---
+
+def relock_after_n_change(params, band, code, vlock, n_from, n_to):
+    """Lock time and voltage after N is written in lock, with no recalibration."""
+    loop = locked_loop(params, band, code, vlock, n_from)
+    for _ in range(400):
+        loop.cycle()
+    start = loop.time
+    loop.n = n_to
+    return settle_lock(loop, start)
+
+
+def slip_rate(params, band, code, vlock, n, offset, cycles=1000):
+    """fb edges per reference period and vctrl with the ring forced off frequency."""
+    loop = locked_loop(params, band, code, vlock, n)
+    for _ in range(400):
+        loop.cycle()
+    loop.freq_offset = offset
+    for _ in range(200):
+        loop.cycle()
+    edges = sum(len(loop.cycle()) for _ in range(cycles))
+    return edges / cycles, loop.vctrl

@@ -1,0 +1,409 @@
+.. --------------------------------------------------------------------------
+.. model.rst   Edge-by-edge loop model and its noise estimate
+.. --------------------------------------------------------------------------
+
+==================
+1. Loop model
+==================
+
+The model in ``model/`` simulates the PLL one reference period at a time,
+edge by edge. It carries the tri-state PFD with its reset delay, the pump
+currents of the chosen trim code with their UP/DN mismatch and off-state
+leak, the exact response of the R, C1, C2 filter, the ring phase of the
+selected band from its measured tuning curve, the divider with its delay,
+and seeded random jitter. Calibration runs on the model by counting fb
+edges exactly as the logic does. A linear model with the sampling delay
+gives bandwidth and phase margin, and the phase noise of each source is
+estimated from block simulations. Every parameter comes from block runs of
+the schematic netlists at the same corner, made by the model bench
+(``benches/model.py``).
+
+1.1 Time-domain model
+=====================
+
+``Loop(params, seed, vctrl)`` holds the filter voltages, the ring phase in
+ring cycles since the last divider wrap, the PFD and pump states and the
+pending events. The caller sets ``n``, ``band``, ``trim``, ``cal_en``,
+``cal_sel``, ``pfd_en`` and ``freq_offset`` before a period, and they take
+effect at the next reference edge. ``cycle()`` returns the fb rising edges
+of the period in seconds after its reference edge, and ``vctrl``, ``time``
+and ``phase_error`` (fb minus the nearest reference edge, positive when fb
+is late) can be read.
+
+The events of a period are handled in time order:
+
+* The reference edge sets UP when ``pfd_en`` is high. With ``pfd_en`` low
+  both flip-flops are held in reset.
+* A divider wrap occurs when the ring phase reaches N cycles. Its fb edge
+  follows after the divider delay and sets DN.
+* When UP and DN are both set, both are cleared after the measured reset
+  pulse.
+* Between events the pump current is constant: Iup(code) with UP, -Idn(code)
+  with DN, plus the leak at all times. A pump source has no headroom at a
+  rail, so its current is dropped there and vctrl is held within 0 to vdd.
+
+The filter is solved in closed form between events. Without the
+calibration gate the charge Q = C1 v1 + C2 vctrl rises as I t, and the
+difference d = vctrl - v1 relaxes to I R C1 / (C1 + C2) with the time
+constant tau_p = R C1 C2 / (C1 + C2), so
+
+    d(t)     = d_inf + (d(0) - d_inf) exp(-t / tau_p)
+    vctrl(t) = (Q(0) + I t + C1 d(t)) / (C1 + C2)
+
+With ``cal_en`` high, vctrl also sees vcal through the calibration gate and
+calref's output (together cal_resistance). The two node equations are then
+solved with the matrix exponential exp(M t) = a0 I + a1 M of the 2 x 2
+network, whose two roots are real. ``tests/test_model_loop.py`` checks both
+forms against a fine RK4 integration to 1 ppm.
+
+The ring frequency is f(band, vctrl) (1 + freq_offset), interpolated in the
+band table. It is linearised at the start of each stretch, and a stretch
+ends after 0.5 ns or 1 mV of vctrl, so the phase integral is exact in the
+filter solution. The time of a divider wrap is found by Newton steps on that
+integral. Jitter is drawn from a numpy Generator with a fixed seed: each fb
+period gets a white period error of ring_jitter times the square root of N,
+and each reference edge a white error of ref_jitter that does not
+accumulate.
+
+1.2 Calibration
+===============
+
+``calibrate(params, n, k, ...)`` runs the sequence of the architecture's
+calibration section on a ``Loop`` with the loop open (``pfd_en`` low,
+``cal_en`` high) and counts fb edges in whole reference periods. It waits
+the settle time at every change of ``cal_sel``, runs the six-step
+successive approximation at vmid (W = 256), compares the two neighbouring
+bands and keeps the nearer, then counts at vlo and at vhi with W = 2048.
+The code is round(K / dC), formed as a five-bit restoring division of
+2K + dC by 2 dC. Finally vcal returns to vmid for one settle wait before
+``cal_en`` falls and ``pfd_en`` rises.
+
+cal_fail is set for any of the cases below.
+
+==================================  ======================================================
+Case                                Rule
+==================================  ======================================================
+dC = 0                              dC at most 0
+code above 31                       63 dC below 2K (dC below K/31.5)
+code outside the trim range         code below TRIM_MIN (6) or above TRIM_MAX (20), then clamped
+end band out of reach               band 0 with the count low or band 63 with the count
+                                    high, and 2 abs(C - W) W_trim above 3 dC W_search
+residual count                      elsewhere, abs(C - W) above half the count step between
+                                    the two compared bands
+==================================  ======================================================
+
+The end-band rule forgives a band that vctrl can still correct. The logic
+has no voltage, so the reach is taken as 0.15 V on either side of vmid over
+the 0.10 V tap span, which is 3/2 of dC in the trim window.
+
+1.3 Lock and step responses
+===========================
+
+Lock time runs from the start of the close step (vcal back to vmid, one
+settle wait of 256 cycles) until the phase error stays within 20 ps for
+256 fb edges in a row. The window is judged at every fb edge, because
+jitter moves an fb edge that sits on a reference edge into the next
+period. The lock voltage is the mean vctrl over those 256 cycles. A loop
+that never holds the window within 5000 cycles (20 us) is given that run
+length as its lock time, which fails the row.
+
+For the comparison with the settling deck, ``step_errors`` starts the model
+in lock at a given band, code and lock voltage, runs 400 cycles and returns
+e[k] = t_fb[k] - t_ref[k] for the next 60 reference edges after a 0.5 ns
+phase step (reference leads) or a +0.5 % reference frequency step.
+``figure_pct(e_model, e_deck)`` gives 100 max|e_model - e_deck| / max|e_deck|
+and refuses arrays that differ in length, are empty or hold a value that is
+not finite. The deck's arrays are to come from the loop bench, which does
+not print the comparison yet. One comparison made outside CI is given in
+section 1.7.5.
+
+1.4 Linear loop
+===============
+
+Bandwidth and phase margin are read from the open-loop gain at the lock
+point of each N, with Kvco the local gain of the chosen band over 20 mV
+around the lock voltage and Icp the mean of Iup and Idn at the chosen code:
+
+    G(s) = Icp Kvco Z(s) exp(-s Tref / 2) / (s N)
+    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s tau_p))
+
+The bandwidth is the frequency where abs(G) = 1, found by bisection, and the
+margin is 180 degrees plus the phase of G there. At the plan values
+(Icp 100 uA, Kvco 2.5 GHz/V, N = 28) this gives 9.55 MHz and 58.4 degrees.
+
+1.5 Noise estimate
+==================
+
+Jitter is an estimate from simulated sensitivities and device noise. ASAP7
+has no flicker parameters of its own, so BSIM-CMG defaults apply
+(NOIA 6.25e39, EF 1) to every device noise figure in this section.
+
+The sources and their transfers to the output phase are listed below.
+
+==============  ===================================================  ================================================
+Source          Input                                                Transfer
+==============  ===================================================  ================================================
+ring            free-running phase PSD, S_ring(f)                    1 / (1 + G)
+pump            output current PSD, time-averaged                    N (2 pi / Icp) G / (1 + G)
+resistor        noise voltage in series with R                       2 pi Kvco / s x C1 / ((C1 + C2)(1 + s tau_p)) / (1 + G)
+reference       floor of -150 dBc/Hz, phase PSD 2 x 10^-15 rad²/Hz   N G / (1 + G)
+==============  ===================================================  ================================================
+
+The ring's sensitivity comes from one transient of the transistor ring at
+the band and lock voltage of N = 28, with 20 triangular kicks of 1 fC into
+p1, two periods apart and a twentieth of a period further along the cycle
+each time. A least-squares fit of the p1 edge train (start, period and one
+step at each kick, leaving out the period after each kick) gives the phase
+advance h(x) per coulomb at each point x of the cycle. The stage's device
+noise comes from ``.noise`` of one ``osc_stage`` held at 12 points of an
+unkicked cycle of the same transient, its output clamped through a
+noiseless 1 Ohm, which gives the output current PSD S(x, f). The white part
+W(x) is S at 10 GHz and the rest is taken as slow. For three stages,
+
+    S_ring(f) = 3 [ mean_x(h² W) + (mean_x(h sqrt(S - W)))² ] / (2 pi f)²
+
+so white noise enters through the rms of the sensitivity and slow noise
+through its mean. The time-domain ring jitter is the white part alone,
+ring_jitter = sqrt(3 mean_x(h² W) T / 2) T / (2 pi) for a ring period T.
+The reference edges carry the floor's rms over 0 to fref/2, which is
+0.32 ps.
+
+The pump's output current noise comes from ``.noise`` of bias, cp and cpamp
+at the median lock voltage and code, with both commands low and both high.
+The on noise is weighted by the reset pulse over Tref. The resistor noise is
+``.noise`` of the lf cell at vctrl, referred back to R through the
+C1/(C1 + C2) divider and the pole of C2. The output PSDs are added, and the
+rms jitter is sqrt(integral of S_phi from 10 kHz to 100 MHz) / (2 pi f_out).
+
+1.6 Parameters
+==============
+
+The parameter sets ``tests/cases/model_tt.json``, ``model_ss.json`` and
+``model_ff.json`` are written by ``make model-params``, which runs the
+model bench at each corner outside sign-off from ``build/netlist``. Each
+file says so in its note, and its ``source`` field names the run of every
+group. The runs are listed below. Every one is a schematic netlist run.
+
+=======================  ===================================================================
+Parameter                Run
+=======================  ===================================================================
+band table               osc tuning runs of the bands nearest N = 24, 28 and 32 at 0.2, 0.3,
+                         0.4 and 0.5 V (cubic in vctrl) and of bands 0 and 63 at vdd/2; the
+                         other bands from a fit of 1/f quadratic in the band
+Iup, Idn per code        pump bench DC sweeps at every code that calibration picks, read at
+                         the median lock voltage; other codes on a straight line through them
+leak                     operating point of bias, cp and cpamp with both commands low
+pfd_reset                pfd transient with ref and fb aligned, width of up at vdd/2
+R, C1, C2                values of the lf subcircuit of the netlist with rscale and cscale
+vmid, vlo, vhi           operating point of bias and calref at each tap
+cal_resistance           1 uA steps into calref's output and through the calibration gate
+divider_delay            divider bench deck at N = 28, cut to 1.8 fb periods
+noise                    section 1.5
+=======================  ===================================================================
+
+The pump turn-on is not modelled. The pump datasheet gives a charge within
+1 % of Icp times the width for a 100 ps pulse with 2 to 9 ps of rise, so it
+is left out.
+
+1.7 Results
+===========
+
+All figures in this section come from the model, whose parameters come
+from block runs of the schematic netlists. No figure comes from an
+extracted layout. The rows are from one run of
+``signoff sim signoff/pll.toml model --corner CORNER`` at each of tt, ss
+and ff, on this revision.
+
+1.7.1 Specification rows
+------------------------
+
+The figures of the model rows are given below. Lock time, jitter and phase
+margin are the worst over N = 24 to 32. Bandwidth and lock voltage are the
+value with the least margin to either of their two limits.
+
+=================  ==========  ==============  ==========  ==================
+Figure             tt          ss              ff          Limit
+=================  ==========  ==============  ==========  ==================
+lock_us            1.284       20 (no lock)    1.236       at most 2
+bw_mhz             10.57       10.59           8.67        7 to 13
+pm_deg             57.8        56.2            54.9        at least 50
+jitter_ps          1.03        2.13            0.63        at most 5
+vctrl_v            0.375       0.293           0.279       0.2 to 0.5
+CPU time           236 s       245 s           272 s       300 s a corner
+=================  ==========  ==============  ==========  ==================
+
+The jitter figures are estimates from the ISF, device noise from ``.noise``
+and the reference floor. ASAP7 has no flicker parameters of its own, so
+BSIM-CMG defaults apply (NOIA 6.25e39, EF 1).
+
+At ss the phase error never stays within 20 ps, so lock_us is printed as
+the 20 us run and the row is missed. The off pump leaks 1.14 uA into vctrl
+at code 9 and 125 C, and the loop settles with fb 73 ps early at every N,
+as the settling deck of the loop bench does (-83.9 ps). The same parameter
+set with the leak set to zero locks in 1.26, 1.29 and 1.37 us at N = 24, 28
+and 32 (a model run outside the bench), so the leak alone sets the miss.
+
+1.7.2 Block figures
+-------------------
+
+The block figures that the same runs measured are given below.
+
+==============================  ==================  ==================  ==================
+Figure                          tt                  ss                  ff
+==============================  ==================  ==================  ==================
+bands with measured curves      15, 20, 27          4, 7, 10            42, 53, 63
+band 0 and band 63 at vdd/2     13.44, 3.49 GHz     9.80, 2.02 GHz      18.29, 6.24 GHz
+bank fit error                  0.31 %              0.48 %              0.03 %
+vmid, vlo, vhi                  348, 297, 396 mV    330, 264, 393 mV    366, 323, 405 mV
+vcal to vctrl resistance        1.73 kOhm           2.21 kOhm           1.30 kOhm
+R, C1, C2                       7.0k, 10p, 0.5p     8.4k, 12p, 0.6p     5.6k, 8p, 0.4p
+PFD reset pulse                 44.0 ps             60.9 ps             32.7 ps
+Iup, Idn                        72.66, 72.51 uA     66.51, 64.59 uA     99.15, 99.09 uA
+at code                         11                  9                   15
+leak into vctrl                 +18.7 nA            +1136 nA            -5.1 nA
+divider delay (N = 28)          85.6 ps             118.3 ps            63.7 ps
+ISF peak at p1                  0.043 rad/fC        0.117 rad/fC        0.020 rad/fC
+ring white jitter a cycle       89.4 fs             193.7 fs            48.1 fs
+free-running ring at 1 MHz      -84.8 dBc/Hz        -78.1 dBc/Hz        -90.7 dBc/Hz
+==============================  ==================  ==================  ==================
+
+The ISF is largest at ss, where the chosen band switches in the least bank
+capacitance (band 7, against 21 at tt and 53 at ff).
+
+1.7.3 Calibration and lock at each N
+------------------------------------
+
+The tables below give, for each N, the band and code that calibration
+chose, its count difference dC, the lock time, the lock voltage, the local
+gain there and the bandwidth, margin and jitter estimate at that point.
+cal_fail stayed low at every N and corner. At ff, N = 24 ends at band 63
+with the count on the high side at vmid, which the end-band rule forgives,
+and the loop locks at 0.279 V.
+
+The figures at tt are given first.
+
+=====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
+N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
+=====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
+24     28     12     100   1.212 us  0.348 V   3.04 GHz/V  10.56 MHz  57.8     1.03 ps
+25     26     12     101   1.212 us  0.348 V   3.16 GHz/V  10.57 MHz  57.8     1.00 ps
+26     24     11     102   1.272 us  0.341 V   3.30 GHz/V  9.82 MHz   58.3     1.00 ps
+27     22     11     103   1.196 us  0.328 V   3.42 GHz/V  9.80 MHz   58.3     0.97 ps
+28     21     11     102   1.124 us  0.354 V   3.53 GHz/V  9.77 MHz   58.3     0.94 ps
+29     19     11     102   1.272 us  0.329 V   3.67 GHz/V  9.81 MHz   58.3     0.92 ps
+30     18     12     101   1.228 us  0.348 V   3.79 GHz/V  10.56 MHz  57.8     0.87 ps
+31     17     12     100   1.284 us  0.363 V   3.90 GHz/V  10.50 MHz  57.8     0.85 ps
+32     16     12     100   1.244 us  0.375 V   3.95 GHz/V  10.34 MHz  57.9     0.83 ps
+=====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
+
+The figures at ss are given next. The lock voltage is the vctrl where the
+run ended, because the loop never held the window.
+
+=====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
+N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
+=====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
+24     11     9      136   none      0.324 V   3.15 GHz/V  10.57 MHz  56.2     2.13 ps
+25     10     9      135   none      0.337 V   3.25 GHz/V  10.47 MHz  56.4     2.06 ps
+26     9      9      134   none      0.336 V   3.37 GHz/V  10.44 MHz  56.4     1.99 ps
+27     8      9      134   none      0.333 V   3.50 GHz/V  10.44 MHz  56.4     1.93 ps
+28     7      9      135   none      0.323 V   3.66 GHz/V  10.52 MHz  56.3     1.86 ps
+29     6      9      135   none      0.312 V   3.82 GHz/V  10.59 MHz  56.2     1.80 ps
+30     5      9      135   none      0.293 V   3.94 GHz/V  10.56 MHz  56.2     1.75 ps
+31     5      9      133   none      0.356 V   3.85 GHz/V  10.03 MHz  57.0     1.72 ps
+32     4      9      133   none      0.322 V   4.12 GHz/V  10.38 MHz  56.5     1.66 ps
+=====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
+
+The figures at ff are given last.
+
+=====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
+N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
+=====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
+24     63     14     81    1.236 us  0.279 V   2.46 GHz/V  8.67 MHz   54.9     0.64 ps
+25     63     15     79    1.180 us  0.369 V   2.98 GHz/V  10.47 MHz  55.7     0.59 ps
+26     59     15     79    1.172 us  0.359 V   3.10 GHz/V  10.49 MHz  55.7     0.58 ps
+27     56     15     79    1.176 us  0.367 V   3.22 GHz/V  10.48 MHz  55.7     0.57 ps
+28     53     15     78    1.160 us  0.370 V   3.34 GHz/V  10.48 MHz  55.7     0.56 ps
+29     50     15     79    1.180 us  0.366 V   3.46 GHz/V  10.49 MHz  55.7     0.54 ps
+30     47     15     79    1.156 us  0.359 V   3.58 GHz/V  10.50 MHz  55.7     0.53 ps
+31     45     15     79    1.152 us  0.373 V   3.70 GHz/V  10.49 MHz  55.7     0.53 ps
+32     42     15     79    1.148 us  0.355 V   3.81 GHz/V  10.48 MHz  55.7     0.52 ps
+=====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
+
+Every lock time includes the settle wait of 1.024 us in the close step, so
+the loop itself settles to 20 ps in 0.10 to 0.26 us.
+
+1.7.4 Noise budget
+------------------
+
+The jitter estimate of each source at N = 28 is given below, integrated
+from 10 kHz to 100 MHz (same runs, BSIM-CMG flicker defaults).
+
+==============  ==========  ==========  ==========
+Source          tt          ss          ff
+==============  ==========  ==========  ==========
+ring            0.812 ps    1.743 ps    0.419 ps
+pump            0.277 ps    0.443 ps    0.193 ps
+resistor        0.367 ps    0.457 ps    0.272 ps
+reference       0.136 ps    0.140 ps    0.145 ps
+total           0.943 ps    1.861 ps    0.555 ps
+==============  ==========  ==========  ==========
+
+``phase_noise.png`` shows the phase noise of each source at tt and N = 28,
+from the model with the tt parameter set of ``make model-params``
+(``python3 tools/plots.py --phase-noise tests/cases/model_tt.json``). The
+pump's flicker dominates below about 500 kHz and the ring above 1 MHz.
+
+1.7.5 Agreement with the settling deck
+--------------------------------------
+
+The model's phase step was compared once, outside CI, with the settling
+deck of a sign-off run of the loop bench at tt (band 21, code 11, schematic,
+settled_ps 4.70 as in the closed-loop datasheet). The model started in lock
+at band 21, code 11 and the lock voltage of band 21 at 7 GHz in
+``model_tt.json`` (0.354 V), and the figure over the first 60 cycles after
+the 0.5 ns step was 1.8 %. The first undershoot is -80.1 ps in the model,
+13 cycles after the step, against -84.4 ps in the deck, 14 cycles after.
+The frequency step was not compared, because that deck has no frequency
+step.
+
+1.7.6 N change and loss of lock
+-------------------------------
+
+Writing N restarts calibration, so each N in section 1.7.3 is a new
+calibration and lock. The model can also take a new N in lock, as the
+logic's manual mode does. The figures below come from
+``relock_after_n_change`` and ``slip_rate`` in ``model/figures.py`` on
+``tests/cases/model_tt.json``, started in lock at band 21, code 11 and
+N = 28.
+
+==========================================  ===============  ===============
+Case                                        Result           vctrl
+==========================================  ===============  ===============
+N 28 to 27, time to hold 20 ps              0.21 us          0.281 V
+N 28 to 29, time to hold 20 ps              0.20 us          0.427 V
+N 28 to 30, time to hold 20 ps              0.28 us          0.526 V
+ring forced 15 % slow, fb per ref period    0.955            0.700 V
+ring forced 15 % fast, fb per ref period    1.006            0.000 V
+==========================================  ===============  ===============
+
+A step of two in N leaves the lock voltage outside 0.2 to 0.5 V, which is
+why the band must be searched again. Beyond 0.2 to 0.5 V the band table
+follows the end slopes of the measured curves, so the slip rates are
+indicative only.
+
+1.8 What the estimate leaves out
+================================
+
+The noise estimate leaves out the PFD, the divider, the output buffer, the
+supply and the reference source's own spectrum above its floor. The
+ring's sensitivity and noise are taken at the band and voltage of N = 28
+and used at every N. The pump's noise is a duty-weighted average of its
+off and on states, not a cyclostationary analysis, and the stage noise is
+taken with its output held at each bias point. Threshold mismatch is not
+in any figure.
+
+In the time domain, calref is a linear resistance with no slew limit, the
+leak is one value at the median code and lock voltage, and Icp does not
+move with vctrl within a run. In the model bench the calibration of each N
+runs before the pump and noise figures exist, with the jitter at zero, and
+the lock then continues from that state with the full parameter set.
