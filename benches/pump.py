@@ -1,29 +1,160 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# pump.py   Charge pump UP/DN current match over output voltage
+# pump.py   Charge pump match and off-state leak over output voltage
 # ----------------------------------------------------------------------------
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-WIRES = ROOT / "circuits" / "wires.spice"
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+import numpy as np
 
-CODES = (8, 16, 31)
-VOUT_START, VOUT_STOP, VOUT_STEP = 0.20, 0.50, 0.05
-POINTS = 7
-STATES = {
-    "up": {"up": "vdd", "upb": "0", "dn": "0", "dnb": "vdd"},
-    "dn": {"up": "0", "upb": "vdd", "dn": "vdd", "dnb": "0"},
-}
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
+from measure import MeasureError, read_wrdata  # noqa: E402
+
+TRIM_MIN = 8
+TRIM_MAX = 16
+CODES    = sorted({TRIM_MIN, 16, TRIM_MAX})
+
+VOUT_START = 0.20
+VOUT_STOP  = 0.50
+VOUT_STEP  = 0.05
+POINTS     = 7
+
+# select levels of (up, dn) for each state
+STATES = {"off": (0, 0), "up": (1, 0), "dn": (0, 1)}
+PROBES = ["i(vvout)", "v(vbn)", "v(vbp)"]
 
 
 class BenchError(Exception):
     pass
 
+
+# ------------------------------------------------------------ measurements ---
+
+def _currents(values, name):
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not numeric: {error}") from None
+    if values.ndim != 1 or values.size == 0:
+        raise MeasureError(f"{name} must be a 1-D array with at least one value")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds NaN or infinity")
+    return values
+
+
+def match_pct(up, dn):
+    """|Iup - Idn| in % of their mean at each point.
+
+    Both are magnitudes and must be positive, because a pump that does not
+    source or sink has no match to measure.
+    """
+    up, dn = _currents(up, "UP current"), _currents(dn, "DN current")
+    if up.shape != dn.shape:
+        raise MeasureError(f"UP has {up.size} points and DN {dn.size}")
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise MeasureError("a pump current is zero or has the wrong sign")
+    return np.abs(up - dn) / ((up + dn) / 2) * 100
+
+
+def leak_pct(off, up, dn):
+    """Off-state output current in % of the mean of Iup and Idn."""
+    off = _currents(off, "off-state current")
+    mean = (_currents(up, "UP current") + _currents(dn, "DN current")) / 2
+    if off.shape != mean.shape:
+        raise MeasureError(f"off state has {off.size} points and the pump {mean.size}")
+    if np.any(mean <= 0):
+        raise MeasureError("a pump current is zero or has the wrong sign")
+    return np.abs(off) / mean * 100
+
+
+def worst(figures):
+    """(key, value) of the largest figure in a {key: value} table."""
+    if not figures:
+        raise MeasureError("no figures to take the worst of")
+    try:
+        values = {key: float(value) for key, value in figures.items()}
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"a figure is not a number: {error}") from None
+    if not all(np.isfinite(value) for value in values.values()):
+        raise MeasureError("a figure is NaN or infinite")
+    key = max(values, key=values.get)
+    return key, values[key]
+
+
+# ------------------------------------------------------------------ decks ---
+
+def trim_sources(code):
+    return "\n".join(f"vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}"
+                     for bit in range(5))
+
+
+def fixture(header, netlist, title, trims):
+    return f"""{title}
+.include {header}
+.include {netlist}
+.include {spicerun.WIRES}
+.options method=trap
+
+* ---------------------------------------------------------------- sources
+vvdd vdd 0 {{vdd}}
+{trims}
+vselup selup 0 0
+vseldn seldn 0 0
+bup up 0 v = v(vdd) * v(selup)
+bupb upb 0 v = v(vdd) * (1 - v(selup))
+bdn dn 0 v = v(vdd) * v(seldn)
+bdnb dnb 0 v = v(vdd) * (1 - v(seldn))
+vunit iunit 0 0.45
+vvout vout 0 0.35
+
+* ---------------------------------------------------------------- cells
+xbias vdd 0 trim0 trim1 trim2 trim3 trim4 vbn vbp_bias ibias iunit bias
+xcp vdd 0 up upb dn dnb vbn vbp vout vrep cp
+xamp vdd 0 vrep vout vbp ibias cpamp
+"""
+
+
+def deck(header, netlist, code, folder):
+    steps = []
+    for state, (up, dn) in STATES.items():
+        steps += [f"alter vselup dc={up}", f"alter vseldn dc={dn}",
+                  f"dc vvout {VOUT_START} {VOUT_STOP} {VOUT_STEP}",
+                  f"wrdata {folder / f'pump_{code}_{state}.dat'} {' '.join(PROBES)}"]
+    analyses = "\n".join(steps)
+    return (fixture(header, netlist, f"pump currents and leak, trim code {code}",
+                    trim_sources(code))
+            + f"""
+* ---------------------------------------------------------------- analysis
+.control
+{analyses}
+.endc
+.end
+""")
+
+
+def sweep(folder, header, netlist, code):
+    """{state: {probe: values}} over the vout sweep at one code."""
+    for state in STATES:
+        (folder / f"pump_{code}_{state}.dat").unlink(missing_ok=True)
+    spicerun.run(deck(header, netlist, code, folder), folder, f"pump_{code}",
+                 analyses=len(STATES))
+    result = {}
+    for state in STATES:
+        vectors = read_wrdata(folder / f"pump_{code}_{state}.dat", PROBES)
+        vout = vectors["i(vvout)"][0]
+        if vout.size != POINTS or not np.allclose(
+                vout, np.linspace(VOUT_START, VOUT_STOP, POINTS), atol=1e-6):
+            raise BenchError(f"code {code}, {state}: the sweep is not {POINTS} points "
+                             f"from {VOUT_START} to {VOUT_STOP} V")
+        result[state] = {probe: vectors[probe][1] for probe in PROBES}
+        result[state]["vout"] = vout
+    return result
+
+
+# ------------------------------------------------------------------ main ---
 
 def environment(name):
     value = os.environ.get(name)
@@ -32,96 +163,39 @@ def environment(name):
     return value
 
 
-# ------------------------------------------------------------------ deck ---
-
-def deck(header, netlist, code, state, data):
-    levels = STATES[state]
-    trim = "\n".join(
-        f"vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(5))
-    return f"""pump {state} current, trim code {code}
-.include {header}
-.include {netlist}
-.include {WIRES}
-.options method=trap
-
-vvdd vdd 0 {{vdd}}
-{trim}
-vup up 0 {{{levels['up']}}}
-vupb upb 0 {{{levels['upb']}}}
-vdn dn 0 {{{levels['dn']}}}
-vdnb dnb 0 {{{levels['dnb']}}}
-vunit iunit 0 0.45
-vvout vout 0 0.35
-
-xbias vdd 0 trim0 trim1 trim2 trim3 trim4 vbn vbpo ibias iunit bias
-xcp vdd 0 up upb dn dnb vbn vbp vout vrep cp
-xamp vdd 0 vrep vout vbp ibias cpamp
-
-.control
-dc vvout {VOUT_START} {VOUT_STOP} {VOUT_STEP}
-set wr_singlescale
-set wr_vecnames
-wrdata {data} i(vvout) v(vbn) v(vbp) v(vrep) i(vvdd)
-echo pump_dc_done
-.endc
-.end
-"""
-
-
-def run(workdir, header, netlist, code, state):
-    stem = f"pump_{state}_{code}"
-    data = workdir / f"{stem}.dat"
-    log = workdir / f"{stem}.log"
-    data.unlink(missing_ok=True)
-    (workdir / f"{stem}.cir").write_text(deck(header, netlist, code, state, data))
-    with open(log, "w") as stream:
-        subprocess.run(["ngspice", "-b", f"{stem}.cir"], cwd=workdir, stdout=stream,
-                       stderr=subprocess.STDOUT, check=False)
-    if "pump_dc_done" not in log.read_text() or not data.is_file():
-        raise BenchError(f"{stem}: simulation did not finish, see {log}")
-
-    rows = []
-    for line in data.read_text().split("\n")[1:]:
-        if line.strip():
-            rows.append([float(word) for word in line.split()])
-    if len(rows) != POINTS or any(len(row) != 6 for row in rows):
-        raise BenchError(f"{stem}: expected {POINTS} points of 6 values in {data}")
-    if any(value != value for row in rows for value in row):
-        raise BenchError(f"{stem}: a value is not a number in {data}")
-    return rows
-
-
-# ------------------------------------------------------------------ main ---
-
 def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
-    workdir = Path(environment("SIGNOFF_DIR"))
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
 
-    worst = 0.0
+    mismatch, leak = {}, {}
+    print("code  vout   up (uA)   dn (uA)  mismatch (%)  leak (%)  vbn (V)  vbp (V)")
     for code in CODES:
-        up = run(workdir, header, netlist, code, "up")
-        dn = run(workdir, header, netlist, code, "dn")
-        for row_up, row_dn in zip(up, dn):
-            vout = row_up[0]
-            current_up, current_dn = row_up[1], -row_dn[1]
-            if current_up <= 0 or current_dn <= 0:
-                raise BenchError(f"code {code}: no pump current at vout {vout:.2f} V")
-            mean = (current_up + current_dn) / 2
-            error = abs(current_up - current_dn) / mean * 100
-            worst = max(worst, error)
-            print(f"code {code:2d} vout {vout:.2f} V: up {current_up * 1e6:7.2f} uA, "
-                  f"dn {current_dn * 1e6:7.2f} uA, error {error:5.2f} %, "
-                  f"vbn {row_dn[2]:.3f} V, vbp {row_up[3]:.3f} V")
+        data = sweep(folder, header, netlist, code)
+        up = data["up"]["i(vvout)"]
+        dn = -data["dn"]["i(vvout)"]
+        off = data["off"]["i(vvout)"]
+        match = match_pct(up, dn)
+        leaks = leak_pct(off, up, dn)
+        for k, vout in enumerate(data["up"]["vout"]):
+            mismatch[(code, round(vout, 3))] = match[k]
+            leak[(code, round(vout, 3))] = leaks[k]
+            print(f"{code:4d}  {vout:4.2f}  {up[k] * 1e6:8.2f}  {dn[k] * 1e6:8.2f}  "
+                  f"{match[k]:12.3f}  {leaks[k]:8.4f}  {data['dn']['v(vbn)'][k]:7.3f}  "
+                  f"{data['up']['v(vbp)'][k]:7.3f}")
 
-    print(f"mismatch_pct = {worst:.3f}")
+    (code, vout), worst_match = worst(mismatch)
+    print(f"worst mismatch at code {code}, vout {vout:.2f} V")
+    (code, vout), worst_leak = worst(leak)
+    print(f"worst leak at code {code}, vout {vout:.2f} V")
+    print(f"mismatch_pct = {worst_match:.3f}")
+    print(f"leak_pct = {worst_leak:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, MeasureError, spicerun.SpiceError) as error:
         print(f"pump: {error}", file=sys.stderr)
         sys.exit(1)
