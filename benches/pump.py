@@ -154,6 +154,16 @@ def sweep(folder, header, netlist, code):
     return result
 
 
+def run(folder, header, netlist, code, state):
+    """Rows of (vout, output current, vbn, vbp) for one state at one code.
+
+    The loop bench takes its Icp from here.
+    """
+    data = sweep(Path(folder).resolve(), header, netlist, code)[state]
+    return [list(row) for row in zip(data["vout"], data["i(vvout)"], data["v(vbn)"],
+                                     data["v(vbp)"])]
+
+
 # ------------------------------------------------------------------ main ---
 
 def environment(name):
