@@ -54,6 +54,33 @@ master diode now runs at Icp/2.
 multiplier devices. They are built from units, and the spread is now 58 to
 156 uA.
 
+**Off pump leaked 2.1 % of Icp at ss, 125 C, code 8.** Each off source was
+returned to its own gate bias, so the units sat at Vgs = 0. The UP unit ran
+at 0.149 V of |Vgs| and still passed 2.8 % of its on current there, and at
+vout above vbp the off UP units conducted from the drain side. Each off
+source now returns to a buffer that holds it at the higher (UP) or lower
+(DN) of vout and a level about 0.15 V beyond the gate bias.
+
+**A reverse offset of 0.1 V still leaked 0.135 % at ss, 125 C, code 8.** A
+4-fin slvt follower of vbp gave the UP level. A 2-fin lvt follower now
+gives about 0.15 V, and the leak at that point fell to 0.019 %.
+
+**Return buffer 3 to 7 mV below vout at 0.5 V (leak 0.4 to 1.3 %, ss).** The
+output device was l = 20n against an l = 40n mirror, so the first stage
+carried a systematic offset, and a wider l = 20n device moved it to 4 mV
+above vout. The output device is now 8 copies of the mirror device, at the
+same current density.
+
+**Stacked units found no operating point at ff, -40 C.** Units of four
+series devices, tried to lower gm/I, left ngspice without a DC solution
+after gmin and source stepping. The units are single long devices
+(l = 200n) instead.
+
+**Random mismatch 28 % at ff, -40 C, code 6 (6 seeds).** Units of
+l = 20n to 60n run in weak inversion at 0.4 uA, where gm/I is near 40 /V.
+The units are now l = 200n. With TRIM_MIN at 8 the mismatch bench reads
+12.4 % at ff. The ss corner still reads 17.2 % (open).
+
 1.3 Phase detector and calibration reference
 ============================================
 

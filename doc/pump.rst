@@ -9,18 +9,19 @@
 The pump is source-switched, after A CMOS Charge Pump Circuit with Short
 Turn-on Time for Low-spur PLL Synthesizers (section II). Every current
 source keeps its gate at its bias. Its source is switched to the rail when
-the pump is on and to its own gate bias when it is off, so Vgs falls to
-zero and no charge has to be put back on the gate at turn-on. A replica UP
-group and a replica DN group run continuously into vrep. The replica
-amplifier compares vrep with vout and drives the gate bias of the UP
-sources, main and replica alike, so that UP matches DN at the present
-output voltage. The bias block is a beta multiplier whose current is
-multiplied by a 5-bit DAC into the master NMOS diode, so trim moves the
-master current and every pump unit stays active at every code.
+the pump is on. When it is off, the source goes to a buffered return node
+that sits beyond the gate bias, so the unit is held off without its gate
+moving and turns on again within a few picoseconds. A replica UP group and a
+replica DN group run continuously into vrep. The replica amplifier compares
+vrep with vout and drives the gate bias of the UP sources, main and replica
+alike, so that UP matches DN at the present output voltage. The bias block
+is a beta multiplier whose current is multiplied by a 5-bit DAC into the
+master NMOS diode, so trim moves the master current and every pump unit
+stays active at every code.
 
-All figures below come from schematic netlists of this revision,
-simulated with ngspice and the ASAP7 BSIM-CMG models. Section 5 names the
-run that made each figure.
+All figures below come from schematic netlists of this revision, simulated
+with ngspice and the ASAP7 BSIM-CMG models. Section 5 names the run behind
+each figure. No figure comes from an extracted layout.
 
 1.1 Connection in the loop
 ==========================
@@ -74,10 +75,10 @@ The ports of bias are listed below in netlist order.
      - 0.7 V and ground
    * - trim0 ... trim4
      - in
-     - static levels 0 or vdd, LSB first. Icp = 6.25 uA x code
+     - static levels 0 or vdd, LSB first, used from TRIM_MIN to TRIM_MAX
    * - vbn
      - out
-     - DN gate bias, master diode of 24 DN units at Icp/2
+     - DN gate bias, master diode of 48 DN units at Icp/2
    * - vbp
      - out
      - PMOS gate bias of the beta multiplier, one pmos_lvt l=40n
@@ -153,34 +154,62 @@ The ports of cpamp are listed below in netlist order.
 3.1 Pump
 ========
 
-Each group (UP, DN, replica UP, replica DN) is 48 unit instances with no
-m=, because the threshold offset is drawn for each instance. The units
-run in weak to moderate inversion, because vbn must stay below 0.25 V and
-vbp above 0.45 V at Icp = 100 uA to keep the off sources from conducting
-while vout is within 0.27 to 0.43 V. One switch pair serves each group at
-its common source node. The switches do not set the current and carry the
-same drop in the main and the replica group, so sharing them loses no
-matching and keeps the device count and the gate load of the PFD low. The
-replica groups carry an always-on copy of the rail switch and an
-always-off copy of the return switch. A 2 pF capacitor holds vbn while
-the DN source node is recharged at turn-off.
+Each group (UP, DN, replica UP, replica DN) is one vector instance of 96
+units (NUP[96..1] and so on), which the netlister writes as 96 devices with
+their own names, because the threshold offset is drawn for each device.
+The units are single devices of l = 200n. A unit carries about 0.4 uA at
+TRIM_MIN, where a short device sits deep in weak inversion with gm/Id near
+40 /V at ff and -40 C. The long unit lowers gm/Id and so the current error
+that each threshold offset causes. Series stacks would do the same, but
+they left ngspice without an operating point at ff and -40 C. One switch
+pair serves each group at its common source node. The switches do not set
+the current and carry the same drop in the main and the replica group, so
+sharing them loses no matching. The replica groups carry an always-on copy
+of the rail switch and an always-off copy of the return switch. A 2 pF
+capacitor holds vbn while the DN source node is recharged at turn-off.
 
-3.2 Replica amplifier
+3.2 Off-state return
+====================
+
+An off unit leaks whenever its source or its drain lies inside its gate
+bias. The off UP source therefore returns to ret_up, the higher of vout
+and level_up (vbp less about 0.15 V), and the off DN source to ret_dn, the
+lower of vout and level_dn (vbn plus about 0.15 V). When vout lies beyond
+the level, source and drain of the off unit sit at the same voltage and
+no channel current flows, whatever the gate does. Each level is a follower
+of the gate bias (NLEVELUP, NLEVELDN), so it tracks the units over corner,
+temperature and code.
+
+Each return node is driven by a two-stage buffer. The first stage is a
+differential pair with a current-mirror load, where one side holds two
+input groups in parallel (vout and the level) and passes the higher gate
+(UP, NMOS pair) or the lower gate (DN, PMOS pair). The second stage is a
+common-source device made of copies of the mirror device at the same
+current density, so the buffer has no systematic offset. The tails and the
+output current sources are DN and UP unit copies, so the buffers scale
+with Icp. CRU and CRD (1 pF) take the charge of the source node at
+turn-off, and CMU and CMD (50 fF) compensate each buffer.
+
+Note that the off-state leak at vout = 0.5 V is set by the buffer accuracy.
+At ss and high codes vbp lies well below 0.5 V, so an off UP unit is on
+from its drain and passes a current that grows with every millivolt
+between ret_up and vout. This limits TRIM_MAX and, through the buffers'
+own random offsets, the random mismatch at ss (section 4.3).
+
+3.3 Replica amplifier
 =====================
 
 The input stage has an NMOS and a PMOS pair of four units a side, each
 with a 1.56 uA tail. Their currents are summed by mirrors into a single
 high-impedance node x, which the 4 pF capacitor CC makes the dominant
-pole. x drives an NMOS that sinks current from a diode of 12 UP units, and
-that diode node is the output. The output therefore needs no headroom,
-follows the UP units over corners, and stays low in impedance for the
-charge that the UP source node returns at turn-off and for leakage. An
-earlier single-stage version with out at the drain of a PMOS source lost
-its gain at ss (0.17 V of drain headroom) and showed up to 67 mV of
-offset. CO (0.5 pF to vdd) holds vbp during switching. The loop is
-stable on the replica node's own load, with no capacitor on vrep.
+pole. Each mirror is 8 units (l = 60n) to average its offset. x drives an
+NMOS that sinks current from a diode of 24 UP units, and that diode node
+is the output. The output therefore needs no headroom, follows the UP
+units over corners, and stays low in impedance for the charge that the UP
+source node returns at turn-off. CO (0.5 pF to vdd) holds vbp during
+switching.
 
-3.3 Bias
+3.4 Bias
 ========
 
 The beta multiplier has K = 16 (64 fins against 4) and RB = 15.2 kOhm x
@@ -188,12 +217,39 @@ rscale, so its current is n Vt ln 16 / R (about 6.2 uA at tt, PTAT). A
 1 MOhm pull-up and a sensing NMOS hold a start-up NMOS on until the core
 draws current. The DAC has binary PMOS legs copied from the multiplier's
 PMOS diode, each with an NMOS pass switch on its trim bit, summed into the
-master diode at 3.125 uA a code. The master diode is 24 DN units with a
-switch of half the DN switch's fins in its source, so it sees the same
-drop as the pump. iunit is four units of the multiplier's NMOS diode at
-l=22n, which matches their current at 0.475 V.
+master diode at 3.125 uA a code. The master diode is 48 DN units with a
+switch of half the DN switch's fins in its source, so it carries Icp/2 at
+the pump's current density and drop. iunit is four units of the
+multiplier's NMOS diode at l = 22n, which matches their current at
+0.475 V.
 
-3.4 Sizes
+3.5 Trim range
+==============
+
+Calibration must clamp the trim code to the range below. Both ends are
+set by the pump bench at ss and 125 C, where the leak at vout = 0.5 V
+rises at either end (section 4.2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Limit
+     - Code
+     - Set by
+   * - TRIM_MIN
+     - 8
+     - leak 0.095 % at code 8, about 0.106 % at code 7
+   * - TRIM_MAX
+     - 16
+     - leak 0.074 % at code 16, 0.129 % at code 18
+
+Icp is 98.7 uA at tt, 25 C, code 16 and vout = 0.35 V (6.17 uA a code),
+so calibration's K is unchanged. The loop needs about code 7 at ss and
+N = 24 and about 16 at ff and N = 32. Code 7 lies below TRIM_MIN, so the
+ss corner at N = 24 is not covered by this range.
+
+3.6 Sizes
 =========
 
 The sizes of the devices that set the figures are listed below. All
@@ -201,40 +257,58 @@ lengths are 20 nm unless given.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 20 54
+   :widths: 30 24 46
 
    * - Device
      - Count x size
      - Reason
-   * - DN and replica DN units
-     - 48 x nmos_slvt nfin=1
-     - 2.1 uA a unit at Vgs 0.23 V, so vbn is 0.237 V at code 16
-   * - UP and replica UP units
-     - 48 x pmos_slvt l=40n nfin=3
-     - vbp 0.476 V at code 16, less leak than l=20n
-   * - DN rail switch
+   * - NDN, NRDN
+     - 96 x nmos_slvt l=200n nfin=1
+     - low gm/Id against threshold offsets
+   * - NUP, NRUP
+     - 96 x pmos_slvt l=200n nfin=1
+     - low gm/Id against threshold offsets
+   * - NDNS, NRDNS
      - nmos_lvt nfin=48
      - 11 mV drop at 100 uA
-   * - UP rail switch
+   * - NUPS, NRUPS
      - pmos_lvt nfin=96
-     - 8 mV drop at 100 uA, for UP headroom at ss
-   * - Return switches
-     - nmos_lvt, pmos_lvt nfin=8
-     - return the source node within about 10 ps
+     - UP headroom at ss
+   * - NDNB, NUPB and replica copies
+     - nmos_lvt, pmos_lvt nfin=24
+     - small drop for the rail switch leak into the return node
+   * - NLEVELUP, NLEVELDN
+     - nmos_lvt, pmos_lvt nfin=2
+     - Vgs of about 0.15 V at one unit current
+   * - Buffer input groups
+     - 3 x 4 units slvt l=40n nfin=2 each
+     - vout, level and feedback inputs
+   * - Buffer mirrors
+     - 2 + 2 units lvt l=40n nfin=2
+     - same density as the output device
+   * - NDRIVEUP, NDRIVEDN
+     - 8 x lvt l=40n nfin=2
+     - mirror copies, no systematic offset
+   * - Buffer tails, NSINKUP, NSOURCEDN
+     - 4 and 8 unit copies
+     - scale with Icp
+   * - CRU, CRD, CMU, CMD
+     - 1 pF, 1 pF, 50 fF, 50 fF
+     - return charge, compensation
    * - Amplifier pairs
      - 4 + 4 units a side, slvt l=40n nfin=2
      - offset averaged over units
    * - Amplifier mirrors
-     - 2 units each, lvt l=60n nfin=2
-     - gain at node x
+     - 8 units each, lvt l=60n nfin=2
+     - gain at node x, offset averaged
    * - Amplifier output
-     - 4 x nmos_lvt nfin=4, 12 UP units
-     - keeps x near 0.3 V up to code 31
+     - 4 x nmos_lvt nfin=4, 24 UP units
+     - keeps x near 0.3 V at TRIM_MAX
    * - CBN, CC, CO
      - 2 pF, 4 pF, 0.5 pF
      - vbn hold, dominant pole, vbp hold
-   * - Master diode
-     - 24 DN units
+   * - NMASTER
+     - 48 DN units
      - Icp/2, so vbn is low in impedance
    * - Beta multiplier
      - 4 + 16 NMOS, 4 + 4 PMOS units
@@ -243,278 +317,336 @@ lengths are 20 nm unless given.
 4. Measured figures
 ===================
 
-4.1 Pump current and bias voltages
-==================================
+4.1 Pump current and systematic mismatch
+========================================
 
-The pump current at vout = 0.35 V and the bias voltages are given in the
-following table (run P1). Over 0.2 to 0.5 V the DN current rises by about
-12 %, because the units are short.
+The pump current and the difference of Iup and Idn relative to their mean
+(mismatch) are given below at vout 0.2, 0.35 and 0.5 V (run P1). The row
+cp_mismatch takes the largest mismatch over 0.2 to 0.5 V in steps of
+0.05 V, and its limit is 5 %.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 18 18 14 14
+   :widths: 10 10 8 24 24 12 12
 
    * - Corner
+     - Temp (C)
      - Code
-     - UP (uA)
-     - DN (uA)
+     - Icp at 0.2 / 0.35 / 0.5 V (uA)
+     - Mismatch at 0.2 / 0.35 / 0.5 V (%)
      - vbn (V)
-     - vbp (V)
+     - vbp at 0.35 V
    * - tt
+     - -40
      - 8
-     - 53.8
-     - 53.6
-     - 0.204
-     - 0.507
+     - 37.5 / 39.4 / 40.7
+     - 0.08 / 0.04 / 0.03
+     - 0.257
+     - 0.412
    * - tt
+     - -40
      - 16
-     - 103.7
-     - 103.6
-     - 0.237
-     - 0.476
+     - 73.5 / 77.2 / 79.7
+     - 0.06 / 0.03 / 0.01
+     - 0.291
+     - 0.371
    * - tt
-     - 31
-     - 193.9
-     - 193.8
-     - 0.281
-     - 0.437
-   * - ss
+     - 125
      - 8
-     - 60.1
-     - 58.1
-     - 0.194
-     - 0.512
-   * - ss
+     - 65.6 / 69.3 / 71.5
+     - 0.28 / 0.14 / 0.31
+     - 0.253
+     - 0.420
+   * - tt
+     - 125
      - 16
-     - 114.4
-     - 112.6
-     - 0.240
-     - 0.467
+     - 124.7 / 133.2 / 137.4
+     - 0.32 / 0.12 / 0.19
+     - 0.310
+     - 0.342
    * - ss
-     - 31
-     - 209.2
-     - 207.8
+     - -40
+     - 8
+     - 30.4 / 31.9 / 33.0
+     - 0.06 / 0.03 / 0.01
+     - 0.265
+     - 0.375
+   * - ss
+     - -40
+     - 16
+     - 59.6 / 62.6 / 64.6
+     - 0.04 / 0.02 / 0.07
+     - 0.298
+     - 0.333
+   * - ss
+     - 125
+     - 8
+     - 52.8 / 55.8 / 57.5
+     - 0.26 / 0.14 / 0.33
+     - 0.261
+     - 0.382
+   * - ss
+     - 125
+     - 16
+     - 99.2 / 105.7 / 109.1
+     - 0.29 / 0.12 / 0.12
+     - 0.317
      - 0.301
-     - 0.410
    * - ff
+     - -40
      - 8
-     - 54.1
-     - 54.1
-     - 0.211
-     - 0.515
+     - 48.4 / 50.8 / 52.6
+     - 0.09 / 0.05 / 0.05
+     - 0.253
+     - 0.446
    * - ff
+     - -40
      - 16
-     - 104.7
-     - 104.6
-     - 0.238
-     - 0.491
+     - 95.0 / 99.7 / 102.9
+     - 0.08 / 0.04 / 0.03
+     - 0.286
+     - 0.406
    * - ff
-     - 31
-     - 196.4
-     - 196.3
-     - 0.272
-     - 0.461
-
-iunit is 6.00 to 6.34 uA for iunit at 0.40 to 0.55 V at tt, the same at
-codes 8 and 16 (run P2). It is 6.82 uA at ss and 6.15 uA at ff at 0.45 V.
-
-4.2 Mismatch
-============
-
-The largest difference of Iup and Idn, relative to their mean, with vout
-from 0.2 to 0.5 V is given below for each code (run P1). The bench prints
-the largest of each row as mismatch_pct.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 14 14 14 42
-
-   * - Corner
-     - Code 8 (%)
-     - Code 16 (%)
-     - Code 31 (%)
-     - mismatch_pct
-   * - tt
-     - 0.30
-     - 0.15
-     - 0.44
-     - 0.44
-   * - ss
-     - 3.46
-     - 2.81
-     - 9.28
-     - 9.28, at code 31 and 0.5 V only (1.87 % up to 0.45 V)
+     - 125
+     - 8
+     - 84.5 / 89.4 / 92.2
+     - 0.31 / 0.15 / 0.24
+     - 0.250
+     - 0.455
    * - ff
-     - 0.13
-     - 0.07
-     - 0.03
-     - 0.13
+     - 125
+     - 16
+     - 161.0 / 172.3 / 177.8
+     - 0.35 / 0.13 / 0.22
+     - 0.308
+     - 0.379
 
-At ss the error is mostly off-state leak of the opposite group, which the
-DC measurement includes. At code 31 and vout = 0.5 V, vbp (0.39 V) lies
-below vout, so the off UP units conduct from their drain. The ss limit of
-5 % is therefore not met at code 31 and 0.5 V. It is met at every code up
-to 0.45 V and at codes up to 16 over the whole range.
+The largest mismatch at any corner is 0.35 %, at ff, 125 C, code 16 and
+0.2 V. Icp rises by about 9 % from 0.2 to 0.5 V, because the units see
+their drain voltage.
 
-4.3 Off-state leak
+4.2 Off-state leak
 ==================
 
-The net current into vout with both commands low is given below (run P2,
-positive means into the output).
+The net current into vout with both commands low, in % of Icp at the same
+code and vout, is given below (run P1). The row cp_leak takes the largest
+over 0.2 to 0.5 V at TRIM_MIN and TRIM_MAX, and its limit is 0.1 %, which
+costs the loop at most 4 ps of static phase error.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 25 25 26
+   :widths: 12 12 10 22 22 22
 
    * - Corner
+     - Temp (C)
      - Code
-     - vout 0.2 V (nA)
-     - vout 0.35 V (nA)
-     - vout 0.5 V (nA)
+     - 0.2 V (%)
+     - 0.35 V (%)
+     - 0.5 V (%)
    * - tt
-     - 16
-     - +186
-     - +22
-     - -181
+     - -40
+     - 8, 16
+     - 0.0000, 0.0000
+     - 0.0000, 0.0000
+     - 0.0000, 0.0012
    * - tt
-     - 31
-     - +864
-     - +23
-     - -892
+     - 125
+     - 8, 16
+     - 0.0052, 0.0159
+     - 0.0010, 0.0043
+     - 0.0580, 0.0274
    * - ss
-     - 8
-     - +1597
-     - +1111
-     - -297
+     - -40
+     - 8, 16
+     - 0.0000, 0.0001
+     - 0.0000, 0.0000
+     - 0.0034, 0.0151
    * - ss
-     - 16
-     - +2475
-     - +1070
-     - -3950
-   * - ss
-     - 31
-     - +7123
-     - +946
-     - -20329
+     - 125
+     - 8, 16
+     - 0.0016, 0.0274
+     - 0.0031, 0.0119
+     - 0.0952, 0.0745
    * - ff
-     - 16
-     - +18
-     - -1
-     - -6
+     - -40
+     - 8, 16
+     - 0.0000, 0.0001
+     - 0.0000, 0.0000
+     - 0.0000, 0.0000
+   * - ff
+     - 125
+     - 8, 16
+     - 0.0068, 0.0111
+     - 0.0006, 0.0011
+     - 0.0244, 0.0312
 
-4.4 Power
-=========
+The worst leak is 0.095 % of Icp (55 nA at 57.5 uA), at ss, 125 C,
+code 8 and vout = 0.5 V. It was 2.1 % in the first pump.
 
-The supply power of each block with both commands low is given below at
-vout = 0.35 V (run P2). The pump draws it in its replica groups, which
-carry Icp continuously.
+4.3 Random mismatch
+===================
+
+The mismatch bench draws delvtrand from a normal distribution of sigma
+15 mV for each of the 684 transistors of bias, cp and cpamp, with 30 fixed
+seeds (numpy, one generator a seed, in netlist order), so every corner
+sees the same offsets. It measures the mismatch at TRIM_MIN and TRIM_MAX
+and vout 0.2, 0.35 and 0.5 V, and prints the worst of all (run P2). The
+row cp_mismatch_random has a limit of 15 %.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 24 24 24
+   :widths: 14 14 22 50
 
    * - Corner
-     - Code
-     - bias (uW)
-     - cp (uW)
-     - cpamp (uW)
+     - Temp (C)
+     - mismatch_pct (%)
+     - Worst case
    * - tt
-     - 8
-     - 26
-     - 38
-     - 15
-   * - tt
-     - 16
-     - 44
-     - 73
-     - 26
-   * - tt
-     - 31
-     - 75
-     - 136
-     - 48
+     - 25
+     - 11.61
+     - seed 5, code 16, 0.5 V
    * - ss
-     - 16
-     - 46
-     - 77
-     - 28
+     - 125
+     - 17.19, not met
+     - seed 5, code 16, 0.5 V (7.43 % at 0.35 V)
    * - ff
-     - 16
-     - 46
-     - 77
-     - 27
+     - -40
+     - 12.38
+     - seed 1, code 8, 0.2 V
 
-4.5 Replica loop
-================
+At ss the worst seeds lose their match at 0.5 V only. There vbp lies up
+to 0.24 V below vout, the off UP units conduct from their drain, and the
+random offset of the UP return buffer sets the current they pass
+(section 3.2). Up to 0.35 V the ss figure is 8.5 %.
 
-The loop gain was measured with the loop broken between cpamp.out and
-cp.vbp (run P3). Over the three corners, codes 8, 16 and 31 and vout 0.2,
-0.35 and 0.5 V, the DC loop gain is 45 to 70 dB, the crossover 5 to
-109 MHz and the phase margin 58 to 116 degrees. The lowest margin is at
-ff, code 8, 0.35 V. The offset vrep - vout is within 2 mV at tt and ff
-and within 6.1 mV at ss (run P1).
-
-4.6 Start-up
+4.4 Run time
 ============
 
-From all supplies ramped from 0 to vdd in 100 ns at code 16 (run P4),
-vbn is within 5 % of its final value at 101 ns (tt), 109 ns (ss) and
-92 ns (ff), and vrep is within 5 mV of vout after 426 ns, 445 ns and
-359 ns. Every node ends at its operating point. During the ramp vbp rises
-above vdd (to 0.85 V at ff) through CO until x comes up, which holds the
-UP units off.
-
-4.7 Charge per pulse
-====================
-
-A 100 ps UP pulse and then a 100 ps DN pulse, with 20 ps edges, were
-applied with vout held at 0.35 V by 10 pF at tt, code 16 (run P5). The
-results are given below against Icp x 100 ps = 10.37 fC, with Icp from
-run P1.
+The CPU time (user and system) of each bench at each corner is given
+below, measured by signoff sim on this machine while other jobs ran. The
+pump bench was timed at ss only, and its total at tt and ff uses that
+figure. The pump bench runs
+both temperatures of a corner, and the mismatch bench runs the corner's
+own temperature with two ngspice processes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 20 20 20 40
 
-   * - Pulse
-     - Charge (fC)
-     - Ratio
-     - 10-90 % rise (ps)
-     - Peak (uA)
-   * - UP
-     - 10.29
-     - 0.992
-     - 2
-     - 117
-   * - DN
-     - 10.38
-     - 1.001
-     - 9
-     - 114
+   * - Corner
+     - pump (s)
+     - mismatch (s)
+     - Total (CPU-minutes)
+   * - tt
+     - not timed
+     - 304
+     - 5.7
+   * - ss
+     - 40
+     - 305
+     - 5.8
+   * - ff
+     - not timed
+     - 363
+     - 6.7
 
-The gate load of each command, taken as the gate charge over its edge
-divided by 0.7 V, is 0.25 fF (up), 4.9 fF (upb), 2.3 fF (dn) and
-0.24 fF (dnb). The PFD must drive upb and dn with 20 ps edges.
+The total is about 6 CPU-minutes a corner against a budget of about 4.
+Every mismatch seed solves four DC sweeps of 684 devices from no initial
+guess, and each starts with gmin stepping.
 
-4.8 Threshold offsets
+4.5 Figures not rerun
 =====================
 
-With delvtrand of sigma 15 mV on every instance, 30 seeds at tt, code 16,
-vout 0.35 V (run P6), the UP/DN mismatch has an rms of 8.8 % and a worst
-case of 22.9 %, of which the pump groups alone give 7.5 % rms and 16.4 %
-worst. The units run at gm/Id near 20 /V, so one instance is about 30 %
-and four groups of 48 give about 8.7 %. Icp itself spreads with a
-standard deviation of 25 uA about 108 uA (58 to 156 uA), which trim codes
-10 to 28 would cover. This mismatch bench figure does not yet meet the
-15 % limit. The remedy is more units or source degeneration, and
-degeneration raises the ss leak of section 4.3.
+The replica loop gain, start-up and charge per pulse were measured on the
+first pump (48 units a group, no return buffers) and have not been rerun
+on this revision. The loop bench at ss (section 4.6) is the only transient
+run of this pump.
 
-5. Runs
+5. Attempts at the open limits
+==============================
+
+5.1 Random mismatch at ss
+=========================
+
+The row cp_mismatch_random (15 %) is met at tt and ff and missed at ss.
+The attempts are listed below. D1 to D7 are design runs made with decks
+written for this section (DC sweeps on netlists written for them, with
+delvtrand on the devices named, seeds 1 to 6). They are not benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Run
+     - Pump
+     - Result
+   * - D1
+     - first pump, 48 units a group
+     - 22.9 % at tt, code 16, 0.35 V, 30 seeds
+   * - D2
+     - 96 units a group, l = 20n DN and l = 40n UP, return buffers
+     - 16.7 % at tt, code 8, 4 seeds
+   * - D3
+     - 96 units, l = 60n
+     - 28.0 % at ff, -40 C, code 6, 6 seeds. With offsets on the units
+       alone 19.6 %, on the amplifier alone 1.2 %
+   * - D4
+     - 96 units, l = 100n, 200n and 400n, offsets on the units alone
+     - 17.4 %, 15.4 % and 13.1 % at ff, -40 C, code 6, 4 seeds. The
+       400n units leak 0.21 % at ss, 125 C, code 18
+   * - D5
+     - 48 units of four series l = 20n devices
+     - no operating point at ff, -40 C
+   * - P2
+     - 96 units, l = 200n, TRIM_MIN 8 (this revision)
+     - 11.61 % tt, 17.19 % ss, 12.38 % ff, 30 seeds
+   * - D6
+     - as P2 with UP units at l = 120n and eight units in each buffer
+       input group
+     - the ss run stopped at seeds 4 and 7 on a singular-matrix warning,
+       which the runner rejects. Not adopted
+
+The next step is to lower the random offset of the UP return buffer,
+whose error the drain-side UP current multiplies at ss and 0.5 V, or to
+raise vbp at ss with shorter UP units and check that ff stays within the
+row.
+
+5.2 Trim range
+==============
+
+TRIM_MIN is 8, one code above what the loop needs at ss and N = 24. The
+attempts at a wider range are listed below. D7 is a design run with the
+pump bench's sweep on a netlist written for it, at ss and 125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Return switches (fins)
+     - Code 7 (%)
+     - Code 16 (%)
+     - Code 18 (%)
+   * - 8
+     - 0.167
+     - not run
+     - 0.100
+   * - 24 (this revision)
+     - 0.106
+     - 0.074
+     - 0.129
+   * - 32
+     - 0.103
+     - 0.087
+     - 0.144
+
+Every figure is the leak at 0.5 V. With 8-fin switches code 7 leaks
+more, and with 24 or 32 fins code 18 does, so no width covers codes 7 to
+18.
+
+6. Runs
 =======
 
 Every figure comes from one of the runs below, all on schematic netlists.
-P2 to P6 are design runs made with decks written for this section. They
-are not benches.
 
 .. list-table::
    :header-rows: 1
@@ -523,21 +655,11 @@ are not benches.
    * - Run
      - Conditions
    * - P1
-     - pump bench at tt, ss and ff, DC sweep of vout 0.2 to 0.5 V in 0.05 V
-       steps at codes 8, 16 and 31
+     - pump bench, ``signoff sim signoff/pll.toml pump --corner tt``
+       (and ss, ff), -40 and 125 C, DC sweep of vout 0.2 to 0.5 V in
+       0.05 V steps at codes 8 and 16
    * - P2
-     - operating point with up and dn low, vout 0.2, 0.35 and 0.5 V, codes
-       8, 16 and 31, each block on its own supply, iunit held at 0.45 V
-       (also 0.4 to 0.55 V at tt)
+     - mismatch bench, ``signoff sim signoff/pll.toml mismatch --corner tt``
+       (and ss, ff), 30 seeds, codes 8 and 16, vout 0.2, 0.35 and 0.5 V
    * - P3
-     - AC loop gain, 1 V in series between cpamp.out and cp.vbp, same
-       points as P2
-   * - P4
-     - transient, supplies and trim ramped from 0 to vdd in 100 ns, code
-       16, vout 0.35 V, 4 us
-   * - P5
-     - transient at tt, code 16, vout on 10 pF (100 kOhm to 0.35 V),
-       1 ps time step
-   * - P6
-     - operating point at tt, code 16, vout 0.35 V, delvtrand drawn from a
-       normal distribution of sigma 15 mV for every instance, seeds 1 to 30
+     - DC sweep at tt, 25 C, code 16, vout 0.2 to 0.5 V, for Icp at 25 C
