@@ -56,14 +56,15 @@ multiplier devices. They are built from units, and the spread is now 58 to
 
 **Off pump leaked 2.1 % of Icp at ss, 125 C, code 8.** Each off source was
 returned to its own gate bias, so the units sat at Vgs = 0. The UP unit ran
-at 0.149 V of |Vgs| and still passed 2.8 % of its on current there, and at
-vout above vbp the off UP units conducted from the drain side. Each off
+at a source-gate voltage of 0.149 V and still passed 2.8 % of its on
+current there, and at vout above vbp the off UP units conducted from the
+drain side. Each off
 source now returns to a buffer that holds it at the higher (UP) or lower
 (DN) of vout and a level about 0.15 V beyond the gate bias.
 
 **A reverse offset of 0.1 V still leaked 0.135 % at ss, 125 C, code 8.** A
 4-fin slvt follower of vbp gave the UP level. A 2-fin lvt follower now
-gives about 0.15 V, and the leak at that point fell to 0.019 %.
+gives about 0.15 V, and the leak of the same design run fell to 0.019 %.
 
 **Return buffer 3 to 7 mV below vout at 0.5 V (leak 0.4 to 1.3 %, ss).** The
 output device was l = 20n against an l = 40n mirror, so the first stage
