@@ -320,3 +320,12 @@ C {wire.sym} 1520 -100 0 0 {name=CW14}
 C {lab_pin.sym} 1520 -100 0 1 {name=l114 lab=out_dn}
 C {lab_pin.sym} 740 -530 0 0 {name=l115 lab=mirror_up}
 C {lab_pin.sym} 740 370 0 0 {name=l116 lab=mirror_dn}
+T {feedback side} 620 -450 0 0 0.2 0.2 {}
+T {8 DN units: output sink} 1220 -400 0 0 0.2 0.2 {}
+T {feedback side} 620 290 0 0 0.2 0.2 {}
+T {mirror, same density
+as NDRIVEDN} 600 480 0 0 0.2 0.2 {}
+T {8 UP units: output source} 1220 200 0 0 0.2 0.2 {}
+T {takes the source charge
+at turn-off} 1320 480 0 0 0.2 0.2 {}
+T {Miller cap} 1040 340 0 0 0.2 0.2 {}

@@ -185,3 +185,4 @@ C {wire.sym} 1020 -280 0 0 {name=CW7}
 C {lab_pin.sym} 1020 -280 0 1 {name=l64 lab=tp}
 C {wire.sym} 1020 -240 0 0 {name=CW8}
 C {lab_pin.sym} 1020 -240 0 1 {name=l65 lab=x}
+T {tail diode} -820 170 0 0 0.2 0.2 {}
