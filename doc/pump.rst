@@ -562,6 +562,20 @@ first pump (48 units a group, no return buffers) and have not been rerun
 on this revision. The loop bench at ss (section 4.6) is the only transient
 run of this pump.
 
+4.6 Loop at ss
+==============
+
+The loop bench was run at ss with this pump (run P4). It chose trim
+code 8, with Icp 55.4 uA at the lock voltage of 0.3285 V. Its settling
+deck (the pump, bias, filter and phase detector on transistors, the ring
+and divider behavioural) finished, and the bench's own settling_figures,
+applied to that deck's output after the bench had stopped, give a static
+phase error of -2.0 ps (settled_ps 1.95) against -83.9 ps with the first
+pump. The in-lock run did not take place. Its free-running deck, with the
+pump held off, stopped on a singular-matrix warning at xpll.xoutbuf.b1 and
+xpll.p1, which the runner rejects, so correction_ratio was not measured
+and the bench printed no figures. The run took 37.6 CPU-minutes.
+
 5. Attempts at the open limits
 ==============================
 
@@ -663,3 +677,6 @@ Every figure comes from one of the runs below, all on schematic netlists.
        (and ss, ff), 30 seeds, codes 8 and 16, vout 0.2, 0.35 and 0.5 V
    * - P3
      - DC sweep at tt, 25 C, code 16, vout 0.2 to 0.5 V, for Icp at 25 C
+   * - P4
+     - loop bench, ``signoff sim signoff/pll.toml loop --corner ss``, after
+       ``make all``
