@@ -572,9 +572,10 @@ and divider behavioural) finished, and the bench's own settling_figures,
 applied to that deck's output after the bench had stopped, give a static
 phase error of -2.0 ps (settled_ps 1.95) against -83.9 ps with the first
 pump. The in-lock run did not take place. Its free-running deck, with the
-pump held off, stopped on a singular-matrix warning at xpll.xoutbuf.b1 and
-xpll.p1, which the runner rejects, so correction_ratio was not measured
-and the bench printed no figures. The run took 37.6 CPU-minutes.
+pump held off, met a singular-matrix warning at xpll.xoutbuf.b1 and
+xpll.p1 while gmin stepping, found its operating point by source stepping
+and finished its transient, but the runner rejects any such warning, so
+correction_ratio was not measured and the bench printed no figures. The run took 37.6 CPU-minutes.
 
 5. Attempts at the open limits
 ==============================
