@@ -11,7 +11,7 @@ Turn-on Time for Low-spur PLL Synthesizers (section II). Every current
 source keeps its gate at its bias. Its source is switched to the rail when
 the pump is on. When it is off, the source goes to a buffered return node
 that sits beyond the gate bias, so the unit is held off without its gate
-moving and turns on again within a few picoseconds. A replica UP group and a
+moving. A replica UP group and a
 replica DN group run continuously into vrep. The replica amplifier compares
 vrep with vout and drives the gate bias of the UP sources, main and replica
 alike, so that UP matches DN at the present output voltage. The bias block
