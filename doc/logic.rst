@@ -56,8 +56,8 @@ them in its wrapper so that band, trim and pfd_en hold from the first edge.
 ============  =======  ==================================================
 Parameter     Default  Function
 ============  =======  ==================================================
-TRIM_MIN      6        lowest trim code that calibration may give
-TRIM_MAX      20       highest trim code that calibration may give
+TRIM_MIN      8        lowest trim code that calibration may give
+TRIM_MAX      16       highest trim code that calibration may give
 N_RESET       28       reset value of N
 MANUAL_RESET  0        reset value of the manual bit
 BAND_RESET    32       reset value of the band register

@@ -85,7 +85,7 @@ Case                                Rule
 ==================================  ======================================================
 dC = 0                              dC at most 0
 code above 31                       63 dC below 2K (dC below K/31.5)
-code outside the trim range         code below TRIM_MIN (6) or above TRIM_MAX (20), then clamped
+code outside the trim range         code below TRIM_MIN (8) or above TRIM_MAX (16), then clamped
 end band out of reach               band 0 with the count low or band 63 with the count
                                     high, and 2 abs(C - W) W_trim above 3 dC W_search
 residual count                      elsewhere, abs(C - W) above half the count step between

@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 from model.loop import Loop
 
-TRIM_MIN = 6
-TRIM_MAX = 20
+TRIM_MIN = 8
+TRIM_MAX = 16
 
 # An end band is forgiven when vctrl can make up the rest of the count inside
 # the lock range. The logic has no voltage, so the reach is 0.15 V beside vmid

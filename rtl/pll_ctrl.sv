@@ -3,8 +3,8 @@
 // ----------------------------------------------------------------------------
 
 module pll_ctrl #(
-    parameter int         TRIM_MIN     = 6,
-    parameter int         TRIM_MAX     = 20,
+    parameter int         TRIM_MIN     = 8,
+    parameter int         TRIM_MAX     = 16,
     parameter int         N_RESET      = 28,
     parameter logic       MANUAL_RESET = 1'b0,
     parameter logic [5:0] BAND_RESET   = 6'd32,

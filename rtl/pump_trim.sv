@@ -3,8 +3,8 @@
 // ----------------------------------------------------------------------------
 
 module pump_trim #(
-    parameter int TRIM_MIN = 6,
-    parameter int TRIM_MAX = 20
+    parameter int TRIM_MIN = 8,
+    parameter int TRIM_MAX = 16
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
