@@ -245,8 +245,8 @@ Each band, trim code and cal_fail that the logic gives is compared with
 ``model.calibrate.calibrate`` for the same parameter set, N, K and start
 voltage. A count window holds one edge more or less with the fb phase at
 its start, and the logic's windows start a few cycles later than the
-model's, so dC may differ by one count. The bench therefore requires dC
-within one count of the model's, the band and cal_fail exactly, and the
+model's. dC is the difference of two such counts, so it may differ by two.
+The bench therefore requires dC within two counts of the model's, the band and cal_fail exactly, and the
 trim code equal to the model's or, when dC differs, to the model's own
 division applied to the logic's dC.
 
@@ -379,8 +379,14 @@ reset by an edge at time zero, as a power-on reset does.
 dC = 101 and the model 102, and 1170 / 101.5 is 11.5, so the codes were 12
 and 11. A count window holds one edge more or less with the fb phase at its
 start, and the logic's windows start a few cycles after the model's because
-of the synchroniser. The bench now takes dC within one count and checks the
+of the synchroniser. The bench took dC within one count and checks the
 code against the model's own division of the logic's dC (section 1.9).
+
+**dC two counts away from the model at ss, N = 30.** With the parameter
+sets of the mended pump the logic counted dC = 137 and the model 135, with
+the same band (5) and code (9). dC is the difference of the counts at vhi
+and vlo, and each can gain or lose one edge, so the bound of one count was
+too tight by the same argument. The bench now takes dC within two counts.
 
 **Clamp case did not reach above TRIM_MAX.** K = 1800 gave code 18 at tt,
 because dC is 101 in the model's tt set against the 73 of the plan. The case

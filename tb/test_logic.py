@@ -4,6 +4,7 @@
 
 import ctypes
 import importlib
+import dataclasses
 import json
 import os
 import sys
@@ -110,7 +111,11 @@ def check(case, name, passed, detail=""):
 
 
 def params_for(corner):
-    return Params.load(ROOT / "tests" / "cases" / f"model_{corner}.json")
+    # The bench's reference is the simulator's exact 4 ns clock, so the
+    # model's reference jitter is taken out; fb edges then fall inside the
+    # period that the bench schedules them in.
+    params = Params.load(ROOT / "tests" / "cases" / f"model_{corner}.json")
+    return dataclasses.replace(params, ref_jitter=0.0)
 
 
 REFERENCES = {}
@@ -281,9 +286,9 @@ class Bench:
         """Band, trim code and cal_fail of the logic against the model's calibration.
 
         A count window holds one edge more or less with the fb phase at its
-        start, and the logic's windows start a few cycles after the model's,
-        so dC may differ by one count. The trim code must then be the model's
-        own rule applied to the logic's dC.
+        start, and the logic's windows start a few cycles after the model's.
+        dC is the difference of two such counts, so it may differ by two. The
+        trim code must then be the model's own rule applied to the logic's dC.
         """
         case = self.case + label
         logic_fail = bool(state.status & STATUS_FAIL)
@@ -293,7 +298,7 @@ class Bench:
                   f"cal_fail {int(bool(reference['cal_fail']))} {reference.get('reasons', '')}")
         delta = int(reference["dC"])
         check(case, "band", state.band == reference["band"], detail)
-        check(case, "dC within one count", abs(state.delta_count - max(delta, 0)) <= 1, detail)
+        check(case, "dC within two counts", abs(state.delta_count - max(delta, 0)) <= 2, detail)
         code = int(reference["code"])
         if state.delta_count != max(delta, 0) and state.delta_count > 0:
             own = model_calibrate.divide(k, state.delta_count)
