@@ -245,9 +245,13 @@ rises at either end (section 4.2).
      - leak 0.074 % at code 16, 0.129 % at code 18
 
 Icp is 98.7 uA at tt, 25 C, code 16 and vout = 0.35 V (6.17 uA a code),
-so calibration's K is unchanged. The loop needs about code 7 at ss and
-N = 24 and about 16 at ff and N = 32. Code 7 lies below TRIM_MIN, so the
-ss corner at N = 24 is not covered by this range.
+so calibration's K is unchanged. Calibration of the model on the block
+runs of this pump picks codes 11 to 12 at tt, 9 at ss and 14 to 15 at ff
+over N = 24 to 32 (``make model-params``, Loop model, section 1.7.3 of the
+datasheet), so every corner and N calibrates inside the range. The plan's
+estimate of code 7 at ss and N = 24 assumed a count difference that
+scales with 1/N. The measured dC holds within a few counts over N,
+because the band chosen for each N has a gain that rises with N.
 
 3.6 Sizes
 =========
@@ -629,8 +633,8 @@ row.
 5.2 Trim range
 ==============
 
-TRIM_MIN is 8, one code above what the loop needs at ss and N = 24. The
-attempts at a wider range are listed below. D7 is a design run with the
+TRIM_MIN is 8, one code below the lowest code that calibration picks
+(9 at ss). The attempts at a wider range are listed below. D7 is a design run with the
 pump bench's sweep on a netlist written for it, at ss and 125 C.
 
 .. list-table::
