@@ -8,9 +8,20 @@ LEAVES  := $(basename $(notdir $(wildcard circuits/leaves/*.sch)))
 LEVELS  := $(filter-out circuits/wires.spice,$(wildcard circuits/*.spice))
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
 
+PDK_ROOT ?= $(error PDK_ROOT is not set)
+
 .PHONY: all netlists lint test lock-tt lock-full plots clean
 
-all: netlists lint
+all: build/.spiceinit netlists lint
+
+# ----------------------------------------------------------- spiceinit ---
+# For ngspice runs by hand: SPICE_USERINIT_DIR=build ngspice -b deck.sp.
+# Every bench writes its own into its run folder.
+
+build/.spiceinit:
+	@mkdir -p $(@D)
+	@test -f $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi || { echo "no BSIM-CMG model under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	printf 'osdi %s\nset num_threads=1\n' $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi >$@
 
 # ------------------------------------------------------------ netlists ---
 # xschem needs its own folder under HOME, and a memory undo store so that

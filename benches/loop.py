@@ -364,7 +364,7 @@ def measure_divider_delay(folder, files, vdd):
     import divider
     folder.mkdir(parents=True, exist_ok=True)
     spicerun.spiceinit(folder)
-    counts, delay, _ = divider.measure("delay", folder, *files, vdd, N, N * FREF)
+    counts, delay, _ = divider.measure_ratio("delay", folder, *files, vdd, N, N * FREF)
     if any(count != N for count in counts):
         raise BenchError(f"the transistor divider counts {list(counts)} at N = {N}")
     return delay
@@ -456,8 +456,7 @@ CORNERS = {"tt": ("TT", 0.70, 25, 1.0), "ss": ("SS", 0.665, 125, 1.2), "ff": ("F
 def standalone_inputs(corner, folder):
     """Header and netlist for a run outside sign-off, from the kit and build/netlist."""
     models, vdd, temp, scale = CORNERS[corner]
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice"
-    header = "\n".join([f".include {kit / f'7nm_{models}.pm'}", f".temp {temp}",
+    header = "\n".join([f".include {spicerun.model_card(models)}", f".temp {temp}",
                         f".param vdd={vdd}", f".param rscale={scale}", f".param cscale={scale}"])
     cells = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in LEAVES]
     absent = [str(path) for path in cells if not path.is_file()]

@@ -279,27 +279,70 @@ def frequency_error_ppm(ref, fb, cycles=40):
 
 # ----------------------------------------------------------------- counts ---
 
-def cycles_per_period(ring, fb):
+def cycles_per_period(ring, fb, start=None):
     """Ring edges in each feedback period, counted over [fb_k, fb_k+1).
 
     A ring edge at exactly a feedback edge is counted once, in the period
-    that feedback edge starts. The ring edges must begin no later than the
-    first feedback edge and end no earlier than the last.
+    that feedback edge starts. With start given, only feedback edges after
+    it are used. The ring edges must begin no later than the first feedback
+    edge and end no earlier than the last.
     """
     ring = _edges(ring, "ring")
-    fb = _edges(fb, "feedback", 2)
+    fb = _edges(fb, "feedback", 1)
+    if start is not None:
+        fb = fb[fb > start]
+    if fb.size < 2:
+        raise MeasureError(f"{fb.size} feedback edges, a period needs 2")
     if ring[0] > fb[0] or ring[-1] < fb[-1]:
         raise MeasureError(f"ring edges [{ring[0]}, {ring[-1]}] do not cover "
                            f"the feedback edges [{fb[0]}, {fb[-1]}]")
     return np.diff(np.searchsorted(ring, fb, side="left"))
 
 
-def count_error(ring, fb, n):
+def count_error(ring, fb, n, start=None):
     """Largest |ring cycles per feedback period - n|."""
     if int(n) != n or n < 1:
         raise MeasureError(f"division ratio must be a positive integer, not {n}")
-    counts = cycles_per_period(ring, fb)
+    counts = cycles_per_period(ring, fb, start)
     return int(np.max(np.abs(counts - int(n))))
+
+
+def clock_to_fb_delay(clock, middle, fb, start=None):
+    """Mean delay from the clock edge that starts a prescaler cycle to fb.
+
+    The prescaler output (middle) tells which clock edge is the cause. Its
+    own delay is well under one clock period, and fb follows it within one
+    prescaler cycle.
+    """
+    clock = _edges(clock, "clock")
+    middle = _edges(middle, "prescaler")
+    fb = _edges(fb, "feedback")
+    if start is not None:
+        fb = fb[fb > start]
+    delays = []
+    for edge in fb:
+        before = middle[middle < edge]
+        if before.size == 0:
+            continue
+        cause = clock[clock < before[-1]]
+        if cause.size:
+            delays.append(edge - cause[-1])
+    if not delays:
+        raise MeasureError("no feedback edge has a prescaler and clock edge before it")
+    return float(np.mean(delays))
+
+
+# -------------------------------------------------------------- frequency ---
+
+def frequency(edges, skip=0, minimum=2):
+    """Mean frequency over whole periods of rising edges, after skipping some."""
+    edges = _edges(edges, "oscillator")
+    if int(skip) != skip or skip < 0:
+        raise MeasureError(f"skip must be a whole number, not {skip}")
+    edges = edges[int(skip):]
+    if edges.size < minimum + 1:
+        raise MeasureError(f"{edges.size} edges after {skip} skipped, needs {minimum + 1}")
+    return (edges.size - 1) / float(edges[-1] - edges[0])
 
 
 # ---------------------------------------------------------- charge, power ---

@@ -7,12 +7,16 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure                                        # noqa: E402
+import merge                                          # noqa: E402
+import spicerun                                       # noqa: E402
+from spicerun import ROOT, SpiceError                 # noqa: E402
+
 OSC_DECK = ROOT / "circuits" / "osc.spice"
 WIRES_DECK = ROOT / "circuits" / "wires.spice"
 
@@ -24,7 +28,6 @@ FMIN_HZ = 6.0e9
 FMAX_HZ = 8.0e9
 SKIP_RISES = 1
 MIN_PERIODS = 4
-SPICEINIT = "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n"
 
 
 class BenchError(Exception):
@@ -75,7 +78,6 @@ def band_deck(header_text, netlist_text, band, volts, tstop, folder):
         lines += [
             f"alter vctrl dc = {volt}",
             f"tran 1p {tstop:.4g} 0 1p",
-            "set wr_singlescale",
             "set wr_vecnames",
             f"wrdata {data} v(p1) v(clk_out) v(vdd) i(vring) i(vbuf)",
             f"echo osc_point_done {index}",
@@ -87,59 +89,39 @@ def band_deck(header_text, netlist_text, band, volts, tstop, folder):
 
 # ----------------------------------------------------------- measurement ---
 
-def rising_crossings(time, wave, level):
-    below = wave[:-1] < level
-    above = wave[1:] >= level
-    index = np.nonzero(below & above)[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+POINT_VECTORS = ["v(p1)", "v(clk_out)", "v(vdd)", "i(vring)", "i(vbuf)"]
 
 
 def measure_point(path):
     """Frequency and supply powers of one transient, from its written data."""
-    if not path.is_file():
-        raise BenchError(f"{path.name}: no waveform written")
-    table = np.loadtxt(path, skiprows=1)
-    if table.ndim != 2 or table.shape[1] != 6 or len(table) < 100:
-        raise BenchError(f"{path.name}: garbled waveform")
-    time, ring, out, vdd, iring, ibuf = table.T
+    try:
+        data = measure.read_wrdata(path, POINT_VECTORS)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+    time, ring = data["v(p1)"]
+    out = data["v(clk_out)"][1]
+    supply = float(np.mean(data["v(vdd)"][1]))
 
     swing = ring.max() - ring.min()
-    if swing < 0.5 * vdd.mean():
+    if swing < 0.5 * supply:
         raise BenchError(f"{path.name}: ring swing {swing:.3f} V, not oscillating")
-    rises = rising_crossings(time, ring, 0.5 * (ring.max() + ring.min()))
-    if len(rises) < SKIP_RISES + MIN_PERIODS + 1:
-        raise BenchError(f"{path.name}: only {len(rises)} ring periods")
-    rises = rises[SKIP_RISES:]
+    rises = measure.edge_times(time, ring, 0.5 * (ring.max() + ring.min()))[SKIP_RISES:]
     periods = len(rises) - 1
-    span = rises[-1] - rises[0]
-    frequency = periods / span
+    if periods < MIN_PERIODS:
+        raise BenchError(f"{path.name}: only {max(periods, 0)} ring periods")
+    frequency = measure.frequency(rises, 0, MIN_PERIODS)
 
-    if out.max() - out.min() < 0.8 * vdd.mean():
+    if out.max() - out.min() < 0.8 * supply:
         raise BenchError(f"{path.name}: buffer output does not swing")
-    edges = rising_crossings(time, out, 0.5 * vdd.mean())
+    edges = measure.edge_times(time, out, 0.5 * supply)
     edges = edges[(edges > rises[0]) & (edges <= rises[-1])]
     if abs(len(edges) - periods) > 1:
         raise BenchError(f"{path.name}: buffer counted {len(edges)} edges for {periods} periods")
 
-    window = (time >= rises[0]) & (time <= rises[-1])
-    supply = vdd[window].mean()
-    ring_power = -np.trapezoid(iring[window], time[window]) / span * supply
-    buffer_power = -np.trapezoid(ibuf[window], time[window]) / span * supply
+    ring_power = 1e-3 * measure.supply_power_mw(*data["i(vring)"], supply, rises[0], rises[-1])
+    buffer_power = 1e-3 * measure.supply_power_mw(*data["i(vbuf)"], supply, rises[0], rises[-1])
     return {"frequency": frequency, "ring_power": ring_power,
             "buffer_power": buffer_power, "periods": periods}
-
-
-def check_log(log, count):
-    for pattern in ("error", "aborted", "timestep too small", "singular matrix"):
-        if re.search(pattern, log, re.I):
-            line = next(l for l in log.splitlines() if re.search(pattern, l, re.I))
-            raise BenchError(f"ngspice reported: {line.strip()}")
-    for index in range(count):
-        if f"osc_point_done {index}" not in log:
-            raise BenchError(f"ngspice log lacks the end of point {index}")
-    if "osc_analysis_end" not in log:
-        raise BenchError("ngspice log lacks the analysis end")
 
 
 def default_tstop(band):
@@ -150,12 +132,6 @@ def default_tstop(band):
 def measure_band(header_text, netlist_text, band, volts, folder, expected_hz=None):
     """Frequency and powers of one band at each control voltage, in one ngspice run."""
     folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    init = folder / ".spiceinit"
-    if not init.exists():
-        init.write_text(SPICEINIT)
-    elif "bsimcmg.osdi" not in init.read_text():
-        raise BenchError(f"{init} does not load the BSIM-CMG model")
     if not volts:
         raise BenchError("no control voltages")
 
@@ -165,17 +141,15 @@ def measure_band(header_text, netlist_text, band, volts, folder, expected_hz=Non
         tstop = default_tstop(band)
 
     for attempt in range(2):
-        deck = folder / f"osc_b{band}.cir"
-        deck.write_text(band_deck(header_text, netlist_text, band, volts, tstop, folder))
         for index in range(len(volts)):
             (folder / f"osc_b{band}_{index}.txt").unlink(missing_ok=True)
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                             capture_output=True, text=True)
-        log = run.stdout + run.stderr
-        (folder / f"osc_b{band}.log").write_text(log)
-        if run.returncode != 0:
-            raise BenchError(f"ngspice exited with {run.returncode} on band {band}")
-        check_log(log, len(volts))
+        deck = band_deck(header_text, netlist_text, band, volts, tstop, folder)
+        try:
+            spicerun.run(deck, folder, f"osc_b{band}", analyses=len(volts),
+                         marks=[*(f"osc_point_done {index}" for index in range(len(volts))),
+                                "osc_analysis_end"])
+        except SpiceError as error:
+            raise BenchError(str(error)) from None
         try:
             points = [measure_point(folder / f"osc_b{band}_{index}.txt")
                       for index in range(len(volts))]
@@ -269,12 +243,12 @@ def edge_figures(edges):
 def main():
     try:
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        netlist = merge.merged_netlist(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), folder)
     except KeyError as error:
         print(f"osc: environment variable {error} is not set", file=sys.stderr)
         return 2
-    except OSError as error:
+    except (OSError, merge.MergeError) as error:
         print(f"osc: {error}", file=sys.stderr)
         return 2
     for name in ("osc_stage", "outbuf"):

@@ -8,12 +8,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 WIRES = ROOT / "circuits" / "wires.spice"
-OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 
 FAULTS = re.compile(
     r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
-    r"singular matrix|no such vector|unable to open|undefined parameter|"
-    r"could not find a valid modelname|is not a valid .* line|too (few|many) parameters",
+    r"singular matrix|no such (vector|command)|unable to open|undefined parameter|"
+    r"unknown subckt|could not find a valid modelname|is not a valid .* line|"
+    r"too (few|many) parameters",
     re.IGNORECASE | re.MULTILINE,
 )
 
@@ -22,21 +22,54 @@ class SpiceError(Exception):
     pass
 
 
+# ---------------------------------------------------------------- kit ---
+
+def kit_root():
+    """The PDK folder, from PDK_ROOT only."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def osdi_path():
+    path = kit_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not path.is_file():
+        raise SpiceError(f"no BSIM-CMG model at {path}")
+    return path
+
+
+def model_card(corner):
+    """ngspice model file of a corner (TT, SS or FF)."""
+    path = kit_root() / "asap7" / "models" / "ngspice" / f"7nm_{corner}.pm"
+    if not path.is_file():
+        raise SpiceError(f"no model file at {path}")
+    return path
+
+
 def spiceinit(folder, ascii_raw=False):
-    """Make the folder a place where ngspice loads BSIM-CMG on one thread."""
+    """Make the folder a place where ngspice loads BSIM-CMG on one thread.
+
+    Under sign-off the run already has its own init folder, which this
+    leaves alone.
+    """
     if "SPICE_USERINIT_DIR" in os.environ:
         if ascii_raw:
             raise SpiceError("an ASCII rawfile needs a run outside sign-off")
         return
-    (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"osdi {osdi_path()}\nset num_threads=1\n"
                                        + ("set filetype=ascii\n" if ascii_raw else ""))
 
 
-def run(deck, folder, name, analyses=None, raw=None):
+# ---------------------------------------------------------------- run ---
+
+def run(deck, folder, name, analyses=None, raw=None, marks=()):
     """Run a deck in batch mode. Returns the log text, or raises on any fault.
 
     ASAP7 runs can abort and still exit 0, so the log must show the end of
-    every analysis that the deck asks for.
+    every analysis that the deck asks for, and every echo in marks.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -57,6 +90,9 @@ def run(deck, folder, name, analyses=None, raw=None):
     finished = text.count("No. of Data Rows")
     if finished < max(expected, 1):
         raise SpiceError(f"{name}: {finished} of {max(expected, 1)} analyses finished, see {log}")
+    for mark in marks:
+        if not re.search(rf"(?m)^{re.escape(mark)}\s*$", text):
+            raise SpiceError(f"{name}: the log lacks '{mark}', see {log}")
     return text
 
 
@@ -72,3 +108,9 @@ def measures(text, names):
         except ValueError:
             raise SpiceError(f"measure {name} gave {found[1]!r}") from None
     return values
+
+
+def step_count(text):
+    """Accepted time points of the transients in a log, from ngspice's statistics."""
+    found = re.findall(r"(?im)^\s*Transient time ?points\s*=?\s*(\d+)", text)
+    return sum(int(count) for count in found)

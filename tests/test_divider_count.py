@@ -2,17 +2,16 @@
 # test_divider_count.py   Edge detection and counting of the divider bench
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-SPEC = importlib.util.spec_from_file_location(
-    "divider_bench", Path(__file__).resolve().parents[1] / "benches" / "divider.py")
-bench = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(bench)
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import divider                                        # noqa: E402
+import measure                                        # noqa: E402
 
 VDD = 0.7
 CLOCK = 7e9
@@ -46,7 +45,7 @@ def divided(periods, delay=60e-12, offset=20e-12):
 def test_edges_of_a_square_wave():
     edges = 10e-12 + np.arange(5) / CLOCK
     time, wave = square(edges, 5.5 / CLOCK)
-    found = bench.rising_edges(time, wave, VDD / 2)
+    found = measure.edge_times(time, wave, VDD / 2)
     assert found.size == 5
     assert np.allclose(found, edges + 2.5e-12, atol=0.3e-12)
 
@@ -61,7 +60,7 @@ def test_edges_of_a_square_wave():
 ])
 def test_edges_refuse_garbled_input(time, wave):
     with pytest.raises(ValueError):
-        bench.rising_edges(time, wave, VDD / 2)
+        measure.edge_times(time, wave, VDD / 2)
 
 
 # --------------------------------------------------------------- counting ---
@@ -71,22 +70,22 @@ def test_steady_count_from_waveforms():
     stop = clk_edges[-1] + 0.5 / CLOCK
     time, clk = square(clk_edges, stop)
     _, fb = square(fb_edges, stop)
-    counts = bench.cycles_per_period(bench.rising_edges(time, clk, VDD / 2),
-                                     bench.rising_edges(time, fb, VDD / 2))
+    counts = measure.cycles_per_period(measure.edge_times(time, clk, VDD / 2),
+                                     measure.edge_times(time, fb, VDD / 2))
     assert list(counts) == [28, 28, 28, 28]
-    assert bench.count_error(counts, 28) == 0
+    assert measure.count_error(clk_edges, fb_edges, 28) == 0
 
 
 def test_lost_swallow_counts_one():
     clk_edges, fb_edges = divided([31, 30, 31])
-    counts = bench.cycles_per_period(clk_edges, fb_edges)
+    counts = measure.cycles_per_period(clk_edges, fb_edges)
     assert list(counts) == [31, 30, 31]
-    assert bench.count_error(counts, 31) == 1
+    assert measure.count_error(clk_edges, fb_edges, 31) == 1
 
 
 def test_extra_cycle_counts_one():
     clk_edges, fb_edges = divided([32, 33, 32])
-    assert bench.count_error(bench.cycles_per_period(clk_edges, fb_edges), 32) == 1
+    assert measure.count_error(clk_edges, fb_edges, 32) == 1
 
 
 @pytest.mark.parametrize("periods, worst", [
@@ -95,24 +94,24 @@ def test_extra_cycle_counts_one():
 ])
 def test_worst_period_first_or_last(periods, worst):
     clk_edges, fb_edges = divided(periods)
-    assert bench.count_error(bench.cycles_per_period(clk_edges, fb_edges), 28) == worst
+    assert measure.count_error(clk_edges, fb_edges, 28) == worst
 
 
 def test_startup_periods_are_skipped():
     clk_edges, fb_edges = divided([3, 28, 28, 28])
-    counts = bench.cycles_per_period(clk_edges, fb_edges, start=fb_edges[0] + 1e-12)
+    counts = measure.cycles_per_period(clk_edges, fb_edges, start=fb_edges[0] + 1e-12)
     assert list(counts) == [28, 28, 28]
 
 
 def test_delay_does_not_shift_the_count():
     clk_edges, fb_edges = divided([24, 24, 24], delay=3.4 / CLOCK)
-    assert list(bench.cycles_per_period(clk_edges, fb_edges)) == [24, 24, 24]
+    assert list(measure.cycles_per_period(clk_edges, fb_edges)) == [24, 24, 24]
 
 
 def test_delay_from_clock_to_fb():
     clk_edges, fb_edges = divided([28, 28, 28], delay=300e-12)
     mid_edges = clk_edges[::4] + 40e-12
-    delay = bench.clock_to_fb_delay(clk_edges, mid_edges, fb_edges)
+    delay = measure.clock_to_fb_delay(clk_edges, mid_edges, fb_edges)
     assert delay == pytest.approx(300e-12, abs=1e-15)
 
 
@@ -124,18 +123,76 @@ def test_delay_from_clock_to_fb():
 ])
 def test_counting_refuses_missing_edges(clk_edges, fb_edges):
     with pytest.raises(ValueError):
-        bench.cycles_per_period(clk_edges, fb_edges)
+        measure.cycles_per_period(clk_edges, fb_edges)
 
 
 def test_no_fb_edge_in_a_flat_waveform():
     time = np.linspace(0.0, 4e-9, 4001)
     fb = np.full_like(time, 0.1)
     with pytest.raises(ValueError):
-        bench.cycles_per_period(np.arange(28) / CLOCK, bench.rising_edges(time, fb, VDD / 2))
+        measure.cycles_per_period(np.arange(28) / CLOCK, measure.edge_times(time, fb, VDD / 2))
 
 
 def test_error_refuses_no_periods():
     with pytest.raises(ValueError):
-        bench.count_error(np.array([]), 28)
+        measure.count_error(np.arange(40) / CLOCK, np.array([1e-9]), 28)
     with pytest.raises(ValueError):
-        bench.count_error(np.array([28, math.nan]), 28)
+        measure.count_error(np.arange(40) / CLOCK, np.array([1e-9, math.nan]), 28)
+
+
+# ------------------------------------------------------------- sweep deck ---
+
+def test_sweep_sets_every_ratio_in_turn():
+    segments = divider.plan()
+    assert [(ratio, scale) for ratio, scale, _, _ in segments] == \
+        [(ratio, 1.0) for ratio in range(24, 33)] + [(24, 1.25), (32, 1.25)]
+    for (_, _, _, stop), (_, _, start, _) in zip(segments, segments[1:]):
+        assert start == stop
+    for ratio in range(24, 33):
+        p_sel, *swallow = divider.settings(ratio)
+        prescale = 7 if p_sel else 6
+        assert 4 * prescale + sum(1 << k for k, bit in enumerate(swallow) if bit) == ratio
+
+
+def test_sweep_clock_runs_at_each_segment_frequency():
+    segments = divider.plan()
+    edges = divider.clock_edges(segments)
+    for ratio, scale, start, stop in segments[1:]:
+        inside = edges[(edges > start + 1e-12) & (edges < stop)]
+        period = np.median(np.diff(inside))
+        assert period == pytest.approx(1 / (ratio * divider.F_REFERENCE * scale), rel=1e-9)
+
+
+def segment_waves(periods):
+    clk_edges, fb_edges = divided(periods)
+    stop = clk_edges[-1] + 0.5 / CLOCK
+    time, clk = square(clk_edges, stop)
+    _, middle = square(fb_edges - 20e-12, stop)
+    _, fb = square(fb_edges, stop)
+    supply = np.full_like(time, -1e-6)
+    data = {"v(clk)": (time, clk), "v(pout)": (time, middle), "v(fb)": (time, fb),
+            "i(vpre)": (time, supply), "i(vdiv)": (time, 2 * supply)}
+    return data, (28, 1.0, fb_edges[0] - 10e-12, stop)
+
+
+def test_segment_leaves_out_the_period_after_a_change():
+    data, segment = segment_waves([25, 28, 28, 28])
+    counts, delay, power = divider.segment_figures(data, VDD, segment, first=False)
+    assert list(counts) == [28, 28, 28]
+    assert delay == pytest.approx(60e-12, abs=0.5e-12)
+    assert power == pytest.approx([0.7e-6, 1.4e-6], rel=1e-6)
+
+
+@pytest.mark.parametrize("periods, counts", [
+    ([28, 27, 28, 28], [27, 28, 28]),
+    ([28, 28, 28, 29], [28, 28, 29]),
+])
+def test_segment_keeps_a_miscount_first_or_last(periods, counts):
+    data, segment = segment_waves(periods)
+    assert list(divider.segment_figures(data, VDD, segment, first=False)[0]) == counts
+
+
+def test_segment_with_too_few_periods_fails():
+    data, segment = segment_waves([28, 28, 28])
+    with pytest.raises(measure.MeasureError):
+        divider.segment_figures(data, VDD, segment, first=False)

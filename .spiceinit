@@ -1,2 +1,0 @@
-osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
-set num_threads=1
