@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import concurrent.futures
+import json
 import os
 import re
 import sys
@@ -14,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure                                        # noqa: E402
+import merge                                          # noqa: E402
 import spicerun                                       # noqa: E402
 from spicerun import ROOT, WIRES, SpiceError          # noqa: E402
 
@@ -33,12 +35,16 @@ ICPR_TARGET = 0.70        # V, at Kvco = 2.5 GHz/V and N = 28
 KVCO_PLAN   = 2.5e9
 SHIFT_PLAN  = 0.10        # V, vhi - vlo of calref at the planned I x R
 STEP        = 0.5e-9      # phase step
-SETTLE_TIME = 600e-9
+SETTLE_TIME = 600e-9      # end of the phase-step window
 STEP_AT     = 40e-9
+FREQ_STEP   = 0.005       # reference frequency step, relative
+STEP_CYCLES = 60          # reference cycles of each step response
 SOURCE_OHMS = 1e3         # reference and fb drive impedance
 EDGE        = 20e-12      # source edges
-INBUF_DELAY = 22e-12      # reference source to PFD input, measured at tt
 MAX_STEP    = "40p"
+
+
+CHGTOL      = "1e-18"
 
 
 class BenchError(Exception):
@@ -71,6 +77,12 @@ def step_edges(first, count, step_at, step):
     edges = first + TREF * np.arange(count)
     edges[edges >= step_at] -= step
     return edges
+
+
+def frequency_step_edges(edges, cycles):
+    """Edges followed by cycles more at the reference frequency raised by FREQ_STEP."""
+    faster = TREF / (1 + FREQ_STEP)
+    return np.concatenate((edges, edges[-1] + faster * np.arange(1, cycles + 1)))
 
 
 # ------------------------------------------------------- block figures ---
@@ -125,7 +137,7 @@ def deck_head(title, header, netlist, vdd):
         # chgtol, so floating stack nodes get rshunt and every wire load
         # takes part in the time-step control through a small chgtol. XSPICE
         # would lower trtol to 1 and double the run for under 0.1 % of phase.
-        ".options method=trap rshunt=1e10 chgtol=1e-18 xtrtol=7",
+        f".options method=trap rshunt=1e10 chgtol={CHGTOL} xtrtol=7",
     ])
 
 
@@ -208,15 +220,18 @@ def ring_prelude(vdd, curve, divider_delay, vlock, folder):
     return edges
 
 
-def settling_deck(header, netlist, vdd, trim, curve, divider_delay, fb_edges, vlock):
+def settling_deck(header, netlist, vdd, trim, curve, divider_delay, fb_edges, vlock, inbuf_delay):
     """pll_core on transistors, ring and divider behavioural and fitted."""
     # Reference edges sit on the free-running fb grid less the inbuf delay,
-    # so the loop starts in lock, and the step then advances them. The PFD is
+    # so the loop starts in lock, and the phase step then advances them.
+    # Once it has settled the reference frequency steps up. The PFD is
     # enabled a quarter cycle before the second fb edge, because the first
     # has no reference edge to pair with.
     count = int(SETTLE_TIME / TREF) + 1
-    edges = step_edges(fb_edges[1] - INBUF_DELAY, count, STEP_AT, STEP)
+    edges = step_edges(fb_edges[1] - inbuf_delay, count, STEP_AT, STEP)
     edges = edges[edges < SETTLE_TIME - TREF / 2]
+    edges = frequency_step_edges(edges, STEP_CYCLES + 2)
+    stop = edges[-1] + TREF / 2
     capacitors = filter_capacitors(netlist)
     probes = " ".join(f"@c.xcore.xlf.{name}[i]" for name in capacitors)
     return "\n".join([
@@ -232,9 +247,10 @@ def settling_deck(header, netlist, vdd, trim, curve, divider_delay, fb_edges, vl
         f".ic v(vctrl)={vlock:.4f} "
         + " ".join(f"v(xcore.xlf.{n})={vlock:.4f}" for n in filter_nodes(netlist)),
         f".save v(xcore.ref) v(fb) v(vctrl) {probes}",
-        f".tran 1p {SETTLE_TIME:.4e} 0 {MAX_STEP}",
+        f".tran 1p {stop:.4e} 0 {MAX_STEP}",
         ".control",
         "run",
+        "rusage traniter tranpoints trantime",
         f"wrdata settle.txt v(xcore.ref) v(fb) v(vctrl) {probes}",
         ".endc",
         ".end",
@@ -273,7 +289,8 @@ def transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edge
     ref = f"pwl({clock_pwl(ref_edges, vdd, TREF / 2)})" if len(ref_edges) else "0"
     enable = (f"pwl(0 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {vdd})"
               if enable_at < stop else "0")
-    finish = [".end"] if stream else [".control", "run", f"wrdata {name}.txt {probes}", ".endc", ".end"]
+    finish = [".end"] if stream else [".control", "run", "rusage traniter tranpoints trantime",
+                                      f"wrdata {name}.txt {probes}", ".endc", ".end"]
     return "\n".join([
         deck_head(f"{name}, every block on transistors", header, netlist, vdd),
         *(f".include {path}" for path in LEVELS),
@@ -345,6 +362,42 @@ def calref_shift(header, netlist, vdd, folder):
     return shift
 
 
+def inbuf_delay(header, netlist, vdd, folder):
+    """Start of a reference source edge to the PFD input crossing vdd/2.
+
+    inbuf drives the PFD's ref input and its wire load, from the 1 kohm
+    source of the loop decks. Rising edges only, because the PFD acts on them.
+    """
+    starts = np.array([0.2e-9, 0.7e-9])
+    deck = "\n".join([
+        deck_head("inbuf delay into the PFD", header, netlist, vdd),
+        f"vdd vdd 0 {vdd}",
+        f"vref ref_src 0 pwl({clock_pwl(starts, vdd, 0.25e-9)})",
+        f"rref ref_src ref_in {SOURCE_OHMS}",
+        "vpfd_en pfd_en 0 0",
+        "vfb fb 0 0",
+        "xinbuf vdd 0 ref_in ref inbuf",
+        "xpfd vdd 0 ref fb pfd_en up upb dn dnb pfd",
+        "cw_ref ref 0 {cwire}",
+        *(f"cw_{net} {net} 0 {{cwire}}" for net in ("up", "upb", "dn", "dnb")),
+        ".tran 0.1p 1.2n 0 0.5p",
+        ".control",
+        "run",
+        "wrdata inbuf.txt v(ref)",
+        ".endc",
+        ".end",
+    ])
+    spicerun.run(deck, folder, "inbuf")
+    t, v = measure.read_wrdata(folder / "inbuf.txt", ["ref"])["ref"]
+    edges = measure.edge_times(t, v, vdd / 2, "rise")
+    if len(edges) != len(starts):
+        raise BenchError(f"inbuf gave {len(edges)} rising edges for {len(starts)}")
+    delays = edges - starts
+    if not np.all((delays > 0) & (delays < 0.2e-9)):
+        raise BenchError(f"inbuf delays {delays * 1e12} ps")
+    return float(np.mean(delays))
+
+
 def pump_current(folder, files, trim, vlock):
     """Mean of the UP and DN currents at the lock voltage, from the pump bench's DC sweep."""
     import pump
@@ -378,7 +431,8 @@ def run_full(header, netlist, vdd, band, trim, vlock, folder):
     fb_edges = free_run_edges(header, netlist, vdd, band, trim, vlock, folder)
     enable_at = fb_edges[-1] - TREF / 4
     count = int(SETTLE_TIME / TREF) + 2
-    ref_edges = step_edges(fb_edges[-1] - INBUF_DELAY, count, fb_edges[-1] + STEP_AT, STEP)
+    ref_edges = step_edges(fb_edges[-1] - inbuf_delay(header, netlist, vdd, folder), count,
+                           fb_edges[-1] + STEP_AT, STEP)
     stop = fb_edges[-1] + SETTLE_TIME
     ref_edges = ref_edges[ref_edges < stop - TREF / 2]
     deck = transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edges, stop,
@@ -409,13 +463,63 @@ def full_figures(folder, vdd, partial):
 
 # --------------------------------------------------------------- figures ---
 
-def settling_figures(data, vdd):
+def settling_figures(data, vdd, end=None):
+    """Settled phase and frequency error over the cycles before end."""
     ref = measure.edge_times(*data["ref"], vdd / 2, "rise")
     fb = measure.edge_times(*data["fb"], vdd / 2, "rise")
-    end = fb[-1] - TREF / 2
-    ref = ref[ref < end]
+    last = fb[-1] - TREF / 2
+    ref = ref[ref < (last if end is None else min(end, last))]
     return {"settled_ps": measure.settled_error(ref, fb, 10) * 1e12,
             "freq_error_ppm": measure.frequency_error_ppm(ref, fb, 40)}
+
+
+def step_errors(ref, fb, first):
+    """fb - ref at STEP_CYCLES reference edges from the first one on."""
+    ref = np.asarray(ref)[first:first + STEP_CYCLES]
+    if ref.size < STEP_CYCLES:
+        raise BenchError(f"{ref.size} reference edges after a step, needs {STEP_CYCLES}")
+    paired_ref, paired_fb = measure.pair_edges(ref, fb)
+    if paired_ref.size != STEP_CYCLES:
+        raise BenchError(f"{STEP_CYCLES - paired_ref.size} reference edges after a step "
+                         "have no fb edge within half a period")
+    return paired_ref, paired_fb - paired_ref
+
+
+def write_steps(data, vdd, folder):
+    """Phase error at each reference edge after the phase and the frequency step."""
+    ref = measure.edge_times(*data["ref"], vdd / 2, "rise")
+    fb = measure.edge_times(*data["fb"], vdd / 2, "rise")
+    spacing = np.diff(ref)
+    phase_first = int(np.argmax(spacing < TREF - STEP / 2)) + 1
+    faster = np.flatnonzero(np.abs(spacing - TREF / (1 + FREQ_STEP)) < 0.2 * FREQ_STEP * TREF)
+    if spacing[phase_first - 1] >= TREF - STEP / 2 or faster.size == 0:
+        raise BenchError("the settling deck shows no phase step or no frequency step")
+    frequency_first = int(faster[0]) + 1
+    steps = {}
+    for name, first, size in (("phase_step", phase_first, STEP), ("frequency_step", frequency_first, FREQ_STEP)):
+        times, errors = step_errors(ref, fb, first)
+        steps[name] = {"size": size, "ref_s": times.tolist(), "error_s": errors.tolist()}
+    steps["reference_period_s"] = TREF
+    (Path(folder) / "steps.json").write_text(json.dumps(steps, indent=1) + "\n")
+    return float(ref[frequency_first - 1] + TREF / 2)
+
+
+def step_responses(folder):
+    """e[k] = t_fb[k] - t_ref[k] after the phase step and after the frequency step.
+
+    Reads steps.json of a settling run folder. Each array holds STEP_CYCLES
+    values in seconds, the first at the first reference edge after the step.
+    """
+    path = Path(folder) / "steps.json"
+    try:
+        steps = json.loads(path.read_text())
+        arrays = [np.array(steps[name]["error_s"], dtype=float) for name in ("phase_step", "frequency_step")]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    for values in arrays:
+        if values.shape != (STEP_CYCLES,) or not np.all(np.isfinite(values)):
+            raise BenchError(f"{path}: a step holds {values.size} values, not {STEP_CYCLES} finite ones")
+    return arrays[0], arrays[1]
 
 
 def in_lock_figures(data, enable_at, stop, vdd, icp, capacitors):
@@ -486,6 +590,7 @@ def main():
     else:
         header, netlist, folder, vdd = read_inputs()
         files = (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+    netlist = merge.merged_netlist(netlist, folder)
 
     band, seen = band_search(header, netlist, folder / "search", vdd)
     print(f"band: {band} ({', '.join(f'{b}: {f / 1e9:.3f} GHz' for b, f in sorted(seen.items()))})")
@@ -499,8 +604,9 @@ def main():
     trim = int(np.clip(round(16 * (SHIFT_PLAN / shift) * (KVCO_PLAN / kvco)), 1, 31))
     icp = pump_current(folder / "pump", files, trim, vlock)
     delay = measure_divider_delay(folder / "divider", files, vdd)
+    buffer = inbuf_delay(header, netlist, vdd, folder / "inbuf")
     print(f"trim: code {trim}, vhi - vlo {shift * 1e3:.1f} mV, Icp {icp * 1e6:.1f} uA, "
-          f"divider delay {delay * 1e12:.1f} ps")
+          f"divider delay {delay * 1e12:.1f} ps, inbuf delay {buffer * 1e12:.1f} ps")
 
     if options.full:
         figures = run_full(header, netlist, vdd, band, trim, vlock, folder / "full")
@@ -510,8 +616,10 @@ def main():
         return
 
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        settling = pool.submit(run_settling, header, netlist, vdd, trim, curve, delay, vlock, folder / "settle")
-        in_lock = pool.submit(run_in_lock, header, netlist, vdd, band, trim, vlock, icp, folder / "in_lock")
+        settling = pool.submit(run_settling, header, netlist, vdd, trim, curve, delay, buffer, vlock,
+                               folder / "settle")
+        in_lock = pool.submit(run_in_lock, header, netlist, vdd, band, trim, vlock, icp, buffer,
+                              folder / "in_lock")
         figures = settling.result() | in_lock.result()
 
     print(f"run time: {time.time() - started:.0f} s")
@@ -519,18 +627,21 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
-def run_settling(header, netlist, vdd, trim, curve, delay, vlock, folder):
+def run_settling(header, netlist, vdd, trim, curve, delay, buffer, vlock, folder):
     fb_edges = ring_prelude(vdd, curve, delay, vlock, folder)
-    deck = settling_deck(header, netlist, vdd, trim, curve, delay, fb_edges, vlock)
-    spicerun.run(deck, folder, "settle")
+    deck = settling_deck(header, netlist, vdd, trim, curve, delay, fb_edges, vlock, buffer)
+    log = spicerun.run(deck, folder, "settle")
+    print(f"settling deck: {spicerun.step_count(log)} time points")
     capacitors = filter_capacitors(netlist)
     data = measure.read_wrdata(folder / "settle.txt", ["ref", "fb", "vctrl", *capacitors])
-    return settling_figures(data, vdd)
+    end = write_steps(data, vdd, folder)
+    return settling_figures(data, vdd, end)
 
 
-def run_in_lock(header, netlist, vdd, band, trim, vlock, icp, folder):
+def run_in_lock(header, netlist, vdd, band, trim, vlock, icp, buffer, folder):
     fb_edges = free_run_edges(header, netlist, vdd, band, trim, vlock, folder)
-    data, enable_at, stop = in_lock_run(header, netlist, vdd, band, trim, vlock, fb_edges, INBUF_DELAY, folder)
+    data, enable_at, stop = in_lock_run(header, netlist, vdd, band, trim, vlock, fb_edges, buffer, folder)
+    print(f"in-lock run: {spicerun.step_count((folder / 'in_lock.log').read_text())} time points")
     return in_lock_figures(data, enable_at, stop, vdd, icp, filter_capacitors(netlist))
 
 
