@@ -152,6 +152,7 @@ Cpfd fb 0 1f
 .tran {MAX_STEP:.4e} {stop:.6e} uic
 .control
 run
+rusage traniter tranpoints trantime
 set wr_vecnames
 wrdata {name}.txt v(clk) v(pout) v(fb) i(Vpre) i(Vdiv)
 echo {name}_done

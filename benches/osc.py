@@ -26,7 +26,10 @@ HIGH_EDGE_V = 0.5
 MID_V = 0.35
 FMIN_HZ = 6.0e9
 FMAX_HZ = 8.0e9
-SKIP_RISES = 1
+# The switched-off band capacitors settle over tens of periods after the
+# kick, and the first periods run fast by up to 1 % in the bands that meet
+# 6-8 GHz. Ten skipped periods bring every point within 0.1 %.
+SKIP_RISES = 10
 MIN_PERIODS = 4
 
 
@@ -78,6 +81,7 @@ def band_deck(header_text, netlist_text, band, volts, tstop, folder):
         lines += [
             f"alter vctrl dc = {volt}",
             f"tran 1p {tstop:.4g} 0 1p",
+            "rusage tranpoints",
             "set wr_vecnames",
             f"wrdata {data} v(p1) v(clk_out) v(vdd) i(vring) i(vbuf)",
             f"echo osc_point_done {index}",
@@ -126,7 +130,7 @@ def measure_point(path):
 
 def default_tstop(band):
     # Long enough for the slowest corner (about 0.59 of typical).
-    return (0.8 + 0.045 * band) * 1e-9
+    return (1.9 + 0.107 * band) * 1e-9
 
 
 def measure_band(header_text, netlist_text, band, volts, folder, expected_hz=None):
