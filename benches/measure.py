@@ -5,6 +5,7 @@
 returns a default value in place of a figure. Times are in seconds."""
 
 import re
+import warnings
 
 import numpy as np
 
@@ -96,29 +97,35 @@ def read_wrdata(path, names):
         raise MeasureError("no vector names given")
     try:
         with open(path) as file:
-            lines = list(enumerate(file, 1))
+            first = file.readline()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
-    rows = [(number, line.split()) for number, line in lines if line.strip()]
     width = 2 * len(names)
 
     # header from wr_vecnames
-    if rows and not _is_number(rows[0][1][0]):
-        header = rows.pop(0)[1]
+    header = first.split()
+    skip = 0
+    if header and not _is_number(header[0]):
+        skip = 1
         found = [_vector_key(token) for token in header[1::2]]
         if len(header) != width or found != [_vector_key(name) for name in names]:
             raise MeasureError(f"{path}: header {header} does not match {names}")
 
     # data rows
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: {len(rows)} data rows, needs at least 2")
-    for number, row in rows:
-        if len(row) != width:
-            raise MeasureError(f"{path}:{number}: {len(row)} columns, expected {width}")
     try:
-        data = np.array([row for _, row in rows], dtype=float)
-    except ValueError as error:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            data = np.loadtxt(path, skiprows=skip, ndmin=2)
+    except (ValueError, OSError, UnicodeDecodeError) as error:
+        changed = re.search(r"changed from \d+ to (\d+) at row (\d+)", str(error))
+        if changed:
+            raise MeasureError(f"{path}:{int(changed[2]) + skip}: {changed[1]} columns, "
+                               f"expected {width}") from None
         raise MeasureError(f"{path}: {error}") from None
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path}: {data.shape[0]} data rows, needs at least 2")
+    if data.shape[1] != width:
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {width}")
 
     vectors = {}
     for k, name in enumerate(names):

@@ -50,22 +50,36 @@ divider delay                 85.6 ps       118.3 ps      63.7 ps
 
 pfd, cp, cpamp, bias, calref, lf and inbuf are transistors. The ring is an
 XSPICE d_osc fitted to the measured tuning curve and the divider an XSPICE
-d_fdiv with the measured delay, so the deck runs 600 ns in about 20 minutes.
-The PFD is enabled a quarter cycle before the second fb edge, and the
-reference edges sit on the free-running fb grid, so the loop starts in lock.
-At 40 ns the reference edges advance by 0.5 ns. settled_ps is the largest
-magnitude of fb - ref over the last 10 reference cycles, and freq_error_ppm
-is the magnitude of the drift of fb against ref, fitted over the last 40
+d_fdiv with the measured delay. The PFD is enabled a quarter cycle before
+the second fb edge, and the reference edges sit on the free-running fb grid
+less the inbuf delay, so the loop starts in lock. At 40 ns the reference
+edges advance by 0.5 ns. settled_ps is the largest magnitude of fb - ref
+over the last 10 reference cycles before 600 ns, and freq_error_ppm is the
+magnitude of the drift of fb against ref, fitted over the last 40 of those
 cycles. The transient at tt is shown in ``lock_transient.png``.
+
+After 600 ns the reference frequency steps up by 0.5 % (architecture,
+section 11.4) and the deck runs 60 more cycles. The bench writes the error
+e[k] = t_fb[k] - t_ref[k] at the PFD inputs for the first 60 reference
+edges after each step into ``steps.json`` in the run folder, and
+``loop.step_responses(folder)`` returns the two arrays (phase step first,
+in seconds) for the comparison with the model.
+
+The inbuf delay is measured at the corner before the loop runs: a short
+transient of inbuf from the 1 kohm reference source, loaded by the PFD's
+ref input and its wire load, timed from the start of the source edge to
+the PFD input crossing vdd/2. It was 22.5 ps at tt, 25.1 ps at ss and
+20.4 ps at ff (standalone runs, schematic).
 
 1.3 In-lock run on transistors
 ==============================
 
-Every block is a transistor (about 860 devices), with static codes. A first
-pass runs the ring and divider for 10 ns with the PFD held in reset and
-finds the fb edges. The second pass is the same deck with the PFD enabled a
-quarter cycle before the last of those edges and the reference placed 20 ps
-ahead of it, and runs ten reference cycles. count_error is the largest
+Every block is a transistor (about 860 devices, 370 after merging), with
+static codes. A first pass runs the ring and divider with the PFD held in
+reset and finds the fb edges. The second pass is the same deck with the PFD
+enabled a quarter cycle before the last of those edges and the reference
+placed 20 ps ahead of it at the PFD input (the measured inbuf delay
+earlier at the source), and runs ten reference cycles. count_error is the largest
 magnitude of ring cycles (prescaler clock) per fb period less N.
 correction_ratio is the net charge into C1 and C2 over Icp times the sum
 of the measured fb - ref offsets of the same cycles. power_mw is the mean
