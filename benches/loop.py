@@ -590,7 +590,9 @@ def main():
     else:
         header, netlist, folder, vdd = read_inputs()
         files = (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
-    netlist = merge.merged_netlist(netlist, folder)
+    # calref's operating point meets a singular matrix on its way with
+    # merged devices, so its one .op runs on the netlist as drawn.
+    drawn, netlist = netlist, merge.merged_netlist(netlist, folder)
 
     band, seen = band_search(header, netlist, folder / "search", vdd)
     print(f"band: {band} ({', '.join(f'{b}: {f / 1e9:.3f} GHz' for b, f in sorted(seen.items()))})")
@@ -600,7 +602,7 @@ def main():
     vlock, kvco = lock_point(curve)
     print(f"ring: vlock {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
 
-    shift = calref_shift(header, netlist, vdd, folder / "calref")
+    shift = calref_shift(header, drawn, vdd, folder / "calref")
     trim = int(np.clip(round(16 * (SHIFT_PLAN / shift) * (KVCO_PLAN / kvco)), 1, 31))
     icp = pump_current(folder / "pump", files, trim, vlock)
     delay = measure_divider_delay(folder / "divider", files, vdd)
