@@ -217,10 +217,6 @@ edge to the fb edge at N = 28.
      - 31.0
      - 22.0
      - 42.0
-   * - bench CPU time (s)
-     - 926
-     - 958
-     - 918
 
 The power is taken at N = 32 over whole fb periods of the same runs. At tt
 it is 1.4 % of the 1.0 mW budget of the prescaler and 0.5 % of the 0.8 mW
@@ -246,15 +242,20 @@ the start). Every period counted 31.
 1.6 Bench
 =========
 
-The divider bench drives the prescaler clock from an ideal pulse through two
-inverters of 2 + 2 fins, so edges and source impedance are real. For every
-N it runs at N x 250 MHz, and at 1.25 times that for N = 24 and 32 (the
-fastest band-search trial). Each run lasts 5.1 fb periods and ignores the
-first, which leaves at least three periods to count. Clock and fb waveforms
-are written out and their rising edges found at vdd/2. Each fb edge is
-tagged with the number of clock edges before it, and the difference of
-tags is the count of that period. The delay is taken from the clock edge
-that starts the prescaler cycle (the last clock edge before the prescaler
-output rises) to the fb edge. The supplies ramp up in 50 ps and the run
-starts without an operating point, because the latches do not converge to
-one. The time step is at most 1 ps.
+The divider bench drives the prescaler clock from ideal edges through two
+inverters of 2 + 2 fins, so edges and source impedance are real. One run
+steps through every N, with p_sel and s changed in 20 ps at the start of
+each segment and the clock at N x 250 MHz, then at 1.25 times that for
+N = 24 and 32 (the fastest band-search trial). The first segment lasts
+5.1 fb periods and ignores the first, in which the supplies ramp up in
+50 ps without an operating point, because the latches do not converge to
+one. Every later segment lasts 5.05 fb periods and ignores the period
+that ends at its first fb edge, in which the counters pass from the old
+settings to the new. Either way at least three periods are counted. Clock
+and fb waveforms are written out and their rising edges found at vdd/2.
+Each fb edge is tagged with the number of clock edges before it, and the
+difference of tags is the count of that period. The delay is taken from
+the clock edge that starts the prescaler cycle (the last clock edge before
+the prescaler output rises) to the fb edge. The time step is at most
+1 ps. With 2 ps the same run stopped at 21 ns with "timestep too small" at
+a change of s2 (tt).
