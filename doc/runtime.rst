@@ -1,0 +1,165 @@
+.. --------------------------------------------------------------------------
+.. runtime.rst   CPU time of the benches and of CI
+.. --------------------------------------------------------------------------
+
+==============
+1. Run time
+==============
+
+Every bench runs ngspice on one thread a process, through one runner
+(``benches/spicerun.py``) that writes the run folder's ``.spiceinit`` from
+``$PDK_ROOT`` and fails on any fault in the log or on a missing end of an
+analysis. ``.ci/run`` must finish under 150 CPU-minutes, children included,
+and prints its own CPU time as its last line. The times below are CPU time
+(user and system, children included) from ``/usr/bin/time -v`` on the whole
+command, measured while the other benches of the project shared the
+machine, which raised CPU times by about 40 % over a quiet machine.
+
+1.1 CPU time by bench
+=====================
+
+The following table gives the CPU time of each bench before and after the
+changes of this section. Before is revision 0001b1e, after is the revision
+that carries this document.
+
+==========  ========  =============  ============  ==================================================
+Bench       Corner    Before (min)   After (min)   Run
+==========  ========  =============  ============  ==================================================
+loop        tt        56.8           21.4          ``signoff sim signoff/pll.toml loop --corner tt``
+                                                   (before), ``loop.py --corner tt`` (after)
+osc         tt        12.8           5.2           ``signoff sim signoff/pll.toml osc --corner tt
+                                                   -j 1``, both temperatures
+divider     tt        21             24.1          before from the last CI run of revision
+                                                   0001b1e (nine decks of 3.5 minutes), after
+                                                   ``divider.py`` under the tt sign-off header
+==========  ========  =============  ============  ==================================================
+
+The ss and ff corners were not measured after the changes. The divider is
+not faster (section 1.5).
+
+1.2 Device merging
+==================
+
+The loop and osc benches merge the netlist they read from
+``$SIGNOFF_NETLIST`` (``benches/merge.py``) and keep the result as
+``netlist.merged.spice`` in their run folder. Parallel transistors with the
+same model, nets, length and every other parameter become one transistor
+with the summed nfin. Local nets whose devices are identical apart from
+that net become one net, with nfin and capacitance multiplied and
+resistance divided. This folds the band banks of osc_stage (a capacitor,
+a switch and a wire load each). Merging takes the settling deck from 463 to
+141 transistors, the in-lock run from about 860 to 370 and osc_stage from
+68 to 11. calref's operating point meets a singular matrix during gmin
+stepping with merged devices, so calref_shift runs on the drawn netlist.
+
+A merged unit has no mismatch of its own, so a mismatch bench must run the
+drawn netlist. The pump bench does not merge.
+
+BSIM-CMG gives nfin = k and k devices of nfin = 1 within a few parts per
+million. The following table gives the differences found (tt, 0.70 V,
+25 C, ``tests/test_merge.py`` and its decks by hand).
+
+===============================  ==================================  ===========================
+Circuit                          Quantity                            Largest difference
+===============================  ==================================  ===========================
+nmos_rvt, nfin = 8 against 8     drain current, vgs 0.7 V            8e-7 relative
+nmos_rvt, nfin = 8 against 8     drain current, vgs 0.2 V            9e-6 relative
+cp, 200 into 12 transistors      DC currents of five sources         1.6e-5 of the largest
+cp, 200 into 12 transistors      charge of five sources, 1.6 ns      1.4e-5 of the largest
+osc_stage, 68 into 11            DC current and charge, 1.6 ns       4.5e-6 of the largest
+osc_stage, 68 into 11            output edges                        below 0.001 ps
+===============================  ==================================  ===========================
+
+The one larger relative change is the off-state leak of cp into its
+output at DC, 145.0 nA against 148.3 nA, which is 0.5 % of the charge pump
+current. The test passes when every current and charge is within 1e-4 of
+the largest of its circuit.
+
+1.3 Accuracy of the changes
+===========================
+
+Each change of a tolerance, a step or a run length was checked against the
+figures of the bench before it. The following table gives the figures at
+tt before and after, and a tenth of the margin to the limit, which no
+change may exceed.
+
+==================  ===========  ==========  ==========  ==========  ======================
+Figure              Limit        Before      After       Tenth of    Run
+                                                         margin
+==================  ===========  ==========  ==========  ==========  ======================
+settled_ps          at most 10   4.696       4.873       0.53        loop, settling deck
+freq_error_ppm      at most 100  0.642       0.655       9.9         loop, settling deck
+count_error         0            0           0           0           loop, in-lock run
+correction_ratio    0.5 to 2     1.2017      1.2104      0.070       loop, in-lock run
+power_mw            at most 8    0.9797      0.9797      0.70        loop, in-lock run
+count_error         0            0           0           0           divider
+count_error_fast    0            0           0           0           divider
+divider_delay_ps    none         85.60       85.60       none        divider
+fmin_ghz, -40 C     at most 6    5.3195      5.3150      0.068       osc
+fmin_ghz, 125 C     at most 6    5.3758      5.3664      0.062       osc
+fmax_ghz, -40 C     at least 8   8.9336      8.9115      0.093       osc
+fmax_ghz, 125 C     at least 8   8.8195      9.0441      0.082       osc
+overlap_pct, -40 C  at least 3   10.675      10.750      0.77        osc
+overlap_pct, 125 C  at least 3   9.755       9.758       0.68        osc
+==================  ===========  ==========  ==========  ==========  ======================
+
+The loop figures after are from ``loop.py --corner tt`` with merged decks,
+the inbuf delay measured at the corner (22.5 ps, where 22 ps was used
+before) and the frequency step added after 600 ns, and before from the
+sign-off run of revision 0001b1e. The in-lock run merges 860 transistors
+into 370 and the settling deck 463 into 141. The divider figures are from
+the sweep deck against the divider datasheet's tt column, and the osc
+figures from the two ``signoff sim`` runs of section 1.1. Every figure
+moved by less than a tenth of its margin except fmax at 125 C, explained
+below.
+
+The chgtol of 1e-18 that the loop decks set was raised to 1e-16 in one
+trial run (``loop.py --corner tt``, revision of this document otherwise).
+The settling deck then stopped at 36 ns with "timestep too small", so
+chgtol stays at 1e-18.
+
+The osc points skip ten ring periods in place of one. The band capacitors
+whose switch is off settle over tens of periods after the start-up kick,
+so the first periods run fast. The following table gives the period
+against the mean of the last ten periods of a 30-period run (tt, at
+-40 C and 125 C, 0.2 to 0.5 V, bands 0 to 63).
+
+========  ===========  ==============  ==============  ==============
+Band      Frequency    Period 2        Period 5        Period 11
+========  ===========  ==============  ==============  ==============
+0         11.6-15.4    -2.2 %          -0.9 %          -0.3 %
+10        8.2-10.9     -1.2 %          -0.4 %          -0.12 %
+14        7.3-9.7      -0.9 %          -0.3 %          -0.09 %
+21        6.1-8.1      -0.6 %          -0.2 %          -0.05 %
+42        4.1-5.4      -0.14 %         -0.04 %         -0.01 %
+63        3.1-4.0      0.00 %          0.00 %          0.00 %
+========  ===========  ==============  ==============  ==============
+
+Periods 2 to 5, which the bench measured before, ran 0.3 to 0.6 % fast in
+the bands that meet 6-8 GHz. Periods 11 to 14 are within 0.1 % in every
+band that meets 6-8 GHz. At 125 C band 11 then starts at 7.967 GHz, below
+8 GHz, where it started at 8.007 GHz before, so it now meets 6-8 GHz and
+fmax rises from 8.82 to 9.04 GHz. That step comes from the band set and
+not from the measurement of any one point, which moved by 0.5 % at most.
+
+1.4 Slowest run
+===============
+
+The slowest run is the in-lock run of the loop bench. Before merging it
+took 39,399 time points for its 50 ns in 32 minutes, 49 ms of CPU a point
+(sign-off run of revision 0001b1e, points counted in its written data).
+Merged, it took 55,956 time points in 679 s of analysis, 12.1 ms a point
+(``loop.py --corner tt``, ngspice's own count). The merged settling deck
+took 88,387 time points for 845 ns in 339 s, 3.8 ms a point, where the
+600 ns deck before took 15.7 minutes.
+
+1.5 Divider
+===========
+
+The divider bench runs every N in one deck (doc, Feedback divider). It
+costs as much CPU time as the nine decks before it, because each N still
+needs one fb period to pass from the old settings to the new, as each deck
+needed one to start. The time step must stay at 1 ps: with 2 ps the run
+stopped with "timestep too small" at a change of s2. The run took 232,842
+time points for 216 ns, 6.2 ms of CPU each. The target of 8 CPU-minutes a
+corner is not met.
