@@ -71,8 +71,8 @@ osc_stage, 68 into 11            output edges                        below 0.001
 ===============================  ==================================  ===========================
 
 The one larger relative change is the off-state leak of cp into its
-output at DC, 145.0 nA against 148.3 nA, which is 0.5 % of the charge pump
-current. The test passes when every current and charge is within 1e-4 of
+output at DC, 145.0 nA against 148.3 nA. The difference of 3.3 nA is under
+0.01 % of the pump current (72.8 uA at tt). The test passes when every current and charge is within 1e-4 of
 the largest of its circuit.
 
 1.3 Accuracy of the changes
