@@ -3,6 +3,7 @@
 # divider.py   Prescaler and counters: count and delay for every N
 # ----------------------------------------------------------------------------
 
+import concurrent.futures
 import os
 import re
 import sys
@@ -26,6 +27,7 @@ DELAY_RATIO     = 28
 STARTUP_PERIODS = 1.0
 RUN_PERIODS     = 5.1
 SEGMENT_PERIODS = 5.05
+PARTS           = [(range(24, 29), ()), (range(29, 33), FAST_RATIOS)]
 MIN_PERIODS     = 3
 STEPS_PER_CYCLE = 50
 RAMP            = 50e-12
@@ -224,17 +226,20 @@ def measure_ratio(name, folder, header, netlist, vdd, ratio, frequency):
 
 
 def sweep(folder, header, netlist, vdd):
-    segments = plan()
-    stop = segments[-1][3]
-    log, data = run("divider_sweep", sweep_deck("divider_sweep", header, netlist, segments),
-                    folder, stop)
-    results = []
-    for index, segment in enumerate(segments):
+    """Every segment of PARTS, one deck a part, two decks at a time."""
+    def part(index, ratios, fast_ratios):
+        name = f"divider_sweep{index}"
+        segments = plan(ratios, fast_ratios)
+        log, data = run(name, sweep_deck(name, header, netlist, segments), folder, segments[-1][3])
         try:
-            results.append((segment, *segment_figures(data, vdd, segment, index == 0)))
+            return [(segment, *segment_figures(data, vdd, segment, number == 0))
+                    for number, segment in enumerate(segments)], log
         except measure.MeasureError as error:
-            raise BenchError(str(error)) from None
-    return results, log
+            raise BenchError(f"{name}: {error}") from None
+
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        parts = list(pool.map(lambda args: part(*args), [(k, *p) for k, p in enumerate(PARTS, 1)]))
+    return [row for rows, _ in parts for row in rows], "\n".join(log for _, log in parts)
 
 
 # -------------------------------------------------------------------- main ---

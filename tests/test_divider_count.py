@@ -196,3 +196,10 @@ def test_segment_with_too_few_periods_fails():
     data, segment = segment_waves([28, 28, 28])
     with pytest.raises(measure.MeasureError):
         divider.segment_figures(data, VDD, segment, first=False)
+
+
+def test_parts_hold_every_ratio_once():
+    ratios = [ratio for part, _ in divider.PARTS for ratio in part]
+    fast = [ratio for _, part in divider.PARTS for ratio in part]
+    assert sorted(ratios) == list(range(24, 33))
+    assert sorted(fast) == sorted(divider.FAST_RATIOS)
