@@ -243,9 +243,9 @@ the start). Every period counted 31.
 =========
 
 The divider bench drives the prescaler clock from ideal edges through two
-inverters of 2 + 2 fins, so edges and source impedance are real. One run
-steps through every N, with p_sel and s changed in 20 ps at the start of
-each segment and the clock at N x 250 MHz, then at 1.25 times that for
+inverters of 2 + 2 fins, so edges and source impedance are real. Two runs
+side by side step through N = 24 to 28 and N = 29 to 32, with p_sel and s
+changed in 20 ps at the start of each segment and the clock at N x 250 MHz, then at 1.25 times that for
 N = 24 and 32 (the fastest band-search trial). The first segment lasts
 5.1 fb periods and ignores the first, in which the supplies ramp up in
 50 ps without an operating point, because the latches do not converge to

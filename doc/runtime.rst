@@ -27,7 +27,7 @@ Bench       Corner    Before (min)   After (min)   Run
 ==========  ========  =============  ============  ==================================================
 loop        tt        56.8           21.4          ``signoff sim signoff/pll.toml loop --corner tt``
                                                    (before), ``loop.py --corner tt`` (after)
-osc         tt        12.8           5.2           ``signoff sim signoff/pll.toml osc --corner tt
+osc         tt        12.8           5.3           ``signoff sim signoff/pll.toml osc --corner tt
                                                    -j 1``, both temperatures
 divider     tt        21             24.1          before from the last CI run of revision
                                                    0001b1e (nine decks of 3.5 minutes), after
@@ -113,10 +113,16 @@ figures from the two ``signoff sim`` runs of section 1.1. Every figure
 moved by less than a tenth of its margin except fmax at 125 C, explained
 below.
 
-The chgtol of 1e-18 that the loop decks set was raised to 1e-16 in one
-trial run (``loop.py --corner tt``, revision of this document otherwise).
-The settling deck then stopped at 36 ns with "timestep too small", so
-chgtol stays at 1e-18.
+Two more levers were tried on the loop at tt and dropped, each in one
+standalone run (``loop.py --corner tt``) of this revision with the one
+change:
+
+* chgtol raised from 1e-18 to 1e-16. The settling deck stopped at 36 ns
+  with "timestep too small", so chgtol stays at 1e-18.
+* The free-running prelude of the in-lock run cut from 10 ns to 6 ns. The
+  in-lock run took 4 % less CPU time, but correction_ratio moved from
+  1.21 to 1.59, over five times a tenth of its margin, so the prelude
+  stays at 10 ns.
 
 The osc points skip ten ring periods in place of one. The band capacitors
 whose switch is off settle over tens of periods after the start-up kick,
@@ -156,10 +162,12 @@ took 88,387 time points for 845 ns in 339 s, 3.8 ms a point, where the
 1.5 Divider
 ===========
 
-The divider bench runs every N in one deck (doc, Feedback divider). It
-costs as much CPU time as the nine decks before it, because each N still
-needs one fb period to pass from the old settings to the new, as each deck
-needed one to start. The time step must stay at 1 ps: with 2 ps the run
+The divider bench steps through the ratios in two decks run side by side
+(24 to 28, then 29 to 32 with the fast pair), because one deck of every N
+ran 25.7 minutes on one core, close to the bench's time-out of 30. The
+sweep costs as much CPU time as the nine decks before it, because each N
+still needs one fb period to pass from the old settings to the new, as
+each deck needed one to start. The time step must stay at 1 ps: with 2 ps the run
 stopped with "timestep too small" at a change of s2. The run took 232,842
 time points for 216 ns, 6.2 ms of CPU each. The target of 8 CPU-minutes a
 corner is not met.
