@@ -2,18 +2,6 @@
 # ----------------------------------------------------------------------------
 # merge.py   Merge parallel identical devices of leaf netlists
 # ----------------------------------------------------------------------------
-"""Two steps, repeated until nothing changes, inside every subcircuit:
-
-* Parallel transistors with the same model, the same four nets and the same
-  parameters apart from nfin become one transistor with the summed nfin.
-* Local nets whose devices are identical apart from that net (the band
-  banks of osc_stage: a capacitor, a switch and a wire load each) become
-  one net, with nfin and capacitance multiplied and resistance divided.
-
-Both keep the currents and charges of every shared net. Each unit keeps no
-mismatch of its own afterwards, so a mismatch bench must run unmerged.
-"""
-
 import re
 import sys
 from collections import defaultdict
@@ -91,6 +79,7 @@ def logical_lines(lines):
 # ----------------------------------------------------------------- merge ---
 
 def merge_parallel(devices):
+    """Parallel transistors of one model, nets and parameters as one, nfin summed."""
     groups = defaultdict(list)
     for device in devices:
         key = device.form() if device.kind == "N" else id(device)
@@ -106,7 +95,12 @@ def merge_parallel(devices):
 
 
 def merge_nets(devices, ports, pinned):
-    """Fold every group of equivalent local nets into its first net."""
+    """Fold every group of equivalent local nets into its first net.
+
+    Local nets whose devices are identical apart from that net (the band
+    banks of osc_stage) become one, with nfin and capacitance multiplied and
+    resistance divided.
+    """
     touching = defaultdict(list)
     for device in devices:
         for net in set(device.nets):
@@ -184,7 +178,11 @@ def merge(text):
 
 
 def merged_netlist(text, folder):
-    """Merge netlist text and keep the result in the run folder."""
+    """Merge netlist text and keep the result in the run folder.
+
+    A merged unit has no mismatch of its own, so a mismatch bench must run
+    the netlist as drawn.
+    """
     merged, before, after = merge(text)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

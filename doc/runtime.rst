@@ -53,7 +53,8 @@ a switch and a wire load each). Merging takes the settling deck from 463 to
 stepping with merged devices, so calref_shift runs on the drawn netlist.
 
 A merged unit has no mismatch of its own, so a mismatch bench must run the
-drawn netlist. The pump bench does not merge.
+drawn netlist. The pump bench does not merge. The divider bench does not
+either, because no two devices of the prescaler are parallel.
 
 BSIM-CMG gives nfin = k and k devices of nfin = 1 within a few parts per
 million. The following table gives the differences found (tt, 0.70 V,
