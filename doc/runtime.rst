@@ -29,13 +29,16 @@ loop        tt        56.8           21.4          ``signoff sim signoff/pll.tom
                                                    (before), ``loop.py --corner tt`` (after)
 osc         tt        12.8           5.3           ``signoff sim signoff/pll.toml osc --corner tt
                                                    -j 1``, both temperatures
+osc         ss        not measured   3.8           the same with ``--corner ss``
+osc         ff        not measured   6.8           the same with ``--corner ff``
 divider     tt        21             24.1          before from the last CI run of revision
                                                    0001b1e (nine decks of 3.5 minutes), after
                                                    ``divider.py`` under the tt sign-off header
 ==========  ========  =============  ============  ==================================================
 
-The ss and ff corners were not measured after the changes. The divider is
-not faster (section 1.5).
+The loop and divider benches were not measured at ss and ff. The osc bench
+takes 15.9 minutes at the three corners together. The divider is not
+faster (section 1.5).
 
 1.2 Device merging
 ==================
