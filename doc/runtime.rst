@@ -152,6 +152,19 @@ band that meets 6-8 GHz. At 125 C band 11 then starts at 7.967 GHz, below
 fmax rises from 8.82 to 9.04 GHz. That step comes from the band set and
 not from the measurement of any one point, which moved by 0.5 % at most.
 
+At ss and ff the osc figures moved as the following table gives, before
+from the osc datasheet's band-edge table and after from the two
+``signoff sim`` runs of section 1.1.
+
+==============  ==============  ==============  ==============
+Corner          fmin (GHz)      fmax (GHz)      Overlap (%)
+==============  ==============  ==============  ==============
+ss, 125 C       5.40 to 5.375   8.97 to 8.903   8.2 to 8.43
+ss, -40 C       5.34 to 5.325   8.96 to 8.910   9.7 to 9.89
+ff, 125 C       5.33 to 5.325   8.96 to 8.947   10.6 to 10.62
+ff, -40 C       5.84 to 5.844   9.02 to 9.017   11.1 to 11.14
+==============  ==============  ==============  ==============
+
 1.4 Slowest run
 ===============
 
