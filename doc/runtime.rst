@@ -25,8 +25,7 @@ that carries this document.
 ==========  ========  =============  ============  ==================================================
 Bench       Corner    Before (min)   After (min)   Run
 ==========  ========  =============  ============  ==================================================
-loop        tt        56.8           21.4          ``signoff sim signoff/pll.toml loop --corner tt``
-                                                   (before), ``loop.py --corner tt`` (after)
+loop        tt        56.8           25.2          ``signoff sim signoff/pll.toml loop --corner tt``
 osc         tt        12.8           5.3           ``signoff sim signoff/pll.toml osc --corner tt
                                                    -j 1``, both temperatures
 osc         ss        not measured   3.8           the same with ``--corner ss``
@@ -109,13 +108,24 @@ overlap_pct, 125 C  at least 3   9.755       9.758       0.68        osc
 
 The loop figures after are from ``loop.py --corner tt`` with merged decks,
 the inbuf delay measured at the corner (22.5 ps, where 22 ps was used
-before) and the frequency step added after 600 ns, and before from the
-sign-off run of revision 0001b1e. The in-lock run merges 860 transistors
-into 370 and the settling deck 463 into 141. The divider figures are from
-the sweep deck against the divider datasheet's tt column, and the osc
-figures from the two ``signoff sim`` runs of section 1.1. Every figure
-moved by less than a tenth of its margin except fmax at 125 C, explained
-below.
+before) and the frequency step added after 600 ns, with the osc points
+still measured as before, and before from the sign-off run of revision
+0001b1e. The in-lock run merges 860 transistors into 370 and the settling
+deck 463 into 141. The divider figures are from the sweep deck against the
+divider datasheet's tt column, and the osc figures from the two
+``signoff sim`` runs of section 1.1. Every figure moved by less than a
+tenth of its margin except fmax at 125 C, explained below.
+
+With the osc points measured after ten skipped periods as well
+(``signoff sim signoff/pll.toml loop --corner tt`` of this revision), the
+lock voltage of band 21 moved from 0.3570 to 0.3596 V and the loop figures
+became settled_ps 4.856, freq_error_ppm 0.624, count_error 0,
+correction_ratio 1.605 and power_mw 0.980. correction_ratio moved by 0.40,
+more than a tenth of its margin. The in-lock run starts at the lock voltage
+with the ring and filter at rest, and the net pump charge of its ten cycles
+follows the small frequency offset at which the loop starts. The move
+comes from the corrected tuning curve and not from a tolerance or step,
+and it leaves a margin of 0.39 to the limit of 2.
 
 Two more levers were tried on the loop at tt and dropped, each in one
 standalone run (``loop.py --corner tt``) of this revision with the one
@@ -123,10 +133,13 @@ change:
 
 * chgtol raised from 1e-18 to 1e-16. The settling deck stopped at 36 ns
   with "timestep too small", so chgtol stays at 1e-18.
-* The free-running prelude of the in-lock run cut from 10 ns to 6 ns. The
-  in-lock run took 4 % less CPU time, but correction_ratio moved from
-  1.21 to 1.59, over five times a tenth of its margin, so the prelude
-  stays at 10 ns.
+* The free-running prelude of the in-lock run cut from 10 ns to 6 ns,
+  together with the osc points after ten skipped periods. Against the
+  sign-off run above, correction_ratio was 1.592 against 1.605 and the
+  other figures moved by less than 0.002, within a tenth of the margin.
+  The in-lock run took 7 % fewer time points, and its first free fb edge
+  at 4.0 ns is then the only one before the pump starts. This was checked
+  at tt alone, so the prelude stays at 10 ns.
 
 The osc points skip ten ring periods in place of one. The band capacitors
 whose switch is off settle over tens of periods after the start-up kick,
