@@ -108,11 +108,11 @@ The static phase error of the settling deck is -4.7 ps at tt and -83.9 ps
 at ss (fb early). At ss the loop must cancel about 1.2 uA of off-state pump
 leak at 125 C, which sets both misses (section 1.6 of the design failures).
 
-The loop bench takes about 31 minutes at one corner on two cores: about 4
-minutes of block runs, then the settling deck (11 to 20 minutes) and the
-in-lock run (about 25 minutes) side by side. A whole CI run (``.ci/run`` on
-a clean clone, 8 cores) took 42 minutes, of which sign-off took 41, over the
-30 minutes that CI aims at.
+The loop bench takes about 20 minutes at tt on two cores with merged
+decks: 3.5 minutes of block runs, then the settling deck (6 minutes) and
+the in-lock run (16.5 minutes) side by side, 25 CPU-minutes in all
+(``signoff sim signoff/pll.toml loop --corner tt``). The run time of every
+bench is given in the run-time datasheet.
 
 1.5 Full transistor lock
 ========================

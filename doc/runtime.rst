@@ -184,10 +184,13 @@ ff, -40 C       5.84 to 5.844   9.02 to 9.017   11.1 to 11.14
 The slowest run is the in-lock run of the loop bench. Before merging it
 took 39,399 time points for its 50 ns in 32 minutes, 49 ms of CPU a point
 (sign-off run of revision 0001b1e, points counted in its written data).
-Merged, it took 55,956 time points in 679 s of analysis, 12.1 ms a point
-(``loop.py --corner tt``, ngspice's own count). The merged settling deck
-took 88,387 time points for 845 ns in 339 s, 3.8 ms a point, where the
-600 ns deck before took 15.7 minutes.
+Merged, it took 56,380 time points in 866 s of analysis, 15.4 ms a point
+(``signoff sim signoff/pll.toml loop --corner tt`` of this revision,
+ngspice's own count). The merged settling deck took 88,295 time points for
+845 ns in 364 s, 4.1 ms a point, where the 600 ns deck before took 15.7
+minutes. In that run the block runs took 3.5 minutes, the settling deck 6
+and the in-lock run with its free-running pass 16.5, the last two side by
+side.
 
 1.5 Divider
 ===========
