@@ -12,8 +12,9 @@ Every bench runs ngspice on one thread a process, through one runner
 analysis. ``.ci/run`` must finish under 150 CPU-minutes, children included,
 and prints its own CPU time as its last line. The times below are CPU time
 (user and system, children included) from ``/usr/bin/time -v`` on the whole
-command, measured while the other benches of the project shared the
-machine, which raised CPU times by about 40 % over a quiet machine.
+command, measured while other benches shared the machine. The loop bench
+took 56.8 CPU-minutes at tt here, where the last CI run of revision 0001b1e
+gave it about 40.
 
 1.1 CPU time by bench
 =====================
@@ -75,8 +76,8 @@ osc_stage, 68 into 11            output edges                        below 0.001
 
 The one larger relative change is the off-state leak of cp into its
 output at DC, 145.0 nA against 148.3 nA. The difference of 3.3 nA is under
-0.01 % of the pump current (72.8 uA at tt). The test passes when every current and charge is within 1e-4 of
-the largest of its circuit.
+0.01 % of the pump current (72.8 uA at tt). The test passes when every
+current and charge is within 1e-4 of the largest of its circuit.
 
 1.3 Accuracy of the changes
 ===========================
@@ -200,7 +201,8 @@ The divider bench steps through the ratios in two decks run side by side
 ran 25.7 minutes on one core, close to the bench's time-out of 30. The
 sweep costs as much CPU time as the nine decks before it, because each N
 still needs one fb period to pass from the old settings to the new, as
-each deck needed one to start. The time step must stay at 1 ps: with 2 ps the run
-stopped with "timestep too small" at a change of s2. The run took 232,842
-time points for 216 ns, 6.2 ms of CPU each. The target of 8 CPU-minutes a
-corner is not met.
+each deck needed one to start. The time step must stay at 1 ps, because
+with 2 ps the run stopped with "timestep too small" at a change of s2. The
+one-deck run took 232,842 time points for 216 ns, 6.2 ms of CPU each. The
+divider bench so stays at 21 to 24 CPU-minutes a corner, where 8 was
+aimed at.
