@@ -98,6 +98,12 @@ def test_truncated_last_row_raises(tmp_path):
         read_wrdata(write(tmp_path, text), ["v(a)", "v(b)"])
 
 
+def test_truncated_row_after_header_names_its_line(tmp_path):
+    text = "time v(a) time v(b)\n" + rows(2, 4) + "4.0e-12 0.1 4.0e-12\n"
+    with pytest.raises(MeasureError, match=":4: 3 columns"):
+        read_wrdata(write(tmp_path, text), ["v(a)", "v(b)"])
+
+
 def test_text_in_a_number_raises(tmp_path):
     text = rows(2, 2) + "2.0e-12 0.1x\n"
     with pytest.raises(MeasureError):
