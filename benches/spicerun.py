@@ -82,10 +82,9 @@ def run(deck, folder, name, analyses=None, raw=None, marks=()):
     log.write_text(text)
     if done.returncode != 0:
         raise SpiceError(f"{name}: ngspice exit {done.returncode}, see {log}")
-    fault = FAULTS.search(text)
+    fault = log_fault(done.stdout) or log_fault(done.stderr)
     if fault:
-        line = text[text.rfind("\n", 0, fault.start()) + 1:text.find("\n", fault.end())]
-        raise SpiceError(f"{name}: {line.strip()}, see {log}")
+        raise SpiceError(f"{name}: {fault}, see {log}")
     expected = analyses if analyses is not None else len(re.findall(r"(?im)^\s*\.(tran|op|dc|ac)\b", deck))
     finished = text.count("No. of Data Rows")
     if finished < max(expected, 1):
@@ -94,6 +93,25 @@ def run(deck, folder, name, analyses=None, raw=None, marks=()):
         if not re.search(rf"(?m)^{re.escape(mark)}\s*$", text):
             raise SpiceError(f"{name}: the log lacks '{mark}', see {log}")
     return text
+
+
+def log_fault(text):
+    """The first fault line of an ngspice log, or None.
+
+    A singular matrix met while gmin or source stepping looks for the
+    operating point is no fault once a stepping method completes, because
+    the analysis then starts from a converged point.
+    """
+    recovered = re.compile(r"(?im)^\s*Note: (dynamic gmin|true gmin|source) stepping completed")
+    for fault in FAULTS.finditer(text):
+        line = text[text.rfind("\n", 0, fault.start()) + 1:text.find("\n", fault.end())].strip()
+        if "singular matrix" in line.lower() and line.lower().startswith("warning"):
+            after = text[fault.end():]
+            stop = re.search(r"(?im)^\s*(No\. of Data Rows|Note: Starting dynamic gmin)", after)
+            if recovered.search(after[:stop.start()] if stop else after):
+                continue
+        return line
+    return None
 
 
 def measures(text, names):
