@@ -31,9 +31,10 @@ osc         tt        12.8           5.3           ``signoff sim signoff/pll.tom
                                                    -j 1``, both temperatures
 osc         ss        not measured   3.8           the same with ``--corner ss``
 osc         ff        not measured   6.8           the same with ``--corner ff``
-divider     tt        21             24.1          before from the last CI run of revision
+divider     tt        21             24.6          before from the last CI run of revision
                                                    0001b1e (nine decks of 3.5 minutes), after
-                                                   ``divider.py`` under the tt sign-off header
+                                                   ``signoff sim signoff/pll.toml divider
+                                                   --corner tt -j 1``, both decks on one core
 ==========  ========  =============  ============  ==================================================
 
 The loop and divider benches were not measured at ss and ff. The osc bench
@@ -54,6 +55,9 @@ a switch and a wire load each). Merging takes the settling deck from 463 to
 141 transistors, the in-lock run from about 860 to 370 and osc_stage from
 68 to 11. calref's operating point meets a singular matrix during gmin
 stepping with merged devices, so calref_shift runs on the drawn netlist.
+The free-running pass of the in-lock run at ss met one as well, and source
+stepping then found the operating point. The runner takes a singular
+matrix as a fault unless gmin or source stepping completes after it.
 
 A merged unit has no mismatch of its own, so a mismatch bench must run the
 drawn netlist. The pump bench does not merge. The divider bench does not
