@@ -42,9 +42,7 @@ STEP_CYCLES = 60          # reference cycles of each step response
 SOURCE_OHMS = 1e3         # reference and fb drive impedance
 EDGE        = 20e-12      # source edges
 MAX_STEP    = "40p"
-
-
-CHGTOL      = "1e-18"
+CHGTOL      = "1e-18"     # 1e-16 stopped the settling deck at 36 ns
 
 
 class BenchError(Exception):
