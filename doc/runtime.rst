@@ -27,6 +27,7 @@ that carries this document.
 Bench       Corner    Before (min)   After (min)   Run
 ==========  ========  =============  ============  ==================================================
 loop        tt        56.8           25.2          ``signoff sim signoff/pll.toml loop --corner tt``
+loop        ss        not measured   21.6          the same with ``--corner ss``
 osc         tt        12.8           5.3           ``signoff sim signoff/pll.toml osc --corner tt
                                                    -j 1``, both temperatures
 osc         ss        not measured   3.8           the same with ``--corner ss``
@@ -37,8 +38,8 @@ divider     tt        21             24.6          before from the last CI run o
                                                    --corner tt -j 1``, both decks on one core
 ==========  ========  =============  ============  ==================================================
 
-The loop and divider benches were not measured at ss and ff. The osc bench
-takes 15.9 minutes at the three corners together. The divider is not
+The loop bench was not measured at ff, nor the divider at ss and ff. The
+osc bench takes 15.9 minutes at the three corners together. The divider is not
 faster (section 1.5).
 
 1.2 Device merging
@@ -131,6 +132,15 @@ with the ring and filter at rest, and the net pump charge of its ten cycles
 follows the small frequency offset at which the loop starts. The move
 comes from the corrected tuning curve and not from a tolerance or step,
 and it leaves a margin of 0.39 to the limit of 2.
+
+At ss the same run gave settled_ps 82.7, freq_error_ppm 6.82,
+count_error 0, correction_ratio -0.92 and power_mw 0.670, against 83.9,
+6.70, 0, 4.85 and 0.67 in the loop datasheet. The lock voltage moved from
+0.329 to 0.340 V there. settled_ps and correction_ratio missed their limits
+at ss before and still miss them. correction_ratio changed sign, because
+at ss the filter also takes about 1.2 uA of off-state leak, so the net
+charge of ten cycles depends on the frequency offset at which the run
+starts more than at tt.
 
 Two more levers were tried on the loop at tt and dropped, each in one
 standalone run (``loop.py --corner tt``) of this revision with the one
