@@ -28,6 +28,7 @@ Bench       Corner    Before (min)   After (min)   Run
 ==========  ========  =============  ============  ==================================================
 loop        tt        56.8           25.2          ``signoff sim signoff/pll.toml loop --corner tt``
 loop        ss        not measured   21.6          the same with ``--corner ss``
+loop        ff        not measured   26.2          the same with ``--corner ff``
 osc         tt        12.8           5.3           ``signoff sim signoff/pll.toml osc --corner tt
                                                    -j 1``, both temperatures
 osc         ss        not measured   3.8           the same with ``--corner ss``
@@ -38,8 +39,8 @@ divider     tt        21             24.6          before from the last CI run o
                                                    --corner tt -j 1``, both decks on one core
 ==========  ========  =============  ============  ==================================================
 
-The loop bench was not measured at ff, nor the divider at ss and ff. The
-osc bench takes 15.9 minutes at the three corners together. The divider is not
+The divider was not measured at ss and ff. The loop bench takes 73.0
+minutes at the three corners together and the osc bench 15.9. The divider is not
 faster (section 1.5).
 
 1.2 Device merging
@@ -141,6 +142,10 @@ at ss before and still miss them. correction_ratio changed sign, because
 at ss the filter also takes about 1.2 uA of off-state leak, so the net
 charge of ten cycles depends on the frequency offset at which the run
 starts more than at tt.
+
+At ff the same run gave settled_ps 2.45, freq_error_ppm 0.016,
+count_error 0, correction_ratio 1.04 and power_mw 1.52, against 2.32,
+0.01, 0, 1.02 and 1.52, each within a tenth of its margin.
 
 Two more levers were tried on the loop at tt and dropped, each in one
 standalone run (``loop.py --corner tt``) of this revision with the one
