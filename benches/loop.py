@@ -13,7 +13,16 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+# The model package goes on the path ahead of benches/, whose model.py is
+# the model bench.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import Params                              # noqa: E402
+from model.calibrate import TRIM_MAX, TRIM_MIN        # noqa: E402
+from model.figures import figure_pct                  # noqa: E402
+from model.figures import step_errors as model_step_errors  # noqa: E402
+from model.params import BANDS, CODES                 # noqa: E402
+
+sys.path.insert(1, str(Path(__file__).resolve().parent))
 import measure                                        # noqa: E402
 import merge                                          # noqa: E402
 import spicerun                                       # noqa: E402
@@ -396,8 +405,8 @@ def inbuf_delay(header, netlist, vdd, folder):
     return float(np.mean(delays))
 
 
-def pump_current(folder, files, trim, vlock):
-    """Mean of the UP and DN currents at the lock voltage, from the pump bench's DC sweep."""
+def pump_currents(folder, files, trim, vlock):
+    """UP and DN currents at the lock voltage, from the pump bench's DC sweep."""
     import pump
     folder.mkdir(parents=True, exist_ok=True)
     spicerun.spiceinit(folder)
@@ -407,7 +416,12 @@ def pump_current(folder, files, trim, vlock):
         currents.append(sign * float(np.interp(vlock, rows[:, 0], rows[:, 1])))
     if min(currents) <= 0:
         raise BenchError(f"no pump current at {vlock:.3f} V: {currents}")
-    return sum(currents) / 2
+    return tuple(currents)
+
+
+def pump_current(folder, files, trim, vlock):
+    """Mean of the UP and DN currents at the lock voltage."""
+    return sum(pump_currents(folder, files, trim, vlock)) / 2
 
 
 def measure_divider_delay(folder, files, vdd):
@@ -532,6 +546,45 @@ def in_lock_figures(data, enable_at, stop, vdd, icp, capacitors):
             "power_mw": measure.supply_power_mw(*data["supply"], vdd, enable_at, min(stop, t[-1]))}
 
 
+# ------------------------------------------------------- model agreement ---
+
+def model_params(header, netlist, vdd, band, curve, trim, currents, shift, delay, folder):
+    """A model parameter set from this bench's own block runs at the corner.
+
+    The step responses hold the band and code, so only the lock band's
+    tuning curve and the chosen code's currents are filled in. The pump's
+    off-state leak is left out; the pump bench holds it below 0.1 % of Icp.
+    """
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).with_name("model.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    r, c1, c2 = bench.filter_values(netlist, header)
+    reset = bench.pfd_reset_run(header, netlist, vdd, folder / "pfd")
+
+    volts = [v for v, _ in curve]
+    row = [f for _, f in curve]
+    up, dn = [0.0] * CODES, [0.0] * CODES
+    up[trim], dn[trim] = currents
+    return Params(corner=os.environ.get("SIGNOFF_CORNER", "standalone"), vdd=vdd, fref=FREF,
+                  volts=volts, frequencies=[row] * BANDS, measured=[band],
+                  icp_up=up, icp_dn=dn, pfd_reset=reset, r=r, c1=c1, c2=c2,
+                  vmid=vdd / 2, vlo=vdd / 2 - shift / 2, vhi=vdd / 2 + shift / 2,
+                  divider_delay=delay).check()
+
+
+def agreement_figures(params, band, trim, vlock, deck_folder):
+    """Model against the settling deck on the phase and the frequency step."""
+    deck_phase, deck_frequency = step_responses(deck_folder)
+    model_phase = model_step_errors(params, band, trim, vlock, N, "phase", cycles=STEP_CYCLES)
+    model_frequency = model_step_errors(params, band, trim, vlock, N, "frequency", cycles=STEP_CYCLES)
+    for name, model_values in (("phase", model_phase), ("frequency", model_frequency)):
+        if len(model_values) != STEP_CYCLES:
+            raise BenchError(f"the model gave {len(model_values)} {name}-step errors, not {STEP_CYCLES}")
+    return {"phase_step_pct": figure_pct(model_phase, deck_phase),
+            "freq_step_pct": figure_pct(model_frequency, deck_frequency)}
+
+
 # ------------------------------------------------------------------ main ---
 
 def read_inputs():
@@ -601,8 +654,9 @@ def main():
     print(f"ring: vlock {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
 
     shift = calref_shift(header, drawn, vdd, folder / "calref")
-    trim = int(np.clip(round(16 * (SHIFT_PLAN / shift) * (KVCO_PLAN / kvco)), 1, 31))
-    icp = pump_current(folder / "pump", files, trim, vlock)
+    trim = int(np.clip(round(16 * (SHIFT_PLAN / shift) * (KVCO_PLAN / kvco)), TRIM_MIN, TRIM_MAX))
+    currents = pump_currents(folder / "pump", files, trim, vlock)
+    icp = sum(currents) / 2
     delay = measure_divider_delay(folder / "divider", files, vdd)
     buffer = inbuf_delay(header, netlist, vdd, folder / "inbuf")
     print(f"trim: code {trim}, vhi - vlo {shift * 1e3:.1f} mV, Icp {icp * 1e6:.1f} uA, "
@@ -621,6 +675,9 @@ def main():
         in_lock = pool.submit(run_in_lock, header, netlist, vdd, band, trim, vlock, icp, buffer,
                               folder / "in_lock")
         figures = settling.result() | in_lock.result()
+
+    params = model_params(header, drawn, vdd, band, curve, trim, currents, shift, delay, folder / "model")
+    figures |= agreement_figures(params, band, trim, vlock, folder / "settle")
 
     print(f"run time: {time.time() - started:.0f} s")
     for name, value in figures.items():

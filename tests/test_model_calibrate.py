@@ -4,7 +4,7 @@
 import pytest
 
 from model_plan import plan_params
-from model.calibrate import calibrate, divide
+from model.calibrate import TRIM_MAX, TRIM_MIN, calibrate, divide
 
 K_RESET = 1170
 
@@ -60,7 +60,7 @@ def test_small_dc_fails():
 def test_code_outside_the_trim_range_fails(kvco, code):
     result = calibrate(plan_params(kvco=kvco), 28, K_RESET)
     assert result["cal_fail"] == 1
-    assert result["code"] == min(max(code, 6), 20)
+    assert result["code"] == min(max(code, TRIM_MIN), TRIM_MAX)
 
 
 def test_end_band_within_reach_passes():
