@@ -36,10 +36,9 @@ The first review found nine faults, listed in the following table.
      - vmid is vdd/2 through a transistor follower and only vhi - vlo
        comes from I x R. The search uses W = 256, six steps and a
        neighbour compare. Row lock_control_voltage reads the lock point.
-     - calref is built and its vmid, vlo and vhi are recorded in its
-       datasheet section. The loop bench emulates the search at vdd/2 on
-       the transistor ring. The model bench and the logic search cases
-       do not exist yet (pending).
+     - Model bench at every corner and N (row lock_control_voltage,
+       0.28 to 0.37 V in ``make model-params`` of this revision). Logic
+       bench search cases at every N and parameter set.
    * - 2
      - A resistor string fed by 6.25 uA put 56 kOhm behind vmid, so the
        filter settled with a time constant of 0.66 to 1.02 us against a
@@ -50,8 +49,9 @@ The first review found nine faults, listed in the following table.
        settles in under 0.15 us, and a settle-wait register (256 cycles)
        follows every tap change.
      - calref settling into the filter capacitance is measured in its
-       datasheet section. The logic bench cases from 0 V and from the
-       rail do not exist yet (pending).
+       datasheet section. The model carries calref's output resistance,
+       and the logic bench cases "settle from ground" and "settle from
+       rail" calibrate to the model's band and code.
    * - 3
      - delvtrand draws 15 mV for each instance whatever its fins. Pump
        bits drawn as single devices gave a mismatch sigma of 24 to 42 %
@@ -60,8 +60,8 @@ The first review found nine faults, listed in the following table.
      - UP, DN and both replica groups are at least 32 unit instances of
        at most 4 fins. Trim moves the master current, so every unit stays
        active. The amplifier pair is built from units.
-     - cp is built this way. The mismatch bench (30 seeds, both ends of
-       the trim range) does not exist yet (pending).
+     - Mismatch bench, 30 seeds at every corner at TRIM_MIN and
+       TRIM_MAX (section 1.3, finding 11).
    * - 4
      - Once vout passes the off source's gate bias the drain acts as the
        source and the pump leaks. At ss, 0.5 V leaked 1.2 % of Icp, about
@@ -99,8 +99,8 @@ The first review found nine faults, listed in the following table.
        the chord over 0.27 to 0.43 V. Bandwidth and margin are computed
        at the lock point.
      - The osc datasheet section records the local gain against the
-       chord. The model rows bandwidth and phase_margin do not exist yet
-       (pending).
+       chord. The model bench computes bandwidth and margin at the lock
+       point of every N (rows bandwidth and phase_margin).
    * - 8
      - A 250 ns transistor run cannot show lock. At ss a 0.5 ns step
        enters 10 ps only at 257 ns, and a cycle count over 250 ns resolves
@@ -122,7 +122,8 @@ The first review found nine faults, listed in the following table.
        for dC = 0, dC below K/31.5, a search ending at an edge on the
        wrong side or a final count over half a band off. Writing N
        restarts calibration.
-     - The logic bench does not exist yet (pending).
+     - Logic bench cases "slip 2 %", "dC = 0", "end band correctable",
+       "cannot calibrate" and "N written in lock".
 
 1.2 Second review
 =================
@@ -177,17 +178,19 @@ table gives the result.
        runs. A figure with a minimum and a maximum must print the value
        with least margin.
      - The measurement tests check magnitudes with the worst value first
-       and last. The two-limit rule for the model's bandwidth is not built
-       yet (pending).
+       and last. The model bench prints bandwidth and control voltage as
+       the value with least margin to either limit, tested with unequal
+       values in both orders.
    * - 4
      - The pump rows named no trim code. A corner that calibrates to a
        high code has less headroom and more off-state leak than code 16.
      - medium
      - The pump bench runs at codes 8, 16 and 31. The mismatch bench must
        run at the lowest and highest codes that calibration gives.
-     - Pump bench. At ss, code 31 and vout 0.5 V it reads 9.3 % against
-       5 %, so the case held. The mismatch bench and the calibrated code
-       range are not built yet (pending).
+     - Pump bench. At ss, code 31 and vout 0.5 V the first pump read
+       9.3 % against 5 %, so the case held. Calibration now clamps the code
+       to [8, 16], and the pump and mismatch benches run at both ends
+       (section 1.3, finding 12).
    * - 5
      - cal_fail was set on a working part at the end of the band range.
        At ss and N = 32 the end band reaches 8 GHz only at 0.34 V, but the
@@ -195,5 +198,73 @@ table gives the result.
      - medium
      - At band 0 or 63, cal_fail is set only when the remaining error is
        more than vctrl can correct within 0.2 to 0.5 V.
-     - Not built yet: the rule stands in the pending list until the
-       logic exists.
+     - Built in the logic and the model. Logic bench case "end band
+       correctable" keeps cal_fail low. At ff and N = 24 calibration ends
+       at band 63 and locks at 0.279 V (``make model-params``).
+
+1.3 Review of the first loop
+============================
+
+The first loop's leaves were simulated at ss, ff and the crossings, and the
+plan's changes were then read by a reviewer with no part in them. The
+following table gives their seven faults and what covers each. Figures
+are from the schematic netlists of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - At ss, 125 C, code 8 and vout 0.35 V the off pump leaked 1.11 uA
+       net, because an UP unit at 0.149 V of gate drive still passes 2.8 %
+       of its current at Vgs = 0. The loop settled 84 ps off.
+     - high
+     - Off sources return about 0.15 V beyond their gate bias through
+       tracking followers and buffers.
+     - Pump bench leak_pct (own row cp_leak, at most 0.1 %): 0.095 % worst
+       at ss 125 C. Rows lock and lock_correction at ss in the loop bench.
+   * - 11
+     - 30 seeds at tt and code 16 gave 22.9 % worst against 15 %.
+     - high
+     - 96 long units a group (l = 200n), amplifier mirrors quadrupled.
+     - Mismatch bench: 11.61 % tt, 12.38 % ff, 17.19 % ss (missed at
+       0.5 V, open in the pending list).
+   * - 12
+     - Code 31 at ss put vbp 0.11 V below vout = 0.5 V (9.28 %).
+     - high
+     - Trim clamped to [TRIM_MIN, TRIM_MAX] = [8, 16], cal_fail outside.
+     - Pump bench at 8 and 16, logic bench clamp cases, model codes 9 to
+       15 over every N and corner.
+   * - 13
+     - A fixed reverse offset fails once vout passes the off source.
+     - high
+     - The off UP source returns to the higher of vbp - 0.15 V and vout,
+       the off DN source to the lower of vbn + 0.15 V and vout.
+     - Pump bench leak_pct over 0.2 to 0.5 V at -40 and 125 C. The spur
+       bench is not built (pending).
+   * - 14
+     - An off unit's leak is fixed by the device, so leak in percent
+       grows as the code falls.
+     - high
+     - Leak budgeted at TRIM_MIN with the final unit count.
+     - Pump bench leak_pct at TRIM_MIN (0.095 % at ss 125 C, code 8).
+   * - 15
+     - Fixed seeds draw the same offsets at every corner, and gm/I is
+       highest at ff, -40 C and low codes.
+     - high
+     - Units sized with long channels to lower gm/I at ff and TRIM_MIN.
+     - Mismatch bench at ff and TRIM_MIN (12.38 % worst).
+   * - 16
+     - The in-lock run lasts ten cycles, but calibration waits 1 us
+       before pfd_en rises, so the PFD would stay in reset.
+     - high
+     - Manual mode with band, trim and pfd_en presets set by parameter.
+     - Reset test holds a preset instance from the first edge. The
+       co-simulation of pll_ctrl in the in-lock run is not built
+       (pending).
+
