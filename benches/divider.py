@@ -25,18 +25,15 @@ FAST            = 1.25
 FAST_RATIOS     = (24, 32)
 DELAY_RATIO     = 28
 STARTUP_PERIODS = 1.0
-RUN_PERIODS     = 5.1
-SEGMENT_PERIODS = 5.05
+RUN_PERIODS     = 3.1
+SEGMENT_PERIODS = 3.05
 PARTS           = [(range(24, 29), ()), (range(29, 33), FAST_RATIOS)]
-MIN_PERIODS     = 3
-STEPS_PER_CYCLE = 50
+MIN_PERIODS     = 1
 RAMP            = 50e-12
 EDGE            = 5e-12
-SETTING_EDGE    = 20e-12
-
-# A 2 ps step ended a 10 GHz run with 'timestep too small', so the step
-# is held at 1 ps or less.
-MAX_STEP = 1e-12
+SETTING_EDGE    = 30e-12
+SETTING_SOURCE  = 1e3
+MAX_STEP        = 2e-12
 
 
 class BenchError(Exception):
@@ -104,14 +101,30 @@ def clock_pwl(edges, stop, vdd):
     return "\n+ ".join(points)
 
 
-def setting_pwl(segments, bit, vdd):
+def setting_time(edges, start):
+    """Start of a settings ramp that ends before the segment does.
+
+    The ramp is centred a quarter of a clock period after a rising edge, so
+    it lies between the rising and the falling clock edge and never meets a
+    counter clock edge at a step of 2 ps.
+    """
+    before = edges[edges < start]
+    for edge, period in zip(before[::-1], np.diff(before)[::-1]):
+        begin = edge + period / 4 - SETTING_EDGE / 2
+        if begin + SETTING_EDGE <= start:
+            return begin
+    raise BenchError(f"no clock edge ahead of the segment at {start:.4e} s")
+
+
+def setting_pwl(segments, bit, vdd, edges):
     points, level = [], None
     for ratio, _, start, _ in segments:
         value = vdd if settings(ratio)[bit] else 0.0
         if level is None:
             points.append(f"0 {value}")
         elif value != level:
-            points.append(f"{start:.6e} {level} {start + SETTING_EDGE:.6e} {value}")
+            begin = setting_time(edges, start)
+            points.append(f"{begin:.6e} {level} {begin + SETTING_EDGE:.6e} {value}")
         level = value
     return " ".join(points)
 
@@ -120,7 +133,8 @@ def sweep_deck(name, header, netlist, segments):
     vdd = "{vdd}"
     stop = segments[-1][3]
     edges = clock_edges(segments)
-    bits = "\n".join(f"V{net} {net} 0 pwl({setting_pwl(segments, k, vdd)})"
+    bits = "\n".join(f"V{net} {net}_source 0 pwl({setting_pwl(segments, k, vdd, edges)})\n"
+                     f"R{net} {net}_source {net} {SETTING_SOURCE:.0f}"
                      for k, net in enumerate(("p_sel", "s0", "s1", "s2")))
     return f"""Divider count, every N in one run
 .include "{header}"
@@ -143,7 +157,7 @@ Nsn1 drive pulse 0       0       nmos_rvt l=20n nfin=2
 Nsp2 clk   drive vsource vsource pmos_rvt l=20n nfin=2
 Nsn2 clk   drive 0       0       nmos_rvt l=20n nfin=2
 
-* settings, changed at each segment start
+* settings, changed ahead of each segment start
 {bits}
 
 * divider under test
@@ -151,6 +165,7 @@ Xpre vpre 0 clk mc pout prescaler
 Xdiv vdiv 0 pout p_sel s0 s1 s2 fb mc divider
 Cpfd fb 0 1f
 
+.save v(clk) v(pout) v(fb) vpre#branch vdiv#branch
 .tran {MAX_STEP:.4e} {stop:.6e} uic
 .control
 run

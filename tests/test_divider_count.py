@@ -193,7 +193,7 @@ def test_segment_keeps_a_miscount_first_or_last(periods, counts):
 
 
 def test_segment_with_too_few_periods_fails():
-    data, segment = segment_waves([28, 28, 28])
+    data, segment = segment_waves([28] * divider.MIN_PERIODS)
     with pytest.raises(measure.MeasureError):
         divider.segment_figures(data, VDD, segment, first=False)
 
@@ -203,3 +203,39 @@ def test_parts_hold_every_ratio_once():
     fast = [ratio for _, part in divider.PARTS for ratio in part]
     assert sorted(ratios) == list(range(24, 33))
     assert sorted(fast) == sorted(divider.FAST_RATIOS)
+
+
+# -------------------------------------------------------- settings ramps ---
+
+def test_settings_ramp_ends_before_each_segment():
+    segments = divider.plan()
+    edges = divider.clock_edges(segments)
+    for ratio, scale, start, _ in segments[1:]:
+        begin = divider.setting_time(edges, start)
+        end = begin + divider.SETTING_EDGE
+        assert end <= start
+        rise = edges[edges <= begin][-1]
+        period = 1 / (ratio * divider.F_REFERENCE * scale)
+        assert rise < begin and end < rise + period / 2
+        assert start - end < 2 * period
+
+
+def test_settings_ramp_sits_between_the_clock_edges():
+    edges = np.arange(10) * 100e-12
+    begin = divider.setting_time(edges, 905e-12)
+    assert begin == pytest.approx(800e-12 + 25e-12 - divider.SETTING_EDGE / 2)
+
+
+def test_settings_ramp_without_a_clock_edge_fails():
+    with pytest.raises(divider.BenchError):
+        divider.setting_time(np.array([1e-9]), 1e-9)
+
+
+def test_settings_source_changes_only_where_the_level_does():
+    segments = divider.plan()
+    edges = divider.clock_edges(segments)
+    text = divider.setting_pwl(segments, 0, "{vdd}", edges)
+    changes = [ratio for (previous, *_), (ratio, *_) in zip(segments, segments[1:])
+               if divider.settings(previous)[0] != divider.settings(ratio)[0]]
+    assert changes == [28, 24, 32]
+    assert len(text.split()) == 2 * (1 + 2 * len(changes))
