@@ -202,7 +202,7 @@ edge to the fb edge at N = 28.
      - 0
      - 0
    * - divider_delay_ps
-     - 85.6
+     - 85.7
      - 118.4
      - 63.7
    * - prescaler power at 8 GHz (mW)
@@ -244,18 +244,27 @@ the start). Every period counted 31.
 
 The divider bench drives the prescaler clock from ideal edges through two
 inverters of 2 + 2 fins, so edges and source impedance are real. Two runs
-side by side step through N = 24 to 28 and N = 29 to 32, with p_sel and s
-changed in 20 ps at the start of each segment and the clock at N x 250 MHz, then at 1.25 times that for
-N = 24 and 32 (the fastest band-search trial). The first segment lasts
-5.1 fb periods and ignores the first, in which the supplies ramp up in
-50 ps without an operating point, because the latches do not converge to
-one. Every later segment lasts 5.05 fb periods and ignores the period
-that ends at its first fb edge, in which the counters pass from the old
-settings to the new. Either way at least three periods are counted. Clock
-and fb waveforms are written out and their rising edges found at vdd/2.
-Each fb edge is tagged with the number of clock edges before it, and the
-difference of tags is the count of that period. The delay is taken from
-the clock edge that starts the prescaler cycle (the last clock edge before
-the prescaler output rises) to the fb edge. The time step is at most
-1 ps. With 2 ps the same run stopped at 21 ns with "timestep too small" at
-a change of s2 (tt).
+side by side step through N = 24 to 28 and N = 29 to 32, with the clock at
+N x 250 MHz, then at 1.25 times that for N = 24 and 32 (the fastest
+band-search trial). The first segment lasts 3.1 fb periods and ignores the
+first, in which the supplies ramp up in 50 ps without an operating point,
+because the latches do not converge to one. Every later segment lasts 3.05
+fb periods and ignores the period that ends at its first fb edge, in which
+the counters pass from the old settings to the new. Either way at least one
+whole period is counted at the new settings.
+
+p_sel and s are driven through 1 kOhm by ramps of 30 ps. Each ramp is
+centred a quarter of a clock period after the last rising clock edge that
+lets it end before its segment starts, so it lies between a rising and a
+falling clock edge. Only the clock, the prescaler output, fb and the two
+supply currents are saved. Clock and fb waveforms are written out and their
+rising edges found at vdd/2. Each fb edge is tagged with the number of clock
+edges before it, and the difference of tags is the count of that period.
+The delay is taken from the clock edge that starts the prescaler cycle (the
+last clock edge before the prescaler output rises) to the fb edge.
+
+The time step is at most 2 ps. With settings changed in 20 ps by an ideal
+source at the segment start and five fb periods a segment, a 2 ps step
+stopped the run at 21 ns with "timestep too small" at a change of s2 (tt),
+so that bench ran at 1 ps. The comparison of the two steps is given in the
+run-time datasheet (section 1.5).
