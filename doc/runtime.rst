@@ -32,10 +32,12 @@ osc         tt        12.8           5.3           ``signoff sim signoff/pll.tom
                                                    -j 1``, both temperatures
 osc         ss        not measured   3.8           the same with ``--corner ss``
 osc         ff        not measured   6.8           the same with ``--corner ff``
-divider     tt        21             24.6          before from the last CI run of revision
+divider     tt        21             9.1           before from the last CI run of revision
                                                    0001b1e (nine decks of 3.5 minutes), after
                                                    ``signoff sim signoff/pll.toml divider
-                                                   --corner tt -j 1``, both decks on one core
+                                                   --corner tt -j 1``, two decks side by side
+divider     ss        not measured   9.2           the same with ``--corner ss``
+divider     ff        not measured   7.9           the same with ``--corner ff``
 ==========  ========  =============  ============  ==================================================
 
 The loop bench was not measured at ff, nor the divider at ss and ff. The
@@ -212,11 +214,62 @@ side.
 
 The divider bench steps through the ratios in two decks run side by side
 (24 to 28, then 29 to 32 with the fast pair), because one deck of every N
-ran 25.7 minutes on one core, close to the bench's time-out of 30. The
-sweep costs as much CPU time as the nine decks before it, because each N
-still needs one fb period to pass from the old settings to the new, as
-each deck needed one to start. The time step must stay at 1 ps, because
-with 2 ps the run stopped with "timestep too small" at a change of s2. The
-one-deck run took 232,842 time points for 216 ns, 6.2 ms of CPU each. The
-divider bench so stays at 21 to 24 CPU-minutes a corner, where 8 was
-aimed at.
+ran 25.7 minutes on one core, close to the bench's time-out of 30. In its
+first form each segment lasted five fb periods and the settings changed in
+20 ps from an ideal source at the segment start. With a 2 ps step that run
+stopped with "timestep too small" at a change of s2, so it was held at
+1 ps and took 232,842 time points for 216 ns, 6.2 ms of CPU each.
+
+Three changes bring it to 9.1 CPU-minutes at tt. Every segment after the
+first lasts 3.05 fb periods, one that the counters need to pass from the
+old settings and at least one whole period to count, with a margin for the
+phase of fb. The settings are driven through 1 kOhm by ramps of 30 ps that
+end before the segment and lie between a rising and a falling clock edge.
+With these ramps the step can be 2 ps. Only the five vectors that the
+counting and the power need are saved. The following table gives the cost
+of the tt run before and after (``signoff sim signoff/pll.toml divider
+--corner tt -j 1``, CPU time from ``/usr/bin/time -v``, time points as
+ngspice counts them in both decks).
+
+=====================  ============  ============  ==============
+Run                    CPU (min)     Time points   CPU a point
+=====================  ============  ============  ==============
+five periods, 1 ps     24.6          232,842       6.2 ms
+three periods, 1 ps    15.7          141,467       6.7 ms
+three periods, 2 ps    9.1           75,906        7.2 ms
+=====================  ============  ============  ==============
+
+The five-period figures are those recorded for the earlier revision, the
+CPU time from its two-deck run and the time points from its one-deck run
+of the same segments. The three-period run at 1 ps is the same decks with
+the step alone changed, run through the bench functions outside
+``signoff`` on the netlist and header of the tt run. The following table
+gives the figures before and after. Before is the five-period run at 1 ps
+(the divider datasheet as it stood), after is ``signoff sim
+signoff/pll.toml divider --corner CORNER -j 1`` of this revision at each
+corner.
+
+============================  ===========  ===========  ===========  ===========
+Figure                        Corner       Before       After, 1 ps  After, 2 ps
+============================  ===========  ===========  ===========  ===========
+count_error                   tt, ss, ff   0            0 (tt)       0
+count_error_fast              tt, ss, ff   0            0 (tt)       0
+divider_delay_ps              tt           85.60        85.60        85.71
+divider_delay_ps              ss           118.4        not run      118.38
+divider_delay_ps              ff           63.7         not run      63.74
+prescaler power, 8 GHz (mW)   tt           0.0138       0.0138       0.0138
+counter power, 8 GHz (mW)     tt           0.0040       0.0040       0.0040
+============================  ===========  ===========  ===========  ===========
+
+Every N now counts one period where it counted three. At 1 ps the
+three-period decks give every printed figure of the five-period run, so
+the delay of 85.71 ps at 2 ps (0.11 ps more) comes from the step alone.
+The prescaler and counter powers at every N agree to the printed 0.1 uW
+at both steps. The CPU time at ss is 9.2 minutes and at ff 7.9, so the
+three corners take 26.2 CPU-minutes against the 8 aimed at, and the aim of
+3 a corner is still missed. The cost a point rose from 6.2 to 7.2 ms, with
+3.2 to 3.4 Newton iterations a point at 2 ps against 2.9 to 3.0 at 1 ps
+(ngspice's own counts of the tt runs). The remaining time is spent in 11
+segments of about three periods each at about 1.7 ps a point. Fewer
+periods a segment would need the settings to change at a known phase of
+fb, and a step above 2 ps has not been tried.
