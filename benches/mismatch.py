@@ -23,18 +23,16 @@ CODES   = (TRIM_MIN, TRIM_MAX)
 VOUTS   = (0.20, 0.35, 0.50)
 WORKERS = 2
 
+# instance of each cell in the deck
+INSTANCES = {"bias": "xbias", "cp": "xcp", "cpamp": "xamp"}
+
 
 # ------------------------------------------------------------ offsets ---
 
-def randomize(text, seed):
-    """The netlist with delvtrand on every transistor of the pump cells.
-
-    The draws are taken in netlist order from one generator a seed, so the
-    same seed gives every device the same offset at every corner.
-    """
-    lines = text.splitlines()
-    inside, devices = None, []
-    for number, line in enumerate(lines):
+def devices(text):
+    """(cell, name, line index) of every transistor of the pump cells."""
+    inside, found = None, []
+    for number, line in enumerate(text.splitlines()):
         words = line.split()
         if not words:
             continue
@@ -46,33 +44,94 @@ def randomize(text, seed):
         elif inside in CELLS and words[0][0] in "Nn":
             if "delvtrand" in line.lower():
                 raise BenchError(f"line {number + 1} already sets delvtrand")
-            devices.append(number)
-    found = {match for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
-    missing = [cell for cell in CELLS if cell not in found]
+            found.append((inside, words[0], number))
+    cells = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text))
+    missing = [cell for cell in CELLS if cell not in cells]
     if missing:
         raise BenchError(f"netlist has no subcircuit {', '.join(missing)}")
-    draws = np.random.default_rng(seed).normal(0.0, SIGMA, len(devices))
-    for number, offset in zip(devices, draws):
+    return found
+
+
+def draws(count, seed):
+    """Offsets in V, one generator a seed, in netlist order."""
+    return np.random.default_rng(seed).normal(0.0, SIGMA, count)
+
+
+def randomize(text, seed):
+    """The netlist with delvtrand written on every transistor of the pump cells."""
+    lines = text.splitlines()
+    found = devices(text)
+    for (_, _, number), offset in zip(found, draws(len(found), seed)):
         lines[number] += f" delvtrand={offset:.6f}"
-    return "\n".join(lines) + "\n", len(devices)
+    return "\n".join(lines) + "\n", len(found)
+
+
+def instance(cell, name):
+    """Flat ngspice name of a device inside one of the deck's cells."""
+    return f"{name[0]}.{INSTANCES[cell]}.{name}".lower()
+
+
+def alters(found, seed):
+    """Control lines that give every device the offsets of one seed.
+
+    The values are rounded as randomize writes them, so a seed gives the
+    same circuit whether its offsets are set on the line or by alter.
+    """
+    return [f"alter @{instance(cell, name)}[delvtrand]={offset:.6f}"
+            for (cell, name, _), offset in zip(found, draws(len(found), seed))]
 
 
 # ------------------------------------------------------------ decks ---
 
-def deck(header, netlist, folder, seed):
-    steps = []
-    for code in CODES:
-        steps += [f"alter vseltrim{bit} dc={code >> bit & 1}" for bit in range(5)]
-        for state, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
-            steps += [f"alter vselup dc={up}", f"alter vseldn dc={dn}",
-                      f"dc vvout {VOUTS[0]} {VOUTS[-1]} {VOUTS[1] - VOUTS[0]}",
-                      f"wrdata {folder / f'seed{seed}_{code}_{state}.dat'} i(vvout)"]
-    trims = "\n".join(f"vseltrim{bit} seltrim{bit} 0 0\n"
+def bench(header, netlist, code, state, title):
+    """The pump fixture held at one trim code and one command state."""
+    up, dn = (1, 0) if state == "up" else (0, 1)
+    trims = "\n".join(f"vseltrim{bit} seltrim{bit} 0 {code >> bit & 1}\n"
                       f"btrim{bit} trim{bit} 0 v = v(vdd) * v(seltrim{bit})"
                       for bit in range(5))
-    analyses = "\n".join(steps)
-    return (fixture(header, netlist, f"pump match, delvtrand seed {seed}", trims)
+    text = fixture(header, netlist, title, trims)
+    for source, level in (("vselup selup", up), ("vseldn seldn", dn),
+                          ("vvout vout", VOUTS[0])):
+        text, count = re.subn(rf"(?m)^{source} 0 \S+$", f"{source} 0 {level}", text)
+        if count != 1:
+            raise BenchError(f"the pump fixture has no source {source.split()[0]}")
+    return text
+
+
+def nominal_deck(header, netlist, code, state, path):
+    return (bench(header, netlist, code, state, f"pump, no offsets, code {code} {state}")
             + f"""
+* ---------------------------------------------------------------- analysis
+.control
+op
+set width=400
+print all > {path}
+.endc
+.end
+""")
+
+
+def seed_deck(header, netlist, code, state, nodes, seeds, found, folder):
+    """Every seed in one process, each started from the nominal solution.
+
+    Without the nodeset every seed needs gmin stepping. The plots are
+    destroyed after each wrdata because alter slows down as they pile up.
+    """
+    lines = []
+    for seed in seeds:
+        lines += alters(found, seed)
+        lines += [f"print @{instance(*found[-1][:2])}[delvtrand]",
+                  f"dc vvout {VOUTS[0]} {VOUTS[-1]} {VOUTS[1] - VOUTS[0]}",
+                  f"wrdata {folder / f'seed{seed}_{code}_{state}.dat'} i(vvout)",
+                  "destroy all"]
+    analyses = "\n".join(lines)
+    start = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in nodes.items())
+    return (bench(header, netlist, code, state,
+                  f"pump match, code {code} {state}, seeds {seeds[0]} to {seeds[-1]}")
+            + f"""
+* ---------------------------------------------------------------- start
+{start}
+
 * ---------------------------------------------------------------- analysis
 .control
 {analyses}
@@ -81,56 +140,116 @@ def deck(header, netlist, folder, seed):
 """)
 
 
-def run_seed(header, text, folder, seed):
+# ------------------------------------------------------------ results ---
+
+def node_voltages(path):
+    """Circuit node voltages of an operating point printed by print all.
+
+    Branch currents and the internal nodes of devices (names with #) are
+    left out, because .nodeset takes circuit nodes only.
+    """
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    nodes = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        found = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not found:
+            raise MeasureError(f"{path}: unreadable line {line!r}")
+        try:
+            value = float(found[2])
+        except ValueError:
+            raise MeasureError(f"{path}: {found[1]} is {found[2]!r}") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"{path}: {found[1]} is {found[2]}")
+        if "#" not in found[1]:
+            nodes[found[1]] = value
+    if "vout" not in nodes:
+        raise MeasureError(f"{path}: no node voltages")
+    return nodes
+
+
+def applied(log, found, seeds):
+    """Check that the last device holds each seed's offset after the alters."""
+    name = instance(*found[-1][:2])
+    printed = re.findall(rf"(?im)^\s*@{re.escape(name)}\[delvtrand\]\s*=\s*(\S+)", log)
+    if len(printed) != len(seeds):
+        raise BenchError(f"{len(printed)} of {len(seeds)} offset checks in the log")
+    for seed, value in zip(seeds, printed):
+        expected = float(f"{draws(len(found), seed)[-1]:.6f}")
+        if abs(float(value) - expected) > 6e-7:
+            raise BenchError(f"seed {seed}: {name} holds delvtrand {value}, "
+                             f"not {expected}")
+
+
+def currents(path, seed):
+    """Pump current magnitudes at VOUTS from one seed's sweep."""
+    vout, value = read_wrdata(path, ["i(vvout)"])["i(vvout)"]
+    if vout.size != len(VOUTS) or not np.allclose(vout, VOUTS, atol=1e-6):
+        raise BenchError(f"seed {seed}: the sweep in {path} is not {VOUTS} V")
+    return value
+
+
+def figures(folder, seed):
     """Mismatch in % at every (code, vout) for one seed."""
-    netlist = folder / f"seed{seed}.spice"
-    netlist.write_text(randomize(text, seed)[0])
+    result = {}
     for code in CODES:
-        for state in ("up", "dn"):
-            (folder / f"seed{seed}_{code}_{state}.dat").unlink(missing_ok=True)
-    spicerun.run(deck(header, netlist, folder, seed), folder, f"seed{seed}",
-                 analyses=2 * len(CODES))
-    figures = {}
-    for code in CODES:
-        current = {}
-        for state in ("up", "dn"):
-            vout, value = read_wrdata(folder / f"seed{seed}_{code}_{state}.dat",
-                                      ["i(vvout)"])["i(vvout)"]
-            if vout.size != len(VOUTS) or not np.allclose(vout, VOUTS, atol=1e-6):
-                raise BenchError(f"seed {seed}, code {code}: the sweep is not {VOUTS} V")
-            current[state] = value
-        match = match_pct(current["up"], -current["dn"])
-        for vout, figure in zip(VOUTS, match):
-            figures[(code, vout)] = figure
-    return figures
+        up = currents(folder / f"seed{seed}_{code}_up.dat", seed)
+        dn = currents(folder / f"seed{seed}_{code}_dn.dat", seed)
+        for vout, figure in zip(VOUTS, match_pct(up, -dn)):
+            result[(code, vout)] = figure
+    return result
+
+
+# ------------------------------------------------------------ runs ---
+
+def run_state(header, netlist, folder, code, state, found):
+    """Solve one code and state for every seed from the nominal solution."""
+    name = f"{state}{code}"
+    nominal = folder / f"nominal_{name}.txt"
+    nominal.unlink(missing_ok=True)
+    spicerun.run(nominal_deck(header, netlist, code, state, nominal), folder,
+                 f"nominal_{name}", analyses=1)
+    nodes = node_voltages(nominal)
+
+    seeds = list(SEEDS)
+    for seed in seeds:
+        (folder / f"seed{seed}_{code}_{state}.dat").unlink(missing_ok=True)
+    log = spicerun.run(seed_deck(header, netlist, code, state, nodes, seeds, found, folder),
+                       folder, f"seeds_{name}", analyses=len(seeds))
+    applied(log, found, seeds)
 
 
 # ------------------------------------------------------------ main ---
 
 def main():
     header = environment("SIGNOFF_HEADER")
-    text = Path(environment("SIGNOFF_NETLIST")).read_text()
+    netlist = Path(environment("SIGNOFF_NETLIST"))
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    count = randomize(text, SEEDS[0])[1]
-    print(f"{count} transistors, delvtrand sigma {SIGMA * 1e3:.0f} mV, seeds "
+    found = devices(netlist.read_text())
+    print(f"{len(found)} transistors, delvtrand sigma {SIGMA * 1e3:.0f} mV, seeds "
           f"{SEEDS[0]} to {SEEDS[-1]}, codes {CODES}, vout {VOUTS} V")
 
-    results = {}
+    states = [(code, state) for code in CODES for state in ("up", "dn")]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {pool.submit(run_seed, header, text, folder, seed): seed for seed in SEEDS}
-        for job in concurrent.futures.as_completed(jobs):
-            results[jobs[job]] = job.result()
+        for job in [pool.submit(run_state, header, netlist, folder, code, state, found)
+                    for code, state in states]:
+            job.result()
+    results = {seed: figures(folder, seed) for seed in SEEDS}
 
     print("seed  " + "  ".join(f"{code:2d}@{vout:.2f}" for code in CODES for vout in VOUTS))
-    table = {}
+    everything = {}
     for seed in SEEDS:
         row = results[seed]
-        print(f"{seed:4d}  " + "  ".join(f"{row[(code, vout)]:7.2f}"
+        print(f"{seed:4d}  " + "  ".join(f"{row[(code, vout)]:7.4f}"
                                          for code in CODES for vout in VOUTS))
         for key, figure in row.items():
-            table[(seed, *key)] = figure
-    (seed, code, vout), value = worst(table)
+            everything[(seed, *key)] = figure
+    (seed, code, vout), value = worst(everything)
     print(f"worst at seed {seed}, code {code}, vout {vout:.2f} V")
     print(f"mismatch_pct = {value:.2f}")
 
