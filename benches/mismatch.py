@@ -114,7 +114,9 @@ print all > {path}
 def seed_deck(header, netlist, code, state, nodes, seeds, found, folder):
     """Every seed in one process, each started from the nominal solution.
 
-    Without the nodeset every seed needs gmin stepping. The plots are
+    Without the nodeset every seed needs gmin stepping. Reltol is tightened
+    to 1e-5 because at the default a seed found from the nodeset can land
+    0.02 % of Icp away from the same seed solved from scratch. The plots are
     destroyed after each wrdata because alter slows down as they pile up.
     """
     lines = []
@@ -130,6 +132,7 @@ def seed_deck(header, netlist, code, state, nodes, seeds, found, folder):
                   f"pump match, code {code} {state}, seeds {seeds[0]} to {seeds[-1]}")
             + f"""
 * ---------------------------------------------------------------- start
+.options reltol=1e-5
 {start}
 
 * ---------------------------------------------------------------- analysis

@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from measure import MeasureError  # noqa: E402
 from mismatch import (CODES, VOUTS, alters, applied, bench, devices,  # noqa: E402
                       draws, figures, node_voltages, randomize, seed_deck)
+import spicerun  # noqa: E402
 from pump import BenchError  # noqa: E402
 
 UA = 1e-6
@@ -146,3 +147,52 @@ def test_applied_reads_the_offset_of_each_seed():
         applied(log.splitlines()[0], found, [1, 2])
     with pytest.raises(BenchError):
         applied("", found, [1])
+
+
+# ------------------------------------------------------------ alter on the kit ---
+
+CELLS = """.subckt bias d g s
+NB d g s s nmos_lvt l=40n nfin=2
+.ends
+.subckt cp d g s
+NC d g s s pmos_lvt l=40n nfin=2
+.ends
+.subckt cpamp d g s
+NA d g s s nmos_slvt l=20n nfin=4
+.ends
+"""
+
+
+def drains(tmp_path, name, cells, control):
+    path = tmp_path / f"{name}.spice"
+    path.write_text(cells)
+    deck = f"""alter against the line, {name}
+.include {spicerun.model_card("TT")}
+.include {path}
+vdn dn 0 0.7
+vdp dp 0 -0.7
+vg g 0 0.4
+vgp gp 0 -0.4
+xbias dn g 0 bias
+xcp dp gp 0 cp
+xamp dn g 0 cpamp
+.control
+{control}
+op
+print i(vdn) i(vdp)
+.endc
+.end
+"""
+    log = spicerun.run(deck, tmp_path, name, analyses=1)
+    return [float(value) for value in
+            re.findall(r"(?im)^\s*i\(vd[np]\)\s*=\s*(\S+)", log)]
+
+
+def test_alter_of_delvtrand_matches_the_line_on_the_kit(tmp_path):
+    found = devices(CELLS)
+    written = drains(tmp_path, "line", randomize(CELLS, 9)[0], "")
+    altered = drains(tmp_path, "alter", CELLS, "\n".join(alters(found, 9)))
+    nominal = drains(tmp_path, "nominal", CELLS, "")
+    assert len(written) == 2
+    assert altered == pytest.approx(written, rel=1e-9)
+    assert all(abs(a - b) > 1e-3 * abs(b) for a, b in zip(altered, nominal))
