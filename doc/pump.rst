@@ -518,6 +518,41 @@ row cp_mismatch_random has a limit of 15 %.
      - 12.38
      - seed 1, code 8, 0.2 V
 
+The bench solves each trim code and command state in its own ngspice
+process. That process first finds the operating point without offsets at
+vout = 0.2 V, then loads it as a .nodeset and runs every seed in turn,
+setting each device's delvtrand by alter before its DC sweep. The seeds
+thus start near their solution and need no gmin stepping. The seed decks
+run with reltol 1e-5. At the default reltol the tt and ss figures were
+unchanged, but one seed at ss moved by 0.018 % of Icp from its value
+solved from scratch. A bench test runs the kit's BSIM-CMG model and checks
+that delvtrand set by alter gives the same drain current as delvtrand
+written on the device line.
+
+The per-seed values of this bench were compared with those of the
+previous bench, which wrote the offsets into the netlist and solved every
+seed from scratch. The comparison covers all 30 seeds, both codes and the
+three vout points, and is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 42
+
+   * - Corner
+     - mismatch_pct before (%)
+     - mismatch_pct after (%)
+     - Largest change of one seed (% of Icp)
+   * - tt
+     - 11.61
+     - 11.61
+     - 0.0009 (seed 10, code 16, 0.5 V)
+   * - ss
+     - 17.19
+     - 17.19
+     - 0.0057 (seed 15, code 16, 0.35 V)
+
+The ff corner has not been rerun with this bench.
+
 At ss the worst seeds lose their match at 0.5 V only. There vbp lies up
 to 0.24 V below vout, the off UP units conduct from their drain, and the
 random offset of the UP return buffer sets the current they pass
@@ -527,36 +562,44 @@ random offset of the UP return buffer sets the current they pass
 ============
 
 The CPU time (user and system) of each bench at each corner is given
-below, measured by signoff sim on this machine while other jobs ran. The
-pump bench was timed at ss only, and its total at tt and ff uses that
-figure. The pump bench runs
-both temperatures of a corner, and the mismatch bench runs the corner's
-own temperature with two ngspice processes.
+below, measured with time around signoff sim (run P2) on this machine
+while other jobs ran. The pump bench was timed at ss only, and its total at tt and ff
+uses that figure. The pump bench runs both temperatures of a corner, and
+the mismatch bench runs the corner's own temperature with two ngspice
+processes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 40
+   :widths: 16 16 22 22 24
 
    * - Corner
      - pump (s)
-     - mismatch (s)
-     - Total (CPU-minutes)
+     - mismatch before (s)
+     - mismatch after (s)
+     - Total after (CPU-minutes)
    * - tt
      - not timed
-     - 304
-     - 5.7
+     - 387
+     - 48
+     - 1.5
    * - ss
      - 40
-     - 305
-     - 5.8
+     - 365
+     - 47
+     - 1.5
    * - ff
      - not timed
      - 363
-     - 6.7
+     - not timed
+     - not known
 
-The total is about 6 CPU-minutes a corner against a budget of about 4.
-Every mismatch seed solves four DC sweeps of 684 devices from no initial
-guess, and each starts with gmin stepping.
+The previous mismatch bench solved four DC sweeps a seed, each from no
+initial guess and each with gmin stepping. The present bench needs gmin
+stepping only for the four operating points without offsets. Note that
+alter slows down as the plots of finished sweeps pile up, so each plot is
+destroyed after its seed. One seed deck at tt took 22.9 s of CPU without
+this and 7.6 s with it. The ff figure of the previous bench comes from an
+earlier run.
 
 4.5 Figures not rerun
 =====================
