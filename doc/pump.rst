@@ -550,8 +550,10 @@ three vout points, and is given below.
      - 17.19
      - 17.19
      - 0.0057 (seed 15, code 16, 0.35 V)
-
-The ff corner has not been rerun with this bench.
+   * - ff
+     - 12.38
+     - 12.38
+     - 0.0016 (seed 22, code 16, 0.35 V)
 
 At ss the worst seeds lose their match at 0.5 V only. There vbp lies up
 to 0.24 V below vout, the off UP units conduct from their drain, and the
@@ -589,17 +591,16 @@ processes.
      - 1.5
    * - ff
      - not timed
-     - 363
-     - not timed
-     - not known
+     - 344
+     - 51
+     - 1.5
 
 The previous mismatch bench solved four DC sweeps a seed, each from no
 initial guess and each with gmin stepping. The present bench needs gmin
 stepping only for the four operating points without offsets. Note that
 alter slows down as the plots of finished sweeps pile up, so each plot is
 destroyed after its seed. One seed deck at tt took 22.9 s of CPU without
-this and 7.6 s with it. The ff figure of the previous bench comes from an
-earlier run.
+this and 7.6 s with it.
 
 4.5 Figures not rerun
 =====================
