@@ -257,29 +257,8 @@ def pfd_reset_run(header, netlist, vdd, folder):
 
 
 def divider_delay_run(files, vdd, folder):
-    """Clock to fb delay at N = 28, from the divider bench deck cut short.
-
-    The count is checked by the divider bench itself, so this run only has
-    to reach the first fb edges after start-up.
-    """
-    folder.mkdir(parents=True, exist_ok=True)
-    spicerun.spiceinit(folder)
-    ratio, frequency = 28, 28 * FREF
-    text = divider.deck("delay", *files, ratio, frequency)
-    stop = 1.8 * ratio / frequency
-    text, count = re.subn(r"(?m)^\.tran (\S+) \S+", lambda m: f".tran {m[1]} {stop:.6e}", text)
-    if count != 1:
-        raise BenchError("the divider deck has no single .tran line")
-    end, values = divider.run("delay", text, folder)
-    if end < 0.999 * stop:
-        raise BenchError(f"the divider run stopped at {end:.3e} s")
-    t = values[:, 0]
-    clk, mid, fb = (divider.rising_edges(t, values[:, column], vdd / 2) for column in (1, 3, 5))
-    start = 0.6 * ratio / frequency
-    counts = divider.cycles_per_period(clk, fb, 0.0)
-    if counts.size and divider.count_error(counts, ratio):
-        raise BenchError(f"the divider counts {list(counts)} at N = 28")
-    return divider.clock_to_fb_delay(clk, mid, fb, start)
+    """Clock to fb delay at N = 28, from the divider bench's own transistor run."""
+    return loopbench.measure_divider_delay(folder, files, vdd)
 
 
 # -------------------------------------------------------------------- pump ---
