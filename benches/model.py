@@ -263,6 +263,11 @@ def divider_delay_run(files, vdd, folder):
 
 # -------------------------------------------------------------------- pump ---
 
+def pump_sweeps(folder, files, code):
+    """UP and DN sweeps of one code, in turn, because both share the code's deck and files."""
+    return {state: pump.run(folder, *files, code, state) for state in ("up", "dn")}
+
+
 PUMP_STATES = {
     "off":  {"up": 0, "upb": 1, "dn": 0, "dnb": 1},
     "up":   {"up": 1, "upb": 0, "dn": 0, "dnb": 1},
@@ -526,8 +531,7 @@ def measure_blocks(corner, header, netlist, folder, vdd, files, log=print):
         isf_job = pool.submit(isf_run, header, netlist, vdd, band28, vlock28, frequency, folder / "isf")
         folder.joinpath("pump").mkdir(parents=True, exist_ok=True)
         spicerun.spiceinit(folder / "pump")
-        sweeps = {(code, state): pool.submit(pump.run, folder / "pump", *files, code, state)
-                  for code in codes for state in ("up", "dn")}
+        sweeps = {code: pool.submit(pump_sweeps, folder / "pump", files, code) for code in codes}
         noise_job = pool.submit(pump_noise_run, header, netlist, vdd, code_mid, vlock, folder / "pump_noise")
         resistor_job = pool.submit(resistor_noise_run, header, netlist, vdd, vlock, r, c1, c2, folder / "lf_noise")
 
@@ -536,7 +540,8 @@ def measure_blocks(corner, header, netlist, folder, vdd, files, log=print):
         phases, inputs, outputs = bias_points(waves, edges, kicks, fitted, vdd)
         spectra = pool.submit(stage_noise_run, header, netlist, vdd, band28, vlock28, inputs, outputs,
                               folder / "stage").result()
-        icp_up, icp_dn, measured = pump_table({key: job.result() for key, job in sweeps.items()}, vlock)
+        rows = {(code, state): values for code, job in sweeps.items() for state, values in job.result().items()}
+        icp_up, icp_dn, measured = pump_table(rows, vlock)
         leak, pump_spectra = noise_job.result()
         resistor = resistor_job.result()
         delay = side["divider"].result()
