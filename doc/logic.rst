@@ -301,42 +301,38 @@ manual mode                  band, trim and pfd_en follow the registers, a
 ===========================  ====================================================
 
 The results below come from the model, not from transistors. They were
-made by ``signoff sim signoff/pll.toml logic --corner tt``, which ran 39
-cocotb tests with 410 checks and the reset test, with 0 failures
-(``failures = 0``) in 3.03 CPU-minutes. The parameter sets in
-``tests/cases/model_*.json`` were typed from datasheet figures, not measured
-in block runs, so the bands and codes will move once ``make model-params``
-replaces them.
+made by the logic bench in the sign-off run of ``.ci/run`` on a clean clone
+of revision 9f0359a, which ran 39 cocotb tests with 410 checks and the
+reset test, with 0 failures (``failures = 0``), in about 4.5 CPU-minutes.
+The parameter sets in ``tests/cases/model_*.json`` come from ``make
+model-params`` on the mended pump.
 
-The following table gives band, trim code and dC of the logic for every N,
-and vctrl of the model once lock was claimed. Every one of the 27 cases
-calibrated without cal_fail and locked, and every band and cal_fail equals
-the model's.
+The following table gives band, trim code and dC of the logic for every N.
+Every one of the 27 cases calibrated without cal_fail and locked, and
+every band and cal_fail equals the model's.
 
 ====  ====================  ====================  ====================
 N     tt band, trim, dC     ss band, trim, dC     ff band, trim, dC
 ====  ====================  ====================  ====================
-24    28, 11, 102           12, 9, 130            63, 14, 86
-25    26, 12, 101           11, 9, 128            63, 14, 83
-26    24, 12, 101           9, 9, 130             60, 14, 82
-27    22, 11, 102           8, 9, 130             56, 14, 82
-28    21, 12, 101           7, 9, 129             53, 14, 82
-29    19, 11, 103           6, 9, 130             50, 14, 82
-30    18, 11, 102           5, 9, 130             47, 14, 83
-31    17, 12, 100           4, 9, 131             44, 14, 82
-32    16, 12, 100           4, 9, 127             42, 14, 82
+24    28, 12, 101           11, 9, 135            63, 14, 82
+25    26, 12, 101           10, 9, 134            63, 15, 78
+26    24, 11, 102           9, 9, 135             59, 15, 79
+27    22, 11, 102           8, 9, 135             56, 15, 79
+28    21, 11, 102           7, 9, 134             53, 15, 79
+29    19, 11, 102           6, 9, 136             50, 15, 79
+30    18, 12, 101           5, 9, 137             47, 15, 79
+31    17, 12, 101           5, 9, 133             45, 15, 79
+32    16, 12, 100           4, 9, 132             42, 15, 79
 ====  ====================  ====================  ====================
 
-vctrl at lock lies between 0.330 and 0.374 V at tt, 0.307 and 0.371 V at ss
-and 0.271 and 0.376 V at ff. The lowest is ff at N = 24, where band 63 still
+vctrl at lock lies between 0.328 and 0.375 V at tt, 0.297 and 0.361 V at ss
+and 0.279 and 0.373 V at ff. The lowest is ff at N = 24, where band 63 still
 counts above the window at vmid and the end-band rule lets vctrl make up
-the rest. At N = 24 and 25 at tt the logic counted dC one away from the
-model (102 against 101, 101 against 102) across the rounding point of
-K / dC = 11.5, so its trim code differs from the model's by one. Twelve of
-the 27 cases count dC one away from the model, and the other fifteen agree
-exactly.
+the rest. The logic's dC lies within two counts of the model's in every
+case (section 1.9).
 
-The special cases gave the figures in the following table (same run).
+The special-case figures in the following table are from the bench's run
+on the typed parameter sets that came before the measured ones.
 
 =======================  ===================================================
 Case                     Result

@@ -30,19 +30,21 @@ current at that code and the lock voltage is read from the pump bench's DC
 sweep. The divider delay (prescaler clock edge to fb edge at N = 28) comes
 from the divider bench's transistor run.
 
-The following table gives these figures (standalone runs
-``loop.py --corner CORNER``, schematic).
+The following table gives these figures, from the sign-off run of the
+loop bench made by ``.ci/run`` on a clean clone of revision 9f0359a
+(schematic).
 
 ============================  ============  ============  ============
 Figure                        tt            ss            ff
 ============================  ============  ============  ============
 band                          21            7             53
-lock voltage                  0.357 V       0.329 V       0.371 V
-Kvco at the lock voltage      3.55 GHz/V    3.70 GHz/V    3.44 GHz/V
+lock voltage                  0.360 V       0.340 V       0.371 V
+Kvco at the lock voltage      3.55 GHz/V    3.68 GHz/V    3.44 GHz/V
 calref vhi - vlo              99.1 mV       129.1 mV      81.3 mV
 trim code                     11            8             14
-Icp at the lock voltage       72.8 uA       58.6 uA       93.0 uA
-divider delay                 85.6 ps       118.3 ps      63.7 ps
+Icp at the lock voltage       69.0 uA       55.6 uA       88.1 uA
+divider delay                 85.7 ps       118.4 ps      63.7 ps
+inbuf delay                   22.5 ps       25.1 ps       20.4 ps
 ============================  ============  ============  ============
 
 1.2 Settling deck
@@ -88,25 +90,36 @@ supply power of the whole PLL over the ten cycles.
 1.4 Results
 ===========
 
-The following table gives the loop figures. Every figure is from the
-schematic netlists. The settling figures at tt, ss and ff and the in-lock
-figures at tt are from the sign-off run of the loop bench. The in-lock
-figures at ss and ff are from standalone runs ``loop.py --corner ss`` and
-``loop.py --corner ff`` of the same revision.
+The following table gives the loop figures, from the same sign-off run.
+The settling and step figures come from the settling deck and the model,
+the others from the in-lock run on transistors, all on the schematic
+netlists.
 
 ====================  ========  ========  ========  ==========  ======================
 Figure                tt        ss        ff        Limit       Run
 ====================  ========  ========  ========  ==========  ======================
-settled_ps            4.70      83.9      2.32      10          settling deck
-freq_error_ppm        0.64      6.70      0.01      100         settling deck
+settled_ps            1.15      2.84      1.14      10          settling deck
+freq_error_ppm        0.55      6.13      0.02      100         settling deck
 count_error           0         0         0         0           in-lock, transistors
-correction_ratio      1.20      4.85      1.02      0.5 to 2    in-lock, transistors
-power_mw              0.98      0.67      1.52      12 (tt)     in-lock, transistors
+correction_ratio      0.93      1.15      0.87      0.5 to 2    in-lock, transistors
+power_mw              0.99      0.68      1.54      12 (tt)     in-lock, transistors
+phase_step_pct        1.76      2.10      3.22      20          model against deck
+freq_step_pct         3.13      5.71      6.00      20          model against deck
 ====================  ========  ========  ========  ==========  ======================
 
-The static phase error of the settling deck is -4.7 ps at tt and -83.9 ps
-at ss (fb early). At ss the loop must cancel about 1.2 uA of off-state pump
-leak at 125 C, which sets both misses (section 1.6 of the design failures).
+The first pump settled 83.9 ps off at ss, because the loop had to cancel
+about 1.2 uA of off-state leak at 125 C (section 1.6 of the design
+failures). With the mended pump the leak is below 0.1 % of Icp and ss
+settles to 2.84 ps.
+
+phase_step_pct and freq_step_pct compare the model with the settling deck
+on e[k] = t_fb[k] - t_ref[k] over the first 60 reference cycles after the
+0.5 ns phase step and after the +0.5 % frequency step, as
+100 max|e_model - e_deck| / max|e_deck|. The model runs on a parameter set
+built from the loop bench's own block runs at the corner (the lock band's
+tuning curve, Icp UP and DN at the code, the filter read from the lf
+subcircuit, the PFD reset delay and the divider delay); the pump's
+off-state leak is left out of it.
 
 The loop bench takes about 20 minutes at tt on two cores with merged
 decks: 3.5 minutes of block runs, then the settling deck (6 minutes) and

@@ -210,9 +210,12 @@ is left out.
 
 All figures in this section come from the model, whose parameters come
 from block runs of the schematic netlists. No figure comes from an
-extracted layout. The rows are from one run of
-``signoff sim signoff/pll.toml model --corner CORNER`` at each of tt, ss
-and ff, on this revision.
+extracted layout. The ss and ff figures are from the sign-off run made by
+``.ci/run`` on a clean clone of revision 9f0359a. The tt figures are from
+``signoff sim signoff/pll.toml model --corner tt`` of the next revision,
+in which the model bench runs the UP and DN sweeps of one code in turn
+(section 1.7.4); its ss and ff runs gave the same figures as the sign-off
+run.
 
 1.7.1 Specification rows
 ------------------------
@@ -224,24 +227,23 @@ value with the least margin to either of their two limits.
 =================  ==========  ==============  ==========  ==================
 Figure             tt          ss              ff          Limit
 =================  ==========  ==============  ==========  ==================
-lock_us            1.284       20 (no lock)    1.236       at most 2
-bw_mhz             10.57       10.59           8.67        7 to 13
-pm_deg             57.8        56.2            54.9        at least 50
-jitter_ps          1.03        2.13            0.63        at most 5
-vctrl_v            0.375       0.293           0.279       0.2 to 0.5
-CPU time           236 s       245 s           272 s       300 s a corner
+lock_us            1.280       1.408           1.248       at most 2
+bw_mhz             9.37        9.22            8.28        7 to 13
+pm_deg             58.1        56.9            54.5        at least 50
+jitter_ps          1.02        2.08            0.64        at most 5
+vctrl_v            0.323       0.311           0.279       0.2 to 0.5
+CPU time           393 s       375 s           408 s       300 s a corner
 =================  ==========  ==============  ==========  ==================
 
 The jitter figures are estimates from the ISF, device noise from ``.noise``
 and the reference floor. ASAP7 has no flicker parameters of its own, so
-BSIM-CMG defaults apply (NOIA 6.25e39, EF 1).
+BSIM-CMG defaults apply (NOIA 6.25e39, EF 1). The CPU times were taken
+with three model runs and a sign-off run sharing the machine, and are over
+the bench's own budget of 300 s.
 
-At ss the phase error never stays within 20 ps, so lock_us is printed as
-the 20 us run and the row is missed. The off pump leaks 1.14 uA into vctrl
-at code 9 and 125 C, and the loop settles with fb 73 ps early at every N,
-as the settling deck of the loop bench does (-83.9 ps). The same parameter
-set with the leak set to zero locks in 1.26, 1.29 and 1.37 us at N = 24, 28
-and 32 (a model run outside the bench), so the leak alone sets the miss.
+With the first pump the off-state leak of 1.14 uA at ss and 125 C held the
+loop 73 ps off and the ss row was missed. The mended pump leaks -4.5 nA at
+code 9 and ss locks within 1.41 us at every N.
 
 1.7.2 Block figures
 -------------------
@@ -251,20 +253,20 @@ The block figures that the same runs measured are given below.
 ==============================  ==================  ==================  ==================
 Figure                          tt                  ss                  ff
 ==============================  ==================  ==================  ==================
-bands with measured curves      15, 20, 27          4, 7, 10            42, 53, 63
-band 0 and band 63 at vdd/2     13.44, 3.49 GHz     9.80, 2.02 GHz      18.29, 6.24 GHz
-bank fit error                  0.31 %              0.48 %              0.03 %
+bands with measured curves      15, 20, 27          4, 6, 10            42, 53, 63
+band 0 and band 63 at vdd/2     13.34, 3.49 GHz     9.69, 2.02 GHz      18.21, 6.24 GHz
+bank fit error                  0.29 %              0.39 %              0.03 %
 vmid, vlo, vhi                  348, 297, 396 mV    330, 264, 393 mV    366, 323, 405 mV
 vcal to vctrl resistance        1.73 kOhm           2.21 kOhm           1.30 kOhm
 R, C1, C2                       7.0k, 10p, 0.5p     8.4k, 12p, 0.6p     5.6k, 8p, 0.4p
 PFD reset pulse                 44.0 ps             60.9 ps             32.7 ps
-Iup, Idn                        72.66, 72.51 uA     66.51, 64.59 uA     99.15, 99.09 uA
-at code                         11                  9                   15
-leak into vctrl                 +18.7 nA            +1136 nA            -5.1 nA
-divider delay (N = 28)          85.6 ps             118.3 ps            63.7 ps
-ISF peak at p1                  0.043 rad/fC        0.117 rad/fC        0.020 rad/fC
-ring white jitter a cycle       89.4 fs             193.7 fs            48.1 fs
-free-running ring at 1 MHz      -84.8 dBc/Hz        -78.1 dBc/Hz        -90.7 dBc/Hz
+Iup, Idn                        74.89, 74.85 uA     62.30, 62.22 uA     94.10, 94.06 uA
+at code                         12                  9                   15
+leak into vctrl                 -7.0 nA             -4.5 nA             -7.2 nA
+divider delay (N = 28)          85.7 ps             118.4 ps            63.7 ps
+ISF peak at p1                  0.043 rad/fC        0.093 rad/fC        0.020 rad/fC
+ring white jitter a cycle       87.8 fs             184.7 fs            48.2 fs
+free-running ring at 1 MHz      -85.0 dBc/Hz        -78.6 dBc/Hz        -90.6 dBc/Hz
 ==============================  ==================  ==================  ==================
 
 The ISF is largest at ss, where the chosen band switches in the least bank
@@ -276,41 +278,41 @@ capacitance (band 7, against 21 at tt and 53 at ff).
 The tables below give, for each N, the band and code that calibration
 chose, its count difference dC, the lock time, the lock voltage, the local
 gain there and the bandwidth, margin and jitter estimate at that point.
-cal_fail stayed low at every N and corner. At ff, N = 24 ends at band 63
-with the count on the high side at vmid, which the end-band rule forgives,
-and the loop locks at 0.279 V.
+cal_fail stayed low at every N and corner, and every code lies inside the
+trim range of 8 to 16. At ff, N = 24 ends at band 63 with the count on the
+high side at vmid, which the end-band rule forgives, and the loop locks at
+0.279 V.
 
 The figures at tt are given first.
 
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
-24     28     12     100   1.212 us  0.348 V   3.04 GHz/V  10.56 MHz  57.8     1.03 ps
-25     26     12     101   1.212 us  0.348 V   3.16 GHz/V  10.57 MHz  57.8     1.00 ps
-26     24     11     102   1.272 us  0.341 V   3.30 GHz/V  9.82 MHz   58.3     1.00 ps
-27     22     11     103   1.196 us  0.328 V   3.42 GHz/V  9.80 MHz   58.3     0.97 ps
-28     21     11     102   1.124 us  0.354 V   3.53 GHz/V  9.77 MHz   58.3     0.94 ps
-29     19     11     102   1.272 us  0.329 V   3.67 GHz/V  9.81 MHz   58.3     0.92 ps
-30     18     12     101   1.228 us  0.348 V   3.79 GHz/V  10.56 MHz  57.8     0.87 ps
-31     17     12     100   1.284 us  0.363 V   3.90 GHz/V  10.50 MHz  57.8     0.85 ps
-32     16     12     100   1.244 us  0.375 V   3.95 GHz/V  10.34 MHz  57.9     0.83 ps
+24     28     12     101   1.260 us  0.351 V   3.03 GHz/V  10.07 MHz  58.1     1.02 ps
+25     26     12     101   1.180 us  0.351 V   3.16 GHz/V  10.07 MHz  58.1     0.99 ps
+26     24     12     101   1.280 us  0.345 V   3.29 GHz/V  10.09 MHz  58.1     0.96 ps
+27     22     11     103   1.272 us  0.332 V   3.43 GHz/V  9.37 MHz   58.5     0.96 ps
+28     21     12     101   1.152 us  0.358 V   3.53 GHz/V  10.04 MHz  58.1     0.91 ps
+29     19     12     101   1.232 us  0.334 V   3.69 GHz/V  10.13 MHz  58.1     0.88 ps
+30     18     12     101   1.216 us  0.353 V   3.79 GHz/V  10.06 MHz  58.1     0.86 ps
+31     17     12     100   1.244 us  0.368 V   3.87 GHz/V  9.96 MHz   58.2     0.84 ps
+32     15     12     101   1.272 us  0.323 V   4.04 GHz/V  10.05 MHz  58.1     0.82 ps
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 
-The figures at ss are given next. The lock voltage is the vctrl where the
-run ended, because the loop never held the window.
+The figures at ss are given next.
 
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
-24     11     9      136   none      0.324 V   3.15 GHz/V  10.57 MHz  56.2     2.13 ps
-25     10     9      135   none      0.337 V   3.25 GHz/V  10.47 MHz  56.4     2.06 ps
-26     9      9      134   none      0.336 V   3.37 GHz/V  10.44 MHz  56.4     1.99 ps
-27     8      9      134   none      0.333 V   3.50 GHz/V  10.44 MHz  56.4     1.93 ps
-28     7      9      135   none      0.323 V   3.66 GHz/V  10.52 MHz  56.3     1.86 ps
-29     6      9      135   none      0.312 V   3.82 GHz/V  10.59 MHz  56.2     1.80 ps
-30     5      9      135   none      0.293 V   3.94 GHz/V  10.56 MHz  56.2     1.75 ps
-31     5      9      133   none      0.356 V   3.85 GHz/V  10.03 MHz  57.0     1.72 ps
-32     4      9      133   none      0.322 V   4.12 GHz/V  10.38 MHz  56.5     1.66 ps
+24     11     9      135   1.384 us  0.338 V   3.12 GHz/V  10.00 MHz  57.1     2.08 ps
+25     10     9      135   1.272 us  0.351 V   3.18 GHz/V  9.80 MHz   57.3     2.02 ps
+26     9      9      133   1.312 us  0.351 V   3.29 GHz/V  9.76 MHz   57.4     1.95 ps
+27     8      9      132   1.296 us  0.349 V   3.43 GHz/V  9.78 MHz   57.4     1.88 ps
+28     7      9      135   1.136 us  0.342 V   3.60 GHz/V  9.90 MHz   57.2     1.81 ps
+29     6      9      135   1.384 us  0.325 V   3.78 GHz/V  10.01 MHz  57.0     1.75 ps
+30     5      9      136   1.408 us  0.311 V   3.96 GHz/V  10.12 MHz  56.9     1.70 ps
+31     5      9      131   1.208 us  0.375 V   3.69 GHz/V  9.22 MHz   58.1     1.69 ps
+32     4      9      132   1.184 us  0.343 V   4.05 GHz/V  9.76 MHz   57.4     1.62 ps
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 
 The figures at ff are given last.
@@ -318,16 +320,37 @@ The figures at ff are given last.
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
-24     63     14     81    1.236 us  0.279 V   2.46 GHz/V  8.67 MHz   54.9     0.64 ps
-25     63     15     79    1.180 us  0.369 V   2.98 GHz/V  10.47 MHz  55.7     0.59 ps
-26     59     15     79    1.172 us  0.359 V   3.10 GHz/V  10.49 MHz  55.7     0.58 ps
-27     56     15     79    1.176 us  0.367 V   3.22 GHz/V  10.48 MHz  55.7     0.57 ps
-28     53     15     78    1.160 us  0.370 V   3.34 GHz/V  10.48 MHz  55.7     0.56 ps
-29     50     15     79    1.180 us  0.366 V   3.46 GHz/V  10.49 MHz  55.7     0.54 ps
-30     47     15     79    1.156 us  0.359 V   3.58 GHz/V  10.50 MHz  55.7     0.53 ps
-31     45     15     79    1.152 us  0.373 V   3.70 GHz/V  10.49 MHz  55.7     0.53 ps
-32     42     15     79    1.148 us  0.355 V   3.81 GHz/V  10.48 MHz  55.7     0.52 ps
+24     63     14     82    1.248 us  0.279 V   2.46 GHz/V  8.28 MHz   54.5     0.64 ps
+25     63     15     78    1.176 us  0.369 V   2.98 GHz/V  10.00 MHz  55.6     0.59 ps
+26     59     15     79    1.172 us  0.359 V   3.10 GHz/V  10.02 MHz  55.6     0.58 ps
+27     56     15     78    1.156 us  0.367 V   3.22 GHz/V  10.01 MHz  55.6     0.56 ps
+28     53     15     78    1.176 us  0.370 V   3.34 GHz/V  10.01 MHz  55.6     0.55 ps
+29     50     15     79    1.172 us  0.367 V   3.46 GHz/V  10.01 MHz  55.6     0.54 ps
+30     47     15     79    1.172 us  0.359 V   3.58 GHz/V  10.03 MHz  55.6     0.53 ps
+31     45     15     79    1.180 us  0.374 V   3.70 GHz/V  10.01 MHz  55.6     0.52 ps
+32     42     15     79    1.156 us  0.356 V   3.82 GHz/V  10.01 MHz  55.6     0.51 ps
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
+
+1.7.4 Agreement with the transistors
+------------------------------------
+
+The loop bench compares the model with its settling deck (pll_core on
+transistors, ring and divider behavioural and fitted) on the first 60
+reference cycles after a 0.5 ns phase step and after a +0.5 % frequency
+step. The model runs on a parameter set built from the loop bench's own
+block runs at the corner. The sign-off run of revision 9f0359a gave the
+figures below.
+
+==================  ========  ========  ========  ==========
+Figure              tt        ss        ff        Limit
+==================  ========  ========  ========  ==========
+phase_step_pct      1.76      2.10      3.22      at most 20
+freq_step_pct       3.13      5.71      6.00      at most 20
+==================  ========  ========  ========  ==========
+
+In that run the model bench stopped at tt, because the UP and DN sweeps of
+one trim code ran in two threads on the same deck and file names. They now
+run in turn.
 
 Every lock time includes the settle wait of 1.024 us in the close step, so
 the loop itself settles to 20 ps in 0.10 to 0.26 us.

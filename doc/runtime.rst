@@ -279,3 +279,38 @@ three corners take 26.2 CPU-minutes against the 8 aimed at, and the aim of
 segments of about three periods each at about 1.7 ps a point. Fewer
 periods a segment would need the settings to change at a known phase of
 fb, and a step above 2 ps has not been tried.
+
+1.6 CI
+======
+
+``.ci/run`` builds every netlist, runs the tests and then ``signoff run -j 4
+signoff/pll.toml``, which runs four items at a time. The loop, model and
+divider benches run two ngspice processes each, so about eight processes
+share the machine. The following table gives the runs of ``.ci/run`` on a
+clean clone with an empty HOME, on an 8-core machine.
+
+============  ============  ============  ============  ==================================
+Revision      spec (wall)   faults (wall) CPU (min)     Note
+============  ============  ============  ============  ==================================
+867574c       1583 s        847 s         171.4         the model bench stopped at every
+                                                        corner on the divider's new deck
+                                                        interface, and so did its fault
+9f0359a       CI2_SPEC      CI2_FAULTS    CI2_CPU       model bench mended
+============  ============  ============  ============  ==================================
+
+The transient analysis time that ngspice reports in the logs of the first
+run gives the loop bench 20.9, 16.8 and 25.0 CPU-minutes at tt, ss and ff
+(62.7 in all) and the divider 9.7, 9.2 and 8.5 (27.4 in all). The osc,
+pump and mismatch decks print no analysis time, and their share is taken
+from section 1.1 and the pump datasheet: about 16, 2 and 2.5
+CPU-minutes. The model bench takes 4 to 7.5 CPU-minutes a corner, and its
+planted fault (C1 a decade low) reruns it at every corner. The logic bench
+takes about 4.5 CPU-minutes and runs again under its planted fault.
+
+The whole of CI is over its budget of 150 CPU-minutes, so it is a row of
+the pending list. The largest shares are the loop bench and the divider.
+The levers not yet taken are a shorter in-lock prelude (6 ns in place of
+10, checked at tt alone), two fb periods a ratio in the divider sweep with
+the settings changed at a known phase of fb, and a loop bench that takes
+its band, curve, pump and divider figures from the model bench's block
+runs made within its own run, in place of its own separate runs.

@@ -28,61 +28,92 @@ pump current.
 
 No figure comes from an extracted layout, because there is no layout yet.
 Rows that are not met, and every part of the specification that is not
-built, are listed in `signoff/pending`.
+built, are listed in `signoff/pending`, which `.ci/run` prints.
 
-The first table gives the figures of the locked rows. "sign-off" is the
-run `signoff run signoff/pll.toml` of this revision, made by `.ci/run` on a
-clean clone. Every figure comes from the schematic netlists (xschem leaves
-with wire loads), none from the model.
+"Sign-off" below is the run `signoff run signoff/pll.toml` made by
+`.ci/run` on a clean clone of revision 9f0359a, whose figures outside the
+model bench repeat those of the run before it (867574c). The transistor figures come
+from the schematic netlists (xschem leaves with wire loads). The model
+figures come from the edge-by-edge model, whose parameters the model bench
+measures on the same schematic netlists at the same corner. The first
+table gives the worst figure of each locked row.
 
-| Row | Figure | Limit | Worst | Corner | Bench and run |
+| Row | Figure | Limit | Worst | Corner | Bench, source |
 |---|---|---|---|---|---|
-| osc_low_edge | fmin_ghz | at most 6.0 GHz | 5.84 GHz | ff -40 C | osc, sign-off |
-| osc_high_edge | fmax_ghz | at least 8.0 GHz | 8.82 GHz | tt 125 C | osc, sign-off |
-| osc_band_overlap | overlap_pct | at least 3 % | 8.2 % | ss 125 C | osc, sign-off |
-| cp_mismatch | mismatch_pct | at most 5 % | 9.28 % (missed) | ss 125 C | pump, sign-off |
-| lock_tt | settled_ps | at most 10 ps | 4.70 ps | tt | loop settling deck, sign-off |
-| lock_frequency_tt | freq_error_ppm | at most 100 ppm | 0.64 ppm | tt | loop settling deck, sign-off |
-| lock_count_tt | count_error | 0 | 0 | tt | loop in-lock run, transistors, sign-off |
-| lock_correction_tt | correction_ratio | 0.5 to 2 | 1.20 | tt | loop in-lock run, transistors, sign-off |
-| power | power_mw | at most 12 mW | 0.98 mW | tt | loop in-lock run, transistors, sign-off |
-| divider_count (own row) | count_error | 0 | 0 | tt, ss, ff | divider, sign-off |
-| divider_count_fast (own row) | count_error_fast | 0 | 0 | tt, ss, ff | divider, sign-off |
+| osc_low_edge | fmin_ghz | at most 6.0 GHz | 5.84 GHz | ff -40 C | osc, schematic |
+| osc_high_edge | fmax_ghz | at least 8.0 GHz | 8.90 GHz | ss 125 C | osc, schematic |
+| osc_band_overlap | overlap_pct | at least 3 % | 8.43 % | ss 125 C | osc, schematic |
+| cp_mismatch | mismatch_pct | at most 5 % | 0.347 % | ff 125 C | pump, schematic |
+| cp_mismatch_random | mismatch_pct | at most 15 % | 17.19 % (missed) | ss | mismatch, schematic |
+| ref_spur | spur_dbc | at most -35 dBc | not measured | | pump (spur run not built) |
+| lock | settled_ps | at most 10 ps | 2.84 ps | ss | loop settling deck, schematic |
+| lock_frequency | freq_error_ppm | at most 100 ppm | 6.13 ppm | ss | loop settling deck, schematic |
+| lock_count | count_error | 0 | 0 | every corner | loop in-lock run, transistors |
+| lock_correction | correction_ratio | 0.5 to 2 | 0.87 | ff | loop in-lock run, transistors |
+| power | power_mw | at most 12 mW | 0.99 mW | tt | loop in-lock run, transistors |
+| model_phase_step | phase_step_pct | at most 20 % | 3.22 % | ff | loop, model against settling deck |
+| model_frequency_step | freq_step_pct | at most 20 % | 6.00 % | ff | loop, model against settling deck |
+| lock_time | lock_us | at most 2 us | 1.41 us | ss | model |
+| bandwidth | bw_mhz | 7 to 13 MHz | 8.28 MHz | ff | model |
+| phase_margin | pm_deg | at least 50 deg | 54.5 deg | ff | model |
+| lock_control_voltage | vctrl_v | 0.2 to 0.5 V | 0.279 V | ff | model |
+| jitter | jitter_ps | at most 5 ps | 2.08 ps | ss | model (estimate) |
+| logic_bench | failures | 0 | 0 of 410 checks | | logic, model parameter sets |
+| logic_slack_slow, logic_slack_fast, logic_route | | | not measured | | flow not built |
+| cp_leak (own row) | leak_pct | at most 0.1 % | 0.095 % | ss 125 C | pump, schematic |
+| divider_count (own row) | count_error | 0 | 0 | every corner | divider, schematic |
+| divider_count_fast (own row) | count_error_fast | 0 | 0 | every corner | divider, schematic |
 
-The rows lock, lock_frequency, lock_count and lock_correction apply at
-every corner. The next table gives their figures at each corner, from the
-same sign-off run of the loop bench.
+The loop rows hold at every corner. The next table gives each corner's
+figure from the same sign-off run of the loop bench.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock (settled_ps) | at most 10 ps | 4.70 | 83.9 (missed) | 2.32 |
-| lock_frequency (freq_error_ppm) | at most 100 ppm | 0.64 | 6.70 | 0.01 |
+| lock (settled_ps) | at most 10 ps | 1.15 | 2.84 | 1.14 |
+| lock_frequency (freq_error_ppm) | at most 100 ppm | 0.55 | 6.13 | 0.02 |
 | lock_count (count_error) | 0 | 0 | 0 | 0 |
-| lock_correction (correction_ratio) | 0.5 to 2 | 1.20 | 4.85 (missed) | 1.02 |
-| power_mw (tt row only) | at most 12 mW | 0.98 | 0.67 | 1.52 |
+| lock_correction (correction_ratio) | 0.5 to 2 | 0.93 | 1.15 | 0.87 |
+| power_mw (tt row only) | at most 12 mW | 0.99 | 0.68 | 1.54 |
+| model_phase_step (phase_step_pct) | at most 20 % | 1.76 | 2.10 | 3.22 |
+| model_frequency_step (freq_step_pct) | at most 20 % | 3.13 | 5.71 | 6.00 |
 
-At ss the off pump sources leak about 1.2 uA at 125 C, so the loop settles
-with fb 84 ps early and the in-lock charge is dominated by the leak. Both
-misses are open rows in `signoff/pending`.
+The model rows hold at every corner and every N from 24 to 32. The model
+bench prints the worst over N (lock time, jitter), the lowest (phase
+margin), or the value with least margin to either limit (bandwidth,
+control voltage).
 
-The last table gives block figures that the loop rests on, printed by the
-loop bench at each corner in the same run.
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| lock_time (lock_us) | at most 2 us | 1.28 | 1.41 | 1.25 |
+| bandwidth (bw_mhz) | 7 to 13 MHz | 9.37 | 9.22 | 8.28 |
+| phase_margin (pm_deg) | at least 50 deg | 58.1 | 56.9 | 54.5 |
+| lock_control_voltage (vctrl_v) | 0.2 to 0.5 V | 0.323 | 0.311 | 0.279 |
+| jitter (jitter_ps, estimate) | at most 5 ps | 1.02 | 2.08 | 0.64 |
+
+The ss and ff model figures are from the sign-off run of revision 9f0359a.
+In that run the model bench stopped at tt on a race between two of its
+pump sweeps, which the next revision mends. The tt figures are from
+`signoff sim signoff/pll.toml model --corner tt` of that revision, whose
+ss and ff runs repeat the sign-off figures (Loop model, section 1.7).
+The jitter is an estimate from the ring's impulse sensitivity and device
+noise from `.noise`, with the BSIM-CMG flicker defaults, because ASAP7 has
+no flicker parameters of its own.
+
+The pump and mismatch figures, at TRIM_MIN (8) and TRIM_MAX (16), are given
+in the next table, from the same run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band chosen at vdd/2 for N = 28 | 21 | 7 | 53 |
-| lock voltage | 0.357 V | 0.329 V | 0.371 V |
-| Kvco at the lock voltage | 3.55 GHz/V | 3.70 GHz/V | 3.44 GHz/V |
-| calref vhi - vlo | 99.1 mV | 129.1 mV | 81.3 mV |
-| trim code | 11 | 8 | 14 |
-| Icp at the lock voltage | 72.8 uA | 58.6 uA | 93.0 uA |
-| divider delay, clock to fb at N = 28 | 85.6 ps | 118.3 ps | 63.7 ps |
+| mismatch_pct, pump, -40 C / 125 C | 0.075 / 0.316 | 0.066 / 0.329 | 0.091 / 0.347 |
+| leak_pct, pump, -40 C / 125 C | 0.0012 / 0.058 | 0.015 / 0.095 | 0.0001 / 0.031 |
+| mismatch_pct, 30 seeds | 11.61 | 17.19 (missed) | 12.38 |
 
-The reference spur, the random mismatch, every model row and every logic row
-are not measured yet, because their benches, the model and the logic are not
-built. `signoff/pending` lists each with its reason. The datasheet sections
-in `doc/` give the block figures with the run behind each.
-
+Random mismatch misses at ss because at vout = 0.5 V the off UP units
+conduct from the drain and the random offset of the UP return buffer sets
+their current (Charge pump, section 5.1). The reference spur bench and the
+logic's flow are not built. Every miss is a row of `signoff/pending`.
+The run-time datasheet gives the CPU time of each bench and of CI, which
+is over its budget of 150 CPU-minutes.
 
 ## 2. Commands
 
@@ -92,9 +123,16 @@ netlists and runs the loop bench through sign-off:
     make lock-tt
 
 The tests, which `.ci/run` calls, build every netlist, check the house netlist
-rules and run the measurement tests:
+rules and the device lists of the sheets, and run the measurement, model and
+bench tests:
 
     make test
+
+`make logic` runs the logic bench (pll_ctrl and the C bring-up code in
+cocotb on Icarus, closed around the model, and the Icarus reset test).
+`make model-params` writes the model's parameter sets for it from block
+runs at tt, ss and ff. `make device-lists` renews the sheets' reference
+device lists after a change of circuit.
 
 `make lock-full` runs the whole transistor loop from the phase step at the
 typical corner. It is not part of CI, and its record is in the closed-loop
@@ -103,7 +141,8 @@ datasheet section (Closed loop, section 1.5).
 ## 3. Tools
 
 The project needs ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 PDK
-(`$PDK_ROOT/asap7`), xschem, Python 3 with NumPy and pytest, and `signoff`,
+(`$PDK_ROOT/asap7`), xschem, Icarus Verilog, gcc, Python 3 with NumPy,
+pytest and cocotb, and `signoff`,
 the sign-off command installed on the machine. `signoff run signoff/pll.toml`
 judges the design against the locked limits. Only a last line of
 SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
@@ -116,8 +155,12 @@ failure is on the pending list, and is not a sign-off.
 | circuits/leaves | xschem leaf cells, one block a file |
 | circuits | hand-written SPICE levels (osc, divider, pll) and the wire load |
 | xschem | device symbols and the xschemrc |
-| benches | benches and the measurement code |
-| tests | measurement tests and their cases |
+| benches | benches, the ngspice runner, the measurement code and the netlist merge step |
+| model | the edge-by-edge loop model, calibration, linear loop and noise estimate |
+| rtl | pll_ctrl, one module a file |
+| fw | the C bring-up code |
+| tb | the cocotb logic bench and the Icarus reset test |
+| tests | tests, their cases, the sheets' device lists and the planted faults |
 | tools | netlist rules, device lists and plots |
 | signoff | sign-off configuration, locked limits and the pending list |
 | doc | datasheet sections, design review, design failures |
