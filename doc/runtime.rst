@@ -295,7 +295,10 @@ Revision      spec (wall)   faults (wall) CPU (min)     Note
 867574c       1583 s        847 s         171.4         the model bench stopped at every
                                                         corner on the divider's new deck
                                                         interface, and so did its fault
-9f0359a       CI2_SPEC      CI2_FAULTS    CI2_CPU       model bench mended
+9f0359a       1570 s        848 s         173.5         the model bench ran at ss and ff
+                                                        and stopped at tt on two pump
+                                                        sweeps racing on one deck, which
+                                                        the next revision mends
 ============  ============  ============  ============  ==================================
 
 The transient analysis time that ngspice reports in the logs of the first
