@@ -154,8 +154,8 @@ sources' leak, which at 125 C is 1 to 4 % of Icp (pump datasheet section).
 mended at the cause: the off sources now return about 0.15 V beyond their
 gate bias through tracking buffers, which brings the leak under 0.1 % of
 Icp (Charge pump, section 3.2). The settling deck at ss then settles to
--2.0 ps (settling deck of the loop bench at ss, read by its own
-settling_figures, with the mended pump at code 8).
+2.84 ps and the in-lock correction ratio reads 1.15 (loop bench in the
+sign-off run of ``.ci/run``, revision 9f0359a).
 
 1.7 Model and logic benches
 ===========================
