@@ -12,6 +12,9 @@ import argparse
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import netlist_rules                                   # noqa: E402
+
 NODE_COUNT = {"N": 4, "M": 4, "R": 2, "C": 2, "L": 2, "D": 2, "V": 2, "I": 2,
               "E": 4, "G": 4, "F": 2, "H": 2}
 SYMMETRIC = set("RCL")
@@ -25,18 +28,10 @@ class NetlistError(Exception):
 
 def logical_lines(text, source):
     """Join continuation lines and drop comments, keeping line numbers."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split(";")[0].split("$ ")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"{source}:{number}: continuation with nothing before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line.strip()))
-    return lines
+    try:
+        return netlist_rules.logical_lines(text)
+    except netlist_rules.RuleError as error:
+        raise NetlistError(f"{source}: {error}") from None
 
 
 def split_words(line):
