@@ -91,12 +91,17 @@ def trim_sources(code):
                      for bit in range(5))
 
 
+# A pump whose replica loop has turned positive latches, and its operating
+# point then needs more Newton iterations than the default 100 (DC) and 50
+# (sweep steps). The larger limits leave a converging deck's figures as
+# they are (pump datasheet, section on the planted faults).
+
 def fixture(header, netlist, title, trims):
     return f"""{title}
 .include {header}
 .include {netlist}
 .include {spicerun.WIRES}
-.options method=trap
+.options method=trap itl1=500 itl2=500
 
 * ---------------------------------------------------------------- sources
 vvdd vdd 0 {{vdd}}

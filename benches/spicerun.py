@@ -64,6 +64,29 @@ def spiceinit(folder, ascii_raw=False):
 
 
 # ---------------------------------------------------------------- run ---
+# Each run adds a line "deck cpu_seconds time_points" to cpu.txt in its
+# folder, so that a bench's CPU time can be summed by deck afterwards.
+
+CPU_FILE = "cpu.txt"
+
+
+def batch(command, folder, name):
+    """Run a command in folder. Returns stdout, stderr, exit code and CPU seconds.
+
+    The child is reaped with wait4, so its CPU time is its own even while
+    other threads of the bench run other children.
+    """
+    out, err = Path(folder) / f".{name}.out", Path(folder) / f".{name}.err"
+    with open(out, "w") as stdout, open(err, "w") as stderr:
+        child = subprocess.Popen(command, cwd=folder, stdout=stdout, stderr=stderr)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    texts = out.read_text(errors="replace"), err.read_text(errors="replace")
+    out.unlink()
+    err.unlink()
+    return *texts, child.returncode, usage.ru_utime + usage.ru_stime
+
+
 
 def run(deck, folder, name, analyses=None, raw=None, marks=()):
     """Run a deck in batch mode. Returns the log text, or raises on any fault.
@@ -77,12 +100,14 @@ def run(deck, folder, name, analyses=None, raw=None, marks=()):
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)
     stream = ["-r", raw] if raw else []
-    done = subprocess.run(["ngspice", "-b", *stream, path.name], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
+    stdout, stderr, code, seconds = batch(["ngspice", "-b", *stream, path.name], folder, name)
+    text = stdout + stderr
     log.write_text(text)
-    if done.returncode != 0:
-        raise SpiceError(f"{name}: ngspice exit {done.returncode}, see {log}")
-    fault = log_fault(done.stdout) or log_fault(done.stderr)
+    with open(folder / CPU_FILE, "a") as record:
+        record.write(f"{name} {seconds:.2f} {step_count(text)}\n")
+    if code != 0:
+        raise SpiceError(f"{name}: ngspice exit {code}, see {log}")
+    fault = log_fault(stdout) or log_fault(stderr)
     if fault:
         raise SpiceError(f"{name}: {fault}, see {log}")
     expected = analyses if analyses is not None else len(re.findall(r"(?im)^\s*\.(tran|op|dc|ac)\b", deck))
