@@ -33,7 +33,7 @@ RAMP            = 50e-12
 EDGE            = 5e-12
 SETTING_EDGE    = 30e-12
 SETTING_SOURCE  = 1e3
-MAX_STEP        = 2e-12
+MAX_STEP        = 4e-12
 
 
 class BenchError(Exception):

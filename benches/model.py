@@ -27,6 +27,7 @@ sys.path.insert(0, str(HERE))
 import divider                                        # noqa: E402
 import loop as loopbench                              # noqa: E402
 import measure                                        # noqa: E402
+import merge                                          # noqa: E402
 import osc                                            # noqa: E402
 import pump                                           # noqa: E402
 import spicerun                                       # noqa: E402
@@ -497,10 +498,14 @@ def measure_blocks(corner, header, netlist, folder, vdd, files, log=print):
     two ngspice processes run at once.
     """
     r, c1, c2 = filter_values(netlist, header)
+
+    # The ring decks run on merged devices, as in the loop and osc benches.
+    # The stage noise run keeps one stage as drawn, because it is cheap.
+    merged = merge.merged_netlist(netlist, folder)
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         side = {"calref": pool.submit(calref_run, header, netlist, vdd, folder / "calref"),
                 "pfd": pool.submit(pfd_reset_run, header, netlist, vdd, folder / "pfd")}
-        table, curve_bands, curves, coarse, bank_error = ring_table(header, netlist, vdd, folder / "ring", pool)
+        table, curve_bands, curves, coarse, bank_error = ring_table(header, merged, vdd, folder / "ring", pool)
         side["divider"] = pool.submit(divider_delay_run, files, vdd, folder / "divider")
         vmid, vlo, vhi, cal_resistance = side["calref"].result()
         reset = side["pfd"].result()
@@ -528,7 +533,7 @@ def measure_blocks(corner, header, netlist, folder, vdd, files, log=print):
         code_mid = int(np.median([code for _, code, _ in picks.values()]))
 
         frequency = draft.frequency(band28, vlock28)[0]
-        isf_job = pool.submit(isf_run, header, netlist, vdd, band28, vlock28, frequency, folder / "isf")
+        isf_job = pool.submit(isf_run, header, merged, vdd, band28, vlock28, frequency, folder / "isf")
         folder.joinpath("pump").mkdir(parents=True, exist_ok=True)
         spicerun.spiceinit(folder / "pump")
         sweeps = {code: pool.submit(pump_sweeps, folder / "pump", files, code) for code in codes}

@@ -31,6 +31,11 @@ FMAX_HZ = 8.0e9
 # 6-8 GHz. Ten skipped periods bring every point within 0.1 %.
 SKIP_RISES = 10
 MIN_PERIODS = 4
+# A 2 ps step gives every point within 0.05 % of a 1 ps step at half the
+# CPU time. The band edges take it, and the curves of the loop and model
+# benches keep 1 ps, because the in-lock run starts from their lock point.
+CURVE_STEP = 1e-12
+EDGE_STEP = 2e-12
 
 
 class BenchError(Exception):
@@ -39,7 +44,7 @@ class BenchError(Exception):
 
 # ------------------------------------------------------------------ deck ---
 
-def band_deck(header_text, netlist_text, band, volts, tstop, folder):
+def band_deck(header_text, netlist_text, band, volts, tstop, folder, max_step=CURVE_STEP):
     if not 0 <= band < BANDS:
         raise BenchError(f"band {band} out of range")
     bits = [(band >> k) & 1 for k in range(6)]
@@ -80,7 +85,7 @@ def band_deck(header_text, netlist_text, band, volts, tstop, folder):
         data = folder / f"osc_b{band}_{index}.txt"
         lines += [
             f"alter vctrl dc = {volt}",
-            f"tran 1p {tstop:.4g} 0 1p",
+            f"tran 1p {tstop:.4g} 0 {max_step:.4g}",
             "rusage tranpoints",
             "set wr_vecnames",
             f"wrdata {data} v(p1) v(clk_out) v(vdd) i(vring) i(vbuf)",
@@ -133,7 +138,7 @@ def default_tstop(band):
     return (1.9 + 0.107 * band) * 1e-9
 
 
-def measure_band(header_text, netlist_text, band, volts, folder, expected_hz=None):
+def measure_band(header_text, netlist_text, band, volts, folder, expected_hz=None, max_step=CURVE_STEP):
     """Frequency and powers of one band at each control voltage, in one ngspice run."""
     folder = pathlib.Path(folder)
     if not volts:
@@ -147,7 +152,7 @@ def measure_band(header_text, netlist_text, band, volts, folder, expected_hz=Non
     for attempt in range(2):
         for index in range(len(volts)):
             (folder / f"osc_b{band}_{index}.txt").unlink(missing_ok=True)
-        deck = band_deck(header_text, netlist_text, band, volts, tstop, folder)
+        deck = band_deck(header_text, netlist_text, band, volts, tstop, folder, max_step)
         try:
             spicerun.run(deck, folder, f"osc_b{band}", analyses=len(volts),
                          marks=[*(f"osc_point_done {index}" for index in range(len(volts))),
@@ -170,8 +175,9 @@ def measure_band(header_text, netlist_text, band, volts, folder, expected_hz=Non
 
 
 def tuning_curve(header_text: str, netlist_text: str, band: int, volts: list[float],
-                 folder: pathlib.Path, expected_hz: float | None = None) -> list[tuple[float, float]]:
-    points = measure_band(header_text, netlist_text, band, volts, folder, expected_hz)
+                 folder: pathlib.Path, expected_hz: float | None = None,
+                 max_step: float = CURVE_STEP) -> list[tuple[float, float]]:
+    points = measure_band(header_text, netlist_text, band, volts, folder, expected_hz, max_step)
     return [(point["vctrl"], point["frequency"]) for point in points]
 
 
@@ -187,7 +193,7 @@ def predict(coarse, band):
 def band_edges(header_text, netlist_text, folder, log=print):
     coarse = {}
     for band in (0, 21, 42, 63):
-        (_, frequency), = tuning_curve(header_text, netlist_text, band, [MID_V], folder)
+        (_, frequency), = tuning_curve(header_text, netlist_text, band, [MID_V], folder, max_step=EDGE_STEP)
         coarse[band] = frequency
         log(f"osc: coarse band {band:2d} at {MID_V} V: {frequency / 1e9:.3f} GHz")
 
@@ -197,7 +203,7 @@ def band_edges(header_text, netlist_text, folder, log=print):
     def measure(band):
         guess = 0.9 * predict(coarse, band)
         (_, low), (_, high) = tuning_curve(header_text, netlist_text, band,
-                                           [LOW_EDGE_V, HIGH_EDGE_V], folder, guess)
+                                           [LOW_EDGE_V, HIGH_EDGE_V], folder, guess, EDGE_STEP)
         edges[band] = (low, high)
         log(f"osc: band {band:2d}: {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
         return low, high

@@ -94,7 +94,7 @@ def trim_sources(code):
 # A pump whose replica loop has turned positive latches, and its operating
 # point then needs more Newton iterations than the default 100 (DC) and 50
 # (sweep steps). The larger limits leave a converging deck's figures as
-# they are (pump datasheet, section on the planted faults).
+# they are (pump datasheet, section 4.7).
 
 def fixture(header, netlist, title, trims):
     return f"""{title}

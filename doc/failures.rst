@@ -176,3 +176,13 @@ than the bench's exact 4 ns clock, and an fb edge fell just past it. The
 logic bench now runs the model without reference jitter, which matches its
 own clock.
 
+
+1.8 Planted faults
+==================
+
+**The swapped-amplifier fault crashed the pump deck at -40 C.** With the
+replica loop turned positive, vbp latches near ground, and the pump deck
+found no operating point at tt and ss, -40 C, so the fault caught nothing
+there. The deck now allows 500 Newton iterations for the operating point
+and for each sweep step, and the faulted deck reads 179 % mismatch at tt,
+-40 C. The clean figures are unchanged (Charge pump, section 4.7).

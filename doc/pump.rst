@@ -622,6 +622,25 @@ earlier run of the loop bench at ss (run P4) stopped in its free-running
 deck on a singular-matrix warning that gmin stepping recovers from. The
 runner now accepts such a warning when the analysis ends.
 
+4.7 Planted fault
+=================
+
+The planted fault of the replica amplifier's swapped inputs
+(``tests/faults/amp_swapped.patch``) turns the replica loop positive, so
+vbp latches near ground. The pump deck then needs more Newton iterations
+for its operating point than ngspice's defaults of 100 for the DC point
+and 50 for each sweep step, and at tt and ss, -40 C it found no operating
+point (sign-off run of revision 9f0359a). The deck now allows 500 of each.
+With the fault, the deck of tt, -40 C and code 8 then gives UP 684 uA and
+DN 37.5 uA at 0.2 V, a mismatch of 179 %, and the deck of ss, -40 C
+converges as well. Both were run by hand on the faulted netlists of that
+sign-off run.
+
+The limits change no converged figure. The twelve clean decks of that run
+(three corners, two temperatures, codes 8 and 16) were run again with the
+new limits. Every current agreed to within 0.3 nA, and the worst
+mismatch (0.3465 %) and the worst leak (0.0952 %) are unchanged.
+
 5. Attempts at the open limits
 ==============================
 
