@@ -24,9 +24,11 @@ def test_sums_by_bench_and_corner(tmp_path):
     write(tmp_path / "osc" / "tt_temp_125" / "cpu.txt", "osc_b0 30.0 0\n")
     write(tmp_path / "osc" / "ss_temp_125" / "cpu.txt", "osc_b0 12.0 0\n")
     write(tmp_path / "loop" / "tt" / "in_lock" / "cpu.txt", "in_lock 600.0 40000\n")
-    table, slowest = cputime.totals(tmp_path)
+    (tmp_path / "logic" / "run").mkdir(parents=True)
+    table, slowest, silent = cputime.totals(tmp_path)
     assert table == {("osc", "tt"): 120.0, ("osc", "ss"): 12.0, ("loop", "tt"): 600.0}
     assert slowest == (600.0, 40000, "loop/tt/in_lock/in_lock")
+    assert silent == ["logic"]
 
 
 @pytest.mark.parametrize("order", [("a 5.0 1\nb 9.0 2\n"), ("b 9.0 2\na 5.0 1\n")])
@@ -42,9 +44,14 @@ def test_garbled_record_fails(tmp_path, text):
         cputime.totals(tmp_path)
 
 
-def test_no_record_fails(tmp_path):
+def test_no_run_folder_fails(tmp_path):
     with pytest.raises(cputime.RecordError):
         cputime.totals(tmp_path)
+
+
+def test_a_bench_without_records_is_named(tmp_path):
+    (tmp_path / "logic" / "run").mkdir(parents=True)
+    assert cputime.totals(tmp_path) == ({}, (0.0, 0, ""), ["logic"])
 
 
 def test_runner_records_its_child_cpu_time(tmp_path):

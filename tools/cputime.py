@@ -6,7 +6,7 @@
 # A sign-off run keeps a bench's runs in build/signoff/NAME/spec/BENCH/RUN/,
 # where RUN is a corner with its temperature, such as tt_temp_-40.
 #
-#     python3 tools/cputime.py build/signoff/pll/spec
+#     python3 tools/cputime.py build/signoff/pll/spec build/signoff/pll/faults/*/run/spec
 import argparse
 import sys
 from collections import defaultdict
@@ -40,39 +40,55 @@ def corner_of(run):
 
 
 def totals(spec):
-    """CPU seconds by (bench, corner), and the slowest deck as (seconds, points, path)."""
+    """CPU seconds by (bench, corner), the slowest deck as (seconds, points, path),
+    and the benches with no ngspice record (the logic bench runs none)."""
     spec = Path(spec)
-    records = sorted(spec.glob("*/*/**/cpu.txt"))
-    if not records:
-        raise RecordError(f"no cpu.txt under {spec}")
-    table, slowest = defaultdict(float), (0.0, 0, "")
-    for path in records:
-        bench, run = path.relative_to(spec).parts[:2]
-        for deck, seconds, points in read_record(path):
-            table[bench, corner_of(run)] += seconds
-            if seconds > slowest[0]:
-                slowest = (seconds, points, f"{path.parent.relative_to(spec)}/{deck}")
-    return dict(table), slowest
+    runs = sorted(path for path in spec.glob("*/*") if path.is_dir())
+    if not runs:
+        raise RecordError(f"no bench run folders under {spec}")
+    table, slowest, silent = defaultdict(float), (0.0, 0, ""), set()
+    for run in runs:
+        bench = run.parent.name
+        records = sorted(run.glob("**/cpu.txt"))
+        if not records:
+            silent.add(bench)
+        for path in records:
+            for deck, seconds, points in read_record(path):
+                table[bench, corner_of(run.name)] += seconds
+                if seconds > slowest[0]:
+                    slowest = (seconds, points, f"{path.parent.relative_to(spec)}/{deck}")
+    silent -= {bench for bench, _ in table}
+    return dict(table), slowest, sorted(silent)
+
+
+def table_text(table, slowest, silent):
+    corners = sorted({corner for _, corner in table})
+    lines = [f"{'bench':10s}" + "".join(f"{c:>9s}" for c in corners) + f"{'all':>9s}   (CPU minutes)"]
+    for bench in sorted({bench for bench, _ in table}):
+        row = [table.get((bench, c), 0.0) / 60 for c in corners]
+        lines.append(f"{bench:10s}" + "".join(f"{v:9.1f}" for v in row) + f"{sum(row):9.1f}")
+    lines.append(f"{'all':10s}" + " " * 9 * len(corners) + f"{sum(table.values()) / 60:9.1f}")
+    seconds, points, deck = slowest
+    per_point = f", {seconds / points * 1e3:.1f} ms a point" if points else ""
+    if deck:
+        lines.append(f"slowest deck: {deck}, {seconds / 60:.1f} CPU-minutes, {points} time points{per_point}")
+    if silent:
+        lines.append(f"no ngspice record: {', '.join(silent)}")
+    return "\n".join(lines)
 
 
 def main():
     parser = argparse.ArgumentParser(description="ngspice CPU time of a sign-off run")
-    parser.add_argument("spec", type=Path, help="the run's spec folder, such as build/signoff/pll/spec")
+    parser.add_argument("spec", type=Path, nargs="+",
+                        help="spec folders of a run, such as build/signoff/pll/spec")
     options = parser.parse_args()
     try:
-        table, slowest = totals(options.spec)
+        tables = [(folder, *totals(folder)) for folder in options.spec]
     except (OSError, RecordError) as error:
         print(f"cputime: {error}", file=sys.stderr)
         sys.exit(1)
-    corners = sorted({corner for _, corner in table})
-    print(f"{'bench':10s}" + "".join(f"{c:>9s}" for c in corners) + f"{'all':>9s}   (CPU minutes)")
-    for bench in sorted({bench for bench, _ in table}):
-        row = [table.get((bench, c), 0.0) / 60 for c in corners]
-        print(f"{bench:10s}" + "".join(f"{v:9.1f}" for v in row) + f"{sum(row):9.1f}")
-    print(f"{'all':10s}" + " " * 9 * len(corners) + f"{sum(table.values()) / 60:9.1f}")
-    seconds, points, deck = slowest
-    per_point = f", {seconds / points * 1e3:.1f} ms a point" if points else ""
-    print(f"slowest deck: {deck}, {seconds / 60:.1f} CPU-minutes, {points} time points{per_point}")
+    for folder, table, slowest, silent in tables:
+        print(f"{folder}\n{table_text(table, slowest, silent)}\n")
 
 
 if __name__ == "__main__":
