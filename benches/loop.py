@@ -411,8 +411,9 @@ def pump_currents(folder, files, trim, vlock):
     folder.mkdir(parents=True, exist_ok=True)
     spicerun.spiceinit(folder)
     currents = []
+    sweeps = pump.run(folder, *files, trim)
     for state, sign in (("up", 1), ("dn", -1)):
-        rows = np.array(pump.run(folder, *files, trim, state))
+        rows = np.array(sweeps[state])
         currents.append(sign * float(np.interp(vlock, rows[:, 0], rows[:, 1])))
     if min(currents) <= 0:
         raise BenchError(f"no pump current at {vlock:.3f} V: {currents}")

@@ -265,8 +265,8 @@ def divider_delay_run(files, vdd, folder):
 # -------------------------------------------------------------------- pump ---
 
 def pump_sweeps(folder, files, code):
-    """UP and DN sweeps of one code, in turn, because both share the code's deck and files."""
-    return {state: pump.run(folder, *files, code, state) for state in ("up", "dn")}
+    """UP and DN sweeps of one code, from the code's one deck."""
+    return pump.run(folder, *files, code)
 
 
 PUMP_STATES = {

@@ -91,17 +91,12 @@ def trim_sources(code):
                      for bit in range(5))
 
 
-# A pump whose replica loop has turned positive latches, and its operating
-# point then needs more Newton iterations than the default 100 (DC) and 50
-# (sweep steps). The larger limits leave a converging deck's figures as
-# they are (pump datasheet, section 4.7).
-
 def fixture(header, netlist, title, trims):
     return f"""{title}
 .include {header}
 .include {netlist}
 .include {spicerun.WIRES}
-.options method=trap itl1=500 itl2=500
+.options method=trap
 
 * ---------------------------------------------------------------- sources
 vvdd vdd 0 {{vdd}}
@@ -133,7 +128,12 @@ def deck(header, netlist, code, folder):
                     trim_sources(code))
             + f"""
 * ---------------------------------------------------------------- analysis
+* A pump whose replica loop has turned positive latches, and gmin and source
+* stepping then find no operating point. The transient operating point that
+* follows them is cut to 1 ns in 10 ps steps, which settles the latch in a
+* minute where the default of 10 us in 100 ns steps ran four minutes and failed.
 .control
+optran 1 1 1 10p 1n 0
 {analyses}
 .endc
 .end
@@ -159,14 +159,15 @@ def sweep(folder, header, netlist, code):
     return result
 
 
-def run(folder, header, netlist, code, state):
-    """Rows of (vout, output current, vbn, vbp) for one state at one code.
+def run(folder, header, netlist, code, states=("up", "dn")):
+    """{state: rows of (vout, output current, vbn, vbp)} at one code, from one sweep.
 
-    The loop bench takes its Icp from here.
+    The loop and model benches take Icp from here.
     """
-    data = sweep(Path(folder).resolve(), header, netlist, code)[state]
-    return [list(row) for row in zip(data["vout"], data["i(vvout)"], data["v(vbn)"],
-                                     data["v(vbp)"])]
+    data = sweep(Path(folder).resolve(), header, netlist, code)
+    return {state: [list(row) for row in zip(data[state]["vout"], data[state]["i(vvout)"],
+                                             data[state]["v(vbn)"], data[state]["v(vbp)"])]
+            for state in states}
 
 
 # ------------------------------------------------------------------ main ---
