@@ -45,29 +45,34 @@ def _currents(values, name):
     return values
 
 
-def match_pct(up, dn):
-    """|Iup - Idn| in % of their mean at each point.
+def _driven(up, dn):
+    """UP and DN magnitudes, a side of the wrong sign counting as no current.
 
-    Both are magnitudes and must be positive, because a pump that does not
-    source or sink has no match to measure.
+    A pump whose replica loop has latched can drive one side backwards,
+    which must read as the worst match and not as no figure.
     """
     up, dn = _currents(up, "UP current"), _currents(dn, "DN current")
     if up.shape != dn.shape:
         raise MeasureError(f"UP has {up.size} points and DN {dn.size}")
-    if np.any(up <= 0) or np.any(dn <= 0):
-        raise MeasureError("a pump current is zero or has the wrong sign")
+    up, dn = np.clip(up, 0, None), np.clip(dn, 0, None)
+    if np.any(up + dn <= 0):
+        raise MeasureError("neither side of the pump drives a current")
+    return up, dn
+
+
+def match_pct(up, dn):
+    """|Iup - Idn| in % of their mean at each point, 200 % for a dead side."""
+    up, dn = _driven(up, dn)
     return np.abs(up - dn) / ((up + dn) / 2) * 100
 
 
 def leak_pct(off, up, dn):
     """Off-state output current in % of the mean of Iup and Idn."""
     off = _currents(off, "off-state current")
-    mean = (_currents(up, "UP current") + _currents(dn, "DN current")) / 2
-    if off.shape != mean.shape:
-        raise MeasureError(f"off state has {off.size} points and the pump {mean.size}")
-    if np.any(mean <= 0):
-        raise MeasureError("a pump current is zero or has the wrong sign")
-    return np.abs(off) / mean * 100
+    up, dn = _driven(up, dn)
+    if off.shape != up.shape:
+        raise MeasureError(f"off state has {off.size} points and the pump {up.size}")
+    return np.abs(off) / ((up + dn) / 2) * 100
 
 
 def worst(figures):
