@@ -181,8 +181,9 @@ own clock.
 ==================
 
 **The swapped-amplifier fault crashed the pump deck at -40 C.** With the
-replica loop turned positive, vbp latches near ground, and the pump deck
-found no operating point at tt and ss, -40 C, so the fault caught nothing
-there. The deck now allows 500 Newton iterations for the operating point
-and for each sweep step, and the faulted deck reads 179 % mismatch at tt,
--40 C. The clean figures are unchanged (Charge pump, section 4.7).
+replica loop turned positive the pump latches, and the pump deck found no
+operating point at tt and ss, -40 C, so the fault caught nothing there.
+The deck's transient operating point is now 1 ns in 10 ps steps, which
+settles the latch, and a side that drives backwards reads as no current,
+so the faulted pump reads 200 % at tt, -40 C. The clean figures are
+unchanged (Charge pump, section 4.7).

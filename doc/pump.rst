@@ -627,19 +627,21 @@ runner now accepts such a warning when the analysis ends.
 
 The planted fault of the replica amplifier's swapped inputs
 (``tests/faults/amp_swapped.patch``) turns the replica loop positive, so
-vbp latches near ground. The pump deck then needs more Newton iterations
-for its operating point than ngspice's defaults of 100 for the DC point
-and 50 for each sweep step, and at tt and ss, -40 C it found no operating
-point (sign-off run of revision 9f0359a). The deck now allows 500 of each.
-With the fault, the deck of tt, -40 C and code 8 then gives UP 684 uA and
-DN 37.5 uA at 0.2 V, a mismatch of 179 %, and the deck of ss, -40 C
-converges as well. Both were run by hand on the faulted netlists of that
-sign-off run.
+the loop latches. At tt and ss, -40 C gmin and source stepping then found
+no operating point for the pump deck, and ngspice's transient operating
+point (10 us in 100 ns steps) ran for about four CPU-minutes and failed,
+so the fault caught nothing there (sign-off run of revision 9f0359a). The
+pump deck now cuts the transient operating point to 1 ns in 10 ps steps.
+A deck whose operating point converges never reaches it, so the clean
+figures are unchanged: the tables of ``signoff sim signoff/pll.toml pump
+--corner tt`` at both temperatures repeat those of that sign-off run line
+for line.
 
-The limits change no converged figure. The twelve clean decks of that run
-(three corners, two temperatures, codes 8 and 16) were run again with the
-new limits. Every current agreed to within 0.3 nA, and the worst
-mismatch (0.3465 %) and the worst leak (0.0952 %) are unchanged.
+In the latched pump one side can drive backwards (UP read -0.01 uA at
+0.2 V, tt, -40 C, code 8). The match then counts that side as no current
+and reads 200 %, the worst that a pump can show, where it gave no figure
+before. With the fault, the pump bench at tt reads 200 % at -40 C and
+154 % at 125 C (``signoff sim`` on a copy with the patch applied).
 
 5. Attempts at the open limits
 ==============================

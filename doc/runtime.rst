@@ -317,3 +317,93 @@ The levers not yet taken are a shorter in-lock prelude (6 ns in place of
 the settings changed at a known phase of fb, and a loop bench that takes
 its band, curve, pump and divider figures from the model bench's block
 runs made within its own run, in place of its own separate runs.
+
+1.7 Second round of cuts
+========================
+
+The runner now keeps a record of every ngspice run beside its deck
+(``cpu.txt``: deck, CPU seconds of that process from ``wait4``, time
+points), and ``tools/cputime.py`` sums the records of a sign-off run by
+bench and corner. ``.ci/run`` prints that table for the run and for each
+planted fault. The changes below were made against the run before them,
+and each figure they touch is compared in the tables that follow.
+
+The model bench ran its ring decks (the tuning curves of five bands and
+the impulse-sensitivity run) on the drawn netlist. They now run merged,
+as in the loop and osc benches, and the stage noise run keeps one drawn
+stage. The bench also ran each trim code's pump deck twice, once for UP
+and once for DN, and so did the loop bench. Both now take UP and DN from
+one deck. The following table gives the model figures before (sign-off
+run of revision 9f0359a for ss and ff, ``signoff sim`` at tt) and after
+(``signoff sim signoff/pll.toml model --corner CORNER`` with the merged
+ring decks).
+
+==============  ===========  =====================  =====================  =====================
+Figure          Limit        tt before / after      ss before / after      ff before / after
+==============  ===========  =====================  =====================  =====================
+lock_us         at most 2    1.280 / 1.276          1.408 / 1.408          1.248 / 1.248
+bw_mhz          7 to 13      9.3664 / 9.3664        9.2204 / 9.2205        8.2831 / 8.2831
+pm_deg          at least 50  58.078 / 58.078        56.878 / 56.878        54.487 / 54.486
+jitter_ps       at most 5    1.0219 / 1.0219        2.0808 / 2.081         0.63767 / 0.63768
+vctrl_v         0.2 to 0.5   0.3231 / 0.3231        0.31096 / 0.31096      0.27880 / 0.27879
+==============  ===========  =====================  =====================  =====================
+
+The model bench took 7.5 CPU-minutes at tt before and 4.1 after, with the
+pump decks still run twice. The lock time at tt moved by 0.004 us, the
+resolution of the model's lock detector.
+
+The divider sweep runs at a maximum step of 4 ps in place of 2 ps. The
+counts are unchanged and the delay rises by 0.2 to 0.5 ps, as the next
+table gives (``signoff sim signoff/pll.toml divider --corner CORNER``).
+The delay has no limit of its own. The loop and model benches measure it
+with the same deck and carry it into the settling deck and the model, where
+0.5 ps of a 4 ns reference period moves no printed figure.
+
+==============  =============  =============  ==================  =============
+Corner          count_error    count_error    divider_delay_ps    CPU (min)
+                               _fast          2 ps / 4 ps         2 ps / 4 ps
+==============  =============  =============  ==================  =============
+tt              0              0              85.71 / 86.18       9.1 / 5.7
+ss              0              0              118.38 / 118.9      9.2 / 6.3
+ff              0              0              63.74 / 64.37       7.9 / 6.5
+==============  =============  =============  ==================  =============
+
+The osc bench's band edges run at a maximum step of 2 ps in place of 1 ps.
+The nine points of band 21 at tt (0.15 to 0.55 V) came out 0.034 to
+0.047 % lower than at 1 ps, within the 0.1 % that each point must hold.
+The loop and model benches keep 1 ps for their tuning curves, because the
+in-lock run starts at the lock voltage read from its curve. The following
+table gives the osc figures before (sign-off run of revision 9f0359a) and
+after (``signoff sim signoff/pll.toml osc --corner CORNER``).
+
+==============  ===================  ===================  ===================  =============
+Corner, temp    fmin_ghz             fmax_ghz             overlap_pct          CPU (min)
+==============  ===================  ===================  ===================  =============
+tt, -40 C       5.3150 / 5.3138      8.9115 / 8.9060      10.750 / 10.738      5.3 / 3.4
+tt, 125 C       5.3664 / 5.3650      9.0441 / 9.0373      9.758 / 9.744
+ss, -40 C       5.3251 / 5.3240      8.9103 / 8.9052      9.890 / 9.882        3.8 / 2.3
+ss, 125 C       5.3754 / 5.3741      8.9027 / 8.8963      8.433 / 8.424
+ff, -40 C       5.8442 / 5.8426      9.0170 / 9.0109      11.138 / 11.125      6.8 / 5.0
+ff, 125 C       5.3251 / 5.3237      8.9465 / 8.9396      10.622 / 10.607
+==============  ===================  ===================  ===================  =============
+
+The largest move, 0.0016 GHz of fmin at ff and -40 C, is a tenth of the
+0.0156 GHz that a tenth of its margin allows. The CPU time is that of both
+temperatures of a corner.
+
+Three more levers were tried and dropped:
+
+* A free-running prelude of 6 ns in the in-lock run. At ss the transistor
+  divider gives one fb edge in 6 ns, and the bench needs two to place the
+  reference (standalone run of the in-lock part at ss with the sign-off
+  netlist of revision 9f0359a).
+* One XSPICE oscillator at the fb frequency (f/N, with the divider's delay)
+  in place of the ring oscillator and divider of the settling deck. The
+  deck took 88,817 time points against 88,565, and the model agreement
+  moved from 1.79 to 9.30 % on the phase step and from 3.09 to 12.82 % on
+  the frequency step (standalone runs of the settling part at tt). The
+  oscillator samples its control once a cycle, so at 250 MHz it adds a
+  delay that the ring does not have.
+* A settling window of 500 ns in place of 600 ns. From the settling data of
+  the sign-off run at ss, freq_error_ppm would read 20.7 in place of 6.1,
+  more than a tenth of its margin.
