@@ -45,34 +45,37 @@ def _currents(values, name):
     return values
 
 
-def _driven(up, dn):
-    """UP and DN magnitudes, a side of the wrong sign counting as no current.
-
-    A pump whose replica loop has latched can drive one side backwards,
-    which must read as the worst match and not as no figure.
-    """
+def _pair(up, dn):
     up, dn = _currents(up, "UP current"), _currents(dn, "DN current")
     if up.shape != dn.shape:
         raise MeasureError(f"UP has {up.size} points and DN {dn.size}")
-    up, dn = np.clip(up, 0, None), np.clip(dn, 0, None)
-    if np.any(up + dn <= 0):
-        raise MeasureError("neither side of the pump drives a current")
     return up, dn
 
 
 def match_pct(up, dn):
-    """|Iup - Idn| in % of their mean at each point, 200 % for a dead side."""
-    up, dn = _driven(up, dn)
-    return np.abs(up - dn) / ((up + dn) / 2) * 100
+    """|Iup - Idn| in % of their mean at each point.
+
+    A side of the wrong sign counts as no current, so a dead or reversed
+    side, or a pump with neither side working, reads 200 %. A pump whose
+    replica loop has latched can drive backwards, and must read as the
+    worst match and not as no figure.
+    """
+    up, dn = (np.clip(side, 0, None) for side in _pair(up, dn))
+    total = up + dn
+    dead = total <= 0
+    return np.where(dead, 200.0, np.abs(up - dn) / np.where(dead, 1.0, total / 2) * 100)
 
 
 def leak_pct(off, up, dn):
-    """Off-state output current in % of the mean of Iup and Idn."""
+    """Off-state output current in % of the mean magnitude of Iup and Idn."""
     off = _currents(off, "off-state current")
-    up, dn = _driven(up, dn)
+    up, dn = _pair(up, dn)
     if off.shape != up.shape:
         raise MeasureError(f"off state has {off.size} points and the pump {up.size}")
-    return np.abs(off) / ((up + dn) / 2) * 100
+    mean = (np.abs(up) + np.abs(dn)) / 2
+    if np.any(mean <= 0):
+        raise MeasureError("the pump drives no current at all")
+    return np.abs(off) / mean * 100
 
 
 def worst(figures):

@@ -638,10 +638,14 @@ figures are unchanged: the tables of ``signoff sim signoff/pll.toml pump
 for line.
 
 In the latched pump one side can drive backwards (UP read -0.01 uA at
-0.2 V, tt, -40 C, code 8). The match then counts that side as no current
-and reads 200 %, the worst that a pump can show, where it gave no figure
-before. With the fault, the pump bench at tt reads 200 % at -40 C and
-154 % at 125 C (``signoff sim`` on a copy with the patch applied).
+0.2 V, tt, -40 C, code 8), and at ss, -40 C and code 16 both sides did at
+0.3 V. The match counts a side of the wrong sign as no current, so a dead
+or reversed side, or a pump with neither side working, reads 200 %, the
+worst that a pump can show, where it gave no figure before. The leak is
+taken against the mean magnitude of the UP and DN currents, which equals
+Icp wherever both sides drive the right way. With the fault, the pump
+bench reads 200 % at -40 C and 154 % at 125 C at tt, and 200 % and 147 % at
+ss (``signoff sim`` on a copy with the patch applied).
 
 5. Attempts at the open limits
 ==============================

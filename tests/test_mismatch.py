@@ -98,11 +98,10 @@ def test_figures_known_answer(tmp_path):
     assert result[(CODES[0], VOUTS[1])] == pytest.approx(0.0)
 
 
-def test_figures_reject_a_swapped_sign(tmp_path):
+def test_a_swapped_sign_reads_as_the_worst_match(tmp_path):
     up = {(code, vout): 100 * UA for code in CODES for vout in VOUTS}
     sweep_files(tmp_path, 4, up, {key: -value for key, value in up.items()})
-    with pytest.raises(MeasureError):
-        figures(tmp_path, 4)
+    assert set(figures(tmp_path, 4).values()) == {200.0}
 
 
 def test_figures_reject_a_short_garbled_or_missing_sweep(tmp_path):

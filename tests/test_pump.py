@@ -33,14 +33,13 @@ def test_match_is_relative_to_the_mean_not_to_one_side():
 
 
 @pytest.mark.parametrize("up, dn", [([0.0], [100 * UA]), ([-5 * UA], [100 * UA]),
-                                    ([100 * UA], [0.0]), ([100 * UA], [-5 * UA])])
+                                    ([100 * UA], [0.0]), ([100 * UA], [-5 * UA]),
+                                    ([-1 * UA], [-2 * UA]), ([0.0], [0.0])])
 def test_a_dead_or_reversed_side_reads_200_percent(up, dn):
     assert match_pct(up, dn)[0] == pytest.approx(200.0)
 
 
 @pytest.mark.parametrize("up, dn", [
-    ([0.0], [-100 * UA]),
-    ([-1 * UA], [0.0]),
     ([100 * UA, 100 * UA], [100 * UA]),
     ([np.nan], [100 * UA]),
     (["garbled"], [100 * UA]),
@@ -64,12 +63,13 @@ def test_leak_is_a_share_of_the_mean_current():
     assert leak_pct([0.1 * UA], [50 * UA], [150 * UA])[0] == pytest.approx(0.1)
 
 
-def test_leak_of_a_pump_with_one_side_reversed():
-    assert leak_pct([0.1 * UA], [-100 * UA], [100 * UA])[0] == pytest.approx(0.2)
+def test_leak_takes_the_magnitudes_of_a_reversed_pump():
+    assert leak_pct([0.1 * UA], [-100 * UA], [100 * UA])[0] == pytest.approx(0.1)
+    assert leak_pct([0.1 * UA], [-50 * UA], [-150 * UA])[0] == pytest.approx(0.1)
 
 
 @pytest.mark.parametrize("off, up, dn", [
-    ([0.1 * UA], [-100 * UA], [0.0]),
+    ([0.1 * UA], [0.0], [0.0]),
     ([0.1 * UA, 0.1 * UA], [100 * UA], [100 * UA]),
     ([np.inf], [100 * UA], [100 * UA]),
     (None, [100 * UA], [100 * UA]),
