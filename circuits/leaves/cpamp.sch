@@ -15,7 +15,7 @@ C {opin.sym} 900 0 0 0 {name=p5 lab=out}
 C {ipin.sym} -880 420 0 0 {name=p6 lab=ibias}
 
 T {-- NMOS input pair and its summing mirrors ---------} -600 -600 0 0 0.3 0.3 {}
-C {pfet.sym} -480 -420 2 0 {name=NLA[8..1] model=pmos_lvt l=60n nfin=2}
+C {pfet.sym} -480 -420 2 0 {name=NLA[32..1] model=pmos_lvt l=60n nfin=2}
 C {lab_pin.sym} -500 -450 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -500 -420 0 0 {name=l2 lab=vdd}
 N -460 -420 -440 -420 {lab=pa}
@@ -25,14 +25,15 @@ N -500 -370 -440 -370 {lab=pa}
 N -500 -370 -500 -300 {lab=pa}
 C {lab_pin.sym} -440 -420 0 1 {name=l3 lab=pa}
 T {diode, l=60n for gain,
-8 units: low offset} -700 -360 0 0 0.2 0.2 {}
-C {pfet.sym} -380 -420 2 1 {name=NLX[8..1] model=pmos_lvt l=60n nfin=2}
+32 units a mirror: the offset
+sets the UP error at ss, 0.5 V} -700 -360 0 0 0.2 0.2 {}
+C {pfet.sym} -380 -420 2 1 {name=NLX[32..1] model=pmos_lvt l=60n nfin=2}
 C {lab_pin.sym} -400 -420 0 0 {name=l4 lab=pa}
 C {lab_pin.sym} -360 -450 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} -360 -420 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} -360 -390 0 1 {name=l7 lab=ng}
 T {side A into the NMOS sum} -380 -480 0 0 0.2 0.2 {}
-C {pfet.sym} 180 -420 2 0 {name=NLG[8..1] model=pmos_lvt l=60n nfin=2}
+C {pfet.sym} 180 -420 2 0 {name=NLG[32..1] model=pmos_lvt l=60n nfin=2}
 C {lab_pin.sym} 160 -450 0 0 {name=l8 lab=vdd}
 C {lab_pin.sym} 160 -420 0 0 {name=l9 lab=vdd}
 N 200 -420 220 -420 {lab=pg}
@@ -42,18 +43,18 @@ N 160 -370 220 -370 {lab=pg}
 N 160 -370 160 -300 {lab=pg}
 C {lab_pin.sym} 220 -420 0 1 {name=l10 lab=pg}
 T {PMOS sum, side B} 120 -480 0 0 0.2 0.2 {}
-C {pfet.sym} 300 -420 2 1 {name=NLO[8..1] model=pmos_lvt l=60n nfin=2}
+C {pfet.sym} 300 -420 2 1 {name=NLO[32..1] model=pmos_lvt l=60n nfin=2}
 C {lab_pin.sym} 280 -420 0 0 {name=l11 lab=pg}
 C {lab_pin.sym} 320 -450 0 1 {name=l12 lab=vdd}
 C {lab_pin.sym} 320 -420 0 1 {name=l13 lab=vdd}
 N 320 -390 320 0 {lab=x}
 T {first stage source} 340 -400 0 0 0.2 0.2 {}
-C {nfet.sym} -480 -270 0 1 {name=NNA[4..1] model=nmos_slvt l=40n nfin=2}
+C {nfet.sym} -480 -270 0 1 {name=NNA[16..1] model=nmos_slvt l=40n nfin=2}
 C {lab_pin.sym} -460 -270 0 1 {name=l14 lab=inp}
 C {lab_pin.sym} -500 -270 0 0 {name=l15 lab=vss}
-T {4 units a side:
+T {16 units a side:
 offset averages} -700 -260 0 0 0.2 0.2 {}
-C {nfet.sym} 180 -270 0 0 {name=NNB[4..1] model=nmos_slvt l=40n nfin=2}
+C {nfet.sym} 180 -270 0 0 {name=NNB[16..1] model=nmos_slvt l=40n nfin=2}
 C {lab_pin.sym} 160 -270 0 0 {name=l16 lab=inn}
 C {lab_pin.sym} 200 -270 0 1 {name=l17 lab=vss}
 N 160 -300 200 -300 {lab=pg}
@@ -84,32 +85,33 @@ N -500 220 -160 220 {lab=tp}
 N -160 220 200 220 {lab=tp}
 N -500 220 -500 240 {lab=tp}
 N 200 220 200 240 {lab=tp}
-C {pfet.sym} -480 270 2 0 {name=NPA[4..1] model=pmos_slvt l=40n nfin=2}
+C {pfet.sym} -480 270 2 0 {name=NPA[16..1] model=pmos_slvt l=40n nfin=2}
 C {lab_pin.sym} -460 270 0 1 {name=l26 lab=inp}
 C {lab_pin.sym} -500 270 0 0 {name=l27 lab=vdd}
-C {pfet.sym} 180 270 2 1 {name=NPB[4..1] model=pmos_slvt l=40n nfin=2}
+C {pfet.sym} 180 270 2 1 {name=NPB[16..1] model=pmos_slvt l=40n nfin=2}
 C {lab_pin.sym} 160 270 0 0 {name=l28 lab=inn}
 C {lab_pin.sym} 200 270 0 1 {name=l29 lab=vdd}
-T {4 units a side} 220 250 0 0 0.2 0.2 {}
+T {16 units a side} 220 250 0 0 0.2 0.2 {}
 N -500 300 -500 350 {lab=na}
 N -500 350 -500 370 {lab=na}
 N 200 300 200 350 {lab=ng}
 N 200 350 200 370 {lab=ng}
-C {nfet.sym} -480 400 0 1 {name=NKA[8..1] model=nmos_lvt l=60n nfin=2}
+C {nfet.sym} -480 400 0 1 {name=NKA[32..1] model=nmos_lvt l=60n nfin=2}
 C {lab_pin.sym} -500 430 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} -500 400 0 0 {name=l31 lab=vss}
 N -460 400 -440 400 {lab=na}
 N -440 400 -440 350 {lab=na}
 N -500 350 -440 350 {lab=na}
 C {lab_pin.sym} -440 400 0 1 {name=l32 lab=na}
-T {diode, side A} -700 380 0 0 0.2 0.2 {}
-C {nfet.sym} -380 400 0 0 {name=NKX[8..1] model=nmos_lvt l=60n nfin=2}
+T {diode, side A,
+32 units a mirror} -700 380 0 0 0.2 0.2 {}
+C {nfet.sym} -380 400 0 0 {name=NKX[32..1] model=nmos_lvt l=60n nfin=2}
 C {lab_pin.sym} -400 400 0 0 {name=l33 lab=na}
 C {lab_pin.sym} -360 370 0 1 {name=l34 lab=pg}
 C {lab_pin.sym} -360 400 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} -360 430 0 1 {name=l36 lab=vss}
 T {side A into the PMOS sum} -380 450 0 0 0.2 0.2 {}
-C {nfet.sym} 220 400 0 1 {name=NKG[8..1] model=nmos_lvt l=60n nfin=2}
+C {nfet.sym} 220 400 0 1 {name=NKG[32..1] model=nmos_lvt l=60n nfin=2}
 C {lab_pin.sym} 200 430 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 200 400 0 0 {name=l38 lab=vss}
 N 240 400 260 400 {lab=ng}
@@ -117,7 +119,7 @@ N 260 400 260 350 {lab=ng}
 N 200 350 260 350 {lab=ng}
 C {lab_pin.sym} 260 400 0 1 {name=l39 lab=ng}
 T {NMOS sum, side B} 120 450 0 0 0.2 0.2 {}
-C {nfet.sym} 300 400 0 0 {name=NKO[8..1] model=nmos_lvt l=60n nfin=2}
+C {nfet.sym} 300 400 0 0 {name=NKO[32..1] model=nmos_lvt l=60n nfin=2}
 C {lab_pin.sym} 280 400 0 0 {name=l40 lab=ng}
 C {lab_pin.sym} 320 400 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 320 430 0 1 {name=l42 lab=vss}
