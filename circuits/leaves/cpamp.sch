@@ -138,15 +138,16 @@ C {lab_pin.sym} -660 210 0 0 {name=l49 lab=bp}
 C {lab_pin.sym} -620 180 0 1 {name=l50 lab=bp}
 
 T {-- output: UP unit diode, so vbp needs no headroom ---------} 420 -600 0 0 0.3 0.3 {}
-C {cap.sym} 420 60 0 0 {name=CC value=4p}
+C {cap.sym} 420 60 0 0 {name=CC value=8p}
 C {lab_pin.sym} 420 90 0 0 {name=l51 lab=vss}
 N 320 0 380 0 {lab=x}
 N 380 0 420 0 {lab=x}
 N 420 0 420 30 {lab=x}
 N 420 0 540 0 {lab=x}
 C {lab_pin.sym} 380 0 0 0 {name=l52 lab=x}
-T {dominant pole of
-the replica loop} 440 80 0 0 0.2 0.2 {}
+T {dominant pole of the replica
+loop, 8 pF: 40 deg of margin
+at ff, -40 C} 440 80 0 0 0.2 0.2 {}
 C {nfet.sym} 560 0 0 0 {name=NO[4..1] model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 580 30 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 580 0 0 1 {name=l54 lab=vss}
