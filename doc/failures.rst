@@ -79,8 +79,25 @@ after gmin and source stepping. The units are single long devices
 
 **Random mismatch 28 % at ff, -40 C, code 6 (6 seeds).** Units of
 l = 20n to 60n run in weak inversion at 0.4 uA, where gm/I is near 40 /V.
-The units are now l = 200n. With TRIM_MIN at 8 the mismatch bench reads
-12.4 % at ff. The ss corner still reads 17.2 % (open).
+The units are now l = 200n. With TRIM_MIN at 8 the mismatch bench read
+12.4 % at ff and 17.2 % at ss (next note).
+
+**Random mismatch 17.2 % at ss, 125 C, code 16 and 0.5 V.** The replica
+amplifier's offset moved vrep away from vout. At 0.5 V the UP units keep
+only about 0.16 V across them, so the same offset cost about four times
+the mismatch that it cost at 0.35 V. With offsets on one group at a time
+the amplifier gave 5.95 % rms at 0.5 V and the UP return buffer 3.04 %.
+The amplifier's pairs are now 16 units a side and its mirrors 32 units,
+and the bench reads 9.0 % at tt, 11.7 % at ss and 11.7 % at ff.
+
+**UP return buffer of eight input units a side leaked 0.121 % at ss,
+125 C.** At the same tail current ret_up sat 0.26 mV above vout at
+0.5 V against 0.16 mV, and the off UP units, on from their drain,
+passed the difference. The input groups stay at four units a side.
+
+**Replica loop margin of 20.6 degrees at ff, -40 C.** The larger
+amplifier's pairs and mirrors loaded vrep and the mirror nodes. CC is now
+8 pF, which gives at least 40 degrees at every corner.
 
 1.3 Phase detector and calibration reference
 ============================================

@@ -193,21 +193,33 @@ turn-off, and CMU and CMD (50 fF) compensate each buffer.
 Note that the off-state leak at vout = 0.5 V is set by the buffer accuracy.
 At ss and high codes vbp lies well below 0.5 V, so an off UP unit is on
 from its drain and passes a current that grows with every millivolt
-between ret_up and vout. This limits TRIM_MAX and, through the buffers'
-own random offsets, the random mismatch at ss (section 4.3).
+between ret_up and vout. This limits TRIM_MAX. The random offset of the
+UP buffer adds to the random mismatch at ss and 0.5 V in the same way,
+though less than the amplifier's offset does (section 4.3). Its input
+groups stay at four units a side. Eight units a side at the same tail
+current raised ret_up at ss, 125 C, code 8 and vout = 0.5 V from 0.16 to
+0.26 mV above vout, and the leak there from 0.095 to 0.121 % (run D8).
 
 3.3 Replica amplifier
 =====================
 
-The input stage has an NMOS and a PMOS pair of four units a side, each
+The input stage has an NMOS and a PMOS pair of 16 units a side, each
 with a 1.56 uA tail. Their currents are summed by mirrors into a single
-high-impedance node x, which the 4 pF capacitor CC makes the dominant
-pole. Each mirror is 8 units (l = 60n) to average its offset. x drives an
-NMOS that sinks current from a diode of 24 UP units, and that diode node
-is the output. The output therefore needs no headroom, follows the UP
-units over corners, and stays low in impedance for the charge that the UP
-source node returns at turn-off. CO (0.5 pF to vdd) holds vbp during
-switching.
+high-impedance node x, which the 8 pF capacitor CC makes the dominant
+pole. Each mirror is 32 units (l = 60n). x drives an NMOS that sinks
+current from a diode of 24 UP units, and that diode node is the output.
+The output therefore needs no headroom, follows the UP units over
+corners, and stays low in impedance for the charge that the UP source
+node returns at turn-off. CO (0.5 pF to vdd) holds vbp during switching.
+
+The amplifier's offset moves vrep away from vout, and the UP and DN
+currents then differ by the units' output conductance times the offset.
+At ss and vout = 0.5 V the UP units keep only about 0.16 V across them,
+so there the offset costs about four times the mismatch that it costs at
+0.35 V. The pairs and mirrors are therefore built from many units, each
+with its own threshold offset. The added gate load on vrep and on the
+mirror nodes lowered the replica loop's phase margin by up to 12 degrees
+at 4 pF. CC is therefore 8 pF (section 4.5).
 
 3.4 Bias
 ========
@@ -239,15 +251,16 @@ rises at either end (section 4.2).
      - Set by
    * - TRIM_MIN
      - 8
-     - leak 0.095 % at code 8, about 0.106 % at code 7
+     - leak 0.096 % at code 8, 0.106 % at code 7
    * - TRIM_MAX
      - 16
-     - leak 0.074 % at code 16, 0.129 % at code 18
+     - leak 0.075 % at code 16, 0.129 % at code 18
 
 Icp is 98.7 uA at tt, 25 C, code 16 and vout = 0.35 V (6.17 uA a code),
 so calibration's K is unchanged. Calibration of the model on the block
-runs of this pump picks codes 11 to 12 at tt, 9 at ss and 14 to 15 at ff
-over N = 24 to 32 (``make model-params``, Loop model, section 1.7.3 of the
+runs of this pump (made before the amplifier change of run P5, which
+left every Icp of section 4.1 within 0.1 uA) picks codes 11 to 12 at
+tt, 9 at ss and 14 to 15 at ff over N = 24 to 32 (``make model-params``, Loop model, section 1.7.3 of the
 datasheet), so every corner and N calibrates inside the range. The plan's
 estimate of code 7 at ss and N = 24 assumed a count difference that
 scales with 1/N. The measured dC holds within a few counts over N,
@@ -300,17 +313,18 @@ lengths are 20 nm unless given.
      - 1 pF, 1 pF, 50 fF, 50 fF
      - return charge, compensation
    * - Amplifier pairs
-     - 4 + 4 units a side, slvt l=40n nfin=2
-     - offset averaged over units
+     - 16 + 16 units a side, slvt l=40n nfin=2
+     - offset averaged, since it sets the UP error at ss and 0.5 V
    * - Amplifier mirrors
-     - 8 units each, lvt l=60n nfin=2
-     - gain at node x, offset averaged
+     - 32 units each, lvt l=60n nfin=2
+     - gain at node x, offset averaged as in the pairs
    * - Amplifier output
      - 4 x nmos_lvt nfin=4, 24 UP units
      - keeps x near 0.3 V at TRIM_MAX
    * - CBN, CC, CO
-     - 2 pF, 4 pF, 0.5 pF
-     - vbn hold, dominant pole, vbp hold
+     - 2 pF, 8 pF, 0.5 pF
+     - vbn hold, dominant pole with 40 degrees of replica loop margin
+       at ff and -40 C, vbp hold
    * - NMASTER
      - 48 DN units
      - Icp/2, so vbn is low in impedance
@@ -344,89 +358,89 @@ cp_mismatch takes the largest mismatch over 0.2 to 0.5 V in steps of
      - -40
      - 8
      - 37.5 / 39.4 / 40.7
-     - 0.08 / 0.04 / 0.03
+     - 0.08 / 0.05 / 0.04
      - 0.257
      - 0.412
    * - tt
      - -40
      - 16
      - 73.5 / 77.2 / 79.7
-     - 0.06 / 0.03 / 0.01
+     - 0.06 / 0.03 / 0.02
      - 0.291
      - 0.371
    * - tt
      - 125
      - 8
      - 65.6 / 69.3 / 71.5
-     - 0.28 / 0.14 / 0.31
+     - 0.27 / 0.14 / 0.32
      - 0.253
      - 0.420
    * - tt
      - 125
      - 16
-     - 124.7 / 133.2 / 137.4
-     - 0.32 / 0.12 / 0.19
+     - 124.7 / 133.1 / 137.4
+     - 0.29 / 0.12 / 0.19
      - 0.310
      - 0.342
    * - ss
      - -40
      - 8
      - 30.4 / 31.9 / 33.0
-     - 0.06 / 0.03 / 0.01
+     - 0.06 / 0.03 / 0.00
      - 0.265
      - 0.375
    * - ss
      - -40
      - 16
-     - 59.6 / 62.6 / 64.6
-     - 0.04 / 0.02 / 0.07
+     - 59.5 / 62.6 / 64.6
+     - 0.04 / 0.02 / 0.05
      - 0.298
      - 0.333
    * - ss
      - 125
      - 8
      - 52.8 / 55.8 / 57.5
-     - 0.26 / 0.14 / 0.33
+     - 0.24 / 0.13 / 0.35
      - 0.261
      - 0.382
    * - ss
      - 125
      - 16
      - 99.2 / 105.7 / 109.1
-     - 0.29 / 0.12 / 0.12
+     - 0.27 / 0.11 / 0.11
      - 0.317
      - 0.301
    * - ff
      - -40
      - 8
      - 48.4 / 50.8 / 52.6
-     - 0.09 / 0.05 / 0.05
+     - 0.10 / 0.06 / 0.06
      - 0.253
      - 0.446
    * - ff
      - -40
      - 16
      - 95.0 / 99.7 / 102.9
-     - 0.08 / 0.04 / 0.03
+     - 0.08 / 0.04 / 0.04
      - 0.286
      - 0.406
    * - ff
      - 125
      - 8
      - 84.5 / 89.4 / 92.2
-     - 0.31 / 0.15 / 0.24
+     - 0.29 / 0.15 / 0.25
      - 0.250
      - 0.455
    * - ff
      - 125
      - 16
      - 161.0 / 172.3 / 177.8
-     - 0.35 / 0.13 / 0.22
+     - 0.33 / 0.12 / 0.22
      - 0.308
      - 0.379
 
-The largest mismatch at any corner is 0.35 %, at ff, 125 C, code 16 and
-0.2 V. Icp rises by about 9 % from 0.2 to 0.5 V, because the units see
+The largest mismatch at any corner is 0.35 %, at ss, 125 C, code 8 and
+0.5 V. Icp rises by about 9 % from 0.2 to 0.5 V, because the units see
 their drain voltage.
 
 4.2 Off-state leak
@@ -452,71 +466,81 @@ costs the loop at most 4 ps of static phase error.
      - 8, 16
      - 0.0000, 0.0000
      - 0.0000, 0.0000
-     - 0.0000, 0.0012
+     - 0.0000, 0.0011
    * - tt
      - 125
      - 8, 16
      - 0.0052, 0.0159
-     - 0.0010, 0.0043
-     - 0.0580, 0.0274
+     - 0.0009, 0.0043
+     - 0.0581, 0.0273
    * - ss
      - -40
      - 8, 16
-     - 0.0000, 0.0001
+     - 0.0000, 0.0002
      - 0.0000, 0.0000
      - 0.0034, 0.0151
    * - ss
      - 125
      - 8, 16
-     - 0.0016, 0.0274
-     - 0.0031, 0.0119
-     - 0.0952, 0.0745
+     - 0.0019, 0.0275
+     - 0.0031, 0.0120
+     - 0.0957, 0.0748
    * - ff
      - -40
      - 8, 16
-     - 0.0000, 0.0001
+     - 0.0000, 0.0000
      - 0.0000, 0.0000
      - 0.0000, 0.0000
    * - ff
      - 125
      - 8, 16
-     - 0.0068, 0.0111
-     - 0.0006, 0.0011
-     - 0.0244, 0.0312
+     - 0.0068, 0.0109
+     - 0.0006, 0.0012
+     - 0.0241, 0.0313
 
-The worst leak is 0.095 % of Icp (55 nA at 57.5 uA), at ss, 125 C,
+The worst leak is 0.096 % of Icp (55 nA at 57.5 uA), at ss, 125 C,
 code 8 and vout = 0.5 V. It was 2.1 % in the first pump.
 
 4.3 Random mismatch
 ===================
 
 The mismatch bench draws delvtrand from a normal distribution of sigma
-15 mV for each of the 684 transistors of bias, cp and cpamp, with 30 fixed
+15 mV for each of the 924 transistors of bias, cp and cpamp, with 30 fixed
 seeds (numpy, one generator a seed, in netlist order), so every corner
 sees the same offsets. It measures the mismatch at TRIM_MIN and TRIM_MAX
 and vout 0.2, 0.35 and 0.5 V, and prints the worst of all (run P2). The
-row cp_mismatch_random has a limit of 15 %.
+row cp_mismatch_random has a limit of 15 %. The figures of this revision
+(run P5) are given below, beside those of the previous amplifier (run P2
+at a32fc8e).
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 22 50
+   :widths: 12 12 20 30 26
 
    * - Corner
      - Temp (C)
      - mismatch_pct (%)
      - Worst case
+     - Previous amplifier (%)
    * - tt
      - 25
+     - 9.04
+     - seed 1, code 8, 0.2 V
      - 11.61
-     - seed 5, code 16, 0.5 V
    * - ss
      - 125
+     - 11.69
+     - seed 18, code 16, 0.5 V
      - 17.19, not met
-     - seed 5, code 16, 0.5 V (7.43 % at 0.35 V)
    * - ff
      - -40
-     - 12.38
+     - 11.69
      - seed 1, code 8, 0.2 V
+     - 12.38
+
+Because cpamp comes last in the netlist, the larger amplifier draws new
+offsets for its own devices only, and the devices of bias and cp keep
+the offsets that they had in each seed.
 
 The bench solves each trim code and command state in its own ngspice
 process. That process first finds the operating point without offsets at
@@ -531,8 +555,9 @@ written on the device line.
 
 The per-seed values of this bench were compared with those of the
 previous bench, which wrote the offsets into the netlist and solved every
-seed from scratch. The comparison covers all 30 seeds, both codes and the
-three vout points, and is given below.
+seed from scratch. The comparison was made with the previous amplifier.
+It covers all 30 seeds, both codes and the three vout points, and is
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -555,20 +580,83 @@ three vout points, and is given below.
      - 12.38
      - 0.0016 (seed 22, code 16, 0.35 V)
 
-At ss the worst seeds lose their match at 0.5 V only. There vbp lies up
-to 0.24 V below vout, the off UP units conduct from their drain, and the
-random offset of the UP return buffer sets the current they pass
-(section 3.2). Up to 0.35 V the ss figure is 8.5 %.
+With the previous amplifier the worst seeds at ss lost their match at
+0.5 V only (17.19 %, against 8.46 % up to 0.35 V). A design run (D9) set
+the offsets on one group of devices at a time, at ss, 125 C and code 16
+with the same 30 seeds. The rms over the seeds of the signed mismatch is
+given below at vout 0.2, 0.35 and 0.5 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Offsets on
+     - Previous amplifier (%)
+     - This revision (%)
+   * - every device
+     - 3.74 / 2.80 / 7.52
+     - 3.24 / 2.45 / 4.26
+   * - cpamp
+     - 1.70 / 1.34 / 5.95
+     - 0.76 / 0.55 / 2.34
+   * - UP return buffer
+     - 0.00 / 0.31 / 3.04
+     - 0.00 / 0.31 / 3.04
+   * - NUP, NRUP, NDN and NRDN
+     - 2.47 / 2.44 / 2.22
+     - 2.47 / 2.44 / 2.22
+
+The amplifier set most of the error at 0.5 V, where its offset alone gave
+up to 15.4 % in one seed. Inside the previous amplifier, with the other
+draws of run D8, the input pairs gave 2.55 %, the mirrors of the NMOS
+pair 3.51 % and those of the PMOS pair 2.41 % rms at 0.5 V, and the
+output stage and the tails less than 0.2 % each. The UP return buffer
+adds error at 0.5 V only, where the off UP units conduct from their
+drain (section 3.2). With the larger amplifier the ss figure is 7.36 % up
+to 0.35 V and 11.69 % at 0.5 V. The worst seed at tt and ff now lies at
+code 8 and 0.2 V.
 
 4.4 Run time
 ============
 
 The CPU time (user and system) of each bench at each corner is given
-below, measured with time around signoff sim (run P2) on this machine
-while other jobs ran. The pump bench was timed at ss only, and its total at tt and ff
-uses that figure. The pump bench runs both temperatures of a corner, and
-the mismatch bench runs the corner's own temperature with two ngspice
-processes.
+below for the amplifier of 16 input units a side, as the runner's
+cpu.txt records it for each ngspice process (run P5). The pump bench
+runs both temperatures of a corner, and the mismatch bench runs the
+corner's own temperature with two ngspice processes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Corner
+     - pump (s)
+     - mismatch (s)
+     - Total (CPU-minutes)
+   * - tt
+     - 205
+     - 74
+     - 4.7
+   * - ss
+     - 218
+     - 80
+     - 5.0
+   * - ff
+     - 191
+     - 107
+     - 5.0
+
+The three corners take 14.6 CPU-minutes. With the previous amplifier
+(684 transistors against 924) the same decks at ss took 161 s (pump,
+design run of the bench's own decks) and 65 s (mismatch, cpu.txt of run
+P2 at a32fc8e). The pump bench runs the netlist as drawn. The same deck
+at ss, 125 C and code 16 on the netlist with parallel units merged took
+2.8 s against 32.8 s. Its mismatch agreed to 0.001 % and its leak to
+0.0003 % of Icp at every vout (design run, not a bench).
+
+The table below holds the earlier figures of the mismatch bench method,
+measured with time around signoff sim on the previous amplifier. The
+pump bench was timed at ss only.
 
 .. list-table::
    :header-rows: 1
@@ -602,25 +690,77 @@ alter slows down as the plots of finished sweeps pile up, so each plot is
 destroyed after its seed. One seed deck at tt took 22.9 s of CPU without
 this and 7.6 s with it.
 
-4.5 Figures not rerun
-=====================
+4.5 Replica loop
+================
 
-The replica loop gain, start-up and charge per pulse were measured on the
-first pump (48 units a group, no return buffers) and have not been rerun
-on this revision. The loop bench at ss (section 4.6) is the only transient
-run of this pump.
+The replica loop gain was found by AC analysis with a 1 V AC source in
+series between cpamp.out and cp.vbp, in the pump bench's deck with both
+commands low (run D10). The loop gain is the return voltage at cpamp.out
+over the voltage at cp.vbp, with its sign inverted, at 20 points a decade.
+The smallest phase margin at each corner, over codes 8 and 16 and vout
+0.2 and 0.5 V, is given below for the previous amplifier (4 input units
+a side, 8 a mirror, CC 4 pF), for the larger amplifier at CC 4 pF, and
+for this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 22 22 32
+
+   * - Corner
+     - Temp (C)
+     - Previous (deg)
+     - Larger, 4 pF (deg)
+     - This revision, 8 pF (deg)
+   * - tt
+     - -40
+     - 35.2
+     - 26.3
+     - 43.4 (unity 50 MHz)
+   * - tt
+     - 125
+     - 49.8
+     - 44.2
+     - 58.2
+   * - ss
+     - -40
+     - 38.4
+     - 31.0
+     - 47.0
+   * - ss
+     - 125
+     - 51.9
+     - 43.3
+     - 60.3
+   * - ff
+     - -40
+     - 32.4
+     - 20.6
+     - 40.1 (unity 89 MHz)
+   * - ff
+     - 125
+     - 49.6
+     - 43.1
+     - 57.8
+
+Every smallest margin lies at code 8. The DC loop gain is 42 to 72 dB.
+Start-up and the charge per pulse were measured on the first pump (48
+units a group, no return buffers) and have not been rerun on this
+revision. The loop bench at ss (section 4.6) is the only transient run
+of this pump, and it ran with the previous amplifier.
 
 4.6 Loop at ss
 ==============
 
-In the sign-off run of ``.ci/run`` (revision 9f0359a) the loop bench chose
-trim code 8 at ss, with Icp 55.6 uA at the lock voltage of 0.340 V. The
+In the sign-off run of ``.ci/run`` (revision 9f0359a, previous
+amplifier) the loop bench chose trim code 8 at ss, with Icp 55.6 uA at
+the lock voltage of 0.340 V. The
 settling deck settles to 2.84 ps (row lock, at most 10 ps) against
 -83.9 ps with the first pump, and the in-lock run on transistors reads a
 correction ratio of 1.15 (row lock_correction, 0.5 to 2) against 4.85. An
 earlier run of the loop bench at ss (run P4) stopped in its free-running
 deck on a singular-matrix warning that gmin stepping recovers from. The
-runner now accepts such a warning when the analysis ends.
+runner now accepts such a warning when the analysis ends. The loop bench
+has not been run with the amplifier of this revision.
 
 5. Attempts at the open limits
 ==============================
@@ -628,10 +768,14 @@ runner now accepts such a warning when the analysis ends.
 5.1 Random mismatch at ss
 =========================
 
-The row cp_mismatch_random (15 %) is met at tt and ff and missed at ss.
-The attempts are listed below. D1 to D7 are design runs made with decks
-written for this section (DC sweeps on netlists written for them, with
-delvtrand on the devices named, seeds 1 to 6). They are not benches.
+The row cp_mismatch_random (15 %) is met at tt, ss and ff since run P5.
+The attempts are listed below. D1 to D7, D9 and D10 are design runs made
+with decks written for this section (DC sweeps, or AC analysis for D10,
+on netlists written for them, with delvtrand on the devices named). They
+are not benches. D8 is
+the mismatch bench run on a sheet with the change named, which was not
+kept, and the pump bench's deck at ss, 125 C and code 8 on the same
+netlist.
 
 .. list-table::
    :header-rows: 1
@@ -657,26 +801,48 @@ delvtrand on the devices named, seeds 1 to 6). They are not benches.
    * - D5
      - 48 units of four series l = 20n devices
      - no operating point at ff, -40 C
-   * - P2
-     - 96 units, l = 200n, TRIM_MIN 8 (this revision)
+   * - P2 at a32fc8e
+     - 96 units, l = 200n, TRIM_MIN 8, amplifier of 4 input units a
+       side and 8 a mirror
      - 11.61 % tt, 17.19 % ss, 12.38 % ff, 30 seeds
    * - D6
      - as P2 with UP units at l = 120n and eight units in each buffer
        input group
      - the ss run stopped at seeds 4 and 7 on a singular-matrix warning,
        which the runner rejects. Not adopted
+   * - D8
+     - as P2 at a32fc8e with eight units in each input group of the UP
+       return buffer (NFBUP, NINUP, NINLEVELUP), tail unchanged
+     - 20.29 % at ss (seed 8, code 16, 0.5 V), 30 seeds, no
+       singular-matrix warning. Leak 0.1206 % at ss, 125 C, code 8,
+       0.5 V, against the row's 0.1 %. Not adopted
+   * - D9
+     - offsets on one group of devices at a time, ss, 125 C, code 16,
+       30 seeds
+     - the amplifier sets most of the error at 0.5 V (section 4.3)
+   * - D10
+     - AC loop gain of the replica loop, every corner
+     - 20.6 degrees of margin at ff, -40 C with the larger amplifier and
+       CC 4 pF, 40.1 degrees at 8 pF (section 4.5)
+   * - P5
+     - amplifier of 16 input units a side and 32 a mirror, CC 8 pF
+       (this revision)
+     - 9.04 % tt, 11.69 % ss, 11.69 % ff, 30 seeds. Met. Pump bench
+       leak 0.0957 % at ss, 125 C, code 8, 0.5 V
 
-The next step is to lower the random offset of the UP return buffer,
-whose error the drain-side UP current multiplies at ss and 0.5 V, or to
-raise vbp at ss with shorter UP units and check that ff stays within the
-row.
+The three attempts at ss made for this row are D6, D8 and P5. D8 followed
+the reading of section 4.3 of the previous revision, that the UP return
+buffer's offset set the error. D9 then showed that the amplifier's offset
+set most of it.
 
 5.2 Trim range
 ==============
 
 TRIM_MIN is 8, one code below the lowest code that calibration picks
-(9 at ss). The attempts at a wider range are listed below. D7 is a design run with the
-pump bench's sweep on a netlist written for it, at ss and 125 C.
+(9 at ss). The attempts at a wider range are listed below. D7 is a design
+run with the pump bench's sweep on a netlist written for it, at ss and
+125 C. The row of this revision was repeated on revision d0978e7 (codes
+7 and 18 by the same sweep, code 16 from run P5).
 
 .. list-table::
    :header-rows: 1
@@ -692,7 +858,7 @@ pump bench's sweep on a netlist written for it, at ss and 125 C.
      - 0.100
    * - 24 (this revision)
      - 0.106
-     - 0.074
+     - 0.075
      - 0.129
    * - 32
      - 0.103
@@ -726,3 +892,6 @@ Every figure comes from one of the runs below, all on schematic netlists.
    * - P4
      - loop bench, ``signoff sim signoff/pll.toml loop --corner ss``, after
        ``make all``
+   * - P5
+     - P1 and P2 on revision d0978e7, after the amplifier change, with the
+       runner's cpu.txt for the CPU time of each deck
