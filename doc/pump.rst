@@ -656,7 +656,9 @@ at ss, 125 C and code 16 on the netlist with parallel units merged took
 
 The table below holds the earlier figures of the mismatch bench method,
 measured with time around signoff sim on the previous amplifier. The
-pump bench was timed at ss only.
+pump bench was timed at ss only. Its 40 s there does not agree with the
+161 s that cpu.txt gives for the same decks at a32fc8e, and the cause
+has not been found.
 
 .. list-table::
    :header-rows: 1
