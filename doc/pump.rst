@@ -748,7 +748,7 @@ Every smallest margin lies at code 8. The DC loop gain is 42 to 72 dB.
 Start-up and the charge per pulse were measured on the first pump (48
 units a group, no return buffers) and have not been rerun on this
 revision. The loop bench at ss (section 4.6) is the only transient run
-of this pump, and it ran with the previous amplifier.
+of this pump.
 
 4.6 Loop at ss
 ==============
@@ -761,8 +761,14 @@ settling deck settles to 2.84 ps (row lock, at most 10 ps) against
 correction ratio of 1.15 (row lock_correction, 0.5 to 2) against 4.85. An
 earlier run of the loop bench at ss (run P4) stopped in its free-running
 deck on a singular-matrix warning that gmin stepping recovers from. The
-runner now accepts such a warning when the analysis ends. The loop bench
-has not been run with the amplifier of this revision.
+runner now accepts such a warning when the analysis ends.
+
+With the amplifier of this revision the loop bench at ss (run P6) again
+chose code 8 with Icp 55.6 uA at a lock voltage of 0.3399 V. The
+settling deck settles to 2.85 ps, and the in-lock run reads a correction
+ratio of 1.149, so every row of the loop bench is met at ss. The run
+took 23.1 CPU-minutes. The loop bench has not been run at tt or ff with
+this amplifier.
 
 5. Attempts at the open limits
 ==============================
@@ -897,3 +903,6 @@ Every figure comes from one of the runs below, all on schematic netlists.
    * - P5
      - P1 and P2 on revision d0978e7, after the amplifier change, with the
        runner's cpu.txt for the CPU time of each deck
+   * - P6
+     - loop bench, ``signoff sim signoff/pll.toml loop --corner ss``, on
+       revision f46af00 after ``make all``, user CPU time from time
