@@ -411,7 +411,7 @@ def pump_currents(folder, files, trim, vlock):
     folder.mkdir(parents=True, exist_ok=True)
     spicerun.spiceinit(folder)
     currents = []
-    sweeps = pump.run(folder, *files, trim)
+    sweeps = pump.run(folder, files[0], pump.merged_cells(files[1], folder), trim)
     for state, sign in (("up", 1), ("dn", -1)):
         rows = np.array(sweeps[state])
         currents.append(sign * float(np.interp(vlock, rows[:, 0], rows[:, 1])))

@@ -536,7 +536,8 @@ def measure_blocks(corner, header, netlist, folder, vdd, files, log=print):
         isf_job = pool.submit(isf_run, header, merged, vdd, band28, vlock28, frequency, folder / "isf")
         folder.joinpath("pump").mkdir(parents=True, exist_ok=True)
         spicerun.spiceinit(folder / "pump")
-        sweeps = {code: pool.submit(pump_sweeps, folder / "pump", files, code) for code in codes}
+        pump_files = (files[0], pump.merged_cells(files[1], folder / "pump"))
+        sweeps = {code: pool.submit(pump_sweeps, folder / "pump", pump_files, code) for code in codes}
         noise_job = pool.submit(pump_noise_run, header, netlist, vdd, code_mid, vlock, folder / "pump_noise")
         resistor_job = pool.submit(resistor_noise_run, header, netlist, vdd, vlock, r, c1, c2, folder / "lf_noise")
 

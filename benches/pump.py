@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import merge  # noqa: E402
 import spicerun  # noqa: E402
 from measure import MeasureError, read_wrdata  # noqa: E402
 
@@ -167,6 +168,19 @@ def sweep(folder, header, netlist, code):
     return result
 
 
+def merged_cells(netlist, folder):
+    """The cells file with parallel units merged into one device, kept in folder.
+
+    The systematic figures need no unit of its own, and the merged pump
+    decks run ten times faster. The mismatch bench keeps every unit.
+    """
+    try:
+        merge.merged_netlist(Path(netlist).read_text(), folder)
+    except (OSError, merge.MergeError) as error:
+        raise BenchError(f"cannot merge {netlist}: {error}") from None
+    return Path(folder) / "netlist.merged.spice"
+
+
 def run(folder, header, netlist, code, states=("up", "dn")):
     """{state: rows of (vout, output current, vbn, vbp)} at one code, from one sweep.
 
@@ -189,9 +203,9 @@ def environment(name):
 
 def main():
     header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    netlist = merged_cells(environment("SIGNOFF_NETLIST"), folder)
 
     mismatch, leak = {}, {}
     print("code  vout   up (uA)   dn (uA)  mismatch (%)  leak (%)  vbn (V)  vbp (V)")
