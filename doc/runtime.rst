@@ -65,8 +65,9 @@ stepping then found the operating point. The runner takes a singular
 matrix as a fault unless gmin or source stepping completes after it.
 
 A merged unit has no mismatch of its own, so a mismatch bench must run the
-drawn netlist. The pump bench does not merge. The divider bench does not
-either, because no two devices of the prescaler are parallel.
+drawn netlist. The pump decks merge since the changes of section 1.7. The
+divider bench does not merge, because no two devices of the prescaler are
+parallel.
 
 BSIM-CMG gives nfin = k and k devices of nfin = 1 within a few parts per
 million. The following table gives the differences found (tt, 0.70 V,
@@ -390,6 +391,29 @@ ff, 125 C       5.3251 / 5.3237      8.9465 / 8.9396      10.622 / 10.607
 The largest move, 0.0016 GHz of fmin at ff and -40 C, is a tenth of the
 0.0156 GHz that a tenth of its margin allows. The CPU time is that of both
 temperatures of a corner.
+
+The pump decks of the pump, loop and model benches now run merged units
+as well (``pump.merged_cells``), and the mismatch bench keeps every unit.
+The next table gives the pump bench's figures drawn and merged, each the
+worst over codes 8 and 16 and vout 0.2 to 0.5 V (``signoff sim
+signoff/pll.toml pump --corner CORNER`` on the revision with the resized
+replica amplifier, drawn before the change and merged after).
+
+==============  ===================  ===================  =============
+Corner, temp    mismatch_pct         leak_pct             CPU (min)
+                drawn / merged       drawn / merged       drawn / merged
+==============  ===================  ===================  =============
+tt, -40 C       0.078 / 0.078        0.0011 / 0.0013      3.2 / 0.1
+tt, 125 C       0.317 / 0.315        0.0581 / 0.0578
+ss, -40 C       0.060 / 0.059        0.0151 / 0.0150      3.6 / 0.1
+ss, 125 C       0.349 / 0.350        0.0957 / 0.0955
+ff, -40 C       0.096 / 0.096        0.0000 / 0.0001      2.6 / 0.1
+ff, 125 C       0.328 / 0.329        0.0313 / 0.0313
+==============  ===================  ===================  =============
+
+The largest move of the leak, 0.0003 % of Icp at tt and 125 C, is within a
+tenth of the row's least margin (0.0043 % at ss and 125 C, a tenth of
+which is 0.00043 %).
 
 Three more levers were tried and dropped:
 
