@@ -226,14 +226,15 @@ are from the schematic netlists of this revision.
      - high
      - Off sources return about 0.15 V beyond their gate bias through
        tracking followers and buffers.
-     - Pump bench leak_pct (own row cp_leak, at most 0.1 %): 0.095 % worst
-       at ss 125 C. Rows lock and lock_correction at ss in the loop bench.
+     - Pump bench leak_pct (own row cp_leak, at most 0.1 %): 0.0955 % worst
+       at ss 125 C (sign-off run of revision 2dd3f77). Rows lock and lock_correction at ss in the loop bench.
    * - 11
      - 30 seeds at tt and code 16 gave 22.9 % worst against 15 %.
      - high
-     - 96 long units a group (l = 200n), amplifier mirrors quadrupled.
-     - Mismatch bench: 11.61 % tt, 12.38 % ff, 17.19 % ss (missed at
-       0.5 V, open in the pending list).
+     - 96 long units a group (l = 200n). Replica amplifier input pairs
+       of 16 units a side and mirrors of 32 units, with CC of 8 pF.
+     - Mismatch bench: 9.04 % tt, 11.69 % ss, 11.69 % ff (sign-off run of
+       revision 2dd3f77).
    * - 12
      - Code 31 at ss put vbp 0.11 V below vout = 0.5 V (9.28 %).
      - high
@@ -252,13 +253,14 @@ are from the schematic netlists of this revision.
        grows as the code falls.
      - high
      - Leak budgeted at TRIM_MIN with the final unit count.
-     - Pump bench leak_pct at TRIM_MIN (0.095 % at ss 125 C, code 8).
+     - Pump bench leak_pct at TRIM_MIN (0.0955 % at ss 125 C, code 8).
    * - 15
      - Fixed seeds draw the same offsets at every corner, and gm/I is
        highest at ff, -40 C and low codes.
      - high
      - Units sized with long channels to lower gm/I at ff and TRIM_MIN.
-     - Mismatch bench at ff and TRIM_MIN (12.38 % worst).
+     - Mismatch bench at ff and TRIM_MIN (11.69 % worst, sign-off run of
+       revision 2dd3f77).
    * - 16
      - The in-lock run lasts ten cycles, but calibration waits 1 us
        before pfd_en rises, so the PFD would stay in reset.

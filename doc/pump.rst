@@ -19,9 +19,10 @@ is a beta multiplier whose current is multiplied by a 5-bit DAC into the
 master NMOS diode, so trim moves the master current and every pump unit
 stays active at every code.
 
-All figures below come from schematic netlists of this revision, simulated
-with ngspice and the ASAP7 BSIM-CMG models. Section 5 names the run behind
-each figure. No figure comes from an extracted layout.
+All figures below come from schematic netlists, simulated with ngspice
+and the ASAP7 BSIM-CMG models. Section 6 names the run behind each
+figure, and the text marks the figures that were measured with the
+previous replica amplifier. No figure comes from an extracted layout.
 
 1.1 Connection in the loop
 ==========================
@@ -537,6 +538,9 @@ at a32fc8e).
      - 11.69
      - seed 1, code 8, 0.2 V
      - 12.38
+
+The sign-off run of ``.ci/run`` on revision 2dd3f77 gives the same three
+figures.
 
 Because cpamp comes last in the netlist, the larger amplifier draws new
 offsets for its own devices only, and the devices of bias and cp keep

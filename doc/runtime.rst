@@ -300,6 +300,9 @@ Revision      spec (wall)   faults (wall) CPU (min)     Note
                                                         and stopped at tt on two pump
                                                         sweeps racing on one deck, which
                                                         the next revision mends
+2dd3f77       1749 s        269 s         139.6         every bench and fault ran, with
+                                                        the changes of section 1.7;
+                                                        SIGNOFF OPEN, 34.7 minutes wall
 ============  ============  ============  ============  ==================================
 
 The transient analysis time that ngspice reports in the logs of the first
@@ -311,13 +314,12 @@ CPU-minutes. The model bench takes 4 to 7.5 CPU-minutes a corner, and its
 planted fault (C1 a decade low) reruns it at every corner. The logic bench
 takes about 4.5 CPU-minutes and runs again under its planted fault.
 
-The whole of CI is over its budget of 150 CPU-minutes, so it is a row of
-the pending list. The largest shares are the loop bench and the divider.
-The levers not yet taken are a shorter in-lock prelude (6 ns in place of
-10, checked at tt alone), two fb periods a ratio in the divider sweep with
-the settings changed at a known phase of fb, and a loop bench that takes
-its band, curve, pump and divider figures from the model bench's block
-runs made within its own run, in place of its own separate runs.
+The first two runs were over the budget of 150 CPU-minutes, the largest
+shares being the loop bench and the divider. Of the levers then left, the
+shorter in-lock prelude was tried at ss and dropped (section 1.7), and the
+divider sweep with two fb periods a ratio and a loop bench that reuses the
+model bench's block runs were not tried. The run of revision 2dd3f77
+(section 1.8) is under the budget.
 
 1.7 Second round of cuts
 ========================
@@ -431,3 +433,35 @@ Three more levers were tried and dropped:
 * A settling window of 500 ns in place of 600 ns. From the settling data of
   the sign-off run at ss, freq_error_ppm would read 20.7 in place of 6.1,
   more than a tenth of its margin.
+
+1.8 CI of revision 2dd3f77
+==========================
+
+``.ci/run`` on a clean clone of revision 2dd3f77 (empty HOME, 8 cores,
+``signoff run -j 4``) ended SIGNOFF OPEN and printed a CPU time of 139.6
+minutes, children included, under the budget of 150. Every planted fault
+was caught. The table below gives the ngspice CPU time of each bench at
+each corner, from the runner's records as ``tools/cputime.py`` sums them
+in that run. A corner of the osc and pump benches holds both temperatures.
+
+==========  ========  ========  ========  ========
+Bench       tt (min)  ss (min)  ff (min)  All
+==========  ========  ========  ========  ========
+loop        27.5      23.0      31.2      81.7
+divider     6.6       6.3       6.4       19.3
+osc         3.2       2.2       4.5       9.9
+model       2.2       2.0       2.3       6.4
+mismatch    0.9       0.9       1.1       2.9
+pump        0.1       0.1       0.1       0.2
+==========  ========  ========  ========  ========
+
+The planted faults took 0.3 CPU-minutes (amp_swapped, pump bench at every
+corner), 6.5 (c1_low, model bench at every corner) and the logic bench's
+own time (search_reversed). The logic bench runs no ngspice, and its time
+and the rest of the 139.6 minutes (about 19) go to the logic bench and its
+fault, Python, xschem, the tests and the installs.
+
+The slowest run is the in-lock run of the loop bench at ff, 16.5
+CPU-minutes for 63,360 time points (15.7 ms a point). At tt it took 15.3
+CPU-minutes for 56,163 points. The loop bench is 59 % of the ngspice time,
+and its in-lock runs alone about 45 minutes.

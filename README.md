@@ -31,36 +31,37 @@ Rows that are not met, and every part of the specification that is not
 built, are listed in `signoff/pending`, which `.ci/run` prints.
 
 "Sign-off" below is the run `signoff run signoff/pll.toml` made by
-`.ci/run` on a clean clone of revision 9f0359a, whose figures outside the
-model bench repeat those of the run before it (867574c). The transistor figures come
-from the schematic netlists (xschem leaves with wire loads). The model
-figures come from the edge-by-edge model, whose parameters the model bench
-measures on the same schematic netlists at the same corner. The first
-table gives the worst figure of each locked row.
+`.ci/run` on a clean clone of revision 2dd3f77, which ended SIGNOFF OPEN
+with every failure on the pending list and every planted fault caught.
+The transistor figures come from the schematic netlists (xschem leaves
+with wire loads). The model figures come from the edge-by-edge model,
+whose parameters the model bench measures on the same schematic netlists
+at the same corner. The first table gives the worst figure of each locked
+row.
 
 | Row | Figure | Limit | Worst | Corner | Bench, source |
 |---|---|---|---|---|---|
 | osc_low_edge | fmin_ghz | at most 6.0 GHz | 5.84 GHz | ff -40 C | osc, schematic |
 | osc_high_edge | fmax_ghz | at least 8.0 GHz | 8.90 GHz | ss 125 C | osc, schematic |
-| osc_band_overlap | overlap_pct | at least 3 % | 8.43 % | ss 125 C | osc, schematic |
-| cp_mismatch | mismatch_pct | at most 5 % | 0.347 % | ff 125 C | pump, schematic |
-| cp_mismatch_random | mismatch_pct | at most 15 % | 17.19 % (missed) | ss | mismatch, schematic |
+| osc_band_overlap | overlap_pct | at least 3 % | 8.42 % | ss 125 C | osc, schematic |
+| cp_mismatch | mismatch_pct | at most 5 % | 0.350 % | ss 125 C | pump, schematic |
+| cp_mismatch_random | mismatch_pct | at most 15 % | 11.69 % | ss, ff | mismatch, schematic |
 | ref_spur | spur_dbc | at most -35 dBc | not measured | | pump (spur run not built) |
-| lock | settled_ps | at most 10 ps | 2.84 ps | ss | loop settling deck, schematic |
-| lock_frequency | freq_error_ppm | at most 100 ppm | 6.13 ppm | ss | loop settling deck, schematic |
+| lock | settled_ps | at most 10 ps | 2.85 ps | ss | loop settling deck, schematic |
+| lock_frequency | freq_error_ppm | at most 100 ppm | 6.23 ppm | ss | loop settling deck, schematic |
 | lock_count | count_error | 0 | 0 | every corner | loop in-lock run, transistors |
 | lock_correction | correction_ratio | 0.5 to 2 | 0.87 | ff | loop in-lock run, transistors |
 | power | power_mw | at most 12 mW | 0.99 mW | tt | loop in-lock run, transistors |
-| model_phase_step | phase_step_pct | at most 20 % | 3.22 % | ff | loop, model against settling deck |
-| model_frequency_step | freq_step_pct | at most 20 % | 6.00 % | ff | loop, model against settling deck |
+| model_phase_step | phase_step_pct | at most 20 % | 3.14 % | ff | loop, model against settling deck |
+| model_frequency_step | freq_step_pct | at most 20 % | 5.98 % | ff | loop, model against settling deck |
 | lock_time | lock_us | at most 2 us | 1.41 us | ss | model |
 | bandwidth | bw_mhz | 7 to 13 MHz | 8.28 MHz | ff | model |
 | phase_margin | pm_deg | at least 50 deg | 54.5 deg | ff | model |
 | lock_control_voltage | vctrl_v | 0.2 to 0.5 V | 0.279 V | ff | model |
-| jitter | jitter_ps | at most 5 ps | 2.08 ps | ss | model (estimate) |
+| jitter | jitter_ps | at most 5 ps | 2.09 ps | ss | model (estimate) |
 | logic_bench | failures | 0 | 0 of 410 checks | | logic, model parameter sets |
 | logic_slack_slow, logic_slack_fast, logic_route | | | not measured | | flow not built |
-| cp_leak (own row) | leak_pct | at most 0.1 % | 0.095 % | ss 125 C | pump, schematic |
+| cp_leak (own row) | leak_pct | at most 0.1 % | 0.0955 % | ss 125 C | pump, schematic |
 | divider_count (own row) | count_error | 0 | 0 | every corner | divider, schematic |
 | divider_count_fast (own row) | count_error_fast | 0 | 0 | every corner | divider, schematic |
 
@@ -69,18 +70,18 @@ figure from the same sign-off run of the loop bench.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock (settled_ps) | at most 10 ps | 1.15 | 2.84 | 1.14 |
-| lock_frequency (freq_error_ppm) | at most 100 ppm | 0.55 | 6.13 | 0.02 |
+| lock (settled_ps) | at most 10 ps | 1.15 | 2.85 | 1.14 |
+| lock_frequency (freq_error_ppm) | at most 100 ppm | 0.64 | 6.23 | 0.03 |
 | lock_count (count_error) | 0 | 0 | 0 | 0 |
 | lock_correction (correction_ratio) | 0.5 to 2 | 0.93 | 1.15 | 0.87 |
 | power_mw (tt row only) | at most 12 mW | 0.99 | 0.68 | 1.54 |
-| model_phase_step (phase_step_pct) | at most 20 % | 1.76 | 2.10 | 3.22 |
-| model_frequency_step (freq_step_pct) | at most 20 % | 3.13 | 5.71 | 6.00 |
+| model_phase_step (phase_step_pct) | at most 20 % | 1.88 | 2.02 | 3.14 |
+| model_frequency_step (freq_step_pct) | at most 20 % | 3.10 | 5.70 | 5.98 |
 
 The model rows hold at every corner and every N from 24 to 32. The model
 bench prints the worst over N (lock time, jitter), the lowest (phase
 margin), or the value with least margin to either limit (bandwidth,
-control voltage).
+control voltage). The figures are from the same run.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -88,13 +89,8 @@ control voltage).
 | bandwidth (bw_mhz) | 7 to 13 MHz | 9.37 | 9.22 | 8.28 |
 | phase_margin (pm_deg) | at least 50 deg | 58.1 | 56.9 | 54.5 |
 | lock_control_voltage (vctrl_v) | 0.2 to 0.5 V | 0.323 | 0.311 | 0.279 |
-| jitter (jitter_ps, estimate) | at most 5 ps | 1.02 | 2.08 | 0.64 |
+| jitter (jitter_ps, estimate) | at most 5 ps | 1.03 | 2.09 | 0.64 |
 
-The ss and ff model figures are from the sign-off run of revision 9f0359a.
-In that run the model bench stopped at tt on a race between two of its
-pump sweeps, which the next revision mends. The tt figures are from
-`signoff sim signoff/pll.toml model --corner tt` of that revision, whose
-ss and ff runs repeat the sign-off figures (Loop model, section 1.7).
 The jitter is an estimate from the ring's impulse sensitivity and device
 noise from `.noise`, with the BSIM-CMG flicker defaults, because ASAP7 has
 no flicker parameters of its own.
@@ -104,16 +100,16 @@ in the next table, from the same run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| mismatch_pct, pump, -40 C / 125 C | 0.075 / 0.316 | 0.066 / 0.329 | 0.091 / 0.347 |
-| leak_pct, pump, -40 C / 125 C | 0.0012 / 0.058 | 0.015 / 0.095 | 0.0001 / 0.031 |
-| mismatch_pct, 30 seeds | 11.61 | 17.19 (missed) | 12.38 |
+| mismatch_pct, pump, -40 C / 125 C | 0.078 / 0.315 | 0.059 / 0.350 | 0.096 / 0.329 |
+| leak_pct, pump, -40 C / 125 C | 0.0013 / 0.0578 | 0.0150 / 0.0955 | 0.0001 / 0.0313 |
+| mismatch_pct, 30 seeds | 9.04 | 11.69 | 11.69 |
 
-Random mismatch misses at ss because at vout = 0.5 V the off UP units
-conduct from the drain and the random offset of the UP return buffer sets
-their current (Charge pump, section 5.1). The reference spur bench and the
-logic's flow are not built. Every miss is a row of `signoff/pending`.
-The run-time datasheet gives the CPU time of each bench and of CI, which
-is over its budget of 150 CPU-minutes.
+The replica amplifier's input pairs of 16 units a side and mirrors of 32
+units hold the random mismatch within 15 % at every corner (Charge pump,
+section 5.1). The reference spur bench and the logic's flow are not
+built, and each is a row of `signoff/pending`. `.ci/run` used 139.6
+CPU-minutes in that run, under its budget of 150, and the run-time
+datasheet gives the CPU time of each bench at each corner.
 
 ## 2. Commands
 
