@@ -139,8 +139,8 @@ def deck(header, netlist, code, folder):
 * ---------------------------------------------------------------- analysis
 * A pump whose replica loop has turned positive latches, and gmin and source
 * stepping then find no operating point. The transient operating point that
-* follows them is cut to 1 ns in 10 ps steps, which settles the latch in a
-* minute where the default of 10 us in 100 ns steps ran four minutes and failed.
+* follows them is cut to 1 ns in 10 ps steps, which settles the latch, where
+* the default of 10 us in 100 ns steps ran four CPU-minutes and failed.
 .control
 optran 1 1 1 10p 1n 0
 {analyses}
@@ -172,7 +172,7 @@ def merged_cells(netlist, folder):
     """The cells file with parallel units merged into one device, kept in folder.
 
     The systematic figures need no unit of its own, and the merged pump
-    decks run ten times faster. The mismatch bench keeps every unit.
+    decks run about thirty times faster. The mismatch bench keeps every unit.
     """
     try:
         merge.merged_netlist(Path(netlist).read_text(), folder)
