@@ -5,12 +5,12 @@
 PYTHON  ?= python3
 XSCHEM  ?= xschem
 LEAVES  := $(basename $(notdir $(wildcard circuits/leaves/*.sch)))
-LEVELS  := $(filter-out circuits/wires.spice,$(wildcard circuits/*.spice))
+LEVELS  := $(filter-out circuits/wires.spice circuits/wires_double.spice,$(wildcard circuits/*.spice))
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
 
 PDK_ROOT ?= $(error PDK_ROOT is not set)
 
-.PHONY: all netlists lint device-lists test lock-tt lock-full model-params plots clean fw reset-test logic
+.PHONY: all netlists lint device-lists test lock-tt lock-full model-params plots clean fw reset-test logic wires-double
 
 all: build/.spiceinit netlists lint
 
@@ -56,6 +56,16 @@ lock-tt: all
 
 lock-full: all
 	$(PYTHON) benches/loop.py --full --corner tt --out build/lock_full
+
+# --------------------------------------------------------------- wires ---
+# Every row at every corner with the wire loads doubled. The report is kept
+# in build/wires_double, and doc/wires.rst records it beside the sign-off
+# run at 0.15 fF. A row that fails here is a finding, so the verdict is
+# printed and kept but the copy is made either way.
+
+wires-double: all
+	signoff run -j 4 --only spec -D wire_load=wires_double signoff/pll.toml; \
+	status=$$?; rm -rf build/wires_double; cp -r build/signoff/pll build/wires_double; exit $$status
 
 # --------------------------------------------------------------- model ---
 # The model's parameter sets for the logic bench, from block runs at each

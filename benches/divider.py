@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure                                        # noqa: E402
 import spicerun                                       # noqa: E402
-from spicerun import ROOT, WIRES, SpiceError          # noqa: E402
+from spicerun import ROOT, SpiceError                 # noqa: E402
 
 DIVIDER = ROOT / "circuits" / "divider.spice"
 
@@ -139,7 +139,6 @@ def sweep_deck(name, header, netlist, segments):
     return f"""Divider count, every N in one run
 .include "{header}"
 .include "{netlist}"
-.include "{WIRES}"
 .include "{DIVIDER}"
 .options method=trap
 

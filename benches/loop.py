@@ -137,7 +137,6 @@ def deck_head(title, header, netlist, vdd):
     return "\n".join([
         f"* {title}",
         header,
-        f".include {WIRES}",
         netlist,
         f".param vdd={vdd}",
         # BSIM-CMG adds no gmin and its charges are far below the default
@@ -613,7 +612,8 @@ def standalone_inputs(corner, folder):
     """Header and netlist for a run outside sign-off, from the kit and build/netlist."""
     models, vdd, temp, scale = CORNERS[corner]
     header = "\n".join([f".include {spicerun.model_card(models)}", f".temp {temp}",
-                        f".param vdd={vdd}", f".param rscale={scale}", f".param cscale={scale}"])
+                        f".param vdd={vdd}", f".param rscale={scale}", f".param cscale={scale}",
+                        f".include {WIRES}"])
     cells = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in LEAVES]
     absent = [str(path) for path in cells if not path.is_file()]
     if absent:

@@ -31,7 +31,7 @@ import merge                                          # noqa: E402
 import osc                                            # noqa: E402
 import pump                                           # noqa: E402
 import spicerun                                       # noqa: E402
-from spicerun import ROOT, WIRES, SpiceError          # noqa: E402
+from spicerun import ROOT, SpiceError                 # noqa: E402
 
 K_RESET     = 1170
 RATIOS      = range(24, 33)
@@ -181,7 +181,7 @@ def ring_table(header, netlist, vdd, folder, pool):
 def deck_head(title, header, netlist, vdd):
     # rshunt gives the floating stack nodes of the calref and bias copies a
     # path, without which the ff operating point failed to converge.
-    return "\n".join([f"* {title}", header, f".include {WIRES}", netlist, f".param vdd={vdd}",
+    return "\n".join([f"* {title}", header, netlist, f".param vdd={vdd}",
                       ".options method=trap rshunt=1e10"])
 
 

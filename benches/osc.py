@@ -18,7 +18,6 @@ import spicerun                                       # noqa: E402
 from spicerun import ROOT, SpiceError                 # noqa: E402
 
 OSC_DECK = ROOT / "circuits" / "osc.spice"
-WIRES_DECK = ROOT / "circuits" / "wires.spice"
 
 BANDS = 64
 LOW_EDGE_V = 0.2
@@ -51,7 +50,6 @@ def band_deck(header_text, netlist_text, band, volts, tstop, folder, max_step=CU
     lines = [
         f"* osc tuning curve, band {band}",
         header_text,
-        f".include {WIRES_DECK}",
         netlist_text,
         f".include {OSC_DECK}",
         "",

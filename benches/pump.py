@@ -104,7 +104,6 @@ def fixture(header, netlist, title, trims):
     return f"""{title}
 .include {header}
 .include {netlist}
-.include {spicerun.WIRES}
 .options method=trap
 
 * ---------------------------------------------------------------- sources
