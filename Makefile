@@ -10,7 +10,7 @@ NETLIST := $(LEAVES:%=build/netlist/%.spice)
 
 PDK_ROOT ?= $(error PDK_ROOT is not set)
 
-.PHONY: all netlists lint device-lists test lock-tt lock-full model-params plots clean fw reset-test logic
+.PHONY: all netlists lint device-lists test lock-tt lock-full model-params plots clean fw reset-test logic crossings
 
 all: build/.spiceinit netlists lint
 
@@ -56,6 +56,12 @@ lock-tt: all
 
 lock-full: all
 	$(PYTHON) benches/loop.py --full --corner tt --out build/lock_full
+
+# ----------------------------------------------------------- crossings ---
+# Block benches between the sign-off corners, recorded in doc/crossings.rst.
+
+crossings: all
+	$(PYTHON) tools/crossings.py --out build/crossings
 
 # --------------------------------------------------------------- model ---
 # The model's parameter sets for the logic bench, from block runs at each
