@@ -77,11 +77,11 @@ def run_bench(bench, crossing, folder):
 
 def main():
     parser = argparse.ArgumentParser(description="block benches at the crossing conditions")
-    parser.add_argument("crossings", nargs="*", default=list(CROSSINGS), choices=list(CROSSINGS))
+    parser.add_argument("crossings", nargs="*", choices=[[], *CROSSINGS], metavar="CROSSING")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings")
     options = parser.parse_args()
     failed = 0
-    for crossing in options.crossings:
+    for crossing in options.crossings or list(CROSSINGS):
         for bench in BENCHES:
             try:
                 figures = run_bench(bench, crossing, options.out / crossing / bench)
