@@ -84,7 +84,7 @@ def main():
     for crossing in options.crossings or list(CROSSINGS):
         for bench in BENCHES:
             try:
-                figures = run_bench(bench, crossing, options.out / crossing / bench)
+                figures = run_bench(bench, crossing, options.out.resolve() / crossing / bench)
                 print(f"{crossing} {bench}: " + ", ".join(f"{k}={v}" for k, v in figures.items()), flush=True)
             except (CrossingError, spicerun.SpiceError) as error:
                 failed += 1
