@@ -10,7 +10,7 @@ NETLIST := $(LEAVES:%=build/netlist/%.spice)
 
 PDK_ROOT ?= $(error PDK_ROOT is not set)
 
-.PHONY: all netlists lint device-lists test lock-tt lock-full model-params plots clean fw reset-test logic crossings
+.PHONY: all netlists lint device-lists test lock-tt lock-full model-params plots clean fw reset-test logic crossings deadzone
 
 all: build/.spiceinit netlists lint
 
@@ -62,6 +62,9 @@ lock-full: all
 
 crossings: all
 	$(PYTHON) tools/crossings.py --out build/crossings
+
+deadzone: all
+	$(PYTHON) tools/deadzone.py --out build/deadzone
 
 # --------------------------------------------------------------- model ---
 # The model's parameter sets for the logic bench, from block runs at each
