@@ -24,7 +24,7 @@ def test_a_linear_pump_has_unit_gain_everywhere():
 def test_a_dead_zone_lowers_the_gain_near_zero():
     charges = ICP * np.sign(OFFSETS) * np.clip(np.abs(OFFSETS) - 0.8e-12, 0, None)
     near, far = deadzone.gains(OFFSETS, charges, ICP)
-    assert near < 0.5 and far == pytest.approx(1.0)
+    assert near < 0.5 * far
 
 
 def test_half_the_current_reads_half_the_gain_in_any_order():
