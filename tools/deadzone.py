@@ -65,7 +65,11 @@ def deck(header, cells, vdd, offset, folder):
     trims = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if CODE >> bit & 1 else 0}" for bit in range(5))
     return "\n".join([
         f"* dead zone, fb {offset * 1e12:+.1f} ps after ref",
-        f".include {header}", f".include {cells}", ".options method=trap",
+        f".include {header}", f".include {cells}",
+        # The PFD's latch nodes float at ff and -40 C until gmin stepping
+        # starts, so they get rshunt as in the loop decks. Its 35 pA at
+        # 0.35 V is taken out with the static current.
+        ".options method=trap rshunt=1e10",
         f"vdd vdd 0 {vdd}", trims, "vunit iunit 0 0.45", "ven en 0 {vdd}",
         source("ref", FIRST), "rref ref_src ref 1k",
         source("fb", FIRST + offset), "rfb fb_src fb 1k",
