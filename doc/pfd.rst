@@ -109,6 +109,34 @@ on this PDK does, so the 40 to 60 ps target holds only at tt. The ss pulse
 is 0.9 ps long and the ff pulse is 7.4 ps short. At ff the outputs still
 reach the rail for about 20 ps, because their edges are under 11 ps.
 
+2.3 Charge near zero phase error
+---------------------------------
+
+The reset pulse must be long enough that both sides of the pump turn fully
+on before it ends, or a small phase error would pass no charge. The
+dead-zone run (``make deadzone``, ``tools/deadzone.py``) drives the pfd
+with one ref and fb edge each, fb placed -3 to +3 ps after ref, into cp,
+cpamp and bias at trim code 8 with the output held at 0.35 V (merged
+units, schematic netlists). It integrates the output charge over the
+pulse and fits its slope against the offset within 1 ps of zero and
+beyond it. The table below gives each slope as a gain against Icp, so a
+loop without dead zone reads 1 for both.
+
+====== ========= ================ ============== ======================
+Corner Icp (uA)  Gain within 1 ps Gain 2 to 3 ps Charge at 0 ps (aC)
+====== ========= ================ ============== ======================
+tt     50.6      1.000            1.019          -86.8
+ss     55.8      1.027            1.031          +70.1
+ff     50.8      0.998            1.011          -107.2
+====== ========= ================ ============== ======================
+
+The charge is linear through zero at every corner, so the 32.6 ps pulse
+at ff leaves no dead zone. The charge at zero offset is the pump's net
+charge for one reset pulse, 1.3 to 2.1 ps of Icp, which the loop cancels
+with a static phase error of that size. The reset pulse stays outside the
+plan's 40 to 60 ps at ss and ff, and these runs show that it needs no
+change for the dead zone.
+
 3. Calibration Reference (calref)
 =================================
 
