@@ -10,7 +10,7 @@ NETLIST := $(LEAVES:%=build/netlist/%.spice)
 
 PDK_ROOT ?= $(error PDK_ROOT is not set)
 
-.PHONY: all netlists lint device-lists test lock-tt lock-full model-params plots clean fw reset-test logic wires-double
+.PHONY: all netlists lint device-lists test lock-tt lock-full model-params plots clean fw reset-test logic wires-double crossings deadzone
 
 all: build/.spiceinit netlists lint
 
@@ -66,6 +66,15 @@ lock-full: all
 wires-double: all
 	signoff run -j 4 --only spec -D wire_load=wires_double signoff/pll.toml; \
 	status=$$?; rm -rf build/wires_double; cp -r build/signoff/pll build/wires_double; exit $$status
+
+# ----------------------------------------------------------- crossings ---
+# Block benches between the sign-off corners, recorded in doc/crossings.rst.
+
+crossings: all
+	$(PYTHON) tools/crossings.py --out build/crossings
+
+deadzone: all
+	$(PYTHON) tools/deadzone.py --out build/deadzone
 
 # --------------------------------------------------------------- model ---
 # The model's parameter sets for the logic bench, from block runs at each
