@@ -104,6 +104,11 @@ in the next table, from the same run.
 | leak_pct, pump, -40 C / 125 C | 0.0013 / 0.0578 | 0.0150 / 0.0955 | 0.0001 / 0.0313 |
 | mismatch_pct, 30 seeds | 9.04 | 11.69 | 11.69 |
 
+With the wire loads doubled every built row of the benches is still met at every corner, and
+between the corners one figure misses (the pump leak at ss devices with
+the passives at 0.8), which the pending list holds (Wire-load margins,
+Crossings).
+
 The replica amplifier's input pairs of 16 units a side and mirrors of 32
 units hold the random mismatch within 15 % at every corner (Charge pump,
 section 5.1). The reference spur bench and the logic's flow are not
@@ -129,6 +134,12 @@ cocotb on Icarus, closed around the model, and the Icarus reset test).
 `make model-params` writes the model's parameter sets for it from block
 runs at tt, ss and ff. `make device-lists` renews the sheets' reference
 device lists after a change of circuit.
+
+`make wires-double` runs every row at every corner with the wire loads
+doubled (Wire-load margins), `make crossings` runs each block's bench
+between the sign-off corners (Crossings), and `make deadzone` the PFD and
+pump charge near zero phase error (PFD datasheet, section 2.3). None of
+them is part of CI.
 
 `make lock-full` runs the whole transistor loop from the phase step at the
 typical corner. It is not part of CI, and its record is in the closed-loop
