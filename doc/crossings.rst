@@ -48,9 +48,9 @@ pump leak_pct       at most 0.1  0.0150    0.0975      0.1784, missed   0.0002
 osc fmin_ghz        at most 6    5.3240    5.2807      5.2477           5.4114
 osc fmax_ghz        at least 8   8.9052    8.9473      9.0316           8.9282
 osc overlap_pct     at least 3   9.882     10.817      11.369           8.774
-divider count       0            SSCOLDDIV 0           0                0
-divider count_fast  0            SSCOLDFAST 0          0                0
-divider delay (ps)  none         SSCOLDDELAY 85.00     118.90           64.37
+divider count       0            0         0           0                0
+divider count_fast  0            0         0           0                0
+divider delay (ps)  none         103.31    85.00       118.90           64.37
 model lock_us       at most 2    1.352     1.192       1.200            1.360
 model bw_mhz        7 to 13      9.720     10.663      10.763           8.174
 model pm_deg        at least 50  57.18     55.71       55.63            58.97
