@@ -303,6 +303,10 @@ Revision      spec (wall)   faults (wall) CPU (min)     Note
 2dd3f77       1749 s        269 s         139.6         every bench and fault ran, with
                                                         the changes of section 1.7;
                                                         SIGNOFF OPEN, 34.7 minutes wall
+95e38c8       1432 s        255 s         129.3         the wire load from the sign-off
+                                                        header alone; every figure equal
+                                                        to that of 2dd3f77, SIGNOFF OPEN,
+                                                        29.2 minutes wall
 ============  ============  ============  ============  ==================================
 
 The transient analysis time that ngspice reports in the logs of the first
