@@ -46,7 +46,7 @@ row.
 | osc_band_overlap | overlap_pct | at least 3 % | 8.42 % | ss 125 C | osc, schematic |
 | cp_mismatch | mismatch_pct | at most 5 % | 0.350 % | ss 125 C | pump, schematic |
 | cp_mismatch_random | mismatch_pct | at most 15 % | 11.69 % | ss, ff | mismatch, schematic |
-| ref_spur | spur_dbc | at most -35 dBc | not measured | | pump (spur run not built) |
+| ref_spur | spur_dbc | at most -35 dBc | not measured | | pump (spur run not merged, see `signoff/pending`) |
 | lock | settled_ps | at most 10 ps | 2.85 ps | ss | loop settling deck, schematic |
 | lock_frequency | freq_error_ppm | at most 100 ppm | 6.23 ppm | ss | loop settling deck, schematic |
 | lock_count | count_error | 0 | 0 | every corner | loop in-lock run, transistors |
@@ -111,8 +111,8 @@ Crossings).
 
 The replica amplifier's input pairs of 16 units a side and mirrors of 32
 units hold the random mismatch within 15 % at every corner (Charge pump,
-section 5.1). The reference spur bench and the logic's flow are not
-built, and each is a row of `signoff/pending`. `.ci/run` used 139.6
+section 5.1). The reference spur run is not merged and the logic's flow
+is not built, and each is a row of `signoff/pending`. `.ci/run` used 139.6
 CPU-minutes in that run, under its budget of 150, and the run-time
 datasheet gives the CPU time of each bench at each corner.
 
