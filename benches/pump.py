@@ -3,6 +3,8 @@
 # pump.py   Charge pump match and off-state leak over output voltage
 # ----------------------------------------------------------------------------
 
+import concurrent.futures
+import math
 import os
 import sys
 from pathlib import Path
@@ -11,8 +13,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import merge  # noqa: E402
+import osc  # noqa: E402
 import spicerun  # noqa: E402
-from measure import MeasureError, read_wrdata  # noqa: E402
+from measure import MeasureError, _integral, _positive, _signal, read_wrdata  # noqa: E402
 
 TRIM_MIN = 8
 TRIM_MAX = 16
@@ -22,6 +25,26 @@ VOUT_START = 0.20
 VOUT_STOP  = 0.50
 VOUT_STEP  = 0.05
 POINTS     = 7
+
+# ---------------------------------------------------------------- spur ---
+FREF         = 250e6
+PERIOD       = 1 / FREF
+SPUR_VOUTS   = (0.20, 0.35, 0.50)
+SPUR_CODES   = (TRIM_MIN, TRIM_MAX)
+RESET_WIDTH  = 45e-12
+EDGE         = 20e-12
+FIRST_EDGE   = 1e-9
+CYCLES       = 10
+FOURIER      = 2          # cycles in the fundamental
+SPUR_STEP    = 20e-12     # largest time step
+# A cycle repeats when no point of it moves from the cycle before by more
+# than 5 % of the ripple fundamental or 5 uV. 5 uV at 10 GHz/V is -80 dBc.
+REPEAT_SHARE = 0.05
+REPEAT_FLOOR = 5e-6
+KVCO_STEP    = 0.03
+KVCO_MID     = 0.35
+KVCO_TARGET  = 7.0e9
+COARSE_BANDS = (0, 63)
 
 # select levels of (up, dn) for each state
 STATES = {"off": (0, 0), "up": (1, 0), "dn": (0, 1)}
@@ -91,6 +114,71 @@ def worst(figures):
         raise MeasureError("a figure is NaN or infinite")
     key = max(values, key=values.get)
     return key, values[key]
+
+
+def fundamental(t, v, period, cycles):
+    """Amplitude of the component of v at 1/period, over the last whole cycles.
+
+    The record must hold that many whole periods. The integral runs over
+    the samples as they are, so a variable time step needs no resampling.
+    """
+    t, v = _signal(t, v)
+    period = _positive(period, "period")
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"cycles must be a whole number of at least 1, not {cycles}")
+    start = t[-1] - cycles * period
+    if start < t[0] - 1e-6 * period:
+        raise MeasureError(f"the record holds {(t[-1] - t[0]) / period:.2f} periods, "
+                           f"needs {cycles}")
+    start = max(start, t[0])
+    inside = t > start
+    ts = np.concatenate(([start], t[inside]))
+    vs = np.concatenate(([np.interp(start, t, v)], v[inside]))
+
+    # exact integral of the linear pieces against the phasor
+    omega = 2 * math.pi / period
+    # A repeated time point (ngspice writes one at a breakpoint) spans nothing.
+    dt = np.diff(ts)
+    keep = dt > 0
+    slope = np.diff(vs)[keep] / dt[keep]
+    phasor = np.exp(-1j * omega * ts)
+    pieces = (1j / omega) * (vs[1:][keep] * phasor[1:][keep] - vs[:-1][keep] * phasor[:-1][keep]) \
+        + slope / omega ** 2 * (phasor[1:][keep] - phasor[:-1][keep])
+    return float(2 * abs(np.sum(pieces)) / (ts[-1] - ts[0]))
+
+
+def repeat_error(t, v, period, points=400):
+    """Largest change of v over the last period from the period before."""
+    t, v = _signal(t, v)
+    period = _positive(period, "period")
+    if t[-1] - 2 * period < t[0] - 1e-6 * period:
+        raise MeasureError(f"the record holds {(t[-1] - t[0]) / period:.2f} periods, needs 2")
+    grid = np.linspace(t[-1] - period, t[-1], points)
+    return float(np.max(np.abs(np.interp(grid, t, v) - np.interp(grid - period, t, v))))
+
+
+def ring_gain(low, high):
+    """Oscillator gain in Hz/V from two (vctrl, frequency) points."""
+    try:
+        (v1, f1), (v2, f2) = ((float(v), float(f)) for v, f in (low, high))
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"a tuning point is garbled: {error}") from None
+    if not all(math.isfinite(x) for x in (v1, f1, v2, f2)) or min(f1, f2) <= 0:
+        raise MeasureError(f"tuning points ({v1}, {f1}) and ({v2}, {f2}) are not credible")
+    if v1 == v2:
+        raise MeasureError(f"both tuning points are at {v1} V")
+    gain = (f2 - f1) / (v2 - v1)
+    if not gain > 0:
+        raise MeasureError(f"the ring slows as vctrl rises ({gain / 1e9:.3f} GHz/V)")
+    return gain
+
+
+def spur_dbc(ripple, gain, fref=FREF):
+    """Narrow-band FM sideband of a control ripple of amplitude ripple (V)."""
+    ripple = _positive(ripple, "ripple amplitude")
+    gain = _positive(gain, "oscillator gain")
+    fref = _positive(fref, "reference frequency")
+    return 20 * math.log10(gain * ripple / (2 * fref))
 
 
 # ------------------------------------------------------------------ decks ---
@@ -192,6 +280,163 @@ def run(folder, header, netlist, code, states=("up", "dn")):
             for state in states}
 
 
+# ------------------------------------------------------------------ spur ---
+# The pump commands come from inverters of the PFD's output size, driven
+# by ideal 20 ps edges. UP and DN rise together and fall RESET_WIDTH later,
+# as the PFD's reset gives them in lock. The side that must make up the
+# off-state leak rises early by the static offset.
+
+def command_source(name, rise, fall, inverted):
+    """An inverter of the PFD's output size, and the pulse at its input."""
+    high, low = ("{vdd}", "0") if inverted else ("0", "{vdd}")
+    width = fall - rise - EDGE
+    return (f"vcmd_{name} cmd_{name} 0 pulse({low} {high} {rise:.6g} {EDGE:.3g} {EDGE:.3g} "
+            f"{width:.6g} {PERIOD:.6g})\n"
+            f"ndrive_{name}_p {name} cmd_{name} vdd vdd pmos_rvt l=20n nfin=8\n"
+            f"ndrive_{name}_n {name} cmd_{name} 0 0 nmos_rvt l=20n nfin=8")
+
+
+def spur_deck(header, netlist, code, vout, offset, folder, name):
+    """Locked-state transient of the pump into the filter, started at vout.
+
+    A positive offset widens UP, a negative one DN.
+    """
+    fall = FIRST_EDGE + RESET_WIDTH
+    rise_up = FIRST_EDGE - max(offset, 0.0)
+    rise_dn = FIRST_EDGE - max(-offset, 0.0)
+    commands = "\n".join([command_source("up", rise_up, fall, False),
+                          command_source("upb", rise_up, fall, True),
+                          command_source("dn", rise_dn, fall, False),
+                          command_source("dnb", rise_dn, fall, True)])
+    wires = "\n".join(f"cw_{net} {net} 0 {{cwire}}" for net in
+                      ("up", "upb", "dn", "dnb", "vbn", "vbp", "vbp_bias", "ibias", "iunit",
+                       "vrep", "vcal", "vctrl"))
+    stop = FIRST_EDGE + CYCLES * PERIOD
+    return f"""pump locked-state ripple, trim code {code}, vout {vout:.2f} V
+.include {header}
+.include {netlist}
+.include {spicerun.WIRES}
+.options method=trap reltol=1e-5
+
+* ---------------------------------------------------------------- sources
+vvdd vdd 0 {{vdd}}
+{trim_sources(code)}
+vunit iunit 0 0.45
+vcal vcal 0 {{vdd / 2}}
+vcal_en cal_en 0 0
+vcal_enb cal_enb 0 {{vdd}}
+{commands}
+
+* ---------------------------------------------------------------- cells
+xbias vdd 0 trim0 trim1 trim2 trim3 trim4 vbn vbp_bias ibias iunit bias
+xcp vdd 0 up upb dn dnb vbn vbp vctrl vrep cp
+xamp vdd 0 vrep vctrl vbp ibias cpamp
+vfilter vctrl filter 0
+xlf vdd 0 filter vcal cal_en cal_enb lf
+{wires}
+
+* ---------------------------------------------------------------- analysis
+.ic v(vctrl)={vout} v(filter)={vout} v(xlf.zero)={vout}
+.control
+tran 1p {stop:.6g} 0 {SPUR_STEP:.3g}
+rusage tranpoints
+wrdata {folder / f'{name}.dat'} v(vctrl) i(vfilter)
+.endc
+.end
+"""
+
+
+def locked_ripple(folder, header, netlist, code, vout, offset):
+    """(ripple fundamental, repeat error, net charge of the last cycle) of one run."""
+    name = f"spur_{code}_{round(vout * 100)}"
+    (folder / f"{name}.dat").unlink(missing_ok=True)
+    spicerun.run(spur_deck(header, netlist, code, vout, offset, folder, name), folder, name,
+                 analyses=1)
+    vectors = read_wrdata(folder / f"{name}.dat", ["v(vctrl)", "i(vfilter)"])
+    t, v = vectors["v(vctrl)"]
+    ripple = fundamental(t, v, PERIOD, FOURIER)
+    repeat = repeat_error(t, v, PERIOD)
+    t, i = vectors["i(vfilter)"]
+    charge = _integral(t, i, t[-1] - PERIOD, t[-1])
+    return ripple, repeat, charge
+
+
+def static_offset(data, vout, charge=0.0, current=None):
+    """UP minus DN width that cancels a net charge per cycle, from the DC sweep.
+
+    The off-state current flows the whole cycle and the UP-DN difference
+    for the reset width. charge is the net charge per cycle still left.
+    """
+    k = int(np.argmin(np.abs(data["up"]["vout"] - vout)))
+    if abs(data["up"]["vout"][k] - vout) > 1e-6:
+        raise BenchError(f"the DC sweep has no point at {vout} V")
+    up, dn = data["up"]["i(vvout)"][k], -data["dn"]["i(vvout)"][k]
+    off = data["off"]["i(vvout)"][k]
+    if min(up, dn) <= 0:
+        raise BenchError(f"the pump drives no current at {vout} V")
+    net = off * PERIOD + (up - dn) * RESET_WIDTH + charge
+    return -net / (up if net < 0 else dn)
+
+
+def spur_point(folder, header, netlist, data, code, vout):
+    """Ripple at one code and vout, with the offset that holds the charge at zero.
+
+    The first run takes its offset from the DC sweep. Charge injection is
+    not in that sweep, so a run that drifts is repeated once with the net
+    charge it measured taken out.
+    """
+    offset = static_offset(data, vout)
+    for attempt in range(2):
+        ripple, repeat, charge = locked_ripple(folder, header, netlist, code, vout, offset)
+        if repeat <= max(REPEAT_SHARE * ripple, REPEAT_FLOOR):
+            return {"ripple": ripple, "repeat": repeat, "charge": charge, "offset": offset}
+        k = int(np.argmin(np.abs(data["up"]["vout"] - vout)))
+        up, dn = data["up"]["i(vvout)"][k], -data["dn"]["i(vvout)"][k]
+        offset -= charge / (up if charge < 0 else dn)
+    raise BenchError(f"code {code}, vout {vout:.2f} V: the last cycle moves {repeat * 1e6:.2f} uV "
+                     f"from the one before, against {REPEAT_SHARE * 100:.0f} % of the "
+                     f"{ripple * 1e6:.2f} uV ripple")
+
+
+def kvco_run(folder, header, netlist):
+    """{vout: (gain, band)} of the band nearest KVCO_TARGET at KVCO_MID."""
+    coarse = {}
+    for band in COARSE_BANDS:
+        (_, frequency), = osc.tuning_curve(header, netlist, band, [KVCO_MID], folder,
+                                           max_step=osc.EDGE_STEP)
+        coarse[band] = frequency
+    band = min(range(osc.BANDS), key=lambda b: abs(osc.predict(coarse, b) - KVCO_TARGET))
+    volts = [KVCO_MID] + [vout + side * KVCO_STEP for vout in SPUR_VOUTS for side in (-1, 1)]
+    points = osc.tuning_curve(header, netlist, band, volts, folder, osc.predict(coarse, band))
+    gains = {vout: ring_gain(points[1 + 2 * k], points[2 + 2 * k])
+             for k, vout in enumerate(SPUR_VOUTS)}
+    return band, points[0][1], gains
+
+
+def spur_figures(folder, header, netlist, sweeps, log=print):
+    """{(code, vout): spur in dBc} with the runs behind it, two ngspice at a time."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spicerun.spiceinit(folder)
+    header_text = Path(header).read_text()
+    netlist_text = Path(netlist).read_text()
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        ring = pool.submit(kvco_run, folder / "ring", header_text, netlist_text)
+        jobs = {(code, vout): pool.submit(spur_point, folder, header, netlist, sweeps[code], code, vout)
+                for code in SPUR_CODES for vout in SPUR_VOUTS}
+        band, middle, gains = ring.result()
+        points = {key: job.result() for key, job in jobs.items()}
+
+    log(f"ring: band {band} runs at {middle / 1e9:.3f} GHz at {KVCO_MID} V; gain "
+        + ", ".join(f"{gains[v] / 1e9:.3f} GHz/V at {v:.2f} V" for v in SPUR_VOUTS))
+    log("code  vout  offset (ps)  charge (aC)  a1 (uV)  repeat (uV)  spur (dBc)")
+    spurs = {}
+    for (code, vout), point in sorted(points.items()):
+        spurs[(code, vout)] = spur_dbc(point["ripple"], gains[vout])
+        log(f"{code:4d}  {vout:4.2f}  {point['offset'] * 1e12:11.3f}  {point['charge'] * 1e18:11.2f}  "
+            f"{point['ripple'] * 1e6:7.2f}  {point['repeat'] * 1e6:11.3f}  {spurs[(code, vout)]:10.2f}")
+    return spurs
+
+
 # ------------------------------------------------------------------ main ---
 
 def environment(name):
@@ -207,10 +452,10 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     netlist = merged_cells(environment("SIGNOFF_NETLIST"), folder)
 
-    mismatch, leak = {}, {}
+    mismatch, leak, sweeps = {}, {}, {}
     print("code  vout   up (uA)   dn (uA)  mismatch (%)  leak (%)  vbn (V)  vbp (V)")
     for code in CODES:
-        data = sweep(folder, header, netlist, code)
+        data = sweeps[code] = sweep(folder, header, netlist, code)
         up = data["up"]["i(vvout)"]
         dn = -data["dn"]["i(vvout)"]
         off = data["off"]["i(vvout)"]
@@ -227,13 +472,18 @@ def main():
     print(f"worst mismatch at code {code}, vout {vout:.2f} V")
     (code, vout), worst_leak = worst(leak)
     print(f"worst leak at code {code}, vout {vout:.2f} V")
+
+    spurs = spur_figures(folder / "spur", header, netlist, sweeps)
+    (code, vout), worst_spur = worst(spurs)
+    print(f"worst spur at code {code}, vout {vout:.2f} V")
     print(f"mismatch_pct = {worst_match:.3f}")
     print(f"leak_pct = {worst_leak:.4f}")
+    print(f"spur_dbc = {worst_spur:.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError, spicerun.SpiceError) as error:
+    except (BenchError, MeasureError, spicerun.SpiceError, osc.BenchError) as error:
         print(f"pump: {error}", file=sys.stderr)
         sys.exit(1)
