@@ -3,7 +3,6 @@
 # pump.py   Charge pump match and off-state leak over output voltage
 # ----------------------------------------------------------------------------
 
-import concurrent.futures
 import math
 import os
 import sys
@@ -38,9 +37,10 @@ CYCLES       = 10
 FOURIER      = 2          # cycles in the fundamental
 SPUR_STEP    = 20e-12     # largest time step
 # A cycle repeats when no point of it moves from the cycle before by more
-# than 5 % of the ripple fundamental or 5 uV. 5 uV at 10 GHz/V is -80 dBc.
+# than 5 % of the ripple fundamental, or by more than a ripple that alone
+# gives -70 dBc, which is far too small to move a figure past its limit.
 REPEAT_SHARE = 0.05
-REPEAT_FLOOR = 5e-6
+REPEAT_DBC   = -70.0
 KVCO_STEP    = 0.03
 KVCO_MID     = 0.35
 KVCO_TARGET  = 7.0e9
@@ -357,15 +357,17 @@ def locked_ripple(folder, header, netlist, code, vout, offset):
     ripple = fundamental(t, v, PERIOD, FOURIER)
     repeat = repeat_error(t, v, PERIOD)
     t, i = vectors["i(vfilter)"]
-    charge = _integral(t, i, t[-1] - PERIOD, t[-1])
+    charge = _integral(t, i, t[-1] - FOURIER * PERIOD, t[-1]) / FOURIER
     return ripple, repeat, charge
 
 
-def static_offset(data, vout, charge=0.0, current=None):
-    """UP minus DN width that cancels a net charge per cycle, from the DC sweep.
+def static_offset(data, vout, charge=0.0, offset=None):
+    """UP minus DN width that cancels the net charge per cycle.
 
-    The off-state current flows the whole cycle and the UP-DN difference
-    for the reset width. charge is the net charge per cycle still left.
+    Without an offset, the charge comes from the DC sweep: the off-state
+    current flows the whole cycle and the UP-DN difference for the reset
+    width. Given the offset of a run and the net charge a cycle that it
+    left, the offset is moved to take that charge out.
     """
     k = int(np.argmin(np.abs(data["up"]["vout"] - vout)))
     if abs(data["up"]["vout"][k] - vout) > 1e-6:
@@ -374,11 +376,19 @@ def static_offset(data, vout, charge=0.0, current=None):
     off = data["off"]["i(vvout)"][k]
     if min(up, dn) <= 0:
         raise BenchError(f"the pump drives no current at {vout} V")
-    net = off * PERIOD + (up - dn) * RESET_WIDTH + charge
-    return -net / (up if net < 0 else dn)
+    if offset is None:
+        net = off * PERIOD + (up - dn) * RESET_WIDTH + charge
+        return -net / (up if net < 0 else dn)
+    return offset - charge / (up if charge < 0 else dn)
 
 
-def spur_point(folder, header, netlist, data, code, vout):
+def repeat_tolerance(ripple, gain):
+    """Largest change from one cycle to the next that a ripple may show."""
+    floor = 2 * FREF * 10 ** (REPEAT_DBC / 20) / _positive(gain, "oscillator gain")
+    return max(REPEAT_SHARE * ripple, floor)
+
+
+def spur_point(folder, header, netlist, data, code, vout, gain):
     """Ripple at one code and vout, with the offset that holds the charge at zero.
 
     The first run takes its offset from the DC sweep. Charge injection is
@@ -388,14 +398,14 @@ def spur_point(folder, header, netlist, data, code, vout):
     offset = static_offset(data, vout)
     for attempt in range(2):
         ripple, repeat, charge = locked_ripple(folder, header, netlist, code, vout, offset)
-        if repeat <= max(REPEAT_SHARE * ripple, REPEAT_FLOOR):
-            return {"ripple": ripple, "repeat": repeat, "charge": charge, "offset": offset}
-        k = int(np.argmin(np.abs(data["up"]["vout"] - vout)))
-        up, dn = data["up"]["i(vvout)"][k], -data["dn"]["i(vvout)"][k]
-        offset -= charge / (up if charge < 0 else dn)
+        tolerance = repeat_tolerance(ripple, gain)
+        if repeat <= tolerance:
+            return {"ripple": ripple, "repeat": repeat, "tolerance": tolerance,
+                    "charge": charge, "offset": offset}
+        offset = static_offset(data, vout, charge, offset)
     raise BenchError(f"code {code}, vout {vout:.2f} V: the last cycle moves {repeat * 1e6:.2f} uV "
-                     f"from the one before, against {REPEAT_SHARE * 100:.0f} % of the "
-                     f"{ripple * 1e6:.2f} uV ripple")
+                     f"from the one before, against {tolerance * 1e6:.2f} uV allowed "
+                     f"for a ripple of {ripple * 1e6:.2f} uV")
 
 
 def kvco_run(folder, header, netlist):
@@ -407,33 +417,33 @@ def kvco_run(folder, header, netlist):
         coarse[band] = frequency
     band = min(range(osc.BANDS), key=lambda b: abs(osc.predict(coarse, b) - KVCO_TARGET))
     volts = [KVCO_MID] + [vout + side * KVCO_STEP for vout in SPUR_VOUTS for side in (-1, 1)]
-    points = osc.tuning_curve(header, netlist, band, volts, folder, osc.predict(coarse, band))
+    points = osc.tuning_curve(header, netlist, band, volts, folder, osc.predict(coarse, band),
+                              osc.EDGE_STEP)
     gains = {vout: ring_gain(points[1 + 2 * k], points[2 + 2 * k])
              for k, vout in enumerate(SPUR_VOUTS)}
     return band, points[0][1], gains
 
 
 def spur_figures(folder, header, netlist, sweeps, log=print):
-    """{(code, vout): spur in dBc} with the runs behind it, two ngspice at a time."""
-    folder.mkdir(parents=True, exist_ok=True)
-    spicerun.spiceinit(folder)
-    header_text = Path(header).read_text()
-    netlist_text = Path(netlist).read_text()
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        ring = pool.submit(kvco_run, folder / "ring", header_text, netlist_text)
-        jobs = {(code, vout): pool.submit(spur_point, folder, header, netlist, sweeps[code], code, vout)
-                for code in SPUR_CODES for vout in SPUR_VOUTS}
-        band, middle, gains = ring.result()
-        points = {key: job.result() for key, job in jobs.items()}
+    """{(code, vout): spur in dBc} with the runs behind it.
+
+    The runs go one at a time, because sign-off runs both temperatures of
+    a corner at once.
+    """
+    band, middle, gains = kvco_run(folder / "ring", Path(header).read_text(),
+                                   Path(netlist).read_text())
+    points = {(code, vout): spur_point(folder, header, netlist, sweeps[code], code, vout, gains[vout])
+              for code in SPUR_CODES for vout in SPUR_VOUTS}
 
     log(f"ring: band {band} runs at {middle / 1e9:.3f} GHz at {KVCO_MID} V; gain "
         + ", ".join(f"{gains[v] / 1e9:.3f} GHz/V at {v:.2f} V" for v in SPUR_VOUTS))
-    log("code  vout  offset (ps)  charge (aC)  a1 (uV)  repeat (uV)  spur (dBc)")
+    log("code  vout  offset (ps)  charge (aC)  a1 (uV)  repeat (uV)  allowed (uV)  spur (dBc)")
     spurs = {}
     for (code, vout), point in sorted(points.items()):
         spurs[(code, vout)] = spur_dbc(point["ripple"], gains[vout])
         log(f"{code:4d}  {vout:4.2f}  {point['offset'] * 1e12:11.3f}  {point['charge'] * 1e18:11.2f}  "
-            f"{point['ripple'] * 1e6:7.2f}  {point['repeat'] * 1e6:11.3f}  {spurs[(code, vout)]:10.2f}")
+            f"{point['ripple'] * 1e6:7.2f}  {point['repeat'] * 1e6:11.3f}  "
+            f"{point['tolerance'] * 1e6:12.3f}  {spurs[(code, vout)]:10.2f}")
     return spurs
 
 

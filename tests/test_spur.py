@@ -12,7 +12,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from measure import MeasureError  # noqa: E402
 from pump import (FREF, PERIOD, RESET_WIDTH, BenchError, fundamental, repeat_error,  # noqa: E402
-                  ring_gain, spur_dbc, spur_deck, static_offset, worst)
+                  repeat_tolerance, ring_gain, spur_dbc, spur_deck, static_offset, worst)
 
 UV = 1e-6
 UA = 1e-6
@@ -140,6 +140,21 @@ def test_offset_takes_the_remaining_charge_and_the_mismatch():
     assert static_offset(sweep_table(0.0), 0.2, charge=0.57e-15) == pytest.approx(-10e-12)
     table = sweep_table(0.0, up=60 * UA, dn=57 * UA)
     assert static_offset(table, 0.35) == pytest.approx(-3 * UA * RESET_WIDTH / (57 * UA))
+
+
+def test_offset_moves_by_the_charge_a_run_left():
+    # 0.57 fC left over by a run at +2 ps: DN must now be 8 ps wider
+    assert static_offset(sweep_table(0.0), 0.5, 0.57e-15, 2e-12) == pytest.approx(-8e-12)
+    assert static_offset(sweep_table(0.0), 0.5, -0.57e-15, 2e-12) == pytest.approx(12e-12)
+
+
+def test_repeat_tolerance_is_a_share_of_the_ripple_or_a_minus_70_dbc_floor():
+    assert repeat_tolerance(10e-3, 5e9) == pytest.approx(0.5e-3)
+    floor = repeat_tolerance(1e-6, 5e9)
+    assert spur_dbc(floor, 5e9) == pytest.approx(-70.0)
+    assert repeat_tolerance(1e-6, 2.5e9) == pytest.approx(2 * floor)
+    with pytest.raises(MeasureError):
+        repeat_tolerance(1e-6, 0.0)
 
 
 def test_offset_fails_off_the_sweep_or_on_a_dead_pump():
