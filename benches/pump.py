@@ -41,6 +41,11 @@ SPUR_STEP    = 20e-12     # largest time step
 # gives -70 dBc, which is far too small to move a figure past its limit.
 REPEAT_SHARE = 0.05
 REPEAT_DBC   = -70.0
+# The net charge a cycle left after the offset must be small enough that
+# its pulse, through the filter's C2 at its lowest corner (0.4 pF), would
+# move the ripple fundamental by less than the same tolerance.
+SHUNT        = 0.4e-12
+STAGES       = ("first", "second", "third")
 KVCO_STEP    = 0.03
 KVCO_MID     = 0.35
 KVCO_TARGET  = 7.0e9
@@ -346,9 +351,9 @@ wrdata {folder / f'{name}.dat'} v(vctrl) i(vfilter)
 """
 
 
-def locked_ripple(folder, header, netlist, code, vout, offset):
-    """(ripple fundamental, repeat error, net charge of the last cycle) of one run."""
-    name = f"spur_{code}_{round(vout * 100)}"
+def locked_ripple(folder, header, netlist, code, vout, offset, stage):
+    """(ripple fundamental, repeat error, mean net charge a cycle) of one run."""
+    name = f"spur_{code}_{round(vout * 100)}_{stage}"
     (folder / f"{name}.dat").unlink(missing_ok=True)
     spicerun.run(spur_deck(header, netlist, code, vout, offset, folder, name), folder, name,
                  analyses=1)
@@ -388,24 +393,46 @@ def repeat_tolerance(ripple, gain):
     return max(REPEAT_SHARE * ripple, floor)
 
 
+def next_offset(data, vout, offsets, charges):
+    """Offset for the next run from the (offset, net charge) pairs of the runs so far.
+
+    After one run the charge is taken out at the DC current. After two,
+    the secant through both is used, because near 0.5 V hot the charge
+    also moves with vout, which drifts in a run far from zero charge.
+    """
+    if len(offsets) > 1 and offsets[-1] != offsets[-2]:
+        slope = (charges[-1] - charges[-2]) / (offsets[-1] - offsets[-2])
+        if slope > 0:
+            return offsets[-1] - charges[-1] / slope
+    return static_offset(data, vout, charges[-1], offsets[-1])
+
+
 def spur_point(folder, header, netlist, data, code, vout, gain):
     """Ripple at one code and vout, with the offset that holds the charge at zero.
 
     The first run takes its offset from the DC sweep. Charge injection is
-    not in that sweep, so a run that drifts is repeated once with the net
-    charge it measured taken out.
+    not in that sweep, so each later run takes out the net charge that the
+    runs before it measured. The second or third run gives the figure.
     """
-    offset = static_offset(data, vout)
-    for attempt in range(2):
-        ripple, repeat, charge = locked_ripple(folder, header, netlist, code, vout, offset)
+    where = f"code {code}, vout {vout:.2f} V"
+    offsets, charges = [static_offset(data, vout)], []
+    for stage in STAGES:
+        ripple, repeat, charge = locked_ripple(folder, header, netlist, code, vout,
+                                               offsets[-1], stage)
+        charges.append(charge)
         tolerance = repeat_tolerance(ripple, gain)
-        if repeat <= tolerance:
+        allowed = math.pi * SHUNT * tolerance
+        if stage != STAGES[0] and repeat <= tolerance and abs(charge) <= allowed:
             return {"ripple": ripple, "repeat": repeat, "tolerance": tolerance,
-                    "charge": charge, "offset": offset}
-        offset = static_offset(data, vout, charge, offset)
-    raise BenchError(f"code {code}, vout {vout:.2f} V: the last cycle moves {repeat * 1e6:.2f} uV "
-                     f"from the one before, against {tolerance * 1e6:.2f} uV allowed "
-                     f"for a ripple of {ripple * 1e6:.2f} uV")
+                    "charge": charge, "offset": offsets[-1], "runs": len(charges)}
+        if stage != STAGES[-1]:
+            offsets.append(next_offset(data, vout, offsets, charges))
+    if repeat > tolerance:
+        raise BenchError(f"{where}: the last cycle moves {repeat * 1e6:.2f} uV from the one "
+                         f"before, against {tolerance * 1e6:.2f} uV allowed for a ripple of "
+                         f"{ripple * 1e6:.2f} uV")
+    raise BenchError(f"{where}: {charge * 1e18:.1f} aC a cycle is left after "
+                     f"{len(STAGES)} runs, against {allowed * 1e18:.1f} aC allowed")
 
 
 def kvco_run(folder, header, netlist):
@@ -437,11 +464,11 @@ def spur_figures(folder, header, netlist, sweeps, log=print):
 
     log(f"ring: band {band} runs at {middle / 1e9:.3f} GHz at {KVCO_MID} V; gain "
         + ", ".join(f"{gains[v] / 1e9:.3f} GHz/V at {v:.2f} V" for v in SPUR_VOUTS))
-    log("code  vout  offset (ps)  charge (aC)  a1 (uV)  repeat (uV)  allowed (uV)  spur (dBc)")
+    log("code  vout  runs  offset (ps)  charge (aC)  a1 (uV)  repeat (uV)  allowed (uV)  spur (dBc)")
     spurs = {}
     for (code, vout), point in sorted(points.items()):
         spurs[(code, vout)] = spur_dbc(point["ripple"], gains[vout])
-        log(f"{code:4d}  {vout:4.2f}  {point['offset'] * 1e12:11.3f}  {point['charge'] * 1e18:11.2f}  "
+        log(f"{code:4d}  {vout:4.2f}  {point['runs']:4d}  {point['offset'] * 1e12:11.3f}  {point['charge'] * 1e18:11.2f}  "
             f"{point['ripple'] * 1e6:7.2f}  {point['repeat'] * 1e6:11.3f}  "
             f"{point['tolerance'] * 1e6:12.3f}  {spurs[(code, vout)]:10.2f}")
     return spurs

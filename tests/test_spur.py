@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import pump  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from pump import (FREF, PERIOD, RESET_WIDTH, BenchError, fundamental, repeat_error,  # noqa: E402
                   repeat_tolerance, ring_gain, spur_dbc, spur_deck, static_offset, worst)
@@ -176,3 +177,45 @@ def test_deck_widens_the_side_named_by_the_offset():
     assert edges(deck, "upb") == pytest.approx(up)
     deck = spur_deck("h", "n", 8, 0.35, -5e-12, Path("/tmp"), "spur")
     assert edges(deck, "up")[0] - edges(deck, "dn")[0] == pytest.approx(5e-12)
+
+
+# ------------------------------------------------------------ iteration ---
+
+def fake_runs(monkeypatch, charge_of, repeat=1 * UV, ripple_volts=300 * UV):
+    """Stands in for the transient runs with a net charge as a function of the offset."""
+    calls = []
+
+    def run(folder, header, netlist, code, vout, offset, stage):
+        calls.append(offset)
+        return ripple_volts, repeat, charge_of(offset)
+
+    monkeypatch.setattr(pump, "locked_ripple", run)
+    return calls
+
+
+def test_spur_point_settles_a_linear_charge_in_two_runs(monkeypatch):
+    # 0.6 fC more than the DC sweep knows, at 57 uA a second of offset
+    calls = fake_runs(monkeypatch, lambda offset: 0.6e-15 + 57 * UA * offset)
+    point = pump.spur_point(Path("/tmp"), "h", "n", sweep_table(0.0), 8, 0.35, 5e9)
+    assert len(calls) == 2
+    assert point["offset"] == pytest.approx(-0.6e-15 / (57 * UA))
+    assert point["ripple"] == pytest.approx(300 * UV)
+
+
+def test_spur_point_takes_a_secant_for_a_steeper_charge(monkeypatch):
+    calls = fake_runs(monkeypatch, lambda offset: 2e-15 + 100 * UA * offset)
+    point = pump.spur_point(Path("/tmp"), "h", "n", sweep_table(0.0), 8, 0.35, 5e9)
+    assert len(calls) == 3
+    assert point["offset"] == pytest.approx(-20e-12)
+
+
+def test_spur_point_fails_when_the_charge_is_not_taken_out(monkeypatch):
+    fake_runs(monkeypatch, lambda offset: 1e-15)
+    with pytest.raises(BenchError, match="aC a cycle is left"):
+        pump.spur_point(Path("/tmp"), "h", "n", sweep_table(0.0), 8, 0.35, 5e9)
+
+
+def test_spur_point_fails_when_the_cycles_do_not_repeat(monkeypatch):
+    fake_runs(monkeypatch, lambda offset: 57 * UA * offset, repeat=50 * UV)
+    with pytest.raises(BenchError, match="the last cycle moves"):
+        pump.spur_point(Path("/tmp"), "h", "n", sweep_table(0.0), 8, 0.35, 5e9)
