@@ -799,6 +799,292 @@ Icp wherever both sides drive the right way. With the fault, the pump
 bench reads 200 % at -40 C and 154 % at 125 C at tt, and 200 % and 147 % at
 ss (``signoff sim`` on a copy with the patch applied).
 
+4.8 Reference spur
+==================
+
+The spur is measured on the pump in lock, driving the real filter. In
+lock the PFD raises UP and DN together once a reference cycle and resets
+both after its reset width, and the loop holds the net charge of a cycle
+at zero by widening one of them (the static offset). The pump bench
+builds that state in a transient of bias, cp, cpamp and lf on merged
+units, joined as in pll_core with {cwire} on every net. Four inverters of
+the PFD's output size (pmos_rvt and nmos_rvt, l = 20n, nfin = 8) drive
+up, upb, dn and dnb from ideal 20 ps edges at 250 MHz. The reset width is
+fixed at 45 ps, near the 44 ps that the model bench measures on the pfd
+cell at tt. Its spread over the corners (32.6 ps at ff to 60.9 ps at ss)
+is not swept, and up and upb switch without the skew that the PFD's two
+output paths give them. The calibration input of lf is held at vdd/2 by a
+source in place of calref, with cal_en low, and iunit is held at 0.45 V
+as in the DC sweep. The ring's gate load on vctrl is left out.
+
+Each run starts with vctrl and the C1 node at vout (0.2, 0.35 or 0.5 V)
+by .ic and lasts ten reference cycles (trap, reltol 1e-5, largest step
+20 ps). The net charge into the filter is read through a 0 V source in
+series with lf, as the mean over the last two cycles. The first run takes
+its offset from the DC sweep at the same code and vout, with the
+off-state current over the whole cycle and the UP-DN difference over the
+reset width. The charge that switching leaves on vout is not in that
+sweep, so the second run moves the offset by the charge that the first
+one left, divided by Icp. Where the second run still leaves too much
+charge, a third run takes the secant through the first two, because near
+0.5 V and 125 C the charge also moves steeply with vout, which drifts in
+a run far from zero charge.
+
+The fundamental a1 of vctrl at 250 MHz is taken over the last two cycles
+of the accepted run, by the exact integral of the piecewise-linear
+record. A run is accepted when no point of its last cycle moves from the
+cycle before by more than 5 % of a1, or by more than a ripple that alone
+gives -70 dBc, and when the charge it leaves a cycle is below pi C2 times
+that tolerance (C2 at its lowest corner, 0.4 pF). The charge's own pulse
+then moves a1 by less than the tolerance. A point that no run of three
+passes stops the bench with an error.
+
+The ring gain is measured in the same bench run, at the same corner and
+temperature, with the osc bench's tuning deck on the merged osc_stage and
+outbuf netlist at a 2 ps step. Bands 0 and 63 are run at 0.35 V, and the
+band predicted nearest 7 GHz at 0.35 V by the osc bench's interpolation
+in period is run at 0.35 V and at 30 mV either side of each vout. Kvco is
+the chord between the two points around vout. The spur is narrow-band
+FM, 20 log10(Kvco a1 / (2 fref)). Both codes of the DC sweep (TRIM_MIN 8
+and TRIM_MAX 16) are run at every vout. The bench prints a table of every
+point and its worst as spur_dbc, which the rows ref_spur (-35 dBc) and
+ref_spur_stretch (-40 dBc) read.
+
+The spur at each point is given below (run P7, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 8 36 36
+
+   * - Corner
+     - Temp (C)
+     - Code
+     - Spur at 0.2 / 0.35 / 0.5 V (dBc)
+     - a1 at 0.2 / 0.35 / 0.5 V (uV)
+   * - tt
+     - -40
+     - 8
+     - -86.41 / -79.22 / -79.48
+     - 13.26 / 15.44 / 21.64
+   * - tt
+     - -40
+     - 16
+     - -83.16 / -75.05 / -71.17
+     - 19.27 / 24.95 / 56.32
+   * - tt
+     - 125
+     - 8
+     - -75.33 / -69.53 / -56.29
+     - 33.18 / 48.54 / 399.77
+   * - tt
+     - 125
+     - 16
+     - -72.68 / -61.37 / -50.84
+     - 45.01 / 124.15 / 748.87
+   * - ss
+     - -40
+     - 8
+     - -90.16 / -81.76 / -78.29
+     - 8.33 / 10.65 / 25.10
+   * - ss
+     - -40
+     - 16
+     - -86.45 / -77.04 / -68.53
+     - 12.75 / 18.33 / 77.20
+   * - ss
+     - 125
+     - 8
+     - -75.72 / -70.29 / -55.26
+     - 28.88 / 42.83 / 459.47
+   * - ss
+     - 125
+     - 16
+     - -86.28 / -60.97 / -54.65
+     - 8.56 / 125.21 / 493.25
+   * - ff
+     - -40
+     - 8
+     - -82.65 / -75.42 / -76.56
+     - 22.11 / 25.59 / 29.62
+   * - ff
+     - -40
+     - 16
+     - -78.49 / -71.63 / -70.50
+     - 35.72 / 39.55 / 59.50
+   * - ff
+     - 125
+     - 8
+     - -74.50 / -67.19 / -56.79
+     - 40.28 / 66.29 / 364.58
+   * - ff
+     - 125
+     - 16
+     - -60.82 / -60.44 / -46.87
+     - 194.47 / 144.16 / 1141.98
+
+The ring gain and the band behind it are given below (run P7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 10 22 44
+
+   * - Corner
+     - Temp (C)
+     - Band
+     - f at 0.35 V (GHz)
+     - Kvco at 0.2 / 0.35 / 0.5 V (GHz/V)
+   * - tt
+     - -40
+     - 24
+     - 7.036
+     - 1.803 / 3.542 / 2.453
+   * - tt
+     - 125
+     - 18
+     - 7.061
+     - 2.581 / 3.439 / 1.916
+   * - ss
+     - -40
+     - 10
+     - 7.040
+     - 1.865 / 3.837 / 2.426
+   * - ss
+     - 125
+     - 7
+     - 7.036
+     - 2.835 / 3.571 / 1.877
+   * - ff
+     - -40
+     - 52
+     - 7.008
+     - 1.666 / 3.312 / 2.510
+   * - ff
+     - 125
+     - 40
+     - 7.037
+     - 2.339 / 3.296 / 1.985
+
+The worst spur is -46.87 dBc, at ff, 125 C, code 16 and vout 0.5 V, so
+the rows ref_spur (-35 dBc) and ref_spur_stretch (-40 dBc) are met at
+every corner and at both temperatures. At each corner and temperature the
+worst point lies at code 16 and 0.5 V, where the ripple is largest. At
+0.35 V, inside the lock window, the worst is -60.44 dBc (ff, 125 C,
+code 16).
+
+The offset that holds the charge at zero is given below (run P7), as UP
+width less DN width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 9 7 30 33 12
+
+   * - Corner
+     - Temp (C)
+     - Code
+     - Offset at 0.2 / 0.35 / 0.5 V (ps)
+     - Charge left at 0.2 / 0.35 / 0.5 V (aC)
+     - Runs
+   * - tt
+     - -40
+     - 8
+     - 4.518 / 2.213 / -0.819
+     - -9.99 / -6.65 / -1.89
+     - 2 / 2 / 2
+   * - tt
+     - -40
+     - 16
+     - 4.142 / 1.706 / -1.699
+     - -20.05 / -7.05 / -0.33
+     - 2 / 2 / 2
+   * - tt
+     - 125
+     - 8
+     - 3.314 / -0.675 / -12.762
+     - -9.41 / 0.24 / -10.01
+     - 2 / 2 / 2
+   * - tt
+     - 125
+     - 16
+     - 2.811 / -2.113 / -14.075
+     - -21.84 / 0.84 / 34.42
+     - 2 / 2 / 2
+   * - ss
+     - -40
+     - 8
+     - 4.337 / 1.590 / -2.845
+     - -8.15 / -3.60 / -0.16
+     - 2 / 2 / 2
+   * - ss
+     - -40
+     - 16
+     - 3.691 / 0.781 / -4.154
+     - -4.39 / -2.11 / -1.53
+     - 2 / 2 / 2
+   * - ss
+     - 125
+     - 8
+     - 2.537 / -2.646 / -23.607
+     - -1.07 / -1.04 / 4.32
+     - 2 / 2 / 2
+   * - ss
+     - 125
+     - 16
+     - 1.090 / -5.056 / -17.613
+     - -5.43 / -3.65 / 11.56
+     - 2 / 2 / 3
+   * - ff
+     - -40
+     - 8
+     - 5.251 / 3.197 / 0.619
+     - -25.27 / -12.61 / -1.84
+     - 2 / 2 / 2
+   * - ff
+     - -40
+     - 16
+     - 5.122 / 2.879 / 0.120
+     - -41.52 / -28.17 / 0.29
+     - 2 / 2 / 2
+   * - ff
+     - 125
+     - 8
+     - 4.439 / 1.130 / -5.502
+     - -26.66 / -7.88 / -5.27
+     - 2 / 2 / 2
+   * - ff
+     - 125
+     - 16
+     - 4.625 / 0.370 / -8.774
+     - -70.53 / -5.71 / 2.08
+     - 2 / 2 / 2
+
+At 0.35 V the offset stays within 5.1 ps (ss, 125 C, code 16). At 0.5 V
+and 125 C the pulsed pump leaves far more charge on vctrl than the DC
+leak accounts for, and the offset reaches -23.6 ps at ss and code 8,
+against -4.0 ps from the DC sweep alone. The rows lock and
+lock_correction are measured at the lock point of the loop bench, and
+none of them reads these offsets.
+
+Three design runs on a tt, 125 C header written for them, with an earlier
+version of the bench, set the step and tolerance. At code 8 and 0.5 V the
+run at a 10 ps step and reltol 1e-5 gave a1 = 400.3 uV, at 20 ps 399.4 uV
+(S1), and at 10 ps and reltol 1e-4 413.9 uV (S2). The first version
+allowed a cycle to move by 5 uV at most, and stopped at tt, 125 C, code 8
+and 0.35 V (10.5 uV against 2.4 uV), because the replica loop rings for
+about 30 ns after the start and the charge of a cycle swung from -16 to
++35 aC over the ten cycles. A later version accepted the first run where
+it repeated, without the charge check, and read -63.67 dBc at tt and
+-40 C, where runs left up to 307 aC a cycle. The same points with the
+charge taken out read -71.17 dBc, so every point now takes at least two
+runs. The second run alone left 210 aC at ss, 125 C, code 16 and 0.5 V
+against 106 aC allowed, which led to the third run.
+
+The spur and ring runs take 1.6 to 2.1 CPU-minutes at each corner and
+temperature (run P7, cpu.txt). Each point takes two or three transients
+of about 8 s, and the ring decks 17 to 26 s. The whole pump bench took
+3.5 (tt), 4.0 (ss) and 4.1 (ff) CPU-minutes, 11.6 for the three corners.
+The runs of one temperature go one at a time, because sign-off runs both
+temperatures of a corner at once.
+
 5. Attempts at the open limits
 ==============================
 
@@ -935,3 +1221,12 @@ Every figure comes from one of the runs below, all on schematic netlists.
    * - P6
      - loop bench, ``signoff sim signoff/pll.toml loop --corner ss``, on
        revision f46af00 after ``make all``, user CPU time from time
+   * - P7
+     - pump bench with its spur runs, ``signoff sim signoff/pll.toml pump
+       --corner tt`` (and ss, ff), -40 and 125 C, on revision 03740c4 after
+       ``make all``, with the runner's cpu.txt
+   * - S1, S2
+     - the spur deck of an earlier version of the pump bench, run
+       outside sign-off at tt, 125 C, code 8 and 0.5 V with a header
+       written for it, at a largest step of 10 and 20 ps (S1) and at
+       reltol 1e-4 (S2)
