@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# pump.py   Charge pump match and off-state leak over output voltage
+# pump.py   Charge pump match, off-state leak and reference spur
 # ----------------------------------------------------------------------------
 
 import math
@@ -141,8 +141,8 @@ def fundamental(t, v, period, cycles):
     vs = np.concatenate(([np.interp(start, t, v)], v[inside]))
 
     # exact integral of the linear pieces against the phasor
-    omega = 2 * math.pi / period
     # A repeated time point (ngspice writes one at a breakpoint) spans nothing.
+    omega = 2 * math.pi / period
     dt = np.diff(ts)
     keep = dt > 0
     slope = np.diff(vs)[keep] / dt[keep]
@@ -436,7 +436,7 @@ def spur_point(folder, header, netlist, data, code, vout, gain):
 
 
 def kvco_run(folder, header, netlist):
-    """{vout: (gain, band)} of the band nearest KVCO_TARGET at KVCO_MID."""
+    """Band nearest KVCO_TARGET at KVCO_MID, its frequency there, and {vout: gain}."""
     coarse = {}
     for band in COARSE_BANDS:
         (_, frequency), = osc.tuning_curve(header, netlist, band, [KVCO_MID], folder,
@@ -468,8 +468,8 @@ def spur_figures(folder, header, netlist, sweeps, log=print):
     spurs = {}
     for (code, vout), point in sorted(points.items()):
         spurs[(code, vout)] = spur_dbc(point["ripple"], gains[vout])
-        log(f"{code:4d}  {vout:4.2f}  {point['runs']:4d}  {point['offset'] * 1e12:11.3f}  {point['charge'] * 1e18:11.2f}  "
-            f"{point['ripple'] * 1e6:7.2f}  {point['repeat'] * 1e6:11.3f}  "
+        log(f"{code:4d}  {vout:4.2f}  {point['runs']:4d}  {point['offset'] * 1e12:11.3f}  "
+            f"{point['charge'] * 1e18:11.2f}  {point['ripple'] * 1e6:7.2f}  {point['repeat'] * 1e6:11.3f}  "
             f"{point['tolerance'] * 1e6:12.3f}  {spurs[(code, vout)]:10.2f}")
     return spurs
 
