@@ -1064,6 +1064,14 @@ against -4.0 ps from the DC sweep alone. The rows lock and
 lock_correction are measured at the lock point of the loop bench, and
 none of them reads these offsets.
 
+With the planted fault of the swapped amplifier inputs, the pump bench
+at tt reads a spur of -24.75 dBc at -40 C and -31.62 dBc at 125 C, both
+at code 8 and 0.35 V, with offsets of -100 to -780 ps, so the rows
+ref_spur and ref_spur_stretch fail together with cp_mismatch (179.21 % at
+-40 C and 154.1 % at 125 C in this run). The run was ``signoff sim
+signoff/pll.toml pump --corner tt`` on a copy of revision 8a6da69 with the
+patch applied, after ``make netlists``.
+
 Three design runs on a tt, 125 C header written for them, with an earlier
 version of the bench, set the step and tolerance. At code 8 and 0.5 V the
 run at a 10 ps step and reltol 1e-5 gave a1 = 400.3 uV, at 20 ps 399.4 uV
