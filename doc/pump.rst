@@ -1064,6 +1064,16 @@ against -4.0 ps from the DC sweep alone. The rows lock and
 lock_correction are measured at the lock point of the loop bench, and
 none of them reads these offsets.
 
+Two design runs check the fixed choices of the bench at its worst
+points, with the bench's own functions on the headers and merged netlists
+of run P7 and the ring gain that P7 measured there. Sixteen cycles in
+place of ten give -46.86 dBc against -46.87 dBc at ff, 125 C, code 16 and
+0.5 V, and -50.79 dBc against -50.84 dBc at tt, 125 C, code 16 and 0.5 V
+(S3). The reset width of the pfd cell at each corner in place of 45 ps
+gives -47.30 dBc at ff with 33 ps and -54.09 dBc at ss with 61 ps, both
+at 125 C, code 16 and 0.5 V (S4). So neither choice moves a figure by
+more than 0.6 dB.
+
 With the planted fault of the swapped amplifier inputs, the pump bench
 at tt reads a spur of -24.75 dBc at -40 C and -31.62 dBc at 125 C, both
 at code 8 and 0.35 V, with offsets of -100 to -780 ps, so the rows
@@ -1238,3 +1248,8 @@ Every figure comes from one of the runs below, all on schematic netlists.
        outside sign-off at tt, 125 C, code 8 and 0.5 V with a header
        written for it, at a largest step of 10 and 20 ps (S1) and at
        reltol 1e-4 (S2)
+   * - S3, S4
+     - the spur runs of the pump bench at revision f7b75e6, outside
+       sign-off, on the headers and merged netlists of run P7, at code
+       16 and 0.5 V, with sixteen cycles at tt and ff, 125 C (S3), and
+       with a reset width of 33 ps at ff and 61 ps at ss, 125 C (S4)
