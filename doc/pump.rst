@@ -1083,25 +1083,26 @@ signoff/pll.toml pump --corner tt`` on a copy of revision 8a6da69 with the
 patch applied, after ``make netlists``.
 
 Three design runs on a tt, 125 C header written for them, with an earlier
-version of the bench, set the step and tolerance. At code 8 and 0.5 V the
+version of the bench, set the time step and reltol. At code 8 and 0.5 V the
 run at a 10 ps step and reltol 1e-5 gave a1 = 400.3 uV, at 20 ps 399.4 uV
 (S1), and at 10 ps and reltol 1e-4 413.9 uV (S2). The first version
 allowed a cycle to move by 5 uV at most, and stopped at tt, 125 C, code 8
-and 0.35 V (10.5 uV against 2.4 uV), because the replica loop rings for
-about 30 ns after the start and the charge of a cycle swung from -16 to
-+35 aC over the ten cycles. A later version accepted the first run where
+and 0.35 V (10.5 uV against 2.4 uV), because the charge of a cycle
+swung from -16 to +35 aC over the ten cycles, with a period of about
+30 ns whose source was not traced. A later version accepted the first run where
 it repeated, without the charge check, and read -63.67 dBc at tt and
 -40 C, where runs left up to 307 aC a cycle. The same points with the
 charge taken out read -71.17 dBc, so every point now takes at least two
 runs. The second run alone left 210 aC at ss, 125 C, code 16 and 0.5 V
 against 106 aC allowed, which led to the third run.
 
-The spur and ring runs take 1.6 to 2.1 CPU-minutes at each corner and
+The spur and ring runs take 1.7 to 2.0 CPU-minutes at each corner and
 temperature (run P7, cpu.txt). Each point takes two or three transients
-of about 8 s, and the ring decks 17 to 26 s. The whole pump bench took
+of about 8 s, and the three ring decks take 17 to 26 s together. The whole pump bench took
 3.5 (tt), 4.0 (ss) and 4.1 (ff) CPU-minutes, 11.6 for the three corners.
 The runs of one temperature go one at a time, because sign-off runs both
-temperatures of a corner at once.
+temperatures of a corner at once. The mismatch bench was not rerun with
+this revision.
 
 5. Attempts at the open limits
 ==============================
