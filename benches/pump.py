@@ -319,7 +319,6 @@ def spur_deck(header, netlist, code, vout, offset, folder, name):
     return f"""pump locked-state ripple, trim code {code}, vout {vout:.2f} V
 .include {header}
 .include {netlist}
-.include {spicerun.WIRES}
 .options method=trap reltol=1e-5
 
 * ---------------------------------------------------------------- sources
