@@ -35,7 +35,7 @@ EDGE         = 20e-12
 FIRST_EDGE   = 1e-9
 CYCLES       = 10
 FOURIER      = 2          # cycles in the fundamental
-SPUR_STEP    = 20e-12     # largest time step
+SPUR_STEP    = 50e-12     # largest time step
 # A cycle repeats when no point of it moves from the cycle before by more
 # than 5 % of the ripple fundamental, or by more than a ripple that alone
 # gives -70 dBc, which is far too small to move a figure past its limit.
@@ -58,6 +58,10 @@ PROBES = ["i(vvout)", "v(vbn)", "v(vbp)"]
 
 class BenchError(Exception):
     pass
+
+
+class NoLockedState(BenchError):
+    """The pump in lock repeats no cycle, so it has no spur to measure."""
 
 
 # ------------------------------------------------------------ measurements ---
@@ -378,7 +382,7 @@ def static_offset(data, vout, charge=0.0, offset=None):
     up, dn = data["up"]["i(vvout)"][k], -data["dn"]["i(vvout)"][k]
     off = data["off"]["i(vvout)"][k]
     if min(up, dn) <= 0:
-        raise BenchError(f"the pump drives no current at {vout} V")
+        raise NoLockedState(f"the pump drives no current at {vout} V")
     if offset is None:
         net = off * PERIOD + (up - dn) * RESET_WIDTH + charge
         return -net / (up if net < 0 else dn)
@@ -426,10 +430,10 @@ def spur_point(folder, header, netlist, data, code, vout, gain):
         if stage != STAGES[-1]:
             offsets.append(next_offset(data, vout, offsets, charges))
     if repeat > tolerance:
-        raise BenchError(f"{where}: the last cycle moves {repeat * 1e6:.2f} uV from the one "
+        raise NoLockedState(f"{where}: the last cycle moves {repeat * 1e6:.2f} uV from the one "
                          f"before, against {tolerance * 1e6:.2f} uV allowed for a ripple of "
                          f"{ripple * 1e6:.2f} uV")
-    raise BenchError(f"{where}: {charge * 1e18:.1f} aC a cycle is left after "
+    raise NoLockedState(f"{where}: {charge * 1e18:.1f} aC a cycle is left after "
                      f"{len(STAGES)} runs, against {allowed * 1e18:.1f} aC allowed")
 
 
@@ -508,11 +512,19 @@ def main():
     (code, vout), worst_leak = worst(leak)
     print(f"worst leak at code {code}, vout {vout:.2f} V")
 
-    spurs = spur_figures(folder / "spur", header, netlist, sweeps)
-    (code, vout), worst_spur = worst(spurs)
-    print(f"worst spur at code {code}, vout {vout:.2f} V")
     print(f"mismatch_pct = {worst_match:.3f}")
     print(f"leak_pct = {worst_leak:.4f}")
+
+    # A pump that holds no locked state has no spur. The DC figures above
+    # still stand, and the missing spur_dbc fails its rows.
+    try:
+        spurs = spur_figures(folder / "spur", header, netlist, sweeps)
+    except NoLockedState as error:
+        print(f"spur: no figure, {error}")
+        print(f"pump: no locked state, {error}", file=sys.stderr)
+        return
+    (code, vout), worst_spur = worst(spurs)
+    print(f"worst spur at code {code}, vout {vout:.2f} V")
     print(f"spur_dbc = {worst_spur:.2f}")
 
 

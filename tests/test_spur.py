@@ -12,7 +12,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import pump  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from pump import (FREF, PERIOD, RESET_WIDTH, BenchError, fundamental, repeat_error,  # noqa: E402
+from pump import (FREF, PERIOD, RESET_WIDTH, NoLockedState, fundamental, repeat_error,  # noqa: E402
                   repeat_tolerance, ring_gain, spur_dbc, spur_deck, static_offset, worst)
 
 UV = 1e-6
@@ -159,9 +159,9 @@ def test_repeat_tolerance_is_a_share_of_the_ripple_or_a_minus_70_dbc_floor():
 
 
 def test_offset_fails_off_the_sweep_or_on_a_dead_pump():
-    with pytest.raises(BenchError):
+    with pytest.raises(pump.BenchError):
         static_offset(sweep_table(0.0), 0.3)
-    with pytest.raises(BenchError):
+    with pytest.raises(NoLockedState):
         static_offset(sweep_table(0.0, dn=0.0), 0.35)
 
 
@@ -211,11 +211,52 @@ def test_spur_point_takes_a_secant_for_a_steeper_charge(monkeypatch):
 
 def test_spur_point_fails_when_the_charge_is_not_taken_out(monkeypatch):
     fake_runs(monkeypatch, lambda offset: 1e-15)
-    with pytest.raises(BenchError, match="aC a cycle is left"):
+    with pytest.raises(NoLockedState, match="aC a cycle is left"):
         pump.spur_point(Path("/tmp"), "h", "n", sweep_table(0.0), 8, 0.35, 5e9)
 
 
 def test_spur_point_fails_when_the_cycles_do_not_repeat(monkeypatch):
     fake_runs(monkeypatch, lambda offset: 57 * UA * offset, repeat=50 * UV)
-    with pytest.raises(BenchError, match="the last cycle moves"):
+    with pytest.raises(NoLockedState, match="the last cycle moves"):
         pump.spur_point(Path("/tmp"), "h", "n", sweep_table(0.0), 8, 0.35, 5e9)
+
+
+# ------------------------------------------------------------------ main ---
+
+def bench_main(monkeypatch, tmp_path, spurs):
+    """Output of the bench's main with its runs replaced by fixed tables."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / name))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setattr(pump, "merged_cells", lambda netlist, folder: netlist)
+    table = sweep_table(1e-9)
+    for state in table.values():
+        state["v(vbn)"] = state["v(vbp)"] = np.full(3, 0.3)
+    monkeypatch.setattr(pump, "sweep", lambda folder, header, netlist, code: table)
+    monkeypatch.setattr(pump, "spur_figures", spurs)
+    pump.main()
+
+
+def test_main_prints_the_worst_spur(monkeypatch, tmp_path, capsys):
+    bench_main(monkeypatch, tmp_path, lambda *args: {(8, 0.2): -61.5, (16, 0.5): -47.25})
+    out = capsys.readouterr().out
+    assert "spur_dbc = -47.25" in out
+    assert re.search(r"^mismatch_pct = ", out, re.M) and re.search(r"^leak_pct = ", out, re.M)
+
+
+def test_main_keeps_the_dc_figures_without_a_locked_state(monkeypatch, tmp_path, capsys):
+    def unlocked(*args):
+        raise NoLockedState("code 16, vout 0.50 V: the last cycle moves 900.00 uV")
+    bench_main(monkeypatch, tmp_path, unlocked)
+    captured = capsys.readouterr()
+    assert "spur_dbc" not in captured.out
+    assert re.search(r"^mismatch_pct = ", captured.out, re.M)
+    assert re.search(r"^leak_pct = ", captured.out, re.M)
+    assert "no locked state" in captured.err
+
+
+def test_main_stops_on_a_failed_simulation(monkeypatch, tmp_path):
+    def crashed(*args):
+        raise pump.spicerun.SpiceError("spur_16_50_first: timestep too small")
+    with pytest.raises(pump.spicerun.SpiceError):
+        bench_main(monkeypatch, tmp_path, crashed)
