@@ -819,7 +819,7 @@ as in the DC sweep. The ring's gate load on vctrl is left out.
 
 Each run starts with vctrl and the C1 node at vout (0.2, 0.35 or 0.5 V)
 by .ic and lasts ten reference cycles (trap, reltol 1e-5, largest step
-20 ps). The net charge into the filter is read through a 0 V source in
+50 ps). The net charge into the filter is read through a 0 V source in
 series with lf, as the mean over the last two cycles. The first run takes
 its offset from the DC sweep at the same code and vout, with the
 off-state current over the whole cycle and the UP-DN difference over the
@@ -836,8 +836,11 @@ record. A run is accepted when no point of its last cycle moves from the
 cycle before by more than 5 % of a1, or by more than a ripple that alone
 gives -70 dBc, and when the charge it leaves a cycle is below pi C2 times
 that tolerance (C2 at its lowest corner, 0.4 pF). The charge's own pulse
-then moves a1 by less than the tolerance. A point that no run of three
-passes stops the bench with an error.
+then moves a1 by less than the tolerance. Where no run of three passes,
+or the DC sweep shows a side that drives no current, the pump holds no
+locked state. The bench then prints the cause and no spur_dbc, so both
+spur rows fail for want of a figure, while mismatch_pct and leak_pct
+still stand. A failed simulation still stops the bench with an error.
 
 The ring gain is measured in the same bench run, at the same corner and
 temperature, with the osc bench's tuning deck on the merged osc_stage and
@@ -1080,7 +1083,12 @@ at code 8 and 0.35 V, with offsets of -100 to -780 ps, so the rows
 ref_spur and ref_spur_stretch fail together with cp_mismatch (179.21 % at
 -40 C and 154.1 % at 125 C in this run). The run was ``signoff sim
 signoff/pll.toml pump --corner tt`` on a copy of revision 8a6da69 with the
-patch applied, after ``make netlists``.
+patch applied, after ``make netlists``. At ss the same fault leaves no
+locked state (the last cycle at code 8 moves 250.72 uV from the one
+before at -40 C, against 227.61 uV allowed), so the bench prints
+mismatch_pct 175.67 % and 147.4 % and leak_pct 0.0868 % and 0.2506 %
+at -40 and 125 C, and no spur (run P8 with the patch applied). The fault
+fails cp_mismatch there as well.
 
 Three design runs on a tt, 125 C header written for them, with an earlier
 version of the bench, set the time step and reltol. At code 8 and 0.5 V the
@@ -1096,13 +1104,22 @@ charge taken out read -71.17 dBc, so every point now takes at least two
 runs. The second run alone left 210 aC at ss, 125 C, code 16 and 0.5 V
 against 106 aC allowed, which led to the third run.
 
-The spur and ring runs take 1.7 to 2.0 CPU-minutes at each corner and
-temperature (run P7, cpu.txt). Each point takes two or three transients
-of about 8 s, and the three ring decks take 17 to 26 s together. The whole pump bench took
-3.5 (tt), 4.0 (ss) and 4.1 (ff) CPU-minutes, 11.6 for the three corners.
-The runs of one temperature go one at a time, because sign-off runs both
-temperatures of a corner at once. The mismatch bench was not rerun with
-this revision.
+With a largest step of 20 ps, the spur and ring runs took 1.7 to 2.0
+CPU-minutes at each corner and temperature (run P7, cpu.txt). Each point
+took two or three transients of about 8 s, and the three ring decks 17
+to 26 s together. The whole pump bench took 3.5 (tt), 4.0 (ss) and 4.1
+(ff) CPU-minutes, 11.6 for the three corners. Between pulses the step
+was held at its limit, so the limit is now 50 ps (run P8). Every point of
+the three corners then reads within 0.06 dB of run P7, and the worst
+spurs are -71.17 and -50.84 dBc at tt, -68.53 and -54.61 dBc at ss, and
+-70.50 and -46.87 dBc at ff (-40 and 125 C). A spur transient takes about
+6 s, and the whole pump bench 3.3 (tt), 3.1 (ss) and 3.3 (ff)
+CPU-minutes, 9.7 for the three corners. Reltol 1e-4 was tried as well at
+tt (run S5). It saved a further fifth, but the smallest ripples moved by
+up to 7 dB (tt, 125 C, code 8, 0.2 V: -82.28 dBc against -75.32), so it
+was not kept. The runs of one temperature go one at a time, because
+sign-off runs both temperatures of a corner at once. The mismatch bench
+was not rerun with this revision.
 
 5. Attempts at the open limits
 ==============================
@@ -1244,6 +1261,13 @@ Every figure comes from one of the runs below, all on schematic netlists.
      - pump bench with its spur runs, ``signoff sim signoff/pll.toml pump
        --corner tt`` (and ss, ff), -40 and 125 C, on revision 03740c4 after
        ``make all``, with the runner's cpu.txt
+   * - P8
+     - pump bench with its spur runs at a largest step of 50 ps,
+       ``signoff sim signoff/pll.toml pump --corner tt`` (and ss, ff),
+       -40 and 125 C, after ``make all``, with the runner's cpu.txt, and
+       the same at ss on a copy with the swapped-amplifier patch applied
+   * - S5
+     - run P8 at tt with reltol 1e-4 in the spur deck
    * - S1, S2
      - the spur deck of an earlier version of the pump bench, run
        outside sign-off at tt, 125 C, code 8 and 0.5 V with a header
