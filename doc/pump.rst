@@ -1266,8 +1266,6 @@ Every figure comes from one of the runs below, all on schematic netlists.
        ``signoff sim signoff/pll.toml pump --corner tt`` (and ss, ff),
        -40 and 125 C, after ``make all``, with the runner's cpu.txt, and
        the same at ss on a copy with the swapped-amplifier patch applied
-   * - S5
-     - run P8 at tt with reltol 1e-4 in the spur deck
    * - S1, S2
      - the spur deck of an earlier version of the pump bench, run
        outside sign-off at tt, 125 C, code 8 and 0.5 V with a header
@@ -1278,3 +1276,5 @@ Every figure comes from one of the runs below, all on schematic netlists.
        sign-off, on the headers and merged netlists of run P7, at code
        16 and 0.5 V, with sixteen cycles at tt and ff, 125 C (S3), and
        with a reset width of 33 ps at ff and 61 ps at ss, 125 C (S4)
+   * - S5
+     - run P8 at tt with reltol 1e-4 in the spur deck
