@@ -1264,7 +1264,7 @@ Every figure comes from one of the runs below, all on schematic netlists.
    * - P8
      - pump bench with its spur runs at a largest step of 50 ps,
        ``signoff sim signoff/pll.toml pump --corner tt`` (and ss, ff),
-       -40 and 125 C, after ``make all``, with the runner's cpu.txt, and
+       -40 and 125 C, on revision df6d3d3 after ``make all``, with the runner's cpu.txt, and
        the same at ss on a copy with the swapped-amplifier patch applied
    * - S1, S2
      - the spur deck of an earlier version of the pump bench, run
