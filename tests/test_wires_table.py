@@ -40,3 +40,24 @@ def test_garbled_or_empty_values_fail(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(wires_table.TableError):
         wires_table.read_values(tmp_path / "none.csv")
+
+
+def test_table_keeps_only_the_rows_asked_for(tmp_path):
+    single, double = tmp_path / "a.csv", tmp_path / "b.csv"
+    single.write_text("row,where,value,unit,netlist\nref_spur,ff temp=125,-46.87,dBc,schematic\n"
+                      "osc_low_edge,tt,5.3,GHz,schematic\n")
+    double.write_text("row,where,value,unit,netlist\nref_spur,ff temp=125,-46.96,dBc,schematic\n")
+    rows = {"osc_low_edge": (None, 6.0, "GHz"), "ref_spur": (None, -35.0, "dBc")}
+    text = wires_table.table(wires_table.read_values(single), wires_table.read_values(double),
+                             rows, ["ref_spur"])
+    assert "osc_low_edge" not in text
+    line = [row for row in text.splitlines() if row.startswith("ref_spur")][0].split()
+    assert line[-4:] == ["-46.87", "11.87", "-46.96", "11.96"]
+
+
+def test_a_row_in_neither_run_fails(tmp_path):
+    single = tmp_path / "a.csv"
+    single.write_text("row,where,value,unit,netlist\nref_spur,ff,-46.87,dBc,schematic\n")
+    values = wires_table.read_values(single)
+    with pytest.raises(wires_table.TableError):
+        wires_table.table(values, values, {"ref_spur": (None, -35.0, "dBc")}, ["lock"])

@@ -6,7 +6,7 @@
 # signoff/pll.limits.toml and signoff/pll.toml, and prints an RST table of
 # each row's figure and margin in both runs, corner by corner.
 #
-#     python3 tools/wires_table.py SINGLE/values.csv DOUBLE/values.csv
+#     python3 tools/wires_table.py SINGLE/values.csv DOUBLE/values.csv [--row NAME ...]
 import argparse
 import csv
 import sys
@@ -57,8 +57,13 @@ def read_values(path):
     return values
 
 
-def table(single, double, rows):
+def table(single, double, rows, only=()):
     keys = sorted(set(single) | set(double))
+    if only:
+        missing = sorted(set(only) - {row for row, _ in keys})
+        if missing:
+            raise TableError(f"neither run holds the rows {', '.join(missing)}")
+        keys = [key for key in keys if key[0] in only]
     lines = []
     for key in keys:
         row, where = key
@@ -85,9 +90,11 @@ def main():
     parser = argparse.ArgumentParser(description="rows at two wire loads, side by side")
     parser.add_argument("single", type=Path)
     parser.add_argument("double", type=Path)
+    parser.add_argument("--row", action="append", default=[], help="only this row (repeatable)")
     options = parser.parse_args()
     try:
-        print(table(read_values(options.single), read_values(options.double), limits()))
+        print(table(read_values(options.single), read_values(options.double), limits(),
+                    options.row))
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"wires_table: {error}", file=sys.stderr)
         sys.exit(1)
