@@ -74,3 +74,15 @@ to vout and passes a current that grows with every millivolt between its
 return node and vout (Charge pump, section 3.2). At code 8 the same
 crossing leaks at most 0.049 %. The case is not mended and stands in the
 pending list.
+
+Calibration does not pick code 16 at this crossing. The model bench there
+calibrates every N from 24 to 32 to code 8 without cal_fail (Icp 81.9 uA,
+dC 145 to 150), and locks at 0.311 to 0.352 V. The leak that the loop
+meets at this crossing is therefore the 0.049 % of code 8. The row cp_leak
+holds both ends of the trim range at every condition, so the case stays
+listed.
+
+A second run, ``tools/crossings.py ss_passive_low`` on revision ed08a9f
+(whose pump bench also runs the reference spur), repeats every figure of
+that crossing in the table above and reads a spur of -50.92 dBc (code 16,
+0.5 V), against the -35 dBc of ref_spur.
