@@ -469,3 +469,37 @@ The slowest run is the in-lock run of the loop bench at ff, 16.5
 CPU-minutes for 63,360 time points (15.7 ms a point). At tt it took 15.3
 CPU-minutes for 56,163 points. The loop bench is 59 % of the ngspice time,
 and its in-lock runs alone about 45 minutes.
+
+1.9 Third round: the spur and the in-lock run
+=============================================
+
+The pump bench now runs the reference spur (Charge pump, section 4.8),
+about 3.2 CPU-minutes a corner with its largest step at 50 ps, and the
+same again under the planted fault of the swapped amplifier, which runs
+the pump bench at every corner (3.7 at tt, 3.5 at ff and about 1 at ss,
+where no locked state is found). Together they add about 18 CPU-minutes
+to the run of revision 95e38c8.
+
+The in-lock run of the loop bench and its free-running pass shared the
+settling deck's chgtol of 1e-18. They now run at 1e-17, and the settling
+deck keeps 1e-18. The in-lock decks of the CI run of revision 95e38c8
+were run again by hand with only chgtol changed (ngspice on one thread,
+the figures computed by the loop bench's own in_lock_figures from the
+written data). The following table gives the result.
+
+==============  ==================  ==================  ====================  ==================
+Corner          chgtol              correction_ratio    CPU of the run (s)    Time points
+==============  ==================  ==================  ====================  ==================
+tt              1e-18 / 1e-17       0.9322 / 0.9616     964 / 591             63,360 / 38,852
+tt              1e-16               0.9750              364                   22,470
+ss              1e-18 / 1e-17       1.1493 / 1.1174     679 / 500             42,710 / 30,112
+ff              1e-18 / 1e-17       0.8658 / 0.8734     858 / 715             56,163 / 44,520
+==============  ==================  ==================  ====================  ==================
+
+count_error stays 0 and power_mw moves by at most 0.03 %. The correction
+ratio moves by 0.029, -0.032 and 0.008, each within a tenth of its margin
+to the 0.5 to 2 window (0.043, 0.065 and 0.037). The moves change sign
+from corner to corner, so they are numerical scatter rather than a bias.
+At 1e-16 the ratio at tt moved by 0.043, a whole tenth of its margin, so
+1e-17 was chosen. The three runs at 1e-17 save about 11.6 CPU-minutes,
+and the free-running passes a little more.
