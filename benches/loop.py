@@ -52,6 +52,7 @@ SOURCE_OHMS = 1e3         # reference and fb drive impedance
 EDGE        = 20e-12      # source edges
 MAX_STEP    = "40p"
 CHGTOL      = "1e-18"     # 1e-16 stopped the settling deck at 36 ns
+LOCK_CHGTOL = "1e-17"     # in-lock run and its free run, 40 % fewer points
 
 
 class BenchError(Exception):
@@ -133,7 +134,7 @@ def lock_point(curve):
 
 # --------------------------------------------------------- deck pieces ---
 
-def deck_head(title, header, netlist, vdd):
+def deck_head(title, header, netlist, vdd, chgtol=CHGTOL):
     return "\n".join([
         f"* {title}",
         header,
@@ -143,7 +144,7 @@ def deck_head(title, header, netlist, vdd):
         # chgtol, so floating stack nodes get rshunt and every wire load
         # takes part in the time-step control through a small chgtol. XSPICE
         # would lower trtol to 1 and double the run for under 0.1 % of phase.
-        f".options method=trap rshunt=1e10 chgtol={CHGTOL} xtrtol=7",
+        f".options method=trap rshunt=1e10 chgtol={chgtol} xtrtol=7",
     ])
 
 
@@ -284,7 +285,7 @@ PRELUDE     = 10e-9       # free-running ring and divider, pump disabled
 
 
 def transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edges, stop, probes, name,
-                    stream=False):
+                    stream=False, chgtol=LOCK_CHGTOL):
     """The whole PLL on transistors. The pump is enabled at enable_at.
 
     A streamed deck has no control block, so a batch run writes its rawfile
@@ -298,7 +299,7 @@ def transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edge
     finish = [".end"] if stream else [".control", "run", "rusage traniter tranpoints trantime",
                                       f"wrdata {name}.txt {probes}", ".endc", ".end"]
     return "\n".join([
-        deck_head(f"{name}, every block on transistors", header, netlist, vdd),
+        deck_head(f"{name}, every block on transistors", header, netlist, vdd, chgtol),
         *(f".include {path}" for path in LEVELS),
         f"vdd vdd 0 {vdd}",
         f"vref ref_src 0 {ref}",
@@ -318,10 +319,10 @@ def transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edge
     ])
 
 
-def free_run_edges(header, netlist, vdd, band, trim, vlock, folder):
+def free_run_edges(header, netlist, vdd, band, trim, vlock, folder, chgtol=LOCK_CHGTOL):
     """Pass one: fb edge times of the transistor loop with the pump held off."""
     deck = transistor_deck(header, netlist, vdd, band, trim, vlock, PRELUDE, [], PRELUDE,
-                           "v(xpll.fb)", "free_run")
+                           "v(xpll.fb)", "free_run", chgtol=chgtol)
     spicerun.run(deck, folder, "free_run")
     t, v = measure.read_wrdata(folder / "free_run.txt", ["fb"])["fb"]
     edges = measure.edge_times(t, v, vdd / 2, "rise")
@@ -440,7 +441,7 @@ FULL_PROBES = ["v(xpll.xcore.ref)", "v(xpll.fb)", "v(xpll.vctrl)"]
 
 def run_full(header, netlist, vdd, band, trim, vlock, folder):
     """The phase step on the whole transistor loop, started in lock."""
-    fb_edges = free_run_edges(header, netlist, vdd, band, trim, vlock, folder)
+    fb_edges = free_run_edges(header, netlist, vdd, band, trim, vlock, folder, CHGTOL)
     enable_at = fb_edges[-1] - TREF / 4
     count = int(SETTLE_TIME / TREF) + 2
     ref_edges = step_edges(fb_edges[-1] - inbuf_delay(header, netlist, vdd, folder), count,
@@ -448,7 +449,7 @@ def run_full(header, netlist, vdd, band, trim, vlock, folder):
     stop = fb_edges[-1] + SETTLE_TIME
     ref_edges = ref_edges[ref_edges < stop - TREF / 2]
     deck = transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edges, stop,
-                           " ".join(FULL_PROBES), "full", stream=True)
+                           " ".join(FULL_PROBES), "full", stream=True, chgtol=CHGTOL)
     (folder / "plan.txt").write_text(f"enable_at {enable_at:.6e}\nstep_at {fb_edges[-1] + STEP_AT:.6e}\nstop {stop:.6e}\n")
     spicerun.run(deck, folder, "full", raw="full.raw")
     return full_figures(folder, vdd, partial=False)
