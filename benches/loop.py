@@ -23,6 +23,7 @@ from model.figures import step_errors as model_step_errors  # noqa: E402
 from model.params import BANDS, CODES                 # noqa: E402
 
 sys.path.insert(1, str(Path(__file__).resolve().parent))
+import cosim                                          # noqa: E402
 import measure                                        # noqa: E402
 import merge                                          # noqa: E402
 import spicerun                                       # noqa: E402
@@ -68,9 +69,20 @@ def level(bit, vdd):
 
 # ------------------------------------------------------------- sources ---
 
-def clock_pwl(edges, vdd, high):
-    """PWL text of a square wave with a rising edge at each time in edges."""
+def clock_pwl(edges, vdd, high, write_at=None):
+    """PWL text of a square wave with a rising edge at each time in edges.
+
+    With write_at, a pulse of WRITE_WIDTH at that time comes first. It
+    clocks the write that raises pfd_en in the co-simulated logic.
+    """
     points = ["0 0"]
+    if write_at is not None:
+        end = write_at + WRITE_WIDTH + 2 * EDGE
+        if write_at <= 0 or (len(edges) and end >= edges[0]):
+            raise BenchError(f"the write pulse at {write_at * 1e9:.3f} ns does not lie "
+                             "between time zero and the first reference edge")
+        points += [f"{write_at:.6e} 0", f"{write_at + EDGE:.6e} {vdd}",
+                   f"{end - EDGE:.6e} {vdd}", f"{end:.6e} 0"]
     for start in edges:
         points.append(f"{start:.6e} 0")
         points.append(f"{start + EDGE:.6e} {vdd}")
@@ -147,12 +159,12 @@ def deck_head(title, header, netlist, vdd):
     ])
 
 
-def static_codes(vdd, band, trim, cal_en=0, sel=0, p_sel=1, s=0):
+def static_codes(vdd, cal_en=0, sel=0, p_sel=1, s=0):
+    """The controls that stay static sources: calibration gate, tap, divider.
+
+    Band, trim and pfd_en come from the co-simulated logic.
+    """
     lines = []
-    for k, bit in enumerate(bits(band, 6)):
-        lines.append(f"vband{k} band{k} 0 {level(bit, vdd)}")
-    for k, bit in enumerate(bits(trim, 5)):
-        lines.append(f"vtrim{k} trim{k} 0 {level(bit, vdd)}")
     for k, bit in enumerate(bits(sel, 2)):
         lines.append(f"vsel{k} sel{k} 0 {level(bit, vdd)}")
     for k, bit in enumerate(bits(s, 3)):
@@ -175,15 +187,120 @@ def filter_capacitors(netlist):
     return names
 
 
-def core_lines(prefix, vdd, trim, enable_at):
-    """Static codes and the pll_core instance, loop closed (calibration gate open)."""
+def core_lines(prefix, vdd, logic):
+    """Static codes, the logic and the pll_core instance, loop closed (calibration gate open)."""
     return "\n".join([
-        static_codes(vdd, 0, trim),
-        f"vpfd_en pfd_en_src 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {vdd})",
+        static_codes(vdd),
+        logic,
         f"rpfd_en pfd_en_src pfd_en {SOURCE_OHMS}",
         f"x{prefix} vdd 0 ref_in fb vctrl trim0 trim1 trim2 trim3 trim4",
         f"+ cal_en cal_enb sel0 sel1 pfd_en pll_core",
     ])
+
+
+# ------------------------------------------------------- pfd_en timing ---
+# pfd_en is written in the co-simulated logic by a short reference pulse
+# ahead of the paired reference edges. At the PFD it must rise after that
+# pulse and after the fb edge that precedes the first paired reference
+# edge, and before that reference edge. Rising earlier, it lets the PFD
+# take the pulse or that fb edge alone, which gives an UP or DN pulse of
+# nearly a whole cycle.
+
+WRITE_AT     = (5.5e-9, 3.5e-9)   # write pulse of the transistor decks, then the fallback
+WRITE_WIDTH  = 50e-12             # ends before pfd_en rises, so ref arms as soon as it does
+ENABLE_GUARD = 50e-12             # least time from pfd_en to an edge at the PFD inputs
+PRESET_VOLTS = 0.1                # largest error of a bridged code bit, relative to vdd
+
+
+def enable_delay():
+    """Start of the write pulse to pfd_en crossing vdd/2, less the RC of rpfd_en."""
+    return EDGE / 2 + cosim.SENSE_DELAY + cosim.LOGIC_DELAY + cosim.DRIVE_EDGE / 2
+
+
+def preset_time():
+    """Reset at 1 ps, then the logic's output delay and a full bridge edge."""
+    return 1e-12 + cosim.LOGIC_DELAY + cosim.DRIVE_EDGE
+
+
+def logic_lines(vdd, vvp, ref, fb):
+    """Bridges and logic. band, trim and pfd_en_src are driven, pfd_en through rpfd_en."""
+    outputs = {name: name for name in cosim.OUTPUTS} | {"pfd_en": "pfd_en_src"}
+    return cosim.deck_lines(vdd, vvp, ref, fb, outputs)
+
+
+def enable_time(t, v, vdd):
+    """The one rise of pfd_en at the PFD."""
+    rises = measure.edge_times(t, v, vdd / 2, "rise")
+    falls = measure.edge_times(t, v, vdd / 2, "fall")
+    if rises.size != 1 or falls.size != 0:
+        raise BenchError(f"pfd_en rose {rises.size} and fell {falls.size} times, "
+                         "where the write should raise it once")
+    return float(rises[0])
+
+
+def check_enable(enable, ref, fb):
+    """First paired reference edge at the PFD, once pfd_en is shown clear of every edge.
+
+    ref and fb are rising edges at the PFD inputs. The last reference edge
+    before the enable is the write pulse.
+    """
+    ref, fb = np.asarray(ref, dtype=float), np.asarray(fb, dtype=float)
+    before, after = ref[ref < enable], ref[ref >= enable]
+    if before.size == 0 or after.size == 0:
+        raise BenchError(f"pfd_en rose at {enable * 1e9:.4f} ns with {before.size} reference "
+                         f"edges before it and {after.size} after, needs the write pulse and more")
+    first = float(after[0])
+    faults = []
+    if enable - before[-1] < ENABLE_GUARD:
+        faults.append(f"{(enable - before[-1]) * 1e12:.1f} ps after the write pulse")
+    if first - enable < ENABLE_GUARD:
+        faults.append(f"{(first - enable) * 1e12:.1f} ps before the first paired reference edge")
+    early = fb[fb < enable]
+    if early.size and enable - early[-1] < ENABLE_GUARD:
+        faults.append(f"{(enable - early[-1]) * 1e12:.1f} ps after an fb edge")
+    unpaired = fb[(fb >= enable) & (fb < first - ENABLE_GUARD)]
+    if unpaired.size:
+        faults.append(f"{(unpaired[0] - enable) * 1e12:.1f} ps before an fb edge that leads "
+                      "the first paired reference edge")
+    if faults:
+        raise BenchError(f"pfd_en rose at {enable * 1e9:.4f} ns, " + ", ".join(faults)
+                         + f", where {ENABLE_GUARD * 1e12:.0f} ps of clearance is needed")
+    return first
+
+
+def paired_fb_edge(enable, fb):
+    """The fb edge that the first paired reference edge leads by LATE, from pass one."""
+    fb = np.asarray(fb, dtype=float)
+    clear = fb[fb - LATE >= enable + ENABLE_GUARD]
+    if clear.size == 0:
+        return None
+    early = fb[fb < clear[0]]
+    if early.size and early[-1] > enable - ENABLE_GUARD:
+        return None
+    return float(clear[0])
+
+
+def preset_levels(band, trim):
+    """Bit of each band and trim net, band None for a deck without the ring bank."""
+    levels = {f"trim{k}": bit for k, bit in enumerate(bits(trim, 5))}
+    if band is not None:
+        levels |= {f"band{k}": bit for k, bit in enumerate(bits(band, 6))}
+    return levels
+
+
+def check_preset(data, vdd, levels, start):
+    """Every bridged code net of levels at its bit from start on."""
+    faults = []
+    for name, value in levels.items():
+        if name not in data:
+            raise BenchError(f"the record lacks {name}")
+        t, v = data[name]
+        v = np.asarray(v)[np.asarray(t) >= start]
+        target = vdd if value else 0.0
+        if v.size == 0 or np.max(np.abs(v - target)) > PRESET_VOLTS * vdd:
+            faults.append(name)
+    if faults:
+        raise BenchError(f"{', '.join(faults)} left the preset after {start * 1e9:.3f} ns")
 
 
 # ------------------------------------------------------- settling deck ---
@@ -226,13 +343,22 @@ def ring_prelude(vdd, curve, divider_delay, vlock, folder):
     return edges
 
 
-def settling_deck(header, netlist, vdd, trim, curve, divider_delay, fb_edges, vlock, inbuf_delay):
+SETTLE_CODES = " ".join(f"v(trim{k})" for k in range(5))
+
+
+def settling_write(fb_edges):
+    """Write pulse that raises pfd_en a quarter cycle before the second fb edge."""
+    return fb_edges[1] - TREF / 4 - enable_delay()
+
+
+def settling_deck(header, netlist, vdd, logic, curve, divider_delay, fb_edges, vlock, inbuf_delay):
     """pll_core on transistors, ring and divider behavioural and fitted."""
     # Reference edges sit on the free-running fb grid less the inbuf delay,
     # so the loop starts in lock, and the phase step then advances them.
-    # Once it has settled the reference frequency steps up. The PFD is
-    # enabled a quarter cycle before the second fb edge, because the first
-    # has no reference edge to pair with.
+    # Once it has settled the reference frequency steps up. pfd_en rises a
+    # quarter cycle before the second fb edge, because the first has no
+    # reference edge to pair with. The ring is behavioural, so band drives
+    # no net here.
     count = int(SETTLE_TIME / TREF) + 1
     edges = step_edges(fb_edges[1] - inbuf_delay, count, STEP_AT, STEP)
     edges = edges[edges < SETTLE_TIME - TREF / 2]
@@ -244,20 +370,20 @@ def settling_deck(header, netlist, vdd, trim, curve, divider_delay, fb_edges, vl
         deck_head("settling deck, behavioural ring and divider", header, netlist, vdd),
         f".include {ROOT / 'circuits' / 'pll.spice'}",
         f"vdd vdd 0 {vdd}",
-        f"vref ref_src 0 pwl({clock_pwl(edges, vdd, TREF / 2)})",
+        f"vref ref_src 0 pwl({clock_pwl(edges, vdd, TREF / 2, settling_write(fb_edges))})",
         f"rref ref_src ref_in {SOURCE_OHMS}",
-        core_lines("core", vdd, trim, fb_edges[1] - TREF / 4),
+        core_lines("core", vdd, logic),
         "cw_vctrl vctrl 0 {cwire}",
         behavioural_ring(vdd, curve, divider_delay),
         f"rfb fb_src fb {SOURCE_OHMS}",
         f".ic v(vctrl)={vlock:.4f} "
         + " ".join(f"v(xcore.xlf.{n})={vlock:.4f}" for n in filter_nodes(netlist)),
-        f".save v(xcore.ref) v(fb) v(vctrl) {probes}",
+        f".save v(xcore.ref) v(fb) v(vctrl) v(pfd_en) {SETTLE_CODES} {probes}",
         f".tran 1p {stop:.4e} 0 {MAX_STEP}",
         ".control",
         "run",
         "rusage traniter tranpoints trantime",
-        f"wrdata settle.txt v(xcore.ref) v(fb) v(vctrl) {probes}",
+        f"wrdata settle.txt v(xcore.ref) v(fb) v(vctrl) v(pfd_en) {SETTLE_CODES} {probes}",
         ".endc",
         ".end",
     ])
@@ -280,33 +406,33 @@ def filter_nodes(netlist):
 
 LATE        = 20e-12      # fb behind ref at the start of the in-lock run
 CYCLES      = 10
-PRELUDE     = 10e-9       # free-running ring and divider, pump disabled
+PRELUDE     = 10e-9       # free-running ring and divider, pump disabled until the write
+ENABLE_PROBES = ["v(xpll.xcore.ref)", "v(fb)", "v(pfd_en)"]
+CODE_PROBES = [f"v(band{k})" for k in range(6)] + [f"v(trim{k})" for k in range(5)]
 
 
-def transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edges, stop, probes, name,
+def transistor_deck(header, netlist, vdd, logic, vlock, write_at, ref_edges, stop, probes, name,
                     stream=False):
-    """The whole PLL on transistors. The pump is enabled at enable_at.
+    """The whole PLL on transistors, with the logic co-simulated.
 
-    A streamed deck has no control block, so a batch run writes its rawfile
-    while it runs and a long run can be read before it ends. The ring starts
-    from p1 high and p2 low. With p2 high, the prescaler and counter latches
-    had no operating point at ss.
+    The reference pulse at write_at raises pfd_en. A streamed deck has no
+    control block, so a batch run writes its rawfile while it runs and a
+    long run can be read before it ends. The ring starts from p1 high and
+    p2 low. With p2 high, the prescaler and counter latches had no
+    operating point at ss.
     """
-    ref = f"pwl({clock_pwl(ref_edges, vdd, TREF / 2)})" if len(ref_edges) else "0"
-    enable = (f"pwl(0 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {vdd})"
-              if enable_at < stop else "0")
     finish = [".end"] if stream else [".control", "run", "rusage traniter tranpoints trantime",
                                       f"wrdata {name}.txt {probes}", ".endc", ".end"]
     return "\n".join([
         deck_head(f"{name}, every block on transistors", header, netlist, vdd),
         *(f".include {path}" for path in LEVELS),
         f"vdd vdd 0 {vdd}",
-        f"vref ref_src 0 {ref}",
+        f"vref ref_src 0 pwl({clock_pwl(ref_edges, vdd, TREF / 2, write_at)})",
         f"rref ref_src ref_in {SOURCE_OHMS}",
-        static_codes(vdd, band, trim),
-        f"vpfd_en pfd_en_src 0 {enable}",
+        static_codes(vdd),
+        logic,
         f"rpfd_en pfd_en_src pfd_en {SOURCE_OHMS}",
-        "xpll vdd 0 ref_in clk_out band0 band1 band2 band3 band4 band5",
+        "xpll vdd 0 ref_in clk_out fb band0 band1 band2 band3 band4 band5",
         "+ trim0 trim1 trim2 trim3 trim4 cal_en cal_enb sel0 sel1 pfd_en p_sel s0 s1 s2 pll",
         "cload clk_out 0 20f",
         f".ic v(xpll.vctrl)={vlock:.4f} "
@@ -318,32 +444,49 @@ def transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edge
     ])
 
 
-def free_run_edges(header, netlist, vdd, band, trim, vlock, folder):
-    """Pass one: fb edge times of the transistor loop with the pump held off."""
-    deck = transistor_deck(header, netlist, vdd, band, trim, vlock, PRELUDE, [], PRELUDE,
-                           "v(xpll.fb)", "free_run")
-    spicerun.run(deck, folder, "free_run")
-    t, v = measure.read_wrdata(folder / "free_run.txt", ["fb"])["fb"]
-    edges = measure.edge_times(t, v, vdd / 2, "rise")
-    if len(edges) < 2:
-        raise BenchError(f"the transistor divider gave {len(edges)} fb edges in {PRELUDE * 1e9:.0f} ns")
-    return edges
+def run_transistors(deck, folder, name):
+    log = spicerun.run(deck, folder, name)
+    cosim.vet(log)
+    return log
 
 
-def in_lock_run(header, netlist, vdd, band, trim, vlock, fb_edges, inbuf_delay, folder):
-    """Pass two: the same start, with ref placed LATE ahead of fb from the last free edge on."""
-    enable_at = fb_edges[-1] - TREF / 4
-    first_ref = fb_edges[-1] - LATE - inbuf_delay
+def free_run_edges(header, netlist, vdd, logic, vlock, folder):
+    """Pass one: fb edges of the transistor loop, and the write pulse that suits them.
+
+    The deck is pass two's up to the first paired reference edge. The write
+    pulse at a fixed time raises pfd_en, and the first fb edge after it has
+    no reference edge here, so pass one is read only up to that edge. Where
+    an fb edge falls too near pfd_en, the fallback time is tried.
+    """
+    for write_at in WRITE_AT:
+        deck = transistor_deck(header, netlist, vdd, logic, vlock, write_at, [], PRELUDE,
+                               " ".join(ENABLE_PROBES), "free_run")
+        run_transistors(deck, folder, "free_run")
+        data = measure.read_wrdata(folder / "free_run.txt", ["ref", "fb", "pfd_en"])
+        enable = enable_time(*data["pfd_en"], vdd)
+        fb_edges = measure.edge_times(*data["fb"], vdd / 2, "rise")
+        paired = paired_fb_edge(enable, fb_edges)
+        if paired is not None:
+            return write_at, paired
+        print(f"free run: an fb edge lies within {ENABLE_GUARD * 1e12:.0f} ps of pfd_en "
+              f"at {enable * 1e9:.4f} ns with the write at {write_at * 1e9:.2f} ns")
+    raise BenchError("every write time put pfd_en next to an fb edge: "
+                     f"{', '.join(f'{t * 1e9:.2f} ns' for t in WRITE_AT)}")
+
+
+def in_lock_run(header, netlist, vdd, logic, vlock, write_at, paired, inbuf_delay, folder):
+    """Pass two: the same start, with ref placed LATE ahead of the paired fb edge on."""
+    first_ref = paired - LATE - inbuf_delay
     ref_edges = first_ref + TREF * np.arange(CYCLES + 2)
     stop = ref_edges[CYCLES] + TREF / 2
     capacitors = filter_capacitors(netlist)
-    probes = " ".join(["v(xpll.xcore.ref)", "v(xpll.fb)", "v(xpll.p2)", "i(vdd)",
+    probes = " ".join([*ENABLE_PROBES, "v(xpll.p2)", "i(vdd)", *CODE_PROBES,
                        *(f"@c.xpll.xcore.xlf.{name}[i]" for name in capacitors)])
-    deck = transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edges, stop,
+    deck = transistor_deck(header, netlist, vdd, logic, vlock, write_at, ref_edges, stop,
                            probes, "in_lock")
-    spicerun.run(deck, folder, "in_lock")
-    names = ["ref", "fb", "ring", "supply", *capacitors]
-    return measure.read_wrdata(folder / "in_lock.txt", names), enable_at, stop
+    run_transistors(deck, folder, "in_lock")
+    names = ["ref", "fb", "pfd_en", "ring", "supply", *(p[2:-1] for p in CODE_PROBES), *capacitors]
+    return measure.read_wrdata(folder / "in_lock.txt", names), stop
 
 
 def calref_shift(header, netlist, vdd, folder):
@@ -435,22 +578,22 @@ def measure_divider_delay(folder, files, vdd):
     return delay
 
 
-FULL_PROBES = ["v(xpll.xcore.ref)", "v(xpll.fb)", "v(xpll.vctrl)"]
+FULL_PROBES = ["v(xpll.xcore.ref)", "v(fb)", "v(xpll.vctrl)"]
 
 
 def run_full(header, netlist, vdd, band, trim, vlock, folder):
     """The phase step on the whole transistor loop, started in lock."""
-    fb_edges = free_run_edges(header, netlist, vdd, band, trim, vlock, folder)
-    enable_at = fb_edges[-1] - TREF / 4
+    logic = logic_lines(vdd, cosim.build(folder, band, trim), "ref_in", "fb")
+    write_at, paired = free_run_edges(header, netlist, vdd, logic, vlock, folder)
     count = int(SETTLE_TIME / TREF) + 2
-    ref_edges = step_edges(fb_edges[-1] - inbuf_delay(header, netlist, vdd, folder), count,
-                           fb_edges[-1] + STEP_AT, STEP)
-    stop = fb_edges[-1] + SETTLE_TIME
+    ref_edges = step_edges(paired - inbuf_delay(header, netlist, vdd, folder), count,
+                           paired + STEP_AT, STEP)
+    stop = paired + SETTLE_TIME
     ref_edges = ref_edges[ref_edges < stop - TREF / 2]
-    deck = transistor_deck(header, netlist, vdd, band, trim, vlock, enable_at, ref_edges, stop,
+    deck = transistor_deck(header, netlist, vdd, logic, vlock, write_at, ref_edges, stop,
                            " ".join(FULL_PROBES), "full", stream=True)
-    (folder / "plan.txt").write_text(f"enable_at {enable_at:.6e}\nstep_at {fb_edges[-1] + STEP_AT:.6e}\nstop {stop:.6e}\n")
-    spicerun.run(deck, folder, "full", raw="full.raw")
+    (folder / "plan.txt").write_text(f"paired_fb {paired:.6e}\nstep_at {paired + STEP_AT:.6e}\nstop {stop:.6e}\n")
+    cosim.vet(spicerun.run(deck, folder, "full", raw="full.raw"))
     return full_figures(folder, vdd, partial=False)
 
 
@@ -475,12 +618,14 @@ def full_figures(folder, vdd, partial):
 
 # --------------------------------------------------------------- figures ---
 
-def settling_figures(data, vdd, end=None):
-    """Settled phase and frequency error over the cycles before end."""
+def settling_figures(data, vdd, end=None, start=None):
+    """Settled phase and frequency error over the cycles between start and end."""
     ref = measure.edge_times(*data["ref"], vdd / 2, "rise")
     fb = measure.edge_times(*data["fb"], vdd / 2, "rise")
     last = fb[-1] - TREF / 2
     ref = ref[ref < (last if end is None else min(end, last))]
+    if start is not None:
+        ref = ref[ref >= start]
     return {"settled_ps": measure.settled_error(ref, fb, 10) * 1e12,
             "freq_error_ppm": measure.frequency_error_ppm(ref, fb, 40)}
 
@@ -497,9 +642,14 @@ def step_errors(ref, fb, first):
     return paired_ref, paired_fb - paired_ref
 
 
-def write_steps(data, vdd, folder):
-    """Phase error at each reference edge after the phase and the frequency step."""
+def write_steps(data, vdd, folder, start=None):
+    """Phase error at each reference edge after the phase and the frequency step.
+
+    Reference edges before start (the write pulse) are left out.
+    """
     ref = measure.edge_times(*data["ref"], vdd / 2, "rise")
+    if start is not None:
+        ref = ref[ref >= start]
     fb = measure.edge_times(*data["fb"], vdd / 2, "rise")
     spacing = np.diff(ref)
     phase_first = int(np.argmax(spacing < TREF - STEP / 2)) + 1
@@ -534,16 +684,17 @@ def step_responses(folder):
     return arrays[0], arrays[1]
 
 
-def in_lock_figures(data, enable_at, stop, vdd, icp, capacitors):
+def in_lock_figures(data, first, stop, vdd, icp, capacitors):
+    """Figures of the cycles from the first paired reference edge at the PFD on."""
     ref = measure.edge_times(*data["ref"], vdd / 2, "rise")
     fb = measure.edge_times(*data["fb"], vdd / 2, "rise")
     ring = measure.edge_times(*data["ring"], vdd / 2, "rise")
-    ref, fb = ref[ref > enable_at], fb[fb > enable_at - TREF / 4]
+    ref, fb = ref[ref >= first], fb[fb > first - TREF / 2]
     t = data[capacitors[0]][0]
     current = sum(np.interp(t, *data[name]) for name in capacitors)
     return {"count_error": measure.count_error(ring, fb, N),
             "correction_ratio": measure.charge_ratio(t, current, ref, fb, icp),
-            "power_mw": measure.supply_power_mw(*data["supply"], vdd, enable_at, min(stop, t[-1]))}
+            "power_mw": measure.supply_power_mw(*data["supply"], vdd, first - TREF / 4, min(stop, t[-1]))}
 
 
 # ------------------------------------------------------- model agreement ---
@@ -671,7 +822,7 @@ def main():
         return
 
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        settling = pool.submit(run_settling, header, netlist, vdd, trim, curve, delay, buffer, vlock,
+        settling = pool.submit(run_settling, header, netlist, vdd, band, trim, curve, delay, buffer, vlock,
                                folder / "settle")
         in_lock = pool.submit(run_in_lock, header, netlist, vdd, band, trim, vlock, icp, buffer,
                               folder / "in_lock")
@@ -685,27 +836,45 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
-def run_settling(header, netlist, vdd, trim, curve, delay, buffer, vlock, folder):
+def enable_record(data, vdd, levels):
+    """First paired reference edge at the PFD, after the checks of pfd_en and the codes."""
+    enable = enable_time(*data["pfd_en"], vdd)
+    ref = measure.edge_times(*data["ref"], vdd / 2, "rise")
+    fb = measure.edge_times(*data["fb"], vdd / 2, "rise")
+    first = check_enable(enable, ref, fb)
+    check_preset(data, vdd, levels, preset_time())
+    print(f"pfd_en: rose at {enable * 1e9:.4f} ns, {(first - enable) * 1e12:.0f} ps before "
+          "the first paired reference edge")
+    return first
+
+
+def run_settling(header, netlist, vdd, band, trim, curve, delay, buffer, vlock, folder):
     fb_edges = ring_prelude(vdd, curve, delay, vlock, folder)
-    deck = settling_deck(header, netlist, vdd, trim, curve, delay, fb_edges, vlock, buffer)
+    logic = logic_lines(vdd, cosim.build(folder, band, trim), "ref_in", "fb")
+    deck = settling_deck(header, netlist, vdd, logic, curve, delay, fb_edges, vlock, buffer)
     log = spicerun.run(deck, folder, "settle")
+    cosim.vet(log)
     print(f"settling deck: {spicerun.step_count(log)} time points")
     capacitors = filter_capacitors(netlist)
-    data = measure.read_wrdata(folder / "settle.txt", ["ref", "fb", "vctrl", *capacitors])
-    end = write_steps(data, vdd, folder)
-    return settling_figures(data, vdd, end)
+    codes = [f"trim{k}" for k in range(5)]
+    data = measure.read_wrdata(folder / "settle.txt", ["ref", "fb", "vctrl", "pfd_en", *codes, *capacitors])
+    first = enable_record(data, vdd, preset_levels(None, trim))
+    end = write_steps(data, vdd, folder, first)
+    return settling_figures(data, vdd, end, first)
 
 
 def run_in_lock(header, netlist, vdd, band, trim, vlock, icp, buffer, folder):
-    fb_edges = free_run_edges(header, netlist, vdd, band, trim, vlock, folder)
-    data, enable_at, stop = in_lock_run(header, netlist, vdd, band, trim, vlock, fb_edges, buffer, folder)
+    logic = logic_lines(vdd, cosim.build(folder, band, trim), "ref_in", "fb")
+    write_at, paired = free_run_edges(header, netlist, vdd, logic, vlock, folder)
+    data, stop = in_lock_run(header, netlist, vdd, logic, vlock, write_at, paired, buffer, folder)
     print(f"in-lock run: {spicerun.step_count((folder / 'in_lock.log').read_text())} time points")
-    return in_lock_figures(data, enable_at, stop, vdd, icp, filter_capacitors(netlist))
+    first = enable_record(data, vdd, preset_levels(band, trim))
+    return in_lock_figures(data, first, stop, vdd, icp, filter_capacitors(netlist))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, SpiceError, measure.MeasureError) as error:
+    except (BenchError, SpiceError, cosim.CosimError, measure.MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -34,8 +34,9 @@ CW_vcal       vcal       0 {cwire}
 .ends pll_core
 
 * ------------------------------------------------------------------ pll ---
+* fb is a port because pll_ctrl counts it.
 
-.subckt pll vdd vss ref_in clk_out
+.subckt pll vdd vss ref_in clk_out fb
 + band0 band1 band2 band3 band4 band5
 + trim0 trim1 trim2 trim3 trim4
 + cal_en cal_enb sel0 sel1 pfd_en p_sel s0 s1 s2
