@@ -14,17 +14,16 @@ RTL     = [ROOT / "rtl" / f"{name}.sv" for name in
 # ------------------------------------------------------------ timing ---
 # adc_bridge places its output on the next time point after a crossing, so
 # the logic sees ref and fb up to one time step late. Only the write of
-# pfd_en depends on that, and it has LOGIC_DELAY of margin.
+# pfd_en depends on that, and ENABLE_DELAY leaves it margin.
 
-SENSE_DELAY = 1e-12       # adc_bridge, ref and fb into the logic
-LOGIC_DELAY = 100e-12     # d_cosim output delay, register to analog net
-DRIVE_EDGE  = 20e-12      # dac_bridge rise and fall, as the bench's sources
+SENSE_DELAY  = 1e-12      # adc_bridge, ref and fb into the logic
+LOGIC_DELAY  = 10e-12     # d_cosim output delay, short so the preset follows reset at once
+ENABLE_DELAY = 100e-12    # pfd_en in the wrapper, clock to output and route to the PFD
+DRIVE_EDGE   = 20e-12     # dac_bridge rise and fall, as the bench's sources
 
-# LOGIC_DELAY stands for clock to output and routing. It must exceed the
-# inbuf delay (20 to 25 ps) with margin, so that pfd_en rises after the
-# reference edge that writes it has reached the PFD, and the PFD cannot
-# take that edge. Being longer than the largest time step, it also lets
-# d_cosim schedule every output without cutting a step.
+# ENABLE_DELAY must exceed the inbuf delay (20 to 25 ps) with margin, so
+# that the reference pulse that writes pfd_en has reached the PFD before
+# pfd_en rises, and the PFD cannot take that pulse.
 
 # d_in and d_out bit order of the wrapper: most significant bit first
 INPUTS  = ["ref", "fb"]
@@ -76,6 +75,7 @@ def build(folder, band, trim, sources=None):
     output.unlink(missing_ok=True)
     command = [compiler, "-g2012", "-s", "pll_ctrl_cosim",
                f"-Ppll_ctrl_cosim.BAND={band}", f"-Ppll_ctrl_cosim.TRIM={trim}",
+               f"-Ppll_ctrl_cosim.ENABLE_DELAY={round(ENABLE_DELAY / 1e-12)}",
                "-o", str(output), *(str(path) for path in (sources or [WRAPPER, *RTL]))]
     result = subprocess.run(command, capture_output=True, text=True)
     (folder / "iverilog.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)

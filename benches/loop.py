@@ -192,7 +192,6 @@ def core_lines(prefix, vdd, logic):
     return "\n".join([
         static_codes(vdd),
         logic,
-        f"rpfd_en pfd_en_src pfd_en {SOURCE_OHMS}",
         f"x{prefix} vdd 0 ref_in fb vctrl trim0 trim1 trim2 trim3 trim4",
         f"+ cal_en cal_enb sel0 sel1 pfd_en pll_core",
     ])
@@ -214,18 +213,28 @@ PRESET_VOLTS = 0.1                # largest error of a bridged code bit, relativ
 
 def enable_delay():
     """Start of the write pulse to pfd_en crossing vdd/2, less the RC of rpfd_en."""
-    return EDGE / 2 + cosim.SENSE_DELAY + cosim.LOGIC_DELAY + cosim.DRIVE_EDGE / 2
+    return EDGE / 2 + cosim.SENSE_DELAY + cosim.ENABLE_DELAY + cosim.LOGIC_DELAY + cosim.DRIVE_EDGE / 2
 
 
 def preset_time():
-    """Reset at 1 ps, then the logic's output delay and a full bridge edge."""
-    return 1e-12 + cosim.LOGIC_DELAY + cosim.DRIVE_EDGE
+    """Reset at 1 ps, then the logic's output delay, a full bridge edge and the RC."""
+    return 1e-12 + cosim.LOGIC_DELAY + cosim.DRIVE_EDGE + 5e-12
 
 
-def logic_lines(vdd, vvp, ref, fb):
-    """Bridges and logic. band, trim and pfd_en_src are driven, pfd_en through rpfd_en."""
-    outputs = {name: name for name in cosim.OUTPUTS} | {"pfd_en": "pfd_en_src"}
-    return cosim.deck_lines(vdd, vvp, ref, fb, outputs)
+def logic_lines(vdd, vvp, ref, fb, levels, shim=None):
+    """Bridges and logic, each output through SOURCE_OHMS onto its net.
+
+    d_cosim holds its outputs low at the operating point and answers only
+    once the transient runs. The nets in levels are therefore held at their
+    preset through the operating point by .ic, where the bias would
+    otherwise start from trim code 0 and take tens of ns to recover.
+    """
+    outputs = {name: f"{name}_src" for name in cosim.OUTPUTS}
+    return "\n".join([
+        cosim.deck_lines(vdd, vvp, ref, fb, outputs, shim),
+        *(f"r{name} {name}_src {name} {SOURCE_OHMS}" for name in cosim.OUTPUTS),
+        ".ic " + " ".join(f"v({name})={level(bit, vdd)}" for name, bit in levels.items()),
+    ])
 
 
 def enable_time(t, v, vdd):
@@ -431,7 +440,6 @@ def transistor_deck(header, netlist, vdd, logic, vlock, write_at, ref_edges, sto
         f"rref ref_src ref_in {SOURCE_OHMS}",
         static_codes(vdd),
         logic,
-        f"rpfd_en pfd_en_src pfd_en {SOURCE_OHMS}",
         "xpll vdd 0 ref_in clk_out fb band0 band1 band2 band3 band4 band5",
         "+ trim0 trim1 trim2 trim3 trim4 cal_en cal_enb sel0 sel1 pfd_en p_sel s0 s1 s2 pll",
         "cload clk_out 0 20f",
@@ -583,7 +591,7 @@ FULL_PROBES = ["v(xpll.xcore.ref)", "v(fb)", "v(xpll.vctrl)"]
 
 def run_full(header, netlist, vdd, band, trim, vlock, folder):
     """The phase step on the whole transistor loop, started in lock."""
-    logic = logic_lines(vdd, cosim.build(folder, band, trim), "ref_in", "fb")
+    logic = logic_lines(vdd, cosim.build(folder, band, trim), "ref_in", "fb", preset_levels(band, trim))
     write_at, paired = free_run_edges(header, netlist, vdd, logic, vlock, folder)
     count = int(SETTLE_TIME / TREF) + 2
     ref_edges = step_edges(paired - inbuf_delay(header, netlist, vdd, folder), count,
@@ -850,7 +858,7 @@ def enable_record(data, vdd, levels):
 
 def run_settling(header, netlist, vdd, band, trim, curve, delay, buffer, vlock, folder):
     fb_edges = ring_prelude(vdd, curve, delay, vlock, folder)
-    logic = logic_lines(vdd, cosim.build(folder, band, trim), "ref_in", "fb")
+    logic = logic_lines(vdd, cosim.build(folder, band, trim), "ref_in", "fb", preset_levels(None, trim))
     deck = settling_deck(header, netlist, vdd, logic, curve, delay, fb_edges, vlock, buffer)
     log = spicerun.run(deck, folder, "settle")
     cosim.vet(log)
@@ -864,7 +872,7 @@ def run_settling(header, netlist, vdd, band, trim, curve, delay, buffer, vlock, 
 
 
 def run_in_lock(header, netlist, vdd, band, trim, vlock, icp, buffer, folder):
-    logic = logic_lines(vdd, cosim.build(folder, band, trim), "ref_in", "fb")
+    logic = logic_lines(vdd, cosim.build(folder, band, trim), "ref_in", "fb", preset_levels(band, trim))
     write_at, paired = free_run_edges(header, netlist, vdd, logic, vlock, folder)
     data, stop = in_lock_run(header, netlist, vdd, logic, vlock, write_at, paired, buffer, folder)
     print(f"in-lock run: {spicerun.step_count((folder / 'in_lock.log').read_text())} time points")

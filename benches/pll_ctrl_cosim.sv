@@ -8,17 +8,17 @@
 // one input vector and one output vector. Bit order is fixed by the decks.
 
 module pll_ctrl_cosim #(
-    parameter logic [5:0] BAND = 6'd32,
-    parameter logic [4:0] TRIM = 5'd16
+    parameter logic [5:0] BAND         = 6'd32,
+    parameter logic [4:0] TRIM         = 5'd16,
+    parameter int         ENABLE_DELAY = 100       // ps, pfd_en to the PFD
 ) (
     input  logic [1:0]  clocks,     // {ref, fb}
     output logic [11:0] controls    // {pfd_en, trim, band}
 );
 
     // ------------------------------------------------------------- reset ---
-    // Asserted at 1 ps and released at 2 ps. d_cosim hands every input
-    // change at time zero to the logic before its processes start, so a
-    // reset at time zero would never reach the registers.
+    // Asserted at 1 ps and released at 2 ps. A reset edge at time zero
+    // races the start of the register processes, so it comes 1 ps later.
 
     logic rst_n = 1'b1;
 
@@ -67,6 +67,15 @@ module pll_ctrl_cosim #(
         .s       (s)
     );
 
-    assign controls = {pfd_en, trim, band};
+    // ----------------------------------------------------------- outputs ---
+    // pfd_en stands low until reset has defined it, so no unknown reaches
+    // the PFD, and follows ENABLE_DELAY later.
+
+    logic pfd_en_late = 1'b0;
+
+    always @(pfd_en)
+        pfd_en_late <= #(ENABLE_DELAY) pfd_en;
+
+    assign controls = {pfd_en_late, trim, band};
 
 endmodule

@@ -24,7 +24,7 @@ CODES = [f"band{k}" for k in range(6)] + [f"trim{k}" for k in range(5)]
 
 # ------------------------------------------------------- known answer ---
 
-def logic_deck(vvp):
+def logic_deck(vvp, levels):
     """The logic alone: a write pulse on ref, fb running, outputs into small loads."""
     ref = loop.clock_pwl([], VDD, loop.TREF / 2, WRITE)
     return "\n".join([
@@ -34,8 +34,7 @@ def logic_deck(vvp):
         f"rref ref_src ref_in {loop.SOURCE_OHMS}",
         "cref ref_in 0 1f",
         "vfb fb 0 pulse(0 0.7 0.3n 20p 20p 0.18n 0.4n)",
-        loop.logic_lines(VDD, vvp, "ref_in", "fb"),
-        f"rpfd_en pfd_en_src pfd_en {loop.SOURCE_OHMS}",
+        loop.logic_lines(VDD, vvp, "ref_in", "fb", levels),
         "cpfd_en pfd_en 0 1f",
         *(f"c{name} {name} 0 1f" for name in CODES),
         ".tran 1p 2n 0 1p",
@@ -47,9 +46,10 @@ def logic_deck(vvp):
     ])
 
 
-def run_logic(folder, band, trim):
+def run_logic(folder, band, trim, levels=None):
     vvp = cosim.build(folder, band, trim)
-    log = spicerun.run(logic_deck(vvp), folder, "logic")
+    levels = loop.preset_levels(band, trim) if levels is None else levels
+    log = spicerun.run(logic_deck(vvp, levels), folder, "logic")
     cosim.vet(log)
     return measure.read_wrdata(folder / "logic.txt", ["pfd_en", *CODES])
 
@@ -79,12 +79,20 @@ def test_bridged_outputs_hold_the_preset_and_pfd_en_rises_after_the_write(tmp_pa
     assert enable == pytest.approx(WRITE + loop.enable_delay(), abs=5 * PS)
 
 
-def test_codes_held_low_before_the_logic_answers(tmp_path):
-    data = run_logic(tmp_path, 63, 31)
+def test_codes_start_low_without_their_initial_conditions(tmp_path):
+    # d_cosim holds its outputs low at the operating point, which is why
+    # the decks hold the code nets at their preset there.
+    data = run_logic(tmp_path, 63, 31, levels={"pfd_en": 0})
     for name in CODES:
         t, v = data[name]
-        assert np.max(v[t < cosim.LOGIC_DELAY]) < 0.05 * VDD
+        assert v[0] < 0.05 * VDD
         assert np.min(v[t >= loop.preset_time()]) > 0.95 * VDD
+
+
+def test_initial_conditions_hold_the_preset_at_the_operating_point(tmp_path):
+    data = run_logic(tmp_path, 38, 11)
+    for name, bit in loop.preset_levels(38, 11).items():
+        assert data[name][1][0] == pytest.approx(VDD * bit, abs=0.01 * VDD)
 
 
 # ------------------------------------------------------------- build ---
@@ -213,9 +221,8 @@ C2 vctrl vss 10p
 SHIM = tuple(Path("/lib/ngspice") / name for name in ("ivlng.so", "ivlng.vpi", "libvvp.so"))
 
 
-def logic_text():
-    outputs = {name: name for name in cosim.OUTPUTS} | {"pfd_en": "pfd_en_src"}
-    return cosim.deck_lines(VDD, "/run/pll_ctrl.vvp", "ref_in", "fb", outputs, shim=SHIM)
+def logic_text(band=21):
+    return loop.logic_lines(VDD, "/run/pll_ctrl.vvp", "ref_in", "fb", loop.preset_levels(band, 11), SHIM)
 
 
 def model_blocks(deck):
@@ -245,7 +252,7 @@ def pass_decks():
 def settling_text():
     curve = [(0.2, 6.5e9), (0.35, 7.0e9), (0.5, 7.5e9)]
     fb = 0.17e-9 + loop.TREF * np.arange(3)
-    return loop.settling_deck("", NETLIST, VDD, logic_text(), curve, 80 * PS, fb, 0.35, 22 * PS)
+    return loop.settling_deck("", NETLIST, VDD, logic_text(None), curve, 80 * PS, fb, 0.35, 22 * PS)
 
 
 @pytest.mark.parametrize("deck", [*pass_decks(), settling_text()])
@@ -258,7 +265,9 @@ def test_every_xspice_model_sets_its_delays(deck):
             for name in DELAYS[kind]:
                 found = re.search(rf"\b{name}\s*=\s*([0-9.eE+-]+)", text)
                 assert found, f"{kind} lacks {name}"
-                assert 0 < float(found[1]) <= cosim.LOGIC_DELAY
+                assert float(found[1]) > 0
+                if kind != "d_fdiv":
+                    assert float(found[1]) <= 20e-12, f"{kind} {name}"
 
 
 def test_decks_take_band_trim_and_pfd_en_from_the_logic_alone():
@@ -267,7 +276,11 @@ def test_decks_take_band_trim_and_pfd_en_from_the_logic_alone():
         assert "alogic [ref_d fb_d]" in deck
     first, _ = pass_decks()
     assert "[pfd_en_d trim4_d trim3_d trim2_d trim1_d trim0_d band5_d band4_d" in first
-    assert re.search(r"(?m)^adrive .*\] \[pfd_en_src trim4 .* band0\] drive_bridge$", first)
+    assert re.search(r"(?m)^adrive .*\] \[pfd_en_src trim4_src .* band0_src\] drive_bridge$", first)
+    for name in cosim.OUTPUTS:
+        assert re.search(rf"(?m)^r{name} {name}_src {name} 1000", first)
+    assert re.search(r"(?m)^\.ic v\(trim0\)=0\.7 v\(trim1\)=0\.7 v\(trim2\)=0 v\(trim3\)=0\.7 v\(trim4\)=0 "
+                     r"v\(band0\)=0\.7 v\(band1\)=0 v\(band2\)=0\.7 v\(band3\)=0 v\(band4\)=0\.7 v\(band5\)=0$", first)
 
 
 def pwl_points(deck):
