@@ -209,16 +209,12 @@ WRITE_AT     = (5.5e-9, 3.5e-9)   # write pulse of the transistor decks, then th
 WRITE_WIDTH  = 50e-12             # ends before pfd_en rises, so ref arms as soon as it does
 ENABLE_GUARD = 50e-12             # least time from pfd_en to an edge at the PFD inputs
 PRESET_VOLTS = 0.1                # largest error of a bridged code bit, relative to vdd
+PRESET_BY    = 0.2e-9             # codes at their preset from here, well before any edge
 
 
 def enable_delay():
     """Start of the write pulse to pfd_en crossing vdd/2, less the RC of rpfd_en."""
     return EDGE / 2 + cosim.SENSE_DELAY + cosim.ENABLE_DELAY + cosim.LOGIC_DELAY + cosim.DRIVE_EDGE / 2
-
-
-def preset_time():
-    """Reset at 1 ps, then the logic's output delay, a full bridge edge and the RC."""
-    return 1e-12 + cosim.LOGIC_DELAY + cosim.DRIVE_EDGE + 5e-12
 
 
 def logic_lines(vdd, vvp, ref, fb, levels, shim=None):
@@ -227,7 +223,9 @@ def logic_lines(vdd, vvp, ref, fb, levels, shim=None):
     d_cosim holds its outputs low at the operating point and answers only
     once the transient runs. The nets in levels are therefore held at their
     preset through the operating point by .ic, where the bias would
-    otherwise start from trim code 0 and take tens of ns to recover.
+    otherwise start from trim code 0 and take tens of ns to recover. They
+    leave it for about 30 ps, and the band bits, which load 1 kohm with
+    their whole bank, need up to 0.1 ns more to return.
     """
     outputs = {name: f"{name}_src" for name in cosim.OUTPUTS}
     return "\n".join([
@@ -850,7 +848,7 @@ def enable_record(data, vdd, levels):
     ref = measure.edge_times(*data["ref"], vdd / 2, "rise")
     fb = measure.edge_times(*data["fb"], vdd / 2, "rise")
     first = check_enable(enable, ref, fb)
-    check_preset(data, vdd, levels, preset_time())
+    check_preset(data, vdd, levels, PRESET_BY)
     print(f"pfd_en: rose at {enable * 1e9:.4f} ns, {(first - enable) * 1e12:.0f} ps before "
           "the first paired reference edge")
     return first

@@ -21,6 +21,21 @@ rule rang at every edge. Every loop deck now sets chgtol = 1e-18, which
 brings every wire load into the control. With that set, XSPICE d_osc runs
 without trouble.
 
+**A co-simulation that failed to load ran on (short deck).** With a wrong
+path to the Icarus shim, ngspice reported that d_cosim failed to load it,
+ran the deck to its end with every logic output low and exited 0. The loop
+bench now fails on any co-simulation message in the log
+(``benches/cosim.py``).
+
+**d_cosim warned of an impossible output delay (known-answer deck).** With
+an output delay of 1 ps, a step that ended exactly one delay after the
+logic's output left no time to schedule it. The delay is now 10 ps.
+
+**pfd_en reached vdd/2 at 100 ps (known-answer deck).** The delayed copy of
+pfd_en in the co-simulation wrapper carried the unknown value that the
+registers hold before reset, and dac_bridge drove it as its undefined
+level. The delayed copy now starts low.
+
 **Operating point fails at -40 C (pfd, divider).** Nodes inside series stacks
 float when every device of the stack is off, and the OSDI devices add no
 gmin. The loop decks set rshunt = 1e10 (at most 70 pA on any node). The
@@ -173,6 +188,18 @@ gate bias through tracking buffers, which brings the leak under 0.1 % of
 Icp (Charge pump, section 3.2). The settling deck at ss then settles to
 2.84 ps and the in-lock correction ratio reads 1.15 (loop bench in the
 sign-off run of ``.ci/run``, revision 9f0359a).
+
+**Settling deck out of lock with the logic co-simulated (tt).** d_cosim
+holds its outputs low at the operating point, so the bias started from trim
+code 0 with vbn at 13 mV and vbp at 0.682 V. Once the code arrived, vbn
+took over 20 ns to rise and vbp had not moved at 19 ns, while the PFD was
+enabled at 3.2 ns. The pump pulled vctrl from 0.360 to 0.299 V, and at
+300 ns fb ran at 4.12 ns a period against 4 ns. Each logic output now
+reaches its net through 1 kohm, and the band and trim nets carry ``.ic`` at
+their preset, so the operating point has the preset codes (section 1.6 of
+the closed-loop datasheet). A 20 ns run of the deck with the outputs
+0.1 ns late then kept vbn within 1.7 mV of its static-code value, and the
+final decks leave the preset for about 20 ps.
 
 1.7 Model and logic benches
 ===========================

@@ -52,9 +52,10 @@ inbuf delay                   22.5 ps       25.1 ps       20.4 ps
 
 pfd, cp, cpamp, bias, calref, lf and inbuf are transistors. The ring is an
 XSPICE d_osc fitted to the measured tuning curve and the divider an XSPICE
-d_fdiv with the measured delay. The PFD is enabled a quarter cycle before
-the second fb edge, and the reference edges sit on the free-running fb grid
-less the inbuf delay, so the loop starts in lock. At 40 ns the reference
+d_fdiv with the measured delay. trim and pfd_en come from the co-simulated
+logic (section 1.6). pfd_en rises a quarter cycle before the second fb
+edge, and the reference edges sit on the free-running fb grid less the
+inbuf delay, so the loop starts in lock. At 40 ns the reference
 edges advance by 0.5 ns. settled_ps is the largest magnitude of fb - ref
 over the last 10 reference cycles before 600 ns, and freq_error_ppm is the
 magnitude of the drift of fb against ref, fitted over the last 40 of those
@@ -76,12 +77,13 @@ the PFD input crossing vdd/2. It was 22.5 ps at tt, 25.1 ps at ss and
 1.3 In-lock run on transistors
 ==============================
 
-Every block is a transistor (about 860 devices, 370 after merging), with
-static codes. A first pass runs the ring and divider with the PFD held in
-reset and finds the fb edges. The second pass is the same deck with the PFD
-enabled a quarter cycle before the last of those edges and the reference
-placed 20 ps ahead of it at the PFD input (the measured inbuf delay
-earlier at the source), and runs ten reference cycles. count_error is the largest
+Every block is a transistor (about 860 devices, 370 after merging), and
+band, trim and pfd_en come from the co-simulated logic (section 1.6). A
+first pass runs the ring and divider with the PFD held in reset until the
+logic enables it, and finds the fb edges. The second pass is the same deck
+with the reference placed 20 ps ahead of the first fb edge after the
+enable at the PFD input (the measured inbuf delay earlier at the source),
+and runs ten reference cycles. count_error is the largest
 magnitude of ring cycles (prescaler clock) per fb period less N.
 correction_ratio is the net charge into C1 and C2 over Icp times the sum
 of the measured fb - ref offsets of the same cycles. power_mw is the mean
@@ -158,3 +160,121 @@ undershoot is -75 ps against about -90 ps, and at 250 ns it is within
 10 ps, where the settling deck ends at -4.7 ps. Before the step the
 transistor loop sat 16 to 18 ps late, still drifting from its start, which
 the settling deck does not show.
+
+1.6 Co-simulated logic
+======================
+
+pll_ctrl runs in Icarus Verilog inside both loop decks through the XSPICE
+d_cosim model, so band, trim and pfd_en reach the transistors from the
+logic. The wrapper ``benches/pll_ctrl_cosim.sv`` instantiates pll_ctrl with
+MANUAL_RESET = 1, BAND_RESET and TRIM_RESET at the bench's band and code,
+and PFD_EN_RESET = 0. The bench compiles it with ``iverilog -g2012`` and
+these values as ``-P`` parameters into each run folder
+(``benches/cosim.py``), and a missing iverilog, a compile error or a
+missing Icarus shim stops the bench. The shim (``ivlng.so``, ``ivlng.vpi``
+and ``libvvp.so``) is taken from ``lib/ngspice`` beside the ``bin`` folder
+of the ngspice executable on the PATH. The wrapper asserts reset at 1 ps
+and releases it at 2 ps, since a reset edge at time zero races the start of
+the register processes. It holds a write of A_CONTROL with the manual and
+pfd bits on the bus, so the first reference edge after reset raises pfd_en
+and later edges write the same value again.
+
+d_cosim matches ports by position, so the wrapper has one input vector and
+one output vector. The following table gives their bits, most significant
+first, as the decks connect them.
+
+==========  ===================================  ================================
+Vector      Bits                                 Analog nets
+==========  ===================================  ================================
+clocks      ref, fb                              ref_in (inbuf input), fb
+controls    pfd_en, trim[4:0], band[5:0]         pfd_en, trim4 to trim0,
+                                                 band5 to band0
+==========  ===================================  ================================
+
+The following table gives the source of every control of the decks.
+
+==========================  ==============  ==============================================
+Control                     Source          Reason
+==========================  ==============  ==============================================
+band[5:0]                   pll_ctrl        the preset band (no load in the settling deck,
+                                            whose ring is behavioural)
+trim[4:0]                   pll_ctrl        the preset code
+pfd_en                      pll_ctrl        written by the reference pulse described below
+cal_en, cal_enb             static 0, vdd   in manual mode pll_ctrl drives cal_en high
+                                            until pfd_en is written, which would close the
+                                            calibration switch through the free run and
+                                            pull vctrl from the lock voltage toward calref
+cal_sel[1:0]                static 0        equal to pll_ctrl's value in manual mode
+p_sel, s[2:0]               static 1, 0     equal to pll_ctrl's values at N = 28
+==========================  ==============  ==============================================
+
+Each bridge and delay is set in the decks as the following table gives.
+
+==============================  ==============  ================================================
+Element                         Value           Reason
+==============================  ==============  ================================================
+adc_bridge, ref and fb          vdd/2, 1 ps     one threshold, so a slow edge never reaches the
+                                                logic as unknown (a second edge in Verilog)
+d_cosim output delay            10 ps           short, so the preset follows reset at once;
+                                                1 ps drew warnings of an impossible delay
+pfd_en delay in the wrapper     100 ps          clock to output and route to the PFD; longer
+                                                than inbuf (20 to 25 ps), so pfd_en rises after
+                                                the writing pulse has reached the PFD
+dac_bridge                      20 ps edges     as the bench's own sources
+source resistance               1 kohm          each output reaches its net as a source would
+==============================  ==============  ================================================
+
+adc_bridge places its output at the time point after a crossing, so the
+logic sees an edge up to one time step late (5 ps in the transistor decks,
+40 ps in the settling deck). Only the write of pfd_en depends on it.
+
+d_cosim holds its outputs low at the operating point and until the logic
+first answers. With trim at code 0 there, the bias started with vbn at
+13 mV and took over 20 ns to recover once the code arrived (section 1.6 of
+the design failures). The band and trim nets therefore carry ``.ic`` at
+their preset, so the operating point has the preset codes, and the nets
+leave it for about 20 ps after time zero. The free-running fb edges at tt
+then lie within 2 ps of those of the static codes (3.995 and 7.997 ns
+against 3.993 and 7.996 ns).
+
+1.6.1 Enabling the PFD
+----------------------
+
+With en low the PFD holds both flip-flops in reset. A side released while
+its input is high stays disarmed until that input has fallen and risen
+again, and a side released while its input is low takes the next rising
+edge. pfd_en must therefore rise at the PFD after the fb edge that precedes
+the first paired reference edge and before that reference edge. Rising
+earlier, it lets the PFD take that fb edge alone, and DN stays on for
+nearly a whole cycle until the next reference edge. It must also rise after
+the reference pulse that writes it, or the PFD takes the pulse and UP stays
+on until the next fb edge.
+
+The write is clocked by a reference pulse of 50 ps at a fixed time. In the
+in-lock run that is 5.5 ns in both passes, so the free-running pass is the
+in-lock deck up to the first paired reference edge, and pfd_en rises about
+0.13 ns later. The first fb edge at least 70 ps after pfd_en (the 50 ps
+clearance and the 20 ps lead) takes the first paired reference edge. pfd_en
+also enables the PFD in the free-running pass, which has no reference edge
+for that fb edge, so that pass is read only up to it. Where an fb edge lies
+too near pfd_en, the bench runs the free-running pass again with the pulse
+at 3.5 ns. In the settling deck the pulse is placed so that pfd_en rises a
+quarter cycle before the second fb edge, as the enable did before.
+
+The bench finds the one rise of pfd_en at the PFD in the record of each
+run. It stops with an error unless that rise is at least 50 ps after the
+writing pulse and after the last fb edge at the PFD inputs, at least 50 ps
+before the first reference edge that follows it, and no fb edge lies
+between it and 50 ps before that reference edge. It also stops unless
+every band and trim net stays within 10 % of vdd of its preset from 36 ps
+on, and on any co-simulation message in the ngspice log (a shim that fails
+to load leaves the outputs low and still exits 0).
+
+``tests/test_cosim.py`` runs the wrapper with sources alone at two presets,
+each the bit reversal of the other, and checks the bridged band and trim
+and the rise of pfd_en within 5 ps of the write plus its delays. It also
+checks a compile error, a missing iverilog and a missing shim, the window
+check with edges on either side, and the deck text: every XSPICE model
+sets its delays, band, trim and pfd_en have no static source, and the
+free-running and in-lock decks differ only in the reference edges after
+the enable, the stop time and the probes.

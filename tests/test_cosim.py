@@ -19,6 +19,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 VDD = 0.7
 PS = 1e-12
 WRITE = 1e-9
+LIGHT = 36 * PS      # reset, output delay, bridge edge and RC with 1 fF loads
 CODES = [f"band{k}" for k in range(6)] + [f"trim{k}" for k in range(5)]
 
 
@@ -68,8 +69,8 @@ def decoded(data, prefix, width, time):
 def test_bridged_outputs_hold_the_preset_and_pfd_en_rises_after_the_write(tmp_path, band, trim):
     data = run_logic(tmp_path, band, trim)
 
-    loop.check_preset(data, VDD, loop.preset_levels(band, trim), loop.preset_time())
-    for time in (loop.preset_time(), WRITE, 1.9e-9):
+    loop.check_preset(data, VDD, loop.preset_levels(band, trim), LIGHT)
+    for time in (LIGHT, WRITE, 1.9e-9):
         assert decoded(data, "band", 6, time) == band
         assert decoded(data, "trim", 5, time) == trim
 
@@ -86,7 +87,7 @@ def test_codes_start_low_without_their_initial_conditions(tmp_path):
     for name in CODES:
         t, v = data[name]
         assert v[0] < 0.05 * VDD
-        assert np.min(v[t >= loop.preset_time()]) > 0.95 * VDD
+        assert np.min(v[t >= LIGHT]) > 0.95 * VDD
 
 
 def test_initial_conditions_hold_the_preset_at_the_operating_point(tmp_path):
