@@ -199,7 +199,8 @@ reaches its net through 1 kohm, and the band and trim nets carry ``.ic`` at
 their preset, so the operating point has the preset codes (section 1.6 of
 the closed-loop datasheet). A 20 ns run of the deck with the outputs
 0.1 ns late then kept vbn within 1.7 mV of its static-code value, and the
-final decks leave the preset for about 20 ps.
+final decks leave the preset for about 30 ps (the band bits, loaded by
+their bank, up to 0.1 ns more).
 
 1.7 Model and logic benches
 ===========================

@@ -50,8 +50,11 @@ s            3      out        swallow count, N = 4P + S
 ==============
 
 The parameters of pll_ctrl are listed in the following table. The manual
-presets serve the co-simulation of the in-lock transistor run, which sets
-them in its wrapper so that band, trim and pfd_en hold from the first edge.
+presets serve the co-simulation of the loop decks (closed-loop datasheet,
+section 1.6), whose wrapper sets MANUAL_RESET, BAND_RESET and TRIM_RESET
+so that band and trim hold from the first edge. It keeps PFD_EN_RESET at 0
+and writes pfd_en over the bus at a chosen reference edge, because the PFD
+must stay in reset through the free-running start.
 
 ============  =======  ==================================================
 Parameter     Default  Function
@@ -401,8 +404,6 @@ every C entry point is wrapped in a Python function first.
 1.12 Open items
 ==============
 
-The co-simulation wrapper for d_cosim, which sets the manual presets of
-section 1.2 for the in-lock transistor run, is not built. The presets were
-checked only in the reset test. The OpenROAD flow script of pll_ctrl is not
-built, so no slack or routing figure exists. Yosys (read_slang, synth)
-reads the RTL without a warning and Verilator lint reports one unused bit.
+The OpenROAD flow script of pll_ctrl is not built, so no slack or routing
+figure exists. Yosys (read_slang, synth) reads the RTL without a warning
+and Verilator lint reports one unused bit.

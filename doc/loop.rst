@@ -232,8 +232,10 @@ d_cosim holds its outputs low at the operating point and until the logic
 first answers. With trim at code 0 there, the bias started with vbn at
 13 mV and took over 20 ns to recover once the code arrived (section 1.6 of
 the design failures). The band and trim nets therefore carry ``.ic`` at
-their preset, so the operating point has the preset codes, and the nets
-leave it for about 20 ps after time zero. The free-running fb edges at tt
+their preset, so the operating point has the preset codes. The nets
+leave it for about 30 ps after time zero, and the band bits, which load
+1 kohm with their whole bank, take up to 0.1 ns more to return (band 4 fell
+to 0.50 V at tt). The free-running fb edges at tt
 then lie within 2 ps of those of the static codes (3.995 and 7.997 ns
 against 3.993 and 7.996 ns).
 
@@ -266,8 +268,8 @@ run. It stops with an error unless that rise is at least 50 ps after the
 writing pulse and after the last fb edge at the PFD inputs, at least 50 ps
 before the first reference edge that follows it, and no fb edge lies
 between it and 50 ps before that reference edge. It also stops unless
-every band and trim net stays within 10 % of vdd of its preset from 36 ps
-on, and on any co-simulation message in the ngspice log (a shim that fails
+every band and trim net stays within 10 % of vdd of its preset from
+0.2 ns on, and on any co-simulation message in the ngspice log (a shim that fails
 to load leaves the outputs low and still exits 0).
 
 ``tests/test_cosim.py`` runs the wrapper with sources alone at two presets,

@@ -33,8 +33,7 @@ module tb_reset;
     pll_ctrl dut (.*);
 
     // --------------------------------------------------------- preset ---
-    // A second instance holds a manual preset from reset with an idle bus,
-    // as the co-simulation wrapper sets it.
+    // A second instance holds a manual preset from reset with an idle bus.
 
     logic [7:0] preset_rdata;
     logic [5:0] preset_band;
