@@ -205,11 +205,16 @@ def core_lines(prefix, vdd, logic):
 # take the pulse or that fb edge alone, which gives an UP or DN pulse of
 # nearly a whole cycle.
 
-WRITE_AT     = (5.5e-9, 3.5e-9)   # write pulse of the transistor decks, then the fallback
+WRITE_AT     = (6.2e-9, 2.2e-9)   # write pulse of the transistor decks, then the fallback
 WRITE_WIDTH  = 50e-12             # ends before pfd_en rises, so ref arms as soon as it does
 ENABLE_GUARD = 50e-12             # least time from pfd_en to an edge at the PFD inputs
 PRESET_VOLTS = 0.1                # largest error of a bridged code bit, relative to vdd
 PRESET_BY    = 0.2e-9             # codes at their preset from here, well before any edge
+
+
+# An enabled PFD holds the time step down, so pfd_en rises as late as leaves
+# one fb period inside PRELUDE. The fallback serves where the first clear
+# fb edge falls past PRELUDE or an fb edge falls next to pfd_en.
 
 
 def enable_delay():
