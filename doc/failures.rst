@@ -36,6 +36,12 @@ pfd_en in the co-simulation wrapper carried the unknown value that the
 registers hold before reset, and dac_bridge drove it as its undefined
 level. The delayed copy now starts low.
 
+**The check of the bridged codes stopped the in-lock run (tt).** The
+check began 36 ps after the start, as the known-answer deck allows with
+its light loads. Each band bit drives its whole bank through 1 kohm, and
+band 4 fell to 0.50 V while the logic first answered and was back only at
+about 0.1 ns. The check now begins at 0.2 ns, before any fb edge.
+
 **Operating point fails at -40 C (pfd, divider).** Nodes inside series stacks
 float when every device of the stack is off, and the OSDI devices add no
 gmin. The loop decks set rshunt = 1e10 (at most 70 pA on any node). The

@@ -253,15 +253,18 @@ the reference pulse that writes it, or the PFD takes the pulse and UP stays
 on until the next fb edge.
 
 The write is clocked by a reference pulse of 50 ps at a fixed time. In the
-in-lock run that is 5.5 ns in both passes, so the free-running pass is the
+in-lock run that is 6.2 ns in both passes, so the free-running pass is the
 in-lock deck up to the first paired reference edge, and pfd_en rises about
 0.13 ns later. The first fb edge at least 70 ps after pfd_en (the 50 ps
 clearance and the 20 ps lead) takes the first paired reference edge. pfd_en
 also enables the PFD in the free-running pass, which has no reference edge
 for that fb edge, so that pass is read only up to it. Where an fb edge lies
-too near pfd_en, the bench runs the free-running pass again with the pulse
-at 3.5 ns. In the settling deck the pulse is placed so that pfd_en rises a
-quarter cycle before the second fb edge, as the enable did before.
+too near pfd_en, or the first clear fb edge falls after the 10 ns of the
+free-running pass, the bench runs that pass again with the pulse at 2.2 ns.
+An enabled PFD holds the time step down, which is why the pulse comes as
+late as the free-running pass allows. In the settling deck the pulse is
+placed so that pfd_en rises a quarter cycle before the second fb edge, as
+the enable did before.
 
 The bench finds the one rise of pfd_en at the PFD in the record of each
 run. It stops with an error unless that rise is at least 50 ps after the
@@ -269,8 +272,8 @@ writing pulse and after the last fb edge at the PFD inputs, at least 50 ps
 before the first reference edge that follows it, and no fb edge lies
 between it and 50 ps before that reference edge. It also stops unless
 every band and trim net stays within 10 % of vdd of its preset from
-0.2 ns on, and on any co-simulation message in the ngspice log (a shim that fails
-to load leaves the outputs low and still exits 0).
+0.2 ns on, and on any co-simulation message in the ngspice log (a shim
+that fails to load leaves the outputs low and still exits 0).
 
 ``tests/test_cosim.py`` runs the wrapper with sources alone at two presets,
 each the bit reversal of the other, and checks the bridged band and trim
@@ -280,3 +283,71 @@ check with edges on either side, and the deck text: every XSPICE model
 sets its delays, band, trim and pfd_en have no static source, and the
 free-running and in-lock decks differ only in the reference edges after
 the enable, the stop time and the probes.
+
+1.6.2 Runs
+----------
+
+The following table gives the loop figures before and after the logic
+took over band, trim and pfd_en, all from the schematic netlists. Before
+is the sign-off run of ``.ci/run`` on a clean clone of revision 95e38c8,
+with static codes. After is ``signoff sim signoff/pll.toml loop --corner
+CORNER`` on revision c275ece of this change, after ``make all``.
+
+====================  ========  ========  ========  ========  ========  ========  ============
+Figure                tt        tt        ss        ss        ff        ff        Limit
+                      before    after     before    after     before    after
+====================  ========  ========  ========  ========  ========  ========  ============
+settled_ps            1.151     1.148     2.851     2.850     1.143     FF_SET    10
+freq_error_ppm        0.636     0.575     6.231     6.283     0.027     FF_FREQ   100
+count_error           0         0         0         0         0         FF_CNT    0
+correction_ratio      0.932     0.949     1.149     1.138     0.866     FF_CORR   0.5 to 2
+power_mw              0.990     0.991     0.676     0.676     1.539     FF_POW    12 (tt)
+phase_step_pct        1.88      1.91      2.02      2.02      3.14      FF_PH     20
+freq_step_pct         3.10      3.10      5.70      5.69      5.98      FF_FS     20
+====================  ========  ========  ========  ========  ========  ========  ============
+
+Every figure is met at every corner and moves little. pfd_en rose
+1.65 ns (tt), 1.39 ns (ss) and FF_LEAD ns (ff) ahead of the first paired
+reference edge in the in-lock run, and 1.00 ns ahead of it in the settling
+deck at every corner.
+
+The following table gives the ngspice CPU time of the loop bench
+(``tools/cputime.py`` on the run folders) and the time points of its three
+loop decks. CPU time depends on what else shares the machine, and these
+runs shared it with other ngspice runs, so the time points are the firmer
+comparison.
+
+==========  ============  ============  ==============================  ==============================
+Corner      CPU before    CPU after     Time points before (settling,   Time points after
+            (min)         (min)         free run, in-lock)
+==========  ============  ============  ==============================  ==============================
+tt          25.6          27.2          88,354 / 8,912 / 56,163         88,604 / 10,110 / 57,043
+ss          21.2          21.1          79,205 / 7,517 / 42,710         79,196 / 8,051 / 43,145
+ff          27.8          FF_CPU        94,305 / 9,722 / 63,360         FF_POINTS
+==========  ============  ============  ==============================  ==============================
+
+The cost of the co-simulation was measured apart from the machine's load
+by running decks with and without the logic side by side. The settling
+deck at ss, cut at 100 ns, took 46.5 CPU-s for 9,931 time points with
+static codes and 48.4 CPU-s for 10,014 with the logic (0.8 % more points,
+3.3 % more CPU a point). The in-lock deck at tt, cut at 14 ns, took 222.6
+CPU-s for 14,847 points and 230.9 CPU-s for 15,190 (2.3 % more points,
+1.4 % more CPU a point). The CPU a point goes to d_cosim, which runs
+Icarus on a thread of its own and hands over to it at every time step
+(system time rose from 0.1 to 0.75 CPU-s in the settling cut). The added
+points come from the free-running pass, whose PFD is now enabled by the
+same write as the in-lock run's and takes the first paired fb edge alone,
+and from the enable coming earlier in the in-lock run. Together this is
+about 1.0 CPU-minute a corner at tt and 0.75 at ss. Moving the write from
+5.5 to 6.2 ns saved 586 points of the free-running pass at tt and about
+none at ss (runs of revisions f1e9dbc and c275ece). A free-running pass
+that stops at the paired fb edge would save about 1,000 points more at tt,
+and was not tried, because ngspice can stop a transient on a level but not
+on the first edge after a time.
+
+Earlier runs of this change are kept as design failures: the first tt run
+started the bias from trim code 0 and the settling deck lost lock, and the
+run of revision b28edf8 at tt stopped on the check of the bridged band
+bits (band 4 at 0.50 V 36 ps after the start), which now begins at 0.2 ns.
+The ff run of revision f1e9dbc (write at 5.5 ns) met every figure with
+the values FF_OLD.
