@@ -215,8 +215,8 @@ Element                         Value           Reason
 ==============================  ==============  ================================================
 adc_bridge, ref and fb          vdd/2, 1 ps     one threshold, so a slow edge never reaches the
                                                 logic as unknown (a second edge in Verilog)
-d_cosim output delay            10 ps           short, so the preset follows reset at once;
-                                                1 ps drew warnings of an impossible delay
+d_cosim output delay            10 ps           short, so the preset follows reset at once
+                                                (1 ps drew warnings of an impossible delay)
 pfd_en delay in the wrapper     100 ps          clock to output and route to the PFD; longer
                                                 than inbuf (20 to 25 ps), so pfd_en rises after
                                                 the writing pulse has reached the PFD
@@ -235,9 +235,9 @@ the design failures). The band and trim nets therefore carry ``.ic`` at
 their preset, so the operating point has the preset codes. The nets
 leave it for about 30 ps after time zero, and the band bits, which load
 1 kohm with their whole bank, take up to 0.1 ns more to return (band 4 fell
-to 0.50 V at tt). The free-running fb edges at tt
-then lie within 2 ps of those of the static codes (3.995 and 7.997 ns
-against 3.993 and 7.996 ns).
+to 0.50 V at tt). The free-running fb edges at tt then lie within 2 ps of
+those of the static codes (3.995 and 7.997 ns against 3.993 and
+7.996 ns).
 
 1.6.1 Enabling the PFD
 ----------------------

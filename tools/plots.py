@@ -44,9 +44,13 @@ def tuning(folder, out):
 
 
 def transient(settle, out, vdd=0.70):
-    data = measure.read_wrdata(settle / "settle.txt", ["ref", "fb", "vctrl", "c1", "c2"])
+    codes = [f"trim{k}" for k in range(5)]
+    data = measure.read_wrdata(settle / "settle.txt", ["ref", "fb", "vctrl", "pfd_en", *codes, "c1", "c2"])
     ref = measure.edge_times(*data["ref"], vdd / 2, "rise")
     fb = measure.edge_times(*data["fb"], vdd / 2, "rise")
+
+    # the reference pulse that writes pfd_en is no loop edge
+    ref = ref[ref > loop.enable_time(*data["pfd_en"], vdd)]
     paired_ref, paired_fb = measure.pair_edges(ref[ref < fb[-1] - loop.TREF / 2], fb)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
     top.plot(paired_ref * 1e9, (paired_fb - paired_ref) * 1e12, marker=".", markersize=3)
