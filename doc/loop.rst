@@ -297,17 +297,17 @@ CORNER`` on revision c275ece of this change, after ``make all``.
 Figure                tt        tt        ss        ss        ff        ff        Limit
                       before    after     before    after     before    after
 ====================  ========  ========  ========  ========  ========  ========  ============
-settled_ps            1.151     1.148     2.851     2.850     1.143     FF_SET    10
-freq_error_ppm        0.636     0.575     6.231     6.283     0.027     FF_FREQ   100
-count_error           0         0         0         0         0         FF_CNT    0
-correction_ratio      0.932     0.949     1.149     1.138     0.866     FF_CORR   0.5 to 2
-power_mw              0.990     0.991     0.676     0.676     1.539     FF_POW    12 (tt)
-phase_step_pct        1.88      1.91      2.02      2.02      3.14      FF_PH     20
-freq_step_pct         3.10      3.10      5.70      5.69      5.98      FF_FS     20
+settled_ps            1.151     1.148     2.851     2.850     1.143     1.147     10
+freq_error_ppm        0.636     0.575     6.231     6.283     0.027     0.020     100
+count_error           0         0         0         0         0         0         0
+correction_ratio      0.932     0.949     1.149     1.138     0.866     0.871     0.5 to 2
+power_mw              0.990     0.991     0.676     0.676     1.539     1.539     12 (tt)
+phase_step_pct        1.88      1.91      2.02      2.02      3.14      3.16      20
+freq_step_pct         3.10      3.10      5.70      5.69      5.98      5.93      20
 ====================  ========  ========  ========  ========  ========  ========  ============
 
 Every figure is met at every corner and moves little. pfd_en rose
-1.65 ns (tt), 1.39 ns (ss) and FF_LEAD ns (ff) ahead of the first paired
+1.65 ns (tt), 1.39 ns (ss) and 1.62 ns (ff) ahead of the first paired
 reference edge in the in-lock run, and 1.00 ns ahead of it in the settling
 deck at every corner.
 
@@ -315,7 +315,9 @@ The following table gives the ngspice CPU time of the loop bench
 (``tools/cputime.py`` on the run folders) and the time points of its three
 loop decks. CPU time depends on what else shares the machine, and these
 runs shared it with other ngspice runs, so the time points are the firmer
-comparison.
+comparison. The tuning-curve deck of the lock band, which has no logic and
+the same time points in both runs, took 17 % less CPU after than before at
+tt, 28 % less at ss and 12 % more at ff, which is the machine's share.
 
 ==========  ============  ============  ==============================  ==============================
 Corner      CPU before    CPU after     Time points before (settling,   Time points after
@@ -323,7 +325,7 @@ Corner      CPU before    CPU after     Time points before (settling,   Time poi
 ==========  ============  ============  ==============================  ==============================
 tt          25.6          27.2          88,354 / 8,912 / 56,163         88,604 / 10,110 / 57,043
 ss          21.2          21.1          79,205 / 7,517 / 42,710         79,196 / 8,051 / 43,145
-ff          27.8          FF_CPU        94,305 / 9,722 / 63,360         FF_POINTS
+ff          27.8          31.6          94,305 / 9,722 / 63,360         94,508 / 10,846 / 63,810
 ==========  ============  ============  ==============================  ==============================
 
 The cost of the co-simulation was measured apart from the machine's load
@@ -337,17 +339,19 @@ Icarus on a thread of its own and hands over to it at every time step
 (system time rose from 0.1 to 0.75 CPU-s in the settling cut). The added
 points come from the free-running pass, whose PFD is now enabled by the
 same write as the in-lock run's and takes the first paired fb edge alone,
-and from the enable coming earlier in the in-lock run. Together this is
-about 1.0 CPU-minute a corner at tt and 0.75 at ss. Moving the write from
-5.5 to 6.2 ns saved 586 points of the free-running pass at tt and about
-none at ss (runs of revisions f1e9dbc and c275ece). A free-running pass
-that stops at the paired fb edge would save about 1,000 points more at tt,
-and was not tried, because ngspice can stop a transient on a level but not
-on the first edge after a time.
+and from the enable coming earlier in the in-lock run. Estimated from the
+added points and these two cuts, the logic costs about 1.0 CPU-minute a
+corner at tt, 0.75 at ss and 0.9 at ff. Moving the write from 5.5 to
+6.2 ns saved 586 points of the free-running pass at tt and about none at
+ss (runs of revisions f1e9dbc and c275ece). A free-running pass that
+stops at the paired fb edge would save most of the points that the pass
+gained, and was not tried, because ngspice can stop a transient on a level
+but not on the first edge after a given time.
 
 Earlier runs of this change are kept as design failures: the first tt run
 started the bias from trim code 0 and the settling deck lost lock, and the
 run of revision b28edf8 at tt stopped on the check of the bridged band
 bits (band 4 at 0.50 V 36 ps after the start), which now begins at 0.2 ns.
-The ff run of revision f1e9dbc (write at 5.5 ns) met every figure with
-the values FF_OLD.
+The runs of revision f1e9dbc at ff and b28edf8 at ss (write at 5.5 ns)
+met every figure, with correction ratios of 0.869 and 1.138 and the other
+figures as in the table.
