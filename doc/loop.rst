@@ -250,7 +250,10 @@ the first paired reference edge and before that reference edge. Rising
 earlier, it lets the PFD take that fb edge alone, and DN stays on for
 nearly a whole cycle until the next reference edge. It must also rise after
 the reference pulse that writes it, or the PFD takes the pulse and UP stays
-on until the next fb edge.
+on until the next fb edge. The wrapper keeps PFD_EN_RESET at 0 for the same
+reason. At 1 it would hold pfd_en high from time zero, and the PFD would
+take the fb edges of the free-running start with no reference edge, so DN
+would pull vctrl from the lock voltage before the first paired edge.
 
 The write is clocked by a reference pulse of 50 ps at a fixed time. In the
 in-lock run that is 6.2 ns in both passes, so the free-running pass is the
