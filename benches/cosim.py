@@ -32,7 +32,8 @@ OUTPUTS = ["pfd_en", *(f"trim{k}" for k in reversed(range(5))), *(f"band{k}" for
 LOG_FAULTS = re.compile(
     r"d_cosim failed|cannot open shared library|icarus shim failed|"
     r"mismatched xspice/co-simulator|no entry function|event is in the past|"
-    r"impossible delay|time reversal|vtime is behind|requested output in the past",
+    r"impossible delay|time reversal|time is behind vtime|requested output in the past|"
+    r"event queue overflow",
     re.IGNORECASE,
 )
 

@@ -133,6 +133,8 @@ def test_installed_shim_is_found():
     "Cannot open shared library /x/ivlng.so: No such file or directory",
     "Instance: alogic   Message: d_cosim failed to load simulation binary /x/ivlng.so.",
     "Warning: mismatched XSPICE/co-simulator input counts: 3/2.",
+    "Instance: alogic   Message: XSPICE time is behind vtime:",
+    "Instance: alogic   Message: WARNING: output scheduled with impossible delay (0) at 2e-12/1e-12.",
 ])
 def test_log_faults_raise(line):
     with pytest.raises(cosim.CosimError):
