@@ -416,11 +416,11 @@ def filter_nodes(netlist):
 
 # ---------------------------------------------------- transistor decks ---
 
-LATE        = 20e-12      # fb behind ref at the start of the in-lock run
-CYCLES      = 10
-PRELUDE     = 10e-9       # free-running ring and divider, pump disabled until the write
+LATE          = 20e-12    # fb behind ref at the start of the in-lock run
+CYCLES        = 10
+PRELUDE       = 10e-9     # free-running ring and divider, pump disabled until the write
 ENABLE_PROBES = ["v(xpll.xcore.ref)", "v(fb)", "v(pfd_en)"]
-CODE_PROBES = [f"v(band{k})" for k in range(6)] + [f"v(trim{k})" for k in range(5)]
+CODE_PROBES   = [f"v(band{k})" for k in range(6)] + [f"v(trim{k})" for k in range(5)]
 
 
 def transistor_deck(header, netlist, vdd, logic, vlock, write_at, ref_edges, stop, probes, name,
@@ -467,7 +467,8 @@ def free_run_edges(header, netlist, vdd, logic, vlock, folder):
     The deck is pass two's up to the first paired reference edge. The write
     pulse at a fixed time raises pfd_en, and the first fb edge after it has
     no reference edge here, so pass one is read only up to that edge. Where
-    an fb edge falls too near pfd_en, the fallback time is tried.
+    an fb edge falls too near pfd_en, or no clear fb edge falls inside
+    PRELUDE, the fallback time is tried.
     """
     for write_at in WRITE_AT:
         deck = transistor_deck(header, netlist, vdd, logic, vlock, write_at, [], PRELUDE,
@@ -479,9 +480,9 @@ def free_run_edges(header, netlist, vdd, logic, vlock, folder):
         paired = paired_fb_edge(enable, fb_edges)
         if paired is not None:
             return write_at, paired
-        print(f"free run: an fb edge lies within {ENABLE_GUARD * 1e12:.0f} ps of pfd_en "
-              f"at {enable * 1e9:.4f} ns with the write at {write_at * 1e9:.2f} ns")
-    raise BenchError("every write time put pfd_en next to an fb edge: "
+        print(f"free run: no fb edge clear of pfd_en at {enable * 1e9:.4f} ns within "
+              f"{PRELUDE * 1e9:.0f} ns, with the write at {write_at * 1e9:.2f} ns")
+    raise BenchError("no write time left an fb edge clear of pfd_en: "
                      f"{', '.join(f'{t * 1e9:.2f} ns' for t in WRITE_AT)}")
 
 
