@@ -313,3 +313,43 @@ def test_write_pulse_precedes_the_reference_edges():
     times = [float(word) for word in points[::2]]
     assert times == pytest.approx([0, 5.5e-9, 5.5e-9 + loop.EDGE, 5.5e-9 + loop.EDGE + loop.WRITE_WIDTH,
                                    5.5e-9 + 2 * loop.EDGE + loop.WRITE_WIDTH])
+
+
+# ----------------------------------------------------------- fallback ---
+
+def fake_free_run(fb_edges):
+    """A free run that writes ref, fb and pfd_en as the deck's write pulse sets them."""
+    def run(deck, folder, name):
+        write = float(re.search(r"(?m)^vref ref_src 0 pwl\(0 0 (\S+)", deck)[1])
+        t = np.arange(0, loop.PRELUDE, 1 * PS)
+        enable = write + loop.enable_delay()
+        ref = np.where((t >= write) & (t < write + 50 * PS), VDD, 0.0)
+        fb = np.zeros_like(t)
+        for edge in fb_edges:
+            fb[(t >= edge) & (t < edge + 1e-9)] = VDD
+        pfd_en = np.where(t >= enable, VDD, 0.0)
+        np.savetxt(Path(folder) / f"{name}.txt", np.column_stack([t, ref, t, fb, t, pfd_en]))
+        return ""
+    return run
+
+
+def test_free_run_falls_back_when_an_fb_edge_meets_pfd_en(tmp_path, monkeypatch):
+    enable = loop.WRITE_AT[0] + loop.enable_delay()
+    monkeypatch.setattr(loop, "run_transistors", fake_free_run([2.9e-9, enable - 20 * PS]))
+    write, paired = loop.free_run_edges("", NETLIST, VDD, logic_text(), 0.35, tmp_path)
+    assert write == loop.WRITE_AT[1]
+    assert paired == pytest.approx(2.9e-9, abs=1 * PS)
+
+
+def test_free_run_keeps_the_first_write_time_when_clear(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "run_transistors", fake_free_run([3.9e-9, 7.9e-9]))
+    write, paired = loop.free_run_edges("", NETLIST, VDD, logic_text(), 0.35, tmp_path)
+    assert write == loop.WRITE_AT[0]
+    assert paired == pytest.approx(7.9e-9, abs=1 * PS)
+
+
+def test_free_run_with_no_clear_edge_raises(tmp_path, monkeypatch):
+    edges = [time + loop.enable_delay() + 20 * PS for time in loop.WRITE_AT]
+    monkeypatch.setattr(loop, "run_transistors", fake_free_run(sorted(edges)))
+    with pytest.raises(loop.BenchError, match="no write time"):
+        loop.free_run_edges("", NETLIST, VDD, logic_text(), 0.35, tmp_path)
