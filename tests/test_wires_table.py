@@ -61,3 +61,10 @@ def test_a_row_in_neither_run_fails(tmp_path):
     values = wires_table.read_values(single)
     with pytest.raises(wires_table.TableError):
         wires_table.table(values, values, {"ref_spur": (None, -35.0, "dBc")}, ["lock"])
+
+
+def test_a_later_run_replaces_every_row_it_holds():
+    first = {("lock", "tt"): 1.1, ("lock", "ss"): 2.9, ("bandwidth", "tt"): 9.3}
+    second = {("lock", "tt"): 1.2}
+    assert wires_table.replaced([first, second]) == {("lock", "tt"): 1.2, ("bandwidth", "tt"): 9.3}
+    assert wires_table.replaced([second, first]) == first

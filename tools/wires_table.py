@@ -6,7 +6,10 @@
 # signoff/pll.limits.toml and signoff/pll.toml, and prints an RST table of
 # each row's figure and margin in both runs, corner by corner.
 #
-#     python3 tools/wires_table.py SINGLE/values.csv DOUBLE/values.csv [--row NAME ...]
+#     python3 tools/wires_table.py SINGLE/values.csv DOUBLE/values.csv [DOUBLE ...] [--row NAME ...]
+#
+# A later DOUBLE replaces every row that it holds, for a bench run again
+# on its own.
 import argparse
 import csv
 import sys
@@ -57,6 +60,15 @@ def read_values(path):
     return values
 
 
+def replaced(runs):
+    """{(row, where): value} of several runs, a later run replacing every row it holds."""
+    values = {}
+    for run in runs:
+        again = {row for row, _ in run}
+        values = {key: value for key, value in values.items() if key[0] not in again} | run
+    return values
+
+
 def table(single, double, rows, only=()):
     keys = sorted(set(single) | set(double))
     if only:
@@ -89,12 +101,12 @@ def table(single, double, rows, only=()):
 def main():
     parser = argparse.ArgumentParser(description="rows at two wire loads, side by side")
     parser.add_argument("single", type=Path)
-    parser.add_argument("double", type=Path)
+    parser.add_argument("double", type=Path, nargs="+")
     parser.add_argument("--row", action="append", default=[], help="only this row (repeatable)")
     options = parser.parse_args()
     try:
-        print(table(read_values(options.single), read_values(options.double), limits(),
-                    options.row))
+        double = replaced([read_values(path) for path in options.double])
+        print(table(read_values(options.single), double, limits(), options.row))
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"wires_table: {error}", file=sys.stderr)
         sys.exit(1)
