@@ -31,7 +31,7 @@ Rows that are not met, and every part of the specification that is not
 built, are listed in `signoff/pending`, which `.ci/run` prints.
 
 "Sign-off" below is the run `signoff run signoff/pll.toml` made by
-`.ci/run` on a clean clone of revision 2dd3f77, which ended SIGNOFF OPEN
+`.ci/run` on a clean clone of revision 49e2cdc, which ended SIGNOFF OPEN
 with every failure on the pending list and every planted fault caught.
 The transistor figures come from the schematic netlists (xschem leaves
 with wire loads). The model figures come from the edge-by-edge model,
@@ -46,14 +46,15 @@ row.
 | osc_band_overlap | overlap_pct | at least 3 % | 8.42 % | ss 125 C | osc, schematic |
 | cp_mismatch | mismatch_pct | at most 5 % | 0.350 % | ss 125 C | pump, schematic |
 | cp_mismatch_random | mismatch_pct | at most 15 % | 11.69 % | ss, ff | mismatch, schematic |
-| ref_spur | spur_dbc | at most -35 dBc | not measured | | pump (spur run not merged, see `signoff/pending`) |
+| ref_spur | spur_dbc | at most -35 dBc | -46.87 dBc | ff 125 C | pump spur runs, schematic |
+| ref_spur_stretch (stretch) | spur_dbc | at most -40 dBc | -46.87 dBc | ff 125 C | pump spur runs, schematic |
 | lock | settled_ps | at most 10 ps | 2.85 ps | ss | loop settling deck, schematic |
-| lock_frequency | freq_error_ppm | at most 100 ppm | 6.23 ppm | ss | loop settling deck, schematic |
+| lock_frequency | freq_error_ppm | at most 100 ppm | 6.28 ppm | ss | loop settling deck, schematic |
 | lock_count | count_error | 0 | 0 | every corner | loop in-lock run, transistors |
-| lock_correction | correction_ratio | 0.5 to 2 | 0.87 | ff | loop in-lock run, transistors |
+| lock_correction | correction_ratio | 0.5 to 2 | 0.88 | ff | loop in-lock run, transistors |
 | power | power_mw | at most 12 mW | 0.99 mW | tt | loop in-lock run, transistors |
-| model_phase_step | phase_step_pct | at most 20 % | 3.14 % | ff | loop, model against settling deck |
-| model_frequency_step | freq_step_pct | at most 20 % | 5.98 % | ff | loop, model against settling deck |
+| model_phase_step | phase_step_pct | at most 20 % | 3.16 % | ff | loop, model against settling deck |
+| model_frequency_step | freq_step_pct | at most 20 % | 5.93 % | ff | loop, model against settling deck |
 | lock_time | lock_us | at most 2 us | 1.41 us | ss | model |
 | bandwidth | bw_mhz | 7 to 13 MHz | 8.28 MHz | ff | model |
 | phase_margin | pm_deg | at least 50 deg | 54.5 deg | ff | model |
@@ -65,18 +66,20 @@ row.
 | divider_count (own row) | count_error | 0 | 0 | every corner | divider, schematic |
 | divider_count_fast (own row) | count_error_fast | 0 | 0 | every corner | divider, schematic |
 
-The loop rows hold at every corner. The next table gives each corner's
-figure from the same sign-off run of the loop bench.
+The loop rows hold at every corner. Both loop decks take band, trim and
+pfd_en from pll_ctrl, co-simulated in Icarus through ngspice's d_cosim
+(Closed loop, section 1.6). The next table gives each corner's figure from
+the same sign-off run of the loop bench.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock (settled_ps) | at most 10 ps | 1.15 | 2.85 | 1.14 |
-| lock_frequency (freq_error_ppm) | at most 100 ppm | 0.64 | 6.23 | 0.03 |
+| lock (settled_ps) | at most 10 ps | 1.15 | 2.85 | 1.15 |
+| lock_frequency (freq_error_ppm) | at most 100 ppm | 0.58 | 6.28 | 0.02 |
 | lock_count (count_error) | 0 | 0 | 0 | 0 |
-| lock_correction (correction_ratio) | 0.5 to 2 | 0.93 | 1.15 | 0.87 |
+| lock_correction (correction_ratio) | 0.5 to 2 | 0.97 | 1.11 | 0.88 |
 | power_mw (tt row only) | at most 12 mW | 0.99 | 0.68 | 1.54 |
-| model_phase_step (phase_step_pct) | at most 20 % | 1.88 | 2.02 | 3.14 |
-| model_frequency_step (freq_step_pct) | at most 20 % | 3.10 | 5.70 | 5.98 |
+| model_phase_step (phase_step_pct) | at most 20 % | 1.91 | 2.02 | 3.16 |
+| model_frequency_step (freq_step_pct) | at most 20 % | 3.10 | 5.69 | 5.93 |
 
 The model rows hold at every corner and every N from 24 to 32. The model
 bench prints the worst over N (lock time, jitter), the lowest (phase
@@ -95,13 +98,17 @@ The jitter is an estimate from the ring's impulse sensitivity and device
 noise from `.noise`, with the BSIM-CMG flicker defaults, because ASAP7 has
 no flicker parameters of its own.
 
-The pump and mismatch figures, at TRIM_MIN (8) and TRIM_MAX (16), are given
-in the next table, from the same run.
+The pump, spur and mismatch figures, at TRIM_MIN (8) and TRIM_MAX (16), are
+given in the next table, from the same run. The spur is the worst over
+vout 0.2, 0.35 and 0.5 V, from the fundamental of the locked-state ripple
+on vctrl and the ring's gain measured in the same bench run (Charge pump,
+section 4.8).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | mismatch_pct, pump, -40 C / 125 C | 0.078 / 0.315 | 0.059 / 0.350 | 0.096 / 0.329 |
 | leak_pct, pump, -40 C / 125 C | 0.0013 / 0.0578 | 0.0150 / 0.0955 | 0.0001 / 0.0313 |
+| spur_dbc, pump, -40 C / 125 C | -71.17 / -50.84 | -68.53 / -54.61 | -70.50 / -46.87 |
 | mismatch_pct, 30 seeds | 9.04 | 11.69 | 11.69 |
 
 With the wire loads doubled every built row of the benches is still met at every corner, and
@@ -111,10 +118,10 @@ Crossings).
 
 The replica amplifier's input pairs of 16 units a side and mirrors of 32
 units hold the random mismatch within 15 % at every corner (Charge pump,
-section 5.1). The reference spur run is not merged and the logic's flow
-is not built, and each is a row of `signoff/pending`. `.ci/run` used 139.6
-CPU-minutes in that run, under its budget of 150, and the run-time
-datasheet gives the CPU time of each bench at each corner.
+section 5.1). The logic's flow is not built, and its rows are in
+`signoff/pending`. `.ci/run` used 144.4 CPU-minutes in that run, under
+its budget of 150, and the run-time datasheet gives the CPU time of each
+bench at each corner.
 
 ## 2. Commands
 
@@ -148,7 +155,9 @@ datasheet section (Closed loop, section 1.5).
 ## 3. Tools
 
 The project needs ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 PDK
-(`$PDK_ROOT/asap7`), xschem, Icarus Verilog, gcc, Python 3 with NumPy,
+(`$PDK_ROOT/asap7`), with XSPICE and the Icarus shim of d_cosim
+(`ivlng.so`, `ivlng.vpi` and `libvvp.so` in the `lib/ngspice` folder
+beside ngspice's `bin`), xschem, Icarus Verilog, gcc, Python 3 with NumPy,
 pytest and cocotb, and `signoff`,
 the sign-off command installed on the machine. `signoff run signoff/pll.toml`
 judges the design against the locked limits. Only a last line of
