@@ -49,7 +49,10 @@ The first review found nine faults, listed in the following table.
        settles in under 0.15 us, and a settle-wait register (256 cycles)
        follows every tap change.
      - calref settling into the filter capacitance is measured in its
-       datasheet section. The model carries calref's output resistance,
+       datasheet section. Every tap step settles in under 150 ns at every
+       corner, but a start from a rail takes 197 ns at ss, which stands as
+       the own row calref_rail_settling in the pending list. The 256-cycle
+       settle wait covers both. The model carries calref's output resistance,
        and the logic bench cases "settle from ground" and "settle from
        rail" calibrate to the model's band and code.
    * - 3
@@ -70,10 +73,11 @@ The first review found nine faults, listed in the following table.
      - vbp is kept above 0.45 V and vbn below 0.25 V, and calibration
        holds the lock point in 0.27 to 0.43 V.
      - The pump datasheet section records vbn, vbp and the off leak at
-       0.2 and 0.5 V. The loop bench shows the cost: at ss the settling
-       deck ends with a static phase error of -83.9 ps, so the row lock is
-       open (pending). The pump bench spur figure does not exist yet
-       (pending).
+       0.2 and 0.5 V. Own row cp_leak holds the leak within 0.1 % at every
+       corner (0.0955 % at ss 125 C), the loop bench's settling deck ends
+       2.85 ps from lock at ss (row lock), and the pump bench's spur runs
+       at 0.2, 0.35 and 0.5 V read -46.87 dBc at worst (row ref_spur, ff
+       125 C), all in the sign-off run of revision 49e2cdc.
    * - 5
      - Each bank bit's switch net carried a fixed 0.15 fF, so the LSB
        switched 46 % of its weight and the overlap at one step fell to
@@ -99,8 +103,11 @@ The first review found nine faults, listed in the following table.
        the chord over 0.27 to 0.43 V. Bandwidth and margin are computed
        at the lock point.
      - The osc datasheet section records the local gain against the
-       chord. The model bench computes bandwidth and margin at the lock
-       point of every N (rows bandwidth and phase_margin).
+       chord. It falls to 0.87 of the chord at 0.27 V (tt, band 21)
+       against the 0.90 aimed for, which stands as the own row
+       osc_gain_flatness in the pending list. The model bench computes
+       bandwidth and margin at the lock point of every N (rows bandwidth
+       and phase_margin), so the loop rows read the local gain.
    * - 8
      - A 250 ns transistor run cannot show lock. At ss a 0.5 ns step
        enters 10 ps only at 257 ns, and a cycle count over 250 ns resolves
@@ -227,14 +234,15 @@ are from the schematic netlists of this revision.
      - Off sources return about 0.15 V beyond their gate bias through
        tracking followers and buffers.
      - Pump bench leak_pct (own row cp_leak, at most 0.1 %): 0.0955 % worst
-       at ss 125 C (sign-off run of revision 2dd3f77). Rows lock and lock_correction at ss in the loop bench.
+       at ss 125 C (sign-off run of revision 49e2cdc). Rows lock and
+       lock_correction at ss in the loop bench (2.85 ps, 1.11).
    * - 11
      - 30 seeds at tt and code 16 gave 22.9 % worst against 15 %.
      - high
      - 96 long units a group (l = 200n). Replica amplifier input pairs
        of 16 units a side and mirrors of 32 units, with CC of 8 pF.
      - Mismatch bench: 9.04 % tt, 11.69 % ss, 11.69 % ff (sign-off run of
-       revision 2dd3f77).
+       revision 49e2cdc).
    * - 12
      - Code 31 at ss put vbp 0.11 V below vout = 0.5 V (9.28 %).
      - high
@@ -246,8 +254,9 @@ are from the schematic netlists of this revision.
      - high
      - The off UP source returns to the higher of vbp - 0.15 V and vout,
        the off DN source to the lower of vbn + 0.15 V and vout.
-     - Pump bench leak_pct over 0.2 to 0.5 V at -40 and 125 C. The spur
-       bench is not built (pending).
+     - Pump bench leak_pct over 0.2 to 0.5 V at -40 and 125 C, and its
+       spur runs at 0.2, 0.35 and 0.5 V (row ref_spur, -46.87 dBc worst at
+       ff 125 C and 0.5 V, sign-off run of revision 49e2cdc).
    * - 14
      - An off unit's leak is fixed by the device, so leak in percent
        grows as the code falls.
@@ -260,13 +269,16 @@ are from the schematic netlists of this revision.
      - high
      - Units sized with long channels to lower gm/I at ff and TRIM_MIN.
      - Mismatch bench at ff and TRIM_MIN (11.69 % worst, sign-off run of
-       revision 2dd3f77).
+       revision 49e2cdc).
    * - 16
      - The in-lock run lasts ten cycles, but calibration waits 1 us
        before pfd_en rises, so the PFD would stay in reset.
      - high
      - Manual mode with band, trim and pfd_en presets set by parameter.
-     - Reset test holds a preset instance from the first edge. The
-       co-simulation of pll_ctrl in the in-lock run is not built
-       (pending).
+     - Reset test holds a preset instance from the first edge. Both loop
+       decks take band, trim and pfd_en from pll_ctrl co-simulated through
+       d_cosim, with the preset from the first edge and pfd_en written by
+       one reference pulse, at tt, ss and ff (Closed loop, section 1.6).
+       Rows lock_count (0) and lock_correction (0.97, 1.11 and 0.88) in
+       the sign-off run of revision 49e2cdc.
 
