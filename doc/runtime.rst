@@ -307,6 +307,10 @@ Revision      spec (wall)   faults (wall) CPU (min)     Note
                                                         header alone; every figure equal
                                                         to that of 2dd3f77, SIGNOFF OPEN,
                                                         29.2 minutes wall
+49e2cdc       1636 s        632 s         144.4         the spur in the pump bench, the
+                                                        logic co-simulated in the loop
+                                                        decks, the in-lock run at chgtol
+                                                        1e-17 (section 1.10); SIGNOFF OPEN
 ============  ============  ============  ============  ==================================
 
 The transient analysis time that ngspice reports in the logs of the first
@@ -503,3 +507,42 @@ from corner to corner, so they are numerical scatter rather than a bias.
 At 1e-16 the ratio at tt moved by 0.043, a whole tenth of its margin, so
 1e-17 was chosen. The three runs at 1e-17 save about 11.6 CPU-minutes,
 and the free-running passes a little more.
+
+1.10 CI of revision 49e2cdc
+===========================
+
+``.ci/run`` on a clean clone of revision 49e2cdc (empty HOME, 8 cores,
+``signoff run -j 4``) ended SIGNOFF OPEN, with every planted fault caught,
+and printed a CPU time of 144.4 minutes, children included, under the
+budget of 150. The pump bench runs the reference spur and both loop decks
+co-simulate pll_ctrl (Closed loop, section 1.6). The table below gives the
+ngspice CPU time of each bench at each corner from the runner's records,
+as ``tools/cputime.py`` sums them in that run. A corner of the osc and
+pump benches holds both temperatures.
+
+==========  ========  ========  ========  ========
+Bench       tt (min)  ss (min)  ff (min)  All
+==========  ========  ========  ========  ========
+loop        22.7      19.2      26.9      68.8
+divider     6.3       6.3       6.3       18.9
+osc         3.2       2.2       4.7       10.0
+pump        3.1       2.9       2.9       8.9
+model       1.9       2.0       2.3       6.2
+mismatch    0.8       0.8       0.9       2.6
+==========  ========  ========  ========  ========
+
+The benches took 115.3 CPU-minutes of ngspice. The planted faults took
+10.0 (amp_swapped, the pump bench with its spur runs at every corner, 4.2
+at tt, 1.5 at ss and 4.2 at ff), 6.7 (c1_low, model bench at every
+corner) and the logic bench's own time (search_reversed). The rest, about
+12 minutes, goes to the logic bench and its fault, Python, Icarus, xschem,
+the tests and the installs. Against revision 95e38c8 the pump bench and
+its fault add 18.5 CPU-minutes, and the loop bench takes 5.8 fewer with
+the co-simulation in it.
+
+The slowest run is the in-lock run of the loop bench at ff, 12.6
+CPU-minutes for 44,493 time points (17.0 ms a point), where revision
+95e38c8 took 16.5 CPU-minutes for 63,360 points. The budget is now held
+with about 6 CPU-minutes to spare. The next levers are the free-running
+pass, which could stop at the paired fb edge, and the planted fault of the
+amplifier, whose spur runs cost as much as the clean bench's.
