@@ -537,7 +537,7 @@ at tt, 1.5 at ss and 4.2 at ff), 6.7 (c1_low, model bench at every
 corner) and the logic bench's own time (search_reversed). The rest, about
 12 minutes, goes to the logic bench and its fault, Python, Icarus, xschem,
 the tests and the installs. Against revision 95e38c8 the pump bench and
-its fault add 18.5 CPU-minutes, and the loop bench takes 5.8 fewer with
+its fault add about 18 CPU-minutes, and the loop bench takes 5.8 fewer with
 the co-simulation in it.
 
 The slowest run is the in-lock run of the loop bench at ff, 12.6
