@@ -358,3 +358,25 @@ bits (band 4 at 0.50 V 36 ps after the start), which now begins at 0.2 ns.
 The runs of revision f1e9dbc at ff and b28edf8 at ss (write at 5.5 ns)
 met every figure, with correction ratios of 0.869 and 1.138 and the other
 figures as in the table.
+
+The in-lock run and its free-running pass now run at chgtol 1e-17 in
+place of the settling deck's 1e-18 (Run time, section 1.9). The sign-off
+run of ``.ci/run`` on a clean clone of revision 49e2cdc, with the logic
+co-simulated and that chgtol, read the figures below (schematic).
+
+====================  ========  ========  ========  ============
+Figure                tt        ss        ff        Limit
+====================  ========  ========  ========  ============
+settled_ps            1.148     2.850     1.147     10
+freq_error_ppm        0.575     6.283     0.020     100
+count_error           0         0         0         0
+correction_ratio      0.969     1.113     0.880     0.5 to 2
+power_mw              0.991     0.676     1.539     12 (tt)
+phase_step_pct        1.91      2.02      3.16      20
+freq_step_pct         3.10      5.69      5.93      20
+====================  ========  ========  ========  ============
+
+The settling figures equal those of the runs above, and the correction
+ratio moves by 0.020, -0.025 and 0.009, within the scatter that section
+1.9 of the run-time datasheet gives for the chgtol. The loop bench took
+22.7, 19.2 and 26.9 CPU-minutes at tt, ss and ff in that run.
