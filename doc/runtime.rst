@@ -311,6 +311,10 @@ Revision      spec (wall)   faults (wall) CPU (min)     Note
                                                         logic co-simulated in the loop
                                                         decks, the in-lock run at chgtol
                                                         1e-17 (section 1.10); SIGNOFF OPEN
+6e6f2d9       1310 s        553 s         128.4         docs and the wire-load table
+                                                        only; every figure and time point
+                                                        equal to that of 49e2cdc,
+                                                        SIGNOFF OPEN
 ============  ============  ============  ============  ==================================
 
 The transient analysis time that ngspice reports in the logs of the first
@@ -542,7 +546,15 @@ the co-simulation in it.
 
 The slowest run is the in-lock run of the loop bench at ff, 12.6
 CPU-minutes for 44,493 time points (17.0 ms a point), where revision
-95e38c8 took 16.5 CPU-minutes for 63,360 points. The budget is now held
+95e38c8 took 16.5 CPU-minutes for 63,360 points.
+
+A second run of ``.ci/run``, on a clean clone of revision 6e6f2d9 whose
+changes after 49e2cdc are docs and the wire-load table, gave the same
+values.csv and the same time points in 128.4 CPU-minutes: 101.5 for the
+benches (loop 61.7), 8.8 and 6.5 for the faults, and 11.0 ms a point in
+the slowest run. The same work thus took 11 % less CPU time from one run
+to the next on the same machine, so the budget is judged on the higher
+figure. The budget is now held
 with about 6 CPU-minutes to spare. The next levers are the free-running
 pass, which could stop at the paired fb edge, and the planted fault of the
 amplifier, whose spur runs cost as much as the clean bench's.
