@@ -456,8 +456,9 @@ def transistor_deck(header, netlist, vdd, logic, vlock, write_at, ref_edges, sto
     ])
 
 
-def run_transistors(deck, folder, name):
-    log = spicerun.run(deck, folder, name)
+def run_with_logic(deck, folder, name, **options):
+    """Run a deck that co-simulates the logic, and vet its log for the logic too."""
+    log = spicerun.run(deck, folder, name, **options)
     cosim.vet(log)
     return log
 
@@ -474,7 +475,7 @@ def free_run_edges(header, netlist, vdd, logic, vlock, folder, chgtol=LOCK_CHGTO
     for write_at in WRITE_AT:
         deck = transistor_deck(header, netlist, vdd, logic, vlock, write_at, [], PRELUDE,
                                " ".join(ENABLE_PROBES), "free_run", chgtol=chgtol)
-        run_transistors(deck, folder, "free_run")
+        run_with_logic(deck, folder, "free_run")
         data = measure.read_wrdata(folder / "free_run.txt", ["ref", "fb", "pfd_en"])
         enable = enable_time(*data["pfd_en"], vdd)
         fb_edges = measure.edge_times(*data["fb"], vdd / 2, "rise")
@@ -497,7 +498,7 @@ def in_lock_run(header, netlist, vdd, logic, vlock, write_at, paired, inbuf_dela
                        *(f"@c.xpll.xcore.xlf.{name}[i]" for name in capacitors)])
     deck = transistor_deck(header, netlist, vdd, logic, vlock, write_at, ref_edges, stop,
                            probes, "in_lock")
-    run_transistors(deck, folder, "in_lock")
+    run_with_logic(deck, folder, "in_lock")
     names = ["ref", "fb", "pfd_en", "ring", "supply", *(p[2:-1] for p in CODE_PROBES), *capacitors]
     return measure.read_wrdata(folder / "in_lock.txt", names), stop
 
@@ -606,7 +607,7 @@ def run_full(header, netlist, vdd, band, trim, vlock, folder):
     deck = transistor_deck(header, netlist, vdd, logic, vlock, write_at, ref_edges, stop,
                            " ".join(FULL_PROBES), "full", stream=True, chgtol=CHGTOL)
     (folder / "plan.txt").write_text(f"paired_fb {paired:.6e}\nstep_at {paired + STEP_AT:.6e}\nstop {stop:.6e}\n")
-    cosim.vet(spicerun.run(deck, folder, "full", raw="full.raw"))
+    run_with_logic(deck, folder, "full", raw="full.raw")
     return full_figures(folder, vdd, partial=False)
 
 
@@ -865,8 +866,7 @@ def run_settling(header, netlist, vdd, band, trim, curve, delay, buffer, vlock, 
     fb_edges = ring_prelude(vdd, curve, delay, vlock, folder)
     logic = logic_lines(vdd, cosim.build(folder, band, trim), "ref_in", "fb", preset_levels(None, trim))
     deck = settling_deck(header, netlist, vdd, logic, curve, delay, fb_edges, vlock, buffer)
-    log = spicerun.run(deck, folder, "settle")
-    cosim.vet(log)
+    log = run_with_logic(deck, folder, "settle")
     print(f"settling deck: {spicerun.step_count(log)} time points")
     capacitors = filter_capacitors(netlist)
     codes = [f"trim{k}" for k in range(5)]

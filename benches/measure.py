@@ -4,6 +4,7 @@
 """Every function raises MeasureError on input it cannot measure, and never
 returns a default value in place of a figure. Times are in seconds."""
 
+import math
 import re
 import warnings
 
@@ -386,3 +387,77 @@ def supply_power_mw(t, i, vdd, t0, t1):
     t, i = _signal(t, i)
     vdd = _positive(vdd, "vdd")
     return -1e3 * vdd * _integral(t, i, t0, t1) / (t1 - t0)
+
+
+# ------------------------------------------------------- ripple and spur ---
+
+def fundamental(t, v, period, cycles):
+    """Amplitude of the component of v at 1/period, over the last whole cycles.
+
+    The record must hold that many whole periods. The integral runs over
+    the samples as they are, so a variable time step needs no resampling.
+    """
+    t, v = _signal(t, v)
+    period = _positive(period, "period")
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"cycles must be a whole number of at least 1, not {cycles}")
+    start = t[-1] - cycles * period
+    if start < t[0] - 1e-6 * period:
+        raise MeasureError(f"the record holds {(t[-1] - t[0]) / period:.2f} periods, "
+                           f"needs {cycles}")
+    start = max(start, t[0])
+    inside = t > start
+    ts = np.concatenate(([start], t[inside]))
+    vs = np.concatenate(([np.interp(start, t, v)], v[inside]))
+
+    # exact integral of the linear pieces against the phasor
+    # A repeated time point (ngspice writes one at a breakpoint) spans nothing.
+    omega = 2 * math.pi / period
+    dt = np.diff(ts)
+    keep = dt > 0
+    slope = np.diff(vs)[keep] / dt[keep]
+    phasor = np.exp(-1j * omega * ts)
+    pieces = (1j / omega) * (vs[1:][keep] * phasor[1:][keep] - vs[:-1][keep] * phasor[:-1][keep]) \
+        + slope / omega ** 2 * (phasor[1:][keep] - phasor[:-1][keep])
+    return float(2 * abs(np.sum(pieces)) / (ts[-1] - ts[0]))
+
+
+def repeat_error(t, v, period, points=400):
+    """Largest change of v over the last period from the period before."""
+    t, v = _signal(t, v)
+    period = _positive(period, "period")
+    if t[-1] - 2 * period < t[0] - 1e-6 * period:
+        raise MeasureError(f"the record holds {(t[-1] - t[0]) / period:.2f} periods, needs 2")
+    grid = np.linspace(t[-1] - period, t[-1], points)
+    return float(np.max(np.abs(np.interp(grid, t, v) - np.interp(grid - period, t, v))))
+
+
+def ring_gain(low, high):
+    """Oscillator gain in Hz/V from two (vctrl, frequency) points."""
+    try:
+        (v1, f1), (v2, f2) = ((float(v), float(f)) for v, f in (low, high))
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"a tuning point is garbled: {error}") from None
+    if not all(math.isfinite(x) for x in (v1, f1, v2, f2)) or min(f1, f2) <= 0:
+        raise MeasureError(f"tuning points ({v1}, {f1}) and ({v2}, {f2}) are not credible")
+    if v1 == v2:
+        raise MeasureError(f"both tuning points are at {v1} V")
+    gain = (f2 - f1) / (v2 - v1)
+    if not gain > 0:
+        raise MeasureError(f"the ring slows as vctrl rises ({gain / 1e9:.3f} GHz/V)")
+    return gain
+
+
+def spur_dbc(ripple, gain, fref):
+    """Narrow-band FM sideband of a control ripple of amplitude ripple (V)."""
+    ripple = _positive(ripple, "ripple amplitude")
+    gain = _positive(gain, "oscillator gain")
+    fref = _positive(fref, "reference frequency")
+    return 20 * math.log10(gain * ripple / (2 * fref))
+
+
+def cycle_charge(t, i, period, cycles):
+    """Mean charge a cycle of a current over the last whole cycles of the record."""
+    t, i = _signal(t, i)
+    period = _positive(period, "period")
+    return _integral(t, i, t[-1] - cycles * period, t[-1]) / cycles

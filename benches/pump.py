@@ -14,7 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import merge  # noqa: E402
 import osc  # noqa: E402
 import spicerun  # noqa: E402
-from measure import MeasureError, _integral, _positive, _signal, read_wrdata  # noqa: E402
+from measure import (MeasureError, cycle_charge, fundamental, read_wrdata,  # noqa: E402
+                     repeat_error, ring_gain, spur_dbc)
 
 TRIM_MIN = 8
 TRIM_MAX = 16
@@ -123,71 +124,6 @@ def worst(figures):
         raise MeasureError("a figure is NaN or infinite")
     key = max(values, key=values.get)
     return key, values[key]
-
-
-def fundamental(t, v, period, cycles):
-    """Amplitude of the component of v at 1/period, over the last whole cycles.
-
-    The record must hold that many whole periods. The integral runs over
-    the samples as they are, so a variable time step needs no resampling.
-    """
-    t, v = _signal(t, v)
-    period = _positive(period, "period")
-    if int(cycles) != cycles or cycles < 1:
-        raise MeasureError(f"cycles must be a whole number of at least 1, not {cycles}")
-    start = t[-1] - cycles * period
-    if start < t[0] - 1e-6 * period:
-        raise MeasureError(f"the record holds {(t[-1] - t[0]) / period:.2f} periods, "
-                           f"needs {cycles}")
-    start = max(start, t[0])
-    inside = t > start
-    ts = np.concatenate(([start], t[inside]))
-    vs = np.concatenate(([np.interp(start, t, v)], v[inside]))
-
-    # exact integral of the linear pieces against the phasor
-    # A repeated time point (ngspice writes one at a breakpoint) spans nothing.
-    omega = 2 * math.pi / period
-    dt = np.diff(ts)
-    keep = dt > 0
-    slope = np.diff(vs)[keep] / dt[keep]
-    phasor = np.exp(-1j * omega * ts)
-    pieces = (1j / omega) * (vs[1:][keep] * phasor[1:][keep] - vs[:-1][keep] * phasor[:-1][keep]) \
-        + slope / omega ** 2 * (phasor[1:][keep] - phasor[:-1][keep])
-    return float(2 * abs(np.sum(pieces)) / (ts[-1] - ts[0]))
-
-
-def repeat_error(t, v, period, points=400):
-    """Largest change of v over the last period from the period before."""
-    t, v = _signal(t, v)
-    period = _positive(period, "period")
-    if t[-1] - 2 * period < t[0] - 1e-6 * period:
-        raise MeasureError(f"the record holds {(t[-1] - t[0]) / period:.2f} periods, needs 2")
-    grid = np.linspace(t[-1] - period, t[-1], points)
-    return float(np.max(np.abs(np.interp(grid, t, v) - np.interp(grid - period, t, v))))
-
-
-def ring_gain(low, high):
-    """Oscillator gain in Hz/V from two (vctrl, frequency) points."""
-    try:
-        (v1, f1), (v2, f2) = ((float(v), float(f)) for v, f in (low, high))
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"a tuning point is garbled: {error}") from None
-    if not all(math.isfinite(x) for x in (v1, f1, v2, f2)) or min(f1, f2) <= 0:
-        raise MeasureError(f"tuning points ({v1}, {f1}) and ({v2}, {f2}) are not credible")
-    if v1 == v2:
-        raise MeasureError(f"both tuning points are at {v1} V")
-    gain = (f2 - f1) / (v2 - v1)
-    if not gain > 0:
-        raise MeasureError(f"the ring slows as vctrl rises ({gain / 1e9:.3f} GHz/V)")
-    return gain
-
-
-def spur_dbc(ripple, gain, fref=FREF):
-    """Narrow-band FM sideband of a control ripple of amplitude ripple (V)."""
-    ripple = _positive(ripple, "ripple amplitude")
-    gain = _positive(gain, "oscillator gain")
-    fref = _positive(fref, "reference frequency")
-    return 20 * math.log10(gain * ripple / (2 * fref))
 
 
 # ------------------------------------------------------------------ decks ---
@@ -364,7 +300,7 @@ def locked_ripple(folder, header, netlist, code, vout, offset, stage):
     ripple = fundamental(t, v, PERIOD, FOURIER)
     repeat = repeat_error(t, v, PERIOD)
     t, i = vectors["i(vfilter)"]
-    charge = _integral(t, i, t[-1] - FOURIER * PERIOD, t[-1]) / FOURIER
+    charge = cycle_charge(t, i, PERIOD, FOURIER)
     return ripple, repeat, charge
 
 
@@ -391,7 +327,9 @@ def static_offset(data, vout, charge=0.0, offset=None):
 
 def repeat_tolerance(ripple, gain):
     """Largest change from one cycle to the next that a ripple may show."""
-    floor = 2 * FREF * 10 ** (REPEAT_DBC / 20) / _positive(gain, "oscillator gain")
+    if not gain > 0:
+        raise MeasureError(f"oscillator gain must be positive, not {gain}")
+    floor = 2 * FREF * 10 ** (REPEAT_DBC / 20) / gain
     return max(REPEAT_SHARE * ripple, floor)
 
 
@@ -469,7 +407,7 @@ def spur_figures(folder, header, netlist, sweeps, log=print):
     log("code  vout  runs  offset (ps)  charge (aC)  a1 (uV)  repeat (uV)  allowed (uV)  spur (dBc)")
     spurs = {}
     for (code, vout), point in sorted(points.items()):
-        spurs[(code, vout)] = spur_dbc(point["ripple"], gains[vout])
+        spurs[(code, vout)] = spur_dbc(point["ripple"], gains[vout], FREF)
         log(f"{code:4d}  {vout:4.2f}  {point['runs']:4d}  {point['offset'] * 1e12:11.3f}  "
             f"{point['charge'] * 1e18:11.2f}  {point['ripple'] * 1e6:7.2f}  {point['repeat'] * 1e6:11.3f}  "
             f"{point['tolerance'] * 1e6:12.3f}  {spurs[(code, vout)]:10.2f}")

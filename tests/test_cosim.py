@@ -335,14 +335,14 @@ def fake_free_run(fb_edges):
 
 def test_free_run_falls_back_when_an_fb_edge_meets_pfd_en(tmp_path, monkeypatch):
     enable = loop.WRITE_AT[0] + loop.enable_delay()
-    monkeypatch.setattr(loop, "run_transistors", fake_free_run([2.9e-9, enable - 20 * PS]))
+    monkeypatch.setattr(loop, "run_with_logic", fake_free_run([2.9e-9, enable - 20 * PS]))
     write, paired = loop.free_run_edges("", NETLIST, VDD, logic_text(), 0.35, tmp_path)
     assert write == loop.WRITE_AT[1]
     assert paired == pytest.approx(2.9e-9, abs=1 * PS)
 
 
 def test_free_run_keeps_the_first_write_time_when_clear(tmp_path, monkeypatch):
-    monkeypatch.setattr(loop, "run_transistors", fake_free_run([3.9e-9, 7.9e-9]))
+    monkeypatch.setattr(loop, "run_with_logic", fake_free_run([3.9e-9, 7.9e-9]))
     write, paired = loop.free_run_edges("", NETLIST, VDD, logic_text(), 0.35, tmp_path)
     assert write == loop.WRITE_AT[0]
     assert paired == pytest.approx(7.9e-9, abs=1 * PS)
@@ -350,6 +350,6 @@ def test_free_run_keeps_the_first_write_time_when_clear(tmp_path, monkeypatch):
 
 def test_free_run_with_no_clear_edge_raises(tmp_path, monkeypatch):
     edges = [time + loop.enable_delay() + 20 * PS for time in loop.WRITE_AT]
-    monkeypatch.setattr(loop, "run_transistors", fake_free_run(sorted(edges)))
+    monkeypatch.setattr(loop, "run_with_logic", fake_free_run(sorted(edges)))
     with pytest.raises(loop.BenchError, match="no write time"):
         loop.free_run_edges("", NETLIST, VDD, logic_text(), 0.35, tmp_path)

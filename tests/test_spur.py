@@ -12,6 +12,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import pump  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from measure import cycle_charge  # noqa: E402
 from pump import (FREF, PERIOD, RESET_WIDTH, NoLockedState, fundamental, repeat_error,  # noqa: E402
                   repeat_tolerance, ring_gain, spur_dbc, spur_deck, static_offset, worst)
 
@@ -105,8 +106,8 @@ def test_ring_gain_rejects_bad_points(low, high):
 
 def test_spur_known_answer():
     # 5 GHz/V and 1 mV give a deviation of 5 MHz, beta = 0.02, beta / 2 = -40 dBc
-    assert spur_dbc(1e-3, 5e9) == pytest.approx(-40.0, abs=1e-6)
-    assert spur_dbc(2e-3, 5e9) - spur_dbc(1e-3, 5e9) == pytest.approx(6.02, abs=0.01)
+    assert spur_dbc(1e-3, 5e9, FREF) == pytest.approx(-40.0, abs=1e-6)
+    assert spur_dbc(2e-3, 5e9, FREF) - spur_dbc(1e-3, 5e9, FREF) == pytest.approx(6.02, abs=0.01)
     assert spur_dbc(1e-3, 5e9, fref=125e6) == pytest.approx(-33.98, abs=0.01)
 
 
@@ -114,7 +115,7 @@ def test_spur_known_answer():
                                                 ("x", 5e9), (None, 5e9)])
 def test_spur_rejects_a_missing_or_bad_input(ripple_volts, gain):
     with pytest.raises(MeasureError):
-        spur_dbc(ripple_volts, gain)
+        spur_dbc(ripple_volts, gain, FREF)
 
 
 def test_worst_spur_in_either_order():
@@ -152,7 +153,7 @@ def test_offset_moves_by_the_charge_a_run_left():
 def test_repeat_tolerance_is_a_share_of_the_ripple_or_a_minus_70_dbc_floor():
     assert repeat_tolerance(10e-3, 5e9) == pytest.approx(0.5e-3)
     floor = repeat_tolerance(1e-6, 5e9)
-    assert spur_dbc(floor, 5e9) == pytest.approx(-70.0)
+    assert spur_dbc(floor, 5e9, FREF) == pytest.approx(-70.0)
     assert repeat_tolerance(1e-6, 2.5e9) == pytest.approx(2 * floor)
     with pytest.raises(MeasureError):
         repeat_tolerance(1e-6, 0.0)
@@ -260,3 +261,19 @@ def test_main_stops_on_a_failed_simulation(monkeypatch, tmp_path):
         raise pump.spicerun.SpiceError("spur_16_50_first: timestep too small")
     with pytest.raises(pump.spicerun.SpiceError):
         bench_main(monkeypatch, tmp_path, crashed)
+
+
+# ---------------------------------------------------------- cycle charge ---
+
+def test_cycle_charge_of_a_known_current():
+    # 1 mA for the first quarter of each 4 ns cycle is 1 pC a cycle
+    t = np.arange(0, 3 * PERIOD + 0.5e-12, 1e-12)
+    i = np.where((t % PERIOD) < PERIOD / 4, 1e-3, 0.0)
+    assert cycle_charge(t, i, PERIOD, 2) == pytest.approx(1e-12, rel=0.01)
+    assert cycle_charge(t, -i, PERIOD, 2) == pytest.approx(-1e-12, rel=0.01)
+
+
+def test_cycle_charge_needs_the_cycles():
+    t = np.linspace(0, 1.5 * PERIOD, 100)
+    with pytest.raises(MeasureError):
+        cycle_charge(t, np.ones_like(t), PERIOD, 2)
