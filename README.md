@@ -111,10 +111,11 @@ section 4.8).
 | spur_dbc, pump, -40 C / 125 C | -71.17 / -50.84 | -68.53 / -54.61 | -70.50 / -46.87 |
 | mismatch_pct, 30 seeds | 9.04 | 11.69 | 11.69 |
 
-With the wire loads doubled every built row of the benches is still met at every corner, and
-between the corners one figure misses (the pump leak at ss devices with
-the passives at 0.8), which the pending list holds (Wire-load margins,
-Crossings).
+With the wire loads doubled, every built row of the benches is still met
+at every corner (`make wires-double` on revision 1ffae49, and the loop
+bench at 0.30 fF on 49e2cdc, Wire-load margins). Between the corners one
+figure misses, the pump leak at ss devices with the passives at 0.8
+(`make crossings`, Crossings), which the pending list holds.
 
 The replica amplifier's input pairs of 16 units a side and mirrors of 32
 units hold the random mismatch within 15 % at every corner (Charge pump,
