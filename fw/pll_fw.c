@@ -15,6 +15,20 @@ static void read_results(const struct pll_bus *bus, struct pll_state *state)
     state->fail_reason = bus->read(PLL_FAIL);
 }
 
+static int ratio_valid(uint8_t n)
+{
+    return n >= PLL_N_MIN && n <= PLL_N_MAX;
+}
+
+static int setup_check(const struct pll_setup *setup)
+{
+    if (!ratio_valid(setup->n))
+        return PLL_BAD_RATIO;
+    if (setup->search_log2 > PLL_LOG2_MAX || setup->trim_log2 > PLL_LOG2_MAX)
+        return PLL_BAD_SETUP;
+    return 0;
+}
+
 static uint8_t poll_status(const struct pll_bus *bus, struct pll_state *state)
 {
     state->status = bus->read(PLL_STATUS);
@@ -25,8 +39,12 @@ static uint8_t poll_status(const struct pll_bus *bus, struct pll_state *state)
 /* -------------------------------------------------------- configuration --- */
 /* N goes last because writing it starts calibration. */
 
-void pll_configure(const struct pll_bus *bus, const struct pll_setup *setup)
+int pll_configure(const struct pll_bus *bus, const struct pll_setup *setup)
 {
+    int check = setup_check(setup);
+    if (check)
+        return check;
+
     bus->write(PLL_CONTROL, 0);
     bus->write(PLL_K_LOW, (uint8_t)(setup->k & 0xff));
     bus->write(PLL_K_HIGH, (uint8_t)(setup->k >> 8));
@@ -34,6 +52,7 @@ void pll_configure(const struct pll_bus *bus, const struct pll_setup *setup)
     bus->write(PLL_SETTLE_L, (uint8_t)(setup->settle & 0xff));
     bus->write(PLL_SETTLE_H, (uint8_t)(setup->settle >> 8));
     bus->write(PLL_N, setup->n);
+    return 0;
 }
 
 /* ---------------------------------------------------------- calibration --- */
@@ -75,7 +94,9 @@ static int calibrate_and_lock(const struct pll_bus *bus, uint32_t max_polls, str
 int pll_bring_up(const struct pll_bus *bus, const struct pll_setup *setup,
                  uint32_t max_polls, struct pll_state *state)
 {
-    pll_configure(bus, setup);
+    int check = pll_configure(bus, setup);
+    if (check)
+        return check;
     return calibrate_and_lock(bus, max_polls, state);
 }
 
@@ -88,13 +109,16 @@ int pll_recalibrate(const struct pll_bus *bus, uint32_t max_polls, struct pll_st
 
 int pll_set_ratio(const struct pll_bus *bus, uint8_t n, uint32_t max_polls, struct pll_state *state)
 {
+    if (!ratio_valid(n))
+        return PLL_BAD_RATIO;
+
     bus->write(PLL_N, n);
     return calibrate_and_lock(bus, max_polls, state);
 }
 
 /* ---------------------------------------------------------- supervision --- */
-/* A loss of lock is sticky in status until calibration starts again, so a
- * slip between two polls is never missed. */
+/* A loss of lock stays set in STATUS until calibration starts again or the
+ * bit is written with 1, so a slip between two polls is never missed. */
 
 int pll_supervise(const struct pll_bus *bus, uint32_t watch_polls, uint32_t max_polls,
                   uint32_t max_recalibrations, struct pll_state *state)
@@ -116,9 +140,13 @@ int pll_supervise(const struct pll_bus *bus, uint32_t watch_polls, uint32_t max_
 
 /* ---------------------------------------------------------- manual mode --- */
 
-void pll_manual(const struct pll_bus *bus, uint8_t band, uint8_t trim, int pfd_en)
+int pll_manual(const struct pll_bus *bus, uint8_t band, uint8_t trim, int pfd_en)
 {
+    if (band > PLL_BAND_MAX || trim > PLL_TRIM_MAX)
+        return PLL_BAD_SETUP;
+
     bus->write(PLL_BAND, band);
     bus->write(PLL_TRIM, trim);
     bus->write(PLL_CONTROL, (uint8_t)(PLL_CONTROL_MANUAL | (pfd_en ? PLL_CONTROL_PFD_EN : 0)));
+    return 0;
 }

@@ -37,6 +37,15 @@ enum pll_register {
 #define PLL_STATUS_DONE     0x04u
 #define PLL_STATUS_FAIL     0x08u
 #define PLL_STATUS_BUSY     0x10u
+#define PLL_STATUS_REFUSED  0x20u
+
+/* Out-of-range writes are refused by the logic and set PLL_STATUS_REFUSED.
+ * Writing 1 to a sticky STATUS bit (lost, refused) clears it. */
+#define PLL_N_MIN           24u
+#define PLL_N_MAX           32u
+#define PLL_LOG2_MAX        14u
+#define PLL_BAND_MAX        63u
+#define PLL_TRIM_MAX        31u
 
 /* ---------------------------------------------------------------- types --- */
 
@@ -68,15 +77,21 @@ struct pll_state {
 };
 
 enum pll_result {
-    PLL_LOCKED   = 0,
-    PLL_CAL_FAIL = 1,
-    PLL_TIMEOUT  = 2,
-    PLL_LOST     = 3
+    PLL_LOCKED    = 0,
+    PLL_CAL_FAIL  = 1,
+    PLL_TIMEOUT   = 2,
+    PLL_LOST      = 3,
+    PLL_BAD_RATIO = 4,
+    PLL_BAD_SETUP = 5
 };
 
 /* ------------------------------------------------------------ functions --- */
+/* Every function that takes N returns PLL_BAD_RATIO for N outside 24 to 32,
+ * and pll_configure and pll_manual return PLL_BAD_SETUP for a window above
+ * 2^14, a band above 63 or a trim code above 31. Either is returned before
+ * any bus access. pll_configure and pll_manual return 0 otherwise. */
 
-void pll_configure(const struct pll_bus *bus, const struct pll_setup *setup);
+int  pll_configure(const struct pll_bus *bus, const struct pll_setup *setup);
 int  pll_wait_calibration(const struct pll_bus *bus, uint32_t max_polls, struct pll_state *state);
 int  pll_wait_lock(const struct pll_bus *bus, uint32_t max_polls, struct pll_state *state);
 int  pll_bring_up(const struct pll_bus *bus, const struct pll_setup *setup,
@@ -85,6 +100,6 @@ int  pll_recalibrate(const struct pll_bus *bus, uint32_t max_polls, struct pll_s
 int  pll_set_ratio(const struct pll_bus *bus, uint8_t n, uint32_t max_polls, struct pll_state *state);
 int  pll_supervise(const struct pll_bus *bus, uint32_t watch_polls, uint32_t max_polls,
                    uint32_t max_recalibrations, struct pll_state *state);
-void pll_manual(const struct pll_bus *bus, uint8_t band, uint8_t trim, int pfd_en);
+int  pll_manual(const struct pll_bus *bus, uint8_t band, uint8_t trim, int pfd_en);
 
 #endif

@@ -230,8 +230,12 @@ class Loop:
 
     # ------------------------------------------------------------ cycle ---
 
-    def cycle(self):
-        """One reference period from the current edge. Returns fb edge times after it."""
+    def cycle(self, ref_edge=True):
+        """One reference period from the current edge. Returns fb edge times after it.
+
+        With ref_edge false the edge that opens the period is missing, as in
+        a reference outage, so the PFD sees fb edges alone.
+        """
         self._n_next = int(self.n)
         self._band = int(self.band)
         self._trim = int(self.trim)
@@ -250,10 +254,10 @@ class Loop:
         edges = []
         self.errors = []
 
-        if self._pfd_en:
-            self._pfd_set("up")
-        else:
+        if not self._pfd_en:
             self._pfd_clear()
+        elif ref_edge:
+            self._pfd_set("up")
 
         while True:
             self._advance(min([end] + self._pending()))

@@ -7,6 +7,7 @@ module band_search #(
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
+    input  logic        abort,
     input  logic        start,
     input  logic [15:0] window,
     input  logic        count_done,
@@ -70,12 +71,19 @@ module band_search #(
             count_lower <= 16'd0;
             count_upper <= 16'd0;
             count_start <= 1'b0;
-            band        <= 6'd0;
+            band        <= 6'd63;
             done        <= 1'b0;
             end_fast    <= 1'b0;
             end_slow    <= 1'b0;
             fail_final  <= 1'b0;
             count_final <= 16'd0;
+        end else if (abort) begin
+            // A new calibration drops the search in flight. The ring waits
+            // at the slowest band until the first trial, so fb stays low.
+            state       <= IDLE;
+            count_start <= 1'b0;
+            band        <= 6'd63;
+            done        <= 1'b0;
         end else begin
             count_start <= 1'b0;
             done        <= 1'b0;

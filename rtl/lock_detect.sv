@@ -9,13 +9,18 @@ module lock_detect #(
     input  logic       rst_n,
     input  logic       enable,
     input  logic [2:0] step,
+    input  logic       missing,
+    input  logic       slip,
     output logic       lock,
     output logic       lost
 );
 
     // ------------------------------------------------ running difference ---
     // The difference of fb and ref counts is never cleared while enabled,
-    // so a slow slip adds up until it leaves the window.
+    // so a slow slip adds up until it leaves the window. A missing edge
+    // from the watchdog counts as a step out of the window, because a long
+    // gap can wrap the count back into it. Once locked, a single lost or
+    // extra edge in the falling-edge count is a loss of lock as well.
 
     logic [15:0] difference;
     logic [15:0] difference_next;
@@ -45,7 +50,7 @@ module lock_detect #(
             difference <= difference_next;
             lost       <= 1'b0;
 
-            if (!steady) begin
+            if (!steady || missing || (lock && slip)) begin
                 anchor        <= difference_next;
                 stable_cycles <= 9'd0;
                 if (lock) begin

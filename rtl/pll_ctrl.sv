@@ -7,7 +7,7 @@ module pll_ctrl #(
     parameter int         TRIM_MAX     = 16,
     parameter int         N_RESET      = 28,
     parameter logic       MANUAL_RESET = 1'b0,
-    parameter logic [5:0] BAND_RESET   = 6'd32,
+    parameter logic [5:0] BAND_RESET   = 6'd63,
     parameter logic [4:0] TRIM_RESET   = 5'd16,
     parameter logic       PFD_EN_RESET = 1'b0
 ) (
@@ -44,6 +44,8 @@ module pll_ctrl #(
     logic        start;
 
     logic [2:0]  step;
+    logic        missing;
+    logic        slip;
     logic        count_done;
     logic [15:0] count;
     logic        search_start;
@@ -129,11 +131,14 @@ module pll_ctrl #(
         .ref_clk     (ref_clk),
         .rst_n       (rst_n),
         .fb          (fb),
+        .abort       (start),
         .start       (search_count_start | sequence_count_start),
         .window_log2 (window_log2),
         .step        (step),
         .done        (count_done),
-        .count       (count)
+        .count       (count),
+        .missing     (missing),
+        .slip        (slip)
     );
 
     // ---------------------------------------------------------- sequence ---
@@ -164,6 +169,7 @@ module pll_ctrl #(
     band_search u_band_search (
         .ref_clk     (ref_clk),
         .rst_n       (rst_n),
+        .abort       (start),
         .start       (search_start),
         .window      (window),
         .count_done  (count_done),
@@ -183,6 +189,7 @@ module pll_ctrl #(
     ) u_pump_trim (
         .ref_clk     (ref_clk),
         .rst_n       (rst_n),
+        .abort       (start),
         .start       (trim_start),
         .count_low   (count_low),
         .count_high  (count_high),
@@ -211,6 +218,8 @@ module pll_ctrl #(
         .rst_n   (rst_n),
         .enable  (pfd_en),
         .step    (step),
+        .missing (missing),
+        .slip    (slip),
         .lock    (lock),
         .lost    (lost)
     );

@@ -8,6 +8,7 @@ module pump_trim #(
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
+    input  logic        abort,
     input  logic        start,
     input  logic [15:0] count_low,
     input  logic [15:0] count_high,
@@ -77,6 +78,9 @@ module pump_trim #(
             fail_high   <= 1'b0;
             fail_clamp  <= 1'b0;
             fail_end    <= 1'b0;
+        end else if (abort) begin
+            state <= IDLE;
+            done  <= 1'b0;
         end else begin
             done <= 1'b0;
 

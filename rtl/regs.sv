@@ -5,7 +5,7 @@
 module regs #(
     parameter int         N_RESET      = 28,
     parameter logic       MANUAL_RESET = 1'b0,
-    parameter logic [5:0] BAND_RESET   = 6'd32,
+    parameter logic [5:0] BAND_RESET   = 6'd63,
     parameter logic [4:0] TRIM_RESET   = 5'd16,
     parameter logic       PFD_EN_RESET = 1'b0
 ) (
@@ -60,17 +60,32 @@ module regs #(
     localparam logic [3:0] A_FAIL     = 4'hF;
 
     // --------------------------------------------------------- write side ---
-    // Windows are powers of two and stop at 2^14, so a count of up to three
-    // edges a cycle fits in 16 bits.
+    // A value outside its field's range is refused whole. The register
+    // keeps its value, no calibration starts, and the sticky refused bit
+    // is set. Windows stop at 2^14, so a count of fewer than four edges a
+    // cycle fits in 16 bits.
 
-    logic       loss_of_lock;
-    logic [5:0] n_written;
-    logic [3:0] search_written;
-    logic [3:0] trim_written;
+    localparam logic [7:0] N_MIN          = 8'd24;
+    localparam logic [7:0] N_MAX          = 8'd32;
+    localparam logic [3:0] LOG2_MAX       = 4'd14;
+    localparam int         STATUS_LOST    = 1;
+    localparam int         STATUS_REFUSED = 5;
 
-    assign n_written      = (wdata < 8'd24) ? 6'd24 : (wdata > 8'd32) ? 6'd32 : wdata[5:0];
-    assign search_written = (wdata[3:0] > 4'd14) ? 4'd14 : wdata[3:0];
-    assign trim_written   = (wdata[7:4] > 4'd14) ? 4'd14 : wdata[7:4];
+    logic loss_of_lock;
+    logic refused;
+    logic out_of_range;
+
+    logic n_bad;
+    logic window_bad;
+    logic band_bad;
+    logic trim_bad;
+
+    assign n_bad        = (wdata < N_MIN) || (wdata > N_MAX);
+    assign window_bad   = (wdata[3:0] > LOG2_MAX) || (wdata[7:4] > LOG2_MAX);
+    assign band_bad     = wdata[7:6] != 2'd0;
+    assign trim_bad     = wdata[7:5] != 3'd0;
+    assign out_of_range = ((addr == A_N) && n_bad) || ((addr == A_WINDOW) && window_bad) ||
+                          ((addr == A_BAND) && band_bad) || ((addr == A_TRIM) && trim_bad);
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -86,17 +101,17 @@ module regs #(
             start         <= 1'b0;
         end else begin
             start <= 1'b0;
-            if (we) begin
+            if (we && !out_of_range) begin
                 case (addr)
                     A_N: begin
-                        n     <= n_written;
+                        n     <= wdata[5:0];
                         start <= !manual;
                     end
                     A_K_LOW:    k[7:0]        <= wdata;
                     A_K_HIGH:   k[15:8]       <= wdata;
                     A_WINDOW: begin
-                        search_log2 <= search_written;
-                        trim_log2   <= trim_written;
+                        search_log2 <= wdata[3:0];
+                        trim_log2   <= wdata[7:4];
                     end
                     A_SETTLE_L: settle[7:0]   <= wdata;
                     A_SETTLE_H: settle[15:8]  <= wdata;
@@ -113,16 +128,31 @@ module regs #(
         end
     end
 
-    // ------------------------------------------------------ loss of lock ---
-    // Sticky until calibration starts again
+    // ------------------------------------------------------- sticky bits ---
+    // Loss of lock clears when calibration starts or on a write of 1 to its
+    // STATUS bit. The refused bit clears only on a write of 1 to its bit.
+
+    logic clear_lost;
+    logic clear_refused;
+
+    assign clear_lost    = we && (addr == A_STATUS) && wdata[STATUS_LOST];
+    assign clear_refused = we && (addr == A_STATUS) && wdata[STATUS_REFUSED];
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             loss_of_lock <= 1'b0;
-        else if (start)
-            loss_of_lock <= 1'b0;
-        else if (lost)
-            loss_of_lock <= 1'b1;
+            refused      <= 1'b0;
+        end else begin
+            if (start || clear_lost)
+                loss_of_lock <= 1'b0;
+            else if (lost)
+                loss_of_lock <= 1'b1;
+
+            if (we && out_of_range)
+                refused <= 1'b1;
+            else if (clear_refused)
+                refused <= 1'b0;
+        end
     end
 
     // ---------------------------------------------------------- read side ---
@@ -141,7 +171,7 @@ module regs #(
                 A_BAND:     rdata <= {2'd0, band_override};
                 A_TRIM:     rdata <= {3'd0, trim_override};
                 A_CONTROL:  rdata <= {5'd0, pfd_override, manual, 1'b0};
-                A_STATUS:   rdata <= {3'd0, busy, cal_fail, cal_done, loss_of_lock, lock};
+                A_STATUS:   rdata <= {2'd0, refused, busy, cal_fail, cal_done, loss_of_lock, lock};
                 A_BAND_OUT: rdata <= {2'd0, band};
                 A_TRIM_OUT: rdata <= {3'd0, trim};
                 A_DC_LOW:   rdata <= delta_count[7:0];

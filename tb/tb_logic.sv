@@ -9,7 +9,7 @@ module tb_logic;
     localparam int REF_HALF = 2000;
     localparam int FB_HIGH  = 400;
 
-    logic        ref_clk = 1'b0;
+    logic        ref_clk;
     logic        rst_n;
     logic        fb      = 1'b0;
     logic [3:0]  addr    = 4'd0;
@@ -26,10 +26,20 @@ module tb_logic;
     logic        p_sel;
     logic [2:0]  s;
 
+    // ----------------------------------------------------------- reference ---
+    // The bench keeps time by a free-running 250 MHz timebase. ref is the
+    // timebase with a hold that the bench changes only while it is low, so
+    // an outage removes whole pulses and never cuts one short.
+
+    logic timebase = 1'b0;
+    logic ref_hold = 1'b0;
+
+    assign ref_clk = timebase && !ref_hold;
+
     // ------------------------------------------------------ feedback edges ---
     // The bench writes the fb rising edges of the coming reference period
-    // during the low half of ref, as a count and four 16-bit times in ps
-    // after its rising edge. Edges are at least 1.6 ns apart, so the
+    // during the low half of the timebase, as a count and four 16-bit times
+    // in ps after its rising edge. Edges are at least 1.6 ns apart, so the
     // scheduled pulses never overlap.
 
     logic [66:0] fb_plan = '0;
@@ -41,7 +51,7 @@ module tb_logic;
     for (genvar slot = 0; slot < 4; slot++) begin : g_slot
         assign fb_time[slot] = fb_plan[16 * slot +: 16];
 
-        always @(posedge ref_clk) begin
+        always @(posedge timebase) begin
             if (fb_edges > 3'(slot)) begin
                 fb <= #(fb_time[slot]) 1'b1;
                 fb <= #(fb_time[slot] + FB_HIGH) 1'b0;
@@ -49,14 +59,17 @@ module tb_logic;
         end
     end
 
-    // One vector for the bench to read each cycle
-    logic [19:0] observed;
+    // One vector for the bench to read each cycle. State 1 of the sequencer
+    // is its first settle wait (SETTLE_MID).
+    logic [21:0] observed;
+    logic        settling;
 
-    assign observed = {dut.lock, band, trim, cal_en, cal_sel, pfd_en, p_sel, s};
+    assign settling = dut.u_sequencer.state == 4'd1;
+    assign observed = {dut.busy, settling, dut.lock, band, trim, cal_en, cal_sel, pfd_en, p_sel, s};
 
     initial rst_n = 1'b0;
 
-    always #REF_HALF ref_clk = !ref_clk;
+    always #REF_HALF timebase = !timebase;
 
     pll_ctrl dut (.*);
 

@@ -9,9 +9,9 @@ module tb_reset;
     localparam int REF_HALF = 2000;
     localparam int CYCLES   = 12000;
 
-    logic       ref_clk = 1'b0;
+    logic       ref_clk;
     logic       rst_n;
-    logic       fb      = 1'b0;
+    logic       fb;
     logic [3:0] addr    = 4'd0;
     logic [7:0] wdata   = 8'd0;
     logic       we      = 1'b0;
@@ -28,6 +28,7 @@ module tb_reset;
 
     int unknown_cycles = 0;
     int checked_cycles = 0;
+    int band_errors    = 0;
     int seed           = 7;
 
     pll_ctrl dut (.*);
@@ -71,10 +72,19 @@ module tb_reset;
 
     // ----------------------------------------------------------- clocks ---
     // fb runs near 430 MHz, an unrelated rate, so its edges fall on every
-    // phase of ref.
+    // phase of ref. Each can be held low for an outage, the hold changing
+    // only while its clock is low.
 
-    always #REF_HALF ref_clk = !ref_clk;
-    always #1163 fb = !fb;
+    logic timebase = 1'b0;
+    logic fb_free  = 1'b0;
+    logic ref_hold = 1'b0;
+    logic fb_hold  = 1'b0;
+
+    always #REF_HALF timebase = !timebase;
+    always #1163 fb_free = !fb_free;
+
+    assign ref_clk = timebase && !ref_hold;
+    assign fb      = fb_free && !fb_hold;
 
     // ------------------------------------------------------------ check ---
 
@@ -108,8 +118,9 @@ module tb_reset;
     end
 
     // -------------------------------------------------------- stimulus ---
-    // Bus traffic covers every address, a calibration start, manual mode
-    // and a second reset in the middle of a calibration.
+    // Bus traffic covers every address, a calibration start, manual mode,
+    // out-of-range writes, a second reset in the middle of a calibration
+    // and an outage of each clock.
 
     task automatic bus_write(input logic [3:0] address, input logic [7:0] data);
         @(negedge ref_clk);
@@ -141,6 +152,10 @@ module tb_reset;
             preset_errors++;
             $display("reset test: preset not held while reset is asserted");
         end
+        if (band !== 6'd63) begin
+            band_errors++;
+            $display("reset test: band %b while reset is asserted, not the slowest band 63", band);
+        end
         repeat (4) @(posedge ref_clk);
         #700 rst_n = 1'b1;
 
@@ -153,6 +168,11 @@ module tb_reset;
         repeat (400) @(posedge ref_clk);
 
         rst_n = 1'b0;
+        #1;
+        if (band !== 6'd63) begin
+            band_errors++;
+            $display("reset test: band %b in the reset during calibration, not 63", band);
+        end
         repeat (3) @(posedge ref_clk);
         #900 rst_n = 1'b1;
 
@@ -173,14 +193,29 @@ module tb_reset;
         repeat (600) @(posedge ref_clk);
         bus_write(4'h8, 8'h00);
         bus_write(4'h0, 8'd99);
+        bus_write(4'h6, 8'd64);
+        bus_write(4'h7, 8'd40);
+        bus_write(4'h3, 8'hff);
+        for (int address = 0; address < 16; address++)
+            bus_read(4'(address));
+        bus_write(4'h9, 8'h22);
+
+        @(negedge timebase) ref_hold = 1'b1;
+        repeat (500) @(posedge timebase);
+        @(negedge timebase) ref_hold = 1'b0;
+        repeat (100) @(posedge ref_clk);
+        @(negedge fb_free) fb_hold = 1'b1;
+        repeat (200) @(posedge ref_clk);
+        @(negedge fb_free) fb_hold = 1'b0;
+        bus_write(4'h0, 8'd24);
         for (int address = 0; address < 16; address++)
             bus_read(4'(address));
 
         while (checked_cycles < 2 * CYCLES)
             @(posedge ref_clk);
-        $display("reset test: %0d half cycles checked, %0d with an unknown output, %0d without the preset",
-                 checked_cycles, unknown_cycles, preset_errors);
-        if (unknown_cycles != 0 || preset_errors != 0)
+        $display("reset test: %0d half cycles checked, %0d with an unknown output, %0d without the preset, %0d with a wrong reset band",
+                 checked_cycles, unknown_cycles, preset_errors, band_errors);
+        if (unknown_cycles != 0 || preset_errors != 0 || band_errors != 0)
             $fatal(1, "reset test: FAIL");
         $display("reset test: PASS");
         $finish;

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.task import bridge, resume
-from cocotb.triggers import ClockCycles, FallingEdge
+from cocotb.triggers import ClockCycles, Event, FallingEdge
 
 ROOT = Path(os.environ["LOGIC_ROOT"])
 sys.path.insert(0, str(ROOT))
@@ -36,14 +36,30 @@ LOCK_WINDOW  = (0.2, 0.5)
 CORNERS      = ("tt", "ss", "ff")
 RATIOS       = tuple(range(24, 33))
 
-BAND_RESET   = 32
+BAND_RESET   = 63
 TRIM_RESET   = 16
+
+# A shorter trim window, with K scaled to it (1170 / 4), for the cases that
+# calibrate only to reach lock or to test a restart. Those that only need
+# lock also take a shorter settle wait. A restart keeps the full one,
+# because the model starts its filter settled and the logic's is not.
+SHORT_SETTLE    = 64
+SHORT_TRIM_LOG2 = 9
+SHORT_K         = 292
+
+PLL_N        = 0x0
+PLL_WINDOW   = 0x3
+PLL_BAND     = 0x6
+PLL_TRIM     = 0x7
+PLL_STATUS   = 0x9
+REGISTERS    = range(16)
 
 STATUS_LOCK  = 0x01
 STATUS_LOST  = 0x02
 STATUS_DONE  = 0x04
 STATUS_FAIL  = 0x08
 STATUS_BUSY  = 0x10
+STATUS_REFUSED = 0x20
 
 FAIL_ZERO    = 0x01
 FAIL_HIGH    = 0x02
@@ -51,8 +67,15 @@ FAIL_CLAMP   = 0x04
 FAIL_END     = 0x08
 FAIL_FINAL   = 0x10
 
-LOCKED, CAL_FAIL, TIMEOUT, LOST = 0, 1, 2, 3
-RESULT_NAMES = {LOCKED: "locked", CAL_FAIL: "cal_fail", TIMEOUT: "timeout", LOST: "lost"}
+LOCKED, CAL_FAIL, TIMEOUT, LOST, BAD_RATIO, BAD_SETUP = 0, 1, 2, 3, 4, 5
+RESULT_NAMES = {LOCKED: "locked", CAL_FAIL: "cal_fail", TIMEOUT: "timeout", LOST: "lost",
+                BAD_RATIO: "bad_ratio", BAD_SETUP: "bad_setup"}
+
+# Encodings of the state registers that the restart cases wait for
+SEQUENCE_SETTLE_MID = 1
+SEARCH_MEASURE      = 2
+SEARCH_UPPER        = 4
+TRIM_DIVIDE         = 1
 
 
 # ------------------------------------------------------- firmware types ---
@@ -86,6 +109,8 @@ FIRMWARE.pll_supervise.argtypes   = [ctypes.POINTER(Bus), ctypes.c_uint32, ctype
                                     ctypes.c_uint32, ctypes.POINTER(State)]
 FIRMWARE.pll_wait_lock.argtypes   = [ctypes.POINTER(Bus), ctypes.c_uint32, ctypes.POINTER(State)]
 FIRMWARE.pll_manual.argtypes      = [ctypes.POINTER(Bus), ctypes.c_uint8, ctypes.c_uint8, ctypes.c_int]
+FIRMWARE.pll_configure.argtypes   = [ctypes.POINTER(Bus), ctypes.POINTER(Setup)]
+FIRMWARE.pll_wait_calibration.argtypes = [ctypes.POINTER(Bus), ctypes.c_uint32, ctypes.POINTER(State)]
 
 
 def firmware(name):
@@ -121,18 +146,19 @@ def params_for(corner):
 REFERENCES = {}
 
 
-def model_reference(params, n, k=K_RESET, vctrl0=0.0, freq_offset=None):
+def model_reference(params, n, k=K_RESET, vctrl0=0.0, freq_offset=None, settle=SETTLE,
+                    trim_log2=TRIM_LOG2):
     """The model's own calibration, with the ring offset where a case sets one."""
-    key = (params.corner, n, k, vctrl0, freq_offset)
+    key = (params.corner, n, k, vctrl0, freq_offset, settle, trim_log2)
     if key not in REFERENCES:
-        REFERENCES[key] = run_reference(params, n, k, vctrl0, freq_offset)
+        REFERENCES[key] = run_reference(params, n, k, vctrl0, freq_offset, settle, trim_log2)
     return REFERENCES[key]
 
 
-def run_reference(params, n, k, vctrl0, freq_offset):
+def run_reference(params, n, k, vctrl0, freq_offset, settle=SETTLE, trim_log2=TRIM_LOG2):
     if freq_offset is None:
         return model_calibrate.calibrate(params, n, k, w_search=1 << SEARCH_LOG2,
-                                         w_trim=1 << TRIM_LOG2, settle=SETTLE, vctrl0=vctrl0)
+                                         w_trim=1 << trim_log2, settle=settle, vctrl0=vctrl0)
     original = model_calibrate.Loop
     made = []
 
@@ -145,7 +171,7 @@ def run_reference(params, n, k, vctrl0, freq_offset):
     model_calibrate.Loop = OffsetLoop
     try:
         result = model_calibrate.calibrate(params, n, k, w_search=1 << SEARCH_LOG2,
-                                           w_trim=1 << TRIM_LOG2, settle=SETTLE, vctrl0=vctrl0)
+                                           w_trim=1 << trim_log2, settle=settle, vctrl0=vctrl0)
     finally:
         model_calibrate.Loop = original
     if not made:
@@ -176,11 +202,27 @@ class Bench:
         self.divider_errors = 0
         self.plan_errors = 0
         self.vctrl_at_lock = None
+        self.lock_rises = []
+        self.open_cycles = []
+        self.busy_cycles = []
+        self.settle_bands = set()
+        self.ref_gap = 0
+        self.gap_target = 0
+        self.ring_hold = 0
+        self.held_offset = None
+        self.outage_periods = 0
+        self.outage_begun = None
+        self.outage_ended = None
+        self.outage_over = Event()
+        self.gap_edges = 0
+        self.accesses = 0
+        self.locked = False
 
         # Every access waits BUS_WAIT cycles first, as a processor bus
         # bridge would, which also keeps the polling cost of the bench down.
         @resume
         async def bus_read(address):
+            self.accesses += 1
             await ClockCycles(dut.ref_clk, BUS_WAIT, rising=False)
             dut.addr.value = address
             dut.re.value = 1
@@ -190,6 +232,7 @@ class Bench:
 
         @resume
         async def bus_write(address, data):
+            self.accesses += 1
             await ClockCycles(dut.ref_clk, BUS_WAIT, rising=False)
             dut.addr.value = address
             dut.wdata.value = data
@@ -218,11 +261,40 @@ class Bench:
     async def run_model(self):
         dut = self.dut
         while True:
-            await FallingEdge(dut.ref_clk)
+            await FallingEdge(dut.timebase)
+
+            # A reference outage holds ref for ref_gap periods, or until
+            # gap_target fb edges have passed, and the model runs those
+            # periods without their reference edge. A ring hold stops the
+            # model's ring for ring_hold periods.
+            holding = self.ref_gap > 0 or self.gap_edges < self.gap_target
+            if self.ref_gap > 0:
+                self.ref_gap -= 1
+            dut.ref_hold.value = int(holding)
+            if self.ring_hold > 0:
+                if self.held_offset is None:
+                    self.held_offset = self.loop.freq_offset
+                self.loop.freq_offset = -1.0
+                self.ring_hold -= 1
+                ring_held = True
+            else:
+                ring_held = False
+                if self.held_offset is not None:
+                    self.loop.freq_offset = self.held_offset
+                    self.held_offset = None
+            if holding or ring_held:
+                if not self.outage_periods:
+                    self.outage_begun = self.cycles
+                self.outage_periods += 1
+            elif self.outage_periods:
+                self.outage_ended = self.cycles
+                self.outage_periods = 0
+                self.outage_over.set()
+
             observed = dut.observed.value
             if not observed.is_resolvable:
                 self.unknown_cycles += 1
-                edges = self.loop.cycle()
+                edges = self.loop.cycle(ref_edge=not holding)
             else:
                 bits = int(observed)
                 swallow  = bits & 0x7
@@ -235,11 +307,23 @@ class Bench:
                 self.loop.cal_en  = bits >> 7 & 1
                 self.loop.trim    = bits >> 8 & 0x1f
                 self.loop.band    = bits >> 13 & 0x3f
-                edges = self.loop.cycle()
-                if bits >> 19:
+                edges = self.loop.cycle(ref_edge=not holding)
+                locked = bool(bits >> 19 & 1)
+                if locked:
                     self.lock_cycles.append(self.cycles)
                     if self.vctrl_at_lock is None:
                         self.vctrl_at_lock = self.loop.vctrl
+                    if not self.locked:
+                        self.lock_rises.append((self.cycles, self.loop.phase_error))
+                self.locked = locked
+                if bits >> 7 & 1 or not bits >> 4 & 1:
+                    self.open_cycles.append(self.cycles)
+                if bits >> 20 & 1:
+                    self.settle_bands.add(self.loop.band)
+                if bits >> 21 & 1:
+                    self.busy_cycles.append(self.cycles)
+            if holding:
+                self.gap_edges += len(edges)
 
             # A slip drops one fb edge every drop_period cycles, between
             # the model's divider and the logic.
@@ -280,6 +364,54 @@ class Bench:
     async def read(self, address):
         return await bridge(self.bus_read)(address)
 
+    async def write(self, address, data):
+        await bridge(self.bus_write)(address, data)
+
+    async def read_all(self):
+        return [await self.read(address) for address in REGISTERS]
+
+    async def write_now(self, address, data):
+        """A write on the next falling edge of ref, without the bus wait."""
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.addr.value = address
+        dut.wdata.value = data
+        dut.we.value = 1
+        await FallingEdge(dut.ref_clk)
+        dut.we.value = 0
+
+    async def until(self, condition, limit):
+        """Wait on falling edges of ref until condition() holds, at most limit cycles."""
+        for _ in range(limit):
+            await FallingEdge(self.dut.ref_clk)
+            if condition():
+                return True
+        return False
+
+    async def outage(self, ref_gap=0, gap_edges=0, ring_hold=0):
+        """Hold ref for a number of periods or fb edges, or the ring for a number of periods.
+
+        Returns the cycles where the outage began and ended. A ring frequency
+        scaled by zero stops the model's ring where it stands.
+        """
+        self.outage_over.clear()
+        self.gap_edges = 0
+        self.ref_gap, self.gap_target, self.ring_hold = ref_gap, gap_edges, ring_hold
+        await self.outage_over.wait()
+        self.gap_target = 0
+        return self.outage_begun, self.outage_ended
+
+    def short_setup(self, n, settle=SHORT_SETTLE):
+        return Setup(n=n, k=SHORT_K, search_log2=SEARCH_LOG2, trim_log2=SHORT_TRIM_LOG2,
+                     settle=settle)
+
+    async def lock_short(self, n, label=""):
+        """Bring-up with the short settle wait and trim window, checked for lock."""
+        state = State()
+        result = await self.bring_up(self.short_setup(n), state)
+        check_locked(self, result, state, label)
+        return state
+
     # ---------------------------------------------------------- checks ---
 
     def compare(self, state, reference, label="", k=K_RESET):
@@ -297,7 +429,12 @@ class Bench:
                   f"{reference['band']} trim {reference['code']} dC {reference['dC']} "
                   f"cal_fail {int(bool(reference['cal_fail']))} {reference.get('reasons', '')}")
         delta = int(reference["dC"])
-        check(case, "band", state.band == reference["band"], detail)
+        search = self.dut.dut.u_band_search
+        lower = int(search.lower_band.value)
+        pair = (f"logic neighbour counts {lower}: {int(search.count_lower.value)}, "
+                f"{lower + 1}: {int(search.count_upper.value)}, model "
+                + ", ".join(f"{band}: {found}" for band, found in reference["counts"]["neighbour"].items()))
+        check(case, "band", state.band == reference["band"], f"{detail}, {pair}")
         check(case, "dC within two counts", abs(state.delta_count - max(delta, 0)) <= 2, detail)
         code = int(reference["code"])
         if state.delta_count != max(delta, 0) and state.delta_count > 0:
@@ -307,6 +444,8 @@ class Bench:
         check(case, "cal_fail", logic_fail == bool(reference["cal_fail"]), detail)
 
     def final_checks(self):
+        check(self.case, "band 63 in every settle wait before a search",
+              self.settle_bands <= {63}, f"bands seen {sorted(self.settle_bands)}")
         check(self.case, "no unknown output", self.unknown_cycles == 0,
               f"{self.unknown_cycles} cycles with an unknown output")
         check(self.case, "fb edges in the period", self.plan_errors == 0,
@@ -561,4 +700,244 @@ async def manual_mode(dut):
           f"status {status:#04x}, band {dut.band.value}")
     check(bench.case, "divider follows N", int(dut.p_sel.value) == 0 and int(dut.s.value) == 1,
           f"p_sel {dut.p_sel.value} s {dut.s.value}")
+    bench.final_checks()
+
+
+# ---------------------------------------------------------- restart cases ---
+
+RESTART_POINTS = ("settle", "first_trial", "mid_search", "neighbour", "division")
+RESTART_NAMES  = {"settle": "settle wait", "first_trial": "first trial", "mid_search": "mid-search trial",
+                  "neighbour": "neighbour compare", "division": "trim division"}
+
+
+def restart_condition(dut, point):
+    """The moment of the second write: half-way through a wait or window, or the division's first bit."""
+    sequencer = dut.dut.u_sequencer
+    search = dut.dut.u_band_search
+    trim = dut.dut.u_pump_trim
+    counter = dut.dut.u_freq_counter
+    half_window = 1 << (SEARCH_LOG2 - 1)
+
+    def measuring(bit):
+        return (int(search.state.value) == SEARCH_MEASURE and int(search.bit_index.value) == bit
+                and int(counter.remaining.value) == half_window)
+
+    return {
+        "settle":      lambda: (int(sequencer.state.value) == SEQUENCE_SETTLE_MID
+                                and int(sequencer.wait_cycles.value) == SETTLE // 2),
+        "first_trial": lambda: measuring(5),
+        "mid_search":  lambda: measuring(2),
+        "neighbour":   lambda: (int(search.state.value) == SEARCH_UPPER
+                                and int(counter.remaining.value) == half_window),
+        "division":    lambda: int(trim.state.value) == TRIM_DIVIDE,
+    }[point]
+
+
+@cocotb.test()
+@cocotb.parametrize(point=RESTART_POINTS)
+async def restart(dut, point):
+    """N = 24 written, then N = 32 during calibration: the run restarts and ends as the model at 32."""
+    first, second, corner = 24, 32, "tt"
+    bench = Bench(dut, f"restart in {RESTART_NAMES[point]}", corner)
+    await bench.start()
+    setup = bench.short_setup(first, settle=SETTLE)
+    await firmware("pll_configure")(ctypes.byref(bench.bus), ctypes.byref(setup))
+    reached = await bench.until(restart_condition(dut, point), 4000)
+    check(bench.case, "second write in place", reached, f"{RESTART_NAMES[point]} reached: {reached}")
+
+    vctrl = bench.loop.vctrl
+    await bench.write_now(PLL_N, second)
+    await ClockCycles(dut.ref_clk, 2, rising=False)
+    core = dut.dut
+    states = (int(core.u_sequencer.state.value), int(core.u_band_search.state.value),
+              int(core.u_pump_trim.state.value), int(dut.band.value))
+    check(bench.case, "restarted from the settle wait", states == (SEQUENCE_SETTLE_MID, 0, 0, 63),
+          f"sequencer, search and trim states {states[:3]}, band {states[3]}")
+
+    state = State()
+    result = await firmware("pll_wait_calibration")(ctypes.byref(bench.bus), MAX_POLLS, ctypes.byref(state))
+    if result == LOCKED:
+        result = await firmware("pll_wait_lock")(ctypes.byref(bench.bus), MAX_POLLS, ctypes.byref(state))
+    reference = model_reference(bench.params, second, k=SHORT_K, vctrl0=vctrl, trim_log2=SHORT_TRIM_LOG2)
+    bench.compare(state, reference, f" at {second}", k=SHORT_K)
+    check_locked(bench, result, state, f" at {second}")
+    bench.final_checks()
+
+
+# ---------------------------------------------------------- outage cases ---
+
+REF_GAPS    = tuple(range(1, 10)) + tuple(range(500, 509))
+GAP_EDGES   = tuple(range(440, 448))
+RING_HOLDS  = tuple(range(1, 10)) + (100,)
+LOSS_CYCLES = 8
+RELOCK_POLLS = 200
+PHASE_LOCKED = 0.1e-9
+
+
+async def ride_out(bench, case, begun, ended):
+    """Checks after one outage: loss of lock, the sticky bit, relock and its clearing."""
+    dut = bench.dut
+    await ClockCycles(dut.ref_clk, LOSS_CYCLES, rising=False)
+    locked = set(bench.lock_cycles)
+    unlocked = [c - begun for c in range(begun, bench.cycles) if c not in locked]
+    check(case, "loss of lock", bool(unlocked) and unlocked[0] <= ended - begun + LOSS_CYCLES,
+          f"lock fell {unlocked[0] if unlocked else 'never'} cycles after the outage began, "
+          f"which lasted {ended - begun}")
+    status = await bench.read(PLL_STATUS)
+    check(case, "loss of lock in status", bool(status & STATUS_LOST), f"status {status:#04x}")
+
+    state = State()
+    result = await firmware("pll_wait_lock")(ctypes.byref(bench.bus), RELOCK_POLLS, ctypes.byref(state))
+    rises = [(c - ended, error) for c, error in bench.lock_rises if c >= ended]
+    relocked = result == LOCKED and bool(rises)
+    detail = (f"firmware {RESULT_NAMES.get(result, result)}, lock again {rises[0][0]} cycles after the "
+              f"outage with the model's phase error {rises[0][1] * 1e12:.1f} ps" if rises else
+              f"firmware {RESULT_NAMES.get(result, result)}, no lock after the outage")
+    check(case, "relock with the model in lock", relocked and abs(rises[0][1]) <= PHASE_LOCKED, detail)
+
+    await bench.write(PLL_STATUS, STATUS_LOST)
+    status = await bench.read(PLL_STATUS)
+    check(case, "loss of lock cleared by writing 1", not status & STATUS_LOST and bool(status & STATUS_LOCK),
+          f"status {status:#04x}")
+
+
+@cocotb.test()
+async def reference_outage(dut):
+    """ref held in lock for 1 to 9 periods, 500 to 508, and 440 to 447 fb edges: loss of lock, then relock."""
+    n, corner = 28, "tt"
+    bench = Bench(dut, "reference outage", corner)
+    await bench.start()
+    await bench.lock_short(n)
+
+    # The fb count of a long gap is what aliases, and fb slows through the
+    # gap, so gaps are also set by their own count of fb edges.
+    gaps = [(f"{gap} periods", {"ref_gap": gap}) for gap in REF_GAPS]
+    gaps += [(f"{edges} fb edges", {"gap_edges": edges}) for edges in GAP_EDGES]
+    residues = {}
+    for label, length in gaps:
+        case = f"reference gap {label}"
+        begun, ended = await bench.outage(**length)
+        if ended - begun >= 400:
+            residues[label] = bench.gap_edges
+        check(case, "fb ran through the gap", bench.gap_edges > 0,
+              f"{bench.gap_edges} fb edges in {ended - begun} periods")
+        await ride_out(bench, case, begun, ended)
+
+    seen = {edges % 8 for edges in residues.values()}
+    check(bench.case, "long gaps hold every fb count modulo 8", seen == set(range(8)),
+          "fb edges in the gaps " + ", ".join(f"{label}: {edges}" for label, edges in residues.items()))
+    bench.final_checks()
+
+
+@cocotb.test()
+async def feedback_outage(dut):
+    """Ring held in lock for 1 to 9 periods and for 100: loss of lock, then relock."""
+    n, corner = 28, "tt"
+    bench = Bench(dut, "feedback outage", corner)
+    await bench.start()
+    await bench.lock_short(n)
+
+    for hold in RING_HOLDS:
+        case = f"ring held {hold} periods"
+        begun, ended = await bench.outage(ring_hold=hold)
+        await ride_out(bench, case, begun, ended)
+    bench.final_checks()
+
+
+# --------------------------------------------------------- refused writes ---
+
+def changed(before, after, ignore=()):
+    return {f"{address:#x}": (before[address], after[address]) for address in REGISTERS
+            if address not in ignore and before[address] != after[address]}
+
+
+async def refused_write(bench, case, address, data, expect_held):
+    """One out-of-range write: refused, flagged, nothing else moved, flag cleared by writing 1."""
+    dut = bench.dut
+    before = await bench.read_all()
+    outputs = (int(dut.band.value), int(dut.trim.value), int(dut.p_sel.value), int(dut.s.value))
+    written = bench.cycles
+    await bench.write(address, data)
+    await ClockCycles(dut.ref_clk, 50)
+    after = await bench.read_all()
+    status = after[PLL_STATUS]
+
+    check(case, "refused and flagged", after[address] == before[address] and bool(status & STATUS_REFUSED),
+          f"wrote {data}, reads {after[address]} (was {before[address]}), status {status:#04x}")
+    moved = changed(before, after, ignore=(address, PLL_STATUS))
+    moved_status = (before[PLL_STATUS] ^ status) & ~STATUS_REFUSED
+    now = (int(dut.band.value), int(dut.trim.value), int(dut.p_sel.value), int(dut.s.value))
+    check(case, "no other register moved", not moved and not moved_status and now == outputs,
+          f"registers changed {moved}, status bits changed {moved_status:#04x}, "
+          f"band, trim, p_sel, s {outputs} then {now}")
+    started = [c for c in bench.busy_cycles if c >= written]
+    opened = [c for c in bench.open_cycles if c >= written]
+    locked = set(bench.lock_cycles)
+    unlocked = [c for c in range(written, bench.cycles) if c not in locked]
+    check(case, "no calibration, loop closed and locked", not started and not opened and not unlocked,
+          f"{len(started)} busy, {len(opened)} open and {len(unlocked)} unlocked cycles after the write")
+    if not expect_held:
+        return
+
+    # Only a 1 in the refused bit clears it
+    await bench.write(PLL_STATUS, 0xff & ~STATUS_REFUSED)
+    kept = await bench.read(PLL_STATUS)
+    await bench.write(PLL_STATUS, STATUS_REFUSED)
+    cleared = await bench.read(PLL_STATUS)
+    check(case, "refused bit cleared only by writing 1 to it",
+          bool(kept & STATUS_REFUSED) and cleared == before[PLL_STATUS],
+          f"status {kept:#04x} after writing 0 to the bit, {cleared:#04x} after writing 1, "
+          f"{before[PLL_STATUS]:#04x} before")
+
+
+@cocotb.test()
+async def refused_writes(dut):
+    """Out-of-range N, TRIM, BAND and WINDOW in lock are refused and flagged; bad calls never reach the bus."""
+    n, corner = 26, "tt"
+    bench = Bench(dut, "refused writes", corner)
+    await bench.start()
+    await bench.lock_short(n)
+
+    for ratio in (23, 33, 40, 255):
+        case = f"refused N {ratio}"
+        await refused_write(bench, case, PLL_N, ratio, True)
+        accesses = bench.accesses
+        state = State()
+        result = await bench.set_ratio(ratio, state)
+        setup_result = await bench.bring_up(bench.short_setup(ratio), State())
+        check(case, "bring-up code refuses before any bus access",
+              result == BAD_RATIO and setup_result == BAD_RATIO and bench.accesses == accesses,
+              f"set-ratio {RESULT_NAMES.get(result, result)}, bring-up {RESULT_NAMES.get(setup_result, setup_result)}, "
+              f"{bench.accesses - accesses} bus accesses")
+
+    await refused_write(bench, "refused WINDOW 0xf8", PLL_WINDOW, 0xf8, True)
+    accesses = bench.accesses
+    setup = bench.short_setup(n)
+    setup.search_log2 = 15
+    result = await bench.bring_up(setup, State())
+    check("refused WINDOW 0xf8", "bring-up code refuses a window above 2^14 before any bus access",
+          result == BAD_SETUP and bench.accesses == accesses,
+          f"bring-up {RESULT_NAMES.get(result, result)}, {bench.accesses - accesses} bus accesses")
+
+    # Manual mode at the calibrated band and trim keeps the loop as it was
+    band, trim = int(dut.band.value), int(dut.trim.value)
+    entered = await firmware("pll_manual")(ctypes.byref(bench.bus), band, trim, 1)
+    check(bench.case, "manual mode at the calibrated codes", entered == 0, f"pll_manual returned {entered}")
+    await refused_write(bench, "refused TRIM 40 (manual)", PLL_TRIM, 40, True)
+    await refused_write(bench, "refused BAND 64 (manual)", PLL_BAND, 64, True)
+
+    # A refused value leaves the flag set through a later valid write
+    await bench.write(PLL_BAND, 64)
+    await bench.write(PLL_BAND, band)
+    status = await bench.read(PLL_STATUS)
+    check(bench.case, "refused bit kept through a valid write", bool(status & STATUS_REFUSED),
+          f"status {status:#04x}")
+    await bench.write(PLL_STATUS, STATUS_REFUSED)
+
+    accesses = bench.accesses
+    codes = [await firmware("pll_manual")(ctypes.byref(bench.bus), 64, trim, 1),
+             await firmware("pll_manual")(ctypes.byref(bench.bus), band, 40, 1)]
+    check(bench.case, "manual call refuses BAND 64 and TRIM 40 before any bus access",
+          codes == [BAD_SETUP, BAD_SETUP] and bench.accesses == accesses,
+          f"returned {codes}, {bench.accesses - accesses} bus accesses")
     bench.final_checks()

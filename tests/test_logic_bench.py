@@ -103,3 +103,38 @@ def test_truncated_line_fails(tmp_path):
     lines.write_text('{"case": "x", "check": "ba\n')
     with pytest.raises(json.JSONDecodeError):
         bench.read_results(xml, lines)
+
+
+# ---------------------------------------------------------- listed misses ---
+
+def record(case, check, passed):
+    return {"case": case, "check": check, "pass": passed, "detail": ""}
+
+
+MISSES = {("case b", "band"): "a known reason"}
+
+
+def test_listed_miss_is_not_counted():
+    records = [record("case a", "band", False), record("case b", "band", False), record("case c", "band", True)]
+    failed, met, passed = bench.sort_misses(records, MISSES)
+    assert [r["case"] for r in failed] == ["case a"]
+    assert [r["case"] for r in met] == ["case b"]
+    assert passed == []
+
+
+def test_listed_miss_that_passes_is_reported():
+    failed, met, passed = bench.sort_misses([record("case b", "band", True)], MISSES)
+    assert failed == [] and met == []
+    assert [r["case"] for r in passed] == ["case b"]
+
+
+def test_miss_needs_case_and_check_to_match():
+    records = [record("case b", "lock", False), record("case a", "band", False)]
+    failed, met, _ = bench.sort_misses(records, MISSES)
+    assert len(failed) == 2 and met == []
+
+
+def test_every_listed_miss_gives_a_reason():
+    assert bench.MISSES
+    for (case, check), reason in bench.MISSES.items():
+        assert case and check and len(reason) > 40

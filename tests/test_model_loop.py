@@ -117,6 +117,22 @@ def test_slow_ring_is_late_and_pumps_vctrl_up():
     assert abs(loop.phase_error) < 0.05e-12
 
 
+def test_missing_reference_edge_leaves_dn_on():
+    # fb 3 ns after the reference edge at code 4 (25 uA): UP for 3 ns with the
+    # edge, DN from fb to the end of the period without it
+    params = plan_params()
+    charges = {}
+    for ref_edge in (True, False):
+        loop = Loop(params, vctrl=0.35)
+        loop.n, loop.band, loop.trim, loop.pfd_en = 28, 21, 4, 1
+        loop.align(offset=3e-9)
+        before = params.c1 * loop.v1 + params.c2 * loop.vctrl
+        loop.cycle(ref_edge=ref_edge)
+        charges[ref_edge] = params.c1 * loop.v1 + params.c2 * loop.vctrl - before
+    assert charges[True] == pytest.approx(25e-6 * 3e-9, rel=0.03)
+    assert charges[False] == pytest.approx(-25e-6 * 1e-9, rel=0.03)
+
+
 @pytest.mark.parametrize("leak", [1e-6, -0.5e-6])
 def test_leak_sets_the_static_phase_error(leak):
     params = plan_params(leak=leak)
