@@ -158,8 +158,8 @@ module freq_counter #(
     // a toggle flips once for the gap. The count stops there, so no gap
     // length can alias, and the toggle waits in place until ref returns.
     // Even a 1 GHz fb passes at most four edges between two changes seen
-    // from fb, sampling included, so REF_GAP_EDGES is 5. A gap of 3 to 6 fb
-    // edges already moves the count difference of lock detect by 2 or more.
+    // from fb, sampling included, so REF_GAP_EDGES is 5. Shorter gaps are
+    // seen in lock by the falling-edge count above.
 
     logic [2:0] ref_binary;
     logic [2:0] ref_binary_next;

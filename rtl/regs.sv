@@ -130,7 +130,8 @@ module regs #(
 
     // ------------------------------------------------------- sticky bits ---
     // Loss of lock clears when calibration starts or on a write of 1 to its
-    // STATUS bit. The refused bit clears only on a write of 1 to its bit.
+    // STATUS bit, though a loss in the cycle of that write is kept. The
+    // refused bit clears only on a write of 1 to its bit.
 
     logic clear_lost;
     logic clear_refused;
@@ -143,10 +144,12 @@ module regs #(
             loss_of_lock <= 1'b0;
             refused      <= 1'b0;
         end else begin
-            if (start || clear_lost)
+            if (start)
                 loss_of_lock <= 1'b0;
             else if (lost)
                 loss_of_lock <= 1'b1;
+            else if (clear_lost)
+                loss_of_lock <= 1'b0;
 
             if (we && out_of_range)
                 refused <= 1'b1;
