@@ -23,16 +23,18 @@ TESTS    = 47
 
 
 # ---------------------------------------------------------------- misses ---
-# Checks that fail for a known reason, keyed by case and check. A listed
-# miss is printed with its reason and not counted. A listed miss that
-# passes is counted, so that the list is kept true.
+# Checks that fail for a known reason, keyed by case and check, each with
+# a piece of the detail that the known failure prints and its reason. A
+# listed miss is printed with its reason and not counted. One that passes,
+# or fails with another detail, is counted, so that the list is kept true.
 
 MISSES = {
-    ("restart in neighbour compare at 32", "band"):
+    ("restart in neighbour compare at 32", "band"): (
+        "logic band 15 trim 11",
         "bands 15 and 16 lie within one count of a tie at N = 32, tt: the logic counted 260 and "
         "252 in the neighbour compare against the model's 260 and 253 (window 256), so its tie "
         "keeps band 15 where the model keeps 16. A window holds one edge more or less with the "
-        "fb phase at its start (Calibration and lock logic, section 1.9)",
+        "fb phase at its start (Calibration and lock logic, section 1.9)"),
 }
 
 
@@ -116,11 +118,14 @@ def sort_misses(records, misses=MISSES):
     """Failed checks not listed, listed misses met, and listed misses that passed."""
     failed, met, passed = [], [], []
     for record in records:
-        listed = (record["case"], record["check"]) in misses
-        if not record["pass"]:
-            (met if listed else failed).append(record)
-        elif listed:
-            passed.append(record)
+        listed = misses.get((record["case"], record["check"]))
+        if record["pass"]:
+            if listed:
+                passed.append(record)
+        elif listed and listed[0] in record["detail"]:
+            met.append(record)
+        else:
+            failed.append(record)
     return failed, met, passed
 
 
@@ -154,7 +159,7 @@ def main():
     for record in failed:
         print(f"logic: FAIL {record['case']}: {record['check']} ({record['detail']})")
     for record in met:
-        reason = MISSES[(record["case"], record["check"])]
+        reason = MISSES[(record["case"], record["check"])][1]
         print(f"logic: MISS {record['case']}: {record['check']} ({record['detail']}), listed: {reason}")
     for record in passed:
         print(f"logic: FAIL {record['case']}: {record['check']} is a listed miss but passed")

@@ -107,11 +107,11 @@ def test_truncated_line_fails(tmp_path):
 
 # ---------------------------------------------------------- listed misses ---
 
-def record(case, check, passed):
-    return {"case": case, "check": check, "pass": passed, "detail": ""}
+def record(case, check, passed, detail="logic band 15"):
+    return {"case": case, "check": check, "pass": passed, "detail": detail}
 
 
-MISSES = {("case b", "band"): "a known reason"}
+MISSES = {("case b", "band"): ("logic band 15", "a known reason")}
 
 
 def test_listed_miss_is_not_counted():
@@ -128,6 +128,11 @@ def test_listed_miss_that_passes_is_reported():
     assert [r["case"] for r in passed] == ["case b"]
 
 
+def test_listed_miss_failing_another_way_is_counted():
+    failed, met, _ = bench.sort_misses([record("case b", "band", False, "logic band 62")], MISSES)
+    assert [r["case"] for r in failed] == ["case b"] and met == []
+
+
 def test_miss_needs_case_and_check_to_match():
     records = [record("case b", "lock", False), record("case a", "band", False)]
     failed, met, _ = bench.sort_misses(records, MISSES)
@@ -136,5 +141,5 @@ def test_miss_needs_case_and_check_to_match():
 
 def test_every_listed_miss_gives_a_reason():
     assert bench.MISSES
-    for (case, check), reason in bench.MISSES.items():
-        assert case and check and len(reason) > 40
+    for (case, check), (detail, reason) in bench.MISSES.items():
+        assert case and check and detail and len(reason) > 40
