@@ -282,3 +282,85 @@ are from the schematic netlists of this revision.
        Rows lock_count (0) and lock_correction (0.97, 1.11 and 0.88) in
        the sign-off run of revision 49e2cdc.
 
+1.4 Review of the whole loop
+============================
+
+The loop as built, with its logic and model, was read as a design review
+and its cases were run on copies. The findings on the logic are given in
+the following table. The logic bench figures are from ``python3
+benches/logic.py`` on revision 2e0e317 (Calibration and lock logic,
+section 1.10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - A write of N while calibration ran (276 to 1,878 reference cycles
+       after the first) was lost. band_search took its start only when
+       idle, so the old search ran on at the new N and its result was
+       taken as the new one. Two of four timings ended in cal_fail (final
+       count) on the wrong band with the loop open.
+     - high
+     - A new start aborts the band search, the trim division and the count
+       window in flight, and calibration restarts from its settle wait.
+     - Logic bench cases "restart in settle wait", "first trial",
+       "mid-search trial", "neighbour compare" and "trim division" (N = 24,
+       then 32, tt). Every one restarts from the settle wait and locks at
+       32, and four end with the model's band and code. The
+       neighbour-compare restart ends at band 15 against the model's 16 on
+       a tie within one count, a listed miss (Calibration and lock logic,
+       section 1.12). Before the fix the mid-search restart ended in
+       cal_fail at band 24.
+   * - 20
+     - A reference outage while locked raised loss of lock for only 5 of 8
+       gap lengths. The fb count crosses as a 3-bit step, so a gap of 7, 0
+       or 1 fb edges modulo 8 reads as steady, and lock stayed set while
+       the phase error reached 2 ns.
+     - high
+     - fb edges are counted in the fb domain while the reference count
+       seen from fb stands still, up to 5, and two reference cycles without
+       an fb edge are a missing edge. In lock, any step other than one in
+       an fb count taken on the falling edge of ref drops lock.
+     - Logic bench cases "reference outage" (ref held 1 to 9 and 500 to 508
+       periods, and for 440 to 447 fb edges, every count modulo 8) and
+       "feedback outage" (ring held 1 to 9 and 100 periods). Every outage
+       is a loss of lock within 5 cycles of the return of ref or 6 cycles
+       of the ring stopping, and lock returns once the model's loop has.
+       Before the fix gaps of 2, 9, 503 and 505 periods and of 440 to 442
+       fb edges kept lock.
+   * - 21
+     - Out-of-range writes were not reported. TRIM 40 read back 8, BAND 64
+       read 0, N 23 and 33 became 24 and 32 with a silent recalibration, and
+       the bring-up code's set-ratio call returned 'locked' for N = 40 at
+       8.00 GHz.
+     - high
+     - Out-of-range writes of N, WINDOW, BAND and TRIM are refused whole
+       and set the sticky refused bit of STATUS, which only a write of 1
+       clears. The bring-up code returns PLL_BAD_RATIO for N outside 24 to
+       32, and PLL_BAD_SETUP for a band, trim or window out of range,
+       before any bus access.
+     - Logic bench case "refused writes": N 23, 33, 40 and 255 and WINDOW
+       0xF8 in lock, TRIM 40 and BAND 64 in manual mode, each refused and
+       flagged with nothing else moved and no calibration, the bit cleared
+       by a write of 1 only, and every bad call refused with no bus access.
+   * - 22
+     - After reset the band output was 0, the fastest band, during the
+       first settle wait. The ring ran at 18.2 GHz at ff and fb at about
+       760 MHz at N = 24, above the 600 MHz that freq_counter assumed.
+     - medium
+     - Band 63 from reset and through every settle wait before a search.
+       The fastest fb the logic can see is about 760 MHz (band 0 at ff,
+       vctrl at vmid, N = 24), which freq_counter counts at up to four
+       edges a cycle, and the fb domain is constrained at 1 GHz.
+     - Reset test (band 63 while reset is asserted, no X or Z with ref and
+       fb outages). Every logic bench case checks band 63 through every
+       settle wait before a search. Before the fix ratio 24 ff saw band 0.
+       The divider divides right up to 22 GHz at ss, 31 GHz at tt and
+       42 GHz at ff (second review, finding 2). The flow's slack rows are
+       pending until the flow script of pll_ctrl is built.

@@ -238,3 +238,40 @@ The deck's transient operating point is now 1 ns in 10 ps steps, which
 settles the latch, and a side that drives backwards reads as no current,
 so the faulted pump reads 200 % at tt, -40 C. The clean figures are
 unchanged (Charge pump, section 4.7).
+
+1.9 Calibration and lock logic
+==============================
+
+**A second write of N during calibration ended on the wrong band (tt).**
+With N = 24 written and N = 32 written in the trial of bit 2, calibration
+ended in cal_fail (final count) at band 24 against the model's 16, with the
+loop open. band_search took its start only when idle, so the old search
+ran on at the new N and the new start was lost. A write of N or of the
+start bit now aborts the band search, the trim division and the count
+window in flight, and calibration restarts from its settle wait.
+
+**Reference gaps kept lock (tt, N = 28).** Gaps of 2, 9, 503 and 505
+reference periods, and of 440 to 442 fb edges, left lock set. The count of
+fb edges crosses into the reference domain as a 3-bit step, so a gap of 7,
+0 or 1 edges modulo 8 reads as steady. fb edges are now counted in the fb
+domain while the reference count seen from fb stands still, up to 5, and
+a toggle carries each gap into the reference domain.
+
+**A ring held for two reference periods kept lock (tt, N = 28).** With the
+watchdog in place the hold cost one fb edge, which the loop made up a few
+cycles later, and the count difference never left its window of 1. That
+window covers the synchroniser, which may count an fb edge at the rising
+edge of ref a cycle early or late. In lock a second copy of the count is
+now taken on the falling edge of ref, 2 ns from the fb edges, where it
+moves by exactly one a cycle, and any other step drops lock.
+
+**Out-of-range writes were truncated or held silently.** TRIM = 40 read
+back 8, BAND = 64 read 0, and N = 23 and 33 became 24 and 32 with a
+calibration at the wrong ratio. Out-of-range writes are now refused whole
+and set a sticky status bit, and the bring-up code checks N and its setup
+before any bus access.
+
+**Band 0 through the first settle wait (ff, N = 24).** band_search left
+reset at band 0, the fastest, and drove it while calibration waited, so fb
+ran at about 760 MHz. Band 63 is now the reset value and the band of every
+settle wait before a search.
