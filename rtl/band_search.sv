@@ -18,7 +18,7 @@ module band_search #(
     output logic        end_fast,
     output logic        end_slow,
     output logic        fail_final,
-    output logic [15:0] count_final
+    output logic [15:0] error_final
 );
 
     typedef enum logic [2:0] {IDLE, GUARD, MEASURE, LOWER, UPPER, DECIDE} state_t;
@@ -31,34 +31,57 @@ module band_search #(
     logic [5:0]  lower_band;
     logic [15:0] count_lower;
     logic [15:0] count_upper;
-    logic [15:0] error_lower;
-    logic [15:0] error_upper;
-    logic [15:0] band_step;
+    logic [2:0]  phase;
+    logic [15:0] error_other;
+    logic        above_lower;
+    logic        above_upper;
     logic        pick_upper;
+    logic        step_short;
 
-    // ------------------------------------------------------ neighbours ---
+    // ------------------------------------------------- shared subtractor ---
+    // One subtractor serves the trials and the eight phases of DECIDE:
+    //   0, 1  error_final = |C_lower - W|, above_lower = C_lower > W
+    //   2, 3  error_other = |C_upper - W|, above_upper = C_upper > W
+    //   4, 5  pick_upper = e_upper < e_lower, the smaller error moves to
+    //         error_final and their difference to error_other
+    //   6, 7  step_short = that difference < 2 error_final
+    // On one side of the window the band step |C_lower - C_upper| is the
+    // difference of the errors. Across the window it is their sum, which
+    // twice the smaller error never exceeds, so the final check passes.
+
+    logic [15:0] operand_base;
+    logic [15:0] operand_count;
+    logic        swap;
+    logic [15:0] minuend;
+    logic [15:0] subtrahend;
+    logic [16:0] difference;
+    logic        borrow;
+
+    assign operand_base  = (state == DECIDE && phase[2]) ? error_other : window;
+    assign operand_count = (state != DECIDE) ? count :
+                           phase[2]          ? error_final :
+                           phase[1]          ? count_upper : count_lower;
+    assign swap          = (state != DECIDE) || (phase[0] && phase != 3'd7);
+    assign minuend       = swap ? operand_count : operand_base;
+    assign subtrahend    = swap ? operand_base : operand_count;
+    assign difference    = {1'b0, minuend} - {1'b0, subtrahend};
+    assign borrow        = difference[16];
+
+    // ------------------------------------------------------- decision ---
     // Band 0 is the fastest. A count of at least the window means the ring
     // is not slow, so the bit is kept and more capacitance is switched in.
 
-    assign error_lower = (count_lower > window) ? count_lower - window : window - count_lower;
-    assign error_upper = (count_upper > window) ? count_upper - window : window - count_upper;
-    assign band_step   = (count_lower > count_upper) ? count_lower - count_upper
-                                                     : count_upper - count_lower;
-    assign pick_upper  = error_upper < error_lower;
-
     logic [5:0]  kept;
     logic [5:0]  chosen;
-    logic [15:0] chosen_count;
-    logic [15:0] chosen_error;
+    logic        chosen_above;
     logic        wrong_fast;
     logic        wrong_slow;
 
-    assign kept         = (count >= window) ? band : result;
+    assign kept         = borrow ? result : band;
     assign chosen       = pick_upper ? lower_band + 6'd1 : lower_band;
-    assign chosen_count = pick_upper ? count_upper : count_lower;
-    assign chosen_error = pick_upper ? error_upper : error_lower;
-    assign wrong_fast   = (chosen == 6'd63) && (chosen_count > window);
-    assign wrong_slow   = (chosen == 6'd0) && (chosen_count < window);
+    assign chosen_above = pick_upper ? above_upper : above_lower;
+    assign wrong_fast   = (chosen == 6'd63) && chosen_above;
+    assign wrong_slow   = (chosen == 6'd0) && !chosen_above && (error_final != 16'd0);
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -70,13 +93,19 @@ module band_search #(
             lower_band  <= 6'd0;
             count_lower <= 16'd0;
             count_upper <= 16'd0;
+            phase       <= 3'd0;
+            error_other <= 16'd0;
+            above_lower <= 1'b0;
+            above_upper <= 1'b0;
+            pick_upper  <= 1'b0;
+            step_short  <= 1'b0;
             count_start <= 1'b0;
             band        <= 6'd63;
             done        <= 1'b0;
             end_fast    <= 1'b0;
             end_slow    <= 1'b0;
             fail_final  <= 1'b0;
-            count_final <= 16'd0;
+            error_final <= 16'd0;
         end else if (abort) begin
             // A new calibration drops the search in flight. The ring waits
             // at the slowest band until the first trial, so fb stays low.
@@ -138,6 +167,7 @@ module band_search #(
 
                 UPPER: if (count_done) begin
                     count_upper <= count;
+                    phase       <= 3'd0;
                     state       <= DECIDE;
                 end
 
@@ -145,14 +175,43 @@ module band_search #(
                 // window. End bands on the wrong side are judged after trim,
                 // against the gain that dC measures.
                 DECIDE: begin
-                    band        <= chosen;
-                    count_final <= chosen_count;
-                    end_fast    <= wrong_fast;
-                    end_slow    <= wrong_slow;
-                    fail_final  <= !wrong_fast && !wrong_slow &&
-                                   ({chosen_error, 1'b0} > {1'b0, band_step});
-                    done        <= 1'b1;
-                    state       <= IDLE;
+                    phase <= phase + 3'd1;
+
+                    case (phase)
+                        3'd0: begin
+                            above_lower <= borrow;
+                            error_final <= difference[15:0];
+                        end
+                        3'd1: if (above_lower) error_final <= difference[15:0];
+                        3'd2: begin
+                            above_upper <= borrow;
+                            error_other <= difference[15:0];
+                        end
+                        3'd3: if (above_upper) error_other <= difference[15:0];
+                        3'd4: begin
+                            pick_upper <= borrow;
+                            if (!borrow)
+                                error_other <= difference[15:0];
+                        end
+                        3'd5: if (pick_upper) begin
+                            error_other <= difference[15:0];
+                            error_final <= error_other;
+                        end
+                        3'd6: begin
+                            step_short <= borrow;
+                            if (!borrow)
+                                error_other <= difference[15:0];
+                        end
+                        default: begin
+                            band        <= chosen;
+                            end_fast    <= wrong_fast;
+                            end_slow    <= wrong_slow;
+                            fail_final  <= !wrong_fast && !wrong_slow &&
+                                           (above_lower == above_upper) && (step_short || borrow);
+                            done        <= 1'b1;
+                            state       <= IDLE;
+                        end
+                    endcase
                 end
 
                 default: state <= IDLE;

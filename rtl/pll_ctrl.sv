@@ -56,13 +56,12 @@ module pll_ctrl #(
     logic        end_fast;
     logic        end_slow;
     logic        fail_final;
-    logic [15:0] count_final;
+    logic [15:0] final_error;
 
     logic        trim_start;
     logic        trim_done;
     logic        trim_window;
     logic [15:0] count_low;
-    logic [15:0] count_high;
     logic [15:0] delta_count;
     logic [4:0]  code;
     logic [4:0]  trim_code;
@@ -158,7 +157,6 @@ module pll_ctrl #(
         .trim_start   (trim_start),
         .trim_window  (trim_window),
         .count_low    (count_low),
-        .count_high   (count_high),
         .cal_en       (sequence_cal_en),
         .cal_sel      (sequence_cal_sel),
         .pfd_en       (sequence_pfd_en),
@@ -180,7 +178,7 @@ module pll_ctrl #(
         .end_fast    (end_fast),
         .end_slow    (end_slow),
         .fail_final  (fail_final),
-        .count_final (count_final)
+        .error_final (final_error)
     );
 
     pump_trim #(
@@ -192,8 +190,8 @@ module pll_ctrl #(
         .abort       (start),
         .start       (trim_start),
         .count_low   (count_low),
-        .count_high  (count_high),
-        .count_final (count_final),
+        .count_high  (count),
+        .final_error (final_error),
         .k           (k),
         .search_log2 (search_log2),
         .trim_log2   (trim_log2),

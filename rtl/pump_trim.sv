@@ -12,7 +12,7 @@ module pump_trim #(
     input  logic        start,
     input  logic [15:0] count_low,
     input  logic [15:0] count_high,
-    input  logic [15:0] count_final,
+    input  logic [15:0] final_error,
     input  logic [15:0] k,
     input  logic [3:0]  search_log2,
     input  logic [3:0]  trim_log2,
@@ -28,48 +28,74 @@ module pump_trim #(
     output logic        fail_end
 );
 
-    typedef enum logic [1:0] {IDLE, DIVIDE, CHECK} state_t;
+    typedef enum logic [2:0] {IDLE, DIVIDE, CHECK, END_STEP, END_DONE} state_t;
 
     state_t      state;
-    logic [21:0] numerator;
-    logic [21:0] divisor;
-    logic [21:0] trial;
-    logic [2:0]  bit_index;
-    logic [4:0]  quotient;
-    logic [4:0]  result;
-    logic [15:0] delta;
+    logic [15:0] partial;
+    logic [15:0] dividend;
+    logic [4:0]  weight;
+    logic        end_big;
+    logic        end_two;
+    logic        end_three;
+    logic        end_over;
 
-    assign delta = (count_high > count_low) ? count_high - count_low : 16'd0;
-    assign trial = divisor << bit_index;
-    assign result = (delta_count == 16'd0 || numerator >= divisor) ? 5'd31 : quotient;
+    // ------------------------------------------------- shared subtractor ---
+    // dC is taken in IDLE, and every later cycle is one step of a
+    // restoring division by dC: the next dividend bit joins the partial
+    // remainder, and dC is taken off when it fits.
+
+    logic [16:0] minuend;
+    logic [15:0] subtrahend;
+    logic [17:0] difference;
+    logic        fits;
+    logic [15:0] partial_next;
+
+    assign minuend      = (state == IDLE) ? {1'b0, count_high} : {partial, dividend[15]};
+    assign subtrahend   = (state == IDLE) ? count_low : delta_count;
+    assign difference   = {1'b0, minuend} - {2'b0, subtrahend};
+    assign fits         = !difference[17];
+    assign partial_next = fits ? difference[15:0] : minuend[15:0];
+
+    // -------------------------------------------------------- trim code ---
+    // round(K / dC) is floor((floor(2K / dC) + 1) / 2). The quotient q of
+    // 2K / dC has 7 bits, and the code saturates at 31 when q is 63 or
+    // more. Division by zero gives all ones, so dC = 0 saturates as well.
+
+    logic [6:0] quotient;
+    logic       remainder_zero;
+    logic       saturate;
+    logic [4:0] result;
+
+    assign quotient       = dividend[6:0];
+    assign remainder_zero = (partial == 16'd0);
+    assign saturate       = quotient[6] || (quotient[5:0] == 6'd63);
+    assign result         = saturate ? 5'd31 : quotient[5:1] + {4'd0, quotient[0]};
 
     // -------------------------------------------------------- end bands ---
     // An end band on the wrong side is kept when vctrl can make up the rest
     // of the count within 0.15 V of vmid, which is 3/2 of dC scaled from the
-    // trim window to the search window: fail if 2 |e| Wtrim > 3 dC Wsearch.
+    // trim window to the search window: fail if e 2^(Wtrim + 1) > 3 dC
+    // 2^Wsearch, with Wtrim + 1 taken in 4 bits. The same division runs on
+    // e, and weight is the power of two of each quotient bit in
+    // e 2^(Wtrim + 1 - Wsearch) / dC. The check fails when a bit of weight 4
+    // or more is set, or the integer part is 3 and something is left over.
 
-    logic [15:0] search_window;
-    logic [15:0] final_error;
-    logic [39:0] error_scaled;
-    logic [39:0] reach_scaled;
+    logic [3:0] trim_shift;
+    logic [4:0] first_weight;
 
-    assign search_window = 16'd1 << search_log2;
-    assign final_error   = (count_final > search_window) ? count_final - search_window
-                                                         : search_window - count_final;
-    assign error_scaled  = {24'd0, final_error} << (trim_log2 + 4'd1);
-    assign reach_scaled  = ({24'd0, delta_count} * 40'd3) << search_log2;
-
-    // ---------------------------------------------------------- divider ---
-    // round(K / dC) is (2K + dC) / 2dC, by a 5-bit restoring division that
-    // saturates at 31, one quotient bit a cycle.
+    assign trim_shift   = trim_log2 + 4'd1;
+    assign first_weight = {1'b0, trim_shift} + 5'd15 - {1'b0, search_log2};
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             state       <= IDLE;
-            numerator   <= '0;
-            divisor     <= '0;
-            bit_index   <= 3'd0;
-            quotient    <= 5'd0;
+            partial     <= 16'd0;
+            dividend    <= 16'd0;
+            weight      <= 5'd0;
+            end_big     <= 1'b0;
+            end_two     <= 1'b0;
+            end_three   <= 1'b0;
+            end_over    <= 1'b0;
             done        <= 1'b0;
             delta_count <= 16'd0;
             code        <= 5'd0;
@@ -85,39 +111,75 @@ module pump_trim #(
             done <= 1'b0;
 
             case (state)
+                // dC from the counts, 0 when C_hi is not above C_lo
                 IDLE: if (start) begin
-                    delta_count <= delta;
-                    numerator   <= {5'd0, k, 1'b0} + {6'd0, delta};
-                    divisor     <= {5'd0, delta, 1'b0};
-                    bit_index   <= 3'd4;
-                    quotient    <= 5'd0;
+                    delta_count <= fits ? difference[15:0] : 16'd0;
                     fail_zero   <= 1'b0;
                     fail_high   <= 1'b0;
                     fail_clamp  <= 1'b0;
                     fail_end    <= 1'b0;
-                    if (delta == 16'd0)
-                        state <= CHECK;
+                    end_over    <= 1'b0;
+                    if (end_fast || end_slow) begin
+                        partial   <= 16'd0;
+                        dividend  <= final_error;
+                        weight    <= first_weight;
+                        end_big   <= 1'b0;
+                        end_two   <= 1'b0;
+                        end_three <= 1'b0;
+                        state     <= END_STEP;
+                    end else begin
+                        partial  <= {6'd0, k[15:6]};
+                        dividend <= {k[5:0], 10'd0};
+                        weight   <= 5'd6;
+                        state    <= DIVIDE;
+                    end
+                end
+
+                END_STEP: begin
+                    partial  <= partial_next;
+                    dividend <= {dividend[14:0], 1'b0};
+                    if (fits && weight[4:1] != 4'd0)
+                        end_big <= 1'b1;
+                    if (weight == 5'd1)
+                        end_two <= fits;
+                    if (weight == 5'd0) begin
+                        end_three <= end_two && fits;
+                        state     <= END_DONE;
+                    end else begin
+                        weight <= weight - 5'd1;
+                    end
+                end
+
+                // dC = 0 leaves only the test e > 0
+                END_DONE: begin
+                    if (delta_count == 16'd0)
+                        end_over <= (final_error != 16'd0);
                     else
-                        state <= DIVIDE;
+                        end_over <= end_big || (end_three && !(remainder_zero && dividend == 16'd0));
+                    partial  <= {6'd0, k[15:6]};
+                    dividend <= {k[5:0], 10'd0};
+                    weight   <= 5'd6;
+                    state    <= DIVIDE;
                 end
 
                 DIVIDE: begin
-                    if (numerator >= trial) begin
-                        numerator           <= numerator - trial;
-                        quotient[bit_index] <= 1'b1;
-                    end
-                    if (bit_index == 3'd0)
+                    partial  <= partial_next;
+                    dividend <= {dividend[14:0], fits};
+                    if (weight == 5'd0)
                         state <= CHECK;
                     else
-                        bit_index <= bit_index - 3'd1;
+                        weight <= weight - 5'd1;
                 end
 
+                // 63 dC < 2K when q is above 63, or 63 with a remainder
                 CHECK: begin
                     code       <= result;
                     fail_zero  <= (delta_count == 16'd0);
-                    fail_high  <= ({delta_count, 6'd0} - {6'd0, delta_count}) < {5'd0, k, 1'b0};
+                    fail_high  <= (delta_count == 16'd0) ? (k != 16'd0)
+                                                         : quotient[6] || (quotient[5:0] == 6'd63 &&
+                                                                           !remainder_zero);
                     fail_clamp <= (result < 5'(TRIM_MIN)) || (result > 5'(TRIM_MAX));
-                    fail_end   <= (end_fast || end_slow) && (error_scaled > reach_scaled);
+                    fail_end   <= end_over;
 
                     if (result < 5'(TRIM_MIN))
                         trim <= 5'(TRIM_MIN);

@@ -17,7 +17,6 @@ module sequencer (
     output logic        trim_start,
     output logic        trim_window,
     output logic [15:0] count_low,
-    output logic [15:0] count_high,
     output logic        cal_en,
     output logic [1:0]  cal_sel,
     output logic        pfd_en,
@@ -48,7 +47,6 @@ module sequencer (
             trim_start   <= 1'b0;
             trim_window  <= 1'b0;
             count_low    <= 16'd0;
-            count_high   <= 16'd0;
             cal_en       <= 1'b1;
             cal_sel      <= SEL_MID;
             pfd_en       <= 1'b0;
@@ -110,8 +108,9 @@ module sequencer (
                         end
                     end
 
+                    // The counter holds C_hi until the next window, and
+                    // pump_trim reads it there.
                     COUNT_HIGH: if (count_done) begin
-                        count_high <= count;
                         trim_start <= 1'b1;
                         state      <= TRIM;
                     end
