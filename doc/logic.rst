@@ -164,13 +164,18 @@ code for the last N written.
    switches more capacitance in.
 3. Neighbour compare. The result b and b + 1 are counted again (62 and 63
    when b is 63), and the band whose count is nearer the window is kept. A
-   tie keeps the lower band.
+   tie keeps the lower band. The decision takes 8 cycles after the second
+   count (section 1.5).
 4. vcal is set to vlo, the settle wait runs, and the trim window is counted
    (C_lo). The same is done at vhi (C_hi). dC = C_hi - C_lo, or 0 when C_hi
    is not above C_lo.
-5. The code round(K / dC) is found by a 5-bit restoring division of
-   2K + dC by 2 dC, one quotient bit a cycle, and saturates at 31. The trim
-   output takes the code clamped to [TRIM_MIN, TRIM_MAX].
+5. The code round(K / dC) is found as floor((q + 1) / 2), where q is the
+   quotient of 2K by dC from a 7-bit restoring division, one quotient bit a
+   cycle. The code saturates at 31 when q is 63 or more, which gives
+   exactly the code of a division of 2K + dC by 2 dC. The trim output takes
+   the code clamped to [TRIM_MIN, TRIM_MAX]. dC is formed in the first
+   cycle of this step, and the code and the checks are ready 9 cycles
+   after it.
 6. The checks of section 1.5 are made. If any fails, cal_done and cal_fail
    are set and the loop stays open with vcal at vmid.
 7. Close. vcal returns to vmid for one settle wait, then cal_en falls,
@@ -209,17 +214,67 @@ An end band is on the wrong side when band 63 still counts above the
 window or band 0 still counts below it. vctrl can then move 0.15 V from
 vmid, which is 3/2 of the 0.10 V between vlo and vhi, so the count it can
 make up in the search window is 3/2 dC scaled from the trim window. The
-check fails when ``2 |C_final - W_search| W_trim > 3 dC W_search``. Note that
+check fails when ``2 |C_final - W_search| W_trim > 3 dC W_search``. Only a
+band flagged on the wrong side is checked, by the divider of step 5 before
+the trim division. It divides e = ``|C_final - W_search|`` by dC, one
+quotient bit a cycle, and the check fails when the quotient scaled by
+``2 W_trim / W_search`` is above 3. This takes ``18 + log2 W_trim - log2
+W_search`` cycles, so a flagged end band delays the close by at most 32
+cycles at the register limits (21 at the reset values). Note that
 vmid is vdd/2, so at ss (0.3325 V) 0.15 V below vmid is 0.18 V, and a part
 forgiven at band 63 by a narrow margin can lock up to 18 mV below the
 0.2 V edge of the control range. The half-band rule takes the band step from
 the two counts of the neighbour compare.
 
+The neighbour compare and the checks of the band search share one 16-bit
+subtractor, which also makes the comparison of every trial. After the
+second count it forms the errors of both bands from the window over four
+cycles, compares them, and then takes their difference and tests it
+against twice the smaller error. When the counts lie on one side of the
+window the band step is the difference of the errors, and across the
+window it is their sum, which never fails the half-band rule. The search
+therefore ends 8 cycles after the second count.
+
+The arithmetic is made over cycles to keep the logic small, because the
+calibration has hundreds of reference cycles for each step. In revision
+d81271e the end-band check shifted 40-bit values by a variable amount, the
+division formed each trial with a 22-bit barrel shift, and the neighbour
+compare held five 16-bit magnitude subtractors. The cell counts before
+(revision d81271e) and after (revision 95d684c) are given in the following
+table. The generic counts come from ``yosys -q -p "read_slang rtl/*.sv
+--top M; synth -flatten -top M; stat"`` for each module M. The ASAP7
+counts come from the synth step of the flow in ``$FLOW_HOME`` alone
+(``make synth`` with SYNTH_HDL_FRONTEND = slang, CORNER = WC, ref_clk at
+4000 ps and fb at 1000 ps), read from its synth_stat report. Neither run
+placed or routed the logic.
+
+================  ==================  ==================
+Module            Before, cells       After, cells
+================  ==================  ==================
+pump_trim         1,475               543
+band_search       1,113               536
+freq_counter      379                 379
+regs              343                 343
+lock_detect       279                 62
+sequencer         186                 171
+pll_ctrl          3,811               2,064
+pll_ctrl, ASAP7   4,660 (570.9 um2)   2,751 (375.6 um2)
+================  ==================  ==================
+
+The ASAP7 count of pll_ctrl includes 421 flip-flops before and 412 after.
+The results are bit-exact with the single-cycle logic for registers held
+through the step (K and WINDOW are written before N). The test
+``tests/test_logic_arith.py`` runs 3,000 trim and 600 search cases on the
+RTL in Icarus, many on the boundary of each comparison, against the
+formulas of this section.
+
 1.6 Lock detect
 ===============
 
-Lock detect runs while pfd_en is high. It keeps the running difference of
-fb and ref counts, which is never cleared while it runs. Lock is asserted
+Lock detect runs while pfd_en is high. It follows the running difference of
+fb and ref counts, which is never cleared while it runs, and keeps its
+offset from the value at the start of the stretch in two bits, because
+any offset outside -1 to 1 restarts the stretch. Lock is asserted
 when the difference stays within 1 of its value at the start of a 256-cycle
 stretch, and is lost (and the sticky status bit set) as soon as it moves by
 2. A loop slipping at 2 % moves the difference by 2 in 100 cycles, so it
@@ -615,7 +670,9 @@ records the cycles where each outage begins and ends.
 
 The OpenROAD flow script of pll_ctrl is not built, so no slack or routing
 figure exists. Yosys (read_slang, synth) reads the RTL without a warning
-and Verilator lint reports one unused bit. The flow must constrain fb at
+and Verilator lint reports two unused bits, the top bit of the per-cycle fb
+step and bit 16 of the trim divider's difference, which is 0 whenever the
+difference is kept. The flow must constrain fb at
 1 GHz and take the crossings of section 1 as false paths through their
 synchronisers (fb_gray to gray_meta and fall_meta, ref_gray to
 ref_gray_meta, gap_toggle to gap_meta), and the falling-edge registers of
