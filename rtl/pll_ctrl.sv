@@ -81,7 +81,7 @@ module pll_ctrl #(
     logic        calibrated;
 
     logic [3:0]  window_log2;
-    logic [15:0] window;
+    logic [15:0] search_window;
 
     // ----------------------------------------------------------- registers ---
 
@@ -123,8 +123,8 @@ module pll_ctrl #(
 
     // ----------------------------------------------------- edge counting ---
 
-    assign window_log2 = trim_window ? trim_log2 : search_log2;
-    assign window      = 16'd1 << window_log2;
+    assign window_log2   = trim_window ? trim_log2 : search_log2;
+    assign search_window = 16'd1 << search_log2;
 
     freq_counter u_freq_counter (
         .ref_clk     (ref_clk),
@@ -169,7 +169,7 @@ module pll_ctrl #(
         .rst_n       (rst_n),
         .abort       (start),
         .start       (search_start),
-        .window      (window),
+        .window      (search_window),
         .count_done  (count_done),
         .count       (count),
         .count_start (search_count_start),

@@ -92,8 +92,9 @@ module tb_arith;
                     count_done = 1'b1;
                     @(negedge ref_clk) count_done = 1'b0;
                 end
+                // end flags and the half-band check follow done by 5 cycles
                 while (!search_done) @(negedge ref_clk);
-                @(negedge ref_clk);
+                repeat (6) @(negedge ref_clk);
                 $display("B %0d %0d %0d %0d %0d", band, end_fast, end_slow, fail_final, error_final);
             end
         end

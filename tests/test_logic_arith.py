@@ -16,8 +16,8 @@ SEARCHES = 600
 
 
 # -------------------------------------------------------------- formulas ---
-# The single-cycle arithmetic of the datasheet (section 1.4 and 1.5), in
-# the widths of the registers.
+# The single-cycle arithmetic (Calibration and lock logic, sections 1.4 and
+# 1.5), in the widths of the registers.
 
 def trim_reference(count_low, count_high, error, k, search_log2, trim_log2, fast, slow):
     delta = count_high - count_low if count_high > count_low else 0
