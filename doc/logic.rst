@@ -164,18 +164,18 @@ code for the last N written.
    switches more capacitance in.
 3. Neighbour compare. The result b and b + 1 are counted again (62 and 63
    when b is 63), and the band whose count is nearer the window is kept. A
-   tie keeps the lower band. The decision takes 8 cycles after the second
-   count (section 1.5).
+   tie keeps the lower band. The band is set in the cycle after the
+   second count ends, and the checks of section 1.5 follow 5 cycles later.
 4. vcal is set to vlo, the settle wait runs, and the trim window is counted
    (C_lo). The same is done at vhi (C_hi). dC = C_hi - C_lo, or 0 when C_hi
    is not above C_lo.
 5. The code round(K / dC) is found as floor((q + 1) / 2), where q is the
-   quotient of 2K by dC from a 7-bit restoring division, one quotient bit a
+   quotient of 2K by dC from a 6-bit restoring division, one quotient bit a
    cycle. The code saturates at 31 when q is 63 or more, which gives
    exactly the code of a division of 2K + dC by 2 dC. The trim output takes
-   the code clamped to [TRIM_MIN, TRIM_MAX]. dC is formed in the first
-   cycle of this step, and the code and the checks are ready 9 cycles
-   after it.
+   the code clamped to [TRIM_MIN, TRIM_MAX]. dC is formed while the C_hi
+   window ends, and the code and the checks are ready 7 cycles after the
+   step starts (2 when dC is 0).
 6. The checks of section 1.5 are made. If any fails, cal_done and cal_fail
    are set and the loop stays open with vcal at vmid.
 7. Close. vcal returns to vmid for one settle wait, then cal_en falls,
@@ -219,28 +219,34 @@ band flagged on the wrong side is checked, by the divider of step 5 before
 the trim division. It divides e = ``|C_final - W_search|`` by dC, one
 quotient bit a cycle, and the check fails when the quotient scaled by
 ``2 W_trim / W_search`` is above 3. This takes ``18 + log2 W_trim - log2
-W_search`` cycles, so a flagged end band delays the close by at most 32
-cycles at the register limits (21 at the reset values). Note that
+W_search`` cycles, so a flagged end band with dC above 0 delays the close
+by at most 32 cycles at the register limits (21 at the reset values). No
+other case is delayed. Note that
 vmid is vdd/2, so at ss (0.3325 V) 0.15 V below vmid is 0.18 V, and a part
 forgiven at band 63 by a narrow margin can lock up to 18 mV below the
 0.2 V edge of the control range. The half-band rule takes the band step from
 the two counts of the neighbour compare.
 
-The neighbour compare and the checks of the band search share one 16-bit
-subtractor, which also makes the comparison of every trial. After the
-second count it forms the errors of both bands from the window over four
-cycles, compares them, and then takes their difference and tests it
-against twice the smaller error. When the counts lie on one side of the
-window the band step is the difference of the errors, and across the
-window it is their sum, which never fails the half-band rule. The search
-therefore ends 8 cycles after the second count.
+The neighbour compare and the checks of the band search share one 18-bit
+subtractor, which also makes the comparison of every trial. The guard
+cycles before the upper window form the error of the lower band and the
+mirror of C_lower about the window (2W - C_lower). The upper band is
+nearer the window exactly when C_upper lies strictly between C_lower and
+that mirror, which takes one comparison in the last cycle of the upper
+window and one in the next, so the band is set in the same cycle as by a
+single-cycle compare. The half-band rule and the end flags follow in 5
+cycles after done, when the error of the upper band is formed and the
+difference of the two errors is tested against twice the smaller. When
+the counts lie on one side of the window the band step is the difference
+of the errors, and across the window it is their sum, which never fails
+the half-band rule.
 
 The arithmetic is made over cycles to keep the logic small, because the
 calibration has hundreds of reference cycles for each step. In revision
 d81271e the end-band check shifted 40-bit values by a variable amount, the
 division formed each trial with a 22-bit barrel shift, and the neighbour
 compare held five 16-bit magnitude subtractors. The cell counts before
-(revision d81271e) and after (revision 95d684c) are given in the following
+(revision d81271e) and after (revision 2838e1c) are given in the following
 table. The generic counts come from ``yosys -q -p "read_slang rtl/*.sv
 --top M; synth -flatten -top M; stat"`` for each module M. The ASAP7
 counts come from the synth step of the flow in ``$FLOW_HOME`` alone
@@ -251,17 +257,33 @@ placed or routed the logic.
 ================  ==================  ==================
 Module            Before, cells       After, cells
 ================  ==================  ==================
-pump_trim         1,475               543
-band_search       1,113               536
+pump_trim         1,475               709
+band_search       1,113               981
 freq_counter      379                 379
 regs              343                 343
 lock_detect       279                 62
 sequencer         186                 171
-pll_ctrl          3,811               2,064
-pll_ctrl, ASAP7   4,660 (570.9 um2)   2,751 (375.6 um2)
+pll_ctrl          3,811               2,758
+pll_ctrl, ASAP7   4,660 (570.9 um2)   2,872 (387.5 um2)
 ================  ==================  ==================
 
-The ASAP7 count of pll_ctrl includes 421 flip-flops before and 412 after.
+The ASAP7 count of pll_ctrl includes 421 flip-flops before and 416 after.
+The timing of band, done and every count window is that of the
+single-cycle logic, because the logic bench compares the logic with the
+model to one count, and a shift of a few cycles moves the fb phase at the
+start of a window. A version that took 8 cycles for the neighbour compare
+and 2 more for the division came to 2,064 generic and 2,751 ASAP7 cells,
+but moved dC by one count in one restart case and the phase of the loop
+in one reference-gap case, so it was not kept.
+
+The logic bench on revision 2838e1c read ``failures = 0`` with the same
+listed miss in 4.50 CPU-minutes, against 4.65 on revision d81271e in a
+run on the same machine. Of its 734 checks every verdict and every printed
+detail but one equals that of d81271e. The exception is the lock voltage
+of the end-band case (0.359 V against 0.360 V), where the end-band check
+delays the close by 21 cycles. The planted search fault was applied to a
+copy of 2838e1c and only the end-band test was run, which read
+``failures = 5``. The whole bench was not run with the fault.
 The results are bit-exact with the single-cycle logic for registers held
 through the step (K and WINDOW are written before N). The test
 ``tests/test_logic_arith.py`` runs 3,000 trim and 600 search cases on the
@@ -670,9 +692,11 @@ records the cycles where each outage begins and ends.
 
 The OpenROAD flow script of pll_ctrl is not built, so no slack or routing
 figure exists. Yosys (read_slang, synth) reads the RTL without a warning
-and Verilator lint reports two unused bits, the top bit of the per-cycle fb
-step and bit 16 of the trim divider's difference, which is 0 whenever the
-difference is kept. The flow must constrain fb at
+and Verilator lint reports two unused bits and one unused register. The
+bits are the top bit of the per-cycle fb step and bit 17 of the trim
+divider's difference, which is 0 whenever the difference is kept. The
+register is count_upper of band_search, which the logic bench reads to
+print the neighbour counts and which synthesis removes. The flow must constrain fb at
 1 GHz and take the crossings of section 1 as false paths through their
 synchronisers (fb_gray to gray_meta and fall_meta, ref_gray to
 ref_gray_meta, gap_toggle to gap_meta), and the falling-edge registers of
