@@ -56,13 +56,12 @@ module pll_ctrl #(
     logic        end_fast;
     logic        end_slow;
     logic        fail_final;
-    logic [15:0] count_final;
+    logic [15:0] final_error;
 
     logic        trim_start;
     logic        trim_done;
     logic        trim_window;
     logic [15:0] count_low;
-    logic [15:0] count_high;
     logic [15:0] delta_count;
     logic [4:0]  code;
     logic [4:0]  trim_code;
@@ -82,7 +81,7 @@ module pll_ctrl #(
     logic        calibrated;
 
     logic [3:0]  window_log2;
-    logic [15:0] window;
+    logic [15:0] search_window;
 
     // ----------------------------------------------------------- registers ---
 
@@ -124,8 +123,8 @@ module pll_ctrl #(
 
     // ----------------------------------------------------- edge counting ---
 
-    assign window_log2 = trim_window ? trim_log2 : search_log2;
-    assign window      = 16'd1 << window_log2;
+    assign window_log2   = trim_window ? trim_log2 : search_log2;
+    assign search_window = 16'd1 << search_log2;
 
     freq_counter u_freq_counter (
         .ref_clk     (ref_clk),
@@ -158,7 +157,6 @@ module pll_ctrl #(
         .trim_start   (trim_start),
         .trim_window  (trim_window),
         .count_low    (count_low),
-        .count_high   (count_high),
         .cal_en       (sequence_cal_en),
         .cal_sel      (sequence_cal_sel),
         .pfd_en       (sequence_pfd_en),
@@ -171,7 +169,7 @@ module pll_ctrl #(
         .rst_n       (rst_n),
         .abort       (start),
         .start       (search_start),
-        .window      (window),
+        .window      (search_window),
         .count_done  (count_done),
         .count       (count),
         .count_start (search_count_start),
@@ -180,7 +178,7 @@ module pll_ctrl #(
         .end_fast    (end_fast),
         .end_slow    (end_slow),
         .fail_final  (fail_final),
-        .count_final (count_final)
+        .error_final (final_error)
     );
 
     pump_trim #(
@@ -192,8 +190,8 @@ module pll_ctrl #(
         .abort       (start),
         .start       (trim_start),
         .count_low   (count_low),
-        .count_high  (count_high),
-        .count_final (count_final),
+        .count_high  (count),
+        .final_error (final_error),
         .k           (k),
         .search_log2 (search_log2),
         .trim_log2   (trim_log2),
