@@ -10,7 +10,7 @@ NETLIST := $(LEAVES:%=build/netlist/%.spice)
 
 PDK_ROOT ?= $(error PDK_ROOT is not set)
 
-.PHONY: all netlists lint device-lists test lock-tt lock-full model-params plots clean fw reset-test logic wires-double crossings deadzone
+.PHONY: all netlists lint device-lists test lock-tt lock-full model-params plots clean fw reset-test logic wires-double crossings deadzone flow
 
 all: build/.spiceinit netlists lint
 
@@ -108,6 +108,13 @@ reset-test: $(RTL) tb/tb_reset.sv
 
 logic: fw
 	$(PYTHON) benches/logic.py
+
+# ---------------------------------------------------------------- flow ---
+# The ORFS flow of pll_ctrl alone, into build/flow. The flow bench runs the
+# same script and reads its reports.
+
+flow:
+	bash flow/run.sh
 
 # --------------------------------------------------------------- plots ---
 # Needs matplotlib. The transient plot reads the settling deck of the last
