@@ -407,3 +407,175 @@ every C entry point is wrapped in a Python function first.
 The OpenROAD flow script of pll_ctrl is not built, so no slack or routing
 figure exists. Yosys (read_slang, synth) reads the RTL without a warning
 and Verilator lint reports one unused bit.
+
+==========
+2. Flow
+==========
+
+pll_ctrl is synthesised, placed and routed by the stock OpenROAD flow
+(ORFS) installed at ``$FLOW_HOME``, on its asap7 platform. The script
+``flow/run.sh`` (also ``make flow``) runs ``make -C $FLOW_HOME`` with
+``flow/config.mk`` through synthesis, floorplan, placement, clock tree,
+routing and the final report. It reads every file of ``rtl/*.sv`` with the
+slang frontend, top pll_ctrl at its default parameters, and writes every
+result, report and log under ``build/flow`` of the project it is run from.
+Each run starts from an empty ``build/flow``, because ORFS rebuilds on
+changed files and not on changed settings. Nothing is written into
+``$FLOW_HOME``.
+
+The flow bench (``python3 benches/flow.py``, the command bench ``flow`` of
+``signoff/pll.toml``) runs the script and reads the flow's reports. It
+prints ``slack_slow_ns`` and ``slack_fast_ns``, the worst of setup and hold
+slack at each corner after extraction with the derate, ``violations``, the
+count left after the last detailed-route iteration, and its CPU time. A
+missing report, a line it cannot read, a corner or check with no path, or a
+failed flow makes it exit non-zero with no figure.
+
+2.1 Settings
+============
+
+The settings that differ from the platform's defaults are listed in the
+following table.
+
+==================================  ======================  ==================================
+Setting                             Value                   Reason
+==================================  ======================  ==================================
+SYNTH_HDL_FRONTEND                  slang                   the RTL is SystemVerilog
+CORNER                              WC                      synthesis maps at the slow
+                                                            corner, not the platform's fast
+CORNERS                             slow fast               repair and reports at both
+SLOW_LIB_FILES                      $(WC_NLDM_LIB_FILES)    SS Liberty, 0.63 V, 100 C
+FAST_LIB_FILES                      $(BC_NLDM_LIB_FILES)    FF Liberty, 0.77 V, 0 C
+HOLD_SLACK_MARGIN                   20 ps                   hold repaired to 20 ps at both
+CORE_UTILIZATION                    30 %                    room for pin access on M1, M2
+PLACE_DENSITY                       0.40                    cells spread over the core
+CELL_PAD_IN_SITES_GLOBAL_PLACEMENT  1                       a free site each side of a cell
+CELL_PAD_IN_SITES_DETAIL_PLACEMENT  1                       the same through legalisation
+NUM_CORES                           1                       CPU time (section 2.5)
+SKIP_LAST_GASP                      1                       bounds setup repair
+SKIP_CTS_REPAIR_TIMING              1                       one repair, after global routing
+TNS_END_PERCENT                     5                       repair of the worst 5 % of
+                                                            violating endpoints only
+POST_FINAL_REPORT_TCL               flow/corner_paths.tcl   worst paths at each corner
+==================================  ======================  ==================================
+
+The kit's standard-cell Liberty has no corner at -40 or 125 C, so the flow
+times the logic at 0.63 V and 100 C and at 0.77 V and 0 C, with the 5 %
+derate on top.
+
+The repairs of the clean run (setup after the floorplan, setup and hold
+after global routing) found no violation, so the three settings that bound
+repair effort change nothing in it. They keep a
+badly constrained run short (section 2.4). The flow's own metrics give the
+worst slack over both corners only, so ``flow/corner_paths.tcl`` runs
+report_checks at each corner, for setup and hold, on the extracted
+parasitics, into ``6_corner_paths.rpt`` headed by the time unit.
+
+2.2 Constraints
+===============
+
+``flow/pll_ctrl.sdc`` is written in ps and fF, the units of the asap7
+Liberty. Its constraints are listed in the following table.
+
+================  ===================================================================
+Item              Constraint
+================  ===================================================================
+ref_clk           250 MHz (4000 ps)
+fb                1 GHz (1000 ps). Band 0 at ff and -40 C runs near 18.2 GHz, about
+                  760 MHz over N = 24, and the rest leaves room for vctrl at the rail
+Clock groups      ref_clk and fb asynchronous. Every crossing goes through a Gray code
+                  and a two-flop synchroniser or a handshake
+Derate            set_timing_derate -early 0.95 and -late 1.05, on cells and nets of
+                  data and clock paths
+Bus inputs        addr, wdata, we, re and rst_n: input delay of half the ref_clk
+                  period (2000 ps), because the bus is driven on the falling edge.
+                  The release of rst_n is thus timed for recovery and removal
+rdata             output delay of half the ref_clk period (2000 ps)
+Analog controls   band, trim, cal_en, cal_sel, pfd_en, p_sel and s: output delay 0 on
+                  ref_clk, so each is timed to its pin within one period. They set
+                  switches and references that are given many cycles to settle, and
+                  are timed rather than left false
+Hold margin       20 ps, as HOLD_SLACK_MARGIN of the flow
+================  ===================================================================
+
+2.3 Results
+===========
+
+The results below come from ``signoff sim -j 1 signoff/pll.toml flow`` on
+revision 1b1b0a5, which printed ``slack_slow_ns = 0.0538``,
+``slack_fast_ns = 0.0229`` and ``violations = 0`` and met the rows
+logic_slack_slow, logic_slack_fast and logic_route. The worst slack at
+each corner and check, after extraction with the derate, is given in the
+following table.
+
+======  =====  ===========  ==============================================
+Corner  Check  Slack (ns)   Worst path
+======  =====  ===========  ==============================================
+slow    setup  0.618        fb counter, fb_binary[1] to fb_gray[1]
+slow    hold   0.054        synchroniser, gray_meta[1] to gray_sync[1]
+fast    setup  0.830        fb counter, fb_binary[1] to fb_gray[1]
+fast    hold   0.023        synchroniser, gray_meta[2] to gray_sync[2]
+======  =====  ===========  ==============================================
+
+The worst setup slack of the ref_clk domain is 1.560 ns at the slow corner
+(addr[2] to rdata[4]), and the worst recovery slack 1.636 ns (rst_n). The
+figures of the layout are given in the following table.
+
+=================================  =================================================
+Figure                             Value
+=================================  =================================================
+Cells after synthesis              4,610 (551.3 um2), 375 of them flip-flops
+Instances after routing            5,322 (585.9 um2), of which 396 tap cells, 376
+                                   tie cells, 42 clock buffers and 143 port and
+                                   repair buffers, and 10,625 fill cells besides
+Die                                46.9 um by 46.9 um
+Detailed-route violations          972, 79, 27 and 0 after the four iterations
+Antenna violations                 0 nets, 0 pins
+Run time                           28.5 minutes, 28.3 CPU-minutes on one thread
+Detailed routing                   22.3 CPU-minutes (pin access included)
+=================================  =================================================
+
+Every tie cell holds the unused set or reset input of one flip-flop
+(DFFASRHQNx1), because the floorplan gives each load a tie cell of its own.
+
+The routed layout is shown in ``pll_ctrl_layout.png`` (M2 to M7 and the
+cell boundaries). It is made by ``$PYTHON_EXE flow/picture.py`` from
+``6_final.gds`` of the run above.
+
+2.4 Planted fault
+=================
+
+``tests/faults/sdc_period_ns.patch`` writes the reference period in ns
+(4) in the ps SDC, so ref_clk is timed at 250 GHz. It is the fault
+sdc_period_ns of ``signoff/pll.toml``, which must fail logic_slack_slow.
+The flow bench was run by hand (``python3 benches/flow.py``) on a copy of
+revision 1b1b0a5 with the patch applied. The flow ended in reports and the
+bench printed ``slack_slow_ns = -1.6332``, ``slack_fast_ns = -0.7623`` and
+``violations = 0``, so the row fails and the bench does not crash. The run
+took 30.2 minutes and 30.1 CPU-minutes. It ended with 6,962 instances,
+most of the added ones being buffers that timing-driven placement
+inserted. The fault was not run through ``signoff run --only faults``,
+which runs every planted fault of the configuration.
+
+2.5 Run time
+============
+
+Detailed routing takes 80 % of the CPU time. Its first two iterations
+take about 9 CPU-minutes each, whatever the number of violations left by
+the first. In trial runs by hand before revision 1b1b0a5 (``make -C
+$FLOW_HOME`` with the settings on the command line), the flow at 40 %
+utilisation without padding took 38.6 CPU-minutes on two threads, and
+31.5 to 32.9 on one thread at the placements tried. Detailed routing took
+the same CPU time on either, while pin access and placement took more on
+two, so the flow runs on one thread. The clean flow and its planted fault
+add about 58 CPU-minutes to CI, which the CI budget of 150 CPU-minutes
+does not hold beside the 128 to 144 that the rest takes.
+
+2.6 Not run
+===========
+
+The flow's ``lvs`` target fails as installed and is never called. Its
+``drc`` target (KLayout) is not called either, and signoff judges no
+layout of the logic, so the only layout checks are the detailed router's
+own count and check_antennas. The GDS, DEF, ODB, SPEF and logs stay in
+``build/flow`` and are not committed.

@@ -13,13 +13,14 @@ export WORK_HOME          = $(PROJECT_ROOT)/build/flow
 
 # ----------------------------------------------------------------- corners ---
 # Synthesis maps at the slow corner, the platform's default being the fast
-# one. Repair and reports cover both.
+# one. Repair and reports cover both. The hold margin is in ps, the unit of
+# the asap7 Liberty.
 
 export CORNER             = WC
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES)
-export HOLD_SLACK_MARGIN  = 20  # ps, the unit of the asap7 Liberty
+export HOLD_SLACK_MARGIN  = 20
 
 # --------------------------------------------------------------- floorplan ---
 # Low density and one site of padding ease pin access on M1 and M2, which

@@ -45,12 +45,12 @@ BASE = [("slow", "max", "ref_clk", 500), ("slow", "min", "ref_clk", 500),
 
 def test_run_report():
     worst = bench.read_paths(PATHS)
-    assert worst[("slow", "setup")] == pytest.approx(0.62124, abs=1e-6)
-    assert worst[("slow", "hold")] == pytest.approx(0.04976, abs=1e-6)
-    assert worst[("fast", "setup")] == pytest.approx(0.82918, abs=1e-6)
-    assert worst[("fast", "hold")] == pytest.approx(0.02101, abs=1e-6)
+    assert worst[("slow", "setup")] == pytest.approx(0.61826, abs=1e-6)
+    assert worst[("slow", "hold")] == pytest.approx(0.05381, abs=1e-6)
+    assert worst[("fast", "setup")] == pytest.approx(0.82972, abs=1e-6)
+    assert worst[("fast", "hold")] == pytest.approx(0.02290, abs=1e-6)
     slack = bench.corner_slack(worst)
-    assert slack == pytest.approx({"slow": 0.04976, "fast": 0.02101}, abs=1e-6)
+    assert slack == pytest.approx({"slow": 0.05381, "fast": 0.02290}, abs=1e-6)
 
 
 def test_run_violations():
@@ -110,8 +110,8 @@ def test_empty_report(tmp_path):
 @pytest.mark.parametrize("old, new", [
     ("time unit 1ps", "time unit 1us"),
     ("time unit 1ps\n", ""),
-    ("49.76   slack (MET)", "49.7.6   slack (MET)"),
-    ("49.76   slack (MET)", "49.76   slack (VIOLATED)"),
+    ("53.81   slack (MET)", "53.8.1   slack (MET)"),
+    ("53.81   slack (MET)", "53.81   slack (VIOLATED)"),
     ("Corner: fast", "Corner:"),
     ("Path Type: min", "Path Type: minimum"),
 ])
