@@ -114,7 +114,7 @@ logic: fw
 # same script and reads its reports.
 
 flow:
-	bash flow/run.sh
+	bash flow/run.sh placed && bash flow/run.sh routed
 
 # --------------------------------------------------------------- plots ---
 # Needs matplotlib. The transient plot reads the settling deck of the last

@@ -24,6 +24,11 @@ UNITS   = {"1ps": 1e-3, "1ns": 1.0}
 # Slack beyond this many ns is OpenSTA's infinity: no constrained path.
 NO_PATH = 1e6
 
+# Setup slack after placement, clocks ideal, below which the design is not
+# routed. Only hold is repaired after placement, and routing takes about
+# four fifths of the flow's CPU time.
+PLACED_GATE = -0.1
+
 
 class FlowError(Exception):
     pass
@@ -99,6 +104,21 @@ def read_violations(path):
 
 # ----------------------------------------------------------------- main ---
 
+def placed_gate(worst, log=print):
+    """True where the placed design may go on to routing."""
+    setup = min(worst[(corner, "setup")] for corner in CORNERS)
+    if setup >= PLACED_GATE:
+        return True
+    log(f"flow: placed setup slack {setup:.4f} ns is below {PLACED_GATE} ns, so the design "
+        "is not routed; the slack figures are those of the placed design and no "
+        "violation count exists")
+    return False
+
+
+def run_part(part):
+    subprocess.run(["bash", str(ROOT / "flow" / "run.sh"), part], check=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the ORFS flow of pll_ctrl and read its reports.")
     parser.add_argument("--reports-only", action="store_true",
@@ -108,11 +128,17 @@ def main():
 
     try:
         if not arguments.reports_only:
-            subprocess.run(["bash", str(ROOT / "flow" / "run.sh")], check=True)
-        worst      = read_paths(REPORTS / "6_corner_paths.rpt")
-        violations = read_violations(LOGS / "5_2_route.json")
-        instances  = read_metric(LOGS / "6_report.json", "finish__design__instance__count__stdcell")
-        area       = read_metric(LOGS / "6_report.json", "finish__design__instance__area__stdcell")
+            run_part("placed")
+        routed = placed_gate(read_paths(REPORTS / "3_corner_paths.rpt"))
+        if routed and not arguments.reports_only:
+            run_part("routed")
+        if routed:
+            worst      = read_paths(REPORTS / "6_corner_paths.rpt")
+            violations = read_violations(LOGS / "5_2_route.json")
+            instances  = read_metric(LOGS / "6_report.json", "finish__design__instance__count__stdcell")
+            area       = read_metric(LOGS / "6_report.json", "finish__design__instance__area__stdcell")
+        else:
+            worst = read_paths(REPORTS / "3_corner_paths.rpt")
     except (FlowError, subprocess.SubprocessError, OSError) as error:
         print(f"flow: cannot run: {error}")
         return 2
@@ -121,12 +147,14 @@ def main():
     cpu = time.process_time() + children.children_user + children.children_system
     for (corner, check), value in sorted(worst.items()):
         print(f"flow: {corner:4} {check:5} worst slack {value:8.4f} ns")
-    print(f"flow: {instances} instances, {area:.1f} um2")
+    if routed:
+        print(f"flow: {instances} instances, {area:.1f} um2")
     print(f"flow: {cpu / 60:.2f} CPU-minutes, {(time.monotonic() - started) / 60:.1f} minutes of wall time")
     slack = corner_slack(worst)
     print(f"slack_slow_ns = {slack['slow']:.4f}")
     print(f"slack_fast_ns = {slack['fast']:.4f}")
-    print(f"violations = {violations}")
+    if routed:
+        print(f"violations = {violations}")
     return 0
 
 

@@ -53,7 +53,7 @@ SOURCE_OHMS = 1e3         # reference and fb drive impedance
 EDGE        = 20e-12      # source edges
 MAX_STEP    = "40p"
 CHGTOL      = "1e-18"     # 1e-16 stopped the settling deck at 36 ns
-LOCK_CHGTOL = "1e-17"     # in-lock run and its free run, 40 % fewer points
+LOCK_CHGTOL = "1e-17"     # settling deck, in-lock run and its free run, 40 % fewer points
 
 
 class BenchError(Exception):
@@ -380,7 +380,7 @@ def settling_deck(header, netlist, vdd, logic, curve, divider_delay, fb_edges, v
     capacitors = filter_capacitors(netlist)
     probes = " ".join(f"@c.xcore.xlf.{name}[i]" for name in capacitors)
     return "\n".join([
-        deck_head("settling deck, behavioural ring and divider", header, netlist, vdd),
+        deck_head("settling deck, behavioural ring and divider", header, netlist, vdd, LOCK_CHGTOL),
         f".include {ROOT / 'circuits' / 'pll.spice'}",
         f"vdd vdd 0 {vdd}",
         f"vref ref_src 0 pwl({clock_pwl(edges, vdd, TREF / 2, settling_write(fb_edges))})",

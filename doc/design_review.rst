@@ -362,5 +362,6 @@ section 1.10).
        fb outages). Every logic bench case checks band 63 through every
        settle wait before a search. Before the fix ratio 24 ff saw band 0.
        The divider divides right up to 22 GHz at ss, 31 GHz at tt and
-       42 GHz at ff (second review, finding 2). The flow's slack rows are
-       pending until the flow script of pll_ctrl is built.
+       42 GHz at ff (second review, finding 2). The flow's SDC times fb at
+       1 GHz, and rows logic_slack_slow and logic_slack_fast are met in the
+       flow bench (Calibration and lock logic, section 2.3).

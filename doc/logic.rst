@@ -721,9 +721,9 @@ waits out the gap. Only lock detect reads the watchdog.
 
 pll_ctrl is synthesised, placed and routed by the stock OpenROAD flow
 (ORFS) installed at ``$FLOW_HOME``, on its asap7 platform. The script
-``flow/run.sh`` (also ``make flow``) runs ``make -C $FLOW_HOME`` with
-``flow/config.mk`` through synthesis, floorplan, placement, clock tree,
-routing and the final report. It reads every file of ``rtl/*.sv`` with the
+``flow/run.sh`` runs ``make -C $FLOW_HOME`` with ``flow/config.mk`` in two
+parts: ``placed`` (synthesis, floorplan and placement) and ``routed``
+(clock tree, routing and the final report). ``make flow`` runs both. It reads every file of ``rtl/*.sv`` with the
 slang frontend, top pll_ctrl at its default parameters, and writes every
 result, report and log under ``build/flow`` of the project it is run from.
 Each run starts from an empty ``build/flow``, because ORFS rebuilds on
@@ -731,12 +731,18 @@ changed files and not on changed settings. Nothing is written into
 ``$FLOW_HOME``.
 
 The flow bench (``python3 benches/flow.py``, the command bench ``flow`` of
-``signoff/pll.toml``) runs the script and reads the flow's reports. It
-prints ``slack_slow_ns`` and ``slack_fast_ns``, the worst of setup and hold
-slack at each corner after extraction with the derate, ``violations``, the
-count left after the last detailed-route iteration, and its CPU time. A
-missing report, a line it cannot read, a corner or check with no path, or a
-failed flow makes it exit non-zero with no figure.
+``signoff/pll.toml``) runs the placed part and reads the worst setup slack
+of the placed design at each corner, with the clocks still ideal. Below
+-0.1 ns at either corner the design is not routed, because only hold is
+repaired after placement and routing takes about four fifths of the
+flow's CPU time. The bench then prints the placed design's slack figures
+and no violation count, so that logic_route fails for want of a figure.
+Otherwise it runs the routed part and prints ``slack_slow_ns`` and
+``slack_fast_ns``, the worst of setup and hold slack at each corner after
+extraction with the derate, ``violations``, the count left after the last
+detailed-route iteration, and its CPU time. A missing report, a line it
+cannot read, a corner or check with no path, or a failed flow makes it
+exit non-zero with no figure.
 
 2.1 Settings
 ============
@@ -763,6 +769,7 @@ SKIP_LAST_GASP                      1                       bounds setup repair
 SKIP_CTS_REPAIR_TIMING              1                       one repair, after global routing
 TNS_END_PERCENT                     5                       repair of the worst 5 % of
                                                             violating endpoints only
+POST_DETAIL_PLACE_TCL               flow/placed_paths.tcl   placed worst paths at each corner
 POST_FINAL_REPORT_TCL               flow/corner_paths.tcl   worst paths at each corner
 ==================================  ======================  ==================================
 

@@ -558,3 +558,59 @@ figure. The budget is now held
 with about 6 CPU-minutes to spare. The next levers are the free-running
 pass, which could stop at the paired fb edge, and the planted fault of the
 amplifier, whose spur runs cost as much as the clean bench's.
+
+1.11 Fourth round: the flow, the logic cases and the settling deck
+==================================================================
+
+The flow bench runs the stock OpenROAD flow on pll_ctrl (Calibration and
+lock logic, section 2) on one thread. Detailed routing takes about four
+fifths of it, and its first iterations cost about 7 CPU-minutes each
+whatever the count of violations they leave, so the routed flow costs
+about 23 CPU-minutes. The logic was cut from 4,660 to 2,872 cells before
+the flow went into CI (Calibration and lock logic, section 1.5), which
+took the flow from 28.3 CPU-minutes to 22.7 (``flow/run.sh`` by hand on
+revision 4199c51 with the settings of revision 1b1b0a5). The planted fault
+of the SDC in ns stops at the placement gate of the flow bench, after 3.0
+CPU-minutes, where it took 30.1 routed. The new cases of the logic bench
+add about one CPU-minute to each of its two runs (the clean bench and its
+planted fault).
+
+The settling deck of the loop bench now runs at chgtol 1e-17, as the
+in-lock run does, in place of 1e-18. The following table gives the loop
+figures before, from the sign-off run of revision 49e2cdc (Closed loop,
+section 1.6.2), and after, from ``signoff sim signoff/pll.toml loop
+--corner CORNER`` on revision 4199c51 with the one change, and a tenth of
+each figure's margin to its limit.
+
+================  ===========  =================  =================  =================  ================
+Figure            Limit        tt                 ss                 ff                 Tenth of margin
+================  ===========  =================  =================  =================  ================
+settled_ps        at most 10   1.148 / 1.198      2.850 / 2.850      1.147 / 1.169      0.72 to 0.89
+freq_error_ppm    at most 100  0.575 / 0.853      6.283 / 5.528      0.020 / 0.028      9.4 to 10.0
+correction_ratio  0.5 to 2     0.969 / 0.969      1.113 / 1.113      0.880 / 0.880      0.038 to 0.047
+phase_step_pct    at most 20   1.91 / 1.92        2.02 / 2.03        3.16 / 3.22        1.68 to 1.81
+freq_step_pct     at most 20   3.10 / 3.23        5.69 / 5.77        5.93 / 5.78        1.41 to 1.69
+loop CPU (min)    none         22.7 / 17.5        19.2 / 15.0        26.9 / 21.7        none
+================  ===========  =================  =================  =================  ================
+
+Every figure moved by less than a tenth of its margin. The in-lock run is
+unchanged, so count_error, correction_ratio and power_mw are equal. The
+settling deck took 268 CPU-seconds and 59,619 time points at tt, where it
+took 428 and 88,604 at 1e-18 on revision 8832466 (``signoff sim signoff/pll.toml loop --corner tt``), and the
+loop bench saves about 14 CPU-minutes over the three corners. At ff the
+frequency error of 0.028 ppm reads like a figure printed without its
+prefix, so the loop bench lists ``freq_error_ppm`` in its ``as_printed``.
+
+Two more levers were tried and dropped, each in ``signoff sim`` at the
+three corners on revision 4199c51 with the one change:
+
+* The spur runs of the pump bench at a largest step of 100 ps in place of
+  50 ps. Every spur moved by 0.03 dB at most, but the bench took 3.1
+  CPU-minutes a corner as before, because the pump's edges and not the
+  largest step set the time points.
+* The osc bench's band edges at a largest step of 4 ps in place of 2 ps.
+  The bench took 6.1 CPU-minutes at the three corners in place of about
+  10, but the band-edge points moved by up to 0.28 % (fmax at ss and
+  -40 C, 8.9052 to 8.8849 GHz), over the 0.1 % that each point must hold,
+  and fmax at tt and -40 C stepped from 8.906 to 9.118 GHz where a band's
+  edge crossed 8 GHz.

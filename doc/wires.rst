@@ -40,8 +40,9 @@ twins, power) at every corner as well, and the table gives them there with
 no figure at 0.15 fF. The logic bench was not run at 0.30 fF, because it
 ran outside the environment that ``.ci/run`` installs and could not import
 cocotb. It simulates no wire load, so its figure cannot depend on cwire.
-The three flow rows are not built and failed in every run, as the pending
-list gives.
+The three flow rows were not built at those revisions and failed in every
+run, as the pending list then gave. The flow reads no wire load of the
+analog blocks, so its figures do not depend on cwire.
 
 1.2 Rows
 ========

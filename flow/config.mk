@@ -46,4 +46,5 @@ export TNS_END_PERCENT        = 5
 
 # ----------------------------------------------------------------- reports ---
 
-export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/corner_paths.tcl
+export POST_DETAIL_PLACE_TCL = $(PROJECT_ROOT)/flow/placed_paths.tcl
+export POST_FINAL_REPORT_TCL  = $(PROJECT_ROOT)/flow/corner_paths.tcl

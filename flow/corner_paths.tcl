@@ -2,9 +2,13 @@
 # corner_paths.tcl   Worst setup and hold paths at each corner
 # ----------------------------------------------------------------------------
 # Sourced at the end of the flow's final report, with the extracted SPEF
-# read. The flow's own metrics give the worst over both corners only.
+# read, and after detailed placement with the clocks still ideal. The
+# flow's own metrics give the worst over both corners only.
 
-set path_report $::env(REPORTS_DIR)/6_corner_paths.rpt
+if {![info exists corner_paths_stage]} {
+  set corner_paths_stage 6
+}
+set path_report $::env(REPORTS_DIR)/${corner_paths_stage}_corner_paths.rpt
 
 set stream [open $path_report w]
 puts $stream "time unit [sta::unit_scale_suffix time]"

@@ -161,3 +161,26 @@ def test_garbled_route_metrics(tmp_path, text):
 def test_missing_route_metrics(tmp_path):
     with pytest.raises(bench.FlowError):
         bench.read_violations(tmp_path / "none.json")
+
+
+# ------------------------------------------------------------ placed gate ---
+
+def slacks(slow_setup, fast_setup, hold=0.5):
+    return {("slow", "setup"): slow_setup, ("fast", "setup"): fast_setup,
+            ("slow", "hold"): hold, ("fast", "hold"): hold}
+
+
+@pytest.mark.parametrize("slow, fast", [(-0.2, 0.5), (0.5, -0.2)])
+def test_gate_stops_on_either_corner(slow, fast):
+    said = []
+    assert not bench.placed_gate(slacks(slow, fast), log=said.append)
+    assert "not routed" in said[0]
+
+
+@pytest.mark.parametrize("slow, fast", [(-0.05, 0.5), (0.5, -0.099), (0.3, 0.4)])
+def test_gate_passes_small_misses(slow, fast):
+    assert bench.placed_gate(slacks(slow, fast), log=pytest.fail)
+
+
+def test_gate_ignores_hold():
+    assert bench.placed_gate(slacks(0.3, 0.4, hold=-0.5), log=pytest.fail)

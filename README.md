@@ -26,7 +26,11 @@ pump current.
 
 ## 1. Results
 
-No figure comes from an extracted layout, because there is no layout yet.
+The logic's slack and routing figures come from the routed layout of
+pll_ctrl, which the stock OpenROAD flow builds (Calibration and lock
+logic, section 2). No analog figure comes from a layout, because no analog
+block is drawn on ASAP7. The doubled wire loads stand in for the layout's
+parasitics (Wire-load margins).
 Rows that are not met, and every part of the specification that is not
 built, are listed in `signoff/pending`, which `.ci/run` prints.
 
@@ -137,7 +141,9 @@ bench tests:
 
     make test
 
-`make logic` runs the logic bench (pll_ctrl and the C bring-up code in
+`make flow` runs the stock OpenROAD flow on pll_ctrl into `build/flow`,
+and `python3 benches/flow.py` runs it and prints its slack and routing
+figures. `make logic` runs the logic bench (pll_ctrl and the C bring-up code in
 cocotb on Icarus, closed around the model, and the Icarus reset test).
 `make model-params` writes the model's parameter sets for it from block
 runs at tt, ss and ff. `make device-lists` renews the sheets' reference
@@ -159,7 +165,9 @@ The project needs ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 PDK
 (`$PDK_ROOT/asap7`), with XSPICE and the Icarus shim of d_cosim
 (`ivlng.so`, `ivlng.vpi` and `libvvp.so` in the `lib/ngspice` folder
 beside ngspice's `bin`), xschem, Icarus Verilog, gcc, Python 3 with NumPy,
-pytest and cocotb, and `signoff`,
+pytest and cocotb, the OpenROAD flow scripts (ORFS, at `$FLOW_HOME`) with
+openroad and yosys, KLayout's Python module for the layout picture
+(`$PYTHON_EXE`), and `signoff`,
 the sign-off command installed on the machine. `signoff run signoff/pll.toml`
 judges the design against the locked limits. Only a last line of
 SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
@@ -177,6 +185,7 @@ failure is on the pending list, and is not a sign-off.
 | rtl | pll_ctrl, one module a file |
 | fw | the C bring-up code |
 | tb | the cocotb logic bench and the Icarus reset test |
+| flow | the OpenROAD flow script, SDC and settings of pll_ctrl, and the layout picture |
 | tests | tests, their cases, the sheets' device lists and the planted faults |
 | tools | netlist rules, device lists and plots |
 | signoff | sign-off configuration, locked limits and the pending list |
