@@ -815,42 +815,48 @@ Hold margin       20 ps, as HOLD_SLACK_MARGIN of the flow
 2.3 Results
 ===========
 
-The results below come from ``signoff sim -j 1 signoff/pll.toml flow`` on
-revision 1b1b0a5, which printed ``slack_slow_ns = 0.0538``,
-``slack_fast_ns = 0.0229`` and ``violations = 0`` and met the rows
-logic_slack_slow, logic_slack_fast and logic_route. The worst slack at
-each corner and check, after extraction with the derate, is given in the
-following table.
+The results below come from ``signoff sim signoff/pll.toml flow`` on the
+files of revision a746606, which printed ``slack_slow_ns = 0.0487``,
+``slack_fast_ns = 0.0205`` and ``violations = 0`` and met the rows
+logic_slack_slow, logic_slack_fast and logic_route. The sign-off run of
+``.ci/run`` on a clean clone of revision a746606 printed the same figures
+in 21.1 CPU-minutes. The worst slack at each corner and check, after
+extraction with the derate, is given in the following table.
 
-======  =====  ===========  ==============================================
-Corner  Check  Slack (ns)   Worst path
-======  =====  ===========  ==============================================
-slow    setup  0.618        fb counter, fb_binary[1] to fb_gray[1]
-slow    hold   0.054        synchroniser, gray_meta[1] to gray_sync[1]
-fast    setup  0.830        fb counter, fb_binary[1] to fb_gray[1]
-fast    hold   0.023        synchroniser, gray_meta[2] to gray_sync[2]
-======  =====  ===========  ==============================================
+======  ========  ===========  ==============================================
+Corner  Check     Slack (ns)   Worst path
+======  ========  ===========  ==============================================
+slow    setup     0.111        recovery of rst_n at fall_step[0], a register
+                               on the falling edge of ref_clk
+slow    hold      0.049        synchroniser, fall_meta[2] to fall_sync[2]
+fast    setup     0.054        recovery of rst_n at fall_step[0]
+fast    hold      0.021        synchroniser, fall_meta[2] to fall_sync[2]
+======  ========  ===========  ==============================================
 
-The worst setup slack of the ref_clk domain is 1.560 ns at the slow corner
-(addr[2] to rdata[4]), and the worst recovery slack 1.636 ns (rst_n). The
-figures of the layout are given in the following table.
+The release of rst_n arrives half a reference period after the rising
+edge (section 2.2), which leaves the falling-edge registers of the
+watchdog the least setup slack. The worst setup slack of the fb domain is
+0.588 ns at the slow corner (ref_gray_sync[1] to gap_edges[3]), and that
+of the bus 1.404 ns (addr[1] to band_override[3]). The figures of the
+layout are given in the following table.
 
 =================================  =================================================
 Figure                             Value
 =================================  =================================================
-Cells after synthesis              4,610 (551.3 um2), 375 of them flip-flops
-Instances after routing            5,322 (585.9 um2), of which 396 tap cells, 376
-                                   tie cells, 42 clock buffers and 143 port and
-                                   repair buffers, and 10,625 fill cells besides
-Die                                46.9 um by 46.9 um
-Detailed-route violations          972, 79, 27 and 0 after the four iterations
+Cells after synthesis              2,872 (387.5 um2), 416 of them flip-flops
+Instances after routing            3,583 (420.1 um2), tap, tie and buffer cells
+                                   included, and fill cells besides
+Die                                39.9 um by 39.9 um
+Detailed-route violations          685, 56, 18 and 0 after the four iterations
 Antenna violations                 0 nets, 0 pins
-Run time                           28.5 minutes, 28.3 CPU-minutes on one thread
-Detailed routing                   22.3 CPU-minutes (pin access included)
+Run time                           23.9 minutes, 23.8 CPU-minutes on one thread
+Detailed routing                   about 17 CPU-minutes (pin access included)
 =================================  =================================================
 
-Every tie cell holds the unused set or reset input of one flip-flop
-(DFFASRHQNx1), because the floorplan gives each load a tie cell of its own.
+On revision 1b1b0a5, before the logic was made smaller (section 1.5), the
+same flow gave 4,610 cells after synthesis, 5,322 instances after routing
+on a die of 46.9 um, and slack of 0.054 ns (slow) and 0.023 ns (fast),
+each set by hold in the synchroniser.
 
 The routed layout is shown in ``pll_ctrl_layout.png`` (M2 to M7 and the
 cell boundaries). It is made by ``$PYTHON_EXE flow/picture.py`` from
@@ -863,27 +869,33 @@ cell boundaries). It is made by ``$PYTHON_EXE flow/picture.py`` from
 (4) in the ps SDC, so ref_clk is timed at 250 GHz. It is the fault
 sdc_period_ns of ``signoff/pll.toml``, which must fail logic_slack_slow.
 The flow bench was run by hand (``python3 benches/flow.py``) on a copy of
-revision 1b1b0a5 with the patch applied. The flow ended in reports and the
-bench printed ``slack_slow_ns = -1.6332``, ``slack_fast_ns = -0.7623`` and
-``violations = 0``, so the row fails and the bench does not crash. The run
-took 30.2 minutes and 30.1 CPU-minutes. It ended with 6,962 instances,
-most of the added ones being buffers that timing-driven placement
-inserted. The fault was not run through ``signoff run --only faults``,
-which runs every planted fault of the configuration.
+the files of revision a746606 with the patch applied. The placed design
+missed setup by 1.47 ns at the slow corner, so the bench stopped at the
+placement gate and printed ``slack_slow_ns = -1.4735`` and
+``slack_fast_ns = -0.6986`` (placed, clocks ideal) and no violation
+count. The row fails and the bench does not crash. The run took 3.0
+CPU-minutes. In the sign-off run of ``.ci/run`` on a clean clone of
+revision a746606 the fault was caught with the same figures in 2.9
+CPU-minutes. Before the gate, on revision 1b1b0a5, the same fault was
+routed in 30.1 CPU-minutes to 6,962 instances, most of the added ones
+being buffers that timing-driven placement inserted, and read
+``slack_slow_ns = -1.6332``.
 
 2.5 Run time
 ============
 
-Detailed routing takes 80 % of the CPU time. Its first two iterations
-take about 9 CPU-minutes each, whatever the number of violations left by
+Detailed routing takes about four fifths of the CPU time. Its first two
+iterations take about 7 CPU-minutes each on the logic of revision 2838e1c
+(9 on that of revision d81271e), whatever the number of violations left by
 the first. In trial runs by hand before revision 1b1b0a5 (``make -C
 $FLOW_HOME`` with the settings on the command line), the flow at 40 %
 utilisation without padding took 38.6 CPU-minutes on two threads, and
 31.5 to 32.9 on one thread at the placements tried. Detailed routing took
 the same CPU time on either, while pin access and placement took more on
-two, so the flow runs on one thread. The clean flow and its planted fault
-add about 58 CPU-minutes to CI, which the CI budget of 150 CPU-minutes
-does not hold beside the 128 to 144 that the rest takes.
+two, so the flow runs on one thread. The flow bench took 28.3 CPU-minutes
+on the logic of revision 1b1b0a5 and 23.8 on the smaller logic of
+revision a746606, and the planted fault 3.0 with the placement gate. The
+run-time datasheet gives the share of CI (Run time, section 1.11).
 
 2.6 Not run
 ===========

@@ -380,3 +380,24 @@ The settling figures equal those of the runs above, and the correction
 ratio moves by 0.020, -0.025 and 0.009, within the scatter that section
 1.9 of the run-time datasheet gives for the chgtol. The loop bench took
 22.7, 19.2 and 26.9 CPU-minutes at tt, ss and ff in that run.
+
+The settling deck now runs at chgtol 1e-17 as well (Run time, section
+1.11). The sign-off run of ``.ci/run`` on a clean clone of revision
+a746606, with the logic that restarts, watches and refuses (Calibration
+and lock logic, section 1), read the figures below (schematic).
+
+====================  ========  ========  ========  ============
+Figure                tt        ss        ff        Limit
+====================  ========  ========  ========  ============
+settled_ps            1.198     2.850     1.169     10
+freq_error_ppm        0.853     5.528     0.028     100
+count_error           0         0         0         0
+correction_ratio      0.969     1.113     0.880     0.5 to 2
+power_mw              0.991     0.676     1.539     12 (tt)
+phase_step_pct        1.92      2.03      3.22      20
+freq_step_pct         3.23      5.77      5.78      20
+====================  ========  ========  ========  ============
+
+The in-lock figures equal those of revision 49e2cdc, and the settling
+figures moved by less than a tenth of each margin. The loop bench took
+14.9, 13.2 and 16.3 CPU-minutes of ngspice at tt, ss and ff in that run.

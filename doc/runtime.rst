@@ -315,6 +315,11 @@ Revision      spec (wall)   faults (wall) CPU (min)     Note
                                                         only; every figure and time point
                                                         equal to that of 49e2cdc,
                                                         SIGNOFF OPEN
+a746606       2086 s        567 s         133.4         the flow and its planted fault,
+                                                        the new logic cases, the settling
+                                                        deck at chgtol 1e-17 (sections
+                                                        1.11 and 1.12); SIGNOFF PASS,
+                                                        45.2 minutes wall
 ============  ============  ============  ============  ==================================
 
 The transient analysis time that ngspice reports in the logs of the first
@@ -614,3 +619,50 @@ three corners on revision 4199c51 with the one change:
   -40 C, 8.9052 to 8.8849 GHz), over the 0.1 % that each point must hold,
   and fmax at tt and -40 C stepped from 8.906 to 9.118 GHz where a band's
   edge crossed 8 GHz.
+
+1.12 CI of revision a746606
+===========================
+
+``.ci/run`` on a clean clone of revision a746606 (empty HOME, 8 cores,
+``signoff run -j 4``) ended SIGNOFF PASS, with all four planted faults
+caught, and printed a CPU time of 133.4 minutes, children included, under
+the budget of 150. It took 45.2 minutes of wall time. The table below
+gives the ngspice CPU time of each bench at each corner from the runner's
+records, as ``tools/cputime.py`` sums them in that run.
+
+==========  ========  ========  ========  ========
+Bench       tt (min)  ss (min)  ff (min)  All
+==========  ========  ========  ========  ========
+loop        14.9      13.2      16.3      44.4
+divider     3.8       3.5       3.7       11.0
+osc         2.9       2.1       4.7       9.6
+pump        3.2       3.0       3.2       9.4
+model       1.8       2.0       1.8       5.6
+mismatch    0.8       0.9       1.0       2.7
+==========  ========  ========  ========  ========
+
+The benches took 82.7 CPU-minutes of ngspice. The flow bench took 21.1
+CPU-minutes and the logic bench 4.2, by their own counts. The planted
+faults took 9.3 (amp_swapped), 5.3 (c1_low), 4.6 (search_reversed, the
+logic bench) and 2.9 (sdc_period_ns, the flow bench up to its placement
+gate). The rest, about 7 minutes, goes to Python, Icarus, xschem, the
+tests and the installs.
+
+The same decks ran faster a point than in the run of revision 49e2cdc
+(the slowest, the in-lock run at ff, 10.8 ms a point for 44,493 points
+against 17.0 ms), and the divider took 11.0 CPU-minutes with its decks
+unchanged against 18.9. The CPU time of equal work thus moves by up to a
+third from run to run on this machine. Added to the runs of revisions
+6e6f2d9 and 49e2cdc (128.4 and 144.4 CPU-minutes), the changes of section
+1.11 (about 14 CPU-minutes saved in the loop bench, about 25 added by the
+flow bench, its fault and the logic cases) give about 139 to 155, so a
+slow run can pass the budget of 150. The next levers are the free-running
+pass of the in-lock run, which could stop at the paired fb edge (about 1
+CPU-minute a corner), and the planted fault of the amplifier, whose spur
+runs cost as much as the clean bench's (9.3 CPU-minutes).
+
+The flow bench ran as the last of the spec items to start and was the
+last to end, 21 minutes on one thread. Listed first in the configuration
+it would start with the loop benches and shorten the wall time on 8
+cores. That was not tried.
+

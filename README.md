@@ -35,8 +35,9 @@ Rows that are not met, and every part of the specification that is not
 built, are listed in `signoff/pending`, which `.ci/run` prints.
 
 "Sign-off" below is the run `signoff run signoff/pll.toml` made by
-`.ci/run` on a clean clone of revision 49e2cdc, which ended SIGNOFF OPEN
-with every failure on the pending list and every planted fault caught.
+`.ci/run` on a clean clone of revision a746606, which ended SIGNOFF PASS,
+with every locked row met and all four planted faults caught. The pending
+list holds the project's own open figures only.
 The transistor figures come from the schematic netlists (xschem leaves
 with wire loads). The model figures come from the edge-by-edge model,
 whose parameters the model bench measures on the same schematic netlists
@@ -53,19 +54,21 @@ row.
 | ref_spur | spur_dbc | at most -35 dBc | -46.87 dBc | ff 125 C | pump spur runs, schematic |
 | ref_spur_stretch (stretch) | spur_dbc | at most -40 dBc | -46.87 dBc | ff 125 C | pump spur runs, schematic |
 | lock | settled_ps | at most 10 ps | 2.85 ps | ss | loop settling deck, schematic |
-| lock_frequency | freq_error_ppm | at most 100 ppm | 6.28 ppm | ss | loop settling deck, schematic |
+| lock_frequency | freq_error_ppm | at most 100 ppm | 5.53 ppm | ss | loop settling deck, schematic |
 | lock_count | count_error | 0 | 0 | every corner | loop in-lock run, transistors |
 | lock_correction | correction_ratio | 0.5 to 2 | 0.88 | ff | loop in-lock run, transistors |
 | power | power_mw | at most 12 mW | 0.99 mW | tt | loop in-lock run, transistors |
-| model_phase_step | phase_step_pct | at most 20 % | 3.16 % | ff | loop, model against settling deck |
-| model_frequency_step | freq_step_pct | at most 20 % | 5.93 % | ff | loop, model against settling deck |
+| model_phase_step | phase_step_pct | at most 20 % | 3.22 % | ff | loop, model against settling deck |
+| model_frequency_step | freq_step_pct | at most 20 % | 5.78 % | ff | loop, model against settling deck |
 | lock_time | lock_us | at most 2 us | 1.41 us | ss | model |
 | bandwidth | bw_mhz | 7 to 13 MHz | 8.28 MHz | ff | model |
 | phase_margin | pm_deg | at least 50 deg | 54.5 deg | ff | model |
 | lock_control_voltage | vctrl_v | 0.2 to 0.5 V | 0.279 V | ff | model |
 | jitter | jitter_ps | at most 5 ps | 2.09 ps | ss | model (estimate) |
-| logic_bench | failures | 0 | 0 of 410 checks | | logic, model parameter sets |
-| logic_slack_slow, logic_slack_fast, logic_route | | | not measured | | flow not built |
+| logic_bench | failures | 0 | 0 of 734 checks, 1 listed miss | | logic, model parameter sets |
+| logic_slack_slow | slack_slow_ns | at least 0 ns | 0.049 ns | slow Liberty, 5 % derate | flow, routed layout |
+| logic_slack_fast | slack_fast_ns | at least 0 ns | 0.021 ns | fast Liberty, 5 % derate | flow, routed layout |
+| logic_route | violations | 0 | 0 | | flow, routed layout |
 | cp_leak (own row) | leak_pct | at most 0.1 % | 0.0955 % | ss 125 C | pump, schematic |
 | divider_count (own row) | count_error | 0 | 0 | every corner | divider, schematic |
 | divider_count_fast (own row) | count_error_fast | 0 | 0 | every corner | divider, schematic |
@@ -77,13 +80,13 @@ the same sign-off run of the loop bench.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock (settled_ps) | at most 10 ps | 1.15 | 2.85 | 1.15 |
-| lock_frequency (freq_error_ppm) | at most 100 ppm | 0.58 | 6.28 | 0.02 |
+| lock (settled_ps) | at most 10 ps | 1.20 | 2.85 | 1.17 |
+| lock_frequency (freq_error_ppm) | at most 100 ppm | 0.85 | 5.53 | 0.03 |
 | lock_count (count_error) | 0 | 0 | 0 | 0 |
 | lock_correction (correction_ratio) | 0.5 to 2 | 0.97 | 1.11 | 0.88 |
 | power_mw (tt row only) | at most 12 mW | 0.99 | 0.68 | 1.54 |
-| model_phase_step (phase_step_pct) | at most 20 % | 1.91 | 2.02 | 3.16 |
-| model_frequency_step (freq_step_pct) | at most 20 % | 3.10 | 5.69 | 5.93 |
+| model_phase_step (phase_step_pct) | at most 20 % | 1.92 | 2.03 | 3.22 |
+| model_frequency_step (freq_step_pct) | at most 20 % | 3.23 | 5.77 | 5.78 |
 
 The model rows hold at every corner and every N from 24 to 32. The model
 bench prints the worst over N (lock time, jitter), the lowest (phase
@@ -123,10 +126,12 @@ figure misses, the pump leak at ss devices with the passives at 0.8
 
 The replica amplifier's input pairs of 16 units a side and mirrors of 32
 units hold the random mismatch within 15 % at every corner (Charge pump,
-section 5.1). The logic's flow is not built, and its rows are in
-`signoff/pending`. `.ci/run` used 144.4 CPU-minutes in that run, under
-its budget of 150, and the run-time datasheet gives the CPU time of each
-bench at each corner.
+section 5.1). pll_ctrl routes in the stock OpenROAD flow with no
+violation and positive slack at both Liberty corners with the 5 % derate
+(Calibration and lock logic, section 2.3). `.ci/run` used 133.4
+CPU-minutes and 45 minutes of wall time on 8 cores in that run, under its
+budget of 150, and the run-time datasheet gives the CPU time of each bench
+at each corner.
 
 ## 2. Commands
 
