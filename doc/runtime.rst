@@ -291,7 +291,7 @@ share the machine. The following table gives the runs of ``.ci/run`` on a
 clean clone with an empty HOME, on an 8-core machine.
 
 ============  ============  ============  ============  ==================================
-Revision      spec (wall)   faults (wall) CPU (min)     Note
+Revision      spec, wall    faults, wall  CPU (min)     Note
 ============  ============  ============  ============  ==================================
 867574c       1583 s        847 s         171.4         the model bench stopped at every
                                                         corner on the divider's new deck
