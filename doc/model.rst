@@ -34,6 +34,9 @@ The events of a period are handled in time order:
 
 * The reference edge sets UP when ``pfd_en`` is high. With ``pfd_en`` low
   both flip-flops are held in reset.
+* ``cycle(ref_edge=False)`` runs a period whose reference edge is
+  missing, as in a reference outage, so only fb edges reach the PFD. The
+  logic bench uses it for its outage cases.
 * A divider wrap occurs when the ring phase reaches N cycles. Its fb edge
   follows after the divider delay and sets DN.
 * When UP and DN are both set, both are cleared after the measured reset
