@@ -320,6 +320,9 @@ a746606       2086 s        567 s         133.4         the flow and its planted
                                                         deck at chgtol 1e-17 (sections
                                                         1.11 and 1.12); SIGNOFF PASS,
                                                         45.2 minutes wall
+950077c       2139 s        499 s         153.9         docs only after a746606; every
+                                                        figure equal, SIGNOFF PASS, 45.0
+                                                        minutes wall, over the budget
 ============  ============  ============  ============  ==================================
 
 The transient analysis time that ngspice reports in the logs of the first
@@ -665,4 +668,16 @@ The flow bench ran as the last of the spec items to start and was the
 last to end, 21 minutes on one thread. Listed first in the configuration
 it would start with the loop benches and shorten the wall time on 8
 cores. That was not tried.
+
+A second run of ``.ci/run``, on a clean clone of revision 950077c whose
+changes after a746606 are docs only, ended SIGNOFF PASS with the same
+figures and printed a CPU time of 153.9 minutes, over the budget of 150,
+in 45.0 minutes of wall time. The ngspice benches took 103.0 CPU-minutes
+(loop 57.3, divider 16.8, osc 9.8, pump 9.7, model 6.3, mismatch 3.0),
+the flow bench 20.0 and the logic bench 5.5, and the faults 8.2
+(amp_swapped), 6.1 (c1_low), 4.5 (search_reversed) and 3.0
+(sdc_period_ns). The slowest deck, the in-lock run at ff, took 14.9 ms a
+point against 10.8 in the first run. The budget is therefore not held in
+every run, and ``signoff/pending`` lists it (ci_cpu_budget) until a
+lever named above is taken.
 

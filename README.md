@@ -130,8 +130,10 @@ section 5.1). pll_ctrl routes in the stock OpenROAD flow with no
 violation and positive slack at both Liberty corners with the 5 % derate
 (Calibration and lock logic, section 2.3). `.ci/run` used 133.4
 CPU-minutes and 45 minutes of wall time on 8 cores in that run, under its
-budget of 150, and the run-time datasheet gives the CPU time of each bench
-at each corner.
+budget of 150. A second run of the same work (revision 950077c, docs only
+after a746606) used 153.9, over the budget, so the budget is an open item
+of `signoff/pending`. The run-time datasheet gives the CPU time of each
+bench at each corner in both runs.
 
 ## 2. Commands
 
