@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
+VENV    := build/venv
 XSCHEM  ?= xschem
 LEAVES  := $(basename $(notdir $(wildcard circuits/leaves/*.sch)))
 LEVELS  := $(filter-out circuits/wires.spice circuits/wires_double.spice,$(wildcard circuits/*.spice))
@@ -10,7 +11,7 @@ NETLIST := $(LEAVES:%=build/netlist/%.spice)
 
 PDK_ROOT ?= $(error PDK_ROOT is not set)
 
-.PHONY: all netlists lint device-lists test lock-tt lock-full model-params plots clean fw reset-test logic wires-double crossings deadzone flow
+.PHONY: all venv netlists lint device-lists test lock-tt lock-full model-params plots clean fw reset-test logic wires-double crossings deadzone flow
 
 all: build/.spiceinit netlists lint
 
@@ -46,8 +47,19 @@ device-lists: $(NETLIST)
 
 # --------------------------------------------------------------- tests ---
 
-test: all
-	$(PYTHON) -m pytest -q tests
+# ---------------------------------------------------------------- venv ---
+# The tests and the logic bench import numpy, pytest and cocotb, which are
+# installed into build/venv on first use.
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed:
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest cocotb
+	touch $@
+
+test: all venv
+	PATH="$(abspath $(VENV))/bin:$$PATH" $(VENV)/bin/python3 -m pytest -q tests
 
 # --------------------------------------------------------------- loops ---
 
@@ -89,7 +101,7 @@ clean:
 	rm -rf build
 
 # --------------------------------------------------------------- logic ---
-# The logic bench needs cocotb, which .ci/run installs into build/venv.
+# The logic bench needs cocotb from build/venv.
 
 CC      ?= gcc
 RTL     := $(addprefix rtl/,pll_ctrl.sv regs.sv sequencer.sv band_search.sv \
@@ -106,8 +118,8 @@ reset-test: $(RTL) tb/tb_reset.sv
 	iverilog -g2012 -o build/logic/tb_reset.vvp -s tb_reset tb/tb_reset.sv $(RTL)
 	vvp -n build/logic/tb_reset.vvp
 
-logic: fw
-	$(PYTHON) benches/logic.py
+logic: fw venv
+	PATH="$(abspath $(VENV))/bin:$$PATH" $(VENV)/bin/python3 benches/logic.py
 
 # ---------------------------------------------------------------- flow ---
 # The ORFS flow of pll_ctrl alone, into build/flow. The flow bench runs the
