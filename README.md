@@ -171,8 +171,8 @@ datasheet section (Closed loop, section 1.5).
 The project needs ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 PDK
 (`$PDK_ROOT/asap7`), with XSPICE and the Icarus shim of d_cosim
 (`ivlng.so`, `ivlng.vpi` and `libvvp.so` in the `lib/ngspice` folder
-beside ngspice's `bin`), xschem, Icarus Verilog, gcc, Python 3 with NumPy,
-pytest and cocotb, the OpenROAD flow scripts (ORFS, at `$FLOW_HOME`) with
+beside ngspice's `bin`), xschem, Icarus Verilog, gcc, Python 3 with its venv module (`make test`
+and `make logic` install NumPy, pytest and cocotb into `build/venv`), the OpenROAD flow scripts (ORFS, at `$FLOW_HOME`) with
 openroad and yosys, KLayout's Python module for the layout picture
 (`$PYTHON_EXE`), and `signoff`,
 the sign-off command installed on the machine. `signoff run signoff/pll.toml`
