@@ -4,27 +4,38 @@
 # ----------------------------------------------------------------------------
 
 import concurrent.futures
+import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+# The model package goes on the path ahead of benches/, whose model.py is
+# the model bench.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import Params  # noqa: E402
+from model.calibrate import calibrate  # noqa: E402
+from model.linear import margins  # noqa: E402
+
+sys.path.insert(1, str(Path(__file__).resolve().parent))
+import merge  # noqa: E402
+import osc  # noqa: E402
 import spicerun  # noqa: E402
 from measure import MeasureError, read_wrdata  # noqa: E402
 from pump import (TRIM_MAX, TRIM_MIN, BenchError, environment, fixture,  # noqa: E402
-                  match_pct, worst)
+                  match_pct, trim_sources, worst)
 
 SEEDS   = range(1, 31)
 SIGMA   = 0.015
-CELLS   = ("bias", "cp", "cpamp")
+CELLS   = ("bias", "cp", "cpamp", "calref")
+PUMP    = ("bias", "cp", "cpamp")
 CODES   = (TRIM_MIN, TRIM_MAX)
 VOUTS   = (0.20, 0.35, 0.50)
 WORKERS = 2
 
 # instance of each cell in the deck
-INSTANCES = {"bias": "xbias", "cp": "xcp", "cpamp": "xamp"}
+INSTANCES = {"bias": "xbias", "cp": "xcp", "cpamp": "xamp", "calref": "xcalref"}
 
 
 # ------------------------------------------------------------ offsets ---
@@ -71,14 +82,20 @@ def instance(cell, name):
     return f"{name[0]}.{INSTANCES[cell]}.{name}".lower()
 
 
-def alters(found, seed):
-    """Control lines that give every device the offsets of one seed.
+def alters(found, seed, cells=PUMP):
+    """Control lines that give every device of cells the offsets of one seed.
 
     The values are rounded as randomize writes them, so a seed gives the
     same circuit whether its offsets are set on the line or by alter.
     """
     return [f"alter @{instance(cell, name)}[delvtrand]={offset:.6f}"
-            for (cell, name, _), offset in zip(found, draws(len(found), seed))]
+            for (cell, name, _), offset in zip(found, draws(len(found), seed)) if cell in cells]
+
+
+def last(found, cells=PUMP):
+    """Index and entry of the last device of cells, which the offset check reads."""
+    index = max(k for k, (cell, _, _) in enumerate(found) if cell in cells)
+    return index, found[index]
 
 
 # ------------------------------------------------------------ decks ---
@@ -122,7 +139,7 @@ def seed_deck(header, netlist, code, state, nodes, seeds, found, folder):
     lines = []
     for seed in seeds:
         lines += alters(found, seed)
-        lines += [f"print @{instance(*found[-1][:2])}[delvtrand]",
+        lines += [f"print @{instance(*last(found)[1][:2])}[delvtrand]",
                   f"dc vvout {VOUTS[0]} {VOUTS[-1]} {VOUTS[1] - VOUTS[0]}",
                   f"wrdata {folder / f'seed{seed}_{code}_{state}.dat'} i(vvout)",
                   "destroy all"]
@@ -145,7 +162,7 @@ def seed_deck(header, netlist, code, state, nodes, seeds, found, folder):
 
 # ------------------------------------------------------------ results ---
 
-def node_voltages(path):
+def node_voltages(path, node="vout"):
     """Circuit node voltages of an operating point printed by print all.
 
     Branch currents and the internal nodes of devices (names with #) are
@@ -170,19 +187,20 @@ def node_voltages(path):
             raise MeasureError(f"{path}: {found[1]} is {found[2]}")
         if "#" not in found[1]:
             nodes[found[1]] = value
-    if "vout" not in nodes:
+    if node not in nodes:
         raise MeasureError(f"{path}: no node voltages")
     return nodes
 
 
-def applied(log, found, seeds):
+def applied(log, found, seeds, cells=PUMP):
     """Check that the last device holds each seed's offset after the alters."""
-    name = instance(*found[-1][:2])
+    index, entry = last(found, cells)
+    name = instance(*entry[:2])
     printed = re.findall(rf"(?im)^\s*@{re.escape(name)}\[delvtrand\]\s*=\s*(\S+)", log)
     if len(printed) != len(seeds):
         raise BenchError(f"{len(printed)} of {len(seeds)} offset checks in the log")
     for seed, value in zip(seeds, printed):
-        expected = float(f"{draws(len(found), seed)[-1]:.6f}")
+        expected = float(f"{draws(len(found), seed)[index]:.6f}")
         if abs(float(value) - expected) > 6e-7:
             raise BenchError(f"seed {seed}: {name} holds delvtrand {value}, "
                              f"not {expected}")
@@ -226,6 +244,377 @@ def run_state(header, netlist, folder, code, state, found):
     applied(log, found, seeds)
 
 
+# ------------------------------------------------------------ trim ---
+# Calibration divides by calref's vhi - vlo, so trim holds the loop only
+# while Icp(code) R / (vhi - vlo) holds. R has no offset and cancels, so
+# the figure is the deviation of Icp(code) / (vhi - vlo) from the same
+# circuit without offsets, at both ends of the trim range. The seeds' pump
+# currents are the 0.35 V points of the match sweeps above.
+
+TRIM        = ("bias", "calref")
+TRIM_CODES  = (TRIM_MIN, TRIM_MAX)
+TRIM_VOUT   = VOUTS[1]
+TAPS        = {"mid": (0, 0), "lo": (1, 0), "hi": (0, 1)}
+RATIOS      = range(24, 33)
+K_RESET     = 1170          # the K register after reset
+RING_BANDS  = (0, 63)
+RING_SHARE  = 0.01          # end bands against the parameter set
+MODEL_SETS  = Path(__file__).resolve().parent.parent / "tests" / "cases"
+
+
+def calref_fixture(header, netlist, tap, title):
+    """bias and calref held at one tap."""
+    sel0, sel1 = TAPS[tap]
+    return f"""{title}
+.include {header}
+.include {netlist}
+.options reltol=1e-5 rshunt=1e10
+
+* ---------------------------------------------------------------- sources
+vvdd vdd 0 {{vdd}}
+{trim_sources(TRIM_MAX)}
+vsel0 sel0 0 {"{vdd}" if sel0 else 0}
+vsel1 sel1 0 {"{vdd}" if sel1 else 0}
+vhold hold 0 0
+
+* ---------------------------------------------------------------- cells
+xbias vdd 0 trim0 trim1 trim2 trim3 trim4 vbn vbp_bias ibias iunit bias
+xcalref vdd 0 iunit sel0 sel1 vcal calref
+"""
+
+
+def calref_deck(header, netlist, tap, seeds, found, path, nodes):
+    """One tap without offsets and then for each seed, each solved from nodes.
+
+    A tap change solved from the last tap's solution needed gmin stepping
+    at every seed, so each tap has its own deck. The one-point sweep of
+    vhold starts from the nodeset, which op did not.
+    """
+    def point(label):
+        return ["dc vhold 0 0 1", "let value = v(vcal)", f"echo {label} $&value >> {path}",
+                "destroy all"]
+
+    lines = [f"echo calref {tap} > {path}", *point("nominal")]
+    for seed in seeds:
+        lines += alters(found, seed, TRIM)
+        lines += [f"print @{instance(*last(found, TRIM)[1][:2])}[delvtrand]", *point(f"seed{seed}")]
+    analyses = "\n".join(lines)
+    start = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in nodes.items())
+    return (calref_fixture(header, netlist, tap, f"calref {tap}, seeds {seeds[0]} to {seeds[-1]}")
+            + f"""
+* ---------------------------------------------------------------- start
+{start}
+
+* ---------------------------------------------------------------- analysis
+.control
+{analyses}
+.endc
+.end
+""")
+
+
+def calref_run(header, netlist, folder, tap, seeds, found):
+    """Solve one tap without offsets, then every seed from that solution."""
+    nominal = folder / f"calref_nominal_{tap}.txt"
+    nominal.unlink(missing_ok=True)
+    spicerun.run(calref_fixture(header, netlist, tap, f"calref {tap}, no offsets") + f"""
+* ---------------------------------------------------------------- analysis
+.control
+op
+set width=400
+print all > {nominal}
+.endc
+.end
+""", folder, f"calref_nominal_{tap}", analyses=0)
+    nodes = {node: value for node, value in node_voltages(nominal, "vcal").items()}
+    path = folder / f"calref_{tap}.txt"
+    path.unlink(missing_ok=True)
+    log = spicerun.run(calref_deck(header, netlist, tap, seeds, found, path, nodes), folder,
+                       f"calref_{tap}", analyses=len(seeds) + 1)
+    applied(log, found, seeds, TRIM)
+    return path
+
+
+def pump_points_deck(header, netlist, points, found, path, nodes):
+    """UP and DN current at TRIM_VOUT for each (label, seed, code), one sweep each.
+
+    Seed 0 is the circuit without offsets. Each sweep starts from nodes, the
+    solution without offsets at VOUTS[0], because a first point at
+    TRIM_VOUT needed gmin stepping.
+    """
+    lines = [f"echo pump points > {path}"]
+    for label, seed, code in points:
+        if seed:
+            lines += alters(found, seed)
+        lines += [f"alter vseltrim{bit} dc={code >> bit & 1}" for bit in range(5)]
+        for state, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+            lines += [f"alter vselup dc={up}", f"alter vseldn dc={dn}",
+                      f"dc vvout {VOUTS[0]} {TRIM_VOUT} {TRIM_VOUT - VOUTS[0]}",
+                      "let value = i(vvout)[1]", f"echo {label} {code} {state} $&value >> {path}",
+                      "destroy all"]
+    analyses = "\n".join(lines)
+    start = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in nodes.items())
+    return (bench(header, netlist, TRIM_MIN, "up", "pump current at the trim codes")
+            + f"""
+* ---------------------------------------------------------------- start
+.options reltol=1e-5
+{start}
+
+* ---------------------------------------------------------------- analysis
+.control
+{analyses}
+.endc
+.end
+""")
+
+
+def echoed(path, count):
+    """{(label, key...): value} from the echo lines of a run, each checked."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    lines = [line.split() for line in text.splitlines()[1:] if line.strip()]
+    values = {}
+    for words in lines:
+        try:
+            value = float(words[-1])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}: unreadable line {' '.join(words)!r}") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"{path}: {' '.join(words)}")
+        values[tuple(words[:-1])] = value
+    if len(values) != count or len(lines) != count:
+        raise MeasureError(f"{path}: {len(lines)} values, expected {count}")
+    return values
+
+
+def tap_readings(paths, labels):
+    """{label: {vmid, vlo, vhi}} from the echoes of each tap's run, {tap: path}."""
+    readings = {label: {} for label in labels}
+    for tap, path in paths.items():
+        try:
+            text = Path(path).read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise MeasureError(f"cannot read {path}: {error}") from None
+        seen = set()
+        for line in text.splitlines()[1:]:
+            words = line.split()
+            try:
+                value = float(words[1]) if len(words) == 2 else float("nan")
+            except ValueError:
+                value = float("nan")
+            if not np.isfinite(value) or words[0] not in readings or words[0] in seen:
+                raise MeasureError(f"{path}: unreadable line {line!r}")
+            readings[words[0]][f"v{tap}"] = value
+            seen.add(words[0])
+        if seen != set(labels):
+            raise MeasureError(f"{path}: {tap} of {len(seen)} runs, expected {len(labels)}")
+    return readings
+
+
+def trim_ratio(taps, up, dn):
+    """Icp / (vhi - vlo) in A/V, from UP and DN magnitudes."""
+    span = taps["vhi"] - taps["vlo"]
+    if not span > 0:
+        raise BenchError(f"vhi {taps['vhi']:.4f} V is not above vlo {taps['vlo']:.4f} V")
+    if not (np.isfinite(up) and np.isfinite(dn)):
+        raise BenchError("a pump current is not finite")
+    if up <= 0 or dn <= 0:
+        raise BenchError("a pump side drives no current or the wrong way")
+    return (up + dn) / 2 / span
+
+
+def trim_deviations(taps, pumps, nominal_taps, nominal_pump):
+    """{seed: {code: deviation in %}} of Icp / (vhi - vlo) from the circuit without offsets."""
+    result = {}
+    for seed in taps:
+        result[seed] = {}
+        for code in TRIM_CODES:
+            reference = trim_ratio(nominal_taps, *nominal_pump[code])
+            result[seed][code] = (trim_ratio(taps[seed], *pumps[seed][code]) / reference - 1) * 100
+    return result
+
+
+def trim_spread(deviations):
+    """(rms in % at the worse code, that code, the seed furthest off there, its deviation)."""
+    if len(deviations) < 2:
+        raise BenchError("the spread needs at least two seeds")
+    seeds = list(deviations)
+    best = None
+    for code in TRIM_CODES:
+        column = np.array([deviations[seed][code] for seed in seeds])
+        rms = float(np.sqrt(np.mean(column ** 2)))
+        row = int(np.argmax(np.abs(column)))
+        if best is None or rms > best[0]:
+            best = (rms, code, seeds[row], float(column[row]))
+    return best
+
+
+def extreme_seeds(deviations):
+    """Seeds of the highest and the lowest mean deviation over the trim codes."""
+    means = {seed: float(np.mean(list(values.values()))) for seed, values in deviations.items()}
+    if not means:
+        raise BenchError("no seeds to pick from")
+    return max(means, key=means.get), min(means, key=means.get)
+
+
+# ------------------------------------------------------------ trim, loop ---
+
+def model_set(corner):
+    """The committed parameter set of this corner, for its ring table and filter."""
+    path = MODEL_SETS / f"model_{corner}.json"
+    if not path.is_file():
+        raise BenchError(f"no parameter set {path.name} for corner {corner!r}")
+    return Params.load(path)
+
+
+def ring_check(base, header, netlist, folder, log=print):
+    """Run the end bands at vdd/2 and hold the parameter set's ring table to them."""
+    merged = merge.merged_netlist(netlist, folder)
+    for band in RING_BANDS:
+        (_, measured), = osc.tuning_curve(header, merged, band, [base.vdd / 2], folder / f"end{band}")
+        table, _ = base.frequency(band, base.vdd / 2)
+        share = abs(table / measured - 1)
+        log(f"ring: band {band} runs at {measured / 1e9:.4f} GHz at {base.vdd / 2:.4f} V, "
+            f"the parameter set gives {table / 1e9:.4f} GHz")
+        if share > RING_SHARE:
+            raise BenchError(f"the ring table of model_{base.corner}.json is {share * 100:.2f} % off "
+                             f"band {band}; renew it with make model-params")
+
+
+def seed_params(base, taps, icp):
+    """The parameter set with one seed's calref taps and its pump current {code: (up, dn)}.
+
+    Codes not given take a straight line through those that are; the loop
+    reads only codes that calibration picked and that were then measured.
+    """
+    codes = sorted(icp)
+    every = np.arange(len(base.icp_up))
+    sides = []
+    for side in range(2):
+        values = [icp[code][side] for code in codes]
+        line = np.polyval(np.polyfit(codes, values, 1), every) if len(codes) > 1 else \
+            every * values[0] / codes[0]
+        for code in codes:
+            line[code] = icp[code][side]
+        sides.append(np.maximum(line, 0.0).tolist())
+    data = {item: getattr(base, item) for item in base.__dataclass_fields__}
+    data.update(vmid=taps["vmid"], vlo=taps["vlo"], vhi=taps["vhi"], icp_up=sides[0], icp_dn=sides[1])
+    return Params(**data).check()
+
+
+def trim_calibrations(params, ratios=RATIOS):
+    """{N: (band, code, cal_fail, lock voltage or None)}; calibration runs with the loop open."""
+    rows = {}
+    for ratio in ratios:
+        result = calibrate(params, ratio, K_RESET)
+        vlock = params.lock_voltage(result["band"], ratio * params.fref)
+        rows[ratio] = (result["band"], result["code"], result["cal_fail"], vlock)
+    return rows
+
+
+def after_trim(params, calibrations):
+    """{N: (band, code, cal_fail, bandwidth in Hz, margin in degrees)} at the static lock point.
+
+    A calibration that fails still leaves its clamped code in the loop, so
+    its bandwidth is given and the failure is counted on its own. With no
+    lock voltage in its band the row counts as failed and has no figure.
+    """
+    rows = {}
+    for ratio, (band, code, failed, vlock) in calibrations.items():
+        if vlock is None:
+            rows[ratio] = (band, code, 1, float("nan"), float("nan"))
+            continue
+        kvco = params.kvco(band, vlock)
+        bandwidth, margin = margins(params.icp(code), kvco, ratio, params.r, params.c1,
+                                    params.c2, 1 / params.fref)
+        rows[ratio] = (band, code, failed, bandwidth, margin)
+    return rows
+
+
+def loop_extremes(tables):
+    """(lowest bandwidth, highest bandwidth, least margin, calibrations failed) over every seed and N."""
+    rows = [row for table in tables for row in table.values()]
+    if not rows:
+        raise BenchError("no calibrations to judge")
+    failed = sum(1 for row in rows if row[2])
+    usable = [row for row in rows if np.isfinite(row[3]) and np.isfinite(row[4])]
+    if not usable:
+        raise BenchError("no calibration reached a lock point")
+    return (min(row[3] for row in usable), max(row[3] for row in usable),
+            min(row[4] for row in usable), failed)
+
+
+def trim_figures(header, netlist, folder, found, log=print):
+    """Taps, ratio spread and the loop after trim on the extreme seeds; the printed figures."""
+    folder = Path(folder)
+    seeds = list(SEEDS)
+    nominal_path = folder / "trim_nominal.txt"
+    nodes = node_voltages(folder / f"nominal_up{TRIM_MIN}.txt")
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {tap: pool.submit(calref_run, header, netlist, folder, tap, seeds, found) for tap in TAPS}
+        pump = pool.submit(spicerun.run, pump_points_deck(header, netlist,
+                                                          [("nominal", 0, code) for code in TRIM_CODES],
+                                                          found, nominal_path, nodes),
+                           folder, "trim_nominal", 2 * len(TRIM_CODES))
+        paths = {tap: job.result() for tap, job in jobs.items()}
+        pump.result()
+    taps = tap_readings(paths, ["nominal", *(f"seed{seed}" for seed in seeds)])
+    nominal = echoed(nominal_path, 2 * len(TRIM_CODES))
+    nominal_pump = {code: (nominal[("nominal", str(code), "up")], -nominal[("nominal", str(code), "dn")])
+                    for code in TRIM_CODES}
+    column = VOUTS.index(TRIM_VOUT)
+    pumps = {seed: {code: (currents(folder / f"seed{seed}_{code}_up.dat", seed)[column],
+                           -currents(folder / f"seed{seed}_{code}_dn.dat", seed)[column])
+                    for code in TRIM_CODES} for seed in seeds}
+    seed_taps = {seed: taps[f"seed{seed}"] for seed in seeds}
+    deviations = trim_deviations(seed_taps, pumps, taps["nominal"], nominal_pump)
+
+    log(f"trim: Icp / (vhi - vlo) against no offsets at {TRIM_VOUT} V; nominal vmid "
+        f"{taps['nominal']['vmid']:.4f} V, vlo {taps['nominal']['vlo']:.4f} V, "
+        f"vhi {taps['nominal']['vhi']:.4f} V, Icp " + ", ".join(
+            f"{sum(nominal_pump[code]) / 2 * 1e6:.2f} uA at code {code}" for code in TRIM_CODES))
+    log("seed   vmid    vlo     vhi   span (mV)  " + "  ".join(f"code {code:2d} (%)" for code in TRIM_CODES))
+    for seed in seeds:
+        tap = seed_taps[seed]
+        log(f"{seed:4d}  {tap['vmid']:.4f}  {tap['vlo']:.4f}  {tap['vhi']:.4f}  "
+            f"{(tap['vhi'] - tap['vlo']) * 1e3:9.2f}  "
+            + "  ".join(f"{deviations[seed][code]:12.2f}" for code in TRIM_CODES))
+    spread, code, seed, deviation = trim_spread(deviations)
+    log(f"trim: rms {spread:.2f} % at code {code}, furthest seed {seed} at {deviation:+.2f} %")
+
+    base = model_set(os.environ.get("SIGNOFF_CORNER", ""))
+    ring_check(base, Path(header).read_text(), Path(netlist).read_text(), folder / "ring", log)
+
+    # Calibration does not read Icp, so it runs on the line through the
+    # two trim ends, and the codes it picks are then measured.
+    high, low = extreme_seeds(deviations)
+    picks = {extreme: trim_calibrations(seed_params(base, seed_taps[extreme], pumps[extreme]))
+             for extreme in (high, low)}
+    points = sorted({(f"seed{extreme}", extreme, row[1]) for extreme, rows in picks.items()
+                     for row in rows.values()})
+    picked_path = folder / "trim_picked.txt"
+    spicerun.run(pump_points_deck(header, netlist, points, found, picked_path, nodes), folder,
+                 "trim_picked", 2 * len(points))
+    picked = echoed(picked_path, 2 * len(points))
+    tables = []
+    for label, extreme in (("highest", high), ("lowest", low)):
+        icp = {code: (picked[(f"seed{extreme}", str(code), "up")],
+                      -picked[(f"seed{extreme}", str(code), "dn")])
+               for name, _, code in points if name == f"seed{extreme}"}
+        table = after_trim(seed_params(base, seed_taps[extreme], icp), picks[extreme])
+        tables.append(table)
+        for ratio, (band, code, failed, bandwidth, margin) in table.items():
+            log(f"seed {extreme} ({label}), N {ratio}: band {band}, code {code}, cal_fail {failed}, "
+                f"Icp {sum(icp[code]) / 2 * 1e6:.2f} uA, bandwidth {bandwidth / 1e6:.2f} MHz, "
+                f"margin {margin:.1f} deg")
+    lowest, highest, margin, failed = loop_extremes(tables)
+    return {"trim_spread_pct": spread, "trim_worst_pct": deviation,
+            "bandwidth_min_mhz": lowest / 1e6, "bandwidth_max_mhz": highest / 1e6,
+            "phase_margin_deg": margin, "trim_cal_fail": failed}
+
+
 # ------------------------------------------------------------ main ---
 
 def main():
@@ -255,6 +644,10 @@ def main():
     (seed, code, vout), value = worst(everything)
     print(f"worst at seed {seed}, code {code}, vout {vout:.2f} V")
     print(f"mismatch_pct = {value:.2f}")
+
+    trim = trim_figures(header, netlist, folder, found)
+    for name, figure in trim.items():
+        print(f"{name} = {figure:.6g}")
 
 
 if __name__ == "__main__":

@@ -14,91 +14,76 @@ C {ipin.sym} -960 360 0 0 {name=p4 lab=sel0}
 C {ipin.sym} -960 600 0 0 {name=p5 lab=sel1}
 C {opin.sym} 800 40 0 0 {name=p6 lab=vcal}
 
-T {-- unit current mirrors ---------} -460 -300 0 0 0.3 0.3 {}
-C {pfet.sym} -340 -140 2 1 {name=NDIODE[8..1] model=pmos_lvt l=40n nfin=4}
-C {supply.sym} -320 -170 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -320 -140 0 1 {name=l2 lab=vdd}
-N -460 -80 -380 -80 {lab=iunit}
-N -380 -140 -360 -140 {lab=iunit}
-N -380 -140 -380 -80 {lab=iunit}
-N -380 -80 -320 -80 {lab=iunit}
-N -320 -110 -320 -80 {lab=iunit}
-N -320 -80 -260 -80 {lab=iunit}
-N -260 -80 -260 -140 {lab=iunit}
-N -260 -140 -190 -140 {lab=iunit}
-T {8 units of 4 fins, l=40n:
-iunit near 0.47 V} -460 -220 0 0 0.2 0.2 {}
-C {pfet.sym} -170 -140 2 1 {name=NFEED model=pmos_lvt l=40n nfin=4}
-C {supply.sym} -150 -170 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} -150 -140 0 1 {name=l4 lab=vdd}
-T {1 unit: feeds the
-sink mirror} -230 -220 0 0 0.2 0.2 {}
-N -150 -110 -150 80 {lab=ndiode}
-N -150 80 -150 100 {lab=ndiode}
-N -150 100 -150 110 {lab=ndiode}
-C {lab_pin.sym} -150 30 0 0 {name=l5 lab=ndiode}
-N -210 80 -150 80 {lab=ndiode}
-N -210 80 -210 140 {lab=ndiode}
-N -210 140 -190 140 {lab=ndiode}
-N -150 100 -60 100 {lab=ndiode}
-N -60 100 -60 140 {lab=ndiode}
-N -60 140 -40 140 {lab=ndiode}
-C {nfet.sym} -170 140 0 0 {name=NNDIODE model=nmos_lvt l=40n nfin=4}
-C {ground.sym} -150 170 0 0 {name=l6 lab=vss}
-C {lab_pin.sym} -150 140 0 1 {name=l7 lab=vss}
-T {1 unit: sink
-mirror diode} -340 130 0 0 0.2 0.2 {}
+T {-- unit current sinks ---------} -460 -300 0 0 0.3 0.3 {}
+C {nfet.sym} -340 140 0 1 {name=NNDIODE[32..1] model=nmos_lvt l=200n nfin=1}
+C {lab_pin.sym} -320 140 0 1 {name=l1 lab=iunit}
+C {lab_pin.sym} -360 110 0 0 {name=l2 lab=iunit}
+C {lab_pin.sym} -360 170 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} -360 140 0 0 {name=l4 lab=vss}
+N -460 -80 -360 -80 {lab=iunit}
+N -360 -80 -360 110 {lab=iunit}
+T {32 units of l=200n take the 50 uA from bias:
+low gm/Id against the offsets} -560 190 0 0 0.2 0.2 {}
+C {nfet.sym} -170 140 0 0 {name=NSINKA[16..1] model=nmos_lvt l=200n nfin=1}
+C {lab_pin.sym} -190 140 0 0 {name=l5 lab=iunit}
+C {lab_pin.sym} -150 110 0 1 {name=l6 lab=snka}
+C {lab_pin.sym} -150 170 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} -150 140 0 1 {name=l8 lab=vss}
+T {16 units: iunit / 2
+out of the tap for vmid and vlo} -230 190 0 0 0.2 0.2 {}
+C {nfet.sym} -170 50 0 0 {name=NSTEERA model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} -190 50 0 0 {name=l9 lab=hib}
+C {lab_pin.sym} -150 20 0 1 {name=l10 lab=tap}
+C {lab_pin.sym} -150 80 0 1 {name=l11 lab=snka}
+C {lab_pin.sym} -150 50 0 1 {name=l12 lab=vss}
+C {nfet.sym} 20 140 0 0 {name=NSINKB[16..1] model=nmos_lvt l=200n nfin=1}
+C {lab_pin.sym} 0 140 0 0 {name=l13 lab=iunit}
+C {lab_pin.sym} 40 110 0 1 {name=l15 lab=snkb}
+C {lab_pin.sym} 40 170 0 1 {name=l16 lab=vss}
+C {lab_pin.sym} 40 140 0 1 {name=l17 lab=vss}
+T {16 units: the other half,
+added for vlo} -40 190 0 0 0.2 0.2 {}
+C {nfet.sym} 20 50 0 0 {name=NSTEERB model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 0 50 0 0 {name=l18 lab=lo}
+C {lab_pin.sym} 40 20 0 1 {name=l19 lab=tap}
+C {lab_pin.sym} 40 80 0 1 {name=l90 lab=snkb}
+C {lab_pin.sym} 40 50 0 1 {name=l91 lab=vss}
+T {4 fins: a few mV at 25 uA,
+the sinks stay saturated} -60 -20 0 0 0.2 0.2 {}
 
-T {-- tap source and sink ---------} -110 -300 0 0 0.3 0.3 {}
-C {pfet.sym} -20 -140 2 1 {name=NSOURCE model=pmos_lvt l=40n nfin=4}
-C {supply.sym} 0 -170 0 0 {name=l8 lab=vdd}
-C {lab_pin.sym} 0 -140 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} -40 -140 0 0 {name=l10 lab=iunit}
-T {1 unit: iunit / 8
-into the tap} -60 -220 0 0 0.2 0.2 {}
-N 0 -110 0 -95 {lab=srcp}
-N 0 -95 0 -80 {lab=srcp}
-C {lab_pin.sym} 0 -95 0 1 {name=l11 lab=srcp}
-C {pfet.sym} -20 -50 2 1 {name=NSTEERP model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 0 -50 0 1 {name=l12 lab=vdd}
-C {lab_pin.sym} -40 -50 0 0 {name=l13 lab=hib}
-T {2 fins: steers the
-source for vhi} -110 -20 0 0 0.2 0.2 {}
-N 0 -20 0 0 {lab=tap}
-N 0 0 0 20 {lab=tap}
-N 0 0 200 0 {lab=tap}
-C {lab_wire.sym} 60 0 0 0 {name=l14 lab=tap}
-C {nfet.sym} -20 50 0 0 {name=NSTEERN model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 0 50 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} -40 50 0 0 {name=l16 lab=lo}
-T {2 fins: steers the
-sink for vlo} -140 65 0 0 0.2 0.2 {}
-N 0 80 0 95 {lab=snkn}
-N 0 95 0 110 {lab=snkn}
-C {lab_pin.sym} 0 95 0 1 {name=l17 lab=snkn}
-C {nfet.sym} -20 140 0 0 {name=NSINK model=nmos_lvt l=40n nfin=4}
-C {ground.sym} 0 170 0 0 {name=l18 lab=vss}
-C {lab_pin.sym} 0 140 0 1 {name=l19 lab=vss}
-T {1 unit: iunit / 8
-out of the tap} 20 180 0 0 0.2 0.2 {}
+T {-- follower bias ---------} -460 -260 0 0 0.3 0.3 {}
+C {nfet.sym} -340 -30 0 0 {name=NFEED[4..1] model=nmos_lvt l=200n nfin=1}
+C {lab_pin.sym} -360 -30 0 0 {name=l92 lab=iunit}
+C {lab_pin.sym} -320 -60 0 1 {name=l93 lab=pdiode}
+C {lab_pin.sym} -320 0 0 1 {name=l94 lab=vss}
+C {lab_pin.sym} -320 -30 0 1 {name=l95 lab=vss}
+T {4 units: 6.25 uA for the tail} -300 -40 0 0 0.2 0.2 {}
+C {pfet.sym} -340 -140 2 1 {name=NDIODE[8..1] model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} -360 -140 0 0 {name=l96 lab=pdiode}
+C {lab_pin.sym} -320 -170 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} -320 -140 0 1 {name=l98 lab=vdd}
+C {lab_pin.sym} -320 -110 0 1 {name=l99 lab=pdiode}
+T {8 units of 4 fins, l=40n:
+the tail copies it} -300 -200 0 0 0.2 0.2 {}
 
 T {-- divider ---------} 170 -300 0 0 0.3 0.3 {}
-C {res.sym} 200 -140 0 0 {name=RTOP value=124k}
+C {res.sym} 200 -140 0 0 {name=RTOP value=3.9k}
 C {supply.sym} 200 -170 0 0 {name=l20 lab=vdd}
 N 200 -110 200 0 {lab=tap}
-C {res.sym} 200 140 0 0 {name=RBOT value=124k}
+C {res.sym} 200 140 0 0 {name=RBOT value=5.3k}
 C {ground.sym} 200 170 0 0 {name=l21 lab=vss}
 N 200 0 200 110 {lab=tap}
-T {124k: iunit / 8 times R / 2
-sets 50 mV at vcal} 150 -250 0 0 0.2 0.2 {}
-T {equal halves
-give vdd/2} 220 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 0 0 0 {name=l100 lab=tap}
+T {RTOP || RBOT near 2k: each half
+of iunit sets 50 mV at vcal} 150 -250 0 0 0.2 0.2 {}
+T {vhi with no sink,
+vmid with half of iunit} 220 180 0 0 0.2 0.2 {}
 
 T {-- follower ---------} 340 -300 0 0 0.3 0.3 {}
 C {pfet.sym} 480 -140 2 1 {name=NTAIL model=pmos_lvt l=40n nfin=320}
 C {supply.sym} 500 -170 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 500 -140 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 460 -140 0 0 {name=l24 lab=iunit}
+C {lab_pin.sym} 460 -140 0 0 {name=l24 lab=pdiode}
 T {320 fins, unmatched: tail sets
 slew and gm into 10.5 pF} 560 -220 0 0 0.2 0.2 {}
 N 500 -110 500 -80 {lab=tail}
@@ -213,12 +198,12 @@ C {lab_pin.sym} -240 470 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} -280 470 0 0 {name=l64 lab=sel0b}
 
 T {-- wire loads ---------} 300 300 0 0 0.3 0.3 {}
-C {wire.sym} 320 360 0 0 {name=CWSRCP}
-C {lab_pin.sym} 320 360 0 0 {name=w1 lab=srcp}
-C {wire.sym} 420 360 0 0 {name=CWNDIODE}
-C {lab_pin.sym} 420 360 0 0 {name=w2 lab=ndiode}
-C {wire.sym} 520 360 0 0 {name=CWSNKN}
-C {lab_pin.sym} 520 360 0 0 {name=w3 lab=snkn}
+C {wire.sym} 320 360 0 0 {name=CWSNKA}
+C {lab_pin.sym} 320 360 0 0 {name=w1 lab=snka}
+C {wire.sym} 420 360 0 0 {name=CWPDIODE}
+C {lab_pin.sym} 420 360 0 0 {name=w2 lab=pdiode}
+C {wire.sym} 520 360 0 0 {name=CWSNKB}
+C {lab_pin.sym} 520 360 0 0 {name=w3 lab=snkb}
 C {wire.sym} 620 360 0 0 {name=CWTAP}
 C {lab_pin.sym} 620 360 0 0 {name=w4 lab=tap}
 C {wire.sym} 720 360 0 0 {name=CWHIB}
