@@ -257,8 +257,8 @@ TRIM_VOUT   = VOUTS[1]
 TAPS        = {"mid": (0, 0), "lo": (1, 0), "hi": (0, 1)}
 RATIOS      = range(24, 33)
 K_RESET     = 1170          # the K register after reset
-RING_BANDS  = (0, 63)
-RING_SHARE  = 0.01          # end bands against the parameter set
+RING_VOLT   = 0.30          # V, a point of the measured tuning curves
+RING_SHARE  = 0.01
 MODEL_SETS  = Path(__file__).resolve().parent.parent / "tests" / "cases"
 
 
@@ -335,26 +335,24 @@ print all > {nominal}
     return path
 
 
-def pump_points_deck(header, netlist, points, found, path, nodes):
-    """UP and DN current at TRIM_VOUT for each (label, seed, code), one sweep each.
+def pump_points_deck(header, netlist, state, points, found, path, nodes):
+    """Current at TRIM_VOUT in one command state for each (label, seed, code), a sweep each.
 
     Seed 0 is the circuit without offsets. Each sweep starts from nodes, the
-    solution without offsets at VOUTS[0], because a first point at
-    TRIM_VOUT needed gmin stepping.
+    solution without offsets at VOUTS[0] in this state, because a first
+    point at TRIM_VOUT, or in the other state, needed gmin stepping.
     """
-    lines = [f"echo pump points > {path}"]
+    lines = [f"echo pump {state} > {path}"]
     for label, seed, code in points:
         if seed:
             lines += alters(found, seed)
         lines += [f"alter vseltrim{bit} dc={code >> bit & 1}" for bit in range(5)]
-        for state, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
-            lines += [f"alter vselup dc={up}", f"alter vseldn dc={dn}",
-                      f"dc vvout {VOUTS[0]} {TRIM_VOUT} {TRIM_VOUT - VOUTS[0]}",
-                      "let value = i(vvout)[1]", f"echo {label} {code} {state} $&value >> {path}",
-                      "destroy all"]
+        lines += [f"dc vvout {VOUTS[0]} {TRIM_VOUT} {TRIM_VOUT - VOUTS[0]}",
+                  "let value = i(vvout)[1]", f"echo {label} {code} {state} $&value >> {path}",
+                  "destroy all"]
     analyses = "\n".join(lines)
     start = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in nodes.items())
-    return (bench(header, netlist, TRIM_MIN, "up", "pump current at the trim codes")
+    return (bench(header, netlist, TRIM_MIN, state, f"pump current at the trim codes, {state}")
             + f"""
 * ---------------------------------------------------------------- start
 .options reltol=1e-5
@@ -366,6 +364,32 @@ def pump_points_deck(header, netlist, points, found, path, nodes):
 .endc
 .end
 """)
+
+
+def pump_points(header, netlist, folder, points, found, name, pool):
+    """{(label, code, state): current} for each point, in a process for each state and trim end.
+
+    Each process starts from the match bench's own solution without
+    offsets at the trim end nearer to its codes.
+    """
+    groups = {}
+    for label, seed, code in points:
+        end = min(TRIM_CODES, key=lambda item: abs(item - code))
+        for state in ("up", "dn"):
+            groups.setdefault((state, end), []).append((label, seed, code))
+    jobs = {}
+    for (state, end), items in groups.items():
+        path = folder / f"{name}_{state}{end}.txt"
+        path.unlink(missing_ok=True)
+        nodes = node_voltages(folder / f"nominal_{state}{end}.txt")
+        deck = pump_points_deck(header, netlist, state, items, found, path, nodes)
+        jobs[path] = (len(items), pool.submit(spicerun.run, deck, folder, f"{name}_{state}{end}",
+                                              len(items)))
+    values = {}
+    for path, (count, job) in jobs.items():
+        job.result()
+        values.update(echoed(path, count))
+    return values
 
 
 def echoed(path, count):
@@ -470,17 +494,23 @@ def model_set(corner):
 
 
 def ring_check(base, header, netlist, folder, log=print):
-    """Run the end bands at vdd/2 and hold the parameter set's ring table to them."""
+    """Run the middle band that the parameter set measured, and hold its table to it.
+
+    The end bands are not checked, because the table holds them only
+    within its bank fit.
+    """
+    if not base.measured:
+        raise BenchError(f"model_{base.corner}.json names no measured band")
+    band = sorted(base.measured)[len(base.measured) // 2]
+    table, _ = base.frequency(band, RING_VOLT)
     merged = merge.merged_netlist(netlist, folder)
-    for band in RING_BANDS:
-        (_, measured), = osc.tuning_curve(header, merged, band, [base.vdd / 2], folder / f"end{band}")
-        table, _ = base.frequency(band, base.vdd / 2)
-        share = abs(table / measured - 1)
-        log(f"ring: band {band} runs at {measured / 1e9:.4f} GHz at {base.vdd / 2:.4f} V, "
-            f"the parameter set gives {table / 1e9:.4f} GHz")
-        if share > RING_SHARE:
-            raise BenchError(f"the ring table of model_{base.corner}.json is {share * 100:.2f} % off "
-                             f"band {band}; renew it with make model-params")
+    (_, measured), = osc.tuning_curve(header, merged, band, [RING_VOLT], folder / f"band{band}", table)
+    share = abs(table / measured - 1)
+    log(f"ring: band {band} runs at {measured / 1e9:.4f} GHz at {RING_VOLT} V, "
+        f"the parameter set gives {table / 1e9:.4f} GHz")
+    if share > RING_SHARE:
+        raise BenchError(f"the ring table of model_{base.corner}.json is {share * 100:.2f} % off "
+                         f"band {band}; renew it with make model-params")
 
 
 def seed_params(base, taps, icp):
@@ -550,18 +580,12 @@ def trim_figures(header, netlist, folder, found, log=print):
     """Taps, ratio spread and the loop after trim on the extreme seeds; the printed figures."""
     folder = Path(folder)
     seeds = list(SEEDS)
-    nominal_path = folder / "trim_nominal.txt"
-    nodes = node_voltages(folder / f"nominal_up{TRIM_MIN}.txt")
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         jobs = {tap: pool.submit(calref_run, header, netlist, folder, tap, seeds, found) for tap in TAPS}
-        pump = pool.submit(spicerun.run, pump_points_deck(header, netlist,
-                                                          [("nominal", 0, code) for code in TRIM_CODES],
-                                                          found, nominal_path, nodes),
-                           folder, "trim_nominal", 2 * len(TRIM_CODES))
+        nominal = pump_points(header, netlist, folder, [("nominal", 0, code) for code in TRIM_CODES],
+                              found, "trim_nominal", pool)
         paths = {tap: job.result() for tap, job in jobs.items()}
-        pump.result()
     taps = tap_readings(paths, ["nominal", *(f"seed{seed}" for seed in seeds)])
-    nominal = echoed(nominal_path, 2 * len(TRIM_CODES))
     nominal_pump = {code: (nominal[("nominal", str(code), "up")], -nominal[("nominal", str(code), "dn")])
                     for code in TRIM_CODES}
     column = VOUTS.index(TRIM_VOUT)
@@ -594,10 +618,8 @@ def trim_figures(header, netlist, folder, found, log=print):
              for extreme in (high, low)}
     points = sorted({(f"seed{extreme}", extreme, row[1]) for extreme, rows in picks.items()
                      for row in rows.values()})
-    picked_path = folder / "trim_picked.txt"
-    spicerun.run(pump_points_deck(header, netlist, points, found, picked_path, nodes), folder,
-                 "trim_picked", 2 * len(points))
-    picked = echoed(picked_path, 2 * len(points))
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        picked = pump_points(header, netlist, folder, points, found, "trim_picked", pool)
     tables = []
     for label, extreme in (("highest", high), ("lowest", low)):
         icp = {code: (picked[(f"seed{extreme}", str(code), "up")],

@@ -275,3 +275,55 @@ before any bus access.
 reset at band 0, the fastest, and drove it while calibration waited, so fb
 ran at about 760 MHz. Band 63 is now the reset value and the band of every
 settle wait before a search.
+
+1.10 Calibration reference and trim under offsets
+=================================================
+
+**Trim spread 0.51 to 2.62 times nominal at tt with 15 mV offsets.**
+calref's current path and the bias's trim legs were single l = 20n or
+l = 40n devices near 0.8 uA, where gm/Id is 25 to 35 /V, and the two paths
+copied different diodes: the legs the beta multiplier's PMOS diode, calref
+the NMOS diode through four more single-device mirrors. Every offset thus
+moved Icp per code and vhi - vlo apart, and 9 of 30 seeds read cal_fail at
+ss. The legs, iunit and calref's sinks are now groups of 4 to 64 units of
+l = 200n that copy one reference diode, and calref makes its shift with
+sinks alone, so no PMOS copy stands in calref's path (Phase detector and
+calibration reference, section 3.1; Charge pump, section 3.4). The ratio
+Icp R / (vhi - vlo) now spreads 6.64 % rms at tt, 5.50 % at ss and 8.82 %
+at ff (mismatch bench, trim_spread_pct, run M1). Two attempts are recorded
+below. The fix stays open at ff.
+
+**Attempt 1: absolute current spread of 35 % (tt).** The first version of
+the fix had the present legs, iunit and sinks, the beta multiplier as
+before (4 + 16 NMOS and 4 + 4 PMOS units) and 8 copies of its NMOS diode
+feeding the reference diode. In a design run of the mismatch bench at tt
+(not committed) the ratio spread 7.95 % rms, but vhi - vlo spread 35 % rms
+(46 to 166 mV). The highest seed then read cal_fail at every N, clamped at
+code 16, and the two extreme seeds gave 6.72 to 8.92 MHz. The ratio
+tracked, but calibration's code follows 1 / (vhi - vlo), so the absolute
+current must hold as well. It moved with the beta multiplier's offsets and
+with the weak-inversion copy into the reference diode. Dropped for attempt
+2.
+
+**Attempt 2: cal_fail on the highest seed at ff.** The beta multiplier now
+has 16 + 64 NMOS and 16 + 16 PMOS units at 25 uA, with each unit of its
+NMOS diode still at 1.56 uA for ibias, and 32 copies feed a reference
+diode of 32 units (revision fdc70f8, run M1). vhi - vlo spreads 16.7 %
+rms at tt, 8.4 % at ss and 23.1 % at ff. tt and ss calibrate every N on
+both extreme seeds (8.00 to 10.89 MHz and 8.61 to 11.09 MHz). At ff the
+highest seed clamps at code 16 and reads cal_fail at all nine N (9.0 to
+9.1 MHz), and the lowest seed gives 6.74 MHz at N = 24 (band 63, code
+14). The cause is that the nominal ff code is 14 to 15 of TRIM_MAX 16, so
+a seed whose current runs about 10 % low clamps, and the gm/Id of the
+weak-inversion copy of the NMOS diode is highest at -40 C (about 12 % of
+current alone at ff). What remains is an absolute reference whose offset
+is averaged well below 15 mV, or nominal codes centred in the trim range
+over the corners. A third attempt was not made.
+
+**cp_mismatch_random nearer its limit after the bias change.** The bias
+now holds 436 transistors against 104. The offsets are drawn in netlist
+order and bias comes first, so cp and cpamp draw new offsets in every
+seed. The row reads 11.10 % at tt, 14.36 % at ss and 14.42 % at ff
+against 15 % (run M1), where the previous draw gave 9.04, 11.69 and
+11.69 %. The UP and DN groups and the amplifier are unchanged, so this is
+another sample of the same spread, and the margin is small.

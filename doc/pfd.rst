@@ -143,30 +143,41 @@ change for the dead zone.
 3.1 Design
 ----------
 
-A divider of two 124 kOhm resistors sets the tap at vdd/2. An lvt PMOS diode
-of 8 units (4 fins, l = 40 nm) takes the unit current from iunit, and one
-unit copies iunit / 8 into the tap for vhi. A second unit feeds an NMOS diode
-whose copy takes iunit / 8 out of the tap for vlo. The shift is iunit R / 16
-on each side, so vhi - vlo follows the pump current times a resistor of the
-filter's own kind. The tap copies are steered by switches, and vmid carries
-no copy at all, so vmid does not depend on iunit.
+calref takes its current from bias as iunit (50 uA at tt), from the same
+reference diode and the same units as the trim legs (Charge pump datasheet,
+section 3.4). An NMOS diode of 32 units (nmos_lvt l = 200n nfin = 1) takes
+it, and two sink groups of 16 such units copy half of it each. A divider
+of RTOP (3.9 kOhm) and RBOT (5.3 kOhm) sets the tap at 0.403 V at tt with
+no sink, which gives vhi. For vmid one sink group is steered into the tap,
+and for vlo both, so each group moves the tap by iunit / 2 times RTOP ||
+RBOT (2.25 kOhm), about 50 mV. vhi - vlo is therefore iunit times a
+resistor of the filter's own kind, and iunit follows Icp per code through
+every offset ahead of the reference diode as well as over corners.
+
+Note that vmid sits half a shift below vhi, so it moves with the shift as
+well as with vdd. Against vdd/2 it lies 0.6 mV low at tt, 12.8 mV low at
+ss and 9.5 mV high at ff. The units run at about 1.5 uA, where gm/Id is
+near 14 /V at tt against about 27 /V for the single l = 40n sink and
+source of the first design, and each group averages its offsets over 16
+or 32 units.
 
 A single-stage follower with a slvt PMOS input pair (12 units of 4 fins a
 side) and an lvt NMOS mirror load buffers the tap into vcal. Its tail (320
-fins) is mirrored from the same diode and carries about 62 uA. The load is
+fins) copies a PMOS diode of 8 units of 4 fins, which four more NMOS diode
+copies feed with 6.25 uA, and carries about 62 uA. The load is
 compensated by the filter capacitance, so the follower is stable with or
 without the filter resistor.
 
 The select code is decoded as below. Code 11 repeats vmid.
 
-===== ===== ====== ============
-sel1  sel0  Output Tap copy
-===== ===== ====== ============
-0     0     vmid   none
-0     1     vlo    sink
-1     0     vhi    source
-1     1     vmid   none
-===== ===== ====== ============
+===== ===== ====== ==============
+sel1  sel0  Output Sinks on tap
+===== ===== ====== ==============
+0     0     vmid   one group
+0     1     vlo    both groups
+1     0     vhi    none
+1     1     vmid   one group
+===== ===== ====== ==============
 
 The ports are listed in netlist order.
 
@@ -175,7 +186,7 @@ Port   Dir    Function
 ====== ====== ===================================================
 vdd    inout  supply
 vss    inout  ground
-iunit  inout  unit current sunk by the bias cell (6.25 uA)
+iunit  inout  current sourced by the bias cell (50 uA at tt)
 sel0   in     select, LSB
 sel1   in     select, MSB
 vcal   out    calibration voltage to lf

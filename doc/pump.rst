@@ -53,8 +53,8 @@ nets are joined as follows.
      - cp.vout
      - cpamp.inn, filter
    * - iunit
-     - calref (PMOS diode)
-     - bias.iunit (sinks 6.25 uA)
+     - bias.iunit (sources 50 uA at tt)
+     - calref (NMOS diode)
 
 bias.vbp is the gate of the beta multiplier's PMOS diode (0.38 V at tt).
 It is not the UP bias and must not be tied to cp.vbp.
@@ -79,7 +79,7 @@ The ports of bias are listed below in netlist order.
      - static levels 0 or vdd, LSB first, used from TRIM_MIN to TRIM_MAX
    * - vbn
      - out
-     - DN gate bias, master diode of 48 DN units at Icp/2
+     - DN gate bias, master diode of 96 DN units at Icp
    * - vbp
      - out
      - PMOS gate bias of the beta multiplier, one pmos_lvt l=40n
@@ -90,8 +90,8 @@ The ports of bias are listed below in netlist order.
        whatever the trim
    * - iunit
      - in/out
-     - drain of an NMOS mirror that sinks 6.25 uA from the node,
-       independent of trim, for iunit between 0.4 and 0.55 V
+     - drain of a PMOS mirror that sources 50 uA at tt into the node,
+       independent of trim, for iunit up to 0.42 V at ss
 
 The ports of cp are listed below in netlist order.
 
@@ -225,16 +225,32 @@ at 4 pF. CC is therefore 8 pF (section 4.5).
 3.4 Bias
 ========
 
-The beta multiplier has K = 16 (64 fins against 4) and RB = 15.2 kOhm x
-rscale, so its current is n Vt ln 16 / R (about 6.2 uA at tt, PTAT). A
-1 MOhm pull-up and a sensing NMOS hold a start-up NMOS on until the core
-draws current. The DAC has binary PMOS legs copied from the multiplier's
-PMOS diode, each with an NMOS pass switch on its trim bit, summed into the
-master diode at 3.125 uA a code. The master diode is 48 DN units with a
-switch of half the DN switch's fins in its source, so it carries Icp/2 at
-the pump's current density and drop. iunit is four units of the
-multiplier's NMOS diode at l = 22n, which matches their current at
-0.475 V.
+The beta multiplier has K = 16 (256 fins against 16) and RB = 3.8 kOhm x
+rscale, so its current is n Vt ln 16 / R (about 25 uA at tt, PTAT). Each
+unit of its NMOS diode carries 1.56 uA, which is the unit that ibias gives
+the amplifier. A 1 MOhm pull-up and a sensing NMOS hold a start-up NMOS on
+until the core draws current.
+
+The trim DAC and calref's current come from one PMOS reference diode,
+NREF (32 units of pmos_lvt l = 200n nfin = 1), which 32 copies of the
+multiplier's NMOS diode feed with 50 uA. The DAC legs are 4, 8, 16, 32 and
+64 units of the same device (6.25 uA a code), each leg with an NMOS pass
+switch on its trim bit, summed into the master diode. The master diode is
+96 DN units with a switch of the DN switch's fins in its source, so it
+carries Icp at the pump's current density and drop. iunit is a further 32
+units (50 uA), sourced into calref's NMOS diode.
+
+Calibration holds Icp R Kvco / N only while Icp per code and calref's
+vhi - vlo keep their ratio. The legs and iunit copy the same diode at the
+same density, so an offset of the diode, of its feed or of the beta
+multiplier moves both alike and trim cancels it. The offsets that remain
+are those of each leg group against the iunit group, of calref's sinks
+against their diode, and of the master against the pump units. The l =
+200n units run at about 1.5 uA, where gm/Id is near 10 /V at tt and 14 /V
+at ff and -40 C, against 20 to 27 /V for the single l = 40n legs of the
+first design, so each offset costs about half the current, and every
+group averages its offsets over 4 to 96 units. The mismatch bench
+measures what remains (section 4.3).
 
 3.5 Trim range
 ==============
@@ -327,11 +343,17 @@ lengths are 20 nm unless given.
      - vbn hold, dominant pole with 40 degrees of replica loop margin
        at ff and -40 C, vbp hold
    * - NMASTER
-     - 48 DN units
-     - Icp/2, so vbn is low in impedance
+     - 96 DN units
+     - Icp, offset averaged like the DN group
    * - Beta multiplier
-     - 4 + 16 NMOS, 4 + 4 PMOS units
+     - 16 + 64 NMOS, 16 + 16 PMOS units
      - offsets averaged over units
+   * - NREF, NREFFEED
+     - 32 x pmos_lvt l=200n nfin=1, 32 NMOS diode copies
+     - one reference for the legs and iunit
+   * - NLEG0 to NLEG4, NUNIT
+     - 4, 8, 16, 32, 64 and 32 x pmos_lvt l=200n nfin=1
+     - low gm/Id against threshold offsets
 
 4. Measured figures
 ===================

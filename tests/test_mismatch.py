@@ -234,13 +234,14 @@ def test_calref_deck_alters_bias_and_calref_once_a_seed():
     assert "echo seed2 $&value >> taps.txt" in text
 
 
-def test_pump_points_deck_runs_both_sides_at_each_code():
+def test_pump_points_deck_runs_each_code_in_its_state():
     found = devices(NETLIST)
-    text = pump_points_deck("header.spice", "cells.spice", [("nominal", 0, 8), ("seed4", 4, 11)],
+    text = pump_points_deck("header.spice", "cells.spice", "dn", [("nominal", 0, 8), ("seed4", 4, 11)],
                             found, Path("points.txt"), {"vout": 0.2})
     assert text.count("alter @") == 4 and "xcalref" not in text
-    assert text.count(f"dc vvout {VOUTS[0]} {VOUTS[1]} ") == 4
-    assert text.count("let value = i(vvout)[1]") == 4
+    assert "vselup selup 0 0\n" in text and "vseldn seldn 0 1\n" in text
+    assert text.count(f"dc vvout {VOUTS[0]} {VOUTS[1]} ") == 2
+    assert text.count("let value = i(vvout)[1]") == 2
     assert "alter vseltrim0 dc=1" in text and "alter vseltrim3 dc=1" in text
     assert "echo seed4 11 dn $&value >> points.txt" in text
 
@@ -385,18 +386,20 @@ def test_loop_extremes_in_both_orders_and_failures():
         loop_extremes([{24: (10, 8, 1, float("nan"), float("nan"))}])
 
 
-def test_ring_check_holds_the_table_to_the_end_bands(tmp_path, monkeypatch):
+def test_ring_check_holds_the_table_to_a_measured_band(tmp_path, monkeypatch):
+    seen = []
+
     def tuning(scale):
-        def run(header, netlist, band, volts, folder):
-            return [(volts[0], scale * BASE.frequency(band, BASE.vdd / 2)[0])]
+        def run(header, netlist, band, volts, folder, expected):
+            seen.append((band, volts[0]))
+            return [(volts[0], scale * BASE.frequency(band, volts[0])[0])]
         return run
 
     monkeypatch.setattr(mismatch.merge, "merged_netlist", lambda text, folder: text)
-    monkeypatch.setattr(mismatch.osc, "tuning_curve", tuning(1.005))
+    monkeypatch.setattr(mismatch.osc, "tuning_curve", tuning(1.006))
     ring_check(BASE, "header", "cells", tmp_path, log=lambda line: None)
-    monkeypatch.setattr(mismatch.osc, "tuning_curve", tuning(1.02))
-    with pytest.raises(BenchError):
-        ring_check(BASE, "header", "cells", tmp_path, log=lambda line: None)
-    monkeypatch.setattr(mismatch.osc, "tuning_curve", tuning(0.98))
-    with pytest.raises(BenchError):
-        ring_check(BASE, "header", "cells", tmp_path, log=lambda line: None)
+    assert seen == [(sorted(BASE.measured)[1], mismatch.RING_VOLT)]
+    for scale in (1.02, 0.98):
+        monkeypatch.setattr(mismatch.osc, "tuning_curve", tuning(scale))
+        with pytest.raises(BenchError):
+            ring_check(BASE, "header", "cells", tmp_path, log=lambda line: None)
