@@ -195,41 +195,27 @@ vcal   out    calibration voltage to lf
 3.2 Measured
 ------------
 
-iunit was an ideal 6.25 uA sink. The load was the calibration gate of lf
-with 10.5 pF (times cscale) behind it. Settling is the time from a select
-change until vctrl stays within 1 mV of its final value. Tap steps are
-vmid to vlo, vlo to vhi and vhi to vmid. Power includes the 6.25 uA of the
-iunit diode.
+The taps below are those of the model bench, with bias and calref on
+transistors and bias at code 16 (runs C1). iunit is the node voltage of
+calref's NMOS diode.
 
-====== ======= ======= ======= ======= ========== =========== ===========
-Corner vmid    vlo     vhi     vhi-vlo Tap steps  From 0 V or iunit (V)
-       (V)     (V)     (V)     (V)     (ns)       0.7 V (ns)
-====== ======= ======= ======= ======= ========== =========== ===========
-tt     0.3482  0.2962  0.3965  0.1003  87         130         0.472
-ss     0.3297  0.2689  0.3870  0.1181  146        197         0.492
-ff     0.3658  0.3231  0.4048  0.0817  50         87          0.474
-====== ======= ======= ======= ======= ========== =========== ===========
+====== ======= ======= ======= ======= =========
+Corner vmid    vlo     vhi     vhi-vlo iunit
+       (V)     (V)     (V)     (mV)    (V)
+====== ======= ======= ======= ======= =========
+tt     0.3494  0.3004  0.4001  99.7    0.377
+ss     0.3197  0.2668  0.3776  110.8   0.394
+ff     0.3770  0.3344  0.4207  86.3    0.363
+====== ======= ======= ======= ======= =========
 
-Every tap step settles in under 150 ns at every corner, with 4 ns to spare
-at ss. A start from either rail takes 197 ns at ss, which misses 150 ns.
+vhi - vlo follows R at ss and ff within 8 % (110.8 mV against 0.1 V times
+rscale 1.2, and 86.3 mV against 80 mV), as the trim requires, and the
+calibration codes stay inside TRIM_MIN to TRIM_MAX at every corner and N
+(codes 11 and 12 at tt, 10 at ss, 13 and 14 at ff, model bench of run
+C1). The spread of the taps under offsets is in the Charge pump datasheet,
+section 4.3.1.
 
-The follower offset (vcal minus tap) is -1.8 mV at vmid, -0.2 mV at vlo and
--3.1 mV at vhi at tt. At ss it is -3.2, +1.4 and -5.8 mV, and at ff -1.7,
--0.7 and -2.5 mV. The common part moves all three voltages by about 2 mV,
-which is small against the 0.27 to 0.43 V lock window. The part that moves
-with the tap is the finite loop gain (about 35, and 18 at ss), and it
-shrinks vhi - vlo by 3 % at tt and 6 % at ss. The divider was sized so that
-vhi - vlo is 0.100 V at tt with that loss included. At ss and ff the
-difference follows R within 2 % (0.1181 V against 0.120 V, and 0.0817 V
-against 0.080 V), as the trim requires.
-
-Power is 0.049 mW at vmid, 0.047 mW at vhi and 0.051 mW at vlo (tt).
-
-With the real filter (7.0 kOhm in series with C1) vctrl settles within 1 mV
-in 188 to 249 ns at tt, 249 to 322 ns at ss and 110 to 153 ns at ff, and the
-C1 node in 300 to 340, 350 to 380 and 200 to 240 ns. This is set by R C1 (70
-ns at tt) rather than by the follower, and it fits well inside the 1 us
-settle wait.
+SETTLING
 
 4. Loop Filter (lf)
 ===================

@@ -528,8 +528,8 @@ code 8 and vout = 0.5 V. It was 2.1 % in the first pump.
 ===================
 
 The mismatch bench draws delvtrand from a normal distribution of sigma
-15 mV for each of the 924 transistors of bias, cp and cpamp, with 30 fixed
-seeds (numpy, one generator a seed, in netlist order), so every corner
+15 mV for each of the 1,256 transistors of bias, cp and cpamp and the
+125 of calref, with 30 fixed seeds (numpy, one generator a seed, in netlist order), so every corner
 sees the same offsets. It measures the mismatch at TRIM_MIN and TRIM_MAX
 and vout 0.2, 0.35 and 0.5 V, and prints the worst of all (run P2). The
 row cp_mismatch_random has a limit of 15 %. The figures of this revision
@@ -562,7 +562,10 @@ at a32fc8e).
      - 12.38
 
 The sign-off run of ``.ci/run`` on revision 2dd3f77 gives the same three
-figures.
+figures. With the bias of section 3.4 the offsets of cp and cpamp are
+drawn anew in every seed (Design failures, section 1.10), and run M1
+reads 11.10 % at tt (seed 7, code 8, 0.2 V), 14.36 % at ss (seed 17,
+code 8, 0.5 V) and 14.42 % at ff (seed 7, code 8, 0.2 V).
 
 Because cpamp comes last in the netlist, the larger amplifier draws new
 offsets for its own devices only, and the devices of bias and cp keep
@@ -641,6 +644,51 @@ adds error at 0.5 V only, where the off UP units conduct from their
 drain (section 3.2). With the larger amplifier the ss figure is 7.36 % up
 to 0.35 V and 11.69 % at 0.5 V. The worst seed at tt and ff now lies at
 code 8 and 0.2 V.
+
+4.3.1 Trim ratio under offsets
+------------------------------
+
+Calibration picks the code from the count difference between vhi and vlo,
+so the loop holds its bandwidth only while Icp(code) R / (vhi - vlo)
+holds. The mismatch bench also gives bias and calref their offsets from
+the same seeds, reads vmid, vlo and vhi of every seed in its own runs, and
+takes each seed's Icp, the mean of UP and DN at 0.35 V, from the match
+sweeps at TRIM_MIN and TRIM_MAX. The figure trim_spread_pct is the rms
+over the 30 seeds of the deviation of Icp / (vhi - vlo) from the same
+circuit without offsets, at the worse of the two codes. R has no offset
+and cancels.
+
+The bench then runs the model's calibration (K = 1170, N = 24 to 32) on
+the seeds of the highest and the lowest mean deviation, with their own
+taps and with their Icp measured at the codes that calibration picked.
+The ring table and the filter come from the parameter set that ``make
+model-params`` wrote for the corner (tests/cases), and the bench holds
+that table to a run of its middle measured band at 0.30 V within 1 %,
+which costs about 5 CPU-seconds. Bandwidth and phase margin are read at
+the static lock point of the calibrated band. A calibration that reads
+cal_fail keeps its clamped code, gives its bandwidth and counts in
+trim_cal_fail.
+
+The figures of revision fdc70f8 (run M1) are given below. vhi - vlo is the
+rms spread of vhi - vlo itself over the seeds.
+
+==========================  ========  ========  ========
+Figure                      tt        ss        ff
+==========================  ========  ========  ========
+trim_spread_pct (%)         6.64      5.50      8.82
+worst seed (%)              -14.98    -12.41    +19.16
+vhi - vlo spread (%)        16.7      8.4       23.1
+bandwidth_min_mhz           8.00      8.61      6.74
+bandwidth_max_mhz           10.89     11.09     9.12
+phase_margin_deg            57.5      55.4      52.2
+trim_cal_fail               0         0         9
+==========================  ========  ========  ========
+
+The ratio spread misses the aim of 5 % at every corner, by little at ss.
+At ff the seed of the highest ratio clamps at code 16 at every N, and the
+seed of the lowest gives 6.74 MHz at N = 24, below the 7 MHz of the
+bandwidth row. The causes and the attempts are in Design failures,
+section 1.10.
 
 4.4 Run time
 ============
@@ -1300,3 +1348,9 @@ Every figure comes from one of the runs below, all on schematic netlists.
        with a reset width of 33 ps at ff and 61 ps at ss, 125 C (S4)
    * - S5
      - run P8 at tt with reltol 1e-4 in the spur deck
+   * - M1
+     - mismatch bench with calref and the trim figures, ``signoff sim
+       signoff/pll.toml mismatch --corner tt`` (and ss, ff), on the
+       circuits of revision fdc70f8 with the bench of revision 50d4701,
+       except that the pump points without offsets and at the picked
+       codes ran in one process from one solution

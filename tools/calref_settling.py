@@ -100,7 +100,7 @@ def deck(header, netlist, load, case, path):
     return "\n".join([
         f"calref settling, {load} load, {case}",
         f".include {header}", f".include {netlist}",
-        ".options method=trap rshunt=1e10",
+        ".options method=trap rshunt=1e10 chgtol=1e-18",
         "vvdd vdd 0 {vdd}",
         *(f"vtrim{bit} trim{bit} 0 {{vdd}}" if bit == 4 else f"vtrim{bit} trim{bit} 0 0" for bit in range(5)),
         *gate, *selects,

@@ -89,13 +89,13 @@ C {lab_pin.sym} -440 340 0 1 {name=l24 lab=vss}
 T {off once running} -420 340 0 0 0.2 0.2 {}
 
 T {-- reference diode and calref current ---------} 0 260 0 0 0.3 0.3 {}
-C {nfet.sym} 40 470 0 0 {name=NREFFEED[32..1] model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 40 470 0 0 {name=NREFFEED[34..1] model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 470 0 0 {name=l25 lab=ibias}
 C {lab_pin.sym} 60 440 0 1 {name=l76 lab=vbref}
 C {lab_pin.sym} 60 500 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 60 470 0 1 {name=l27 lab=vss}
-T {NNDIODE copies: 50 uA
-into the reference diode} 80 490 0 0 0.2 0.2 {}
+T {34 NNDIODE copies: 53 uA, which sets
+Icp at TRIM_MIN for the leak at ss, 125 C} 80 490 0 0 0.2 0.2 {}
 C {pfet.sym} 40 370 2 1 {name=NREF[32..1] model=pmos_lvt l=200n nfin=1}
 C {lab_pin.sym} 20 370 0 0 {name=l77 lab=vbref}
 C {lab_pin.sym} 60 340 0 1 {name=l78 lab=vdd}
@@ -106,13 +106,13 @@ offset moves Icp and vhi - vlo alike} 80 350 0 0 0.2 0.2 {}
 C {cap.sym} -60 370 0 0 {name=CBR value=0.5p}
 C {lab_pin.sym} -60 340 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} -60 400 0 0 {name=l82 lab=vbref}
-C {pfet.sym} 240 370 2 1 {name=NUNIT[32..1] model=pmos_lvt l=200n nfin=1}
+C {pfet.sym} 240 370 2 1 {name=NUNIT[30..1] model=pmos_lvt l=200n nfin=1}
 C {lab_pin.sym} 220 370 0 0 {name=l83 lab=vbref}
 C {lab_pin.sym} 260 340 0 1 {name=l84 lab=vdd}
 C {lab_pin.sym} 260 370 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 260 400 0 1 {name=l86 lab=iunit}
-T {32 leg units: 50 uA into calref,
-eight codes of Icp} 280 390 0 0 0.2 0.2 {}
+T {30 leg units: 47 uA into calref,
+so vhi - vlo stays at 0.1 V} 280 390 0 0 0.2 0.2 {}
 
 T {-- trim DAC, 6.25 uA a code into the master diode ---------} 300 -600 0 0 0.3 0.3 {}
 C {pfet.sym} 500 -220 2 1 {name=NLEG0[4..1] model=pmos_lvt l=200n nfin=1}
