@@ -289,9 +289,12 @@ ss. The legs, iunit and calref's sinks are now groups of 4 to 64 units of
 l = 200n that copy one reference diode, and calref makes its shift with
 sinks alone, so no PMOS copy stands in calref's path (Phase detector and
 calibration reference, section 3.1; Charge pump, section 3.4). The ratio
-Icp R / (vhi - vlo) now spreads 6.64 % rms at tt, 5.50 % at ss and 8.82 %
-at ff (mismatch bench, trim_spread_pct, run M1). Two attempts are recorded
-below. The fix stays open at ff.
+Icp R / (vhi - vlo) now spreads 6.57 % rms at tt, 5.26 % at ss and 8.77 %
+at ff against an aim of about 5 %, and the extreme seeds calibrate to
+7.46 to 11.73 MHz with at least 53.4 degrees (mismatch bench, revision
+a18cf51, run M2 of the Charge pump datasheet). Two attempts are recorded
+below. The fix stays open at ff, where the seed of the highest ratio reads
+cal_fail at every N.
 
 **Attempt 1: absolute current spread of 35 % (tt).** The first version of
 the fix had the present legs, iunit and sinks, the beta multiplier as
@@ -308,22 +311,33 @@ with the weak-inversion copy into the reference diode. Dropped for attempt
 **Attempt 2: cal_fail on the highest seed at ff.** The beta multiplier now
 has 16 + 64 NMOS and 16 + 16 PMOS units at 25 uA, with each unit of its
 NMOS diode still at 1.56 uA for ibias, and 32 copies feed a reference
-diode of 32 units (revision fdc70f8, run M1). vhi - vlo spreads 16.7 %
-rms at tt, 8.4 % at ss and 23.1 % at ff. tt and ss calibrate every N on
-both extreme seeds (8.00 to 10.89 MHz and 8.61 to 11.09 MHz). At ff the
-highest seed clamps at code 16 and reads cal_fail at all nine N (9.0 to
-9.1 MHz), and the lowest seed gives 6.74 MHz at N = 24 (band 63, code
-14). The cause is that the nominal ff code is 14 to 15 of TRIM_MAX 16, so
-a seed whose current runs about 10 % low clamps, and the gm/Id of the
-weak-inversion copy of the NMOS diode is highest at -40 C (about 12 % of
-current alone at ff). What remains is an absolute reference whose offset
-is averaged well below 15 mV, or nominal codes centred in the trim range
-over the corners. A third attempt was not made.
+diode of 32 units (revision fdc70f8, run M1 of the Charge pump
+datasheet). vhi - vlo spreads 16.7 % rms at tt, 8.4 % at ss and 23.1 % at
+ff. tt and ss calibrate every N on both extreme seeds (8.00 to 10.89 MHz
+and 8.61 to 11.09 MHz). At ff the highest seed clamps at code 16 and reads
+cal_fail at all nine N (8.0 to 9.1 MHz), and the lowest seed gives 6.74
+MHz at N = 24 (band 63, code 14). The nominal ff codes are 13 and 14 of
+TRIM_MAX 16, so a seed whose current runs about 10 % low clamps, and the
+gm/Id of the weak-inversion copy of the NMOS diode is highest at -40 C (by
+estimate it alone spreads the current by about 12 % at ff). The leak fix
+below raised the lowest ff seed to 7.46 MHz (run M2), and the cal_fail
+stands. What remains is an absolute reference whose offset is averaged
+well below 15 mV, or nominal codes centred in the trim range over the
+corners. A third attempt was not made.
+
+**cp_leak 0.1019 % at ss, 125 C, code 8, 0.5 V after attempt 2.** The
+l = 200n legs copy the reference diode with a ratio that falls at 125 C
+more than the l = 40n legs did, so Icp at code 8 and 0.35 V fell from
+55.8 to 52.4 uA while the off-state leak stayed near 55 nA. The reference
+diode now takes 34 copies of the NMOS diode in place of 32, and iunit
+takes 30 units in place of 32, so Icp per code rises by 6 % and vhi - vlo
+stays where it was. The pump bench at ss then reads 54.9 uA and 0.0973 %
+(run P9).
 
 **cp_mismatch_random nearer its limit after the bias change.** The bias
 now holds 436 transistors against 104. The offsets are drawn in netlist
 order and bias comes first, so cp and cpamp draw new offsets in every
-seed. The row reads 11.10 % at tt, 14.36 % at ss and 14.42 % at ff
-against 15 % (run M1), where the previous draw gave 9.04, 11.69 and
+seed. The row reads 10.80 % at tt, 14.33 % at ss and 14.00 % at ff
+against 15 % (run M2), where the previous draw gave 9.04, 11.69 and
 11.69 %. The UP and DN groups and the amplifier are unchanged, so this is
 another sample of the same spread, and the margin is small.

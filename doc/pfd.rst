@@ -143,7 +143,7 @@ change for the dead zone.
 3.1 Design
 ----------
 
-calref takes its current from bias as iunit (50 uA at tt), from the same
+calref takes its current from bias as iunit (47 uA at tt), from the same
 reference diode and the same units as the trim legs (Charge pump datasheet,
 section 3.4). An NMOS diode of 32 units (nmos_lvt l = 200n nfin = 1) takes
 it, and two sink groups of 16 such units copy half of it each. A divider
@@ -155,8 +155,7 @@ resistor of the filter's own kind, and iunit follows Icp per code through
 every offset ahead of the reference diode as well as over corners.
 
 Note that vmid sits half a shift below vhi, so it moves with the shift as
-well as with vdd. Against vdd/2 it lies 0.6 mV low at tt, 12.8 mV low at
-ss and 9.5 mV high at ff. The units run at about 1.5 uA, where gm/Id is
+well as with vdd (section 3.2). The units run at about 1.5 uA, where gm/Id is
 near 14 /V at tt against about 27 /V for the single l = 40n sink and
 source of the first design, and each group averages its offsets over 16
 or 32 units.
@@ -186,7 +185,7 @@ Port   Dir    Function
 ====== ====== ===================================================
 vdd    inout  supply
 vss    inout  ground
-iunit  inout  current sourced by the bias cell (50 uA at tt)
+iunit  inout  current sourced by the bias cell (47 uA at tt)
 sel0   in     select, LSB
 sel1   in     select, MSB
 vcal   out    calibration voltage to lf
@@ -196,24 +195,26 @@ vcal   out    calibration voltage to lf
 ------------
 
 The taps below are those of the model bench, with bias and calref on
-transistors and bias at code 16 (runs C1). iunit is the node voltage of
-calref's NMOS diode.
+transistors and bias at code 16 (``signoff sim signoff/pll.toml model
+--corner tt``, and ss and ff, on revision a18cf51). iunit is the node
+voltage of calref's NMOS diode, from an operating point of the same
+cells.
 
 ====== ======= ======= ======= ======= =========
 Corner vmid    vlo     vhi     vhi-vlo iunit
        (V)     (V)     (V)     (mV)    (V)
 ====== ======= ======= ======= ======= =========
-tt     0.3494  0.3004  0.4001  99.7    0.377
-ss     0.3197  0.2668  0.3776  110.8   0.394
-ff     0.3770  0.3344  0.4207  86.3    0.363
+tt     0.3498  0.3012  0.4001  98.9    0.377
+ss     0.3205  0.2681  0.3776  109.5   0.392
+ff     0.3773  0.3350  0.4206  85.6    0.363
 ====== ======= ======= ======= ======= =========
 
-vhi - vlo follows R at ss and ff within 8 % (110.8 mV against 0.1 V times
-rscale 1.2, and 86.3 mV against 80 mV), as the trim requires, and the
-calibration codes stay inside TRIM_MIN to TRIM_MAX at every corner and N
-(codes 11 and 12 at tt, 10 at ss, 13 and 14 at ff, model bench of run
-C1). The spread of the taps under offsets is in the Charge pump datasheet,
-section 4.3.1.
+vhi - vlo follows rscale at ss and ff within 9 % (109.5 mV against 0.1 V
+times 1.2, and 85.6 mV against 80 mV), and the calibration codes stay
+inside TRIM_MIN to TRIM_MAX at every corner and N (codes 11 and 12 at tt,
+10 at ss, 13 and 14 at ff, in the same runs). Against vdd/2, vmid
+lies 0.2 mV low at tt, 12.0 mV low at ss and 9.8 mV high at ff. The spread
+of the taps under offsets is in the Charge pump datasheet, section 4.3.1.
 
 SETTLING
 

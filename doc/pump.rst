@@ -53,7 +53,7 @@ nets are joined as follows.
      - cp.vout
      - cpamp.inn, filter
    * - iunit
-     - bias.iunit (sources 50 uA at tt)
+     - bias.iunit (sources 47 uA at tt)
      - calref (NMOS diode)
 
 bias.vbp is the gate of the beta multiplier's PMOS diode (0.38 V at tt).
@@ -90,7 +90,7 @@ The ports of bias are listed below in netlist order.
        whatever the trim
    * - iunit
      - in/out
-     - drain of a PMOS mirror that sources 50 uA at tt into the node,
+     - drain of a PMOS mirror that sources 47 uA at tt into the node,
        independent of trim, for iunit up to 0.42 V at ss
 
 The ports of cp are listed below in netlist order.
@@ -232,13 +232,15 @@ the amplifier. A 1 MOhm pull-up and a sensing NMOS hold a start-up NMOS on
 until the core draws current.
 
 The trim DAC and calref's current come from one PMOS reference diode,
-NREF (32 units of pmos_lvt l = 200n nfin = 1), which 32 copies of the
-multiplier's NMOS diode feed with 50 uA. The DAC legs are 4, 8, 16, 32 and
+NREF (32 units of pmos_lvt l = 200n nfin = 1), which 34 copies of the
+multiplier's NMOS diode feed with 53 uA. The DAC legs are 4, 8, 16, 32 and
 64 units of the same device (6.25 uA a code), each leg with an NMOS pass
 switch on its trim bit, summed into the master diode. The master diode is
 96 DN units with a switch of the DN switch's fins in its source, so it
-carries Icp at the pump's current density and drop. iunit is a further 32
-units (50 uA), sourced into calref's NMOS diode.
+carries Icp at the pump's current density and drop. iunit is a further 30
+units (47 uA), sourced into calref's NMOS diode. The 34 copies set Icp at
+TRIM_MIN, where the off-state leak at ss and 125 C is largest against Icp
+(section 3.5).
 
 Calibration holds Icp R Kvco / N only while Icp per code and calref's
 vhi - vlo keep their ratio. The legs and iunit copy the same diode at the
@@ -349,10 +351,10 @@ lengths are 20 nm unless given.
      - 16 + 64 NMOS, 16 + 16 PMOS units
      - offsets averaged over units
    * - NREF, NREFFEED
-     - 32 x pmos_lvt l=200n nfin=1, 32 NMOS diode copies
+     - 32 x pmos_lvt l=200n nfin=1, 34 NMOS diode copies
      - one reference for the legs and iunit
    * - NLEG0 to NLEG4, NUNIT
-     - 4, 8, 16, 32, 64 and 32 x pmos_lvt l=200n nfin=1
+     - 4, 8, 16, 32, 64 and 30 x pmos_lvt l=200n nfin=1
      - low gm/Id against threshold offsets
 
 4. Measured figures
@@ -563,9 +565,9 @@ at a32fc8e).
 
 The sign-off run of ``.ci/run`` on revision 2dd3f77 gives the same three
 figures. With the bias of section 3.4 the offsets of cp and cpamp are
-drawn anew in every seed (Design failures, section 1.10), and run M1
-reads 11.10 % at tt (seed 7, code 8, 0.2 V), 14.36 % at ss (seed 17,
-code 8, 0.5 V) and 14.42 % at ff (seed 7, code 8, 0.2 V).
+drawn anew in every seed (Design failures, section 1.10), and run M2
+reads 10.80 % at tt (seed 7, code 8, 0.2 V), 14.33 % at ss (seed 17,
+code 8, 0.5 V) and 14.00 % at ff (seed 7, code 8, 0.2 V).
 
 Because cpamp comes last in the netlist, the larger amplifier draws new
 offsets for its own devices only, and the devices of bias and cp keep
@@ -664,31 +666,41 @@ taps and with their Icp measured at the codes that calibration picked.
 The ring table and the filter come from the parameter set that ``make
 model-params`` wrote for the corner (tests/cases), and the bench holds
 that table to a run of its middle measured band at 0.30 V within 1 %,
-which costs about 5 CPU-seconds. Bandwidth and phase margin are read at
+which costs 3 to 4 CPU-seconds. Bandwidth and phase margin are read at
 the static lock point of the calibrated band. A calibration that reads
 cal_fail keeps its clamped code, gives its bandwidth and counts in
 trim_cal_fail.
 
-The figures of revision fdc70f8 (run M1) are given below. vhi - vlo is the
-rms spread of vhi - vlo itself over the seeds.
+The figures of revision a18cf51 (run M2) are given below. The vhi - vlo
+row is the rms spread of vhi - vlo itself over the seeds.
 
 ==========================  ========  ========  ========
 Figure                      tt        ss        ff
 ==========================  ========  ========  ========
-trim_spread_pct (%)         6.64      5.50      8.82
-worst seed (%)              -14.98    -12.41    +19.16
-vhi - vlo spread (%)        16.7      8.4       23.1
-bandwidth_min_mhz           8.00      8.61      6.74
-bandwidth_max_mhz           10.89     11.09     9.12
-phase_margin_deg            57.5      55.4      52.2
+trim_spread_pct (%)         6.57      5.26      8.77
+worst seed (%)              -14.09    -11.73    +18.94
+vhi - vlo spread (%)        16.7      8.5       23.0
+bandwidth_min_mhz           8.40      9.41      7.46
+bandwidth_max_mhz           11.30     11.73     9.40
+phase_margin_deg            57.2      54.4      53.4
 trim_cal_fail               0         0         9
+mismatch_pct (%)            10.80     14.33     14.00
 ==========================  ========  ========  ========
 
 The ratio spread misses the aim of 5 % at every corner, by little at ss.
-At ff the seed of the highest ratio clamps at code 16 at every N, and the
-seed of the lowest gives 6.74 MHz at N = 24, below the 7 MHz of the
-bandwidth row. The causes and the attempts are in Design failures,
-section 1.10.
+Every calibration of both extreme seeds lands inside the bandwidth and
+phase margin rows, but at ff the seed of the highest ratio (seed 4, whose
+vhi - vlo runs low) clamps at code 16 and reads cal_fail at all nine N.
+The causes and the attempts are in Design failures, section 1.10.
+
+The bench takes 2.2 (tt), 1.9 (ss) and 2.2 (ff) CPU-minutes of ngspice
+in run M2, against 0.8 to 1.0 before calref and the trim figures were
+added. The trim decks take 25 to 45 CPU-seconds of it (three calref decks
+of 31 operating points, the pump at both trim ends without offsets and at
+the codes that the extreme seeds picked) and the ring check 3 to 4. The
+rest of the rise comes from the match decks, whose bias now holds 436
+transistors against 104. The model's 18 calibrations add about 2
+CPU-seconds of Python each (one timed by hand at tt).
 
 4.4 Run time
 ============
@@ -1348,9 +1360,16 @@ Every figure comes from one of the runs below, all on schematic netlists.
        with a reset width of 33 ps at ff and 61 ps at ss, 125 C (S4)
    * - S5
      - run P8 at tt with reltol 1e-4 in the spur deck
+   * - P9
+     - pump bench, ``signoff sim signoff/pll.toml pump --corner ss``,
+       -40 and 125 C, on revision a18cf51 after ``make all``
    * - M1
      - mismatch bench with calref and the trim figures, ``signoff sim
        signoff/pll.toml mismatch --corner tt`` (and ss, ff), on the
        circuits of revision fdc70f8 with the bench of revision 50d4701,
        except that the pump points without offsets and at the picked
        codes ran in one process from one solution
+   * - M2
+     - mismatch bench, ``signoff sim signoff/pll.toml mismatch --corner
+       tt`` (and ss, ff), on revision a18cf51 after ``make all``, with the
+       runner's cpu.txt
