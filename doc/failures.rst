@@ -341,3 +341,14 @@ seed. The row reads 10.80 % at tt, 14.33 % at ss and 14.00 % at ff
 against 15 % (run M2), where the previous draw gave 9.04, 11.69 and
 11.69 %. The UP and DN groups and the amplifier are unchanged, so this is
 another sample of the same spread, and the margin is small.
+
+**calref settling not measured after the redesign (tt, ss).** A transient
+deck of bias and calref, with the calibration gate into 10.5 pF or into
+the filter, stopped with "timestep too small" on a source's branch within
+the first 0.1 ps. The same happened with bias alone and an ideal iunit
+load, with or without rshunt, chgtol, a 10 ps largest step, gear
+integration or uic, while calref alone fed by an ideal 47 uA ran. The
+loop bench's settling and in-lock decks, which hold the same bias, ran
+at tt on revision a18cf51. The cause was not found, and the deck was not
+kept. calref_rail_settling stays open with the figures of the previous
+design.

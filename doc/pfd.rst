@@ -216,7 +216,16 @@ inside TRIM_MIN to TRIM_MAX at every corner and N (codes 11 and 12 at tt,
 lies 0.2 mV low at tt, 12.0 mV low at ss and 9.8 mV high at ff. The spread
 of the taps under offsets is in the Charge pump datasheet, section 4.3.1.
 
-SETTLING
+Settling was not measured on this revision. The follower, its 62 uA tail
+and its load are those of the previous design, and the tap now sits
+behind 2.25 kOhm in place of 62 kOhm. A transient of bias and calref
+stopped with "timestep too small" within the first picoseconds at tt and
+ss, and so did one of bias alone, while the loop and pump benches run
+transients of the same cells. The cause was not found. The previous
+design settled from a rail in 197 ns at ss against the 150 ns planned for
+the follower, and into the real filter in 249 to 322 ns at ss, inside the
+1 us settle wait. These figures stand for the open item
+calref_rail_settling until it is measured again.
 
 4. Loop Filter (lf)
 ===================
