@@ -254,6 +254,12 @@ first design, so each offset costs about half the current, and every
 group averages its offsets over 4 to 96 units. The mismatch bench
 measures what remains (section 4.3).
 
+The larger beta multiplier, the reference feed, iunit and calref's
+divider draw about 0.2 mW more. The loop bench's in-lock run gives 1.17
+mW for the whole PLL at tt against 0.99 mW before (``signoff sim
+signoff/pll.toml loop --corner tt`` on revision a18cf51), against the
+12 mW of the power row.
+
 3.5 Trim range
 ==============
 
@@ -275,12 +281,14 @@ rises at either end (section 4.2).
      - 16
      - leak 0.075 % at code 16, 0.129 % at code 18
 
-Icp is 98.7 uA at tt, 25 C, code 16 and vout = 0.35 V (6.17 uA a code),
-so calibration's K is unchanged. Calibration of the model on the block
-runs of this pump (made before the amplifier change of run P5, which
-left every Icp of section 4.1 within 0.1 uA) picks codes 11 to 12 at
-tt, 9 at ss and 14 to 15 at ff over N = 24 to 32 (``make model-params``, Loop model, section 1.7.3 of the
-datasheet), so every corner and N calibrates inside the range. The plan's
+Icp is 103.4 uA at tt, 25 C, code 16 and vout = 0.35 V (6.46 uA a code,
+mismatch bench without offsets, run M2), so calibration's K is
+unchanged. With the bias and calref of revision a18cf51 the model's
+calibration picks codes 11 and 12 at tt, 10 at ss and 13 and 14 at ff
+over N = 24 to 32 (``signoff sim signoff/pll.toml model --corner tt``,
+and ss and ff), so every corner and N calibrates inside the range
+without offsets. Under offsets the highest seed at ff does not (section
+4.3.1). The plan's
 estimate of code 7 at ss and N = 24 assumed a count difference that
 scales with 1/N. The measured dC holds within a few counts over N,
 because the band chosen for each N has a gain that rises with N.
