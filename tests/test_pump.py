@@ -99,10 +99,10 @@ def offsets(text):
             for line in text.splitlines() if "delvtrand" in line}
 
 
-def test_randomize_sets_every_pump_device_and_no_other():
+def test_randomize_sets_every_pump_and_calref_device_and_no_other():
     text, count = randomize(NETLIST, 1)
-    assert count == 4
-    assert sorted(offsets(text)) == ["NDN1", "NM1", "NO1", "NUP1"]
+    assert count == 5
+    assert sorted(offsets(text)) == ["NDN1", "NM1", "NO1", "NSINK1", "NUP1"]
     assert "RB vbn vss {15.2k * rscale}\n" in text
     assert "NP1 up a vdd vdd pmos_lvt l=20n nfin=1\n" in text
 
@@ -117,7 +117,8 @@ def test_randomize_is_fixed_by_the_seed():
 
 def test_randomize_draws_with_the_stated_sigma():
     devices = "\n".join(f"NU{k} d g s b nmos_slvt l=20n nfin=1" for k in range(4000))
-    text = f".subckt bias a\n.ends\n.subckt cp a\n{devices}\n.ends\n.subckt cpamp a\n.ends\n"
+    text = (f".subckt bias a\n.ends\n.subckt cp a\n{devices}\n.ends\n.subckt cpamp a\n.ends\n"
+            ".subckt calref a\n.ends\n")
     values = np.array(list(offsets(randomize(text, 3)[0]).values()))
     assert values.std() == pytest.approx(SIGMA, rel=0.05)
     assert abs(values.mean()) < SIGMA / 10
