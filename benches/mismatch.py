@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# mismatch.py   Pump UP/DN match under random threshold offsets
+# mismatch.py   Pump match and trim ratio under threshold offsets
 # ----------------------------------------------------------------------------
 
 import concurrent.futures
@@ -326,7 +326,7 @@ print all > {nominal}
 .endc
 .end
 """, folder, f"calref_nominal_{tap}", analyses=0)
-    nodes = {node: value for node, value in node_voltages(nominal, "vcal").items()}
+    nodes = node_voltages(nominal, "vcal")
     path = folder / f"calref_{tap}.txt"
     path.unlink(missing_ok=True)
     log = spicerun.run(calref_deck(header, netlist, tap, seeds, found, path, nodes), folder,
