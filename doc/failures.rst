@@ -347,8 +347,11 @@ deck of bias and calref, with the calibration gate into 10.5 pF or into
 the filter, stopped with "timestep too small" on a source's branch within
 the first 0.1 ps. The same happened with bias alone and an ideal iunit
 load, with or without rshunt, chgtol, a 10 ps largest step, gear
-integration or uic, while calref alone fed by an ideal 47 uA ran. The
-loop bench's settling and in-lock decks, which hold the same bias, ran
-at tt on revision a18cf51. The cause was not found, and the deck was not
-kept. calref_rail_settling stays open with the figures of the previous
-design.
+integration or uic, while calref alone fed by an ideal 47 uA ran, and so
+did the same bias-alone deck with the bias of revision 13e9d3b. Putting
+back the old beta multiplier, the old legs or the old master diode one at
+a time, or leaving out the reference diode and iunit, did not mend it.
+The loop bench's settling and in-lock decks (tt) and the pump bench's
+spur runs (tt, ss, ff), which hold the same bias in transients, ran on
+revision a18cf51. The cause was not found, and the deck was not kept.
+calref_rail_settling stays open with the figures of the previous design.

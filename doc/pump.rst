@@ -258,7 +258,11 @@ The larger beta multiplier, the reference feed, iunit and calref's
 divider draw about 0.2 mW more. The loop bench's in-lock run gives 1.17
 mW for the whole PLL at tt against 0.99 mW before (``signoff sim
 signoff/pll.toml loop --corner tt`` on revision a18cf51), against the
-12 mW of the power row.
+12 mW of the power row. The pump bench with this bias (run P9) reads a
+largest leak of 0.0582 % at tt, 0.0973 % at ss and 0.0298 % at ff
+(125 C, 0.5 V, code 8 at tt and ss and 16 at ff), a largest mismatch of
+0.315, 0.355 and 0.338 %,
+and a spur of -50.79, -54.34 and -46.44 dBc.
 
 3.5 Trim range
 ==============
@@ -1369,8 +1373,9 @@ Every figure comes from one of the runs below, all on schematic netlists.
    * - S5
      - run P8 at tt with reltol 1e-4 in the spur deck
    * - P9
-     - pump bench, ``signoff sim signoff/pll.toml pump --corner ss``,
-       -40 and 125 C, on revision a18cf51 after ``make all``
+     - pump bench, ``signoff sim signoff/pll.toml pump --corner ss``
+       (and tt, ff), -40 and 125 C, on revision a18cf51 after ``make
+       all``
    * - M1
      - mismatch bench with calref and the trim figures, ``signoff sim
        signoff/pll.toml mismatch --corner tt`` (and ss, ff), on the
