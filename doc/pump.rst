@@ -261,8 +261,7 @@ signoff/pll.toml loop --corner tt`` on revision a18cf51), against the
 12 mW of the power row. The pump bench with this bias (run P9) reads a
 largest leak of 0.0582 % at tt, 0.0973 % at ss and 0.0298 % at ff
 (125 C, 0.5 V, code 8 at tt and ss and 16 at ff), a largest mismatch of
-0.315, 0.355 and 0.338 %,
-and a spur of -50.79, -54.34 and -46.44 dBc.
+0.315, 0.355 and 0.338 %, and a spur of -50.79, -54.34 and -46.44 dBc.
 
 3.5 Trim range
 ==============
