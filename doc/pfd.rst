@@ -143,30 +143,40 @@ change for the dead zone.
 3.1 Design
 ----------
 
-A divider of two 124 kOhm resistors sets the tap at vdd/2. An lvt PMOS diode
-of 8 units (4 fins, l = 40 nm) takes the unit current from iunit, and one
-unit copies iunit / 8 into the tap for vhi. A second unit feeds an NMOS diode
-whose copy takes iunit / 8 out of the tap for vlo. The shift is iunit R / 16
-on each side, so vhi - vlo follows the pump current times a resistor of the
-filter's own kind. The tap copies are steered by switches, and vmid carries
-no copy at all, so vmid does not depend on iunit.
+calref takes its current from bias as iunit (47 uA at tt), from the same
+reference diode and the same units as the trim legs (Charge pump datasheet,
+section 3.4). An NMOS diode of 32 units (nmos_lvt l = 200n nfin = 1) takes
+it, and two sink groups of 16 such units copy half of it each. A divider
+of RTOP (3.9 kOhm) and RBOT (5.3 kOhm) sets the tap at 0.403 V at tt with
+no sink, which gives vhi. For vmid one sink group is steered into the tap,
+and for vlo both, so each group moves the tap by iunit / 2 times RTOP ||
+RBOT (2.25 kOhm), about 50 mV. vhi - vlo is therefore iunit times a
+resistor of the filter's own kind, and iunit follows Icp per code through
+every offset ahead of the reference diode as well as over corners.
+
+Note that vmid sits half a shift below vhi, so it moves with the shift as
+well as with vdd (section 3.2). The units run at about 1.5 uA, where gm/Id is
+near 14 /V at tt against about 27 /V for the single l = 40n sink and
+source of the first design, and each group averages its offsets over 16
+or 32 units.
 
 A single-stage follower with a slvt PMOS input pair (12 units of 4 fins a
 side) and an lvt NMOS mirror load buffers the tap into vcal. Its tail (320
-fins) is mirrored from the same diode and carries about 62 uA. The load is
+fins) copies a PMOS diode of 8 units of 4 fins, which four more NMOS diode
+copies feed with 6.25 uA, and carries about 62 uA. The load is
 compensated by the filter capacitance, so the follower is stable with or
 without the filter resistor.
 
 The select code is decoded as below. Code 11 repeats vmid.
 
-===== ===== ====== ============
-sel1  sel0  Output Tap copy
-===== ===== ====== ============
-0     0     vmid   none
-0     1     vlo    sink
-1     0     vhi    source
-1     1     vmid   none
-===== ===== ====== ============
+===== ===== ====== ==============
+sel1  sel0  Output Sinks on tap
+===== ===== ====== ==============
+0     0     vmid   one group
+0     1     vlo    both groups
+1     0     vhi    none
+1     1     vmid   one group
+===== ===== ====== ==============
 
 The ports are listed in netlist order.
 
@@ -175,7 +185,7 @@ Port   Dir    Function
 ====== ====== ===================================================
 vdd    inout  supply
 vss    inout  ground
-iunit  inout  unit current sunk by the bias cell (6.25 uA)
+iunit  inout  current sourced by the bias cell (47 uA at tt)
 sel0   in     select, LSB
 sel1   in     select, MSB
 vcal   out    calibration voltage to lf
@@ -184,41 +194,38 @@ vcal   out    calibration voltage to lf
 3.2 Measured
 ------------
 
-iunit was an ideal 6.25 uA sink. The load was the calibration gate of lf
-with 10.5 pF (times cscale) behind it. Settling is the time from a select
-change until vctrl stays within 1 mV of its final value. Tap steps are
-vmid to vlo, vlo to vhi and vhi to vmid. Power includes the 6.25 uA of the
-iunit diode.
+The taps below are those of the model bench, with bias and calref on
+transistors and bias at code 16 (``signoff sim signoff/pll.toml model
+--corner tt``, and ss and ff, on revision a18cf51). iunit is the node
+voltage of calref's NMOS diode, from an operating point of the same
+cells.
 
-====== ======= ======= ======= ======= ========== =========== ===========
-Corner vmid    vlo     vhi     vhi-vlo Tap steps  From 0 V or iunit (V)
-       (V)     (V)     (V)     (V)     (ns)       0.7 V (ns)
-====== ======= ======= ======= ======= ========== =========== ===========
-tt     0.3482  0.2962  0.3965  0.1003  87         130         0.472
-ss     0.3297  0.2689  0.3870  0.1181  146        197         0.492
-ff     0.3658  0.3231  0.4048  0.0817  50         87          0.474
-====== ======= ======= ======= ======= ========== =========== ===========
+====== ======= ======= ======= ======= =========
+Corner vmid    vlo     vhi     vhi-vlo iunit
+       (V)     (V)     (V)     (mV)    (V)
+====== ======= ======= ======= ======= =========
+tt     0.3498  0.3012  0.4001  98.9    0.377
+ss     0.3205  0.2681  0.3776  109.5   0.392
+ff     0.3773  0.3350  0.4206  85.6    0.363
+====== ======= ======= ======= ======= =========
 
-Every tap step settles in under 150 ns at every corner, with 4 ns to spare
-at ss. A start from either rail takes 197 ns at ss, which misses 150 ns.
+vhi - vlo follows rscale at ss and ff within 9 % (109.5 mV against 0.1 V
+times 1.2, and 85.6 mV against 80 mV), and the calibration codes stay
+inside TRIM_MIN to TRIM_MAX at every corner and N (codes 11 and 12 at tt,
+10 at ss, 13 and 14 at ff, in the same runs). Against vdd/2, vmid
+lies 0.2 mV low at tt, 12.0 mV low at ss and 9.8 mV high at ff. The spread
+of the taps under offsets is in the Charge pump datasheet, section 4.3.1.
 
-The follower offset (vcal minus tap) is -1.8 mV at vmid, -0.2 mV at vlo and
--3.1 mV at vhi at tt. At ss it is -3.2, +1.4 and -5.8 mV, and at ff -1.7,
--0.7 and -2.5 mV. The common part moves all three voltages by about 2 mV,
-which is small against the 0.27 to 0.43 V lock window. The part that moves
-with the tap is the finite loop gain (about 35, and 18 at ss), and it
-shrinks vhi - vlo by 3 % at tt and 6 % at ss. The divider was sized so that
-vhi - vlo is 0.100 V at tt with that loss included. At ss and ff the
-difference follows R within 2 % (0.1181 V against 0.120 V, and 0.0817 V
-against 0.080 V), as the trim requires.
-
-Power is 0.049 mW at vmid, 0.047 mW at vhi and 0.051 mW at vlo (tt).
-
-With the real filter (7.0 kOhm in series with C1) vctrl settles within 1 mV
-in 188 to 249 ns at tt, 249 to 322 ns at ss and 110 to 153 ns at ff, and the
-C1 node in 300 to 340, 350 to 380 and 200 to 240 ns. This is set by R C1 (70
-ns at tt) rather than by the follower, and it fits well inside the 1 us
-settle wait.
+Settling was not measured on this revision. The follower, its 62 uA tail
+and its load are those of the previous design, and the tap now sits
+behind 2.25 kOhm in place of 62 kOhm. A transient of bias and calref
+stopped with "timestep too small" within the first picoseconds at tt and
+ss, and so did one of bias alone, while the loop and pump benches run
+transients of the same cells. The cause was not found. The previous
+design settled from a rail in 197 ns at ss against the 150 ns planned for
+the follower, and into the real filter in 249 to 322 ns at ss, inside the
+1 us settle wait. These figures stand for the open item
+calref_rail_settling until it is measured again.
 
 4. Loop Filter (lf)
 ===================

@@ -53,8 +53,8 @@ nets are joined as follows.
      - cp.vout
      - cpamp.inn, filter
    * - iunit
-     - calref (PMOS diode)
-     - bias.iunit (sinks 6.25 uA)
+     - bias.iunit (sources 47 uA at tt)
+     - calref (NMOS diode)
 
 bias.vbp is the gate of the beta multiplier's PMOS diode (0.38 V at tt).
 It is not the UP bias and must not be tied to cp.vbp.
@@ -79,7 +79,7 @@ The ports of bias are listed below in netlist order.
      - static levels 0 or vdd, LSB first, used from TRIM_MIN to TRIM_MAX
    * - vbn
      - out
-     - DN gate bias, master diode of 48 DN units at Icp/2
+     - DN gate bias, master diode of 96 DN units at Icp
    * - vbp
      - out
      - PMOS gate bias of the beta multiplier, one pmos_lvt l=40n
@@ -90,8 +90,8 @@ The ports of bias are listed below in netlist order.
        whatever the trim
    * - iunit
      - in/out
-     - drain of an NMOS mirror that sinks 6.25 uA from the node,
-       independent of trim, for iunit between 0.4 and 0.55 V
+     - drain of a PMOS mirror that sources 47 uA at tt into the node,
+       independent of trim, for iunit up to 0.42 V at ss
 
 The ports of cp are listed below in netlist order.
 
@@ -225,16 +225,43 @@ at 4 pF. CC is therefore 8 pF (section 4.5).
 3.4 Bias
 ========
 
-The beta multiplier has K = 16 (64 fins against 4) and RB = 15.2 kOhm x
-rscale, so its current is n Vt ln 16 / R (about 6.2 uA at tt, PTAT). A
-1 MOhm pull-up and a sensing NMOS hold a start-up NMOS on until the core
-draws current. The DAC has binary PMOS legs copied from the multiplier's
-PMOS diode, each with an NMOS pass switch on its trim bit, summed into the
-master diode at 3.125 uA a code. The master diode is 48 DN units with a
-switch of half the DN switch's fins in its source, so it carries Icp/2 at
-the pump's current density and drop. iunit is four units of the
-multiplier's NMOS diode at l = 22n, which matches their current at
-0.475 V.
+The beta multiplier has K = 16 (256 fins against 16) and RB = 3.8 kOhm x
+rscale, so its current is n Vt ln 16 / R (about 25 uA at tt, PTAT). Each
+unit of its NMOS diode carries 1.56 uA, which is the unit that ibias gives
+the amplifier. A 1 MOhm pull-up and a sensing NMOS hold a start-up NMOS on
+until the core draws current.
+
+The trim DAC and calref's current come from one PMOS reference diode,
+NREF (32 units of pmos_lvt l = 200n nfin = 1), which 34 copies of the
+multiplier's NMOS diode feed with 53 uA. The DAC legs are 4, 8, 16, 32 and
+64 units of the same device (6.25 uA a code), each leg with an NMOS pass
+switch on its trim bit, summed into the master diode. The master diode is
+96 DN units with a switch of the DN switch's fins in its source, so it
+carries Icp at the pump's current density and drop. iunit is a further 30
+units (47 uA), sourced into calref's NMOS diode. The 34 copies set Icp at
+TRIM_MIN, where the off-state leak at ss and 125 C is largest against Icp
+(section 3.5).
+
+Calibration holds Icp R Kvco / N only while Icp per code and calref's
+vhi - vlo keep their ratio. The legs and iunit copy the same diode at the
+same density, so an offset of the diode, of its feed or of the beta
+multiplier moves both alike and trim cancels it. The offsets that remain
+are those of each leg group against the iunit group, of calref's sinks
+against their diode, and of the master against the pump units. The l =
+200n units run at about 1.5 uA, where gm/Id is near 10 /V at tt and 14 /V
+at ff and -40 C, against 20 to 27 /V for the single l = 40n legs of the
+first design, so each offset costs about half the current, and every
+group averages its offsets over 4 to 96 units. The mismatch bench
+measures what remains (section 4.3).
+
+The larger beta multiplier, the reference feed, iunit and calref's
+divider draw about 0.2 mW more. The loop bench's in-lock run gives 1.17
+mW for the whole PLL at tt against 0.99 mW before (``signoff sim
+signoff/pll.toml loop --corner tt`` on revision a18cf51), against the
+12 mW of the power row. The pump bench with this bias (run P9) reads a
+largest leak of 0.0582 % at tt, 0.0973 % at ss and 0.0298 % at ff
+(125 C, 0.5 V, code 8 at tt and ss and 16 at ff), a largest mismatch of
+0.315, 0.355 and 0.338 %, and a spur of -50.79, -54.34 and -46.44 dBc.
 
 3.5 Trim range
 ==============
@@ -257,12 +284,14 @@ rises at either end (section 4.2).
      - 16
      - leak 0.075 % at code 16, 0.129 % at code 18
 
-Icp is 98.7 uA at tt, 25 C, code 16 and vout = 0.35 V (6.17 uA a code),
-so calibration's K is unchanged. Calibration of the model on the block
-runs of this pump (made before the amplifier change of run P5, which
-left every Icp of section 4.1 within 0.1 uA) picks codes 11 to 12 at
-tt, 9 at ss and 14 to 15 at ff over N = 24 to 32 (``make model-params``, Loop model, section 1.7.3 of the
-datasheet), so every corner and N calibrates inside the range. The plan's
+Icp is 103.4 uA at tt, 25 C, code 16 and vout = 0.35 V (6.46 uA a code,
+mismatch bench without offsets, run M2), so calibration's K is
+unchanged. With the bias and calref of revision a18cf51 the model's
+calibration picks codes 11 and 12 at tt, 10 at ss and 13 and 14 at ff
+over N = 24 to 32 (``signoff sim signoff/pll.toml model --corner tt``,
+and ss and ff), so every corner and N calibrates inside the range
+without offsets. Under offsets the highest seed at ff does not (section
+4.3.1). The plan's
 estimate of code 7 at ss and N = 24 assumed a count difference that
 scales with 1/N. The measured dC holds within a few counts over N,
 because the band chosen for each N has a gain that rises with N.
@@ -327,11 +356,17 @@ lengths are 20 nm unless given.
      - vbn hold, dominant pole with 40 degrees of replica loop margin
        at ff and -40 C, vbp hold
    * - NMASTER
-     - 48 DN units
-     - Icp/2, so vbn is low in impedance
+     - 96 DN units
+     - Icp, offset averaged like the DN group
    * - Beta multiplier
-     - 4 + 16 NMOS, 4 + 4 PMOS units
+     - 16 + 64 NMOS, 16 + 16 PMOS units
      - offsets averaged over units
+   * - NREF, NREFFEED
+     - 32 x pmos_lvt l=200n nfin=1, 34 NMOS diode copies
+     - one reference for the legs and iunit
+   * - NLEG0 to NLEG4, NUNIT
+     - 4, 8, 16, 32, 64 and 30 x pmos_lvt l=200n nfin=1
+     - low gm/Id against threshold offsets
 
 4. Measured figures
 ===================
@@ -506,8 +541,8 @@ code 8 and vout = 0.5 V. It was 2.1 % in the first pump.
 ===================
 
 The mismatch bench draws delvtrand from a normal distribution of sigma
-15 mV for each of the 924 transistors of bias, cp and cpamp, with 30 fixed
-seeds (numpy, one generator a seed, in netlist order), so every corner
+15 mV for each of the 1,256 transistors of bias, cp and cpamp and the
+125 of calref, with 30 fixed seeds (numpy, one generator a seed, in netlist order), so every corner
 sees the same offsets. It measures the mismatch at TRIM_MIN and TRIM_MAX
 and vout 0.2, 0.35 and 0.5 V, and prints the worst of all (run P2). The
 row cp_mismatch_random has a limit of 15 %. The figures of this revision
@@ -540,7 +575,10 @@ at a32fc8e).
      - 12.38
 
 The sign-off run of ``.ci/run`` on revision 2dd3f77 gives the same three
-figures.
+figures. With the bias of section 3.4 the offsets of cp and cpamp are
+drawn anew in every seed (Design failures, section 1.10), and run M2
+reads 10.80 % at tt (seed 7, code 8, 0.2 V), 14.33 % at ss (seed 17,
+code 8, 0.5 V) and 14.00 % at ff (seed 7, code 8, 0.2 V).
 
 Because cpamp comes last in the netlist, the larger amplifier draws new
 offsets for its own devices only, and the devices of bias and cp keep
@@ -619,6 +657,61 @@ adds error at 0.5 V only, where the off UP units conduct from their
 drain (section 3.2). With the larger amplifier the ss figure is 7.36 % up
 to 0.35 V and 11.69 % at 0.5 V. The worst seed at tt and ff now lies at
 code 8 and 0.2 V.
+
+4.3.1 Trim ratio under offsets
+------------------------------
+
+Calibration picks the code from the count difference between vhi and vlo,
+so the loop holds its bandwidth only while Icp(code) R / (vhi - vlo)
+holds. The mismatch bench also gives bias and calref their offsets from
+the same seeds, reads vmid, vlo and vhi of every seed in its own runs, and
+takes each seed's Icp, the mean of UP and DN at 0.35 V, from the match
+sweeps at TRIM_MIN and TRIM_MAX. The figure trim_spread_pct is the rms
+over the 30 seeds of the deviation of Icp / (vhi - vlo) from the same
+circuit without offsets, at the worse of the two codes. R has no offset
+and cancels.
+
+The bench then runs the model's calibration (K = 1170, N = 24 to 32) on
+the seeds of the highest and the lowest mean deviation, with their own
+taps and with their Icp measured at the codes that calibration picked.
+The ring table and the filter come from the parameter set that ``make
+model-params`` wrote for the corner (tests/cases), and the bench holds
+that table to a run of its middle measured band at 0.30 V within 1 %,
+which costs 3 to 4 CPU-seconds. Bandwidth and phase margin are read at
+the static lock point of the calibrated band. A calibration that reads
+cal_fail keeps its clamped code, gives its bandwidth and counts in
+trim_cal_fail.
+
+The figures of revision a18cf51 (run M2) are given below. The vhi - vlo
+row is the rms spread of vhi - vlo itself over the seeds.
+
+==========================  ========  ========  ========
+Figure                      tt        ss        ff
+==========================  ========  ========  ========
+trim_spread_pct (%)         6.57      5.26      8.77
+worst seed (%)              -14.09    -11.73    +18.94
+vhi - vlo spread (%)        16.7      8.5       23.0
+bandwidth_min_mhz           8.40      9.41      7.46
+bandwidth_max_mhz           11.30     11.73     9.40
+phase_margin_deg            57.2      54.4      53.4
+trim_cal_fail               0         0         9
+mismatch_pct (%)            10.80     14.33     14.00
+==========================  ========  ========  ========
+
+The ratio spread misses the aim of 5 % at every corner, by little at ss.
+Every calibration of both extreme seeds lands inside the bandwidth and
+phase margin rows, but at ff the seed of the highest ratio (seed 4, whose
+vhi - vlo runs low) clamps at code 16 and reads cal_fail at all nine N.
+The causes and the attempts are in Design failures, section 1.10.
+
+The bench takes 2.2 (tt), 1.9 (ss) and 2.2 (ff) CPU-minutes of ngspice
+in run M2, against 0.8 to 1.0 before calref and the trim figures were
+added. The trim decks take 25 to 45 CPU-seconds of it (three calref decks
+of 31 operating points, the pump at both trim ends without offsets and at
+the codes that the extreme seeds picked) and the ring check 3 to 4. The
+rest of the rise comes from the match decks, whose bias now holds 436
+transistors against 104. The model's 18 calibrations add about 2
+CPU-seconds of Python each (one timed by hand at tt).
 
 4.4 Run time
 ============
@@ -1278,3 +1371,17 @@ Every figure comes from one of the runs below, all on schematic netlists.
        with a reset width of 33 ps at ff and 61 ps at ss, 125 C (S4)
    * - S5
      - run P8 at tt with reltol 1e-4 in the spur deck
+   * - P9
+     - pump bench, ``signoff sim signoff/pll.toml pump --corner ss``
+       (and tt, ff), -40 and 125 C, on revision a18cf51 after ``make
+       all``
+   * - M1
+     - mismatch bench with calref and the trim figures, ``signoff sim
+       signoff/pll.toml mismatch --corner tt`` (and ss, ff), on the
+       circuits of revision fdc70f8 with the bench of revision 50d4701,
+       except that the pump points without offsets and at the picked
+       codes ran in one process from one solution
+   * - M2
+     - mismatch bench, ``signoff sim signoff/pll.toml mismatch --corner
+       tt`` (and ss, ff), on revision a18cf51 after ``make all``, with the
+       runner's cpu.txt
