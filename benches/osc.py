@@ -3,6 +3,7 @@
 # osc.py   Ring oscillator tuning curves and band edges
 # ----------------------------------------------------------------------------
 
+import argparse
 import math
 import os
 import pathlib
@@ -246,9 +247,95 @@ def edge_figures(edges):
     return fmin, fmax, min(overlaps)
 
 
+
+# ------------------------------------------------------------ local gain ---
+# The local gain is a difference over GAIN_SPAN at each centre, read against
+# the 0.30 to 0.40 V chord that trim measures.
+
+GAIN_CENTRES = (0.27, 0.35, 0.43)
+GAIN_SPAN = 0.04
+CHORD_V = (0.30, 0.40)
+TUNING_V = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50)
+
+
+def gain_volts():
+    ends = {round(centre + sign * GAIN_SPAN / 2, 3) for centre in GAIN_CENTRES for sign in (-1, 1)}
+    return sorted(ends | set(CHORD_V))
+
+
+def local_gains(curve):
+    """Chord (Hz/V) and (centre, local gain, ratio to chord) at each centre."""
+    points = {}
+    for volt, frequency in curve:
+        if not (math.isfinite(volt) and math.isfinite(frequency)) or frequency <= 0:
+            raise BenchError(f"bad tuning point {volt}, {frequency}")
+        points[round(volt, 3)] = frequency
+    absent = [v for v in gain_volts() if v not in points]
+    if absent:
+        raise BenchError(f"tuning curve has no point at {', '.join(f'{v:.2f}' for v in absent)} V")
+
+    low, high = CHORD_V
+    chord = (points[high] - points[low]) / (high - low)
+    if chord <= 0:
+        raise BenchError(f"chord of {chord / 1e9:.3f} GHz/V, frequency does not rise with vctrl")
+    gains = []
+    for centre in GAIN_CENTRES:
+        below, above = round(centre - GAIN_SPAN / 2, 3), round(centre + GAIN_SPAN / 2, 3)
+        gain = (points[above] - points[below]) / GAIN_SPAN
+        gains.append((centre, gain, gain / chord))
+    return chord, gains
+
+
+def worst_deviation(gains):
+    """Largest distance of a ratio from 1, with its centre."""
+    if not gains:
+        raise BenchError("no local gain")
+    centre, _, ratio = max(gains, key=lambda item: abs(item[2] - 1))
+    return centre, abs(ratio - 1)
+
+
 # ---------------------------------------------------------------- command ---
 
+def tuning(corner, bands, folder):
+    """Tuning curves and local gains of some bands, outside sign-off."""
+    import loop
+    try:
+        header, netlist, folder, _ = loop.standalone_inputs(corner, folder)
+    except loop.BenchError as error:
+        raise BenchError(str(error)) from None
+    netlist = merge.merged_netlist(netlist, folder)
+    volts = sorted(set(TUNING_V) | set(gain_volts()))
+    print(f"osc: {corner}, vctrl {', '.join(f'{v:.2f}' for v in volts)} V")
+    for band in bands:
+        (_, middle), = tuning_curve(header, netlist, band, [MID_V], folder / f"band{band}",
+                                    max_step=EDGE_STEP)
+        # Three times the edge run, so that the band capacitors have settled
+        # over most of the periods that a 40 mV difference reads.
+        points = measure_band(header, netlist, band, volts, folder / f"band{band}", 0.6 * middle)
+        curve = [(point["vctrl"], point["frequency"]) for point in points]
+        chord, gains = local_gains(curve)
+        print(f"band {band}: " + " ".join(f"{v:.2f}:{f / 1e9:.4f}" for v, f in curve))
+        print(f"band {band}: chord {chord / 1e9:.3f} GHz/V, " + ", ".join(
+            f"{centre:.2f} V {gain / 1e9:.3f} GHz/V ({ratio:.3f})" for centre, gain, ratio in gains))
+        at_mid = points[volts.index(MID_V)]
+        print(f"band {band}: ring {at_mid['ring_power'] * 1e3:.3f} mW, buffer "
+              f"{at_mid['buffer_power'] * 1e3:.3f} mW at {MID_V} V")
+
+
 def main():
+    if len(sys.argv) > 1:
+        parser = argparse.ArgumentParser(description="ring tuning curves outside sign-off")
+        parser.add_argument("--corner", required=True, choices=["tt", "ss", "ff"])
+        parser.add_argument("--bands", required=True, type=lambda text: [int(b) for b in text.split(",")])
+        parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "osc_tuning")
+        options = parser.parse_args()
+        try:
+            tuning(options.corner, options.bands, options.out.resolve())
+        except (BenchError, SpiceError, merge.MergeError) as error:
+            print(f"osc: {error}", file=sys.stderr)
+            return 1
+        return 0
+
     try:
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])

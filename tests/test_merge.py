@@ -140,9 +140,14 @@ xcp vdd 0 up upb dn dnb vbn vbp vout vrep cp
 rout vout out 1
 """
 
+# The output starts at vdd, as the input is low until 0.1 ns. Without the
+# nodeset, ngspice's first Newton pass on the stage with its lifted ns node
+# can settle on a false point with an internal BSIM-CMG node far outside the
+# rails, and the transient then stops.
 STAGE_BENCH = """
 vdd vdd 0 {vdd}
 vctrl vctrl 0 0.35
+.nodeset v(out)={vdd}
 vin in 0 pulse(0 {vdd} 0.1n 20p 20p 0.4n 0.8n)
 vb0 b0 0 {vdd}
 vb1 b1 0 {vdd}
