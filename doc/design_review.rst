@@ -103,9 +103,11 @@ The first review found nine faults, listed in the following table.
        the chord over 0.27 to 0.43 V. Bandwidth and margin are computed
        at the lock point.
      - The osc datasheet section records the local gain against the
-       chord. It falls to 0.87 of the chord at 0.27 V (tt, band 21)
-       against the 0.90 aimed for, which stands as the own row
-       osc_gain_flatness in the pending list. The model bench computes
+       chord (``python3 benches/osc.py --corner tt --bands 21``). A PMOS
+       on the starved node lifts the low end, and band 21 at tt keeps
+       0.94 to 1.01 of the chord. At ss the gain at 0.43 V is 0.84 of
+       the chord, which stands as the own row osc_gain_flatness in the
+       pending list. The model bench computes
        bandwidth and margin at the lock point of every N (rows bandwidth
        and phase_margin), so the loop rows read the local gain.
    * - 8
@@ -206,8 +208,9 @@ table gives the result.
      - At band 0 or 63, cal_fail is set only when the remaining error is
        more than vctrl can correct within 0.2 to 0.5 V.
      - Built in the logic and the model. Logic bench case "end band
-       correctable" keeps cal_fail low. At ff and N = 24 calibration ends
-       at band 63 and locks at 0.279 V (``make model-params``).
+       correctable" keeps cal_fail low. With the ring's lifted starved
+       node no N ends at an end band at tt, ss or ff, and at ff N = 24
+       ends at band 62 and locks at 0.356 V (``make model-params``).
 
 1.3 Review of the first loop
 ============================

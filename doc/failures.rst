@@ -147,6 +147,30 @@ unstarved and a starved branch.
 SLVT alone. A small RVT starving device in parallel brings this to 0.87 and
 0.90.
 
+**Local gain 0.87 and 0.90 of the chord at 0.27 and 0.43 V (tt, band 21).**
+The gain falls at both ends of the window, and resizing the NMOS starving
+devices only moved the shortfall from one end to the other. Over eight
+sizings (NNSTARVE 32 to 128 fins, RDEGEN 400 to 1500 Ohm, NNBOOST 2 to
+14 fins) the two ratios summed to 1.73 to 1.83, so none reached 0.90 at
+both ends. A wider NNSTARVED (160 fins) gave 0.84 and 0.96. These were
+tuning runs of band 21 at tt on the netlist of revision 13e9d3b with the
+sizes changed in it. The starved node now has a small PMOS to vdd
+(NPLIFT), gated by vctrl. It lifts ns at low vctrl, so it gives gain that
+falls as vctrl rises, which no NMOS starving device can. With NNSTARVED at
+128 fins, NNSTARVE at 24 fins and RDEGEN at 670 Ohm the ratios are 0.94
+and 0.95, and the chord over frequency is that of the former ring.
+
+**False operating point of one ring stage (merge test, tt).** With the new
+starving network, the stage test of ``tests/test_merge.py`` (input low,
+output free) stopped in its transient. ngspice's first Newton pass had
+settled on a point with NPUP's internal drain node at -5.1e4 V and
+5e7 A from vdd, and it took that point as converged. The same point came
+at 6 to 7 of 11 control voltages at tt, at 0 or 1 at ss and ff, and at 0
+of 11 for the former stage. A nodeset of the output at vdd, its true
+value, removes it at every corner. The stage noise runs of the model
+bench hold both input and output through sources and gave no false point
+in 270 operating points over three corners and three control voltages.
+
 1.5 Divider
 ===========
 

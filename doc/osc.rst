@@ -10,18 +10,25 @@
 ==========
 
 The oscillator is a ring of three ``osc_stage`` cells. Each stage is an
-inverter whose pull-down is split in two. One NMOS (NNFAST) goes straight to vss
-and carries most of the fall current. A second NMOS (NNSTARVED) goes to vss through
-the starving devices, so vctrl moves only part of the fall current and the
-ring is lightly starved. The pull-up is not starved.
+inverter whose pull-down is split in two. One NMOS (NNFAST) goes straight to
+vss and carries most of the fall current. A second NMOS (NNSTARVED) goes to
+vss through the starving devices on node ns, so vctrl moves only part of the
+fall current and the ring is lightly starved. The pull-up is not starved.
 
-The starving devices are an SLVT NMOS (NNSTARVE) with a 500 Ohm source resistor
-(RDEGEN) and a small RVT NMOS (NNBOOST) in parallel. NNSTARVE stays on across the whole
-0.2 to 0.5 V control range and RDEGEN flattens its gain near threshold. The ring's
-own frequency gain falls as the starved branch gets stronger, and NNBOOST, whose
-gain rises above 0.35 V, offsets part of that fall. Note that RDEGEN carries
-rscale, so the gain moves with the resistor spread in the same direction as
-the filter resistor.
+Three devices set the current that ns can sink. An SLVT NMOS (NNSTARVE)
+with a 670 Ohm source resistor (RDEGEN) stays on across the whole 0.2 to
+0.5 V control range, and RDEGEN straightens its current. A small RVT NMOS
+(NNBOOST) in parallel adds gain above 0.35 V, where the ring's own gain
+compresses. A small RVT PMOS (NPLIFT) from vdd to ns, gated by vctrl, lifts
+ns at low vctrl and lets it go as vctrl rises. Its gain therefore falls
+with vctrl and fills the low end of the window, where the NMOS devices are
+weakest. NNSTARVED is wide so that ns keeps its headroom at high vctrl.
+Note that RDEGEN carries rscale, so the gain moves with the resistor spread
+in the same direction as the filter resistor.
+
+NPLIFT draws a static current from vdd through the starving devices, about
+6 uA a stage at vctrl = 0.35 V and 21 uA at 0.2 V (tt, operating point of
+one stage with its input low).
 
 Every stage output carries a binary band bank. Bit k is 2^k unit cells, and
 each unit has its own 1.8 fF capacitor from the stage output to its own
@@ -59,10 +66,11 @@ Device    Model         l        nfin     Role
 ========= ============= ======== ======== =========================================
 NPUP      pmos_rvt      40n      96       pull-up
 NNFAST    nmos_rvt      40n      56       unstarved pull-down
-NNSTARVED nmos_rvt      40n      96       starved pull-down
-NNSTARVE  nmos_slvt     20n      32       starving device, degenerated
-RDEGEN    resistor      500 Ohm  -        degeneration of NNSTARVE
+NNSTARVED nmos_rvt      40n      128      starved pull-down
+NNSTARVE  nmos_slvt     20n      24       starving device, degenerated
+RDEGEN    resistor      670 Ohm  -        degeneration of NNSTARVE
 NNBOOST   nmos_rvt      20n      8        starving device, gain at high vctrl
+NPLIFT    pmos_rvt      20n      3        lift of ns, gain at low vctrl
 CUNIT1-63 capacitor     1.8 fF   -        band unit
 NSWITCH*  nmos_rvt      20n      6        band unit switch
 outbuf    rvt inverter  20n      4/16/64  three stages, NMOS and PMOS alike
@@ -73,79 +81,100 @@ outbuf    rvt inverter  20n      4/16/64  three stages, NMOS and PMOS alike
 
 All figures are from the schematic netlists with wire loads, simulated in
 ngspice with the output buffer driving 20 fF on p1 and an inverter of two
-plus two fins on p2. They were made by the oscillator testbench
-(``benches/osc.py``), one run per corner.
+plus two fins on p2, at revision 7682a7b. The band edges come from the
+oscillator testbench (``benches/osc.py``) under sign-off, ``signoff sim
+signoff/pll.toml osc --corner CORNER``, which runs each corner at -40 and
+125 C. The tuning curves and local gains at 25 C come from the same
+testbench outside sign-off, ``python3 benches/osc.py --corner CORNER
+--bands LIST``, which runs each band at eleven control voltages and reads
+each frequency over about 15 periods.
 
-The band ends at vctrl = 0.35 V and the gain at the 7 GHz band are given
-below.
+The band ends at vctrl = 0.35 V and the figures of the 7 GHz band at tt are
+given below.
 
-================================== ============== ======================
-Quantity                           Value          Corner, run
-================================== ============== ======================
-Band 0 at 0.35 V                   13.44 GHz      tt, bench coarse pass
-Band 63 at 0.35 V                  3.49 GHz       tt, bench coarse pass
-Band for 7.0 GHz at 0.35 V (N=28)  21 (6.98 GHz)  tt, bench coarse pass
-Kvco at 0.35 V, band 21            3.53 GHz/V     tt, tuning run band 21
-Ring power at 6.98 GHz             0.69 mW        tt, tuning run band 21
-Buffer power at 8.43 GHz           0.14 mW        tt, tuning run band 16
-================================== ============== ======================
+================================== ============== ===================
+Quantity                           Value          Run
+================================== ============== ===================
+Band 0 at 0.35 V                   12.17 GHz      tt, bands 0 and 63
+Band 63 at 0.35 V                  3.36 GHz       tt, bands 0 and 63
+Band for 7.0 GHz at 0.35 V (N=28)  18 (7.05 GHz)  tt, bands 13 to 25
+Kvco at 0.35 V, band 18            3.56 GHz/V     tt, bands 13 to 25
+Ring power, band 18 at 0.35 V      0.69 mW        tt, bands 13 to 25
+Buffer power, band 13 at 8.01 GHz  0.13 mW        tt, bands 13 to 25
+================================== ============== ===================
 
 The tuning curves of the bands nearest 8, 7 and 6 GHz at tt are given
-below (tuning runs of bands 16, 21 and 26, frequency in GHz). No figure was
-plotted, because the plotting package is not installed on the design
-machines.
+below (frequency in GHz). These are the bands that calibration picks for
+N = 32, 28 and 24.
 
 =========== ======== ======== ======== ======== ======== ======== ========
 Band        0.20 V   0.25 V   0.30 V   0.35 V   0.40 V   0.45 V   0.50 V
 =========== ======== ======== ======== ======== ======== ======== ========
-16          7.393    7.539    7.712    7.906    8.106    8.286    8.429
-21          6.524    6.652    6.805    6.975    7.153    7.312    7.438
-26          5.835    5.949    6.085    6.238    6.397    6.539    6.652
+13          7.488    7.621    7.812    8.008    8.213    8.405    8.568
+18          6.584    6.707    6.874    7.047    7.227    7.397    7.540
+25          5.627    5.737    5.878    6.025    6.178    6.324    6.447
 =========== ======== ======== ======== ======== ======== ======== ========
 
-The local gain of band 21, from differences over 40 mV, is compared with its
-0.30 to 0.40 V chord of 3.48 GHz/V in the next table.
+The local gain, from differences over 40 mV, is compared with the 0.30 to
+0.40 V chord that trim measures. The ratios of each band are given in the
+next table, with the band's chord.
 
-=========== ============ ===============
-vctrl       Local gain   Ratio to chord
-=========== ============ ===============
-0.27 V      3.02 GHz/V   0.87
-0.35 V      3.53 GHz/V   1.01
-0.43 V      3.13 GHz/V   0.90
-=========== ============ ===============
+===== ====== ========== ============ ============ ============
+Run   Band   Chord      0.27 V       0.35 V       0.43 V
+===== ====== ========== ============ ============ ============
+tt    13     4.00 GHz/V 0.962        1.009        0.951
+tt    18     3.53 GHz/V 0.951        1.010        0.953
+tt    21     3.29 GHz/V 0.944        1.010        0.954
+tt    25     3.01 GHz/V 0.936        1.010        0.955
+tt    63     1.65 GHz/V 0.897        1.011        0.960
+ss    5      3.76 GHz/V 0.985        1.013        0.843
+ff    49     3.20 GHz/V 0.942        1.005        1.043
+ff    62     2.75 GHz/V 0.940        1.006        1.046
+===== ====== ========== ============ ============ ============
+
+At ff and -40 C band 63 runs at 6.0 GHz at vctrl = 0.379 V and band 62 at
+0.357 V, inside the 0.27 to 0.43 V lock window. Calibration picks band 62
+for N = 24 there, and the model locks at 0.356 V (``make model-params``).
 
 The band edges at 0.2 and 0.5 V over the bands that meet 6 to 8 GHz are
-given for each corner. The overlap is the least overlap of adjacent bands
-inside 6 to 8 GHz, as a percentage of the frequency.
+given for each corner and temperature. The overlap is the least overlap of
+adjacent bands inside 6 to 8 GHz, as a percentage of the frequency. The
+CPU time is that of both temperatures of the corner.
 
-=========================== ============ ============ ============ ========= ==========
-Corner                      Bands used   fmin (GHz)   fmax (GHz)   Overlap   Run time
-=========================== ============ ============ ============ ========= ==========
-tt, 0.70 V, 25 C            13 to 32     5.28         8.91         10.3 %    240 s
-ss, 0.665 V, 125 C          2 to 13      5.40         8.97         8.2 %     146 s
-ff, 0.735 V, -40 C          37 to 63     5.84         9.02         11.1 %    258 s
-ss, 0.665 V, -40 C          5 to 17      5.34         8.96         9.7 %     194 s
-ff, 0.735 V, 125 C          27 to 58     5.33         8.96         10.6 %    360 s
-=========================== ============ ============ ============ ========= ==========
+=================== ============ ============ ============ ========= ==========
+Corner              Bands used   fmin (GHz)   fmax (GHz)   Overlap   CPU time
+=================== ============ ============ ============ ========= ==========
+tt, 0.70 V, -40 C   14 to 32     5.35         9.05         10.5 %    3.1 min
+tt, 0.70 V, 125 C   9 to 25      5.25         8.97         10.8 %
+ss, 0.665 V, -40 C  4 to 15      5.22         9.06         9.4 %     2.2 min
+ss, 0.665 V, 125 C  1 to 11      5.19         9.08         9.3 %
+ff, 0.735 V, -40 C  34 to 63     5.57         9.03         11.2 %    4.9 min
+ff, 0.735 V, 125 C  24 to 53     5.27         9.00         11.5 %
+=================== ============ ============ ============ ========= ==========
 
 Every corner covers 6.0 to 8.0 GHz with vctrl within 0.2 to 0.5 V, and the
-least overlap is 8.2 % (ss, 125 C) against the 3 % that the specification
-asks for.
+least overlap is 9.3 % (ss, 125 C) against the 3 % that the specification
+asks for. At ss and 125 C band 0 lies wholly above 8 GHz and band 1 is the
+fastest band used.
 
 1.5 Limitations
 ===============
 
-The local gain of band 21 at tt is 0.87 of the chord at 0.27 V and 0.90 at
-0.43 V, so the 10 % target is missed at the low end by about 3 %. The
-degenerated SLVT device alone gave 1.10 and 0.69, and the RVT device trades
-the high end against the low end. The loop must use the local gain at its
+At ss the local gain at 0.43 V is 0.84 of the chord (band 5, 125 C), below
+the 0.90 aimed for. At that corner the ring's gain compresses early, as vdd
+is low and ns loses its headroom. More NNBOOST would raise it, but it
+raises the ss chord too, and ss already calibrates at the lowest trim code
+(code 8 at every N, K / dC of 8.1 to 8.5), so a chord 8 % higher would ask
+for code 7. Calibration at ss puts the lock point at 0.31 to 0.37 V for
+every N, away from the compressed end. The loop uses the local gain at its
 lock point, as the model does.
 
-At ff and -40 C band 63 reaches 6.0 GHz only at about vctrl = 0.25 V, below
-the 0.27 V edge of the lock window, so N = 24 locks outside that window at
-that corner. A slower band 63 (a wider bank) would move it inside.
+NPLIFT adds noise to ns. The model's jitter estimate at N = 24, the worst
+N, rose from 1.02 to 1.16 ps at tt and from 2.08 to 2.48 ps at ss, against
+the 5 ps of the jitter row (``signoff sim signoff/pll.toml model --corner
+CORNER`` at revision 7682a7b, against the former ring's figures at revision
+13e9d3b). At ff it is 0.62 ps.
 
-The ring power at tt is 0.69 mW, below the 1.2 mW budget. The crossing
-at ff and 125 C was run at 0.735 V, not 0.665 V. Frequencies come from
-schematic netlists with estimated wire loads, and an extracted ring will run
-slower.
+The ring power at tt is 0.69 mW, below the 1.2 mW budget, and 1.17 mW at
+ff and -40 C. Frequencies come from schematic netlists with estimated wire
+loads, and an extracted ring will run slower.
