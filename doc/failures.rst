@@ -171,6 +171,26 @@ value, removes it at every corner. The stage noise runs of the model
 bench hold both input and output through sources and gave no false point
 in 270 operating points over three corners and three control voltages.
 
+**Local gain 0.84 of the chord at 0.43 V (ss, 125 C, band 5).** At ss the
+low supply leaves ns less headroom, so the ring's gain compresses earlier
+and the curve tilts toward the low end (0.985 at 0.27 V). Three changes were
+tried, each with ``python3 benches/osc.py --corner ss --bands 5`` and
+``--corner tt --bands 18`` on revision 7a82889 with the sheet changed, and
+each was dropped.
+
+* NNBOOST at 11 fins gave 0.876 at ss, but the ss chord rose by 11 % and
+  the tt ratio at 0.27 V fell to 0.878.
+* NNSTARVED at 160 fins gave 0.865 at ss and 0.955 and 0.970 at tt, with
+  the ring about 5 % slower at ss.
+* NNSTARVED at 160 fins with NNBOOST at 10 fins gave 0.890 at ss, with the
+  ss chord 6 % higher and the tt ratio at 0.27 V at 0.905.
+
+None reached 0.90. Every change that lifts the high end at ss raises the ss
+chord, and ss already calibrates at the lowest trim code (K / dC of 8.1 to
+8.5), where a chord 8 % higher asks for code 7, outside the trim range.
+The figure stays open as osc_gain_flatness. Calibration keeps the ss lock
+point at 0.31 to 0.37 V, and the model reads the local gain there.
+
 1.5 Divider
 ===========
 

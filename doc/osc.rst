@@ -165,9 +165,10 @@ the 0.90 aimed for. At that corner the ring's gain compresses early, as vdd
 is low and ns loses its headroom. More NNBOOST would raise it, but it
 raises the ss chord too, and ss already calibrates at the lowest trim code
 (code 8 at every N, K / dC of 8.1 to 8.5), so a chord 8 % higher would ask
-for code 7. Calibration at ss puts the lock point at 0.31 to 0.37 V for
-every N, away from the compressed end. The loop uses the local gain at its
-lock point, as the model does.
+for code 7. Three changes that were tried are recorded in Design failures
+met, section 1.4, and none reached 0.90 at ss. Calibration at ss puts the
+lock point at 0.31 to 0.37 V for every N, away from the compressed end. The
+loop uses the local gain at its lock point, as the model does.
 
 NPLIFT adds noise to ns. The model's jitter estimate at N = 24, the worst
 N, rose from 1.02 to 1.16 ps at tt and from 2.08 to 2.48 ps at ss, against
