@@ -115,6 +115,10 @@ Band        0.20 V   0.25 V   0.30 V   0.35 V   0.40 V   0.45 V   0.50 V
 25          5.627    5.737    5.878    6.025    6.178    6.324    6.447
 =========== ======== ======== ======== ======== ======== ======== ========
 
+The tuning plot that ``make plots`` draws was not redrawn for this ring,
+because the plotting package is not installed on this machine, so it still
+shows the former ring. The tables here hold the curves.
+
 The local gain, from differences over 40 mV, is compared with the 0.30 to
 0.40 V chord that trim measures. The ratios of each band are given in the
 next table, with the band's chord.
@@ -175,6 +179,13 @@ N, rose from 1.02 to 1.16 ps at tt and from 2.08 to 2.48 ps at ss, against
 the 5 ps of the jitter row (``signoff sim signoff/pll.toml model --corner
 CORNER`` at revision 7682a7b, against the former ring's figures at revision
 13e9d3b). At ff it is 0.62 ps.
+
+The flatter curve keeps more gain at 0.5 V, where the pump's ripple is
+largest. The worst reference spur of the pump bench rose from -46.87 to
+-45.32 dBc (ff, 125 C, code 16, 0.5 V), and at ss and 125 C from -54.61 to
+-52.76 dBc, against the -35 dBc of ref_spur and the -40 dBc of its stretch
+row (``signoff sim signoff/pll.toml pump --corner CORNER`` at revision
+7a82889, against Charge pump, replica amplifier and bias, section 4.8).
 
 The ring power at tt is 0.69 mW, below the 1.2 mW budget, and 1.17 mW at
 ff and -40 C. Frequencies come from schematic netlists with estimated wire
