@@ -163,13 +163,15 @@ and 0.95, and the chord over frequency is that of the former ring.
 **False operating point of one ring stage (merge test, tt).** With the new
 starving network, the stage test of ``tests/test_merge.py`` (input low,
 output free) stopped in its transient. ngspice's first Newton pass had
-settled on a point with NPUP's internal drain node at -5.1e4 V and
-5e7 A from vdd, and it took that point as converged. The same point came
-at 6 to 7 of 11 control voltages at tt, at 0 or 1 at ss and ff, and at 0
-of 11 for the former stage. A nodeset of the output at vdd, its true
-value, removes it at every corner. The stage noise runs of the model
-bench hold both input and output through sources and gave no false point
-in 270 operating points over three corners and three control voltages.
+settled on a point with NPUP's internal drain node at -5.1e4 V and 5e7 A
+from vdd, and it took that point as converged. The same deck, swept over 11
+control voltages from 0.2 to 0.5 V, gave such a point at 6 (merged) and 7
+(drawn) of them with the tt models, at 0 or 1 with the ss and ff models at
+25 C, and at none for the former stage. A nodeset of the output at vdd, its
+true value, removes it at every one of those points. Decks like the model
+bench's stage noise run, which hold both input and output through sources,
+gave no false point in 270 operating points (three model corners, three
+control voltages, 30 input and output levels).
 
 **Local gain 0.84 of the chord at 0.43 V (ss, 125 C, band 5).** At ss the
 low supply leaves ns less headroom, so the ring's gain compresses earlier
