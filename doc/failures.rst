@@ -147,6 +147,52 @@ unstarved and a starved branch.
 SLVT alone. A small RVT starving device in parallel brings this to 0.87 and
 0.90.
 
+**Local gain 0.87 and 0.90 of the chord at 0.27 and 0.43 V (tt, band 21).**
+The gain falls at both ends of the window, and resizing the NMOS starving
+devices only moved the shortfall from one end to the other. Over eight
+sizings (NNSTARVE 32 to 128 fins, RDEGEN 400 to 1500 Ohm, NNBOOST 2 to
+14 fins) the two ratios summed to 1.73 to 1.83, so none reached 0.90 at
+both ends. A wider NNSTARVED (160 fins) gave 0.84 and 0.96. These were
+tuning runs of band 21 at tt on the netlist of revision 13e9d3b with the
+sizes changed in it. The starved node now has a small PMOS to vdd
+(NPLIFT), gated by vctrl. It lifts ns at low vctrl, so it gives gain that
+falls as vctrl rises, which no NMOS starving device can. With NNSTARVED at
+128 fins, NNSTARVE at 24 fins and RDEGEN at 670 Ohm the ratios are 0.94
+and 0.95, and the chord over frequency is that of the former ring.
+
+**False operating point of one ring stage (merge test, tt).** With the new
+starving network, the stage test of ``tests/test_merge.py`` (input low,
+output free) stopped in its transient. ngspice's first Newton pass had
+settled on a point with NPUP's internal drain node at -5.1e4 V and 5e7 A
+from vdd, and it took that point as converged. The same deck, swept over 11
+control voltages from 0.2 to 0.5 V, gave such a point at 6 (merged) and 7
+(drawn) of them with the tt models, at 0 or 1 with the ss and ff models at
+25 C, and at none for the former stage. A nodeset of the output at vdd, its
+true value, removes it at every one of those points. Decks like the model
+bench's stage noise run, which hold both input and output through sources,
+gave no false point in 270 operating points (three model corners, three
+control voltages, 30 input and output levels).
+
+**Local gain 0.84 of the chord at 0.43 V (ss, 125 C, band 5).** At ss the
+low supply leaves ns less headroom, so the ring's gain compresses earlier
+and the curve tilts toward the low end (0.985 at 0.27 V). Three changes were
+tried, each with ``python3 benches/osc.py --corner ss --bands 5`` and
+``--corner tt --bands 18`` on revision 7a82889 with the sheet changed, and
+each was dropped.
+
+* NNBOOST at 11 fins gave 0.876 at ss, but the ss chord rose by 11 % and
+  the tt ratio at 0.27 V fell to 0.878.
+* NNSTARVED at 160 fins gave 0.865 at ss and 0.955 and 0.970 at tt, with
+  the ring about 5 % slower at ss.
+* NNSTARVED at 160 fins with NNBOOST at 10 fins gave 0.890 at ss, with the
+  ss chord 6 % higher and the tt ratio at 0.27 V at 0.905.
+
+None reached 0.90. Every change that lifts the high end at ss raises the ss
+chord, and ss already calibrates at the lowest trim code (K / dC of 8.1 to
+8.5), where a chord 8 % higher asks for code 7, outside the trim range.
+The figure stays open as osc_gain_flatness. Calibration keeps the ss lock
+point at 0.31 to 0.37 V, and the model reads the local gain there.
+
 1.5 Divider
 ===========
 
