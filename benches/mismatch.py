@@ -11,10 +11,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import osc  # noqa: E402
 import spicerun  # noqa: E402
-from measure import MeasureError, read_wrdata  # noqa: E402
-from pump import (TRIM_MAX, TRIM_MIN, BenchError, environment, fixture,  # noqa: E402
-                  match_pct, worst)
+from measure import MeasureError, read_wrdata, ring_gain, spur_dbc  # noqa: E402
+from pump import (COARSE_BANDS, FREF, KVCO_MID, KVCO_STEP, KVCO_TARGET,  # noqa: E402
+                  STATES, TRIM_MAX, TRIM_MIN, BenchError, NoLockedState, environment,
+                  fixture, leak_pct, match_pct, spur_point, worst)
 
 SEEDS   = range(1, 31)
 SIGMA   = 0.015
@@ -85,7 +87,7 @@ def alters(found, seed):
 
 def bench(header, netlist, code, state, title):
     """The pump fixture held at one trim code and one command state."""
-    up, dn = (1, 0) if state == "up" else (0, 1)
+    up, dn = STATES[state]
     trims = "\n".join(f"vseltrim{bit} seltrim{bit} 0 {code >> bit & 1}\n"
                       f"btrim{bit} trim{bit} 0 v = v(vdd) * v(seltrim{bit})"
                       for bit in range(5))
@@ -226,6 +228,177 @@ def run_state(header, netlist, folder, code, state, found):
     applied(log, found, seeds)
 
 
+# ------------------------------------------------------------ off-state leak ---
+# Every seed is solved off, up and down at the same points at both trim
+# ends, so that its leak is read against its own Icp at the same code and
+# vout. The points are closer outside the lock window, where the leak
+# of a seed can peak between the window and the end of the range.
+
+LEAK_VOUTS  = (0.20, 0.22, 0.24, 0.27, 0.31, 0.35, 0.39, 0.43, 0.45, 0.47, 0.49, 0.50)
+LOCK_WINDOW = (0.27, 0.43)
+LEAK_STATES = ("off", "up", "dn")
+
+
+def leak_deck(header, netlist, code, state, nodes, seeds, found, folder):
+    """One state at every leak point for every seed, as in seed_deck.
+
+    A DC sweep takes one step, so vout follows a piecewise-linear map of a
+    swept index, and each point is still solved from the one before.
+    """
+    lines = []
+    for seed in seeds:
+        lines += alters(found, seed)
+        lines += [f"print @{instance(*found[-1][:2])}[delvtrand]",
+                  f"dc vstep 0 {len(LEAK_VOUTS) - 1} 1",
+                  f"wrdata {folder / f'leak{seed}_{code}_{state}.dat'} i(vvout)",
+                  "destroy all"]
+    analyses = "\n".join(lines)
+    start = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in nodes.items())
+    text = bench(header, netlist, code, state,
+                 f"pump leak, code {code} {state}, seeds {seeds[0]} to {seeds[-1]}")
+    points = ", ".join(f"{index}, {vout}" for index, vout in enumerate(LEAK_VOUTS))
+    text, count = re.subn(rf"(?m)^vvout vout 0 \S+$",
+                          f"vvout vout force 0\nvstep step 0 0\n"
+                          f"bforce force 0 v = pwl(v(step), {points})", text)
+    if count != 1:
+        raise BenchError("the pump fixture has no source vvout")
+    return (text + f"""
+* ---------------------------------------------------------------- start
+.options reltol=1e-5
+{start}
+
+* ---------------------------------------------------------------- analysis
+.control
+{analyses}
+.endc
+.end
+""")
+
+
+def run_leak(header, netlist, folder, code, state, found):
+    """Solve one code and state over the leak grid for every seed."""
+    name = f"leak_{state}{code}"
+    nominal = folder / f"nominal_{name}.txt"
+    nominal.unlink(missing_ok=True)
+    spicerun.run(nominal_deck(header, netlist, code, state, nominal), folder,
+                 f"nominal_{name}", analyses=1)
+    nodes = node_voltages(nominal)
+
+    seeds = list(SEEDS)
+    for seed in seeds:
+        (folder / f"leak{seed}_{code}_{state}.dat").unlink(missing_ok=True)
+    log = spicerun.run(leak_deck(header, netlist, code, state, nodes, seeds, found, folder),
+                       folder, f"seeds_{name}", analyses=len(seeds))
+    applied(log, found, seeds)
+
+
+def leak_sweeps(folder, seed):
+    """{code: {state: {"vout": grid, "i(vvout)": current}}} of one seed."""
+    result = {}
+    for code in CODES:
+        result[code] = {}
+        for state in LEAK_STATES:
+            path = folder / f"leak{seed}_{code}_{state}.dat"
+            index, value = read_wrdata(path, ["i(vvout)"])["i(vvout)"]
+            if index.size != len(LEAK_VOUTS) or not np.allclose(
+                    index, np.arange(len(LEAK_VOUTS)), atol=1e-6):
+                raise BenchError(f"seed {seed}: {path} does not hold the "
+                                 f"{len(LEAK_VOUTS)} leak points")
+            result[code][state] = {"vout": np.asarray(LEAK_VOUTS), "i(vvout)": value}
+    return result
+
+
+def leak_figures(sweeps):
+    """Off-state leak in % of Icp at every (code, vout) of one seed's sweeps."""
+    result = {}
+    for code, data in sweeps.items():
+        figures = leak_pct(data["off"]["i(vvout)"], data["up"]["i(vvout)"],
+                           data["dn"]["i(vvout)"])
+        for vout, figure in zip(LEAK_VOUTS, figures):
+            result[(code, vout)] = figure
+    return result
+
+
+def worst_leak(leaks, window=None):
+    """((seed, code, vout), value) of the largest leak, inside window if given."""
+    low, high = window if window else (LEAK_VOUTS[0], LEAK_VOUTS[-1])
+    inside = {(seed, *key): value for seed, row in leaks.items()
+              for key, value in row.items() if low - 1e-9 <= key[1] <= high + 1e-9}
+    return worst(inside)
+
+
+def offset_netlist(netlist, seed, folder):
+    """The cells file with one seed's offsets written on every device line."""
+    text, _ = randomize(Path(netlist).read_text(), seed)
+    path = Path(folder) / f"netlist.seed{seed}.spice"
+    path.write_text(text)
+    return path
+
+
+def seed_spur(folder, header, netlist, seed, sweeps, code, vout, log=print):
+    """Spur in dBc of one seed at one code and vout, by the pump bench's spur deck."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = offset_netlist(netlist, seed, folder)
+    band, gain = spur_gain(folder / "ring", Path(header).read_text(), cells.read_text(), vout)
+    point = spur_point(folder, header, cells, sweeps[code], code, vout, gain)
+    figure = spur_dbc(point["ripple"], gain, FREF)
+    log(f"spur: seed {seed}, code {code}, vout {vout:.2f} V, band {band} at "
+        f"{gain / 1e9:.3f} GHz/V, {point['runs']} runs, offset {point['offset'] * 1e12:.3f} ps, "
+        f"charge {point['charge'] * 1e18:.2f} aC, a1 {point['ripple'] * 1e6:.2f} uV")
+    return figure
+
+
+def spur_gain(folder, header, netlist, vout):
+    """Band nearest the pump bench's target and the ring gain at vout, as kvco_run."""
+    coarse = {}
+    for band in COARSE_BANDS:
+        (_, frequency), = osc.tuning_curve(header, netlist, band, [KVCO_MID], folder,
+                                           max_step=osc.EDGE_STEP)
+        coarse[band] = frequency
+    band = min(range(osc.BANDS), key=lambda b: abs(osc.predict(coarse, b) - KVCO_TARGET))
+    low, high = osc.tuning_curve(header, netlist, band, [vout - KVCO_STEP, vout + KVCO_STEP],
+                                 folder, osc.predict(coarse, band), osc.EDGE_STEP)
+    return band, ring_gain(low, high)
+
+
+def leak_report(header, netlist, folder, found, log=print):
+    """Print leak_lock_pct, leak_pct and spur_dbc of the 30 seeds."""
+    jobs = [(code, state) for code in CODES for state in LEAK_STATES]
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        for job in [pool.submit(run_leak, header, netlist, folder, code, state, found)
+                    for code, state in jobs]:
+            job.result()
+    sweeps = {seed: leak_sweeps(folder, seed) for seed in SEEDS}
+    leaks = {seed: leak_figures(sweeps[seed]) for seed in SEEDS}
+
+    log("seed  " + "  ".join(f"{code:2d}@lock {code:2d}@all" for code in CODES)
+        + "   (worst leak, % of Icp)")
+    for seed in SEEDS:
+        row = []
+        for code in CODES:
+            mine = {seed: {key: value for key, value in leaks[seed].items() if key[0] == code}}
+            row += [worst_leak(mine, LOCK_WINDOW)[1], worst_leak(mine)[1]]
+        log(f"{seed:4d}  " + "  ".join(f"{value:7.4f}" for value in row))
+
+    (seed, code, vout), lock = worst_leak(leaks, LOCK_WINDOW)
+    log(f"worst lock-window leak at seed {seed}, code {code}, vout {vout:.2f} V")
+    (wide_seed, wide_code, wide_vout), wide = worst_leak(leaks)
+    log(f"worst leak at seed {wide_seed}, code {wide_code}, vout {wide_vout:.2f} V")
+    log(f"leak_lock_pct = {lock:.4f}")
+    log(f"leak_pct = {wide:.4f}")
+
+    # As in the pump bench, a seed that holds no locked state prints no
+    # spur, and the missing spur_dbc fails its row.
+    try:
+        spur = seed_spur(folder / "spur", header, netlist, seed, sweeps[seed], code, vout, log)
+    except NoLockedState as error:
+        log(f"spur: no figure, {error}")
+        print(f"mismatch: no locked state, {error}", file=sys.stderr)
+        return
+    log(f"spur_dbc = {spur:.2f}")
+
+
 # ------------------------------------------------------------ main ---
 
 def main():
@@ -256,10 +429,12 @@ def main():
     print(f"worst at seed {seed}, code {code}, vout {vout:.2f} V")
     print(f"mismatch_pct = {value:.2f}")
 
+    leak_report(header, netlist, folder, found)
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError, spicerun.SpiceError) as error:
+    except (BenchError, MeasureError, spicerun.SpiceError, osc.BenchError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         sys.exit(1)

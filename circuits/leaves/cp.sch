@@ -36,16 +36,16 @@ N -740 -410 -740 -290 {lab=source_up}
 N -740 -290 -740 -250 {lab=source_up}
 N -740 -250 -740 -190 {lab=source_up}
 C {lab_pin.sym} -740 -250 0 1 {name=l7 lab=source_up}
-C {pfet.sym} -760 -160 2 1 {name=NUP[96..1] model=pmos_slvt l=200n nfin=1}
+C {pfet.sym} -760 -160 2 1 {name=NUP[192..1] model=pmos_slvt l=200n nfin=2}
 C {lab_pin.sym} -780 -160 0 0 {name=l8 lab=vbp}
 C {lab_pin.sym} -740 -160 0 1 {name=l9 lab=vdd}
-T {96 units, l=200n: lower gm/I
-against threshold offsets} -1000 -110 0 0 0.2 0.2 {}
+T {192 units of two fins: vbp sits
+high, so an off unit conducts little} -1000 -110 0 0 0.2 0.2 {}
 N -740 -130 -740 0 {lab=vout}
 N -740 0 -560 0 {lab=vout}
 N -740 0 -740 130 {lab=vout}
 
-C {pfet.sym} -120 -160 2 0 {name=NRUP[96..1] model=pmos_slvt l=200n nfin=1}
+C {pfet.sym} -120 -160 2 0 {name=NRUP[192..1] model=pmos_slvt l=200n nfin=2}
 C {lab_pin.sym} -100 -160 0 1 {name=l10 lab=vbp}
 C {lab_pin.sym} -140 -160 0 0 {name=l11 lab=vdd}
 T {replica of NUP} -100 -110 0 0 0.2 0.2 {}
@@ -136,10 +136,10 @@ C {lab_pin.sym} 460 -410 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 460 -440 0 1 {name=l45 lab=vss}
 T {one DN unit} 480 -420 0 0 0.2 0.2 {}
 
-C {pfet.sym} 760 -600 2 0 {name=NLOADUP[2..1] model=pmos_lvt l=40n nfin=2}
+C {pfet.sym} 760 -600 2 0 {name=NLOADUP[32..1] model=pmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 740 -630 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 740 -600 0 0 {name=l47 lab=vdd}
-C {pfet.sym} 860 -600 2 1 {name=NMIRRORUP[2..1] model=pmos_lvt l=40n nfin=2}
+C {pfet.sym} 860 -600 2 1 {name=NMIRRORUP[32..1] model=pmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 880 -630 0 0 {name=l48 lab=vdd}
 C {lab_pin.sym} 880 -600 0 1 {name=l49 lab=vdd}
 N 780 -600 810 -600 {lab=mirror_up}
@@ -154,13 +154,13 @@ as NDRIVEUP} 620 -680 0 0 0.2 0.2 {}
 N 880 -570 880 -530 {lab=out_up}
 N 880 -530 880 -500 {lab=out_up}
 C {lab_pin.sym} 880 -530 0 1 {name=l50 lab=out_up}
-C {nfet.sym} 760 -470 0 1 {name=NFBUP[4..1] model=nmos_slvt l=40n nfin=2}
+C {nfet.sym} 760 -470 0 1 {name=NFBUP[32..1] model=nmos_slvt l=40n nfin=2}
 C {lab_pin.sym} 780 -470 0 1 {name=l51 lab=ret_up}
 C {lab_pin.sym} 740 -470 0 0 {name=l52 lab=vss}
-C {nfet.sym} 860 -470 0 0 {name=NINUP[4..1] model=nmos_slvt l=40n nfin=2}
+C {nfet.sym} 860 -470 0 0 {name=NINUP[32..1] model=nmos_slvt l=40n nfin=2}
 C {lab_pin.sym} 840 -470 0 0 {name=l53 lab=vout}
 C {lab_pin.sym} 880 -470 0 1 {name=l54 lab=vss}
-C {nfet.sym} 980 -470 0 0 {name=NINLEVELUP[4..1] model=nmos_slvt l=40n nfin=2}
+C {nfet.sym} 980 -470 0 0 {name=NINLEVELUP[32..1] model=nmos_slvt l=40n nfin=2}
 C {lab_pin.sym} 960 -470 0 0 {name=l55 lab=level_up}
 C {lab_pin.sym} 1000 -470 0 1 {name=l56 lab=vss}
 N 880 -500 1000 -500 {lab=out_up}
@@ -175,18 +175,18 @@ N 1000 -440 1000 -400 {lab=tail_up}
 N 810 -400 810 -390 {lab=tail_up}
 N 810 -390 810 -370 {lab=tail_up}
 C {lab_pin.sym} 810 -390 0 1 {name=l57 lab=tail_up}
-C {nfet.sym} 790 -340 0 0 {name=NTAILUP[4..1] model=nmos_slvt l=200n nfin=1}
+C {nfet.sym} 790 -340 0 0 {name=NTAILUP[16..1] model=nmos_slvt l=200n nfin=1}
 C {lab_pin.sym} 770 -340 0 0 {name=l58 lab=vbn}
 C {lab_pin.sym} 810 -310 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 810 -340 0 1 {name=l60 lab=vss}
-T {4 DN units: the buffer
+T {16 DN units: the buffer
 scales with Icp} 830 -330 0 0 0.2 0.2 {}
 
-C {pfet.sym} 1180 -600 2 1 {name=NDRIVEUP[8..1] model=pmos_lvt l=40n nfin=2}
+C {pfet.sym} 1180 -600 2 1 {name=NDRIVEUP[32..1] model=pmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 1160 -600 0 0 {name=l61 lab=out_up}
 C {lab_pin.sym} 1200 -630 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 1200 -600 0 1 {name=l63 lab=vdd}
-T {8 NMIRRORUP copies:
+T {32 NMIRRORUP copies:
 no systematic offset} 1220 -660 0 0 0.2 0.2 {}
 N 1200 -570 1200 -560 {lab=ret_up}
 N 1200 -560 1200 -520 {lab=ret_up}
@@ -203,11 +203,14 @@ C {lab_pin.sym} 1300 -410 0 0 {name=l68 lab=vss}
 N 1300 -520 1300 -470 {lab=ret_up}
 T {takes the source charge
 at turn-off} 1320 -460 0 0 0.2 0.2 {}
-C {cap.sym} 1080 -560 1 0 {name=CMU value=50f}
+C {cap.sym} 1080 -560 1 0 {name=CMU value=200f}
 N 1050 -560 1020 -560 {lab=out_up}
 C {lab_pin.sym} 1020 -560 0 0 {name=l69 lab=out_up}
 N 1110 -560 1200 -560 {lab=ret_up}
-T {Miller cap} 1040 -620 0 0 0.2 0.2 {}
+T {Miller cap, scaled
+with the tail} 1040 -640 0 0 0.2 0.2 {}
+T {32 units a group: their offset
+lies across the off UP units} 860 -420 0 0 0.2 0.2 {}
 
 T {-- DN return: lower of vbn + 0.15 V and vout ---------} 400 100 0 0 0.3 0.3 {}
 C {pfet.sym} 440 280 2 1 {name=NLEVELDN model=pmos_lvt l=20n nfin=2}
@@ -218,17 +221,17 @@ T {follower of vbn} 480 300 0 0 0.2 0.2 {}
 N 460 250 460 220 {lab=level_dn}
 N 460 220 460 190 {lab=level_dn}
 C {lab_pin.sym} 460 220 0 1 {name=l73 lab=level_dn}
-C {pfet.sym} 440 160 2 1 {name=NLEVELDNSOURCE model=pmos_slvt l=200n nfin=1}
+C {pfet.sym} 440 160 2 1 {name=NLEVELDNSOURCE[2..1] model=pmos_slvt l=200n nfin=2}
 C {lab_pin.sym} 420 160 0 0 {name=l74 lab=vbp}
 C {lab_pin.sym} 460 130 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 460 160 0 1 {name=l76 lab=vdd}
-T {one UP unit} 480 140 0 0 0.2 0.2 {}
+T {two UP units} 480 140 0 0 0.2 0.2 {}
 
-C {pfet.sym} 790 180 2 1 {name=NTAILDN[4..1] model=pmos_slvt l=200n nfin=1}
+C {pfet.sym} 790 180 2 1 {name=NTAILDN[32..1] model=pmos_slvt l=200n nfin=2}
 C {lab_pin.sym} 770 180 0 0 {name=l77 lab=vbp}
 C {lab_pin.sym} 810 150 0 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 810 180 0 1 {name=l79 lab=vdd}
-T {4 UP units} 830 160 0 0 0.2 0.2 {}
+T {32 UP units} 830 160 0 0 0.2 0.2 {}
 N 810 210 810 230 {lab=tail_dn}
 N 810 230 810 240 {lab=tail_dn}
 N 740 240 810 240 {lab=tail_dn}
@@ -238,13 +241,13 @@ C {lab_pin.sym} 810 230 0 1 {name=l80 lab=tail_dn}
 N 740 240 740 280 {lab=tail_dn}
 N 880 240 880 280 {lab=tail_dn}
 N 1000 240 1000 280 {lab=tail_dn}
-C {pfet.sym} 760 310 2 0 {name=NFBDN[4..1] model=pmos_slvt l=40n nfin=2}
+C {pfet.sym} 760 310 2 0 {name=NFBDN[32..1] model=pmos_slvt l=40n nfin=2}
 C {lab_pin.sym} 780 310 0 1 {name=l81 lab=ret_dn}
 C {lab_pin.sym} 740 310 0 0 {name=l82 lab=vdd}
-C {pfet.sym} 860 310 2 1 {name=NINDN[4..1] model=pmos_slvt l=40n nfin=2}
+C {pfet.sym} 860 310 2 1 {name=NINDN[32..1] model=pmos_slvt l=40n nfin=2}
 C {lab_pin.sym} 840 310 0 0 {name=l83 lab=vout}
 C {lab_pin.sym} 880 310 0 1 {name=l84 lab=vdd}
-C {pfet.sym} 980 310 2 1 {name=NINLEVELDN[4..1] model=pmos_slvt l=40n nfin=2}
+C {pfet.sym} 980 310 2 1 {name=NINLEVELDN[32..1] model=pmos_slvt l=40n nfin=2}
 C {lab_pin.sym} 960 310 0 0 {name=l85 lab=level_dn}
 C {lab_pin.sym} 1000 310 0 1 {name=l86 lab=vdd}
 T {passes the lower gate} 960 360 0 0 0.2 0.2 {}
@@ -255,10 +258,10 @@ C {lab_pin.sym} 880 380 0 1 {name=l87 lab=out_dn}
 N 740 340 740 370 {lab=mirror_dn}
 N 740 370 740 400 {lab=mirror_dn}
 N 740 400 740 410 {lab=mirror_dn}
-C {nfet.sym} 760 440 0 1 {name=NLOADDN[2..1] model=nmos_lvt l=40n nfin=2}
+C {nfet.sym} 760 440 0 1 {name=NLOADDN[32..1] model=nmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 740 470 0 0 {name=l88 lab=vss}
 C {lab_pin.sym} 740 440 0 0 {name=l89 lab=vss}
-C {nfet.sym} 860 440 0 0 {name=NMIRRORDN[2..1] model=nmos_lvt l=40n nfin=2}
+C {nfet.sym} 860 440 0 0 {name=NMIRRORDN[32..1] model=nmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 880 470 0 0 {name=l90 lab=vss}
 C {lab_pin.sym} 880 440 0 1 {name=l91 lab=vss}
 N 780 440 810 440 {lab=mirror_dn}
@@ -266,7 +269,7 @@ N 810 440 840 440 {lab=mirror_dn}
 N 810 440 810 400 {lab=mirror_dn}
 N 810 400 740 400 {lab=mirror_dn}
 
-C {pfet.sym} 1180 280 2 1 {name=NSOURCEDN[8..1] model=pmos_slvt l=200n nfin=1}
+C {pfet.sym} 1180 280 2 1 {name=NSOURCEDN[16..1] model=pmos_slvt l=200n nfin=2}
 C {lab_pin.sym} 1160 280 0 0 {name=l92 lab=vbp}
 C {lab_pin.sym} 1200 250 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 1200 280 0 1 {name=l94 lab=vdd}
@@ -276,15 +279,15 @@ N 1200 400 1200 410 {lab=ret_dn}
 N 1200 360 1300 360 {lab=ret_dn}
 N 1300 360 1340 360 {lab=ret_dn}
 C {lab_pin.sym} 1340 360 0 1 {name=l95 lab=ret_dn}
-C {nfet.sym} 1180 440 0 0 {name=NDRIVEDN[8..1] model=nmos_lvt l=40n nfin=2}
+C {nfet.sym} 1180 440 0 0 {name=NDRIVEDN[32..1] model=nmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 1160 440 0 0 {name=l96 lab=out_dn}
 C {lab_pin.sym} 1200 470 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 1200 440 0 1 {name=l98 lab=vss}
-T {8 NMIRRORDN copies} 1220 460 0 0 0.2 0.2 {}
+T {32 NMIRRORDN copies} 1220 460 0 0 0.2 0.2 {}
 C {cap.sym} 1300 440 0 0 {name=CRD value=1p}
 C {lab_pin.sym} 1300 470 0 0 {name=l99 lab=vss}
 N 1300 360 1300 410 {lab=ret_dn}
-C {cap.sym} 1080 400 1 0 {name=CMD value=50f}
+C {cap.sym} 1080 400 1 0 {name=CMD value=200f}
 N 1050 400 1020 400 {lab=out_dn}
 C {lab_pin.sym} 1020 400 0 0 {name=l100 lab=out_dn}
 N 1110 400 1200 400 {lab=ret_dn}
@@ -325,7 +328,10 @@ T {8 DN units: output sink} 1220 -400 0 0 0.2 0.2 {}
 T {feedback side} 620 290 0 0 0.2 0.2 {}
 T {mirror, same density
 as NDRIVEDN} 600 480 0 0 0.2 0.2 {}
-T {8 UP units: output source} 1220 200 0 0 0.2 0.2 {}
+T {16 UP units: output source} 1220 200 0 0 0.2 0.2 {}
 T {takes the source charge
 at turn-off} 1320 480 0 0 0.2 0.2 {}
-T {Miller cap} 1040 340 0 0 0.2 0.2 {}
+T {Miller cap, scaled
+with the tail} 1040 330 0 0 0.2 0.2 {}
+T {32 units a group: their offset
+lies across the off DN units} 860 260 0 0 0.2 0.2 {}

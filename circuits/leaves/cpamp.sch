@@ -153,7 +153,7 @@ C {lab_pin.sym} 580 30 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 580 0 0 1 {name=l54 lab=vss}
 T {16 fins: x stays near
 0.3 V at TRIM_MAX} 600 20 0 0 0.2 0.2 {}
-C {pfet.sym} 560 -140 2 1 {name=ND[24..1] model=pmos_slvt l=200n nfin=1}
+C {pfet.sym} 560 -140 2 1 {name=ND[48..1] model=pmos_slvt l=200n nfin=2}
 C {lab_pin.sym} 580 -170 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 580 -140 0 1 {name=l56 lab=vdd}
 N 540 -140 520 -140 {lab=out}
@@ -164,7 +164,7 @@ N 580 -80 580 -30 {lab=out}
 N 580 -80 760 -80 {lab=out}
 N 760 -80 760 0 {lab=out}
 N 760 0 900 0 {lab=out}
-T {24 UP units, about Icp/4} 600 -180 0 0 0.2 0.2 {}
+T {48 UP units, about Icp/4} 600 -180 0 0 0.2 0.2 {}
 C {cap.sym} 760 -160 0 0 {name=CO value=0.5p}
 C {lab_pin.sym} 760 -190 0 0 {name=l57 lab=vdd}
 N 760 -130 760 -80 {lab=out}
