@@ -23,6 +23,7 @@ SIGMA   = 0.015
 CELLS   = ("bias", "cp", "cpamp")
 CODES   = (TRIM_MIN, TRIM_MAX)
 VOUTS   = (0.20, 0.35, 0.50)
+SWEEP   = (0.20, 0.22, 0.24, 0.27, 0.31, 0.35, 0.39, 0.43, 0.45, 0.47, 0.49, 0.50)
 WORKERS = 2
 
 # instance of each cell in the deck
@@ -100,6 +101,22 @@ def bench(header, netlist, code, state, title):
     return text
 
 
+def stepped(text):
+    """The fixture with vout set by a piecewise-linear map of a swept index.
+
+    A DC sweep takes one step, and SWEEP is closer outside the lock
+    window, so vout follows the index and each point is still solved from
+    the one before.
+    """
+    points = ", ".join(f"{index}, {vout}" for index, vout in enumerate(SWEEP))
+    text, count = re.subn(r"(?m)^vvout vout 0 \S+$",
+                          "vvout vout force 0\nvstep step 0 0\n"
+                          f"bforce force 0 v = pwl(v(step), {points})", text)
+    if count != 1:
+        raise BenchError("the pump fixture has no source vvout")
+    return text
+
+
 def nominal_deck(header, netlist, code, state, path):
     return (bench(header, netlist, code, state, f"pump, no offsets, code {code} {state}")
             + f"""
@@ -125,13 +142,13 @@ def seed_deck(header, netlist, code, state, nodes, seeds, found, folder):
     for seed in seeds:
         lines += alters(found, seed)
         lines += [f"print @{instance(*found[-1][:2])}[delvtrand]",
-                  f"dc vvout {VOUTS[0]} {VOUTS[-1]} {VOUTS[1] - VOUTS[0]}",
+                  f"dc vstep 0 {len(SWEEP) - 1} 1",
                   f"wrdata {folder / f'seed{seed}_{code}_{state}.dat'} i(vvout)",
                   "destroy all"]
     analyses = "\n".join(lines)
     start = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in nodes.items())
-    return (bench(header, netlist, code, state,
-                  f"pump match, code {code} {state}, seeds {seeds[0]} to {seeds[-1]}")
+    return (stepped(bench(header, netlist, code, state,
+                          f"pump match, code {code} {state}, seeds {seeds[0]} to {seeds[-1]}"))
             + f"""
 * ---------------------------------------------------------------- start
 .options reltol=1e-5
@@ -190,12 +207,17 @@ def applied(log, found, seeds):
                              f"not {expected}")
 
 
-def currents(path, seed):
-    """Pump current magnitudes at VOUTS from one seed's sweep."""
-    vout, value = read_wrdata(path, ["i(vvout)"])["i(vvout)"]
-    if vout.size != len(VOUTS) or not np.allclose(vout, VOUTS, atol=1e-6):
-        raise BenchError(f"seed {seed}: the sweep in {path} is not {VOUTS} V")
+def sweep_currents(path, seed):
+    """Output current at every point of SWEEP from one seed's sweep."""
+    index, value = read_wrdata(path, ["i(vvout)"])["i(vvout)"]
+    if index.size != len(SWEEP) or not np.allclose(index, np.arange(len(SWEEP)), atol=1e-6):
+        raise BenchError(f"seed {seed}: {path} does not hold the {len(SWEEP)} points of the sweep")
     return value
+
+
+def currents(path, seed):
+    """Pump current at VOUTS from one seed's sweep."""
+    return sweep_currents(path, seed)[[SWEEP.index(vout) for vout in VOUTS]]
 
 
 def figures(folder, seed):
@@ -229,83 +251,20 @@ def run_state(header, netlist, folder, code, state, found):
 
 
 # ------------------------------------------------------------ off-state leak ---
-# Every seed is solved off, up and down at the same points at both trim
-# ends, so that its leak is read against its own Icp at the same code and
-# vout. The points are closer outside the lock window, where the leak
-# of a seed can peak between the window and the end of the range.
+# The off state is swept like the up and down states, so each seed's leak
+# is read against its own Icp at the same code and vout.
 
-LEAK_VOUTS  = (0.20, 0.22, 0.24, 0.27, 0.31, 0.35, 0.39, 0.43, 0.45, 0.47, 0.49, 0.50)
 LOCK_WINDOW = (0.27, 0.43)
 LEAK_STATES = ("off", "up", "dn")
 
 
-def leak_deck(header, netlist, code, state, nodes, seeds, found, folder):
-    """One state at every leak point for every seed, as in seed_deck.
-
-    A DC sweep takes one step, so vout follows a piecewise-linear map of a
-    swept index, and each point is still solved from the one before.
-    """
-    lines = []
-    for seed in seeds:
-        lines += alters(found, seed)
-        lines += [f"print @{instance(*found[-1][:2])}[delvtrand]",
-                  f"dc vstep 0 {len(LEAK_VOUTS) - 1} 1",
-                  f"wrdata {folder / f'leak{seed}_{code}_{state}.dat'} i(vvout)",
-                  "destroy all"]
-    analyses = "\n".join(lines)
-    start = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in nodes.items())
-    text = bench(header, netlist, code, state,
-                 f"pump leak, code {code} {state}, seeds {seeds[0]} to {seeds[-1]}")
-    points = ", ".join(f"{index}, {vout}" for index, vout in enumerate(LEAK_VOUTS))
-    text, count = re.subn(rf"(?m)^vvout vout 0 \S+$",
-                          f"vvout vout force 0\nvstep step 0 0\n"
-                          f"bforce force 0 v = pwl(v(step), {points})", text)
-    if count != 1:
-        raise BenchError("the pump fixture has no source vvout")
-    return (text + f"""
-* ---------------------------------------------------------------- start
-.options reltol=1e-5
-{start}
-
-* ---------------------------------------------------------------- analysis
-.control
-{analyses}
-.endc
-.end
-""")
-
-
-def run_leak(header, netlist, folder, code, state, found):
-    """Solve one code and state over the leak grid for every seed."""
-    name = f"leak_{state}{code}"
-    nominal = folder / f"nominal_{name}.txt"
-    nominal.unlink(missing_ok=True)
-    spicerun.run(nominal_deck(header, netlist, code, state, nominal), folder,
-                 f"nominal_{name}", analyses=1)
-    nodes = node_voltages(nominal)
-
-    seeds = list(SEEDS)
-    for seed in seeds:
-        (folder / f"leak{seed}_{code}_{state}.dat").unlink(missing_ok=True)
-    log = spicerun.run(leak_deck(header, netlist, code, state, nodes, seeds, found, folder),
-                       folder, f"seeds_{name}", analyses=len(seeds))
-    applied(log, found, seeds)
-
-
 def leak_sweeps(folder, seed):
-    """{code: {state: {"vout": grid, "i(vvout)": current}}} of one seed."""
-    result = {}
-    for code in CODES:
-        result[code] = {}
-        for state in LEAK_STATES:
-            path = folder / f"leak{seed}_{code}_{state}.dat"
-            index, value = read_wrdata(path, ["i(vvout)"])["i(vvout)"]
-            if index.size != len(LEAK_VOUTS) or not np.allclose(
-                    index, np.arange(len(LEAK_VOUTS)), atol=1e-6):
-                raise BenchError(f"seed {seed}: {path} does not hold the "
-                                 f"{len(LEAK_VOUTS)} leak points")
-            result[code][state] = {"vout": np.asarray(LEAK_VOUTS), "i(vvout)": value}
-    return result
+    """{code: {state: {"vout": SWEEP, "i(vvout)": current}}} of one seed."""
+    return {code: {state: {"vout": np.asarray(SWEEP),
+                           "i(vvout)": sweep_currents(folder / f"seed{seed}_{code}_{state}.dat",
+                                                      seed)}
+                   for state in LEAK_STATES}
+            for code in CODES}
 
 
 def leak_figures(sweeps):
@@ -314,14 +273,14 @@ def leak_figures(sweeps):
     for code, data in sweeps.items():
         figures = leak_pct(data["off"]["i(vvout)"], data["up"]["i(vvout)"],
                            data["dn"]["i(vvout)"])
-        for vout, figure in zip(LEAK_VOUTS, figures):
+        for vout, figure in zip(SWEEP, figures):
             result[(code, vout)] = figure
     return result
 
 
 def worst_leak(leaks, window=None):
     """((seed, code, vout), value) of the largest leak, inside window if given."""
-    low, high = window if window else (LEAK_VOUTS[0], LEAK_VOUTS[-1])
+    low, high = window if window else (SWEEP[0], SWEEP[-1])
     inside = {(seed, *key): value for seed, row in leaks.items()
               for key, value in row.items() if low - 1e-9 <= key[1] <= high + 1e-9}
     return worst(inside)
@@ -364,10 +323,9 @@ def spur_gain(folder, header, netlist, vout):
 
 def leak_report(header, netlist, folder, found, log=print):
     """Print leak_lock_pct, leak_pct and spur_dbc of the 30 seeds."""
-    jobs = [(code, state) for code in CODES for state in LEAK_STATES]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        for job in [pool.submit(run_leak, header, netlist, folder, code, state, found)
-                    for code, state in jobs]:
+        for job in [pool.submit(run_state, header, netlist, folder, code, "off", found)
+                    for code in CODES]:
             job.result()
     sweeps = {seed: leak_sweeps(folder, seed) for seed in SEEDS}
     leaks = {seed: leak_figures(sweeps[seed]) for seed in SEEDS}

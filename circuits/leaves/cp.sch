@@ -198,17 +198,17 @@ C {nfet.sym} 1180 -440 0 0 {name=NSINKUP[8..1] model=nmos_slvt l=200n nfin=1}
 C {lab_pin.sym} 1160 -440 0 0 {name=l65 lab=vbn}
 C {lab_pin.sym} 1200 -410 0 0 {name=l66 lab=vss}
 C {lab_pin.sym} 1200 -440 0 1 {name=l67 lab=vss}
-C {cap.sym} 1300 -440 0 0 {name=CRU value=1p}
+C {cap.sym} 1300 -440 0 0 {name=CRU value=4p}
 C {lab_pin.sym} 1300 -410 0 0 {name=l68 lab=vss}
 N 1300 -520 1300 -470 {lab=ret_up}
-T {takes the source charge
-at turn-off} 1320 -460 0 0 0.2 0.2 {}
-C {cap.sym} 1080 -560 1 0 {name=CMU value=200f}
+T {takes the source charge at turn-off,
+4 pF because the two-fin units give
+four times the source node} 1320 -460 0 0 0.2 0.2 {}
+C {cap.sym} 1080 -560 1 0 {name=CMU value=50f}
 N 1050 -560 1020 -560 {lab=out_up}
 C {lab_pin.sym} 1020 -560 0 0 {name=l69 lab=out_up}
 N 1110 -560 1200 -560 {lab=ret_up}
-T {Miller cap, scaled
-with the tail} 1040 -640 0 0 0.2 0.2 {}
+T {Miller cap} 1040 -620 0 0 0.2 0.2 {}
 T {32 units a group: their offset
 lies across the off UP units} 860 -420 0 0 0.2 0.2 {}
 
@@ -284,10 +284,10 @@ C {lab_pin.sym} 1160 440 0 0 {name=l96 lab=out_dn}
 C {lab_pin.sym} 1200 470 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 1200 440 0 1 {name=l98 lab=vss}
 T {32 NMIRRORDN copies} 1220 460 0 0 0.2 0.2 {}
-C {cap.sym} 1300 440 0 0 {name=CRD value=1p}
+C {cap.sym} 1300 440 0 0 {name=CRD value=4p}
 C {lab_pin.sym} 1300 470 0 0 {name=l99 lab=vss}
 N 1300 360 1300 410 {lab=ret_dn}
-C {cap.sym} 1080 400 1 0 {name=CMD value=200f}
+C {cap.sym} 1080 400 1 0 {name=CMD value=50f}
 N 1050 400 1020 400 {lab=out_dn}
 C {lab_pin.sym} 1020 400 0 0 {name=l100 lab=out_dn}
 N 1110 400 1200 400 {lab=ret_dn}
@@ -329,9 +329,8 @@ T {feedback side} 620 290 0 0 0.2 0.2 {}
 T {mirror, same density
 as NDRIVEDN} 600 480 0 0 0.2 0.2 {}
 T {16 UP units: output source} 1220 200 0 0 0.2 0.2 {}
-T {takes the source charge
-at turn-off} 1320 480 0 0 0.2 0.2 {}
-T {Miller cap, scaled
-with the tail} 1040 330 0 0 0.2 0.2 {}
+T {takes the source charge at turn-off,
+as CRU} 1320 480 0 0 0.2 0.2 {}
+T {Miller cap} 1040 340 0 0 0.2 0.2 {}
 T {32 units a group: their offset
 lies across the off DN units} 860 260 0 0 0.2 0.2 {}
