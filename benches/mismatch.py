@@ -23,7 +23,7 @@ SIGMA   = 0.015
 CELLS   = ("bias", "cp", "cpamp")
 CODES   = (TRIM_MIN, TRIM_MAX)
 VOUTS   = (0.20, 0.35, 0.50)
-SWEEP   = (0.20, 0.22, 0.24, 0.27, 0.31, 0.35, 0.39, 0.43, 0.45, 0.47, 0.49, 0.50)
+SWEEP   = (0.35, 0.31, 0.27, 0.24, 0.22, 0.20, 0.39, 0.43, 0.45, 0.47, 0.49, 0.50)
 WORKERS = 2
 
 # instance of each cell in the deck
@@ -94,7 +94,7 @@ def bench(header, netlist, code, state, title):
                       for bit in range(5))
     text = fixture(header, netlist, title, trims)
     for source, level in (("vselup selup", up), ("vseldn seldn", dn),
-                          ("vvout vout", VOUTS[0])):
+                          ("vvout vout", SWEEP[0])):
         text, count = re.subn(rf"(?m)^{source} 0 \S+$", f"{source} 0 {level}", text)
         if count != 1:
             raise BenchError(f"the pump fixture has no source {source.split()[0]}")
@@ -106,7 +106,9 @@ def stepped(text):
 
     A DC sweep takes one step, and SWEEP is closer outside the lock
     window, so vout follows the index and each point is still solved from
-    the one before.
+    the one before. The sweep starts at 0.35 V, where both return buffers
+    follow vout. Started at 0.2 V, where the UP buffer holds its level,
+    two seeds at ss and code 8 found no operating point from the nodeset.
     """
     points = ", ".join(f"{index}, {vout}" for index, vout in enumerate(SWEEP))
     text, count = re.subn(r"(?m)^vvout vout 0 \S+$",
@@ -280,7 +282,7 @@ def leak_figures(sweeps):
 
 def worst_leak(leaks, window=None):
     """((seed, code, vout), value) of the largest leak, inside window if given."""
-    low, high = window if window else (SWEEP[0], SWEEP[-1])
+    low, high = window if window else (min(SWEEP), max(SWEEP))
     inside = {(seed, *key): value for seed, row in leaks.items()
               for key, value in row.items() if low - 1e-9 <= key[1] <= high + 1e-9}
     return worst(inside)

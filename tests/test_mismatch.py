@@ -48,7 +48,7 @@ def test_bench_sets_the_code_and_state():
     assert "vseltrim4 seltrim4 0 1\n" in text
     assert "vseltrim3 seltrim3 0 0\n" in text
     assert "vselup selup 0 0\n" in text and "vseldn seldn 0 1\n" in text
-    assert f"vvout vout 0 {VOUTS[0]}\n" in text
+    assert f"vvout vout 0 {SWEEP[0]}\n" in text
 
 
 def test_seed_deck_sweeps_once_a_seed_from_the_nodeset():
