@@ -165,11 +165,12 @@ N 580 -80 760 -80 {lab=out}
 N 760 -80 760 0 {lab=out}
 N 760 0 900 0 {lab=out}
 T {48 UP units, about Icp/4} 600 -180 0 0 0.2 0.2 {}
-C {cap.sym} 760 -160 0 0 {name=CO value=0.5p}
+C {cap.sym} 760 -160 0 0 {name=CO value=2p}
 C {lab_pin.sym} 760 -190 0 0 {name=l57 lab=vdd}
 N 760 -130 760 -80 {lab=out}
-T {holds vbp against the
-UP source recharge} 780 -150 0 0 0.2 0.2 {}
+T {holds vbp against the UP
+units' gate charge: 2 pF
+for the two-fin units} 780 -150 0 0 0.2 0.2 {}
 
 T {-- wire loads ---------} 1000 -600 0 0 0.3 0.3 {}
 C {wire.sym} 1020 -520 0 0 {name=CW1}
