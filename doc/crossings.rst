@@ -65,24 +65,36 @@ ASAP7 has no flicker parameters of its own.
 1.3 Pump leak with low passives at ss
 =====================================
 
-With ss devices, 125 C and the passives at 0.8, the off pump leaks
-0.1784 % of Icp at TRIM_MAX (code 16) and vout 0.5 V, against the 0.1 % of
-the row cp_leak. The beta multiplier's resistor sets the bias current, so
-at 0.8 the pump runs at 130 uA at code 16 and 0.5 V (109 uA at the ss
-corner), and vbp falls to 0.214 V (0.256 V at the ss corner). An off UP unit then sees about 0.29 V from its gate
-to vout and passes a current that grows with every millivolt between its
-return node and vout (Charge pump, section 3.2). At code 8 the same
-crossing leaks at most 0.049 %. The case is not mended and stands in the
-pending list.
+With ss devices, 125 C and the passives at 0.8, the pump of the table
+above leaked 0.1784 % of Icp at TRIM_MAX (code 16) and vout 0.5 V,
+against the 0.1 % of the row cp_leak. The beta multiplier's resistor sets
+the bias current, so at 0.8 the pump ran at 130 uA at code 16 and 0.5 V
+(109 uA at the ss corner), and vbp fell to 0.214 V (0.256 V at the ss
+corner). An off UP unit then saw about 0.29 V from its gate to vout and
+passed a current that grew with every millivolt between its return node
+and vout (Charge pump, section 3.2). At code 8 the same crossing leaked
+at most 0.049 %.
 
-Calibration does not pick code 16 at this crossing. The model bench there
-calibrates every N from 24 to 32 to code 8 without cal_fail (Icp 81.9 uA,
-dC 145 to 150), and locks at 0.311 to 0.352 V. The leak that the loop
-meets at this crossing is therefore the 0.049 % of code 8. The row cp_leak
-holds both ends of the trim range at every condition, so the case stays
-listed.
+The pump now has UP units of two fins and return buffers of 32-unit
+groups (Charge pump, section 3.2), which raise vbp and reduce the
+buffers' offset. The pump bench at this crossing, run alone on revision
+2dad728 through the tool's own function (``crossings.run_bench("pump",
+"ss_passive_low", ...)``, because ``tools/crossings.py`` runs every bench
+of a crossing and has no option for one), reads:
 
-A second run, ``tools/crossings.py ss_passive_low`` on revision ed08a9f
-(whose pump bench also runs the reference spur), repeats every figure of
-that crossing in the table above and reads a spur of -50.92 dBc (code 16,
-0.5 V), against the -35 dBc of ref_spur.
+* leak_pct 0.0430 %, at code 8 and 0.5 V, and 0.0359 % at code 16 and
+  0.5 V (against 0.1784 %), with vbp at 0.412 V there (0.214 V before),
+  so cp_leak is met at both trim ends and the case is mended,
+* mismatch_pct 0.240 %,
+* spur_dbc -54.81 dBc.
+
+The run took 0.95 CPU-minutes (the runner's cpu.txt). The other
+crossings and benches of the table above were not rerun with this pump.
+
+With the previous pump, calibration did not pick code 16 at this
+crossing. The model bench there calibrated every N from 24 to 32 to code
+8 without cal_fail (Icp 81.9 uA, dC 145 to 150), and locked at 0.311 to
+0.352 V. A second run, ``tools/crossings.py ss_passive_low`` on revision
+ed08a9f (whose pump bench also ran the reference spur), repeated every
+figure of that crossing in the table above and read a spur of -50.92 dBc
+(code 16, 0.5 V), against the -35 dBc of ref_spur.

@@ -116,6 +116,54 @@ and the bench reads 9.0 % at tt, 11.7 % at ss and 11.7 % at ff.
 0.5 V against 0.16 mV, and the off UP units, on from their drain,
 passed the difference. The input groups stay at four units a side.
 
+**Off pump leaked 3.51 % of Icp with offsets, in the lock window (ss,
+125 C, code 16, 0.43 V, worst of 30 seeds).** The return buffers had
+input groups of four units and mirrors of two, so their random offset
+lay between ret_up (or ret_dn) and vout. At ss and code 16 vbp sat at
+0.30 V, below most of the lock window, and the off UP units, on from
+their drain, passed that offset as current. The pump bench gave no
+offsets and read 0.096 %. The UP units now have two fins (vbp 0.44 V at
+the same point), the buffers' input groups and mirrors are 32 units, and
+the mismatch bench reads 0.215 % there (Charge pump, section 4.9).
+
+**Return buffers of 32 units: 1.30 % leak with offsets (ss, 125 C, code
+16, 0.43 V).** Larger input groups and mirrors alone cut the offset but
+left vbp at 0.30 V. Dropped for the two-fin UP units of the next note
+(Charge pump, section 5.3).
+
+**UP units of 192 and 384 single fins: 0.54 and 0.37 % leak with
+offsets.** More units raise vbp and lower the random mismatch, but 384
+units double the mismatch bench's devices. Dropped for 192 units of two
+fins, which gave 0.22 % with fewer devices.
+
+**ret_up swung 10 to 25 mV from cycle to cycle at ff, -40 C.** The
+two-fin UP units give a source node four times as large, and its charge
+at turn-off kicked ret_up further than NSINKUP could restore within a
+reference cycle, so the spur run at ss, 125 C, code 8 and 0.5 V repeated
+no cycle. Larger Miller capacitors (200 and 400 fF) slowed the buffer
+further. Return-buffer devices of l = 20n settled, but with the sweep
+then started at 0.2 V (next note) one seed at code 16 found no operating
+point, and they were not tried further. CRU and CRD are now
+4 pF, with the Miller capacitors at 50 fF, and ret_up repeats to 0.3 mV.
+
+**Two seeds found no operating point in the off state (ss, 125 C, code
+8).** The mismatch bench solved each seed from the nominal solution at
+0.2 V, where the UP return buffer holds its level. The same seeds solved
+from scratch, or from a nominal solution at 0.35 V, converge. Each sweep
+now starts at 0.35 V.
+
+**Loop at tt settled 5.06 ps off after the two-fin UP units.** The
+loop bench still met every row, but the settled error rose from 1.2 to
+5.06 ps, the in-lock correction ratio fell from 0.97 to 0.56 and the
+model's frequency-step agreement from 3.2 to 17.6 % (against 20 %). The
+gate charge of the larger UP units bounced vbp by 12.6 mV at every UP
+pulse (tt, 125 C, code 16, 0.35 V), so each pulse delivered less charge
+and the loop held a larger static offset. CO on vbp is now 2 pF, which
+cuts the bounce to 3.7 mV and the charge left at a fixed 2 ps offset
+from -511 to -43 aC a cycle. The loop at tt then settles to 1.65 ps,
+with a correction ratio of 0.781 and frequency-step agreement of 4.88 %
+(Charge pump, section 5.3).
+
 **Replica loop margin of 20.6 degrees at ff, -40 C.** The larger
 amplifier's pairs and mirrors loaded vrep and the mirror nodes. CC is now
 8 pF, which gives at least 40 degrees at every corner.
