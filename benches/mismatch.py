@@ -108,7 +108,7 @@ def stepped(text):
     window, so vout follows the index and each point is still solved from
     the one before. The sweep starts at 0.35 V, where both return buffers
     follow vout. Started at 0.2 V, where the UP buffer holds its level,
-    two seeds at ss and code 8 found no operating point from the nodeset.
+    one seed at ss and code 8 found no operating point from the nodeset.
     """
     points = ", ".join(f"{index}, {vout}" for index, vout in enumerate(SWEEP))
     text, count = re.subn(r"(?m)^vvout vout 0 \S+$",
@@ -247,9 +247,41 @@ def run_state(header, netlist, folder, code, state, found):
     seeds = list(SEEDS)
     for seed in seeds:
         (folder / f"seed{seed}_{code}_{state}.dat").unlink(missing_ok=True)
-    log = spicerun.run(seed_deck(header, netlist, code, state, nodes, seeds, found, folder),
-                       folder, f"seeds_{name}", analyses=len(seeds))
+    try:
+        log = spicerun.run(seed_deck(header, netlist, code, state, nodes, seeds, found, folder),
+                           folder, f"seeds_{name}", analyses=len(seeds))
+    except spicerun.SpiceError:
+        log = retry_unsolved(header, netlist, folder, code, state, found, seeds, name)
     applied(log, found, seeds)
+
+
+def unsolved(log, seeds):
+    """Seeds whose sweep did not finish, from the stdout part of a seed deck's log."""
+    parts = re.split(r"(?im)^\s*@\S+\[delvtrand\]\s*=.*$", log)[1:]
+    if len(parts) != len(seeds):
+        raise BenchError(f"{len(parts)} of {len(seeds)} seeds started in the log")
+    return [seed for seed, part in zip(seeds, parts) if "No. of Data Rows" not in part]
+
+
+def retry_unsolved(header, netlist, folder, code, state, found, seeds, name):
+    """Solve again from scratch the seeds that found no solution from the nodeset.
+
+    A few seeds find no operating point from the nominal solution, though
+    gmin stepping from scratch solves them. Their sweeps are run again in
+    a deck of their own without the nodeset, and every other seed keeps
+    its sweep. More than a tenth of the seeds unsolved fails the bench.
+    """
+    log = (folder / f"seeds_{name}.log").read_text()
+    failed = unsolved(log, seeds)
+    if not failed or len(failed) > len(seeds) // 10:
+        raise BenchError(f"seeds_{name}: {len(failed)} seeds unsolved, see "
+                         f"{folder / f'seeds_{name}.log'}")
+    for seed in failed:
+        (folder / f"seed{seed}_{code}_{state}.dat").unlink(missing_ok=True)
+    again = spicerun.run(seed_deck(header, netlist, code, state, {}, failed, found, folder),
+                         folder, f"seeds_{name}_again", analyses=len(failed))
+    applied(again, found, failed)
+    return log
 
 
 # ------------------------------------------------------------ off-state leak ---

@@ -14,8 +14,8 @@ from measure import MeasureError  # noqa: E402
 import mismatch  # noqa: E402
 from mismatch import (CODES, LOCK_WINDOW, SWEEP, VOUTS, alters, applied, bench,  # noqa: E402
                       devices, draws, figures, leak_figures, leak_sweeps, node_voltages,
-                      offset_netlist, randomize, seed_deck, seed_spur, spur_gain, stepped,
-                      worst_leak)
+                      offset_netlist, randomize, retry_unsolved, seed_deck, seed_spur,
+                      spur_gain, stepped, unsolved, worst_leak)
 import spicerun  # noqa: E402
 from pump import BenchError  # noqa: E402
 
@@ -145,6 +145,55 @@ def test_currents_pick_vouts_out_of_the_sweep(tmp_path):
     path = tmp_path / "seed1_8_up.dat"
     path.write_text("".join(f"{index} {vout * 1e-3:.6e}\n" for index, vout in enumerate(SWEEP)))
     assert mismatch.currents(path, 1) == pytest.approx([vout * 1e-3 for vout in VOUTS])
+
+
+# ------------------------------------------------------------ unsolved seeds ---
+
+def seed_log(seeds, failed, found):
+    rows = []
+    for seed in seeds:
+        rows.append(f"@n.xamp.no1[delvtrand] = {draws(len(found), seed)[-1]:.6e}")
+        rows.append("Doing analysis at TEMP = 125.000000")
+        if seed not in failed:
+            rows.append("No. of Data Rows : 12")
+    return "\n".join(rows) + "\nWarning: singular matrix:  check node n.xbias.nunit1#t\n"
+
+
+def test_unsolved_names_the_seeds_without_a_sweep():
+    found = devices(NETLIST)
+    assert unsolved(seed_log([1, 2, 3], [2], found), [1, 2, 3]) == [2]
+    assert unsolved(seed_log([1, 2, 3], [3], found), [1, 2, 3]) == [3]
+    assert unsolved(seed_log([1, 2, 3], [], found), [1, 2, 3]) == []
+    with pytest.raises(BenchError):
+        unsolved(seed_log([1, 2], [], found), [1, 2, 3])
+
+
+def test_retry_solves_the_unsolved_seed_from_scratch(monkeypatch, tmp_path):
+    found = devices(NETLIST)
+    seeds = list(range(1, 31))
+    (tmp_path / "seeds_off8.log").write_text(seed_log(seeds, [12], found))
+    decks = []
+
+    def run(deck, folder, name, analyses=None):
+        decks.append((deck, name, analyses))
+        return seed_log([12], [], found)
+
+    monkeypatch.setattr(mismatch.spicerun, "run", run)
+    log = retry_unsolved("header.spice", "cells.spice", tmp_path, 8, "off", found, seeds, "off8")
+    (deck, name, analyses), = decks
+    assert (name, analyses) == ("seeds_off8_again", 1)
+    assert ".nodeset" not in deck and deck.count("alter @") == len(found)
+    assert unsolved(log, seeds) == [12]
+
+
+def test_retry_refuses_many_unsolved_seeds_or_none(monkeypatch, tmp_path):
+    found = devices(NETLIST)
+    seeds = list(range(1, 31))
+    monkeypatch.setattr(mismatch.spicerun, "run", lambda *args, **kwargs: pytest.fail("ran"))
+    for failed in ([3, 9, 12, 20], []):
+        (tmp_path / "seeds_off8.log").write_text(seed_log(seeds, failed, found))
+        with pytest.raises(BenchError):
+            retry_unsolved("header.spice", "cells.spice", tmp_path, 8, "off", found, seeds, "off8")
 
 
 # ------------------------------------------------------------ off-state leak ---
