@@ -380,13 +380,14 @@ def leak_report(header, netlist, folder, found, log=print):
     log(f"leak_lock_pct = {lock:.4f}")
     log(f"leak_pct = {wide:.4f}")
 
-    # As in the pump bench, a seed that holds no locked state prints no
-    # spur, and the missing spur_dbc fails its row.
+    # A seed that holds no locked state, or whose spur deck finds no
+    # operating point, prints no spur. The missing spur_dbc fails its row,
+    # and the match and leak figures above still stand.
     try:
         spur = seed_spur(folder / "spur", header, netlist, seed, sweeps[seed], code, vout, log)
-    except NoLockedState as error:
+    except (NoLockedState, spicerun.SpiceError) as error:
         log(f"spur: no figure, {error}")
-        print(f"mismatch: no locked state, {error}", file=sys.stderr)
+        print(f"mismatch: no spur on seed {seed}, {error}", file=sys.stderr)
         return
     log(f"spur_dbc = {spur:.2f}")
 
