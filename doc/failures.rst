@@ -146,11 +146,15 @@ then started at 0.2 V (next note) one seed at code 16 found no operating
 point, and they were not tried further. CRU and CRD are now
 4 pF, with the Miller capacitors at 50 fF, and ret_up repeats to 0.3 mV.
 
-**Two seeds found no operating point in the off state (ss, 125 C, code
+**A seed found no operating point in the off state (ss, 125 C, code
 8).** The mismatch bench solved each seed from the nominal solution at
-0.2 V, where the UP return buffer holds its level. The same seeds solved
-from scratch, or from a nominal solution at 0.35 V, converge. Each sweep
-now starts at 0.35 V.
+0.2 V, where the UP return buffer holds its level, and seed 29 failed
+there after gmin stepping, source stepping and the transient operating
+point. The same seed solved from scratch, or from a nominal solution at
+0.35 V, converges. Each sweep now starts at 0.35 V. At tt, seed 12 then
+found no operating point in the off state at code 8 from the nominal
+solution at 0.35 V. A seed whose sweep ends without a solution is now
+solved again from scratch in a deck of its own.
 
 **Loop at tt settled 5.06 ps off after the two-fin UP units.** The
 loop bench still met every row, but the settled error rose from 1.2 to
