@@ -126,6 +126,13 @@ offsets and read 0.096 %. The UP units now have two fins (vbp 0.44 V at
 the same point), the buffers' input groups and mirrors are 32 units, and
 the mismatch bench reads 0.215 % there (Charge pump, section 4.9).
 
+**Random mismatch 17.24 % at tt after the two-fin UP units (seed 21,
+code 8), against 15 %.** The two-fin units run at a higher gm/Id, so a
+threshold offset costs more current, and one seed's unit currents set
+the figure at every vout. Not mended. 384 UP units of one fin (0.37 %
+leak at ss, run D15) would halve each unit's share of the error at the
+same vbp, and were not run through the mismatch bench.
+
 **Return buffers of 32 units: 1.30 % leak with offsets (ss, 125 C, code
 16, 0.43 V).** Larger input groups and mirrors alone cut the offset but
 left vbp at 0.30 V. Dropped for the two-fin UP units of the next note

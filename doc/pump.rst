@@ -567,6 +567,13 @@ amplifier (run P2 at a32fc8e).
      - 11.69
      - 12.38
 
+At tt seed 21 reads 17.24 % at code 8 and about the same at every
+vout, which points to the unit currents rather than the amplifier's
+offset. The two-fin UP units run at a higher gm/Id, so each threshold
+offset costs more current. This revision therefore misses
+cp_mismatch_random at tt, and it is not mended. At ss the same seed
+reads 11.95 %.
+
 The offsets are drawn in netlist order, so every device after NUP, the
 first group whose count changed, draws a new offset in each seed. The
 figures of this revision are therefore a new draw of the same
@@ -1309,9 +1316,14 @@ the previous pump at ss (run D11).
      - 6.612
      - -26.31
 
-The worst lock-window leak lies at the top of the window at TRIM_MAX,
-where vbp is lowest, and the worst over the whole range at 0.5 V, outside
-the window. On the previous pump the 30 seeds at ss and code 8 read 0.92 /
+At ss the worst lock-window leak lies at the top of the window at
+TRIM_MAX, where vbp is lowest, and at tt at its bottom, on the DN side.
+The worst over the whole range lies at an end of the range, outside the
+window. At tt the spur deck on the worst seed (seed 22) found no
+operating point, so that run has no spur_dbc. The bench run at tt on
+revision 2dad728 exited on that failure after printing its other
+figures, and the bench now prints no spur instead. The ff run was not
+finished when this was written. On the previous pump the 30 seeds at ss and code 8 read 0.92 /
 2.63 % (rms / worst) at 0.2 V, 0.37 / 0.84 % at 0.4 V and 2.79 / 5.89 %
 at 0.5 V, and code 16 read 6.61 % at 0.5 V (run D11). At ss and code 16
 this revision reads 0.48 / 1.00 % at 0.2 V, 0.08 / 0.16 % at 0.27 V, 0.11 / 0.22 % at 0.43 V, 0.60 / 1.35 % at 0.5 V.
@@ -1500,7 +1512,9 @@ netlists, with ret_up and ret_dn probed.
        -40 C and code 8 vbp settles within each cycle at 2 pF
    * - P10, P11
      - as P11 at ba3c751 with CO at 2 pF (this revision)
-     - 0.215 % at ss. Met at every corner (section 4.9)
+     - 0.215 % at ss and 0.034 % at tt (section 4.9). But
+       cp_mismatch_random read 17.24 % at tt (seed 21, code 8), against
+       15 %, so this revision misses a binding row (section 4.3)
 
 The UP units' two fins raise vbp, which the leak follows most steeply,
 while larger groups reduce the offset only as the square root of their
