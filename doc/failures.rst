@@ -130,8 +130,9 @@ the mismatch bench reads 0.215 % there (Charge pump, section 4.9).
 code 8), against 15 %.** The two-fin units run at a higher gm/Id, so a
 threshold offset costs more current, and one seed's unit currents set
 the figure at every vout. Not mended. 384 UP units of one fin (0.37 %
-leak at ss, run D15) would halve each unit's share of the error at the
-same vbp, and were not run through the mismatch bench.
+leak at ss, run D15) would cut the groups' error by about the square
+root of two at a similar vbp, and were not run through the mismatch
+bench.
 
 **Return buffers of 32 units: 1.30 % leak with offsets (ss, 125 C, code
 16, 0.43 V).** Larger input groups and mirrors alone cut the offset but

@@ -661,6 +661,45 @@ code 8 and 0.2 V.
 4.4 Run time
 ============
 
+The CPU time (user and system) of the benches for this revision, as the
+runner's cpu.txt records it for each ngspice process (runs P9 to P11),
+is given below. The mismatch bench now runs six seed decks a corner (off,
+up and down at both codes, twelve points each) on 1525 transistors, the
+ring decks for the worst seed's gain and two or three spur transients on
+its unmerged netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 22 50
+
+   * - Corner
+     - pump (min)
+     - mismatch (min)
+     - Note
+   * - tt
+     - 2.32
+     - 12.31
+     - mismatch run stopped on the spur deck; 6.8 minutes of it in the
+       off-state deck at code 8, where seed 12 first ran through the
+       transient operating point
+   * - ss
+     - 2.79
+     - 8.72
+     - 4.5 minutes of the mismatch run in two spur transients and 0.9 in
+       the ring decks
+   * - ff
+     - 2.88
+     - not finished
+     -
+
+The loop bench at tt took 14.5 CPU-minutes (run P11). It merges parallel
+units, so the larger groups leave its merged netlist at 69 transistors
+for bias, cp and cpamp, as before. Before the change the mismatch bench
+took 1.2 to 1.8 CPU-minutes a corner (table below), so this revision adds
+about 7 to 11 CPU-minutes a corner to CI.
+
+The figures before the return-buffer change follow.
+
 The CPU time (user and system) of each bench at each corner is given
 below for the amplifier of 16 input units a side, as the runner's
 cpu.txt records it for each ngspice process (run P5). The pump bench
