@@ -1361,8 +1361,10 @@ The worst over the whole range lies at an end of the range, outside the
 window. At tt the spur deck on the worst seed (seed 22) found no
 operating point, so that run has no spur_dbc. The bench run at tt on
 revision 2dad728 exited on that failure after printing its other
-figures, and the bench now prints no spur instead. The ff run was not
-finished when this was written. On the previous pump the 30 seeds at ss and code 8 read 0.92 /
+figures, and the bench now prints no spur instead. The ff run (revision
+336ae65) spent more than ten minutes in one seed's transient operating
+point in the off-state deck at code 8 and was ended unfinished, so ff has
+no figure of this revision. On the previous pump the 30 seeds at ss and code 8 read 0.92 /
 2.63 % (rms / worst) at 0.2 V, 0.37 / 0.84 % at 0.4 V and 2.79 / 5.89 %
 at 0.5 V, and code 16 read 6.61 % at 0.5 V (run D11). At ss and code 16
 this revision reads 0.48 / 1.00 % at 0.2 V, 0.08 / 0.16 % at 0.27 V, 0.11 / 0.22 % at 0.43 V, 0.60 / 1.35 % at 0.5 V.
