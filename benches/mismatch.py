@@ -23,8 +23,8 @@ import merge  # noqa: E402
 import osc  # noqa: E402
 import spicerun  # noqa: E402
 from measure import MeasureError, read_wrdata  # noqa: E402
-from pump import (TRIM_MAX, TRIM_MIN, BenchError, environment, fixture,  # noqa: E402
-                  match_pct, trim_sources, worst)
+from pump import (STATES, TRIM_MAX, TRIM_MIN, BenchError, environment,  # noqa: E402
+                  fixture, leak_pct, match_pct, trim_sources, worst)
 
 SEEDS   = range(1, 31)
 SIGMA   = 0.015
@@ -33,6 +33,12 @@ PUMP    = ("bias", "cp", "cpamp")
 CODES   = (TRIM_MIN, TRIM_MAX)
 VOUTS   = (0.20, 0.35, 0.50)
 WORKERS = 2
+
+# off-state sweeps out from LEAK_START, over the lock window where
+# calibration puts vctrl and to the two ends of the output range
+LOCK_WINDOW = (0.27, 0.43)
+LEAK_START  = 0.35
+LEAK_SWEEPS = ((0.35, 0.43, 0.04), (0.35, 0.27, -0.04), (0.35, 0.50, 0.15), (0.35, 0.20, -0.15))
 
 # instance of each cell in the deck
 INSTANCES = {"bias": "xbias", "cp": "xcp", "cpamp": "xamp", "calref": "xcalref"}
@@ -102,13 +108,14 @@ def last(found, cells=PUMP):
 
 def bench(header, netlist, code, state, title):
     """The pump fixture held at one trim code and one command state."""
-    up, dn = (1, 0) if state == "up" else (0, 1)
+    up, dn = STATES[state]
+    start = LEAK_START if state == "off" else VOUTS[0]
     trims = "\n".join(f"vseltrim{bit} seltrim{bit} 0 {code >> bit & 1}\n"
                       f"btrim{bit} trim{bit} 0 v = v(vdd) * v(seltrim{bit})"
                       for bit in range(5))
     text = fixture(header, netlist, title, trims)
     for source, level in (("vselup selup", up), ("vseldn seldn", dn),
-                          ("vvout vout", VOUTS[0])):
+                          ("vvout vout", start)):
         text, count = re.subn(rf"(?m)^{source} 0 \S+$", f"{source} 0 {level}", text)
         if count != 1:
             raise BenchError(f"the pump fixture has no source {source.split()[0]}")
@@ -128,21 +135,33 @@ print all > {path}
 """)
 
 
-def seed_deck(header, netlist, code, state, nodes, seeds, found, folder):
+def seed_deck(header, netlist, code, state, nodes, seeds, found, folder, sweeps=None):
     """Every seed in one process, each started from the nominal solution.
 
     Without the nodeset every seed needs gmin stepping. Reltol is tightened
     to 1e-5 because at the default a seed found from the nodeset can land
     0.02 % of Icp away from the same seed solved from scratch. The plots are
     destroyed after each wrdata because alter slows down as they pile up.
+
+    In the off state the return buffers hold the off units' sources in a
+    loop of high gain and no load, and a seed solved from the previous
+    seed's last point, or from vout = 0.2 V, can spend minutes in gmin
+    stepping. Each off-state seed therefore starts afresh (reset) from the
+    nominal solution at LEAK_START, where both buffers follow vout, and is
+    swept outwards.
     """
+    sweeps = sweeps or [(VOUTS[0], VOUTS[-1], VOUTS[1] - VOUTS[0])]
     lines = []
     for seed in seeds:
         lines += alters(found, seed)
-        lines += [f"print @{instance(*last(found)[1][:2])}[delvtrand]",
-                  f"dc vvout {VOUTS[0]} {VOUTS[-1]} {VOUTS[1] - VOUTS[0]}",
-                  f"wrdata {folder / f'seed{seed}_{code}_{state}.dat'} i(vvout)",
-                  "destroy all"]
+        lines.append(f"print @{instance(*last(found)[1][:2])}[delvtrand]")
+        for number, (start, stop, step) in enumerate(sweeps):
+            name = f"seed{seed}_{code}_{state}" + (f"_{number}" if len(sweeps) > 1 else "")
+            lines += [f"dc vvout {start} {stop} {step}",
+                      f"wrdata {folder / f'{name}.dat'} i(vvout)"]
+        lines.append("destroy all")
+        if state == "off":
+            lines.append("reset")
     analyses = "\n".join(lines)
     start = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in nodes.items())
     return (bench(header, netlist, code, state,
@@ -225,9 +244,89 @@ def figures(folder, seed):
     return result
 
 
+# ------------------------------------------------------------ leak ---
+# The leak of a seed rises towards either end of the output range, where
+# its off units start to conduct from their drain, so the off state is
+# solved at both ends of the lock window and of the range. Icp at each
+# point is interpolated from the seed's own UP and DN sweeps at VOUTS,
+# which moves a leak figure by under 1 % of itself.
+
+def sweep_points(start, stop, step):
+    return np.round(start + step * np.arange(round((stop - start) / step) + 1), 6)
+
+
+def leak_grid():
+    return np.unique(np.concatenate([sweep_points(*sweep) for sweep in LEAK_SWEEPS]))
+
+
+def sweep_rows(path):
+    """(vout, current) rows of a one-vector wrdata file, in sweep order."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable line {line!r}") from None
+        if len(values) != 2 or not np.all(np.isfinite(values)):
+            raise MeasureError(f"{path}:{number}: needs one finite vout and current")
+        rows.append(values)
+    return np.array(rows, dtype=float).reshape(-1, 2)
+
+
+def off_currents(folder, seed, code):
+    """Off-state current into vout at every point of the leak grid."""
+    points = {}
+    for number, sweep in enumerate(LEAK_SWEEPS):
+        path = Path(folder) / f"seed{seed}_{code}_off_{number}.dat"
+        rows = sweep_rows(path)
+        expected = sweep_points(*sweep)
+        if rows.shape[0] != expected.size or not np.allclose(rows[:, 0], expected, atol=1e-6):
+            raise BenchError(f"seed {seed}: the off-state sweep in {path} is not "
+                             f"{expected[0]:.2f} to {expected[-1]:.2f} V in {expected.size} points")
+        points |= {round(float(vout), 6): current for vout, current in rows}
+    return np.array([points[round(float(vout), 6)] for vout in leak_grid()])
+
+
+def seed_leaks(off, up, dn):
+    """Leak in % of Icp at every leak point, Icp interpolated from VOUTS."""
+    up, dn = np.abs(np.asarray(up, dtype=float)), np.abs(np.asarray(dn, dtype=float))
+    if up.size != len(VOUTS) or dn.size != len(VOUTS):
+        raise BenchError(f"Icp needs {len(VOUTS)} points a side")
+    grid = leak_grid()
+    return leak_pct(off, np.interp(grid, VOUTS, up), np.interp(grid, VOUTS, dn))
+
+
+def leak_figures(folder, seeds=SEEDS):
+    """Leak in % of Icp at every (seed, code, vout) of the leak sweep."""
+    result = {}
+    for seed in seeds:
+        for code in CODES:
+            off = off_currents(folder, seed, code)
+            up = currents(folder / f"seed{seed}_{code}_up.dat", seed)
+            dn = currents(folder / f"seed{seed}_{code}_dn.dat", seed)
+            for vout, figure in zip(leak_grid(), seed_leaks(off, up, dn)):
+                result[(seed, code, float(vout))] = figure
+    return result
+
+
+def worst_leaks(leaks):
+    """Worst leak over the lock window and over the whole sweep, with where each lies."""
+    low, high = LOCK_WINDOW
+    window = {key: value for key, value in leaks.items() if low - 1e-9 <= key[2] <= high + 1e-9}
+    if not window:
+        raise BenchError("no leak point inside the lock window")
+    return worst(window), worst(leaks)
+
+
 # ------------------------------------------------------------ runs ---
 
-def run_state(header, netlist, folder, code, state, found):
+def run_state(header, netlist, folder, code, state, found, sweeps=None):
     """Solve one code and state for every seed from the nominal solution."""
     name = f"{state}{code}"
     nominal = folder / f"nominal_{name}.txt"
@@ -237,9 +336,10 @@ def run_state(header, netlist, folder, code, state, found):
     nodes = node_voltages(nominal)
 
     seeds = list(SEEDS)
-    for seed in seeds:
-        (folder / f"seed{seed}_{code}_{state}.dat").unlink(missing_ok=True)
-    log = spicerun.run(seed_deck(header, netlist, code, state, nodes, seeds, found, folder),
+    for path in folder.glob(f"seed*_{code}_{state}*.dat"):
+        path.unlink()
+    log = spicerun.run(seed_deck(header, netlist, code, state, nodes, seeds, found, folder,
+                                 sweeps),
                        folder, f"seeds_{name}", analyses=len(seeds))
     applied(log, found, seeds)
 
@@ -648,10 +748,11 @@ def main():
     print(f"{len(found)} transistors, delvtrand sigma {SIGMA * 1e3:.0f} mV, seeds "
           f"{SEEDS[0]} to {SEEDS[-1]}, codes {CODES}, vout {VOUTS} V")
 
-    states = [(code, state) for code in CODES for state in ("up", "dn")]
+    states = [(code, state, None) for code in CODES for state in ("up", "dn")]
+    states += [(code, "off", LEAK_SWEEPS) for code in CODES]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        for job in [pool.submit(run_state, header, netlist, folder, code, state, found)
-                    for code, state in states]:
+        for job in [pool.submit(run_state, header, netlist, folder, code, state, found, sweeps)
+                    for code, state, sweeps in states]:
             job.result()
     results = {seed: figures(folder, seed) for seed in SEEDS}
 
@@ -666,6 +767,14 @@ def main():
     (seed, code, vout), value = worst(everything)
     print(f"worst at seed {seed}, code {code}, vout {vout:.2f} V")
     print(f"mismatch_pct = {value:.2f}")
+
+    (lock_at, lock_leak), (range_at, range_leak) = worst_leaks(leak_figures(folder))
+    for name, (seed, code, vout), value in (("lock window", lock_at, lock_leak),
+                                            ("0.2 to 0.5 V", range_at, range_leak)):
+        print(f"leak over {name}: {value:.3f} % of Icp at seed {seed}, code {code}, "
+              f"vout {vout:.2f} V")
+    print(f"leak_lock_pct = {lock_leak:.4f}")
+    print(f"leak_pct = {range_leak:.4f}")
 
     trim = trim_figures(header, netlist, folder, found)
     for name, figure in trim.items():

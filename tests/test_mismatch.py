@@ -403,3 +403,99 @@ def test_ring_check_holds_the_table_to_a_measured_band(tmp_path, monkeypatch):
         monkeypatch.setattr(mismatch.osc, "tuning_curve", tuning(scale))
         with pytest.raises(BenchError):
             ring_check(BASE, "header", "cells", tmp_path, log=lambda line: None)
+
+
+# ------------------------------------------------------------ leak ---
+
+def off_files(folder, seed, leak):
+    """Off-state sweeps whose current at each point is leak(code, vout)."""
+    for code in CODES:
+        for number, sweep in enumerate(mismatch.LEAK_SWEEPS):
+            rows = [f"{vout:.2f} {leak(code, vout):.9e}" for vout in mismatch.sweep_points(*sweep)]
+            (folder / f"seed{seed}_{code}_off_{number}.dat").write_text("\n".join(rows) + "\n")
+
+
+def flat_pump(folder, seed, current=100 * UA):
+    values = {(code, vout): current for code in CODES for vout in VOUTS}
+    sweep_files(folder, seed, values, values)
+
+
+def test_leak_grid_holds_the_ends_of_the_window_and_of_the_range():
+    grid = mismatch.leak_grid()
+    assert list(grid) == pytest.approx([0.20, 0.27, 0.31, 0.35, 0.39, 0.43, 0.50])
+
+
+def test_leak_known_answer_in_percent_of_icp(tmp_path):
+    flat_pump(tmp_path, 3)
+    off_files(tmp_path, 3, lambda code, vout: -0.5 * UA if np.isclose(vout, 0.35) else 0.0)
+    leaks = mismatch.leak_figures(tmp_path, seeds=[3])
+    assert leaks[(3, CODES[0], 0.35)] == pytest.approx(0.5)
+    assert leaks[(3, CODES[1], 0.31)] == pytest.approx(0.0)
+
+
+def test_leak_uses_icp_interpolated_at_the_point(tmp_path):
+    up = {(code, vout): 100 * UA for code in CODES for vout in VOUTS}
+    up |= {(code, VOUTS[2]): 200 * UA for code in CODES}
+    sweep_files(tmp_path, 3, up, up)
+    off_files(tmp_path, 3, lambda code, vout: 1.5 * UA)
+    leaks = mismatch.leak_figures(tmp_path, seeds=[3])
+    assert leaks[(3, CODES[0], 0.50)] == pytest.approx(0.75)
+    assert leaks[(3, CODES[0], 0.35)] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_worst_leaks_in_the_window_and_over_the_range(tmp_path, order):
+    for seed in order:
+        flat_pump(tmp_path, seed)
+    high = {1: 0.27, 2: 0.50}
+    off_files(tmp_path, 1, lambda code, vout: 0.8 * UA if np.isclose(vout, high[1]) else 0.1 * UA)
+    off_files(tmp_path, 2, lambda code, vout: 2.0 * UA if np.isclose(vout, high[2]) else 0.1 * UA)
+    leaks = mismatch.leak_figures(tmp_path, seeds=list(order))
+    (lock_at, lock_value), (range_at, range_value) = mismatch.worst_leaks(leaks)
+    assert lock_at[0] == 1 and lock_at[2] == pytest.approx(0.27)
+    assert lock_value == pytest.approx(0.8)
+    assert range_at[0] == 2 and range_at[2] == pytest.approx(0.50)
+    assert range_value == pytest.approx(2.0)
+
+
+def test_leak_of_either_sign_counts(tmp_path):
+    flat_pump(tmp_path, 5)
+    off_files(tmp_path, 5, lambda code, vout: 0.3 * UA if vout < 0.35 else -0.6 * UA)
+    (_, lock_value), _ = mismatch.worst_leaks(mismatch.leak_figures(tmp_path, seeds=[5]))
+    assert lock_value == pytest.approx(0.6)
+
+
+def test_leak_rejects_a_short_garbled_or_missing_sweep(tmp_path):
+    flat_pump(tmp_path, 6)
+    off_files(tmp_path, 6, lambda code, vout: 0.1 * UA)
+    path = tmp_path / f"seed6_{CODES[1]}_off_0.dat"
+    path.write_text("0.35 1e-7\n0.39 1e-7\n")
+    with pytest.raises(BenchError):
+        mismatch.leak_figures(tmp_path, seeds=[6])
+    path.write_text("0.20 1e-7\nbroken\n")
+    with pytest.raises(MeasureError):
+        mismatch.leak_figures(tmp_path, seeds=[6])
+    path.unlink()
+    with pytest.raises(MeasureError):
+        mismatch.leak_figures(tmp_path, seeds=[6])
+
+
+def test_worst_leaks_needs_a_point_in_the_window():
+    with pytest.raises(BenchError):
+        mismatch.worst_leaks({(1, CODES[0], 0.20): 1.0, (1, CODES[0], 0.50): 2.0})
+
+
+def test_off_state_deck_holds_both_commands_low():
+    text = mismatch.bench("header.spice", "cells.spice", CODES[0], "off", "title")
+    assert re.search(r"(?m)^vselup selup 0 0$", text)
+    assert re.search(r"(?m)^vseldn seldn 0 0$", text)
+
+
+def test_seed_deck_writes_each_off_sweep_to_its_own_file(tmp_path):
+    found = mismatch.devices(NETLIST)
+    text = mismatch.seed_deck("header.spice", "cells.spice", CODES[0], "off", {"vout": 0.2},
+                              [7], found, tmp_path, mismatch.LEAK_SWEEPS)
+    assert "dc vvout 0.35 0.43 0.04" in text and "dc vvout 0.35 0.2 -0.15" in text
+    assert f"seed7_{CODES[0]}_off_0.dat" in text and f"seed7_{CODES[0]}_off_3.dat" in text
+    assert "vvout vout 0 0.35\n" in text
+    assert text.count("\nreset\n") == 1
