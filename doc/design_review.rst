@@ -368,3 +368,57 @@ section 1.10).
        42 GHz at ff (second review, finding 2). The flow's SDC times fb at
        1 GHz, and rows logic_slack_slow and logic_slack_fast are met in the
        flow bench (Calibration and lock logic, section 2.3).
+
+The findings of the same review on the pump and the trim under the
+specification's 15 mV offsets are given in the following table. The
+figures are from the mismatch bench (``signoff sim signoff/pll.toml
+mismatch --corner C``, schematic netlists) on the revision that carries
+this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - With offsets (30 seeds) the off pump leaked 0.92 / 2.63 % of Icp
+       (rms / worst) at 0.2 V, 0.37 / 0.84 % at 0.4 V and 2.79 / 5.89 % at
+       0.5 V at ss, 125 C and code 8 (6.61 % at code 16). The return
+       buffers' offset lies across off UP units that conduct from their
+       drain where vbp sits below vout. No bench gave them offsets.
+     - high
+     - Not mended. Three fixes were run (Design failures met, section
+       1.2). Return buffers of 32-unit groups read 1.30 % in the lock
+       window at ss, and with 192 UP units of two fins 0.215 %, but the
+       two-fin units missed cp_mismatch_random at tt (17.24 %), so none
+       is kept.
+     - Mismatch bench figures leak_lock_pct (own row cp_leak_offsets,
+       0.25 %) and leak_pct: 0.570 and 3.927 % at tt, 4.279 and 7.225 % at
+       ss, 0.026 and 0.765 % at ff (Charge pump, section 4.3.2). The row
+       stands in signoff/pending, and the spur deck on the worst seed is
+       not run (mismatch_spur_offsets).
+   * - 18
+     - With offsets calref's vhi - vlo spread 0.51 to 2.62 times nominal
+       at tt and 0.62 to 1.77 at ss, 9 of 30 seeds read cal_fail at ss,
+       and those that calibrated landed at 6.8 to 13.5 MHz. calref's path
+       and the trim legs were single weak-inversion devices copying
+       different diodes.
+     - high
+     - The trim legs and iunit copy one PMOS reference diode through
+       groups of l = 200n units, and calref makes its shift with two
+       16-unit sink groups on a 32-unit diode, so offsets ahead of the
+       reference move Icp per code and vhi - vlo alike (Charge pump,
+       section 3.4). Open: the ratio spreads 6.57, 5.26 and 8.77 % rms
+       at tt, ss and ff against about 5 %, and at ff the seed of the
+       highest ratio clamps at TRIM_MAX.
+     - Mismatch bench trim_spread_pct and the model's calibration on the
+       seeds of the highest and lowest ratio over N = 24 to 32: bandwidth
+       8.48 to 11.27, 9.57 to 12.03 and 8.35 to 9.32 MHz, margin at least
+       57.2, 53.9 and 54.6 degrees, trim_cal_fail 0, 0 and 9 at tt, ss and
+       ff (own rows trim_bandwidth_low, trim_bandwidth_high,
+       trim_phase_margin and trim_cal_fail; Charge pump, section 4.3.1).
+       trim_cal_fail and trim_ratio_spread stand in signoff/pending.

@@ -120,6 +120,36 @@ passed the difference. The input groups stay at four units a side.
 amplifier's pairs and mirrors loaded vrep and the mirror nodes. CC is now
 8 pF, which gives at least 40 degrees at every corner.
 
+**Off pump leaked 4.3 % of Icp with offsets in the lock window (ss,
+125 C, code 16, 0.43 V, worst of 30 seeds).** The return buffers of
+ret_up and ret_dn have input groups of four units and mirrors of two, so
+their random offset lies between the return node and vout. At ss and
+code 16 vbp sits near 0.30 V, below most of the lock window, and an off
+UP unit, on from its drain, passes that offset as current whatever its
+source does. The pump bench gives no offsets and reads 0.096 %. Three
+fixes were run on a record branch (revision 70df29b, kept in the history
+but not in the product; Charge pump datasheet, section 5.3 of that
+revision), each at ss, 125 C and code 16 with the same 30 seeds. Input
+groups and mirrors of 32 units read 1.30 %. With 192 and 384 UP units of
+one fin, which raise vbp, they read 0.54 and 0.37 %. With 192 UP units
+of two fins (vbp 0.44 V), 4 pF return capacitors and 2 pF on vbp they
+read 0.215 %, meeting the 0.25 % of cp_leak_offsets at ss and tt, and
+the ss leak crossing fell to 0.043 %. The two-fin units run at a higher
+gm/Id, and cp_mismatch_random then read 17.24 % at tt (seed 21, code 8)
+against 15 %, so that pump was not kept. The 384 one-fin units were not
+run through the mismatch rows. cp_leak_offsets stays open (Charge pump,
+section 4.3.2).
+
+**The off state found no operating point in minutes (tt, code 8).** In
+one ngspice process the seeds of the off state followed each other, and
+seed 27, solved from seed 26's last point, stayed in gmin stepping for
+more than five minutes. Alone, solved from the nominal solution at
+0.2 V, seed 27 took 1.3 s, but seed 4 then stalled. The return buffers
+hold the off units' sources in a loop of high gain with no load, which
+has no good start below the level of either buffer. Each off-state seed
+is now reset and solved from the nominal solution at 0.35 V, where both
+buffers follow vout, and swept outwards to 0.2 and 0.5 V.
+
 1.3 Phase detector and calibration reference
 ============================================
 

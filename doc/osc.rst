@@ -167,11 +167,16 @@ fastest band used.
 At ss the local gain at 0.43 V is 0.84 of the chord (band 5, 125 C), below
 the 0.90 aimed for. At that corner the ring's gain compresses early, as vdd
 is low and ns loses its headroom. More NNBOOST would raise it, but it
-raises the ss chord too, and ss already calibrates at the lowest trim code
-(code 8 at every N, K / dC of 8.1 to 8.5), so a chord 8 % higher would ask
-for code 7. Three changes that were tried are recorded in Design failures
-met, section 1.4, and none reached 0.90 at ss. Calibration at ss puts the
-lock point at 0.31 to 0.37 V for every N, away from the compressed end. The
+raises the ss chord too and lowers the trim code that calibration picks
+there. With the trim of the previous bias, ss calibrated at the lowest code
+(code 8 at every N, K / dC of 8.1 to 8.5). With the matched trim (Charge
+pump, section 3.4) it calibrates at code 10 (``make model-params``). Three
+changes that were tried are recorded in Design failures met, section 1.4,
+and none reached 0.90 at ss. Calibration at ss puts the lock point at 0.29
+to 0.35 V for every N, away from the compressed end. The previous ring
+read 0.76 at 0.43 V at ss and 0.80 at 0.27 V at ff (``python3
+benches/osc.py --corner ss --bands 5,7,9`` and ``--corner ff --bands
+49,53,62,63`` on revision 13e9d3b). The
 loop uses the local gain at its lock point, as the model does.
 
 NPLIFT adds noise to ns. The model's jitter estimate at N = 24, the worst

@@ -713,6 +713,45 @@ rest of the rise comes from the match decks, whose bias now holds 436
 transistors against 104. The model's 18 calibrations add about 2
 CPU-seconds of Python each (one timed by hand at tt).
 
+4.3.2 Off-state leak under offsets
+----------------------------------
+
+The mismatch bench also solves the off state, both commands low, for
+every seed at TRIM_MIN and TRIM_MAX. Each seed is reset and solved from
+the nominal solution at 0.35 V, where both return buffers follow vout,
+and swept out to 0.27 and 0.43 V, the ends of the lock window, and to 0.2
+and 0.5 V. The leak is the off-state current in % of that seed's Icp at
+the same code, interpolated to the same vout from its match sweeps. The
+figure leak_lock_pct is the worst of the 30 seeds over the lock window,
+and leak_pct the worst over 0.2 to 0.5 V, which is printed without a row.
+The own row cp_leak_offsets holds leak_lock_pct to 0.25 % of Icp, about
+10 ps of static offset.
+
+The figures of this revision are given below (``signoff sim
+signoff/pll.toml mismatch --corner C``, schematic netlists).
+
+==========  ================================  ================================
+Corner      leak_lock_pct (%)                 leak_pct (%)
+==========  ================================  ================================
+tt          0.570 (seed 6, code 16, 0.43 V)   3.927 (seed 6, code 16, 0.5 V)
+ss          4.279 (seed 17, code 16, 0.43 V)  7.225 (seed 6, code 8, 0.5 V)
+ff          0.026 (seed 29, code 16, 0.27 V)  0.765 (seed 29, code 16, 0.2 V)
+==========  ================================  ================================
+
+The row is missed at tt and ss. The off UP units conduct from their drain
+where vbp sits below the top of the window, and the random offset of the
+UP return buffer, whose input groups are four units and mirrors two, lies
+across them (section 3.2). The fixes that were tried and why none is kept
+are given in Design failures met, section 1.2. The best, 192 UP units of
+two fins with return buffers of 32-unit groups, read 0.215 % at ss but
+missed cp_mismatch_random at tt. cp_leak_offsets stands in signoff/pending.
+
+The spur deck on the worst seed is not run. Each of its runs holds every
+device unmerged, because each has its own offset, and costs about 2
+CPU-minutes, against a CI budget that has no room for it. The own figure
+mismatch_spur_offsets stands in signoff/pending with the -26.31 dBc that
+the old pump read at ss on the record branch.
+
 4.4 Run time
 ============
 
