@@ -162,11 +162,16 @@ def seed_deck(header, netlist, code, state, nodes, seeds, found, folder, sweeps=
         lines.append("destroy all")
         if state == "off":
             lines.append("reset")
+    return from_nodeset(bench(header, netlist, code, state,
+                              f"pump match, code {code} {state}, seeds {seeds[0]} to {seeds[-1]}"),
+                        nodes, lines)
+
+
+def from_nodeset(text, nodes, lines):
+    """A fixture deck started from the nominal solution, with lines as its control block."""
     analyses = "\n".join(lines)
     start = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in nodes.items())
-    return (bench(header, netlist, code, state,
-                  f"pump match, code {code} {state}, seeds {seeds[0]} to {seeds[-1]}")
-            + f"""
+    return text + f"""
 * ---------------------------------------------------------------- start
 .options reltol=1e-5
 {start}
@@ -176,7 +181,7 @@ def seed_deck(header, netlist, code, state, nodes, seeds, found, folder, sweeps=
 {analyses}
 .endc
 .end
-""")
+"""
 
 
 # ------------------------------------------------------------ results ---
@@ -450,20 +455,8 @@ def pump_points_deck(header, netlist, state, points, found, path, nodes):
         lines += [f"dc vvout {VOUTS[0]} {TRIM_VOUT} {TRIM_VOUT - VOUTS[0]}",
                   "let value = i(vvout)[1]", f"echo {label} {code} {state} $&value >> {path}",
                   "destroy all"]
-    analyses = "\n".join(lines)
-    start = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in nodes.items())
-    return (bench(header, netlist, TRIM_MIN, state, f"pump current at the trim codes, {state}")
-            + f"""
-* ---------------------------------------------------------------- start
-.options reltol=1e-5
-{start}
-
-* ---------------------------------------------------------------- analysis
-.control
-{analyses}
-.endc
-.end
-""")
+    return from_nodeset(bench(header, netlist, TRIM_MIN, state,
+                              f"pump current at the trim codes, {state}"), nodes, lines)
 
 
 def pump_points(header, netlist, folder, points, found, name, pool):
