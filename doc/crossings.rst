@@ -82,6 +82,16 @@ meets at this crossing is therefore the 0.049 % of code 8. The row cp_leak
 holds both ends of the trim range at every condition, so the case stays
 listed.
 
+The pump bench was run again at this crossing after the matched trim of the
+bias (Charge pump, section 3.4), on revision 292a5c9 through the crossing
+tool's run_bench. The other crossings and benches were not run again after
+that change or after the ring's lifted starved node (Ring oscillator and
+output buffer, section 1.1), so the table above holds the previous
+circuits. The pump at code 16 runs at 124 uA at 0.5 V, vbp falls to 0.226
+V, and the leak there is 0.1463 % of Icp, still against 0.1 %. Code 8 leaks
+at most 0.0552 %, the mismatch is at most 0.330 % and the spur -49.09 dBc
+(code 8, 0.5 V). The case stands in the pending list.
+
 A second run, ``tools/crossings.py ss_passive_low`` on revision ed08a9f
 (whose pump bench also runs the reference spur), repeats every figure of
 that crossing in the table above and reads a spur of -50.92 dBc (code 16,

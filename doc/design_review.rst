@@ -315,11 +315,13 @@ section 1.10).
      - Logic bench cases "restart in settle wait", "first trial",
        "mid-search trial", "neighbour compare" and "trim division" (N = 24,
        then 32, tt). Every one restarts from the settle wait and locks at
-       32, and four end with the model's band and code. The
-       neighbour-compare restart ends at band 15 against the model's 16 on
-       a tie within one count, a listed miss (Calibration and lock logic,
-       section 1.12). Before the fix the mid-search restart ended in
-       cal_fail at band 24.
+       32. With the parameter sets of revision 13e9d3b four ended with the
+       model's band and code, and the neighbour-compare restart at band 15
+       against the model's 16 on a tie within one count, a listed miss.
+       With the present sets all five end on the model's band, and the
+       same tie is met at N = 26 (Calibration and lock logic, section
+       1.12). Before the fix the mid-search restart ended in cal_fail at
+       band 24.
    * - 20
      - A reference outage while locked raised loss of lock for only 5 of 8
        gap lengths. The fb count crosses as a 3-bit step, so a gap of 7, 0

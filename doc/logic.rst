@@ -595,9 +595,10 @@ neighbour compare  15, 11, 26       16, 12, 24       260, 252; 260, 253
 trim division      15, 11, 26       15, 11, 26       260, 252; 260, 252
 =================  ===============  ===============  ======================
 
-The band of the neighbour-compare restart is the listed miss of section
-1.12. Its trim code is the model's own division of the logic's dC, and it
-locked.
+These figures are from the parameter sets of revision 13e9d3b, where the
+band of the neighbour-compare restart was a listed miss. Its trim code was
+the model's own division of the logic's dC, and it locked. With the present
+sets that restart ends on the model's band (section 1.12).
 
 In the outage cases every gap and every hold was a loss of lock, set loss
 of lock in STATUS, relocked and was cleared by a write of 1. The figures
@@ -697,19 +698,33 @@ divider's difference, which is 0 whenever the difference is kept. The
 register is count_upper of band_search, which the logic bench reads to
 print the neighbour counts and which synthesis removes.
 
-One check of the logic bench is a listed miss, given in the following
-table. It is printed with its reason in every run and is not counted.
+Three checks of the logic bench are listed misses, given in the following
+table. Each is printed with its reason in every run and is not counted.
+They come from the parameter sets of the matched trim and the ring with its
+lifted starved node (``make model-params`` on revision 292a5c9). With the
+previous sets the same tie moved the neighbour-compare restart at N = 32
+instead, which now ends on the model's band.
 
-============================  ======  ========================================
-Case                          Check   Reason
-============================  ======  ========================================
-restart in neighbour compare  band    bands 15 and 16 lie within one count of
-at 32                                 a tie at N = 32, tt. The logic counted
-                                      260 and 252 against the model's 260 and
-                                      253 (window 256), so its tie keeps band
-                                      15 where the model keeps 16 (section
-                                      1.9).
-============================  ======  ========================================
+============================  ===========  ===================================
+Case                          Check        Reason
+============================  ===========  ===================================
+ratio 26 tt                   band         bands 21 and 22 lie within one
+                                           count of a tie. The logic counted
+                                           259 and 253 against the model's 259
+                                           and 254 (window 256), so its tie
+                                           keeps band 21 where the model keeps
+                                           22 (section 1.9).
+ratio 26 tt                   dC within    follows from the band: dC is
+                              two counts   counted on band 21, 103 against the
+                                           model's 100 on band 22, and trim
+                                           takes code 11 against 12.
+ratio 26 ff                   band         bands 55 and 56 lie within one
+                                           count of a tie. The logic counted
+                                           258 and 254 against the model's 258
+                                           and 255, so it keeps band 55 where
+                                           the model keeps 56, with the same
+                                           code.
+============================  ===========  ===================================
 
 A reference gap during calibration is not flagged. The count window in
 flight takes the edges of the gap, wrapped to at most 7, and the sequence

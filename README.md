@@ -65,7 +65,7 @@ row.
 | phase_margin | pm_deg | at least 50 deg | 54.5 deg | ff | model |
 | lock_control_voltage | vctrl_v | 0.2 to 0.5 V | 0.279 V | ff | model |
 | jitter | jitter_ps | at most 5 ps | 2.09 ps | ss | model (estimate) |
-| logic_bench | failures | 0 | 0 of 734 checks, 1 listed miss | | logic, model parameter sets |
+| logic_bench | failures | 0 | 0 of 734 checks, 3 listed misses | | logic, model parameter sets |
 | logic_slack_slow | slack_slow_ns | at least 0 ns | 0.049 ns | slow Liberty, 5 % derate | flow, routed layout |
 | logic_slack_fast | slack_fast_ns | at least 0 ns | 0.021 ns | fast Liberty, 5 % derate | flow, routed layout |
 | logic_route | violations | 0 | 0 | | flow, routed layout |
