@@ -213,12 +213,10 @@ is left out.
 
 All figures in this section come from the model, whose parameters come
 from block runs of the schematic netlists. No figure comes from an
-extracted layout. The ss and ff figures are from the sign-off run made by
-``.ci/run`` on a clean clone of revision 9f0359a. The tt figures are from
-``signoff sim signoff/pll.toml model --corner tt`` of the next revision,
-in which the model bench runs the UP and DN sweeps of one code in turn
-(section 1.7.4); its ss and ff runs gave the same figures as the sign-off
-run.
+extracted layout. They are from ``make model-params``
+(``benches/model.py --corner C``) on the leaves of revision 1b78b67, the
+matched trim and the ring with its lifted starved node, which wrote the
+parameter sets in tests/cases.
 
 1.7.1 Specification rows
 ------------------------
@@ -230,23 +228,23 @@ value with the least margin to either of their two limits.
 =================  ==========  ==============  ==========  ==================
 Figure             tt          ss              ff          Limit
 =================  ==========  ==============  ==========  ==================
-lock_us            1.280       1.408           1.248       at most 2
-bw_mhz             9.37        9.22            8.28        7 to 13
-pm_deg             58.1        56.9            54.5        at least 50
-jitter_ps          1.02        2.08            0.64        at most 5
-vctrl_v            0.323       0.311           0.279       0.2 to 0.5
-CPU time           393 s       375 s           408 s       300 s a corner
+lock_us            1.264       1.356           1.176       at most 2
+bw_mhz             10.47       11.29           10.10       7 to 13
+pm_deg             57.8        55.1            55.6        at least 50
+jitter_ps          1.14        2.34            0.62        at most 5
+vctrl_v            0.327       0.289           0.388       0.2 to 0.5
+CPU time           122 s       114 s           120 s       300 s a corner
 =================  ==========  ==============  ==========  ==================
 
 The jitter figures are estimates from the ISF, device noise from ``.noise``
 and the reference floor. ASAP7 has no flicker parameters of its own, so
-BSIM-CMG defaults apply (NOIA 6.25e39, EF 1). The CPU times were taken
-with three model runs and a sign-off run sharing the machine, and are over
-the bench's own budget of 300 s.
+BSIM-CMG defaults apply (NOIA 6.25e39, EF 1). The lifted starved node of
+the ring adds noise, and the jitter at N = 24 rose from 1.02 to 1.14 ps at
+tt and from 2.08 to 2.34 ps at ss over the previous revision.
 
 With the first pump the off-state leak of 1.14 uA at ss and 125 C held the
-loop 73 ps off and the ss row was missed. The mended pump leaks -4.5 nA at
-code 9 and ss locks within 1.41 us at every N.
+loop 73 ps off and the ss row was missed. The mended pump leaks -4.9 nA at
+code 10 and ss locks within 1.36 us at every N.
 
 1.7.2 Block figures
 -------------------
@@ -256,24 +254,26 @@ The block figures that the same runs measured are given below.
 ==============================  ==================  ==================  ==================
 Figure                          tt                  ss                  ff
 ==============================  ==================  ==================  ==================
-bands with measured curves      15, 20, 27          4, 6, 10            42, 53, 63
-band 0 and band 63 at vdd/2     13.34, 3.49 GHz     9.69, 2.02 GHz      18.21, 6.24 GHz
-bank fit error                  0.29 %              0.39 %              0.03 %
-vmid, vlo, vhi                  348, 297, 396 mV    330, 264, 393 mV    366, 323, 405 mV
-vcal to vctrl resistance        1.73 kOhm           2.21 kOhm           1.30 kOhm
+bands with measured curves      13, 18, 25          2, 5, 8             38, 48, 62
+band 0 and band 63 at vdd/2     12.18, 3.36 GHz     8.88, 1.95 GHz      16.57, 5.97 GHz
+bank fit error                  0.50 %              0.35 %              0.11 %
+vmid, vlo, vhi                  350, 301, 400 mV    321, 268, 378 mV    377, 335, 421 mV
+vcal to vctrl resistance        1.75 kOhm           2.37 kOhm           1.29 kOhm
 R, C1, C2                       7.0k, 10p, 0.5p     8.4k, 12p, 0.6p     5.6k, 8p, 0.4p
 PFD reset pulse                 44.0 ps             60.9 ps             32.7 ps
-Iup, Idn                        74.89, 74.85 uA     62.30, 62.22 uA     94.10, 94.06 uA
-at code                         12                  9                   15
-leak into vctrl                 -7.0 nA             -4.5 nA             -7.2 nA
-divider delay (N = 28)          85.7 ps             118.4 ps            63.7 ps
-ISF peak at p1                  0.043 rad/fC        0.093 rad/fC        0.020 rad/fC
-ring white jitter a cycle       87.8 fs             184.7 fs            48.2 fs
-free-running ring at 1 MHz      -85.0 dBc/Hz        -78.6 dBc/Hz        -90.6 dBc/Hz
+Iup, Idn                        72.09, 72.05 uA     67.03, 66.95 uA     96.16, 96.12 uA
+at code                         11                  10                  14
+leak into vctrl                 -6.5 nA             -4.9 nA             -7.6 nA
+divider delay (N = 28)          86.2 ps             118.9 ps            64.4 ps
+ISF peak at p1                  0.049 rad/fC        0.107 rad/fC        0.021 rad/fC
+ring white jitter a cycle       97.6 fs             217.3 fs            49.4 fs
+free-running ring at 1 MHz      -83.7 dBc/Hz        -77.0 dBc/Hz        -90.3 dBc/Hz
 ==============================  ==================  ==================  ==================
 
-The ISF is largest at ss, where the chosen band switches in the least bank
-capacitance (band 7, against 21 at tt and 53 at ff).
+At tt the bench also measured code 12 (78.35 and 78.31 uA), which
+calibration picks at N = 26, 27 and 32. The ISF is largest at ss, where
+the chosen band switches in the least bank capacitance (band 5, against
+18 at tt and 49 at ff).
 
 1.7.3 Calibration and lock at each N
 ------------------------------------
@@ -282,24 +282,23 @@ The tables below give, for each N, the band and code that calibration
 chose, its count difference dC, the lock time, the lock voltage, the local
 gain there and the bandwidth, margin and jitter estimate at that point.
 cal_fail stayed low at every N and corner, and every code lies inside the
-trim range of 8 to 16. At ff, N = 24 ends at band 63 with the count on the
-high side at vmid, which the end-band rule forgives, and the loop locks at
-0.279 V.
+trim range of 8 to 16. At ff, N = 24 ends at band 63 and locks at 0.379 V,
+inside the lock window.
 
 The figures at tt are given first.
 
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
-24     28     12     101   1.260 us  0.351 V   3.03 GHz/V  10.07 MHz  58.1     1.02 ps
-25     26     12     101   1.180 us  0.351 V   3.16 GHz/V  10.07 MHz  58.1     0.99 ps
-26     24     12     101   1.280 us  0.345 V   3.29 GHz/V  10.09 MHz  58.1     0.96 ps
-27     22     11     103   1.272 us  0.332 V   3.43 GHz/V  9.37 MHz   58.5     0.96 ps
-28     21     12     101   1.152 us  0.358 V   3.53 GHz/V  10.04 MHz  58.1     0.91 ps
-29     19     12     101   1.232 us  0.334 V   3.69 GHz/V  10.13 MHz  58.1     0.88 ps
-30     18     12     101   1.216 us  0.353 V   3.79 GHz/V  10.06 MHz  58.1     0.86 ps
-31     17     12     100   1.244 us  0.368 V   3.87 GHz/V  9.96 MHz   58.2     0.84 ps
-32     15     12     101   1.272 us  0.323 V   4.04 GHz/V  10.05 MHz  58.1     0.82 ps
+24     25     11     102   1.232 us  0.341 V   3.02 GHz/V  9.70 MHz   58.3     1.14 ps
+25     23     11     102   1.172 us  0.335 V   3.16 GHz/V  9.73 MHz   58.3     1.10 ps
+26     22     12     100   1.068 us  0.370 V   3.25 GHz/V  10.38 MHz  57.9     1.04 ps
+27     20     12     101   1.256 us  0.357 V   3.40 GHz/V  10.46 MHz  57.8     1.01 ps
+28     18     11     103   1.228 us  0.336 V   3.54 GHz/V  9.73 MHz   58.3     1.01 ps
+29     17     11     102   1.264 us  0.359 V   3.65 GHz/V  9.69 MHz   58.3     0.98 ps
+30     15     11     103   1.264 us  0.327 V   3.77 GHz/V  9.67 MHz   58.4     0.95 ps
+31     14     11     102   1.216 us  0.341 V   3.91 GHz/V  9.70 MHz   58.3     0.93 ps
+32     13     12     101   1.244 us  0.347 V   4.03 GHz/V  10.47 MHz  57.8     0.88 ps
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 
 The figures at ss are given next.
@@ -307,15 +306,15 @@ The figures at ss are given next.
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
-24     11     9      135   1.384 us  0.338 V   3.12 GHz/V  10.00 MHz  57.1     2.08 ps
-25     10     9      135   1.272 us  0.351 V   3.18 GHz/V  9.80 MHz   57.3     2.02 ps
-26     9      9      133   1.312 us  0.351 V   3.29 GHz/V  9.76 MHz   57.4     1.95 ps
-27     8      9      132   1.296 us  0.349 V   3.43 GHz/V  9.78 MHz   57.4     1.88 ps
-28     7      9      135   1.136 us  0.342 V   3.60 GHz/V  9.90 MHz   57.2     1.81 ps
-29     6      9      135   1.384 us  0.325 V   3.78 GHz/V  10.01 MHz  57.0     1.75 ps
-30     5      9      136   1.408 us  0.311 V   3.96 GHz/V  10.12 MHz  56.9     1.70 ps
-31     5      9      131   1.208 us  0.375 V   3.69 GHz/V  9.22 MHz   58.1     1.69 ps
-32     4      9      132   1.184 us  0.343 V   4.05 GHz/V  9.76 MHz   57.4     1.62 ps
+24     9      10     123   1.176 us  0.327 V   3.32 GHz/V  11.29 MHz  55.1     2.34 ps
+25     8      10     122   1.356 us  0.336 V   3.43 GHz/V  11.20 MHz  55.3     2.25 ps
+26     7      10     121   1.184 us  0.335 V   3.55 GHz/V  11.16 MHz  55.3     2.18 ps
+27     6      10     121   1.148 us  0.332 V   3.69 GHz/V  11.15 MHz  55.3     2.10 ps
+28     5      10     123   1.320 us  0.320 V   3.85 GHz/V  11.22 MHz  55.2     2.03 ps
+29     4      10     121   1.264 us  0.309 V   4.00 GHz/V  11.24 MHz  55.2     1.97 ps
+30     3      10     122   1.272 us  0.289 V   4.12 GHz/V  11.21 MHz  55.2     1.91 ps
+31     3      10     118   1.068 us  0.349 V   4.09 GHz/V  10.82 MHz  55.8     1.87 ps
+32     2      10     119   1.344 us  0.318 V   4.30 GHz/V  11.00 MHz  55.6     1.81 ps
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 
 The figures at ff are given last.
@@ -323,15 +322,15 @@ The figures at ff are given last.
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
-24     63     14     82    1.248 us  0.279 V   2.46 GHz/V  8.28 MHz   54.5     0.64 ps
-25     63     15     78    1.176 us  0.369 V   2.98 GHz/V  10.00 MHz  55.6     0.59 ps
-26     59     15     79    1.172 us  0.359 V   3.10 GHz/V  10.02 MHz  55.6     0.58 ps
-27     56     15     78    1.156 us  0.367 V   3.22 GHz/V  10.01 MHz  55.6     0.56 ps
-28     53     15     78    1.176 us  0.370 V   3.34 GHz/V  10.01 MHz  55.6     0.55 ps
-29     50     15     79    1.172 us  0.367 V   3.46 GHz/V  10.01 MHz  55.6     0.54 ps
-30     47     15     79    1.172 us  0.359 V   3.58 GHz/V  10.03 MHz  55.6     0.53 ps
-31     45     15     79    1.180 us  0.374 V   3.70 GHz/V  10.01 MHz  55.6     0.52 ps
-32     42     15     79    1.156 us  0.356 V   3.82 GHz/V  10.01 MHz  55.6     0.51 ps
+24     63     14     82    1.168 us  0.379 V   2.80 GHz/V  10.02 MHz  55.6     0.62 ps
+25     59     14     81    1.176 us  0.375 V   2.92 GHz/V  10.03 MHz  55.6     0.60 ps
+26     56     14     81    1.172 us  0.388 V   3.04 GHz/V  10.04 MHz  55.6     0.59 ps
+27     52     14     81    1.176 us  0.371 V   3.16 GHz/V  10.05 MHz  55.6     0.57 ps
+28     49     14     81    1.164 us  0.373 V   3.28 GHz/V  10.06 MHz  55.6     0.56 ps
+29     46     14     81    1.152 us  0.369 V   3.40 GHz/V  10.06 MHz  55.6     0.55 ps
+30     44     14     82    1.176 us  0.388 V   3.53 GHz/V  10.08 MHz  55.6     0.54 ps
+31     41     14     83    1.168 us  0.374 V   3.65 GHz/V  10.08 MHz  55.6     0.53 ps
+32     39     14     82    1.176 us  0.385 V   3.77 GHz/V  10.10 MHz  55.6     0.52 ps
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 
 1.7.4 Agreement with the transistors
