@@ -218,10 +218,12 @@ each was dropped.
   ss chord 6 % higher and the tt ratio at 0.27 V at 0.905.
 
 None reached 0.90. Every change that lifts the high end at ss raises the ss
-chord, and ss already calibrates at the lowest trim code (K / dC of 8.1 to
-8.5), where a chord 8 % higher asks for code 7, outside the trim range.
-The figure stays open as osc_gain_flatness. Calibration keeps the ss lock
-point at 0.31 to 0.37 V, and the model reads the local gain there.
+chord and lowers the code that calibration picks there. With the bias of
+that revision ss calibrated at the lowest trim code (K / dC of 8.1 to 8.5),
+where a chord 8 % higher asks for code 7, outside the trim range. With the
+matched trim ss calibrates at code 10 (Loop model, section 1.7.3). The
+figure stays open as osc_gain_flatness. Calibration keeps the ss lock
+point at 0.29 to 0.35 V, and the model reads the local gain there.
 
 1.5 Divider
 ===========
