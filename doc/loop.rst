@@ -401,3 +401,25 @@ freq_step_pct         3.23      5.77      5.78      20
 The in-lock figures equal those of revision 49e2cdc, and the settling
 figures moved by less than a tenth of each margin. The loop bench took
 14.9, 13.2 and 16.3 CPU-minutes of ngspice at tt, ss and ff in that run.
+
+The sign-off run of ``.ci/run`` on a clean clone of revision 1b78b67, with
+the matched trim of the bias (Charge pump, section 3.4) and the ring's
+lifted starved node (Ring oscillator and output buffer, section 1.1), read
+the figures below (schematic).
+
+====================  ========  ========  ========  ============
+Figure                tt        ss        ff        Limit
+====================  ========  ========  ========  ============
+settled_ps            0.832     2.396     1.242     10
+freq_error_ppm        0.697     4.885     0.023     100
+count_error           0         0         0         0
+correction_ratio      0.947     1.082     0.877     0.5 to 2
+power_mw              1.179     0.850     1.763     12 (tt)
+phase_step_pct        2.26      2.30      3.21      20
+freq_step_pct         2.71      6.05      5.80      20
+====================  ========  ========  ========  ============
+
+Power rose by about 0.19 mW at tt, in the larger bias and calref: with the
+lifted ring and the previous bias the loop bench read 0.99 mW at tt.
+The loop bench took 15.4, 14.0 and 19.5 CPU-minutes of ngspice at tt, ss
+and ff in that run.

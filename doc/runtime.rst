@@ -681,3 +681,57 @@ point against 10.8 in the first run. The budget is therefore not held in
 every run, and ``signoff/pending`` lists it (ci_cpu_budget) until a
 lever named above is taken.
 
+
+1.13 CI of revision 1b78b67
+===========================
+
+Revision 1b78b67 adds the matched trim of the bias and calref, the ring's
+lifted starved node and the mismatch bench's off-state leak and trim
+figures. ``.ci/run`` on a clean clone (empty HOME, 8 cores, ``signoff run
+-j 4``) ended SIGNOFF OPEN, with all four planted faults caught and only
+the two rows of the pending list failing, and printed a CPU time of 144.6
+minutes, children included, under the budget of 150. It took 46 minutes
+of wall time. The table below gives the ngspice CPU time of each bench at
+each corner, as ``tools/cputime.py`` sums them in that run.
+
+==========  ========  ========  ========  ========
+Bench       tt (min)  ss (min)  ff (min)  All
+==========  ========  ========  ========  ========
+loop        15.4      14.0      19.5      48.9
+divider     3.7       4.0       4.6       12.4
+osc         3.0       2.4       4.7       10.0
+mismatch    3.1       2.7       2.7       8.5
+pump        3.1       2.5       2.2       7.8
+model       1.5       1.9       2.6       6.0
+==========  ========  ========  ========  ========
+
+The benches took 93.6 CPU-minutes of ngspice, the flow bench 20.0 and the
+logic bench 4.9 by their own counts, and the planted faults 8.8
+(amp_swapped) and 6.0 (c1_low) of ngspice. The slowest deck, the in-lock
+run at ff, took 12.7 ms a point. A run of the same circuits that was
+stopped in its faults (the logic bench's listed misses were not yet
+updated) read 74.9 CPU-minutes for the same benches, with the in-lock run
+at ff at 9.7 ms a point, so the spread of the same work between runs
+stands.
+
+The mismatch bench grew from about 0.9 to about 2.8 CPU-minutes a corner.
+In that run the two off-state decks took 74 to 91 CPU-seconds a corner
+with their nominal solutions, the calref taps about 11 and the pump points
+at the codes that calibration picked 1 to 15. Each
+off-state seed is reset and solved afresh from the nominal solution at
+0.35 V, because a seed solved from the previous seed's point could stay
+in gmin stepping for minutes (Design failures met, section 1.2), and the
+reset costs about a second a seed. A finer off-state sweep, 0.2 to 0.5 V
+in steps of 10 mV without the reset, took 110 and 46 CPU-seconds at ss
+and stalled on one seed at tt. The model's calibrations on the two extreme seeds add about 40
+Python CPU-seconds a corner, which ``tools/cputime.py`` does not count.
+The spur deck on the worst seed, at about 2 CPU-minutes a run unmerged,
+is left out (signoff/pending, mismatch_spur_offsets).
+
+One lever was tried and dropped. The global router's layer adjustment in
+the flow, which the asap7 platform sets at 0.25, was raised to 0.5 and to
+0.7 by a flow script, to leave the detailed router less to repair. The
+first detailed-routing iteration took 7.1 and 7.5 CPU-minutes with 773
+and 814 violations, against 6.0 and 685 in the sign-off run of revision
+950077c (``flow/run.sh`` by hand on revision 13e9d3b, with two other runs
+on the machine), and both runs were stopped there.

@@ -35,9 +35,13 @@ Rows that are not met, and every part of the specification that is not
 built, are listed in `signoff/pending`, which `.ci/run` prints.
 
 "Sign-off" below is the run `signoff run signoff/pll.toml` made by
-`.ci/run` on a clean clone of revision a746606, which ended SIGNOFF PASS,
-with every locked row met and all four planted faults caught. The pending
-list holds the project's own open figures only.
+`.ci/run` on a clean clone of revision 1b78b67, which ended SIGNOFF OPEN
+with all four planted faults caught, so it is not signed off. Every locked
+row is met. Two own rows on the part under the
+specification's offsets are missed and stand in the pending list: the off
+pump's leak in the lock window (cp_leak_offsets, tt and ss) and one
+calibration that clamps at TRIM_MAX on an extreme seed at ff
+(trim_cal_fail).
 The transistor figures come from the schematic netlists (xschem leaves
 with wire loads). The model figures come from the edge-by-edge model,
 whose parameters the model bench measures on the same schematic netlists
@@ -46,30 +50,30 @@ row.
 
 | Row | Figure | Limit | Worst | Corner | Bench, source |
 |---|---|---|---|---|---|
-| osc_low_edge | fmin_ghz | at most 6.0 GHz | 5.84 GHz | ff -40 C | osc, schematic |
-| osc_high_edge | fmax_ghz | at least 8.0 GHz | 8.90 GHz | ss 125 C | osc, schematic |
-| osc_band_overlap | overlap_pct | at least 3 % | 8.42 % | ss 125 C | osc, schematic |
-| cp_mismatch | mismatch_pct | at most 5 % | 0.350 % | ss 125 C | pump, schematic |
-| cp_mismatch_random | mismatch_pct | at most 15 % | 11.69 % | ss, ff | mismatch, schematic |
-| ref_spur | spur_dbc | at most -35 dBc | -46.87 dBc | ff 125 C | pump spur runs, schematic |
-| ref_spur_stretch (stretch) | spur_dbc | at most -40 dBc | -46.87 dBc | ff 125 C | pump spur runs, schematic |
-| lock | settled_ps | at most 10 ps | 2.85 ps | ss | loop settling deck, schematic |
-| lock_frequency | freq_error_ppm | at most 100 ppm | 5.53 ppm | ss | loop settling deck, schematic |
+| osc_low_edge | fmin_ghz | at most 6.0 GHz | 5.57 GHz | ff -40 C | osc, schematic |
+| osc_high_edge | fmax_ghz | at least 8.0 GHz | 8.97 GHz | tt 125 C | osc, schematic |
+| osc_band_overlap | overlap_pct | at least 3 % | 9.34 % | ss 125 C | osc, schematic |
+| cp_mismatch | mismatch_pct | at most 5 % | 0.355 % | ss 125 C | pump, schematic |
+| cp_mismatch_random | mismatch_pct | at most 15 % | 14.33 % | ss | mismatch, schematic |
+| ref_spur | spur_dbc | at most -35 dBc | -44.89 dBc | ff 125 C | pump spur runs, schematic |
+| ref_spur_stretch (stretch) | spur_dbc | at most -40 dBc | -44.89 dBc | ff 125 C | pump spur runs, schematic |
+| lock | settled_ps | at most 10 ps | 2.40 ps | ss | loop settling deck, schematic |
+| lock_frequency | freq_error_ppm | at most 100 ppm | 4.89 ppm | ss | loop settling deck, schematic |
 | lock_count | count_error | 0 | 0 | every corner | loop in-lock run, transistors |
 | lock_correction | correction_ratio | 0.5 to 2 | 0.88 | ff | loop in-lock run, transistors |
-| power | power_mw | at most 12 mW | 0.99 mW | tt | loop in-lock run, transistors |
-| model_phase_step | phase_step_pct | at most 20 % | 3.22 % | ff | loop, model against settling deck |
-| model_frequency_step | freq_step_pct | at most 20 % | 5.78 % | ff | loop, model against settling deck |
-| lock_time | lock_us | at most 2 us | 1.41 us | ss | model |
-| bandwidth | bw_mhz | 7 to 13 MHz | 8.28 MHz | ff | model |
-| phase_margin | pm_deg | at least 50 deg | 54.5 deg | ff | model |
-| lock_control_voltage | vctrl_v | 0.2 to 0.5 V | 0.279 V | ff | model |
-| jitter | jitter_ps | at most 5 ps | 2.09 ps | ss | model (estimate) |
+| power | power_mw | at most 12 mW | 1.18 mW | tt | loop in-lock run, transistors |
+| model_phase_step | phase_step_pct | at most 20 % | 3.21 % | ff | loop, model against settling deck |
+| model_frequency_step | freq_step_pct | at most 20 % | 6.05 % | ss | loop, model against settling deck |
+| lock_time | lock_us | at most 2 us | 1.36 us | ss | model |
+| bandwidth | bw_mhz | 7 to 13 MHz | 11.29 MHz | ss | model |
+| phase_margin | pm_deg | at least 50 deg | 55.1 deg | ss | model |
+| lock_control_voltage | vctrl_v | 0.2 to 0.5 V | 0.289 V | ss | model |
+| jitter | jitter_ps | at most 5 ps | 2.34 ps | ss | model (estimate) |
 | logic_bench | failures | 0 | 0 of 734 checks, 3 listed misses | | logic, model parameter sets |
 | logic_slack_slow | slack_slow_ns | at least 0 ns | 0.049 ns | slow Liberty, 5 % derate | flow, routed layout |
 | logic_slack_fast | slack_fast_ns | at least 0 ns | 0.021 ns | fast Liberty, 5 % derate | flow, routed layout |
 | logic_route | violations | 0 | 0 | | flow, routed layout |
-| cp_leak (own row) | leak_pct | at most 0.1 % | 0.0955 % | ss 125 C | pump, schematic |
+| cp_leak (own row) | leak_pct | at most 0.1 % | 0.0973 % | ss 125 C | pump, schematic |
 | divider_count (own row) | count_error | 0 | 0 | every corner | divider, schematic |
 | divider_count_fast (own row) | count_error_fast | 0 | 0 | every corner | divider, schematic |
 
@@ -80,13 +84,13 @@ the same sign-off run of the loop bench.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock (settled_ps) | at most 10 ps | 1.20 | 2.85 | 1.17 |
-| lock_frequency (freq_error_ppm) | at most 100 ppm | 0.85 | 5.53 | 0.03 |
+| lock (settled_ps) | at most 10 ps | 0.83 | 2.40 | 1.24 |
+| lock_frequency (freq_error_ppm) | at most 100 ppm | 0.70 | 4.89 | 0.02 |
 | lock_count (count_error) | 0 | 0 | 0 | 0 |
-| lock_correction (correction_ratio) | 0.5 to 2 | 0.97 | 1.11 | 0.88 |
-| power_mw (tt row only) | at most 12 mW | 0.99 | 0.68 | 1.54 |
-| model_phase_step (phase_step_pct) | at most 20 % | 1.92 | 2.03 | 3.22 |
-| model_frequency_step (freq_step_pct) | at most 20 % | 3.23 | 5.77 | 5.78 |
+| lock_correction (correction_ratio) | 0.5 to 2 | 0.95 | 1.08 | 0.88 |
+| power_mw (tt row only) | at most 12 mW | 1.18 | 0.85 | 1.76 |
+| model_phase_step (phase_step_pct) | at most 20 % | 2.26 | 2.30 | 3.21 |
+| model_frequency_step (freq_step_pct) | at most 20 % | 2.71 | 6.05 | 5.80 |
 
 The model rows hold at every corner and every N from 24 to 32. The model
 bench prints the worst over N (lock time, jitter), the lowest (phase
@@ -95,11 +99,11 @@ control voltage). The figures are from the same run.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock_time (lock_us) | at most 2 us | 1.28 | 1.41 | 1.25 |
-| bandwidth (bw_mhz) | 7 to 13 MHz | 9.37 | 9.22 | 8.28 |
-| phase_margin (pm_deg) | at least 50 deg | 58.1 | 56.9 | 54.5 |
-| lock_control_voltage (vctrl_v) | 0.2 to 0.5 V | 0.323 | 0.311 | 0.279 |
-| jitter (jitter_ps, estimate) | at most 5 ps | 1.03 | 2.09 | 0.64 |
+| lock_time (lock_us) | at most 2 us | 1.26 | 1.36 | 1.18 |
+| bandwidth (bw_mhz) | 7 to 13 MHz | 10.47 | 11.29 | 10.10 |
+| phase_margin (pm_deg) | at least 50 deg | 57.8 | 55.1 | 55.6 |
+| lock_control_voltage (vctrl_v) | 0.2 to 0.5 V | 0.327 | 0.289 | 0.388 |
+| jitter (jitter_ps, estimate) | at most 5 ps | 1.14 | 2.34 | 0.62 |
 
 The jitter is an estimate from the ring's impulse sensitivity and device
 noise from `.noise`, with the BSIM-CMG flicker defaults, because ASAP7 has
@@ -113,27 +117,35 @@ section 4.8).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| mismatch_pct, pump, -40 C / 125 C | 0.078 / 0.315 | 0.059 / 0.350 | 0.096 / 0.329 |
-| leak_pct, pump, -40 C / 125 C | 0.0013 / 0.0578 | 0.0150 / 0.0955 | 0.0001 / 0.0313 |
-| spur_dbc, pump, -40 C / 125 C | -71.17 / -50.84 | -68.53 / -54.61 | -70.50 / -46.87 |
-| mismatch_pct, 30 seeds | 9.04 | 11.69 | 11.69 |
+| mismatch_pct, pump, -40 C / 125 C | 0.077 / 0.315 | 0.059 / 0.355 | 0.094 / 0.338 |
+| leak_pct, pump, -40 C / 125 C | 0.0015 / 0.0582 | 0.0162 / 0.0973 | 0.0002 / 0.0298 |
+| spur_dbc, pump, -40 C / 125 C | -68.93 / -49.01 | -66.66 / -52.49 | -68.50 / -44.89 |
+| mismatch_pct, 30 seeds | 10.80 | 14.33 | 14.00 |
+| leak_lock_pct, 30 seeds (own row, at most 0.25 %) | 0.570, missed | 4.279, missed | 0.026 |
+| leak_pct, 30 seeds, 0.2 to 0.5 V | 3.93 | 7.23 | 0.77 |
+| trim_spread_pct, 30 seeds (aim about 5 %) | 6.57 | 5.26 | 8.77 |
+| bandwidth after trim, extreme seeds (MHz, own rows 7 to 13) | 8.48 to 11.27 | 9.57 to 12.03 | 8.35 to 9.32 |
+| phase margin after trim, extreme seeds (deg, own row at least 50) | 57.2 | 53.9 | 54.6 |
+| trim_cal_fail, extreme seeds (own row 0) | 0 | 0 | 9, missed |
 
-With the wire loads doubled, every built row of the benches is still met
-at every corner (`make wires-double` on revision 1ffae49, and the loop
-bench at 0.30 fF on 49e2cdc, Wire-load margins). Between the corners one
-figure misses, the pump leak at ss devices with the passives at 0.8
-(`make crossings`, Crossings), which the pending list holds.
+With the wire loads doubled, every built row of the benches was met at
+every corner (`make wires-double` on revision 1ffae49, and the loop bench
+at 0.30 fF on 49e2cdc, Wire-load margins). That run has not been repeated
+since the matched trim and the ring's lifted starved node. Between the
+corners one figure misses, the pump leak at ss devices with the passives
+at 0.8 (Crossings, section 1.3, rerun for the pump alone on this
+revision), which the pending list holds.
 
 The replica amplifier's input pairs of 16 units a side and mirrors of 32
 units hold the random mismatch within 15 % at every corner (Charge pump,
-section 5.1). pll_ctrl routes in the stock OpenROAD flow with no
-violation and positive slack at both Liberty corners with the 5 % derate
-(Calibration and lock logic, section 2.3). `.ci/run` used 133.4
-CPU-minutes and 45 minutes of wall time on 8 cores in that run, under its
-budget of 150. A second run of the same work (revision 950077c, docs only
-after a746606) used 153.9, over the budget, so the budget is an open item
-of `signoff/pending`. The run-time datasheet gives the CPU time of each
-bench at each corner in both runs.
+section 5.1), with 0.67 % of margin at ss in this draw. pll_ctrl routes in
+the stock OpenROAD flow with no violation and positive slack at both
+Liberty corners with the 5 % derate (Calibration and lock logic, section
+2.3). `.ci/run` used 144.6 CPU-minutes and 46 minutes of wall time on 8
+cores in that run, under its budget of 150. An earlier run of other work
+used 153.9, and the same decks vary by up to a third from run to run, so
+the budget stays an open item of `signoff/pending`. The run-time datasheet
+gives the CPU time of each bench at each corner.
 
 ## 2. Commands
 
