@@ -750,7 +750,7 @@ The spur deck on the worst seed is not run. Each of its runs holds every
 device unmerged, because each has its own offset, and costs about 2
 CPU-minutes, against a CI budget that has no room for it. The own figure
 mismatch_spur_offsets stands in signoff/pending with the -26.31 dBc that
-the old pump read at ss on the record branch.
+the old pump read at ss in a bench run on revision 70df29b.
 
 4.4 Run time
 ============

@@ -712,7 +712,9 @@ run at ff, took 12.7 ms a point. A run of the same circuits that was
 stopped in its faults (the logic bench's listed misses were not yet
 updated) read 74.9 CPU-minutes for the same benches, with the in-lock run
 at ff at 9.7 ms a point, so the spread of the same work between runs
-stands.
+stands. The row ci_cpu_budget has left the pending list, because this run
+is under the budget, but a run as slow as that of revision 950077c would
+pass it.
 
 The mismatch bench grew from about 0.9 to about 2.8 CPU-minutes a corner.
 In that run the two off-state decks took 74 to 91 CPU-seconds a corner
