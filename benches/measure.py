@@ -17,7 +17,7 @@ class MeasureError(ValueError):
 
 # ------------------------------------------------------------------ checks ---
 
-def _signal(t, v):
+def _signal(t, v, falling=False):
     try:
         t = np.asarray(t, dtype=float)
         v = np.asarray(v, dtype=float)
@@ -29,7 +29,10 @@ def _signal(t, v):
         raise MeasureError(f"signal has {t.size} samples, needs at least 2")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise MeasureError("signal holds NaN or infinity")
-    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+    if falling:
+        if np.any(np.diff(t) > 0) or t[-1] >= t[0]:
+            raise MeasureError("sweep is not decreasing")
+    elif np.any(np.diff(t) < 0) or t[-1] <= t[0]:
         raise MeasureError("signal time is not increasing")
     return t, v
 
@@ -87,11 +90,13 @@ def _is_number(token):
     return True
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, falling=False):
     """Vectors of an ngspice wrdata file as {name: (t, v)}.
 
     The file holds one time and value column pair a vector, in the order of
-    names, with or without the header line that wr_vecnames adds.
+    names, with or without the header line that wr_vecnames adds. The first
+    column is time or a swept source; with falling set it must decrease, as
+    in a DC sweep run downwards, and is kept in sweep order.
     """
     names = list(names)
     if not names:
@@ -131,7 +136,7 @@ def read_wrdata(path, names):
     vectors = {}
     for k, name in enumerate(names):
         try:
-            vectors[name] = _signal(data[:, 2 * k], data[:, 2 * k + 1])
+            vectors[name] = _signal(data[:, 2 * k], data[:, 2 * k + 1], falling)
         except MeasureError as error:
             raise MeasureError(f"{path}: {name}: {error}") from None
     return vectors

@@ -264,37 +264,17 @@ def leak_grid():
     return np.unique(np.concatenate([sweep_points(*sweep) for sweep in LEAK_SWEEPS]))
 
 
-def sweep_rows(path):
-    """(vout, current) rows of a one-vector wrdata file, in sweep order."""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: unreadable line {line!r}") from None
-        if len(values) != 2 or not np.all(np.isfinite(values)):
-            raise MeasureError(f"{path}:{number}: needs one finite vout and current")
-        rows.append(values)
-    return np.array(rows, dtype=float).reshape(-1, 2)
-
-
 def off_currents(folder, seed, code):
     """Off-state current into vout at every point of the leak grid."""
     points = {}
     for number, sweep in enumerate(LEAK_SWEEPS):
         path = Path(folder) / f"seed{seed}_{code}_off_{number}.dat"
-        rows = sweep_rows(path)
         expected = sweep_points(*sweep)
-        if rows.shape[0] != expected.size or not np.allclose(rows[:, 0], expected, atol=1e-6):
+        vout, current = read_wrdata(path, ["i(vvout)"], falling=sweep[2] < 0)["i(vvout)"]
+        if vout.size != expected.size or not np.allclose(vout, expected, atol=1e-6):
             raise BenchError(f"seed {seed}: the off-state sweep in {path} is not "
                              f"{expected[0]:.2f} to {expected[-1]:.2f} V in {expected.size} points")
-        points |= {round(float(vout), 6): current for vout, current in rows}
+        points |= {round(float(v), 6): i for v, i in zip(vout, current)}
     return np.array([points[round(float(vout), 6)] for vout in leak_grid()])
 
 

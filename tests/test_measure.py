@@ -132,6 +132,25 @@ def test_unsorted_time_raises(tmp_path):
         read_wrdata(write(tmp_path, text), ["v(a)"])
 
 
+def test_falling_sweep_kept_in_sweep_order(tmp_path):
+    text = "0.35 1.5e-6\n0.31 -2.0e-6\n0.27 3.0e-6\n"
+    vout, current = read_wrdata(write(tmp_path, text), ["i(vvout)"], falling=True)["i(vvout)"]
+    assert vout.tolist() == [0.35, 0.31, 0.27]
+    assert current.tolist() == [1.5e-6, -2.0e-6, 3.0e-6]
+
+
+def test_falling_sweep_needs_the_flag(tmp_path):
+    text = "0.35 1.5e-6\n0.31 -2.0e-6\n"
+    with pytest.raises(MeasureError, match="not increasing"):
+        read_wrdata(write(tmp_path, text), ["i(vvout)"])
+
+
+def test_rising_or_stalled_sweep_under_the_flag_raises(tmp_path):
+    for text in ("0.27 1e-6\n0.31 2e-6\n", "0.35 1e-6\n0.31 2e-6\n0.33 3e-6\n", "0.35 1e-6\n0.35 2e-6\n"):
+        with pytest.raises(MeasureError, match="not decreasing"):
+            read_wrdata(write(tmp_path, text), ["i(vvout)"], falling=True)
+
+
 def test_no_names_raises():
     with pytest.raises(MeasureError):
         read_wrdata(CASES / "probe_plain.txt", [])
