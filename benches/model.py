@@ -625,6 +625,19 @@ def summary(rows):
     }
 
 
+def definitions(rows):
+    """Printed beside the rows: the closed-loop -3 dB range, the worst
+    jitter-transfer peaking and the loop's own settling to 20 ps."""
+    limit = LOCK_LIMIT * TREF
+    return {
+        "bw_3db_min_mhz": worst_low([row["bw_3db"] / 1e6 for row in rows.values()]),
+        "bw_3db_max_mhz": worst_high([row["bw_3db"] / 1e6 for row in rows.values()]),
+        "peaking_db": worst_high([row["peaking"] for row in rows.values()]),
+        "settling_us": worst_high([(row["settling"] if row["settling"] is not None else limit) * 1e6
+                                   for row in rows.values()]),
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description="model bench of the PLL")
     parser.add_argument("--corner", choices=sorted(loopbench.CORNERS), help="run outside sign-off at this corner")
@@ -654,7 +667,7 @@ def main():
         print(f"model: cal_fail at N = {failures}")
     cpu = cpu_seconds()
     print(f"model: CPU time {cpu:.0f} s (budget {CPU_BUDGET:.0f} s), wall time {time.time() - started:.0f} s")
-    figures = summary(rows)
+    figures = summary(rows) | definitions(rows)
 
     print("model: jitter is an estimate from the ISF, .noise and the reference floor; ASAP7 has no "
           "flicker parameters of its own, so BSIM-CMG defaults apply (NOIA 6.25e39, EF 1)")

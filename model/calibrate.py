@@ -102,4 +102,4 @@ def calibrate(params, n, k, w_search=256, w_trim=2048, settle=256, vctrl0=0.0,
     loop.cal_en, loop.pfd_en = 0, 1
 
     return {"band": band, "code": code, "cal_fail": int(bool(reasons)), "reasons": reasons,
-            "dC": dc, "counts": counts, "close_at": close_at, "loop": loop}
+            "dC": dc, "counts": counts, "close_at": close_at, "start_at": loop.time, "loop": loop}

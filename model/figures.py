@@ -6,7 +6,7 @@ import math
 import numpy as np
 
 from model.calibrate import calibrate
-from model.linear import margins
+from model.linear import closed_loop, margins
 from model.loop import Loop
 
 LOCK_WINDOW = 20e-12
@@ -67,6 +67,9 @@ def settle_lock(loop, start):
 def lock_run(params, n, k, calibration=None, **options):
     """Calibration, then lock. Figures of one N.
 
+    lock_time counts from the end of trim and holds the closing settle wait.
+    settling counts from the loop's start, when pfd_en rises.
+
     A calibration already run on a set that differs only in pump and noise
     figures can be given, because the loop is open while it runs. Its loop
     then continues on params.
@@ -75,9 +78,13 @@ def lock_run(params, n, k, calibration=None, **options):
     loop = result.pop("loop")
     loop.params = params
     lock_time, vctrl = settle_lock(loop, result["close_at"])
+    settling = None if lock_time is None else lock_time - (result["start_at"] - result["close_at"])
     kvco = params.kvco(result["band"], vctrl)
-    fc, pm = margins(params.icp(result["code"]), kvco, n, params.r, params.c1, params.c2, 1 / params.fref)
-    return result | {"lock_time": lock_time, "vctrl": vctrl, "kvco": kvco, "bw": fc, "pm": pm,
+    loop_values = (params.icp(result["code"]), kvco, n, params.r, params.c1, params.c2, 1 / params.fref)
+    fc, pm = margins(*loop_values)
+    bw_3db, peaking = closed_loop(*loop_values)
+    return result | {"lock_time": lock_time, "settling": settling, "vctrl": vctrl, "kvco": kvco,
+                     "bw": fc, "pm": pm, "bw_3db": bw_3db, "peaking": peaking,
                      "static_error": loop.phase_error}
 
 

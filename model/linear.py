@@ -38,6 +38,41 @@ def margins(icp, kvco, n, r, c1, c2, tref):
     return fc, 180 + phase
 
 
+def closed_loop(icp, kvco, n, r, c1, c2, tref, low=1e3, high=1e10, points=1401):
+    """Closed-loop -3 dB bandwidth (Hz) and peaking (dB) of the jitter transfer.
+
+    The jitter transfer is G / (1 + G), output over reference phase divided
+    by N. The -3 dB frequency is the first one above the peak where the
+    transfer falls through -3 dB.
+    """
+    values = (icp, kvco, n, r, c1, tref)
+    if not all(math.isfinite(v) for v in values + (c2,)) or min(values[:5]) <= 0 or c2 < 0 or tref < 0:
+        raise ValueError(f"loop values must be finite and positive: {values + (c2,)}")
+
+    def magnitude(f):
+        g = open_loop(f, icp, kvco, n, r, c1, c2, tref)
+        return np.abs(g / (1 + g))
+
+    grid = np.logspace(math.log10(low), math.log10(high), points)
+    response = magnitude(grid)
+    if abs(response[0] - 1) > 0.01:
+        raise ValueError(f"the jitter transfer is {response[0]:.3f} at {low:.3g} Hz, not 1")
+    peak = int(np.argmax(response))
+    below = np.nonzero(response[peak:] < 1 / math.sqrt(2))[0]
+    if len(below) == 0:
+        raise ValueError(f"the jitter transfer stays above -3 dB up to {high:.3g} Hz")
+
+    # bisection on the grid step that crosses -3 dB
+    f_low, f_high = grid[peak + below[0] - 1], grid[peak + below[0]]
+    for _ in range(60):
+        middle = math.sqrt(f_low * f_high)
+        if magnitude(middle) >= 1 / math.sqrt(2):
+            f_low = middle
+        else:
+            f_high = middle
+    return math.sqrt(f_low * f_high), 20 * math.log10(max(response[peak], 1.0))
+
+
 # ------------------------------------------------------------ transfers ---
 
 def transfers(f, icp, kvco, n, r, c1, c2, tref):

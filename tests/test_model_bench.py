@@ -184,3 +184,29 @@ def test_summary_without_lock_reads_the_run_length():
     figures = bench.summary({24: row(None, 10e6, 55, 1e-12, 0.35), 25: row(1.1e-6, 10e6, 55, 1e-12, 0.35)})
     assert figures["lock_us"] == pytest.approx(bench.LOCK_LIMIT * bench.TREF * 1e6)
     assert figures["lock_us"] > 2.0
+
+
+# -------------------------------------------------------------- definitions ---
+
+def loop_row(bw_3db, peaking, settling):
+    return {"bw_3db": bw_3db, "peaking": peaking, "settling": settling}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_definitions_give_range_and_worst(order):
+    rows = [loop_row(13.4e6, 1.9, 0.21e-6), loop_row(17.6e6, 1.2, 0.34e-6)]
+    figures = bench.definitions(dict(enumerate(rows[::order])))
+    assert figures == pytest.approx({"bw_3db_min_mhz": 13.4, "bw_3db_max_mhz": 17.6,
+                                     "peaking_db": 1.9, "settling_us": 0.34})
+
+
+def test_definitions_without_lock_read_the_run_length():
+    figures = bench.definitions({24: loop_row(17e6, 1.5, None), 25: loop_row(17e6, 1.5, 0.2e-6)})
+    assert figures["settling_us"] == pytest.approx(bench.LOCK_LIMIT * bench.TREF * 1e6)
+
+
+def test_definitions_reject_a_garbled_row():
+    with pytest.raises(ValueError):
+        bench.definitions({24: loop_row(float("nan"), 1.5, 0.2e-6)})
+    with pytest.raises(KeyError):
+        bench.definitions({24: {"bw_3db": 17e6}})

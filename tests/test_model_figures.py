@@ -7,9 +7,9 @@ import numpy as np
 import pytest
 
 from model_plan import plan_params
-from model.figures import (figure_pct, least_margin, lock_run, step_errors,
-                           worst_high, worst_low)
-from model.linear import integrate_jitter, margins, open_loop, transfers
+from model.figures import (LOCK_WINDOW, figure_pct, least_margin, lock_run, settle_lock,
+                           step_errors, worst_high, worst_low)
+from model.linear import closed_loop, integrate_jitter, margins, open_loop, transfers
 
 TREF = 4e-9
 PLAN = dict(icp=100e-6, kvco=2.5e9, n=28, r=7e3, c1=10e-12, c2=0.5e-12, tref=TREF)
@@ -57,6 +57,55 @@ def test_transfers_at_the_band_ends():
     assert abs(h["ring"][0]) < 1e-3
     assert abs(h["ring"][1]) == pytest.approx(1, rel=0.1)
     assert abs(h["pump"][0]) == pytest.approx(28 * 2 * math.pi / 100e-6, rel=1e-3)
+
+
+# A filter of R and C1 alone and no delay give the textbook second-order
+# loop, with wn^2 = Icp Kvco / (N C1) and zeta = R C1 wn / 2.
+
+def second_order(zeta, wn):
+    a = 1 + 2 * zeta ** 2
+    bandwidth = wn * math.sqrt(a + math.sqrt(a * a + 1)) / (2 * math.pi)
+    x = math.sqrt((math.sqrt(1 + 8 * zeta ** 2) - 1) / (4 * zeta ** 2))
+    peak = (1 + (2 * zeta * x) ** 2) / ((1 - x * x) ** 2 + (2 * zeta * x) ** 2)
+    return bandwidth, 10 * math.log10(peak)
+
+
+@pytest.mark.parametrize("r", [3.5e3, 7e3, 14e3])
+def test_closed_loop_of_a_second_order_loop(r):
+    values = PLAN | {"r": r, "c2": 0.0, "tref": 0.0}
+    wn = math.sqrt(values["icp"] * values["kvco"] / (values["n"] * values["c1"]))
+    bandwidth, peaking = second_order(r * values["c1"] * wn / 2, wn)
+    found = closed_loop(**values)
+    assert found[0] == pytest.approx(bandwidth, rel=1e-3)
+    assert found[1] == pytest.approx(peaking, abs=0.005)
+
+
+def test_closed_loop_at_damping_0_707():
+    values = PLAN | {"c2": 0.0, "tref": 0.0}
+    wn = math.sqrt(values["icp"] * values["kvco"] / (values["n"] * values["c1"]))
+    values["r"] = math.sqrt(2) / (values["c1"] * wn)
+    bandwidth, peaking = closed_loop(**values)
+    assert bandwidth == pytest.approx(2.058 * wn / (2 * math.pi), rel=2e-3)
+    assert peaking == pytest.approx(10 * math.log10((1 + math.sqrt(5)) / 2), abs=0.005)
+
+
+def test_closed_loop_lies_above_the_crossover():
+    fc, _ = margins(**PLAN)
+    bandwidth, peaking = closed_loop(**PLAN)
+    assert bandwidth / fc == pytest.approx(1.71, rel=0.02)
+    _, without_delay = closed_loop(**(PLAN | {"tref": 0.0}))
+    assert peaking > without_delay > 0
+
+
+@pytest.mark.parametrize("change", [{"r": -7e3}, {"icp": float("nan")}, {"c1": 0.0}, {"tref": -4e-9}])
+def test_closed_loop_rejects_bad_values(change):
+    with pytest.raises(ValueError):
+        closed_loop(**(PLAN | change))
+
+
+def test_closed_loop_needs_the_band():
+    with pytest.raises(ValueError):
+        closed_loop(**PLAN, high=5e6)
 
 
 def test_jitter_of_a_flat_phase_floor():
@@ -114,6 +163,42 @@ def test_lock_after_calibration():
     assert result["vctrl"] == pytest.approx(0.35, abs=0.02)
     assert 1.0e-6 < result["lock_time"] < 2.0e-6
     assert result["bw"] == pytest.approx(9.55e6, rel=0.05)
+
+
+class Decay:
+    """An fb error of first * exp(-t / tau), one reference period a cycle."""
+
+    def __init__(self, first, tau, period=TREF):
+        self.first, self.tau, self.period = first, tau, period
+        self.time, self.vctrl, self.errors = 0.0, 0.35, []
+
+    def cycle(self):
+        self.errors = [self.first * math.exp(-self.time / self.tau)]
+        self.time += self.period
+        return []
+
+
+@pytest.mark.parametrize("first", [0.5e-9, -0.5e-9])
+def test_settling_of_a_known_exponential(first):
+    tau = 100e-9
+    cycles = math.ceil(tau * math.log(0.5e-9 / LOCK_WINDOW) / TREF)
+    settled, vctrl = settle_lock(Decay(first, tau), 0.0)
+    assert settled == pytest.approx(cycles * TREF, rel=1e-9)
+    assert vctrl == pytest.approx(0.35)
+    later, _ = settle_lock(Decay(first, tau), -1e-6)
+    assert later == pytest.approx(cycles * TREF + 1e-6, rel=1e-9)
+
+
+def test_settling_fails_on_a_garbled_error():
+    assert settle_lock(Decay(float("nan"), 100e-9), 0.0)[0] is None
+
+
+def test_settling_counts_from_the_loop_start():
+    result = lock_run(plan_params(), 28, 1170)
+    assert result["lock_time"] - result["settling"] == pytest.approx(256 * TREF, rel=1e-6)
+    assert 0.05e-6 < result["settling"] < 0.5e-6
+    assert result["bw_3db"] / result["bw"] == pytest.approx(1.7, rel=0.05)
+    assert 0.5 < result["peaking"] < 3
 
 
 # ----------------------------------------------------------------- steps ---
