@@ -2,16 +2,20 @@
 .. design_review.rst   Review findings and what covers them
 .. --------------------------------------------------------------------------
 
-==============================
-1. Design review of the plan
-==============================
+====================
+1. Design review
+====================
 
 The plan was reviewed before design work by reviewers who had no part in it
 and were given only the requirements and the plan. They worked concrete
 cases by reading and arithmetic and ran no circuit. A second review of the
-same kind followed. Every finding below was fixed in the plan. The last
-column names the test or run that covers it, and says plainly where that
-test does not exist yet. Open items are also rows of signoff/pending.
+same kind followed (section 1.2). The first loop's leaves and the plan's
+changes were reviewed next (section 1.3), and then the whole loop with its
+logic and model (section 1.4). Every finding was fixed in the plan. The
+last column names the test or run that covers it, and says plainly where a
+finding is not mended or its test does not exist. Open items are also rows
+of signoff/pending. "Run S" below is the sign-off run of ``.ci/run`` on a
+clean clone of revision 1b78b67 (schematic netlists).
 
 1.1 First review
 ================
@@ -37,8 +41,9 @@ The first review found nine faults, listed in the following table.
        comes from I x R. The search uses W = 256, six steps and a
        neighbour compare. Row lock_control_voltage reads the lock point.
      - Model bench at every corner and N (row lock_control_voltage,
-       0.28 to 0.37 V in ``make model-params`` of this revision). Logic
-       bench search cases at every N and parameter set.
+       0.289 to 0.388 V over every N and corner in ``make model-params``
+       on the leaves of revision 1b78b67). Logic bench search cases at
+       every N and parameter set.
    * - 2
      - A resistor string fed by 6.25 uA put 56 kOhm behind vmid, so the
        filter settled with a time constant of 0.66 to 1.02 us against a
@@ -48,13 +53,15 @@ The first review found nine faults, listed in the following table.
      - calref drives the filter through a transistor follower that
        settles in under 0.15 us, and a settle-wait register (256 cycles)
        follows every tap change.
-     - calref settling into the filter capacitance is measured in its
-       datasheet section. Every tap step settles in under 150 ns at every
-       corner, but a start from a rail takes 197 ns at ss, which stands as
-       the own row calref_rail_settling in the pending list. The 256-cycle
-       settle wait covers both. The model carries calref's output resistance,
-       and the logic bench cases "settle from ground" and "settle from
-       rail" calibrate to the model's band and code.
+     - calref settling into the filter capacitance was measured before
+       the matched trim. Every tap step settled in under 150 ns at every
+       corner, and a start from a rail took 197 ns at ss. The matched
+       calref has not been measured, because its transient deck stops with
+       timestep too small, and calref_rail_settling stands in the pending
+       list. The 256-cycle settle wait covers both. The model carries
+       calref's output resistance, and the logic bench cases "settle from
+       ground" and "settle from rail" calibrate to the model's band and
+       code.
    * - 3
      - delvtrand draws 15 mV for each instance whatever its fins. Pump
        bits drawn as single devices gave a mismatch sigma of 24 to 42 %
@@ -74,10 +81,10 @@ The first review found nine faults, listed in the following table.
        holds the lock point in 0.27 to 0.43 V.
      - The pump datasheet section records vbn, vbp and the off leak at
        0.2 and 0.5 V. Own row cp_leak holds the leak within 0.1 % at every
-       corner (0.0955 % at ss 125 C), the loop bench's settling deck ends
-       2.85 ps from lock at ss (row lock), and the pump bench's spur runs
-       at 0.2, 0.35 and 0.5 V read -46.87 dBc at worst (row ref_spur, ff
-       125 C), all in the sign-off run of revision 49e2cdc.
+       corner (0.0973 % at ss 125 C), the loop bench's settling deck ends
+       2.40 ps from lock at ss (row lock), and the pump bench's spur runs
+       at 0.2, 0.35 and 0.5 V read -44.89 dBc at worst (row ref_spur, ff
+       125 C), all in run S.
    * - 5
      - Each bank bit's switch net carried a fixed 0.15 fF, so the LSB
        switched 46 % of its weight and the overlap at one step fell to
@@ -208,9 +215,11 @@ table gives the result.
      - At band 0 or 63, cal_fail is set only when the remaining error is
        more than vctrl can correct within 0.2 to 0.5 V.
      - Built in the logic and the model. Logic bench case "end band
-       correctable" keeps cal_fail low. With the ring's lifted starved
-       node no N ends at an end band at tt, ss or ff, and at ff N = 24
-       ends at band 62 and locks at 0.356 V (``make model-params``).
+       correctable" keeps cal_fail low. With the matched trim and the
+       ring's lifted starved node, N = 24 at ff ends at band 63 and locks
+       at 0.379 V without cal_fail, and no other N at tt, ss or ff ends at
+       an end band (``make model-params`` on the leaves of revision
+       1b78b67, Loop model, section 1.7.3).
 
 1.3 Review of the first loop
 ============================
@@ -218,7 +227,7 @@ table gives the result.
 The first loop's leaves were simulated at ss, ff and the crossings, and the
 plan's changes were then read by a reviewer with no part in them. The
 following table gives their seven faults and what covers each. Figures
-are from the schematic netlists of this revision.
+are from run S unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -236,43 +245,44 @@ are from the schematic netlists of this revision.
      - high
      - Off sources return about 0.15 V beyond their gate bias through
        tracking followers and buffers.
-     - Pump bench leak_pct (own row cp_leak, at most 0.1 %): 0.0955 % worst
-       at ss 125 C (sign-off run of revision 49e2cdc). Rows lock and
-       lock_correction at ss in the loop bench (2.85 ps, 1.11).
+     - Pump bench leak_pct (own row cp_leak, at most 0.1 %): 0.0973 % worst
+       at ss 125 C. Rows lock and lock_correction at ss in the loop bench
+       (2.40 ps, 1.08).
    * - 11
      - 30 seeds at tt and code 16 gave 22.9 % worst against 15 %.
      - high
      - 96 long units a group (l = 200n). Replica amplifier input pairs
        of 16 units a side and mirrors of 32 units, with CC of 8 pF.
-     - Mismatch bench: 9.04 % tt, 11.69 % ss, 11.69 % ff (sign-off run of
-       revision 49e2cdc).
+     - Mismatch bench, row cp_mismatch_random: 10.80 % tt, 14.33 % ss,
+       14.00 % ff, so 0.67 % of margin at ss in this draw.
    * - 12
      - Code 31 at ss put vbp 0.11 V below vout = 0.5 V (9.28 %).
      - high
      - Trim clamped to [TRIM_MIN, TRIM_MAX] = [8, 16], cal_fail outside.
-     - Pump bench at 8 and 16, logic bench clamp cases, model codes 9 to
-       15 over every N and corner.
+     - Pump bench at 8 and 16, logic bench clamp cases, model codes 10 to
+       14 over every N and corner (``make model-params`` on the leaves of
+       revision 1b78b67).
    * - 13
      - A fixed reverse offset fails once vout passes the off source.
      - high
      - The off UP source returns to the higher of vbp - 0.15 V and vout,
        the off DN source to the lower of vbn + 0.15 V and vout.
      - Pump bench leak_pct over 0.2 to 0.5 V at -40 and 125 C, and its
-       spur runs at 0.2, 0.35 and 0.5 V (row ref_spur, -46.87 dBc worst at
-       ff 125 C and 0.5 V, sign-off run of revision 49e2cdc).
+       spur runs at 0.2, 0.35 and 0.5 V (row ref_spur, -44.89 dBc worst at
+       ff 125 C).
    * - 14
      - An off unit's leak is fixed by the device, so leak in percent
        grows as the code falls.
      - high
      - Leak budgeted at TRIM_MIN with the final unit count.
-     - Pump bench leak_pct at TRIM_MIN (0.0955 % at ss 125 C, code 8).
+     - Pump bench leak_pct at TRIM_MIN (0.0973 % at ss 125 C, code 8).
    * - 15
      - Fixed seeds draw the same offsets at every corner, and gm/I is
        highest at ff, -40 C and low codes.
      - high
      - Units sized with long channels to lower gm/I at ff and TRIM_MIN.
-     - Mismatch bench at ff and TRIM_MIN (11.69 % worst, sign-off run of
-       revision 49e2cdc).
+     - Mismatch bench at ff and TRIM_MIN (14.00 % worst, row
+       cp_mismatch_random).
    * - 16
      - The in-lock run lasts ten cycles, but calibration waits 1 us
        before pfd_en rises, so the PFD would stay in reset.
@@ -282,8 +292,7 @@ are from the schematic netlists of this revision.
        decks take band, trim and pfd_en from pll_ctrl co-simulated through
        d_cosim, with the preset from the first edge and pfd_en written by
        one reference pulse, at tt, ss and ff (Closed loop, section 1.6).
-       Rows lock_count (0) and lock_correction (0.97, 1.11 and 0.88) in
-       the sign-off run of revision 49e2cdc.
+       Rows lock_count (0) and lock_correction (0.95, 1.08 and 0.88).
 
 1.4 Review of the whole loop
 ============================
@@ -373,9 +382,7 @@ section 1.10).
 
 The findings of the same review on the pump and the trim under the
 specification's 15 mV offsets are given in the following table. The
-figures are from the mismatch bench (``signoff sim signoff/pll.toml
-mismatch --corner C``, schematic netlists) on the revision that carries
-this table.
+figures are from the mismatch bench in run S.
 
 .. list-table::
    :header-rows: 1
@@ -424,3 +431,83 @@ this table.
        ff (own rows trim_bandwidth_low, trim_bandwidth_high,
        trim_phase_margin and trim_cal_fail; Charge pump, section 4.3.1).
        trim_cal_fail and trim_ratio_spread stand in signoff/pending.
+
+The findings of the same review on the spur, the noise estimate, the
+loop's definitions and the set-up are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The worst spur, -46.87 dBc at ff, 125 C, code 16 and 0.5 V, lay
+       16.6 dB above what the DC leak and mismatch give (-63.5 dBc). When
+       UP turns off, source_up (about 40 fF at vdd) is returned onto
+       ret_up (0.8 pF), which jumps about 11 mV and recovers over 1 to
+       1.5 ns, and the off unit in triode carries that into vout.
+     - medium
+     - Not mended. A faster ret_up buffer, or a source node that is
+       smaller or precharged to the return level, would recover ret_up
+       sooner. The row holds without it, and the step sets the margin to
+       the stretch row.
+     - Pump bench spur runs at vout 0.2, 0.35 and 0.5 V, -40 and 125 C
+       and both trim ends (rows ref_spur and ref_spur_stretch): -44.89 dBc
+       worst at ff 125 C in run S, 9.89 dB inside -35 dBc and 4.89 dB
+       inside the stretch row's -40 dBc.
+   * - 24
+     - The ring's flicker was summed coherently over its devices in the
+       noise estimate, so the PMOS and NMOS parts cancelled and flicker
+       read 4 to 5 dB low at 1 MHz (about 0.03 ps of jitter). An
+       independent estimate gave white ring noise 1.5 to 2.4 dB below the
+       model's, so the jitter of 1.03 ps at tt was about 10 %
+       pessimistic overall.
+     - low
+     - The device noise sources of the ring are added in power
+       (model/noise.py).
+     - Model bench jitter by source (row jitter, estimate) and a test of
+       the sum in power. The jitter figures of run S (1.14, 2.34 and
+       0.62 ps at tt, ss and ff) were made before the change.
+   * - 25
+     - Bandwidth is the open-loop crossover, 10.05 MHz at tt and N = 28,
+       while the closed-loop -3 dB bandwidth is 17.4 MHz at tt, 17.6 at
+       ss and 13.4 at ff (N = 24). A reader who takes the bandwidth row as
+       the -3 dB figure would see every corner outside 7 to 13 MHz.
+     - medium
+     - The datasheet states that the row reads the crossover, where the
+       phase margin is read, and gives the closed-loop -3 dB bandwidth and
+       the jitter-transfer peaking beside it. It also states that lock
+       time counts from the end of trim with the settle wait, and gives
+       the loop's own settling to 20 ps. The model computes all three
+       (model/linear.py, model/figures.py).
+     - Datasheet, section 7. The model bench prints bw_3db_min_mhz,
+       bw_3db_max_mhz, peaking_db and settling_us beside its rows:
+       BW3DB_FIGURES
+       (``signoff sim signoff/pll.toml model --corner C`` on revision
+       08be89b). tests/test_model_figures.py checks the -3 dB bandwidth
+       and peaking against the textbook second-order loop and the
+       settling against a known exponential.
+   * - 26
+     - On a fresh clone the README's test command failed (no module named
+       pytest, because the environment was built only in .ci/run), the two
+       set-up commands stood five screens down, the main job printed
+       nothing for 9.5 minutes and ended without a plain result line,
+       there was no pin table or instantiation example, and a broken
+       PDK_ROOT was checked only when build/.spiceinit was missing.
+     - high
+     - make test makes its own environment. The README gives a quick
+       start under the diagram, pin tables for pll and pll_ctrl and an
+       example deck. The main job prints its progress and ends with one
+       result line, and the kit is checked on every run.
+     - .ci/run calls the README's commands as written, and a set-up on a
+       clean clone follows the README alone.
+
+1.5 Review of the spread-spectrum plan
+======================================
+
+The findings of the review of the spread-spectrum plan (27 on) are taken
+up with the spread-spectrum mode, which is not built.

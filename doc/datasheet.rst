@@ -1,0 +1,660 @@
+.. --------------------------------------------------------------------------
+.. datasheet.rst   Datasheet of the transmit-clock PLL
+.. --------------------------------------------------------------------------
+
+=======================================
+gwaith-clock 6-8 GHz transmit-clock PLL
+=======================================
+
+1. Description
+==============
+
+gwaith-clock is an integer-N charge-pump PLL that makes a 6.0 to 8.0 GHz
+transmit clock for a serial-link PHY from a 250 MHz reference. It is
+designed at transistor level on the ASAP7 predictive FinFET PDK at 0.7 V.
+A tri-state PFD with NAND reset compares the reference with the divided
+ring output. A source-switched charge pump, whose UP current is matched to
+DN by a rail-to-rail replica amplifier, drives a series R-C filter with a
+shunt capacitor. The filter voltage vctrl starves a three-stage inverter
+ring with a 6-bit switched-capacitor band bank on each stage. A TSPC 4/5
+prescaler with program and swallow counters divides by N = 4P + S, so no
+block but the ring, the output buffer and the prescaler's first stage runs
+above 2 GHz. A self-biased beta multiplier sets every current, and its
+5-bit trim sets the pump current.
+
+The controller pll_ctrl is synthesisable SystemVerilog clocked from the
+reference. It searches the band, trims the pump current so that the
+bandwidth holds against the ring's gain and N, closes the loop and watches
+lock. Bring-up code in C drives its register bus.
+
+The block diagram is given below. pll is the analog subcircuit in
+``circuits/pll.spice`` and pll_ctrl the logic in ``rtl/``.
+
+::
+
+   ref_in ─► inbuf ─► ┌─────┐ up  ┌────────┐ vctrl ┌──────┐   ┌──────────┐
+                      │ pfd │────►│ cp     │──┬───►│ osc  │──►│ outbuf   │──► clk_out (20 fF)
+               fb ──► │     │────►│ +cpamp │  │    │ 3 st │   └──────────┘
+                      └─────┘ dn  └───▲────┘  │    └──┬───┘
+                          ▲           │  ┌────┴───┐   │ band[5:0]
+                          │      vbn,vbp │ lf     │   ▼
+                          │  bias ◄─trim │ +calsw │ prescaler 4/5 ◄── mc
+                          │      [4:0]   └────▲───┘   │ (≤ 2 GHz)
+                          │           calref ─┘ vcal  │
+                          └── fb ◄── program P ◄──────┤
+                                     swallow S ───────┘
+     pll_ctrl (SystemVerilog, clk = ref): sequencer, band search, pump trim,
+     lock detect, registers; drives band, trim, cal_en, cal_sel, pfd_en, p_sel, s
+
+2. Pins
+=======
+
+2.1 pll
+-------
+
+The pins of the pll subcircuit are listed in the following table in
+netlist order. Every control input takes CMOS levels of 0 V and vdd. Bit
+0 of each bus is its least significant bit.
+
+==============  =====  =========================================================
+Pin             Dir    Function
+==============  =====  =========================================================
+vdd             power  supply, 0.70 V nominal
+vss             power  ground
+ref_in          in     250 MHz reference, characterised from a 1 kOhm source
+clk_out         out    6.0 to 8.0 GHz clock, drives 20 fF
+fb              out    divided clock, to the fb input of pll_ctrl
+band0 to band5  in     ring band, 0 is the fastest and 63 the slowest
+trim0 to trim4  in     pump trim code, Icp about 6.5 uA a code at tt
+cal_en          in     high ties vctrl to vcal through the calibration gate
+cal_enb         in     the inverse of cal_en
+sel0            in     calref tap vlo when high
+sel1            in     calref tap vhi when high, vmid when both are low
+pfd_en          in     high enables the PFD, low holds it in reset
+p_sel           in     program counter, low for P = 6 and high for P = 7
+s0 to s2        in     swallow count S, 0 to 3 with P = 6 and 0 to 4 with P = 7
+==============  =====  =========================================================
+
+cal_enb must be driven as the inverse of cal_en, because the calibration
+gate is a transmission gate and pll holds no inverter for it. pll_ctrl
+never drives sel0 and sel1 high together, and that state has not been
+simulated.
+
+2.2 pll_ctrl
+------------
+
+The ports of pll_ctrl and the pll pins that they drive are listed in the
+following table.
+
+=======  =====  ===  ===================================  =================
+Port     Width  Dir  Function                             pll pin
+=======  =====  ===  ===================================  =================
+ref_clk  1      in   250 MHz reference, the only clock    (same as ref_in)
+rst_n    1      in   asynchronous reset, active low
+fb       1      in   divided clock                        fb
+addr     4      in   register address
+wdata    8      in   write data, taken with we
+we       1      in   write enable
+re       1      in   read enable
+rdata    8      out  read data, registered
+band     6      out  ring band                            band0 to band5
+trim     5      out  pump trim code                       trim0 to trim4
+cal_en   1      out  calibration gate                     cal_en, and
+                                                          cal_enb inverted
+cal_sel  2      out  calref tap, 00 vmid, 01 vlo, 10 vhi  sel0 (bit 0),
+                                                          sel1 (bit 1)
+pfd_en   1      out  PFD enable                           pfd_en
+p_sel    1      out  program counter                      p_sel
+s        3      out  swallow count                        s0 to s2
+=======  =====  ===  ===================================  =================
+
+The parameters of pll_ctrl set the trim clamp (TRIM_MIN 8, TRIM_MAX 16),
+the reset value of N (28) and the presets of manual mode, which a
+co-simulation uses to start from a chosen band and code (Calibration and
+lock logic, section 1.2).
+
+3. Registers
+============
+
+The register map is given in the following table. A write is taken on a
+rising edge of ref_clk with we high, and rdata is valid after the edge
+that samples re. A write whose value lies outside its field is refused
+whole. The register keeps its value, no calibration starts, and the
+refused bit of STATUS is set.
+
+=======  ==========  ======  ======  ==============================================
+Address  Name        Access  Reset   Contents
+=======  ==========  ======  ======  ==============================================
+0x0      N           rw      28      divide ratio, 24 to 32; a write starts
+                                     calibration unless manual is set
+0x1      K_LOW       rw      0x92    K bits 7 to 0
+0x2      K_HIGH      rw      0x04    K bits 15 to 8 (K = 1170)
+0x3      WINDOW      rw      0xB8    bits 3 to 0 log2 of the search window (256),
+                                     bits 7 to 4 log2 of the trim window (2048),
+                                     each at most 14
+0x4      SETTLE_L    rw      0x00    settle wait bits 7 to 0
+0x5      SETTLE_H    rw      0x01    settle wait bits 15 to 8 (256 cycles)
+0x6      BAND        rw      63      band in manual mode and before the first
+                                     calibration, 0 to 63
+0x7      TRIM        rw      16      trim in manual mode and before the first
+                                     calibration, 0 to 31
+0x8      CONTROL     rw      0x00    bit 0 start (reads 0), bit 1 manual,
+                                     bit 2 pfd_en in manual mode
+0x9      STATUS      r, w1c  0x00    bit 0 lock, bit 1 loss of lock, bit 2 cal_done,
+                                     bit 3 cal_fail, bit 4 busy, bit 5 refused
+0xA      BAND_OUT    r       63      band driven to the ring
+0xB      TRIM_OUT    r       16      trim driven to the pump
+0xC      DC_LOW      r       0       count difference dC bits 7 to 0
+0xD      DC_HIGH     r       0       count difference dC bits 15 to 8
+0xE      CODE        r       0       trim code before the clamp, 0 to 31
+0xF      FAIL        r       0x00    cal_fail reasons: bit 0 dC zero, bit 1 code
+                                     above 31, bit 2 code outside the clamp,
+                                     bit 3 end band out of reach, bit 4 final
+                                     count more than half a band off
+=======  ==========  ======  ======  ==============================================
+
+Loss of lock and refused are sticky, and a write of 1 to either bit clears
+it. Loss of lock is also cleared when calibration starts. K sets the trim
+code to round(K / dC) with dC counted in the trim window, so K must scale
+with that window. In manual mode band, trim and pfd_en follow BAND, TRIM
+and bit 2 of CONTROL, and a write of N sets p_sel and s without starting a
+calibration.
+
+4. Frequency plan
+=================
+
+The output is N times the 250 MHz reference, with N from 24 to 32. The
+divider settings and the bands that calibration chose in the model at each
+corner are given in the following table (run P of section 6.1).
+
+=====  =====  =====  ===========  =======  =======  =======
+N      P      S      fout (GHz)   tt band  ss band  ff band
+=====  =====  =====  ===========  =======  =======  =======
+24     6      0      6.00         25       9        63
+25     6      1      6.25         23       8        59
+26     6      2      6.50         22       7        56
+27     6      3      6.75         20       6        52
+28     7      0      7.00         18       5        49
+29     7      1      7.25         17       4        46
+30     7      2      7.50         15       3        44
+31     7      3      7.75         14       3        41
+32     7      4      8.00         13       2        39
+=====  =====  =====  ===========  =======  =======  =======
+
+The 64 bands span about 1:4 at tt (band 0 at 12.18 GHz and band 63 at
+3.36 GHz with vctrl at vdd/2), because the ring's speed moves by 0.59 to
+1.74 times typical over the corners and the capacitor spread. Adjacent
+bands overlap by at least 9.34 % inside 6 to 8 GHz (row osc_band_overlap).
+At ff, N = 24 ends at band 63, the slowest band, and locks at 0.379 V
+without cal_fail, because the end-band check finds that vctrl can make up
+the rest.
+
+5. Operating conditions
+=======================
+
+The conditions under which every figure of this datasheet holds are the
+specification's, and are listed in the following table.
+
+===========================  ==============================================
+Condition                    Value
+===========================  ==============================================
+PDK                          ASAP7 predictive FinFET, BSIM-CMG
+Supply                       0.70 V +- 5 % (0.665 to 0.735 V)
+Temperature                  -40 to 125 C
+Reference                    250 MHz, noise floor -150 dBc/Hz
+Divide ratio                 N = 24 to 32 in integer steps
+Output load                  20 fF
+Resistors and capacitors     ideal, +- 20 % over corners
+Wire load                    0.15 fF on every local net
+Threshold mismatch           15 mV (sigma) on every instance
+===========================  ==============================================
+
+The sign-off corners are given in the following table. The ring is
+slowest hot and fastest cold on this PDK.
+
+======  ========  ===========  ===========  ========================
+Corner  Devices   Supply (V)   Temp (C)     Resistors, capacitors
+======  ========  ===========  ===========  ========================
+tt      tt        0.700        25           x 1.0
+ss      ss        0.665        125          x 1.2
+ff      ff        0.735        -40          x 0.8
+======  ========  ===========  ===========  ========================
+
+Rows that the oscillator and pump benches hold at both temperatures run
+each corner at -40 and 125 C as well.
+
+6. Performance
+==============
+
+6.1 Runs
+--------
+
+Every figure of this datasheet comes from one of the runs in the
+following table, which later tables name by their letter. Transistor
+figures come from the schematic netlists (xschem leaves with estimated
+wire loads). No analog block is drawn, so no analog figure comes from a
+layout. The logic's slack and routing come from the routed layout of
+pll_ctrl.
+
+===  ============================================================================
+Run  Command, revision and result
+===  ============================================================================
+S    ``signoff run signoff/pll.toml``, made by ``.ci/run`` on a clean clone of
+     revision 1b78b67. It ended SIGNOFF OPEN with all four planted faults
+     caught, so the design is not signed off. Every locked row is met.
+P    ``make model-params`` (``benches/model.py --corner C`` at tt, ss and ff)
+     on the leaves of revision 1b78b67, which wrote the model's parameter sets
+M    ``signoff sim signoff/pll.toml model --corner C`` at tt, ss and ff on
+     revision 08be89b, which prints the definitions of section 7
+W    the wire-load runs of section 9
+B    the block benches named in section 10
+===  ============================================================================
+
+6.2 Locked rows
+---------------
+
+Every row of the locked limits and every own row of the sign-off
+configuration is given in the tables below with its figure at each corner
+in run S. Where run S printed a row at both temperatures, the worse is
+given. The figures at each corner of the oscillator rows were not kept in
+the documents of run S, so the table gives the worst and its corner and
+marks the others as met.
+
+The oscillator and pump rows are given in the following table.
+
+==================  ================  ==========  ==========  ==========  ==========  =========
+Row                 Limit             Source      tt          ss          ff          Bench
+==================  ================  ==========  ==========  ==========  ==========  =========
+osc_low_edge        at most 6.0 GHz   schematic   met         met         5.57 GHz    osc
+                                                                          (-40 C)
+osc_high_edge       at least 8.0 GHz  schematic   8.97 GHz    met         met         osc
+                                                  (125 C)
+osc_band_overlap    at least 3 %      schematic   met         9.34 %      met         osc
+                                                              (125 C)
+cp_mismatch         at most 5 %       schematic   0.315 %     0.355 %     0.338 %     pump
+cp_leak (own)       at most 0.1 %     schematic   0.0582 %    0.0973 %    0.0298 %    pump
+ref_spur            at most -35 dBc   schematic   -49.01 dBc  -52.49 dBc  -44.89 dBc  pump
+ref_spur_stretch    at most -40 dBc   schematic   -49.01 dBc  -52.49 dBc  -44.89 dBc  pump
+(stretch)
+cp_mismatch_random  at most 15 %      schematic   10.80 %     14.33 %     14.00 %     mismatch
+==================  ================  ==========  ==========  ==========  ==========  =========
+
+The pump figures are the worst over vout 0.2, 0.35 and 0.5 V and over
+TRIM_MIN (8) and TRIM_MAX (16), and each lies at 125 C. The spur is the
+fundamental of the locked-state ripple on vctrl times the ring's gain
+measured in the same run.
+
+The own rows on the part under the specification's offsets, all from the
+mismatch bench (30 seeds, schematic), are given in the following table.
+
+===================  ===============  ============  ============  ============
+Row                  Limit            tt            ss            ff
+===================  ===============  ============  ============  ============
+cp_leak_offsets      at most 0.25 %   0.570 %,      4.279 %,      0.026 %
+                                      missed        missed
+trim_bandwidth_low   at least 7 MHz   8.48 MHz      9.57 MHz      8.35 MHz
+trim_bandwidth_high  at most 13 MHz   11.27 MHz     12.03 MHz     9.32 MHz
+trim_phase_margin    at least 50 deg  57.2 deg      53.9 deg      54.6 deg
+trim_cal_fail        0                0             0             9, missed
+===================  ===============  ============  ============  ============
+
+The closed-loop rows are given in the following table. The settling deck
+holds pfd, cp, cpamp, bias, calref, lf and inbuf on transistors with the
+ring and divider behavioural and fitted at the corner. The in-lock run
+holds every block on transistors. Both take band, trim and pfd_en from
+pll_ctrl co-simulated in Icarus. The rows with the suffix _tt read the
+same figures and are held at the typical corner alone.
+
+=====================  ================  =========  =========  =========  ======================
+Row                    Limit             tt         ss         ff         Source, run
+=====================  ================  =========  =========  =========  ======================
+lock, lock_tt          at most 10 ps     0.83 ps    2.40 ps    1.24 ps    schematic, settling
+                                                                          deck
+lock_frequency,        at most 100 ppm   0.70 ppm   4.89 ppm   0.02 ppm   schematic, settling
+lock_frequency_tt                                                         deck
+lock_count,            0                 0          0          0          schematic, in-lock
+lock_count_tt                                                             run
+lock_correction,       0.5 to 2          0.95       1.08       0.88       schematic, in-lock
+lock_correction_tt                                                        run
+power                  at most 12 mW     1.18 mW    (0.85)     (1.76)     schematic, in-lock
+                                                                          run
+power_stretch          at most 8 mW      1.18 mW    (0.85)     (1.76)     schematic, in-lock
+(stretch)                                                                 run
+model_phase_step       at most 20 %      2.26 %     2.30 %     3.21 %     model against the
+                                                                          settling deck
+model_frequency_step   at most 20 %      2.71 %     6.05 %     5.80 %     model against the
+                                                                          settling deck
+=====================  ================  =========  =========  =========  ======================
+
+The power rows are held at tt alone, and the figures in parentheses are
+printed beside them. Power is the mean supply power of the whole pll
+subcircuit over ten reference cycles in lock at N = 28. It holds no
+power of pll_ctrl.
+
+The model rows are given in the following table. Each is the worst over
+N = 24 to 32 (lock time, jitter and phase margin) or the value with the
+least margin to either limit (bandwidth and control voltage). The model's
+parameters come from block runs of the schematic netlists at the same
+corner in the same run.
+
+======================  ===============  =========  =========  =========
+Row                     Limit            tt         ss         ff
+======================  ===============  =========  =========  =========
+lock_time               at most 2 us     1.26 us    1.36 us    1.18 us
+bandwidth               7 to 13 MHz      10.47 MHz  11.29 MHz  10.10 MHz
+phase_margin            at least 50 deg  57.8 deg   55.1 deg   55.6 deg
+lock_control_voltage    0.2 to 0.5 V     0.327 V    0.289 V    0.388 V
+jitter (estimate)       at most 5 ps     1.14 ps    2.34 ps    0.62 ps
+======================  ===============  =========  =========  =========
+
+The jitter is an estimate from the ring's impulse sensitivity, device
+noise from ``.noise`` and the reference floor, integrated over 10 kHz to
+100 MHz. ASAP7 has no flicker parameters of its own, so the BSIM-CMG
+defaults apply (NOIA 6.25e39, EF 1).
+
+The divider and logic rows are given in the following table. The logic
+and flow benches run once, with no transistor corner.
+
+==================  =============  ===============================  ===================
+Row                 Limit          Figure                           Source
+==================  =============  ===============================  ===================
+divider_count       0              0 at tt, ss and ff               schematic
+(own)
+divider_count_fast  0              0 at tt, ss and ff               schematic
+(own)
+logic_bench         0              0 failures in 734 checks, 3      logic against the
+                                   listed misses                    model's sets
+logic_slack_slow    at least 0 ns  0.049 ns (slow Liberty, 5 %      routed layout
+                                   derate)
+logic_slack_fast    at least 0 ns  0.021 ns (fast Liberty, 5 %      routed layout
+                                   derate)
+logic_route         0              0 violations                     routed layout
+==================  =============  ===============================  ===================
+
+6.3 Plots
+---------
+
+The following figures show the loop and its blocks. Each names the run
+that drew it in the section that it illustrates.
+
+.. figure:: lock_transient.png
+
+   Settling deck at tt, fb - ref after the 0.5 ns phase step (Closed
+   loop, section 1.2).
+
+.. figure:: osc_tuning.png
+
+   Tuning curves of the ring at tt (Ring oscillator and output buffer,
+   section 1.4).
+
+.. figure:: phase_noise.png
+
+   Phase noise by source at tt and N = 28, from the model (Loop model,
+   the noise budget of section 1.7).
+
+.. figure:: pll_ctrl_layout.png
+
+   Routed layout of pll_ctrl in the stock OpenROAD flow (Calibration and
+   lock logic, section 2.3).
+
+7. Definitions of the loop figures
+==================================
+
+The bandwidth row reads the open-loop crossover, the frequency where the
+loop gain G = Icp Kvco Z(s) exp(-s Tref / 2) / (s N) falls to unity. The
+phase margin is read at the same frequency. Both are taken at the lock
+point of each N, with Kvco the local gain there. The 7 to 13 MHz of the
+row apply to the crossover and not to the closed-loop -3 dB bandwidth,
+which lies about 1.7 times higher. The jitter transfer G / (1 + G) from
+the reference to the output peaks above 0 dB near the crossover.
+
+Lock time counts from the end of trim. It holds the close step, in which
+vcal returns to vmid for one settle wait (256 reference cycles, 1.024 us
+at reset) before cal_en falls and pfd_en rises, and ends when the phase
+error stays within 20 ps for 256 fb edges in a row. The loop's own
+settling counts from the rise of pfd_en to the same point.
+
+The figures beside the rows are given in the following table, from the
+model in run M. The -3 dB bandwidth is given as its range over N = 24 to
+32, and the peaking and the settling as their worst. Run M read the
+rows' figures equal to those of run S.
+
+==================================  ========  ========  ========
+Figure                              tt        ss        ff
+==================================  ========  ========  ========
+crossover, row bandwidth (MHz)      10.47     11.29     10.10
+closed-loop -3 dB bandwidth (MHz)   TBD       TBD       TBD
+jitter-transfer peaking (dB)        TBD       TBD       TBD
+lock time, row lock_time (us)       1.26      1.36      1.18
+loop's own settling to 20 ps (us)   TBD       TBD       TBD
+==================================  ========  ========  ========
+
+The model bench prints these as bw_3db_min_mhz, bw_3db_max_mhz,
+peaking_db and settling_us. They gate nothing.
+
+8. Figure of merit
+==================
+
+The figure of merit is 10 log10((jitter / 1 s)^2 x power / 1 mW) in dB,
+where a lower figure is better. It is given in the following table from
+the jitter and power of run S at each corner. The jitter is the model's
+estimate, worst over N (N = 24 at every corner), and the power is the
+in-lock run's on transistors at N = 28.
+
+========  ==============  ==========  ===============
+Corner    Jitter (ps)     Power (mW)  FOM (dB)
+========  ==============  ==========  ===============
+tt        1.14            1.18        -238.1
+ss        2.34            0.85        -233.3
+ff        0.62            1.76        -241.7
+========  ==============  ==========  ===============
+
+9. Wire-load margins
+====================
+
+Every local net carries 0.15 fF in sign-off. With no analog layout, a
+doubled load of 0.30 fF (``circuits/wires_double.spice``) stands in for
+the extracted parasitics. The runs of this section (run W) are given in
+the following table.
+
+==========  ===========================================================================
+Load        Run
+==========  ===========================================================================
+0.15 fF     sign-off run of ``.ci/run`` on a clean clone of revision 49e2cdc
+0.30 fF     ``make wires-double`` on revision 1ffae49, every bench but the loop
+0.30 fF     ``signoff sim -D wire_load=wires_double signoff/pll.toml loop --corner
+            tt,ss,ff`` on revision 49e2cdc
+==========  ===========================================================================
+
+No row failed with the doubled load. The rows with the least margin and
+the largest moves are given in the following table (Wire-load margins,
+section 1.2 gives every row).
+
+====================  ============  =========  ==========  =========================
+Row                   Where         0.15 fF    0.30 fF     Margin at 0.30 fF
+====================  ============  =========  ==========  =========================
+osc_low_edge          ff, -40 C     5.843 GHz  5.836 GHz   0.16 GHz
+osc_high_edge         ss, 125 C     8.896 GHz  8.358 GHz   0.36 GHz
+phase_margin          ff            54.49 deg  54.58 deg   4.6 deg
+cp_leak               ss, 125 C     0.0955 %   0.0955 %    0.0045 %
+lock_correction       ff            0.88       0.79        0.29
+lock_control_voltage  tt            0.323 V    0.371 V     0.129 V
+ref_spur              ff, 125 C     -46.87     -46.96 dBc  11.96 dB
+                                    dBc
+====================  ============  =========  ==========  =========================
+
+These runs were made before the matched trim of the bias and calref and
+before the ring's lifted starved node, and have not been repeated since,
+so their figures are those of the earlier circuits.
+
+10. Power by block
+==================
+
+The loop's power has not been measured by block. The in-lock run gives
+the whole pll subcircuit only (1.18 mW at tt in run S), and no run splits
+the pump, replica amplifier, bias, calref and filter. The blocks that
+their own benches measured (run B) are given in the following table.
+Their conditions differ, so they do not add up to the in-lock figure.
+
+=========  ============  ===========================  ==========================================
+Block      tt (mW)       Condition                    Run
+=========  ============  ===========================  ==========================================
+inbuf      0.0001        250 MHz, 1 kOhm source       Reference Buffer, PFD, Calibration
+                                                      Reference, Filter, section 1.2 (pfd-r1)
+pfd        0.004         ref and fb aligned           same, section 2.2
+osc        0.69          band 18 at 0.35 V            Ring oscillator and output buffer,
+                                                      section 1.4 (revision 7682a7b)
+outbuf     0.13          band 13 at 8.01 GHz, 20 fF   same
+prescaler  0.0138        8 GHz, N = 32                Feedback divider, section 1.5
+counters   0.0040        8 GHz, N = 32                same
+pll_ctrl   not measured
+=========  ============  ===========================  ==========================================
+
+The ring draws 1.17 mW at ff and -40 C in the same osc run.
+
+11. Mismatch
+============
+
+The mismatch bench draws a threshold offset of sigma 15 mV for every
+transistor of bias, cp, cpamp and calref from 30 fixed seeds, so every
+corner sees the same draws. It measures the UP/DN mismatch untrimmed at
+TRIM_MIN and TRIM_MAX and vout 0.2, 0.35 and 0.5 V, the off-state leak
+of every seed, and the spread of Icp(code) R / (vhi - vlo), which trim
+relies on. It then runs the model's calibration on the seeds of the
+highest and lowest ratio at every N. The figures of run S are given in
+the following table (schematic).
+
+==============================================  ==========  ==========  ==========
+Figure                                          tt          ss          ff
+==============================================  ==========  ==========  ==========
+mismatch_pct, row cp_mismatch_random (at most   10.80       14.33       14.00
+15 %)
+leak_lock_pct, own row cp_leak_offsets (at      0.570,      4.279,      0.026
+most 0.25 %), vout 0.27 to 0.43 V               missed      missed
+leak_pct, vout 0.2 to 0.5 V, printed only       3.93        7.23        0.77
+trim_spread_pct, rms, aim about 5 %             6.57        5.26        8.77
+bandwidth after trim, extreme seeds (MHz)       8.48 to     9.57 to     8.35 to
+                                                11.27       12.03       9.32
+phase margin after trim, extreme seeds (deg)    57.2        53.9        54.6
+trim_cal_fail, extreme seeds                    0           0           9, missed
+==============================================  ==========  ==========  ==========
+
+The worst mismatch lies at code 8 in every corner, at 0.2 V at tt and ff
+and 0.5 V at ss (Charge pump, replica amplifier and bias, section 4.3).
+The off UP units conduct from their drain where vbp sits below the top of
+the lock window, and the offset of the UP return buffer lies across them,
+so the leak under offsets misses its own row at tt and ss. At ff the seed
+of the highest ratio clamps at TRIM_MAX and reads cal_fail at all nine N,
+though its bandwidth stays inside 7 to 13 MHz. The spur deck on the seed
+of the worst leak is not run (section 13).
+
+12. Calibration and bring-up
+============================
+
+12.1 Calibration
+----------------
+
+Calibration runs with the loop open (pfd_en low, cal_en high) and counts
+fb edges in the reference domain. A write of N or of the start bit starts
+it from step 1 in any state and drops whatever is in flight.
+
+1. vcal is set to vmid (vdd/2), the band to 63, and the settle wait runs
+   (256 cycles at reset).
+2. Band search at vmid. Six trials set one bit each, from bit 5 down, and
+   count fb edges over the search window (256 cycles). A bit is kept when
+   the count reaches the window.
+3. Neighbour compare. The result b and b + 1 are counted again, and the
+   band whose count is nearer the window is kept.
+4. vcal is set to vlo and then to vhi, each after a settle wait, and the
+   trim window (2048 cycles) is counted at each. dC is the difference.
+5. The trim code is round(K / dC), clamped to TRIM_MIN and TRIM_MAX.
+6. The checks of the FAIL register are made. If any fails, cal_done and
+   cal_fail are set and the loop stays open with vcal at vmid.
+7. Close. vcal returns to vmid for one settle wait, then cal_en falls,
+   pfd_en rises and cal_done is set.
+
+With the reset values the sequence takes about 7,250 reference cycles
+(29 us). Lock detect then asserts lock when the running difference of fb
+and reference counts stays within 1 over 256 cycles, and sets loss of
+lock when it moves by 2. A missing reference or fb edge of any length is
+also a loss of lock.
+
+12.2 Bring-up code
+------------------
+
+The C code in ``fw/`` reaches the bus through two function pointers
+(read, write) that the caller provides. Every wait polls STATUS a given
+number of times, never for a given time. The calls are listed in the
+following table.
+
+====================  ======================================================
+Function              Action
+====================  ======================================================
+pll_configure         checks the setup, clears CONTROL, writes K, the
+                      windows, the settle wait and then N
+pll_wait_calibration  polls until cal_done, reads band, trim, dC, code and
+                      the fail reasons
+pll_wait_lock         polls until lock or cal_fail
+pll_bring_up          pll_configure, then waits for calibration and lock
+pll_recalibrate       writes the start bit, then waits for calibration and
+                      lock
+pll_set_ratio         checks N, writes it, then waits for calibration and
+                      lock
+pll_supervise         polls STATUS and recalibrates on loss of lock, up to
+                      a set number of times
+pll_manual            checks band and trim, writes BAND and TRIM and sets
+                      manual mode
+====================  ======================================================
+
+The calls return PLL_LOCKED (0), PLL_CAL_FAIL (1), PLL_TIMEOUT (2) or
+PLL_LOST (3). N outside 24 to 32 returns PLL_BAD_RATIO (4), and a window
+field above 14, a band above 63 or a trim code above 31 returns
+PLL_BAD_SETUP (5), in each case before any bus access.
+
+13. Known limits
+================
+
+The limits below are known at revision 1b78b67. Each entry of
+``signoff/pending`` is one of them.
+
+* The off pump leaks up to 0.570 % of Icp at tt and 4.279 % at ss inside
+  the lock window under the specification's offsets, against 0.25 % (own
+  row cp_leak_offsets). Three changes were tried and none is kept (Design
+  failures met, section 1.2).
+* On the seed of the highest trim ratio at ff, calibration clamps at
+  TRIM_MAX and reads cal_fail at all nine N (own row trim_cal_fail).
+* Icp(code) R / (vhi - vlo) spreads 6.57 % rms at tt, 5.26 % at ss and
+  8.77 % at ff over the 30 seeds, against an aim of about 5 %.
+* The reference spur of the seed with the worst leak has not been
+  simulated. Each such run costs about 2 CPU-minutes, for which the CI
+  budget has no room. The earlier pump read -26.31 dBc at ss there
+  against -35 dBc.
+* The ring's local gain at 0.43 V is 0.84 of the 0.30 to 0.40 V chord at
+  ss and 125 C, against an aim of 0.90. Calibration puts the ss lock
+  point at 0.29 to 0.35 V, and the loop rows read the gain there.
+* calref's settling from a rail has not been measured since the trim
+  redesign, because its transient deck stops with timestep too small.
+  The earlier circuit settled in 197 ns at ss, inside the 1 us settle
+  wait.
+* With ss devices at 125 C and the passives at 0.8, the off pump leaks
+  0.146 % of Icp at code 16 and 0.5 V, against 0.1 % (Crossings, section
+  1.3). Calibration picks code 8 there, which leaks at most 0.055 %.
+* When the neighbour compare of band search ties within one count, the
+  logic can keep the other band than the model (N = 26 at tt and ff). The
+  loop locks at the logic's band.
+* A reference gap while calibration counts is not flagged. The count
+  window in flight takes up to seven extra fb edges, and only lock detect
+  reads the watchdog.
+* The ring slows as it warms. Over -40 to 125 C the band that meets a
+  given frequency moves by about 3 to 4 bands at ss, 5 to 7 at tt and 10
+  at ff (the bands that cover 6 to 8 GHz at each temperature, Ring
+  oscillator and output buffer, section 1.4). A band step is about 2.3 to
+  2.6 % at tt and the 0.27 to 0.43 V lock window spans about 8 % (Kvco
+  near 3.5 GHz/V at 7 GHz), so a part that warms or cools far after
+  calibration leaves the lock window and can leave 0.2 to 0.5 V. Nothing
+  recalibrates on temperature. pll_supervise recalibrates once lock is
+  lost. The design review estimated 3 to 10 bands for a warming of 40 C,
+  which these band edges do not bear out (about 1 to 2.5 bands for 40 C).
+* The design is not signed off. Run S ended SIGNOFF OPEN, and no release
+  is cut while a row stands in the pending list.
+* The spread-spectrum mode is not built.
