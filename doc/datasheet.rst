@@ -347,7 +347,9 @@ lock_control_voltage    0.2 to 0.5 V     0.327 V    0.289 V    0.388 V
 jitter (estimate)       at most 5 ps     1.14 ps    2.34 ps    0.62 ps
 ======================  ===============  =========  =========  =========
 
-The jitter is an estimate from the ring's impulse sensitivity, device
+The bandwidth row reads the open-loop crossover, not the closed-loop
+-3 dB bandwidth (section 7). The jitter is an estimate from the ring's
+impulse sensitivity, device
 noise from ``.noise`` and the reference floor, integrated over 10 kHz to
 100 MHz. ASAP7 has no flicker parameters of its own, so the BSIM-CMG
 defaults apply (NOIA 6.25e39, EF 1).
@@ -405,8 +407,10 @@ loop gain G = Icp Kvco Z(s) exp(-s Tref / 2) / (s N) falls to unity. The
 phase margin is read at the same frequency. Both are taken at the lock
 point of each N, with Kvco the local gain there. The 7 to 13 MHz of the
 row apply to the crossover and not to the closed-loop -3 dB bandwidth,
-which lies about 1.7 times higher. The jitter transfer G / (1 + G) from
-the reference to the output peaks above 0 dB near the crossover.
+which lies 1.6 to 1.8 times higher. The -3 dB bandwidth is the first
+frequency above the peak where the jitter transfer G / (1 + G), from the
+reference to the output, falls through -3 dB. The peaking is the height
+of that peak above 0 dB.
 
 Lock time counts from the end of trim. It holds the close step, in which
 vcal returns to vmid for one settle wait (256 reference cycles, 1.024 us
@@ -416,17 +420,18 @@ settling counts from the rise of pfd_en to the same point.
 
 The figures beside the rows are given in the following table, from the
 model in run M. The -3 dB bandwidth is given as its range over N = 24 to
-32, and the peaking and the settling as their worst. Run M read the
-rows' figures equal to those of run S.
+32, and the peaking and the settling as their worst. In run M every row
+read the same figure as in run S.
 
 ==================================  ========  ========  ========
 Figure                              tt        ss        ff
 ==================================  ========  ========  ========
 crossover, row bandwidth (MHz)      10.47     11.29     10.10
-closed-loop -3 dB bandwidth (MHz)   TBD       TBD       TBD
-jitter-transfer peaking (dB)        TBD       TBD       TBD
+closed-loop -3 dB bandwidth (MHz)   16.57 to  19.58 to  16.75 to
+                                    18.30     20.58     16.92
+jitter-transfer peaking (dB)        1.62      1.20      2.23
 lock time, row lock_time (us)       1.26      1.36      1.18
-loop's own settling to 20 ps (us)   TBD       TBD       TBD
+loop's own settling to 20 ps (us)   0.24      0.33      0.15
 ==================================  ========  ========  ========
 
 The model bench prints these as bw_3db_min_mhz, bw_3db_max_mhz,

@@ -486,11 +486,14 @@ loop's definitions and the set-up are given in the following table.
        (model/linear.py, model/figures.py).
      - Datasheet, section 7. The model bench prints bw_3db_min_mhz,
        bw_3db_max_mhz, peaking_db and settling_us beside its rows:
-       BW3DB_FIGURES
+       16.57 to 18.30, 19.58 to 20.58 and 16.75 to 16.92 MHz, 1.62,
+       1.20 and 2.23 dB, and 0.24, 0.33 and 0.15 us at tt, ss and ff
        (``signoff sim signoff/pll.toml model --corner C`` on revision
-       08be89b). tests/test_model_figures.py checks the -3 dB bandwidth
-       and peaking against the textbook second-order loop and the
-       settling against a known exponential.
+       08be89b). The model's -3 dB figures lie above the review's at ss
+       and ff, and every corner is outside 7 to 13 MHz either way.
+       tests/test_model_figures.py checks the -3 dB bandwidth and peaking
+       against the textbook second-order loop and the settling against a
+       known exponential.
    * - 26
      - On a fresh clone the README's test command failed (no module named
        pytest, because the environment was built only in .ci/run), the two

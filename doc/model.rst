@@ -108,7 +108,9 @@ settle wait of 256 cycles) until the phase error stays within 20 ps for
 jitter moves an fb edge that sits on a reference edge into the next
 period. The lock voltage is the mean vctrl over those 256 cycles. A loop
 that never holds the window within 5000 cycles (20 us) is given that run
-length as its lock time, which fails the row.
+length as its lock time, which fails the row. The loop's own settling
+counts from the rise of pfd_en, at the end of the settle wait, to the same
+point, and the model bench prints its worst over N as settling_us.
 
 For the comparison with the settling deck, ``step_errors`` starts the model
 in lock at a given band, code and lock voltage, runs 400 cycles and returns
@@ -133,6 +135,14 @@ around the lock voltage and Icp the mean of Iup and Idn at the chosen code:
 The bandwidth is the frequency where abs(G) = 1, found by bisection, and the
 margin is 180 degrees plus the phase of G there. At the plan values
 (Icp 100 uA, Kvco 2.5 GHz/V, N = 28) this gives 9.55 MHz and 58.4 degrees.
+
+The same loop gives the jitter transfer G / (1 + G) from the reference to
+the output. ``closed_loop`` returns its peak in dB and its -3 dB
+bandwidth, the first frequency above the peak where it falls through
+-3 dB. At the plan values these are 1.63 dB and 16.3 MHz, 1.71 times the
+crossover. The model bench prints the range of the -3 dB bandwidth over N
+(bw_3db_min_mhz, bw_3db_max_mhz) and the worst peaking (peaking_db)
+beside its rows.
 
 1.5 Noise estimate
 ==================
@@ -355,7 +365,10 @@ one trim code ran in two threads on the same deck and file names. They now
 run in turn.
 
 Every lock time includes the settle wait of 1.024 us in the close step, so
-the loop itself settles to 20 ps in 0.10 to 0.26 us.
+the loop itself settles to 20 ps in 0.04 to 0.33 us over the N and
+corners of section 1.7.3. The worst over N, settling_us, read 0.24, 0.33
+and 0.15 us at tt, ss and ff (``signoff sim signoff/pll.toml model
+--corner C`` on revision 08be89b).
 
 1.7.4 Noise budget
 ------------------
