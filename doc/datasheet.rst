@@ -244,7 +244,7 @@ S    ``signoff run signoff/pll.toml``, made by ``.ci/run`` on a clean clone of
      caught, so the design is not signed off. Every locked row is met.
 P    ``make model-params`` (``benches/model.py --corner C`` at tt, ss and ff)
      on the leaves of revision 1b78b67, which wrote the model's parameter sets
-M    ``signoff sim signoff/pll.toml model --corner C`` at tt, ss and ff on
+D    ``signoff sim signoff/pll.toml model --corner C`` at tt, ss and ff on
      revision 08be89b, which prints the definitions of section 7
 W    the wire-load runs of section 9
 B    the block benches named in section 10
@@ -347,12 +347,11 @@ lock_control_voltage    0.2 to 0.5 V     0.327 V    0.289 V    0.388 V
 jitter (estimate)       at most 5 ps     1.14 ps    2.34 ps    0.62 ps
 ======================  ===============  =========  =========  =========
 
-The bandwidth row reads the open-loop crossover, not the closed-loop
--3 dB bandwidth (section 7). The jitter is an estimate from the ring's
-impulse sensitivity, device
-noise from ``.noise`` and the reference floor, integrated over 10 kHz to
-100 MHz. ASAP7 has no flicker parameters of its own, so the BSIM-CMG
-defaults apply (NOIA 6.25e39, EF 1).
+The bandwidth row reads the open-loop crossover, not the closed-loop -3 dB
+bandwidth (section 7). The jitter is an estimate from the ring's impulse
+sensitivity, device noise from ``.noise`` and the reference floor,
+integrated over 10 kHz to 100 MHz. ASAP7 has no flicker parameters of its
+own, so the BSIM-CMG defaults apply (NOIA 6.25e39, EF 1).
 
 The divider and logic rows are given in the following table. The logic
 and flow benches run once, with no transistor corner.
@@ -419,8 +418,8 @@ error stays within 20 ps for 256 fb edges in a row. The loop's own
 settling counts from the rise of pfd_en to the same point.
 
 The figures beside the rows are given in the following table, from the
-model in run M. The -3 dB bandwidth is given as its range over N = 24 to
-32, and the peaking and the settling as their worst. In run M every row
+model in run D. The -3 dB bandwidth is given as its range over N = 24 to
+32, and the peaking and the settling as their worst. In run D every row
 read the same figure as in run S.
 
 ==================================  ========  ========  ========
@@ -475,18 +474,17 @@ No row failed with the doubled load. The rows with the least margin and
 the largest moves are given in the following table (Wire-load margins,
 section 1.2 gives every row).
 
-====================  ============  =========  ==========  =========================
-Row                   Where         0.15 fF    0.30 fF     Margin at 0.30 fF
-====================  ============  =========  ==========  =========================
-osc_low_edge          ff, -40 C     5.843 GHz  5.836 GHz   0.16 GHz
-osc_high_edge         ss, 125 C     8.896 GHz  8.358 GHz   0.36 GHz
-phase_margin          ff            54.49 deg  54.58 deg   4.6 deg
-cp_leak               ss, 125 C     0.0955 %   0.0955 %    0.0045 %
-lock_correction       ff            0.88       0.79        0.29
-lock_control_voltage  tt            0.323 V    0.371 V     0.129 V
-ref_spur              ff, 125 C     -46.87     -46.96 dBc  11.96 dB
-                                    dBc
-====================  ============  =========  ==========  =========================
+====================  ============  ==========  ==========  ==================
+Row                   Where         0.15 fF     0.30 fF     Margin at 0.30 fF
+====================  ============  ==========  ==========  ==================
+osc_low_edge          ff, -40 C     5.843 GHz   5.836 GHz   0.16 GHz
+osc_high_edge         ss, 125 C     8.896 GHz   8.358 GHz   0.36 GHz
+phase_margin          ff            54.49 deg   54.58 deg   4.6 deg
+cp_leak               ss, 125 C     0.0955 %    0.0955 %    0.0045 %
+lock_correction       ff            0.88        0.79        0.29
+lock_control_voltage  tt            0.323 V     0.371 V     0.129 V
+ref_spur              ff, 125 C     -46.87 dBc  -46.96 dBc  11.96 dB
+====================  ============  ==========  ==========  ==================
 
 These runs were made before the matched trim of the bias and calref and
 before the ring's lifted starved node, and have not been repeated since,
@@ -544,8 +542,9 @@ phase margin after trim, extreme seeds (deg)    57.2        53.9        54.6
 trim_cal_fail, extreme seeds                    0           0           9, missed
 ==============================================  ==========  ==========  ==========
 
-The worst mismatch lies at code 8 in every corner, at 0.2 V at tt and ff
-and 0.5 V at ss (Charge pump, replica amplifier and bias, section 4.3).
+Run M2 of the pump datasheet read the same three mismatch figures and
+put the worst at code 8 in every corner, at 0.2 V at tt and ff and 0.5 V
+at ss (Charge pump, replica amplifier and bias, section 4.3).
 The off UP units conduct from their drain where vbp sits below the top of
 the lock window, and the offset of the UP return buffer lies across them,
 so the leak under offsets misses its own row at tt and ss. At ff the seed
@@ -619,8 +618,8 @@ PLL_BAD_SETUP (5), in each case before any bus access.
 13. Known limits
 ================
 
-The limits below are known at revision 1b78b67. Each entry of
-``signoff/pending`` is one of them.
+The limits below stand at the revision of run S. The first nine are the
+entries of ``signoff/pending``, in its order.
 
 * The off pump leaks up to 0.570 % of Icp at tt and 4.279 % at ss inside
   the lock window under the specification's offsets, against 0.25 % (own
@@ -650,16 +649,18 @@ The limits below are known at revision 1b78b67. Each entry of
 * A reference gap while calibration counts is not flagged. The count
   window in flight takes up to seven extra fb edges, and only lock detect
   reads the watchdog.
-* The ring slows as it warms. Over -40 to 125 C the band that meets a
-  given frequency moves by about 3 to 4 bands at ss, 5 to 7 at tt and 10
-  at ff (the bands that cover 6 to 8 GHz at each temperature, Ring
-  oscillator and output buffer, section 1.4). A band step is about 2.3 to
-  2.6 % at tt and the 0.27 to 0.43 V lock window spans about 8 % (Kvco
-  near 3.5 GHz/V at 7 GHz), so a part that warms or cools far after
-  calibration leaves the lock window and can leave 0.2 to 0.5 V. Nothing
-  recalibrates on temperature. pll_supervise recalibrates once lock is
-  lost. The design review estimated 3 to 10 bands for a warming of 40 C,
-  which these band edges do not bear out (about 1 to 2.5 bands for 40 C).
+* A part that warms after calibration slows, and over -40 to 125 C the
+  band that meets a given frequency moves by 3 to 10 bands: about 3 to 4
+  at ss, 5 to 7 at tt and 10 at ff. These are read from the bands that
+  cover 6 to 8 GHz at each temperature (Ring oscillator and output
+  buffer, section 1.4), so they are estimates. A band step is about 2.3
+  to 2.6 % at tt, and the 0.27 to 0.43 V lock window spans about 8 %
+  (Kvco near 3.5 GHz/V at 7 GHz), so a large change of temperature after
+  calibration takes vctrl out of the lock window and can take it out of
+  0.2 to 0.5 V. Nothing recalibrates on temperature, and pll_supervise
+  recalibrates only once lock is lost. The design review estimated 3 to
+  10 bands for a warming of 40 C, which these band edges do not bear out
+  (about 1 to 2.5 bands for 40 C).
 * The design is not signed off. Run S ended SIGNOFF OPEN, and no release
   is cut while a row stands in the pending list.
 * The spread-spectrum mode is not built.
