@@ -44,7 +44,7 @@ The block diagram is given below. pll is the analog subcircuit in
                           └── fb ◄── program P ◄──────┤
                                      swallow S ───────┘
      pll_ctrl (SystemVerilog, clk = ref): sequencer, band search, pump trim,
-     lock detect, registers; drives band, trim, cal_en, cal_sel, pfd_en, p_sel, s
+     lock detect, registers. Drives band, trim, cal_en, cal_sel, pfd_en, p_sel, s
 
 2. Pins
 =======
@@ -125,7 +125,7 @@ refused bit of STATUS is set.
 =======  ==========  ======  ======  ==============================================
 Address  Name        Access  Reset   Contents
 =======  ==========  ======  ======  ==============================================
-0x0      N           rw      28      divide ratio, 24 to 32; a write starts
+0x0      N           rw      28      divide ratio, 24 to 32, whose write starts
                                      calibration unless manual is set
 0x1      K_LOW       rw      0x92    K bits 7 to 0
 0x2      K_HIGH      rw      0x04    K bits 15 to 8 (K = 1170)

@@ -275,7 +275,9 @@ are from run S unless the row names another run.
        grows as the code falls.
      - high
      - Leak budgeted at TRIM_MIN with the final unit count.
-     - Pump bench leak_pct at TRIM_MIN (0.0973 % at ss 125 C, code 8).
+     - Pump bench leak_pct at TRIM_MIN and TRIM_MAX (0.0973 % at ss
+       125 C, at code 8 in run P9 of the pump datasheet, which read the
+       same figure).
    * - 15
      - Fixed seeds draw the same offsets at every corner, and gm/I is
        highest at ff, -40 C and low codes.
