@@ -11,7 +11,7 @@ NETLIST := $(LEAVES:%=build/netlist/%.spice)
 
 PDK_ROOT ?= $(error PDK_ROOT is not set)
 
-.PHONY: all venv netlists lint device-lists test lock-tt lock-full model-params plots clean fw reset-test logic wires-double crossings deadzone flow
+.PHONY: all venv netlists lint device-lists test lock-tt lock-full model-params plots clean fw reset-test logic wires-double crossings deadzone flow example
 
 all: build/.spiceinit netlists lint
 
@@ -68,6 +68,9 @@ lock-tt: all
 
 lock-full: all
 	$(PYTHON) benches/loop.py --full --corner tt --out build/lock_full
+
+example: all
+	$(PYTHON) examples/run_example.py --out build/example
 
 # --------------------------------------------------------------- wires ---
 # Every row at every corner with the wire loads doubled. The report is kept
