@@ -114,8 +114,8 @@ rs0      s0_src      s0      1k
 * d_cosim holds its outputs low through the operating point, so the pins
 * are held at their reset values there, or the bias would start from trim
 * code 0 and take tens of ns to recover. The ring starts from p1 high and
-* p2 low, because the divider latches found no operating point with p2
-* high at ss.
+* p2 low, because with p2 high the prescaler and counter latches had no
+* operating point at ss.
 .ic v(band5)={vdd} v(band4)={vdd} v(band3)={vdd} v(band2)={vdd} v(band1)={vdd} v(band0)={vdd}
 +   v(trim4)={vdd} v(trim3)=0 v(trim2)=0 v(trim1)=0 v(trim0)=0
 +   v(cal_en)={vdd} v(cal_enb)=0 v(sel1)=0 v(sel0)=0 v(pfd_en)=0

@@ -1,30 +1,83 @@
 # gwaith-clock
 
-gwaith-clock is a 6.0 to 8.0 GHz integer-N transmit-clock PLL for a
-serial-link PHY, designed at transistor level on the ASAP7 predictive FinFET
-PDK at 0.7 V. A 250 MHz reference is compared with the divided ring output in
-a tri-state PFD. A source-switched charge pump with a replica amplifier drives
-a series R-C filter with a shunt capacitor, whose voltage starves a
-three-stage inverter ring with a 6-bit switched-capacitor band bank. A TSPC
-4/5 prescaler with program and swallow counters divides by N = 4P + S
-(N = 24 to 32). A beta multiplier sets every current, and its trim sets the
-pump current.
+gwaith-clock is an integer-N transmit-clock PLL for a serial-link PHY on the
+ASAP7 predictive FinFET PDK at 0.7 V. It multiplies a 250 MHz reference by
+N = 24 to 32 to give 6.0 to 8.0 GHz. A tri-state PFD and a source-switched
+charge pump with a replica amplifier drive a series R-C filter with a shunt
+capacitor, whose voltage starves a three-stage inverter ring with a 6-bit
+switched-capacitor band bank. A TSPC 4/5 prescaler with program and swallow
+counters divides by N = 4P + S. A beta multiplier sets every current, and
+its trim sets the pump current. The controller pll_ctrl picks the ring band
+and the trim code, closes the loop and watches lock, and is programmed over
+an 8-bit register bus.
+
+The pll subcircuit is designed at transistor level, and its figures come
+from ngspice on the schematic netlists with estimated wire loads, because
+no analog block is drawn. pll_ctrl is synthesisable SystemVerilog, which
+the stock OpenROAD flow routes, and the transistor decks co-simulate it
+through ngspice's d_cosim on Icarus. An edge-by-edge Python model of the
+loop, with parameters measured on the same netlists, gives the lock time,
+bandwidth, phase margin and jitter, which a transistor run cannot reach.
+
+The PLL and its controller are shown below. pll_ctrl drives the control
+pins of the same names.
 
 ```
- ref_in ─► inbuf ─► ┌─────┐ up  ┌────────┐ vctrl ┌──────┐   ┌──────────┐
-                    │ pfd │────►│ cp     │──┬───►│ osc  │──►│ outbuf   │──► clk_out (20 fF)
-             fb ──► │     │────►│ +cpamp │  │    │ 3 st │   └──────────┘
-                    └─────┘ dn  └───▲────┘  │    └──┬───┘
-                        ▲           │  ┌────┴───┐   │ band[5:0]
-                        │      vbn,vbp │ lf     │   ▼
-                        │  bias ◄─trim │ +calsw │ prescaler 4/5 ◄── mc
-                        │      [4:0]   └────▲───┘   │
-                        │           calref ─┘ vcal  │
-                        └── fb ◄── program P ◄──────┤
-                                   swallow S ───────┘
+ ref_in ─► inbuf ─► ┌─────┐ up  ┌────────┐ vctrl ┌──────┐   ┌────────┐
+                    │ pfd │────►│ cp     │──┬───►│ osc  │──►│ outbuf │──► clk_out (20 fF)
+             fb ──► │     │────►│ +cpamp │  │    │ 3 st │   └────────┘
+                    └──▲──┘ dn  └───▲────┘  │    └─▲──┬─┘
+           pfd_en ─────┘     vbn,vbp│  ┌────┴───┐  │  │ p2
+                   trim ──► bias ───┘  │ lf     │  │  ▼
+       cal_en, cal_enb ───────────────►│ +calsw │  │ prescaler 4/5 ◄─── mc ──┐
+                                       └────▲───┘  │  │                      │
+             sel0, sel1 ──► calref ─────────┘ vcal │  ▼                      │
+                                          band ────┘ program P, swallow S ───┘
+                                                     ▲              │
+                                     p_sel, s0..s2 ──┘              └──► fb
+
+                   ┌──────────────────────────────────────┐
+ ref_in ──────────►│ ref_clk                         band ├──► band0..band5
+ fb ──────────────►│ fb                              trim ├──► trim0..trim4
+ rst_n ───────────►│ rst_n        pll_ctrl         cal_en ├──► cal_en, and cal_enb inverted
+ addr, wdata, we, ►│ register bus           cal_sel[1:0] ├──► sel1, sel0
+ re, rdata       ◄─│                               pfd_en ├──► pfd_en
+                   │                        p_sel, s[2:0] ├──► p_sel, s2..s0
+                   └──────────────────────────────────────┘
 ```
 
-## 1. Results
+## 1. Commands
+
+The main job is the closed loop at the typical corner. It builds the
+netlists and runs the loop bench through sign-off:
+
+    make lock-tt
+
+The tests, which `.ci/run` calls, build every netlist, check the house netlist
+rules and the device lists of the sheets, and run the measurement, model and
+bench tests:
+
+    make test
+
+`make flow` runs the stock OpenROAD flow on pll_ctrl into `build/flow`,
+and `python3 benches/flow.py` runs it and prints its slack and routing
+figures. `make logic` runs the logic bench (pll_ctrl and the C bring-up code in
+cocotb on Icarus, closed around the model, and the Icarus reset test).
+`make model-params` writes the model's parameter sets for it from block
+runs at tt, ss and ff. `make device-lists` renews the sheets' reference
+device lists after a change of circuit.
+
+`make wires-double` runs every row at every corner with the wire loads
+doubled (Wire-load margins), `make crossings` runs each block's bench
+between the sign-off corners (Crossings), and `make deadzone` the PFD and
+pump charge near zero phase error (PFD datasheet, section 2.3). None of
+them is part of CI.
+
+`make lock-full` runs the whole transistor loop from the phase step at the
+typical corner. It is not part of CI, and its record is in the closed-loop
+datasheet section (Closed loop, section 1.5).
+
+## 2. Results
 
 The logic's slack and routing figures come from the routed layout of
 pll_ctrl, which the stock OpenROAD flow builds (Calibration and lock
@@ -147,38 +200,100 @@ used 153.9, and the same decks vary by up to a third from run to run, so
 a slow run could still pass the budget. The run-time datasheet
 gives the CPU time of each bench at each corner.
 
-## 2. Commands
+## 3. Pins
 
-The main job is the closed loop at the typical corner. It builds the
-netlists and runs the loop bench through sign-off:
+### 3.1 pll
 
-    make lock-tt
+The pll subcircuit (`circuits/pll.spice`) is the whole PLL. Its pins are
+given in the following table. Every digital pin swings between vss and vdd
+(0.7 V CMOS). The loads are the gate fins that each pin drives inside pll,
+counted on the schematic netlists, and every local net also carries the
+estimated wire load of 0.15 fF.
 
-The tests, which `.ci/run` calls, build every netlist, check the house netlist
-rules and the device lists of the sheets, and run the measurement, model and
-bench tests:
+| Pin | Direction | Level | Function | Load or drive |
+|---|---|---|---|---|
+| vdd | supply | 0.7 V | supply of every block (0.665 V at ss, 0.735 V at ff) | |
+| vss | supply | 0 V | ground | |
+| ref_in | in | 0.7 V CMOS | 250 MHz reference, into inbuf | 4 fins |
+| clk_out | out | 0.7 V CMOS | ring output through outbuf, N times the reference | drives 20 fF |
+| fb | out | 0.7 V CMOS | divider output, 250 MHz in lock, into the PFD | PFD 8 fins, and pll_ctrl's fb |
+| band0 to band5 | in | 0.7 V CMOS | ring band, band0 the least significant bit. A high bit switches band capacitance in, so band 0 is the fastest | 18 fins on band0, doubling to 576 on band5 |
+| trim0 to trim4 | in | 0.7 V CMOS | pump current trim code, trim0 the least significant bit | 4, 4, 8, 16 and 32 fins |
+| cal_en | in | 0.7 V CMOS | high closes the calibration gate, which ties vctrl to vcal | 32 fins (NMOS) |
+| cal_enb | in | 0.7 V CMOS | complement of cal_en | 32 fins (PMOS) |
+| sel0, sel1 | in | 0.7 V CMOS | calref tap, 00 vmid, 01 vlo, 10 vhi (sel1 sel0) | 2 and 4 fins |
+| pfd_en | in | 0.7 V CMOS | low holds the PFD in reset | 6 fins |
+| p_sel | in | 0.7 V CMOS | program counter, 0 for P = 6, 1 for P = 7 | 2 fins |
+| s0 to s2 | in | 0.7 V CMOS | swallow count S, s0 the least significant bit, N = 4P + S | 4, 6 and 9 fins |
 
-    make test
+pll_core is pll without the ring, the output buffer and the divider. The
+settling deck of the loop bench drives it from a behavioural ring and
+divider. It has the pins vdd, vss, ref_in, trim0 to trim4, cal_en,
+cal_enb, sel0, sel1 and pfd_en of pll, and the two pins in the following
+table.
 
-`make flow` runs the stock OpenROAD flow on pll_ctrl into `build/flow`,
-and `python3 benches/flow.py` runs it and prints its slack and routing
-figures. `make logic` runs the logic bench (pll_ctrl and the C bring-up code in
-cocotb on Icarus, closed around the model, and the Icarus reset test).
-`make model-params` writes the model's parameter sets for it from block
-runs at tt, ss and ff. `make device-lists` renews the sheets' reference
-device lists after a change of circuit.
+| Pin | Direction | Level | Function | Load or drive |
+|---|---|---|---|---|
+| fb | in | 0.7 V CMOS | divided ring clock into the PFD | 8 fins |
+| vctrl | out | analog, 0.2 to 0.5 V in lock | ring control voltage, the filter node | 7.0 kohm in series with 10 pF, and 0.5 pF shunt (scaled by rscale and cscale) |
 
-`make wires-double` runs every row at every corner with the wire loads
-doubled (Wire-load margins), `make crossings` runs each block's bench
-between the sign-off corners (Crossings), and `make deadzone` the PFD and
-pump charge near zero phase error (PFD datasheet, section 2.3). None of
-them is part of CI.
+### 3.2 pll_ctrl
 
-`make lock-full` runs the whole transistor loop from the phase step at the
-typical corner. It is not part of CI, and its record is in the closed-loop
-datasheet section (Closed loop, section 1.5).
+The ports of pll_ctrl (`rtl/pll_ctrl.sv`) and the pll pins they connect to
+are given in the following table. The register map and the calibration
+sequence are in the logic datasheet (Calibration and lock logic, sections
+1.3 and 1.4). A write of N (address 0x0) starts calibration unless the
+manual bit is set, and calibration lasts about 29 us with the reset
+values. The reset column gives the outputs after reset with the default
+parameters.
 
-## 3. Tools
+| Port | Width | Direction | Domain | Function | Reset | Connects to |
+|---|---|---|---|---|---|---|
+| ref_clk | 1 | in | reference | 250 MHz reference, the only functional clock | | the source of ref_in |
+| rst_n | 1 | in | asynchronous | reset, active low | | system reset |
+| fb | 1 | in | fb, constrained at 1 GHz | divider output, counted for calibration and lock detect | | fb |
+| addr | 4 | in | ref_clk | register address | | register bus |
+| wdata | 8 | in | ref_clk | write data, taken on a rising ref_clk with we | | register bus |
+| we | 1 | in | ref_clk | write enable | | register bus |
+| re | 1 | in | ref_clk | read enable | | register bus |
+| rdata | 8 | out | ref_clk | read data, registered, valid after the edge that takes re | 0 | register bus |
+| band | 6 | out | ref_clk | ring band | 63 | band[k] to bandk |
+| trim | 5 | out | ref_clk | pump trim code, 8 to 16 after calibration | 16 | trim[k] to trimk |
+| cal_en | 1 | out | ref_clk | calibration gate | 1 | cal_en, and through an inverter cal_enb |
+| cal_sel | 2 | out | ref_clk | calref tap | 00 (vmid) | cal_sel[0] to sel0, cal_sel[1] to sel1 |
+| pfd_en | 1 | out | ref_clk | PFD enable | 0 | pfd_en |
+| p_sel | 1 | out | ref_clk | program counter | 1 (N = 28) | p_sel |
+| s | 3 | out | ref_clk | swallow count | 0 (N = 28) | s[k] to sk |
+
+The drive of the outputs depends on the cells that the flow picks. The
+loop bench and the example deck drive each control pin from its logic
+level through 1 kohm with 20 ps edges. The loop decks take band, trim and
+pfd_en from pll_ctrl and hold cal_en, cal_enb, sel0, sel1, p_sel and s0 to
+s2 at static levels (calibration gate open, N = 28).
+
+The PLL datasheet is to carry the same pin tables.
+
+### 3.3 Example deck
+
+`examples/pll_example.sp` connects pll and pll_ctrl as in the tables at
+tt, with the kit models from `$PDK_ROOT`. It applies a 250 MHz reference,
+a reset that ends at 0.15 ns and a write of N = 25 that the first
+reference edge takes, with re held high so that rdata shows N after each
+edge. pll_ctrl runs in Icarus through d_cosim, with its ports carried in
+one input and one output vector by `examples/pll_ctrl_vectors.sv`, and an
+XSPICE inverter makes cal_enb. `make example` merges the leaf cells,
+compiles the logic and runs the deck for 4.5 ns in `build/example`.
+`tests/test_example.py` runs the same deck in `make test`.
+
+In `make example` on revision 555287d (schematic netlists with the
+parallel devices merged), the outputs of pll_ctrl held their reset
+values from reset to the first reference edge. After the write p_sel and s gave N = 25,
+and rdata read 28 and then 25. clk_out ran at 3.35 GHz in band 63, with
+vctrl held at 0.350 V by the calibration gate. The deck shows no lock,
+because calibration has not yet picked a band. ngspice used 21 to 23
+CPU-seconds for the 4.5 ns in three runs.
+
+## 4. Tools
 
 The project needs ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 PDK
 (`$PDK_ROOT/asap7`), with XSPICE and the Icarus shim of d_cosim
@@ -192,7 +307,7 @@ judges the design against the locked limits. Only a last line of
 SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
 failure is on the pending list, and is not a sign-off.
 
-## 4. Layout of the repository
+## 5. Layout of the repository
 
 | Folder | Contents |
 |---|---|
@@ -207,5 +322,6 @@ failure is on the pending list, and is not a sign-off.
 | flow | the OpenROAD flow script, SDC and settings of pll_ctrl, and the layout picture |
 | tests | tests, their cases, the sheets' device lists and the planted faults |
 | tools | netlist rules, device lists and plots |
+| examples | the example deck, its pll_ctrl wrapper and its runner |
 | signoff | sign-off configuration, locked limits and the pending list |
 | doc | datasheet sections, design review, design failures |
