@@ -60,6 +60,7 @@ def prepare(folder, netlist=NETLIST):
 def run(folder, netlist=NETLIST):
     """Run the deck in folder. Returns the log and the CPU seconds of ngspice."""
     folder = prepare(folder, netlist)
+    (folder / f"{NAME}.txt").unlink(missing_ok=True)
     stdout, stderr, code, seconds = spicerun.batch(["ngspice", "-b", str(DECK)], folder, NAME)
     log = stdout + stderr
     (folder / f"{NAME}.log").write_text(log)

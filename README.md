@@ -40,9 +40,9 @@ pins of the same names.
  ref_in ──────────►│ ref_clk                         band ├──► band0..band5
  fb ──────────────►│ fb                              trim ├──► trim0..trim4
  rst_n ───────────►│ rst_n        pll_ctrl         cal_en ├──► cal_en, and cal_enb inverted
- addr, wdata, we, ►│ register bus           cal_sel[1:0] ├──► sel1, sel0
- re, rdata       ◄─│                               pfd_en ├──► pfd_en
-                   │                        p_sel, s[2:0] ├──► p_sel, s2..s0
+ addr, wdata ─────►│ register bus           cal_sel[1:0] ├──► sel1, sel0
+ we, re ──────────►│                               pfd_en ├──► pfd_en
+ rdata ◄───────────│                        p_sel, s[2:0] ├──► p_sel, s2..s0
                    └──────────────────────────────────────┘
 ```
 
