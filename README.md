@@ -290,8 +290,9 @@ parallel devices merged), the outputs of pll_ctrl held their reset
 values from reset to the first reference edge. After the write p_sel and s gave N = 25,
 and rdata read 28 and then 25. clk_out ran at 3.35 GHz in band 63, with
 vctrl held at 0.350 V by the calibration gate. The deck shows no lock,
-because calibration has not yet picked a band. ngspice used 21 to 23
-CPU-seconds for the 4.5 ns in three runs.
+because calibration has not yet picked a band. ngspice used 23
+CPU-seconds for the 4.5 ns in that run, and 21 to 26 in four runs of
+the same deck.
 
 ## 4. Tools
 
