@@ -425,42 +425,93 @@ def bias_points(data, edges, kicks, period, vdd):
     return phases, np.interp(times, t, p3), np.interp(times, t, p1)
 
 
+def stage_devices(netlist):
+    """Names of the noisy elements of osc_stage, as drawn."""
+    found = re.search(r"(?ims)^\.subckt\s+osc_stage\b[^\n]*\n(.*?)^\.ends", netlist)
+    if not found:
+        raise BenchError("the netlist has no osc_stage subcircuit")
+    names = [line.split()[0].lower() for line in found[1].splitlines()
+             if line.strip() and line.strip()[0].lower() in "nmr"]
+    if not names:
+        raise BenchError("osc_stage holds no noisy element")
+    return names
+
+
+def device_vector(name):
+    return f"onoise_{name[0]}.xstage.{name}"
+
+
+def device_spectra(path, devices):
+    """Density squared of each device (rows) at NOISE_FREQ, from a wrdata
+    file of onoise_spectrum and every device's own part."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    expected = ["frequency", "onoise_spectrum", *(device_vector(name) for name in devices)]
+    if not lines or lines[0].split() != expected:
+        raise BenchError(f"{path} does not hold the total and every device of the stage")
+    if len(lines) < 11:
+        raise BenchError(f"{path} holds fewer than 10 frequencies")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError:
+        raise BenchError(f"{path} is garbled") from None
+    if data.shape[1] != len(expected) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} is garbled")
+
+    # The device parts must make up the total, or a source was missed.
+    power = data[:, 2:] ** 2
+    if np.any(abs(power.sum(axis=1) / data[:, 1] ** 2 - 1) > 0.01):
+        raise BenchError(f"the device parts in {path} do not add up to the total")
+    return np.array([np.interp(np.log(NOISE_FREQ), np.log(data[:, 0]), column) for column in power.T])
+
+
 def stage_noise_run(header, netlist, vdd, band, vlock, inputs, outputs, folder):
-    """Output current noise of one stage held at each bias point."""
+    """Output current noise of each device of one stage held at each bias point."""
+    devices = stage_devices(netlist)
+    vectors = " ".join(device_vector(name) for name in devices)
     lines = [deck_head("ring stage noise at points of the cycle", header, netlist, vdd),
              f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vlock:.4f}", band_sources(band, vdd),
              "vin in 0 dc 0 ac 1", "vo vo 0 0", "rsense out vo 1 noisy=0",
              "xstage vdd 0 in out vctrl band0 band1 band2 band3 band4 band5 osc_stage",
-             ".control"]
+             ".control", "set wr_singlescale", "set wr_vecnames"]
     for k, (vin, vout) in enumerate(zip(inputs, outputs)):
         lines += [f"alter vin dc = {vin:.5f}", f"alter vo dc = {vout:.5f}",
-                  f"noise v(out,vo) vin dec 10 {NOISE_FREQ[0]:.3g} {NOISE_FREQ[-1]:.3g}",
-                  "setplot noise1", f"wrdata stage_{k}.txt onoise_spectrum", "destroy all",
+                  f"noise v(out,vo) vin dec 10 {NOISE_FREQ[0]:.3g} {NOISE_FREQ[-1]:.3g} 1",
+                  "setplot noise1", f"wrdata stage_{k}.txt onoise_spectrum {vectors}", "destroy all",
                   f"echo stage_point_{k}"]
     lines += [".endc", ".end"]
     text = spicerun.run("\n".join(lines), folder, "stage_noise", analyses=0)
     for k in range(len(inputs)):
         if f"stage_point_{k}" not in text:
             raise BenchError(f"the stage noise run did not reach point {k}")
-    return np.array([noise_spectrum(folder / f"stage_{k}.txt") for k in range(len(inputs))])
+    return np.array([device_spectra(folder / f"stage_{k}.txt", devices) for k in range(len(inputs))])
 
 
 def ring_phase_noise(kick_phases, advance, bias_phases, spectra):
-    """Free-running phase PSD (rad^2/Hz) of the three-stage ring.
+    """Free-running phase PSD (rad^2/Hz) of the three-stage ring, and its
+    white and flicker parts.
 
-    The white part of each bias point's noise (its value at the top of the
+    spectra holds the noise of each device at each bias point (points x
+    devices x frequencies). The white part (the value at the top of the
     grid) is weighted by the ISF squared. The rest, taken as slow, is
-    weighted by the ISF itself, which is how flicker upconverts.
+    weighted by the ISF itself, which is how flicker upconverts. The devices
+    are independent sources, so their slow parts are weighted one device
+    at a time and then added in power.
     """
+    spectra = np.asarray(spectra, dtype=float)
+    if spectra.ndim != 3 or spectra.shape[0] != len(bias_phases):
+        raise BenchError(f"stage noise of shape {spectra.shape} is not points x devices x frequencies")
     order = np.argsort(kick_phases)
     x, h = np.asarray(kick_phases)[order], (np.asarray(advance) / KICK_CHARGE)[order]
     h_at = np.interp(bias_phases, np.concatenate([x - 1, x, x + 1]), np.tile(h, 3))
-    white = spectra[:, -1]
-    slow = np.clip(spectra - white[:, None], 0.0, None)
-    white_rate = np.mean(h_at ** 2 * white)
-    slow_rate = np.mean(h_at[:, None] * np.sqrt(slow), axis=0) ** 2
-    psd = 3 * (white_rate + slow_rate) / (2 * np.pi * NOISE_FREQ) ** 2
-    return psd, 3 * white_rate, h
+    white = spectra[:, :, -1]
+    slow = np.clip(spectra - white[:, :, None], 0.0, None)
+    white_rate = np.mean(h_at ** 2 * white.sum(axis=1))
+    slow_rate = (np.mean(h_at[:, None, None] * np.sqrt(slow), axis=0) ** 2).sum(axis=0)
+    scale = 3 / (2 * np.pi * NOISE_FREQ) ** 2
+    return scale * (white_rate + slow_rate), 3 * white_rate, h, scale * white_rate, scale * slow_rate
 
 
 def resistor_noise_run(header, netlist, vdd, vlock, r, c1, c2, folder):
@@ -484,6 +535,12 @@ def resistor_noise_run(header, netlist, vdd, vlock, r, c1, c2, folder):
 
 
 # -------------------------------------------------------------------- bench ---
+
+def dbc(psd, offset=1e6):
+    """L(offset) in dBc/Hz of a phase PSD on NOISE_FREQ, as text."""
+    value = np.interp(offset, NOISE_FREQ, psd) / 2
+    return f"{10 * math.log10(value):.1f}" if value > 0 else "none"
+
 
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -552,7 +609,7 @@ def measure_blocks(corner, header, netlist, folder, vdd, files, log=print):
         resistor = resistor_job.result()
         delay = side["divider"].result()
 
-    ring_psd, white_rate, isf = ring_phase_noise(kick_phases, advance, phases, spectra)
+    ring_psd, white_rate, isf, ring_white, ring_flicker = ring_phase_noise(kick_phases, advance, phases, spectra)
     duty = reset / TREF
     pump_psd = pump_spectra["off"] + duty * np.clip(pump_spectra["both"] - pump_spectra["off"], 0, None)
     ring_jitter = math.sqrt(white_rate * fitted / 2) * fitted / (2 * math.pi) if white_rate > 0 else 0.0
@@ -561,7 +618,8 @@ def measure_blocks(corner, header, netlist, folder, vdd, files, log=print):
         f"at {vlock:.3f} V; leak {leak * 1e9:.1f} nA at code {code_mid}; divider delay {delay * 1e12:.1f} ps")
     log(f"ring noise: band {band28} at {vlock28:.3f} V, ISF peak {np.abs(isf).max() * 1e-15:.3f} rad/fC "
         f"over {KICKS} kicks, white period jitter {ring_jitter * 1e15:.1f} fs a ring cycle, "
-        f"free-running L(1 MHz) {10 * math.log10(np.interp(1e6, NOISE_FREQ, ring_psd) / 2):.1f} dBc/Hz "
+        f"free-running L(1 MHz) {dbc(ring_psd)} dBc/Hz, white part {dbc(ring_white)}, flicker part "
+        f"{dbc(ring_flicker)}, {spectra.shape[1]} devices a stage added in power "
         f"(BSIM-CMG flicker defaults, NOIA 6.25e39, EF 1)")
 
     params = Params(
@@ -580,7 +638,8 @@ def measure_blocks(corner, header, netlist, folder, vdd, files, log=print):
                 "pfd": "reset pulse with ref and fb aligned",
                 "divider": "clock to fb at N = 28, divider bench deck cut to 1.8 fb periods",
                 "noise": f"ISF from {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC at band {band28}, "
-                         f"stage .noise at {BIAS_POINTS} points of the cycle, pump and lf .noise; "
+                         f"stage .noise of each device at {BIAS_POINTS} points of the cycle, added in power, "
+                         "pump and lf .noise; "
                          "BSIM-CMG flicker defaults (NOIA 6.25e39, EF 1)",
                 "turn_on": "not modelled; the pump bench charge per 100 ps pulse is within 1 % of Icp x width"},
     ).check()

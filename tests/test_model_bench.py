@@ -116,11 +116,12 @@ def test_isf_solve_sign():
 def test_ring_phase_noise_of_white_sources():
     phases = np.arange(bench.KICKS) / bench.KICKS
     advance = np.full(bench.KICKS, 2e12 * bench.KICK_CHARGE)
-    spectra = np.full((bench.BIAS_POINTS, len(bench.NOISE_FREQ)), 1e-22)
-    psd, white, _ = bench.ring_phase_noise(phases, advance, np.arange(bench.BIAS_POINTS) / bench.BIAS_POINTS,
-                                           spectra)
+    spectra = np.full((bench.BIAS_POINTS, 1, len(bench.NOISE_FREQ)), 1e-22)
+    psd, white, _, white_psd, flicker_psd = bench.ring_phase_noise(
+        phases, advance, np.arange(bench.BIAS_POINTS) / bench.BIAS_POINTS, spectra)
     assert white == pytest.approx(3 * 4e24 * 1e-22)
     assert psd[0] == pytest.approx(white / (2 * np.pi * bench.NOISE_FREQ[0]) ** 2)
+    assert white_psd == pytest.approx(psd) and not flicker_psd.any()
 
 
 def test_ring_phase_noise_upconverts_flicker_by_the_mean_isf():
@@ -128,13 +129,61 @@ def test_ring_phase_noise_upconverts_flicker_by_the_mean_isf():
     advance = np.cos(2 * np.pi * phases) * 1e12 * bench.KICK_CHARGE
     bias = np.arange(bench.BIAS_POINTS) / bench.BIAS_POINTS
     flicker = 1e-18 / bench.NOISE_FREQ
-    spectra = np.tile(flicker, (bench.BIAS_POINTS, 1))
-    psd, _, _ = bench.ring_phase_noise(phases, advance, bias, spectra)
+    spectra = np.tile(flicker, (bench.BIAS_POINTS, 1, 1))
+    psd, _, _, _, _ = bench.ring_phase_noise(phases, advance, bias, spectra)
     assert psd[0] < 1e-6 * 3 * (1e12) ** 2 * flicker[0] / (2 * np.pi * bench.NOISE_FREQ[0]) ** 2
     advance = np.full(bench.KICKS, 1e12 * bench.KICK_CHARGE)
-    psd, _, _ = bench.ring_phase_noise(phases, advance, bias, spectra)
+    psd, _, _, _, _ = bench.ring_phase_noise(phases, advance, bias, spectra)
     expected = 3 * 1e24 * (flicker[0] - flicker[-1]) / (2 * np.pi * bench.NOISE_FREQ[0]) ** 2
     assert psd[0] == pytest.approx(expected, rel=1e-6)
+
+
+def opposed_devices(first, second):
+    """Two devices of flicker density first and second squared, the first
+    noisy only where the ISF (a cosine) is positive and the second only
+    where it is negative."""
+    phases = np.arange(bench.KICKS) / bench.KICKS
+    advance = np.cos(2 * np.pi * phases) * 1e12 * bench.KICK_CHARGE
+    bias = np.arange(bench.BIAS_POINTS) / bench.BIAS_POINTS
+    positive = np.cos(2 * np.pi * bias) > 1e-9
+    negative = np.cos(2 * np.pi * bias) < -1e-9
+    flicker = 1e-18 / bench.NOISE_FREQ - 1e-18 / bench.NOISE_FREQ[-1]
+    spectra = np.zeros((bench.BIAS_POINTS, 2, len(bench.NOISE_FREQ)))
+    spectra[positive, 0] = first ** 2 * flicker
+    spectra[negative, 1] = second ** 2 * flicker
+    h = np.interp(bias, np.concatenate([phases - 1, phases, phases + 1]), np.tile(np.cos(2 * np.pi * phases), 3))
+    mean_h = np.mean(np.where(positive, h, 0.0))
+    one = 3 * (1e12 * mean_h) ** 2 * flicker / (2 * np.pi * bench.NOISE_FREQ) ** 2
+    return phases, advance, bias, spectra, one
+
+
+def test_ring_flicker_of_opposed_devices_adds_in_power():
+    phases, advance, bias, spectra, one = opposed_devices(1.0, 1.0)
+    psd, _, _, _, flicker_psd = bench.ring_phase_noise(phases, advance, bias, spectra)
+    assert psd[0] == pytest.approx(2 * one[0], rel=1e-6)
+    assert flicker_psd[0] == pytest.approx(2 * one[0], rel=1e-6)
+    assert 10 * np.log10(psd[0] / one[0]) == pytest.approx(3.01, abs=0.01)
+
+    # Summed as one source, the two halves would cancel.
+    merged = spectra.sum(axis=1, keepdims=True)
+    psd, _, _, _, _ = bench.ring_phase_noise(phases, advance, bias, merged)
+    assert psd[0] < 1e-6 * one[0]
+
+
+def test_ring_flicker_of_unequal_devices_in_both_orders():
+    phases, advance, bias, spectra, one = opposed_devices(1.0, 3.0)
+    forward, _, _, _, _ = bench.ring_phase_noise(phases, advance, bias, spectra)
+    backward, _, _, _, _ = bench.ring_phase_noise(phases, advance, bias, spectra[:, ::-1])
+    assert forward[0] == pytest.approx(10 * one[0], rel=1e-6)
+    assert backward == pytest.approx(forward, rel=1e-12)
+
+
+def test_ring_phase_noise_refuses_spectra_without_devices():
+    phases = np.arange(bench.KICKS) / bench.KICKS
+    advance = np.full(bench.KICKS, bench.KICK_CHARGE)
+    bias = np.arange(bench.BIAS_POINTS) / bench.BIAS_POINTS
+    with pytest.raises(bench.BenchError):
+        bench.ring_phase_noise(phases, advance, bias, np.ones((bench.BIAS_POINTS, len(bench.NOISE_FREQ))))
 
 
 def test_noise_spectrum_fails_on_garbled_file(tmp_path):
@@ -143,6 +192,69 @@ def test_noise_spectrum_fails_on_garbled_file(tmp_path):
     (tmp_path / "bad.txt").write_text("1e3 2e-12 5\n")
     with pytest.raises(bench.BenchError):
         bench.noise_spectrum(tmp_path / "bad.txt")
+
+
+STAGE = """.subckt osc_stage vdd vss in out vctrl band0 band1 band2 band3 band4 band5
+NPUP out in vdd vdd pmos_rvt l=40n nfin=96
+NNFAST out in vss vss nmos_rvt l=40n nfin=56
+RDEGEN nd vss {670 * rscale}
+CUNIT1 out x1 {1.8f * cscale}
+CWNS ns 0 {cwire}
+.ends
+"""
+
+
+def stage_file(path, parts, names=None, total=None):
+    """A wrdata file of the stage noise with density parts at every frequency."""
+    names = names or [bench.device_vector(name) for name in ("npup", "nnfast", "rdegen")]
+    freqs = np.logspace(3, 10, 15)
+    rows = [" frequency onoise_spectrum " + " ".join(names)]
+    for f in freqs:
+        density = [p * (1 + 1e6 / f) for p in parts]
+        whole = total if total is not None else np.sqrt(sum(d ** 2 for d in density))
+        rows.append(" ".join(f"{v:.8e}" for v in (f, whole, *density)))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_stage_devices_lists_noisy_elements():
+    assert bench.stage_devices(STAGE) == ["npup", "nnfast", "rdegen"]
+    assert bench.device_vector("npup") == "onoise_n.xstage.npup"
+    with pytest.raises(bench.BenchError):
+        bench.stage_devices(STAGE.replace("osc_stage", "other"))
+
+
+def test_device_spectra_known_parts(tmp_path):
+    path = stage_file(tmp_path / "stage.txt", [3e-12, 4e-12, 1e-13])
+    power = bench.device_spectra(path, ["npup", "nnfast", "rdegen"])
+    assert power.shape == (3, len(bench.NOISE_FREQ))
+    top = np.argmin(abs(bench.NOISE_FREQ - 1e10))
+    assert power[0, top] == pytest.approx(9e-24, rel=1e-3)
+    assert power[1, top] == pytest.approx(16e-24, rel=1e-3)
+    at = np.argmin(abs(bench.NOISE_FREQ - 1e6))
+    assert power[1, at] == pytest.approx(4 * 16e-24, rel=1e-3)
+
+
+def test_device_spectra_fails_on_missing_or_garbled_input(tmp_path):
+    devices = ["npup", "nnfast", "rdegen"]
+    with pytest.raises(bench.BenchError):
+        bench.device_spectra(tmp_path / "absent.txt", devices)
+    short = [bench.device_vector(name) for name in devices[:2]]
+    with pytest.raises(bench.BenchError):
+        bench.device_spectra(stage_file(tmp_path / "short.txt", [3e-12, 4e-12], names=short), devices)
+    with pytest.raises(bench.BenchError):
+        bench.device_spectra(stage_file(tmp_path / "lost.txt", [3e-12, 4e-12, 1e-13], total=6e-12), devices)
+    path = stage_file(tmp_path / "nan.txt", [3e-12, 4e-12, 1e-13])
+    lines = path.read_text().splitlines()
+    for value in ("nan", "x4"):
+        fields = lines[5].split()
+        fields[3] = value
+        path.write_text("\n".join(lines[:5] + [" ".join(fields)] + lines[6:]) + "\n")
+        with pytest.raises(bench.BenchError):
+            bench.device_spectra(path, devices)
+    path.write_text(path.read_text().splitlines()[0] + "\n")
+    with pytest.raises(bench.BenchError):
+        bench.device_spectra(path, devices)
 
 
 # ------------------------------------------------------------------ pump ---
