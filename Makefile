@@ -11,7 +11,7 @@ NETLIST := $(LEAVES:%=build/netlist/%.spice)
 
 PDK_ROOT ?= $(error PDK_ROOT is not set)
 
-.PHONY: all venv netlists lint device-lists test lock-tt lock-full model-params plots clean fw reset-test logic wires-double crossings deadzone flow
+.PHONY: all venv netlists lint device-lists test lock-tt lock-full model-params plots plots-doc clean fw reset-test logic wires-double crossings deadzone flow
 
 all: build/.spiceinit netlists lint
 
@@ -129,11 +129,16 @@ flow:
 	bash flow/run.sh placed && bash flow/run.sh routed
 
 # --------------------------------------------------------------- plots ---
-# Needs matplotlib. The transient plot reads the settling deck of the last
-# standalone tt loop run (python3 benches/loop.py --corner tt --out build/loop_tt),
-# and the phase-noise plot the tt parameter set of make model-params.
+# Needs matplotlib in build/venv. The transient plot reads the settling deck
+# of the last standalone tt loop run (python3 benches/loop.py --corner tt
+# --out build/loop_tt), and the phase-noise plot the tt parameter set of
+# make model-params. Each plot names the revision checked out, so the runs
+# must be of that revision. plots-doc writes over the plots in doc/.
 
-plots: all
-	$(PYTHON) tools/plots.py --tuning
-	$(PYTHON) tools/plots.py --transient build/loop_tt/settle
-	$(PYTHON) tools/plots.py --phase-noise tests/cases/model_tt.json
+PLOTS := --tuning --transient build/loop_tt/settle --phase-noise tests/cases/model_tt.json
+
+plots: all venv
+	$(VENV)/bin/python3 tools/plots.py $(PLOTS) --out build/plots
+
+plots-doc: all venv
+	$(VENV)/bin/python3 tools/plots.py $(PLOTS) --doc
