@@ -305,6 +305,18 @@ than the bench's exact 4 ns clock, and an fb edge fell just past it. The
 logic bench now runs the model without reference jitter, which matches its
 own clock.
 
+**Ring flicker read low (model bench).** The stage noise run gave one
+output current PSD at each point of the cycle, with the noise of every
+device of the stage already added, and its slow part was weighted by the
+ISF as one source. The pull-up and the pull-down are noisy in different
+parts of the cycle, where the ISF has opposite signs, so their flicker
+partly cancelled in the mean. The run now writes each device's part, the
+bench fails unless the parts add up to the total, and each device is
+weighted on its own before the devices are added in power (Loop model,
+section 1.5). The free-running ring at 1 MHz rose by 0.6 dB at tt,
+0.1 dB at ss and 2.0 dB at ff, and the worst jitter from 1.14 to 1.16 ps
+at tt, 2.34 to 2.35 ps at ss and 0.62 to 0.63 ps at ff.
+
 
 1.8 Planted faults
 ==================

@@ -160,16 +160,23 @@ step at each kick, leaving out the period after each kick) gives the phase
 advance h(x) per coulomb at each point x of the cycle. The stage's device
 noise comes from ``.noise`` of one ``osc_stage`` held at 12 points of an
 unkicked cycle of the same transient, its output clamped through a
-noiseless 1 Ohm, which gives the output current PSD S(x, f). The white part
-W(x) is S at 10 GHz and the rest is taken as slow. For three stages,
+noiseless 1 Ohm. The run writes the output current PSD S_d(x, f) of each
+of the 70 noisy elements d of the stage (transistors and the degeneration
+resistor), and the bench fails unless these parts add up to the stage's
+total within 1 % at every frequency. The white part W_d(x) is S_d at
+10 GHz and the rest is taken as slow. For three stages,
 
-    S_ring(f) = 3 [ mean_x(h² W) + (mean_x(h sqrt(S - W)))² ] / (2 pi f)²
+    S_ring(f) = 3 [ mean_x(h² sum_d W_d) + sum_d (mean_x(h sqrt(S_d - W_d)))² ] / (2 pi f)²
 
 so white noise enters through the rms of the sensitivity and slow noise
-through its mean. The time-domain ring jitter is the white part alone,
-ring_jitter = sqrt(3 mean_x(h² W) T / 2) T / (2 pi) for a ring period T.
-The reference edges carry the floor's rms over 0 to fref/2, which is
-0.32 ps.
+through its mean. The devices are independent sources, so the slow part
+of each is weighted by the sensitivity on its own and the results are
+added in power. The pull-up and the pull-down are noisy in different parts
+of the cycle, where h has opposite signs, and a sum of their noise before
+the weighting cancels part of the flicker. The time-domain ring jitter is
+the white part alone, ring_jitter = sqrt(3 mean_x(h² W) T / 2) T / (2 pi)
+for a ring period T and W the sum over devices. The reference edges carry
+the floor's rms over 0 to fref/2, which is 0.32 ps.
 
 The pump's output current noise comes from ``.noise`` of bias, cp and cpamp
 at the median lock voltage and code, with both commands low and both high.
@@ -215,8 +222,11 @@ All figures in this section come from the model, whose parameters come
 from block runs of the schematic netlists. No figure comes from an
 extracted layout. They are from ``make model-params``
 (``benches/model.py --corner C``) on the leaves of revision 1b78b67, the
-matched trim and the ring with its lifted starved node, which wrote the
-parameter sets in tests/cases.
+matched trim and the ring with its lifted starved node. The jitter and
+ring noise figures come from the same command at revision dfece91, which
+adds the ring's device noise in power (section 1.5) and wrote the
+parameter sets in tests/cases. Its leaves are those of 1b78b67, and every
+other figure of that run equals the one given here.
 
 1.7.1 Specification rows
 ------------------------
@@ -231,16 +241,21 @@ Figure             tt          ss              ff          Limit
 lock_us            1.264       1.356           1.176       at most 2
 bw_mhz             10.47       11.29           10.10       7 to 13
 pm_deg             57.8        55.1            55.6        at least 50
-jitter_ps          1.14        2.34            0.62        at most 5
+jitter_ps          1.16        2.35            0.63        at most 5
 vctrl_v            0.327       0.289           0.388       0.2 to 0.5
-CPU time           122 s       114 s           120 s       300 s a corner
+CPU time           172 s       146 s           156 s       300 s a corner
 =================  ==========  ==============  ==========  ==================
 
 The jitter figures are estimates from the ISF, device noise from ``.noise``
 and the reference floor. ASAP7 has no flicker parameters of its own, so
 BSIM-CMG defaults apply (NOIA 6.25e39, EF 1). The lifted starved node of
 the ring adds noise, and the jitter at N = 24 rose from 1.02 to 1.14 ps at
-tt and from 2.08 to 2.34 ps at ss over the previous revision.
+tt and from 2.08 to 2.34 ps at ss over the revision before 1b78b67. Adding
+the ring's device noise in power then raised it to 1.16 ps at tt, 2.35 ps
+at ss and 0.63 ps at ff. The CPU times are those of revision dfece91,
+taken while other jobs loaded the machine (load average near 8 on 8
+cores). The per-device stage noise run takes 0.8 s of them, and the same
+bench took 122, 114 and 120 s at 1b78b67.
 
 With the first pump the off-state leak of 1.14 uA at ss and 125 C held the
 loop 73 ps off and the ss row was missed. The mended pump leaks -4.9 nA at
@@ -267,7 +282,9 @@ leak into vctrl                 -6.5 nA             -4.9 nA             -7.6 nA
 divider delay (N = 28)          86.2 ps             118.9 ps            64.4 ps
 ISF peak at p1                  0.049 rad/fC        0.107 rad/fC        0.021 rad/fC
 ring white jitter a cycle       97.6 fs             217.3 fs            49.4 fs
-free-running ring at 1 MHz      -83.7 dBc/Hz        -77.0 dBc/Hz        -90.3 dBc/Hz
+free-running ring at 1 MHz      -83.1 dBc/Hz        -76.9 dBc/Hz        -88.3 dBc/Hz
+white part at 1 MHz             -84.8 dBc/Hz        -77.9 dBc/Hz        -90.8 dBc/Hz
+flicker part at 1 MHz           -87.9 dBc/Hz        -83.9 dBc/Hz        -92.0 dBc/Hz
 ==============================  ==================  ==================  ==================
 
 At tt the bench also measured code 12 (78.35 and 78.31 uA), which
@@ -290,15 +307,15 @@ The figures at tt are given first.
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
-24     25     11     102   1.232 us  0.341 V   3.02 GHz/V  9.70 MHz   58.3     1.14 ps
-25     23     11     102   1.172 us  0.335 V   3.16 GHz/V  9.73 MHz   58.3     1.10 ps
-26     22     12     100   1.068 us  0.370 V   3.25 GHz/V  10.38 MHz  57.9     1.04 ps
-27     20     12     101   1.256 us  0.357 V   3.40 GHz/V  10.46 MHz  57.8     1.01 ps
-28     18     11     103   1.228 us  0.336 V   3.54 GHz/V  9.73 MHz   58.3     1.01 ps
-29     17     11     102   1.264 us  0.359 V   3.65 GHz/V  9.69 MHz   58.3     0.98 ps
-30     15     11     103   1.264 us  0.327 V   3.77 GHz/V  9.67 MHz   58.4     0.95 ps
-31     14     11     102   1.216 us  0.341 V   3.91 GHz/V  9.70 MHz   58.3     0.93 ps
-32     13     12     101   1.244 us  0.347 V   4.03 GHz/V  10.47 MHz  57.8     0.88 ps
+24     25     11     102   1.232 us  0.341 V   3.02 GHz/V  9.70 MHz   58.3     1.16 ps
+25     23     11     102   1.172 us  0.335 V   3.16 GHz/V  9.73 MHz   58.3     1.12 ps
+26     22     12     100   1.068 us  0.370 V   3.25 GHz/V  10.38 MHz  57.9     1.05 ps
+27     20     12     101   1.256 us  0.357 V   3.40 GHz/V  10.46 MHz  57.8     1.02 ps
+28     18     11     103   1.228 us  0.336 V   3.54 GHz/V  9.73 MHz   58.3     1.02 ps
+29     17     11     102   1.264 us  0.359 V   3.65 GHz/V  9.69 MHz   58.3     0.99 ps
+30     15     11     103   1.264 us  0.327 V   3.77 GHz/V  9.67 MHz   58.4     0.97 ps
+31     14     11     102   1.216 us  0.341 V   3.91 GHz/V  9.70 MHz   58.3     0.94 ps
+32     13     12     101   1.244 us  0.347 V   4.03 GHz/V  10.47 MHz  57.8     0.89 ps
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 
 The figures at ss are given next.
@@ -306,15 +323,15 @@ The figures at ss are given next.
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
-24     9      10     123   1.176 us  0.327 V   3.32 GHz/V  11.29 MHz  55.1     2.34 ps
-25     8      10     122   1.356 us  0.336 V   3.43 GHz/V  11.20 MHz  55.3     2.25 ps
-26     7      10     121   1.184 us  0.335 V   3.55 GHz/V  11.16 MHz  55.3     2.18 ps
-27     6      10     121   1.148 us  0.332 V   3.69 GHz/V  11.15 MHz  55.3     2.10 ps
-28     5      10     123   1.320 us  0.320 V   3.85 GHz/V  11.22 MHz  55.2     2.03 ps
-29     4      10     121   1.264 us  0.309 V   4.00 GHz/V  11.24 MHz  55.2     1.97 ps
-30     3      10     122   1.272 us  0.289 V   4.12 GHz/V  11.21 MHz  55.2     1.91 ps
-31     3      10     118   1.068 us  0.349 V   4.09 GHz/V  10.82 MHz  55.8     1.87 ps
-32     2      10     119   1.344 us  0.318 V   4.30 GHz/V  11.00 MHz  55.6     1.81 ps
+24     9      10     123   1.176 us  0.327 V   3.32 GHz/V  11.29 MHz  55.1     2.35 ps
+25     8      10     122   1.356 us  0.336 V   3.43 GHz/V  11.20 MHz  55.3     2.27 ps
+26     7      10     121   1.184 us  0.335 V   3.55 GHz/V  11.16 MHz  55.3     2.19 ps
+27     6      10     121   1.148 us  0.332 V   3.69 GHz/V  11.15 MHz  55.3     2.12 ps
+28     5      10     123   1.320 us  0.320 V   3.85 GHz/V  11.22 MHz  55.2     2.04 ps
+29     4      10     121   1.264 us  0.309 V   4.00 GHz/V  11.24 MHz  55.2     1.98 ps
+30     3      10     122   1.272 us  0.289 V   4.12 GHz/V  11.21 MHz  55.2     1.92 ps
+31     3      10     118   1.068 us  0.349 V   4.09 GHz/V  10.82 MHz  55.8     1.88 ps
+32     2      10     119   1.344 us  0.318 V   4.30 GHz/V  11.00 MHz  55.6     1.82 ps
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 
 The figures at ff are given last.
@@ -322,15 +339,15 @@ The figures at ff are given last.
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
-24     63     14     82    1.168 us  0.379 V   2.80 GHz/V  10.02 MHz  55.6     0.62 ps
-25     59     14     81    1.176 us  0.375 V   2.92 GHz/V  10.03 MHz  55.6     0.60 ps
-26     56     14     81    1.172 us  0.388 V   3.04 GHz/V  10.04 MHz  55.6     0.59 ps
-27     52     14     81    1.176 us  0.371 V   3.16 GHz/V  10.05 MHz  55.6     0.57 ps
-28     49     14     81    1.164 us  0.373 V   3.28 GHz/V  10.06 MHz  55.6     0.56 ps
-29     46     14     81    1.152 us  0.369 V   3.40 GHz/V  10.06 MHz  55.6     0.55 ps
-30     44     14     82    1.176 us  0.388 V   3.53 GHz/V  10.08 MHz  55.6     0.54 ps
-31     41     14     83    1.168 us  0.374 V   3.65 GHz/V  10.08 MHz  55.6     0.53 ps
-32     39     14     82    1.176 us  0.385 V   3.77 GHz/V  10.10 MHz  55.6     0.52 ps
+24     63     14     82    1.168 us  0.379 V   2.80 GHz/V  10.02 MHz  55.6     0.63 ps
+25     59     14     81    1.176 us  0.375 V   2.92 GHz/V  10.03 MHz  55.6     0.62 ps
+26     56     14     81    1.172 us  0.388 V   3.04 GHz/V  10.04 MHz  55.6     0.60 ps
+27     52     14     81    1.176 us  0.371 V   3.16 GHz/V  10.05 MHz  55.6     0.59 ps
+28     49     14     81    1.164 us  0.373 V   3.28 GHz/V  10.06 MHz  55.6     0.57 ps
+29     46     14     81    1.152 us  0.369 V   3.40 GHz/V  10.06 MHz  55.6     0.56 ps
+30     44     14     82    1.176 us  0.388 V   3.53 GHz/V  10.08 MHz  55.6     0.55 ps
+31     41     14     83    1.168 us  0.374 V   3.65 GHz/V  10.08 MHz  55.6     0.54 ps
+32     39     14     82    1.176 us  0.385 V   3.77 GHz/V  10.10 MHz  55.6     0.53 ps
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 
 1.7.4 Agreement with the transistors
@@ -361,17 +378,24 @@ the loop itself settles to 20 ps in 0.10 to 0.26 us.
 ------------------
 
 The jitter estimate of each source at N = 28 is given below, integrated
-from 10 kHz to 100 MHz (same runs, BSIM-CMG flicker defaults).
+from 10 kHz to 100 MHz (``make model-params`` at revision dfece91,
+BSIM-CMG flicker defaults).
 
 ==============  ==========  ==========  ==========
 Source          tt          ss          ff
 ==============  ==========  ==========  ==========
-ring            0.812 ps    1.743 ps    0.419 ps
-pump            0.277 ps    0.443 ps    0.193 ps
-resistor        0.367 ps    0.457 ps    0.272 ps
-reference       0.136 ps    0.140 ps    0.145 ps
-total           0.943 ps    1.861 ps    0.555 ps
+ring            0.909 ps    1.942 ps    0.454 ps
+pump            0.242 ps    0.407 ps    0.159 ps
+resistor        0.369 ps    0.466 ps    0.273 ps
+reference       0.135 ps    0.145 ps    0.142 ps
+total           1.019 ps    2.043 ps    0.572 ps
 ==============  ==========  ==========  ==========
+
+At 1 MHz the ring's white part lies above its flicker at every corner
+(section 1.7.2). With the flicker of the whole stage weighted as one
+source, revision 1b78b67 gave a free-running ring of -83.7, -77.0 and
+-90.3 dBc/Hz at 1 MHz, against -83.1, -76.9 and -88.3 dBc/Hz with the
+devices added in power.
 
 ``phase_noise.png`` shows the phase noise of each source at tt and N = 28,
 from the model with the tt parameter set of ``make model-params``
