@@ -127,23 +127,22 @@ def transient(settle, out, run):
 def tuning(folder, out, run, corners=("ss", "tt", "ff")):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=SIZE, dpi=100)
-    styles = {"ss": "tab:blue", "tt": "tab:gray", "ff": "tab:red"}
+    styles = {"ss": ("tab:blue", "--"), "tt": ("0.35", "-"), "ff": ("tab:red", "-.")}
     for corner in corners:
         header, netlist, work, _ = loop.standalone_inputs(corner, Path(folder) / corner)
         netlist = merge.merged_netlist(netlist, work)
-        for k, band in enumerate(TUNING_BANDS[corner]):
+        bands = TUNING_BANDS[corner]
+        for k, band in enumerate(bands):
             curve = osc.tuning_curve(header, netlist, band, TUNING_VOLTS, work / f"band{band}",
                                      max_step=osc.EDGE_STEP)
-            axes.plot([v for v, _ in curve], [f / 1e9 for _, f in curve], marker=".", color=styles[corner],
-                      label=CORNER_NAMES[corner] if k == 0 else None)
-            volt, frequency = curve[-1] if corner != "ff" else curve[0]
-            axes.annotate(f"{band}", (volt, frequency / 1e9), xytext=(3 if corner != "ff" else -12, 0),
-                          textcoords="offset points", fontsize=7, color=styles[corner], va="center")
+            colour, line = styles[corner]
+            label = f"{CORNER_NAMES[corner]}, bands {', '.join(str(b) for b in bands)}" if k == 0 else None
+            axes.plot([v for v, _ in curve], [f / 1e9 for _, f in curve], marker=".", color=colour,
+                      linestyle=line, label=label)
     axes.axhspan(osc.FMIN_HZ / 1e9, osc.FMAX_HZ / 1e9, color="0.92", zorder=0)
-    axes.set_xlim(0.17, 0.53)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Ring tuning curves by band, schematic\n({run})", fontsize=9)
+    axes.set_title(f"Ring tuning curves, schematic, 6 to 8 GHz shaded\n({run})", fontsize=9)
     axes.legend(fontsize=7, loc="upper left")
     axes.grid(alpha=0.3)
     figure.tight_layout()
