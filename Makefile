@@ -133,7 +133,8 @@ flow:
 # of the last standalone tt loop run (python3 benches/loop.py --corner tt
 # --out build/loop_tt), and the phase-noise plot the tt parameter set of
 # make model-params. Each plot names the revision checked out, so the runs
-# must be of that revision. plots-doc writes over the plots in doc/.
+# must be of that revision, or tools/plots.py is run by hand with
+# --revision. plots-doc writes over the plots in doc/.
 
 PLOTS := --tuning --transient build/loop_tt/settle --phase-noise tests/cases/model_tt.json
 

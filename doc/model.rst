@@ -254,7 +254,7 @@ tt and from 2.08 to 2.34 ps at ss over the revision before 1b78b67. Adding
 the ring's device noise in power then raised it to 1.16 ps at tt, 2.35 ps
 at ss and 0.63 ps at ff. The CPU times are those of revision dfece91,
 taken while other jobs loaded the machine (load average near 8 on 8
-cores). The per-device stage noise run takes 0.8 s of them, and the same
+cores). The per-device stage noise run takes under 1 s of them, and the same
 bench took 122, 114 and 120 s at 1b78b67.
 
 With the first pump the off-state leak of 1.14 uA at ss and 125 C held the
@@ -397,10 +397,11 @@ source, revision 1b78b67 gave a free-running ring of -83.7, -77.0 and
 -90.3 dBc/Hz at 1 MHz, against -83.1, -76.9 and -88.3 dBc/Hz with the
 devices added in power.
 
-``phase_noise.png`` shows the phase noise of each source at tt and N = 28,
-from the model with the tt parameter set of ``make model-params``
-(``python3 tools/plots.py --phase-noise tests/cases/model_tt.json``). The
-pump's flicker dominates below about 500 kHz and the ring above 1 MHz.
+``phase_noise.png`` shows the phase noise of each source at tt and N = 28
+(7 GHz), from the model with the tt parameter set of ``make model-params``
+at revision dfece91, drawn by ``tools/plots.py --phase-noise
+tests/cases/model_tt.json --doc``. The pump's flicker dominates below
+about 300 kHz and the ring above.
 
 1.7.5 Agreement with the settling deck
 --------------------------------------
