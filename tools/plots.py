@@ -189,6 +189,8 @@ def main():
     parser.add_argument("--revision", help="revision of the runs, if not the one checked out")
     options = parser.parse_args()
 
+    if not (options.tuning or options.transient or options.phase_noise):
+        raise PlotError("no plot asked for")
     out = DOC if options.doc else options.out.resolve()
     if out == DOC and not options.doc:
         raise PlotError("doc/ holds the committed plots, refresh them with --doc")
@@ -206,8 +208,6 @@ def main():
         written.append(out / "phase_noise.png")
         phase_noise(options.phase_noise, written[-1],
                     f"{options.phase_noise.name} of make model-params, revision {rev}")
-    if not written:
-        raise PlotError("no plot asked for")
     for path in written:
         print(f"plots: {path} ({path.stat().st_size // 1024} kB)")
 
