@@ -469,11 +469,18 @@ loop's definitions and the set-up are given in the following table.
        model's, so the jitter of 1.03 ps at tt was about 10 %
        pessimistic overall.
      - low
-     - The device noise sources of the ring are added in power
-       (model/noise.py).
-     - Model bench jitter by source (row jitter, estimate) and a test of
-       the sum in power. The jitter figures of run S (1.14, 2.34 and
-       0.62 ps at tt, ss and ff) were made before the change.
+     - The stage's noise run writes each noisy device apart, each
+       device's flicker is weighted by the ISF on its own, and the devices
+       are added in power (benches/model.py, which makes the ring's
+       spectrum that model/noise.py reads). The flicker at 1 MHz rose by
+       2.25 dB at tt, 0.76 at ss and 7.88 at ff, and the jitter row reads
+       1.16, 2.35 and 0.63 ps (model bench at tt, ss and ff on revision
+       17edd54, model). The white part's difference from the independent
+       estimate was not traced; it leaves the model on the pessimistic
+       side.
+     - Model bench jitter by source (row jitter, estimate) and the tests
+       of opposed and unequal devices summed in power in
+       tests/test_model_bench.py.
    * - 25
      - Bandwidth is the open-loop crossover, 10.05 MHz at tt and N = 28,
        while the closed-loop -3 dB bandwidth is 17.4 MHz at tt, 17.6 at
