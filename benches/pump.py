@@ -56,6 +56,18 @@ COARSE_BANDS = (0, 63)
 STATES = {"off": (0, 0), "up": (1, 0), "dn": (0, 1)}
 PROBES = ["i(vvout)", "v(vbn)", "v(vbp)"]
 
+# ------------------------------------------------------- calref settling ---
+# 1 mV on vctrl is 0.7 count in a trim window (W = 2048, dC near 70 for
+# vhi - vlo = 0.1 V) even if it stood for the whole window.
+SETTLE_BAND   = 1e-3
+SETTLE_START  = 1e-9
+SETTLE_WINDOW = 1e-6      # the settle wait at its reset value
+SETTLE_STEP   = 0.2e-9    # largest time step
+SETTLE_CODE   = 16
+SELECTS       = {"lo": (1, 0), "hi": (0, 1)}    # (sel0, sel1)
+# rail, then the tap the gate closes onto, then the tap switched to
+SETTLE_RUNS   = {"vss": ("0", "hi", "lo"), "vdd": ("{vdd}", "lo", "hi")}
+
 
 class BenchError(Exception):
     pass
@@ -124,6 +136,43 @@ def worst(figures):
         raise MeasureError("a figure is NaN or infinite")
     key = max(values, key=values.get)
     return key, values[key]
+
+
+def settling_time(t, v, start, stop, band=SETTLE_BAND):
+    """Time from start until v stays within band of its value at stop.
+
+    The value at stop stands for the final one, so a wave that still moves
+    by more than band / 2 over the last tenth of the window fails.
+    """
+    try:
+        t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"the wave is not numeric: {error}") from None
+    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
+        raise MeasureError("the wave needs one value for each of at least three times")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("the wave holds NaN or infinity")
+    if not np.all(np.diff(t) > 0):
+        raise MeasureError("the times do not rise")
+    if not band > 0:
+        raise MeasureError(f"the band must be positive, not {band}")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the wave")
+
+    inside = (t >= start) & (t <= stop)
+    times, values = t[inside], v[inside]
+    final = float(np.interp(stop, t, v))
+    tail = values[times >= stop - (stop - start) / 10]
+    if np.ptp(tail) > band / 2:
+        raise MeasureError(f"still moving by {np.ptp(tail) * 1e3:.3f} mV at the end of the window")
+
+    outside = np.nonzero(np.abs(values - final) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+    edge = final + np.sign(values[k] - final) * band
+    fraction = (values[k] - edge) / (values[k] - values[k + 1])
+    return float(times[k] + fraction * (times[k + 1] - times[k]) - start)
 
 
 # ------------------------------------------------------------------ decks ---
@@ -414,6 +463,85 @@ def spur_figures(folder, header, netlist, sweeps, log=print):
     return spurs
 
 
+# ------------------------------------------------------- calref settling ---
+# The filter starts at a rail with the calibration gate off. The gate then
+# ties it to the far tap, and one settle wait later calref switches to the
+# other far tap.
+
+def select_source(bit, taps):
+    """sel0 or sel1: the level of the first tap, then of the second from one window on."""
+    first, second = (SELECTS[tap][bit] for tap in taps)
+    edge = SETTLE_START + SETTLE_WINDOW
+    return (f"vsel{bit} sel{bit} 0 pwl(0 {{{first} * vdd}} {edge:.6g} {{{first} * vdd}} "
+            f"{edge + EDGE:.6g} {{{second} * vdd}})")
+
+
+def settle_deck(header, netlist, rail, folder, name):
+    level, *taps = SETTLE_RUNS[rail]
+    on, off = (f"pwl(0 {a} {SETTLE_START:.6g} {a} {SETTLE_START + EDGE:.6g} {b})"
+               for a, b in (("0", "{vdd}"), ("{vdd}", "0")))
+    release = f"pwl(0 {{vdd}} {SETTLE_START - 2 * EDGE:.6g} {{vdd}} {SETTLE_START - EDGE:.6g} 0)"
+    stop = SETTLE_START + 2 * SETTLE_WINDOW
+    wires = "\n".join(f"cw_{net} {net} 0 {{cwire}}"
+                      for net in ("vbn", "vbp", "ibias", "iunit", "sel0", "sel1", "vcal", "vctrl"))
+    return f"""calref settling into the filter from {rail}
+.include {header}
+.include {netlist}
+* As in the loop bench's decks. At the default chgtol the time step
+* collapses at ff as the gate closes onto the filter.
+.options method=trap rshunt=1e10 chgtol=1e-18
+
+* ---------------------------------------------------------------- sources
+vvdd vdd 0 {{vdd}}
+{trim_sources(SETTLE_CODE)}
+vcal_en cal_en 0 {on}
+vcal_enb cal_enb 0 {off}
+{select_source(0, taps)}
+{select_source(1, taps)}
+
+* ---------------------------------------------------------------- rail
+* A switch holds vctrl at the rail through the operating point, and C1
+* with it, because .ic is lost when the transient operating point runs.
+vrail rail 0 {level}
+vhold hold 0 {release}
+shold rail vctrl hold 0 hold
+.model hold sw vt={{vdd / 2}} vh=0 ron=1 roff=1e12
+
+* ---------------------------------------------------------------- cells
+xbias vdd 0 trim0 trim1 trim2 trim3 trim4 vbn vbp ibias iunit bias
+xcalref vdd 0 iunit sel0 sel1 vcal calref
+xlf vdd 0 vctrl vcal cal_en cal_enb lf
+{wires}
+
+* ---------------------------------------------------------------- analysis
+* The merged bias and calref find no operating point at ff from the vdd
+* rail by gmin or source stepping, so a 1 ns transient settles them as in
+* the DC decks above.
+.control
+optran 1 1 1 10p 1n 0
+tran 0.1n {stop:.6g} 0 {SETTLE_STEP:.3g}
+rusage tranpoints
+wrdata {folder / f'{name}.dat'} v(vctrl)
+.endc
+.end
+"""
+
+
+def calref_settling(folder, header, netlist):
+    """{start: settling time} from each rail and for each far-tap switch after it."""
+    folder = Path(folder)
+    times = {}
+    for rail, (_, first, second) in SETTLE_RUNS.items():
+        name = f"settle_{rail}"
+        (folder / f"{name}.dat").unlink(missing_ok=True)
+        spicerun.run(settle_deck(header, netlist, rail, folder, name), folder, name, analyses=1)
+        t, v = read_wrdata(folder / f"{name}.dat", ["v(vctrl)"])["v(vctrl)"]
+        middle = SETTLE_START + SETTLE_WINDOW
+        times[f"{rail} to v{first}"] = settling_time(t, v, SETTLE_START, middle)
+        times[f"v{first} to v{second}"] = settling_time(t, v, middle, middle + SETTLE_WINDOW)
+    return times
+
+
 # ------------------------------------------------------------------ main ---
 
 def environment(name):
@@ -452,6 +580,20 @@ def main():
 
     print(f"mismatch_pct = {worst_match:.3f}")
     print(f"leak_pct = {worst_leak:.4f}")
+
+    # A deck that fails leaves calref_settle_ns out, which fails its row,
+    # and the other figures stand.
+    try:
+        settling = calref_settling(folder / "settle", header, netlist)
+    except (MeasureError, spicerun.SpiceError) as error:
+        print(f"calref settling: no figure, {error}")
+        print(f"pump: calref settling, {error}", file=sys.stderr)
+    else:
+        for start, seconds in settling.items():
+            print(f"calref settling {start}: {seconds * 1e9:.1f} ns")
+        start, slowest = worst(settling)
+        print(f"slowest calref settling {start}")
+        print(f"calref_settle_ns = {slowest * 1e9:.1f}")
 
     # A pump that holds no locked state has no spur. The DC figures above
     # still stand, and the missing spur_dbc fails its rows.

@@ -12,7 +12,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from measure import MeasureError  # noqa: E402
 from mismatch import SIGMA, randomize  # noqa: E402
-from pump import BenchError, leak_pct, match_pct, worst  # noqa: E402
+import pump  # noqa: E402
+from pump import BenchError, leak_pct, match_pct, settling_time, worst  # noqa: E402
 
 UA = 1e-6
 
@@ -129,3 +130,116 @@ def test_randomize_fails_on_a_missing_cell_or_a_second_offset():
         randomize(NETLIST.replace(".subckt cpamp", ".subckt amp"), 1)
     with pytest.raises(BenchError):
         randomize(NETLIST.replace("nfin=4", "nfin=4 delvtrand=0.01"), 1)
+
+
+# ------------------------------------------------------------ settling ---
+
+NS  = 1e-9
+TAU = 100 * NS
+
+
+def exponential(start_volts, final_volts, delay=0.0, stop=3000 * NS):
+    t = np.linspace(0, stop, 300001)
+    v = final_volts + (start_volts - final_volts) * np.exp(-np.clip(t - delay, 0, None) / TAU)
+    return t, v
+
+
+def test_settling_known_answer():
+    t, v = exponential(0.0, 0.4)
+    assert settling_time(t, v, 0.0, t[-1]) == pytest.approx(TAU * np.log(400), rel=1e-3)
+
+
+def test_settling_is_the_same_falling_and_rising():
+    t, v = exponential(0.7, 0.3)
+    assert settling_time(t, v, 0.0, t[-1]) == pytest.approx(TAU * np.log(400), rel=1e-3)
+
+
+def test_settling_counts_from_the_start_given():
+    t, v = exponential(0.0, 0.4, delay=500 * NS)
+    assert settling_time(t, v, 500 * NS, t[-1]) == pytest.approx(TAU * np.log(400), rel=1e-3)
+
+
+def test_settling_takes_the_last_exit_from_the_band():
+    t = np.linspace(0, 3000 * NS, 300001)
+    v = 0.4 - 0.4 * np.exp(-t / TAU) * np.cos(2 * np.pi * t / (400 * NS))
+    first_entry = t[np.argmax(np.abs(v - 0.4) < 1e-3)]
+    measured = settling_time(t, v, 0.0, t[-1])
+    assert measured > 2 * first_entry
+    assert np.all(np.abs(v[t > measured + 1 * NS] - 0.4) <= 1e-3)
+    assert np.abs(np.interp(measured - 1 * NS, t, v) - 0.4) > 1e-3
+
+
+def test_settling_band_scales_the_time():
+    t, v = exponential(0.0, 0.4)
+    assert settling_time(t, v, 0.0, t[-1], band=2e-3) == pytest.approx(TAU * np.log(200), rel=1e-3)
+
+
+def test_settling_within_the_band_from_the_start_reads_zero():
+    t = np.linspace(0, 100 * NS, 101)
+    assert settling_time(t, np.full(t.size, 0.35), 0.0, t[-1]) == 0.0
+
+
+def test_settling_worst_in_either_order():
+    first = {"vss to vhi": 578.6 * NS, "vdd to vlo": 575.1 * NS}
+    second = dict(reversed(list(first.items())))
+    assert worst(first) == ("vss to vhi", 578.6 * NS)
+    assert worst(second) == ("vss to vhi", 578.6 * NS)
+
+
+@pytest.mark.parametrize("t, v, start, stop", [
+    (np.linspace(0, 1e-6, 101), np.linspace(0, 0.4, 101), 0.0, 1e-6),
+    (np.linspace(0, 1e-6, 101), np.full(101, np.nan), 0.0, 1e-6),
+    (np.linspace(1e-6, 0, 101), np.full(101, 0.3), 0.0, 1e-6),
+    (np.linspace(0, 1e-6, 101), np.full(100, 0.3), 0.0, 1e-6),
+    (np.linspace(0, 1e-6, 101), np.full(101, 0.3), 0.0, 2e-6),
+    (np.linspace(0, 1e-6, 101), np.full(101, 0.3), 5e-7, 5e-7),
+    (["a", "b", "c"], [0.1, 0.2, 0.3], 0.0, 1e-6),
+    ([], [], 0.0, 1e-6),
+])
+def test_settling_rejects_a_moving_or_garbled_wave(t, v, start, stop):
+    with pytest.raises(MeasureError):
+        settling_time(t, v, start, stop)
+
+
+def test_settling_rejects_a_band_of_zero():
+    t, v = exponential(0.0, 0.4)
+    with pytest.raises(MeasureError):
+        settling_time(t, v, 0.0, t[-1], band=0.0)
+
+
+def test_settle_deck_starts_at_the_rail_and_closes_onto_the_far_tap(tmp_path):
+    low = pump.settle_deck("header.spice", "cells.spice", "vss", tmp_path, "low")
+    high = pump.settle_deck("header.spice", "cells.spice", "vdd", tmp_path, "high")
+    assert "vrail rail 0 0\n" in low and "vrail rail 0 {vdd}\n" in high
+    # sel1 high is vhi, sel0 high is vlo
+    assert re.search(r"vsel1 sel1 0 pwl\(0 \{1 \* vdd\}", low)
+    assert re.search(r"vsel0 sel0 0 pwl\(0 \{1 \* vdd\}", high)
+    assert re.search(r"vsel0 sel0 0 pwl\(0 \{0 \* vdd\}.* \{1 \* vdd\}\)", low)
+
+
+def test_calref_settling_reads_each_window(tmp_path, monkeypatch):
+    def fake_run(deck, folder, name, analyses=None):
+        rail = "vdd" if "from vdd" in deck else "vss"
+        t = np.linspace(0, pump.SETTLE_START + 2 * pump.SETTLE_WINDOW, 20001)
+        middle = pump.SETTLE_START + pump.SETTLE_WINDOW
+        first, second = (0.3, 0.4) if rail == "vdd" else (0.4, 0.3)
+        tau = 50 * NS if rail == "vdd" else 100 * NS
+        v = np.where(t < middle,
+                     first + ((0.7 if rail == "vdd" else 0.0) - first)
+                     * np.exp(-np.clip(t - pump.SETTLE_START, 0, None) / tau),
+                     second + (first - second) * np.exp(-np.clip(t - middle, 0, None) / (tau / 2)))
+        np.savetxt(Path(folder) / f"{name}.dat", np.column_stack([t, v]))
+        return ""
+
+    monkeypatch.setattr(pump.spicerun, "run", fake_run)
+    times = pump.calref_settling(tmp_path, "header.spice", "cells.spice")
+    assert times["vss to vhi"] == pytest.approx(100 * NS * np.log(400), rel=2e-3)
+    assert times["vdd to vlo"] == pytest.approx(50 * NS * np.log(400), rel=2e-3)
+    assert times["vhi to vlo"] == pytest.approx(50 * NS * np.log(100), rel=2e-3)
+    assert times["vlo to vhi"] == pytest.approx(25 * NS * np.log(100), rel=2e-3)
+
+
+def test_calref_settling_fails_without_its_data(tmp_path, monkeypatch):
+    monkeypatch.setattr(pump.spicerun, "run", lambda *args, **kwargs: "")
+    with pytest.raises(MeasureError):
+        pump.calref_settling(tmp_path, "header.spice", "cells.spice")
