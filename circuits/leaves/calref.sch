@@ -80,12 +80,12 @@ T {vhi with no sink,
 vmid with half of iunit} 220 180 0 0 0.2 0.2 {}
 
 T {-- follower ---------} 340 -300 0 0 0.3 0.3 {}
-C {pfet.sym} 480 -140 2 1 {name=NTAIL model=pmos_lvt l=40n nfin=320}
+C {pfet.sym} 480 -140 2 1 {name=NTAIL model=pmos_lvt l=40n nfin=640}
 C {supply.sym} 500 -170 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 500 -140 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 460 -140 0 0 {name=l24 lab=pdiode}
-T {320 fins, unmatched: tail sets
-slew and gm into 10.5 pF} 560 -220 0 0 0.2 0.2 {}
+T {640 fins, 125 uA: the follower's
+1/gm sets the filter's settling} 560 -220 0 0 0.2 0.2 {}
 N 500 -110 500 -80 {lab=tail}
 N 380 -80 500 -80 {lab=tail}
 N 500 -80 620 -80 {lab=tail}
@@ -95,11 +95,11 @@ N 620 -80 620 -50 {lab=tail}
 N 200 0 300 0 {lab=tap}
 N 300 0 300 -20 {lab=tap}
 N 300 -20 340 -20 {lab=tap}
-C {pfet.sym} 360 -20 2 1 {name=NIN[12..1] model=pmos_slvt l=40n nfin=4}
+C {pfet.sym} 360 -20 2 1 {name=NIN[24..1] model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 380 -20 0 1 {name=l26 lab=vdd}
-T {12 units of 4 fins slvt:
+T {24 units of 4 fins slvt:
 headroom under the tail} 220 30 0 0 0.2 0.2 {}
-C {pfet.sym} 640 -20 2 0 {name=NOUT[12..1] model=pmos_slvt l=40n nfin=4}
+C {pfet.sym} 640 -20 2 0 {name=NOUT[24..1] model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 620 -20 0 0 {name=l27 lab=vdd}
 T {matches the
 tap side} 720 -80 0 0 0.2 0.2 {}
@@ -110,11 +110,11 @@ N 440 40 440 90 {lab=fold}
 C {lab_pin.sym} 380 40 0 0 {name=l28 lab=fold}
 N 420 90 440 90 {lab=fold}
 N 440 90 580 90 {lab=fold}
-C {nfet.sym} 400 90 0 1 {name=NLOAD[6..1] model=nmos_lvt l=40n nfin=4}
+C {nfet.sym} 400 90 0 1 {name=NLOAD[12..1] model=nmos_lvt l=40n nfin=4}
 C {lab_pin.sym} 380 90 0 0 {name=l29 lab=vss}
 C {ground.sym} 380 120 0 0 {name=l30 lab=vss}
-T {6 units: mirror load} 310 150 0 0 0.2 0.2 {}
-C {nfet.sym} 600 90 0 0 {name=NMIRROR[6..1] model=nmos_lvt l=40n nfin=4}
+T {12 units: mirror load} 310 150 0 0 0.2 0.2 {}
+C {nfet.sym} 600 90 0 0 {name=NMIRROR[12..1] model=nmos_lvt l=40n nfin=4}
 C {lab_pin.sym} 620 90 0 1 {name=l31 lab=vss}
 C {ground.sym} 620 120 0 0 {name=l32 lab=vss}
 T {matches the
