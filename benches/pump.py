@@ -62,7 +62,7 @@ PROBES = ["i(vvout)", "v(vbn)", "v(vbp)"]
 SETTLE_BAND   = 1e-3
 SETTLE_START  = 1e-9
 SETTLE_WINDOW = 1e-6      # the settle wait at its reset value
-SETTLE_STEP   = 0.2e-9    # largest time step
+SETTLE_STEP   = 2e-9      # largest step, within 0.1 ns of the figures at 0.2 ns
 SETTLE_CODE   = 16
 SELECTS       = {"lo": (1, 0), "hi": (0, 1)}    # (sel0, sel1)
 # rail, then the tap the gate closes onto, then the tap switched to

@@ -163,6 +163,28 @@ headroom. A 6-unit NMOS load fixed it.
 **calref settled in 190 to 236 ns at ss.** Input transconductance was too low.
 The input pair is 12 units with a 62 uA tail.
 
+**calref settled the filter from a rail in 578.6 ns at ss.** With the
+matched-trim calref the pump bench's settling deck read 393.8 ns at tt,
+578.6 ns at ss and 247.6 ns at ff against 500 ns (from either rail to
+1 mV on vctrl, worst start). C1 charges through R, and vctrl follows vcal
+less the share of the C1 error that the follower's output resistance
+(about 1.7 kOhm at tt, which is 1/gm of the pair) and the gate take
+against R. That share, about 0.22 at tt, sets how many time constants of
+(R + Rout) C1 vctrl needs to come within 1 mV of a 0.4 V start. The
+follower's tail and unit counts were raised, and its 5T topology kept.
+The two attempts below ran on the design deck outside sign-off (merged
+netlist, revision b7559e7 with the follower changed).
+
+*Attempt 1, kept: tail 640 fins (125 uA), 24 input units a side and a
+12-unit mirror.* 319.9 ns at tt, 472.4 ns at ss and 200.3 ns at ff, with
+the far-tap switches 199.8 to 207.2, 316.6 to 327.4 and 115.3 to
+118.9 ns. It adds about 44 uW at tt.
+
+*Attempt 2, dropped: tail 1280 fins (250 uA), 48 input units a side and a
+24-unit mirror.* 403.5 ns at ss, against 472.4 ns for attempt 1 at twice
+the added current. The gate's 0.31 to 0.45 kOhm at ss and R C1 set the
+rest, so the return falls off.
+
 1.4 Ring oscillator
 ===================
 
@@ -420,16 +442,32 @@ against 15 % (run M2), where the previous draw gave 9.04, 11.69 and
 11.69 %. The UP and DN groups and the amplifier are unchanged, so this is
 another sample of the same spread, and the margin is small.
 
-**calref settling not measured after the redesign (tt, ss).** A transient
-deck of bias and calref, with the calibration gate into 10.5 pF or into
-the filter, stopped with "timestep too small" on a source's branch within
-the first 0.1 ps. The same happened with bias alone and an ideal iunit
-load, with or without rshunt, chgtol, a 10 ps largest step, gear
-integration or uic, while calref alone fed by an ideal 47 uA ran, and so
-did the same bias-alone deck with the bias of revision 13e9d3b. Putting
-back the old beta multiplier, the old legs or the old master diode one at
-a time, or leaving out the reference diode and iunit, did not mend it.
-The loop bench's settling and in-lock decks (tt) and the pump bench's
-spur runs (tt, ss, ff), which hold the same bias in transients, ran on
-revision a18cf51. The cause was not found, and the deck was not kept.
-calref_rail_settling stays open with the figures of the previous design.
+**calref settling deck stopped in its first picoseconds (tt, ss).** The
+deck ran the drawn netlist, where the loop and pump decks run the merged
+one (Run time, section 1.2). A deck of bias alone, with iunit held at
+0.45 V by a source, stopped at 0.011 ps at tt on the branch of a trim
+bit source. Bisected by merging the bias one unit group at a time, it
+stopped whenever the 96 units of the master diode or the 124 units of the
+trim legs stayed drawn, and ran with every group merged or with any other
+group drawn. No node moved by more than 1 nV before the stop, so the stop
+is numerical. The source that ngspice names drives gates alone (70 pA of
+gate leak), and its branch current is tested against abstol (1 pA). With
+abstol at 100 pA the drawn bias deck ran, so that test is what fails.
+The likely mechanism is that with those units drawn the iteration does
+not bring the current of a gate-only source within 1 pA at steps of
+10 fs, and each cut of the step raises the current that the same voltage
+error drives through the gate capacitance.
+The .ic, rshunt, chgtol, gear integration and reltol made no difference.
+The old deck also ramped cal_enb from vdd to 0 over its first 1 ns (a
+point of its PWL was missing), which was not the cause: with it mended
+the deck still stopped at 18.5 ps.
+
+The settling deck now runs in the pump bench on its merged netlist, with
+abstol at its default. At ff the merged bias and calref found no
+operating point from the vdd rail by gmin or source stepping, so the deck
+starts with the same 1 ns transient operating point as the pump's DC
+decks. That drops .ic, so a switch holds vctrl, and C1 through R, at the
+rail through the operating point and opens 20 ps before the gate closes.
+At the default chgtol the time step then collapsed at ff as the gate
+closed, and the deck takes the loop bench's rshunt and chgtol. The
+figures and the change they led to are in section 1.3.
