@@ -164,25 +164,32 @@ headroom. A 6-unit NMOS load fixed it.
 The input pair is 12 units with a 62 uA tail.
 
 **calref settled the filter from a rail in 578.6 ns at ss.** With the
-matched-trim calref the pump bench's settling deck read 393.8 ns at tt,
-578.6 ns at ss and 247.6 ns at ff against 500 ns (from either rail to
-1 mV on vctrl, worst start). C1 charges through R, and vctrl follows vcal
-less the share of the C1 error that the follower's output resistance
-(about 1.7 kOhm at tt, which is 1/gm of the pair) and the gate take
-against R. That share, about 0.22 at tt, sets how many time constants of
+matched-trim calref the settling deck of the pump bench read 393.8 ns at
+tt, 578.6 ns at ss and 247.6 ns at ff against 500 ns (from either rail to
+1 mV on vctrl, worst start), run outside sign-off on the standalone
+inputs of ``benches/loop.py`` at revision b7559e7. C1 charges through
+R, and vctrl follows vcal less the share of the C1 error that the
+follower's output resistance and the gate take against R. At tt, 100 ns
+after the gate closed from vss, vcal stood 24.0 mV below its final value
+with 15.2 uA into R (1.6 kOhm), and vctrl 28.0 mV off its final value
+against 134.4 mV on C1, a share of 0.21. That share sets how many time constants of
 (R + Rout) C1 vctrl needs to come within 1 mV of a 0.4 V start. The
 follower's tail and unit counts were raised, and its 5T topology kept.
-The two attempts below ran on the design deck outside sign-off (merged
-netlist, revision b7559e7 with the follower changed).
+The two attempts below ran the same way with the follower changed in the
+netlist. Attempt 1 is in the schematic from revision fff76fe, and the
+pump bench gives its figures in the Phase detector and calibration
+reference datasheet, section 3.2.
 
-*Attempt 1, kept: tail 640 fins (125 uA), 24 input units a side and a
+*Attempt 1, kept: tail 640 fins (109 uA at tt), 24 input units a side and a
 12-unit mirror.* 319.9 ns at tt, 472.4 ns at ss and 200.3 ns at ff, with
 the far-tap switches 199.8 to 207.2, 316.6 to 327.4 and 115.3 to
-118.9 ns. It adds about 44 uW at tt.
+118.9 ns. calref's supply current at the vhi tap rises from 136.6 to
+191.1 uA at tt (38.2 uW more), from an operating point of bias and
+calref, and vhi stays at 0.4001 V.
 
-*Attempt 2, dropped: tail 1280 fins (250 uA), 48 input units a side and a
-24-unit mirror.* 403.5 ns at ss, against 472.4 ns for attempt 1 at twice
-the added current. The gate's 0.31 to 0.45 kOhm at ss and R C1 set the
+*Attempt 2, dropped: tail 1280 fins, 48 input units a side and a
+24-unit mirror.* 403.5 ns at ss, against 472.4 ns for attempt 1 at three
+times the added current. The gate's 0.31 to 0.45 kOhm at ss and R C1 set the
 rest, so the return falls off.
 
 1.4 Ring oscillator

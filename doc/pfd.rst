@@ -160,12 +160,15 @@ near 14 /V at tt against about 27 /V for the single l = 40n sink and
 source of the first design, and each group averages its offsets over 16
 or 32 units.
 
-A single-stage follower with a slvt PMOS input pair (12 units of 4 fins a
-side) and an lvt NMOS mirror load buffers the tap into vcal. Its tail (320
-fins) copies a PMOS diode of 8 units of 4 fins, which four more NMOS diode
-copies feed with 6.25 uA, and carries about 62 uA. The load is
-compensated by the filter capacitance, so the follower is stable with or
-without the filter resistor.
+A single-stage follower with a slvt PMOS input pair (24 units of 4 fins a
+side) and an lvt NMOS mirror load (12 units) buffers the tap into vcal.
+Its tail (640 fins) copies a PMOS diode of 8 units of 4 fins, which four
+more NMOS diode copies feed with 6.25 uA, and carries 109 uA at tt. Its
+output resistance sets how fast vctrl settles, because C1 charges through
+R and vctrl lags vcal by the share of the C1 error that the follower and
+the gate take against R (section 3.2). The load is compensated by the
+filter capacitance, so the follower is stable with or without the filter
+resistor.
 
 The select code is decoded as below. Code 11 repeats vmid.
 
@@ -216,16 +219,50 @@ inside TRIM_MIN to TRIM_MAX at every corner and N (codes 11 and 12 at tt,
 lies 0.2 mV low at tt, 12.0 mV low at ss and 9.8 mV high at ff. The spread
 of the taps under offsets is in the Charge pump datasheet, section 4.3.1.
 
-Settling was not measured on this revision. The follower, its 62 uA tail
-and its load are those of the previous design, and the tap now sits
-behind 2.25 kOhm in place of 62 kOhm. A transient of bias and calref
-stopped with "timestep too small" within the first picoseconds at tt and
-ss, and so did one of bias alone, while the loop and pump benches run
-transients of the same cells. The cause was not found. The previous
-design settled from a rail in 197 ns at ss against the 150 ns planned for
-the follower, and into the real filter in 249 to 322 ns at ss, inside the
-1 us settle wait. These figures stand for the open item
-calref_rail_settling until it is measured again.
+Settling is measured by the pump bench on its merged netlist of bias,
+calref and lf (``signoff sim signoff/pll.toml pump --corner tt,ss,ff``, on
+revision e3a5d4d, schematic). vctrl and C1 start at a rail with the
+calibration gate off. The gate then closes onto the far tap (vhi from
+vss, vlo from vdd), and one settle wait (1 us) later calref switches to
+the other far tap. The settling time runs from the gate or select edge
+until vctrl stays within 1 mV of its value at the end of the 1 us window.
+1 mV is 0.7 count in a trim window (W = 2048, dC near 70 for vhi - vlo of
+0.1 V) even if it stood for the whole window, and 0.09 count in a band
+search window (W = 256). calref_settle_ns is the slowest of the four
+starts, and the own row calref_settling holds it to 500 ns, half the
+settle wait.
+
+The table below gives each start at the corner's own temperature.
+
+====== ========= ========= ========= ========= ================
+Corner From vss  From vdd  vhi to    vlo to    calref_settle_ns
+       to vhi    to vlo    vlo       vhi
+       (ns)      (ns)      (ns)      (ns)
+====== ========= ========= ========= ========= ================
+tt     319.9     311.8     199.8     207.2     319.9
+ss     472.4     467.0     316.6     327.4     472.4
+ff     200.2     193.9     115.3     118.9     200.2
+====== ========= ========= ========= ========= ================
+
+The same bench at the other temperature of each corner reads 320.7 ns
+(tt, -40 C), 318.2 ns (tt, 125 C), 480.2 ns (ss, -40 C) and 201.3 ns
+(ff, 125 C). vctrl approaches every tap without overshoot. The two decks
+take 1.9 to 3.0 CPU-seconds a run, and the nine runs of a sign-off pump
+bench (three corners, each at three temperature settings) 20.4
+CPU-seconds in all. calref draws 191.1 uA from vdd at the vhi
+tap at tt, 54.5 uA more than with a tail of 320 fins (operating point
+of bias and calref, revision fff76fe against b7559e7).
+
+C1 charges through R, so vctrl lags vcal by the share of the C1 error that
+the follower's output resistance and the gate take against R, and R C1
+(70 ns at tt, 101 ns at ss) sets the time constant. The 150 ns planned
+for the follower is a time constant (the settle wait is more than seven
+of them at ss), and settling to 1 mV from a rail takes several time
+constants of R C1 whatever the follower. The follower with a tail of 320
+fins read 393.8 ns at tt, 578.6 ns at ss and 247.6 ns at ff in the same
+decks (revision b7559e7, outside sign-off), so its tail and units were
+doubled (Design failures met, section 1.3). The previous design, with an ideal
+iunit, read 249 to 322 ns at ss into the filter.
 
 4. Loop Filter (lf)
 ===================

@@ -84,7 +84,7 @@ C {pfet.sym} 480 -140 2 1 {name=NTAIL model=pmos_lvt l=40n nfin=640}
 C {supply.sym} 500 -170 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 500 -140 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 460 -140 0 0 {name=l24 lab=pdiode}
-T {640 fins, 125 uA: the follower's
+T {640 fins, 109 uA at tt: the follower's
 1/gm sets the filter's settling} 560 -220 0 0 0.2 0.2 {}
 N 500 -110 500 -80 {lab=tail}
 N 380 -80 500 -80 {lab=tail}
