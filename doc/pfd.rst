@@ -219,6 +219,12 @@ inside TRIM_MIN to TRIM_MAX at every corner and N (codes 11 and 12 at tt,
 lies 0.2 mV low at tt, 12.0 mV low at ss and 9.8 mV high at ff. The spread
 of the taps under offsets is in the Charge pump datasheet, section 4.3.1.
 
+With the follower of revision e3a5d4d the model bench at tt reads the
+same taps to 0.1 mV (vmid 0.3498 V, vlo 0.3012 V, vhi 0.4001 V), codes 11
+and 12 with no cal_fail at every N, and 1.00 kOhm from vcal to vctrl
+(follower and gate) against 1.75 kOhm in the model's parameter sets. The
+model bench was not run again at ss and ff after that change.
+
 Settling is measured by the pump bench on its merged netlist of bias,
 calref and lf (``signoff sim signoff/pll.toml pump --corner tt,ss,ff``, on
 revision e3a5d4d, schematic). vctrl and C1 start at a rail with the
