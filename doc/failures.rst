@@ -449,7 +449,7 @@ against 15 % (run M2), where the previous draw gave 9.04, 11.69 and
 11.69 %. The UP and DN groups and the amplifier are unchanged, so this is
 another sample of the same spread, and the margin is small.
 
-**calref settling deck stopped in its first picoseconds (tt, ss).** The
+**calref settling deck stopped in its first picoseconds (tt).** The
 deck ran the drawn netlist, where the loop and pump decks run the merged
 one (Run time, section 1.2). A deck of bias alone, with iunit held at
 0.45 V by a source, stopped at 0.011 ps at tt on the branch of a trim
