@@ -236,7 +236,11 @@ until vctrl stays within 1 mV of its value at the end of the 1 us window.
 0.1 V) even if it stood for the whole window, and 0.09 count in a band
 search window (W = 256). calref_settle_ns is the slowest of the four
 starts, and the own row calref_settling holds it to 500 ns, half the
-settle wait.
+settle wait. The plan asks for more than seven time constants in the
+settle wait at ss, a time constant under 143 ns. A 0.35 V step settles to
+1 mV in 5.9 time constants, so 500 ns stands for a time constant of 85 ns
+and is the tighter bar. The 150 ns of the earlier open item was that time
+constant rounded up, read against a settling time.
 
 The table below gives each start at the corner's own temperature.
 
