@@ -9,20 +9,41 @@ LEAVES  := $(basename $(notdir $(wildcard circuits/leaves/*.sch)))
 LEVELS  := $(filter-out circuits/wires.spice circuits/wires_double.spice,$(wildcard circuits/*.spice))
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
 
-PDK_ROOT ?= $(error PDK_ROOT is not set)
+KIT     := asap7/models/osdi/bsimcmg.osdi $(foreach corner,TT SS FF,asap7/models/ngspice/7nm_$(corner).pm)
+CORNER  ?= tt
+CORNERS := $(shell awk '/^\[\[corner\]\]/ { block = 1; next } block && /^name/ { gsub(/[" ]/, ""); sub(/^name=/, ""); print; block = 0 }' signoff/pll.limits.toml)
 
-.PHONY: all venv netlists lint device-lists test lock-tt lock-full model-params plots clean fw reset-test logic wires-double crossings deadzone flow
+.PHONY: all kit venv netlists lint device-lists test lock lock-full model-params plots clean fw reset-test logic wires-double crossings deadzone flow
 
-all: build/.spiceinit netlists lint
+# ------------------------------------------------------------- corner ---
+# Checked as the Makefile is read, so that a mistyped corner stops before
+# anything is built or any run folder is cleared.
+
+ifneq ($(filter lock,$(MAKECMDGOALS)),)
+ifeq ($(filter $(CORNER),$(CORNERS)),)
+$(error CORNER=$(CORNER) is not a corner of signoff/pll.limits.toml, use one of: $(or $(CORNERS),none found))
+endif
+endif
+
+all: kit build/.spiceinit netlists lint
+
+# ---------------------------------------------------------------- kit ---
+# Checked on every run, because PDK_ROOT can change between runs while
+# build/.spiceinit stays.
+
+kit:
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set; it must name the folder that holds asap7"; exit 1; }
+	@missing=""; for file in $(KIT); do test -f "$$PDK_ROOT/$$file" || missing="$$missing $$file"; done; \
+	test -z "$$missing" || { echo "PDK_ROOT=$$PDK_ROOT lacks the asap7 model files:$$missing"; exit 1; }
+	@echo "kit: asap7 model files found under $$PDK_ROOT"
 
 # ----------------------------------------------------------- spiceinit ---
 # For ngspice runs by hand: SPICE_USERINIT_DIR=build ngspice -b deck.sp.
 # Every bench writes its own into its run folder.
 
-build/.spiceinit:
+build/.spiceinit: kit
 	@mkdir -p $(@D)
-	@test -f $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi || { echo "no BSIM-CMG model under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
-	printf 'osdi %s\nset num_threads=1\n' $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi >$@
+	printf 'osdi %s\nset num_threads=1\n' "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" >$@
 
 # ------------------------------------------------------------ netlists ---
 # xschem needs its own folder under HOME, and a memory undo store so that
@@ -45,26 +66,30 @@ lint: $(NETLIST)
 device-lists: $(NETLIST)
 	$(PYTHON) tools/devices.py --out tests/cases/devices $(NETLIST)
 
-# --------------------------------------------------------------- tests ---
-
 # ---------------------------------------------------------------- venv ---
-# The tests and the logic bench import numpy, pytest and cocotb, which are
-# installed into build/venv on first use.
+# The tests, the main job, the logic bench and the plots import numpy,
+# pytest, cocotb and matplotlib, which are installed into build/venv on
+# first use. The stamp follows this file, so a package added here is
+# installed on the next run.
 
 venv: $(VENV)/.installed
 
-$(VENV)/.installed:
+$(VENV)/.installed: Makefile
 	/usr/bin/python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest cocotb
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest cocotb matplotlib
 	touch $@
+
+# --------------------------------------------------------------- tests ---
 
 test: all venv
 	PATH="$(abspath $(VENV))/bin:$$PATH" $(VENV)/bin/python3 -m pytest -q tests
 
 # --------------------------------------------------------------- loops ---
+# The main job: the block figures and the settling deck at one corner. The
+# in-lock run and the model agreement are left to the sign-off run.
 
-lock-tt: all
-	signoff sim signoff/pll.toml loop --corner tt
+lock: all venv
+	PATH="$(abspath $(VENV))/bin:$$PATH" $(VENV)/bin/python3 -u benches/loop.py --settling --corner $(CORNER) --out build/lock_$(CORNER)
 
 lock-full: all
 	$(PYTHON) benches/loop.py --full --corner tt --out build/lock_full
@@ -129,11 +154,10 @@ flow:
 	bash flow/run.sh placed && bash flow/run.sh routed
 
 # --------------------------------------------------------------- plots ---
-# Needs matplotlib. The transient plot reads the settling deck of the last
-# standalone tt loop run (python3 benches/loop.py --corner tt --out build/loop_tt),
+# The transient plot reads the settling deck of the last make lock at tt,
 # and the phase-noise plot the tt parameter set of make model-params.
 
-plots: all
-	$(PYTHON) tools/plots.py --tuning
-	$(PYTHON) tools/plots.py --transient build/loop_tt/settle
-	$(PYTHON) tools/plots.py --phase-noise tests/cases/model_tt.json
+plots: all venv
+	$(VENV)/bin/python3 tools/plots.py --tuning
+	$(VENV)/bin/python3 tools/plots.py --transient build/lock_tt/settle
+	$(VENV)/bin/python3 tools/plots.py --phase-noise tests/cases/model_tt.json

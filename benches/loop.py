@@ -9,6 +9,7 @@ import os
 import re
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +33,8 @@ from spicerun import ROOT, WIRES, SpiceError          # noqa: E402
 LEAVES = ["inbuf", "pfd", "cp", "cpamp", "bias", "calref", "lf",
           "osc_stage", "outbuf", "prescaler"]
 LEVELS = [ROOT / "circuits" / name for name in ("osc.spice", "divider.spice", "pll.spice")]
+LIMITS = ROOT / "signoff" / "pll.limits.toml"
+WAVES  = "settle_waves.txt"
 
 # ------------------------------------------------------------ loop plan ---
 
@@ -58,6 +61,26 @@ LOCK_CHGTOL = "1e-17"     # settling deck, in-lock run and its free run, 40 % fe
 
 class BenchError(Exception):
     pass
+
+
+# ------------------------------------------------------------ progress ---
+# Lines are flushed at once, because a run takes minutes and its output
+# usually goes to a pipe.
+
+CORNER = os.environ.get("SIGNOFF_CORNER", "sign-off")
+
+
+def say(text):
+    print(f"loop {CORNER}: {text}", flush=True)
+
+
+def deck_cpu(folder, name):
+    """CPU seconds of the ngspice runs called name in a folder, from the runner's record."""
+    try:
+        rows = [line.split() for line in (Path(folder) / spicerun.CPU_FILE).read_text().splitlines()]
+    except OSError as error:
+        raise BenchError(f"no CPU record: {error}") from None
+    return sum(float(row[1]) for row in rows if row and row[0] == name)
 
 
 def bits(value, width):
@@ -113,7 +136,9 @@ def band_search(header, netlist, folder, vdd):
     target = N * FREF
 
     def frequency(band):
-        return osc.tuning_curve(header, netlist, band, [vdd / 2], folder / f"band{band}")[0][1]
+        value = osc.tuning_curve(header, netlist, band, [vdd / 2], folder / f"band{band}")[0][1]
+        say(f"ring: band {band}, {value / 1e9:.3f} GHz")
+        return value
 
     band, seen = 0, {}
     for k in reversed(range(6)):
@@ -632,16 +657,73 @@ def full_figures(folder, vdd, partial):
 
 # --------------------------------------------------------------- figures ---
 
-def settling_figures(data, vdd, end=None, start=None):
-    """Settled phase and frequency error over the cycles between start and end."""
+def settled_edges(data, vdd, end=None, start=None):
+    """Reference edges between start and end that have their fb edge, and every fb edge."""
     ref = measure.edge_times(*data["ref"], vdd / 2, "rise")
     fb = measure.edge_times(*data["fb"], vdd / 2, "rise")
     last = fb[-1] - TREF / 2
     ref = ref[ref < (last if end is None else min(end, last))]
     if start is not None:
         ref = ref[ref >= start]
+    return ref, fb
+
+
+def settling_figures(data, vdd, end=None, start=None):
+    """Settled phase and frequency error over the cycles between start and end."""
+    ref, fb = settled_edges(data, vdd, end, start)
     return {"settled_ps": measure.settled_error(ref, fb, 10) * 1e12,
             "freq_error_ppm": measure.frequency_error_ppm(ref, fb, 40)}
+
+
+def output_frequency(ref, fb, cycles=40):
+    """Ring frequency, N times that of the fb edges paired with the last cycles reference edges."""
+    ref = np.asarray(ref, dtype=float)[-cycles:]
+    if ref.size < cycles:
+        raise BenchError(f"{ref.size} settled reference edges, needs {cycles}")
+    _, paired = measure.pair_edges(ref, fb)
+    if paired.size != cycles:
+        raise BenchError(f"{cycles - paired.size} of the last {cycles} reference edges have no fb edge")
+    return N * (cycles - 1) / float(paired[-1] - paired[0])
+
+
+# ---------------------------------------------------------- result line ---
+
+def lock_limits(path=LIMITS):
+    """Largest settled phase error (ps) and frequency error (ppm), from the lock rows."""
+    try:
+        rows = {row.get("name"): row for row in tomllib.loads(Path(path).read_text())["spec"]}
+        return float(rows["lock"]["max"]), float(rows["lock_frequency"]["max"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
+        raise BenchError(f"{path} gives no limit of the rows lock and lock_frequency: {error!r}") from None
+
+
+def result_line(corner, figures, band, trim, waves, limits):
+    """The closing line of the main job, and whether the loop counts as locked.
+
+    Locked means a settled phase error and frequency error within the limits
+    of the lock and lock_frequency rows.
+    """
+    names = ("settled_ps", "freq_error_ppm", "output_hz")
+    values = [figures.get(name) for name in names]
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in values):
+        raise BenchError(f"the settling figures are incomplete: {dict(zip(names, values))}")
+    settled, error, output = values
+    locked = settled <= limits[0] and error <= limits[1]
+    return (f"loop {corner}: {'locked' if locked else 'not locked'}, N = {N}, output {output / 1e9:.6f} GHz, "
+            f"band {band}, code {trim}, settled phase error {settled:.2f} ps, "
+            f"frequency error {error:.2f} ppm, waveforms {waves}"), locked
+
+
+def write_waves(data, path):
+    """Reference, fb, vctrl and pfd_en on one time column, under a header line."""
+    names = ["ref", "fb", "vctrl", "pfd_en"]
+    time_s = np.asarray(data[names[0]][0])
+    for name in names:
+        if not np.array_equal(np.asarray(data[name][0]), time_s):
+            raise BenchError(f"{name} is not on the time points of ref")
+    columns = np.column_stack([time_s, *(np.asarray(data[name][1]) for name in names)])
+    np.savetxt(path, columns, fmt="%.9e", comments="",
+               header="time_s " + " ".join(f"{name}_v" for name in names))
 
 
 def step_errors(ref, fb, first):
@@ -796,37 +878,58 @@ def main():
     parser.add_argument("--corner", choices=sorted(CORNERS), help="run outside sign-off at this corner")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "loop")
     parser.add_argument("--read-full", action="store_true", help="report a full run so far, and run nothing")
+    parser.add_argument("--settling", action="store_true",
+                        help="the block figures and the settling deck alone, closed by a result line")
     options = parser.parse_args()
     started = time.time()
     if options.read_full:
         full_figures(options.out.resolve() / "full", CORNERS[options.corner or "tt"][1], partial=True)
         return
+    if options.settling and not options.corner:
+        raise BenchError("--settling runs outside sign-off and needs --corner")
+    global CORNER
     if options.corner:
+        CORNER = options.corner
         header, netlist, folder, vdd = standalone_inputs(options.corner, options.out.resolve())
         files = (folder / "header.spice", folder / "cells.spice")
+        say(f"netlists: {len(LEAVES)} cells from {shown(ROOT / 'build' / 'netlist')}, run folder {shown(folder)}")
     else:
         header, netlist, folder, vdd = read_inputs()
         files = (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+        say(f"netlists: {len(LEAVES)} cells from {files[1]}, run folder {folder}")
     # calref's operating point meets a singular matrix on its way with
     # merged devices, so its one .op runs on the netlist as drawn.
     drawn, netlist = netlist, merge.merged_netlist(netlist, folder)
 
+    say(f"ring: band search at vctrl {vdd / 2:.3f} V for {N * FREF / 1e9:.1f} GHz")
     band, seen = band_search(header, netlist, folder / "search", vdd)
-    print(f"band: {band} ({', '.join(f'{b}: {f / 1e9:.3f} GHz' for b, f in sorted(seen.items()))})")
+    say(f"ring: band {band} chosen ({', '.join(f'{b}: {f / 1e9:.3f} GHz' for b, f in sorted(seen.items()))})")
     import osc
     volts = [round(0.15 + 0.05 * k, 2) for k in range(9)]
+    say(f"ring: tuning curve of band {band}, {volts[0]:.2f} to {volts[-1]:.2f} V")
     curve = osc.tuning_curve(header, netlist, band, volts, folder / "curve")
     vlock, kvco = lock_point(curve)
-    print(f"ring: vlock {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
+    say(f"ring: vlock {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
 
     shift = calref_shift(header, drawn, vdd, folder / "calref")
     trim = int(np.clip(round(16 * (SHIFT_PLAN / shift) * (KVCO_PLAN / kvco)), TRIM_MIN, TRIM_MAX))
+    say(f"pump: calref vhi - vlo {shift * 1e3:.1f} mV, trim code {trim}")
     currents = pump_currents(folder / "pump", files, trim, vlock)
     icp = sum(currents) / 2
+    say(f"pump: UP {currents[0] * 1e6:.2f} uA, DN {currents[1] * 1e6:.2f} uA at code {trim} and {vlock:.4f} V")
     delay = measure_divider_delay(folder / "divider", files, vdd)
+    say(f"divider: delay {delay * 1e12:.1f} ps at N = {N}")
     buffer = inbuf_delay(header, netlist, vdd, folder / "inbuf")
-    print(f"trim: code {trim}, vhi - vlo {shift * 1e3:.1f} mV, Icp {icp * 1e6:.1f} uA, "
-          f"divider delay {delay * 1e12:.1f} ps, inbuf delay {buffer * 1e12:.1f} ps")
+    say(f"inbuf: delay {buffer * 1e12:.1f} ps")
+
+    if options.settling:
+        figures = run_settling(header, netlist, vdd, band, trim, curve, delay, buffer, vlock,
+                               folder / "settle", waves=True)
+        line, locked = result_line(CORNER, figures, band, trim, shown(folder / "settle" / WAVES), lock_limits())
+        times = os.times()
+        say(f"run time {time.time() - started:.0f} s, CPU {times.user + times.system + times.children_user + times.children_system:.0f} s with ngspice")
+        print(line, flush=True)
+        sys.exit(0 if locked else 1)
 
     if options.full:
         figures = run_full(header, netlist, vdd, band, trim, vlock, folder / "full")
@@ -850,6 +953,14 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
+def shown(path):
+    """A path relative to the working folder where it lies below it."""
+    try:
+        return str(Path(path).resolve().relative_to(Path.cwd()))
+    except ValueError:
+        return str(path)
+
+
 def enable_record(data, vdd, levels):
     """First paired reference edge at the PFD, after the checks of pfd_en and the codes."""
     enable = enable_time(*data["pfd_en"], vdd)
@@ -857,30 +968,38 @@ def enable_record(data, vdd, levels):
     fb = measure.edge_times(*data["fb"], vdd / 2, "rise")
     first = check_enable(enable, ref, fb)
     check_preset(data, vdd, levels, PRESET_BY)
-    print(f"pfd_en: rose at {enable * 1e9:.4f} ns, {(first - enable) * 1e12:.0f} ps before "
-          "the first paired reference edge")
+    say(f"pfd_en: rose at {enable * 1e9:.4f} ns, {(first - enable) * 1e12:.0f} ps before "
+        "the first paired reference edge")
     return first
 
 
-def run_settling(header, netlist, vdd, band, trim, curve, delay, buffer, vlock, folder):
+def run_settling(header, netlist, vdd, band, trim, curve, delay, buffer, vlock, folder, waves=False):
     fb_edges = ring_prelude(vdd, curve, delay, vlock, folder)
     logic = logic_lines(vdd, cosim.build(folder, band, trim), "ref_in", "fb", preset_levels(None, trim))
     deck = settling_deck(header, netlist, vdd, logic, curve, delay, fb_edges, vlock, buffer)
+    say(f"settling deck: started in {shown(folder)}, pll_core on transistors, ring and divider "
+        f"behavioural, {STEP * 1e9:.1f} ns phase step, then a {FREQ_STEP * 100:.1f} % reference step")
     log = run_with_logic(deck, folder, "settle")
-    print(f"settling deck: {spicerun.step_count(log)} time points")
+    say(f"settling deck: finished, {spicerun.step_count(log)} time points, "
+        f"{deck_cpu(folder, 'settle'):.0f} CPU-s")
     capacitors = filter_capacitors(netlist)
     codes = [f"trim{k}" for k in range(5)]
     data = measure.read_wrdata(folder / "settle.txt", ["ref", "fb", "vctrl", "pfd_en", *codes, *capacitors])
     first = enable_record(data, vdd, preset_levels(None, trim))
     end = write_steps(data, vdd, folder, first)
-    return settling_figures(data, vdd, end, first)
+    figures = settling_figures(data, vdd, end, first)
+    if waves:
+        write_waves(data, folder / WAVES)
+        figures["output_hz"] = output_frequency(*settled_edges(data, vdd, end, first))
+    return figures
 
 
 def run_in_lock(header, netlist, vdd, band, trim, vlock, icp, buffer, folder):
     logic = logic_lines(vdd, cosim.build(folder, band, trim), "ref_in", "fb", preset_levels(band, trim))
     write_at, paired = free_run_edges(header, netlist, vdd, logic, vlock, folder)
+    say(f"in-lock run: started in {folder}, every block on transistors")
     data, stop = in_lock_run(header, netlist, vdd, logic, vlock, write_at, paired, buffer, folder)
-    print(f"in-lock run: {spicerun.step_count((folder / 'in_lock.log').read_text())} time points")
+    say(f"in-lock run: finished, {spicerun.step_count((folder / 'in_lock.log').read_text())} time points")
     first = enable_record(data, vdd, preset_levels(band, trim))
     return in_lock_figures(data, first, stop, vdd, icp, filter_capacitors(netlist))
 

@@ -24,19 +24,23 @@ class SpiceError(Exception):
 
 # ---------------------------------------------------------------- kit ---
 
+OSDI_FILE   = Path("asap7", "models", "osdi", "bsimcmg.osdi")
+MODEL_FILES = [Path("asap7", "models", "ngspice", f"7nm_{corner}.pm") for corner in ("TT", "SS", "FF")]
+
+
 def kit_root():
-    """The PDK folder, from PDK_ROOT only."""
+    """The PDK folder, from PDK_ROOT only, once it is shown to hold the asap7 files."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise SpiceError("PDK_ROOT is not set")
+        raise SpiceError("PDK_ROOT is not set; it must name the folder that holds asap7")
+    missing = [str(name) for name in (OSDI_FILE, *MODEL_FILES) if not (Path(root) / name).is_file()]
+    if missing:
+        raise SpiceError(f"PDK_ROOT={root} lacks the asap7 model files {', '.join(missing)}")
     return Path(root)
 
 
 def osdi_path():
-    path = kit_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    if not path.is_file():
-        raise SpiceError(f"no BSIM-CMG model at {path}")
-    return path
+    return kit_root() / OSDI_FILE
 
 
 def model_card(corner):
@@ -106,18 +110,42 @@ def run(deck, folder, name, analyses=None, raw=None, marks=()):
     with open(folder / CPU_FILE, "a") as record:
         record.write(f"{name} {seconds:.2f} {step_count(text)}\n")
     if code != 0:
-        raise SpiceError(f"{name}: ngspice exit {code}, see {log}")
+        raise SpiceError(f"{name}: ngspice exit {code}, {first_error(stderr, stdout)}, see {log}")
     fault = log_fault(stdout) or log_fault(stderr)
     if fault:
         raise SpiceError(f"{name}: {fault}, see {log}")
     expected = analyses if analyses is not None else len(re.findall(r"(?im)^\s*\.(tran|op|dc|ac)\b", deck))
     finished = text.count("No. of Data Rows")
     if finished < max(expected, 1):
-        raise SpiceError(f"{name}: {finished} of {max(expected, 1)} analyses finished, see {log}")
+        raise SpiceError(f"{name}: {finished} of {max(expected, 1)} analyses finished, "
+                         f"{first_error(stderr, stdout)}, see {log}")
     for mark in marks:
         if not re.search(rf"(?m)^{re.escape(mark)}\s*$", text):
             raise SpiceError(f"{name}: the log lacks '{mark}', see {log}")
     return text
+
+
+ERROR_LINE = re.compile(r"(?im)^[ \t]*error\b.*$")
+
+
+def first_error(*texts):
+    """The first error line of ngspice's output, with the lines indented below it.
+
+    ngspice names a bad line on the lines after "Error on line N", so those
+    are joined on. The texts are searched in order (stderr first).
+    """
+    for text in texts:
+        found = ERROR_LINE.search(text)
+        if not found:
+            continue
+        parts = [found[0].strip()]
+        for line in text[found.end() + 1:].splitlines()[:3]:
+            if not line[:1].isspace() or not line.strip():
+                break
+            parts.append(line.strip())
+        return "first error: " + " ".join(parts)
+    fault = next((log_fault(text) for text in texts if log_fault(text)), None)
+    return f"first fault: {fault}" if fault else "no error line in the log"
 
 
 def log_fault(text):

@@ -24,7 +24,71 @@ pump current.
                                    swallow S ───────┘
 ```
 
-## 1. Results
+## 1. Quick start
+
+From the root of a clone, with `PDK_ROOT` naming the folder that holds
+`asap7`, the tests and the main job are run by two commands:
+
+    make test
+    make lock
+
+`make test` creates `build/venv` with NumPy, pytest, cocotb and
+matplotlib from PyPI, builds every netlist from the xschem sheets, checks
+the house netlist rules and the device lists of the sheets, and runs the
+tests in `tests`. It ends with pytest's count of passed tests. On a fresh
+clone with an empty HOME it took TESTCPU CPU-minutes and TESTWALL minutes of wall
+time, the downloads included (TESTRUN).
+
+`make lock` is the main job, the closed loop at the typical corner
+(`make lock CORNER=ss` or `CORNER=ff` for the others). It measures what
+the loop deck needs on the schematic netlists (the ring's band and tuning
+curve, the pump trim code from calref, the pump currents, the divider and
+input-buffer delays) and then runs the settling deck, in which pll_core
+is on transistors and the ring and divider are behavioural, fitted to the
+measured tuning curve. The deck takes a 0.5 ns phase step and then a
+0.5 % step of the reference frequency. A line is printed as each block
+run ends and as the deck starts and ends, and the last line is the
+result:
+
+    RESULTLINE
+
+Locked means that the settled phase error and the frequency error are
+within the limits of the rows lock and lock_frequency. The output
+frequency is N times that of fb over the last 40 reference cycles before
+the frequency step. The waveform file holds time, ref, fb, vctrl and
+pfd_en under a header line. The job exits with status 1 when the loop is
+not locked, and stops with a message naming the corners when CORNER is
+not one of them. Both `make` and the runner stop at once when
+`$PDK_ROOT` lacks the asap7 model files. The run above took LOCKCPU
+CPU-minutes and LOCKWALL minutes of wall time (LOCKRUN). One ngspice
+process runs at a time, so a second core does not shorten it.
+
+The main job leaves the in-lock run on every transistor (count error,
+pump correction and power), the model's agreement with the settling deck,
+the other benches and the other corners to the sign-off run, and its
+result line is not a sign-off (section 3). `signoff sim signoff/pll.toml
+loop --corner tt` runs the whole loop bench at one corner.
+
+`make flow` runs the stock OpenROAD flow on pll_ctrl into `build/flow`,
+and `python3 benches/flow.py` runs it and prints its slack and routing
+figures. `make logic` runs the logic bench (pll_ctrl and the C bring-up code in
+cocotb on Icarus, closed around the model, and the Icarus reset test).
+`make model-params` writes the model's parameter sets for it from block
+runs at tt, ss and ff. `make device-lists` renews the sheets' reference
+device lists after a change of circuit. `make plots` draws the datasheet's
+figures, the lock transient from the last `make lock` at tt.
+
+`make wires-double` runs every row at every corner with the wire loads
+doubled (Wire-load margins), `make crossings` runs each block's bench
+between the sign-off corners (Crossings), and `make deadzone` the PFD and
+pump charge near zero phase error (PFD datasheet, section 2.3). None of
+them is part of CI.
+
+`make lock-full` runs the whole transistor loop from the phase step at the
+typical corner. It is not part of CI, and its record is in the closed-loop
+datasheet section (Closed loop, section 1.5).
+
+## 2. Results
 
 The logic's slack and routing figures come from the routed layout of
 pll_ctrl, which the stock OpenROAD flow builds (Calibration and lock
@@ -147,44 +211,15 @@ used 153.9, and the same decks vary by up to a third from run to run, so
 a slow run could still pass the budget. The run-time datasheet
 gives the CPU time of each bench at each corner.
 
-## 2. Commands
-
-The main job is the closed loop at the typical corner. It builds the
-netlists and runs the loop bench through sign-off:
-
-    make lock-tt
-
-The tests, which `.ci/run` calls, build every netlist, check the house netlist
-rules and the device lists of the sheets, and run the measurement, model and
-bench tests:
-
-    make test
-
-`make flow` runs the stock OpenROAD flow on pll_ctrl into `build/flow`,
-and `python3 benches/flow.py` runs it and prints its slack and routing
-figures. `make logic` runs the logic bench (pll_ctrl and the C bring-up code in
-cocotb on Icarus, closed around the model, and the Icarus reset test).
-`make model-params` writes the model's parameter sets for it from block
-runs at tt, ss and ff. `make device-lists` renews the sheets' reference
-device lists after a change of circuit.
-
-`make wires-double` runs every row at every corner with the wire loads
-doubled (Wire-load margins), `make crossings` runs each block's bench
-between the sign-off corners (Crossings), and `make deadzone` the PFD and
-pump charge near zero phase error (PFD datasheet, section 2.3). None of
-them is part of CI.
-
-`make lock-full` runs the whole transistor loop from the phase step at the
-typical corner. It is not part of CI, and its record is in the closed-loop
-datasheet section (Closed loop, section 1.5).
-
 ## 3. Tools
 
-The project needs ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 PDK
-(`$PDK_ROOT/asap7`), with XSPICE and the Icarus shim of d_cosim
+The project needs ngspice 45 with the OSDI BSIM-CMG model and the ngspice
+model cards of the ASAP7 PDK (`$PDK_ROOT/asap7`, checked by `make` and by
+the runner on every run), with XSPICE and the Icarus shim of d_cosim
 (`ivlng.so`, `ivlng.vpi` and `libvvp.so` in the `lib/ngspice` folder
-beside ngspice's `bin`), xschem, Icarus Verilog, gcc, Python 3 with its venv module (`make test`
-and `make logic` install NumPy, pytest and cocotb into `build/venv`), the OpenROAD flow scripts (ORFS, at `$FLOW_HOME`) with
+beside ngspice's `bin`), xschem, Icarus Verilog, gcc, Python 3 with its venv module (`make test`,
+`make lock`, `make logic` and `make plots` install NumPy, pytest, cocotb and matplotlib into
+`build/venv`), the OpenROAD flow scripts (ORFS, at `$FLOW_HOME`) with
 openroad and yosys, KLayout's Python module for the layout picture
 (`$PYTHON_EXE`), and `signoff`,
 the sign-off command installed on the machine. `signoff run signoff/pll.toml`
