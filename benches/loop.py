@@ -389,7 +389,8 @@ def settling_write(fb_edges):
     return fb_edges[1] - TREF / 4 - enable_delay()
 
 
-def settling_deck(header, netlist, vdd, logic, curve, divider_delay, fb_edges, vlock, inbuf_delay):
+def settling_deck(header, netlist, vdd, logic, curve, divider_delay, fb_edges, vlock, inbuf_delay,
+                  step_cycles=STEP_CYCLES + 2):
     """pll_core on transistors, ring and divider behavioural and fitted."""
     # Reference edges sit on the free-running fb grid less the inbuf delay,
     # so the loop starts in lock, and the phase step then advances them.
@@ -400,7 +401,7 @@ def settling_deck(header, netlist, vdd, logic, curve, divider_delay, fb_edges, v
     count = int(SETTLE_TIME / TREF) + 1
     edges = step_edges(fb_edges[1] - inbuf_delay, count, STEP_AT, STEP)
     edges = edges[edges < SETTLE_TIME - TREF / 2]
-    edges = frequency_step_edges(edges, STEP_CYCLES + 2)
+    edges = frequency_step_edges(edges, step_cycles)
     stop = edges[-1] + TREF / 2
     capacitors = filter_capacitors(netlist)
     probes = " ".join(f"@c.xcore.xlf.{name}[i]" for name in capacitors)
@@ -738,21 +739,34 @@ def step_errors(ref, fb, first):
     return paired_ref, paired_fb - paired_ref
 
 
+def step_starts(data, vdd, start=None):
+    """Reference edges from start on, and the index of the first edge after each step."""
+    ref = measure.edge_times(*data["ref"], vdd / 2, "rise")
+    if start is not None:
+        ref = ref[ref >= start]
+    spacing = np.diff(ref)
+    if spacing.size == 0:
+        raise BenchError(f"the settling deck shows {ref.size} reference edges")
+    phase_first = int(np.argmax(spacing < TREF - STEP / 2)) + 1
+    faster = np.flatnonzero(np.abs(spacing - TREF / (1 + FREQ_STEP)) < 0.2 * FREQ_STEP * TREF)
+    if spacing[phase_first - 1] >= TREF - STEP / 2 or faster.size == 0:
+        raise BenchError("the settling deck shows no phase step or no frequency step")
+    return ref, phase_first, int(faster[0]) + 1
+
+
+def settled_end(data, vdd, start=None):
+    """End of the settled window, half a period after the last edge before the frequency step."""
+    ref, _, frequency_first = step_starts(data, vdd, start)
+    return float(ref[frequency_first - 1] + TREF / 2)
+
+
 def write_steps(data, vdd, folder, start=None):
     """Phase error at each reference edge after the phase and the frequency step.
 
     Reference edges before start (the write pulse) are left out.
     """
-    ref = measure.edge_times(*data["ref"], vdd / 2, "rise")
-    if start is not None:
-        ref = ref[ref >= start]
+    ref, phase_first, frequency_first = step_starts(data, vdd, start)
     fb = measure.edge_times(*data["fb"], vdd / 2, "rise")
-    spacing = np.diff(ref)
-    phase_first = int(np.argmax(spacing < TREF - STEP / 2)) + 1
-    faster = np.flatnonzero(np.abs(spacing - TREF / (1 + FREQ_STEP)) < 0.2 * FREQ_STEP * TREF)
-    if spacing[phase_first - 1] >= TREF - STEP / 2 or faster.size == 0:
-        raise BenchError("the settling deck shows no phase step or no frequency step")
-    frequency_first = int(faster[0]) + 1
     steps = {}
     for name, first, size in (("phase_step", phase_first, STEP), ("frequency_step", frequency_first, FREQ_STEP)):
         times, errors = step_errors(ref, fb, first)
@@ -924,7 +938,7 @@ def main():
 
     if options.settling:
         figures = run_settling(header, netlist, vdd, band, trim, curve, delay, buffer, vlock,
-                               folder / "settle", waves=True)
+                               folder / "settle", short=True)
         line, locked = result_line(CORNER, figures, band, trim, shown(folder / "settle" / WAVES), lock_limits())
         times = os.times()
         say(f"run time {time.time() - started:.0f} s, CPU {times.user + times.system + times.children_user + times.children_system:.0f} s with ngspice")
@@ -973,12 +987,21 @@ def enable_record(data, vdd, levels):
     return first
 
 
-def run_settling(header, netlist, vdd, band, trim, curve, delay, buffer, vlock, folder, waves=False):
+# The main job needs no step response, so its deck stops SHORT_CYCLES into
+# the frequency step. The last reference edge of the settled window then
+# still gets its fb edge, and the settled figures match the whole deck's.
+
+SHORT_CYCLES = 2
+
+
+def run_settling(header, netlist, vdd, band, trim, curve, delay, buffer, vlock, folder, short=False):
     fb_edges = ring_prelude(vdd, curve, delay, vlock, folder)
     logic = logic_lines(vdd, cosim.build(folder, band, trim), "ref_in", "fb", preset_levels(None, trim))
-    deck = settling_deck(header, netlist, vdd, logic, curve, delay, fb_edges, vlock, buffer)
+    deck = settling_deck(header, netlist, vdd, logic, curve, delay, fb_edges, vlock, buffer,
+                         SHORT_CYCLES if short else STEP_CYCLES + 2)
     say(f"settling deck: started in {shown(folder)}, pll_core on transistors, ring and divider "
-        f"behavioural, {STEP * 1e9:.1f} ns phase step, then a {FREQ_STEP * 100:.1f} % reference step")
+        f"behavioural, a {STEP * 1e9:.1f} ns phase step, then {SHORT_CYCLES if short else STEP_CYCLES + 2} "
+        f"cycles of a {FREQ_STEP * 100:.1f} % reference step")
     log = run_with_logic(deck, folder, "settle")
     say(f"settling deck: finished, {spicerun.step_count(log)} time points, "
         f"{deck_cpu(folder, 'settle'):.0f} CPU-s")
@@ -986,12 +1009,12 @@ def run_settling(header, netlist, vdd, band, trim, curve, delay, buffer, vlock, 
     codes = [f"trim{k}" for k in range(5)]
     data = measure.read_wrdata(folder / "settle.txt", ["ref", "fb", "vctrl", "pfd_en", *codes, *capacitors])
     first = enable_record(data, vdd, preset_levels(None, trim))
-    end = write_steps(data, vdd, folder, first)
-    figures = settling_figures(data, vdd, end, first)
-    if waves:
-        write_waves(data, folder / WAVES)
-        figures["output_hz"] = output_frequency(*settled_edges(data, vdd, end, first))
-    return figures
+    if not short:
+        return settling_figures(data, vdd, write_steps(data, vdd, folder, first), first)
+    end = settled_end(data, vdd, first)
+    write_waves(data, folder / WAVES)
+    return settling_figures(data, vdd, end, first) | {
+        "output_hz": output_frequency(*settled_edges(data, vdd, end, first))}
 
 
 def run_in_lock(header, netlist, vdd, band, trim, vlock, icp, buffer, folder):

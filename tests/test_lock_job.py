@@ -15,6 +15,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop                                           # noqa: E402
 import spicerun                                       # noqa: E402
 
+from test_loop_steps import PS, VDD, wave            # noqa: E402
+
 KIT_FILES = [spicerun.OSDI_FILE, *spicerun.MODEL_FILES]
 
 
@@ -233,3 +235,30 @@ def test_waveforms_fail_on_unequal_time_points(tmp_path):
     data = {name: (t, t) for name in ("ref", "fb", "vctrl")} | {"pfd_en": (t[:4], t[:4])}
     with pytest.raises(loop.BenchError):
         loop.write_waves(data, tmp_path / "waves.txt")
+
+
+# ---------------------------------------------------------- short deck ---
+
+def short_run(cycles):
+    """Edges of the settling deck with cycles of the frequency step, fb 2 ps late."""
+    edges = loop.step_edges(4e-9, 150, loop.STEP_AT, loop.STEP)
+    edges = loop.frequency_step_edges(edges[edges < 500e-9], cycles)
+    stop = edges[-1] + loop.TREF / 2
+    return {"ref": wave(edges, stop), "fb": wave(edges + 2 * PS, stop)}, edges
+
+
+def test_short_deck_keeps_the_settled_window(tmp_path):
+    full, edges = short_run(loop.STEP_CYCLES + 2)
+    short, _ = short_run(loop.SHORT_CYCLES)
+    last = edges[-loop.STEP_CYCLES - 3] + 5 * PS      # vdd/2, half the 10 ps rise
+    assert loop.settled_end(short, VDD) == pytest.approx(last + loop.TREF / 2, abs=0.1 * PS)
+    assert loop.settled_end(short, VDD) == pytest.approx(loop.write_steps(full, VDD, tmp_path), abs=0.1 * PS)
+    short_ref, _ = loop.settled_edges(short, VDD, loop.settled_end(short, VDD))
+    full_ref, _ = loop.settled_edges(full, VDD, loop.settled_end(full, VDD))
+    assert np.array_equal(short_ref, full_ref) and short_ref[-1] == pytest.approx(last, abs=0.1 * PS)
+
+
+def test_short_deck_without_the_frequency_step_fails():
+    data, _ = short_run(0)
+    with pytest.raises(loop.BenchError):
+        loop.settled_end(data, VDD)
