@@ -154,10 +154,11 @@ flow:
 	bash flow/run.sh placed && bash flow/run.sh routed
 
 # --------------------------------------------------------------- plots ---
-# The transient plot reads the settling deck of the last make lock at tt,
-# and the phase-noise plot the tt parameter set of make model-params.
+# The transient plot reads the settling deck of the last standalone tt loop
+# run (python3 benches/loop.py --corner tt --out build/loop_tt), and the
+# phase-noise plot the tt parameter set of make model-params.
 
 plots: all venv
 	$(VENV)/bin/python3 tools/plots.py --tuning
-	$(VENV)/bin/python3 tools/plots.py --transient build/lock_tt/settle
+	$(VENV)/bin/python3 tools/plots.py --transient build/loop_tt/settle
 	$(VENV)/bin/python3 tools/plots.py --phase-noise tests/cases/model_tt.json

@@ -35,9 +35,9 @@ From the root of a clone, with `PDK_ROOT` naming the folder that holds
 `make test` creates `build/venv` with NumPy, pytest, cocotb and
 matplotlib from PyPI, builds every netlist from the xschem sheets, checks
 the house netlist rules and the device lists of the sheets, and runs the
-tests in `tests`. It ends with pytest's count of passed tests. On a fresh
-clone with an empty HOME it took TESTCPU CPU-minutes and TESTWALL minutes of wall
-time, the downloads included (TESTRUN).
+tests in `tests`. It ends with pytest's count of passed tests (558 passed).
+On a fresh clone of revision 2644586 with an empty HOME it took 1.3
+CPU-minutes and 1.4 minutes of wall time, the downloads included.
 
 `make lock` is the main job, the closed loop at the typical corner
 (`make lock CORNER=ss` or `CORNER=ff` for the others). It measures what
@@ -45,12 +45,14 @@ the loop deck needs on the schematic netlists (the ring's band and tuning
 curve, the pump trim code from calref, the pump currents, the divider and
 input-buffer delays) and then runs the settling deck, in which pll_core
 is on transistors and the ring and divider are behavioural, fitted to the
-measured tuning curve. The deck takes a 0.5 ns phase step and then a
-0.5 % step of the reference frequency. A line is printed as each block
-run ends and as the deck starts and ends, and the last line is the
-result:
+measured tuning curve. The deck takes a 0.5 ns phase step and settles
+for 600 ns. It stops two reference cycles into the 0.5 % step of the
+reference frequency, which the loop bench follows for 60 cycles to compare
+the model, because the result needs no step response. A line is printed
+as each block run ends and as the deck starts and ends, and the last line
+is the result:
 
-    RESULTLINE
+    loop tt: locked, N = 28, output 6.999997 GHz, band 18, code 12, settled phase error 0.83 ps, frequency error 0.70 ppm, waveforms build/lock_tt/settle/settle_waves.txt
 
 Locked means that the settled phase error and the frequency error are
 within the limits of the rows lock and lock_frequency. The output
@@ -59,15 +61,25 @@ the frequency step. The waveform file holds time, ref, fb, vctrl and
 pfd_en under a header line. The job exits with status 1 when the loop is
 not locked, and stops with a message naming the corners when CORNER is
 not one of them. Both `make` and the runner stop at once when
-`$PDK_ROOT` lacks the asap7 model files. The run above took LOCKCPU
-CPU-minutes and LOCKWALL minutes of wall time (LOCKRUN). One ngspice
-process runs at a time, so a second core does not shorten it.
+`$PDK_ROOT` lacks the asap7 model files. The run above, on the same clone
+after `make test`, took 5.9 CPU-minutes and 6.0 minutes of wall time,
+of which the settling deck took 3.5. One ngspice process runs at a time,
+so a second core does not shorten either command. Both runs shared the
+machine with other work.
+
+The shortened deck gives the settled figures of the whole one. Its
+waveforms were identical in every written digit up to 605 ns, past the end of the
+settled window at 598 ns, in the run above against the loop bench's
+deck of a standalone run (`python3 benches/loop.py --corner tt`, revision
+2f9b9bc), which took 6.0 CPU-minutes for the deck alone.
 
 The main job leaves the in-lock run on every transistor (count error,
 pump correction and power), the model's agreement with the settling deck,
 the other benches and the other corners to the sign-off run, and its
-result line is not a sign-off (section 3). `signoff sim signoff/pll.toml
-loop --corner tt` runs the whole loop bench at one corner.
+result line is not a sign-off (section 3). In the same standalone run the
+whole loop bench took 21.8 CPU-minutes, of which the in-lock run took
+13.5. `signoff sim signoff/pll.toml loop --corner tt` runs the whole loop
+bench at one corner.
 
 `make flow` runs the stock OpenROAD flow on pll_ctrl into `build/flow`,
 and `python3 benches/flow.py` runs it and prints its slack and routing
@@ -75,8 +87,7 @@ figures. `make logic` runs the logic bench (pll_ctrl and the C bring-up code in
 cocotb on Icarus, closed around the model, and the Icarus reset test).
 `make model-params` writes the model's parameter sets for it from block
 runs at tt, ss and ff. `make device-lists` renews the sheets' reference
-device lists after a change of circuit. `make plots` draws the datasheet's
-figures, the lock transient from the last `make lock` at tt.
+device lists after a change of circuit.
 
 `make wires-double` runs every row at every corner with the wire loads
 doubled (Wire-load margins), `make crossings` runs each block's bench
