@@ -70,12 +70,13 @@ device-lists: $(NETLIST)
 # The tests, the main job, the logic bench and the plots import numpy,
 # pytest, cocotb and matplotlib, which are installed into build/venv on
 # first use. The stamp follows this file, so a package added here is
-# installed on the next run.
+# installed on the next run. The venv is made afresh, because one left by
+# another Python would mix the two.
 
 venv: $(VENV)/.installed
 
 $(VENV)/.installed: Makefile
-	/usr/bin/python3 -m venv $(VENV)
+	/usr/bin/python3 -m venv --clear $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest cocotb matplotlib
 	touch $@
 
