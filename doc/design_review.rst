@@ -515,8 +515,14 @@ loop's definitions and the set-up are given in the following table.
        start under the diagram, pin tables for pll and pll_ctrl and an
        example deck. The main job prints its progress and ends with one
        result line, and the kit is checked on every run.
-     - .ci/run calls the README's commands as written, and a set-up on a
-       clean clone follows the README alone.
+     - .ci/run calls the README's two commands, make test and make lock,
+       as written and in their order. tests/test_lock_job.py holds the
+       corner check (make lock CORNER=nokit stops before any run folder is
+       touched), the result line, the kit check and the first ngspice
+       error line; tests/test_example.py runs the example deck for 4.5 ns.
+       make test passed on fresh clones with an empty HOME (revisions
+       2644586 and e596985, 558 tests), and make lock on the first of them
+       printed the result line that the README quotes.
 
 1.5 Review of the spread-spectrum plan
 ======================================
