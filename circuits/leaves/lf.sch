@@ -60,3 +60,19 @@ at 4.5 fc} 180 80 0 0 0.2 0.2 {}
 T {-- wire loads ---------} -360 240 0 0 0.3 0.3 {}
 C {wire.sym} -320 300 0 0 {name=CW1}
 C {lab_pin.sym} -320 300 0 0 {name=w1 lab=zero}
+T {-- C1 bypass gate ---------} 400 -280 0 0 0.3 0.3 {}
+C {nfet.sym} 480 -100 0 0 {name=NNBYPASS model=nmos_lvt l=20n nfin=32}
+C {lab_pin.sym} 460 -100 0 0 {name=l6 lab=cal_en}
+C {lab_pin.sym} 500 -130 0 1 {name=l7 lab=vcal}
+C {lab_pin.sym} 500 -70 0 1 {name=l8 lab=zero}
+C {lab_pin.sym} 500 -100 0 1 {name=l9 lab=vss}
+C {pfet.sym} 480 60 0 0 {name=NPBYPASS model=pmos_lvt l=20n nfin=32}
+C {lab_pin.sym} 460 60 0 0 {name=l10 lab=cal_enb}
+C {lab_pin.sym} 500 30 0 1 {name=l11 lab=vcal}
+C {lab_pin.sym} 500 90 0 1 {name=l12 lab=zero}
+C {lab_pin.sym} 500 60 0 1 {name=l13 lab=vdd}
+T {32 fins as the calibration gate:
+C1 charges through it, not
+through RZERO} 520 -160 0 0 0.2 0.2 {}
+T {off leak lands on C1 and
+reaches vctrl through RZERO} 520 100 0 0 0.2 0.2 {}
