@@ -490,3 +490,33 @@ rail through the operating point and opens 20 ps before the gate closes.
 At the default chgtol the time step then collapsed at ff as the gate
 closed, and the deck takes the loop bench's rshunt and chgtol. The
 figures and the change they led to are in section 1.3.
+
+**calref settled the filter in 472.4 ns at ss against the plan's
+0.15 us.** vctrl's error is the C1 error scaled by Rsrc / (R + Rsrc),
+where Rsrc is the follower's output resistance and the gate's, about
+1.35 kOhm at ss. From a 0.38 V start that needs (R + Rsrc) C1 times
+ln(0.38 V / 1 mV x Rsrc / (R + Rsrc)), about 460 ns, and 150 ns would
+need Rsrc under about 0.1 kOhm. A calibration gate four times larger
+takes only the gate's 0.31 to 0.45 kOhm down to about 0.1 kOhm, which
+leaves about 420 ns, so it was not run. A second gate from vcal to the
+C1 node takes R out of the charging path, and the time constant becomes
+Rsrc C1, about 16 ns at ss.
+
+*Attempt 3, kept: a bypass gate onto C1.* NNBYPASS and NPBYPASS, an lvt
+pass gate of 32 fins a device on cal_en and cal_enb, tie the C1 node to
+vcal (revision d06fba8). The pump bench (``signoff sim signoff/pll.toml
+pump --corner ss``, then tt and ff, schematic) read calref_settle_ns of
+105.9 ns at ss, 73.2 ns at tt and 48.7 ns at ff, and 126.5 ns at ss and
+-40 C. The same bench at revision fa06429, run again the same way, read
+472.4, 319.9 and 200.2 ns. The other pump figures are the same at both
+revisions (cp_leak 0.0973 % at ss, 0.0582 % at tt and 0.0298 % at ff,
+cp_mismatch 0.355, 0.315 and 0.338 %), except the spur at ss, -52.47 dBc
+against -52.49 dBc (-49.01 dBc at tt and -44.89 dBc at ff at both). The
+pump's DC decks hold vout with a source and have no filter, so the
+gates' off leak is not in cp_leak. Read apart (Phase detector and
+calibration reference datasheet, section 4.2), both gates draw 2.6 nA
+from vctrl at ss, 125 C and 0.5 V, where the off pump drives 55.1 nA
+into it at code 8, so the sum falls from 0.0973 % to 0.0933 % of Icp.
+The change is kept because every row of the pump bench holds at every
+corner and every start settles inside 0.15 us. The loop and model
+benches were not run with it.

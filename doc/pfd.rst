@@ -164,10 +164,10 @@ A single-stage follower with a slvt PMOS input pair (24 units of 4 fins a
 side) and an lvt NMOS mirror load (12 units) buffers the tap into vcal.
 Its tail (640 fins) copies a PMOS diode of 8 units of 4 fins, which four
 more NMOS diode copies feed with 6.25 uA, and carries 109 uA at tt. Its
-output resistance sets how fast vctrl settles, because C1 charges through
-R and vctrl lags vcal by the share of the C1 error that the follower and
-the gate take against R (section 3.2). The load is compensated by the
-filter capacitance, so the follower is stable with or without the filter
+output resistance and the bypass gate set how fast the filter settles,
+because during calibration C1 charges from vcal through that gate and not
+through R (sections 3.2 and 4.1). The load is compensated by the filter
+capacitance, so the follower is stable with or without the filter
 resistor.
 
 The select code is decoded as below. Code 11 repeats vmid.
@@ -226,21 +226,19 @@ and 12 with no cal_fail at every N, and 1.00 kOhm from vcal to vctrl
 model bench was not run again at ss and ff after that change.
 
 Settling is measured by the pump bench on its merged netlist of bias,
-calref and lf (``signoff sim signoff/pll.toml pump --corner tt,ss,ff``, on
-revision e3a5d4d, schematic). vctrl and C1 start at a rail with the
-calibration gate off. The gate then closes onto the far tap (vhi from
-vss, vlo from vdd), and one settle wait (1 us) later calref switches to
-the other far tap. The settling time runs from the gate or select edge
+calref and lf (``signoff sim signoff/pll.toml pump --corner tt``, and ss
+and ff, on revision d06fba8, schematic). vctrl and C1 start at a rail
+with both gates of lf off. The gates then close onto the far tap (vhi
+from vss, vlo from vdd), and one settle wait (1 us) later calref switches
+to the other far tap. The settling time runs from the gate or select edge
 until vctrl stays within 1 mV of its value at the end of the 1 us window.
 1 mV is 0.7 count in a trim window (W = 2048, dC near 70 for vhi - vlo of
 0.1 V) even if it stood for the whole window, and 0.09 count in a band
 search window (W = 256). calref_settle_ns is the slowest of the four
 starts, and the own row calref_settling holds it to 500 ns, half the
 settle wait. The plan asks for more than seven time constants in the
-settle wait at ss, a time constant under 143 ns. A 0.35 V step settles to
-1 mV in 5.9 time constants, so 500 ns stands for a time constant of 85 ns
-and is the tighter bar. The 150 ns of the earlier open item was that time
-constant rounded up, read against a settling time.
+settle wait at ss, a time constant under 143 ns, and gives 0.15 us for
+the settling itself.
 
 The table below gives each start at the corner's own temperature.
 
@@ -249,30 +247,32 @@ Corner From vss  From vdd  vhi to    vlo to    calref_settle_ns
        to vhi    to vlo    vlo       vhi
        (ns)      (ns)      (ns)      (ns)
 ====== ========= ========= ========= ========= ================
-tt     319.9     311.8     199.8     207.2     319.9
-ss     472.4     467.0     316.6     327.4     472.4
-ff     200.2     193.9     115.3     118.9     200.2
+tt     73.2      71.3      44.4      46.7      73.2
+ss     105.9     105.4     73.7      76.7      105.9
+ff     48.7      46.5      25.3      26.5      48.7
 ====== ========= ========= ========= ========= ================
 
-The same bench at the other temperature of each corner reads 320.7 ns
-(tt, -40 C), 318.2 ns (tt, 125 C), 480.2 ns (ss, -40 C) and 201.3 ns
-(ff, 125 C). vctrl approaches every tap without overshoot. The two decks
-take 1.9 to 3.0 CPU-seconds a run, and the nine runs of a sign-off pump
-bench (three corners, each at three temperature settings) 20.4
-CPU-seconds in all. calref draws 191.1 uA from vdd at the vhi
-tap at tt, 54.5 uA more than with a tail of 320 fins (operating point
-of bias and calref, revision fff76fe against b7559e7).
+The same bench at the other temperature of each corner reads 80.9 ns
+(tt, -40 C), 66.9 ns (tt, 125 C), 126.5 ns (ss, -40 C) and 40.3 ns
+(ff, 125 C), so every start settles inside 0.15 us. vctrl approaches
+every tap without overshoot. From 10 mV to 1 mV of error the wave falls
+with a time constant of 17.4 ns at ss and 11.3 ns at tt (from vss to
+vhi), which is the follower's output resistance and the bypass gate
+with C1. The two decks take 0.9 to 1.7 CPU-seconds a run, and the 18
+runs of the three corners, each at three temperature settings, 24.5
+CPU-seconds in all (22.4 without the bypass gate). calref draws 191.1
+uA from vdd at the vhi tap at tt, 54.5 uA more than with a tail of 320
+fins (operating point of bias and calref, revision fff76fe against
+b7559e7).
 
-C1 charges through R, so vctrl lags vcal by the share of the C1 error that
-the follower's output resistance and the gate take against R, and R C1
-(70 ns at tt, 101 ns at ss) sets the time constant. The 150 ns planned
-for the follower is a time constant (the settle wait is more than seven
-of them at ss), and settling to 1 mV from a rail takes several time
-constants of R C1 whatever the follower. The follower with a tail of 320
-fins read 393.8 ns at tt, 578.6 ns at ss and 247.6 ns at ff in the same
-decks (revision b7559e7, outside sign-off), so its tail and units were
-doubled (Design failures met, section 1.3). The previous design, with an ideal
-iunit, read 249 to 322 ns at ss into the filter.
+Without the bypass gate C1 charged through R, and vctrl lagged vcal by
+the share of the C1 error that the follower and the gate took against
+R, so R C1 (70 ns at tt, 101 ns at ss) set the time constant. The same
+bench then read 319.9 ns at tt, 472.4 ns at ss and 200.2 ns at ff, with
+118 ns from 10 mV to 1 mV at ss (revision fa06429). The follower with a
+tail of 320 fins had read 393.8 ns at tt, 578.6 ns at ss and 247.6 ns
+at ff (revision b7559e7, outside sign-off). Both changes are in Design
+failures met, sections 1.3 and 1.10.
 
 4. Loop Filter (lf)
 ===================
@@ -286,6 +286,13 @@ resistance over 0.25 to 0.45 V is 0.22 to 0.31 kOhm at tt, 0.31 to 0.45 kOhm
 at ss and 0.15 to 0.20 kOhm at ff. When the gate is off, both devices see a
 reverse gate bias, so the leak stays low. The PMOS body needs vdd, which is
 therefore the first port.
+
+A second pass gate of the same size (NNBYPASS and NPBYPASS), driven by
+cal_en and cal_enb as well, ties the C1 node to vcal. During calibration
+C1 therefore charges from vcal directly instead of through R, and the
+filter settles in the follower's time constant rather than in R C1
+(section 3.2). Its off leak lands on C1 and reaches vctrl through R. The
+two gates together load cal_en and cal_enb with 64 fins each.
 
 The ports are listed in netlist order.
 
@@ -317,8 +324,32 @@ ff     0.2 V  -10            0.0             -0.010
 ff     0.5 V  -10            0.0             -0.010
 ====== ====== ============== =============== ===================
 
-The worst leak (1.2 nA at ss) is 1.2e-5 of Icp, which is a static phase
-offset of 0.05 ps.
+The leak of both gates was read again with the bypass gate in place, by
+a DC sweep of vctrl from 0.2 to 0.5 V with vcal at vlo, vmid and vhi of
+ss (0.2681, 0.3205 and 0.3776 V), on the lf netlist of revision d06fba8
+and of revision fa06429 (outside sign-off, one deck per point). The
+table below gives the current that lf draws from vctrl, worst over the
+three vcal levels.
+
+====== ====== ============== ==============
+Corner vctrl  One gate       Both gates
+              (nA)           (nA)
+====== ====== ============== ==============
+ss     0.2 V  -0.21          -0.42
+ss     0.5 V  +1.31          +2.63
+tt     0.5 V  +0.06          +0.12
+ff     0.5 V  +0.08          +0.16
+====== ====== ============== ==============
+
+ss is at 125 C, tt at 25 C and ff at -40 C. At ss and 0.5 V the gates
+draw current from vctrl while the off pump drives 55.1 nA into it (code 8,
+pump bench of the same revision), so the sum falls from 0.0973 % of Icp for the pump
+alone to 0.0953 % with one gate and 0.0933 % with both. At code 16 and 0.5 V
+both sink, and the sum rises from 0.0592 % to 0.0617 %. The worst leak of
+both gates (2.6 nA at ss) is 4.6e-5 of Icp at code 8, a static phase
+offset of 0.19 ps. The step on vctrl in the 100 ns after both gates open
+at vhi is under 0.02 mV at tt and ss (the settling deck with cal_en
+falling at 1 us, revision d06fba8).
 
 5. Simulation Notes
 ===================
