@@ -236,9 +236,9 @@ until vctrl stays within 1 mV of its value at the end of the 1 us window.
 0.1 V) even if it stood for the whole window, and 0.09 count in a band
 search window (W = 256). calref_settle_ns is the slowest of the four
 starts, and the own row calref_settling holds it to 500 ns, half the
-settle wait. The plan asks for more than seven time constants in the
-settle wait at ss, a time constant under 143 ns, and gives 0.15 us for
-the settling itself.
+settle wait. The plan gives calref 0.15 us to settle the filter, and its
+settle wait holds more than seven time constants at ss, a time constant
+under 143 ns.
 
 The table below gives each start at the corner's own temperature.
 
