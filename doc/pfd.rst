@@ -223,7 +223,11 @@ With the follower of revision e3a5d4d the model bench at tt reads the
 same taps to 0.1 mV (vmid 0.3498 V, vlo 0.3012 V, vhi 0.4001 V), codes 11
 and 12 with no cal_fail at every N, and 1.00 kOhm from vcal to vctrl
 (follower and gate) against 1.75 kOhm in the model's parameter sets. The
-model bench was not run again at ss and ff after that change.
+model bench was not run again at ss and ff after that change. With the
+bypass gate of lf (revision d06fba8) the same bench at tt reads the same
+taps and 0.99 kOhm, and its rows hold (lock 1.264 us, 10.50 MHz, 57.8
+degrees). The model still charges C1 through R during calibration, so it
+settles the filter more slowly than the circuit does.
 
 Settling is measured by the pump bench on its merged netlist of bias,
 calref and lf (``signoff sim signoff/pll.toml pump --corner tt``, and ss
