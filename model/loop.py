@@ -15,8 +15,9 @@ class Stretch:
 
     Without the calibration gate the total charge rises as I t and the
     difference d = vctrl - v1 relaxes with tau = R C1 C2 / (C1 + C2). With the
-    gate, vctrl also sees vcal through cal_resistance and the two-pole
-    solution is written with the matrix exponential of the 2 x 2 network.
+    gates, vctrl and the C1 node each see vcal through cal_resistance, and
+    the two-pole solution is written with the matrix exponential of the
+    2 x 2 network.
     """
 
     def __init__(self, params, v1, v2, current, vcal=None):
@@ -31,13 +32,16 @@ class Stretch:
             self.c1 = c1
             return
         g = 1 / params.cal_resistance
-        self.m = (-1 / (r * c1), 1 / (r * c1), 1 / (r * c2), -(1 / r + g) / c2)
+        self.m = (-(1 / r + g) / c1, 1 / (r * c1), 1 / (r * c2), -(1 / r + g) / c2)
         m11, m12, m21, m22 = self.m
         trace, det = m11 + m22, m11 * m22 - m12 * m21
         root = math.sqrt(trace * trace / 4 - det)
         self.l1, self.l2 = trace / 2 + root, trace / 2 - root
-        self.final = vcal + current / g
-        self.x1, self.x2 = v1 - self.final, v2 - self.final
+
+        # rest point: the pump current leaves vctrl through both gates
+        share = current / (g * (2 + g * r))
+        self.final1, self.final2 = vcal + share, vcal + share * (1 + g * r)
+        self.x1, self.x2 = v1 - self.final1, v2 - self.final2
         self.y1 = m11 * self.x1 + m12 * self.x2
         self.y2 = m21 * self.x1 + m22 * self.x2
 
@@ -58,9 +62,9 @@ class Stretch:
         i1, i2 = math.expm1(l1 * s) / l1, math.expm1(l2 * s) / l2
         a0, a1 = (l1 * e2 - l2 * e1) / (l1 - l2), (e1 - e2) / (l1 - l2)
         b0, b1 = (l1 * i2 - l2 * i1) / (l1 - l2), (i1 - i2) / (l1 - l2)
-        v1 = self.final + a0 * self.x1 + a1 * self.y1
-        v2 = self.final + a0 * self.x2 + a1 * self.y2
-        return v1, v2, self.final * s + b0 * self.x2 + b1 * self.y2
+        v1 = self.final1 + a0 * self.x1 + a1 * self.y1
+        v2 = self.final2 + a0 * self.x2 + a1 * self.y2
+        return v1, v2, self.final2 * s + b0 * self.x2 + b1 * self.y2
 
 
 # -------------------------------------------------------------------- loop ---

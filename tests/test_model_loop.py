@@ -21,7 +21,7 @@ def integrate(params, v1, v2, current, vcal, span, steps=200000):
 
     def rate(x):
         a, b, _ = x
-        return np.array([(b - a) / (r * c1),
+        return np.array([((b - a) / r + g * ((vcal or 0.0) - a)) / c1,
                          (current - (b - a) / r + g * ((vcal or 0.0) - b)) / c2, b])
 
     x, h = np.array([v1, v2, 0.0]), span / steps
@@ -44,6 +44,26 @@ def test_filter_closed_form_matches_integration(vcal, current):
     exact = Stretch(params, 0.31, 0.36, current, vcal).at(span)
     fine = integrate(params, 0.31, 0.36, current, vcal, span, steps=20000)
     assert exact == pytest.approx(tuple(fine), rel=1e-6, abs=1e-12)
+
+
+def test_filter_rests_where_the_pump_current_leaves_through_both_gates():
+    params = plan_params()
+    g, r = 1 / params.cal_resistance, params.r
+    v1, v2, _ = Stretch(params, 0.2, 0.5, 20e-6, 0.35).at(5e-6)
+    # both gates carry the current, and R carries C1's gate share
+    assert g * (v1 - 0.35) + g * (v2 - 0.35) == pytest.approx(20e-6, rel=1e-6)
+    assert (v2 - v1) / r == pytest.approx(g * (v1 - 0.35), rel=1e-6)
+    assert v2 > v1 > 0.35
+
+
+def test_filter_c1_charges_through_its_own_gate():
+    params = plan_params()
+    g, r, c1 = 1 / params.cal_resistance, params.r, params.c1
+    tau = c1 / (g * (1 + 1 / (1 + g * r)))
+    v1, _, _ = Stretch(params, 0.0, 0.0, 0.0, 0.35).at(r * c1)
+    # C1 behind R and the gate alone would reach 1 - exp(-R / (R + Rcal))
+    assert v1 == pytest.approx(0.35 * -math.expm1(-r * c1 / tau), rel=0.02)
+    assert v1 > 0.35 * 1.5 * -math.expm1(-r / (r + params.cal_resistance))
 
 
 def test_filter_charge_lands_on_the_capacitors():

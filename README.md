@@ -263,8 +263,8 @@ estimated wire load of 0.15 fF.
 | fb | out | 0.7 V CMOS | divider output, 250 MHz in lock, into the PFD | PFD 8 fins, and pll_ctrl's fb |
 | band0 to band5 | in | 0.7 V CMOS | ring band, band0 the least significant bit. A high bit switches band capacitance in, so band 0 is the fastest | 18 fins on band0, doubling to 576 on band5 |
 | trim0 to trim4 | in | 0.7 V CMOS | pump current trim code, trim0 the least significant bit | 4, 4, 8, 16 and 32 fins |
-| cal_en | in | 0.7 V CMOS | high closes the calibration gate, which ties vctrl to vcal | 32 fins (NMOS) |
-| cal_enb | in | 0.7 V CMOS | complement of cal_en | 32 fins (PMOS) |
+| cal_en | in | 0.7 V CMOS | high closes the calibration gates, which tie vctrl and the C1 node to vcal | 64 fins (NMOS, two gates) |
+| cal_enb | in | 0.7 V CMOS | complement of cal_en | 64 fins (PMOS, two gates) |
 | sel0, sel1 | in | 0.7 V CMOS | calref tap, 00 vmid, 01 vlo, 10 vhi (sel1 sel0) | 2 and 4 fins |
 | pfd_en | in | 0.7 V CMOS | low holds the PFD in reset | 6 fins |
 | p_sel | in | 0.7 V CMOS | program counter, 0 for P = 6, 1 for P = 7 | 2 fins |
