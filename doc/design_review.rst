@@ -53,15 +53,16 @@ The first review found nine faults, listed in the following table.
      - calref drives the filter through a transistor follower that
        settles in under 0.15 us, and a settle-wait register (256 cycles)
        follows every tap change.
-     - calref settling into the filter capacitance was measured before
-       the matched trim. Every tap step settled in under 150 ns at every
-       corner, and a start from a rail took 197 ns at ss. The matched
-       calref has not been measured, because its transient deck stops with
-       timestep too small, and calref_rail_settling stands in the pending
-       list. The 256-cycle settle wait covers both. The model carries
-       calref's output resistance, and the logic bench cases "settle from
-       ground" and "settle from rail" calibrate to the model's band and
-       code.
+     - Pump bench at every corner (own row calref_settling, at most
+       150 ns): vctrl within 1 mV of the tap from either rail and at both
+       far-tap switches. A second calibration gate ties the C1 node to
+       vcal, so C1 no longer charges through R: 73.2, 105.9 and 48.7 ns at
+       tt, ss and ff, 126.5 ns at ss and -40 C (revision d06fba8,
+       schematic; 319.9, 472.4 and 200.2 ns with the one gate). The
+       256-cycle settle wait follows every tap change. The model carries
+       both gates behind calref's output resistance, and the logic bench
+       cases "settle from ground" and "settle from rail" calibrate to the
+       model's band and code.
    * - 3
      - delvtrand draws 15 mV for each instance whatever its fins. Pump
        bits drawn as single devices gave a mismatch sigma of 24 to 42 %
