@@ -53,10 +53,13 @@ constant tau_p = R C1 C2 / (C1 + C2), so
     d(t)     = d_inf + (d(0) - d_inf) exp(-t / tau_p)
     vctrl(t) = (Q(0) + I t + C1 d(t)) / (C1 + C2)
 
-With ``cal_en`` high, vctrl also sees vcal through the calibration gate and
-calref's output (together cal_resistance). The two node equations are then
-solved with the matrix exponential exp(M t) = a0 I + a1 M of the 2 x 2
-network, whose two roots are real. ``tests/test_model_loop.py`` checks both
+With ``cal_en`` high, vctrl and the C1 node each see vcal through a
+calibration gate and calref's output (together cal_resistance, taken as
+the same for both, so the follower's share is counted twice and the model
+settles C1 a little slower than the circuit). The two node equations are
+then solved with the matrix exponential exp(M t) = a0 I + a1 M of the
+2 x 2 network, whose two roots are real, towards the rest point where the
+pump current leaves through both gates. ``tests/test_model_loop.py`` checks both
 forms against a fine RK4 integration to 1 ppm.
 
 The ring frequency is f(band, vctrl) (1 + freq_offset), interpolated in the
