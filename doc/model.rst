@@ -55,8 +55,10 @@ constant tau_p = R C1 C2 / (C1 + C2), so
 
 With ``cal_en`` high, vctrl and the C1 node each see vcal through a
 calibration gate and calref's output (together cal_resistance, taken as
-the same for both, so the follower's share is counted twice and the model
-settles C1 a little slower than the circuit). The two node equations are
+the same for both; the follower's output resistance, which the circuit's
+two gates share, is counted in each path, so the model settles the two
+nodes a little faster than the circuit, whose worst settling is 126.5 ns
+against the 1 us settle wait). The two node equations are
 then solved with the matrix exponential exp(M t) = a0 I + a1 M of the
 2 x 2 network, whose two roots are real, towards the rest point where the
 pump current leaves through both gates. ``tests/test_model_loop.py`` checks both
