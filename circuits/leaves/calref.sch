@@ -15,33 +15,34 @@ C {ipin.sym} -960 600 0 0 {name=p5 lab=sel1}
 C {opin.sym} 800 40 0 0 {name=p6 lab=vcal}
 
 T {-- unit current sinks ---------} -460 -300 0 0 0.3 0.3 {}
-C {nfet.sym} -340 140 0 1 {name=NNDIODE[32..1] model=nmos_lvt l=200n nfin=1}
+C {nfet.sym} -340 140 0 1 {name=NNDIODE[64..1] model=nmos_lvt l=400n nfin=1}
 C {lab_pin.sym} -320 140 0 1 {name=l1 lab=iunit}
 C {lab_pin.sym} -360 110 0 0 {name=l2 lab=iunit}
 C {lab_pin.sym} -360 170 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} -360 140 0 0 {name=l4 lab=vss}
 N -460 -80 -360 -80 {lab=iunit}
 N -360 -80 -360 110 {lab=iunit}
-T {32 units of l=200n take the 50 uA from bias:
-low gm/Id against the offsets} -560 190 0 0 0.2 0.2 {}
-C {nfet.sym} -170 140 0 0 {name=NSINKA[16..1] model=nmos_lvt l=200n nfin=1}
+T {64 units of l=400n take the 47 uA from bias:
+offsets averaged at the Vgs of 32 l=200n units,
+so the follower feed keeps its current} -560 190 0 0 0.2 0.2 {}
+C {nfet.sym} -170 140 0 0 {name=NSINKA[32..1] model=nmos_lvt l=400n nfin=1}
 C {lab_pin.sym} -190 140 0 0 {name=l5 lab=iunit}
 C {lab_pin.sym} -150 110 0 1 {name=l6 lab=snka}
 C {lab_pin.sym} -150 170 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -150 140 0 1 {name=l8 lab=vss}
-T {16 units: iunit / 2
+T {32 units: iunit / 2
 out of the tap for vmid and vlo} -230 190 0 0 0.2 0.2 {}
 C {nfet.sym} -170 50 0 0 {name=NSTEERA model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} -190 50 0 0 {name=l9 lab=hib}
 C {lab_pin.sym} -150 20 0 1 {name=l10 lab=tap}
 C {lab_pin.sym} -150 80 0 1 {name=l11 lab=snka}
 C {lab_pin.sym} -150 50 0 1 {name=l12 lab=vss}
-C {nfet.sym} 20 140 0 0 {name=NSINKB[16..1] model=nmos_lvt l=200n nfin=1}
+C {nfet.sym} 20 140 0 0 {name=NSINKB[32..1] model=nmos_lvt l=400n nfin=1}
 C {lab_pin.sym} 0 140 0 0 {name=l13 lab=iunit}
 C {lab_pin.sym} 40 110 0 1 {name=l15 lab=snkb}
 C {lab_pin.sym} 40 170 0 1 {name=l16 lab=vss}
 C {lab_pin.sym} 40 140 0 1 {name=l17 lab=vss}
-T {16 units: the other half,
+T {32 units: the other half,
 added for vlo} -40 190 0 0 0.2 0.2 {}
 C {nfet.sym} 20 50 0 0 {name=NSTEERB model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 0 50 0 0 {name=l18 lab=lo}
