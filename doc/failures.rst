@@ -363,16 +363,18 @@ l = 40n devices near 0.8 uA, where gm/Id is 25 to 35 /V, and the two paths
 copied different diodes: the legs the beta multiplier's PMOS diode, calref
 the NMOS diode through four more single-device mirrors. Every offset thus
 moved Icp per code and vhi - vlo apart, and 9 of 30 seeds read cal_fail at
-ss. The legs, iunit and calref's sinks are now groups of 4 to 64 units of
-l = 200n that copy one reference diode, and calref makes its shift with
-sinks alone, so no PMOS copy stands in calref's path (Phase detector and
+ss. The legs and iunit are now groups of 4 to 64 units of l = 200n that
+copy one reference diode, calref's diode and sinks are groups of 64 and
+32 units of l = 400n (attempt 3), and calref makes its shift with sinks
+alone, so no PMOS copy stands in calref's path (Phase detector and
 calibration reference, section 3.1; Charge pump, section 3.4). The ratio
-Icp R / (vhi - vlo) now spreads 6.57 % rms at tt, 5.26 % at ss and 8.77 %
-at ff against an aim of about 5 %, and the extreme seeds calibrate to
-7.46 to 11.73 MHz with at least 53.4 degrees (mismatch bench, revision
-a18cf51, run M2 of the Charge pump datasheet). Two attempts are recorded
-below. The fix stays open at ff, where the seed of the highest ratio reads
-cal_fail at every N.
+Icp R / (vhi - vlo) spread 6.57 % rms at tt, 5.26 % at ss and 8.77 % at
+ff after attempt 2 (mismatch bench, revision a18cf51, run M2 of the Charge
+pump datasheet), and spreads 5.07 %, 3.62 % and 7.11 % after attempt 3
+(revision 3b34662, run M3), against an aim of about 5 %. The extreme
+seeds now calibrate to 8.81 to 11.69 MHz with at least 54.5 degrees. The
+three attempts are recorded below. The fix stays open at ff, where the
+seed of the highest ratio reads cal_fail at every N.
 
 **Attempt 1: absolute current spread of 35 % (tt).** The first version of
 the fix had the present legs, iunit and sinks, the beta multiplier as
@@ -401,7 +403,100 @@ estimate it alone spreads the current by about 12 % at ff). The leak fix
 below raised the lowest ff seed to 7.46 MHz (run M2), and the cal_fail
 stands. What remains is an absolute reference whose offset is averaged
 well below 15 mV, or nominal codes centred in the trim range over the
-corners. A third attempt was not made.
+corners. Both are weighed in attempt 3.
+
+**Attempt 3: range arithmetic, and calref's diode and sinks doubled at
+l = 400n.** Calibration's code is round(K / dC), and dC follows vhi - vlo,
+so a seed's code is the nominal code times the nominal vhi - vlo over its
+own. At ff seed 4 has 61.7 mV against 85.8 mV (dC about 59 against 82),
+so it needs code 20 at every N. Over all 30 seeds vhi - vlo runs from
+48.4 to 127.1 mV at ff, 66.3 to 134.1 mV at tt and 90.6 to 128.5 mV at
+ss, which asks for codes 10 to 25, 8 to 17 and 8 to 12. The seeds thus
+need a ratio of about 3 between the highest and the lowest code, against
+2 for the range 8 to 16. The nominal codes (9 and 10 at ss to 14 at ff)
+already lie about the range's geometric centre of 11.3, so centring them
+would move the cal_fail to the low end at ss and tt instead of removing
+it. A wider range fails at the pump. The pump bench's sweep at ss, 125 C and
+vout = 0.5 V leaks 0.0842 % of Icp at code 17, 0.1075 % at code 18,
+0.1557 % at code 20 and 0.2668 % at code 25 against the 0.1 % of
+cp_leak (design run of the bench's DC sweep on the merged netlist of run
+P10). TRIM_MAX 17 would hold cp_leak but not seed 4, so the range was
+left at 8 to 16 and the nominal codes where they were.
+
+A sensitivity run at ff (the mismatch bench's calref and pump-point decks
+with offsets on one group at a time, 30 seeds, not committed) splits the
+two spreads as below. The figures are rms over the seeds. The four groups
+of the beta multiplier were run for vhi - vlo alone.
+
+=============================  ==================  ====================
+Offsets on                     vhi - vlo (%)       ratio at code 8 (%)
+=============================  ==================  ====================
+every device                   23.03               8.77
+beta multiplier                21.73               1.13
+  NMOS diode (16 units)        17.30
+  PMOS mirror (16 units)       11.63
+  PMOS diode (16 units)        10.95
+  NBETA units (64)             6.46
+reference feed (34 units)      6.95                0.38
+reference diode NREF           2.84                0.15
+iunit                          3.08                2.97
+trim legs                      0.00                3.67
+master diode                   0.00                6.12
+pump (cp)                      0.00                4.76
+amplifier (cpamp)              0.00                0.17
+calref's NMOS diode            5.24                5.68
+calref's sinks                 3.99                3.77
+rest of calref                 0.32                0.32
+=============================  ==================  ====================
+
+The absolute spread that clamps the code is the beta multiplier's. Its
+l = 20n NMOS diode and l = 40n PMOS mirror run near weak inversion, and the
+NMOS diode's offset reaches iunit twice, through the multiplier's current
+and through the reference feed that copies it. The ratio cancels all of
+this. Its own spread comes from the master diode, calref's diode and
+sinks, the pump units, the legs and iunit. The master must stay at the DN
+units' device and density to hold Icp, so the change was made in calref.
+Its NMOS diode is now 64 units and each sink group 32 units, all of
+l = 400n, so every group averages its offsets over twice the units at the
+same Vgs as before. calref's diode node moved from 0.3631 to 0.3617 V at
+ff, so the follower's feed (NFEED, l = 200n) keeps its current. In the
+same sensitivity deck calref's diode and sinks together spread the ratio
+4.19 % against 6.72 % before. The same counts at l = 800n read 3.15 %,
+but they raised the diode node by 42 mV and the follower's tail current
+with it, so they were not taken.
+
+calref comes after cp and cpamp in the netlist, so the pump's offsets and
+cp_mismatch_random are unchanged. The mismatch bench on revision 3b34662
+(run M3) gives the figures below against run M2.
+
+==========================  ==============  ==============  ==============
+Figure                      tt              ss              ff
+==========================  ==============  ==============  ==============
+trim_spread_pct (%)         5.07 (6.57)     3.62 (5.26)     7.11 (8.77)
+worst seed (%)              +12.63          +9.82           +18.45
+vhi - vlo spread (%)        17.7 (16.7)     9.3 (8.5)       24.0 (23.0)
+bandwidth_min_mhz           9.45 (8.40)     10.32 (9.41)    8.81 (7.46)
+bandwidth_max_mhz           11.25 (11.30)   11.69 (11.73)   9.69 (9.40)
+phase_margin_deg            57.2            54.5            55.0
+trim_cal_fail               0               0               9
+mismatch_pct (%)            10.80           14.33           14.00
+==========================  ==============  ==============  ==============
+
+The change is kept, because it lowers the ratio's spread at every corner
+and every binding row stays met in the mismatch and pump benches at tt,
+ss and ff (runs M3 and P10), in the model bench at tt, ss and ff
+(``signoff sim signoff/pll.toml model --corner tt``, and ss and ff, on
+revision 3b34662) and in the loop bench at tt (``signoff sim
+signoff/pll.toml loop --corner tt`` on revision 81a6f34, 0.82 ps settled
+and 1.18 mW). The loop bench was not run at ss and ff. The spread of
+vhi - vlo itself rose by about one point with the new draws of calref's
+units, and seed 4 at ff still clamps at code 16 at all nine N (8.81 to
+9.69 MHz, 55.0 degrees). What remains for
+trim_cal_fail is a beta multiplier whose NMOS diode, PMOS mirror and
+reference feed average their offsets in stronger inversion, since they
+set 21.7 % of the 23.0 % at ff. The bias comes first in the netlist, so
+such a change redraws the pump's offsets as well, and cp_mismatch_random
+must be read again at every corner.
 
 **cp_leak 0.1019 % at ss, 125 C, code 8, 0.5 V after attempt 2.** The
 l = 200n legs copy the reference diode with a ratio that falls at 125 C

@@ -145,8 +145,8 @@ change for the dead zone.
 
 calref takes its current from bias as iunit (47 uA at tt), from the same
 reference diode and the same units as the trim legs (Charge pump datasheet,
-section 3.4). An NMOS diode of 32 units (nmos_lvt l = 200n nfin = 1) takes
-it, and two sink groups of 16 such units copy half of it each. A divider
+section 3.4). An NMOS diode of 64 units (nmos_lvt l = 400n nfin = 1) takes
+it, and two sink groups of 32 such units copy half of it each. A divider
 of RTOP (3.9 kOhm) and RBOT (5.3 kOhm) sets the tap at 0.403 V at tt with
 no sink, which gives vhi. For vmid one sink group is steered into the tap,
 and for vlo both, so each group moves the tap by iunit / 2 times RTOP ||
@@ -155,10 +155,12 @@ resistor of the filter's own kind, and iunit follows Icp per code through
 every offset ahead of the reference diode as well as over corners.
 
 Note that vmid sits half a shift below vhi, so it moves with the shift as
-well as with vdd (section 3.2). The units run at about 1.5 uA, where gm/Id is
-near 14 /V at tt against about 27 /V for the single l = 40n sink and
-source of the first design, and each group averages its offsets over 16
-or 32 units.
+well as with vdd (section 3.2). The units run at about 0.73 uA and
+l = 400n, at the Vgs of 32 units of l = 200n, so the four follower-feed
+units of l = 200n keep their 6.25 uA. Each group averages its offsets over
+32 or 64 units. The l = 200n groups of half the count spread the trim
+ratio 6.57 % rms at tt and 8.77 % at ff, against 5.07 % and 7.11 % now
+(Design failures met, section 1.10).
 
 A single-stage follower with a slvt PMOS input pair (12 units of 4 fins a
 side) and an lvt NMOS mirror load buffers the tap into vcal. Its tail (320
@@ -196,24 +198,26 @@ vcal   out    calibration voltage to lf
 
 The taps below are those of the model bench, with bias and calref on
 transistors and bias at code 16 (``signoff sim signoff/pll.toml model
---corner tt``, and ss and ff, on revision a18cf51). iunit is the node
-voltage of calref's NMOS diode, from an operating point of the same
-cells.
+--corner tt``, and ss and ff, on revision 3b34662). iunit is the node
+voltage of calref's NMOS diode, from the operating point without offsets
+of the mismatch bench's calref deck on the same revision.
 
 ====== ======= ======= ======= ======= =========
 Corner vmid    vlo     vhi     vhi-vlo iunit
        (V)     (V)     (V)     (mV)    (V)
 ====== ======= ======= ======= ======= =========
-tt     0.3498  0.3012  0.4001  98.9    0.377
-ss     0.3205  0.2681  0.3776  109.5   0.392
-ff     0.3773  0.3350  0.4206  85.6    0.363
+tt     0.3496  0.3004  0.4001  99.7    0.375
+ss     0.3196  0.2661  0.3775  111.4   0.390
+ff     0.3773  0.3348  0.4206  85.8    0.362
 ====== ======= ======= ======= ======= =========
 
-vhi - vlo follows rscale at ss and ff within 9 % (109.5 mV against 0.1 V
-times 1.2, and 85.6 mV against 80 mV), and the calibration codes stay
+vhi - vlo follows rscale at ss and ff within 8 % (111.4 mV against 0.1 V
+times 1.2, and 85.8 mV against 80 mV), and the calibration codes stay
 inside TRIM_MIN to TRIM_MAX at every corner and N (codes 11 and 12 at tt,
-10 at ss, 13 and 14 at ff, in the same runs). Against vdd/2, vmid
-lies 0.2 mV low at tt, 12.0 mV low at ss and 9.8 mV high at ff. The spread
+9 and 10 at ss, 14 at ff, in the same runs). The groups of 32 and 16
+units of l = 200n gave 98.9, 109.5 and 85.6 mV, and codes 11 and 12, 10,
+and 13 and 14. Against vdd/2, vmid lies 0.4 mV low at tt, 12.9 mV low at
+ss and 9.8 mV high at ff. The spread
 of the taps under offsets is in the Charge pump datasheet, section 4.3.1.
 
 Settling was not measured on this revision. The follower, its 62 uA tail
