@@ -28,23 +28,7 @@ TESTS    = 47
 # listed miss is printed with its reason and not counted. One that passes,
 # or fails with another detail, is counted, so that the list is kept true.
 
-MISSES = {
-    ("ratio 26 tt", "band"): (
-        "logic band 21 trim 11",
-        "bands 21 and 22 lie within one count of a tie at N = 26, tt: the logic counted 259 and "
-        "253 in the neighbour compare against the model's 259 and 254 (window 256), so its tie "
-        "keeps band 21 where the model keeps 22. A window holds one edge more or less with the "
-        "fb phase at its start (Calibration and lock logic, section 1.9)"),
-    ("ratio 26 tt", "dC within two counts"): (
-        "logic band 21 trim 11 dC 103",
-        "follows from the band of the tie above: dC is counted on band 21, 103 against the "
-        "model's 100 on band 22, and trim takes code 11 against 12"),
-    ("ratio 26 ff", "band"): (
-        "logic band 55 trim 14",
-        "bands 55 and 56 lie within one count of a tie at N = 26, ff: the logic counted 258 and "
-        "254 against the model's 258 and 255 (window 256), so its tie keeps band 55 where the "
-        "model keeps 56, with the same trim code"),
-}
+MISSES = {}
 
 
 class BenchError(Exception):

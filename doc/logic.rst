@@ -698,33 +698,17 @@ divider's difference, which is 0 whenever the difference is kept. The
 register is count_upper of band_search, which the logic bench reads to
 print the neighbour counts and which synthesis removes.
 
-Three checks of the logic bench are listed misses, given in the following
-table. Each is printed with its reason in every run and is not counted.
-They come from the parameter sets of the matched trim and the ring with its
-lifted starved node (``make model-params`` on revision 292a5c9). With the
-previous sets the same tie moved the neighbour-compare restart at N = 32
-instead, which now ends on the model's band.
-
-============================  ===========  ===================================
-Case                          Check        Reason
-============================  ===========  ===================================
-ratio 26 tt                   band         bands 21 and 22 lie within one
-                                           count of a tie. The logic counted
-                                           259 and 253 against the model's 259
-                                           and 254 (window 256), so its tie
-                                           keeps band 21 where the model keeps
-                                           22 (section 1.9).
-ratio 26 tt                   dC within    follows from the band: dC is
-                              two counts   counted on band 21, 103 against the
-                                           model's 100 on band 22, and trim
-                                           takes code 11 against 12.
-ratio 26 ff                   band         bands 55 and 56 lie within one
-                                           count of a tie. The logic counted
-                                           258 and 254 against the model's 258
-                                           and 255, so it keeps band 55 where
-                                           the model keeps 56, with the same
-                                           code.
-============================  ===========  ===================================
+No check of the logic bench is a listed miss. With the parameter sets of
+calref's larger diode and sinks (``make model-params`` on revision
+3b34662) the model counts 259 and 253 for bands 21 and 22 at N = 26 and
+tt, and 258 and 254 for bands 55 and 56 at ff, as the logic does, so both
+keep band 21 and band 55 with the same code and dC within one count. With
+the sets of revision 292a5c9 the model counted one more for the upper band
+in each, and the band and dC checks of those two cases were listed misses.
+The logic bench (``make logic`` on revision 81a6f34 with the list
+emptied) read 734 checks, ``failures = 0`` and no listed miss in 5.85
+CPU-minutes. The tie stays within one count, so a later parameter set can
+move it again.
 
 A reference gap during calibration is not flagged. The count window in
 flight takes the edges of the gap, wrapped to at most 7, and the sequence

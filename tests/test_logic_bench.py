@@ -140,6 +140,5 @@ def test_miss_needs_case_and_check_to_match():
 
 
 def test_every_listed_miss_gives_a_reason():
-    assert bench.MISSES
     for (case, check), (detail, reason) in bench.MISSES.items():
         assert case and check and detail and len(reason) > 40
