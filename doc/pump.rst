@@ -704,6 +704,9 @@ trim_cal_fail               0 (0)           0 (0)           9 (9)
 mismatch_pct (%)            10.80 (10.80)   14.33 (14.33)   14.00 (14.00)
 ==========================  ==============  ==============  ==============
 
+With the parameter sets that ``make model-params`` then wrote, run M4
+reads the same figures, except 11.265 MHz for bandwidth_max_mhz at tt.
+
 The ratio spread meets the aim of about 5 % at ss, lies on it at tt and
 misses it at ff. Every calibration of both extreme seeds lands inside the
 bandwidth and phase margin rows, but at ff the seed of the highest ratio
@@ -1439,6 +1442,9 @@ Every figure comes from one of the runs below, all on schematic netlists.
    * - M3
      - mismatch bench, ``signoff sim signoff/pll.toml mismatch --corner
        tt`` (and ss, ff), on revision 3b34662 after ``make netlists``
+   * - M4
+     - run M3 repeated on revision 8bc0e02, with the parameter sets of
+       ``make model-params`` on revision 3b34662
    * - P10
      - pump bench, ``signoff sim signoff/pll.toml pump --corner tt`` (and
        ss, ff), -40 and 125 C, on revision 3b34662
