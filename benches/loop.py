@@ -206,16 +206,19 @@ def core_lines(prefix, vdd, logic):
 # take the pulse or that fb edge alone, which gives an UP or DN pulse of
 # nearly a whole cycle.
 
-WRITE_AT     = (6.2e-9, 2.2e-9)   # write pulse of the transistor decks, then the fallback
+WRITE_AT     = (2.2e-9, 6.2e-9)   # write pulse of the transistor decks, then the fallback
 WRITE_WIDTH  = 50e-12             # ends before pfd_en rises, so ref arms as soon as it does
 ENABLE_GUARD = 50e-12             # least time from pfd_en to an edge at the PFD inputs
 PRESET_VOLTS = 0.1                # largest error of a bridged code bit, relative to vdd
 PRESET_BY    = 0.2e-9             # codes at their preset from here, well before any edge
 
 
-# An enabled PFD holds the time step down, so pfd_en rises as late as leaves
-# one fb period inside PRELUDE. The fallback serves where the first clear
-# fb edge falls past PRELUDE or an fb edge falls next to pfd_en.
+# The divider gives its first fb edge about one fb period after the start
+# (3.7 to 4.0 ns at the three corners), so the first write raises pfd_en
+# 1.4 to 1.7 ns ahead of it and pass one stops 1 ns after it. An enabled
+# PFD holds the time step down, so pfd_en rises no earlier. The fallback,
+# with a pass one of 10 ns, serves where that edge falls past 5 ns or next
+# to pfd_en.
 
 
 def enable_delay():
@@ -419,7 +422,7 @@ def filter_nodes(netlist):
 
 LATE          = 20e-12    # fb behind ref at the start of the in-lock run
 CYCLES        = 10
-PRELUDE       = 10e-9     # free-running ring and divider, pump disabled until the write
+PRELUDE       = (5e-9, 10e-9)   # pass one at each write time, pump disabled until the write
 ENABLE_PROBES = ["v(xpll.xcore.ref)", "v(fb)", "v(pfd_en)"]
 CODE_PROBES   = [f"v(band{k})" for k in range(6)] + [f"v(trim{k})" for k in range(5)]
 
@@ -470,10 +473,10 @@ def free_run_edges(header, netlist, vdd, logic, vlock, folder, chgtol=LOCK_CHGTO
     pulse at a fixed time raises pfd_en, and the first fb edge after it has
     no reference edge here, so pass one is read only up to that edge. Where
     an fb edge falls too near pfd_en, or no clear fb edge falls inside
-    PRELUDE, the fallback time is tried.
+    that pass, the fallback time is tried.
     """
-    for write_at in WRITE_AT:
-        deck = transistor_deck(header, netlist, vdd, logic, vlock, write_at, [], PRELUDE,
+    for write_at, prelude in zip(WRITE_AT, PRELUDE):
+        deck = transistor_deck(header, netlist, vdd, logic, vlock, write_at, [], prelude,
                                " ".join(ENABLE_PROBES), "free_run", chgtol=chgtol)
         run_with_logic(deck, folder, "free_run")
         data = measure.read_wrdata(folder / "free_run.txt", ["ref", "fb", "pfd_en"])
@@ -483,7 +486,7 @@ def free_run_edges(header, netlist, vdd, logic, vlock, folder, chgtol=LOCK_CHGTO
         if paired is not None:
             return write_at, paired
         print(f"free run: no fb edge clear of pfd_en at {enable * 1e9:.4f} ns within "
-              f"{PRELUDE * 1e9:.0f} ns, with the write at {write_at * 1e9:.2f} ns")
+              f"{prelude * 1e9:.0f} ns, with the write at {write_at * 1e9:.2f} ns")
     raise BenchError("no write time left an fb edge clear of pfd_en: "
                      f"{', '.join(f'{t * 1e9:.2f} ns' for t in WRITE_AT)}")
 

@@ -256,18 +256,21 @@ take the fb edges of the free-running start with no reference edge, so DN
 would pull vctrl from the lock voltage before the first paired edge.
 
 The write is clocked by a reference pulse of 50 ps at a fixed time. In the
-in-lock run that is 6.2 ns in both passes, so the free-running pass is the
+in-lock run that is 2.2 ns in both passes, so the free-running pass is the
 in-lock deck up to the first paired reference edge, and pfd_en rises about
 0.13 ns later. The first fb edge at least 70 ps after pfd_en (the 50 ps
-clearance and the 20 ps lead) takes the first paired reference edge. pfd_en
-also enables the PFD in the free-running pass, which has no reference edge
-for that fb edge, so that pass is read only up to it. Where an fb edge lies
-too near pfd_en, or the first clear fb edge falls after the 10 ns of the
-free-running pass, the bench runs that pass again with the pulse at 2.2 ns.
-An enabled PFD holds the time step down, which is why the pulse comes as
-late as the free-running pass allows. In the settling deck the pulse is
-placed so that pfd_en rises a quarter cycle before the second fb edge, as
-the enable did before.
+clearance and the 20 ps lead) takes the first paired reference edge. The
+divider gives its first fb edge about one fb period after the start (3.7
+to 4.0 ns at the three corners), so that edge is taken. pfd_en also
+enables the PFD in the free-running pass, which has no reference edge for
+that fb edge, so that pass is read only up to it and lasts 5 ns. Where an
+fb edge lies too near pfd_en, or the first clear fb edge falls after 5 ns,
+the bench runs that pass again with the pulse at 6.2 ns and a pass of
+10 ns. An enabled PFD holds the time step down, which is why the pulse
+comes no earlier. Until the change of Run time, section 1.14, the pulse
+was at 6.2 ns and the paired edge at about 8 ns. In the settling deck the
+pulse is placed so that pfd_en rises a quarter cycle before the second fb
+edge, as the enable did before.
 
 The bench finds the one rise of pfd_en at the PFD in the record of each
 run. It stops with an error unless that rise is at least 50 ps after the

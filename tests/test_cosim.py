@@ -244,8 +244,8 @@ DELAYS = {"adc_bridge": ["rise_delay", "fall_delay"], "dac_bridge": ["t_rise", "
 
 def pass_decks():
     first = loop.transistor_deck("", NETLIST, VDD, logic_text(), 0.35, loop.WRITE_AT[0], [],
-                                 loop.PRELUDE, " ".join(loop.ENABLE_PROBES), "free_run")
-    paired = 7.9e-9
+                                 loop.PRELUDE[0], " ".join(loop.ENABLE_PROBES), "free_run")
+    paired = 3.9e-9
     ref = paired - loop.LATE - 20 * PS + loop.TREF * np.arange(loop.CYCLES + 2)
     second = loop.transistor_deck("", NETLIST, VDD, logic_text(), 0.35, loop.WRITE_AT[0], ref,
                                   ref[loop.CYCLES] + loop.TREF / 2, "v(fb) v(pfd_en) i(vdd)", "in_lock")
@@ -321,7 +321,8 @@ def fake_free_run(fb_edges):
     """A free run that writes ref, fb and pfd_en as the deck's write pulse sets them."""
     def run(deck, folder, name):
         write = float(re.search(r"(?m)^vref ref_src 0 pwl\(0 0 (\S+)", deck)[1])
-        t = np.arange(0, loop.PRELUDE, 1 * PS)
+        stop = float(re.search(r"(?m)^\.tran 1p (\S+)", deck)[1])
+        t = np.arange(0, stop, 1 * PS)
         enable = write + loop.enable_delay()
         ref = np.where((t >= write) & (t < write + 50 * PS), VDD, 0.0)
         fb = np.zeros_like(t)
@@ -335,17 +336,25 @@ def fake_free_run(fb_edges):
 
 def test_free_run_falls_back_when_an_fb_edge_meets_pfd_en(tmp_path, monkeypatch):
     enable = loop.WRITE_AT[0] + loop.enable_delay()
-    monkeypatch.setattr(loop, "run_with_logic", fake_free_run([2.9e-9, enable - 20 * PS]))
+    monkeypatch.setattr(loop, "run_with_logic", fake_free_run([enable - 20 * PS, 7.9e-9]))
     write, paired = loop.free_run_edges("", NETLIST, VDD, logic_text(), 0.35, tmp_path)
     assert write == loop.WRITE_AT[1]
-    assert paired == pytest.approx(2.9e-9, abs=1 * PS)
+    assert paired == pytest.approx(7.9e-9, abs=1 * PS)
+
+
+def test_free_run_falls_back_when_the_first_clear_edge_is_late(tmp_path, monkeypatch):
+    late = loop.PRELUDE[0] + 0.5e-9
+    monkeypatch.setattr(loop, "run_with_logic", fake_free_run([late, late + loop.TREF]))
+    write, paired = loop.free_run_edges("", NETLIST, VDD, logic_text(), 0.35, tmp_path)
+    assert write == loop.WRITE_AT[1]
+    assert paired == pytest.approx(late + loop.TREF, abs=1 * PS)
 
 
 def test_free_run_keeps_the_first_write_time_when_clear(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "run_with_logic", fake_free_run([3.9e-9, 7.9e-9]))
     write, paired = loop.free_run_edges("", NETLIST, VDD, logic_text(), 0.35, tmp_path)
     assert write == loop.WRITE_AT[0]
-    assert paired == pytest.approx(7.9e-9, abs=1 * PS)
+    assert paired == pytest.approx(3.9e-9, abs=1 * PS)
 
 
 def test_free_run_with_no_clear_edge_raises(tmp_path, monkeypatch):
