@@ -112,8 +112,11 @@ def band_search(header, netlist, folder, vdd):
     import osc
     target = N * FREF
 
+    # The search only ranks bands, so it runs at the osc bench's band-edge
+    # step. The lock band's curve keeps the finer step.
     def frequency(band):
-        return osc.tuning_curve(header, netlist, band, [vdd / 2], folder / f"band{band}")[0][1]
+        return osc.tuning_curve(header, netlist, band, [vdd / 2], folder / f"band{band}",
+                                max_step=osc.EDGE_STEP)[0][1]
 
     band, seen = 0, {}
     for k in reversed(range(6)):

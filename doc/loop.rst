@@ -18,9 +18,10 @@ figures.
 
 The band is found by a six-step successive approximation at vctrl = vdd/2
 on the transistor ring, followed by a compare with the neighbouring band,
-as the calibration will do it. The tuning curve of that band is then
-measured from 0.15 to 0.55 V, and the lock voltage and the local gain Kvco
-are read from it. calref's vhi - vlo is measured on transistors, and the
+as the calibration will do it. The search runs at the osc bench's largest
+step of 2 ps, because it only ranks bands. The tuning curve of that band is
+then measured from 0.15 to 0.55 V at 1 ps, and the lock voltage and the
+local gain Kvco are read from it. calref's vhi - vlo is measured on transistors, and the
 trim code is
 
     code = round(16 x (0.10 V / (vhi - vlo)) x (2.5 GHz/V / Kvco))
