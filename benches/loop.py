@@ -51,7 +51,7 @@ FREQ_STEP   = 0.005       # reference frequency step, relative
 STEP_CYCLES = 60          # reference cycles of each step response
 SOURCE_OHMS = 1e3         # reference and fb drive impedance
 EDGE        = 20e-12      # source edges
-MAX_STEP    = "40p"
+MAX_STEP    = "100p"      # settling deck, where the step sits at this limit between pump pulses
 CHGTOL      = "1e-18"     # 1e-16 stopped the settling deck at 36 ns
 LOCK_CHGTOL = "1e-17"     # settling deck, in-lock run and its free run, 40 % fewer points
 

@@ -227,7 +227,7 @@ source resistance               1 kohm          each output reaches its net as a
 
 adc_bridge places its output at the time point after a crossing, so the
 logic sees an edge up to one time step late (5 ps in the transistor decks,
-40 ps in the settling deck). Only the write of pfd_en depends on it.
+100 ps in the settling deck). Only the write of pfd_en depends on it.
 
 d_cosim holds its outputs low at the operating point and until the logic
 first answers. With trim at code 0 there, the bias started with vbn at
