@@ -153,7 +153,8 @@ def bank_fit(rows):
 def ring_table(header, netlist, vdd, folder, pool):
     """Tuning table of the bank from the end bands and the bands of N = 24, 28, 32."""
     vmid = vdd / 2
-    ends = {band: pool.submit(osc.tuning_curve, header, netlist, band, [vmid], folder / f"end{band}")
+    ends = {band: pool.submit(osc.tuning_curve, header, netlist, band, [vmid], folder / f"end{band}",
+                              max_step=osc.EDGE_STEP)
             for band in END_BANDS}
     coarse = {band: job.result()[0][1] for band, job in ends.items()}
 
@@ -161,7 +162,7 @@ def ring_table(header, netlist, vdd, folder, pool):
     for ratio in (24, 28, 32):
         chosen.add(min(range(64), key=lambda b: abs(osc.predict(coarse, b) - ratio * FREF)))
     jobs = {band: pool.submit(osc.tuning_curve, header, netlist, band, CURVE_VOLTS, folder / f"band{band}",
-                              osc.predict(coarse, band)) for band in sorted(chosen)}
+                              osc.predict(coarse, band), osc.EDGE_STEP) for band in sorted(chosen)}
     curves = {band: job.result() for band, job in jobs.items()}
 
     rows = {band: curve_fit(curve) for band, curve in curves.items()}

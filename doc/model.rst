@@ -191,8 +191,9 @@ group. The runs are listed below. Every one is a schematic netlist run.
 Parameter                Run
 =======================  ===================================================================
 band table               osc tuning runs of the bands nearest N = 24, 28 and 32 at 0.2, 0.3,
-                         0.4 and 0.5 V (cubic in vctrl) and of bands 0 and 63 at vdd/2; the
-                         other bands from a fit of 1/f quadratic in the band
+                         0.4 and 0.5 V (cubic in vctrl) and of bands 0 and 63 at vdd/2, at
+                         the osc bench's largest step of 2 ps; the other bands from a fit
+                         of 1/f quadratic in the band
 Iup, Idn per code        pump bench DC sweeps at every code that calibration picks, read at
                          the median lock voltage; other codes on a straight line through them
 leak                     operating point of bias, cp and cpamp with both commands low
