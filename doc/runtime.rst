@@ -737,3 +737,211 @@ first detailed-routing iteration took 7.1 and 7.5 CPU-minutes with 773
 and 814 violations, against 6.0 and 685 in the sign-off run of revision
 950077c (``flow/run.sh`` by hand on revision 13e9d3b, with two other runs
 on the machine), and both runs were stopped there.
+
+
+1.14 Fifth round: the in-lock start, the band search and the settling step
+===========================================================================
+
+The levers of this round were measured against the run folders of a
+``.ci/run`` on a clean clone of revision 2f9b9bc, which was stopped during
+the flow bench after every ngspice bench had ended. Its ngspice benches
+took 113.5 CPU-minutes by ``tools/cputime.py`` (loop 58.4, divider 17.1,
+mismatch 11.9, osc 10.8, pump 8.5, model 6.9), against 93.6 for the same
+circuits in the run of section 1.13, which is the spread between runs
+noted there. Each lever was run at each corner with the one change, on
+the header, merged netlist and block figures (band, trim code, lock
+voltage, Icp, inbuf and divider delays) of that run's loop folder. The
+loop decks were run by hand through the loop bench's own functions
+(``free_run_edges``, ``in_lock_run``, ``run_with_logic`` and the figure
+functions of ``benches/loop.py``) of the revision that carries the change,
+and their figures were read by the same functions from the baseline's
+records. A second run of the baseline's settling deck at ff gave the same
+63,490 time points and Newton iterations, and figures within 0.0007 of
+the first.
+
+Because the CPU time of a deck moved by up to a third with the load in
+these runs as well, the saving below is taken from the time points (or
+the Newton iterations, where those fell less) at the baseline's CPU time
+a point. The measured CPU time is given after the table.
+
+1.14.1 Levers kept
+------------------
+
+The following table gives the levers kept and the CPU time they save over
+the three corners.
+
+=====================================  ==========  =================================  ============
+Lever                                  Bench       Time points, tt / ss / ff          Saving
+                                                   before and after                   (CPU-min)
+=====================================  ==========  =================================  ============
+Write at 2.2 ns and a pass one of      loop        free run 7,263 / 5,721 / 7,802     4.3
+5 ns (6.2 ns and 10 ns as fallback)                to 4,667 / 3,558 / 4,385;
+                                                   in-lock 39,945 / 30,259 / 44,394
+                                                   to 37,469 / 28,099 / 41,903
+Band search at a largest step of       loop        25,251 / 19,045 / 42,157           1.0
+2 ps in place of 1 ps                              to 12,656 / 9,553 / 21,109
+Settling deck at a largest step of     loop        59,376 / 54,157 / 63,490           2.4
+100 ps in place of 40 ps                           to 47,822 / 42,798 / 52,367
+Ring decks at a largest step of 2 ps   model       78,737 / 77,967 / 77,907           1.4, and 1.4
+in place of 1 ps                                   to 39,279 / 39,179 / 39,139        more under
+                                                                                      c1_low
+=====================================  ==========  =================================  ============
+
+The free-running passes at tt and ss were run with a pass one of 6 ns and
+the one at ff with the 5 ns that the bench now uses, so the saving at tt
+and ss is somewhat larger than their points show. Measured, the free runs
+took 84.4, 79.8 and 78.5 CPU-s against 126.6, 103.4 and 135.1, and the
+in-lock runs 629.8, 485.0 and 631.4 against 609.4, 487.6 and 692.4, so the
+measured saving of the first lever is 2.8 CPU-minutes. The band search
+took 14.3, 10.7 and 29.5 CPU-s against 29.8, 31.0 and 59.2. The settling
+deck at ff was run at both steps side by side and took 268.0 CPU-s at
+100 ps against 325.7 at 40 ps (17.7 % less, with 11.4 % fewer Newton
+iterations). At tt and ss it took 13.2 and 14.6 % fewer iterations
+(290.1 and 185.3 CPU-s against 306.7 and 280.7).
+
+The write at 2.2 ns takes the divider's first fb edge, about one fb period
+after the start (3.996, 3.737 and 3.970 ns), where the write at 6.2 ns took
+the second (8.001, 7.745 and 7.975 ns). pfd_en rises 1.4 to 1.7 ns ahead
+of it in both, and the in-lock run keeps its ten reference cycles on
+transistors. A shorter prelude was tried and dropped twice (sections 1.3
+and 1.7), once because it was checked at tt alone, and once because the
+divider gave one fb edge in 6 ns at ss, where the bench then needed two.
+Since the co-simulated write the bench needs one, and the 5 ns pass one
+holds it at every corner.
+
+The band search only ranks bands, and at 2 ps it chose the same band and
+tried the same bands at every corner (18, 5 and 49), with frequencies
+0.03 to 0.07 % below those at 1 ps. Every comparison of the search had
+24 MHz or more to spare, against a move of at most 6 MHz. The lock band's
+tuning curve, from which the lock voltage and the ring of the settling
+deck are read, stays at 1 ps.
+
+Between pump pulses the settling deck's step sat at its limit for nine
+tenths of the run time (tt, baseline). The ring there is the XSPICE d_osc,
+which integrates its phase at the analog time points, and the logic sees
+an edge up to one step late, which only the write of pfd_en reads. At
+100 ps pfd_en rose 998 ps ahead of the first paired reference edge at
+every corner, against 998 to 999 ps at 40 ps.
+
+The model bench's ring decks (the tuning curves of three bands and the
+two end bands at vdd/2) took 27.4, 32.1 and 28.2 CPU-s against 53.4, 60.0
+and 60.7, and the whole bench 1.9, 1.9 and 1.8 ngspice CPU-minutes against
+2.3, 2.3 and 2.4 (``signoff sim signoff/pll.toml model --corner CORNER`` on
+revision 629613c). The planted fault c1_low runs the model bench at every
+corner, so it saves as much again. The loop bench keeps 1 ps for its own
+curve, which sets the lock voltage that the in-lock run starts from.
+
+1.14.2 Figures before and after
+-------------------------------
+
+The following table gives the loop figures before (baseline) and after
+each kept lever, with a tenth of each figure's margin to its limit. The
+in-lock figures are from the write at 2.2 ns, and the settling figures
+from the step of 100 ps. The search changes no figure, since it chose the
+same band. The model agreement before was recomputed by the same
+functions from the baseline's settling records, with the divider delay
+as the deck carries it (four digits), so it differs from the baseline's
+printed figure by up to 0.0004.
+
+================  =========  ===================  ===================  ===================  ==================
+Figure            Limit      tt                   ss                   ff                   Tenth of margin,
+                             before / after       before / after       before / after       tt / ss / ff
+================  =========  ===================  ===================  ===================  ==================
+count_error       0          0 / 0                0 / 0                0 / 0                none
+correction_ratio  0.5 to 2   0.9474 / 0.9452      1.0821 / 1.0864      0.8773 / 0.8786      0.045 / 0.058 /
+                                                                                            0.038
+power_mw          12 (tt)    1.1788 / 1.1787      0.8503 / 0.8502      1.7628 / 1.7628      1.08 (tt)
+settled_ps        10         0.832 / 0.774        2.396 / 2.365        1.242 / 1.199        0.92 / 0.76 / 0.88
+freq_error_ppm    100        0.697 / 0.747        4.885 / 4.719        0.023 / 0.001        9.9 / 9.5 / 10.0
+phase_step_pct    20         2.263 / 2.108        2.301 / 2.379        3.211 / 2.877        1.77 / 1.77 / 1.68
+freq_step_pct     20         2.707 / 2.478        6.047 / 5.928        5.802 / 5.025        1.73 / 1.40 / 1.42
+================  =========  ===================  ===================  ===================  ==================
+
+Every figure moved by less than a tenth of its margin. The largest moves
+are those of the model agreement at ff, 0.33 on the phase step and 0.78
+on the frequency step, and both now read lower.
+
+The following table gives the model figures before (baseline) and after
+(``signoff sim signoff/pll.toml model --corner CORNER`` on revision
+629613c), with a tenth of each figure's margin.
+
+==============  ===========  ===================  ===================  ===================  ====================
+Figure          Limit        tt                   ss                   ff                   Tenth of margin,
+                             before / after       before / after       before / after       tt / ss / ff
+==============  ===========  ===================  ===================  ===================  ====================
+lock_us         at most 2    1.264 / 1.28         1.356 / 1.356        1.176 / 1.18         0.074 / 0.064 / 0.082
+bw_mhz          7 to 13      10.471 / 10.467      11.292 / 11.283      10.103 / 10.088      0.25 / 0.17 / 0.29
+pm_deg          at least 50  57.841 / 57.843      55.103 / 55.118      55.614 / 55.612      0.78 / 0.51 / 0.56
+jitter_ps       at most 5    1.143 / 1.093        2.337 / 2.301        0.619 / 0.621        0.39 / 0.27 / 0.44
+vctrl_v         0.2 to 0.5   0.3274 / 0.3282      0.2888 / 0.2898      0.3884 / 0.3887      0.013 / 0.009 /
+                                                                                            0.011
+==============  ===========  ===================  ===================  ===================  ====================
+
+Every figure moved by less than a tenth of its margin. At tt band 0 read
+12.161 GHz at vdd/2 in place of 12.176, and the band that the end bands
+predict nearest N = 24 became 12 in place of 13, so a different band was
+measured. The lock time at tt moved by four steps of the model's lock
+detector (0.004 us) and the jitter estimate by 4 %.
+
+1.14.3 Levers dropped and not tried
+-----------------------------------
+
+Four more levers were tried and dropped:
+
+* Pass one of the in-lock run at chgtol 1e-16, the in-lock run itself
+  unchanged (the baseline's free-run deck at tt with the one change, by
+  hand). It took 4,132 time points and 85.9 CPU-s against 7,263 and 126.6,
+  but the paired fb edge moved from 8.0010 to 8.0097 ns, so the reference
+  would lead fb by 11 ps in place of the 20 ps that the in-lock run is
+  built on.
+* The divider sweep at a largest step of 8 ps. It stopped at 0.97 ns with
+  "timestep too small" at the ring stand-in's inverter (``signoff sim
+  signoff/pll.toml divider --corner tt`` on revision 2f9b9bc with the one
+  change). At 6 ps the counts held (0 and 0) and the sweep took 136,620
+  Newton iterations against 164,984 (17 % fewer) and 320 CPU-s against
+  354, but divider_delay_ps rose from 86.18 to 86.69 ps. Kept at 4 ps,
+  because the delay would move a further 0.5 ps, the margin of 6 ps against
+  the failure at 8 ps was not shown at ss and ff, and a delay deck of the
+  loop and model benches kept at 4 ps would no longer match the divider
+  bench's figure.
+* The end of the in-lock run. The charge of the last paired cycle is read
+  up to a quarter period after its fb edge, and the run ends half a period
+  after the last reference edge. Cut at a quarter period and 0.25 ns after
+  it, the baseline's records give the same count_error and
+  correction_ratio, power_mw 0.01 to 0.02 % higher and 1.3 to 1.5 % fewer
+  time points, about 0.4 CPU-minutes at the three corners. Not kept, because a
+  lag of fb beyond 0.25 ns at the last edge would then stop the bench on
+  the charge window.
+* The operating point of pass one handed to pass two. The operating point
+  of the in-lock deck took 4.1 CPU-s at tt (the baseline's free-run deck
+  run to 2 ps), so there is little to save.
+
+The following were looked at and not tried:
+
+* The tests. The 521 tests took 47.5 CPU-s (``pytest --durations`` on
+  revision 2f9b9bc), the longest 2.1 s, and none runs a bench deck.
+* Flow stages that the flow bench does not read. Density fill and the GDS
+  merge took 14 CPU-s in the flow of the run of revision 950077c, where
+  detailed routing took 14.5 CPU-minutes in two iterations of about 6.
+* The planted faults. The runner runs the bench of the row that a fault
+  breaks at every corner of that row, and cp_mismatch and phase_margin hold
+  at every corner, so amp_swapped runs the whole pump bench with its spur
+  runs and c1_low the whole model bench. No cheaper bench reads a row that
+  either fault breaks, so only the cost of those benches can be cut, which
+  the ring decks above do for c1_low.
+* A shorter first spur run of the pump bench, which would count in the
+  clean bench and under amp_swapped. The pump datasheet records a net
+  charge a cycle that swings with a period of about 30 ns within the ten
+  cycles of a run, so a shorter first run would set the offset of the
+  second from another point of that swing.
+
+1.14.4 Outcome
+--------------
+
+The kept levers save about 10.5 CPU-minutes of a run of ``.ci/run``: 4.3
+on the in-lock start, 1.0 on the band search, 2.4 on the settling step and
+1.4 on the model's ring decks, and 1.4 more under c1_low. That falls short
+of the 15 aimed at. Against the 144.6 CPU-minutes of revision 1b78b67 it
+gives about 134, before the main job's settling deck (5 to 15
+CPU-minutes) is added, so a slow run can still exceed the budget of 150.
+``.ci/run`` was not run on this revision.
