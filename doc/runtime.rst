@@ -861,6 +861,17 @@ Every figure moved by less than a tenth of its margin. The largest moves
 are those of the model agreement at ff, 0.33 on the phase step and 0.78
 on the frequency step, and both now read lower.
 
+The whole loop bench with every kept lever (``signoff sim
+signoff/pll.toml loop --corner tt`` on revision 629613c) chose band 18
+and trim code 12 as before and read settled_ps 0.774, freq_error_ppm
+0.747, count_error 0, correction_ratio 0.9469, power_mw 1.1787,
+phase_step_pct 2.109 and freq_step_pct 2.478. It took 16.7 ngspice
+CPU-minutes against 19.7 in the baseline, with 4,000 time points in
+pass one, 36,840 in the in-lock run and 47,822 in the settling deck.
+The in-lock run's correction_ratio differs by 0.0017 from the run by hand
+above, whose pass one lasted 6 ns and whose inbuf delay was taken from
+the baseline's deck.
+
 The following table gives the model figures before (baseline) and after
 (``signoff sim signoff/pll.toml model --corner CORNER`` on revision
 629613c), with a tenth of each figure's margin.
