@@ -870,7 +870,11 @@ CPU-minutes against 19.7 in the baseline, with 4,000 time points in
 pass one, 36,840 in the in-lock run and 47,822 in the settling deck.
 The in-lock run's correction_ratio differs by 0.0017 from the run by hand
 above, whose pass one lasted 6 ns and whose inbuf delay was taken from
-the baseline's deck.
+the baseline's deck. The same run at ss chose band 5 and code 10 as before
+and gave every figure of the runs by hand to the digits printed above
+(correction_ratio 1.0864, settled_ps 2.365), in 15.3 ngspice CPU-minutes
+against 16.1, with 3,048 time points in pass one. Its in-lock run took
+18.8 ms a point against 16.1 in the baseline, so the machine was busier.
 
 The following table gives the model figures before (baseline) and after
 (``signoff sim signoff/pll.toml model --corner CORNER`` on revision
