@@ -875,6 +875,11 @@ and gave every figure of the runs by hand to the digits printed above
 (correction_ratio 1.0864, settled_ps 2.365), in 15.3 ngspice CPU-minutes
 against 16.1, with 3,048 time points in pass one. Its in-lock run took
 18.8 ms a point against 16.1 in the baseline, so the machine was busier.
+At ff it chose band 49 and code 14 as before and read settled_ps 1.198,
+freq_error_ppm 0.002, count_error 0, correction_ratio 0.8786, power_mw
+1.7628, phase_step_pct 2.877 and freq_step_pct 5.025, in 20.1 ngspice
+CPU-minutes against 22.6. Every row of the loop bench was met at the
+three corners. The three runs took 52.1 CPU-minutes against 58.4.
 
 The following table gives the model figures before (baseline) and after
 (``signoff sim signoff/pll.toml model --corner CORNER`` on revision
