@@ -18,9 +18,10 @@ figures.
 
 The band is found by a six-step successive approximation at vctrl = vdd/2
 on the transistor ring, followed by a compare with the neighbouring band,
-as the calibration will do it. The tuning curve of that band is then
-measured from 0.15 to 0.55 V, and the lock voltage and the local gain Kvco
-are read from it. calref's vhi - vlo is measured on transistors, and the
+as the calibration will do it. The search runs at the osc bench's largest
+step of 2 ps, because it only ranks bands. The tuning curve of that band is
+then measured from 0.15 to 0.55 V at 1 ps, and the lock voltage and the
+local gain Kvco are read from it. calref's vhi - vlo is measured on transistors, and the
 trim code is
 
     code = round(16 x (0.10 V / (vhi - vlo)) x (2.5 GHz/V / Kvco))
@@ -226,7 +227,7 @@ source resistance               1 kohm          each output reaches its net as a
 
 adc_bridge places its output at the time point after a crossing, so the
 logic sees an edge up to one time step late (5 ps in the transistor decks,
-40 ps in the settling deck). Only the write of pfd_en depends on it.
+100 ps in the settling deck). Only the write of pfd_en depends on it.
 
 d_cosim holds its outputs low at the operating point and until the logic
 first answers. With trim at code 0 there, the bias started with vbn at
@@ -256,18 +257,21 @@ take the fb edges of the free-running start with no reference edge, so DN
 would pull vctrl from the lock voltage before the first paired edge.
 
 The write is clocked by a reference pulse of 50 ps at a fixed time. In the
-in-lock run that is 6.2 ns in both passes, so the free-running pass is the
+in-lock run that is 2.2 ns in both passes, so the free-running pass is the
 in-lock deck up to the first paired reference edge, and pfd_en rises about
 0.13 ns later. The first fb edge at least 70 ps after pfd_en (the 50 ps
-clearance and the 20 ps lead) takes the first paired reference edge. pfd_en
-also enables the PFD in the free-running pass, which has no reference edge
-for that fb edge, so that pass is read only up to it. Where an fb edge lies
-too near pfd_en, or the first clear fb edge falls after the 10 ns of the
-free-running pass, the bench runs that pass again with the pulse at 2.2 ns.
-An enabled PFD holds the time step down, which is why the pulse comes as
-late as the free-running pass allows. In the settling deck the pulse is
-placed so that pfd_en rises a quarter cycle before the second fb edge, as
-the enable did before.
+clearance and the 20 ps lead) takes the first paired reference edge. The
+divider gives its first fb edge about one fb period after the start (3.7
+to 4.0 ns at the three corners), so that edge is taken. pfd_en also
+enables the PFD in the free-running pass, which has no reference edge for
+that fb edge, so that pass is read only up to it and lasts 5 ns. Where an
+fb edge lies too near pfd_en, or the first clear fb edge falls after 5 ns,
+the bench runs that pass again with the pulse at 6.2 ns and a pass of
+10 ns. An enabled PFD holds the time step down, which is why the pulse
+comes no earlier. Until the change of Run time, section 1.14, the pulse
+was at 6.2 ns and the paired edge at about 8 ns. In the settling deck the
+pulse is placed so that pfd_en rises a quarter cycle before the second fb
+edge, as the enable did before.
 
 The bench finds the one rise of pfd_en at the PFD in the record of each
 run. It stops with an error unless that rise is at least 50 ps after the
