@@ -66,8 +66,8 @@ clk_out         out    6.0 to 8.0 GHz clock, drives 20 fF
 fb              out    divided clock, to the fb input of pll_ctrl
 band0 to band5  in     ring band, 0 is the fastest and 63 the slowest
 trim0 to trim4  in     pump trim code, Icp about 6.5 uA a code at tt
-cal_en          in     high ties vctrl to vcal through the calibration gate
-cal_enb         in     the inverse of cal_en
+cal_en          in     high ties vctrl and the C1 node to vcal, 64 fins
+cal_enb         in     the inverse of cal_en, 64 fins
 sel0            in     calref tap vlo when high
 sel1            in     calref tap vhi when high, vmid when both are low
 pfd_en          in     high enables the PFD, low holds it in reset
@@ -75,8 +75,9 @@ p_sel           in     program counter, low for P = 6 and high for P = 7
 s0 to s2        in     swallow count S, 0 to 3 with P = 6 and 0 to 4 with P = 7
 ==============  =====  =========================================================
 
-cal_enb must be driven as the inverse of cal_en, because the calibration
-gate is a transmission gate and pll holds no inverter for it. pll_ctrl
+cal_enb must be driven as the inverse of cal_en, because the two
+calibration gates are transmission gates and pll holds no inverter for
+them. pll_ctrl
 never drives sel0 and sel1 high together, and that state has not been
 simulated.
 
