@@ -698,17 +698,28 @@ divider's difference, which is 0 whenever the difference is kept. The
 register is count_upper of band_search, which the logic bench reads to
 print the neighbour counts and which synthesis removes.
 
-No check of the logic bench is a listed miss. With the parameter sets of
-calref's larger diode and sinks (``make model-params`` on revision
-3b34662) the model counts 259 and 253 for bands 21 and 22 at N = 26 and
-tt, and 258 and 254 for bands 55 and 56 at ff, as the logic does, so both
-keep band 21 and band 55 with the same code and dC within one count. With
-the sets of revision 292a5c9 the model counted one more for the upper band
-in each, and the band and dC checks of those two cases were listed misses.
-The logic bench (``make logic`` on revision 81a6f34 with the list
-emptied) read 734 checks, ``failures = 0`` and no listed miss in 5.85
-CPU-minutes. The tie stays within one count, so a later parameter set can
-move it again.
+Three checks of the logic bench are listed misses, each a count that
+the logic reads one lower or higher than the model at a decision
+boundary. A window holds one fb edge more or less with the fb phase at
+its start, and the logic and the model start their windows at different
+phases.
+
+- ratio 30 ff, band: the neighbour compare of bands 43 and 44 counts 258
+  and 255 in the logic against the model's 258 and 254 (window 256), so
+  the logic keeps band 44 where the model keeps 43, with the same code.
+- settle from ground and settle from rail, same as from vmid: at N = 28
+  and ss the logic counts dC = 123 where the model counts 124, and
+  round(1170 / dC) gives code 10 against 9 (9.51 against 9.44). The
+  logic's code is right for its count, and the model gives 9 from every
+  start.
+
+With the parameter sets of revision 292a5c9 the same kind of tie moved
+bands 21 and 22 at N = 26 and tt and bands 55 and 56 at ff, and with
+those of revision 3b34662 no check missed. Each parameter set moves the
+counts by a fraction of a count, so the ties move with it. The runs
+behind the list are ``make model-params`` and ``make logic`` on revision
+4b716e8 with the parameter sets they wrote: 734 checks, three failed,
+which are the three above, in 4.98 CPU-minutes.
 
 A reference gap during calibration is not flagged. The count window in
 flight takes the edges of the gap, wrapped to at most 7, and the sequence
