@@ -305,10 +305,14 @@ def spur_deck(header, netlist, code, vout, offset, folder, name):
                       ("up", "upb", "dn", "dnb", "vbn", "vbp", "vbp_bias", "ibias", "iunit",
                        "vrep", "vcal", "vctrl"))
     stop = FIRST_EDGE + CYCLES * PERIOD
+
+    # BSIM-CMG adds no gmin. Without rshunt a pump whose replica loop sits
+    # at a rail, with both calibration gates off, finds no operating point
+    # at ff -40 C; 1e10 Ohm adds 20 pA at vctrl against tens of nA of leak.
     return f"""pump locked-state ripple, trim code {code}, vout {vout:.2f} V
 .include {header}
 .include {netlist}
-.options method=trap reltol=1e-5
+.options method=trap reltol=1e-5 rshunt=1e10
 
 * ---------------------------------------------------------------- sources
 vvdd vdd 0 {{vdd}}

@@ -240,13 +240,15 @@ pll_ctrl.
 ===  ============================================================================
 Run  Command, revision and result
 ===  ============================================================================
-S    ``signoff run signoff/pll.toml``, made by ``.ci/run`` on a clean clone of
-     revision 1b78b67. It ended SIGNOFF OPEN with all four planted faults
-     caught, so the design is not signed off. Every locked row is met.
+S    ``signoff run -j 4 signoff/pll.toml --release`` on a clean clone of
+     revision 14907c7, the release run. Its last line reads ``SIGNOFF
+     FAIL pll (not signed off): 1 passed; failed: spec, faults``, so the
+     design is not signed off. Every locked row is met; spec failed on the
+     two own rows of the pending list (section 13), which a release does
+     not admit, and faults on amp_swapped, whose pump run at ff -40 C
+     found no operating point in the spur deck (section 13).
 P    ``make model-params`` (``benches/model.py --corner C`` at tt, ss and ff)
-     on the leaves of revision 1b78b67, which wrote the model's parameter sets
-D    ``signoff sim signoff/pll.toml model --corner C`` at tt, ss and ff on
-     revision 08be89b, which prints the definitions of section 7
+     on revision 4b716e8, which wrote the model's parameter sets of run S
 W    the wire-load runs of section 9
 B    the block benches named in section 10
 ===  ============================================================================
@@ -274,14 +276,18 @@ osc_band_overlap    at least 3 %      schematic   met         9.34 %      met   
                                                               (125 C)
 cp_mismatch         at most 5 %       schematic   0.315 %     0.355 %     0.338 %     pump
 cp_leak (own)       at most 0.1 %     schematic   0.0582 %    0.0973 %    0.0298 %    pump
-ref_spur            at most -35 dBc   schematic   -49.01 dBc  -52.49 dBc  -44.89 dBc  pump
-ref_spur_stretch    at most -40 dBc   schematic   -49.01 dBc  -52.49 dBc  -44.89 dBc  pump
+ref_spur            at most -35 dBc   schematic   -49.01 dBc  -52.47 dBc  -44.89 dBc  pump
+ref_spur_stretch    at most -40 dBc   schematic   -49.01 dBc  -52.47 dBc  -44.89 dBc  pump
 (stretch)
 cp_mismatch_random  at most 15 %      schematic   10.80 %     14.33 %     14.00 %     mismatch
+calref_settling     at most 150 ns    schematic   74.4 ns     107.3 ns    49.6 ns     pump
+(own)
 ==================  ================  ==========  ==========  ==========  ==========  =========
 
 The pump figures are the worst over vout 0.2, 0.35 and 0.5 V and over
-TRIM_MIN (8) and TRIM_MAX (16), and each lies at 125 C. The spur is the
+TRIM_MIN (8) and TRIM_MAX (16), and each lies at 125 C. calref_settling is
+the slowest of four starts (either rail, both far-tap switches) at the
+corner's own temperature. The spur is the
 fundamental of the locked-state ripple on vctrl times the ring's gain
 measured in the same run.
 
@@ -293,9 +299,9 @@ Row                  Limit            tt            ss            ff
 ===================  ===============  ============  ============  ============
 cp_leak_offsets      at most 0.25 %   0.570 %,      4.279 %,      0.026 %
                                       missed        missed
-trim_bandwidth_low   at least 7 MHz   8.48 MHz      9.57 MHz      8.35 MHz
-trim_bandwidth_high  at most 13 MHz   11.27 MHz     12.03 MHz     9.32 MHz
-trim_phase_margin    at least 50 deg  57.2 deg      53.9 deg      54.6 deg
+trim_bandwidth_low   at least 7 MHz   9.44 MHz      10.18 MHz     9.14 MHz
+trim_bandwidth_high  at most 13 MHz   11.25 MHz     11.77 MHz     9.69 MHz
+trim_phase_margin    at least 50 deg  57.2 deg      54.3 deg      55.2 deg
 trim_cal_fail        0                0             0             9, missed
 ===================  ===============  ============  ============  ============
 
@@ -309,21 +315,21 @@ same figures and are held at the typical corner alone.
 =====================  ================  =========  =========  =========  ======================
 Row                    Limit             tt         ss         ff         Source, run
 =====================  ================  =========  =========  =========  ======================
-lock, lock_tt          at most 10 ps     0.83 ps    2.40 ps    1.24 ps    schematic, settling
+lock, lock_tt          at most 10 ps     0.77 ps    2.31 ps    1.20 ps    schematic, settling
                                                                           deck
-lock_frequency,        at most 100 ppm   0.70 ppm   4.89 ppm   0.02 ppm   schematic, settling
+lock_frequency,        at most 100 ppm   0.74 ppm   5.46 ppm   0.18 ppm   schematic, settling
 lock_frequency_tt                                                         deck
 lock_count,            0                 0          0          0          schematic, in-lock
 lock_count_tt                                                             run
-lock_correction,       0.5 to 2          0.95       1.08       0.88       schematic, in-lock
+lock_correction,       0.5 to 2          0.95       1.07       0.88       schematic, in-lock
 lock_correction_tt                                                        run
-power                  at most 12 mW     1.18 mW    (0.85)     (1.76)     schematic, in-lock
+power                  at most 12 mW     1.22 mW    (0.88)     (1.80)     schematic, in-lock
                                                                           run
-power_stretch          at most 8 mW      1.18 mW    (0.85)     (1.76)     schematic, in-lock
+power_stretch          at most 8 mW      1.22 mW    (0.88)     (1.80)     schematic, in-lock
 (stretch)                                                                 run
-model_phase_step       at most 20 %      2.26 %     2.30 %     3.21 %     model against the
+model_phase_step       at most 20 %      2.11 %     1.92 %     2.98 %     model against the
                                                                           settling deck
-model_frequency_step   at most 20 %      2.71 %     6.05 %     5.80 %     model against the
+model_frequency_step   at most 20 %      2.46 %     5.26 %     5.07 %     model against the
                                                                           settling deck
 =====================  ================  =========  =========  =========  ======================
 
@@ -341,11 +347,11 @@ corner in the same run.
 ======================  ===============  =========  =========  =========
 Row                     Limit            tt         ss         ff
 ======================  ===============  =========  =========  =========
-lock_time               at most 2 us     1.26 us    1.36 us    1.18 us
-bandwidth               7 to 13 MHz      10.47 MHz  11.29 MHz  10.10 MHz
-phase_margin            at least 50 deg  57.8 deg   55.1 deg   55.6 deg
-lock_control_voltage    0.2 to 0.5 V     0.327 V    0.289 V    0.388 V
-jitter (estimate)       at most 5 ps     1.14 ps    2.34 ps    0.62 ps
+lock_time               at most 2 us     1.26 us    1.39 us    1.18 us
+bandwidth               7 to 13 MHz      10.45 MHz  11.23 MHz  10.08 MHz
+phase_margin            at least 50 deg  57.9 deg   55.2 deg   55.6 deg
+lock_control_voltage    0.2 to 0.5 V     0.328 V    0.290 V    0.386 V
+jitter (estimate)       at most 5 ps     1.14 ps    2.39 ps    0.64 ps
 ======================  ===============  =========  =========  =========
 
 The bandwidth row reads the open-loop crossover, not the closed-loop -3 dB
@@ -419,19 +425,18 @@ error stays within 20 ps for 256 fb edges in a row. The loop's own
 settling counts from the rise of pfd_en to the same point.
 
 The figures beside the rows are given in the following table, from the
-model in run D. The -3 dB bandwidth is given as its range over N = 24 to
-32, and the peaking and the settling as their worst. In run D every row
-read the same figure as in run S.
+model in run S. The -3 dB bandwidth is given as its range over N = 24 to
+32, and the peaking and the settling as their worst.
 
 ==================================  ========  ========  ========
 Figure                              tt        ss        ff
 ==================================  ========  ========  ========
-crossover, row bandwidth (MHz)      10.47     11.29     10.10
-closed-loop -3 dB bandwidth (MHz)   16.57 to  19.58 to  16.75 to
-                                    18.30     20.58     16.92
-jitter-transfer peaking (dB)        1.62      1.20      2.23
-lock time, row lock_time (us)       1.26      1.36      1.18
-loop's own settling to 20 ps (us)   0.24      0.33      0.15
+crossover, row bandwidth (MHz)      10.45     11.23     10.08
+closed-loop -3 dB bandwidth (MHz)   16.43 to  18.40 to  16.73 to
+                                    18.26     20.46     16.88
+jitter-transfer peaking (dB)        1.62      1.22      2.24
+lock time, row lock_time (us)       1.26      1.39      1.18
+loop's own settling to 20 ps (us)   0.24      0.37      0.16
 ==================================  ========  ========  ========
 
 The model bench prints these as bw_3db_min_mhz, bw_3db_max_mhz,
@@ -443,15 +448,15 @@ peaking_db and settling_us. They gate nothing.
 The figure of merit is 10 log10((jitter / 1 s)^2 x power / 1 mW) in dB,
 where a lower figure is better. It is given in the following table from
 the jitter and power of run S at each corner. The jitter is the model's
-estimate, worst over N (N = 24 at every corner), and the power is the
+estimate, worst over N, and the power is the
 in-lock run's on transistors at N = 28.
 
 ========  ==============  ==========  ===============
 Corner    Jitter (ps)     Power (mW)  FOM (dB)
 ========  ==============  ==========  ===============
-tt        1.14            1.18        -238.1
-ss        2.34            0.85        -233.3
-ff        0.62            1.76        -241.7
+tt        1.14            1.22        -238.0
+ss        2.39            0.88        -233.0
+ff        0.64            1.80        -241.4
 ========  ==============  ==========  ===============
 
 9. Wire-load margins
@@ -495,7 +500,7 @@ so their figures are those of the earlier circuits.
 ==================
 
 The loop's power has not been measured by block. The in-lock run gives
-the whole pll subcircuit only (1.18 mW at tt in run S), and no run splits
+the whole pll subcircuit only (1.22 mW at tt in run S), and no run splits
 the pump, replica amplifier, bias, calref and filter. The blocks that
 their own benches measured (run B) are given in the following table.
 Their conditions differ, so they do not add up to the in-lock figure.
@@ -536,10 +541,10 @@ mismatch_pct, row cp_mismatch_random (at most   10.80       14.33       14.00
 leak_lock_pct, own row cp_leak_offsets (at      0.570,      4.279,      0.026
 most 0.25 %), vout 0.27 to 0.43 V               missed      missed
 leak_pct, vout 0.2 to 0.5 V, printed only       3.93        7.23        0.77
-trim_spread_pct, rms, aim about 5 %             6.57        5.26        8.77
-bandwidth after trim, extreme seeds (MHz)       8.48 to     9.57 to     8.35 to
-                                                11.27       12.03       9.32
-phase margin after trim, extreme seeds (deg)    57.2        53.9        54.6
+trim_spread_pct, rms, aim about 5 %             5.09        3.73        7.12
+bandwidth after trim, extreme seeds (MHz)       9.44 to     10.18 to    9.14 to
+                                                11.25       11.77       9.69
+phase margin after trim, extreme seeds (deg)    57.2        54.3        55.2
 trim_cal_fail, extreme seeds                    0           0           9, missed
 ==============================================  ==========  ==========  ==========
 
@@ -619,7 +624,7 @@ PLL_BAD_SETUP (5), in each case before any bus access.
 13. Known limits
 ================
 
-The limits below stand at the revision of run S. The first nine are the
+The limits below stand at the revision of run S. The first eight are the
 entries of ``signoff/pending``, in its order.
 
 * The off pump leaks up to 0.570 % of Icp at tt and 4.279 % at ss inside
@@ -627,9 +632,11 @@ entries of ``signoff/pending``, in its order.
   row cp_leak_offsets). Three changes were tried and none is kept (Design
   failures met, section 1.2).
 * On the seed of the highest trim ratio at ff, calibration clamps at
-  TRIM_MAX and reads cal_fail at all nine N (own row trim_cal_fail).
-* Icp(code) R / (vhi - vlo) spreads 6.57 % rms at tt, 5.26 % at ss and
-  8.77 % at ff over the 30 seeds, against an aim of about 5 %.
+  TRIM_MAX and reads cal_fail at all nine N (own row trim_cal_fail). The
+  seed needs code 20, and the pump leaks more than 0.1 % above code 17 at
+  ss and 125 C, so the range 8 to 16 is not widened.
+* Icp(code) R / (vhi - vlo) spreads 5.09 % rms at tt, 3.73 % at ss and
+  7.12 % at ff over the 30 seeds, against an aim of about 5 %.
 * The reference spur of the seed with the worst leak has not been
   simulated. Each such run costs about 2 CPU-minutes, for which the CI
   budget has no room. The earlier pump read -26.31 dBc at ss there
@@ -637,16 +644,14 @@ entries of ``signoff/pending``, in its order.
 * The ring's local gain at 0.43 V is 0.84 of the 0.30 to 0.40 V chord at
   ss and 125 C, against an aim of 0.90. Calibration puts the ss lock
   point at 0.29 to 0.35 V, and the loop rows read the gain there.
-* calref's settling from a rail has not been measured since the trim
-  redesign, because its transient deck stops with timestep too small.
-  The earlier circuit settled in 197 ns at ss, inside the 1 us settle
-  wait.
 * With ss devices at 125 C and the passives at 0.8, the off pump leaks
   0.146 % of Icp at code 16 and 0.5 V, against 0.1 % (Crossings, section
   1.3). Calibration picks code 8 there, which leaks at most 0.055 %.
-* When the neighbour compare of band search ties within one count, the
-  logic can keep the other band than the model (N = 26 at tt and ff). The
-  loop locks at the logic's band.
+* Where a count lies within one of a decision boundary, the logic can
+  choose otherwise than the model: at N = 30 and ff the neighbour compare
+  keeps band 44 where the model keeps 43, and at N = 28 and ss the trim
+  rounds dC = 123 to code 10 where the model's 124 gives 9. The loop
+  locks at the logic's band and code.
 * A reference gap while calibration counts is not flagged. The count
   window in flight takes up to seven extra fb edges, and only lock detect
   reads the watchdog.
@@ -662,6 +667,10 @@ entries of ``signoff/pending``, in its order.
   recalibrates only once lock is lost. The design review estimated 3 to
   10 bands for a warming of 40 C, which these band edges do not bear out
   (about 1 to 2.5 bands for 40 C).
-* The design is not signed off. Run S ended SIGNOFF OPEN, and no release
-  is cut while a row stands in the pending list.
+* The design is not signed off. Run S, the release run, ended SIGNOFF
+  FAIL: a release admits no open row, and the planted fault amp_swapped
+  was not caught there, because under it the pump's spur deck at ff
+  -40 C found no operating point and a run that crashes gives no figure
+  (cp_mismatch read 148 to 180 % in the other five runs). The spur deck
+  has run with rshunt since (Design failures met, section 1.8).
 * The spread-spectrum mode is not built.

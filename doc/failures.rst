@@ -358,6 +358,17 @@ settles the latch, and a side that drives backwards reads as no current,
 so the faulted pump reads 200 % at tt, -40 C. The clean figures are
 unchanged (Charge pump, section 4.7).
 
+**The swapped-amplifier fault crashed the spur deck at ff, -40 C, after
+the second calibration gate.** In the release run of revision 14907c7 the
+faulted pump read 148 to 180 % in five runs, but at ff and -40 C the spur
+deck at code 8 and 0.2 V found no operating point ("trouble with node
+up"), the bench exited, and the run gave no figure, so the fault was not
+caught. The same deck with the gate onto C1 left out converged, and so
+did the deck with rshunt = 1e10, which the loop and settling decks
+already carry because BSIM-CMG adds no gmin. The spur deck now sets
+rshunt. It adds 20 pA at vctrl against tens of nA of pump leak; the pump
+bench's figures before and after are in Charge pump, section 4.7.
+
 1.9 Calibration and lock logic
 ==============================
 

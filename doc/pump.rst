@@ -946,6 +946,20 @@ Icp wherever both sides drive the right way. With the fault, the pump
 bench reads 200 % at -40 C and 154 % at 125 C at tt, and 200 % and 147 % at
 ss (``signoff sim`` on a copy with the patch applied).
 
+After the second calibration gate the fault was missed in the release
+run of revision 14907c7: at ff and -40 C the spur deck at code 8 and
+0.2 V found no operating point, the bench exited, and that run gave no
+figure, although the other five read 148 to 180 %. The spur deck now sets
+rshunt = 1e10, as the loop and settling decks do. With the fault the
+pump bench at ff then reads 180 % at -40 C and 157 % at 125 C, and the
+spur deck reports no locked state instead of stopping (``signoff sim
+signoff/pll.toml pump --corner ff`` on a copy with the patch applied). The
+clean pump bench at tt, ss and ff gives the same mismatch, leak and
+settling figures as the release run, and spurs of -49.00 / -68.94, -52.50
+/ -66.68 and -44.89 / -68.49 dBc at 125 / -40 C against -49.01 / -68.93,
+-52.47 / -66.66 and -44.89 / -68.50 dBc before (``signoff sim`` at each
+corner on the revision that carries this paragraph).
+
 4.8 Reference spur
 ==================
 

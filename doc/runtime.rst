@@ -965,3 +965,36 @@ of the 15 aimed at. Against the 144.6 CPU-minutes of revision 1b78b67 it
 gives about 134, before the main job's settling deck (5 to 15
 CPU-minutes) is added, so a slow run can still exceed the budget of 150.
 ``.ci/run`` was not run on this revision.
+
+1.15 Release run of revision 14907c7
+====================================
+
+The release run, ``signoff run -j 4 signoff/pll.toml --release`` on a
+clean clone of revision 14907c7 (8 cores, nothing else heavy on the
+machine), took 41.2 minutes of wall time and 133.7 CPU-minutes, children
+included (``/usr/bin/time``). The spec check took 33 minutes. The table
+below gives the ngspice CPU time of each bench at each corner, as
+``tools/cputime.py`` sums them in that run.
+
+==========  ========  ========  ========  ========
+Bench       tt (min)  ss (min)  ff (min)  All
+==========  ========  ========  ========  ========
+loop        12.3      10.2      14.1      36.6
+pump        4.1       4.0       4.1       12.2
+mismatch    4.5       3.9       3.4       11.8
+divider     3.5       3.7       3.5       10.7
+osc         2.9       2.2       4.8       9.9
+model       1.5       1.4       1.5       4.4
+==========  ========  ========  ========  ========
+
+The benches took 85.5 CPU-minutes of ngspice, against 93.6 in the run of
+revision 1b78b67 (section 1.13). The loop bench fell from 48.9 to 36.6
+with the levers of section 1.14, and the slowest deck, the in-lock run at
+ff, took 10.6 ms a point. The pump bench rose from 7.8 to 12.2 and the
+mismatch bench from 8.5 to 11.8. The pump bench now holds calref and its
+settling decks, which took about 20 CPU-seconds in a run of their own
+(Calibration reference, section 3.2); the rest of the rise was not traced.
+The planted faults took 8.0 (amp_swapped) and 6.0 (c1_low) of ngspice.
+``.ci/run`` adds to this the two commands of the README's quick start,
+``make test`` (about 1.3 CPU-minutes with the example deck) and
+``make lock`` (about 5 to 6 CPU-minutes at tt).

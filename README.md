@@ -131,14 +131,20 @@ parasitics (Wire-load margins).
 Rows that are not met, and every part of the specification that is not
 built, are listed in `signoff/pending`, which `.ci/run` prints.
 
-"Sign-off" below is the run `signoff run signoff/pll.toml` made by
-`.ci/run` on a clean clone of revision 1b78b67, which ended SIGNOFF OPEN
-with all four planted faults caught, so it is not signed off. Every locked
-row is met. Two own rows on the part under the
-specification's offsets are missed and stand in the pending list: the off
-pump's leak in the lock window (cp_leak_offsets, tt and ss) and one
-calibration that clamps at TRIM_MAX on an extreme seed at ff
-(trim_cal_fail).
+The figures below come from the release run, `signoff run -j 4
+signoff/pll.toml --release` on a clean clone of revision 14907c7. Its last
+line reads `SIGNOFF FAIL pll (not signed off): 1 passed; failed: spec,
+faults`, so the design is not signed off. Every locked row is met. The
+spec check failed on the two own rows on the part under the
+specification's offsets that stand in the pending list, because a release
+admits no open row: the off pump's leak in the lock window
+(cp_leak_offsets, tt and ss) and one calibration that clamps at TRIM_MAX
+on an extreme seed at ff (trim_cal_fail). The faults check failed
+because the planted fault amp_swapped was not caught: under it the pump
+bench's spur deck at ff -40 C found no operating point, and a run that
+crashes gives no figure, although cp_mismatch read 148 to 180 % in every
+other run. The spur deck now runs with rshunt, as the loop decks do
+(Design failures met, section 1.8).
 The transistor figures come from the schematic netlists (xschem leaves
 with wire loads). The model figures come from the edge-by-edge model,
 whose parameters the model bench measures on the same schematic netlists
@@ -154,18 +160,18 @@ row.
 | cp_mismatch_random | mismatch_pct | at most 15 % | 14.33 % | ss | mismatch, schematic |
 | ref_spur | spur_dbc | at most -35 dBc | -44.89 dBc | ff 125 C | pump spur runs, schematic |
 | ref_spur_stretch (stretch) | spur_dbc | at most -40 dBc | -44.89 dBc | ff 125 C | pump spur runs, schematic |
-| lock | settled_ps | at most 10 ps | 2.40 ps | ss | loop settling deck, schematic |
-| lock_frequency | freq_error_ppm | at most 100 ppm | 4.89 ppm | ss | loop settling deck, schematic |
+| lock | settled_ps | at most 10 ps | 2.31 ps | ss | loop settling deck, schematic |
+| lock_frequency | freq_error_ppm | at most 100 ppm | 5.46 ppm | ss | loop settling deck, schematic |
 | lock_count | count_error | 0 | 0 | every corner | loop in-lock run, transistors |
 | lock_correction | correction_ratio | 0.5 to 2 | 0.88 | ff | loop in-lock run, transistors |
-| power | power_mw | at most 12 mW | 1.18 mW | tt | loop in-lock run, transistors |
-| model_phase_step | phase_step_pct | at most 20 % | 3.21 % | ff | loop, model against settling deck |
-| model_frequency_step | freq_step_pct | at most 20 % | 6.05 % | ss | loop, model against settling deck |
-| lock_time | lock_us | at most 2 us | 1.36 us | ss | model |
-| bandwidth | bw_mhz | 7 to 13 MHz | 11.29 MHz | ss | model |
-| phase_margin | pm_deg | at least 50 deg | 55.1 deg | ss | model |
-| lock_control_voltage | vctrl_v | 0.2 to 0.5 V | 0.289 V | ss | model |
-| jitter | jitter_ps | at most 5 ps | 2.34 ps | ss | model (estimate) |
+| power | power_mw | at most 12 mW | 1.22 mW | tt | loop in-lock run, transistors |
+| model_phase_step | phase_step_pct | at most 20 % | 2.98 % | ff | loop, model against settling deck |
+| model_frequency_step | freq_step_pct | at most 20 % | 5.26 % | ss | loop, model against settling deck |
+| lock_time | lock_us | at most 2 us | 1.39 us | ss | model |
+| bandwidth | bw_mhz | 7 to 13 MHz | 11.23 MHz | ss | model |
+| phase_margin | pm_deg | at least 50 deg | 55.2 deg | ss | model |
+| lock_control_voltage | vctrl_v | 0.2 to 0.5 V | 0.290 V | ss | model |
+| jitter | jitter_ps | at most 5 ps | 2.39 ps | ss | model (estimate) |
 | logic_bench | failures | 0 | 0 of 734 checks, 3 listed misses | | logic, model parameter sets |
 | logic_slack_slow | slack_slow_ns | at least 0 ns | 0.049 ns | slow Liberty, 5 % derate | flow, routed layout |
 | logic_slack_fast | slack_fast_ns | at least 0 ns | 0.021 ns | fast Liberty, 5 % derate | flow, routed layout |
@@ -173,21 +179,22 @@ row.
 | cp_leak (own row) | leak_pct | at most 0.1 % | 0.0973 % | ss 125 C | pump, schematic |
 | divider_count (own row) | count_error | 0 | 0 | every corner | divider, schematic |
 | divider_count_fast (own row) | count_error_fast | 0 | 0 | every corner | divider, schematic |
+| calref_settling (own row) | calref_settle_ns | at most 150 ns | 107.3 ns | ss | pump, schematic |
 
 The loop rows hold at every corner. Both loop decks take band, trim and
 pfd_en from pll_ctrl, co-simulated in Icarus through ngspice's d_cosim
 (Closed loop, section 1.6). The next table gives each corner's figure from
-the same sign-off run of the loop bench.
+the same run of the loop bench.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock (settled_ps) | at most 10 ps | 0.83 | 2.40 | 1.24 |
-| lock_frequency (freq_error_ppm) | at most 100 ppm | 0.70 | 4.89 | 0.02 |
+| lock (settled_ps) | at most 10 ps | 0.77 | 2.31 | 1.20 |
+| lock_frequency (freq_error_ppm) | at most 100 ppm | 0.74 | 5.46 | 0.18 |
 | lock_count (count_error) | 0 | 0 | 0 | 0 |
-| lock_correction (correction_ratio) | 0.5 to 2 | 0.95 | 1.08 | 0.88 |
-| power_mw (tt row only) | at most 12 mW | 1.18 | 0.85 | 1.76 |
-| model_phase_step (phase_step_pct) | at most 20 % | 2.26 | 2.30 | 3.21 |
-| model_frequency_step (freq_step_pct) | at most 20 % | 2.71 | 6.05 | 5.80 |
+| lock_correction (correction_ratio) | 0.5 to 2 | 0.95 | 1.07 | 0.88 |
+| power_mw (tt row only) | at most 12 mW | 1.22 | 0.88 | 1.80 |
+| model_phase_step (phase_step_pct) | at most 20 % | 2.11 | 1.92 | 2.98 |
+| model_frequency_step (freq_step_pct) | at most 20 % | 2.46 | 5.26 | 5.07 |
 
 The model rows hold at every corner and every N from 24 to 32. The model
 bench prints the worst over N (lock time, jitter), the lowest (phase
@@ -196,11 +203,11 @@ control voltage). The figures are from the same run.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock_time (lock_us) | at most 2 us | 1.26 | 1.36 | 1.18 |
-| bandwidth (bw_mhz) | 7 to 13 MHz | 10.47 | 11.29 | 10.10 |
-| phase_margin (pm_deg) | at least 50 deg | 57.8 | 55.1 | 55.6 |
-| lock_control_voltage (vctrl_v) | 0.2 to 0.5 V | 0.327 | 0.289 | 0.388 |
-| jitter (jitter_ps, estimate) | at most 5 ps | 1.14 | 2.34 | 0.62 |
+| lock_time (lock_us) | at most 2 us | 1.26 | 1.39 | 1.18 |
+| bandwidth (bw_mhz) | 7 to 13 MHz | 10.45 | 11.23 | 10.08 |
+| phase_margin (pm_deg) | at least 50 deg | 57.9 | 55.2 | 55.6 |
+| lock_control_voltage (vctrl_v) | 0.2 to 0.5 V | 0.328 | 0.290 | 0.386 |
+| jitter (jitter_ps, estimate) | at most 5 ps | 1.14 | 2.39 | 0.64 |
 
 The jitter is an estimate from the ring's impulse sensitivity and device
 noise from `.noise`, with the BSIM-CMG flicker defaults, because ASAP7 has
@@ -216,14 +223,15 @@ section 4.8).
 |---|---|---|---|
 | mismatch_pct, pump, -40 C / 125 C | 0.077 / 0.315 | 0.059 / 0.355 | 0.094 / 0.338 |
 | leak_pct, pump, -40 C / 125 C | 0.0015 / 0.0582 | 0.0162 / 0.0973 | 0.0002 / 0.0298 |
-| spur_dbc, pump, -40 C / 125 C | -68.93 / -49.01 | -66.66 / -52.49 | -68.50 / -44.89 |
+| spur_dbc, pump, -40 C / 125 C | -68.93 / -49.01 | -66.66 / -52.47 | -68.50 / -44.89 |
 | mismatch_pct, 30 seeds | 10.80 | 14.33 | 14.00 |
 | leak_lock_pct, 30 seeds (own row, at most 0.25 %) | 0.570, missed | 4.279, missed | 0.026 |
 | leak_pct, 30 seeds, 0.2 to 0.5 V | 3.93 | 7.23 | 0.77 |
-| trim_spread_pct, 30 seeds (aim about 5 %) | 6.57 | 5.26 | 8.77 |
-| bandwidth after trim, extreme seeds (MHz, own rows 7 to 13) | 8.48 to 11.27 | 9.57 to 12.03 | 8.35 to 9.32 |
-| phase margin after trim, extreme seeds (deg, own row at least 50) | 57.2 | 53.9 | 54.6 |
+| trim_spread_pct, 30 seeds (aim about 5 %) | 5.09 | 3.73 | 7.12 |
+| bandwidth after trim, extreme seeds (MHz, own rows 7 to 13) | 9.44 to 11.25 | 10.18 to 11.77 | 9.14 to 9.69 |
+| phase margin after trim, extreme seeds (deg, own row at least 50) | 57.2 | 54.3 | 55.2 |
 | trim_cal_fail, extreme seeds (own row 0) | 0 | 0 | 9, missed |
+| calref_settle_ns, pump (own row at most 150 ns) | 74.4 | 107.3 | 49.6 |
 
 With the wire loads doubled, every built row of the benches was met at
 every corner (`make wires-double` on revision 1ffae49, and the loop bench
@@ -238,11 +246,9 @@ units hold the random mismatch within 15 % at every corner (Charge pump,
 section 5.1), with 0.67 % of margin at ss in this draw. pll_ctrl routes in
 the stock OpenROAD flow with no violation and positive slack at both
 Liberty corners with the 5 % derate (Calibration and lock logic, section
-2.3). `.ci/run` used 144.6 CPU-minutes and 46 minutes of wall time on 8
-cores in that run, under its budget of 150. An earlier run of other work
-used 153.9, and the same decks vary by up to a third from run to run, so
-a slow run could still pass the budget. The run-time datasheet
-gives the CPU time of each bench at each corner.
+2.3). The release run took 33 minutes for its benches on 8 cores. The
+CPU time of `.ci/run` and of each bench at each corner is in the run-time
+datasheet (Run time, section 1.15).
 
 ## 3. Pins
 
