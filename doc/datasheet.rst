@@ -249,6 +249,10 @@ S    ``signoff run -j 4 signoff/pll.toml --release`` on a clean clone of
      found no operating point in the spur deck (section 13).
 P    ``make model-params`` (``benches/model.py --corner C`` at tt, ss and ff)
      on revision 4b716e8, which wrote the model's parameter sets of run S
+C    ``.ci/run`` on a clean clone of revision 87b178c, which adds rshunt to
+     the pump's spur deck. It ended SIGNOFF OPEN with all four planted
+     faults caught and only the two rows of the pending list failing; its
+     pump spurs differ from run S by at most 0.03 dB
 W    the wire-load runs of section 9
 B    the block benches named in section 10
 ===  ============================================================================

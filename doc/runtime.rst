@@ -998,3 +998,28 @@ The planted faults took 8.0 (amp_swapped) and 6.0 (c1_low) of ngspice.
 ``.ci/run`` adds to this the two commands of the README's quick start,
 ``make test`` (about 1.3 CPU-minutes with the example deck) and
 ``make lock`` (about 5 to 6 CPU-minutes at tt).
+
+``.ci/run`` on a clean clone of revision 87b178c, which adds the spur
+deck's rshunt to revision 14907c7, ended SIGNOFF OPEN with all four
+planted faults caught and only the two rows of the pending list failing.
+It took 46 minutes of wall time on 8 cores and printed a CPU time of
+143.8 minutes, children included, under the budget of 150. ``make lock``
+took 268 CPU-seconds, of which the settling deck took 171. Its ngspice
+CPU time by bench is given below.
+
+==========  ========  ========  ========  ========
+Bench       tt (min)  ss (min)  ff (min)  All
+==========  ========  ========  ========  ========
+loop        13.0      11.6      16.8      41.3
+divider     5.0       5.1       4.9       15.0
+pump        4.3       3.8       4.1       12.2
+mismatch    4.3       3.8       3.4       11.5
+osc         2.8       2.0       4.5       9.3
+model       1.4       1.4       1.5       4.4
+==========  ========  ========  ========  ========
+
+The same benches took 93.7 CPU-minutes here against 85.5 in the release
+run, with the divider at 15.0 against 10.7 and the loop at 41.3 against
+36.6 on the same decks, and amp_swapped took 6.5 against 8.0. The margin
+to the budget is 6.2 CPU-minutes, inside the spread between runs of the
+same work, so a slow run can still exceed it.

@@ -72,9 +72,9 @@ for 600 ns. It stops two reference cycles into the 0.5 % step of the
 reference frequency, which the loop bench follows for 60 cycles to compare
 the model, because the result needs no step response. A line is printed
 as each block run ends and as the deck starts and ends, and the last line
-is the result:
+is the result, here from `.ci/run` on a clean clone of revision 87b178c:
 
-    loop tt: locked, N = 28, output 6.999997 GHz, band 18, code 12, settled phase error 0.83 ps, frequency error 0.70 ppm, waveforms build/lock_tt/settle/settle_waves.txt
+    loop tt: locked, N = 28, output 6.999994 GHz, band 18, code 12, settled phase error 0.77 ps, frequency error 0.74 ppm, waveforms build/lock_tt/settle/settle_waves.txt
 
 Locked means that the settled phase error and the frequency error are
 within the limits of the rows lock and lock_frequency. The output
@@ -83,11 +83,12 @@ the frequency step. The waveform file holds time, ref, fb, vctrl and
 pfd_en under a header line. The job exits with status 1 when the loop is
 not locked, and stops with a message naming the corners when CORNER is
 not one of them. Both `make` and the runner stop at once when
-`$PDK_ROOT` lacks the asap7 model files. The run above, on the same clone
-after `make test`, took 5.9 CPU-minutes and 6.0 minutes of wall time,
-of which the settling deck took 3.5. One ngspice process runs at a time,
-so a second core does not shorten either command. Both runs shared the
-machine with other work.
+`$PDK_ROOT` lacks the asap7 model files. The run above took 268
+CPU-seconds, of which the settling deck took 171. On the fresh clone of
+revision 2644586, before the settling deck's larger time step (Run time,
+section 1.14), it took 5.9 CPU-minutes and 6.0 minutes of wall time. One
+ngspice process runs at a time, so a second core does not shorten either
+command.
 
 The shortened deck gives the settled figures of the whole one. Its
 waveforms were identical in every written digit up to 605 ns, past the end of the
@@ -246,9 +247,13 @@ units hold the random mismatch within 15 % at every corner (Charge pump,
 section 5.1), with 0.67 % of margin at ss in this draw. pll_ctrl routes in
 the stock OpenROAD flow with no violation and positive slack at both
 Liberty corners with the 5 % derate (Calibration and lock logic, section
-2.3). The release run took 33 minutes for its benches on 8 cores. The
-CPU time of `.ci/run` and of each bench at each corner is in the run-time
-datasheet (Run time, section 1.15).
+2.3). The release run took 41 minutes of wall time on 8 cores.
+`.ci/run` on a clean clone of revision 87b178c, which holds the spur
+deck's rshunt, ended SIGNOFF OPEN with all four planted faults caught and
+only the two rows of the pending list failing, in 46 minutes of wall time
+on 8 cores and 143.8 CPU-minutes, under its budget of 150. The CPU time
+of each bench at each corner is in the run-time datasheet (Run time,
+section 1.15).
 
 ## 3. Pins
 
