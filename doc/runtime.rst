@@ -1023,3 +1023,11 @@ run, with the divider at 15.0 against 10.7 and the loop at 41.3 against
 36.6 on the same decks, and amp_swapped took 6.5 against 8.0. The margin
 to the budget is 6.2 CPU-minutes, inside the spread between runs of the
 same work, so a slow run can still exceed it.
+
+A second ``.ci/run``, on a clean clone of revision 58238c3, which changes
+only documents, also ended SIGNOFF OPEN with all four planted faults
+caught, but printed 160.3 CPU-minutes, over the budget of 150. Its
+benches took 103.2 CPU-minutes of ngspice against 93.7, and the in-lock
+run at ff took 13.5 ms a point against 10.6 for the same 42643 points.
+The budget is therefore not held on every run, and stands as
+ci_cpu_budget in the pending list.

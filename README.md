@@ -251,9 +251,11 @@ Liberty corners with the 5 % derate (Calibration and lock logic, section
 `.ci/run` on a clean clone of revision 87b178c, which holds the spur
 deck's rshunt, ended SIGNOFF OPEN with all four planted faults caught and
 only the two rows of the pending list failing, in 46 minutes of wall time
-on 8 cores and 143.8 CPU-minutes, under its budget of 150. The CPU time
-of each bench at each corner is in the run-time datasheet (Run time,
-section 1.15).
+on 8 cores and 143.8 CPU-minutes, under its budget of 150. A second run
+on revision 58238c3, which changes only documents, ended the same way but
+took 160.3 CPU-minutes, over the budget, which the pending list holds as
+ci_cpu_budget. The CPU time of each bench at each corner is in the
+run-time datasheet (Run time, section 1.15).
 
 ## 3. Pins
 
