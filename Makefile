@@ -8,6 +8,7 @@ XSCHEM  ?= xschem
 LEAVES  := $(basename $(notdir $(wildcard circuits/leaves/*.sch)))
 LEVELS  := $(filter-out circuits/wires.spice circuits/wires_double.spice,$(wildcard circuits/*.spice))
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
+LOADED  := build/netlist/divider.spice
 
 KIT     := asap7/models/osdi/bsimcmg.osdi $(foreach corner,TT SS FF,asap7/models/ngspice/7nm_$(corner).pm)
 CORNER  ?= tt
@@ -49,15 +50,25 @@ build/.spiceinit: kit
 # xschem needs its own folder under HOME, and a memory undo store so that
 # parallel runs do not collide.
 
-netlists: $(NETLIST)
+netlists: $(NETLIST) $(LOADED)
 
-build/netlist/%.spice: circuits/leaves/%.sch $(wildcard xschem/devices/*.sym) xschem/xschemrc
+# Every netlist with transistors gets the per-fin device load of
+# tools/finload.py, whose values are in the wire-load files. The divider
+# level is hand-written, so its loaded copy is built here too, and benches
+# include build/netlist/divider.spice.
+
+build/netlist/%.spice: circuits/leaves/%.sch $(wildcard xschem/devices/*.sym) xschem/xschemrc tools/finload.py
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1' -o $(@D) -N $(@F) $< >$@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*, see $@.log"; rm -f $@; exit 1; }
+	@$(PYTHON) tools/finload.py $@ $@ || { rm -f $@; exit 1; }
 
-lint: $(NETLIST)
-	$(PYTHON) tools/netlist_rules.py $(NETLIST) $(LEVELS)
+build/netlist/divider.spice: circuits/divider.spice tools/finload.py
+	@mkdir -p $(@D)
+	$(PYTHON) tools/finload.py $< $@
+
+lint: $(NETLIST) $(LOADED)
+	$(PYTHON) tools/netlist_rules.py $(NETLIST) $(LOADED) $(filter-out circuits/divider.spice,$(LEVELS))
 
 # -------------------------------------------------------- device lists ---
 # The lists in tests/cases/devices are the reference that test_sheets.py

@@ -17,7 +17,8 @@ import measure                                        # noqa: E402
 import spicerun                                       # noqa: E402
 from spicerun import ROOT, SpiceError                 # noqa: E402
 
-DIVIDER = ROOT / "circuits" / "divider.spice"
+# The divider level with its per-fin load, which make netlists writes.
+DIVIDER = ROOT / "build" / "netlist" / "divider.spice"
 
 F_REFERENCE     = 250e6
 RATIOS          = range(24, 33)

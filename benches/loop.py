@@ -32,7 +32,8 @@ from spicerun import ROOT, WIRES, SpiceError          # noqa: E402
 
 LEAVES = ["inbuf", "pfd", "cp", "cpamp", "bias", "calref", "lf",
           "osc_stage", "outbuf", "prescaler"]
-LEVELS = [ROOT / "circuits" / name for name in ("osc.spice", "divider.spice", "pll.spice")]
+LEVELS = [ROOT / "circuits" / "osc.spice", ROOT / "build" / "netlist" / "divider.spice",
+          ROOT / "circuits" / "pll.spice"]
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
 WAVES  = "settle_waves.txt"
 

@@ -18,7 +18,7 @@ gwaith-clock PLL and pll_ctrl, example deck
 * benches/merge.py, as the loop bench runs them.
 .include cells.merged.spice
 .include ../circuits/osc.spice
-.include ../circuits/divider.spice
+.include ../build/netlist/divider.spice
 .include ../circuits/pll.spice
 
 * BSIM-CMG adds no gmin, so floating stack nodes get rshunt. The loop bench

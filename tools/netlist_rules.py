@@ -5,8 +5,9 @@
 """Check every subcircuit in the given SPICE files.
 
 Rules: transistors are BSIM-CMG instances named N..., every resistor value
-carries rscale, every capacitor carries cscale or is a {cwire} wire load,
-every local net has its wire load, and no subcircuit instance has m=.
+carries rscale, every capacitor carries cscale or is a {cwire} wire load or
+a per-fin device load, every local net has its wire load, a subcircuit with
+transistors carries its per-fin load, and no subcircuit instance has m=.
 """
 
 import re
@@ -15,6 +16,7 @@ from pathlib import Path
 
 GLOBAL_NETS = {"0", "gnd"}
 MODELS = re.compile(r"^[np]mos_(lvt|rvt|slvt|sram)$")
+FIN_LOAD = re.compile(r"^\{\d+\*cfin_(sd|gate|gc)(\+\d+\*cfin_(sd|gate|gc))*\}$")
 
 
 class RuleError(Exception):
@@ -82,6 +84,7 @@ def element_nets(line):
 def check_subckt(file, name, ports, body):
     faults = []
     nets, loaded = set(), set()
+    transistors = fin_loads = 0
     for number, line in body:
         words = line.split()
         where = f"{file}:{number} ({name})"
@@ -99,6 +102,7 @@ def check_subckt(file, name, ports, body):
         if letter == "M":
             faults.append(f"{where}: transistor {words[0]} must start with N for the BSIM-CMG model")
         elif letter == "N":
+            transistors += 1
             if len(words) < 6 or not MODELS.match(words[5]):
                 faults.append(f"{where}: {words[0]} has no ASAP7 model")
             if not re.search(r"\bnfin=", line):
@@ -110,11 +114,15 @@ def check_subckt(file, name, ports, body):
             value = " ".join(words[3:])
             if value == "{cwire}":
                 loaded.update(net for net in words[1:3] if net not in GLOBAL_NETS)
+            elif FIN_LOAD.match(value):
+                fin_loads += 1
             elif "cscale" not in value:
                 faults.append(f"{where}: capacitor {words[0]} does not carry cscale")
         elif letter == "X":
             if re.search(r"(?i)\bm\s*=", line):
                 faults.append(f"{where}: instance {words[0]} has m=, which ngspice can drop")
+    if transistors and not fin_loads:
+        faults.append(f"{file} ({name}): transistors but no per-fin load from tools/finload.py")
     local = nets - set(ports) - GLOBAL_NETS
     for net in sorted(local - loaded):
         faults.append(f"{file} ({name}): local net {net} has no {{cwire}} load")
