@@ -14,7 +14,7 @@ KIT     := asap7/models/osdi/bsimcmg.osdi $(foreach corner,TT SS FF,asap7/models
 CORNER  ?= tt
 CORNERS := $(shell awk '/^\[\[corner\]\]/ { block = 1; next } block && /^name/ { gsub(/[" ]/, ""); sub(/^name=/, ""); print; block = 0 }' signoff/pll.limits.toml)
 
-.PHONY: all kit venv netlists lint device-lists test lock lock-full model-params plots plots-doc clean fw reset-test logic wires-double crossings deadzone flow example
+.PHONY: all kit venv netlists lint device-lists test lock lock-full model-params plots plots-doc clean fw reset-test logic wires-double crossings deadzone flow example finload-check
 
 # ------------------------------------------------------------- corner ---
 # Checked as the Makefile is read, so that a mistyped corner stops before
@@ -118,6 +118,21 @@ example: all
 wires-double: all
 	signoff run -j 4 --only spec -D wire_load=wires_double signoff/pll.toml; \
 	status=$$?; rm -rf build/wires_double; cp -r build/signoff/pll build/wires_double; exit $$status
+
+# ------------------------------------------------------------ per-fin ---
+# Rings of the kit's extracted cells against their CDL, bare and with the
+# per-fin load of circuits/wires.spice, at every corner, and their input
+# capacitance at tt beside the kit's Liberty (read from the ORFS asap7
+# platform under FLOW_HOME, because PDK_ROOT holds no Liberty). Recorded in
+# Wire-load margins, section 2. The kit text stays in build/finload.
+
+FINCELLS := INVx1 INVx2 INVx4 INVx8 NAND2xp5
+
+finload-check: kit
+	$(PYTHON) tools/kit_cells.py --out build/finload $(FINCELLS)
+	$(PYTHON) benches/finload.py --out build/finload $(FINCELLS)
+	$(PYTHON) benches/finload.py --out build/finload --pin --corner tt $(FINCELLS)
+	$(PYTHON) tools/kit_cells.py --liberty tt $(FINCELLS)
 
 # ----------------------------------------------------------- crossings ---
 # Block benches between the sign-off corners, recorded in doc/crossings.rst.

@@ -4,7 +4,7 @@
 .param cwire=0.15f
 
 * Device capacitance that the model cards leave out, a fin, added to every
-* netlist by tools/finload.py (Wire loads, section 1).
-.param cfin_sd=0.004f
-.param cfin_gate=0.0065f
-.param cfin_gc=0.015f
+* netlist by tools/finload.py (Wire-load margins, section 2).
+.param cfin_sd=0.0044f
+.param cfin_gate=0.00715f
+.param cfin_gc=0.0165f

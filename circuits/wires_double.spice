@@ -5,6 +5,6 @@
 
 * The per-fin device load is a property of the devices, not of the wiring,
 * so it stays at its value in wires.spice.
-.param cfin_sd=0.004f
-.param cfin_gate=0.0065f
-.param cfin_gc=0.015f
+.param cfin_sd=0.0044f
+.param cfin_gate=0.00715f
+.param cfin_gc=0.0165f
