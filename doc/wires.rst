@@ -171,3 +171,152 @@ margin 0.38 to 0.29) and the divider delay, which has no row (tt 86.2 to
 The spur moves by at most 0.18 dB. The least margins of the locked rows
 stay with the phase margin at ff (4.6 deg) and the ring's bottom edge at
 ff and -40 C (0.16 GHz).
+
+=======================
+2. Per-fin device load
+=======================
+
+The kit's BSIM-CMG model cards carry no junction or middle-of-line
+capacitance, while the kit's extracted standard cells do. Every netlist with
+transistors therefore gets a per-fin device load from ``tools/finload.py``.
+For each fin, a drain or source terminal gets cfin_sd to the device's body
+net, the gate gets cfin_gate to the body net, and the gate couples to the
+drain and to the source with cfin_gc each. The values are parameters of the
+wire-load files, and ``circuits/wires_double.spice`` keeps them at the
+values of ``circuits/wires.spice`` because they belong to the devices, not
+to the wiring.
+
+The values in use are given in the following table.
+
+=========  ==========  =============================================
+Term       Value       Placed
+=========  ==========  =============================================
+cfin_sd    0.0044 fF   drain and source fin to body
+cfin_gate  0.00715 fF  gate fin to body
+cfin_gc    0.0165 fF   gate fin to drain and gate fin to source
+=========  ==========  =============================================
+
+The figures are a schematic-level estimate drawn from the kit's own
+extracted cells. They are not taken from an extracted layout of this
+design, which has no analog layout.
+
+2.1 Method
+==========
+
+``tools/kit_cells.py`` converts each kit cell (RVT) from the extracted
+netlist and the CDL under ``$PDK_ROOT/asap7/netlist`` into runnable
+subcircuits in build/finload. Text after each ``$`` is dropped, the devices
+are renamed N... for the OSDI model and W= is removed. Three stages are
+written for each cell: the extraction, the bare CDL, and the CDL with the
+per-fin load that ``tools/finload.py`` adds, the same tool that loads every
+netlist of the design. Inputs other than A are tied high, so NAND2xp5 rings
+through A, the lower device of its NMOS stack.
+
+The deck ``benches/decks/finload_ring.sp`` holds an 11-stage ring of each
+stage, and ``benches/finload.py`` runs it for each cell at each corner with
+trap integration and a 1 ps largest step. The period is taken from rising
+edges 2 to 6 at vdd/2. The corners are those of sign-off, listed in the
+next table.
+
+======  =======  =====  ======
+Corner  Models   VDD    Temp
+======  =======  =====  ======
+tt      7nm_TT   0.700  25 C
+ss      7nm_SS   0.665  125 C
+ff      7nm_FF   0.735  -40 C
+======  =======  =====  ======
+
+The split between the three terms comes from the capacitance that the
+extracted INVx1, INVx2, INVx4 and INVx8 carry by net, as printed by
+``python3 tools/kit_cells.py --sums``. A straight-line fit of those sums
+against 6 to 48 fins gives 0.0163 fF a gate fin from the input net to
+ground, 0.0114 fF a gate fin of coupling from input to output, and
+0.0025 fF a drain fin from the output net to ground. The coupling sets
+cfin_gc, the input's remainder to ground sets cfin_gate (0.0049 fF), and
+cfin_sd takes the output figure rounded up to 0.003 fF. These figures times
+1.3, rounded, give the starting values (cfin_sd 0.004, cfin_gate 0.0065,
+cfin_gc 0.015 fF), and the rings then set one further scale on all three.
+
+2.2 Ring results
+================
+
+The next table gives the ring frequency ratios. ext/sch is the extracted
+ring against the bare one, and fin/ext is the loaded ring against the
+extracted one, at the starting values (scale 1.0) and at the scale 1.1 in
+use. The column at 1.1 is from ``make
+finload-check`` on revision 0e98f23, and the column at 1.0 from
+``python3 benches/finload.py --scale 0.909091`` on the same revision and
+cells. Every figure is from the kit's extracted cells and their schematics.
+
+========  ======  =======  =======  ===========  ===========
+Cell      Corner  ext GHz  ext/sch  fin/ext 1.0  fin/ext 1.1
+========  ======  =======  =======  ===========  ===========
+INVx1     tt      7.153    0.464    1.076        1.024
+INVx2     tt      8.209    0.533    0.937        0.893
+INVx4     tt      8.161    0.530    0.943        0.898
+INVx8     tt      7.747    0.503    0.993        0.946
+NAND2xp5  tt      4.843    0.520    0.972        0.926
+INVx1     ss      5.062    0.439    1.076        1.022
+INVx2     ss      5.869    0.509    0.928        0.881
+INVx4     ss      5.882    0.510    0.926        0.880
+INVx8     ss      5.707    0.495    0.954        0.906
+NAND2xp5  ss      3.452    0.493    0.963        0.915
+INVx1     ff      9.932    0.500    1.075        1.028
+INVx2     ff      11.239   0.566    0.950        0.908
+INVx4     ff      11.059   0.557    0.966        0.923
+INVx8     ff      10.212   0.514    1.046        0.999
+NAND2xp5  ff      6.642    0.559    0.978        0.936
+========  ======  =======  =======  ===========  ===========
+
+The bare inverters scale exactly with their fins, so every inverter size
+gives the same bare and loaded ring (15.40 and 7.33 GHz at tt), while the
+extracted rings spread from 0.464 to 0.533 of bare. INVx1 carries more
+capacitance a fin than the larger cells (0.022 fF a gate fin to ground on
+its input net against 0.017 fF for INVx8), which is a fixed part of each
+cell that no per-fin term can follow. For this reason no single scale
+brings every cell within 5 % of its extracted ring. At scale 1.0 the loaded
+ring ran from 7.4 % slow to 7.6 % fast. The 5 % match is not met, and
+``make finload-check`` prints the worst row as outside.
+
+2.3 Liberty cross-check
+=======================
+
+The kit's NLDM Liberty (RVT, TT, 0.7 V, 25 C) is not held under
+``$PDK_ROOT``, so it is read from the asap7 platform of the ORFS flow under
+``$FLOW_HOME``. The deck ``benches/decks/finload_pin.sp`` drives the A input
+of each stage with 10 ps edges into 0.72 fF, the smallest Liberty load, and
+integrates the input charge over each edge. The following table gives the
+mean of the rising and falling figures at tt, in fF, beside the Liberty
+capacitance of pin A. It is from the same ``make finload-check`` run, and
+the column at scale 1.0 from ``python3 benches/finload.py --pin --corner tt
+--scale 0.909091``.
+
+========  =======  ==============  ============  ============  ============  ============
+Cell      Liberty  Liberty range   Extracted     Bare          Scale 1.0     Scale 1.1
+========  =======  ==============  ============  ============  ============  ============
+INVx1     0.620    0.453 to 0.620  0.614 (0.99)  0.326 (0.53)  0.635 (1.02)  0.665 (1.07)
+INVx2     1.193    0.869 to 1.193  1.171 (0.98)  0.650 (0.55)  1.268 (1.06)  1.330 (1.12)
+INVx4     2.337    1.712 to 2.337  2.290 (0.98)  1.303 (0.56)  2.534 (1.08)  2.657 (1.14)
+INVx8     4.611    3.323 to 4.611  4.525 (0.98)  2.616 (0.57)  5.078 (1.10)  5.322 (1.15)
+NAND2xp5  0.496    0.384 to 0.496  0.481 (0.97)  0.267 (0.54)  0.517 (1.04)  0.542 (1.09)
+========  =======  ==============  ============  ============  ============  ============
+
+The ratio to the Liberty figure is given in parentheses. The extracted
+stages read 0.97 to 0.99 of the Liberty capacitance, so the method agrees
+with the kit's own characterization to 3 %. The bare schematic reaches only
+0.53 to 0.57 of it. With the values in use the loaded stage reads 1.07 to
+1.15 of the Liberty capacitance, above it for every cell. The SS and FF
+Liberty (0.63 V at 100 C, 0.77 V at 0 C) was not compared, because its
+conditions are not those of the sign-off corners. Cell delays into a Liberty load were
+not compared.
+
+2.4 Chosen values
+=================
+
+The scale is the smallest in steps of 0.1 at which no loaded ring runs
+more than 5 % faster than its extracted ring, so that the estimate errs
+towards more load. At 1.1 the fastest loaded ring is INVx1 at ff, 2.8 %
+faster than its extracted ring, and the slowest is INVx4 at ss, 12.0 %
+slower. The larger cells, which resemble the wide devices of the design
+best, read 0.88 to 1.00. The input capacitance sits 7 to 15 % above the
+Liberty figure. Scale 1.0 was the only other value run.
