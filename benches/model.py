@@ -95,7 +95,10 @@ def header_params(header):
 # ------------------------------------------------------------------ filter ---
 
 def filter_values(netlist, header):
-    """R, C1 and C2 of the lf subcircuit, with the corner's scales applied."""
+    """R, C1 and C2 of the lf subcircuit, with the corner's scales applied.
+
+    Wire and per-fin device loads are parasitics, not filter parts.
+    """
     found = re.search(r"(?ims)^\.subckt\s+lf\s+([^\n]*)\n(.*?)^\.ends", netlist)
     if not found:
         raise BenchError("the netlist has no lf subcircuit")
@@ -103,7 +106,7 @@ def filter_values(netlist, header):
     resistors, capacitors = [], []
     for line in found[2].splitlines():
         words = line.split()
-        if len(words) < 4 or "cwire" in line.lower():
+        if len(words) < 4 or re.search(r"cwire|cfin_", line.lower()):
             continue
         kind = words[0][0].lower()
         if kind not in "rc":

@@ -45,6 +45,11 @@ def test_filter_values_tell_c1_from_c2():
     assert bench.filter_values(swapped, HEADER)[1:] == pytest.approx((12e-12, 0.6e-12))
 
 
+def test_filter_values_leave_out_the_parasitics():
+    loaded = LF.replace(".ends", "CFIN1 vctrl vss {32*cfin_sd}\nCFIN2 cal_en zero {32*cfin_gc}\n.ends")
+    assert bench.filter_values(loaded, HEADER) == pytest.approx((8.4e3, 12e-12, 0.6e-12))
+
+
 def test_filter_values_fail_on_missing_input():
     with pytest.raises(bench.BenchError):
         bench.filter_values(LF.replace(".subckt lf", ".subckt other"), HEADER)
