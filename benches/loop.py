@@ -876,9 +876,10 @@ def read_inputs():
 CORNERS = {"tt": ("TT", 0.70, 25, 1.0), "ss": ("SS", 0.665, 125, 1.2), "ff": ("FF", 0.735, -40, 0.8)}
 
 
-def standalone_inputs(corner, folder):
+def standalone_inputs(corner, folder, temp=None):
     """Header and netlist for a run outside sign-off, from the kit and build/netlist."""
-    models, vdd, temp, scale = CORNERS[corner]
+    models, vdd, own_temp, scale = CORNERS[corner]
+    temp = own_temp if temp is None else temp
     header = "\n".join([f".include {spicerun.model_card(models)}", f".temp {temp}",
                         f".param vdd={vdd}", f".param rscale={scale}", f".param cscale={scale}",
                         f".include {WIRES}"])

@@ -43,65 +43,94 @@ class BenchError(Exception):
 
 
 # ------------------------------------------------------------------ deck ---
+# The deck is committed in benches/decks and copied into each band's run
+# folder, beside an include that holds the corner header, the netlists and
+# the settings of the run.
 
-def band_deck(header_text, netlist_text, band, volts, tstop, folder, max_step=CURVE_STEP):
+BAND_DECK = ROOT / "benches" / "decks" / "osc_band.sp"
+RUN_NAME = BAND_DECK.stem
+SPAN_MEASURE = "ring_span"
+POINT_VECTORS = ["v(p1)", "v(clk_out)", "v(vdd)", "i(vring)", "i(vbuf)"]
+
+
+def band_settings(band, volts, tstop, max_step):
+    """The deck's settings as .param names and their text."""
     if not 0 <= band < BANDS:
         raise BenchError(f"band {band} out of range")
-    bits = [(band >> k) & 1 for k in range(6)]
+    if not volts:
+        raise BenchError("no control voltages")
+    settings = {"band": str(band), "points": str(len(volts)), "tstop": f"{tstop:.4g}",
+                "step": f"{max_step:.4g}", "skip": str(SKIP_RISES)}
+    settings.update({f"vctrl_{index}": f"{volt}" for index, volt in enumerate(volts)})
+    return settings
+
+
+def band_include(header_text, netlist_text, settings):
+    width = max(len(name) for name in settings)
     lines = [
-        f"* osc tuning curve, band {band}",
+        f"* {RUN_NAME}.inc   Written by benches/osc.py for {RUN_NAME}.sp, band {settings['band']}",
+        "",
+        "* corner",
         header_text,
+        "",
+        "* netlists",
         netlist_text,
         f".include {OSC_DECK}",
         "",
-        "* supplies and controls",
-        "Vring  vdd   0 {vdd}",
-        "Vbuf   vddb  0 {vdd}",
-        "Vss    vss   0 0",
-        f"Vctrl  vctrl 0 {volts[0]}",
+        "* settings",
     ]
-    lines += [f"Vband{k} band{k} 0 {'{vdd}' if bit else 0}" for k, bit in enumerate(bits)]
-    lines += [
-        "",
-        "* ring, output buffer with its 20 fF, prescaler input gate",
-        "Xosc   vdd vss vctrl band0 band1 band2 band3 band4 band5 p1 p2 p3 osc",
-        "Xbuf   vddb vss p1 clk_out outbuf",
-        "Cload  clk_out 0 {20f * cscale}",
-        "Npre_p pre p2 vddb vddb pmos_rvt l=20n nfin=2",
-        "Npre_n pre p2 vss vss nmos_rvt l=20n nfin=2",
-        "Cpre   pre 0 {cwire}",
-        "CW_p1  p1 0 {cwire}",
-        "CW_p2  p2 0 {cwire}",
-        "CW_p3  p3 0 {cwire}",
-        "",
-        "* kick the ring out of its metastable point",
-        ".ic v(p1)=0 v(p2)={vdd} v(p3)=0",
-        ".options method=trap",
-        "",
-        ".control",
-    ]
-    for index, volt in enumerate(volts):
-        data = folder / f"osc_b{band}_{index}.txt"
-        lines += [
-            f"alter vctrl dc = {volt}",
-            f"tran 1p {tstop:.4g} 0 {max_step:.4g}",
-            "rusage tranpoints",
-            "set wr_vecnames",
-            f"wrdata {data} v(p1) v(clk_out) v(vdd) i(vring) i(vbuf)",
-            f"echo osc_point_done {index}",
-            "destroy all",
-        ]
-    lines += ["echo osc_analysis_end", "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    lines += [f".param {name:<{width}} = {value}" for name, value in settings.items()]
+    # The control loop reads each point's voltage by name.
+    lines += [f".csparam {name} = {{{name}}}" for name in settings if name.startswith("vctrl_")]
+    return "\n".join(lines) + "\n"
+
+
+def write_band(header_text, netlist_text, band, volts, tstop, folder, max_step=CURVE_STEP):
+    """The deck and its include in folder, with the data of any earlier run removed."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob(f"{RUN_NAME}_*.txt"):
+        stale.unlink()
+    settings = band_settings(band, volts, tstop, max_step)
+    (folder / f"{RUN_NAME}.inc").write_text(band_include(header_text, netlist_text, settings))
+    deck = BAND_DECK.read_text()
+    (folder / BAND_DECK.name).write_text(deck)
+    return deck
 
 
 # ----------------------------------------------------------- measurement ---
 
-POINT_VECTORS = ["v(p1)", "v(clk_out)", "v(vdd)", "i(vring)", "i(vbuf)"]
+def point_spans(log, count):
+    """The deck's ring_span at each point, from the log; None where it failed.
+
+    Each point's measures come before its echo osc_point_done N.
+    """
+    parts = re.split(r"(?m)^osc_point_done (\d+)[ \t]*$", log)
+    marks = parts[1::2]
+    if marks != [str(index) for index in range(count)]:
+        raise BenchError(f"log marks points {', '.join(marks) or 'none'}, expected 0 to {count - 1}")
+    spans = []
+    for index, text in enumerate(parts[0::2][:count]):
+        found = re.findall(rf"(?m)^[ \t]*{SPAN_MEASURE}[ \t]*=[ \t]*(\S+)", text)
+        failed = re.search(rf"(?im)^[ \t]*error:?[ \t]+measure[ \t]+{SPAN_MEASURE}\b", text)
+        if failed and not found:
+            spans.append(None)
+            continue
+        if len(found) != 1:
+            raise BenchError(f"point {index}: {len(found)} values of {SPAN_MEASURE} in the log")
+        try:
+            span = float(found[0])
+        except ValueError:
+            raise BenchError(f"point {index}: {SPAN_MEASURE} reads {found[0]!r}") from None
+        if not (math.isfinite(span) and span > 0):
+            raise BenchError(f"point {index}: {SPAN_MEASURE} of {span} s")
+        spans.append(span)
+    return spans
 
 
-def measure_point(path):
-    """Frequency and supply powers of one transient, from its written data."""
+def measure_point(path, span):
+    """Frequency and supply powers of one transient, from its written data
+    and the deck's span of the counted ring periods."""
     try:
         data = measure.read_wrdata(path, POINT_VECTORS)
     except measure.MeasureError as error:
@@ -117,7 +146,16 @@ def measure_point(path):
     periods = len(rises) - 1
     if periods < MIN_PERIODS:
         raise BenchError(f"{path.name}: only {max(periods, 0)} ring periods")
-    frequency = measure.frequency(rises, 0, MIN_PERIODS)
+
+    # The deck reads the edges at vdd / 2 and the count here at the middle
+    # of the swing, so both must span the same periods.
+    if span is None:
+        raise BenchError(f"{path.name}: {SPAN_MEASURE} failed with {periods} periods counted")
+    counted = rises[-1] - rises[0]
+    if abs(span - counted) > 0.5 * counted / periods:
+        raise BenchError(f"{path.name}: {SPAN_MEASURE} {span:.4e} s against {counted:.4e} s "
+                         f"over the {periods} periods counted")
+    frequency = periods / span
 
     if out.max() - out.min() < 0.8 * supply:
         raise BenchError(f"{path.name}: buffer output does not swing")
@@ -138,8 +176,9 @@ def default_tstop(band):
 
 
 def measure_band(header_text, netlist_text, band, volts, folder, expected_hz=None, max_step=CURVE_STEP):
-    """Frequency and powers of one band at each control voltage, in one ngspice run."""
-    folder = pathlib.Path(folder)
+    """Frequency and powers of one band at each control voltage, in one ngspice run
+    in the band's own folder."""
+    folder = pathlib.Path(folder) / f"osc_b{band}"
     if not volts:
         raise BenchError("no control voltages")
 
@@ -149,24 +188,23 @@ def measure_band(header_text, netlist_text, band, volts, folder, expected_hz=Non
         tstop = default_tstop(band)
 
     for attempt in range(2):
-        for index in range(len(volts)):
-            (folder / f"osc_b{band}_{index}.txt").unlink(missing_ok=True)
-        deck = band_deck(header_text, netlist_text, band, volts, tstop, folder, max_step)
+        deck = write_band(header_text, netlist_text, band, volts, tstop, folder, max_step)
         try:
-            spicerun.run(deck, folder, f"osc_b{band}", analyses=len(volts),
-                         marks=[*(f"osc_point_done {index}" for index in range(len(volts))),
-                                "osc_analysis_end"])
+            log = spicerun.run(deck, folder, RUN_NAME, analyses=len(volts), may_fail=[SPAN_MEASURE],
+                               marks=[*(f"osc_point_done {index}" for index in range(len(volts))),
+                                      "osc_analysis_end"])
         except SpiceError as error:
-            raise BenchError(str(error)) from None
+            raise BenchError(f"band {band}: {error}") from None
         try:
-            points = [measure_point(folder / f"osc_b{band}_{index}.txt")
-                      for index in range(len(volts))]
+            spans = point_spans(log, len(volts))
+            points = [measure_point(folder / f"{RUN_NAME}_{index}.txt", span)
+                      for index, span in enumerate(spans)]
         except BenchError as error:
             # Too short a run is retried once at twice the length.
             if "ring periods" in str(error) and attempt == 0:
                 tstop *= 2
                 continue
-            raise
+            raise BenchError(f"band {band}: {error}") from None
         for volt, point in zip(volts, points):
             point["vctrl"] = volt
         return points

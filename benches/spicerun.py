@@ -92,11 +92,12 @@ def batch(command, folder, name):
 
 
 
-def run(deck, folder, name, analyses=None, raw=None, marks=()):
+def run(deck, folder, name, analyses=None, raw=None, marks=(), may_fail=()):
     """Run a deck in batch mode. Returns the log text, or raises on any fault.
 
     ASAP7 runs can abort and still exit 0, so the log must show the end of
-    every analysis that the deck asks for, and every echo in marks.
+    every analysis that the deck asks for, and every echo in marks. A failed
+    measure named in may_fail is no fault, and the caller must check it.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -111,7 +112,7 @@ def run(deck, folder, name, analyses=None, raw=None, marks=()):
         record.write(f"{name} {seconds:.2f} {step_count(text)}\n")
     if code != 0:
         raise SpiceError(f"{name}: ngspice exit {code}, {first_error(stderr, stdout)}, see {log}")
-    fault = log_fault(stdout) or log_fault(stderr)
+    fault = log_fault(stdout, may_fail) or log_fault(stderr, may_fail)
     if fault:
         raise SpiceError(f"{name}: {fault}, see {log}")
     expected = analyses if analyses is not None else len(re.findall(r"(?im)^\s*\.(tran|op|dc|ac)\b", deck))
@@ -148,16 +149,21 @@ def first_error(*texts):
     return f"first fault: {fault}" if fault else "no error line in the log"
 
 
-def log_fault(text):
+def log_fault(text, may_fail=()):
     """The first fault line of an ngspice log, or None.
 
     A singular matrix met while gmin or source stepping looks for the
     operating point is no fault once a stepping method completes, because
-    the analysis then starts from a converged point.
+    the analysis then starts from a converged point. Nor is the failure of
+    a measure named in may_fail.
     """
     recovered = re.compile(r"(?im)^\s*Note: (dynamic gmin|true gmin|source) stepping completed")
+    expected = {name.lower() for name in may_fail}
     for fault in FAULTS.finditer(text):
         line = text[text.rfind("\n", 0, fault.start()) + 1:text.find("\n", fault.end())].strip()
+        measure = re.match(r"(?i)error:?\s+measure\s+(\w+)", line)
+        if measure and measure[1].lower() in expected:
+            continue
         if "singular matrix" in line.lower() and line.lower().startswith("warning"):
             after = text[fault.end():]
             stop = re.search(r"(?im)^\s*(No\. of Data Rows|Note: Starting dynamic gmin)", after)
