@@ -14,7 +14,8 @@ KIT     := asap7/models/osdi/bsimcmg.osdi $(foreach corner,TT SS FF,asap7/models
 CORNER  ?= tt
 CORNERS := $(shell awk '/^\[\[corner\]\]/ { block = 1; next } block && /^name/ { gsub(/[" ]/, ""); sub(/^name=/, ""); print; block = 0 }' signoff/pll.limits.toml)
 
-.PHONY: all kit venv netlists lint device-lists test lock lock-full model-params plots plots-doc clean fw reset-test logic wires-double crossings deadzone flow example finload-check
+.PHONY: all kit venv netlists lint device-lists test lock lock-full model-params plots plots-doc clean fw reset-test logic wires-double crossings deadzone flow example \
+        finload-check deck-osc osc-ends
 
 # ------------------------------------------------------------- corner ---
 # Checked as the Makefile is read, so that a mistyped corner stops before
@@ -108,6 +109,31 @@ lock-full: all
 
 example: all
 	$(PYTHON) examples/run_example.py --out build/example
+
+# ----------------------------------------------------------------- osc ---
+# deck-osc writes the include of benches/decks/osc_band.sp and a .spiceinit
+# into build/deck-osc, for a run by hand at CORNER and BAND (TEMP is the
+# corner's own unless given).
+#
+# osc-ends runs the osc bench at every corner, each run at both temperature
+# ends. signoff sim exits 1 on a missed row, which is no failure here, so
+# each run's values.csv is kept either way and a missing figure fails the
+# table.
+
+BAND ?= 0
+
+deck-osc: all
+	$(PYTHON) benches/osc.py --corner $(CORNER) --deck $(BAND) $(if $(TEMP),--temp $(TEMP)) --out build/deck-osc
+
+osc-ends: all
+	@rm -rf build/osc-ends
+	@for corner in $(CORNERS); do \
+	    mkdir -p build/osc-ends/$$corner; \
+	    signoff sim signoff/pll.toml osc --corner $$corner >build/osc-ends/$$corner/sim.log 2>&1; \
+	    echo "osc-ends: $$corner, signoff sim exit $$?, see build/osc-ends/$$corner/sim.log"; \
+	    cp build/signoff/pll.sim.osc/spec/values.csv build/osc-ends/$$corner/ || exit 1; \
+	done
+	$(PYTHON) tools/osc_ends.py --out build/osc-ends/table.txt build/osc-ends $(CORNERS)
 
 # --------------------------------------------------------------- wires ---
 # Every row at every corner with the wire loads doubled. The report is kept

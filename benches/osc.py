@@ -36,6 +36,9 @@ MIN_PERIODS = 4
 # benches keep 1 ps, because the in-lock run starts from their lock point.
 CURVE_STEP = 1e-12
 EDGE_STEP = 2e-12
+# Band 63 reads 6 to 8 % slower at LOW_EDGE_V than at MID_V, so the bottom
+# edge point of the coarse pass runs a quarter longer than its MID_V point.
+LOW_EDGE_STRETCH = 1.25
 
 
 class BenchError(Exception):
@@ -53,15 +56,19 @@ SPAN_MEASURE = "ring_span"
 POINT_VECTORS = ["v(p1)", "v(clk_out)", "v(vdd)", "i(vring)", "i(vbuf)"]
 
 
-def band_settings(band, volts, tstop, max_step):
+def band_settings(band, volts, tstops, max_step):
     """The deck's settings as .param names and their text."""
     if not 0 <= band < BANDS:
         raise BenchError(f"band {band} out of range")
     if not volts:
         raise BenchError("no control voltages")
-    settings = {"band": str(band), "points": str(len(volts)), "tstop": f"{tstop:.4g}",
-                "step": f"{max_step:.4g}", "skip": str(SKIP_RISES)}
-    settings.update({f"vctrl_{index}": f"{volt}" for index, volt in enumerate(volts)})
+    if len(tstops) != len(volts):
+        raise BenchError(f"{len(tstops)} stop times for {len(volts)} control voltages")
+    settings = {"band": str(band), "points": str(len(volts)), "step": f"{max_step:.4g}",
+                "skip": str(SKIP_RISES)}
+    for index, (volt, tstop) in enumerate(zip(volts, tstops)):
+        settings[f"vctrl_{index}"] = f"{volt}"
+        settings[f"tstop_{index}"] = f"{tstop:.4g}"
     return settings
 
 
@@ -80,18 +87,18 @@ def band_include(header_text, netlist_text, settings):
         "* settings",
     ]
     lines += [f".param {name:<{width}} = {value}" for name, value in settings.items()]
-    # The control loop reads each point's voltage by name.
-    lines += [f".csparam {name} = {{{name}}}" for name in settings if name.startswith("vctrl_")]
+    # The control loop reads each point's voltage and stop time by name.
+    lines += [f".csparam {name} = {{{name}}}" for name in settings if name[:6] in ("vctrl_", "tstop_")]
     return "\n".join(lines) + "\n"
 
 
-def write_band(header_text, netlist_text, band, volts, tstop, folder, max_step=CURVE_STEP):
+def write_band(header_text, netlist_text, band, volts, tstops, folder, max_step=CURVE_STEP):
     """The deck and its include in folder, with the data of any earlier run removed."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob(f"{RUN_NAME}_*.txt"):
         stale.unlink()
-    settings = band_settings(band, volts, tstop, max_step)
+    settings = band_settings(band, volts, tstops, max_step)
     (folder / f"{RUN_NAME}.inc").write_text(band_include(header_text, netlist_text, settings))
     deck = BAND_DECK.read_text()
     (folder / BAND_DECK.name).write_text(deck)
@@ -103,28 +110,35 @@ def write_band(header_text, netlist_text, band, volts, tstop, folder, max_step=C
 def point_spans(log, count):
     """The deck's ring_span at each point, from the log; None where it failed.
 
-    Each point's measures come before its echo osc_point_done N.
+    Each point's value comes before its echo osc_point_done N. ngspice writes
+    a failed measure to stderr, which follows stdout in the log, so the
+    failures are only counted against the points without a value.
     """
     parts = re.split(r"(?m)^osc_point_done (\d+)[ \t]*$", log)
     marks = parts[1::2]
     if marks != [str(index) for index in range(count)]:
         raise BenchError(f"log marks points {', '.join(marks) or 'none'}, expected 0 to {count - 1}")
-    spans = []
+    failures = len(re.findall(rf"(?im)^[ \t]*error:?[ \t]+measure[ \t]+{SPAN_MEASURE}\b", log))
+    spans, silent = [], 0
     for index, text in enumerate(parts[0::2][:count]):
         found = re.findall(rf"(?m)^[ \t]*{SPAN_MEASURE}[ \t]*=[ \t]*(\S+)", text)
-        failed = re.search(rf"(?im)^[ \t]*error:?[ \t]+measure[ \t]+{SPAN_MEASURE}\b", text)
-        if failed and not found:
+        if len(found) > 1:
+            raise BenchError(f"point {index}: {len(found)} values of {SPAN_MEASURE} in the log")
+        if not found:
+            silent += 1
             spans.append(None)
             continue
-        if len(found) != 1:
-            raise BenchError(f"point {index}: {len(found)} values of {SPAN_MEASURE} in the log")
         try:
             span = float(found[0])
         except ValueError:
             raise BenchError(f"point {index}: {SPAN_MEASURE} reads {found[0]!r}") from None
-        if not (math.isfinite(span) and span > 0):
+        if not (math.isfinite(span) and span >= 0):
             raise BenchError(f"point {index}: {SPAN_MEASURE} of {span} s")
-        spans.append(span)
+        # Zero when the first counted rise is also the last one.
+        spans.append(span or None)
+    if failures != silent:
+        raise BenchError(f"{silent} points without a value of {SPAN_MEASURE} against "
+                         f"{failures} failures of it in the log")
     return spans
 
 
@@ -175,9 +189,10 @@ def default_tstop(band):
     return (1.9 + 0.107 * band) * 1e-9
 
 
-def measure_band(header_text, netlist_text, band, volts, folder, expected_hz=None, max_step=CURVE_STEP):
+def measure_band(header_text, netlist_text, band, volts, folder, expected_hz=None, max_step=CURVE_STEP,
+                 stretch=None):
     """Frequency and powers of one band at each control voltage, in one ngspice run
-    in the band's own folder."""
+    in the band's own folder. stretch scales the stop time of each point."""
     folder = pathlib.Path(folder) / f"osc_b{band}"
     if not volts:
         raise BenchError("no control voltages")
@@ -187,8 +202,13 @@ def measure_band(header_text, netlist_text, band, volts, folder, expected_hz=Non
     else:
         tstop = default_tstop(band)
 
+    stretch = stretch or [1.0] * len(volts)
+    if len(stretch) != len(volts):
+        raise BenchError(f"{len(stretch)} stretches for {len(volts)} control voltages")
+
     for attempt in range(2):
-        deck = write_band(header_text, netlist_text, band, volts, tstop, folder, max_step)
+        tstops = [tstop * factor for factor in stretch]
+        deck = write_band(header_text, netlist_text, band, volts, tstops, folder, max_step)
         try:
             log = spicerun.run(deck, folder, RUN_NAME, analyses=len(volts), may_fail=[SPAN_MEASURE],
                                marks=[*(f"osc_point_done {index}" for index in range(len(volts))),
@@ -213,8 +233,8 @@ def measure_band(header_text, netlist_text, band, volts, folder, expected_hz=Non
 
 def tuning_curve(header_text: str, netlist_text: str, band: int, volts: list[float],
                  folder: pathlib.Path, expected_hz: float | None = None,
-                 max_step: float = CURVE_STEP) -> list[tuple[float, float]]:
-    points = measure_band(header_text, netlist_text, band, volts, folder, expected_hz, max_step)
+                 max_step: float = CURVE_STEP, stretch: list[float] | None = None) -> list[tuple[float, float]]:
+    points = measure_band(header_text, netlist_text, band, volts, folder, expected_hz, max_step, stretch)
     return [(point["vctrl"], point["frequency"]) for point in points]
 
 
@@ -227,12 +247,38 @@ def predict(coarse, band):
     return 1.0 / float(np.interp(band, bands, periods))
 
 
-def band_edges(header_text, netlist_text, folder, log=print):
-    coarse = {}
-    for band in (0, 21, 42, 63):
-        (_, frequency), = tuning_curve(header_text, netlist_text, band, [MID_V], folder, max_step=EDGE_STEP)
-        coarse[band] = frequency
+def point_at(curve, volt):
+    """Frequency of the one point of a tuning curve at volt."""
+    found = [frequency for point, frequency in curve if abs(point - volt) < 1e-9]
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} points at {volt} V in the tuning curve")
+    return found[0]
+
+
+def coarse_pass(header_text, netlist_text, folder, log=print):
+    """Bands 0, 21, 42 and 63 at MID_V, with the top edge (band 0 at
+    HIGH_EDGE_V) and the bottom edge (band 63 at LOW_EDGE_V) in the same runs."""
+    plan = {0:         ([MID_V, HIGH_EDGE_V], [1.0, 1.0]),
+            21:        ([MID_V],              [1.0]),
+            42:        ([MID_V],              [1.0]),
+            BANDS - 1: ([MID_V, LOW_EDGE_V],  [1.0, LOW_EDGE_STRETCH])}
+    curves = {band: tuning_curve(header_text, netlist_text, band, volts, folder, max_step=EDGE_STEP,
+                                 stretch=stretch)
+              for band, (volts, stretch) in plan.items()}
+    coarse = {band: point_at(curve, MID_V) for band, curve in curves.items()}
+    top = point_at(curves[0], HIGH_EDGE_V)
+    bottom = point_at(curves[BANDS - 1], LOW_EDGE_V)
+    for band, frequency in coarse.items():
         log(f"osc: coarse band {band:2d} at {MID_V} V: {frequency / 1e9:.3f} GHz")
+    log(f"osc: top edge {top / 1e9:.3f} GHz (band 0 at {HIGH_EDGE_V} V), bottom edge "
+        f"{bottom / 1e9:.3f} GHz (band {BANDS - 1} at {LOW_EDGE_V} V)")
+    return coarse, top, bottom
+
+
+def band_edges(header_text, netlist_text, folder, log=print):
+    """Edges of every band that meets 6-8 GHz and of one band beyond at
+    each end, with the top and bottom edges of the whole range."""
+    coarse, top, bottom = coarse_pass(header_text, netlist_text, folder, log)
 
     start = min(range(BANDS), key=lambda b: abs(predict(coarse, b) - 7.0e9))
     edges = {}
@@ -258,7 +304,7 @@ def band_edges(header_text, netlist_text, folder, log=print):
         if low > FMAX_HZ:
             break
         band -= 1
-    return edges
+    return edges, top, bottom
 
 
 def edge_figures(edges):
@@ -360,15 +406,41 @@ def tuning(corner, bands, folder):
               f"{at_mid['buffer_power'] * 1e3:.3f} mW at {MID_V} V")
 
 
+def hand_deck(corner, band, temp, folder):
+    """The include and .spiceinit of the band deck in folder, for a run by hand."""
+    import loop
+    try:
+        header, netlist, folder, _ = loop.standalone_inputs(corner, folder, temp)
+    except loop.BenchError as error:
+        raise BenchError(str(error)) from None
+    netlist = merge.merged_netlist(netlist, folder)
+    volts = [LOW_EDGE_V, MID_V, HIGH_EDGE_V]
+    # Three times the bench's first try, which the slow corners can outrun.
+    tstops = [3 * default_tstop(band)] * len(volts)
+    settings = band_settings(band, volts, tstops, EDGE_STEP)
+    (folder / f"{RUN_NAME}.inc").write_text(band_include(header, netlist, settings))
+    spicerun.spiceinit(folder)
+    deck = os.path.relpath(BAND_DECK, folder)
+    print(f"osc: {folder / RUN_NAME}.inc holds band {band} at {corner}, "
+          f"{header.split('.temp ')[1].split()[0]} C; run it with\n    cd {folder} && ngspice {deck}")
+
+
 def main():
     if len(sys.argv) > 1:
-        parser = argparse.ArgumentParser(description="ring tuning curves outside sign-off")
+        parser = argparse.ArgumentParser(description="ring tuning curves and the band deck outside sign-off")
         parser.add_argument("--corner", required=True, choices=["tt", "ss", "ff"])
-        parser.add_argument("--bands", required=True, type=lambda text: [int(b) for b in text.split(",")])
+        parser.add_argument("--bands", type=lambda text: [int(b) for b in text.split(",")])
+        parser.add_argument("--deck", type=int, metavar="BAND", help="write the band deck's include for a run by hand")
+        parser.add_argument("--temp", type=float, help="temperature of --deck, the corner's own by default")
         parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "osc_tuning")
         options = parser.parse_args()
+        if (options.bands is None) == (options.deck is None):
+            parser.error("give exactly one of --bands and --deck")
         try:
-            tuning(options.corner, options.bands, options.out.resolve())
+            if options.deck is not None:
+                hand_deck(options.corner, options.deck, options.temp, options.out.resolve())
+            else:
+                tuning(options.corner, options.bands, options.out.resolve())
         except (BenchError, SpiceError, merge.MergeError) as error:
             print(f"osc: {error}", file=sys.stderr)
             return 1
@@ -390,18 +462,20 @@ def main():
             return 2
 
     try:
-        edges = band_edges(header, netlist, folder)
+        edges, top, bottom = band_edges(header, netlist, folder)
         fmin, fmax, overlap = edge_figures(edges)
     except BenchError as error:
         print(f"osc: {error}", file=sys.stderr)
         return 1
-    if not all(math.isfinite(x) for x in (fmin, fmax, overlap)):
+    if not all(math.isfinite(x) for x in (fmin, fmax, overlap, top, bottom)):
         print("osc: figure is not finite", file=sys.stderr)
         return 1
 
     print(f"fmin_ghz = {fmin / 1e9:.4f}")
     print(f"fmax_ghz = {fmax / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.3f}")
+    print(f"top_edge_ghz = {top / 1e9:.4f}")
+    print(f"bottom_edge_ghz = {bottom / 1e9:.4f}")
     return 0
 
 

@@ -1,9 +1,11 @@
+gwaith-clock ring oscillator, one band at a list of control voltages
+* ----------------------------------------------------------------------------
 * osc_band.sp   One ring band at a list of control voltages
 * ----------------------------------------------------------------------------
 
 * The include beside this deck is written by benches/osc.py, or by make
-* deck for a run by hand. It holds the corner header, the netlists and the
-* settings: band, points, vctrl_0 and up, tstop, step and skip.
+* deck-osc for a run by hand. It holds the corner header, the netlists and
+* the settings: band, points, vctrl_N and tstop_N of each point, step and skip.
 .include osc_band.inc
 
 * ------------------------------------------------------------ settings ---
@@ -16,7 +18,6 @@
 .param level = {vdd / 2}
 
 .csparam points = {points}
-.csparam tstop  = {tstop}
 .csparam step   = {step}
 
 * ------------------------------------------------------------ supplies ---
@@ -61,8 +62,9 @@ CW_p3  p3  0 {cwire}
 let point = 0
 while point < points
   let volt = vctrl_{$&point}
+  let stop = tstop_{$&point}
   alter vctrl dc = $&volt
-  tran 1p $&tstop 0 $&step
+  tran 1p $&stop 0 $&step
   rusage tranpoints
   set wr_vecnames
   wrdata osc_band_{$&point}.txt v(p1) v(clk_out) v(vdd) i(vring) i(vbuf)

@@ -115,8 +115,10 @@ device lists after a change of circuit.
 `make wires-double` runs every row at every corner with the wire loads
 doubled (Wire-load margins), `make crossings` runs each block's bench
 between the sign-off corners (Crossings), and `make deadzone` the PFD and
-pump charge near zero phase error (PFD datasheet, section 2.3). None of
-them is part of CI.
+pump charge near zero phase error (PFD datasheet, section 2.3). `make
+osc-ends` runs the osc bench at every corner, each run at -40 and 125 C,
+and tabulates the five osc figures in `build/osc-ends/table.txt` with the
+end that binds each (Run time, section 1.16). None of them is part of CI.
 
 `make lock-full` runs the whole transistor loop from the phase step at the
 typical corner. It is not part of CI, and its record is in the closed-loop
@@ -350,6 +352,30 @@ vctrl held at 0.350 V by the calibration gate. The deck shows no lock,
 because calibration has not yet picked a band. ngspice used 23
 CPU-seconds for the 4.5 ns in that run, and 21 to 26 in four runs of
 the same deck.
+
+### 3.4 Ring band deck
+
+`benches/decks/osc_band.sp` is the deck of the osc bench. It runs one ring
+band, with the output buffer, its 20 fF and the prescaler's input gate, at
+a list of control voltages, and measures the span of the counted ring
+periods with `.meas`. The corner, the netlists and the settings are in
+`osc_band.inc` beside the run, which the bench writes for each run. For a
+run by hand, the include is written from `$PDK_ROOT` and the corner by one
+command, here for band 0 at ss:
+
+    make deck-osc CORNER=ss BAND=0
+
+It writes `osc_band.inc` and a `.spiceinit` that loads the BSIM-CMG OSDI
+into `build/deck-osc` and prints the command that opens the deck there:
+
+    cd build/deck-osc && ngspice ../../benches/decks/osc_band.sp
+
+The include holds the corner's own temperature (`TEMP=-40` gives another),
+merged netlists as in the bench, and three points at 0.2, 0.35 and 0.5 V,
+each run for three times the bench's first stop time. ngspice prints
+ring_span after each point and keeps the three transients for plotting
+(`plot v(p1) v(clk_out)`). The frequency is the number of rising edges of
+p1 in the span, less one, over the span.
 
 ## 4. Tools
 
