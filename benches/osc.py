@@ -308,7 +308,8 @@ def band_edges(header_text, netlist_text, folder, log=print):
 
 
 def edge_figures(edges):
-    """fmin, fmax (Hz) and least adjacent overlap (%) inside 6-8 GHz."""
+    """fmin, fmax (Hz) and least adjacent overlap (%) inside 6-8 GHz, the
+    overlap None when no adjacent pair reaches into 6-8 GHz."""
     if not edges:
         raise BenchError("no band measured")
     meeting = {b: e for b, e in edges.items() if e[0] <= FMAX_HZ and e[1] >= FMIN_HZ}
@@ -326,9 +327,7 @@ def edge_figures(edges):
         if max(low, high) < FMIN_HZ or min(low, high) > FMAX_HZ:
             continue
         overlaps.append(100.0 * (high - low) / (0.5 * (high + low)))
-    if not overlaps:
-        raise BenchError("no adjacent band pair inside 6-8 GHz")
-    return fmin, fmax, min(overlaps)
+    return fmin, fmax, min(overlaps, default=None)
 
 
 
@@ -467,13 +466,18 @@ def main():
     except BenchError as error:
         print(f"osc: {error}", file=sys.stderr)
         return 1
-    if not all(math.isfinite(x) for x in (fmin, fmax, overlap, top, bottom)):
+    if not all(math.isfinite(x) for x in (fmin, fmax, top, bottom, overlap or 0)):
         print("osc: figure is not finite", file=sys.stderr)
         return 1
 
+    # A ring that misses 6-8 GHz still has its range and edges, so those are
+    # printed and the overlap is left out, which its row reads as not measured.
     print(f"fmin_ghz = {fmin / 1e9:.4f}")
     print(f"fmax_ghz = {fmax / 1e9:.4f}")
-    print(f"overlap_pct = {overlap:.3f}")
+    if overlap is None:
+        print("osc: overlap_pct not measured, no adjacent band pair inside 6-8 GHz", file=sys.stderr)
+    else:
+        print(f"overlap_pct = {overlap:.3f}")
     print(f"top_edge_ghz = {top / 1e9:.4f}")
     print(f"bottom_edge_ghz = {bottom / 1e9:.4f}")
     return 0

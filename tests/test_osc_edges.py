@@ -172,3 +172,18 @@ def test_edge_voltages_are_the_specification_ends():
 def test_curve_without_the_edge_point_fails():
     with pytest.raises(BenchError, match="0 points at 0.5 V"):
         osc.point_at([(0.35, 7 * GHZ), (0.2, 6 * GHZ)], 0.5)
+
+
+# ------------------------------------------------------------ band figures ---
+
+def test_range_and_least_overlap_of_the_bands():
+    # band 1 is the slower neighbour: its top edge 6.6 meets band 0's bottom 6.3
+    edges = {0: (6.3 * GHZ, 8.4 * GHZ), 1: (5.1 * GHZ, 6.6 * GHZ), 2: (4.2 * GHZ, 5.4 * GHZ)}
+    fmin, fmax, overlap = osc.edge_figures(edges)
+    assert (fmin, fmax) == (5.1 * GHZ, 8.4 * GHZ)
+    assert overlap == pytest.approx(100 * 0.3 / 6.45, rel=1e-9)
+
+
+def test_bands_below_the_range_have_no_overlap():
+    edges = {0: (4.5 * GHZ, 5.4 * GHZ), 1: (4.4 * GHZ, 5.3 * GHZ)}
+    assert osc.edge_figures(edges) == (4.4 * GHZ, 5.4 * GHZ, None)

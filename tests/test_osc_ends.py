@@ -39,7 +39,8 @@ def test_rows_of_the_configuration_name_every_figure():
 
 
 def test_values_by_figure_and_end(tmp_path):
-    values = osc_ends.read_values(write_values(tmp_path, "ss"), "ss", ROWS)
+    values, absent = osc_ends.read_values(write_values(tmp_path, "ss"), "ss", ROWS)
+    assert absent == []
     assert values["top_edge_ghz", 125] == 7.24
     assert values["bottom_edge_ghz", -40] == 2.96
     assert len(values) == 2 * len(osc_ends.FIGURES)
@@ -55,15 +56,22 @@ def test_binding_end_follows_the_bound():
 def test_table_has_a_line_a_figure_and_corner(tmp_path):
     for corner in ("tt", "ff"):
         write_values(tmp_path, corner)
-    lines = osc_ends.table(["tt", "ff"], tmp_path, ROWS).splitlines()
+    text, absent = osc_ends.table(["tt", "ff"], tmp_path, ROWS)
+    lines = text.splitlines()
+    assert absent == []
     assert len(lines) == 1 + 2 * len(osc_ends.FIGURES)
     assert lines[7].split() == ["top_edge_ghz", "min", "8.8", "tt", "8.39", "7.24", "125", "C"]
 
 
-def test_missing_figure_fails(tmp_path):
+def test_missing_figure_is_shown_and_fails(tmp_path, capsys):
     write_values(tmp_path, "tt", skip={("bottom_edge_ghz", 125)})
-    with pytest.raises(EndsError, match="bottom_edge_ghz at 125 C"):
-        osc_ends.table(["tt"], tmp_path, ROWS)
+    text, absent = osc_ends.table(["tt"], tmp_path, ROWS)
+    assert absent == ["tt bottom_edge_ghz at 125 C"]
+    assert text.splitlines()[-1].split() == ["bottom_edge_ghz", "max", "5.7", "tt", "2.96", "missing", "-"]
+    out = tmp_path / "table.txt"
+    assert osc_ends.main([str(tmp_path), "tt", "--out", str(out)]) == 1
+    assert out.read_text() == text
+    assert "no value of tt bottom_edge_ghz at 125 C" in capsys.readouterr().err
 
 
 def test_missing_file_fails(tmp_path):

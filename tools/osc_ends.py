@@ -43,7 +43,7 @@ def spec_rows(config=CONFIG):
 
 
 def read_values(path, corner, rows):
-    """{(figure, temp): value} of one corner's values.csv."""
+    """{(figure, temp): value} of one corner's values.csv, with the figures it lacks."""
     figure_of = {row: figure for figure, (row, _, _) in rows.items()}
     values = {}
     try:
@@ -62,10 +62,9 @@ def read_values(path, corner, rows):
             values[figure, int(where[1])] = float(record["value"])
         except (TypeError, ValueError):
             raise EndsError(f"{path}:{number}: cannot read {record}") from None
-    absent = [f"{figure} at {temp} C" for figure in FIGURES for temp in ENDS if (figure, temp) not in values]
-    if absent:
-        raise EndsError(f"{path}: no value of {', '.join(absent)}")
-    return values
+    absent = [f"{corner} {figure} at {temp} C" for figure in FIGURES for temp in ENDS
+              if (figure, temp) not in values]
+    return values, absent
 
 
 def binding_end(values, figure, bound):
@@ -75,15 +74,22 @@ def binding_end(values, figure, bound):
 
 
 def table(corners, folder, rows):
+    """The table text, and the figures that no run gave."""
+    values, absent = {}, []
+    for corner in corners:
+        values[corner], missing = read_values(Path(folder) / corner / "values.csv", corner, rows)
+        absent += missing
+
     lines = [f"{'Figure':<17}{'Limit':<10}{'Corner':<8}{'-40 C':>10}{'125 C':>10}   Binds"]
     for figure in FIGURES:
-        row, bound, limit = rows[figure]
+        _, bound, limit = rows[figure]
         for corner in corners:
-            values = read_values(Path(folder) / corner / "values.csv", corner, rows)
-            end = binding_end(values, figure, bound)
-            lines.append(f"{figure:<17}{bound + ' ' + f'{limit:g}':<10}{corner:<8}"
-                         f"{values[figure, -40]:>10g}{values[figure, 125]:>10g}   {end} C")
-    return "\n".join(lines) + "\n"
+            found = values[corner]
+            cells = [f"{found[figure, temp]:>10g}" if (figure, temp) in found else f"{'missing':>10}"
+                     for temp in ENDS]
+            end = f"{binding_end(found, figure, bound)} C" if not any("missing" in c for c in cells) else "-"
+            lines.append(f"{figure:<17}{bound + ' ' + f'{limit:g}':<10}{corner:<8}{''.join(cells)}   {end}")
+    return "\n".join(lines) + "\n", absent
 
 
 def main(arguments=None):
@@ -93,13 +99,16 @@ def main(arguments=None):
     parser.add_argument("--out", type=Path, required=True)
     options = parser.parse_args(arguments)
     try:
-        text = table(options.corners, options.folder, spec_rows())
+        text, absent = table(options.corners, options.folder, spec_rows())
     except EndsError as error:
         print(f"osc_ends: {error}", file=sys.stderr)
         return 1
     options.out.parent.mkdir(parents=True, exist_ok=True)
     options.out.write_text(text)
     print(text, end="")
+    if absent:
+        print(f"osc_ends: no value of {', '.join(absent)}", file=sys.stderr)
+        return 1
     return 0
 
 
