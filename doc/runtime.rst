@@ -1031,3 +1031,105 @@ benches took 103.2 CPU-minutes of ngspice against 93.7, and the in-lock
 run at ff took 13.5 ms a point against 10.6 for the same 42643 points.
 The budget is therefore not held on every run, and stands as
 ci_cpu_budget in the pending list.
+
+1.16 Osc bench decks and temperature ends
+=========================================
+
+The osc bench runs the committed deck ``benches/decks/osc_band.sp``, one
+ring band at a list of control voltages. For each run ``benches/osc.py``
+writes ``osc_band.inc`` beside a copy of the deck in the band's own folder
+(``osc_bN``). The include holds the corner header, the merged netlists and
+the settings as ``.param`` lines: the band, the control voltage and stop
+time of each point, the time step and the number of skipped periods. The
+deck measures ring_span with ``.meas``, from the eleventh rising edge of p1
+at vdd / 2 to the last one. The bench divides the periods it counts in the
+written data by that span, and a span that differs from the counted
+periods by more than half a period fails the point. The deck holds no path
+of the machine, and ``make deck-osc`` writes its include for a run by hand
+(README, section 3.4).
+
+The coarse pass adds band 0 at 0.5 V and band 63 at 0.2 V as second points
+of its band 0 and band 63 runs, and the bench prints them as top_edge_ghz
+and bottom_edge_ghz (rows osc_top_edge and osc_bottom_edge). The point at
+0.2 V runs 1.25 times as long as the point at 0.35 V, because band 63 is 6
+to 8 % slower there. The pass keeps its four runs, so the edges add two
+points at each temperature and no run.
+
+The following table gives the figures of ``signoff sim signoff/pll.toml osc
+--corner tt`` on the schematic before (revision efef51c) and after
+(revision 93ef948) the change.
+
+========================  ==============  ==========  ==========
+Figure                    Limit           Before      After
+========================  ==============  ==========  ==========
+fmin_ghz, -40 C           at most 6       5.2714      5.2714
+fmin_ghz, 125 C           at most 6       5.2367      5.2367
+fmax_ghz, -40 C           at least 8      8.3853      8.3853
+fmax_ghz, 125 C           at least 8      7.2412      7.2412
+overlap_pct, -40 C        at least 3      10.970      10.970
+overlap_pct, 125 C        at least 3      11.385      11.384
+top_edge_ghz, -40 C       at least 8.8    none        8.3863
+top_edge_ghz, 125 C       at least 8.8    none        7.2394
+bottom_edge_ghz, -40 C    at most 5.7     none        2.9614
+bottom_edge_ghz, 125 C    at most 5.7     none        2.5474
+========================  ==============  ==========  ==========
+
+Only overlap_pct at 125 C moved, by one in the last printed digit. The
+deck reads ring_span at vdd / 2 (0.35 V), where the previous bench read
+the edges of p1 at the middle of its swing (0.336 to 0.346 V in the
+points at 125 C). Read both ways from the same written data of the after
+run, each band edge differs by at most 5.4 ppm, and the overlap is
+11.3853 % at the middle of the swing against 11.3843 % at vdd / 2. The top
+edge at -40 C reads 8.3863 GHz in the coarse run against 8.3853 GHz for
+band 0 at 0.5 V in the band walk, because the two runs stop at different
+times and so average different periods.
+
+The after run took 48.6 s of wall time and 82.8 CPU-seconds (user and
+system, children included, ``/usr/bin/time``), against 41.4 s and 69.0
+CPU-seconds before. Both ran the two temperatures in parallel while other
+benches shared the machine. Summed from the runs' ``cpu.txt``, ngspice
+took 80.6 CPU-seconds in 39 runs against 67.0 in the same 39 runs. Of the
+difference, the point at 0.2 V in band 63 took 2.7 to 3.6 CPU-seconds at
+each temperature, and the point at 0.5 V in band 0 took 0.8 at -40 C and
+3.1 at 125 C, where band 0's first run is too short at both revisions and
+is run again at twice the length with both points. The remaining 3.4
+CPU-seconds are spread over runs that are the same at both revisions, and
+were not traced.
+
+``make osc-ends`` runs the osc bench at tt, ss and ff, each run at -40 and
+125 C, and tabulates the figures from each run's ``values.csv`` in
+``build/osc-ends/table.txt``. A figure that no run gave is shown as
+missing, and the target then fails. On revision 93ef948 it took 155 s of
+wall time and 276 CPU-seconds. The following table gives its figures on
+the schematic, with the temperature end that binds each.
+
+================  ============  ======  ==========  ==========  ========
+Figure            Limit         Corner  -40 C       125 C       Binds
+================  ============  ======  ==========  ==========  ========
+fmin_ghz          at most 6     tt      5.2714      5.2367      -40 C
+fmin_ghz          at most 6     ss      5.3653      4.7009      -40 C
+fmin_ghz          at most 6     ff      5.3238      5.2893      -40 C
+fmax_ghz          at least 8    tt      8.3853      7.2412      125 C
+fmax_ghz          at least 8    ss      6.1718      5.4277      125 C
+fmax_ghz          at least 8    ff      9.0160      8.9988      125 C
+overlap_pct       at least 3    tt      10.970      11.384      -40 C
+overlap_pct       at least 3    ss      missing     missing     none
+overlap_pct       at least 3    ff      11.360      11.483      -40 C
+top_edge_ghz      at least 8.8  tt      8.3863      7.2394      125 C
+top_edge_ghz      at least 8.8  ss      6.1706      5.4271      125 C
+top_edge_ghz      at least 8.8  ff      11.0669     9.4310      125 C
+bottom_edge_ghz   at most 5.7   tt      2.9614      2.5474      -40 C
+bottom_edge_ghz   at most 5.7   ss      1.8279      1.6025      -40 C
+bottom_edge_ghz   at most 5.7   ff      4.7538      4.0287      -40 C
+================  ============  ======  ==========  ==========  ========
+
+The top edge binds at ss and 125 C, where it reads 5.4271 GHz against 8.8,
+and it is missed at tt and ss at both ends. The bottom edge binds at ff and
+-40 C at 4.7538 GHz and is met at every corner. At ss no adjacent band pair
+reaches into 6-8 GHz at either end, so the bench leaves overlap_pct out and
+its row reads as not measured. The bench of revision efef51c stops with an
+error in that case and prints no figure, and it was not run at ss here.
+fmax_ghz is missed at tt and 125 C and at ss,
+as before the change. The misses follow from the ring with the per-fin device
+load (6-8 GHz Transmit-Clock PLL: Architecture, section 14.5), whose
+circuit this change leaves as it was.
