@@ -239,6 +239,37 @@ the same deck with mc written out as well. mc crossed vdd/2 between 86 and
 426 ps before the clock edge at which the prescaler reads it (516 ps after
 the start). Every period counted 31.
 
+1.5.1 With the per-fin device load
+----------------------------------
+
+The figures above predate the per-fin device load that tools/finload.py
+adds to every netlist (cfin_sd, cfin_gate and cfin_gc of the wire-load
+file). The divider bench was run again with that load at every corner
+(``signoff sim signoff/pll.toml divider --corner CORNER`` on revision
+efef51c, schematic), and its figures are given in the following table
+beside those above.
+
+=============================  ==================  ==================  ==================
+Figure                         tt, before / now    ss, before / now    ff, before / now
+=============================  ==================  ==================  ==================
+count_error                    0 / 0               0 / 0               0 / 0
+count_error_fast               0 / 0               0 / 0               0 / 0
+divider_delay_ps               85.7 / 146.05       118.4 / 206.84      63.7 / 104.26
+prescaler power, 8 GHz (mW)    0.0138 / 0.0232     0.0118 / 0.0200     0.0168 / 0.0269
+counter power, 8 GHz (mW)      0.0040 / 0.0066     0.0035 / 0.0059     0.0047 / 0.0076
+highest correct clock (GHz)    31.0 / at least 18  22.0 / 12           42.0 / at least 25
+=============================  ==================  ==================  ==================
+
+Both count rows hold at every corner, and the delay rises by 1.6 to 1.75
+times. The highest correct clock was searched with the same bench
+functions at N = 24 and 31 as before, but only at ss, where 12 GHz counted
+right and 13 GHz gave 26 and 32 cycles. At tt only 16 and 18 GHz were run
+and at ff only 22 and 25 GHz, and every count was right, so those two
+figures are lower bounds. The margin at ss over the 10 GHz of the fastest
+band-search trial is thus 1.2 in place of 2.2. With the three per-fin
+values raised by 30 % at ss, N = 32 at 10 GHz and N = 24 at 7.5 GHz still
+counted 32 and 24, with delays of 239.1 and 230.1 ps. No size was changed.
+
 1.6 Bench
 =========
 

@@ -626,3 +626,17 @@ into it at code 8, so the sum falls from 0.0973 % to 0.0933 % of Icp.
 The change is kept because every row of the pump bench holds at every
 corner and every start settles inside 0.15 us. The loop and model
 benches were not run with it.
+
+**The mismatch bench stopped before its trim figures at every corner.**
+With the per-fin device load on every netlist, the bench read band 18 at
+4.989 GHz at tt and 0.3 V, where the model's parameter set gives 6.873
+GHz (37.75 % off), and stopped as it must on a stale ring table. At ss
+band 5 was 60.02 % off and at ff band 48 was 21.52 % off (``signoff sim
+signoff/pll.toml mismatch --corner CORNER`` on revision efef51c,
+schematic). The figures that the bench prints before the trim part
+matched the release run to the digits printed, so the pump, bias and
+calref under offsets are not moved by the load. The cause is the ring,
+which the load slows by 27 % in band 18 at tt. No fix is made in the
+blocks. The rows trim_bandwidth_low, trim_bandwidth_high,
+trim_phase_margin and trim_cal_fail stay unmeasured until the ring is
+fitted to the load and ``make model-params`` renews the parameter sets.

@@ -137,6 +137,40 @@ with a static phase error of that size. The reset pulse stays outside the
 plan's 40 to 60 ps at ss and ff, and these runs show that it needs no
 change for the dead zone.
 
+2.4 Charge near zero with the per-fin device load
+-------------------------------------------------
+
+The dead-zone run was repeated with the per-fin device load that
+tools/finload.py adds to every netlist (``python3 tools/deadzone.py tt ss
+ff`` on revision efef51c, schematic). Its figures are given in the
+following table, with the charge at 0 ps of section 2.3 beside them.
+
+====== ========= ================ ============== ============================
+Corner Icp (uA)  Gain within 1 ps Gain 2 to 3 ps Charge at 0 ps, before / now
+                                                 (aC)
+====== ========= ================ ============== ============================
+tt     53.1      1.038            1.039          -86.8 / -298.5
+ss     54.8      1.064            1.065          +70.1 / -17.8
+ff     55.4      1.014            1.017          -107.2 / -325.8
+====== ========= ================ ============== ============================
+
+No dead zone appears. The charge of one reset pulse now equals 5.6 ps of
+Icp at tt and 5.9 ps at ff, against 1.7 and 2.1 ps, so by estimate the
+loop will hold a static phase error of about that size. The lock row
+allows 10 ps.
+
+The same deck at tt and 0 ps was run by hand with some of the per-fin
+capacitors left out. Without those of cp the charge read -56.0 aC, and
+without those of pfd -273.4 aC. Within cp, leaving out the coupling of
+the switch gates to their channels (up, upb, dn and dnb to source_up,
+source_dn, ret_up and ret_dn) gave -168.7 aC. Leaving out as well the
+switch gates' load to the rails and the capacitance of the switched
+nodes to the rails gave -81.4 aC, and the switched nodes alone changed
+nothing. The charge thus comes from the pump switches, through the
+feedthrough of their gates and the slower pfd edges under their load.
+No size was changed, because every pump row holds at every corner. The
+loop bench was not run, because the ring is not yet fitted to the load.
+
 3. Calibration Reference (calref)
 =================================
 
