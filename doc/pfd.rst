@@ -157,7 +157,9 @@ ff     55.4      1.014            1.017          -107.2 / -325.8
 No dead zone appears. The charge of one reset pulse now equals 5.6 ps of
 Icp at tt and 5.9 ps at ff, against 1.7 and 2.1 ps, so by estimate the
 loop will hold a static phase error of about that size. The lock row
-allows 10 ps.
+allows 10 ps. With the three per-fin values raised by 30 %, the charge at
+0 ps read -363.5 aC at tt and -391.3 aC at ff, 6.8 and 7.1 ps of Icp
+(runs by hand of the same deck).
 
 The same deck at tt and 0 ps was run by hand with some of the per-fin
 capacitors left out. Without those of cp the charge read -56.0 aC, and
