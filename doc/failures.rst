@@ -254,6 +254,62 @@ matched trim ss calibrates at code 10 (Loop model, section 1.7.3). The
 figure stays open as osc_gain_flatness. Calibration keeps the ss lock
 point at 0.29 to 0.35 V, and the model reads the local gain there.
 
+**Top edge 5.45 GHz at ss and 125 C on the per-fin load.** The ring of
+revision 818d5f8 was sized on netlists that carried overlap capacitance
+alone. With the per-fin device load (Wire-load margins, section 2, at its
+first values of 0.004, 0.0065 and 0.015 fF) band 0 at 0.5 V ran at
+5.45 GHz at ss and 125 C and 7.75 GHz at tt, and band 63 at 0.2 V at
+4.75 GHz at ff and -40 C. The devices of 40 nm doubled the gate load of
+every stage, and each of the 63 band units loaded the stage with about
+0.28 fF when off (1.8 fF in series with its own 0.15 fF wire and six
+switch fins), 17.6 fF a stage. Every gate went to 20 nm, which alone gave
+11.8 GHz in band 0 at tt. Two switch fins a unit gave 9.5 GHz at ss, and
+one capacitor and one switch a bit, so that an off bit adds one wire load
+in place of 2^k, gave 11.3 GHz. These were three-stage rings of the stage
+netlist with its sizes changed, each at one control voltage.
+
+**Gain 1.6 to 1.7 times higher at ss and 125 C than at ff and -40 C.** With
+every device a single 20 nm gate, the chord over frequency read 0.84 /V at
+ss and 125 C against 0.49 /V at ff and -40 C (0.61 at tt), so ss would
+calibrate at about code 6.5, outside the trim range of 8 to 16. The former
+ring of 40 nm gates read 1.10 between the same corners on the same load.
+Six sizings of the single-gate stage gave 1.44 to 1.77: NNFAST at 80 fins,
+RDEGEN at 1000 Ohm, RDEGEN as a triode NMOS of 4 or 8 fins, NNBOOST at 0 or
+16 fins, NPLIFT at 0, and NNSTARVE at 48 fins over 1340 Ohm. The ratio
+follows the starved device's length. A stack of two on every inverter
+device ran band 14 at ss at 2.9 GHz against 7.8, and a stack on NNSTARVED
+alone gave 1.24. NNSTARVED is now two 96-fin devices in series, with
+NNBOOST at 12 fins, which gives 1.25 and chords of 4.25, 3.65 and 3.43
+GHz/V at ss, tt and ff near 7 GHz. These were the same ring runs, at 0.3,
+0.4 and 0.45 V of one band a corner.
+
+**Band steps off a quadratic in band by 5.6 %.** With two switch fins a
+2.7 fF step, 1/f over the 64 bands at tt and 0.35 V left the quadratic that
+the model bench fits through its measured bands by up to 5.6 % (band 7) and
+by 3.8 % within the bands that calibration picks. The switch's resistance
+makes a large bit count for less than its capacitance at the fast end.
+Three fins a step bring it to 3.0 %, and four to 1.8 % for 0.4 GHz less
+top edge at ss. Three are used. Every sweep of all 64 bands was monotonic.
+
+**Tuning curve turned back below 0.2 V (ss, 125 C).** The loop bench fits
+each band's curve from 0.15 V and stopped at ss, because band 7 ran at
+6.573 GHz at 0.15 V and 6.550 GHz at 0.2 V. Below about 0.2 V the starving
+devices let go of ns, NPLIFT lifts it, and the starved gates, whose channel
+then no longer forms, load the previous stage less, so the ring ran faster
+as vctrl fell (7.05 GHz at 0 V, a three-stage ring run of the stage
+netlist). Without NPLIFT the curve still turned at 0.1 to 0.15 V. An
+always-on 2-fin RVT NMOS from ns to vss (NNLEAK) now holds ns low, and
+RDEGEN went from 670 to 560 Ohm to give back the gain that NNLEAK takes.
+Band 7 at ss now rises from 6.938 GHz at 0.1 V, and tt and ff, and ss at
+-40 C and ff at 125 C, rise from 0 V. A 1-fin NNLEAK left the turn at
+0.15 V. Between 0 and 0.1 V at ss and 125 C the curve is flat to 0.1 %.
+
+**Local gain on the new ring.** NNBOOST at 16 fins with RDEGEN at 900 Ohm
+gave 0.89 of the chord at 0.43 V at ss but 1.19 at ff, NNBOOST at 14 fins
+with RDEGEN at 800 Ohm gave 0.86 and 1.14, and NPLIFT at 6 and 10 fins
+lowered the low end at ff to 0.74 and 0.63. None was kept. The figures of
+the stage as built are in Ring oscillator and output buffer, section 1.5.
+
 1.5 Divider
 ===========
 
