@@ -299,10 +299,19 @@ then no longer forms, load the previous stage less, so the ring ran faster
 as vctrl fell (7.05 GHz at 0 V, a three-stage ring run of the stage
 netlist). Without NPLIFT the curve still turned at 0.1 to 0.15 V. An
 always-on 2-fin RVT NMOS from ns to vss (NNLEAK) now holds ns low, and
-RDEGEN went from 670 to 560 Ohm to give back the gain that NNLEAK takes.
+RDEGEN went from 670 to 560 Ohm to give back part of the gain that NNLEAK takes.
 Band 7 at ss now rises from 6.938 GHz at 0.1 V, and tt and ff, and ss at
 -40 C and ff at 125 C, rise from 0 V. A 1-fin NNLEAK left the turn at
 0.15 V. Between 0 and 0.1 V at ss and 125 C the curve is flat to 0.1 %.
+
+**Trim code 16 at every N at ff.** With NNLEAK and RDEGEN at 560 Ohm the
+chord at the lock bands read 2.84, 2.96 and 3.03 GHz/V at ff, ss and tt,
+and calibration picked code 16, the top of the trim range, at every N at
+ff (13 at tt, 12 and 13 at ss, ``make model-params``). NNSTARVE at 30 fins,
+RDEGEN at 470 Ohm and NNBOOST at 14 fins raise the chords to 3.26, 3.26
+and 3.43 GHz/V (ring runs of bands 45, 8 and 20). RDEGEN at 400 Ohm with
+36 fins gave the same codes with the gain at 0.43 V at ss down to 0.71 of
+the chord, against 0.76 with the sizes kept.
 
 **Local gain on the new ring.** NNBOOST at 16 fins with RDEGEN at 900 Ohm
 gave 0.89 of the chord at 0.43 V at ss but 1.19 at ff, NNBOOST at 14 fins
