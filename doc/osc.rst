@@ -11,31 +11,42 @@
 
 The oscillator is a ring of three ``osc_stage`` cells. Each stage is an
 inverter whose pull-down is split in two. One NMOS (NNFAST) goes straight to
-vss and carries most of the fall current. A second NMOS (NNSTARVED) goes to
-vss through the starving devices on node ns, so vctrl moves only part of the
-fall current and the ring is lightly starved. The pull-up is not starved.
+vss and carries most of the fall current. A series pair of NMOS
+(NNSTARVEDA and NNSTARVEDB) goes to vss through the starving devices on
+node ns, so vctrl moves only part of the fall current and the ring is
+lightly starved. The pull-up is not starved. Every gate is 20 nm long, as
+the kit's design rules fix it, and every device carries the per-fin load
+of Wire-load margins, section 2.
 
-Three devices set the current that ns can sink. An SLVT NMOS (NNSTARVE)
-with a 670 Ohm source resistor (RDEGEN) stays on across the whole 0.2 to
+The starved pull-down is a stack of two because a single 20 nm device made
+the gain 1.6 to 1.7 times higher at ss and 125 C than at ff and -40 C,
+which would put the trim codes of the two corners further apart than the
+trim range allows. The stack brings the ratio to about 1.25, and it also
+gives the starved branch the longer channel that flicker noise favours.
+The other devices are single gates, because a stack on the inverter
+devices cost more than half the speed (Design failures met, section 1.4).
+
+Four devices set the current that ns can sink. An SLVT NMOS (NNSTARVE)
+with a 470 Ohm source resistor (RDEGEN) stays on across the whole 0.2 to
 0.5 V control range, and RDEGEN straightens its current. A small RVT NMOS
 (NNBOOST) in parallel adds gain above 0.35 V, where the ring's own gain
 compresses. A small RVT PMOS (NPLIFT) from vdd to ns, gated by vctrl, lifts
-ns at low vctrl and lets it go as vctrl rises. Its gain therefore falls
-with vctrl and fills the low end of the window, where the NMOS devices are
-weakest. NNSTARVED is wide so that ns keeps its headroom at high vctrl.
-Note that RDEGEN carries rscale, so the gain moves with the resistor spread
-in the same direction as the filter resistor.
+ns at low vctrl and lets it go as vctrl rises, which fills the low end of
+the window. An always-on 2-fin RVT NMOS (NNLEAK) holds ns low when the
+starving devices let go below 0.2 V. Without it the starved gates load the
+previous stage less as ns rises, and the ring ran faster as vctrl fell
+below 0.2 V at ss and 125 C. Note that RDEGEN carries rscale, so the gain
+moves with the resistor spread in the same direction as the filter
+resistor.
 
-NPLIFT draws a static current from vdd through the starving devices, about
-6 uA a stage at vctrl = 0.35 V and 21 uA at 0.2 V (tt, operating point of
-one stage with its input low).
-
-Every stage output carries a binary band bank. Bit k is 2^k unit cells, and
-each unit has its own 1.8 fF capacitor from the stage output to its own
-switch node and its own 6-fin RVT switch to vss. A band bit held high
-switches its units in, so band 0 is the fastest band and band 63 the
-slowest. The ring and starving devices use twice the minimum length where
-the band-0 speed allows it, to lower flicker noise.
+Every stage output carries a binary band bank. Bit k is one capacitor of
+2^k x 2.7 fF from the stage output to its own plate node, with one RVT
+switch of 2^k x 3 fins from that node to vss. A band bit held high
+switches its capacitor in, so band 0 is the fastest band and band 63 the
+slowest. An off bit loads the stage through its floating plate, which
+carries one wire load and the switch's drain fins. One capacitor a bit
+keeps that to one wire load a bit, where 2^k unit cells would carry 2^k.
+The switch fins scale with the capacitor, so every bit has the same RC.
 
 The output buffer is a chain of three inverters with a fanout of about 4
 into the 20 fF load. Its output is the inverse of p1.
@@ -60,21 +71,24 @@ Both loads are below 2 % of a stage load, so p3 has no dummy load.
 =========
 
 The device sizes of one stage and of the buffer are given in the table.
+Every device is at l = 20n.
 
-========= ============= ======== ======== =========================================
-Device    Model         l        nfin     Role
-========= ============= ======== ======== =========================================
-NPUP      pmos_rvt      40n      96       pull-up
-NNFAST    nmos_rvt      40n      56       unstarved pull-down
-NNSTARVED nmos_rvt      40n      128      starved pull-down
-NNSTARVE  nmos_slvt     20n      24       starving device, degenerated
-RDEGEN    resistor      670 Ohm  -        degeneration of NNSTARVE
-NNBOOST   nmos_rvt      20n      8        starving device, gain at high vctrl
-NPLIFT    pmos_rvt      20n      3        lift of ns, gain at low vctrl
-CUNIT1-63 capacitor     1.8 fF   -        band unit
-NSWITCH*  nmos_rvt      20n      6        band unit switch
-outbuf    rvt inverter  20n      4/16/64  three stages, NMOS and PMOS alike
-========= ============= ======== ======== =========================================
+========== ============ === ============= =====================================
+Device     Model        l   nfin or value Role
+========== ============ === ============= =====================================
+NPUP       pmos_rvt     20n 96            pull-up
+NNFAST     nmos_rvt     20n 56            unstarved pull-down
+NNSTARVEDA nmos_rvt     20n 96            starved pull-down, upper of the stack
+NNSTARVEDB nmos_rvt     20n 96            starved pull-down, lower of the stack
+NNSTARVE   nmos_slvt    20n 30            starving device, degenerated
+RDEGEN     resistor     -   470 Ohm       degeneration of NNSTARVE
+NNBOOST    nmos_rvt     20n 14            starving device, gain at high vctrl
+NPLIFT     pmos_rvt     20n 3             lift of ns, gain at low vctrl
+NNLEAK     nmos_rvt     20n 2             holds ns low below 0.2 V
+CBIT0-5    capacitor    -   2^k x 2.7 fF  band bit k
+NSWITCH0-5 nmos_rvt     20n 2^k x 3       switch of band bit k
+outbuf     rvt inverter 20n 4/16/64       three stages, NMOS and PMOS alike
+========== ============ === ============= =====================================
 
 1.4 Measured performance
 ========================
