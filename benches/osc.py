@@ -156,13 +156,13 @@ def measure_point(path, span):
     swing = ring.max() - ring.min()
     if swing < 0.5 * supply:
         raise BenchError(f"{path.name}: ring swing {swing:.3f} V, not oscillating")
-    rises = measure.edge_times(time, ring, 0.5 * (ring.max() + ring.min()))[SKIP_RISES:]
+    rises = measure.edge_times(time, ring, 0.5 * supply)[SKIP_RISES:]
     periods = len(rises) - 1
     if periods < MIN_PERIODS:
         raise BenchError(f"{path.name}: only {max(periods, 0)} ring periods")
 
-    # The deck reads the edges at vdd / 2 and the count here at the middle
-    # of the swing, so both must span the same periods.
+    # Counted at vdd / 2, the deck's level, so that an edge cut off at the
+    # end of the run is missed by both or by neither.
     if span is None:
         raise BenchError(f"{path.name}: {SPAN_MEASURE} failed with {periods} periods counted")
     counted = rises[-1] - rises[0]

@@ -63,6 +63,25 @@ def test_known_ring_gives_its_frequency(tmp_path, frequency):
     assert point["buffer_power"] == pytest.approx(2e-4 * VDD, rel=1e-6)
 
 
+def test_edge_cut_off_below_vdd_half_is_not_counted(tmp_path):
+    # A swing centred 20 mV below vdd / 2 that stops on a rise which has
+    # passed its own middle but not vdd / 2: the deck's span at vdd / 2
+    # misses that rise, so the count must miss it too.
+    frequency = 5 * GHZ
+    path = write_point(tmp_path / "osc_band_0.txt", frequency, length=(osc.SKIP_RISES + 8.505) / frequency,
+                       phase=-math.pi / 2)
+    data = np.loadtxt(path, skiprows=1)
+    data[:, 1] -= 0.02
+    header = " ".join(f"time {name}" for name in osc.POINT_VECTORS)
+    np.savetxt(path, data, header=header, comments="")
+    at_half = osc.measure.edge_times(data[:, 0], data[:, 1], VDD / 2)[osc.SKIP_RISES:]
+    at_middle = osc.measure.edge_times(data[:, 0], data[:, 1], VDD / 2 - 0.02)[osc.SKIP_RISES:]
+    assert len(at_middle) == len(at_half) + 1
+    point = osc.measure_point(path, at_half[-1] - at_half[0])
+    assert point["periods"] == len(at_half) - 1
+    assert point["frequency"] == pytest.approx(frequency, rel=1e-3)
+
+
 def test_span_of_half_the_periods_fails(tmp_path):
     span, _ = counted_span(5 * GHZ)
     with pytest.raises(BenchError, match="against"):
