@@ -29,21 +29,23 @@ TESTS    = 47
 # or fails with another detail, is counted, so that the list is kept true.
 
 MISSES = {
-    ("ratio 30 ff", "band"): (
-        "logic band 44 trim 14",
-        "bands 43 and 44 lie within one count of a tie at N = 30, ff: the logic counted 258 and "
-        "255 in the neighbour compare against the model's 258 and 254 (window 256), so its tie "
-        "keeps band 44 where the model keeps 43, with the same trim code. A window holds one edge "
+    ("ratio 26 ss", "band"): (
+        "logic band 10 trim 11",
+        "bands 10 and 11 lie within one count of a tie at N = 26, ss: the logic counted 260 and "
+        "252 in the neighbour compare against the model's 261 and 252 (window 256), so its tie "
+        "keeps band 10 where the model keeps 11, with the same trim code. A window holds one edge "
         "more or less with the fb phase at its start (Calibration and lock logic, section 1.9)"),
-    ("settle from ground", "same as from vmid"): (
-        "logic band 5 code 10",
-        "dC lies within one count of the rounding of K / dC at N = 28, ss: the logic counted 123 "
-        "and the model 124, and 1170 / 123 = 9.51 rounds to 10 where 1170 / 124 = 9.44 rounds to "
-        "9. The logic's code is right for its count, and the model gives 9 from every start"),
-    ("settle from rail", "same as from vmid"): (
-        "logic band 5 code 10",
-        "the same one-count tie in the rounding of K / dC at N = 28, ss as the start from ground: "
-        "the logic counted 123 against the model's 124"),
+    ("ratio 26 ss", "dC within two counts"): (
+        "logic band 10 trim 11 dC 111",
+        "the same tie at N = 26, ss: the logic counts dC in band 10 (111) and the model in band 11 "
+        "(107), and both give code 11"),
+    ("reference gap 1 periods", "fb ran through the gap"): (
+        "0 fb edges in 1 periods",
+        "the fb edge that met the missing reference edge came just before the period began, so DN "
+        "stays on through the period with no reference edge to reset it, pulls vctrl to about "
+        "0.04 V and slows the ring, and the next fb edge falls after the period. The model at tt, "
+        "N = 28, band 20, code 12 gives no edge in the gap with fb 3 ps early and one edge with fb "
+        "2.7 ps late. The ring runs on, and every longer gap counts its edges"),
 }
 
 

@@ -698,28 +698,37 @@ divider's difference, which is 0 whenever the difference is kept. The
 register is count_upper of band_search, which the logic bench reads to
 print the neighbour counts and which synthesis removes.
 
-Three checks of the logic bench are listed misses, each a count that
+Three checks of the logic bench are listed misses. Two are a count that
 the logic reads one lower or higher than the model at a decision
 boundary. A window holds one fb edge more or less with the fb phase at
 its start, and the logic and the model start their windows at different
 phases.
 
-- ratio 30 ff, band: the neighbour compare of bands 43 and 44 counts 258
-  and 255 in the logic against the model's 258 and 254 (window 256), so
-  the logic keeps band 44 where the model keeps 43, with the same code.
-- settle from ground and settle from rail, same as from vmid: at N = 28
-  and ss the logic counts dC = 123 where the model counts 124, and
-  round(1170 / dC) gives code 10 against 9 (9.51 against 9.44). The
-  logic's code is right for its count, and the model gives 9 from every
-  start.
+- ratio 26 ss, band: the neighbour compare of bands 10 and 11 counts 260
+  and 252 in the logic against the model's 261 and 252 (window 256). The
+  logic's counts tie, and a tie keeps the lower band, so the logic keeps
+  band 10 where the model keeps 11, with the same code.
+- ratio 26 ss, dC within two counts: the same tie, after which the logic
+  counts dC in band 10 (111) and the model in band 11 (107). Both give
+  code 11.
 
-With the parameter sets of revision 292a5c9 the same kind of tie moved
-bands 21 and 22 at N = 26 and tt and bands 55 and 56 at ff, and with
-those of revision 3b34662 no check missed. Each parameter set moves the
-counts by a fraction of a count, so the ties move with it. The runs
-behind the list are ``make model-params`` and ``make logic`` on revision
-4b716e8 with the parameter sets they wrote: 734 checks, three failed,
-which are the three above, in 4.98 CPU-minutes.
+The third is a check of the bench itself. In the reference outage case a
+gap of one period held no fb edge. The fb edge that met the missing
+reference edge came just before the period began, so DN stays on through
+the period with nothing to reset it, pulls vctrl to about 0.04 V and slows
+the ring, and the next fb edge falls after the period. The model at tt,
+N = 28, band 20 and code 12 gives no edge in such a gap with fb 3 ps early
+and one edge with fb 2.7 ps late. Every longer gap counts its edges.
+
+With the parameter sets of revision 14907c7 the ties fell at N = 30 and ff
+(bands 43 and 44) and at N = 28 and ss (dC of 123 against 124, code 10
+against 9, from ground and from rail), with those of revision 292a5c9 at
+N = 26 and tt and at ff, and with those of revision 3b34662 no check
+missed. Each parameter set moves the counts by a fraction of a count, so
+the ties move with it. The runs behind the list are ``make model-params``
+on revision 05e95ac, which wrote the sets of revision 8d99575, and
+``signoff sim signoff/pll.toml logic`` with them: 734 checks, three
+failed, which are the three above.
 
 A reference gap during calibration is not flagged. The count window in
 flight takes the edges of the gap, wrapped to at most 7, and the sequence
