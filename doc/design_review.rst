@@ -530,3 +530,79 @@ loop's definitions and the set-up are given in the following table.
 
 The findings of the review of the spread-spectrum plan (27 on) are taken
 up with the spread-spectrum mode, which is not built.
+
+1.6 Review of the design as built
+=================================
+
+The design as built was reviewed over the part's whole range, with the
+kit's extracted cells and design rules beside the schematics. The findings
+that the ring on the per-fin load takes up are listed in the following
+table. The others (32 to 34, 36 to 41, 43, 44 and 46) are not mended yet
+and stand in signoff/pending, either as their own rows or as the parts
+supply_rejection, temperature_tracking, trim_temperature_ends,
+replica_phase_margin, recalibration_time, model_sampled_loop and
+bench_decks. "Run R" below is the sign-off run of ``.ci/run`` on a clean
+clone of revision RUNREV (schematic netlists with the per-fin load).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - The kit's model cards carry no junction or middle-of-line
+       capacitance, which the kit's extracted cells hold. With it the
+       former ring's top edge fell from 9.44 to 5.20 GHz at ss and 125 C.
+     - high
+     - A per-fin drain, gate and coupling load, estimated from the kit's
+       extracted inverters and a NAND2 against their CDL at tt, ss and ff
+       and cross-checked with the Liberty input capacitance (Wire-load
+       margins, section 2), is added to every netlist by
+       ``tools/finload.py``, and the netlist rules refuse a subcircuit
+       with transistors but no per-fin load. The ring was redesigned on
+       it.
+     - ``make finload-check``. Osc bench rows osc_high_edge and own row
+       osc_top_edge at every corner and both temperature ends in run R:
+       TOPSS GHz at ss and 125 C, 10 % above 8.8 GHz and TOPMARGIN above
+       the 8.0 GHz of osc_high_edge.
+   * - 42
+     - The CI's CPU time depends on the machine.
+     - low
+     - ``.ci/run`` times a fixed ring transient (``benches/decks/
+       reference_speed.sp``) before any other run and prints its
+       milliseconds a point beside the CPU total.
+     - Run R printed CPUTOTAL CPU-minutes at REFSPEED ms a point. The
+       pending row ci_cpu_budget gives both.
+   * - 45
+     - The per-fin load shrinks the band bank's on/off ratio as well as
+       the top edge.
+     - high
+     - The band bank is one capacitor and one switch a bit, so that an
+       off bit loads the stage through one plate net, and the switches
+       scale with their capacitors (3 fins a 2.7 fF step).
+     - Own rows osc_top_edge (band 0 at 0.5 V, at least 8.8 GHz) and
+       osc_bottom_edge (band 63 at 0.2 V, at most 5.7 GHz) at every
+       corner and both temperature ends in run R, binding at ss and 125 C
+       (TOPSS GHz) and ff and -40 C (BOTFF GHz). Not yet judged with a
+       supply remedy, which is not built (pending supply_rejection).
+   * - 47
+     - The planned additions would take CI past its budget.
+     - medium
+     - The two new edges come from the osc bench's existing coarse runs,
+       as second points of the runs of bands 0 and 63, so they add no
+       run. ``make osc-ends`` runs every corner at both temperature ends
+       and names the end that binds each figure (Ring oscillator and
+       output buffer, section 1.4).
+     - Run R's CPU time by bench (Run time, section RTSEC).
+   * - 48
+     - Gates of 40 to 400 nm cannot be drawn in the kit.
+     - high
+     - The ring is at 20 nm throughout, with its starved pull-down a stack
+       of two 20 nm devices, each with its own per-fin load.
+     - The osc_stage netlist in run R. The pump, calref, bias and replica
+       amplifier keep their long gates, and the netlist rules do not yet
+       refuse them (pending gate_length_blocks).

@@ -93,45 +93,44 @@ outbuf     rvt inverter 20n 4/16/64       three stages, NMOS and PMOS alike
 1.4 Measured performance
 ========================
 
-All figures are from the schematic netlists with wire loads, simulated in
-ngspice with the output buffer driving 20 fF on p1 and an inverter of two
-plus two fins on p2, at revision 7682a7b. The band edges come from the
-oscillator testbench (``benches/osc.py``) under sign-off, ``signoff sim
-signoff/pll.toml osc --corner CORNER``, which runs each corner at -40 and
-125 C. The tuning curves and local gains at 25 C come from the same
-testbench outside sign-off, ``python3 benches/osc.py --corner CORNER
---bands LIST``, which runs each band at eleven control voltages and reads
-each frequency over about 15 periods.
+All figures are from the schematic netlists with wire loads and the
+per-fin device load, simulated in ngspice with the output buffer driving
+20 fF on p1 and an inverter of two plus two fins on p2. The capacitors are
+ideal. The ring is that of revision 05e95ac. The band edges come from the
+oscillator testbench (``benches/osc.py``) under sign-off, run by ``make
+osc-ends`` on revision 9d46f6e, which runs every corner at -40 and 125 C.
+The tuning curves and local gains come from the same testbench outside
+sign-off, ``python3 benches/osc.py --corner CORNER --bands LIST`` on
+revision 20742d2, at the corner's own temperature, for the bands that
+calibration picks for N = 32, 28 and 24 (``make model-params`` on
+revision 05e95ac).
 
-The band ends at vctrl = 0.35 V and the figures of the 7 GHz band at tt are
+The band ends of the ring at tt and the figures of the 7 GHz band are
 given below.
 
-================================== ============== ===================
+================================== ============== ==========================
 Quantity                           Value          Run
-================================== ============== ===================
-Band 0 at 0.35 V                   12.17 GHz      tt, bands 0 and 63
-Band 63 at 0.35 V                  3.36 GHz       tt, bands 0 and 63
-Band for 7.0 GHz at 0.35 V (N=28)  18 (7.05 GHz)  tt, bands 13 to 25
-Kvco at 0.35 V, band 18            3.56 GHz/V     tt, bands 13 to 25
-Ring power, band 18 at 0.35 V      0.69 mW        tt, bands 13 to 25
-Buffer power, band 13 at 8.01 GHz  0.13 mW        tt, bands 13 to 25
-================================== ============== ===================
+================================== ============== ==========================
+Band 0 at 0.5 V                    13.28 GHz      osc-ends, tt at 125 C
+Band 63 at 0.35 V                  3.20 GHz       tuning, tt, band 63
+Band for 7.0 GHz (N = 28)          20 (7.03 GHz   tuning, tt, bands 15 to 27
+                                   at 0.35 V)
+Kvco, 0.30 to 0.40 V chord, band   3.43 GHz/V     tuning, tt, bands 15 to 27
+20
+Ring power, band 20 at 0.35 V      1.00 mW        tuning, tt, bands 15 to 27
+Buffer power, band 15 at 8.17 GHz  0.18 mW        tuning, tt, bands 15 to 27
+================================== ============== ==========================
 
-The tuning curves of the bands nearest 8, 7 and 6 GHz at tt are given
-below (frequency in GHz). These are the bands that calibration picks for
-N = 32, 28 and 24.
+The tuning curves of the bands that calibration picks at tt are given
+below (frequency in GHz).
 
 =========== ======== ======== ======== ======== ======== ======== ========
 Band        0.20 V   0.25 V   0.30 V   0.35 V   0.40 V   0.45 V   0.50 V
 =========== ======== ======== ======== ======== ======== ======== ========
-13          7.488    7.621    7.812    8.008    8.213    8.405    8.568
-18          6.584    6.707    6.874    7.047    7.227    7.397    7.540
-25          5.627    5.737    5.878    6.025    6.178    6.324    6.447
+15          7.649    7.797    7.970    8.165    8.366    8.540    8.674
+20          6.585    6.714    6.865    7.034    7.208    7.358    7.475
+27          5.533    5.643    5.769    5.911    6.057    6.183    6.281
 =========== ======== ======== ======== ======== ======== ======== ========
-
-The tuning plot that ``make plots`` draws was not redrawn for this ring,
-because the plotting package is not installed on this machine, so it still
-shows the former ring. The tables here hold the curves.
 
 The local gain, from differences over 40 mV, is compared with the 0.30 to
 0.40 V chord that trim measures. The ratios of each band are given in the
@@ -140,72 +139,72 @@ next table, with the band's chord.
 ===== ====== ========== ============ ============ ============
 Run   Band   Chord      0.27 V       0.35 V       0.43 V
 ===== ====== ========== ============ ============ ============
-tt    13     4.00 GHz/V 0.962        1.009        0.951
-tt    18     3.53 GHz/V 0.951        1.010        0.953
-tt    21     3.29 GHz/V 0.944        1.010        0.954
-tt    25     3.01 GHz/V 0.936        1.010        0.955
-tt    63     1.65 GHz/V 0.897        1.011        0.960
-ss    5      3.76 GHz/V 0.985        1.013        0.843
-ff    49     3.20 GHz/V 0.942        1.005        1.043
-ff    62     2.75 GHz/V 0.940        1.006        1.046
+tt    15     3.96 GHz/V 0.866        1.023        0.859
+tt    20     3.43 GHz/V 0.868        1.023        0.858
+tt    27     2.88 GHz/V 0.868        1.022        0.859
+tt    63     1.51 GHz/V 0.865        1.021        0.866
+ss    5      3.43 GHz/V 0.974        1.022        0.758
+ss    8      3.25 GHz/V 0.992        1.021        0.751
+ss    13     2.82 GHz/V 1.005        1.019        0.746
+ff    37     3.71 GHz/V 0.821        1.014        0.987
+ff    45     3.26 GHz/V 0.818        1.014        0.989
+ff    57     2.75 GHz/V 0.815        1.014        0.991
 ===== ====== ========== ============ ============ ============
 
-At ff and -40 C band 63 runs at 6.0 GHz at vctrl = 0.379 V and band 62 at
-0.357 V, inside the 0.27 to 0.43 V lock window. Calibration picks band 62
-for N = 24 there, and the model locks at 0.356 V (``make model-params``).
+The range figures at each corner and temperature end are given next. fmin
+and fmax are the band edges at 0.2 and 0.5 V over the bands that meet 6
+to 8 GHz, and the overlap is the least overlap of adjacent bands inside
+6 to 8 GHz. The top edge is band 0 at 0.5 V and the bottom edge band 63 at
+0.2 V. The run of the three corners took 4.6 CPU-minutes.
 
-The band edges at 0.2 and 0.5 V over the bands that meet 6 to 8 GHz are
-given for each corner and temperature. The overlap is the least overlap of
-adjacent bands inside 6 to 8 GHz, as a percentage of the frequency. The
-CPU time is that of both temperatures of the corner.
-
-=================== ============ ============ ============ ========= ==========
-Corner              Bands used   fmin (GHz)   fmax (GHz)   Overlap   CPU time
-=================== ============ ============ ============ ========= ==========
-tt, 0.70 V, -40 C   14 to 32     5.35         9.05         10.5 %    3.1 min
-tt, 0.70 V, 125 C   9 to 25      5.25         8.97         10.8 %
-ss, 0.665 V, -40 C  4 to 15      5.22         9.06         9.4 %     2.2 min
-ss, 0.665 V, 125 C  1 to 11      5.19         9.08         9.3 %
-ff, 0.735 V, -40 C  34 to 63     5.57         9.03         11.2 %    4.9 min
-ff, 0.735 V, 125 C  24 to 53     5.27         9.00         11.5 %
-=================== ============ ============ ============ ========= ==========
+=================== =========== =========== ========= ============ ============
+Corner              fmin (GHz)  fmax (GHz)  Overlap   Top edge     Bottom edge
+=================== =========== =========== ========= ============ ============
+tt, 0.70 V, -40 C   5.32        8.80        10.0 %    14.83 GHz    3.16 GHz
+tt, 0.70 V, 125 C   5.43        8.98        8.3 %     13.28 GHz    2.92 GHz
+ss, 0.665 V, -40 C  5.33        8.78        8.5 %     11.05 GHz    1.94 GHz
+ss, 0.665 V, 125 C  5.48        8.79        7.1 %     10.00 GHz    1.81 GHz
+ff, 0.735 V, -40 C  5.35        9.01        10.6 %    19.36 GHz    5.17 GHz
+ff, 0.735 V, 125 C  5.36        8.88        9.2 %     17.20 GHz    4.73 GHz
+=================== =========== =========== ========= ============ ============
 
 Every corner covers 6.0 to 8.0 GHz with vctrl within 0.2 to 0.5 V, and the
-least overlap is 9.3 % (ss, 125 C) against the 3 % that the specification
-asks for. At ss and 125 C band 0 lies wholly above 8 GHz and band 1 is the
-fastest band used.
+least overlap is 7.1 % (ss, 125 C) against the 3 % that the specification
+asks for. The top edge binds at ss and 125 C, 10.00 GHz against the 8.8 GHz
+of osc_top_edge, and the bottom edge at ff and -40 C, 5.17 GHz against
+5.7 GHz. Every sweep of the tuning curve from 0 V rises with vctrl, at ss
+and 125 C from 0.1 V (Design failures met, section 1.4).
+
+Calibration picks codes 12 at tt, 11 and 12 at ss and 14 at ff over N =
+24 to 32, with the local gain at the lock point from 2.8 to 4.0 GHz/V
+(``make model-params`` on revision 05e95ac, Loop model, section 1.7.3).
 
 1.5 Limitations
 ===============
 
-At ss the local gain at 0.43 V is 0.84 of the chord (band 5, 125 C), below
-the 0.90 aimed for. At that corner the ring's gain compresses early, as vdd
-is low and ns loses its headroom. More NNBOOST would raise it, but it
-raises the ss chord too and lowers the trim code that calibration picks
-there. With the trim of the previous bias, ss calibrated at the lowest code
-(code 8 at every N, K / dC of 8.1 to 8.5). With the matched trim (Charge
-pump, section 3.4) it calibrates at code 10 (``make model-params``). Three
-changes that were tried are recorded in Design failures met, section 1.4,
-and none reached 0.90 at ss. Calibration at ss puts the lock point at 0.29
-to 0.35 V for every N, away from the compressed end. The previous ring
-read 0.76 at 0.43 V at ss and 0.80 at 0.27 V at ff (``python3
-benches/osc.py --corner ss --bands 5,7,9`` and ``--corner ff --bands
-49,53,62,63`` on revision 13e9d3b). The
-loop uses the local gain at its lock point, as the model does.
+The per-fin device load is an estimate from the kit's extracted standard
+cells (Wire-load margins, section 2), not an extraction of this ring. The
+band capacitors are ideal, because the kit has no capacitor device, so the
+plate-to-substrate capacitance of a drawn capacitor is not counted. It
+loads an off bit's plate like its switch's drain does, and a few percent
+of each capacitor on its plate would take part of the top edge's margin.
 
-NPLIFT adds noise to ns. The model's jitter estimate at N = 24, the worst
-N, rose from 1.02 to 1.16 ps at tt and from 2.08 to 2.48 ps at ss, against
-the 5 ps of the jitter row (``signoff sim signoff/pll.toml model --corner
-CORNER`` at revision 7682a7b, against the former ring's figures at revision
-13e9d3b). At ff it is 0.62 ps.
+The local gain at 0.43 V is 0.75 of the chord at ss and 125 C and 0.86 at
+tt, and at 0.27 V 0.82 at ff and -40 C and 0.87 at tt, against the 0.90
+aimed for. The former ring read 0.84 at ss at 0.43 V. At ss the starved
+branch loses its headroom early, and sizings that lift it cost the ff end
+(Design failures met, section 1.4). The figure stays open as
+osc_gain_flatness. Calibration puts the lock point at 0.29 to 0.39 V, and
+the model and loop benches read the local gain there.
 
-The flatter curve keeps more gain at 0.5 V, where the pump's ripple is
-largest. The worst reference spur of the pump bench rose from -46.87 to
--45.32 dBc (ff, 125 C, code 16, 0.5 V), and at ss and 125 C from -54.61 to
--52.76 dBc, against the -35 dBc of ref_spur and the -40 dBc of its stretch
-row (``signoff sim signoff/pll.toml pump --corner CORNER`` at revision
-7a82889, against Charge pump, replica amplifier and bias, section 4.8).
+The model's jitter estimate at N = 24, the worst N, is 1.49 ps at tt,
+3.41 ps at ss and 0.70 ps at ff against the 5 ps of the jitter row, where
+the former ring gave 1.16, 2.35 and 0.63 ps (``make model-params`` on
+revisions 05e95ac and 14907c7). The ring's flicker part at 1 MHz rose
+with the shorter gates of the inverter devices.
 
-The ring power at tt is 0.69 mW, below the 1.2 mW budget, and 1.17 mW at
-ff and -40 C. Frequencies come from schematic netlists with estimated wire
-loads, and an extracted ring will run slower.
+The ring power at tt is 1.00 mW (0.69 mW for the former ring), 0.63 mW at
+ss and 125 C and 1.59 mW at ff and -40 C. The supply sensitivity of this
+ring was not measured. At the 16.1 GHz/V of the former ring at ss and
+125 C, the top edge's 1.2 GHz over 8.8 GHz would cover about 75 mV of a
+regulator's dropout, which is not built (pending supply_rejection).
