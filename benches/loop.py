@@ -206,12 +206,15 @@ def static_codes(vdd, cal_en=0, sel=0, p_sel=1, s=0):
 
 
 def filter_capacitors(netlist):
-    """Names of the filter's own capacitors, read from the lf subcircuit."""
+    """Names of the filter's own capacitors, read from the lf subcircuit.
+
+    Wire and per-fin device loads are parasitics, not filter parts.
+    """
     found = re.search(r"(?ims)^\.subckt\s+lf\s(.*?)^\.ends", netlist)
     if not found:
         raise BenchError("the netlist has no lf subcircuit")
     names = [line.split()[0].lower() for line in found[1].splitlines()
-             if re.match(r"(?i)c\w*\s", line) and "cwire" not in line]
+             if re.match(r"(?i)c\w*\s", line) and not re.search(r"(?i)cwire|cfin_", line)]
     if len(names) < 2:
         raise BenchError(f"lf has {len(names)} capacitors, expected C1 and C2")
     return names

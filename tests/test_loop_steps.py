@@ -92,3 +92,26 @@ def test_garbled_steps_file_fails(tmp_path, change):
 def test_missing_steps_file_fails(tmp_path):
     with pytest.raises(loop.BenchError):
         loop.step_responses(tmp_path)
+
+
+# ------------------------------------------------------ filter capacitors ---
+
+LF = """.subckt lf vdd vss vctrl vcal cal_en cal_enb
+RZERO vctrl zero {7.0k * rscale}
+CZERO zero vss {10p * cscale}
+CPOLE vctrl vss {0.5p * cscale}
+CW1 zero 0 {cwire}
+* per-fin device load, written by tools/finload.py
+CFIN1 cal_en vcal {64*cfin_gc}
+CFIN11 vctrl vdd {32*cfin_sd}
+.ends
+"""
+
+
+def test_filter_capacitors_leave_out_the_parasitics():
+    assert loop.filter_capacitors(LF) == ["czero", "cpole"]
+
+
+def test_filter_without_its_capacitors_fails():
+    with pytest.raises(loop.BenchError):
+        loop.filter_capacitors(LF.replace("CPOLE", "* CPOLE"))
