@@ -84,6 +84,19 @@ def test_a_second_pass_fails():
         finload.add_loads(finload.add_loads(STACK))
 
 
+def test_dropping_the_load_gives_the_drawn_netlist():
+    text = STACK + STACK.replace("stack", "other")
+    drawn = finload.drop_loads(finload.add_loads(text))
+    assert drawn == "\n".join(finload.join_lines(text)) + "\n"
+    assert "CFIN" not in drawn and finload.MARK not in drawn
+
+
+def test_a_foreign_line_in_the_load_block_fails():
+    loaded = finload.add_loads(STACK).replace(".ends", "R1 a b 1k\n.ends")
+    with pytest.raises(finload.FinLoadError, match="inside the per-fin load block"):
+        finload.drop_loads(loaded)
+
+
 def test_the_command_fails_on_a_missing_file(tmp_path, capsys):
     assert finload.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()

@@ -182,10 +182,10 @@ def simulate(folder, name, cell, netlist, bench, sources, transient=True):
     return np.array(dc), np.array(charge), np.asarray(edges)
 
 
-def compare(tmp_path, cell, bench, sources, transient=True):
+def compare(tmp_path, cell, bench, sources, transient=True, merges=True):
     text = leaf(cell)
     merged, before, after = merge(text)
-    assert after < before
+    assert after < before if merges else after == before
     old = simulate(tmp_path, "unmerged", cell, text, bench, sources, transient)
     new = simulate(tmp_path, "merged", cell, merged, bench, sources, transient)
     for unmerged, result in zip(old[:2], new[:2]):
@@ -202,6 +202,8 @@ def test_charge_pump_merged_draws_equal_current(tmp_path):
 
 
 def test_ring_stage_merged_draws_equal_charge_and_switches_together(tmp_path):
-    old, new = compare(tmp_path, "osc_stage", STAGE_BENCH, ["vdd", "vin"])
+    # One device to each role and one capacitor and switch to each band
+    # bit, so nothing merges, and the merged stage must be the drawn one.
+    old, new = compare(tmp_path, "osc_stage", STAGE_BENCH, ["vdd", "vin"], merges=False)
     assert old[2].size >= 2 and old[2].size == new[2].size
     assert np.max(np.abs(old[2] - new[2])) < 0.05e-12

@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # devices.py   Canonical device list of a netlist
 # ----------------------------------------------------------------------------
-"""One sorted line per device for every subcircuit in a netlist.
+"""One sorted line per drawn device for every subcircuit in a netlist.
 
 Two netlists that hold the same devices give the same list, whatever the
 instance names and their order.
@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import finload                                         # noqa: E402
 import netlist_rules                                   # noqa: E402
 
 NODE_COUNT = {"N": 4, "M": 4, "R": 2, "C": 2, "L": 2, "D": 2, "V": 2, "I": 2,
@@ -132,9 +133,9 @@ def main(argv=None):
 
     for path in args.netlists:
         try:
-            text = path.read_text()
+            text = finload.drop_loads(path.read_text())
             cells = device_lists(text, str(path))
-        except (OSError, UnicodeDecodeError, NetlistError) as error:
+        except (OSError, UnicodeDecodeError, NetlistError, finload.FinLoadError) as error:
             print(f"devices: {error}", file=sys.stderr)
             return 1
         for name, (ports, devices) in cells.items():

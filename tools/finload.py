@@ -108,6 +108,23 @@ def add_loads(text):
     return "\n".join(out) + "\n"
 
 
+def drop_loads(text):
+    """The netlist text without its per-fin load blocks, as drawn."""
+    out, block = [], False
+    for line in text.splitlines():
+        if line.strip() == MARK:
+            block = True
+            continue
+        if block and line.split() and line.split()[0].lower() == ".ends":
+            block = False
+        if block:
+            if not re.match(r"(?i)CFIN\d+\s", line.strip() + " "):
+                raise FinLoadError(f"'{line.strip()}' inside the per-fin load block")
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def main(arguments):
     if len(arguments) != 2:
         print("usage: finload.py NETLIST OUT (OUT may be NETLIST)")
