@@ -235,14 +235,12 @@ is left out.
 ===========
 
 All figures in this section come from the model, whose parameters come
-from block runs of the schematic netlists. No figure comes from an
-extracted layout. They are from ``make model-params``
-(``benches/model.py --corner C``) on the leaves of revision 1b78b67, the
-matched trim and the ring with its lifted starved node. The jitter and
-ring noise figures come from the same command at revision dfece91, which
-adds the ring's device noise in power (section 1.5) and wrote the
-parameter sets in tests/cases. Its leaves are those of 1b78b67, and every
-other figure of that run equals the one given here.
+from block runs of the schematic netlists with wire loads and the per-fin
+device load. No figure comes from an extracted layout. They are from
+``make model-params`` (``benches/model.py --corner C``) on revision
+05e95ac, the ring redesigned on the per-fin load (Ring oscillator and
+output buffer, section 1.1), which wrote the parameter sets in tests/cases
+at revision 8d99575.
 
 1.7.1 Specification rows
 ------------------------
@@ -254,28 +252,24 @@ value with the least margin to either of their two limits.
 =================  ==========  ==============  ==========  ==================
 Figure             tt          ss              ff          Limit
 =================  ==========  ==============  ==========  ==================
-lock_us            1.264       1.356           1.176       at most 2
-bw_mhz             10.47       11.29           10.10       7 to 13
-pm_deg             57.8        55.1            55.6        at least 50
-jitter_ps          1.16        2.35            0.63        at most 5
-vctrl_v            0.327       0.289           0.388       0.2 to 0.5
-CPU time           172 s       146 s           156 s       300 s a corner
+lock_us            1.292       1.392           1.188       at most 2
+bw_mhz             10.32       11.10           10.17       7 to 13
+pm_deg             57.9        55.4            55.6        at least 50
+jitter_ps          1.49        3.41            0.70        at most 5
+vctrl_v            0.328       0.292           0.389       0.2 to 0.5
+CPU time           60 s        62 s            76 s        300 s a corner
 =================  ==========  ==============  ==========  ==================
 
 The jitter figures are estimates from the ISF, device noise from ``.noise``
 and the reference floor. ASAP7 has no flicker parameters of its own, so
-BSIM-CMG defaults apply (NOIA 6.25e39, EF 1). The lifted starved node of
-the ring adds noise, and the jitter at N = 24 rose from 1.02 to 1.14 ps at
-tt and from 2.08 to 2.34 ps at ss over the revision before 1b78b67. Adding
-the ring's device noise in power then raised it to 1.16 ps at tt, 2.35 ps
-at ss and 0.63 ps at ff. The CPU times are those of revision dfece91,
-taken while other jobs loaded the machine (load average near 8 on 8
-cores). The per-device stage noise run takes under 1 s of them, and the same
-bench took 122, 114 and 120 s at 1b78b67.
-
-With the first pump the off-state leak of 1.14 uA at ss and 125 C held the
-loop 73 ps off and the ss row was missed. The mended pump leaks -4.9 nA at
-code 10 and ss locks within 1.36 us at every N.
+BSIM-CMG defaults apply (NOIA 6.25e39, EF 1). The former ring, of 40 nm
+gates and without the per-fin load, gave 1.16, 2.35 and 0.63 ps at N = 24
+(``make model-params`` on revision dfece91). The ring of 20 nm gates has
+more flicker a device, and at ss its chosen bands switch in less bank
+capacitance. The CPU times are those of the three runs of ``make
+model-params``, with about four other ngspice runs on the machine. The
+former ring's runs took 146 to 172 s, and its ring held 207 transistors
+against 42 now.
 
 1.7.2 Block figures
 -------------------
@@ -285,28 +279,31 @@ The block figures that the same runs measured are given below.
 ==============================  ==================  ==================  ==================
 Figure                          tt                  ss                  ff
 ==============================  ==================  ==================  ==================
-bands with measured curves      13, 18, 25          2, 5, 8             38, 48, 62
-band 0 and band 63 at vdd/2     12.18, 3.36 GHz     8.88, 1.95 GHz      16.57, 5.97 GHz
-bank fit error                  0.50 %              0.35 %              0.11 %
-vmid, vlo, vhi                  350, 301, 400 mV    321, 268, 378 mV    377, 335, 421 mV
-vcal to vctrl resistance        1.75 kOhm           2.37 kOhm           1.29 kOhm
+bands with measured curves      13, 18, 24          3, 6, 9             35, 44, 56
+band 0 and band 63 at vdd/2     13.30, 3.20 GHz     9.54, 1.93 GHz      18.51, 5.53 GHz
+bank fit error                  1.99 %              2.11 %              0.27 %
+vmid, vlo, vhi                  350, 300, 400 mV    320, 266, 378 mV    377, 335, 421 mV
+vcal to vctrl resistance        1.00 kOhm           1.36 kOhm           0.73 kOhm
 R, C1, C2                       7.0k, 10p, 0.5p     8.4k, 12p, 0.6p     5.6k, 8p, 0.4p
-PFD reset pulse                 44.0 ps             60.9 ps             32.7 ps
-Iup, Idn                        72.09, 72.05 uA     67.03, 66.95 uA     96.16, 96.12 uA
-at code                         11                  10                  14
-leak into vctrl                 -6.5 nA             -4.9 nA             -7.6 nA
-divider delay (N = 28)          86.2 ps             118.9 ps            64.4 ps
-ISF peak at p1                  0.049 rad/fC        0.107 rad/fC        0.021 rad/fC
-ring white jitter a cycle       97.6 fs             217.3 fs            49.4 fs
-free-running ring at 1 MHz      -83.1 dBc/Hz        -76.9 dBc/Hz        -88.3 dBc/Hz
-white part at 1 MHz             -84.8 dBc/Hz        -77.9 dBc/Hz        -90.8 dBc/Hz
-flicker part at 1 MHz           -87.9 dBc/Hz        -83.9 dBc/Hz        -92.0 dBc/Hz
+PFD reset pulse                 79.2 ps             113.8 ps            56.0 ps
+Iup, Idn                        78.47, 78.43 uA     73.43, 73.35 uA     96.30, 96.26 uA
+at code                         12                  11                  14
+leak into vctrl                 -6.8 nA             -3.5 nA             -7.8 nA
+divider delay (N = 28)          152.0 ps            215.6 ps            108.3 ps
+ISF peak at p1                  0.048 rad/fC        0.154 rad/fC        0.019 rad/fC
+ring white jitter a cycle       126.8 fs            312.4 fs            52.0 fs
+free-running ring at 1 MHz      -79.2 dBc/Hz        -72.5 dBc/Hz        -85.8 dBc/Hz
+white part at 1 MHz             -82.6 dBc/Hz        -74.8 dBc/Hz        -90.3 dBc/Hz
+flicker part at 1 MHz           -81.8 dBc/Hz        -76.3 dBc/Hz        -87.7 dBc/Hz
 ==============================  ==================  ==================  ==================
 
-At tt the bench also measured code 12 (78.35 and 78.31 uA), which
-calibration picks at N = 26, 27 and 32. The ISF is largest at ss, where
-the chosen band switches in the least bank capacitance (band 5, against
-18 at tt and 49 at ff).
+At ss the bench also measured code 12 (79.32 and 79.23 uA), which
+calibration picks at N = 31 and 32. The PFD reset pulse, the divider delay
+and the vcal to vctrl resistance moved with the per-fin load of their
+blocks (Divider, section 1.5.1, and Phase-frequency detector, section
+2.4). The bank fit is a quadratic in band of 1/f through the measured
+bands and both ends, whose largest error lies at bands the loop does not
+use (Design failures met, section 1.4).
 
 1.7.3 Calibration and lock at each N
 ------------------------------------
@@ -315,23 +312,22 @@ The tables below give, for each N, the band and code that calibration
 chose, its count difference dC, the lock time, the lock voltage, the local
 gain there and the bandwidth, margin and jitter estimate at that point.
 cal_fail stayed low at every N and corner, and every code lies inside the
-trim range of 8 to 16. At ff, N = 24 ends at band 63 and locks at 0.379 V,
-inside the lock window.
+trim range of 8 to 16.
 
 The figures at tt are given first.
 
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
-24     25     11     102   1.232 us  0.341 V   3.02 GHz/V  9.70 MHz   58.3     1.16 ps
-25     23     11     102   1.172 us  0.335 V   3.16 GHz/V  9.73 MHz   58.3     1.12 ps
-26     22     12     100   1.068 us  0.370 V   3.25 GHz/V  10.38 MHz  57.9     1.05 ps
-27     20     12     101   1.256 us  0.357 V   3.40 GHz/V  10.46 MHz  57.8     1.02 ps
-28     18     11     103   1.228 us  0.336 V   3.54 GHz/V  9.73 MHz   58.3     1.02 ps
-29     17     11     102   1.264 us  0.359 V   3.65 GHz/V  9.69 MHz   58.3     0.99 ps
-30     15     11     103   1.264 us  0.327 V   3.77 GHz/V  9.67 MHz   58.4     0.97 ps
-31     14     11     102   1.216 us  0.341 V   3.91 GHz/V  9.70 MHz   58.3     0.94 ps
-32     13     12     101   1.244 us  0.347 V   4.03 GHz/V  10.47 MHz  57.8     0.89 ps
+24     27     12     99    1.248 us  0.355 V   2.94 GHz/V  10.21 MHz  58.0     1.49 ps
+25     25     12     100   1.212 us  0.347 V   3.08 GHz/V  10.27 MHz  58.0     1.43 ps
+26     23     12     100   1.232 us  0.332 V   3.22 GHz/V  10.32 MHz  57.9     1.38 ps
+27     22     12     98    1.152 us  0.360 V   3.29 GHz/V  10.17 MHz  58.0     1.34 ps
+28     20     12     100   1.292 us  0.334 V   3.47 GHz/V  10.32 MHz  57.9     1.30 ps
+29     19     12     100   1.228 us  0.354 V   3.55 GHz/V  10.21 MHz  58.0     1.26 ps
+30     18     12     98    1.068 us  0.366 V   3.65 GHz/V  10.14 MHz  58.1     1.23 ps
+31     16     12     99    1.208 us  0.328 V   3.82 GHz/V  10.28 MHz  58.0     1.19 ps
+32     15     12     99    1.184 us  0.337 V   3.96 GHz/V  10.30 MHz  58.0     1.16 ps
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 
 The figures at ss are given next.
@@ -339,15 +335,15 @@ The figures at ss are given next.
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
-24     9      10     123   1.176 us  0.327 V   3.32 GHz/V  11.29 MHz  55.1     2.35 ps
-25     8      10     122   1.356 us  0.336 V   3.43 GHz/V  11.20 MHz  55.3     2.27 ps
-26     7      10     121   1.184 us  0.335 V   3.55 GHz/V  11.16 MHz  55.3     2.19 ps
-27     6      10     121   1.148 us  0.332 V   3.69 GHz/V  11.15 MHz  55.3     2.12 ps
-28     5      10     123   1.320 us  0.320 V   3.85 GHz/V  11.22 MHz  55.2     2.04 ps
-29     4      10     121   1.264 us  0.309 V   4.00 GHz/V  11.24 MHz  55.2     1.98 ps
-30     3      10     122   1.272 us  0.289 V   4.12 GHz/V  11.21 MHz  55.2     1.92 ps
-31     3      10     118   1.068 us  0.349 V   4.09 GHz/V  10.82 MHz  55.8     1.88 ps
-32     2      10     119   1.344 us  0.318 V   4.30 GHz/V  11.00 MHz  55.6     1.82 ps
+24     13     11     111   1.128 us  0.319 V   2.98 GHz/V  11.10 MHz  55.4     3.41 ps
+25     12     11     110   1.144 us  0.337 V   3.03 GHz/V  10.87 MHz  55.8     3.30 ps
+26     11     11     108   1.356 us  0.350 V   3.05 GHz/V  10.56 MHz  56.2     3.21 ps
+27     9      11     108   1.376 us  0.308 V   3.28 GHz/V  10.91 MHz  55.7     3.06 ps
+28     8      11     108   1.356 us  0.293 V   3.29 GHz/V  10.56 MHz  56.2     2.99 ps
+29     7      11     105   1.308 us  0.292 V   3.35 GHz/V  10.41 MHz  56.4     2.90 ps
+30     7      11     102   1.248 us  0.366 V   3.28 GHz/V  9.90 MHz   57.2     2.86 ps
+31     6      12     100   1.392 us  0.341 V   3.47 GHz/V  10.84 MHz  55.8     2.68 ps
+32     5      12     99    1.144 us  0.349 V   3.48 GHz/V  10.57 MHz  56.2     2.62 ps
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 
 The figures at ff are given last.
@@ -355,15 +351,15 @@ The figures at ff are given last.
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 N      band   code   dC    lock      vctrl     Kvco        bandwidth  margin   jitter
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
-24     63     14     82    1.168 us  0.379 V   2.80 GHz/V  10.02 MHz  55.6     0.63 ps
-25     59     14     81    1.176 us  0.375 V   2.92 GHz/V  10.03 MHz  55.6     0.62 ps
-26     56     14     81    1.172 us  0.388 V   3.04 GHz/V  10.04 MHz  55.6     0.60 ps
-27     52     14     81    1.176 us  0.371 V   3.16 GHz/V  10.05 MHz  55.6     0.59 ps
-28     49     14     81    1.164 us  0.373 V   3.28 GHz/V  10.06 MHz  55.6     0.57 ps
-29     46     14     81    1.152 us  0.369 V   3.40 GHz/V  10.06 MHz  55.6     0.56 ps
-30     44     14     82    1.176 us  0.388 V   3.53 GHz/V  10.08 MHz  55.6     0.55 ps
-31     41     14     83    1.168 us  0.374 V   3.65 GHz/V  10.08 MHz  55.6     0.54 ps
-32     39     14     82    1.176 us  0.385 V   3.77 GHz/V  10.10 MHz  55.6     0.53 ps
+24     57     14     82    1.148 us  0.385 V   2.79 GHz/V  10.01 MHz  55.6     0.70 ps
+25     54     14     82    1.184 us  0.389 V   2.91 GHz/V  10.00 MHz  55.6     0.68 ps
+26     51     14     82    1.172 us  0.386 V   3.03 GHz/V  10.02 MHz  55.6     0.66 ps
+27     48     14     82    1.180 us  0.377 V   3.17 GHz/V  10.08 MHz  55.6     0.64 ps
+28     45     14     83    1.184 us  0.361 V   3.32 GHz/V  10.17 MHz  55.7     0.63 ps
+29     43     14     83    1.160 us  0.373 V   3.42 GHz/V  10.11 MHz  55.6     0.61 ps
+30     41     14     82    1.184 us  0.380 V   3.52 GHz/V  10.07 MHz  55.6     0.60 ps
+31     39     14     81    1.188 us  0.383 V   3.63 GHz/V  10.05 MHz  55.6     0.59 ps
+32     37     14     82    1.148 us  0.382 V   3.75 GHz/V  10.06 MHz  55.6     0.58 ps
 =====  =====  =====  ====  ========  ========  ==========  =========  =======  ==========
 
 1.7.4 Agreement with the transistors
@@ -397,28 +393,25 @@ and 0.15 us at tt, ss and ff (``signoff sim signoff/pll.toml model
 ------------------
 
 The jitter estimate of each source at N = 28 is given below, integrated
-from 10 kHz to 100 MHz (``make model-params`` at revision dfece91,
+from 10 kHz to 100 MHz (``make model-params`` on revision 05e95ac,
 BSIM-CMG flicker defaults).
 
 ==============  ==========  ==========  ==========
 Source          tt          ss          ff
 ==============  ==========  ==========  ==========
-ring            0.909 ps    1.942 ps    0.454 ps
-pump            0.242 ps    0.407 ps    0.159 ps
-resistor        0.369 ps    0.466 ps    0.273 ps
-reference       0.135 ps    0.145 ps    0.142 ps
-total           1.019 ps    2.043 ps    0.572 ps
+ring            1.192 ps    2.911 ps    0.501 ps
+pump            0.346 ps    0.526 ps    0.218 ps
+resistor        0.351 ps    0.409 ps    0.275 ps
+reference       0.140 ps    0.140 ps    0.143 ps
+total           1.297 ps    2.989 ps    0.628 ps
 ==============  ==========  ==========  ==========
 
-At 1 MHz the ring's white part lies above its flicker at every corner
-(section 1.7.2). With the flicker of the whole stage weighted as one
-source, revision 1b78b67 gave a free-running ring of -83.7, -77.0 and
--90.3 dBc/Hz at 1 MHz, against -83.1, -76.9 and -88.3 dBc/Hz with the
-devices added in power.
+At 1 MHz the ring's flicker lies above its white part at tt and ff, and
+below it at ss (section 1.7.2).
 
 ``phase_noise.png`` shows the phase noise of each source at tt and N = 28
 (7 GHz), from the model with the tt parameter set of ``make model-params``
-at revision dfece91, drawn by ``tools/plots.py --phase-noise
+on revision 05e95ac, drawn by ``tools/plots.py --phase-noise
 tests/cases/model_tt.json --doc``. The pump's flicker dominates below
 about 300 kHz and the ring above.
 
