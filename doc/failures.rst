@@ -47,6 +47,21 @@ float when every device of the stack is off, and the OSDI devices add no
 gmin. The loop decks set rshunt = 1e10 (at most 70 pA on any node). The
 divider bench ramps its supplies from zero instead.
 
+**Benches read the per-fin load as filter parts.** Once every netlist
+carried the per-fin device load, the model bench stopped on lf's first
+per-fin capacitor, whose value it could not read as a filter part, and
+the loop bench probed all 16 of lf's capacitors, so its settling record
+held 50 columns where the plot tool expected 22. Both now leave the
+per-fin load out, as they leave out the wire load. The device lists of
+the sheet test likewise keep the drawn devices alone.
+
+**Span and count of the osc deck disagreed at the end of a run (tt,
+125 C).** The deck measured the ring's span at vdd/2 and the driver
+counted the rises at the middle of the swing, 10 to 20 mV lower. A run
+that stopped on a rise between the two levels counted one period more
+than the span held, and the bench stopped on its own consistency check.
+Both now use vdd/2.
+
 1.2 Charge pump and bias
 ========================
 
