@@ -171,24 +171,25 @@ corner are given in the following table (run P of section 6.1).
 =====  =====  =====  ===========  =======  =======  =======
 N      P      S      fout (GHz)   tt band  ss band  ff band
 =====  =====  =====  ===========  =======  =======  =======
-24     6      0      6.00         25       9        63
-25     6      1      6.25         23       8        59
-26     6      2      6.50         22       7        56
-27     6      3      6.75         20       6        52
-28     7      0      7.00         18       5        49
-29     7      1      7.25         17       4        46
-30     7      2      7.50         15       3        44
-31     7      3      7.75         14       3        41
-32     7      4      8.00         13       2        39
+24     6      0      6.00         27       13       57
+25     6      1      6.25         25       12       54
+26     6      2      6.50         23       11       51
+27     6      3      6.75         22       9        48
+28     7      0      7.00         20       8        45
+29     7      1      7.25         19       7        43
+30     7      2      7.50         18       7        41
+31     7      3      7.75         16       6        39
+32     7      4      8.00         15       5        37
 =====  =====  =====  ===========  =======  =======  =======
 
-The 64 bands span about 1:4 at tt (band 0 at 12.18 GHz and band 63 at
-3.36 GHz with vctrl at vdd/2), because the ring's speed moves by 0.59 to
-1.74 times typical over the corners and the capacitor spread. Adjacent
-bands overlap by at least 9.34 % inside 6 to 8 GHz (row osc_band_overlap).
-At ff, N = 24 ends at band 63, the slowest band, and locks at 0.379 V
-without cal_fail, because the end-band check finds that vctrl can make up
-the rest.
+The 64 bands span about 1:4.2 at tt (band 0 at 13.30 GHz and band 63 at
+3.20 GHz with vctrl at vdd/2), because the ring's speed moves with the
+corner, the temperature and the capacitor spread (band 0 at vdd/2 runs at
+9.54 GHz at ss and 125 C and 18.51 GHz at ff and -40 C).
+Adjacent bands overlap by at least OVERLAP % inside 6 to 8 GHz (row
+osc_band_overlap). Over N = 24 to 32 calibration uses bands 15 to 27 at
+tt, 5 to 13 at ss and 37 to 57 at ff, so every corner keeps bands to
+spare at both ends.
 
 5. Operating conditions
 =======================

@@ -175,6 +175,9 @@ of osc_top_edge, and the bottom edge at ff and -40 C, 5.17 GHz against
 5.7 GHz. Every sweep of the tuning curve from 0 V rises with vctrl, at ss
 and 125 C from 0.1 V (Design failures met, section 1.4).
 
+``osc_tuning.png`` shows three bands at each corner's own temperature
+(``tools/plots.py --tuning`` with the ring of revision 05e95ac).
+
 Calibration picks codes 12 at tt, 11 and 12 at ss and 14 at ff over N =
 24 to 32, with the local gain at the lock point from 2.8 to 4.0 GHz/V
 (``make model-params`` on revision 05e95ac, Loop model, section 1.7.3).
