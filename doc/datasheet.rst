@@ -186,7 +186,7 @@ The 64 bands span about 1:4.2 at tt (band 0 at 13.30 GHz and band 63 at
 3.20 GHz with vctrl at vdd/2), because the ring's speed moves with the
 corner, the temperature and the capacitor spread (band 0 at vdd/2 runs at
 9.54 GHz at ss and 125 C and 18.51 GHz at ff and -40 C).
-Adjacent bands overlap by at least OVERLAP % inside 6 to 8 GHz (row
+Adjacent bands overlap by at least 7.10 % inside 6 to 8 GHz (row
 osc_band_overlap). Over N = 24 to 32 calibration uses bands 15 to 27 at
 tt, 5 to 13 at ss and 37 to 57 at ff, so every corner keeps bands to
 spare at both ends.
@@ -241,19 +241,14 @@ pll_ctrl.
 ===  ============================================================================
 Run  Command, revision and result
 ===  ============================================================================
-S    ``signoff run -j 4 signoff/pll.toml --release`` on a clean clone of
-     revision 14907c7, the release run. Its last line reads ``SIGNOFF
-     FAIL pll (not signed off): 1 passed; failed: spec, faults``, so the
-     design is not signed off. Every locked row is met; spec failed on the
-     two own rows of the pending list (section 13), which a release does
-     not admit, and faults on amp_swapped, whose pump run at ff -40 C
-     found no operating point in the spur deck (section 13).
+C    ``.ci/run`` on a clean clone of revision d73d330 (empty HOME, 8 cores),
+     the ring redesigned on the per-fin device load. It ended ``SIGNOFF
+     OPEN pll (not signed off)``, with all four planted faults caught and
+     only the two rows of the pending list failing (section 13), in 83.7
+     CPU-minutes at 0.560 ms a point of the reference deck
 P    ``make model-params`` (``benches/model.py --corner C`` at tt, ss and ff)
-     on revision 4b716e8, which wrote the model's parameter sets of run S
-C    ``.ci/run`` on a clean clone of revision 87b178c, which adds rshunt to
-     the pump's spur deck. It ended SIGNOFF OPEN with all four planted
-     faults caught and only the two rows of the pending list failing; its
-     pump spurs differ from run S by at most 0.03 dB
+     on revision 05e95ac, which wrote the model's parameter sets of run C
+E    ``make osc-ends`` on revision 9d46f6e, the ring of run C
 W    the wire-load runs of section 9
 B    the block benches named in section 10
 ===  ============================================================================
@@ -263,29 +258,31 @@ B    the block benches named in section 10
 
 Every row of the locked limits and every own row of the sign-off
 configuration is given in the tables below with its figure at each corner
-in run S. Where run S printed a row at both temperatures, the worse is
-given. The figures at each corner of the oscillator rows were not kept in
-the documents of run S, so the table gives the worst and its corner and
-marks the others as met.
+in run C. Where run C printed a row at both temperatures, the worse is
+given with its temperature.
 
 The oscillator and pump rows are given in the following table.
 
 ==================  ================  ==========  ==========  ==========  ==========  =========
 Row                 Limit             Source      tt          ss          ff          Bench
 ==================  ================  ==========  ==========  ==========  ==========  =========
-osc_low_edge        at most 6.0 GHz   schematic   met         met         5.57 GHz    osc
-                                                                          (-40 C)
-osc_high_edge       at least 8.0 GHz  schematic   8.97 GHz    met         met         osc
-                                                  (125 C)
-osc_band_overlap    at least 3 %      schematic   met         9.34 %      met         osc
-                                                              (125 C)
+osc_low_edge        at most 6.0 GHz   schematic   5.43 GHz    5.48 GHz    5.36 GHz    osc
+                                                  (125 C)     (125 C)     (125 C)
+osc_high_edge       at least 8.0 GHz  schematic   8.80 GHz    8.78 GHz    8.88 GHz    osc
+                                                  (-40 C)     (-40 C)     (125 C)
+osc_band_overlap    at least 3 %      schematic   8.26 %      7.10 %      9.25 %      osc
+                                                  (125 C)     (125 C)     (125 C)
+osc_top_edge (own)  at least 8.8 GHz  schematic   13.28 GHz   10.00 GHz   17.20 GHz   osc
+                                                  (125 C)     (125 C)     (125 C)
+osc_bottom_edge     at most 5.7 GHz   schematic   3.16 GHz    1.94 GHz    5.17 GHz    osc
+(own)                                             (-40 C)     (-40 C)     (-40 C)
 cp_mismatch         at most 5 %       schematic   0.315 %     0.355 %     0.338 %     pump
 cp_leak (own)       at most 0.1 %     schematic   0.0582 %    0.0973 %    0.0298 %    pump
-ref_spur            at most -35 dBc   schematic   -49.01 dBc  -52.47 dBc  -44.89 dBc  pump
-ref_spur_stretch    at most -40 dBc   schematic   -49.01 dBc  -52.47 dBc  -44.89 dBc  pump
+ref_spur            at most -35 dBc   schematic   -48.27 dBc  -51.81 dBc  -44.89 dBc  pump
+ref_spur_stretch    at most -40 dBc   schematic   -48.27 dBc  -51.81 dBc  -44.89 dBc  pump
 (stretch)
 cp_mismatch_random  at most 15 %      schematic   10.80 %     14.33 %     14.00 %     mismatch
-calref_settling     at most 150 ns    schematic   74.4 ns     107.3 ns    49.6 ns     pump
+calref_settling     at most 150 ns    schematic   74.3 ns     107.2 ns    49.5 ns     pump
 (own)
 ==================  ================  ==========  ==========  ==========  ==========  =========
 
@@ -304,9 +301,9 @@ Row                  Limit            tt            ss            ff
 ===================  ===============  ============  ============  ============
 cp_leak_offsets      at most 0.25 %   0.570 %,      4.279 %,      0.026 %
                                       missed        missed
-trim_bandwidth_low   at least 7 MHz   9.44 MHz      10.18 MHz     9.14 MHz
-trim_bandwidth_high  at most 13 MHz   11.25 MHz     11.77 MHz     9.69 MHz
-trim_phase_margin    at least 50 deg  57.2 deg      54.3 deg      55.2 deg
+trim_bandwidth_low   at least 7 MHz   9.29 MHz      9.46 MHz      8.92 MHz
+trim_bandwidth_high  at most 13 MHz   11.09 MHz     11.48 MHz     9.76 MHz
+trim_phase_margin    at least 50 deg  57.4 deg      54.8 deg      55.0 deg
 trim_cal_fail        0                0             0             9, missed
 ===================  ===============  ============  ============  ============
 
@@ -320,21 +317,21 @@ same figures and are held at the typical corner alone.
 =====================  ================  =========  =========  =========  ======================
 Row                    Limit             tt         ss         ff         Source, run
 =====================  ================  =========  =========  =========  ======================
-lock, lock_tt          at most 10 ps     0.77 ps    2.31 ps    1.20 ps    schematic, settling
+lock, lock_tt          at most 10 ps     4.77 ps    3.60 ps    3.59 ps    schematic, settling
                                                                           deck
-lock_frequency,        at most 100 ppm   0.74 ppm   5.46 ppm   0.18 ppm   schematic, settling
+lock_frequency,        at most 100 ppm   0.56 ppm   5.77 ppm   0.01 ppm   schematic, settling
 lock_frequency_tt                                                         deck
 lock_count,            0                 0          0          0          schematic, in-lock
 lock_count_tt                                                             run
-lock_correction,       0.5 to 2          0.95       1.07       0.88       schematic, in-lock
+lock_correction,       0.5 to 2          0.88       1.03       0.78       schematic, in-lock
 lock_correction_tt                                                        run
-power                  at most 12 mW     1.22 mW    (0.88)     (1.80)     schematic, in-lock
+power                  at most 12 mW     1.58 mW    (1.16)     (2.27)     schematic, in-lock
                                                                           run
-power_stretch          at most 8 mW      1.22 mW    (0.88)     (1.80)     schematic, in-lock
+power_stretch          at most 8 mW      1.58 mW    (1.16)     (2.27)     schematic, in-lock
 (stretch)                                                                 run
-model_phase_step       at most 20 %      2.11 %     1.92 %     2.98 %     model against the
+model_phase_step       at most 20 %      3.64 %     3.77 %     4.15 %     model against the
                                                                           settling deck
-model_frequency_step   at most 20 %      2.46 %     5.26 %     5.07 %     model against the
+model_frequency_step   at most 20 %      7.77 %     5.59 %     11.61 %    model against the
                                                                           settling deck
 =====================  ================  =========  =========  =========  ======================
 
@@ -352,11 +349,11 @@ corner in the same run.
 ======================  ===============  =========  =========  =========
 Row                     Limit            tt         ss         ff
 ======================  ===============  =========  =========  =========
-lock_time               at most 2 us     1.26 us    1.39 us    1.18 us
-bandwidth               7 to 13 MHz      10.45 MHz  11.23 MHz  10.08 MHz
-phase_margin            at least 50 deg  57.9 deg   55.2 deg   55.6 deg
-lock_control_voltage    0.2 to 0.5 V     0.328 V    0.290 V    0.386 V
-jitter (estimate)       at most 5 ps     1.14 ps    2.39 ps    0.64 ps
+lock_time               at most 2 us     1.29 us    1.39 us    1.19 us
+bandwidth               7 to 13 MHz      10.32 MHz  11.10 MHz  10.17 MHz
+phase_margin            at least 50 deg  57.9 deg   55.4 deg   55.6 deg
+lock_control_voltage    0.2 to 0.5 V     0.328 V    0.292 V    0.389 V
+jitter (estimate)       at most 5 ps     1.49 ps    3.41 ps    0.70 ps
 ======================  ===============  =========  =========  =========
 
 The bandwidth row reads the open-loop crossover, not the closed-loop -3 dB
@@ -430,18 +427,18 @@ error stays within 20 ps for 256 fb edges in a row. The loop's own
 settling counts from the rise of pfd_en to the same point.
 
 The figures beside the rows are given in the following table, from the
-model in run S. The -3 dB bandwidth is given as its range over N = 24 to
+model in run C. The -3 dB bandwidth is given as its range over N = 24 to
 32, and the peaking and the settling as their worst.
 
 ==================================  ========  ========  ========
 Figure                              tt        ss        ff
 ==================================  ========  ========  ========
-crossover, row bandwidth (MHz)      10.45     11.23     10.08
-closed-loop -3 dB bandwidth (MHz)   16.43 to  18.40 to  16.73 to
-                                    18.26     20.46     16.88
-jitter-transfer peaking (dB)        1.62      1.22      2.24
-lock time, row lock_time (us)       1.26      1.39      1.18
-loop's own settling to 20 ps (us)   0.24      0.37      0.16
+crossover, row bandwidth (MHz)      10.32     11.10     10.17
+closed-loop -3 dB bandwidth (MHz)   17.59 to  17.62 to  16.71 to
+                                    17.98     20.18     17.05
+jitter-transfer peaking (dB)        1.57      1.24      2.24
+lock time, row lock_time (us)       1.29      1.39      1.19
+loop's own settling to 20 ps (us)   0.27      0.37      0.16
 ==================================  ========  ========  ========
 
 The model bench prints these as bw_3db_min_mhz, bw_3db_max_mhz,
@@ -452,16 +449,16 @@ peaking_db and settling_us. They gate nothing.
 
 The figure of merit is 10 log10((jitter / 1 s)^2 x power / 1 mW) in dB,
 where a lower figure is better. It is given in the following table from
-the jitter and power of run S at each corner. The jitter is the model's
+the jitter and power of run C at each corner. The jitter is the model's
 estimate, worst over N, and the power is the
 in-lock run's on transistors at N = 28.
 
 ========  ==============  ==========  ===============
 Corner    Jitter (ps)     Power (mW)  FOM (dB)
 ========  ==============  ==========  ===============
-tt        1.14            1.22        -238.0
-ss        2.39            0.88        -233.0
-ff        0.64            1.80        -241.4
+tt        1.49            1.58        -234.5
+ss        3.41            1.16        -228.7
+ff        0.70            2.27        -239.5
 ========  ==============  ==========  ===============
 
 9. Wire-load margins
@@ -505,7 +502,7 @@ so their figures are those of the earlier circuits.
 ==================
 
 The loop's power has not been measured by block. The in-lock run gives
-the whole pll subcircuit only (1.22 mW at tt in run S), and no run splits
+the whole pll subcircuit only (1.58 mW at tt in run C), and no run splits
 the pump, replica amplifier, bias, calref and filter. The blocks that
 their own benches measured (run B) are given in the following table.
 Their conditions differ, so they do not add up to the in-lock figure.
@@ -516,15 +513,15 @@ Block      tt (mW)       Condition                    Run
 inbuf      0.0001        250 MHz, 1 kOhm source       Reference Buffer, PFD, Calibration
                                                       Reference, Filter, section 1.2 (pfd-r1)
 pfd        0.004         ref and fb aligned           same, section 2.2
-osc        0.69          band 18 at 0.35 V            Ring oscillator and output buffer,
-                                                      section 1.4 (revision 7682a7b)
-outbuf     0.13          band 13 at 8.01 GHz, 20 fF   same
+osc        1.00          band 20 at 0.35 V            Ring oscillator and output buffer,
+                                                      section 1.4 (revision 20742d2)
+outbuf     0.18          band 15 at 8.17 GHz, 20 fF   same
 prescaler  0.0138        8 GHz, N = 32                Feedback divider, section 1.5
 counters   0.0040        8 GHz, N = 32                same
 pll_ctrl   not measured
 =========  ============  ===========================  ==========================================
 
-The ring draws 1.17 mW at ff and -40 C in the same osc run.
+The ring draws 0.63 mW at ss and 125 C and 1.59 mW at ff and -40 C in the same runs.
 
 11. Mismatch
 ============
@@ -535,7 +532,7 @@ corner sees the same draws. It measures the UP/DN mismatch untrimmed at
 TRIM_MIN and TRIM_MAX and vout 0.2, 0.35 and 0.5 V, the off-state leak
 of every seed, and the spread of Icp(code) R / (vhi - vlo), which trim
 relies on. It then runs the model's calibration on the seeds of the
-highest and lowest ratio at every N. The figures of run S are given in
+highest and lowest ratio at every N. The figures of run C are given in
 the following table (schematic).
 
 ==============================================  ==========  ==========  ==========
@@ -547,9 +544,9 @@ leak_lock_pct, own row cp_leak_offsets (at      0.570,      4.279,      0.026
 most 0.25 %), vout 0.27 to 0.43 V               missed      missed
 leak_pct, vout 0.2 to 0.5 V, printed only       3.93        7.23        0.77
 trim_spread_pct, rms, aim about 5 %             5.09        3.73        7.12
-bandwidth after trim, extreme seeds (MHz)       9.44 to     10.18 to    9.14 to
-                                                11.25       11.77       9.69
-phase margin after trim, extreme seeds (deg)    57.2        54.3        55.2
+bandwidth after trim, extreme seeds (MHz)       9.29 to     9.46 to     8.92 to
+                                                11.09       11.48       9.76
+phase margin after trim, extreme seeds (deg)    57.4        54.8        55.0
 trim_cal_fail, extreme seeds                    0           0           9, missed
 ==============================================  ==========  ==========  ==========
 
@@ -629,8 +626,8 @@ PLL_BAD_SETUP (5), in each case before any bus access.
 13. Known limits
 ================
 
-The limits below stand at the revision of run S. The first eight are the
-entries of ``signoff/pending``, in its order.
+The limits below stand at the revision of run C. The first eight are the
+first entries of ``signoff/pending``, in its order.
 
 * The off pump leaks up to 0.570 % of Icp at tt and 4.279 % at ss inside
   the lock window under the specification's offsets, against 0.25 % (own
@@ -646,36 +643,31 @@ entries of ``signoff/pending``, in its order.
   simulated. Each such run costs about 2 CPU-minutes, for which the CI
   budget has no room. The earlier pump read -26.31 dBc at ss there
   against -35 dBc.
-* The ring's local gain at 0.43 V is 0.84 of the 0.30 to 0.40 V chord at
-  ss and 125 C, against an aim of 0.90. Calibration puts the ss lock
-  point at 0.29 to 0.35 V, and the loop rows read the gain there.
+* The ring's local gain at 0.43 V is 0.75 of the 0.30 to 0.40 V chord at
+  ss and 125 C, and 0.82 at 0.27 V at ff and -40 C, against an aim of
+  0.90. Calibration puts the lock point at 0.29 to 0.39 V, and the loop
+  rows read the gain there.
 * With ss devices at 125 C and the passives at 0.8, the off pump leaks
   0.146 % of Icp at code 16 and 0.5 V, against 0.1 % (Crossings, section
   1.3). Calibration picks code 8 there, which leaks at most 0.055 %.
 * Where a count lies within one of a decision boundary, the logic can
-  choose otherwise than the model: at N = 30 and ff the neighbour compare
-  keeps band 44 where the model keeps 43, and at N = 28 and ss the trim
-  rounds dC = 123 to code 10 where the model's 124 gives 9. The loop
-  locks at the logic's band and code.
+  choose otherwise than the model: at N = 26 and ss the neighbour compare
+  keeps band 10 where the model keeps 11. The loop locks at the logic's
+  band and code.
 * A reference gap while calibration counts is not flagged. The count
   window in flight takes up to seven extra fb edges, and only lock detect
   reads the watchdog.
-* A part that warms after calibration slows, and over -40 to 125 C the
-  band that meets a given frequency moves by 3 to 10 bands: about 3 to 4
-  at ss, 5 to 7 at tt and 10 at ff. These are read from the bands that
-  cover 6 to 8 GHz at each temperature (Ring oscillator and output
-  buffer, section 1.4), so they are estimates. A band step is about 2.3
-  to 2.6 % at tt, and the 0.27 to 0.43 V lock window spans about 8 %
-  (Kvco near 3.5 GHz/V at 7 GHz), so a large change of temperature after
-  calibration takes vctrl out of the lock window and can take it out of
-  0.2 to 0.5 V. Nothing recalibrates on temperature, and pll_supervise
-  recalibrates only once lock is lost. The design review estimated 3 to
-  10 bands for a warming of 40 C, which these band edges do not bear out
-  (about 1 to 2.5 bands for 40 C).
-* The design is not signed off. Run S, the release run, ended SIGNOFF
-  FAIL: a release admits no open row, and the planted fault amp_swapped
-  was not caught there, because under it the pump's spur deck at ff
-  -40 C found no operating point and a run that crashes gives no figure
-  (cp_mismatch read 148 to 180 % in the other five runs). The spur deck
-  has run with rshunt since (Design failures met, section 1.8).
+* A part that warms after calibration slows: from -40 to 125 C band 0 at
+  0.5 V slows by 9.5 to 11 % and band 63 at 0.2 V by 6.5 to 8.5 %, while
+  the bands that calibration picks tune 12.7 to 13.5 % over 0.2 to 0.5 V
+  (Ring oscillator and output buffer, section 1.4). Nothing keeps vctrl centred as the temperature drifts,
+  and pll_supervise recalibrates only once lock is lost (pending
+  temperature_tracking).
+* The ring follows its supply, and no bench drives vdd through a supply
+  network (pending supply_rejection). The pump, calref, bias and replica
+  amplifier keep gates of 40 to 400 nm, which the kit's design rules do
+  not allow (pending gate_length_blocks).
+* The design is not signed off. Run C ended SIGNOFF OPEN: the two own
+  rows cp_leak_offsets and trim_cal_fail fail and stand in the pending
+  list, and every planted fault was caught.
 * The spread-spectrum mode is not built.
