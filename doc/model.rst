@@ -300,8 +300,8 @@ flicker part at 1 MHz           -81.8 dBc/Hz        -76.3 dBc/Hz        -87.7 dB
 At ss the bench also measured code 12 (79.32 and 79.23 uA), which
 calibration picks at N = 31 and 32. The PFD reset pulse, the divider delay
 and the vcal to vctrl resistance moved with the per-fin load of their
-blocks (Divider, section 1.5.1, and Phase-frequency detector, section
-2.4). The bank fit is a quadratic in band of 1/f through the measured
+blocks (Feedback divider, section 1.5.1, and Reference Buffer, PFD,
+Calibration Reference, Filter, section 2.4). The bank fit is a quadratic in band of 1/f through the measured
 bands and both ends, whose largest error lies at bands the loop does not
 use (Design failures met, section 1.4).
 

@@ -1133,3 +1133,58 @@ fmax_ghz is missed at tt and 125 C and at ss,
 as before the change. The misses follow from the ring with the per-fin device
 load (6-8 GHz Transmit-Clock PLL: Architecture, section 14.5), whose
 circuit this change leaves as it was.
+
+The ring redesigned on the per-fin device load meets every one of these
+figures. Its ``make osc-ends`` table, on revision 9d46f6e, is in Ring
+oscillator and output buffer, section 1.4. From that revision the driver
+counts the rises at vdd / 2, as the deck reads its span, because a run
+that stopped on a rise between the two levels had failed the point
+(Design failures met, section 1.1).
+
+1.17 CI on the ring of the per-fin load
+=======================================
+
+``.ci/run`` on a clean clone of revision d73d330 (empty HOME, 8 cores,
+``signoff run -j 4``) ended SIGNOFF OPEN with every planted fault caught.
+Before any other run it timed the reference deck
+(``benches/decks/reference_speed.sp``) at 0.560 ms a point, 10,008 points
+in 5.6 CPU-seconds, and at its end it printed a CPU time of 83.7 minutes,
+children included, in 31 minutes of wall time. The table below gives the
+ngspice CPU time of each bench at each corner, as ``tools/cputime.py``
+sums them in that run. A corner of the osc and pump benches holds both
+temperatures.
+
+==========  ========  ========  ========  ========  ================
+Bench       tt (min)  ss (min)  ff (min)  All       Revision 49e2cdc
+==========  ========  ========  ========  ========  ================
+loop        7.9       6.3       9.2       23.4      68.8
+divider     2.7       2.4       2.6       7.7       18.9
+osc         1.5       1.1       2.9       5.5       10.0
+pump        2.4       2.6       2.7       7.7       8.9
+mismatch    2.7       2.2       2.3       7.2       2.6
+model       1.2       1.0       1.5       3.7       6.2
+==========  ========  ========  ========  ========  ================
+
+The benches took 55.1 CPU-minutes of ngspice, against 115.3 in the run of
+revision 49e2cdc (section 1.10). The planted faults took 4.6 (amp_swapped)
+and 2.5 (c1_low) CPU-minutes of ngspice, and the logic and flow benches
+and their faults, Python, Icarus, xschem, the tests and the installs took
+the rest. The slowest deck is the in-lock run at ff, 4.5 CPU-minutes for
+36,448 time points (7.4 ms a point), where revision 49e2cdc took 12.6
+CPU-minutes for 44,493 points (17.0 ms a point).
+
+Most of the saving is in the ring. Its three stages now hold 42
+transistors, where the 63 band units of each former stage held 207, and a
+transistor's evaluation sets the cost of a time step (Notes on the kit,
+the simulator and sign-off, section 3). The loop bench's in-lock run holds every block on
+transistors, so it gained most. The mismatch bench rose because its trim
+part, which stopped early on the stale ring table before the parameter
+sets were renewed, ran in full. The divider bench fell from 18.9 to 7.7
+CPU-minutes with no change of its circuit or deck in this revision's
+changes but the per-fin load, and the cause was not traced.
+
+The earlier runs of 143.8 and 160.3 CPU-minutes (section 1.15) printed no
+reference speed, so the two machines cannot be compared figure for
+figure. At the 115 CPU-minutes that ran in 60 minutes on 2 cores (Notes on
+the kit, the simulator and sign-off, section 4), 83.7 CPU-minutes would take about 45 minutes there,
+an estimate that was not run.

@@ -57,9 +57,10 @@ From the root of a clone, with `PDK_ROOT` naming the folder that holds
 `make test` creates `build/venv` with NumPy, pytest, cocotb and
 matplotlib from PyPI, builds every netlist from the xschem sheets, checks
 the house netlist rules and the device lists of the sheets, and runs the
-tests in `tests`. It ends with pytest's count of passed tests (558 passed).
-On a fresh clone of revision 2644586 with an empty HOME it took 1.3
-CPU-minutes and 1.4 minutes of wall time, the downloads included.
+tests in `tests`. It ends with pytest's count of passed tests (701 passed
+in the CI run of revision d73d330). On a fresh clone of revision 2644586,
+with 558 tests and an empty HOME, it took 1.3 CPU-minutes and 1.4 minutes
+of wall time, the downloads included.
 
 `make lock` is the main job, the closed loop at the typical corner
 (`make lock CORNER=ss` or `CORNER=ff` for the others). It measures what
@@ -72,9 +73,9 @@ for 600 ns. It stops two reference cycles into the 0.5 % step of the
 reference frequency, which the loop bench follows for 60 cycles to compare
 the model, because the result needs no step response. A line is printed
 as each block run ends and as the deck starts and ends, and the last line
-is the result, here from `.ci/run` on a clean clone of revision 87b178c:
+is the result, here from `.ci/run` on a clean clone of revision d73d330:
 
-    loop tt: locked, N = 28, output 6.999994 GHz, band 18, code 12, settled phase error 0.77 ps, frequency error 0.74 ppm, waveforms build/lock_tt/settle/settle_waves.txt
+    loop tt: locked, N = 28, output 6.999997 GHz, band 20, code 12, settled phase error 4.77 ps, frequency error 0.56 ppm, waveforms build/lock_tt/settle/settle_waves.txt
 
 Locked means that the settled phase error and the frequency error are
 within the limits of the rows lock and lock_frequency. The output
@@ -83,8 +84,8 @@ the frequency step. The waveform file holds time, ref, fb, vctrl and
 pfd_en under a header line. The job exits with status 1 when the loop is
 not locked, and stops with a message naming the corners when CORNER is
 not one of them. Both `make` and the runner stop at once when
-`$PDK_ROOT` lacks the asap7 model files. The run above took 268
-CPU-seconds, of which the settling deck took 171. On the fresh clone of
+`$PDK_ROOT` lacks the asap7 model files. The run above took 133
+CPU-seconds, of which the settling deck took 80. On the fresh clone of
 revision 2644586, before the settling deck's larger time step (Run time,
 section 1.14), it took 5.9 CPU-minutes and 6.0 minutes of wall time. One
 ngspice process runs at a time, so a second core does not shorten either
@@ -134,55 +135,51 @@ parasitics (Wire-load margins).
 Rows that are not met, and every part of the specification that is not
 built, are listed in `signoff/pending`, which `.ci/run` prints.
 
-The figures below come from the release run, `signoff run -j 4
-signoff/pll.toml --release` on a clean clone of revision 14907c7. Its last
-line reads `SIGNOFF FAIL pll (not signed off): 1 passed; failed: spec,
-faults`, so the design is not signed off. Every locked row is met. The
-spec check failed on the two own rows on the part under the
-specification's offsets that stand in the pending list, because a release
-admits no open row: the off pump's leak in the lock window
+The figures below come from `.ci/run` on a clean clone of revision
+d73d330 (empty HOME, 8 cores), whose sign-off run ended `SIGNOFF OPEN pll
+(not signed off)`, so the design is not signed off. Every locked row is
+met, all four planted faults were caught, and the spec check is open on
+the two own rows on the part under the specification's offsets that stand
+in the pending list: the off pump's leak in the lock window
 (cp_leak_offsets, tt and ss) and one calibration that clamps at TRIM_MAX
-on an extreme seed at ff (trim_cal_fail). The faults check failed
-because the planted fault amp_swapped was not caught: under it the pump
-bench's spur deck at ff -40 C found no operating point, and a run that
-crashes gives no figure, although cp_mismatch read 148 to 180 % in every
-other run. The spur deck now runs with rshunt, as the loop decks do
-(Design failures met, section 1.8).
+on an extreme seed at ff (trim_cal_fail).
 The transistor figures come from the schematic netlists (xschem leaves
-with wire loads). The model figures come from the edge-by-edge model,
-whose parameters the model bench measures on the same schematic netlists
-at the same corner. The first table gives the worst figure of each locked
-row.
+with wire loads and the per-fin device load of Wire-load margins, section
+2). The model figures come from the edge-by-edge model, whose parameters
+the model bench measures on the same schematic netlists at the same
+corner. The first table gives the worst figure of each locked row.
 
 | Row | Figure | Limit | Worst | Corner | Bench, source |
 |---|---|---|---|---|---|
-| osc_low_edge | fmin_ghz | at most 6.0 GHz | 5.57 GHz | ff -40 C | osc, schematic |
-| osc_high_edge | fmax_ghz | at least 8.0 GHz | 8.97 GHz | tt 125 C | osc, schematic |
-| osc_band_overlap | overlap_pct | at least 3 % | 9.34 % | ss 125 C | osc, schematic |
+| osc_low_edge | fmin_ghz | at most 6.0 GHz | 5.48 GHz | ss 125 C | osc, schematic |
+| osc_high_edge | fmax_ghz | at least 8.0 GHz | 8.78 GHz | ss -40 C | osc, schematic |
+| osc_band_overlap | overlap_pct | at least 3 % | 7.10 % | ss 125 C | osc, schematic |
 | cp_mismatch | mismatch_pct | at most 5 % | 0.355 % | ss 125 C | pump, schematic |
 | cp_mismatch_random | mismatch_pct | at most 15 % | 14.33 % | ss | mismatch, schematic |
 | ref_spur | spur_dbc | at most -35 dBc | -44.89 dBc | ff 125 C | pump spur runs, schematic |
 | ref_spur_stretch (stretch) | spur_dbc | at most -40 dBc | -44.89 dBc | ff 125 C | pump spur runs, schematic |
-| lock | settled_ps | at most 10 ps | 2.31 ps | ss | loop settling deck, schematic |
-| lock_frequency | freq_error_ppm | at most 100 ppm | 5.46 ppm | ss | loop settling deck, schematic |
+| lock | settled_ps | at most 10 ps | 4.77 ps | tt | loop settling deck, schematic |
+| lock_frequency | freq_error_ppm | at most 100 ppm | 5.77 ppm | ss | loop settling deck, schematic |
 | lock_count | count_error | 0 | 0 | every corner | loop in-lock run, transistors |
-| lock_correction | correction_ratio | 0.5 to 2 | 0.88 | ff | loop in-lock run, transistors |
-| power | power_mw | at most 12 mW | 1.22 mW | tt | loop in-lock run, transistors |
-| model_phase_step | phase_step_pct | at most 20 % | 2.98 % | ff | loop, model against settling deck |
-| model_frequency_step | freq_step_pct | at most 20 % | 5.26 % | ss | loop, model against settling deck |
+| lock_correction | correction_ratio | 0.5 to 2 | 0.78 | ff | loop in-lock run, transistors |
+| power | power_mw | at most 12 mW | 1.58 mW | tt | loop in-lock run, transistors |
+| model_phase_step | phase_step_pct | at most 20 % | 4.15 % | ff | loop, model against settling deck |
+| model_frequency_step | freq_step_pct | at most 20 % | 11.61 % | ff | loop, model against settling deck |
 | lock_time | lock_us | at most 2 us | 1.39 us | ss | model |
-| bandwidth | bw_mhz | 7 to 13 MHz | 11.23 MHz | ss | model |
-| phase_margin | pm_deg | at least 50 deg | 55.2 deg | ss | model |
-| lock_control_voltage | vctrl_v | 0.2 to 0.5 V | 0.290 V | ss | model |
-| jitter | jitter_ps | at most 5 ps | 2.39 ps | ss | model (estimate) |
+| bandwidth | bw_mhz | 7 to 13 MHz | 11.10 MHz | ss | model |
+| phase_margin | pm_deg | at least 50 deg | 55.4 deg | ss | model |
+| lock_control_voltage | vctrl_v | 0.2 to 0.5 V | 0.292 V | ss | model |
+| jitter | jitter_ps | at most 5 ps | 3.41 ps | ss | model (estimate) |
 | logic_bench | failures | 0 | 0 of 734 checks, 3 listed misses | | logic, model parameter sets |
 | logic_slack_slow | slack_slow_ns | at least 0 ns | 0.049 ns | slow Liberty, 5 % derate | flow, routed layout |
 | logic_slack_fast | slack_fast_ns | at least 0 ns | 0.021 ns | fast Liberty, 5 % derate | flow, routed layout |
 | logic_route | violations | 0 | 0 | | flow, routed layout |
+| osc_top_edge (own row) | top_edge_ghz | at least 8.8 GHz | 10.00 GHz | ss 125 C | osc, schematic |
+| osc_bottom_edge (own row) | bottom_edge_ghz | at most 5.7 GHz | 5.17 GHz | ff -40 C | osc, schematic |
 | cp_leak (own row) | leak_pct | at most 0.1 % | 0.0973 % | ss 125 C | pump, schematic |
 | divider_count (own row) | count_error | 0 | 0 | every corner | divider, schematic |
 | divider_count_fast (own row) | count_error_fast | 0 | 0 | every corner | divider, schematic |
-| calref_settling (own row) | calref_settle_ns | at most 150 ns | 107.3 ns | ss | pump, schematic |
+| calref_settling (own row) | calref_settle_ns | at most 150 ns | 107.2 ns | ss | pump, schematic |
 
 The loop rows hold at every corner. Both loop decks take band, trim and
 pfd_en from pll_ctrl, co-simulated in Icarus through ngspice's d_cosim
@@ -191,13 +188,18 @@ the same run of the loop bench.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock (settled_ps) | at most 10 ps | 0.77 | 2.31 | 1.20 |
-| lock_frequency (freq_error_ppm) | at most 100 ppm | 0.74 | 5.46 | 0.18 |
+| lock (settled_ps) | at most 10 ps | 4.77 | 3.60 | 3.59 |
+| lock_frequency (freq_error_ppm) | at most 100 ppm | 0.56 | 5.77 | 0.01 |
 | lock_count (count_error) | 0 | 0 | 0 | 0 |
-| lock_correction (correction_ratio) | 0.5 to 2 | 0.95 | 1.07 | 0.88 |
-| power_mw (tt row only) | at most 12 mW | 1.22 | 0.88 | 1.80 |
-| model_phase_step (phase_step_pct) | at most 20 % | 2.11 | 1.92 | 2.98 |
-| model_frequency_step (freq_step_pct) | at most 20 % | 2.46 | 5.26 | 5.07 |
+| lock_correction (correction_ratio) | 0.5 to 2 | 0.88 | 1.03 | 0.78 |
+| power_mw (tt row only) | at most 12 mW | 1.58 | 1.16 | 2.27 |
+| model_phase_step (phase_step_pct) | at most 20 % | 3.64 | 3.77 | 4.15 |
+| model_frequency_step (freq_step_pct) | at most 20 % | 7.77 | 5.59 | 11.61 |
+
+The settled phase error rose from 0.77 to 4.77 ps at tt with the per-fin
+load, because the pump's switches now couple more charge into the filter
+at each reset pulse (Reference Buffer, PFD, Calibration Reference,
+Filter, section 2.4).
 
 The model rows hold at every corner and every N from 24 to 32. The model
 bench prints the worst over N (lock time, jitter), the lowest (phase
@@ -206,11 +208,11 @@ control voltage). The figures are from the same run.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock_time (lock_us) | at most 2 us | 1.26 | 1.39 | 1.18 |
-| bandwidth (bw_mhz) | 7 to 13 MHz | 10.45 | 11.23 | 10.08 |
-| phase_margin (pm_deg) | at least 50 deg | 57.9 | 55.2 | 55.6 |
-| lock_control_voltage (vctrl_v) | 0.2 to 0.5 V | 0.328 | 0.290 | 0.386 |
-| jitter (jitter_ps, estimate) | at most 5 ps | 1.14 | 2.39 | 0.64 |
+| lock_time (lock_us) | at most 2 us | 1.29 | 1.39 | 1.19 |
+| bandwidth (bw_mhz) | 7 to 13 MHz | 10.32 | 11.10 | 10.17 |
+| phase_margin (pm_deg) | at least 50 deg | 57.9 | 55.4 | 55.6 |
+| lock_control_voltage (vctrl_v) | 0.2 to 0.5 V | 0.328 | 0.292 | 0.389 |
+| jitter (jitter_ps, estimate) | at most 5 ps | 1.49 | 3.41 | 0.70 |
 
 The jitter is an estimate from the ring's impulse sensitivity and device
 noise from `.noise`, with the BSIM-CMG flicker defaults, because ASAP7 has
@@ -226,38 +228,29 @@ section 4.8).
 |---|---|---|---|
 | mismatch_pct, pump, -40 C / 125 C | 0.077 / 0.315 | 0.059 / 0.355 | 0.094 / 0.338 |
 | leak_pct, pump, -40 C / 125 C | 0.0015 / 0.0582 | 0.0162 / 0.0973 | 0.0002 / 0.0298 |
-| spur_dbc, pump, -40 C / 125 C | -68.93 / -49.01 | -66.66 / -52.47 | -68.50 / -44.89 |
+| spur_dbc, pump, -40 C / 125 C | -68.33 / -48.27 | -64.99 / -51.81 | -68.10 / -44.89 |
 | mismatch_pct, 30 seeds | 10.80 | 14.33 | 14.00 |
 | leak_lock_pct, 30 seeds (own row, at most 0.25 %) | 0.570, missed | 4.279, missed | 0.026 |
-| leak_pct, 30 seeds, 0.2 to 0.5 V | 3.93 | 7.23 | 0.77 |
+| leak_pct, 30 seeds, 0.2 to 0.5 V | 3.93 | 7.23 | 0.76 |
 | trim_spread_pct, 30 seeds (aim about 5 %) | 5.09 | 3.73 | 7.12 |
-| bandwidth after trim, extreme seeds (MHz, own rows 7 to 13) | 9.44 to 11.25 | 10.18 to 11.77 | 9.14 to 9.69 |
-| phase margin after trim, extreme seeds (deg, own row at least 50) | 57.2 | 54.3 | 55.2 |
+| bandwidth after trim, extreme seeds (MHz, own rows 7 to 13) | 9.29 to 11.09 | 9.46 to 11.48 | 8.92 to 9.76 |
+| phase margin after trim, extreme seeds (deg, own row at least 50) | 57.4 | 54.8 | 55.0 |
 | trim_cal_fail, extreme seeds (own row 0) | 0 | 0 | 9, missed |
-| calref_settle_ns, pump (own row at most 150 ns) | 74.4 | 107.3 | 49.6 |
+| calref_settle_ns, pump (own row at most 150 ns) | 74.3 | 107.2 | 49.5 |
 
-With the wire loads doubled, every built row of the benches was met at
-every corner (`make wires-double` on revision 1ffae49, and the loop bench
-at 0.30 fF on 49e2cdc, Wire-load margins). That run has not been repeated
-since the matched trim and the ring's lifted starved node. Between the
-corners one figure misses, the pump leak at ss devices with the passives
-at 0.8 (Crossings, section 1.3, rerun for the pump alone on this
-revision), which the pending list holds.
+WIRESDOUBLE
 
 The replica amplifier's input pairs of 16 units a side and mirrors of 32
 units hold the random mismatch within 15 % at every corner (Charge pump,
 section 5.1), with 0.67 % of margin at ss in this draw. pll_ctrl routes in
 the stock OpenROAD flow with no violation and positive slack at both
 Liberty corners with the 5 % derate (Calibration and lock logic, section
-2.3). The release run took 41 minutes of wall time on 8 cores.
-`.ci/run` on a clean clone of revision 87b178c, which holds the spur
-deck's rshunt, ended SIGNOFF OPEN with all four planted faults caught and
-only the two rows of the pending list failing, in 46 minutes of wall time
-on 8 cores and 143.8 CPU-minutes, under its budget of 150. A second run
-on revision 58238c3, which changes only documents, ended the same way but
-took 160.3 CPU-minutes, over the budget, which the pending list holds as
-ci_cpu_budget. The CPU time of each bench at each corner is in the
-run-time datasheet (Run time, section 1.15).
+2.3). `.ci/run` took 31 minutes of wall time on 8 cores and printed 83.7
+CPU-minutes, children included, against its budget of 150, with the
+reference deck at 0.560 ms a point. The redesigned ring holds 42
+transistors against 207, which took the loop bench from 68.8 to 23.4
+CPU-minutes of ngspice. The CPU time of each bench at each corner is in
+the run-time datasheet (Run time, section 1.17).
 
 ## 3. Pins
 
