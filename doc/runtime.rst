@@ -1180,8 +1180,8 @@ the simulator and sign-off, section 3). The loop bench's in-lock run holds every
 transistors, so it gained most. The mismatch bench rose because its trim
 part, which stopped early on the stale ring table before the parameter
 sets were renewed, ran in full. The divider bench fell from 18.9 to 7.7
-CPU-minutes with no change of its circuit or deck in this revision's
-changes but the per-fin load, and the cause was not traced.
+CPU-minutes over the revisions since 49e2cdc, and the cause was not
+traced.
 
 The earlier runs of 143.8 and 160.3 CPU-minutes (section 1.15) printed no
 reference speed, so the two machines cannot be compared figure for
