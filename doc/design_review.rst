@@ -542,7 +542,7 @@ and stand in signoff/pending, either as their own rows or as the parts
 supply_rejection, temperature_tracking, trim_temperature_ends,
 replica_phase_margin, recalibration_time, model_sampled_loop and
 bench_decks. "Run R" below is the sign-off run of ``.ci/run`` on a clean
-clone of revision RUNREV (schematic netlists with the per-fin load).
+clone of revision d73d330 (schematic netlists with the per-fin load).
 
 .. list-table::
    :header-rows: 1
@@ -567,16 +567,16 @@ clone of revision RUNREV (schematic netlists with the per-fin load).
        it.
      - ``make finload-check``. Osc bench rows osc_high_edge and own row
        osc_top_edge at every corner and both temperature ends in run R:
-       TOPSS GHz at ss and 125 C, 10 % above 8.8 GHz and TOPMARGIN above
-       the 8.0 GHz of osc_high_edge.
+       10.00 GHz at ss and 125 C, 14 % above 8.8 GHz and 25 % above the
+       8.0 GHz of osc_high_edge.
    * - 42
      - The CI's CPU time depends on the machine.
      - low
      - ``.ci/run`` times a fixed ring transient (``benches/decks/
        reference_speed.sp``) before any other run and prints its
        milliseconds a point beside the CPU total.
-     - Run R printed CPUTOTAL CPU-minutes at REFSPEED ms a point. The
-       pending row ci_cpu_budget gives both.
+     - Run R printed 83.7 CPU-minutes at 0.560 ms a point, against the
+       budget of 150 (Run time, section 1.17, gives both).
    * - 45
      - The per-fin load shrinks the band bank's on/off ratio as well as
        the top edge.
@@ -587,7 +587,7 @@ clone of revision RUNREV (schematic netlists with the per-fin load).
      - Own rows osc_top_edge (band 0 at 0.5 V, at least 8.8 GHz) and
        osc_bottom_edge (band 63 at 0.2 V, at most 5.7 GHz) at every
        corner and both temperature ends in run R, binding at ss and 125 C
-       (TOPSS GHz) and ff and -40 C (BOTFF GHz). Not yet judged with a
+       (10.00 GHz) and ff and -40 C (5.17 GHz). Not yet judged with a
        supply remedy, which is not built (pending supply_rejection).
    * - 47
      - The planned additions would take CI past its budget.
@@ -597,7 +597,7 @@ clone of revision RUNREV (schematic netlists with the per-fin load).
        run. ``make osc-ends`` runs every corner at both temperature ends
        and names the end that binds each figure (Ring oscillator and
        output buffer, section 1.4).
-     - Run R's CPU time by bench (Run time, section RTSEC).
+     - Run R's CPU time by bench (Run time, section 1.17).
    * - 48
      - Gates of 40 to 400 nm cannot be drawn in the kit.
      - high
