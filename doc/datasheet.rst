@@ -464,39 +464,31 @@ ff        0.70            2.27        -239.5
 9. Wire-load margins
 ====================
 
-Every local net carries 0.15 fF in sign-off. With no analog layout, a
-doubled load of 0.30 fF (``circuits/wires_double.spice``) stands in for
-the extracted parasitics. The runs of this section (run W) are given in
-the following table.
+Every local net carries 0.15 fF in sign-off, beside the per-fin device
+load. With no analog layout, a doubled wire load of 0.30 fF
+(``circuits/wires_double.spice``) stands in for the extracted wiring. Run
+W is ``make wires-double`` on revision 5203237, against run C at 0.15 fF.
 
-==========  ===========================================================================
-Load        Run
-==========  ===========================================================================
-0.15 fF     sign-off run of ``.ci/run`` on a clean clone of revision 49e2cdc
-0.30 fF     ``make wires-double`` on revision 1ffae49, every bench but the loop
-0.30 fF     ``signoff sim -D wire_load=wires_double signoff/pll.toml loop --corner
-            tt,ss,ff`` on revision 49e2cdc
-==========  ===========================================================================
-
-No row failed with the doubled load. The rows with the least margin and
-the largest moves are given in the following table (Wire-load margins,
-section 1.2 gives every row).
+Every row that ran was met with the doubled load. The mismatch bench
+stopped at ss, because its committed model parameter set, measured at
+0.15 fF, was 1.31 % off the ring there against the 1 % it allows, so its
+six rows were not measured at 0.30 fF (Wire-load margins, section 1.1).
+The rows with the least margin and the largest moves are given in the
+following table (Wire-load margins, section 1.2 gives every row).
 
 ====================  ============  ==========  ==========  ==================
 Row                   Where         0.15 fF     0.30 fF     Margin at 0.30 fF
 ====================  ============  ==========  ==========  ==================
-osc_low_edge          ff, -40 C     5.843 GHz   5.836 GHz   0.16 GHz
-osc_high_edge         ss, 125 C     8.896 GHz   8.358 GHz   0.36 GHz
-phase_margin          ff            54.49 deg   54.58 deg   4.6 deg
-cp_leak               ss, 125 C     0.0955 %    0.0955 %    0.0045 %
-lock_correction       ff            0.88        0.79        0.29
-lock_control_voltage  tt            0.323 V     0.371 V     0.129 V
-ref_spur              ff, 125 C     -46.87 dBc  -46.96 dBc  11.96 dB
+osc_top_edge (own)    ss, 125 C     10.00 GHz   9.80 GHz    1.00 GHz
+osc_bottom_edge       ff, -40 C     5.17 GHz    5.16 GHz    0.54 GHz
+(own)
+osc_band_overlap      ss, 125 C     7.10 %      6.60 %      3.60 %
+lock                  tt            4.77 ps     5.01 ps     5.0 ps
+model_frequency_step  ff            11.6 %      13.3 %      6.7 %
+phase_margin          ff            55.6 deg    55.6 deg    5.6 deg
+cp_leak (own)         ss, 125 C     0.0973 %    0.0973 %    0.0027 %
+ref_spur              ff, 125 C     -44.89 dBc  -44.84 dBc  9.84 dB
 ====================  ============  ==========  ==========  ==================
-
-These runs were made before the matched trim of the bias and calref and
-before the ring's lifted starved node, and have not been repeated since,
-so their figures are those of the earlier circuits.
 
 10. Power by block
 ==================

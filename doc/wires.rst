@@ -7,13 +7,15 @@
 =====================
 
 Every local net of the leaves and levels carries a wire capacitor of
-cwire, 0.15 fF in the sign-off configuration (``circuits/wires.spice``).
-ASAP7 has no analog layout here, so a doubled load of 0.30 fF
-(``circuits/wires_double.spice``) stands in for the extracted layout. The
-configuration variable wire_load chooses the file, and ``make
-wires-double`` runs every row of the configuration at every corner with
-``-D wire_load=wires_double`` and keeps the report in build/wires_double.
-Every figure below comes from the schematic netlists.
+cwire, 0.15 fF in the sign-off configuration (``circuits/wires.spice``),
+beside the per-fin device load of section 2. ASAP7 has no analog layout
+here, so a doubled wire load of 0.30 fF (``circuits/wires_double.spice``)
+stands in for the extracted wiring. The per-fin load keeps its values in
+both files, because it belongs to the devices. The configuration variable
+wire_load chooses the file, and ``make wires-double`` runs every row of the
+configuration at every corner with ``-D wire_load=wires_double`` and keeps
+the report in build/wires_double. Every figure below comes from the
+schematic netlists.
 
 1.1 Runs
 ========
@@ -23,154 +25,167 @@ The following table names the runs.
 ==========  ===========================================================================
 Load        Run
 ==========  ===========================================================================
-0.15 fF     sign-off run of ``.ci/run`` on a clean clone of revision 49e2cdc
+0.15 fF     sign-off run of ``.ci/run`` on a clean clone of revision d73d330
 0.30 fF     ``make wires-double`` (``signoff run -j 4 --only spec -D
-            wire_load=wires_double signoff/pll.toml``) on revision 1ffae49, for
-            every bench but the loop bench
-0.30 fF     ``signoff sim -D wire_load=wires_double signoff/pll.toml loop --corner
-            tt,ss,ff`` on revision 49e2cdc, for the loop bench with the logic
-            co-simulated
+            wire_load=wires_double signoff/pll.toml``) on revision 5203237,
+            whose circuits and benches are those of d73d330
 ==========  ===========================================================================
 
-Revision 1ffae49 carries the spur runs of the pump bench and the in-lock
-run at chgtol 1e-17, but its loop decks still take band, trim and pfd_en
-from static sources, so the loop bench was run again at 0.30 fF on
-revision 49e2cdc. That run holds the typical-corner rows (lock_tt and its
-twins, power) at every corner as well, and the table gives them there with
-no figure at 0.15 fF. The logic bench was not run at 0.30 fF, because it
-ran outside the environment that ``.ci/run`` installs and could not import
-cocotb. It simulates no wire load, so its figure cannot depend on cwire.
-The three flow rows were not built at those revisions and failed in every
-run, as the pending list then gave. The flow reads no wire load of the
-analog blocks, so its figures do not depend on cwire.
+The run at 0.30 fF ended SIGNOFF FAIL with 31 of 37 items passed. The six
+others are the rows of the mismatch bench, which stopped at ss before its
+trim part: the bench checks that the committed model parameter set still
+describes the ring, and at 0.30 fF band 6 at ss ran 1.31 % off the set
+measured at 0.15 fF, against the 1 % that it allows. At tt and ff the
+mismatch bench printed every figure as at 0.15 fF, but the sign-off run keeps no value of
+a row that one corner failed to give, so the table shows them as not run.
+The mismatch rows at ss were not measured at 0.30 fF.
 
 1.2 Rows
 ========
 
 The next table gives each row's figure and its margin to the nearer limit
 at both loads, at each corner (and temperature where the row is held at
-both). It is written by ``tools/wires_table.py`` from the runs'
-values.csv and the configuration's limits, with the loop run given last so
-that its rows replace those of revision 1ffae49.
+both). It is written by ``tools/wires_table.py`` from the two runs'
+values.csv and the configuration's limits.
 
-====================  ===========  =======  =======  =======  ======
+====================  ===========  =======  =======  =======  =======
 Row                   Where        0.15 fF  Margin   0.30 fF  Margin
-====================  ===========  =======  =======  =======  ======
-bandwidth             ff           8.283    1.283    8.373    1.373
-bandwidth             ss           9.22     2.22     8.941    1.941
-bandwidth             tt           9.367    2.367    9.308    2.308
-cp_leak               ff temp=-40  0.0001   0.0999   0.0001   0.0999
-cp_leak               ff temp=125  0.0313   0.0687   0.0313   0.0687
-cp_leak               ss temp=-40  0.015    0.085    0.015    0.085
-cp_leak               ss temp=125  0.0955   0.0045   0.0955   0.0045
-cp_leak               tt temp=-40  0.0013   0.0987   0.0013   0.0987
-cp_leak               tt temp=125  0.0578   0.0422   0.0578   0.0422
-cp_mismatch           ff temp=-40  0.096    4.904    0.096    4.904
-cp_mismatch           ff temp=125  0.329    4.671    0.329    4.671
+====================  ===========  =======  =======  =======  =======
+bandwidth             ff           10.17    2.833    10.61    2.386
+bandwidth             ss           11.1     1.896    10.81    2.193
+bandwidth             tt           10.32    2.675    10.28    2.72
+calref_settling       ff           49.5     100.5    49.6     100.4
+calref_settling       ss           107.2    42.8     107.2    42.8
+calref_settling       tt           74.3     75.7     74.3     75.7
+cp_leak               ff temp=-40  0.0002   0.0998   0.0002   0.0998
+cp_leak               ff temp=125  0.0298   0.0702   0.0298   0.0702
+cp_leak               ss temp=-40  0.0162   0.0838   0.0162   0.0838
+cp_leak               ss temp=125  0.0973   0.0027   0.0973   0.0027
+cp_leak               tt temp=-40  0.0015   0.0985   0.0015   0.0985
+cp_leak               tt temp=125  0.0582   0.0418   0.0582   0.0418
+cp_leak_offsets       ff           0.0255   0.2245   not run
+cp_leak_offsets       ss           4.279    -4.029   not run
+cp_leak_offsets       tt           0.5697   -0.3197  not run
+cp_mismatch           ff temp=-40  0.094    4.906    0.094    4.906
+cp_mismatch           ff temp=125  0.338    4.662    0.338    4.662
 cp_mismatch           ss temp=-40  0.059    4.941    0.059    4.941
-cp_mismatch           ss temp=125  0.35     4.65     0.35     4.65
-cp_mismatch           tt temp=-40  0.078    4.922    0.078    4.922
+cp_mismatch           ss temp=125  0.355    4.645    0.355    4.645
+cp_mismatch           tt temp=-40  0.077    4.923    0.077    4.923
 cp_mismatch           tt temp=125  0.315    4.685    0.315    4.685
-cp_mismatch_random    ff           11.69    3.31     11.69    3.31
-cp_mismatch_random    ss           11.69    3.31     11.69    3.31
-cp_mismatch_random    tt           9.04     5.96     9.04     5.96
+cp_mismatch_random    ff           14       1        not run
+cp_mismatch_random    ss           14.33    0.67     not run
+cp_mismatch_random    tt           10.8     4.2      not run
 divider_count         ff           0        0        0        0
 divider_count         ss           0        0        0        0
 divider_count         tt           0        0        0        0
 divider_count_fast    ff           0        0        0        0
 divider_count_fast    ss           0        0        0        0
 divider_count_fast    tt           0        0        0        0
-jitter                ff           0.6405   4.359    0.645    4.355
-jitter                ss           2.094    2.906    2.074    2.926
-jitter                tt           1.031    3.969    1.061    3.939
-lock                  ff           1.147    8.853    0.2677   9.732
-lock                  ss           2.85     7.15     2.136    7.864
-lock                  tt           1.148    8.852    0.3927   9.607
-lock_control_voltage  ff           0.2788   0.07879  0.2813   0.0813
-lock_control_voltage  ss           0.311    0.111    0.307    0.107
-lock_control_voltage  tt           0.3231   0.1231   0.3712   0.1288
-lock_correction       ff           0.8805   0.3805   0.7867   0.2867
-lock_correction       ss           1.113    0.613    1.096    0.5965
-lock_correction       tt           0.9695   0.4695   0.9184   0.4184
-lock_correction_tt    ff           not run           0.7867   0.2867
-lock_correction_tt    ss           not run           1.096    0.5965
-lock_correction_tt    tt           0.9695   0.4695   0.9184   0.4184
+jitter                ff           0.6988   4.301    0.7      4.3
+jitter                ss           3.407    1.593    3.109    1.891
+jitter                tt           1.487    3.513    1.494    3.506
+lock                  ff           3.586    6.414    4.382    5.618
+lock                  ss           3.6      6.4      1.594    8.406
+lock                  tt           4.771    5.229    5.005    4.995
+lock_control_voltage  ff           0.3886   0.1114   0.3923   0.1077
+lock_control_voltage  ss           0.2919   0.09191  0.2823   0.08235
+lock_control_voltage  tt           0.3281   0.1281   0.3247   0.1247
+lock_correction       ff           0.7794   0.2794   0.7186   0.2186
+lock_correction       ss           1.031    0.5313   1.078    0.5777
+lock_correction       tt           0.8802   0.3802   0.8583   0.3583
+lock_correction_tt    tt           0.8802   0.3802   0.8583   0.3583
 lock_count            ff           0        0        0        0
 lock_count            ss           0        0        0        0
 lock_count            tt           0        0        0        0
-lock_count_tt         ff           not run           0        0
-lock_count_tt         ss           not run           0        0
 lock_count_tt         tt           0        0        0        0
-lock_frequency        ff           0.01957  99.98    0.01706  99.98
-lock_frequency        ss           6.283    93.72    6.009    93.99
-lock_frequency        tt           0.5752   99.42    0.5404   99.46
-lock_frequency_tt     ff           not run           0.01706  99.98
-lock_frequency_tt     ss           not run           6.009    93.99
-lock_frequency_tt     tt           0.5752   99.42    0.5404   99.46
-lock_time             ff           1.248    0.752    1.26     0.74
-lock_time             ss           1.408    0.592    1.392    0.608
-lock_time             tt           1.276    0.724    1.288    0.712
-lock_tt               ff           not run           0.2677   9.732
-lock_tt               ss           not run           2.136    7.864
-lock_tt               tt           1.148    8.852    0.3927   9.607
-logic_bench           tt           0        0        not run
-model_frequency_step  ff           5.929    14.07    7.625    12.37
-model_frequency_step  ss           5.692    14.31    4.29     15.71
-model_frequency_step  tt           3.101    16.9     4.995    15
-model_phase_step      ff           3.158    16.84    3.378    16.62
-model_phase_step      ss           2.017    17.98    2.384    17.62
-model_phase_step      tt           1.906    18.09    2.605    17.39
-osc_band_overlap      ff temp=-40  11.12    8.125    11.23    8.234
-osc_band_overlap      ff temp=125  10.61    7.607    10.68    7.682
-osc_band_overlap      ss temp=-40  9.882    6.882    9.954    6.954
-osc_band_overlap      ss temp=125  8.424    5.424    8.684    5.684
-osc_band_overlap      tt temp=-40  10.74    7.738    10.83    7.83
-osc_band_overlap      tt temp=125  9.744    6.744    9.826    6.826
-osc_high_edge         ff temp=-40  9.011    1.011    8.956    0.9561
-osc_high_edge         ff temp=125  8.94     0.9396   9.011    1.011
-osc_high_edge         ss temp=-40  8.905    0.9052   8.893    0.8931
-osc_high_edge         ss temp=125  8.896    0.8963   8.358    0.3579
-osc_high_edge         tt temp=-40  8.906    0.906    8.964    0.9641
-osc_high_edge         tt temp=125  9.037    1.037    8.951    0.9512
-osc_low_edge          ff temp=-40  5.843    0.1574   5.836    0.1637
-osc_low_edge          ff temp=125  5.324    0.6763   5.342    0.6576
-osc_low_edge          ss temp=-40  5.324    0.676    5.298    0.7025
-osc_low_edge          ss temp=125  5.374    0.6259   5.282    0.7183
-osc_low_edge          tt temp=-40  5.314    0.6862   5.294    0.7064
-osc_low_edge          tt temp=125  5.365    0.635    5.377    0.6235
-phase_margin          ff           54.49    4.487    54.58    4.577
-phase_margin          ss           56.88    6.879    57.09    7.092
-phase_margin          tt           58.08    8.078    58.13    8.126
-power                 ff           not run           1.547    10.45
-power                 ss           not run           0.6904   11.31
-power                 tt           0.9907   11.01    0.9957   11
-power_stretch         ff           not run           1.547    6.453
-power_stretch         ss           not run           0.6904   7.31
-power_stretch         tt           0.9907   7.009    0.9957   7.004
-ref_spur              ff temp=-40  -70.5    35.5     -70.64   35.64
-ref_spur              ff temp=125  -46.87   11.87    -46.96   11.96
-ref_spur              ss temp=-40  -68.53   33.53    -68.63   33.63
-ref_spur              ss temp=125  -54.61   19.61    -54.79   19.79
-ref_spur              tt temp=-40  -71.17   36.17    -71.33   36.33
-ref_spur              tt temp=125  -50.84   15.84    -50.87   15.87
-ref_spur_stretch      ff temp=-40  -70.5    30.5     -70.64   30.64
-ref_spur_stretch      ff temp=125  -46.87   6.87     -46.96   6.96
-ref_spur_stretch      ss temp=-40  -68.53   28.53    -68.63   28.63
-ref_spur_stretch      ss temp=125  -54.61   14.61    -54.79   14.79
-ref_spur_stretch      tt temp=-40  -71.17   31.17    -71.33   31.33
-ref_spur_stretch      tt temp=125  -50.84   10.84    -50.87   10.87
-====================  ===========  =======  =======  =======  ======
+lock_frequency        ff           0.01251  99.99    0.00431  100
+lock_frequency        ss           5.772    94.23    5.423    94.58
+lock_frequency        tt           0.5582   99.44    0.8633   99.14
+lock_frequency_tt     tt           0.5582   99.44    0.8633   99.14
+lock_time             ff           1.188    0.812    1.188    0.812
+lock_time             ss           1.392    0.608    1.38     0.62
+lock_time             tt           1.292    0.708    1.296    0.704
+lock_tt               tt           4.771    5.229    5.005    4.995
+logic_bench           tt           0        0        0        0
+logic_route           tt           0        0        0        0
+logic_slack_fast      tt           0.0205   0.0205   0.0205   0.0205
+logic_slack_slow      tt           0.0487   0.0487   0.0487   0.0487
+model_frequency_step  ff           11.61    8.387    13.27    6.73
+model_frequency_step  ss           5.593    14.41    2.587    17.41
+model_frequency_step  tt           7.774    12.23    9.294    10.71
+model_phase_step      ff           4.149    15.85    4.509    15.49
+model_phase_step      ss           3.771    16.23    4.017    15.98
+model_phase_step      tt           3.641    16.36    3.669    16.33
+osc_band_overlap      ff temp=-40  10.61    7.61     10.41    7.413
+osc_band_overlap      ff temp=125  9.245    6.245    8.703    5.703
+osc_band_overlap      ss temp=-40  8.484    5.484    7.999    4.999
+osc_band_overlap      ss temp=125  7.103    4.103    6.601    3.601
+osc_band_overlap      tt temp=-40  10.04    7.039    8.761    5.761
+osc_band_overlap      tt temp=125  8.259    5.259    7.662    4.662
+osc_bottom_edge       ff temp=-40  5.165    0.5347   5.162    0.5383
+osc_bottom_edge       ff temp=125  4.727    0.9731   4.724    0.9758
+osc_bottom_edge       ss temp=-40  1.937    3.763    1.936    3.764
+osc_bottom_edge       ss temp=125  1.811    3.889    1.81     3.889
+osc_bottom_edge       tt temp=-40  3.161    2.539    3.159    2.541
+osc_bottom_edge       tt temp=125  2.924    2.776    2.923    2.777
+osc_high_edge         ff temp=-40  9.006    1.006    8.951    0.9507
+osc_high_edge         ff temp=125  8.884    0.8838   8.849    0.8492
+osc_high_edge         ss temp=-40  8.779    0.7792   9.038    1.038
+osc_high_edge         ss temp=125  8.794    0.7944   8.642    0.6423
+osc_high_edge         tt temp=-40  8.799    0.7992   9.077    1.077
+osc_high_edge         tt temp=125  8.983    0.9835   8.909    0.909
+osc_low_edge          ff temp=-40  5.346    0.6538   5.334    0.6657
+osc_low_edge          ff temp=125  5.357    0.6429   5.344    0.6564
+osc_low_edge          ss temp=-40  5.332    0.6679   5.305    0.6951
+osc_low_edge          ss temp=125  5.482    0.5184   5.438    0.5624
+osc_low_edge          tt temp=-40  5.32     0.6802   5.308    0.692
+osc_low_edge          tt temp=125  5.426    0.5741   5.405    0.5946
+osc_top_edge          ff temp=-40  19.36    10.56    19.03    10.23
+osc_top_edge          ff temp=125  17.2     8.401    16.91    8.111
+osc_top_edge          ss temp=-40  11.05    2.253    10.84    2.036
+osc_top_edge          ss temp=125  9.997    1.197    9.8      0.9999
+osc_top_edge          tt temp=-40  14.83    6.032    14.56    5.761
+osc_top_edge          tt temp=125  13.28    4.477    13.03    4.234
+phase_margin          ff           55.61    5.608    55.59    5.594
+phase_margin          ss           55.4     5.397    55.85    5.854
+phase_margin          tt           57.95    7.945    57.98    7.976
+power                 tt           1.582    10.42    1.593    10.41
+power_stretch         tt           1.582    6.418    1.593    6.407
+ref_spur              ff temp=-40  -68.1    33.1     -68.03   33.03
+ref_spur              ff temp=125  -44.89   9.89     -44.84   9.84
+ref_spur              ss temp=-40  -64.99   29.99    -64.9    29.9
+ref_spur              ss temp=125  -51.81   16.81    -52.12   17.12
+ref_spur              tt temp=-40  -68.33   33.33    -68.52   33.52
+ref_spur              tt temp=125  -48.27   13.27    -48.44   13.44
+ref_spur_stretch      ff temp=-40  -68.1    28.1     -68.03   28.03
+ref_spur_stretch      ff temp=125  -44.89   4.89     -44.84   4.84
+ref_spur_stretch      ss temp=-40  -64.99   24.99    -64.9    24.9
+ref_spur_stretch      ss temp=125  -51.81   11.81    -52.12   12.12
+ref_spur_stretch      tt temp=-40  -68.33   28.33    -68.52   28.52
+ref_spur_stretch      tt temp=125  -48.27   8.27     -48.44   8.44
+trim_bandwidth_high   ff           9.76     3.24     not run
+trim_bandwidth_high   ss           11.48    1.521    not run
+trim_bandwidth_high   tt           11.09    1.907    not run
+trim_bandwidth_low    ff           8.922    1.922    not run
+trim_bandwidth_low    ss           9.457    2.457    not run
+trim_bandwidth_low    tt           9.294    2.294    not run
+trim_cal_fail         ff           9        -9       not run
+trim_cal_fail         ss           0        0        not run
+trim_cal_fail         tt           0        0        not run
+trim_phase_margin     ff           55.04    5.045    not run
+trim_phase_margin     ss           54.81    4.808    not run
+trim_phase_margin     tt           57.35    7.351    not run
+====================  ===========  =======  =======  =======  =======
 
-
-No row fails with doubled wire loads. The largest moves are fmax at ss
-and 125 C (8.896 to 8.358 GHz, margin 0.90 to 0.36 GHz), the model's lock
-voltage at tt (0.323 to 0.371 V), the model agreement on the frequency
-step at ff (5.93 to 7.63 %), the correction ratio at ff (0.88 to 0.79,
-margin 0.38 to 0.29) and the divider delay, which has no row (tt 86.2 to
-104.1 ps, divider bench). Their causes were not examined in these runs.
-The spur moves by at most 0.18 dB. The least margins of the locked rows
-stay with the phase margin at ff (4.6 deg) and the ring's bottom edge at
-ff and -40 C (0.16 GHz).
+No row that ran fails with doubled wire loads. The top edge at ss and
+125 C falls from 10.00 to 9.80 GHz, 1.00 GHz above its 8.8 GHz, and the
+bottom edge at ff and -40 C stays at 5.16 GHz. The least overlap falls from
+7.10 to 6.60 % at ss and 125 C. The settled phase error at tt rises from
+4.77 to 5.01 ps, and the model agreement on the frequency step at ff from
+11.6 to 13.3 %. The least margins of the locked rows stay with the pump's
+leak at ss and 125 C (0.0027 %), which the wire load does not move, the
+phase margin at ff (5.6 deg) and the bottom edge at ff and -40 C
+(0.54 GHz).
 
 =======================
 2. Per-fin device load

@@ -238,7 +238,13 @@ section 4.8).
 | trim_cal_fail, extreme seeds (own row 0) | 0 | 0 | 9, missed |
 | calref_settle_ns, pump (own row at most 150 ns) | 74.3 | 107.2 | 49.5 |
 
-WIRESDOUBLE
+With the wire loads doubled, every row that ran was met at every corner
+(`make wires-double` on revision 5203237, Wire-load margins). The mismatch
+bench stopped at ss there, because the committed model parameter set,
+measured at the sign-off load, was 1.31 % off its ring, so its rows at ss
+were not measured at the doubled load. Between the corners one figure
+misses, the pump leak at ss devices with the passives at 0.8 (Crossings,
+section 1.3), which the pending list holds.
 
 The replica amplifier's input pairs of 16 units a side and mirrors of 32
 units hold the random mismatch within 15 % at every corner (Charge pump,
