@@ -427,3 +427,45 @@ Power rose by about 0.19 mW at tt, in the larger bias and calref: with the
 lifted ring and the previous bias the loop bench read 0.99 mW at tt.
 The loop bench took 15.4, 14.0 and 19.5 CPU-minutes of ngspice at tt, ss
 and ff in that run.
+
+The sign-off run of ``.ci/run`` on a clean clone of revision d73d330, with
+every netlist carrying the per-fin device load and the ring redesigned on
+it (Ring oscillator and output buffer, section 1.1), read the figures
+below (schematic).
+
+====================  ========  ========  ========  ============
+Figure                tt        ss        ff        Limit
+====================  ========  ========  ========  ============
+settled_ps            4.771     3.600     3.586     10
+freq_error_ppm        0.558     5.772     0.013     100
+count_error           0         0         0         0
+correction_ratio      0.880     1.031     0.779     0.5 to 2
+power_mw              1.582     1.160     2.275     12 (tt)
+phase_step_pct        3.64      3.77      4.15      20
+freq_step_pct         7.77      5.59      11.61     20
+====================  ========  ========  ========  ============
+
+The inputs that the bench measured for its decks in the same run are
+given below.
+
+============================  ============  ============  ============
+Figure                        tt            ss            ff
+============================  ============  ============  ============
+band                          20            8             45
+lock voltage                  0.340 V       0.304 V       0.364 V
+Kvco at the lock voltage      3.38 GHz/V    3.42 GHz/V    3.46 GHz/V
+calref vhi - vlo              99.7 mV       111.5 mV      85.8 mV
+trim code                     12            11            13
+Icp at the lock voltage       78.3 uA       72.7 uA       89.2 uA
+divider delay                 152.0 ps      215.6 ps      108.3 ps
+inbuf delay                   28.8 ps       34.1 ps       25.0 ps
+============================  ============  ============  ============
+
+The settled phase error rose from 0.83 to 4.77 ps at tt, because the
+pump's switches couple more charge into the filter at each reset pulse
+with the per-fin load (Reference Buffer, PFD, Calibration Reference,
+Filter, section 2.4). The power rose by 0.40 mW at tt, most of it in the
+ring, which draws 1.00 mW against 0.69 mW. The loop bench took 7.9, 6.3
+and 9.2 CPU-minutes of ngspice at tt, ss and ff in that run, against 15.4,
+14.0 and 19.5 for revision 1b78b67, because the ring holds 42 transistors
+against 207.
