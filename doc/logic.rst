@@ -18,10 +18,10 @@ detector work on that per-cycle figure. A second copy of the count is
 taken on the falling edge of ref for lock detect (section 1.6).
 
 The fastest fb the logic can see is band 0 at ff with vctrl at vmid and
-N = 24. The ring runs at 18.14 GHz there in the model's ff set (about
-18.2 GHz at -40 C), which gives about 760 MHz at fb, or 3.04 edges a
+N = 24. The ring runs at 18.52 GHz there in the model's ff set of
+revision 8d99575, which gives about 772 MHz at fb, or 3.09 edges a
 reference cycle. The highest fb at any band and voltage of the model's sets
-is band 0 at ff with vctrl at vdd (21.05 GHz, 877 MHz at fb), which
+is band 0 at ff with vctrl at vdd (21.07 GHz, 878 MHz at fb), which
 calibration never drives. It needs manual mode at band 0 with vctrl at the
 rail. Both lie below the 1 GHz at which the fb domain is constrained. Every
 register that fb clocks is in freq_counter and is listed in the following
