@@ -717,6 +717,6 @@ schematic). The figures that the bench prints before the trim part
 matched the release run to the digits printed, so the pump, bias and
 calref under offsets are not moved by the load. The cause is the ring,
 which the load slows by 27 % in band 18 at tt. No fix is made in the
-blocks. The rows trim_bandwidth_low, trim_bandwidth_high,
-trim_phase_margin and trim_cal_fail stay unmeasured until the ring is
-fitted to the load and ``make model-params`` renews the parameter sets.
+blocks. The ring was redesigned on the load and ``make model-params`` on
+revision 05e95ac renewed the parameter sets, after which the bench ran
+in full at every corner in the CI run of revision d73d330.
