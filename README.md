@@ -119,7 +119,14 @@ between the sign-off corners (Crossings), and `make deadzone` the PFD and
 pump charge near zero phase error (PFD datasheet, section 2.3). `make
 osc-ends` runs the osc bench at every corner, each run at -40 and 125 C,
 and tabulates the five osc figures in `build/osc-ends/table.txt` with the
-end that binds each (Run time, section 1.16). None of them is part of CI.
+end that binds each (Run time, section 1.16). `make finload-check` runs
+rings of the kit's extracted cells against their schematics, bare and with
+the per-fin device load, at every corner and compares their input
+capacitance with the Liberty (Wire-load margins, section 2). None of them
+is part of CI. `.ci/run` times the reference deck
+`benches/decks/reference_speed.sp` before any other run and prints its
+milliseconds a point beside its CPU total, so that CPU figures from
+different machines can be compared.
 
 `make lock-full` runs the whole transistor loop from the phase step at the
 typical corner. It is not part of CI, and its record is in the closed-loop
