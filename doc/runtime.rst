@@ -1188,3 +1188,11 @@ reference speed, so the two machines cannot be compared figure for
 figure. At the 115 CPU-minutes that ran in 60 minutes on 2 cores (Notes on
 the kit, the simulator and sign-off, section 4), 83.7 CPU-minutes would take about 45 minutes there,
 an estimate that was not run.
+
+A second run of ``.ci/run``, on a clean clone of revision 3611264, whose
+changes after d73d330 are documents and the pending list, gave the same
+values.csv and ended SIGNOFF OPEN with every planted fault caught. It
+timed the reference deck at 0.461 ms a point and printed 73.4
+CPU-minutes, in 23 minutes of wall time. The two runs' CPU times stand
+in about the ratio of their reference speeds (83.7 / 0.560 against
+73.4 / 0.461 CPU-minutes a millisecond a point, 149 and 159).
