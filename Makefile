@@ -58,13 +58,13 @@ netlists: $(NETLIST) $(LOADED)
 # level is hand-written, so its loaded copy is built here too, and benches
 # include build/netlist/divider.spice.
 
-build/netlist/%.spice: circuits/leaves/%.sch $(wildcard xschem/devices/*.sym) xschem/xschemrc tools/finload.py
+build/netlist/%.spice: circuits/leaves/%.sch $(wildcard xschem/devices/*.sym) xschem/xschemrc tools/finload.py benches/merge.py
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1' -o $(@D) -N $(@F) $< >$@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*, see $@.log"; rm -f $@; exit 1; }
 	@$(PYTHON) tools/finload.py $@ $@ || { rm -f $@; exit 1; }
 
-build/netlist/divider.spice: circuits/divider.spice tools/finload.py
+build/netlist/divider.spice: circuits/divider.spice tools/finload.py benches/merge.py
 	@mkdir -p $(@D)
 	$(PYTHON) tools/finload.py $< $@
 

@@ -87,7 +87,7 @@ def test_a_second_pass_fails():
 def test_dropping_the_load_gives_the_drawn_netlist():
     text = STACK + STACK.replace("stack", "other")
     drawn = finload.drop_loads(finload.add_loads(text))
-    assert drawn == "\n".join(finload.join_lines(text)) + "\n"
+    assert drawn == "\n".join(finload.logical_lines(text.splitlines())) + "\n"
     assert "CFIN" not in drawn and finload.MARK not in drawn
 
 

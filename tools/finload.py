@@ -16,6 +16,9 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
+from merge import logical_lines                        # noqa: E402
+
 MARK = "* per-fin device load, written by tools/finload.py"
 FIN = re.compile(r"(?i)\bnfin=(\d+)\b")
 TERMS = ("cfin_sd", "cfin_gate", "cfin_gc")
@@ -26,17 +29,6 @@ class FinLoadError(Exception):
 
 
 # ---------------------------------------------------------------- parse ---
-
-def join_lines(text):
-    """Physical lines with + continuations folded into the line before."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw)
-    return lines
-
 
 def transistor(line):
     """(drain, gate, source, body, fins) of an N line, or None."""
@@ -84,7 +76,7 @@ def add_loads(text):
     if MARK in text:
         raise FinLoadError("the netlist already carries the per-fin load")
     out, devices, inside = [], None, False
-    for line in join_lines(text):
+    for line in logical_lines(text.splitlines()):
         keyword = line.split()[0].lower() if line.split() else ""
         if keyword == ".subckt":
             if inside:
