@@ -96,3 +96,11 @@ A second run, ``tools/crossings.py ss_passive_low`` on revision ed08a9f
 (whose pump bench also runs the reference spur), repeats every figure of
 that crossing in the table above and reads a spur of -50.92 dBc (code 16,
 0.5 V), against the -35 dBc of ref_spur.
+
+``tools/crossings.py ss_passive_low`` on revision 2aa2015, with the per-fin
+device load on every netlist and the ring redesigned on it, read a leak of
+0.1463 % at code 16 and 0.5 V and 0.0552 % at code 8, a mismatch of at most
+0.330 % and a spur of -49.87 dBc. The model bench there calibrates every N
+to code 13 without cal_fail (bandwidth 11.17 MHz, margin 55.7 deg at the
+worst N). The pump bench measures only codes 8 and 16, so the leak at
+code 13 was not measured. The case stands in the pending list.
