@@ -618,8 +618,8 @@ PLL_BAD_SETUP (5), in each case before any bus access.
 13. Known limits
 ================
 
-The limits below stand at the revision of run C. The first eight are the
-first entries of ``signoff/pending``, in its order.
+The limits below stand at the revision of run C. The first eight are
+entries of ``signoff/pending``.
 
 * The off pump leaks up to 0.570 % of Icp at tt and 4.279 % at ss inside
   the lock window under the specification's offsets, against 0.25 % (own
@@ -641,7 +641,8 @@ first entries of ``signoff/pending``, in its order.
   rows read the gain there.
 * With ss devices at 125 C and the passives at 0.8, the off pump leaks
   0.146 % of Icp at code 16 and 0.5 V, against 0.1 % (Crossings, section
-  1.3). Calibration picks code 8 there, which leaks at most 0.055 %.
+  1.3). Calibration picks code 13 there, where the leak was not
+  measured (0.055 % at code 8).
 * Where a count lies within one of a decision boundary, the logic can
   choose otherwise than the model: at N = 26 and ss the neighbour compare
   keeps band 10 where the model keeps 11. The loop locks at the logic's
