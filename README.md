@@ -142,7 +142,7 @@ parasitics (Wire-load margins).
 Rows that are not met, and every part of the specification that is not
 built, are listed in `signoff/pending`, which `.ci/run` prints.
 
-The figures below come from `.ci/run` on a clean clone of revision
+The figures below come from run C, `.ci/run` on a clean clone of revision
 d73d330 (empty HOME, 8 cores), whose sign-off run ended `SIGNOFF OPEN pll
 (not signed off)`, so the design is not signed off. Every locked row is
 met, all four planted faults were caught, and the spec check is open on
@@ -156,37 +156,37 @@ with wire loads and the per-fin device load of Wire-load margins, section
 the model bench measures on the same schematic netlists at the same
 corner. The first table gives the worst figure of each locked row.
 
-| Row | Figure | Limit | Worst | Corner | Bench, source |
-|---|---|---|---|---|---|
-| osc_low_edge | fmin_ghz | at most 6.0 GHz | 5.48 GHz | ss 125 C | osc, schematic |
-| osc_high_edge | fmax_ghz | at least 8.0 GHz | 8.78 GHz | ss -40 C | osc, schematic |
-| osc_band_overlap | overlap_pct | at least 3 % | 7.10 % | ss 125 C | osc, schematic |
-| cp_mismatch | mismatch_pct | at most 5 % | 0.355 % | ss 125 C | pump, schematic |
-| cp_mismatch_random | mismatch_pct | at most 15 % | 14.33 % | ss | mismatch, schematic |
-| ref_spur | spur_dbc | at most -35 dBc | -44.89 dBc | ff 125 C | pump spur runs, schematic |
-| ref_spur_stretch (stretch) | spur_dbc | at most -40 dBc | -44.89 dBc | ff 125 C | pump spur runs, schematic |
-| lock | settled_ps | at most 10 ps | 4.77 ps | tt | loop settling deck, schematic |
-| lock_frequency | freq_error_ppm | at most 100 ppm | 5.77 ppm | ss | loop settling deck, schematic |
-| lock_count | count_error | 0 | 0 | every corner | loop in-lock run, transistors |
-| lock_correction | correction_ratio | 0.5 to 2 | 0.78 | ff | loop in-lock run, transistors |
-| power | power_mw | at most 12 mW | 1.58 mW | tt | loop in-lock run, transistors |
-| model_phase_step | phase_step_pct | at most 20 % | 4.15 % | ff | loop, model against settling deck |
-| model_frequency_step | freq_step_pct | at most 20 % | 11.61 % | ff | loop, model against settling deck |
-| lock_time | lock_us | at most 2 us | 1.39 us | ss | model |
-| bandwidth | bw_mhz | 7 to 13 MHz | 11.10 MHz | ss | model |
-| phase_margin | pm_deg | at least 50 deg | 55.4 deg | ss | model |
-| lock_control_voltage | vctrl_v | 0.2 to 0.5 V | 0.292 V | ss | model |
-| jitter | jitter_ps | at most 5 ps | 3.41 ps | ss | model (estimate) |
-| logic_bench | failures | 0 | 0 of 734 checks, 3 listed misses | | logic, model parameter sets |
-| logic_slack_slow | slack_slow_ns | at least 0 ns | 0.049 ns | slow Liberty, 5 % derate | flow, routed layout |
-| logic_slack_fast | slack_fast_ns | at least 0 ns | 0.021 ns | fast Liberty, 5 % derate | flow, routed layout |
-| logic_route | violations | 0 | 0 | | flow, routed layout |
-| osc_top_edge (own row) | top_edge_ghz | at least 8.8 GHz | 10.00 GHz | ss 125 C | osc, schematic |
-| osc_bottom_edge (own row) | bottom_edge_ghz | at most 5.7 GHz | 5.17 GHz | ff -40 C | osc, schematic |
-| cp_leak (own row) | leak_pct | at most 0.1 % | 0.0973 % | ss 125 C | pump, schematic |
-| divider_count (own row) | count_error | 0 | 0 | every corner | divider, schematic |
-| divider_count_fast (own row) | count_error_fast | 0 | 0 | every corner | divider, schematic |
-| calref_settling (own row) | calref_settle_ns | at most 150 ns | 107.2 ns | ss | pump, schematic |
+| Row | Figure | Limit | Worst | Corner | Bench, source | Run |
+|---|---|---|---|---|---|---|
+| osc_low_edge | fmin_ghz | at most 6.0 GHz | 5.48 GHz | ss 125 C | osc, schematic | C |
+| osc_high_edge | fmax_ghz | at least 8.0 GHz | 8.78 GHz | ss -40 C | osc, schematic | C |
+| osc_band_overlap | overlap_pct | at least 3 % | 7.10 % | ss 125 C | osc, schematic | C |
+| cp_mismatch | mismatch_pct | at most 5 % | 0.355 % | ss 125 C | pump, schematic | C |
+| cp_mismatch_random | mismatch_pct | at most 15 % | 14.33 % | ss | mismatch, schematic | C |
+| ref_spur | spur_dbc | at most -35 dBc | -44.89 dBc | ff 125 C | pump spur runs, schematic | C |
+| ref_spur_stretch (stretch) | spur_dbc | at most -40 dBc | -44.89 dBc | ff 125 C | pump spur runs, schematic | C |
+| lock | settled_ps | at most 10 ps | 4.77 ps | tt | loop settling deck, schematic | C |
+| lock_frequency | freq_error_ppm | at most 100 ppm | 5.77 ppm | ss | loop settling deck, schematic | C |
+| lock_count | count_error | 0 | 0 | every corner | loop in-lock run, transistors | C |
+| lock_correction | correction_ratio | 0.5 to 2 | 0.78 | ff | loop in-lock run, transistors | C |
+| power | power_mw | at most 12 mW | 1.58 mW | tt | loop in-lock run, transistors | C |
+| model_phase_step | phase_step_pct | at most 20 % | 4.15 % | ff | loop, model against settling deck | C |
+| model_frequency_step | freq_step_pct | at most 20 % | 11.61 % | ff | loop, model against settling deck | C |
+| lock_time | lock_us | at most 2 us | 1.39 us | ss | model | C |
+| bandwidth | bw_mhz | 7 to 13 MHz | 11.10 MHz | ss | model | C |
+| phase_margin | pm_deg | at least 50 deg | 55.4 deg | ss | model | C |
+| lock_control_voltage | vctrl_v | 0.2 to 0.5 V | 0.292 V | ss | model | C |
+| jitter | jitter_ps | at most 5 ps | 3.41 ps | ss | model (estimate) | C |
+| logic_bench | failures | 0 | 0 of 734 checks, 3 listed misses | | logic, model parameter sets | C |
+| logic_slack_slow | slack_slow_ns | at least 0 ns | 0.049 ns | slow Liberty, 5 % derate | flow, routed layout | C |
+| logic_slack_fast | slack_fast_ns | at least 0 ns | 0.021 ns | fast Liberty, 5 % derate | flow, routed layout | C |
+| logic_route | violations | 0 | 0 | | flow, routed layout | C |
+| osc_top_edge (own row) | top_edge_ghz | at least 8.8 GHz | 10.00 GHz | ss 125 C | osc, schematic | C |
+| osc_bottom_edge (own row) | bottom_edge_ghz | at most 5.7 GHz | 5.17 GHz | ff -40 C | osc, schematic | C |
+| cp_leak (own row) | leak_pct | at most 0.1 % | 0.0973 % | ss 125 C | pump, schematic | C |
+| divider_count (own row) | count_error | 0 | 0 | every corner | divider, schematic | C |
+| divider_count_fast (own row) | count_error_fast | 0 | 0 | every corner | divider, schematic | C |
+| calref_settling (own row) | calref_settle_ns | at most 150 ns | 107.2 ns | ss | pump, schematic | C |
 
 The loop rows hold at every corner. Both loop decks take band, trim and
 pfd_en from pll_ctrl, co-simulated in Icarus through ngspice's d_cosim
