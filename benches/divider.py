@@ -36,6 +36,11 @@ SETTING_EDGE    = 30e-12
 SETTING_SOURCE  = 1e3
 MAX_STEP        = 4e-12
 
+# The ring's clock reaches the prescaler at the regulated ring supply, below
+# vdd. The stand-in swings at the low end of that supply's window, where the
+# prescaler's clocked PMOS is furthest from off.
+RING_SWING      = 0.525
+
 
 class BenchError(Exception):
     pass
@@ -146,11 +151,11 @@ def sweep_deck(name, header, netlist, segments):
 * supplies
 * The operating point of the latches fails to converge, so the supplies ramp
 * up from zero and the transient skips it.
-Vsource vsource 0 pwl(0 0 {RAMP:.3e} {{vdd}})
+Vsource vsource 0 pwl(0 0 {RAMP:.3e} {RING_SWING})
 Vpre    vpre    0 pwl(0 0 {RAMP:.3e} {{vdd}})
 Vdiv    vdiv    0 pwl(0 0 {RAMP:.3e} {{vdd}})
 
-* ring stand-in: ideal edges into two inverters
+* ring stand-in: ideal edges into two inverters on the ring's supply
 Vpulse  pulse 0 pwl({clock_pwl(edges, stop, vdd)})
 Nsp1 drive pulse vsource vsource pmos_rvt l=20n nfin=2
 Nsn1 drive pulse 0       0       nmos_rvt l=20n nfin=2
@@ -211,7 +216,7 @@ def segment_figures(data, vdd, segment, first):
     """
     ratio, scale, start, stop = segment
     t = data["v(clk)"][0]
-    clock = measure.edge_times(*data["v(clk)"], vdd / 2)
+    clock = measure.edge_times(*data["v(clk)"], RING_SWING / 2)
     middle = measure.edge_times(*data["v(pout)"], vdd / 2)
     fb = measure.edge_times(*data["v(fb)"], vdd / 2)
     if first:

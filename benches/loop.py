@@ -31,7 +31,7 @@ import spicerun                                       # noqa: E402
 from spicerun import ROOT, WIRES, SpiceError          # noqa: E402
 
 LEAVES = ["inbuf", "pfd", "cp", "cpamp", "bias", "calref", "lf",
-          "osc_stage", "outbuf", "prescaler"]
+          "osc_stage", "outbuf", "prescaler", "ringref", "ringreg"]
 LEVELS = [ROOT / "circuits" / "osc.spice", ROOT / "build" / "netlist" / "divider.spice",
           ROOT / "circuits" / "pll.spice"]
 LIMITS = ROOT / "signoff" / "pll.limits.toml"

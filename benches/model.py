@@ -367,16 +367,18 @@ def isf_run(header, netlist, vdd, band, vlock, frequency, folder):
         deck_head(f"ring impulse sensitivity, band {band}, vctrl {vlock:.3f} V", header, netlist, vdd),
         f".include {osc.OSC_DECK}",
         f"vring vdd 0 {vdd}", f"vctrl vctrl 0 {vlock:.4f}", band_sources(band, vdd),
-        "xosc vdd 0 vctrl band0 band1 band2 band3 band4 band5 p1 p2 p3 osc",
+        "xref vdd 0 vrref ringref", "xreg vdd 0 vrref vddr ringreg",
+        "xosc vddr 0 vctrl band0 band1 band2 band3 band4 band5 p1 p2 p3 osc",
+        "cw_vrref vrref 0 {cwire}", "cw_vddr vddr 0 {cwire}",
         "xbuf vdd 0 p1 clk_out outbuf", "cload clk_out 0 {20f * cscale}",
         "npre_p pre p2 vdd vdd pmos_rvt l=20n nfin=2", "npre_n pre p2 0 0 nmos_rvt l=20n nfin=2",
         "cpre pre 0 {cwire}", "cw_p1 p1 0 {cwire}", "cw_p2 p2 0 {cwire}", "cw_p3 p3 0 {cwire}",
         f"ikick 0 p1 pwl({' '.join(points)})",
         f".ic v(p1)=0 v(p2)={vdd} v(p3)=0",
         f".tran 0.5p {stop:.6e} 0 1p",
-        ".control", "run", "wrdata isf.txt v(p1) v(p3)", ".endc", ".end"])
+        ".control", "run", "wrdata isf.txt v(p1) v(p3) v(vddr)", ".endc", ".end"])
     spicerun.run(deck, folder, "isf")
-    data = measure.read_wrdata(folder / "isf.txt", ["p1", "p3"])
+    data = measure.read_wrdata(folder / "isf.txt", ["p1", "p3", "vddr"])
     t, p1 = data["p1"]
     edges = measure.edge_times(t, p1, vdd / 2, "rise")
     edges = edges[edges > (PRELUDE - 4) * period]
@@ -471,14 +473,15 @@ def device_spectra(path, devices):
     return np.array([np.interp(np.log(NOISE_FREQ), np.log(data[:, 0]), column) for column in power.T])
 
 
-def stage_noise_run(header, netlist, vdd, band, vlock, inputs, outputs, folder):
-    """Output current noise of each device of one stage held at each bias point."""
+def stage_noise_run(header, netlist, vdd, vring, band, vlock, inputs, outputs, folder):
+    """Output current noise of each device of one stage held at each bias point,
+    on the ring supply vring that the regulator gave the kicked ring."""
     devices = stage_devices(netlist)
     vectors = " ".join(device_vector(name) for name in devices)
     lines = [deck_head("ring stage noise at points of the cycle", header, netlist, vdd),
-             f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vlock:.4f}", band_sources(band, vdd),
+             f"vdd vdd 0 {vdd}", f"vddr vddr 0 {vring:.5f}", f"vctrl vctrl 0 {vlock:.4f}", band_sources(band, vdd),
              "vin in 0 dc 0 ac 1", "vo vo 0 0", "rsense out vo 1 noisy=0",
-             "xstage vdd 0 in out vctrl band0 band1 band2 band3 band4 band5 osc_stage",
+             "xstage vddr 0 in out vctrl band0 band1 band2 band3 band4 band5 osc_stage",
              ".control", "set wr_singlescale", "set wr_vecnames"]
     for k, (vin, vout) in enumerate(zip(inputs, outputs)):
         lines += [f"alter vin dc = {vin:.5f}", f"alter vo dc = {vout:.5f}",
@@ -605,7 +608,8 @@ def measure_blocks(corner, header, netlist, folder, vdd, files, log=print):
         kicks, edges, waves, period = isf_job.result()
         kick_phases, advance, fitted = isf_solve(kicks, edges, period)
         phases, inputs, outputs = bias_points(waves, edges, kicks, fitted, vdd)
-        spectra = pool.submit(stage_noise_run, header, netlist, vdd, band28, vlock28, inputs, outputs,
+        vring = float(np.mean(waves["vddr"][1]))
+        spectra = pool.submit(stage_noise_run, header, netlist, vdd, vring, band28, vlock28, inputs, outputs,
                               folder / "stage").result()
         rows = {(code, state): values for code, job in sweeps.items() for state, values in job.result().items()}
         icp_up, icp_dn, measured = pump_table(rows, vlock)

@@ -53,7 +53,7 @@ class BenchError(Exception):
 BAND_DECK = ROOT / "benches" / "decks" / "osc_band.sp"
 RUN_NAME = BAND_DECK.stem
 SPAN_MEASURE = "ring_span"
-POINT_VECTORS = ["v(p1)", "v(clk_out)", "v(vdd)", "i(vring)", "i(vbuf)"]
+POINT_VECTORS = ["v(p1)", "v(clk_out)", "v(vdd)", "v(vddr)", "i(vring)", "i(vbuf)"]
 
 
 def band_settings(band, volts, tstops, max_step):
@@ -180,8 +180,9 @@ def measure_point(path, span):
 
     ring_power = 1e-3 * measure.supply_power_mw(*data["i(vring)"], supply, rises[0], rises[-1])
     buffer_power = 1e-3 * measure.supply_power_mw(*data["i(vbuf)"], supply, rises[0], rises[-1])
+    regulated = float(np.mean(data["v(vddr)"][1]))
     return {"frequency": frequency, "ring_power": ring_power,
-            "buffer_power": buffer_power, "periods": periods}
+            "buffer_power": buffer_power, "periods": periods, "vddr": regulated}
 
 
 def default_tstop(band):
@@ -401,8 +402,8 @@ def tuning(corner, bands, folder):
         print(f"band {band}: chord {chord / 1e9:.3f} GHz/V, " + ", ".join(
             f"{centre:.2f} V {gain / 1e9:.3f} GHz/V ({ratio:.3f})" for centre, gain, ratio in gains))
         at_mid = points[volts.index(MID_V)]
-        print(f"band {band}: ring {at_mid['ring_power'] * 1e3:.3f} mW, buffer "
-              f"{at_mid['buffer_power'] * 1e3:.3f} mW at {MID_V} V")
+        print(f"band {band}: ring and regulator {at_mid['ring_power'] * 1e3:.3f} mW, buffer "
+              f"{at_mid['buffer_power'] * 1e3:.3f} mW, vddr {at_mid['vddr']:.4f} V at {MID_V} V")
 
 
 def hand_deck(corner, band, temp, folder):
@@ -455,7 +456,7 @@ def main():
     except (OSError, merge.MergeError) as error:
         print(f"osc: {error}", file=sys.stderr)
         return 2
-    for name in ("osc_stage", "outbuf"):
+    for name in ("osc_stage", "outbuf", "ringref", "ringreg"):
         if not re.search(rf"(?im)^\.subckt\s+{name}\b", netlist):
             print(f"osc: netlist has no subcircuit {name}", file=sys.stderr)
             return 2

@@ -44,7 +44,11 @@ CW_vcal       vcal       0 {cwire}
 xcore    vdd vss ref_in fb vctrl trim0 trim1 trim2 trim3 trim4
 +        cal_en cal_enb sel0 sel1 pfd_en pll_core
 
-xosc     vdd vss vctrl band0 band1 band2 band3 band4 band5 p1 p2 p3 osc
+* The ring runs from its own regulated supply vddr. vrref is brought out
+* as a node so that a tracking input can drive the regulator's reference.
+xref     vdd vss vrref ringref
+xreg     vdd vss vrref vddr ringreg
+xosc     vddr vss vctrl band0 band1 band2 band3 band4 band5 p1 p2 p3 osc
 xoutbuf  vdd vss p1 clk_out outbuf
 xpre     vdd vss p2 mc prescaled prescaler
 xdiv     vdd vss prescaled p_sel s0 s1 s2 fb mc divider
@@ -56,4 +60,6 @@ CW_p2         p2         0 {cwire}
 CW_p3         p3         0 {cwire}
 CW_mc         mc         0 {cwire}
 CW_prescaled  prescaled  0 {cwire}
+CW_vrref      vrref      0 {cwire}
+CW_vddr       vddr       0 {cwire}
 .ends pll

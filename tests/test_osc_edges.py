@@ -14,6 +14,7 @@ import osc                                            # noqa: E402
 from osc import BenchError                            # noqa: E402
 
 VDD = 0.7
+VDDR = 0.565
 GHZ = 1e9
 
 
@@ -24,7 +25,8 @@ def write_point(path, frequency, length=None, phase=0.0):
     angle = 2 * math.pi * frequency * time + phase
     ring = VDD / 2 - 0.3 * np.cos(angle)
     out = VDD * np.clip(0.5 - 3 * np.cos(angle), 0, 1)
-    columns = [ring, out, np.full_like(time, VDD), np.full_like(time, -1e-4), np.full_like(time, -2e-4)]
+    columns = [ring, out, np.full_like(time, VDD), np.full_like(time, VDDR), np.full_like(time, -1e-4),
+               np.full_like(time, -2e-4)]
     header = " ".join(f"time {name}" for name in osc.POINT_VECTORS)
     rows = np.column_stack([value for column in columns for value in (time, column)])
     np.savetxt(path, rows, header=header, comments="")
@@ -61,6 +63,7 @@ def test_known_ring_gives_its_frequency(tmp_path, frequency):
     assert point["frequency"] == pytest.approx(frequency, rel=1e-3)
     assert point["ring_power"] == pytest.approx(1e-4 * VDD, rel=1e-6)
     assert point["buffer_power"] == pytest.approx(2e-4 * VDD, rel=1e-6)
+    assert point["vddr"] == pytest.approx(VDDR, rel=1e-6)
 
 
 def test_edge_cut_off_below_vdd_half_is_not_counted(tmp_path):

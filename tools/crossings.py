@@ -19,7 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import spicerun                                       # noqa: E402
 
-LEAVES = ["inbuf", "pfd", "cp", "cpamp", "bias", "calref", "lf", "osc_stage", "outbuf", "prescaler"]
+LEAVES = ["inbuf", "pfd", "cp", "cpamp", "bias", "calref", "lf", "osc_stage", "outbuf", "prescaler",
+          "ringref", "ringreg"]
 
 # ------------------------------------------------------------ crossings ---
 # process, vdd (V), temperature (C), passive scale

@@ -33,8 +33,11 @@ Vband4 band4  0  {vdd * bit4}
 Vband5 band5  0  {vdd * bit5}
 
 * ---------------------------------------------------------------- ring ---
-* p1 drives the output buffer into 20 fF and p2 the prescaler's input gate.
-Xosc   vdd vss vctrl band0 band1 band2 band3 band4 band5 p1 p2 p3 osc
+* The ring runs from its regulator, as in the PLL. p1 drives the output
+* buffer into 20 fF and p2 the prescaler's input gate, both on vdd.
+Xref   vdd vss vrref ringref
+Xreg   vdd vss vrref vddr ringreg
+Xosc   vddr vss vctrl band0 band1 band2 band3 band4 band5 p1 p2 p3 osc
 Xbuf   vddb vss p1 clk_out outbuf
 Cload  clk_out 0 {20f * cscale}
 Npre_p pre p2 vddb vddb pmos_rvt l=20n nfin=2
@@ -43,6 +46,8 @@ Cpre   pre 0 {cwire}
 CW_p1  p1  0 {cwire}
 CW_p2  p2  0 {cwire}
 CW_p3  p3  0 {cwire}
+CW_rr  vrref 0 {cwire}
+CW_dr  vddr 0 {cwire}
 
 * Starts the ring away from its metastable point.
 .ic v(p1)=0 v(p2)={vdd} v(p3)=0
@@ -67,7 +72,7 @@ while point < points
   tran 1p $&stop 0 $&step
   rusage tranpoints
   set wr_vecnames
-  wrdata osc_band_{$&point}.txt v(p1) v(clk_out) v(vdd) i(vring) i(vbuf)
+  wrdata osc_band_{$&point}.txt v(p1) v(clk_out) v(vdd) v(vddr) i(vring) i(vbuf)
   echo osc_point_done $&point
   if $?batchmode
     destroy all
