@@ -47,6 +47,10 @@ CPU_BUDGET  = 300.0                                           # s a corner
 # ISF run: kicks of KICK_CHARGE into p1, KICKS of them, SPACING ring periods
 # apart, each a further 1/KICKS of a period along the cycle.
 KICKS       = 20
+# Ring supply gain: vddr held 5 mV either side, 30 periods counted after 10
+SUPPLY_STEP    = 5e-3
+SUPPLY_SKIP    = 10
+SUPPLY_PERIODS = 30
 SPACING     = 2
 PRELUDE     = 7
 KICK_CHARGE = 1e-15
@@ -367,8 +371,8 @@ def isf_run(header, netlist, vdd, band, vlock, frequency, folder):
         deck_head(f"ring impulse sensitivity, band {band}, vctrl {vlock:.3f} V", header, netlist, vdd),
         f".include {osc.OSC_DECK}",
         f"vring vdd 0 {vdd}", f"vctrl vctrl 0 {vlock:.4f}", band_sources(band, vdd),
-        "xref vdd 0 vrref ringref", "xreg vdd 0 vrref vddr ringreg",
-        "xosc vddr 0 vctrl band0 band1 band2 band3 band4 band5 p1 p2 p3 osc",
+        "xref vdd 0 vrref ringref", "xreg vdd 0 vrref vddr ringreg", "vmeter vddr ring 0",
+        "xosc ring 0 vctrl band0 band1 band2 band3 band4 band5 p1 p2 p3 osc",
         "cw_vrref vrref 0 {cwire}", "cw_vddr vddr 0 {cwire}",
         "xbuf vdd 0 p1 clk_out outbuf", "cload clk_out 0 {20f * cscale}",
         "npre_p pre p2 vdd vdd pmos_rvt l=20n nfin=2", "npre_n pre p2 0 0 nmos_rvt l=20n nfin=2",
@@ -376,9 +380,9 @@ def isf_run(header, netlist, vdd, band, vlock, frequency, folder):
         f"ikick 0 p1 pwl({' '.join(points)})",
         f".ic v(p1)=0 v(p2)={vdd} v(p3)=0",
         f".tran 0.5p {stop:.6e} 0 1p",
-        ".control", "run", "wrdata isf.txt v(p1) v(p3) v(vddr)", ".endc", ".end"])
+        ".control", "run", "wrdata isf.txt v(p1) v(p3) v(vddr) i(vmeter)", ".endc", ".end"])
     spicerun.run(deck, folder, "isf")
-    data = measure.read_wrdata(folder / "isf.txt", ["p1", "p3", "vddr"])
+    data = measure.read_wrdata(folder / "isf.txt", ["p1", "p3", "vddr", "i(vmeter)"])
     t, p1 = data["p1"]
     edges = measure.edge_times(t, p1, vdd / 2, "rise")
     edges = edges[edges > (PRELUDE - 4) * period]
@@ -521,6 +525,65 @@ def ring_phase_noise(kick_phases, advance, bias_phases, spectra):
     return scale * (white_rate + slow_rate), 3 * white_rate, h, scale * white_rate, scale * slow_rate
 
 
+def supply_gain_run(header, netlist, vdd, vring, band, vlock, frequency, folder):
+    """Ring frequency against its own supply (Hz/V) at the lock point, from
+    two runs with vddr held SUPPLY_STEP either side of the regulator's level."""
+    period = 1 / frequency
+    stop = (SUPPLY_SKIP + SUPPLY_PERIODS + 2) * period
+    lines = [deck_head(f"ring supply gain, band {band}, vctrl {vlock:.3f} V", header, netlist, vdd),
+             f".include {osc.OSC_DECK}",
+             f"vsupply vdd 0 {vdd}", f"vddr vddr 0 {vring:.5f}", f"vctrl vctrl 0 {vlock:.4f}",
+             band_sources(band, vdd),
+             "xosc vddr 0 vctrl band0 band1 band2 band3 band4 band5 p1 p2 p3 osc",
+             "xbuf vdd 0 p1 clk_out outbuf", "cload clk_out 0 {20f * cscale}",
+             "npre_p pre p2 vdd vdd pmos_rvt l=20n nfin=2", "npre_n pre p2 0 0 nmos_rvt l=20n nfin=2",
+             "cpre pre 0 {cwire}", "cw_p1 p1 0 {cwire}", "cw_p2 p2 0 {cwire}", "cw_p3 p3 0 {cwire}",
+             f".ic v(p1)=0 v(p2)={vring:.4f} v(p3)=0",
+             ".control", "set wr_vecnames"]
+    for k, level in enumerate((vring - SUPPLY_STEP, vring + SUPPLY_STEP)):
+        lines += [f"alter vddr dc = {level:.5f}", f"tran 1p {stop:.6e} 0 1p",
+                  f"wrdata supply_{k}.txt v(p1)", f"echo supply_point_{k}", "destroy all"]
+    lines += [".endc", ".end"]
+    text = spicerun.run("\n".join(lines), folder, "supply_gain", analyses=0)
+    frequencies = []
+    for k in range(2):
+        if f"supply_point_{k}" not in text:
+            raise BenchError(f"the ring supply run stopped before point {k}")
+        t, p1 = measure.read_wrdata(folder / f"supply_{k}.txt", ["p1"])["p1"]
+        rises = measure.edge_times(t, p1, vring / 2, "rise")[SUPPLY_SKIP:]
+        if len(rises) < SUPPLY_PERIODS:
+            raise BenchError(f"the ring supply run gave {len(rises)} periods at point {k}")
+        frequencies.append((len(rises) - 1) / (rises[-1] - rises[0]))
+    return (frequencies[1] - frequencies[0]) / (2 * SUPPLY_STEP)
+
+
+def regulator_noise_run(header, netlist, vdd, load, folder):
+    """Noise density squared of vddr (V^2/Hz at NOISE_FREQ), from .noise of
+    the reference and regulator with the ring's mean current as their load."""
+    deck = "\n".join([
+        deck_head("ring regulator noise", header, netlist, vdd),
+        f"vdd vdd 0 dc {vdd} ac 1",
+        "xref vdd 0 vrref ringref", "xreg vdd 0 vrref vddr ringreg",
+        "cw_vrref vrref 0 {cwire}", "cw_vddr vddr 0 {cwire}",
+        f"iring vddr 0 {load:.6e}",
+        ".control",
+        f"noise v(vddr) vdd dec 10 {NOISE_FREQ[0]:.3g} {NOISE_FREQ[-1]:.3g}",
+        "setplot noise1", "wrdata reg_noise.txt onoise_spectrum", "echo reg_noise_done",
+        ".endc", ".end"])
+    text = spicerun.run(deck, folder, "reg_noise", analyses=0)
+    if "reg_noise_done" not in text:
+        raise BenchError("the regulator noise run did not finish")
+    return noise_spectrum(folder / "reg_noise.txt")
+
+
+def regulator_phase_noise(gain, density):
+    """Free-running phase PSD (rad^2/Hz) that vddr noise of density (V^2/Hz)
+    gives a ring of supply gain (Hz/V), as frequency modulation."""
+    if not np.all(np.isfinite(density)) or np.any(np.asarray(density) < 0):
+        raise BenchError("the regulator noise is not a density")
+    return gain ** 2 * np.asarray(density) / NOISE_FREQ ** 2
+
+
 def resistor_noise_run(header, netlist, vdd, vlock, r, c1, c2, folder):
     """Noise voltage in series with R, from .noise of the lf cell at vctrl."""
     deck = "\n".join([
@@ -609,15 +672,24 @@ def measure_blocks(corner, header, netlist, folder, vdd, files, log=print):
         kick_phases, advance, fitted = isf_solve(kicks, edges, period)
         phases, inputs, outputs = bias_points(waves, edges, kicks, fitted, vdd)
         vring = float(np.mean(waves["vddr"][1]))
+        load = float(np.mean(waves["i(vmeter)"][1]))
+        if not load > 0:
+            raise BenchError(f"the ring draws {load:.3e} A from its regulator")
+        supply_job = pool.submit(supply_gain_run, header, merged, vdd, vring, band28, vlock28, frequency,
+                                 folder / "supply")
+        regulator_job = pool.submit(regulator_noise_run, header, netlist, vdd, load, folder / "reg_noise")
         spectra = pool.submit(stage_noise_run, header, netlist, vdd, vring, band28, vlock28, inputs, outputs,
                               folder / "stage").result()
+        supply_gain = supply_job.result()
+        regulator_psd = regulator_phase_noise(supply_gain, regulator_job.result())
         rows = {(code, state): values for code, job in sweeps.items() for state, values in job.result().items()}
         icp_up, icp_dn, measured = pump_table(rows, vlock)
         leak, pump_spectra = noise_job.result()
         resistor = resistor_job.result()
         delay = side["divider"].result()
 
-    ring_psd, white_rate, isf, ring_white, ring_flicker = ring_phase_noise(kick_phases, advance, phases, spectra)
+    device_psd, white_rate, isf, ring_white, ring_flicker = ring_phase_noise(kick_phases, advance, phases, spectra)
+    ring_psd = device_psd + regulator_psd
     duty = reset / TREF
     pump_psd = pump_spectra["off"] + duty * np.clip(pump_spectra["both"] - pump_spectra["off"], 0, None)
     ring_jitter = math.sqrt(white_rate * fitted / 2) * fitted / (2 * math.pi) if white_rate > 0 else 0.0
@@ -629,6 +701,9 @@ def measure_blocks(corner, header, netlist, folder, vdd, files, log=print):
         f"free-running L(1 MHz) {dbc(ring_psd)} dBc/Hz, white part {dbc(ring_white)}, flicker part "
         f"{dbc(ring_flicker)}, {spectra.shape[1]} devices a stage added in power "
         f"(BSIM-CMG flicker defaults, NOIA 6.25e39, EF 1)")
+    log(f"ring supply: vddr {vring:.4f} V, ring current {load * 1e3:.3f} mA, supply gain "
+        f"{supply_gain / 1e9:.2f} GHz/V; regulator noise L(1 MHz) {dbc(regulator_psd)} dBc/Hz, "
+        f"added to the ring's (devices {dbc(device_psd)}, total {dbc(ring_psd)})")
 
     params = Params(
         corner=corner, vdd=vdd, fref=FREF, volts=GRID, frequencies=table.tolist(), measured=curve_bands,
@@ -647,7 +722,8 @@ def measure_blocks(corner, header, netlist, folder, vdd, files, log=print):
                 "divider": "clock to fb at N = 28, divider bench deck cut to 1.8 fb periods",
                 "noise": f"ISF from {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC at band {band28}, "
                          f"stage .noise of each device at {BIAS_POINTS} points of the cycle, added in power, "
-                         "pump and lf .noise; "
+                         "pump and lf .noise; ringref and ringreg .noise on vddr times the ring's "
+                         f"supply gain of {supply_gain / 1e9:.2f} GHz/V, in the ring's part; "
                          "BSIM-CMG flicker defaults (NOIA 6.25e39, EF 1)",
                 "turn_on": "not modelled; the pump bench charge per 100 ps pulse is within 1 % of Icp x width"},
     ).check()

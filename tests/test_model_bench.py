@@ -327,3 +327,25 @@ def test_definitions_reject_a_garbled_row():
         bench.definitions({24: loop_row(float("nan"), 1.5, 0.2e-6)})
     with pytest.raises(KeyError):
         bench.definitions({24: {"bw_3db": 17e6}})
+
+
+# --------------------------------------------------------- regulator noise ---
+
+def test_regulator_noise_is_frequency_modulation():
+    gain, density = 2e9, np.full(len(bench.NOISE_FREQ), 1e-14)
+    psd = bench.regulator_phase_noise(gain, density)
+    at = np.searchsorted(bench.NOISE_FREQ, 1e6)
+    assert psd[at] == pytest.approx(4e18 * 1e-14 / bench.NOISE_FREQ[at] ** 2, rel=1e-9)
+    assert psd[at] / psd[at + 10] == pytest.approx(100, rel=1e-9)
+
+
+def test_regulator_noise_follows_the_gain_squared():
+    density = np.full(len(bench.NOISE_FREQ), 1e-14)
+    ratio = bench.regulator_phase_noise(4e9, density) / bench.regulator_phase_noise(2e9, density)
+    assert np.allclose(ratio, 4)
+
+
+@pytest.mark.parametrize("density", [np.full(71, np.nan), np.full(71, -1e-14)])
+def test_regulator_noise_refuses_a_garbled_density(density):
+    with pytest.raises(bench.BenchError):
+        bench.regulator_phase_noise(2e9, density)
