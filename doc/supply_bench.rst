@@ -1,0 +1,123 @@
+.. --------------------------------------------------------------------------
+.. supply_bench.rst   Ring supply pushing, tone spur and noise jitter
+.. --------------------------------------------------------------------------
+
+================
+1. Supply bench
+================
+
+The ring runs from vddr, which ringreg regulates from the IP's vdd against
+the reference of ringref (about 0.565 V). The output buffer and the
+prescaler input stay on vdd and take the ring's phases at vddr swing, and
+the band switch gates are driven at vdd. The supply bench
+(``benches/supply.py``) feeds this group from a board source through a
+supply network and measures how far the ring's frequency follows the IP's
+vdd. It runs under sign-off at every corner and at both temperature ends,
+and by hand with ``python3 benches/supply.py --corner tt`` (``--temp`` for
+another temperature, ``--cells DIR`` for netlists that build/netlist does
+not hold).
+
+1.1 Supply network
+==================
+
+The deck ``benches/decks/supply_ring.sp`` places the network below between
+the board source and the IP's vdd node. The return path is ideal, so the
+series elements stand for the whole loop. The top level carries the same
+on-die decoupling.
+
+============================  ==================  ================================
+Element                       Value               Note
+============================  ==================  ================================
+Package and grid resistance   0.3 Ohm             series, board to die
+Package and grid inductance   0.5 nH              series, board to die
+On-die decoupling             1 nF x cscale       ideal capacitor on vdd
+============================  ==================  ================================
+
+The network resonates near 225 MHz at tt with a Q of about 2.4, so a tone
+at 250 MHz on the board is larger on the die. Every tone figure is
+therefore referred to the die. The network's own transfer at 250 MHz is
+printed as ``network_transfer``.
+
+1.2 Lock point
+==============
+
+Every figure is taken where the loop would hold the ring at 7.0 GHz. The
+band is the one whose frequency at vctrl = 0.35 V is nearest 7.0 GHz. It is
+found from bands 0 and 63 and then a guess interpolated in period with its
+neighbour, two short runs at a time, and the frequency must fall with every
+higher band. vctrl is then found by secant in 0.2 to 0.5 V to within
+0.1 %. A band that does not reach 7.0 GHz in that range fails the bench.
+The short runs count edges from 1.5 ns on with a 2 ps step. Every later
+run counts from 6 ns on with a 1 ps step, after the package ringing and
+the regulator have settled, and a DC run whose vddr still moves by more
+than 1 mV across its window fails.
+
+1.3 Figures
+===========
+
+The bench prints the figures in the following table as ``name = number``
+lines. The rows ``supply_pushing`` (at most 5 GHz/V) and ``supply_spur``
+(at most -40 dBc) read the first two at every corner and at both
+temperature ends.
+
+==========================  =======  ==============================================================
+Figure                      Unit     Method
+==========================  =======  ==============================================================
+pushing_ghz_per_v           GHz/V    larger magnitude of the two one-sided slopes, board at 0 and
+                                     +-10 mV, against the mean of the die's vdd in each DC run
+spur_dbc                    dBc      20 log10(beta / 2) of a 250 MHz tone, scaled to 1 mV at the
+                                     die's vdd, board tone 2 mV
+spur_linearity_db           dB       spur_dbc from a 4 mV board tone less the one from 2 mV
+network_transfer            ratio    die tone per board tone at 250 MHz
+tone_gain_ghz_per_v         GHz/V    peak frequency deviation per volt of die tone at 250 MHz
+ring_vddr_gain_ghz_per_v    GHz/V    ring on a forced vddr, 10 mV either side of its regulated level
+noise_gain_ratio            ratio    K(250 MHz) of section 1.4 over tone_gain_ghz_per_v
+supply_noise_jitter_ps      ps rms   section 1.4, printed beside the jitter row, no row of its own
+lock_ghz                    GHz      frequency of the nominal DC run
+vddr_v                      V        mean vddr of the nominal DC run, 0.525 to 0.605 V by design
+power_mw                    mW       every block on the die's vdd, nominal DC run
+ring_power_mw               mW       the ring's current times vddr
+buffer_power_mw             mW       the output buffer and the prescaler's input gate
+regulator_power_mw          mW       the rest, the regulator's drop and the reference included
+==========================  =======  ==============================================================
+
+The tone runs hold four whole tone periods after the settling time. The
+die's vdd and vddr are each fitted by a lock-in at 250 MHz with an offset
+and a slope beside it. The ring's rising edges in the same window are
+fitted with t(k) = k / f0 - beta / (2 pi f0) sin(w t(k) + phase), with a
+quadratic in k to take up the carrier and any slow drift. The peak
+frequency deviation is beta times 250 MHz.
+
+1.4 Supply noise jitter
+=======================
+
+The jitter estimate assumes white noise of 100 nV/rtHz on the IP's vdd.
+The ring's gain against vdd at each frequency is K(f) = Kr |H(f)|, where Kr
+is ring_vddr_gain_ghz_per_v and H(f) is vddr / vdd from an ac run of
+ringref and ringreg (``benches/decks/supply_ac.sp``) on their operating
+point, with the ring replaced by its average current from the forced runs.
+noise_gain_ratio checks that product against the tone run at 250 MHz. The
+phase noise S_phi(f) = K(f)^2 S_v / f^2 is shaped by the high-pass of a
+type-II second-order loop and integrated over 10 kHz to 100 MHz, one-sided.
+
+=======================  ======================================================
+Assumption               Value
+=======================  ======================================================
+Supply noise density     100 nV/rtHz, white, on the IP's vdd
+Loop                     type-II second order, open-loop crossover 7 MHz
+Damping                  0.707, which gives a phase margin of 65.5 deg
+Integration band         10 kHz to 100 MHz
+=======================  ======================================================
+
+The 7 MHz crossover is the lowest bandwidth that the specification
+allows, so it passes the most ring noise. The ac run leaves out the ring's
+own small-signal conductance and capacitance on vddr, and any path from vdd
+to the ring that bypasses vddr (the band gates and the buffer), so the
+estimate holds only as far as noise_gain_ratio stays near 1.
+
+1.5 Status
+==========
+
+The bench has not run on the ringref and ringreg blocks, because neither
+is in the library yet. Its rows fail until they land, and no figure of
+this bench is given here until a run on the schematic of both blocks.
