@@ -49,6 +49,10 @@ xcore    vdd vss ref_in fb vctrl trim0 trim1 trim2 trim3 trim4
 xref     vdd vss vrref ringref
 xreg     vdd vss vrref vddr ringreg
 xosc     vddr vss vctrl band0 band1 band2 band3 band4 band5 p1 p2 p3 osc
+
+* On-die decoupling of vdd. With a package of 0.5 nH it puts the supply's
+* resonance near 160 MHz, below the reference and its tone.
+CDEC     vdd vss {2n * cscale}
 xoutbuf  vdd vss p1 clk_out outbuf
 xpre     vdd vss p2 mc prescaled prescaler
 xdiv     vdd vss prescaled p_sel s0 s1 s2 fb mc divider

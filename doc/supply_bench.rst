@@ -30,12 +30,14 @@ Element                       Value               Note
 ============================  ==================  ================================
 Package and grid resistance   0.3 Ohm             series, board to die
 Package and grid inductance   0.5 nH              series, board to die
-On-die decoupling             1 nF x cscale       ideal capacitor on vdd
+On-die decoupling             2 nF x cscale       ideal capacitor on vdd
 ============================  ==================  ================================
 
-The network resonates near 225 MHz at tt with a Q of about 2.4, so a tone
-at 250 MHz on the board is larger on the die. Every tone figure is
-therefore referred to the die. The network's own transfer at 250 MHz is
+The network resonates near 160 MHz at tt (145 MHz at cscale 1.2 and 180 MHz
+at 0.8) with a Q of about 1.7, below the reference frequency, so a tone at
+250 MHz on the board reaches the die at about 0.7 of its size at tt and
+near 1.0 at ff. Every tone figure is referred to the die, so that the
+rows do not take credit for the network. The network's own transfer at 250 MHz is
 printed as ``network_transfer``.
 
 1.2 Lock point

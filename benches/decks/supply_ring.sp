@@ -27,7 +27,7 @@ gwaith-clock ring on its regulator behind the supply network
 * amplitude set by the voltage of amp.
 .param r_grid = 0.3
 .param l_grid = 0.5n
-.param c_die  = 1n
+.param c_die  = 2n
 
 Vboard board  0     {vdd}
 Vamp   amp    0     0
