@@ -45,7 +45,7 @@ TONE_PERIODS = 4
 PUSH_STEP_V = 0.01
 FORCE_STEP_V = 0.01
 
-# The package and grid ring near 225 MHz with an envelope of 2 L / R, and
+# The package and grid ring near 160 MHz with an envelope of 2 L / R, and
 # the regulator restarts from an operating point taken with the ring held by
 # its .ic. A search run whose vddr still moves by SEARCH_DRIFT_V across its
 # window is run again with its settling time doubled, and the later runs
@@ -303,6 +303,27 @@ def phase_modulation(rises, frequency):
     return 2 * math.pi * carrier * math.hypot(a, b), math.atan2(-a, -b), carrier
 
 
+def phasor(amplitude, phase):
+    if not (math.isfinite(amplitude) and math.isfinite(phase) and amplitude >= 0):
+        raise BenchError(f"phasor of amplitude {amplitude!r} and phase {phase!r}")
+    return amplitude * complex(math.cos(phase), math.sin(phase))
+
+
+def tone_difference(first, second):
+    """Phase modulation and vddr tone per volt of die tone, from the change
+    between two tone runs that differ only in the tone's size.
+
+    Anything that both runs carry at the tone's frequency, such as the
+    package still ringing from the start or the regulator still settling,
+    drops out of the difference."""
+    die = phasor(second["die_tone"], second["die_phase"]) - phasor(first["die_tone"], first["die_phase"])
+    if not abs(die) > 0.1 * max(first["die_tone"], second["die_tone"]):
+        raise BenchError(f"die tones of {first['die_tone']:.4g} and {second['die_tone']:.4g} V do not differ")
+    beta = phasor(second["beta"], second["beta_phase"]) - phasor(first["beta"], first["beta_phase"])
+    vddr = phasor(second["vddr_tone"], second["vddr_phase"]) - phasor(first["vddr_tone"], first["vddr_phase"])
+    return abs(beta) / abs(die), abs(vddr) / abs(die)
+
+
 def spur_dbc(beta, die_tone, scale_to=TONE_DIE_V):
     """Sideband of a narrow-band phase modulation beta, scaled from a die
     tone of die_tone to one of scale_to volts."""
@@ -517,11 +538,14 @@ def figures(header, netlist, folder, vdd, log=print):
     ring_gain = (above["frequency"] - below["frequency"]) / (above["vddr"] - below["vddr"])
     current = 0.5 * (above["current"] + below["current"])
 
-    spurs = [spur_dbc(point["beta"], point["die_tone"]) for point in tones]
-    first = tones[0]
-    tone_gain = first["beta"] * TONE_HZ / first["die_tone"]
+    # The spur comes from the change between the two tone runs, and each
+    # run's own reading is kept beside it to show what the difference took out.
+    first, second = tones
+    beta_per_volt, regulator_tone = tone_difference(first, second)
+    spur = spur_dbc(beta_per_volt, 1.0)
+    single = spur_dbc(first["beta"], first["die_tone"])
+    tone_gain = beta_per_volt * TONE_HZ
     transfer = first["die_tone"] / TONE_BOARD_V[0]
-    regulator_tone = first["vddr_tone"] / first["die_tone"]
     regulator_ac = float(np.exp(np.interp(math.log(TONE_HZ), np.log(frequency), np.log(magnitude))))
     noise_gain = abs(ring_gain) * regulator_ac
     jitter = supply_jitter(frequency, abs(ring_gain) * magnitude, NOISE_DENSITY, middle["frequency"])
@@ -537,6 +561,8 @@ def figures(header, netlist, folder, vdd, log=print):
             f"vddr {point['vddr_tone'] * 1e6:.2f} uV, beta {point['beta']:.4e} rad, "
             f"phase against the die "
             f"{math.degrees(math.remainder(point['beta_phase'] - point['die_phase'], 2 * math.pi)):.1f} deg")
+    log(f"supply: spur {spur:.2f} dBc from the difference of the tone runs, {single:.2f} dBc from the "
+        f"first run alone")
     log(f"supply: vddr gain at {TONE_HZ / 1e6:.0f} MHz {regulator_tone:.4e} from the tone, "
         f"{regulator_ac:.4e} from the ac run")
     log(f"supply: noise gain at {TONE_HZ / 1e6:.0f} MHz {noise_gain / 1e9:.4f} GHz/V against "
@@ -551,8 +577,8 @@ def figures(header, netlist, folder, vdd, log=print):
         "lock_ghz": middle["frequency"] / 1e9,
         "vddr_v": middle["vddr"],
         "pushing_ghz_per_v": abs(push) / 1e9,
-        "spur_dbc": spurs[0],
-        "spur_linearity_db": spurs[1] - spurs[0],
+        "spur_dbc": spur,
+        "spur_single_run_db": single - spur,
         "network_transfer": transfer,
         "tone_gain_ghz_per_v": tone_gain / 1e9,
         "ring_vddr_gain_ghz_per_v": ring_gain / 1e9,
@@ -591,7 +617,7 @@ def forced_runs(header, netlist, folder, band, vctrl, vddr, vdd):
     return (below, above), read_ac(ac_folder / "supply_ac.txt")
 
 
-PRINTED = ["pushing_ghz_per_v", "spur_dbc", "spur_linearity_db", "network_transfer", "tone_gain_ghz_per_v",
+PRINTED = ["pushing_ghz_per_v", "spur_dbc", "spur_single_run_db", "network_transfer", "tone_gain_ghz_per_v",
            "ring_vddr_gain_ghz_per_v", "noise_gain_ratio", "supply_noise_jitter_ps", "lock_ghz", "vddr_v",
            "power_mw", "ring_power_mw", "buffer_power_mw", "regulator_power_mw"]
 

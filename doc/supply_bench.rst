@@ -67,9 +67,9 @@ Figure                      Unit     Method
 ==========================  =======  ==============================================================
 pushing_ghz_per_v           GHz/V    larger magnitude of the two one-sided slopes, board at 0 and
                                      +-10 mV, against the mean of the die's vdd in each DC run
-spur_dbc                    dBc      20 log10(beta / 2) of a 250 MHz tone, scaled to 1 mV at the
-                                     die's vdd, board tone 2 mV
-spur_linearity_db           dB       spur_dbc from a 4 mV board tone less the one from 2 mV
+spur_dbc                    dBc      20 log10(beta / 2) of a 250 MHz tone of 1 mV at the die's vdd,
+                                     from the change between the 2 mV and 4 mV board tone runs
+spur_single_run_db          dB       the 2 mV run's own reading less spur_dbc
 network_transfer            ratio    die tone per board tone at 250 MHz
 tone_gain_ghz_per_v         GHz/V    peak frequency deviation per volt of die tone at 250 MHz
 ring_vddr_gain_ghz_per_v    GHz/V    ring on a forced vddr, 10 mV either side of its regulated level
@@ -88,7 +88,12 @@ die's vdd and vddr are each fitted by a lock-in at 250 MHz with an offset
 and a slope beside it. The ring's rising edges in the same window are
 fitted with t(k) = k / f0 - beta / (2 pi f0) sin(w t(k) + phase), with a
 quadratic in k to take up the carrier and any slow drift. The peak
-frequency deviation is beta times 250 MHz.
+frequency deviation is beta times 250 MHz. The two tone runs differ only in
+the tone's size, so the spur is taken from the change in beta (as a phasor)
+per change in the die's tone. Whatever both runs carry at 250 MHz, such as
+the package still ringing from the start or the regulator still settling,
+drops out. spur_single_run_db shows how far a single run would have read
+above that.
 
 1.4 Supply noise jitter
 =======================

@@ -2,6 +2,7 @@
 # test_supply.py   Tone fits, spur, pushing and jitter of the supply bench
 # ----------------------------------------------------------------------------
 
+import cmath
 import math
 import sys
 from pathlib import Path
@@ -108,6 +109,40 @@ def test_spur_refuses_empty_input(beta, tone):
 
 
 # -------------------------------------------------------- pushing ---
+
+def tone_run(die, beta, vddr, common=0j, common_die=0j):
+    """A tone run's fitted phasors: a part that scales with the tone plus a
+    part that every run carries."""
+    parts = {"die": die + common_die, "beta": beta + common, "vddr": 0.01 * vddr + common}
+    return {"die_tone": abs(parts["die"]), "die_phase": cmath.phase(parts["die"]),
+            "beta": abs(parts["beta"]), "beta_phase": cmath.phase(parts["beta"]),
+            "vddr_tone": abs(parts["vddr"]), "vddr_phase": cmath.phase(parts["vddr"])}
+
+
+def test_tone_difference_drops_what_both_runs_carry():
+    gain = 0.004 * cmath.exp(0.7j)
+    first = tone_run(1e-3, gain * 1e-3, 1e-3, common=3e-3 * cmath.exp(2j))
+    second = tone_run(2e-3, gain * 2e-3, 2e-3, common=3e-3 * cmath.exp(2j))
+    beta_per_volt, vddr_per_volt = supply.tone_difference(first, second)
+    assert beta_per_volt == pytest.approx(abs(gain), rel=1e-9)
+    assert vddr_per_volt == pytest.approx(0.01, rel=1e-9)
+    assert supply.spur_dbc(beta_per_volt, 1.0) == pytest.approx(20 * math.log10(abs(gain) * 1e-3 / 2), abs=1e-9)
+
+
+def test_tone_difference_in_either_order():
+    first, second = tone_run(1e-3, 2e-6, 1e-3), tone_run(3e-3, 6e-6, 3e-3)
+    assert supply.tone_difference(first, second)[0] == pytest.approx(2e-3, rel=1e-9)
+    assert supply.tone_difference(second, first)[0] == pytest.approx(2e-3, rel=1e-9)
+
+
+def test_tone_difference_refuses_equal_tones_and_garbage():
+    with pytest.raises(BenchError):
+        supply.tone_difference(tone_run(1e-3, 2e-6, 1e-3), tone_run(1e-3, 2e-6, 1e-3))
+    broken = tone_run(2e-3, 4e-6, 2e-3)
+    broken["beta"] = float("nan")
+    with pytest.raises(BenchError):
+        supply.tone_difference(tone_run(1e-3, 2e-6, 1e-3), broken)
+
 
 def test_pushing_takes_the_steeper_side_with_its_sign():
     low, middle, high = (0.69, 7.0e9 - 20e6), (0.70, 7.0e9), (0.71, 7.0e9 - 30e6)
