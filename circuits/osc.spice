@@ -1,7 +1,9 @@
 * ----------------------------------------------------------------------------
 * osc.spice   Three-stage starved ring with band banks
 * ----------------------------------------------------------------------------
+* The vdd port takes the ring's own supply, vddr from the ring regulator.
 * band0..band5 high switches band capacitance in, so band 0 is the fastest.
+* The band gates are driven at the full vdd, above the ring's swing.
 * p1 feeds the output buffer and p2 the prescaler clock input. Both loads are
 * under 2 % of a stage load, so p3 carries no dummy.
 
