@@ -334,6 +334,43 @@ with RDEGEN at 800 Ohm gave 0.86 and 1.14, and NPLIFT at 6 and 10 fins
 lowered the low end at ff to 0.74 and 0.63. None was kept. The figures of
 the stage as built are in Ring oscillator and output buffer, section 1.5.
 
+**Top edge 6.4 GHz on the regulated supply (ss, 125 C).** With the ring
+moved from vdd to vddr, the RVT ring ran band 0 at 0.5 V at 6.43 GHz at ss
+and 125 C with vddr at 0.525 V, the low end of its window, against 8.8 GHz.
+LVT for NPUP and NNFAST at the same sizes gives 9.46 GHz there, and band
+63 at 0.2 V at ff and -40 C reads 5.03 GHz with vddr at 0.605 V. SLVT
+inverter devices ran band 63 at 0.2 V at 6.79 GHz at ff and -40 C from a
+0.600 V supply, above the 5.7 GHz bottom edge (ring supply sweeps on
+revision 62ba86d).
+
+**Chord 1.6 to 2.5 GHz/V and 1.7 % band overlap with the RVT stack on
+vddr.** With LVT inverter devices and the RVT starved stack, the starved
+branch lost its gate drive at 0.565 V, and the chord near 7 GHz read 1.77
+GHz/V at ss and 125 C against 2.22 at ff and -40 C (ratio 0.80). Band 7 at
+ss and 125 C overlapped band 8 by 1.7 %. An LVT stack gave chords of 3.25
+to 3.57 GHz/V but a ratio of about 0.85 at equal frequency. An LVT stack
+with NNSTARVE at 20 fins over 200 Ohm gave 3.50 to 3.96 GHz/V and 0.97.
+The stack is SLVT. With NNBOOST at 14 fins the chord read 4.19 to
+4.45 GHz/V near 7 GHz, and NNSTARVE at 24 fins left it there (4.08 to
+4.51) while it moved the gain shortfall from 0.43 V to 0.27 V. NPLIFT at 2
+fins changed nothing. NNBOOST at 9 fins brings the chord to 3.64 GHz/V at
+ff and -40 C and 3.86 at ss and 125 C near 7 GHz. These were three-stage
+ring runs of the stage netlist with vddr from an ideal source at 0.565 V
+and the output buffer and prescaler gate on vdd, on revision 62ba86d with
+the sizes changed.
+
+**Time step too small at the first point with LVT devices (ss, 125 C).**
+With the .ic of the band deck (p1 and p3 low, p2 high) held through the
+operating point, ngspice stopped at the first time point with LVT inverter
+devices at ss and 125 C (trouble with node p1, or with a band plate near
+1e-14 s). The same deck failed so with the chosen sizes at ss and 125 C,
+in band 0 with vddr at 0.525 V, band 10 at 0.565 V and band 63 at 0.605 V.
+At tt and 25 C, ff and -40 C and ss and -40 C it started, and agreed with
+a start from uic to 0.03 %. The ring runs on vddr start with uic. On the
+RVT ring the two starts gave the same frequency to 0.01 %. The band deck
+of the oscillator testbench starts from the operating point, so it will
+need the same change at ss and 125 C once it runs this ring.
+
 1.5 Divider
 ===========
 

@@ -9,47 +9,93 @@
 1.1 Design
 ==========
 
-The oscillator is a ring of three ``osc_stage`` cells. Each stage is an
-inverter whose pull-down is split in two. One NMOS (NNFAST) goes straight to
-vss and carries most of the fall current. A series pair of NMOS
-(NNSTARVEDA and NNSTARVEDB) goes to vss through the starving devices on
-node ns, so vctrl moves only part of the fall current and the ring is
-lightly starved. The pull-up is not starved. Every gate is 20 nm long, as
-the kit's design rules fix it, and every device carries the per-fin load
-of Wire-load margins, section 2.
+The oscillator is a ring of three ``osc_stage`` cells. Its supply is vddr,
+the output of the ring regulator, which is 0.565 V nominal and stays within
+0.525 to 0.605 V over process, temperature, vdd and offsets. The stage's
+vdd port is wired to vddr at the top level. Each stage is an inverter whose
+pull-down is split in two. One NMOS (NNFAST) goes straight to vss and
+carries most of the fall current. A series pair of NMOS (NNSTARVEDA and
+NNSTARVEDB) goes to vss through the starving devices on node ns, so vctrl
+moves only part of the fall current and the ring is lightly starved. The
+pull-up is not starved. Every gate is 20 nm long, as the kit's design rules
+fix it, and every device carries the per-fin load of Wire-load margins,
+section 2.
+
+The regulated supply is there to remove the ring's supply pushing. From vdd
+the RVT ring moved about 25 GHz/V with its supply against a Kvco of about
+4 GHz/V. At 0.525 V the same ring ran band 0 at 6.4 GHz at ss and 125 C,
+below the top edge, so the inverter devices are LVT and the starved stack
+is SLVT. The sizes of NPUP and NNFAST are those of the RVT ring.
 
 The starved pull-down is a stack of two because a single 20 nm device made
 the gain 1.6 to 1.7 times higher at ss and 125 C than at ff and -40 C,
 which would put the trim codes of the two corners further apart than the
-trim range allows. The stack brings the ratio to about 1.25, and it also
-gives the starved branch the longer channel that flicker noise favours.
-The other devices are single gates, because a stack on the inverter
-devices cost more than half the speed (Design failures met, section 1.4).
+trim range allows. It also gives the starved branch the longer channel that
+flicker noise favours. The stack is SLVT because on vddr an RVT or LVT
+stack runs out of gate drive at ss and 125 C, where its chord fell to 0.8
+and 0.9 of that at ff and -40 C. The SLVT stack gives about 1.1. The other
+devices are single gates, because a stack on the inverter devices cost
+more than half the speed (Design failures met, section 1.4).
 
 Four devices set the current that ns can sink. An SLVT NMOS (NNSTARVE)
 with a 470 Ohm source resistor (RDEGEN) stays on across the whole 0.2 to
 0.5 V control range, and RDEGEN straightens its current. A small RVT NMOS
 (NNBOOST) in parallel adds gain above 0.35 V, where the ring's own gain
-compresses. A small RVT PMOS (NPLIFT) from vdd to ns, gated by vctrl, lifts
-ns at low vctrl and lets it go as vctrl rises, which fills the low end of
-the window. An always-on 2-fin RVT NMOS (NNLEAK) holds ns low when the
-starving devices let go below 0.2 V. Without it the starved gates load the
-previous stage less as ns rises, and the ring ran faster as vctrl fell
-below 0.2 V at ss and 125 C. Note that RDEGEN carries rscale, so the gain
-moves with the resistor spread in the same direction as the filter
-resistor.
+compresses. A small RVT PMOS (NPLIFT) from the stage supply to ns, gated by
+vctrl, lifts ns at low vctrl and lets it go as vctrl rises, which fills the
+low end of the window. An always-on 2-fin RVT NMOS (NNLEAK), whose gate is
+on the stage supply, holds ns low when the starving devices let go below
+0.2 V. Without it the starved gates load the previous stage less as ns
+rises, and the ring ran faster as vctrl fell below 0.2 V at ss and 125 C.
+Note that RDEGEN carries rscale, so the gain moves with the resistor spread
+in the same direction as the filter resistor. vctrl is referred to vss, so
+the control range is the same as on vdd.
 
 Every stage output carries a binary band bank. Bit k is one capacitor of
 2^k x 2.7 fF from the stage output to its own plate node, with one RVT
 switch of 2^k x 3 fins from that node to vss. A band bit held high
 switches its capacitor in, so band 0 is the fastest band and band 63 the
-slowest. An off bit loads the stage through its floating plate, which
-carries one wire load and the switch's drain fins. One capacitor a bit
-keeps that to one wire load a bit, where 2^k unit cells would carry 2^k.
-The switch fins scale with the capacitor, so every bit has the same RC.
+slowest. The band gates are driven at vdd, above the ring's swing. An off
+bit loads the stage through its floating plate, which carries one wire load
+and the switch's drain fins. One capacitor a bit keeps that to one wire
+load a bit, where 2^k unit cells would carry 2^k. The switch fins scale
+with the capacitor, so every bit has the same RC.
 
 The output buffer is a chain of three inverters with a fanout of about 4
-into the 20 fF load. Its output is the inverse of p1.
+into the 20 fF load. Its output is the inverse of p1. The buffer and the
+prescaler stay on vdd and take p1 and p2 at the vddr swing.
+
+The figures of section 1.4 and the limitations of section 1.5 are those of
+the RVT ring on vdd and have not been rerun on vddr. The ring on vddr was
+measured in three-stage ring runs of the schematic netlist of revision
+d7b9863, with vddr from an ideal source, the output buffer into 20 fF and a
+2-fin inverter on p2, both on vdd, and a start from uic (Design failures
+met, section 1.4). The regulator and the testbenches were not part of
+these runs. The top edge is band 0 at 0.5 V with vddr at 0.525 V, the
+bottom edge band 63 at 0.2 V with vddr at 0.605 V, and the overlap and
+chord are taken with vddr at 0.565 V. The figures at each corner and
+temperature end are given below.
+
+=================== =========== =========== ======== ============ ======= =======
+Corner              Top edge    Bottom edge Overlap  Chord, 7 GHz 0.27 V  0.43 V
+=================== =========== =========== ======== ============ ======= =======
+tt, 0.70 V, -40 C   11.51 GHz   3.29 GHz    10.8 %   3.82 GHz/V   0.845   0.914
+tt, 0.70 V, 125 C   11.38 GHz   3.15 GHz    10.1 %   3.61 GHz/V   1.027   0.746
+ss, 0.665 V, -40 C  9.43 GHz    2.26 GHz    10.5 %   4.21 GHz/V   0.835   0.938
+ss, 0.665 V, 125 C  9.29 GHz    2.16 GHz    9.7 %    3.86 GHz/V   1.000   0.760
+ff, 0.735 V, -40 C  13.89 GHz   4.88 GHz    11.3 %   3.64 GHz/V   0.852   0.893
+ff, 0.735 V, 125 C  13.72 GHz   4.66 GHz    10.5 %   3.39 GHz/V   1.046   0.737
+=================== =========== =========== ======== ============ ======= =======
+
+The last two columns are the local gain over 40 mV as a ratio to the
+0.30 to 0.40 V chord. Every corner covers 6.0 to 8.0 GHz, with fmin of
+5.30 to 5.36 GHz and fmax of 8.89 to 9.20 GHz. At 0.2 and 0.5 V every band
+is slower than the one before it, and the curves of bands 0 and 63 and of
+the bands near 6, 7 and 8 GHz rise monotonically from 0.2 to 0.5 V. The chord of the bands near 6 and 8 GHz spans 2.92 to 4.64 GHz/V.
+The ring still moves 23 to 24 GHz/V with vddr near 7 GHz at tt, ss and
+ff, so the rejection of supply noise rests on the regulator. The ring
+draws 1.09 mA near 7 GHz at tt and 25 C, and 1.78 mA at its heaviest
+point (band 0 at 0.5 V, ff and -40 C, vddr at 0.605 V).
 
 1.2 Ports
 =========
@@ -76,13 +122,13 @@ Every device is at l = 20n.
 ========== ============ === ============= =====================================
 Device     Model        l   nfin or value Role
 ========== ============ === ============= =====================================
-NPUP       pmos_rvt     20n 96            pull-up
-NNFAST     nmos_rvt     20n 56            unstarved pull-down
-NNSTARVEDA nmos_rvt     20n 96            starved pull-down, upper of the stack
-NNSTARVEDB nmos_rvt     20n 96            starved pull-down, lower of the stack
+NPUP       pmos_lvt     20n 96            pull-up
+NNFAST     nmos_lvt     20n 56            unstarved pull-down
+NNSTARVEDA nmos_slvt    20n 96            starved pull-down, upper of the stack
+NNSTARVEDB nmos_slvt    20n 96            starved pull-down, lower of the stack
 NNSTARVE   nmos_slvt    20n 30            starving device, degenerated
 RDEGEN     resistor     -   470 Ohm       degeneration of NNSTARVE
-NNBOOST    nmos_rvt     20n 14            starving device, gain at high vctrl
+NNBOOST    nmos_rvt     20n 9             starving device, gain at high vctrl
 NPLIFT     pmos_rvt     20n 3             lift of ns, gain at low vctrl
 NNLEAK     nmos_rvt     20n 2             holds ns low below 0.2 V
 CBIT0-5    capacitor    -   2^k x 2.7 fF  band bit k
