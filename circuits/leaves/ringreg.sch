@@ -9,78 +9,140 @@ ringreg.sch   Linear regulator for the ring supply
 ------------------------------------------------------------} -980 -440 0 0 0.4 0.4 {}
 C {iopin.sym} -960 -320 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -960 -290 0 0 {name=p2 lab=vss}
-C {ipin.sym} -960 -250 0 0 {name=p3 lab=vrref}
-C {iopin.sym} 800 -40 0 0 {name=p4 lab=vddr}
+C {ipin.sym} -960 -260 0 0 {name=p3 lab=vrref}
+C {iopin.sym} 1000 -320 0 0 {name=p4 lab=vddr}
+
+T {-- tail bias ---------} -960 -200 0 0 0.3 0.3 {}
+C {res.sym} -900 -100 0 0 {name=RBIAS value=40k}
+C {lab_pin.sym} -900 -130 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -900 -70 0 0 {name=l2 lab=nbias}
+C {nfet.sym} -880 40 0 0 {name=NBIAS model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} -900 40 0 0 {name=l3 lab=nbias}
+C {lab_pin.sym} -860 10 0 1 {name=l4 lab=nbias}
+C {lab_pin.sym} -860 70 0 1 {name=l5 lab=vss}
+C {lab_pin.sym} -860 40 0 1 {name=l6 lab=vss}
+C {nfet.sym} -700 40 0 0 {name=NTAIL[9..1] model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} -720 40 0 0 {name=l7 lab=nbias}
+C {lab_pin.sym} -680 10 0 1 {name=l8 lab=tail}
+C {lab_pin.sym} -680 70 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} -680 40 0 1 {name=l10 lab=vss}
+T {4.5 times NBIAS, about 40 uA at tt.
+Less tail current costs phase margin
+at 0.3 mA, more costs load regulation} -760 90 0 0 0.2 0.2 {}
 
 T {-- error amplifier ---------} -460 -300 0 0 0.3 0.3 {}
-C {nfet.sym} -340 140 0 0 {name=NERRF[32..1] model=nmos_sram l=20n nfin=1}
-C {lab_pin.sym} -360 140 0 0 {name=l1 lab=vddr}
-C {lab_pin.sym} -320 110 0 1 {name=l2 lab=diode}
-C {lab_pin.sym} -320 170 0 1 {name=l3 lab=tail}
-C {lab_pin.sym} -320 140 0 1 {name=l4 lab=vss}
-T {32 units a side for the offsets.
-sram: the tail sits low enough
-for gate to reach 0.3 V at 3 mA} -440 190 0 0 0.2 0.2 {}
-C {nfet.sym} -100 140 0 0 {name=NERRR[32..1] model=nmos_sram l=20n nfin=1}
-C {lab_pin.sym} -120 140 0 0 {name=l5 lab=vrref}
-C {lab_pin.sym} -80 110 0 1 {name=l6 lab=gate}
-C {lab_pin.sym} -80 170 0 1 {name=l7 lab=tail}
-C {lab_pin.sym} -80 140 0 1 {name=l8 lab=vss}
-C {pfet.sym} -340 -60 2 1 {name=NLOADD[16..1] model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -360 -60 0 0 {name=l9 lab=diode}
-C {lab_pin.sym} -320 -90 0 1 {name=l10 lab=vdd}
-C {lab_pin.sym} -320 -60 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} -320 -30 0 1 {name=l12 lab=diode}
-C {pfet.sym} -100 -60 2 1 {name=NLOADO[16..1] model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -120 -60 0 0 {name=l13 lab=diode}
-C {lab_pin.sym} -80 -90 0 1 {name=l14 lab=vdd}
-C {lab_pin.sym} -80 -60 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} -80 -30 0 1 {name=l16 lab=gate}
-T {mirror on vdd: gate follows
-a supply step} -40 -120 0 0 0.2 0.2 {}
+C {pfet.sym} -340 -220 0 0 {name=NLDAU[64..1] model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -360 -220 0 0 {name=l11 lab=pd}
+C {lab_pin.sym} -320 -250 0 1 {name=l12 lab=la}
+C {lab_pin.sym} -320 -190 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} -320 -220 0 1 {name=l14 lab=vdd}
+C {pfet.sym} -340 -140 0 0 {name=NLDAL[64..1] model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -360 -140 0 0 {name=l15 lab=pd}
+C {lab_pin.sym} -320 -170 0 1 {name=l16 lab=pd}
+C {lab_pin.sym} -320 -110 0 1 {name=l17 lab=la}
+C {lab_pin.sym} -320 -140 0 1 {name=l18 lab=vdd}
+C {pfet.sym} -100 -220 0 0 {name=NLDBU[64..1] model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -120 -220 0 0 {name=l19 lab=pd}
+C {lab_pin.sym} -80 -250 0 1 {name=l20 lab=lb}
+C {lab_pin.sym} -80 -190 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} -80 -220 0 1 {name=l22 lab=vdd}
+C {pfet.sym} -100 -140 0 0 {name=NLDBL[64..1] model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -120 -140 0 0 {name=l23 lab=pd}
+C {lab_pin.sym} -80 -170 0 1 {name=l24 lab=gate}
+C {lab_pin.sym} -80 -110 0 1 {name=l25 lab=lb}
+C {lab_pin.sym} -80 -140 0 1 {name=l26 lab=vdd}
+T {mirror load on vdd, stacks of two for
+the gain, 64 units each for the offsets} -40 -220 0 0 0.2 0.2 {}
+C {nfet.sym} -340 0 0 0 {name=NINAU[64..1] model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} -360 0 0 0 {name=l27 lab=vfb}
+C {lab_pin.sym} -320 -30 0 1 {name=l28 lab=pd}
+C {lab_pin.sym} -320 30 0 1 {name=l29 lab=ma}
+C {lab_pin.sym} -320 0 0 1 {name=l30 lab=vss}
+C {nfet.sym} -340 80 0 0 {name=NINAL[64..1] model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} -360 80 0 0 {name=l31 lab=vfb}
+C {lab_pin.sym} -320 50 0 1 {name=l32 lab=ma}
+C {lab_pin.sym} -320 110 0 1 {name=l33 lab=tail}
+C {lab_pin.sym} -320 80 0 1 {name=l34 lab=vss}
+C {nfet.sym} -100 0 0 0 {name=NINBU[64..1] model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} -120 0 0 0 {name=l35 lab=vrref}
+C {lab_pin.sym} -80 -30 0 1 {name=l36 lab=gate}
+C {lab_pin.sym} -80 30 0 1 {name=l37 lab=mb}
+C {lab_pin.sym} -80 0 0 1 {name=l38 lab=vss}
+C {nfet.sym} -100 80 0 0 {name=NINBL[64..1] model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} -120 80 0 0 {name=l39 lab=vrref}
+C {lab_pin.sym} -80 50 0 1 {name=l40 lab=mb}
+C {lab_pin.sym} -80 110 0 1 {name=l41 lab=tail}
+C {lab_pin.sym} -80 80 0 1 {name=l42 lab=vss}
+T {slvt pair, stacks of two, 64 units each:
+the tail sits near 0.19 V at ss 125 C,
+well below the gate's 0.39 V at 3 mA} -40 40 0 0 0.2 0.2 {}
 
-T {-- tail ---------} -980 -100 0 0 0.3 0.3 {}
-C {res.sym} -900 -20 0 0 {name=RBIAS value=130k}
-C {lab_pin.sym} -900 -50 0 0 {name=l17 lab=vrref}
-C {lab_pin.sym} -900 10 0 0 {name=l18 lab=nbias}
-C {nfet.sym} -880 80 0 0 {name=NBIAS[2..1] model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -900 80 0 0 {name=l19 lab=nbias}
-C {lab_pin.sym} -860 50 0 1 {name=l20 lab=nbias}
-C {lab_pin.sym} -860 110 0 1 {name=l21 lab=vss}
-C {lab_pin.sym} -860 80 0 1 {name=l22 lab=vss}
-C {nfet.sym} -700 80 0 0 {name=NTAIL[8..1] model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -720 80 0 0 {name=l23 lab=nbias}
-C {lab_pin.sym} -680 50 0 1 {name=l24 lab=tail}
-C {lab_pin.sym} -680 110 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} -680 80 0 1 {name=l26 lab=vss}
-T {8 units: about 8 uA} -720 130 0 0 0.2 0.2 {}
+T {-- pass device ---------} 340 -300 0 0 0.3 0.3 {}
+C {pfet.sym} 400 -180 0 0 {name=NPASS model=pmos_lvt l=20n nfin=2048}
+C {lab_pin.sym} 380 -180 0 0 {name=l43 lab=gate}
+C {lab_pin.sym} 420 -210 0 1 {name=l44 lab=vddr}
+C {lab_pin.sym} 420 -150 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 420 -180 0 1 {name=l46 lab=vdd}
+T {lvt, 2048 fins: near weak inversion at
+3 mA with 0.1 V across it (ss 125 C), yet
+at 0.3 mA (ff 125 C) the gate still sits
+0.12 V below vdd} 440 -200 0 0 0.2 0.2 {}
+C {cap.sym} 600 -180 0 0 {name=CGATE value=0.22p}
+C {lab_pin.sym} 600 -210 0 0 {name=l47 lab=vdd}
+C {lab_pin.sym} 600 -150 0 0 {name=l48 lab=gate}
+T {holds the pass gate to vdd at 250 MHz} 630 -180 0 0 0.2 0.2 {}
 
-T {-- pass device and output ---------} 170 -300 0 0 0.3 0.3 {}
-C {pfet.sym} 200 -100 2 1 {name=NPASS model=pmos_slvt l=20n nfin=768}
-C {lab_pin.sym} 180 -100 0 0 {name=l27 lab=gate}
-C {lab_pin.sym} 220 -130 0 1 {name=l28 lab=vdd}
-C {lab_pin.sym} 220 -100 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 220 -70 0 1 {name=l30 lab=vddr}
-T {768 fins: 3 mA at 0.1 V
-across it, ss 125 C} 250 -130 0 0 0.2 0.2 {}
-N 220 -40 800 -40 {lab=vddr}
-C {cap.sym} 400 20 0 0 {name=CCOMP value=2p}
-C {lab_pin.sym} 400 -10 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 400 50 0 0 {name=l32 lab=gate}
-T {dominant pole at gate, to vdd
-to keep the pass device's Vsg} 430 20 0 0 0.2 0.2 {}
-C {cap.sym} 600 20 0 0 {name=COUT value=300p}
-C {lab_pin.sym} 600 -10 0 0 {name=l33 lab=vddr}
-C {lab_pin.sym} 600 50 0 0 {name=l34 lab=vss}
-T {decoupling: sets the rejection
-at the ring's reference tone} 630 20 0 0 0.2 0.2 {}
+T {-- feedback ---------} 340 -60 0 0 0.3 0.3 {}
+C {res.sym} 400 40 0 0 {name=RTOP value=75k}
+C {lab_pin.sym} 400 10 0 0 {name=l49 lab=vddr}
+C {lab_pin.sym} 400 70 0 0 {name=l50 lab=vfb}
+C {res.sym} 400 160 0 0 {name=RBOT value=108k}
+C {lab_pin.sym} 400 130 0 0 {name=l51 lab=vfb}
+C {lab_pin.sym} 400 190 0 0 {name=l52 lab=vss}
+C {cap.sym} 300 40 0 0 {name=CFF value=0.2p}
+C {lab_pin.sym} 300 10 0 0 {name=l53 lab=vddr}
+C {lab_pin.sym} 300 70 0 0 {name=l54 lab=vfb}
+T {lead near the crossing} 180 80 0 0 0.2 0.2 {}
+C {res.sym} 500 40 0 0 {name=RFF value=2.7meg}
+C {lab_pin.sym} 500 10 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 500 70 0 0 {name=l56 lab=vfb}
+T {RFF pulls vddr down by RTOP / RFF of a vdd
+step. This cancels most of the reference's own
+rise with vdd at 125 C, and the loop's residue} 530 60 0 0 0.2 0.2 {}
+
+T {-- decoupling ---------} 700 -60 0 0 0.3 0.3 {}
+C {cap.sym} 760 40 0 0 {name=COUT value=1.7n}
+C {lab_pin.sym} 760 10 0 0 {name=l57 lab=vddr}
+C {lab_pin.sym} 760 70 0 0 {name=l58 lab=cz}
+C {res.sym} 760 160 0 0 {name=RZ value=4}
+C {lab_pin.sym} 760 130 0 0 {name=l59 lab=cz}
+C {lab_pin.sym} 760 190 0 0 {name=l60 lab=vss}
+C {cap.sym} 880 40 0 0 {name=CDIR value=0.3n}
+C {lab_pin.sym} 880 10 0 0 {name=l61 lab=vddr}
+C {lab_pin.sym} 880 70 0 0 {name=l62 lab=vss}
+T {on-die decoupling, 2 nF in all. RZ puts a
+zero near 23 MHz for the phase margin. CDIR
+has no series resistor, so it sets the
+rejection at 250 MHz} 800 110 0 0 0.2 0.2 {}
 
 T {-- wire loads ---------} 300 300 0 0 0.3 0.3 {}
-C {wire.sym} 320 360 0 0 {name=CWDIODE}
-C {lab_pin.sym} 320 360 0 0 {name=w1 lab=diode}
-C {wire.sym} 420 360 0 0 {name=CWGATE}
-C {lab_pin.sym} 420 360 0 0 {name=w2 lab=gate}
-C {wire.sym} 520 360 0 0 {name=CWTAIL}
-C {lab_pin.sym} 520 360 0 0 {name=w3 lab=tail}
-C {wire.sym} 620 360 0 0 {name=CWNBIAS}
-C {lab_pin.sym} 620 360 0 0 {name=w4 lab=nbias}
+C {wire.sym} 320 360 0 0 {name=CWNBIAS}
+C {lab_pin.sym} 320 360 0 0 {name=w1 lab=nbias}
+C {wire.sym} 420 360 0 0 {name=CWTAIL}
+C {lab_pin.sym} 420 360 0 0 {name=w2 lab=tail}
+C {wire.sym} 520 360 0 0 {name=CWPD}
+C {lab_pin.sym} 520 360 0 0 {name=w3 lab=pd}
+C {wire.sym} 620 360 0 0 {name=CWGATE}
+C {lab_pin.sym} 620 360 0 0 {name=w4 lab=gate}
+C {wire.sym} 720 360 0 0 {name=CWVFB}
+C {lab_pin.sym} 720 360 0 0 {name=w5 lab=vfb}
+C {wire.sym} 320 440 0 0 {name=CWMA}
+C {lab_pin.sym} 320 440 0 0 {name=w6 lab=ma}
+C {wire.sym} 420 440 0 0 {name=CWMB}
+C {lab_pin.sym} 420 440 0 0 {name=w7 lab=mb}
+C {wire.sym} 520 440 0 0 {name=CWLA}
+C {lab_pin.sym} 520 440 0 0 {name=w8 lab=la}
+C {wire.sym} 620 440 0 0 {name=CWLB}
+C {lab_pin.sym} 620 440 0 0 {name=w9 lab=lb}
+C {wire.sym} 720 440 0 0 {name=CWCZ}
+C {lab_pin.sym} 720 440 0 0 {name=w10 lab=cz}
