@@ -720,3 +720,55 @@ which the load slows by 27 % in band 18 at tt. No fix is made in the
 blocks. The ring was redesigned on the load and ``make model-params`` on
 revision 05e95ac renewed the parameter sets, after which the bench ran
 in full at every corner in the CI run of revision d73d330.
+
+1.11 Ring supply regulator
+==========================
+
+The figures before the fix are from revision 31e9e99 (Ring supply
+regulator datasheet) and from design runs of ``benches/decks/ringreg.sp``
+on hand-edited netlists (not committed). The figures after it are from
+revision e20e5f3 (Ring supply regulator datasheet, section 1.5). All are
+schematic runs.
+
+**Phase margin 33.8 to 48.6 deg at 3 mA (every corner at -40 C, tt at
+25 C).** The output pole at COUT was the dominant one, and the gate pole of
+NPASS, the amplifier's output resistance on about 0.1 pF, lay close to the
+crossing near 50 to 70 MHz. The stacks that later raised the gain moved
+that pole lower still. The loop now crosses on a zero instead. RZ (4 Ohm)
+in series with COUT puts it near 23 MHz, and CFF across RTOP adds some
+lead. The worst margin is now 61.5 deg.
+
+**The deck read up to 20 deg too much phase margin with CFF.** The deck
+took the loop gain from beta vddr / vrref with a fixed beta of RBOT /
+(RTOP + RBOT), which no longer holds once CFF makes the divider depend on
+frequency. One design run read 62.0 deg where the loop had 42.3 deg (ss,
+-40 C, 0.3 mA). The deck now reads the closed-loop response at vfb inside
+ringreg, which is L / (1 + L) for any divider.
+
+**Rejection at DC 17.8 to 25.1 dB at 125 C.** ringref alone rises with vdd
+by about 22 mV/V at 125 C (33 dB), and the feedback gain carries that into
+vddr. The loop gain at 125 C was 18.5 to 31.1 dB, least at ss and 3 mA,
+where the 1024-fin slvt pass device had 0.1 V across it and a gm of only
+2.4 times its gds. The stacked amplifier raised the loop gain there to
+28.8 dB, but design runs still read 24.6 dB of rejection at ss, 125 C and
+3 mA. RFF from vdd into vfb now cancels most of the reference's
+slope, and the worst rejection at DC is 26.2 dB.
+
+**vddr rose 20 to 30 mV from 3 mA to 0.3 mA at 125 C.** At 0.3 mA the
+1024-fin slvt pass device needed little Vsg, so at tt and 125 C the gate
+sat at 0.603 V with vdd at 0.70 V. The mirror's output device left
+saturation and the amplifier's gain fell to 4.6. The lvt pass device keeps
+the gate 0.12 V below vdd at ff, 125 C and 0.3 mA, and the stacks raise
+the gain. The worst rise is now 9.8 mV.
+
+**Offset spread of vddr 17 mV sigma (tt, 30 seeds).** The reference groups
+were 16 unit lines (7.1 mV sigma at vrref, times the feedback gain), the
+input pair 16 and the mirror 8. Every matched group and every stack level
+is now 64 unit lines. vrref spreads 3.8 mV and vddr 9.1 mV sigma.
+
+**Rejection at 250 MHz fell to 21 to 25 dB with RZ on all of COUT.** With
+the whole 2 nF behind RZ, the resistor set vddr's impedance at 250 MHz.
+The pass gate also followed vdd with only 0.64 of its swing there (ss,
+-40 C, 3 mA), so NPASS's gm acted on the rest. The decoupling is now split
+into COUT with RZ and CDIR (0.3 nF) without one, and CGATE (0.22 pF) holds
+the gate to vdd. The worst rejection at 250 MHz is 26.1 dB.

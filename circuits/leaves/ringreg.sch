@@ -83,8 +83,8 @@ C {lab_pin.sym} 380 -180 0 0 {name=l43 lab=gate}
 C {lab_pin.sym} 420 -210 0 1 {name=l44 lab=vddr}
 C {lab_pin.sym} 420 -150 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 420 -180 0 1 {name=l46 lab=vdd}
-T {lvt, 2048 fins: near weak inversion at
-3 mA with 0.1 V across it (ss 125 C), yet
+T {lvt, 2048 fins: 3 mA with 0.1 V across
+it and the gate at 0.39 V (ss 125 C), yet
 at 0.3 mA (ff 125 C) the gate still sits
 0.12 V below vdd} 440 -200 0 0 0.2 0.2 {}
 C {cap.sym} 600 -180 0 0 {name=CGATE value=0.22p}
