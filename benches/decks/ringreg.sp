@@ -6,14 +6,12 @@ gwaith-clock ring regulator, operating point, loop, rejection and start-up
 * The include beside this deck holds the corner header (model card from
 * $PDK_ROOT, .temp, vdd, rscale, cscale, the wire-load file), the netlists
 * of ringref and ringreg from build/netlist, and the load rload in ohms.
+* The nominal runs use the netlists as merged by benches/merge.py.
 .include ringreg.inc
 
 * ------------------------------------------------------------ settings ---
-* beta must match RBOT / (RTOP + RBOT) of ringreg.sch.
-.param beta   = {120 / (120 + 75)}
 .param tramp  = 1u
 .param tstop  = 4u
-.csparam beta  = {beta}
 .csparam tramp = {tramp}
 .csparam tstop = {tstop}
 .csparam vdd   = {vdd}
@@ -47,11 +45,12 @@ echo ringreg_iq = $&iq
 
 * loop gain
 * The loop closes inside ringreg, so it is not broken. Its gain L is read
-* from the closed-loop response H = beta vddr / vrref = L / (1 + L), which
-* holds because the divider is resistive and the amplifier input is a gate.
+* from the closed-loop response H = vfb / vrref = L / (1 + L), which holds
+* because the amplifier input is a gate. The feedback node is read inside
+* ringreg, so the divider's own zero is part of L.
 alter vinj ac = 1
 ac dec 40 10k 10G
-let closed = beta * v(vddr) / v(vrref)
+let closed = v(xreg.vfb) / v(vrref)
 let loop = closed / (1 - closed)
 let loop_db = db(loop)
 let loop_ph = 180 / pi * cph(loop)

@@ -27,36 +27,36 @@ C {lab_pin.sym} -400 -130 0 0 {name=l6 lab=g2}
 T {about 8 uA at tt} -380 -160 0 0 0.2 0.2 {}
 
 T {-- lower cell, sram - slvt ---------} -760 20 0 0 0.3 0.3 {}
-C {nfet.sym} -680 140 0 0 {name=NLOW1[16..1] model=nmos_sram l=20n nfin=2}
+C {nfet.sym} -680 140 0 0 {name=NLOW1[64..1] model=nmos_sram l=20n nfin=2}
 C {lab_pin.sym} -700 140 0 0 {name=l7 lab=g1}
 C {lab_pin.sym} -660 110 0 1 {name=l8 lab=x1}
 C {lab_pin.sym} -660 170 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} -660 140 0 1 {name=l10 lab=vss}
-T {16 units of 2 fins: carries both cell
+T {64 units of 2 fins: carries both cell
 currents at the density of NUP1} -760 190 0 0 0.2 0.2 {}
-C {nfet.sym} -480 80 0 0 {name=NUP1[16..1] model=nmos_slvt l=20n nfin=1}
+C {nfet.sym} -480 80 0 0 {name=NUP1[64..1] model=nmos_slvt l=20n nfin=1}
 C {lab_pin.sym} -500 80 0 0 {name=l11 lab=g1}
 C {lab_pin.sym} -460 50 0 1 {name=l12 lab=g1}
 C {lab_pin.sym} -460 110 0 1 {name=l13 lab=x1}
 C {lab_pin.sym} -460 80 0 1 {name=l14 lab=vss}
-T {16 units: about 0.5 uA a fin,
+T {64 units: about 0.12 uA a fin,
 x1 sits one sram - slvt step up} -500 130 0 0 0.2 0.2 {}
 
 T {-- upper cell, rvt - slvt ---------} -160 20 0 0 0.3 0.3 {}
-C {nfet.sym} -80 140 0 0 {name=NLOW2[16..1] model=nmos_rvt l=20n nfin=1}
+C {nfet.sym} -80 140 0 0 {name=NLOW2[64..1] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} -100 140 0 0 {name=l15 lab=g2}
 C {lab_pin.sym} -60 110 0 1 {name=l16 lab=vrref}
 C {lab_pin.sym} -60 170 0 1 {name=l17 lab=x1}
 C {lab_pin.sym} -60 140 0 1 {name=l18 lab=vss}
 T {rvt, not sram: g2 sits at vrref plus
 a slvt Vgs and must clear vdd at ss -40 C} -160 190 0 0 0.2 0.2 {}
-C {nfet.sym} 120 80 0 0 {name=NUP2[16..1] model=nmos_slvt l=20n nfin=1}
+C {nfet.sym} 120 80 0 0 {name=NUP2[64..1] model=nmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 100 80 0 0 {name=l19 lab=g2}
 C {lab_pin.sym} 140 50 0 1 {name=l20 lab=g2}
 C {lab_pin.sym} 140 110 0 1 {name=l21 lab=vrref}
 C {lab_pin.sym} 140 80 0 1 {name=l22 lab=vss}
-T {16 units each side: the offsets of
-the four groups add to vrref} 100 130 0 0 0.2 0.2 {}
+T {64 units in each group: the offsets
+of the four groups add to vrref} 100 130 0 0 0.2 0.2 {}
 
 T {-- wire loads ---------} 300 300 0 0 0.3 0.3 {}
 C {wire.sym} 320 360 0 0 {name=CWG1}
