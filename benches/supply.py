@@ -25,6 +25,7 @@ DECKS = ROOT / "benches" / "decks"
 RING_DECK = DECKS / "supply_ring.sp"
 FORCED_DECK = DECKS / "supply_forced.sp"
 AC_DECK = DECKS / "supply_ac.sp"
+REGULATOR_DECK = DECKS / "ringreg.sp"
 CELLS = ["osc_stage", "outbuf", "ringref", "ringreg"]
 CORNERS = {"tt": ("TT", 0.70, 25, 1.0), "ss": ("SS", 0.665, 125, 1.2), "ff": ("FF", 0.735, -40, 0.8)}
 
@@ -60,6 +61,13 @@ FINE_STEP = 1e-12
 MIN_PERIODS = 8
 SEARCH_DRIFT_V = 1e-3
 DC_DRIFT_V = 0.1e-3
+
+# The regulator's own deck runs with a resistor for the ring at its lightest
+# and heaviest draw, sized at the nominal vddr.
+REGULATOR_LOADS_A = (0.3e-3, 3e-3)
+REGULATOR_NOMINAL_V = 0.565
+REGULATOR_FIGURES = ["ringreg_vddr", "ringreg_iq", "ringreg_pm", "ringreg_psrr_dc", "ringreg_psrr_250m",
+                     "ringreg_psrr_min", "ringreg_settle", "ringreg_peak"]
 
 NOISE_DENSITY = 100e-9
 LOOP_BANDWIDTH_HZ = 7e6
@@ -617,9 +625,51 @@ def forced_runs(header, netlist, folder, band, vctrl, vddr, vdd):
     return (below, above), read_ac(ac_folder / "supply_ac.txt")
 
 
+def regulator_values(text):
+    """The figures that the regulator deck prints, by name."""
+    values = {}
+    for name in REGULATOR_FIGURES:
+        found = re.findall(rf"(?im)^\s*{name}\s*=\s*(\S+)", text)
+        if len(found) != 1:
+            raise BenchError(f"the regulator deck prints {len(found)} values of {name}")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise BenchError(f"the regulator deck prints {name} = {found[0]}") from None
+        if not math.isfinite(values[name]):
+            raise BenchError(f"the regulator deck prints {name} = {found[0]}")
+    return values
+
+
+def regulator_runs(header, netlist, folder, log=print):
+    """Worst of the regulator deck's figures over the ring's lightest and heaviest load."""
+    runs = []
+    for index, load in enumerate(REGULATOR_LOADS_A):
+        settings = {"rload": f"{REGULATOR_NOMINAL_V / load:.6g}"}
+        text = run_deck(REGULATOR_DECK, pathlib.Path(folder) / f"load{index}", header, netlist, settings,
+                        set(), 4, ["ringreg_analysis_end"])
+        values = regulator_values(text)
+        log(f"supply: regulator at {load * 1e3:.1f} mA: vddr {values['ringreg_vddr']:.4f} V, "
+            f"Iq {values['ringreg_iq'] * 1e6:.1f} uA, phase margin {values['ringreg_pm']:.1f} deg, "
+            f"rejection {values['ringreg_psrr_dc']:.1f} dB at DC, {values['ringreg_psrr_250m']:.1f} dB at "
+            f"250 MHz, {values['ringreg_psrr_min']:.1f} dB least, start-up "
+            f"{values['ringreg_settle'] * 1e9:.0f} ns after the ramp, peak {values['ringreg_peak']:.4f} V")
+        runs.append(values)
+    return {
+        "regulator_phase_margin_deg": min(run["ringreg_pm"] for run in runs),
+        "regulator_rejection_min_db": min(run["ringreg_psrr_min"] for run in runs),
+        "regulator_startup_ns": max(run["ringreg_settle"] for run in runs) * 1e9,
+        "regulator_peak_v": max(run["ringreg_peak"] for run in runs),
+        "regulator_vddr_low_v": min(run["ringreg_vddr"] for run in runs),
+        "regulator_vddr_high_v": max(run["ringreg_vddr"] for run in runs),
+    }
+
+
 PRINTED = ["pushing_ghz_per_v", "spur_dbc", "spur_single_run_db", "network_transfer", "tone_gain_ghz_per_v",
            "ring_vddr_gain_ghz_per_v", "noise_gain_ratio", "supply_noise_jitter_ps", "lock_ghz", "vddr_v",
-           "power_mw", "ring_power_mw", "buffer_power_mw", "regulator_power_mw"]
+           "power_mw", "ring_power_mw", "buffer_power_mw", "regulator_power_mw",
+           "regulator_phase_margin_deg", "regulator_rejection_min_db", "regulator_startup_ns", "regulator_peak_v",
+           "regulator_vddr_low_v", "regulator_vddr_high_v"]
 
 
 def report(values):
@@ -641,6 +691,10 @@ def cpu_seconds(folder):
         for line in path.read_text().splitlines():
             total += float(line.split()[1])
     return total
+
+
+def say(text):
+    print(text, file=sys.stderr)
 
 
 def main():
@@ -672,7 +726,8 @@ def main():
         check_cells(netlist)
         for stale in folder.rglob(spicerun.CPU_FILE):
             stale.unlink()
-        values = figures(header, netlist, folder, vdd, log=lambda text: print(text, file=sys.stderr))
+        values = figures(header, netlist, folder, vdd, log=say)
+        values.update(regulator_runs(header, netlist, folder / "regulator", log=say))
         lines = report(values)
     except (BenchError, SpiceError, merge.MergeError, OSError) as error:
         print(f"supply: {error}", file=sys.stderr)

@@ -296,3 +296,41 @@ def test_report_refuses_a_missing_or_nan_figure():
     del values["spur_dbc"]
     with pytest.raises(BenchError, match="spur_dbc"):
         supply.report(values)
+
+
+# ------------------------------------------------------------- regulator ---
+
+REGULATOR_LOG = """ringreg_vrref = 3.45e-01
+ringreg_vddr = 5.672e-01
+ringreg_iq = 7.89e-05
+ringreg_ugf          =  1.2e+07
+ringreg_ph_ugf       =  -1.144e+02
+ringreg_pm = 65.6
+ringreg_psrr_dc      =  3.55e+01
+ringreg_psrr_250m    =  2.91e+01
+ringreg_psrr_min     =  2.2e+01
+ringref_psrr_dc      =  4.0e+01
+ringreg_final        =  5.672e-01 from=  3.5e-06 to=  4.0e-06
+ringreg_t_out        =  8.0e-07
+ringreg_peak         =  5.74e-01 at=  9.0e-07
+ringreg_settle = -2e-07
+"""
+
+
+def test_regulator_values_read_every_figure():
+    values = supply.regulator_values(REGULATOR_LOG)
+    assert values["ringreg_pm"] == pytest.approx(65.6)
+    assert values["ringreg_psrr_min"] == pytest.approx(22.0)
+    assert values["ringreg_settle"] == pytest.approx(-2e-7)
+    assert values["ringreg_peak"] == pytest.approx(0.574)
+
+
+@pytest.mark.parametrize("broken", [
+    REGULATOR_LOG.replace("ringreg_pm = 65.6\n", ""),
+    REGULATOR_LOG.replace("ringreg_pm = 65.6", "ringreg_pm = nan"),
+    REGULATOR_LOG.replace("ringreg_pm = 65.6", "ringreg_pm = deg"),
+    REGULATOR_LOG + "ringreg_pm = 12.0\n",
+])
+def test_regulator_values_refuse_a_missing_garbled_or_doubled_figure(broken):
+    with pytest.raises(BenchError):
+        supply.regulator_values(broken)

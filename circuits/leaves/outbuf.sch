@@ -12,7 +12,7 @@ C {iopin.sym} -260 -170 0 0 {name=p2 lab=vss}
 C {ipin.sym} -160 0 0 0 {name=p3 lab=in}
 C {opin.sym} 540 0 0 0 {name=p4 lab=out}
 T {-- input stage ---------} -60 -200 0 0 0.3 0.3 {}
-C {pfet.sym} 0 -60 2 1 {name=NPIN model=pmos_rvt l=20n nfin=4}
+C {pfet.sym} 0 -60 2 1 {name=NPIN model=pmos_lvt l=20n nfin=4}
 C {nfet.sym} 0 60 0 0 {name=NNIN model=nmos_lvt l=20n nfin=5}
 C {supply.sym} 20 -120 0 0 {name=l1 lab=vdd}
 C {ground.sym} 20 120 0 0 {name=l2 lab=vss}
@@ -32,9 +32,10 @@ N 80 0 140 0 {lab=b1}
 C {lab_wire.sym} 80 0 0 0 {name=l5 lab=b1}
 T {4+5 fins: light load
 on the ring node p1} -140 -110 0 0 0.2 0.2 {}
-T {lvt 5 fins: p1 swings to vddr only,
-so the pull-down is the stronger side;
-threshold near vddr / 2} -140 110 0 0 0.2 0.2 {}
+T {lvt input pair: p1 swings to vddr
+only, and the buffer must follow the ring
+to band 0 at ss and 125 C (10.3 GHz);
+5 NMOS fins put the threshold near vddr / 2} -140 110 0 0 0.2 0.2 {}
 T {-- fanout 4 ---------} 120 -200 0 0 0.3 0.3 {}
 C {pfet.sym} 180 -60 2 1 {name=NPMID model=pmos_rvt l=20n nfin=16}
 C {nfet.sym} 180 60 0 0 {name=NNMID model=nmos_rvt l=20n nfin=16}
