@@ -368,8 +368,20 @@ in band 0 with vddr at 0.525 V, band 10 at 0.565 V and band 63 at 0.605 V.
 At tt and 25 C, ff and -40 C and ss and -40 C it started, and agreed with
 a start from uic to 0.03 %. The ring runs on vddr start with uic. On the
 RVT ring the two starts gave the same frequency to 0.01 %. The band deck
-of the oscillator testbench starts from the operating point, so it will
-need the same change at ss and 125 C once it runs this ring.
+of the oscillator testbench feeds the ring from its regulator, and with
+the regulator's operating point in the deck it starts at ss and 125 C
+without uic (band 0, revision 6bc69cd).
+
+**Output buffer stuck high at band 0 (tt, -40 C).** With p1 swinging to
+vddr only, the RVT input inverter of the buffer (4 + 4 fins) pulled its
+output down with 0.57 V of gate drive and up with the whole of vdd, so its
+threshold sat far above the middle of the swing. At 11.5 GHz its output
+never fell, and the oscillator testbench counted no buffer edges. An LVT
+NMOS of 5 fins alone brought it back at tt but left a 0.53 V swing at ss and
+125 C (10.3 GHz). The input inverter is LVT on both sides, 4 PMOS and 5
+NMOS fins, which follows band 0 at every corner with a duty of 0.51 to
+0.63 at band 0 (osc band deck of revision 6bc69cd with the buffer's sizes
+changed, tt -40 C, ss 125 C and ff -40 C).
 
 1.5 Divider
 ===========

@@ -63,7 +63,12 @@ with the capacitor, so every bit has the same RC.
 
 The output buffer is a chain of three inverters with a fanout of about 4
 into the 20 fF load. Its output is the inverse of p1. The buffer and the
-prescaler stay on vdd and take p1 and p2 at the vddr swing.
+prescaler stay on vdd and take p1 and p2 at the vddr swing. The buffer's
+input inverter is LVT, with 5 NMOS fins against 4 PMOS fins, so that its
+threshold sits near the middle of the vddr swing and it follows the ring
+up to band 0 at ss and 125 C. With the RVT input of the ring on vdd its
+output stayed high at band 0 at tt and -40 C (Design failures met,
+section 1.4).
 
 The figures of section 1.4 and the limitations of section 1.5 are those of
 the RVT ring on vdd and have not been rerun on vddr. The ring on vddr was
@@ -133,7 +138,8 @@ NPLIFT     pmos_rvt     20n 3             lift of ns, gain at low vctrl
 NNLEAK     nmos_rvt     20n 2             holds ns low below 0.2 V
 CBIT0-5    capacitor    -   2^k x 2.7 fF  band bit k
 NSWITCH0-5 nmos_rvt     20n 2^k x 3       switch of band bit k
-outbuf     rvt inverter 20n 4/16/64       three stages, NMOS and PMOS alike
+NPIN/NNIN  lvt inverter 20n 4 / 5         buffer input, threshold near vddr/2
+outbuf     rvt inverter 20n 16/64         second and third stage, alike
 ========== ============ === ============= =====================================
 
 1.4 Measured performance
