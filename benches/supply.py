@@ -146,13 +146,17 @@ def point_marks(count):
     return [*(f"supply_point_done {index}" for index in range(count)), "supply_analysis_end"]
 
 
-def ring_points(header, netlist, folder, band, points, step, settle, drift):
+def ring_points(header, netlist, folder, band, points, step, settle, drift, prime=0.0):
     """Run the ring deck over points of (vctrl, board volts, tone volts,
     stop time) and measure each after settle, the tone points over whole
-    tone periods and the others with vddr held to drift."""
+    tone periods and the others with vddr held to drift. prime is the ring
+    current that the regulator carries in the operating point."""
     if not 0 <= band < BANDS:
         raise BenchError(f"band {band} out of range")
-    settings = {"band": band, "points": len(points), "step": f"{step:.4g}", "ftone": f"{TONE_HZ:.6g}"}
+    if not (math.isfinite(prime) and 0 <= prime < 0.1):
+        raise BenchError(f"ring current of {prime!r} A to start the regulator with")
+    settings = {"band": band, "points": len(points), "step": f"{step:.4g}", "ftone": f"{TONE_HZ:.6g}",
+                "prime": f"{prime:.6g}"}
     for index, (vctrl, board, tone, stop) in enumerate(points):
         settings.update({f"vctrl_{index}": f"{vctrl:.6f}", f"board_{index}": f"{board:.6f}",
                          f"tone_{index}": f"{tone:.6g}", f"tstop_{index}": f"{stop:.6g}"})
@@ -528,14 +532,16 @@ def figures(header, netlist, folder, vdd, log=print):
         tone_stop = settle + TONE_PERIODS / TONE_HZ
         dc_points = [(vctrl, vdd + offset, 0.0, dc_stop) for offset in (0.0, -PUSH_STEP_V, PUSH_STEP_V)]
         tone_points = [(vctrl, vdd, amplitude, tone_stop) for amplitude in TONE_BOARD_V]
+        prime = locked["ring_power"] / locked["vddr"]
 
         def dc_and_forced():
-            return (ring_points(header, netlist, folder / "dc", band, dc_points, FINE_STEP, settle, DC_DRIFT_V),
+            return (ring_points(header, netlist, folder / "dc", band, dc_points, FINE_STEP, settle, DC_DRIFT_V,
+                                prime),
                     forced_runs(header, netlist, folder / "forced", band, vctrl, locked["vddr"], vdd))
 
         first_job = pool.submit(dc_and_forced)
         tone_job = pool.submit(ring_points, header, netlist, folder / "tone", band, tone_points, FINE_STEP,
-                               settle, DC_DRIFT_V)
+                               settle, DC_DRIFT_V, prime)
         dc, forced = first_job.result()
         tones = tone_job.result()
 
@@ -647,7 +653,7 @@ def regulator_runs(header, netlist, folder, log=print):
     for index, load in enumerate(REGULATOR_LOADS_A):
         settings = {"rload": f"{REGULATOR_NOMINAL_V / load:.6g}"}
         text = run_deck(REGULATOR_DECK, pathlib.Path(folder) / f"load{index}", header, netlist, settings,
-                        set(), 4, ["ringreg_analysis_end"])
+                        {"rload"}, 4, ["ringreg_analysis_end"])
         values = regulator_values(text)
         log(f"supply: regulator at {load * 1e3:.1f} mA: vddr {values['ringreg_vddr']:.4f} V, "
             f"Iq {values['ringreg_iq'] * 1e6:.1f} uA, phase margin {values['ringreg_pm']:.1f} deg, "

@@ -3,10 +3,11 @@ gwaith-clock ring regulator, operating point, loop, rejection and start-up
 * ringreg.sp   Ring regulator with a resistive ring load
 * ----------------------------------------------------------------------------
 
-* The include beside this deck holds the corner header (model card from
-* $PDK_ROOT, .temp, vdd, rscale, cscale, the wire-load file), the netlists
-* of ringref and ringreg from build/netlist, and the load rload in ohms.
-* The nominal runs use the netlists as merged by benches/merge.py.
+* The include beside this deck is written by benches/supply.py, which runs
+* it at the ring's lightest and heaviest load. It holds the corner header
+* (model card from $PDK_ROOT, .temp, vdd, rscale, cscale, the wire-load
+* file), the netlists as merged by benches/merge.py, and the load rload in
+* ohms.
 .include ringreg.inc
 
 * ------------------------------------------------------------ settings ---

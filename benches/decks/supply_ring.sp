@@ -5,7 +5,7 @@ gwaith-clock ring on its regulator behind the supply network
 
 * The include beside this deck is written by benches/supply.py. It holds the
 * corner header, the netlists and the settings: band, points, step, ftone,
-* and vctrl_N, board_N, tone_N and tstop_N of each point.
+* prime, and vctrl_N, board_N, tone_N and tstop_N of each point.
 .include supply_ring.inc
 
 * ------------------------------------------------------------ settings ---
@@ -58,6 +58,13 @@ Vband4 band4  0     {vdd * bit4}
 Vband5 band5  0     {vdd * bit5}
 
 Xosc   vring vss vctrl band0 band1 band2 band3 band4 band5 p1 p2 p3 osc
+
+* The ring held by its .ic draws almost nothing in the operating point, and
+* its mean current once it runs. Bprime draws prime amperes from vddr in the
+* operating point and hands them to the ring over its first 20 ps, so that
+* the regulator starts near where it settles.
+Vprime primeset 0 {prime}
+Bprime vddr 0 I = v(primeset) * max(0, 1 - time / 20p)
 Xbuf   vddb vss p1 clk_out outbuf
 Cload  clk_out 0 {20f * cscale}
 Npre_p pre p2 vddb vddb pmos_rvt l=20n nfin=2
