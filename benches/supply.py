@@ -51,7 +51,10 @@ FORCE_STEP_V = 0.01
 # its .ic. A search run whose vddr still moves by SEARCH_DRIFT_V across its
 # window is run again with its settling time doubled, and the later runs
 # settle four times as long as the last search run, SETTLE_S at least.
-SETTLE_S = 6e-9
+# The regulator's output capacitor and its series resistor leave a tail of
+# a few ns after the ring starts. The three DC runs share it, so it cancels
+# in the pushing slope, and DC_DRIFT_V only bounds what is left.
+SETTLE_S = 12e-9
 DC_WINDOW_S = 4e-9
 SEARCH_SETTLE_S = 1.5e-9
 SEARCH_WINDOW_S = 1.5e-9
@@ -60,7 +63,7 @@ SEARCH_STEP = 2e-12
 FINE_STEP = 1e-12
 MIN_PERIODS = 8
 SEARCH_DRIFT_V = 1e-3
-DC_DRIFT_V = 0.1e-3
+DC_DRIFT_V = 0.3e-3
 
 # The regulator's own deck runs with a resistor for the ring at its lightest
 # and heaviest draw, sized at the nominal vddr.
