@@ -18,7 +18,7 @@ DECK    = ROOT / "examples" / "pll_example.sp"
 WRAPPER = ROOT / "examples" / "pll_ctrl_vectors.sv"
 NETLIST = ROOT / "build" / "netlist"
 CELLS   = ["inbuf", "pfd", "cp", "cpamp", "bias", "calref", "lf",
-           "osc_stage", "outbuf", "prescaler"]
+           "osc_stage", "outbuf", "prescaler", "ringref", "ringreg"]
 NAME    = "pll_example"
 
 

@@ -166,7 +166,7 @@ def test_sweep_clock_runs_at_each_segment_frequency():
 def segment_waves(periods):
     clk_edges, fb_edges = divided(periods)
     stop = clk_edges[-1] + 0.5 / CLOCK
-    time, clk = square(clk_edges, stop)
+    time, clk = square(clk_edges, stop, high=divider.RING_SWING)
     _, middle = square(fb_edges - 20e-12, stop)
     _, fb = square(fb_edges, stop)
     supply = np.full_like(time, -1e-6)

@@ -210,6 +210,9 @@ def test_jitter_refuses_a_short_or_garbled_gain():
 
 # ------------------------------------------------------ ring points ---
 
+DC_STOP = supply.SETTLE_S + supply.DC_WINDOW_S
+
+
 def write_ring(path, beta=0.0, phase=0.0, die_tone=0.0, stop=None, swing=0.25, rows=None, slope=0.0):
     """wrdata of a ring on vddr 0.566 V with a tone on the die, its buffer,
     and the deck's three supply currents."""
@@ -228,7 +231,7 @@ def write_ring(path, beta=0.0, phase=0.0, die_tone=0.0, stop=None, swing=0.25, r
 
 
 def test_ring_point_frequency_and_powers(tmp_path):
-    point = supply.ring_point(write_ring(tmp_path / "ring.txt", stop=10e-9), supply.SETTLE_S, False)
+    point = supply.ring_point(write_ring(tmp_path / "ring.txt", stop=DC_STOP), supply.SETTLE_S, False)
     assert point["frequency"] == pytest.approx(CARRIER, rel=1e-5)
     assert point["power"] == pytest.approx(0.7e-3, rel=1e-6)
     assert point["ring_power"] == pytest.approx(0.566 * 0.7e-3, rel=1e-6)
@@ -247,10 +250,10 @@ def test_ring_point_tone_gives_the_spur(tmp_path):
 def test_ring_point_refuses_missing_cut_or_dead_data(tmp_path):
     with pytest.raises(BenchError):
         supply.ring_point(tmp_path / "absent.txt", supply.SETTLE_S, tone=False)
-    path = write_ring(tmp_path / "cut.txt", stop=10e-9, rows=4000)
+    path = write_ring(tmp_path / "cut.txt", stop=DC_STOP, rows=4000)
     with pytest.raises(BenchError, match="before its window"):
         supply.ring_point(path, supply.SETTLE_S, tone=False)
-    path = write_ring(tmp_path / "dead.txt", stop=10e-9, swing=0.01)
+    path = write_ring(tmp_path / "dead.txt", stop=DC_STOP, swing=0.01)
     with pytest.raises(BenchError, match="not oscillating"):
         supply.ring_point(path, supply.SETTLE_S, tone=False)
     text = (tmp_path / "dead.txt").read_text().splitlines()
@@ -262,7 +265,7 @@ def test_ring_point_refuses_missing_cut_or_dead_data(tmp_path):
 
 def test_ring_point_refuses_an_unsettled_vddr(tmp_path):
     # 0.2 mV over the 4 ns window, half of it between the window's halves
-    path = write_ring(tmp_path / "ring.txt", stop=10e-9, slope=0.2e-3 / 4e-9)
+    path = write_ring(tmp_path / "ring.txt", stop=DC_STOP, slope=0.2e-3 / 4e-9)
     assert supply.ring_point(path, supply.SETTLE_S, False, drift_limit=0.2e-3)["vddr"] > 0.566
     with pytest.raises(BenchError, match="not settled"):
         supply.ring_point(path, supply.SETTLE_S, False, drift_limit=0.05e-3)
