@@ -1,4 +1,4 @@
-gwaith-clock ring regulator, operating point, loop, rejection and start-up
+gwaith-clock ring regulator, operating point, loop, rejection, start-up and noise
 * ----------------------------------------------------------------------------
 * ringreg.sp   Ring regulator with a resistive ring load
 * ----------------------------------------------------------------------------
@@ -81,6 +81,18 @@ meas tran ringreg_peak max v(vddr)
 let ringreg_settle = ringreg_t_out - tramp
 echo ringreg_settle = $&ringreg_settle
 wrdata ringreg_start.txt v(vdd) v(vddr) v(vrref)
+
+* output noise
+* One frequency a run, so that each density is read without interpolation.
+noise v(vddr) vdd dec 1 100k 100k
+let ringreg_noise_100k = onoise_spectrum
+echo ringreg_noise_100k = $&ringreg_noise_100k
+noise v(vddr) vdd dec 1 10meg 10meg
+let ringreg_noise_10m = onoise_spectrum
+echo ringreg_noise_10m = $&ringreg_noise_10m
+noise v(vddr) vdd dec 1 30meg 30meg
+let ringreg_noise_30m = onoise_spectrum
+echo ringreg_noise_30m = $&ringreg_noise_30m
 echo ringreg_analysis_end
 if $?batchmode
   quit

@@ -30,6 +30,15 @@ T {4.5 times NBIAS, about 40 uA at tt.
 Less tail current costs phase margin
 at 0.3 mA, more costs load regulation} -760 90 0 0 0.2 0.2 {}
 
+T {-- reference filter ---------} -960 200 0 0 0.3 0.3 {}
+C {cap.sym} -900 300 0 0 {name=CFILT value=12p}
+C {lab_pin.sym} -900 270 0 0 {name=l63 lab=vrref}
+C {lab_pin.sym} -900 330 0 0 {name=l64 lab=vss}
+T {with the output resistance of ringref, a
+low-pass on the reference's noise. More than
+about 15 pF slows the start-up at ss -40 C,
+because ringref charges it with a few uA} -860 280 0 0 0.2 0.2 {}
+
 T {-- error amplifier ---------} -460 -300 0 0 0.3 0.3 {}
 C {pfet.sym} -340 -220 0 0 {name=NLDAU[64..1] model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} -360 -220 0 0 {name=l11 lab=pd}
@@ -93,17 +102,21 @@ C {lab_pin.sym} 600 -150 0 0 {name=l48 lab=gate}
 T {holds the pass gate to vdd at 250 MHz} 630 -180 0 0 0.2 0.2 {}
 
 T {-- feedback ---------} 340 -60 0 0 0.3 0.3 {}
-C {res.sym} 400 40 0 0 {name=RTOP value=75k}
+T {low values for the divider's own noise,
+12 uA at tt} 180 -30 0 0 0.2 0.2 {}
+C {res.sym} 400 40 0 0 {name=RTOP value=18.75k}
 C {lab_pin.sym} 400 10 0 0 {name=l49 lab=vddr}
 C {lab_pin.sym} 400 70 0 0 {name=l50 lab=vfb}
-C {res.sym} 400 160 0 0 {name=RBOT value=108k}
+C {res.sym} 400 160 0 0 {name=RBOT value=27k}
 C {lab_pin.sym} 400 130 0 0 {name=l51 lab=vfb}
 C {lab_pin.sym} 400 190 0 0 {name=l52 lab=vss}
-C {cap.sym} 300 40 0 0 {name=CFF value=0.2p}
+C {cap.sym} 300 40 0 0 {name=CFF value=8p}
 C {lab_pin.sym} 300 10 0 0 {name=l53 lab=vddr}
 C {lab_pin.sym} 300 70 0 0 {name=l54 lab=vfb}
-T {lead near the crossing} 180 80 0 0 0.2 0.2 {}
-C {res.sym} 500 40 0 0 {name=RFF value=2.7meg}
+T {zero near 1 MHz, so the divider's noise is
+shunted and the noise gain falls to one above
+it. A larger value slows the start-up} 120 80 0 0 0.2 0.2 {}
+C {res.sym} 500 40 0 0 {name=RFF value=675k}
 C {lab_pin.sym} 500 10 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 500 70 0 0 {name=l56 lab=vfb}
 T {RFF pulls vddr down by RTOP / RFF of a vdd
@@ -111,19 +124,19 @@ step. This cancels most of the reference's own
 rise with vdd at 125 C, and the loop's residue} 530 60 0 0 0.2 0.2 {}
 
 T {-- decoupling ---------} 700 -60 0 0 0.3 0.3 {}
-C {cap.sym} 760 40 0 0 {name=COUT value=1.7n}
+C {cap.sym} 760 40 0 0 {name=COUT value=3n}
 C {lab_pin.sym} 760 10 0 0 {name=l57 lab=vddr}
 C {lab_pin.sym} 760 70 0 0 {name=l58 lab=cz}
-C {res.sym} 760 160 0 0 {name=RZ value=4}
+C {res.sym} 760 160 0 0 {name=RZ value=3.5}
 C {lab_pin.sym} 760 130 0 0 {name=l59 lab=cz}
 C {lab_pin.sym} 760 190 0 0 {name=l60 lab=vss}
 C {cap.sym} 880 40 0 0 {name=CDIR value=0.3n}
 C {lab_pin.sym} 880 10 0 0 {name=l61 lab=vddr}
 C {lab_pin.sym} 880 70 0 0 {name=l62 lab=vss}
-T {on-die decoupling, 2 nF in all. RZ puts a
-zero near 23 MHz for the phase margin. CDIR
-has no series resistor, so it sets the
-rejection at 250 MHz} 800 110 0 0 0.2 0.2 {}
+T {on-die decoupling, 3.3 nF in all. RZ puts
+a zero near 15 MHz for the phase margin at
+0.3 mA. CDIR has no series resistor, so it
+sets the rejection at 250 MHz} 800 110 0 0 0.2 0.2 {}
 
 T {-- wire loads ---------} 300 300 0 0 0.3 0.3 {}
 C {wire.sym} 320 360 0 0 {name=CWNBIAS}
