@@ -772,3 +772,50 @@ The pass gate also followed vdd with only 0.64 of its swing there (ss,
 -40 C, 3 mA), so NPASS's gm acted on the rest. The decoupling is now split
 into COUT with RZ and CDIR (0.3 nF) without one, and CGATE (0.22 pF) holds
 the gate to vdd. The worst rejection at 250 MHz is 26.1 dB.
+
+**vddr noise of 58 nV/rtHz at 10 kHz, 41 at 10 MHz and 16 at 30 MHz
+(tt, 25 C, 1.11 mA current-source load, revision e20e5f3).** This puts
+the ring's free-running L(1 MHz) at -61.6 dBc/Hz. The density was white
+up to the loop's crossing. The divider (75 kOhm and 108 kOhm, about
+27 nV/rtHz at vfb) reached vddr with the noise gain of 1.69, and the
+reference and the error amplifier added the rest. The
+divider is now 18.75 kOhm and 27 kOhm, CFF (8 pF) shunts its noise and
+brings the noise gain to one above about 2 MHz, and CFILT (12 pF) on
+vrref filters the reference. Revision fb327b1 reads 41.8, 9.0 and
+6.1 nV/rtHz in the same run. The noise targets are still missed (Ring
+supply regulator datasheet, section 1.6).
+
+**Start-up settled 1.8 us after the ramp with a 20 kOhm and 20 pF
+reference filter (tt, 25 C, design run).** ringref charges the filter
+capacitor with only a few microamperes, so vrref itself lagged, and the
+series resistor slowed it further. CFILT now sits on vrref without a
+series resistor, and its value is 12 pF. The slowest start-up is 790 ns
+after the ramp (ss, -40 C, 0.3 mA, cscale 1.2), where 20 pF gave
+1.08 us.
+
+**Start-up settled 2.5 to 2.9 us after the ramp with CFF of 20 to
+60 pF across the 75 kOhm RTOP (tt, 25 C, design run).** An uncompensated
+feed-forward capacitor leaves a pole-zero pair at the divider, whose
+slow tail is set by CFF and the divider's parallel resistance. Lower
+divider values shorten that tail, so an 8 pF CFF now settles with the
+rest of the loop.
+
+**Phase margin 51.5 deg at ss, -40 C, 0.3 mA (design run with CFF 8 pF,
+COUT 3 nF and RZ 2.3 Ohm).** With the feedback factor at one near the
+crossing the loop gain rose 1.69 times, and at 0.3 mA the crossing lay
+further below the zero of RZ and COUT. RZ is now 3.5 Ohm, which moves
+the zero to about 15 MHz, and the worst margin is 61.5 deg again.
+
+**Operating point with vrref 2.1 mV away from the reference across a
+0 V source (tt, 25 C, 0.3 mA and ff, -40 C, 3 mA, design run).** With a
+filter resistor in series between vrref and the amplifier gates, the
+deck's operating point twice returned vrref at exactly 0.34375 V while
+the reference sat at 0.3417 V and 0.3405 V, after dynamic gmin
+stepping. The transient settled to the correct value. The design has no
+such series resistor, and every operating point of revision fb327b1
+returns vrref equal to the reference.
+
+**Load regulation 10.3 mV at ff, 125 C with a tail of 11 units (design
+run).** The larger tail lowered the noise at 10 MHz by about 5 % (tt,
+25 C, 3 mA), but at ff and 125 C it raised vddr by 1.3 mV at 0.3 mA and
+by only 0.6 mV at 3 mA. The tail stays at 9 units.
