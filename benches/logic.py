@@ -29,23 +29,20 @@ TESTS    = 47
 # or fails with another detail, is counted, so that the list is kept true.
 
 MISSES = {
-    ("ratio 26 ss", "band"): (
-        "logic band 10 trim 11",
-        "bands 10 and 11 lie within one count of a tie at N = 26, ss: the logic counted 260 and "
-        "252 in the neighbour compare against the model's 261 and 252 (window 256), so its tie "
-        "keeps band 10 where the model keeps 11, with the same trim code. A window holds one edge "
+    ("ratio 28 ff", "band"): (
+        "logic band 33 trim 13",
+        "bands 33 and 34 lie within one count of a tie at N = 28, ff: the logic counted 258 and "
+        "254 in the neighbour compare against the model's 259 and 254 (window 256), so its tie "
+        "keeps band 33 where the model keeps 34, with the same trim code. A window holds one edge "
         "more or less with the fb phase at its start (Calibration and lock logic, section 1.9)"),
-    ("ratio 26 ss", "dC within two counts"): (
-        "logic band 10 trim 11 dC 111",
-        "the same tie at N = 26, ss: the logic counts dC in band 10 (111) and the model in band 11 "
-        "(107), and both give code 11"),
     ("reference gap 1 periods", "fb ran through the gap"): (
         "0 fb edges in 1 periods",
         "the fb edge that met the missing reference edge came just before the period began, so DN "
         "stays on through the period with no reference edge to reset it, pulls vctrl to about "
-        "0.04 V and slows the ring, and the next fb edge falls after the period. The model at tt, "
-        "N = 28, band 20, code 12 gives no edge in the gap with fb 3 ps early and one edge with fb "
-        "2.7 ps late. The ring runs on, and every longer gap counts its edges"),
+        "0.04 V and slows the ring, and the next fb edge falls after the period. The model of the "
+        "former ring (revision 05e95ac) at tt, N = 28, band 20, code 12 gave no edge in the gap "
+        "with fb 3 ps early and one with fb 2.7 ps late. The ring runs on, and every longer gap "
+        "counts its edges"),
 }
 
 

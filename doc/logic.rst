@@ -698,37 +698,36 @@ divider's difference, which is 0 whenever the difference is kept. The
 register is count_upper of band_search, which the logic bench reads to
 print the neighbour counts and which synthesis removes.
 
-Three checks of the logic bench are listed misses. Two are a count that
-the logic reads one lower or higher than the model at a decision
-boundary. A window holds one fb edge more or less with the fb phase at
-its start, and the logic and the model start their windows at different
-phases.
+Two checks of the logic bench are listed misses. One is a count that the
+logic reads one lower than the model at a decision boundary. A window
+holds one fb edge more or less with the fb phase at its start, and the
+logic and the model start their windows at different phases.
 
-- ratio 26 ss, band: the neighbour compare of bands 10 and 11 counts 260
-  and 252 in the logic against the model's 261 and 252 (window 256). The
+- ratio 28 ff, band: the neighbour compare of bands 33 and 34 counts 258
+  and 254 in the logic against the model's 259 and 254 (window 256). The
   logic's counts tie, and a tie keeps the lower band, so the logic keeps
-  band 10 where the model keeps 11, with the same code.
-- ratio 26 ss, dC within two counts: the same tie, after which the logic
-  counts dC in band 10 (111) and the model in band 11 (107). Both give
-  code 11.
+  band 33 where the model keeps 34, with the same code (13). dC is 89
+  against 88, inside the check's two counts.
 
-The third is a check of the bench itself. In the reference outage case a
+The second is a check of the bench itself. In the reference outage case a
 gap of one period held no fb edge. The fb edge that met the missing
 reference edge came just before the period began, so DN stays on through
 the period with nothing to reset it, pulls vctrl to about 0.04 V and slows
-the ring, and the next fb edge falls after the period. The model at tt,
-N = 28, band 20 and code 12 gives no edge in such a gap with fb 3 ps early
-and one edge with fb 2.7 ps late. Every longer gap counts its edges.
+the ring, and the next fb edge falls after the period. The model of the
+former ring (revision 05e95ac) at tt, N = 28, band 20 and code 12 gave no
+edge in such a gap with fb 3 ps early and one edge with fb 2.7 ps late.
+Every longer gap counts its edges.
 
 With the parameter sets of revision 14907c7 the ties fell at N = 30 and ff
 (bands 43 and 44) and at N = 28 and ss (dC of 123 against 124, code 10
 against 9, from ground and from rail), with those of revision 292a5c9 at
-N = 26 and tt and at ff, and with those of revision 3b34662 no check
-missed. Each parameter set moves the counts by a fraction of a count, so
-the ties move with it. The runs behind the list are ``make model-params``
-on revision 05e95ac, which wrote the sets of revision 8d99575, and
-``signoff sim signoff/pll.toml logic`` with them: 734 checks, three
-failed, which are the three above.
+N = 26 and tt and at ff, with those of revision 3b34662 no check missed,
+and with those of revision 8d99575 at N = 26 and ss. Each parameter set
+moves the counts by a fraction of a count, so the ties move with it. The
+runs behind the list are ``make model-params`` on revision b38036e (the
+ring on its regulator), which wrote the sets of revision c195289, and
+``benches/logic.py`` with them: 734 checks, two failed, which are the two
+above.
 
 A reference gap during calibration is not flagged. The count window in
 flight takes the edges of the gap, wrapped to at most 7, and the sequence

@@ -70,16 +70,14 @@ up to band 0 at ss and 125 C. With the RVT input of the ring on vdd its
 output stayed high at band 0 at tt and -40 C (Design failures met,
 section 1.4).
 
-The figures of section 1.4 and the limitations of section 1.5 are those of
-the RVT ring on vdd and have not been rerun on vddr. The ring on vddr was
-measured in three-stage ring runs of the schematic netlist of revision
-d7b9863, with vddr from an ideal source, the output buffer into 20 fF and a
-2-fin inverter on p2, both on vdd, and a start from uic (Design failures
-met, section 1.4). The regulator and the testbenches were not part of
-these runs. The top edge is band 0 at 0.5 V with vddr at 0.525 V, the
-bottom edge band 63 at 0.2 V with vddr at 0.605 V, and the overlap and
-chord are taken with vddr at 0.565 V. The figures at each corner and
-temperature end are given below.
+The ring was sized against the ends of vddr's window in three-stage ring
+runs of the schematic netlist of revision d7b9863, with vddr from an ideal
+source, the output buffer into 20 fF and a 2-fin inverter on p2, both on
+vdd, and a start from uic (Design failures met, section 1.4). The top edge
+is band 0 at 0.5 V with vddr at 0.525 V, the bottom edge band 63 at 0.2 V
+with vddr at 0.605 V, and the overlap and chord are taken with vddr at
+0.565 V. These figures at each corner and temperature end are given below.
+Section 1.4 gives the testbench figures with the regulator in place.
 
 =================== =========== =========== ======== ============ ======= =======
 Corner              Top edge    Bottom edge Overlap  Chord, 7 GHz 0.27 V  0.43 V
