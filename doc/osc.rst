@@ -144,16 +144,16 @@ outbuf     rvt inverter 20n 16/64         second and third stage, alike
 ========================
 
 All figures are from the schematic netlists with wire loads and the
-per-fin device load, simulated in ngspice with the output buffer driving
-20 fF on p1 and an inverter of two plus two fins on p2. The capacitors are
-ideal. The ring is that of revision 05e95ac. The band edges come from the
-oscillator testbench (``benches/osc.py``) under sign-off, run by ``make
-osc-ends`` on revision 9d46f6e, which runs every corner at -40 and 125 C.
-The tuning curves and local gains come from the same testbench outside
-sign-off, ``python3 benches/osc.py --corner CORNER --bands LIST`` on
-revision 20742d2, at the corner's own temperature, for the bands that
-calibration picks for N = 32, 28 and 24 (``make model-params`` on
-revision 05e95ac).
+per-fin device load, simulated in ngspice with the ring on its regulator
+(ringref and ringreg on vdd, the ring on vddr), the output buffer on vdd
+driving 20 fF on p1 and an inverter of two plus two fins on p2. The
+capacitors are ideal. The band edges come from the oscillator testbench
+(``benches/osc.py``) under sign-off, run by ``make osc-ends`` on revision
+c195289, which runs every corner at -40 and 125 C. The tuning curves and
+local gains come from the same testbench outside sign-off, ``python3
+benches/osc.py --corner CORNER --bands LIST`` on revision c195289, at the
+corner's own temperature, for the bands that calibration picks for N =
+32, 28 and 24 (``make model-params`` on revision b38036e).
 
 The band ends of the ring at tt and the figures of the 7 GHz band are
 given below.
@@ -161,14 +161,16 @@ given below.
 ================================== ============== ==========================
 Quantity                           Value          Run
 ================================== ============== ==========================
-Band 0 at 0.5 V                    13.28 GHz      osc-ends, tt at 125 C
-Band 63 at 0.35 V                  3.20 GHz       tuning, tt, band 63
-Band for 7.0 GHz (N = 28)          20 (7.03 GHz   tuning, tt, bands 15 to 27
+Band 0 at 0.5 V                    12.53 GHz      osc-ends, tt at 125 C
+Band 63 at 0.2 V                   2.82 GHz       osc-ends, tt at 125 C
+Band for 7.0 GHz (N = 28)          18 (6.92 GHz   tuning, tt, bands 13 to 24
                                    at 0.35 V)
-Kvco, 0.30 to 0.40 V chord, band   3.43 GHz/V     tuning, tt, bands 15 to 27
-20
-Ring power, band 20 at 0.35 V      1.00 mW        tuning, tt, bands 15 to 27
-Buffer power, band 15 at 8.17 GHz  0.18 mW        tuning, tt, bands 15 to 27
+Kvco, 0.30 to 0.40 V chord, band   3.70 GHz/V     tuning, tt, bands 13 to 24
+18
+vddr at 0.35 V                     0.569 V        tuning, tt, bands 13 to 24
+Ring and regulator power from      0.66 mW        tuning, tt, bands 13 to 24
+vdd, band 18 at 0.35 V
+Buffer power, band 13 at 8.01 GHz  0.18 mW        tuning, tt, bands 13 to 24
 ================================== ============== ==========================
 
 The tuning curves of the bands that calibration picks at tt are given
@@ -177,9 +179,9 @@ below (frequency in GHz).
 =========== ======== ======== ======== ======== ======== ======== ========
 Band        0.20 V   0.25 V   0.30 V   0.35 V   0.40 V   0.45 V   0.50 V
 =========== ======== ======== ======== ======== ======== ======== ========
-15          7.649    7.797    7.970    8.165    8.366    8.540    8.674
-20          6.585    6.714    6.865    7.034    7.208    7.358    7.475
-27          5.533    5.643    5.769    5.911    6.057    6.183    6.281
+13          7.438    7.604    7.798    8.010    8.223    8.406    8.547
+18          6.419    6.564    6.732    6.917    7.102    7.260    7.382
+24          5.506    5.630    5.774    5.932    6.090    6.225    6.329
 =========== ======== ======== ======== ======== ======== ======== ========
 
 The local gain, from differences over 40 mV, is compared with the 0.30 to
@@ -189,48 +191,49 @@ next table, with the band's chord.
 ===== ====== ========== ============ ============ ============
 Run   Band   Chord      0.27 V       0.35 V       0.43 V
 ===== ====== ========== ============ ============ ============
-tt    15     3.96 GHz/V 0.866        1.023        0.859
-tt    20     3.43 GHz/V 0.868        1.023        0.858
-tt    27     2.88 GHz/V 0.868        1.022        0.859
-tt    63     1.51 GHz/V 0.865        1.021        0.866
-ss    5      3.43 GHz/V 0.974        1.022        0.758
-ss    8      3.25 GHz/V 0.992        1.021        0.751
-ss    13     2.82 GHz/V 1.005        1.019        0.746
-ff    37     3.71 GHz/V 0.821        1.014        0.987
-ff    45     3.26 GHz/V 0.818        1.014        0.989
-ff    57     2.75 GHz/V 0.815        1.014        0.991
+tt    13     4.26 GHz/V 0.900        1.022        0.839
+tt    18     3.70 GHz/V 0.903        1.022        0.837
+tt    24     3.16 GHz/V 0.905        1.021        0.836
+ss    6      4.14 GHz/V 0.996        1.020        0.765
+ss    10     3.85 GHz/V 1.002        1.020        0.761
+ss    15     3.33 GHz/V 1.005        1.019        0.759
+ff    26     4.11 GHz/V 0.851        1.020        0.892
+ff    34     3.54 GHz/V 0.852        1.019        0.892
+ff    43     3.05 GHz/V 0.853        1.018        0.893
 ===== ====== ========== ============ ============ ============
 
 The range figures at each corner and temperature end are given next. fmin
 and fmax are the band edges at 0.2 and 0.5 V over the bands that meet 6
 to 8 GHz, and the overlap is the least overlap of adjacent bands inside
 6 to 8 GHz. The top edge is band 0 at 0.5 V and the bottom edge band 63 at
-0.2 V. The run of the three corners took 4.6 CPU-minutes.
+0.2 V.
 
 =================== =========== =========== ========= ============ ============
 Corner              fmin (GHz)  fmax (GHz)  Overlap   Top edge     Bottom edge
 =================== =========== =========== ========= ============ ============
-tt, 0.70 V, -40 C   5.32        8.80        10.0 %    14.83 GHz    3.16 GHz
-tt, 0.70 V, 125 C   5.43        8.98        8.3 %     13.28 GHz    2.92 GHz
-ss, 0.665 V, -40 C  5.33        8.78        8.5 %     11.05 GHz    1.94 GHz
-ss, 0.665 V, 125 C  5.48        8.79        7.1 %     10.00 GHz    1.81 GHz
-ff, 0.735 V, -40 C  5.35        9.01        10.6 %    19.36 GHz    5.17 GHz
-ff, 0.735 V, 125 C  5.36        8.88        9.2 %     17.20 GHz    4.73 GHz
+tt, 0.70 V, -40 C   5.26        8.99        10.7 %    13.36 GHz    2.92 GHz
+tt, 0.70 V, 125 C   5.26        9.06        10.0 %    12.53 GHz    2.82 GHz
+ss, 0.665 V, -40 C  5.24        8.93        10.3 %    11.13 GHz    2.02 GHz
+ss, 0.665 V, 125 C  5.16        8.92        9.6 %     10.35 GHz    1.94 GHz
+ff, 0.735 V, -40 C  5.31        9.00        11.1 %    15.90 GHz    4.30 GHz
+ff, 0.735 V, 125 C  5.32        8.91        10.5 %    15.01 GHz    4.16 GHz
 =================== =========== =========== ========= ============ ============
 
 Every corner covers 6.0 to 8.0 GHz with vctrl within 0.2 to 0.5 V, and the
-least overlap is 7.1 % (ss, 125 C) against the 3 % that the specification
-asks for. The top edge binds at ss and 125 C, 10.00 GHz against the 8.8 GHz
-of osc_top_edge, and the bottom edge at ff and -40 C, 5.17 GHz against
-5.7 GHz. Every sweep of the tuning curve from 0 V rises with vctrl, at ss
-and 125 C from 0.1 V (Design failures met, section 1.4).
+least overlap is 9.6 % (ss, 125 C) against the 3 % that the specification
+asks for. The top edge binds at ss and 125 C, 10.35 GHz against the 8.8 GHz
+of osc_top_edge with vddr at its nominal level, and 9.29 GHz with vddr
+held at 0.525 V, the low end of its window (section 1.1). The bottom edge
+binds at ff and -40 C, 4.30 GHz against 5.7 GHz, and 4.88 GHz with vddr
+held at 0.605 V.
 
 ``osc_tuning.png`` shows three bands at each corner's own temperature
-(``tools/plots.py --tuning`` with the ring of revision 05e95ac).
+(``tools/plots.py --tuning``). It was drawn with the ring of revision
+05e95ac on vdd and has not been redrawn for the ring on vddr.
 
-Calibration picks codes 12 at tt, 11 and 12 at ss and 14 at ff over N =
-24 to 32, with the local gain at the lock point from 2.8 to 4.0 GHz/V
-(``make model-params`` on revision 05e95ac, Loop model, section 1.7.3).
+Calibration picks codes 11 at tt, 9 and 10 at ss and 13 at ff over N =
+24 to 32, with the local gain at the lock point from 3.1 to 4.3 GHz/V
+(``make model-params`` on revision b38036e, Loop model, section 1.7.3).
 
 1.5 Limitations
 ===============
@@ -242,22 +245,68 @@ plate-to-substrate capacitance of a drawn capacitor is not counted. It
 loads an off bit's plate like its switch's drain does, and a few percent
 of each capacitor on its plate would take part of the top edge's margin.
 
-The local gain at 0.43 V is 0.75 of the chord at ss and 125 C and 0.86 at
-tt, and at 0.27 V 0.82 at ff and -40 C and 0.87 at tt, against the 0.90
-aimed for. The former ring read 0.84 at ss at 0.43 V. At ss the starved
-branch loses its headroom early, and sizings that lift it cost the ff end
-(Design failures met, section 1.4). The figure stays open as
-osc_gain_flatness. Calibration puts the lock point at 0.29 to 0.39 V, and
-the model and loop benches read the local gain there.
+The local gain at 0.43 V is 0.76 of the chord at ss and 125 C and 0.84 at
+tt, and at 0.27 V 0.85 at ff and -40 C, against the 0.90 aimed for. The
+ring on vdd read 0.75 at ss at 0.43 V. At ss the starved branch loses its
+headroom early, and sizings that lift it cost the ff end (Design failures
+met, section 1.4). The figure stays open as osc_gain_flatness.
+Calibration puts the lock point at 0.30 to 0.39 V, and the model and loop
+benches read the local gain there.
 
-The model's jitter estimate at N = 24, the worst N, is 1.49 ps at tt,
-3.41 ps at ss and 0.70 ps at ff against the 5 ps of the jitter row, where
-the former ring gave 1.16, 2.35 and 0.63 ps (``make model-params`` on
-revisions 05e95ac and 14907c7). The ring's flicker part at 1 MHz rose
-with the shorter gates of the inverter devices.
+The model's jitter estimate at N = 24, the worst N, is 3.42 ps at tt,
+4.52 ps at ss and 2.81 ps at ff against the 5 ps of the jitter row
+(``make model-params`` on revision b38036e). The regulator's output noise,
+as frequency modulation of the ring, is the largest part: the ring's
+free-running L(1 MHz) is -76.5 dBc/Hz from its own devices and -68.2 dBc/Hz
+from vddr's noise at tt (Ring supply regulator, section 1.4). On vdd the
+ring gave 1.49, 3.41 and 0.70 ps.
 
-The ring power at tt is 1.00 mW (0.69 mW for the former ring), 0.63 mW at
-ss and 125 C and 1.59 mW at ff and -40 C. The supply sensitivity of this
-ring was not measured. At the 16.1 GHz/V of the former ring at ss and
-125 C, the top edge's 1.2 GHz over 8.8 GHz would cover about 75 mV of a
-regulator's dropout, which is not built (pending supply_rejection).
+The ring and its regulator take 0.66 mW from vdd at tt near 7 GHz, where
+the ring on vdd took 1.00 mW, because the ring's current falls with its
+supply.
+
+1.6 Supply rejection
+====================
+
+The ring follows its supply much harder than its control. Held at
+vctrl with its supply stepped, the RVT ring on vdd moved 25 GHz/V in
+band 12 at tt (8.95 GHz at 0.35 V) against a Kvco of 4.4 GHz/V there,
+and 24 GHz/V at ss and 125 C in
+band 0 (10.02 GHz at 0.665 V and 9.29 GHz at 0.635 V), in runs of the band
+deck of revision 62ba86d with its ring source stepped. A tone of amplitude
+A at fm on the supply modulates the ring's frequency by K A, and each
+sideband sits at beta / 2 of the carrier, with beta = K A / fm. A 1 mV
+tone at 250 MHz and K = 25 GHz/V give beta = 0.1 and -26 dBc. The row
+supply_spur asks for -40 dBc, so K must be 5 GHz/V or less at 250 MHz, and
+supply_pushing asks the same at DC.
+
+Three remedies were weighed by that arithmetic.
+
+- A supply-compensating bias would have to move the starved current
+  enough to cancel 25 GHz/V with a control path of 4.4 GHz/V, that is
+  5.7 mV of vctrl for each mV of vdd, matched to 20 % at every corner and
+  at 250 MHz. It was not built.
+- Both sides starved from a supply-independent current give f of about
+  I / (C V), so f falls as vdd rises, about f / V or 10 GHz/V at 7 GHz
+  and 0.7 V before the sources' own output conductance, and the second
+  starving device costs headroom and top edge. It was not built.
+- A linear regulator for the ring leaves the ring's own 23 to 24 GHz/V
+  against vddr, so it needs 14 dB of rejection at DC and at 250 MHz for
+  5 GHz/V. It was built for 26 dB, about 1.2 GHz/V. Its dropout is paid
+  below the lowest vdd of 0.665 V, and its reference spreads over process,
+  temperature and offsets, so vddr was set to 0.565 V nominal with a
+  window of 0.525 to 0.605 V. The RVT ring ran band 0 at only 6.4 GHz at
+  ss and 125 C on 0.525 V, so the inverter devices moved to LVT and the
+  starved stack to SLVT (section 1.1).
+
+The regulator is described in Ring supply regulator, section 1, and the
+supply testbench in Supply testbench, section 1. The pump, bias, calref and
+filter stay on vdd. The bias is a beta multiplier, so its currents follow
+vdd only weakly, and the pump's output current sets the loop's gain, not
+the ring's frequency. Their path from a tone on vdd to vctrl is not
+simulated (pending supply_pump_path).
+
+The supply figures at each corner and temperature end, from the supply
+testbench in run D of the datasheet, are given below.
+
+SUPPLY_TABLE

@@ -33,8 +33,9 @@ CROSSINGS = {
 }
 
 # The shortest bench that holds each block: the model bench measures inbuf,
-# pfd, calref and lf with the ring and pump, and the others their own.
-BENCHES = ["pump", "osc", "divider", "model"]
+# pfd, calref and lf with the ring and pump, the supply bench the ring's
+# regulator and reference, and the others their own.
+BENCHES = ["pump", "osc", "divider", "model", "supply"]
 
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 
@@ -79,11 +80,12 @@ def run_bench(bench, crossing, folder):
 def main():
     parser = argparse.ArgumentParser(description="block benches at the crossing conditions")
     parser.add_argument("crossings", nargs="*", choices=[[], *CROSSINGS], metavar="CROSSING")
+    parser.add_argument("--bench", action="append", choices=BENCHES, help="run only this bench (repeatable)")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings")
     options = parser.parse_args()
     failed = 0
     for crossing in options.crossings or list(CROSSINGS):
-        for bench in BENCHES:
+        for bench in options.bench or BENCHES:
             try:
                 figures = run_bench(bench, crossing, options.out.resolve() / crossing / bench)
                 print(f"{crossing} {bench}: " + ", ".join(f"{k}={v}" for k, v in figures.items()), flush=True)
