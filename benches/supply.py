@@ -51,10 +51,10 @@ FORCE_STEP_V = 0.01
 # its .ic. A search run whose vddr still moves by SEARCH_DRIFT_V across its
 # window is run again with its settling time doubled, and the later runs
 # settle four times as long as the last search run, SETTLE_S at least.
-# The regulator's output capacitor and its series resistor leave a tail of
-# a few ns after the ring starts. The three DC runs share it, so it cancels
+# The regulator's output capacitor and its series resistor leave a tail
+# after the ring starts, with a time constant of about 5 ns at ss and -40 C. The three DC runs share it, so it cancels
 # in the pushing slope, and DC_DRIFT_V only bounds what is left.
-SETTLE_S = 12e-9
+SETTLE_S = 16e-9
 DC_WINDOW_S = 4e-9
 SEARCH_SETTLE_S = 1.5e-9
 SEARCH_WINDOW_S = 1.5e-9

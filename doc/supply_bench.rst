@@ -50,7 +50,7 @@ neighbour, two short runs at a time, and the frequency must fall with every
 higher band. vctrl is then found by secant in 0.2 to 0.5 V to within
 0.1 %. A band that does not reach 7.0 GHz in that range fails the bench.
 The short runs count edges from 1.5 ns on with a 2 ps step. Every later
-run counts from 12 ns on with a 1 ps step, after the package ringing and
+run counts from 16 ns on with a 1 ps step, after the package ringing and
 most of the regulator's settling. In the operating point the ring is held
 by its .ic and draws almost nothing, so a current source draws the ring's
 mean current from vddr there and hands it to the ring over its first
