@@ -557,23 +557,29 @@ def supply_gain_run(header, netlist, vdd, vring, band, vlock, frequency, folder)
     return (frequencies[1] - frequencies[0]) / (2 * SUPPLY_STEP)
 
 
+def noise_run(name, title, header, netlist, vdd, elements, output, source, folder):
+    """Output noise density squared at NOISE_FREQ of a .noise run of elements."""
+    deck = "\n".join([
+        deck_head(title, header, netlist, vdd), *elements,
+        ".control",
+        f"noise {output} {source} dec 10 {NOISE_FREQ[0]:.3g} {NOISE_FREQ[-1]:.3g}",
+        "setplot noise1", f"wrdata {name}.txt onoise_spectrum", f"echo {name}_done",
+        ".endc", ".end"])
+    text = spicerun.run(deck, folder, name, analyses=0)
+    if f"{name}_done" not in text:
+        raise BenchError(f"the {title} run did not finish")
+    return noise_spectrum(Path(folder) / f"{name}.txt")
+
+
 def regulator_noise_run(header, netlist, vdd, load, folder):
     """Noise density squared of vddr (V^2/Hz at NOISE_FREQ), from .noise of
     the reference and regulator with the ring's mean current as their load."""
-    deck = "\n".join([
-        deck_head("ring regulator noise", header, netlist, vdd),
-        f"vdd vdd 0 dc {vdd} ac 1",
-        "xref vdd 0 vrref ringref", "xreg vdd 0 vrref vddr ringreg",
-        "cw_vrref vrref 0 {cwire}", "cw_vddr vddr 0 {cwire}",
-        f"iring vddr 0 {load:.6e}",
-        ".control",
-        f"noise v(vddr) vdd dec 10 {NOISE_FREQ[0]:.3g} {NOISE_FREQ[-1]:.3g}",
-        "setplot noise1", "wrdata reg_noise.txt onoise_spectrum", "echo reg_noise_done",
-        ".endc", ".end"])
-    text = spicerun.run(deck, folder, "reg_noise", analyses=0)
-    if "reg_noise_done" not in text:
-        raise BenchError("the regulator noise run did not finish")
-    return noise_spectrum(folder / "reg_noise.txt")
+    elements = [f"vdd vdd 0 dc {vdd} ac 1",
+                "xref vdd 0 vrref ringref", "xreg vdd 0 vrref vddr ringreg",
+                "cw_vrref vrref 0 {cwire}", "cw_vddr vddr 0 {cwire}",
+                f"iring vddr 0 {load:.6e}"]
+    return noise_run("reg_noise", "ring regulator noise", header, netlist, vdd, elements, "v(vddr)", "vdd",
+                     folder)
 
 
 def regulator_phase_noise(gain, density):
@@ -586,19 +592,11 @@ def regulator_phase_noise(gain, density):
 
 def resistor_noise_run(header, netlist, vdd, vlock, r, c1, c2, folder):
     """Noise voltage in series with R, from .noise of the lf cell at vctrl."""
-    deck = "\n".join([
-        deck_head("filter resistor noise", header, netlist, vdd),
-        f"vdd vdd 0 {vdd}", f"vcal vcal 0 {vlock:.4f}", "ven cal_en 0 0", f"venb cal_enb 0 {vdd}",
-        "xlf vdd 0 vctrl vcal cal_en cal_enb lf",
-        f"vhold hold 0 dc {vlock:.4f} ac 1", "rhold hold vctrl 1e12 noisy=0",
-        ".control",
-        f"noise v(vctrl) vhold dec 10 {NOISE_FREQ[0]:.3g} {NOISE_FREQ[-1]:.3g}",
-        "setplot noise1", "wrdata lf_noise.txt onoise_spectrum", "echo lf_noise_done",
-        ".endc", ".end"])
-    text = spicerun.run(deck, folder, "lf_noise", analyses=0)
-    if "lf_noise_done" not in text:
-        raise BenchError("the filter noise run did not finish")
-    at_vctrl = noise_spectrum(folder / "lf_noise.txt")
+    elements = [f"vdd vdd 0 {vdd}", f"vcal vcal 0 {vlock:.4f}", "ven cal_en 0 0", f"venb cal_enb 0 {vdd}",
+                "xlf vdd 0 vctrl vcal cal_en cal_enb lf",
+                f"vhold hold 0 dc {vlock:.4f} ac 1", "rhold hold vctrl 1e12 noisy=0"]
+    at_vctrl = noise_run("lf_noise", "filter resistor noise", header, netlist, vdd, elements, "v(vctrl)",
+                         "vhold", folder)
     s = 2j * np.pi * NOISE_FREQ
     divider_gain = c1 / ((c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
     return at_vctrl / abs(divider_gain) ** 2
