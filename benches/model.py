@@ -571,13 +571,14 @@ def noise_run(name, title, header, netlist, vdd, elements, output, source, folde
     return noise_spectrum(Path(folder) / f"{name}.txt")
 
 
-def regulator_noise_run(header, netlist, vdd, load, folder):
+def regulator_noise_run(header, netlist, vdd, vring, load, folder):
     """Noise density squared of vddr (V^2/Hz at NOISE_FREQ), from .noise of
-    the reference and regulator with the ring's mean current as their load."""
+    the reference and regulator loaded by a noiseless resistor that draws
+    the ring's mean current at vring."""
     elements = [f"vdd vdd 0 dc {vdd} ac 1",
                 "xref vdd 0 vrref ringref", "xreg vdd 0 vrref vddr ringreg",
                 "cw_vrref vrref 0 {cwire}", "cw_vddr vddr 0 {cwire}",
-                f"iring vddr 0 {load:.6e}"]
+                f"rring vddr 0 {vring / load:.6g} noisy=0"]
     return noise_run("reg_noise", "ring regulator noise", header, netlist, vdd, elements, "v(vddr)", "vdd",
                      folder)
 
@@ -675,7 +676,7 @@ def measure_blocks(corner, header, netlist, folder, vdd, files, log=print):
             raise BenchError(f"the ring draws {load:.3e} A from its regulator")
         supply_job = pool.submit(supply_gain_run, header, merged, vdd, vring, band28, vlock28, frequency,
                                  folder / "supply")
-        regulator_job = pool.submit(regulator_noise_run, header, netlist, vdd, load, folder / "reg_noise")
+        regulator_job = pool.submit(regulator_noise_run, header, netlist, vdd, vring, load, folder / "reg_noise")
         spectra = pool.submit(stage_noise_run, header, netlist, vdd, vring, band28, vlock28, inputs, outputs,
                               folder / "stage").result()
         supply_gain = supply_job.result()

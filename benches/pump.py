@@ -35,6 +35,10 @@ RESET_WIDTH  = 45e-12
 EDGE         = 20e-12
 FIRST_EDGE   = 1e-9
 CYCLES       = 10
+# The last run lasts twice as long. At code 8, 0.5 V, ss and 125 C the
+# filter was still settling after ten cycles (88.5 uV from one cycle to the
+# next), and after twenty it moves 2.9 uV.
+LAST_CYCLES  = 20
 FOURIER      = 2          # cycles in the fundamental
 SPUR_STEP    = 50e-12     # largest time step
 # A cycle repeats when no point of it moves from the cycle before by more
@@ -46,7 +50,7 @@ REPEAT_DBC   = -70.0
 # its pulse, through the filter's C2 at its lowest corner (0.4 pF), would
 # move the ripple fundamental by less than the same tolerance.
 SHUNT        = 0.4e-12
-STAGES       = ("first", "second", "third")
+STAGES       = ("first", "second", "third", "fourth")
 KVCO_STEP    = 0.03
 KVCO_MID     = 0.35
 KVCO_TARGET  = 7.0e9
@@ -289,7 +293,7 @@ def command_source(name, rise, fall, inverted):
             f"ndrive_{name}_n {name} cmd_{name} 0 0 nmos_rvt l=20n nfin=8")
 
 
-def spur_deck(header, netlist, code, vout, offset, folder, name):
+def spur_deck(header, netlist, code, vout, offset, folder, name, cycles=CYCLES):
     """Locked-state transient of the pump into the filter, started at vout.
 
     A positive offset widens UP, a negative one DN.
@@ -304,7 +308,7 @@ def spur_deck(header, netlist, code, vout, offset, folder, name):
     wires = "\n".join(f"cw_{net} {net} 0 {{cwire}}" for net in
                       ("up", "upb", "dn", "dnb", "vbn", "vbp", "vbp_bias", "ibias", "iunit",
                        "vrep", "vcal", "vctrl"))
-    stop = FIRST_EDGE + CYCLES * PERIOD
+    stop = FIRST_EDGE + cycles * PERIOD
 
     # BSIM-CMG adds no gmin. Without rshunt a pump whose replica loop sits
     # at a rail, with both calibration gates off, finds no operating point
@@ -342,11 +346,11 @@ wrdata {folder / f'{name}.dat'} v(vctrl) i(vfilter)
 """
 
 
-def locked_ripple(folder, header, netlist, code, vout, offset, stage):
+def locked_ripple(folder, header, netlist, code, vout, offset, stage, cycles=CYCLES):
     """(ripple fundamental, repeat error, mean net charge a cycle) of one run."""
     name = f"spur_{code}_{round(vout * 100)}_{stage}"
     (folder / f"{name}.dat").unlink(missing_ok=True)
-    spicerun.run(spur_deck(header, netlist, code, vout, offset, folder, name), folder, name,
+    spicerun.run(spur_deck(header, netlist, code, vout, offset, folder, name, cycles), folder, name,
                  analyses=1)
     vectors = read_wrdata(folder / f"{name}.dat", ["v(vctrl)", "i(vfilter)"])
     t, v = vectors["v(vctrl)"]
@@ -405,13 +409,14 @@ def spur_point(folder, header, netlist, data, code, vout, gain):
 
     The first run takes its offset from the DC sweep. Charge injection is
     not in that sweep, so each later run takes out the net charge that the
-    runs before it measured. The second or third run gives the figure.
+    runs before it measured. The second, third or fourth run gives the figure.
     """
     where = f"code {code}, vout {vout:.2f} V"
     offsets, charges = [static_offset(data, vout)], []
     for stage in STAGES:
+        cycles = LAST_CYCLES if stage == STAGES[-1] else CYCLES
         ripple, repeat, charge = locked_ripple(folder, header, netlist, code, vout,
-                                               offsets[-1], stage)
+                                               offsets[-1], stage, cycles)
         charges.append(charge)
         tolerance = repeat_tolerance(ripple, gain)
         allowed = math.pi * SHUNT * tolerance

@@ -868,3 +868,29 @@ returns vrref equal to the reference.
 run).** The larger tail lowered the noise at 10 MHz by about 5 % (tt,
 25 C, 3 mA), but at ff and 125 C it raised vddr by 1.3 mV at 0.3 mA and
 by only 0.6 mV at 3 mA. The tail stays at 9 units.
+
+**Benches stopped on the regulator's operating point (.ci/run on revision
+0abadc9).** Four runs of the first sign-off run with the regulator failed
+to start. The oscillator band deck stopped with a time step too small on
+ringref's node g1 at ss and -40 C in band 8, inside the pump bench. The
+supply deck stopped on the package node at tt and -40 C (band 19,
+0.425 V). Its ac deck met a singular matrix at ff and 125 C, and again at
+tt and -40 C once its nodeset was taken out. The band deck and the ac deck
+now carry 1 TOhm from every node to ground (rshunt), and the supply deck
+starts its package nodes at the board level by a nodeset. Each failing
+deck ran through by hand with the change and read the same operating
+point where it had one.
+
+**Supply DC run not settled at ss and -40 C (.ci/run on revision
+0abadc9).** After the ring starts, vddr drifts with a time constant of
+about 5 ns at ss and -40 C, and from 12 ns on it still moved 0.33 mV
+across the 4 ns window, against the bench's 0.3 mV. The DC and tone runs
+now count from 16 ns, and the same crossing (ss_cold) then ran through.
+
+**Pump spur not repeating at ss, 125 C, code 8, vout 0.5 V (.ci/run on
+revision 0abadc9).** The ring on its regulator has more gain at 0.5 V at
+ss and 125 C, so the -70 dBc floor of the repeat tolerance fell to
+72.0 uV, and the third run still moved 88.5 uV from one cycle to the
+next. The filter was still settling: a fourth run at the same offset moved
+95.5 uV over ten cycles, and 2.9 uV over twenty. A fourth run now takes
+the secant through the last two and lasts twenty cycles.

@@ -989,7 +989,12 @@ sweep, so the second run moves the offset by the charge that the first
 one left, divided by Icp. Where the second run still leaves too much
 charge, a third run takes the secant through the first two, because near
 0.5 V and 125 C the charge also moves steeply with vout, which drifts in
-a run far from zero charge.
+a run far from zero charge. A fourth run takes the secant through the
+last two and lasts twenty cycles. It was added when the ring on its
+regulator raised the gain at 0.5 V at ss and 125 C, and with it the -70 dBc
+floor of the repeat tolerance fell to 72.0 uV, below the 88.5 uV that ten
+cycles leave at code 8 while the filter still settles (.ci/run on revision
+0abadc9). Twenty cycles leave 2.9 uV there.
 
 The fundamental a1 of vctrl at 250 MHz is taken over the last two cycles
 of the accepted run, by the exact integral of the piecewise-linear

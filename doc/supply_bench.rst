@@ -106,7 +106,8 @@ The jitter estimate assumes white noise of 100 nV/rtHz on the IP's vdd.
 The ring's gain against vdd at each frequency is K(f) = Kr |H(f)|, where Kr
 is ring_vddr_gain_ghz_per_v and H(f) is vddr / vdd from an ac run of
 ringref and ringreg (``benches/decks/supply_ac.sp``) on their operating
-point, with the ring replaced by its average current from the forced runs.
+point, with the ring replaced by a resistor that draws its average current
+from the forced runs.
 noise_gain_ratio checks that product against the tone run at 250 MHz. The
 phase noise S_phi(f) = K(f)^2 S_v / f^2 is shaped by the high-pass of a
 type-II second-order loop and integrated over 10 kHz to 100 MHz, one-sided.

@@ -13,15 +13,15 @@ Vdie   vdd    0     dc {vdd} ac 1
 Vss    vss    0     0
 
 * -------------------------------------------------------- regulator ---
-* The ring stands as its average current, measured in the forced runs.
-* The operating point starts from the regulated level of the ring runs,
-* because a bare current load leaves vddr floating at a zero start.
+* The ring stands as a resistor that draws its average current, measured
+* in the forced runs, at the regulated level of the ring runs.
 Xref   vdd vss vrref ringref
 Xreg   vdd vss vrref vddr ringreg
-Iring  vddr   0     {ring_current}
-.nodeset v(vddr)={vddr_start}
+Rring  vddr   0     {vddr_start / ring_current}
 
-.options method=trap
+* The operating point met a singular matrix at ff and 125 C and at tt and
+* -40 C, so every node carries 1 TOhm to ground.
+.options method=trap rshunt=1e12
 
 * ------------------------------------------------------------ analysis ---
 .control

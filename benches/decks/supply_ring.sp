@@ -76,6 +76,9 @@ CW_p3  p3  0 {cwire}
 
 * Starts the ring away from its metastable point.
 .ic v(p1)=0 v(p2)=0.5 v(p3)=0
+* The operating point failed on the package node at tt and -40 C (band 19,
+* 0.425 V) without a start near the board level.
+.nodeset v(tone)={vdd} v(grid)={vdd} v(vdd)={vdd}
 .options method=trap
 
 * ------------------------------------------------------------ analysis ---
