@@ -183,11 +183,12 @@ def test_deck_widens_the_side_named_by_the_offset():
 # ------------------------------------------------------------ iteration ---
 
 def fake_runs(monkeypatch, charge_of, repeat=1 * UV, ripple_volts=300 * UV):
-    """Stands in for the transient runs with a net charge as a function of the offset."""
+    """Stands in for the transient runs with a net charge as a function of the
+    offset, and records the offset and length of each run."""
     calls = []
 
-    def run(folder, header, netlist, code, vout, offset, stage):
-        calls.append(offset)
+    def run(folder, header, netlist, code, vout, offset, stage, cycles):
+        calls.append((offset, cycles))
         return ripple_volts, repeat, charge_of(offset)
 
     monkeypatch.setattr(pump, "locked_ripple", run)
@@ -217,9 +218,10 @@ def test_spur_point_fails_when_the_charge_is_not_taken_out(monkeypatch):
 
 
 def test_spur_point_fails_when_the_cycles_do_not_repeat(monkeypatch):
-    fake_runs(monkeypatch, lambda offset: 57 * UA * offset, repeat=50 * UV)
+    calls = fake_runs(monkeypatch, lambda offset: 57 * UA * offset, repeat=50 * UV)
     with pytest.raises(NoLockedState, match="the last cycle moves"):
         pump.spur_point(Path("/tmp"), "h", "n", sweep_table(0.0), 8, 0.35, 5e9)
+    assert [cycles for _, cycles in calls] == [pump.CYCLES] * 3 + [pump.LAST_CYCLES]
 
 
 # ------------------------------------------------------------------ main ---
