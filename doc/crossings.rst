@@ -104,3 +104,32 @@ device load on every netlist and the ring redesigned on it, read a leak of
 to code 13 without cal_fail (bandwidth 11.17 MHz, margin 55.7 deg at the
 worst N). The pump bench measures only codes 8 and 16, so the leak at
 code 13 was not measured. The case stands in the pending list.
+
+1.4 Ring regulator
+==================
+
+The supply bench holds ringref, ringreg, the ring on vddr and the output
+buffer behind the supply network (Supply testbench, section 1). It ran at
+every crossing by ``tools/crossings.py --bench supply`` on revision
+af053e6, with the DC and tone runs counted from 12 ns. ss_cold stopped
+there because vddr still moved 0.33 mV across the window, and ran through
+after the count was moved to 16 ns (revision 3b0ead8). The other benches
+were not run again on the ring on its regulator. The figures are given
+below.
+
+================================  ===============  ========  ==========  ===============  ===============
+Figure                            Limit            ss_cold   ff_hot_low  ss_passive_low   ff_passive_high
+================================  ===============  ========  ==========  ===============  ===============
+pushing_ghz_per_v                 at most 5        1.27      0.72        0.51             0.69
+spur_dbc                          at most -40      -68.07    -65.52      -67.87           -64.06
+regulator_phase_margin_deg        at least 60      64.6      68.4        64.7             59.9, missed
+regulator_startup_ns              at most 1000     790       95          123              655
+regulator_vddr_low_v              at least 0.525   0.570     0.555       0.566            0.563
+regulator_vddr_high_v             at most 0.605    0.573     0.564       0.576            0.566
+supply_noise_jitter_ps            none             0.52      0.43        0.41             0.38
+power_mw                          none             0.68      1.07        0.88             1.17
+================================  ===============  ========  ==========  ===============  ===============
+
+The regulator's phase margin reads 59.9 deg at ff_passive_high, where the
+output capacitor is at 1.2 times nominal and the devices are fast and cold,
+against the 60 deg of its own row. The case stands in the pending list.
