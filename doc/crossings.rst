@@ -109,7 +109,7 @@ code 13 was not measured. The case stands in the pending list.
 ==================
 
 The supply bench holds ringref, ringreg, the ring on vddr and the output
-buffer behind the supply network (Supply testbench, section 1). It ran at
+buffer behind the supply network (Supply bench, section 1). It ran at
 every crossing by ``tools/crossings.py --bench supply`` on revision
 af053e6, with the DC and tone runs counted from 12 ns. ss_cold stopped
 there because vddr still moved 0.33 mV across the window, and ran through

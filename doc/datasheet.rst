@@ -16,7 +16,10 @@ A tri-state PFD with NAND reset compares the reference with the divided
 ring output. A source-switched charge pump, whose UP current is matched to
 DN by a rail-to-rail replica amplifier, drives a series R-C filter with a
 shunt capacitor. The filter voltage vctrl starves a three-stage inverter
-ring with a 6-bit switched-capacitor band bank on each stage. A TSPC 4/5
+ring with a 6-bit switched-capacitor band bank on each stage. The ring
+runs from its own supply vddr (0.565 V), which a linear regulator
+(ringreg) makes from vdd against a reference from the threshold difference
+of two device flavours (ringref), so that the ring does not follow vdd. A TSPC 4/5
 prescaler with program and swallow counters divides by N = 4P + S, so no
 block but the ring, the output buffer and the prescaler's first stage runs
 above 2 GHz. A self-biased beta multiplier sets every current, and its
@@ -171,24 +174,25 @@ corner are given in the following table (run P of section 6.1).
 =====  =====  =====  ===========  =======  =======  =======
 N      P      S      fout (GHz)   tt band  ss band  ff band
 =====  =====  =====  ===========  =======  =======  =======
-24     6      0      6.00         27       13       57
-25     6      1      6.25         25       12       54
-26     6      2      6.50         23       11       51
-27     6      3      6.75         22       9        48
-28     7      0      7.00         20       8        45
-29     7      1      7.25         19       7        43
-30     7      2      7.50         18       7        41
-31     7      3      7.75         16       6        39
-32     7      4      8.00         15       5        37
+24     6      0      6.00         24       15       43
+25     6      1      6.25         22       13       41
+26     6      2      6.50         21       12       38
+27     6      3      6.75         19       11       36
+28     7      0      7.00         18       10       34
+29     7      1      7.25         16       9        31
+30     7      2      7.50         15       8        29
+31     7      3      7.75         14       7        28
+32     7      4      8.00         13       6        26
 =====  =====  =====  ===========  =======  =======  =======
 
-The 64 bands span about 1:4.2 at tt (band 0 at 13.30 GHz and band 63 at
-3.20 GHz with vctrl at vdd/2), because the ring's speed moves with the
+The 64 bands span about 1:4.0 at tt (band 0 at 12.22 GHz and band 63 at
+3.05 GHz with vctrl at vdd/2), because the ring's speed moves with the
 corner, the temperature and the capacitor spread (band 0 at vdd/2 runs at
-9.54 GHz at ss and 125 C and 18.51 GHz at ff and -40 C).
-Adjacent bands overlap by at least 7.10 % inside 6 to 8 GHz (row
-osc_band_overlap). Over N = 24 to 32 calibration uses bands 15 to 27 at
-tt, 5 to 13 at ss and 37 to 57 at ff, so every corner keeps bands to
+9.80 GHz at ss and 125 C and 15.11 GHz at ff and -40 C). The ring runs on
+its regulated supply vddr, which holds it near 0.565 V at every corner.
+Adjacent bands overlap by at least 9.6 % inside 6 to 8 GHz (row
+osc_band_overlap, run E). Over N = 24 to 32 calibration uses bands 13 to
+24 at tt, 6 to 15 at ss and 26 to 43 at ff, so every corner keeps bands to
 spare at both ends.
 
 5. Operating conditions
@@ -209,6 +213,8 @@ Output load                  20 fF
 Resistors and capacitors     ideal, +- 20 % over corners
 Wire load                    0.15 fF on every local net
 Threshold mismatch           15 mV (sigma) on every instance
+On-die decoupling            2 nF on vdd and 3.3 nF on vddr, ideal, held by
+                             the IP
 ===========================  ==============================================
 
 The sign-off corners are given in the following table. The ring is
@@ -406,6 +412,37 @@ that drew it in the section that it illustrates.
 
    Routed layout of pll_ctrl in the stock OpenROAD flow (Calibration and
    lock logic, section 2.3).
+
+6.4 Supply
+----------
+
+The ring runs from vddr, which ringreg regulates from vdd against the
+reference of ringref (Ring supply regulator, section 1). The pump, bias,
+calref, filter, PFD, buffers and divider run from vdd. The supply bench
+feeds the IP's vdd through the network in the next table, with the ring,
+its regulator and reference and the output buffer behind it (Supply
+bench, section 1).
+
+============================  ====================  ============================
+Element                       Value                 Note
+============================  ====================  ============================
+Package and grid resistance   0.3 Ohm               series, board to die
+Package and grid inductance   0.5 nH                series, board to die
+On-die decoupling on vdd      2 nF x cscale         held by the IP (pll.spice)
+On-die decoupling on vddr     3.3 nF x cscale       held by ringreg
+Supply noise density          100 nV/rtHz, white    on the IP's vdd, for the
+                                                    noise jitter estimate
+============================  ====================  ============================
+
+The supply figures at each corner and temperature end in run D are given
+in the following table. Pushing is the ring's frequency against the IP's
+vdd at the 7 GHz lock point, and the spur is the ring's sideband of a
+1 mV tone at 250 MHz on the IP's vdd. The noise jitter is an estimate from
+the simulated sensitivity through the high-pass of a 7 MHz type-II loop,
+printed beside the jitter row and not added to it. Power is drawn from
+vdd by the ring, its regulator and reference and the output buffer.
+
+SUPPLY_DATASHEET_TABLE
 
 7. Definitions of the loop figures
 ==================================

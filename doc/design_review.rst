@@ -536,13 +536,14 @@ up with the spread-spectrum mode, which is not built.
 
 The design as built was reviewed over the part's whole range, with the
 kit's extracted cells and design rules beside the schematics. The findings
-that the ring on the per-fin load takes up are listed in the following
-table. The others (32 to 34, 36 to 41, 43, 44 and 46) are not mended yet
-and stand in signoff/pending, either as their own rows or as the parts
-supply_rejection, temperature_tracking, trim_temperature_ends,
+that the ring on the per-fin load and the ring's regulator take up are
+listed in the following table. The others (32, 33, 36 to 41, 43, 44 and
+46) are not mended yet and stand in signoff/pending, either as their own
+rows or as the parts temperature_tracking, trim_temperature_ends,
 replica_phase_margin, recalibration_time, model_sampled_loop and
 bench_decks. "Run R" below is the sign-off run of ``.ci/run`` on a clean
-clone of revision d73d330 (schematic netlists with the per-fin load).
+clone of revision d73d330 (schematic netlists with the per-fin load), and
+"run D" the one on revision REVD, with the ring on its regulator.
 
 .. list-table::
    :header-rows: 1
@@ -553,6 +554,24 @@ clone of revision d73d330 (schematic netlists with the per-fin load).
      - Severity
      - Fix
      - Covered by
+   * - 34
+     - The ring's pull-up ran straight from vdd, and every bench drove vdd
+       from an ideal source. The ring moved 25 GHz/V with its supply
+       against a Kvco of 4.4 GHz/V, so a 1 mV tone at 250 MHz gave about
+       -26 dBc.
+     - high
+     - The ring runs from vddr, which a linear regulator (ringreg) makes
+       from vdd against a flavour-difference reference (ringref), at
+       0.565 V with a window of 0.525 to 0.605 V. Its dropout is paid below
+       the lowest vdd, and the ring's inverter devices moved to LVT so that
+       the top edge holds on 0.525 V. The supply bench feeds the IP
+       through a package network (0.3 Ohm, 0.5 nH, 2 nF on-die).
+     - Own rows supply_pushing, supply_spur, regulator_phase_margin,
+       regulator_startup and regulator_vddr_low and _high at every corner
+       and both temperature ends in run D: PUSHFIG. The start-up from 0 V
+       settles STARTFIG. osc_top_edge and osc_bottom_edge hold with the
+       regulator in place (EDGEFIG). The pump's own path from vdd is not
+       simulated (pending supply_pump_path).
    * - 35
      - The kit's model cards carry no junction or middle-of-line
        capacitance, which the kit's extracted cells hold. With it the

@@ -238,9 +238,9 @@ All figures in this section come from the model, whose parameters come
 from block runs of the schematic netlists with wire loads and the per-fin
 device load. No figure comes from an extracted layout. They are from
 ``make model-params`` (``benches/model.py --corner C``) on revision
-05e95ac, the ring redesigned on the per-fin load (Ring oscillator and
-output buffer, section 1.1), which wrote the parameter sets in tests/cases
-at revision 8d99575.
+b38036e, the ring on its regulated supply (Ring oscillator and output
+buffer, section 1.1), which wrote the parameter sets in tests/cases at
+revision c195289.
 
 1.7.1 Specification rows
 ------------------------
@@ -252,24 +252,25 @@ value with the least margin to either of their two limits.
 =================  ==========  ==============  ==========  ==================
 Figure             tt          ss              ff          Limit
 =================  ==========  ==============  ==========  ==================
-lock_us            1.292       1.392           1.188       at most 2
-bw_mhz             10.32       11.10           10.17       7 to 13
-pm_deg             57.9        55.4            55.6        at least 50
-jitter_ps          1.49        3.41            0.70        at most 5
-vctrl_v            0.328       0.292           0.389       0.2 to 0.5
-CPU time           60 s        62 s            76 s        300 s a corner
+lock_us            1.288       1.356           1.196       at most 2
+bw_mhz             10.48       11.17           10.37       7 to 13
+pm_deg             57.8        55.3            55.6        at least 50
+jitter_ps          3.42        4.52            2.81        at most 5
+vctrl_v            0.368       0.304           0.392       0.2 to 0.5
+CPU time           89 s        94 s            92 s        300 s a corner
 =================  ==========  ==============  ==========  ==================
 
 The jitter figures are estimates from the ISF, device noise from ``.noise``
 and the reference floor. ASAP7 has no flicker parameters of its own, so
-BSIM-CMG defaults apply (NOIA 6.25e39, EF 1). The former ring, of 40 nm
-gates and without the per-fin load, gave 1.16, 2.35 and 0.63 ps at N = 24
-(``make model-params`` on revision dfece91). The ring of 20 nm gates has
-more flicker a device, and at ss its chosen bands switch in less bank
-capacitance. The CPU times are those of the three runs of ``make
-model-params``, with about four other ngspice runs on the machine. The
-former ring's runs took 146 to 172 s, and its ring held 207 transistors
-against 42 now.
+BSIM-CMG defaults apply (NOIA 6.25e39, EF 1). The ring's part now holds
+the noise of its regulated supply as well: a ``.noise`` run of ringref and
+ringreg gives the density on vddr, and the ring's gain against vddr
+(22.6 to 23.9 GHz/V, measured by two runs with vddr held 5 mV either side)
+turns it into frequency modulation, S_phi(f) = K^2 S_v(f) / f^2. It is the
+largest part of the jitter at every corner (section 1.7.2). The ring on
+vdd gave 1.49, 3.41 and 0.70 ps at N = 24 (parameter sets of revision
+8d99575). The CPU times are those of the three runs of ``make
+model-params``, with about four other ngspice runs on the machine.
 
 1.7.2 Block figures
 -------------------
@@ -279,29 +280,33 @@ The block figures that the same runs measured are given below.
 ==============================  ==================  ==================  ==================
 Figure                          tt                  ss                  ff
 ==============================  ==================  ==================  ==================
-bands with measured curves      13, 18, 24          3, 6, 9             35, 44, 56
-band 0 and band 63 at vdd/2     13.30, 3.20 GHz     9.54, 1.93 GHz      18.51, 5.53 GHz
-bank fit error                  1.99 %              2.11 %              0.27 %
+bands with measured curves      11, 16, 22          4, 7, 11            25, 32, 42
+band 0 and band 63 at vdd/2     12.22, 3.05 GHz     9.80, 2.08 GHz      15.11, 4.63 GHz
+bank fit error                  1.65 %              1.97 %              0.59 %
 vmid, vlo, vhi                  350, 300, 400 mV    320, 266, 378 mV    377, 335, 421 mV
 vcal to vctrl resistance        1.00 kOhm           1.36 kOhm           0.73 kOhm
 R, C1, C2                       7.0k, 10p, 0.5p     8.4k, 12p, 0.6p     5.6k, 8p, 0.4p
 PFD reset pulse                 79.2 ps             113.8 ps            56.0 ps
-Iup, Idn                        78.47, 78.43 uA     73.43, 73.35 uA     96.30, 96.26 uA
-at code                         12                  11                  14
-leak into vctrl                 -6.8 nA             -3.5 nA             -7.8 nA
-divider delay (N = 28)          152.0 ps            215.6 ps            108.3 ps
-ISF peak at p1                  0.048 rad/fC        0.154 rad/fC        0.019 rad/fC
-ring white jitter a cycle       126.8 fs            312.4 fs            52.0 fs
-free-running ring at 1 MHz      -79.2 dBc/Hz        -72.5 dBc/Hz        -85.8 dBc/Hz
-white part at 1 MHz             -82.6 dBc/Hz        -74.8 dBc/Hz        -90.3 dBc/Hz
-flicker part at 1 MHz           -81.8 dBc/Hz        -76.3 dBc/Hz        -87.7 dBc/Hz
+Iup, Idn                        72.30, 72.26 uA     61.12, 61.04 uA     89.54, 89.50 uA
+at code                         11                  9                   13
+leak into vctrl                 -6.8 nA             -4.8 nA             -7.2 nA
+divider delay (N = 28)          165.0 ps            228.9 ps            120.1 ps
+ISF peak at p1                  0.073 rad/fC        0.172 rad/fC        0.055 rad/fC
+ring white jitter a cycle       196.6 fs            336.1 fs            140.9 fs
+vddr, ring current              0.569 V, 1.11 mA    0.566 V, 0.87 mA    0.566 V, 1.43 mA
+ring gain against vddr          23.45 GHz/V         22.64 GHz/V         23.94 GHz/V
+free-running ring at 1 MHz      -67.6 dBc/Hz        -66.4 dBc/Hz        -68.8 dBc/Hz
+ring devices at 1 MHz           -76.5 dBc/Hz        -72.4 dBc/Hz        -79.2 dBc/Hz
+regulator noise at 1 MHz        -68.2 dBc/Hz        -67.6 dBc/Hz        -69.2 dBc/Hz
+white part at 1 MHz             -78.8 dBc/Hz        -74.1 dBc/Hz        -81.6 dBc/Hz
+flicker part at 1 MHz           -80.3 dBc/Hz        -77.2 dBc/Hz        -82.9 dBc/Hz
 ==============================  ==================  ==================  ==================
 
-At ss the bench also measured code 12 (79.32 and 79.23 uA), which
-calibration picks at N = 31 and 32. The PFD reset pulse, the divider delay
-and the vcal to vctrl resistance moved with the per-fin load of their
-blocks (Feedback divider, section 1.5.1, and Reference Buffer, PFD,
-Calibration Reference, Filter, section 2.4). The bank fit is a quadratic in band of 1/f through the measured
+At ss the bench also measured code 10 (67.25 and 67.17 uA), which
+calibration picks at N = 31 and 32. The white and flicker parts are those
+of the ring's own devices, and the regulator's noise is added to them in
+power. The divider delay rose at tt and ss from the previous sets, because
+the prescaler now takes its clock at the vddr swing. The bank fit is a quadratic in band of 1/f through the measured
 bands and both ends, whose largest error lies at bands the loop does not
 use (Design failures met, section 1.4).
 
@@ -393,27 +398,28 @@ and 0.15 us at tt, ss and ff (``signoff sim signoff/pll.toml model
 ------------------
 
 The jitter estimate of each source at N = 28 is given below, integrated
-from 10 kHz to 100 MHz (``make model-params`` on revision 05e95ac,
-BSIM-CMG flicker defaults).
+from 10 kHz to 100 MHz (``make model-params`` on revision b38036e,
+BSIM-CMG flicker defaults). The ring's part holds the regulator's noise.
 
 ==============  ==========  ==========  ==========
 Source          tt          ss          ff
 ==============  ==========  ==========  ==========
-ring            1.192 ps    2.911 ps    0.501 ps
-pump            0.346 ps    0.526 ps    0.218 ps
-resistor        0.351 ps    0.409 ps    0.275 ps
-reference       0.140 ps    0.140 ps    0.143 ps
-total           1.297 ps    2.989 ps    0.628 ps
+ring            2.932 ps    3.884 ps    2.438 ps
+pump            0.353 ps    0.563 ps    0.223 ps
+resistor        0.377 ps    0.490 ps    0.291 ps
+reference       0.138 ps    0.140 ps    0.142 ps
+total           2.981 ps    3.957 ps    2.470 ps
 ==============  ==========  ==========  ==========
 
-At 1 MHz the ring's flicker lies above its white part at tt and ff, and
-below it at ss (section 1.7.2).
+At 1 MHz the regulator's noise lies 5 to 10 dB above the ring's own
+devices at every corner (section 1.7.2), so the ring's part is mostly the
+regulator's (Ring supply regulator, section 1.6).
 
 ``phase_noise.png`` shows the phase noise of each source at tt and N = 28
 (7 GHz), from the model with the tt parameter set of ``make model-params``
-on revision 05e95ac, drawn by ``tools/plots.py --phase-noise
-tests/cases/model_tt.json --doc``. The pump's flicker dominates below
-about 300 kHz and the ring above.
+on revision b38036e, drawn by ``tools/plots.py --phase-noise
+tests/cases/model_tt.json --doc``. Its ring curve holds the regulator's
+noise.
 
 1.7.5 Agreement with the settling deck
 --------------------------------------

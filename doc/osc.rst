@@ -258,7 +258,7 @@ The model's jitter estimate at N = 24, the worst N, is 3.42 ps at tt,
 (``make model-params`` on revision b38036e). The regulator's output noise,
 as frequency modulation of the ring, is the largest part: the ring's
 free-running L(1 MHz) is -76.5 dBc/Hz from its own devices and -68.2 dBc/Hz
-from vddr's noise at tt (Ring supply regulator, section 1.4). On vdd the
+from vddr's noise at tt (Ring supply regulator, section 1.5). On vdd the
 ring gave 1.49, 3.41 and 0.70 ps.
 
 The ring and its regulator take 0.66 mW from vdd at tt near 7 GHz, where
@@ -300,7 +300,7 @@ Three remedies were weighed by that arithmetic.
   starved stack to SLVT (section 1.1).
 
 The regulator is described in Ring supply regulator, section 1, and the
-supply testbench in Supply testbench, section 1. The pump, bias, calref and
+supply bench in Supply bench, section 1. The pump, bias, calref and
 filter stay on vdd. The bias is a beta multiplier, so its currents follow
 vdd only weakly, and the pump's output current sets the loop's gain, not
 the ring's frequency. Their path from a tone on vdd to vctrl is not

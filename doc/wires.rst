@@ -20,6 +20,11 @@ schematic netlists.
 1.1 Runs
 ========
 
+The runs below are of the ring on vdd, before its regulator. ``make
+wires-double`` has not been run on the ring on its regulated supply, so
+the margins of this section are those of the former circuits, and the
+supply bench's rows have no doubled-load figure.
+
 The following table names the runs.
 
 ==========  ===========================================================================
