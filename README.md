@@ -123,7 +123,14 @@ end that binds each (Run time, section 1.16). `make finload-check` runs
 rings of the kit's extracted cells against their schematics, bare and with
 the per-fin device load, at every corner and compares their input
 capacitance with the Liberty (Wire-load margins, section 2). None of them
-is part of CI. `.ci/run` times the reference deck
+is part of CI. `python3 benches/supply.py --corner tt` (or ss, ff, with
+`--temp T`) runs the supply bench outside sign-off: the ring on its
+regulator behind the package network, at its 7 GHz lock point, with
+pushing, the 250 MHz tone spur, the supply-noise jitter estimate and the
+regulator's own deck (Supply bench). It writes the includes of its
+committed decks (`benches/decks/supply_ring.sp`, `supply_forced.sp`,
+`supply_ac.sp` and `ringreg.sp`) into `build/supply`, where each can be
+opened in ngspice. `.ci/run` times the reference deck
 `benches/decks/reference_speed.sp` before any other run and prints its
 milliseconds a point beside its CPU total, so that CPU figures from
 different machines can be compared.
