@@ -442,7 +442,36 @@ the simulated sensitivity through the high-pass of a 7 MHz type-II loop,
 printed beside the jitter row and not added to it. Power is drawn from
 vdd by the ring, its regulator and reference and the output buffer.
 
-SUPPLY_DATASHEET_TABLE
+=================== ========= ========= ========= ======= ======= ========= =========
+Corner              Pushing   Spur      Noise     vddr    Power   Regulator Start-up
+                    (GHz/V)   (dBc)     jitter    (V)     (mW)    margin    (ns)
+                                        (ps)                      (deg)
+=================== ========= ========= ========= ======= ======= ========= =========
+tt, 0.70 V, -40 C   0.79      -65.0     0.40      0.568   0.89    64.9      391
+tt, 0.70 V, 125 C   0.39      -69.6     0.30      0.562   0.97    68.9      320
+ss, 0.665 V, -40 C  1.27      -68.1     0.51      0.572   0.68    64.6      790
+ss, 0.665 V, 125 C  0.60      -68.5     0.45      0.566   0.90    70.5      683
+ff, 0.735 V, -40 C  0.62      -61.5     0.36      0.566   1.22    65.9      70
+ff, 0.735 V, 125 C  0.31      -67.4     0.28      0.559   1.19    68.7      44
+=================== ========= ========= ========= ======= ======= ========= =========
+
+Both supply rows hold at every corner and temperature end: pushing is at
+most 1.27 GHz/V (ss, -40 C) against 5 GHz/V, and the spur at most
+-61.5 dBc (ff, -40 C) against -40 dBc. The regulator's own rows hold as
+well: its phase margin is at least 64.6 deg against 60, vddr stays within
+0.557 to 0.573 V against the window of 0.525 to 0.605 V, and from vdd
+= 0 V it settles within 1 % at most 790 ns after a 1 us ramp ends,
+against 1 us. Between the corners the margin reads 59.9 deg with fast
+devices, cold, and the passives at 1.2 (Crossings, section 1.4), which
+the pending list holds. The supply-noise jitter of 0.28 to 0.51 ps rms
+would add in power to the jitter row's figure. The pump, bias, calref and
+filter stay on vdd, and their path from a tone on vdd to vctrl is not
+simulated (pending supply_pump_path).
+
+The regulator's output noise is part of the jitter row's figure, because
+the model adds it to the ring's own (Loop model, section 1.7.4). It is the
+largest single part, and the noise that the regulator was aimed at is
+not reached (pending regulator_noise).
 
 7. Definitions of the loop figures
 ==================================

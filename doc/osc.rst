@@ -307,6 +307,28 @@ the ring's frequency. Their path from a tone on vdd to vctrl is not
 simulated (pending supply_pump_path).
 
 The supply figures at each corner and temperature end, from the supply
-testbench in run D of the datasheet, are given below.
+bench in run D of the datasheet (``.ci/run`` on a clean clone of revision
+7b20350), are given below. Pushing is against the IP's vdd at the 7 GHz
+lock point, the spur is that of a 1 mV tone at 250 MHz on the IP's vdd,
+and the noise jitter is the estimate for 100 nV/rtHz on vdd (Supply bench,
+section 1.4).
 
-SUPPLY_TABLE
+=================== ========= ========= ========= ======= ======= ========= =========
+Corner              Pushing   Spur      Noise     vddr    Power   Regulator Start-up
+                    (GHz/V)   (dBc)     jitter    (V)     (mW)    margin    (ns)
+                                        (ps)                      (deg)
+=================== ========= ========= ========= ======= ======= ========= =========
+tt, 0.70 V, -40 C   0.79      -65.0     0.40      0.568   0.89    64.9      391
+tt, 0.70 V, 125 C   0.39      -69.6     0.30      0.562   0.97    68.9      320
+ss, 0.665 V, -40 C  1.27      -68.1     0.51      0.572   0.68    64.6      790
+ss, 0.665 V, 125 C  0.60      -68.5     0.45      0.566   0.90    70.5      683
+ff, 0.735 V, -40 C  0.62      -61.5     0.36      0.566   1.22    65.9      70
+ff, 0.735 V, 125 C  0.31      -67.4     0.28      0.559   1.19    68.7      44
+=================== ========= ========= ========= ======= ======= ========= =========
+
+Pushing is at most 1.27 GHz/V (ss, -40 C) against the 5 GHz/V of
+supply_pushing, and the spur at most -61.5 dBc (ff, -40 C) against the
+-40 dBc of supply_spur, so both rows hold at every corner with a wide
+margin. The ring still moves 19 to 28 GHz/V with vddr, and the regulator
+takes that down by its rejection. The power is that of the ring, its
+regulator and reference and the output buffer, 0.89 to 0.97 mW at tt.
