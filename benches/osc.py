@@ -92,14 +92,18 @@ def band_include(header_text, netlist_text, settings):
     return "\n".join(lines) + "\n"
 
 
-def write_band(header_text, netlist_text, band, volts, tstops, folder, max_step=CURVE_STEP):
-    """The deck and its include in folder, with the data of any earlier run removed."""
+def write_band(header_text, netlist_text, band, volts, tstops, folder, max_step=CURVE_STEP, start=""):
+    """The deck and its include in folder, with the data of any earlier run
+    removed. start is added to the include for a second start."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob(f"{RUN_NAME}_*.txt"):
         stale.unlink()
     settings = band_settings(band, volts, tstops, max_step)
-    (folder / f"{RUN_NAME}.inc").write_text(band_include(header_text, netlist_text, settings))
+    include = band_include(header_text, netlist_text, settings)
+    if start:
+        include += f"\n* second start\n{start}\n"
+    (folder / f"{RUN_NAME}.inc").write_text(include)
     deck = BAND_DECK.read_text()
     (folder / BAND_DECK.name).write_text(deck)
     return deck
@@ -190,6 +194,31 @@ def default_tstop(band):
     return (1.9 + 0.107 * band) * 1e-9
 
 
+# The operating point of the ring and its regulator, held by the deck's .ic,
+# sometimes fails to start: a time step too small at the first point or a
+# singular matrix, at one corner and band and not the next. Such a run is
+# started once more with every node tied to ground through 1 TOhm, which
+# moves the operating point's iterations. Each form has failed where the
+# other ran (ss -40 C band 8 without it, tt 125 C band 15 and ff 125 C
+# band 0 with it).
+START_FAULT = re.compile(r"(?i)time ?step too small|singular matrix")
+SECOND_START = ".options rshunt=1e12"
+
+
+def run_band(header_text, netlist_text, band, volts, tstops, folder, max_step):
+    """Log of the band deck's run, started a second way if the first fails to start."""
+    marks = [*(f"osc_point_done {index}" for index in range(len(volts))), "osc_analysis_end"]
+    for start in ("", SECOND_START):
+        deck = write_band(header_text, netlist_text, band, volts, tstops, folder, max_step, start)
+        try:
+            return spicerun.run(deck, folder, RUN_NAME, analyses=len(volts), may_fail=[SPAN_MEASURE],
+                                marks=marks)
+        except SpiceError as error:
+            if start or not START_FAULT.search(str(error)):
+                raise
+    raise SpiceError(f"band {band}: no start")
+
+
 def measure_band(header_text, netlist_text, band, volts, folder, expected_hz=None, max_step=CURVE_STEP,
                  stretch=None):
     """Frequency and powers of one band at each control voltage, in one ngspice run
@@ -209,11 +238,8 @@ def measure_band(header_text, netlist_text, band, volts, folder, expected_hz=Non
 
     for attempt in range(2):
         tstops = [tstop * factor for factor in stretch]
-        deck = write_band(header_text, netlist_text, band, volts, tstops, folder, max_step)
         try:
-            log = spicerun.run(deck, folder, RUN_NAME, analyses=len(volts), may_fail=[SPAN_MEASURE],
-                               marks=[*(f"osc_point_done {index}" for index in range(len(volts))),
-                                      "osc_analysis_end"])
+            log = run_band(header_text, netlist_text, band, volts, tstops, folder, max_step)
         except SpiceError as error:
             raise BenchError(f"band {band}: {error}") from None
         try:

@@ -875,11 +875,16 @@ to start. The oscillator band deck stopped with a time step too small on
 ringref's node g1 at ss and -40 C in band 8, inside the pump bench. The
 supply deck stopped on the package node at tt and -40 C (band 19,
 0.425 V). Its ac deck met a singular matrix at ff and 125 C, and again at
-tt and -40 C once its nodeset was taken out. The band deck and the ac deck
-now carry 1 TOhm from every node to ground (rshunt), and the supply deck
-starts its package nodes at the board level by a nodeset. Each failing
-deck ran through by hand with the change and read the same operating
-point where it had one.
+tt and -40 C once its nodeset was taken out. The ac deck now carries
+1 TOhm from every node to ground (rshunt), and the supply deck starts its
+package nodes at the board level by a nodeset. Each failing deck ran
+through by hand with the change and read the same operating point where
+it had one. With rshunt in the band deck as well, the next sign-off run
+(revision 7b20350) failed to start the band deck at tt and 125 C in band
+15 (time step too small on ringref's node g1) and at ff and 125 C in band 0
+(singular matrix at the buffer's node b2), both of which run without it.
+The band deck is therefore run as it was, and a run that fails to start is
+run once more by benches/osc.py with rshunt in its include.
 
 **Supply DC run not settled at ss and -40 C (.ci/run on revision
 0abadc9).** After the ring starts, vddr drifts with a time constant of

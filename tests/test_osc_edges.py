@@ -209,3 +209,41 @@ def test_range_and_least_overlap_of_the_bands():
 def test_bands_below_the_range_have_no_overlap():
     edges = {0: (4.5 * GHZ, 5.4 * GHZ), 1: (4.4 * GHZ, 5.3 * GHZ)}
     assert osc.edge_figures(edges) == (4.4 * GHZ, 5.4 * GHZ, None)
+
+
+# ----------------------------------------------------------- second start ---
+
+def fake_spice(monkeypatch, failures):
+    """spicerun.run that fails with each of failures in turn, then passes,
+    and records the include of every run."""
+    includes = []
+
+    def run(deck, folder, name, **options):
+        includes.append((Path(folder) / f"{name}.inc").read_text())
+        if len(includes) <= len(failures):
+            raise osc.SpiceError(failures[len(includes) - 1])
+        return "log"
+
+    monkeypatch.setattr(osc.spicerun, "run", run)
+    return includes
+
+
+def test_band_that_fails_to_start_runs_once_more_with_rshunt(monkeypatch, tmp_path):
+    includes = fake_spice(monkeypatch, ["osc_band: doAnalyses: TRAN:  Timestep too small; initial timepoint"])
+    assert osc.run_band("* header", "* cells", 3, [0.35], [2e-9], tmp_path, 2e-12) == "log"
+    assert len(includes) == 2
+    assert osc.SECOND_START not in includes[0]
+    assert osc.SECOND_START in includes[1]
+
+
+def test_band_that_fails_otherwise_is_not_run_again(monkeypatch, tmp_path):
+    includes = fake_spice(monkeypatch, ["osc_band: ngspice exit 1, unknown subckt"])
+    with pytest.raises(osc.SpiceError, match="unknown subckt"):
+        osc.run_band("* header", "* cells", 3, [0.35], [2e-9], tmp_path, 2e-12)
+    assert len(includes) == 1
+
+
+def test_band_that_fails_to_start_twice_fails(monkeypatch, tmp_path):
+    fake_spice(monkeypatch, ["Warning: singular matrix:  check node xbuf.b2"] * 2)
+    with pytest.raises(osc.SpiceError, match="singular matrix"):
+        osc.run_band("* header", "* cells", 3, [0.35], [2e-9], tmp_path, 2e-12)

@@ -49,11 +49,10 @@ CW_p3  p3  0 {cwire}
 CW_rr  vrref 0 {cwire}
 CW_dr  vddr 0 {cwire}
 
-* Starts the ring away from its metastable point. The operating point of
-* ringref met a time step too small at ss and -40 C in band 8, so every
-* node carries 1 TOhm to ground.
+* Starts the ring away from its metastable point. A run that fails to
+* start is run once more by benches/osc.py with rshunt in the include.
 .ic v(p1)=0 v(p2)={vdd} v(p3)=0
-.options method=trap rshunt=1e12
+.options method=trap
 
 * ------------------------------------------------------------- measure ---
 * Span from the first counted rising edge of p1 to its last. The driver
