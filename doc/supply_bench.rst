@@ -130,6 +130,15 @@ estimate holds only as far as noise_gain_ratio stays near 1.
 1.5 Status
 ==========
 
-The bench has not run on the ringref and ringreg blocks, because neither
-is in the library yet. Its rows fail until they land, and no figure of
-this bench is given here until a run on the schematic of both blocks.
+The bench runs in sign-off at every corner and both temperature ends,
+with the rows supply_pushing, supply_spur, regulator_phase_margin,
+regulator_startup, regulator_vddr_low and regulator_vddr_high. Its
+figures are given in the datasheet (section 6.4) and in Ring oscillator
+and output buffer, section 1.6. At the crossings it was run by
+``tools/crossings.py --bench supply`` (Crossings, section 1.4). One
+corner-temperature takes about 1.2 to 2.5 CPU-minutes.
+
+The network's values are assumed, not taken from a package model, and the
+noise density is a stated figure. The pump, bias, calref and filter are
+not in the bench, so their path from vdd to vctrl is not counted (pending
+supply_pump_path).
