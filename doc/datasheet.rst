@@ -247,14 +247,17 @@ pll_ctrl.
 ===  ============================================================================
 Run  Command, revision and result
 ===  ============================================================================
-C    ``.ci/run`` on a clean clone of revision d73d330 (empty HOME, 8 cores),
-     the ring redesigned on the per-fin device load. It ended ``SIGNOFF
-     OPEN pll (not signed off)``, with all four planted faults caught and
-     only the two rows of the pending list failing (section 13), in 83.7
-     CPU-minutes at 0.560 ms a point of the reference deck
+D    ``.ci/run`` on a clean clone of revision 1db3348 (empty HOME, 8 cores),
+     the ring on its regulated supply. It ended ``SIGNOFF OPEN pll (not
+     signed off)``, with all four planted faults caught and only the two
+     rows of the pending list failing (section 13), in 92.1 CPU-minutes at
+     0.461 ms a point of the reference deck
+C    ``.ci/run`` on a clean clone of revision d73d330, the ring on vdd
+     before its regulator, whose figures are kept where no later run
+     replaced them
 P    ``make model-params`` (``benches/model.py --corner C`` at tt, ss and ff)
-     on revision 05e95ac, which wrote the model's parameter sets of run C
-E    ``make osc-ends`` on revision 9d46f6e, the ring of run C
+     on revision b38036e, which wrote the model's parameter sets of run D
+E    ``make osc-ends`` on revision c195289, the ring of run D
 W    the wire-load runs of section 9
 B    the block benches named in section 10
 ===  ============================================================================
@@ -264,7 +267,7 @@ B    the block benches named in section 10
 
 Every row of the locked limits and every own row of the sign-off
 configuration is given in the tables below with its figure at each corner
-in run C. Where run C printed a row at both temperatures, the worse is
+in run D. Where run D printed a row at both temperatures, the worse is
 given with its temperature.
 
 The oscillator and pump rows are given in the following table.
@@ -272,24 +275,36 @@ The oscillator and pump rows are given in the following table.
 ==================  ================  ==========  ==========  ==========  ==========  =========
 Row                 Limit             Source      tt          ss          ff          Bench
 ==================  ================  ==========  ==========  ==========  ==========  =========
-osc_low_edge        at most 6.0 GHz   schematic   5.43 GHz    5.48 GHz    5.36 GHz    osc
+osc_low_edge        at most 6.0 GHz   schematic   5.26 GHz    5.24 GHz    5.32 GHz    osc
+                                                  (125 C)     (-40 C)     (125 C)
+osc_high_edge       at least 8.0 GHz  schematic   8.99 GHz    8.92 GHz    8.91 GHz    osc
+                                                  (-40 C)     (125 C)     (125 C)
+osc_band_overlap    at least 3 %      schematic   10.02 %     9.61 %      10.51 %     osc
                                                   (125 C)     (125 C)     (125 C)
-osc_high_edge       at least 8.0 GHz  schematic   8.80 GHz    8.78 GHz    8.88 GHz    osc
-                                                  (-40 C)     (-40 C)     (125 C)
-osc_band_overlap    at least 3 %      schematic   8.26 %      7.10 %      9.25 %      osc
+osc_top_edge (own)  at least 8.8 GHz  schematic   12.53 GHz   10.35 GHz   15.01 GHz   osc
                                                   (125 C)     (125 C)     (125 C)
-osc_top_edge (own)  at least 8.8 GHz  schematic   13.28 GHz   10.00 GHz   17.20 GHz   osc
-                                                  (125 C)     (125 C)     (125 C)
-osc_bottom_edge     at most 5.7 GHz   schematic   3.16 GHz    1.94 GHz    5.17 GHz    osc
+osc_bottom_edge     at most 5.7 GHz   schematic   2.92 GHz    2.02 GHz    4.30 GHz    osc
 (own)                                             (-40 C)     (-40 C)     (-40 C)
 cp_mismatch         at most 5 %       schematic   0.315 %     0.355 %     0.338 %     pump
 cp_leak (own)       at most 0.1 %     schematic   0.0582 %    0.0973 %    0.0298 %    pump
-ref_spur            at most -35 dBc   schematic   -48.27 dBc  -51.81 dBc  -44.89 dBc  pump
-ref_spur_stretch    at most -40 dBc   schematic   -48.27 dBc  -51.81 dBc  -44.89 dBc  pump
+ref_spur            at most -35 dBc   schematic   -47.40 dBc  -49.80 dBc  -44.94 dBc  pump
+ref_spur_stretch    at most -40 dBc   schematic   -47.40 dBc  -49.80 dBc  -44.94 dBc  pump
 (stretch)
 cp_mismatch_random  at most 15 %      schematic   10.80 %     14.33 %     14.00 %     mismatch
 calref_settling     at most 150 ns    schematic   74.3 ns     107.2 ns    49.5 ns     pump
 (own)
+supply_pushing      at most 5 GHz/V   schematic   0.79 GHz/V  1.27 GHz/V  0.62 GHz/V  supply
+(own)                                             (-40 C)     (-40 C)     (-40 C)
+supply_spur (own)   at most -40 dBc   schematic   -65.0 dBc   -68.1 dBc   -61.5 dBc   supply
+                                                  (-40 C)     (-40 C)     (-40 C)
+regulator_phase_    at least 60 deg   schematic   64.9 deg    64.6 deg    65.9 deg    supply
+margin (own)                                      (-40 C)     (-40 C)     (-40 C)
+regulator_startup   at most 1000 ns   schematic   391 ns      790 ns      70 ns       supply
+(own)                                             (-40 C)     (-40 C)     (-40 C)
+regulator_vddr_low  at least 0.525 V  schematic   0.559 V     0.562 V     0.557 V     supply
+(own)                                             (125 C)     (125 C)     (125 C)
+regulator_vddr_     at most 0.605 V   schematic   0.570 V     0.573 V     0.568 V     supply
+high (own)                                        (-40 C)     (-40 C)     (-40 C)
 ==================  ================  ==========  ==========  ==========  ==========  =========
 
 The pump figures are the worst over vout 0.2, 0.35 and 0.5 V and over
@@ -307,9 +322,9 @@ Row                  Limit            tt            ss            ff
 ===================  ===============  ============  ============  ============
 cp_leak_offsets      at most 0.25 %   0.570 %,      4.279 %,      0.026 %
                                       missed        missed
-trim_bandwidth_low   at least 7 MHz   9.29 MHz      9.46 MHz      8.92 MHz
-trim_bandwidth_high  at most 13 MHz   11.09 MHz     11.48 MHz     9.76 MHz
-trim_phase_margin    at least 50 deg  57.4 deg      54.8 deg      55.0 deg
+trim_bandwidth_low   at least 7 MHz   9.02 MHz      9.78 MHz      9.40 MHz
+trim_bandwidth_high  at most 13 MHz   11.28 MHz     11.67 MHz     9.91 MHz
+trim_phase_margin    at least 50 deg  57.2 deg      54.5 deg      55.3 deg
 trim_cal_fail        0                0             0             9, missed
 ===================  ===============  ============  ============  ============
 
@@ -323,21 +338,21 @@ same figures and are held at the typical corner alone.
 =====================  ================  =========  =========  =========  ======================
 Row                    Limit             tt         ss         ff         Source, run
 =====================  ================  =========  =========  =========  ======================
-lock, lock_tt          at most 10 ps     4.77 ps    3.60 ps    3.59 ps    schematic, settling
+lock, lock_tt          at most 10 ps     3.47 ps    0.47 ps    3.61 ps    schematic, settling
                                                                           deck
-lock_frequency,        at most 100 ppm   0.56 ppm   5.77 ppm   0.01 ppm   schematic, settling
+lock_frequency,        at most 100 ppm   0.81 ppm   5.84 ppm   0.06 ppm   schematic, settling
 lock_frequency_tt                                                         deck
 lock_count,            0                 0          0          0          schematic, in-lock
 lock_count_tt                                                             run
-lock_correction,       0.5 to 2          0.88       1.03       0.78       schematic, in-lock
+lock_correction,       0.5 to 2          1.14       0.84       1.11       schematic, in-lock
 lock_correction_tt                                                        run
-power                  at most 12 mW     1.58 mW    (1.16)     (2.27)     schematic, in-lock
+power                  at most 12 mW     1.20 mW    (0.58)     (1.73)     schematic, in-lock
                                                                           run
-power_stretch          at most 8 mW      1.58 mW    (1.16)     (2.27)     schematic, in-lock
+power_stretch          at most 8 mW      1.20 mW    (0.58)     (1.73)     schematic, in-lock
 (stretch)                                                                 run
-model_phase_step       at most 20 %      3.64 %     3.77 %     4.15 %     model against the
+model_phase_step       at most 20 %      3.24 %     4.16 %     4.21 %     model against the
                                                                           settling deck
-model_frequency_step   at most 20 %      7.77 %     5.59 %     11.61 %    model against the
+model_frequency_step   at most 20 %      5.59 %     6.08 %     11.52 %    model against the
                                                                           settling deck
 =====================  ================  =========  =========  =========  ======================
 
@@ -355,18 +370,21 @@ corner in the same run.
 ======================  ===============  =========  =========  =========
 Row                     Limit            tt         ss         ff
 ======================  ===============  =========  =========  =========
-lock_time               at most 2 us     1.29 us    1.39 us    1.19 us
-bandwidth               7 to 13 MHz      10.32 MHz  11.10 MHz  10.17 MHz
-phase_margin            at least 50 deg  57.9 deg   55.4 deg   55.6 deg
-lock_control_voltage    0.2 to 0.5 V     0.328 V    0.292 V    0.389 V
-jitter (estimate)       at most 5 ps     1.49 ps    3.41 ps    0.70 ps
+lock_time               at most 2 us     1.29 us    1.36 us    1.20 us
+bandwidth               7 to 13 MHz      10.48 MHz  11.17 MHz  10.37 MHz
+phase_margin            at least 50 deg  57.8 deg   55.3 deg   55.6 deg
+lock_control_voltage    0.2 to 0.5 V     0.368 V    0.304 V    0.392 V
+jitter (estimate)       at most 5 ps     3.42 ps    4.51 ps    2.80 ps
 ======================  ===============  =========  =========  =========
 
 The bandwidth row reads the open-loop crossover, not the closed-loop -3 dB
 bandwidth (section 7). The jitter is an estimate from the ring's impulse
 sensitivity, device noise from ``.noise`` and the reference floor,
 integrated over 10 kHz to 100 MHz. ASAP7 has no flicker parameters of its
-own, so the BSIM-CMG defaults apply (NOIA 6.25e39, EF 1).
+own, so the BSIM-CMG defaults apply (NOIA 6.25e39, EF 1). The ring's part
+holds the noise of its regulated supply, which is the largest part at
+every corner (Loop model, section 1.7.4). Beside it, broadband noise of
+100 nV/rtHz on the IP's vdd would add 0.28 to 0.51 ps rms (section 6.4).
 
 The divider and logic rows are given in the following table. The logic
 and flow benches run once, with no transistor corner.
@@ -378,7 +396,7 @@ divider_count       0              0 at tt, ss and ff               schematic
 (own)
 divider_count_fast  0              0 at tt, ss and ff               schematic
 (own)
-logic_bench         0              0 failures in 734 checks, 3      logic against the
+logic_bench         0              0 failures in 734 checks, 2      logic against the
                                    listed misses                    model's sets
 logic_slack_slow    at least 0 ns  0.049 ns (slow Liberty, 5 %      routed layout
                                    derate)
@@ -493,18 +511,18 @@ error stays within 20 ps for 256 fb edges in a row. The loop's own
 settling counts from the rise of pfd_en to the same point.
 
 The figures beside the rows are given in the following table, from the
-model in run C. The -3 dB bandwidth is given as its range over N = 24 to
+model in run D. The -3 dB bandwidth is given as its range over N = 24 to
 32, and the peaking and the settling as their worst.
 
 ==================================  ========  ========  ========
 Figure                              tt        ss        ff
 ==================================  ========  ========  ========
-crossover, row bandwidth (MHz)      10.32     11.10     10.17
-closed-loop -3 dB bandwidth (MHz)   17.59 to  17.62 to  16.71 to
-                                    17.98     20.18     17.05
-jitter-transfer peaking (dB)        1.57      1.24      2.24
-lock time, row lock_time (us)       1.29      1.39      1.19
-loop's own settling to 20 ps (us)   0.27      0.37      0.16
+crossover, row bandwidth (MHz)      10.48     11.17     10.37
+closed-loop -3 dB bandwidth (MHz)   17.59 to  18.25 to  16.60 to
+                                    18.32     20.32     17.46
+jitter-transfer peaking (dB)        1.57      1.22      2.24
+lock time, row lock_time (us)       1.29      1.36      1.20
+loop's own settling to 20 ps (us)   0.26      0.33      0.17
 ==================================  ========  ========  ========
 
 The model bench prints these as bw_3db_min_mhz, bw_3db_max_mhz,
@@ -515,17 +533,21 @@ peaking_db and settling_us. They gate nothing.
 
 The figure of merit is 10 log10((jitter / 1 s)^2 x power / 1 mW) in dB,
 where a lower figure is better. It is given in the following table from
-the jitter and power of run C at each corner. The jitter is the model's
+the jitter and power of run D at each corner. The jitter is the model's
 estimate, worst over N, and the power is the
 in-lock run's on transistors at N = 28.
 
 ========  ==============  ==========  ===============
 Corner    Jitter (ps)     Power (mW)  FOM (dB)
 ========  ==============  ==========  ===============
-tt        1.49            1.58        -234.5
-ss        3.41            1.16        -228.7
-ff        0.70            2.27        -239.5
+tt        3.42            1.20        -228.5
+ss        4.51            0.58        -229.3
+ff        2.80            1.73        -228.7
 ========  ==============  ==========  ===============
+
+The ring on its regulator draws less power than on vdd (1.58 mW at tt in
+run C), but the regulator's noise raised the jitter from 1.49 ps, so the
+figure of merit fell from -234.5 to -228.5 dB at tt.
 
 9. Wire-load margins
 ====================
@@ -533,7 +555,9 @@ ff        0.70            2.27        -239.5
 Every local net carries 0.15 fF in sign-off, beside the per-fin device
 load. With no analog layout, a doubled wire load of 0.30 fF
 (``circuits/wires_double.spice``) stands in for the extracted wiring. Run
-W is ``make wires-double`` on revision 5203237, against run C at 0.15 fF.
+W is ``make wires-double`` on revision 5203237, against run C at 0.15 fF,
+both of the ring on vdd. Run W has not been repeated on the ring on its
+regulator.
 
 Every row that ran was met with the doubled load. The mismatch bench
 stopped at ss, because its committed model parameter set, measured at
@@ -560,7 +584,7 @@ ref_spur              ff, 125 C     -44.89 dBc  -44.84 dBc  9.84 dB
 ==================
 
 The loop's power has not been measured by block. The in-lock run gives
-the whole pll subcircuit only (1.58 mW at tt in run C), and no run splits
+the whole pll subcircuit only (1.20 mW at tt in run D), and no run splits
 the pump, replica amplifier, bias, calref and filter. The blocks that
 their own benches measured (run B) are given in the following table.
 Their conditions differ, so they do not add up to the in-lock figure.
@@ -571,15 +595,18 @@ Block      tt (mW)       Condition                    Run
 inbuf      0.0001        250 MHz, 1 kOhm source       Reference Buffer, PFD, Calibration
                                                       Reference, Filter, section 1.2 (pfd-r1)
 pfd        0.004         ref and fb aligned           same, section 2.2
-osc        1.00          band 20 at 0.35 V            Ring oscillator and output buffer,
-                                                      section 1.4 (revision 20742d2)
-outbuf     0.18          band 15 at 8.17 GHz, 20 fF   same
+osc and    0.66          band 18 at 0.35 V, from vdd  Ring oscillator and output buffer,
+regulator                                             section 1.4 (revision c195289)
+outbuf     0.18          band 13 at 8.01 GHz, 20 fF   same
 prescaler  0.0138        8 GHz, N = 32                Feedback divider, section 1.5
 counters   0.0040        8 GHz, N = 32                same
 pll_ctrl   not measured
 =========  ============  ===========================  ==========================================
 
-The ring draws 0.63 mW at ss and 125 C and 1.59 mW at ff and -40 C in the same runs.
+The ring and its regulator draw 0.64 mW at ss and 125 C (band 10) and
+0.64 mW at ff and -40 C (band 34) in the same runs, because vddr holds the
+ring's supply near 0.565 V at every corner. The prescaler's and counters'
+figures are of the divider on the ring of run C.
 
 11. Mismatch
 ============
@@ -590,7 +617,7 @@ corner sees the same draws. It measures the UP/DN mismatch untrimmed at
 TRIM_MIN and TRIM_MAX and vout 0.2, 0.35 and 0.5 V, the off-state leak
 of every seed, and the spread of Icp(code) R / (vhi - vlo), which trim
 relies on. It then runs the model's calibration on the seeds of the
-highest and lowest ratio at every N. The figures of run C are given in
+highest and lowest ratio at every N. The figures of run D are given in
 the following table (schematic).
 
 ==============================================  ==========  ==========  ==========
@@ -600,11 +627,11 @@ mismatch_pct, row cp_mismatch_random (at most   10.80       14.33       14.00
 15 %)
 leak_lock_pct, own row cp_leak_offsets (at      0.570,      4.279,      0.026
 most 0.25 %), vout 0.27 to 0.43 V               missed      missed
-leak_pct, vout 0.2 to 0.5 V, printed only       3.93        7.23        0.77
+leak_pct, vout 0.2 to 0.5 V, printed only       3.93        7.23        0.76
 trim_spread_pct, rms, aim about 5 %             5.09        3.73        7.12
-bandwidth after trim, extreme seeds (MHz)       9.29 to     9.46 to     8.92 to
-                                                11.09       11.48       9.76
-phase margin after trim, extreme seeds (deg)    57.4        54.8        55.0
+bandwidth after trim, extreme seeds (MHz)       9.02 to     9.78 to     9.40 to
+                                                11.28       11.67       9.91
+phase margin after trim, extreme seeds (deg)    57.2        54.5        55.3
 trim_cal_fail, extreme seeds                    0           0           9, missed
 ==============================================  ==========  ==========  ==========
 
@@ -684,7 +711,7 @@ PLL_BAD_SETUP (5), in each case before any bus access.
 13. Known limits
 ================
 
-The limits below stand at the revision of run C. The first eight are
+The limits below stand at the revision of run D. The first ten are
 entries of ``signoff/pending``.
 
 * The off pump leaks up to 0.570 % of Icp at tt and 4.279 % at ss inside
@@ -701,32 +728,39 @@ entries of ``signoff/pending``.
   simulated. Each such run costs about 2 CPU-minutes, for which the CI
   budget has no room. The earlier pump read -26.31 dBc at ss there
   against -35 dBc.
-* The ring's local gain at 0.43 V is 0.75 of the 0.30 to 0.40 V chord at
-  ss and 125 C, and 0.82 at 0.27 V at ff and -40 C, against an aim of
-  0.90. Calibration puts the lock point at 0.29 to 0.39 V, and the loop
+* The ring's local gain at 0.43 V is 0.76 of the 0.30 to 0.40 V chord at
+  ss and 125 C, and 0.85 at 0.27 V at ff and -40 C, against an aim of
+  0.90. Calibration puts the lock point at 0.30 to 0.39 V, and the loop
   rows read the gain there.
 * With ss devices at 125 C and the passives at 0.8, the off pump leaks
   0.146 % of Icp at code 16 and 0.5 V, against 0.1 % (Crossings, section
-  1.3). Calibration picks code 13 there, where the leak was not
-  measured (0.055 % at code 8).
+  1.3, on the ring on vdd). Calibration picked code 13 there, where the
+  leak was not measured (0.055 % at code 8).
 * Where a count lies within one of a decision boundary, the logic can
-  choose otherwise than the model: at N = 26 and ss the neighbour compare
-  keeps band 10 where the model keeps 11. The loop locks at the logic's
+  choose otherwise than the model: at N = 28 and ff the neighbour compare
+  keeps band 33 where the model keeps 34. The loop locks at the logic's
   band and code.
+* The ring regulator's output noise is 7.4 to 12.2 nV/rtHz at 10 MHz
+  against the 5 aimed for, and it is the largest part of the jitter
+  estimate (3.42 / 4.51 / 2.80 ps at tt / ss / ff against 5 ps).
+* The regulator's phase margin reads 59.9 deg with fast devices, cold,
+  and the passives at 1.2, against 60 deg (Crossings, section 1.4).
 * A reference gap while calibration counts is not flagged. The count
   window in flight takes up to seven extra fb edges, and only lock detect
   reads the watchdog.
 * A part that warms after calibration slows: from -40 to 125 C band 0 at
   0.5 V slows by 9.5 to 11 % and band 63 at 0.2 V by 6.5 to 8.5 %, while
   the bands that calibration picks tune 12.7 to 13.5 % over 0.2 to 0.5 V
-  (Ring oscillator and output buffer, section 1.4). Nothing keeps vctrl centred as the temperature drifts,
+  (the ring on vdd, ``make osc-ends`` on revision 9d46f6e). Nothing keeps
+  vctrl centred as the temperature drifts,
   and pll_supervise recalibrates only once lock is lost (pending
   temperature_tracking).
-* The ring follows its supply, and no bench drives vdd through a supply
-  network (pending supply_rejection). The pump, calref, bias and replica
-  amplifier keep gates of 40 to 400 nm, which the kit's design rules do
-  not allow (pending gate_length_blocks).
-* The design is not signed off. Run C ended SIGNOFF OPEN: the two own
+* The supply bench holds the ring, its regulator and the output buffer.
+  The pump, bias, calref and filter stay on vdd, and their path from a
+  tone on vdd to vctrl is not simulated (pending supply_pump_path). The
+  pump, calref, bias and replica amplifier keep gates of 40 to 400 nm,
+  which the kit's design rules do not allow (pending gate_length_blocks).
+* The design is not signed off. Run D ended SIGNOFF OPEN: the two own
   rows cp_leak_offsets and trim_cal_fail fail and stand in the pending
   list, and every planted fault was caught.
 * The spread-spectrum mode is not built.

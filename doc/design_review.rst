@@ -543,7 +543,7 @@ rows or as the parts temperature_tracking, trim_temperature_ends,
 replica_phase_margin, recalibration_time, model_sampled_loop and
 bench_decks. "Run R" below is the sign-off run of ``.ci/run`` on a clean
 clone of revision d73d330 (schematic netlists with the per-fin load), and
-"run D" the one on revision REVD, with the ring on its regulator.
+"run D" the one on revision 1db3348, with the ring on its regulator.
 
 .. list-table::
    :header-rows: 1
@@ -568,9 +568,13 @@ clone of revision d73d330 (schematic netlists with the per-fin load), and
        through a package network (0.3 Ohm, 0.5 nH, 2 nF on-die).
      - Own rows supply_pushing, supply_spur, regulator_phase_margin,
        regulator_startup and regulator_vddr_low and _high at every corner
-       and both temperature ends in run D: PUSHFIG. The start-up from 0 V
-       settles STARTFIG. osc_top_edge and osc_bottom_edge hold with the
-       regulator in place (EDGEFIG). The pump's own path from vdd is not
+       and both temperature ends in run D: pushing at most 1.27 GHz/V (ss, -40 C) against 5, the
+       spur at most -61.5 dBc (ff, -40 C) against -40, the regulator's
+       phase margin at least 64.6 deg and vddr within 0.557 to 0.573 V. The start-up from 0 V
+       settles within 790 ns of the end of a 1 us ramp at every corner and
+       both temperature ends, against 1 us. osc_top_edge and osc_bottom_edge hold with the
+       regulator in place: 10.35 GHz at ss and 125 C and 4.30 GHz at ff
+       and -40 C in run D. The pump's own path from vdd is not
        simulated (pending supply_pump_path).
    * - 35
      - The kit's model cards carry no junction or middle-of-line
@@ -606,8 +610,10 @@ clone of revision d73d330 (schematic netlists with the per-fin load), and
      - Own rows osc_top_edge (band 0 at 0.5 V, at least 8.8 GHz) and
        osc_bottom_edge (band 63 at 0.2 V, at most 5.7 GHz) at every
        corner and both temperature ends in run R, binding at ss and 125 C
-       (10.00 GHz) and ff and -40 C (5.17 GHz). Not yet judged with a
-       supply remedy, which is not built (pending supply_rejection).
+       (10.00 GHz) and ff and -40 C (5.17 GHz). With the ring on its
+       regulator in run D they read 10.35 and 4.30 GHz, and 9.29 and
+       4.88 GHz with vddr held at the ends of its window (Ring oscillator
+       and output buffer, section 1.1).
    * - 47
      - The planned additions would take CI past its budget.
      - medium

@@ -308,7 +308,7 @@ simulated (pending supply_pump_path).
 
 The supply figures at each corner and temperature end, from the supply
 bench in run D of the datasheet (``.ci/run`` on a clean clone of revision
-7b20350), are given below. Pushing is against the IP's vdd at the 7 GHz
+1db3348), are given below. Pushing is against the IP's vdd at the 7 GHz
 lock point, the spur is that of a 1 mV tone at 250 MHz on the IP's vdd,
 and the noise jitter is the estimate for 100 nV/rtHz on vdd (Supply bench,
 section 1.4).

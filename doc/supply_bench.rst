@@ -136,7 +136,8 @@ regulator_startup, regulator_vddr_low and regulator_vddr_high. Its
 figures are given in the datasheet (section 6.4) and in Ring oscillator
 and output buffer, section 1.6. At the crossings it was run by
 ``tools/crossings.py --bench supply`` (Crossings, section 1.4). One
-corner-temperature takes about 1.2 to 2.5 CPU-minutes.
+corner-temperature took 2.2 to 2.6 CPU-minutes of ngspice in run D of
+the datasheet, 14.5 in all.
 
 The network's values are assumed, not taken from a package model, and the
 noise density is a stated figure. The pump, bias, calref and filter are
