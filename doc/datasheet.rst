@@ -711,7 +711,7 @@ PLL_BAD_SETUP (5), in each case before any bus access.
 13. Known limits
 ================
 
-The limits below stand at the revision of run D. The first ten are
+The limits below stand at the revision of run D. All but the last two are
 entries of ``signoff/pending``.
 
 * The off pump leaks up to 0.570 % of Icp at tt and 4.279 % at ss inside

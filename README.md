@@ -57,8 +57,8 @@ From the root of a clone, with `PDK_ROOT` naming the folder that holds
 `make test` creates `build/venv` with NumPy, pytest, cocotb and
 matplotlib from PyPI, builds every netlist from the xschem sheets, checks
 the house netlist rules and the device lists of the sheets, and runs the
-tests in `tests`. It ends with pytest's count of passed tests (701 passed
-in the CI run of revision d73d330). On a fresh clone of revision 2644586,
+tests in `tests`. It ends with pytest's count of passed tests (747 passed
+in the CI run of revision 1db3348). On a fresh clone of revision 2644586,
 with 558 tests and an empty HOME, it took 1.3 CPU-minutes and 1.4 minutes
 of wall time, the downloads included.
 
@@ -73,9 +73,9 @@ for 600 ns. It stops two reference cycles into the 0.5 % step of the
 reference frequency, which the loop bench follows for 60 cycles to compare
 the model, because the result needs no step response. A line is printed
 as each block run ends and as the deck starts and ends, and the last line
-is the result, here from `.ci/run` on a clean clone of revision d73d330:
+is the result, here from `.ci/run` on a clean clone of revision 1db3348:
 
-    loop tt: locked, N = 28, output 6.999997 GHz, band 20, code 12, settled phase error 4.77 ps, frequency error 0.56 ppm, waveforms build/lock_tt/settle/settle_waves.txt
+    loop tt: locked, N = 28, output 6.999992 GHz, band 18, code 11, settled phase error 3.47 ps, frequency error 0.80 ppm, waveforms build/lock_tt/settle/settle_waves.txt
 
 Locked means that the settled phase error and the frequency error are
 within the limits of the rows lock and lock_frequency. The output
@@ -84,8 +84,8 @@ the frequency step. The waveform file holds time, ref, fb, vctrl and
 pfd_en under a header line. The job exits with status 1 when the loop is
 not locked, and stops with a message naming the corners when CORNER is
 not one of them. Both `make` and the runner stop at once when
-`$PDK_ROOT` lacks the asap7 model files. The run above took 133
-CPU-seconds, of which the settling deck took 80. On the fresh clone of
+`$PDK_ROOT` lacks the asap7 model files. The run above took 140
+CPU-seconds, of which the settling deck took 81. On the fresh clone of
 revision 2644586, before the settling deck's larger time step (Run time,
 section 1.14), it took 5.9 CPU-minutes and 6.0 minutes of wall time. One
 ngspice process runs at a time, so a second core does not shorten either
@@ -149,14 +149,17 @@ parasitics (Wire-load margins).
 Rows that are not met, and every part of the specification that is not
 built, are listed in `signoff/pending`, which `.ci/run` prints.
 
-The figures below come from run C, `.ci/run` on a clean clone of revision
-d73d330 (empty HOME, 8 cores), whose sign-off run ended `SIGNOFF OPEN pll
+The figures below come from run D, `.ci/run` on a clean clone of revision
+1db3348 (empty HOME, 8 cores), whose sign-off run ended `SIGNOFF OPEN pll
 (not signed off)`, so the design is not signed off. Every locked row is
 met, all four planted faults were caught, and the spec check is open on
 the two own rows on the part under the specification's offsets that stand
 in the pending list: the off pump's leak in the lock window
 (cp_leak_offsets, tt and ss) and one calibration that clamps at TRIM_MAX
-on an extreme seed at ff (trim_cal_fail).
+on an extreme seed at ff (trim_cal_fail). The ring runs from its own
+regulated supply (vddr, 0.565 V), which a linear regulator makes from vdd
+(Ring supply regulator), and the supply bench feeds the IP through a
+package network (Supply bench).
 The transistor figures come from the schematic netlists (xschem leaves
 with wire loads and the per-fin device load of Wire-load margins, section
 2). The model figures come from the edge-by-edge model, whose parameters
@@ -165,35 +168,41 @@ corner. The first table gives the worst figure of each locked row.
 
 | Row | Figure | Limit | Worst | Corner | Bench, source | Run |
 |---|---|---|---|---|---|---|
-| osc_low_edge | fmin_ghz | at most 6.0 GHz | 5.48 GHz | ss 125 C | osc, schematic | C |
-| osc_high_edge | fmax_ghz | at least 8.0 GHz | 8.78 GHz | ss -40 C | osc, schematic | C |
-| osc_band_overlap | overlap_pct | at least 3 % | 7.10 % | ss 125 C | osc, schematic | C |
-| cp_mismatch | mismatch_pct | at most 5 % | 0.355 % | ss 125 C | pump, schematic | C |
-| cp_mismatch_random | mismatch_pct | at most 15 % | 14.33 % | ss | mismatch, schematic | C |
-| ref_spur | spur_dbc | at most -35 dBc | -44.89 dBc | ff 125 C | pump spur runs, schematic | C |
-| ref_spur_stretch (stretch) | spur_dbc | at most -40 dBc | -44.89 dBc | ff 125 C | pump spur runs, schematic | C |
-| lock | settled_ps | at most 10 ps | 4.77 ps | tt | loop settling deck, schematic | C |
-| lock_frequency | freq_error_ppm | at most 100 ppm | 5.77 ppm | ss | loop settling deck, schematic | C |
-| lock_count | count_error | 0 | 0 | every corner | loop in-lock run, transistors | C |
-| lock_correction | correction_ratio | 0.5 to 2 | 0.78 | ff | loop in-lock run, transistors | C |
-| power | power_mw | at most 12 mW | 1.58 mW | tt | loop in-lock run, transistors | C |
-| model_phase_step | phase_step_pct | at most 20 % | 4.15 % | ff | loop, model against settling deck | C |
-| model_frequency_step | freq_step_pct | at most 20 % | 11.61 % | ff | loop, model against settling deck | C |
-| lock_time | lock_us | at most 2 us | 1.39 us | ss | model | C |
-| bandwidth | bw_mhz | 7 to 13 MHz | 11.10 MHz | ss | model | C |
-| phase_margin | pm_deg | at least 50 deg | 55.4 deg | ss | model | C |
-| lock_control_voltage | vctrl_v | 0.2 to 0.5 V | 0.292 V | ss | model | C |
-| jitter | jitter_ps | at most 5 ps | 3.41 ps | ss | model (estimate) | C |
-| logic_bench | failures | 0 | 0 of 734 checks, 3 listed misses | | logic, model parameter sets | C |
-| logic_slack_slow | slack_slow_ns | at least 0 ns | 0.049 ns | slow Liberty, 5 % derate | flow, routed layout | C |
-| logic_slack_fast | slack_fast_ns | at least 0 ns | 0.021 ns | fast Liberty, 5 % derate | flow, routed layout | C |
-| logic_route | violations | 0 | 0 | | flow, routed layout | C |
-| osc_top_edge (own row) | top_edge_ghz | at least 8.8 GHz | 10.00 GHz | ss 125 C | osc, schematic | C |
-| osc_bottom_edge (own row) | bottom_edge_ghz | at most 5.7 GHz | 5.17 GHz | ff -40 C | osc, schematic | C |
-| cp_leak (own row) | leak_pct | at most 0.1 % | 0.0973 % | ss 125 C | pump, schematic | C |
-| divider_count (own row) | count_error | 0 | 0 | every corner | divider, schematic | C |
-| divider_count_fast (own row) | count_error_fast | 0 | 0 | every corner | divider, schematic | C |
-| calref_settling (own row) | calref_settle_ns | at most 150 ns | 107.2 ns | ss | pump, schematic | C |
+| osc_low_edge | fmin_ghz | at most 6.0 GHz | 5.32 GHz | ff 125 C | osc, schematic | D |
+| osc_high_edge | fmax_ghz | at least 8.0 GHz | 8.91 GHz | ff 125 C | osc, schematic | D |
+| osc_band_overlap | overlap_pct | at least 3 % | 9.61 % | ss 125 C | osc, schematic | D |
+| cp_mismatch | mismatch_pct | at most 5 % | 0.355 % | ss 125 C | pump, schematic | D |
+| cp_mismatch_random | mismatch_pct | at most 15 % | 14.33 % | ss | mismatch, schematic | D |
+| ref_spur | spur_dbc | at most -35 dBc | -44.94 dBc | ff 125 C | pump spur runs, schematic | D |
+| ref_spur_stretch (stretch) | spur_dbc | at most -40 dBc | -44.94 dBc | ff 125 C | pump spur runs, schematic | D |
+| lock | settled_ps | at most 10 ps | 3.61 ps | ff | loop settling deck, schematic | D |
+| lock_frequency | freq_error_ppm | at most 100 ppm | 5.84 ppm | ss | loop settling deck, schematic | D |
+| lock_count | count_error | 0 | 0 | every corner | loop in-lock run, transistors | D |
+| lock_correction | correction_ratio | 0.5 to 2 | 0.84 | ss | loop in-lock run, transistors | D |
+| power | power_mw | at most 12 mW | 1.20 mW | tt | loop in-lock run, transistors | D |
+| model_phase_step | phase_step_pct | at most 20 % | 4.21 % | ff | loop, model against settling deck | D |
+| model_frequency_step | freq_step_pct | at most 20 % | 11.52 % | ff | loop, model against settling deck | D |
+| lock_time | lock_us | at most 2 us | 1.36 us | ss | model | D |
+| bandwidth | bw_mhz | 7 to 13 MHz | 11.17 MHz | ss | model | D |
+| phase_margin | pm_deg | at least 50 deg | 55.3 deg | ss | model | D |
+| lock_control_voltage | vctrl_v | 0.2 to 0.5 V | 0.304 V | ss | model | D |
+| jitter | jitter_ps | at most 5 ps | 4.51 ps | ss | model (estimate) | D |
+| logic_bench | failures | 0 | 0 of 734 checks, 2 listed misses | | logic, model parameter sets | D |
+| logic_slack_slow | slack_slow_ns | at least 0 ns | 0.049 ns | slow Liberty, 5 % derate | flow, routed layout | D |
+| logic_slack_fast | slack_fast_ns | at least 0 ns | 0.021 ns | fast Liberty, 5 % derate | flow, routed layout | D |
+| logic_route | violations | 0 | 0 | | flow, routed layout | D |
+| osc_top_edge (own row) | top_edge_ghz | at least 8.8 GHz | 10.35 GHz | ss 125 C | osc, schematic | D |
+| osc_bottom_edge (own row) | bottom_edge_ghz | at most 5.7 GHz | 4.30 GHz | ff -40 C | osc, schematic | D |
+| cp_leak (own row) | leak_pct | at most 0.1 % | 0.0973 % | ss 125 C | pump, schematic | D |
+| divider_count (own row) | count_error | 0 | 0 | every corner | divider, schematic | D |
+| divider_count_fast (own row) | count_error_fast | 0 | 0 | every corner | divider, schematic | D |
+| calref_settling (own row) | calref_settle_ns | at most 150 ns | 107.2 ns | ss | pump, schematic | D |
+| supply_pushing (own row) | pushing_ghz_per_v | at most 5 GHz/V | 1.27 GHz/V | ss -40 C | supply, schematic | D |
+| supply_spur (own row) | spur_dbc | at most -40 dBc | -61.50 dBc | ff -40 C | supply, schematic | D |
+| regulator_phase_margin (own row) | regulator_phase_margin_deg | at least 60 deg | 64.6 deg | ss -40 C | supply, schematic | D |
+| regulator_startup (own row) | regulator_startup_ns | at most 1000 ns | 790 ns | ss -40 C | supply, schematic | D |
+| regulator_vddr_low (own row) | regulator_vddr_low_v | at least 0.525 V | 0.557 V | ff 125 C | supply, schematic | D |
+| regulator_vddr_high (own row) | regulator_vddr_high_v | at most 0.605 V | 0.573 V | ss -40 C | supply, schematic | D |
 
 The loop rows hold at every corner. Both loop decks take band, trim and
 pfd_en from pll_ctrl, co-simulated in Icarus through ngspice's d_cosim
@@ -202,18 +211,19 @@ the same run of the loop bench.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock (settled_ps) | at most 10 ps | 4.77 | 3.60 | 3.59 |
-| lock_frequency (freq_error_ppm) | at most 100 ppm | 0.56 | 5.77 | 0.01 |
+| lock (settled_ps) | at most 10 ps | 3.47 | 0.47 | 3.61 |
+| lock_frequency (freq_error_ppm) | at most 100 ppm | 0.81 | 5.84 | 0.06 |
 | lock_count (count_error) | 0 | 0 | 0 | 0 |
-| lock_correction (correction_ratio) | 0.5 to 2 | 0.88 | 1.03 | 0.78 |
-| power_mw (tt row only) | at most 12 mW | 1.58 | 1.16 | 2.27 |
-| model_phase_step (phase_step_pct) | at most 20 % | 3.64 | 3.77 | 4.15 |
-| model_frequency_step (freq_step_pct) | at most 20 % | 7.77 | 5.59 | 11.61 |
+| lock_correction (correction_ratio) | 0.5 to 2 | 1.14 | 0.84 | 1.11 |
+| power_mw (tt row only) | at most 12 mW | 1.20 | 0.58 | 1.73 |
+| model_phase_step (phase_step_pct) | at most 20 % | 3.24 | 4.16 | 4.21 |
+| model_frequency_step (freq_step_pct) | at most 20 % | 5.59 | 6.08 | 11.52 |
 
-The settled phase error rose from 0.77 to 4.77 ps at tt with the per-fin
-load, because the pump's switches now couple more charge into the filter
-at each reset pulse (Reference Buffer, PFD, Calibration Reference,
-Filter, section 2.4).
+The settled phase error is that of the pump's switches, which couple
+charge into the filter at each reset pulse (Reference Buffer, PFD,
+Calibration Reference, Filter, section 2.4). The loop's power at tt fell
+from 1.58 mW in run C, the ring on vdd, to 1.20 mW, because the ring draws
+less on its regulated supply.
 
 The model rows hold at every corner and every N from 24 to 32. The model
 bench prints the worst over N (lock time, jitter), the lowest (phase
@@ -222,15 +232,19 @@ control voltage). The figures are from the same run.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock_time (lock_us) | at most 2 us | 1.29 | 1.39 | 1.19 |
-| bandwidth (bw_mhz) | 7 to 13 MHz | 10.32 | 11.10 | 10.17 |
-| phase_margin (pm_deg) | at least 50 deg | 57.9 | 55.4 | 55.6 |
-| lock_control_voltage (vctrl_v) | 0.2 to 0.5 V | 0.328 | 0.292 | 0.389 |
-| jitter (jitter_ps, estimate) | at most 5 ps | 1.49 | 3.41 | 0.70 |
+| lock_time (lock_us) | at most 2 us | 1.29 | 1.36 | 1.20 |
+| bandwidth (bw_mhz) | 7 to 13 MHz | 10.48 | 11.17 | 10.37 |
+| phase_margin (pm_deg) | at least 50 deg | 57.8 | 55.3 | 55.6 |
+| lock_control_voltage (vctrl_v) | 0.2 to 0.5 V | 0.368 | 0.304 | 0.392 |
+| jitter (jitter_ps, estimate) | at most 5 ps | 3.42 | 4.51 | 2.80 |
 
 The jitter is an estimate from the ring's impulse sensitivity and device
 noise from `.noise`, with the BSIM-CMG flicker defaults, because ASAP7 has
-no flicker parameters of its own.
+no flicker parameters of its own. The ring's part holds the noise of its
+regulated supply, which is the largest part at every corner and raised
+the jitter from 1.49 / 3.41 / 0.70 ps in run C (pending regulator_noise).
+Broadband noise of 100 nV/rtHz on the IP's vdd would add 0.28 to 0.51 ps
+rms beside it (supply bench, Supply bench).
 
 The pump, spur and mismatch figures, at TRIM_MIN (8) and TRIM_MAX (16), are
 given in the next table, from the same run. The spur is the worst over
@@ -242,35 +256,37 @@ section 4.8).
 |---|---|---|---|
 | mismatch_pct, pump, -40 C / 125 C | 0.077 / 0.315 | 0.059 / 0.355 | 0.094 / 0.338 |
 | leak_pct, pump, -40 C / 125 C | 0.0015 / 0.0582 | 0.0162 / 0.0973 | 0.0002 / 0.0298 |
-| spur_dbc, pump, -40 C / 125 C | -68.33 / -48.27 | -64.99 / -51.81 | -68.10 / -44.89 |
+| spur_dbc, pump, -40 C / 125 C | -68.14 / -47.40 | -63.76 / -49.80 | -67.18 / -44.94 |
 | mismatch_pct, 30 seeds | 10.80 | 14.33 | 14.00 |
 | leak_lock_pct, 30 seeds (own row, at most 0.25 %) | 0.570, missed | 4.279, missed | 0.026 |
 | leak_pct, 30 seeds, 0.2 to 0.5 V | 3.93 | 7.23 | 0.76 |
 | trim_spread_pct, 30 seeds (aim about 5 %) | 5.09 | 3.73 | 7.12 |
-| bandwidth after trim, extreme seeds (MHz, own rows 7 to 13) | 9.29 to 11.09 | 9.46 to 11.48 | 8.92 to 9.76 |
-| phase margin after trim, extreme seeds (deg, own row at least 50) | 57.4 | 54.8 | 55.0 |
+| bandwidth after trim, extreme seeds (MHz, own rows 7 to 13) | 9.02 to 11.28 | 9.78 to 11.67 | 9.40 to 9.91 |
+| phase margin after trim, extreme seeds (deg, own row at least 50) | 57.2 | 54.5 | 55.3 |
 | trim_cal_fail, extreme seeds (own row 0) | 0 | 0 | 9, missed |
 | calref_settle_ns, pump (own row at most 150 ns) | 74.3 | 107.2 | 49.5 |
 
 With the wire loads doubled, every row that ran was met at every corner
-(`make wires-double` on revision 5203237, Wire-load margins). The mismatch
-bench stopped at ss there, because the committed model parameter set,
-measured at the sign-off load, was 1.31 % off its ring, so its rows at ss
-were not measured at the doubled load. Between the corners one figure
-misses, the pump leak at ss devices with the passives at 0.8 (Crossings,
-section 1.3), which the pending list holds.
+on the ring on vdd (`make wires-double` on revision 5203237, Wire-load
+margins), which has not been run again on the ring on its regulator. The
+mismatch bench stopped at ss there, because the committed model parameter
+set, measured at the sign-off load, was 1.31 % off its ring, so its rows
+at ss were not measured at the doubled load. Between the corners two
+figures miss, the pump leak at ss devices with the passives at 0.8
+(Crossings, section 1.3) and the regulator's phase margin, 59.9 deg with ff
+devices cold and the passives at 1.2 (Crossings, section 1.4), which the
+pending list holds.
 
 The replica amplifier's input pairs of 16 units a side and mirrors of 32
 units hold the random mismatch within 15 % at every corner (Charge pump,
 section 5.1), with 0.67 % of margin at ss in this draw. pll_ctrl routes in
 the stock OpenROAD flow with no violation and positive slack at both
 Liberty corners with the 5 % derate (Calibration and lock logic, section
-2.3). `.ci/run` took 31 minutes of wall time on 8 cores and printed 83.7
+2.3). `.ci/run` took 27 minutes of wall time on 8 cores and printed 92.1
 CPU-minutes, children included, against its budget of 150, with the
-reference deck at 0.560 ms a point. The redesigned ring holds 42
-transistors against 207, which took the loop bench from 68.8 to 23.4
-CPU-minutes of ngspice. The CPU time of each bench at each corner is in
-the run-time datasheet (Run time, section 1.17).
+reference deck at 0.461 ms a point. The supply bench took 14.5 of them.
+The CPU time of each bench at each corner is in the run-time datasheet
+(Run time, section 1.18).
 
 ## 3. Pins
 
