@@ -469,3 +469,42 @@ ring, which draws 1.00 mW against 0.69 mW. The loop bench took 7.9, 6.3
 and 9.2 CPU-minutes of ngspice at tt, ss and ff in that run, against 15.4,
 14.0 and 19.5 for revision 1b78b67, because the ring holds 42 transistors
 against 207.
+
+The sign-off run of ``.ci/run`` on a clean clone of revision 1db3348, with
+the ring on its regulated supply (Ring oscillator and output buffer,
+section 1.6), read the figures below (schematic).
+
+====================  ========  ========  ========  ============
+Figure                tt        ss        ff        Limit
+====================  ========  ========  ========  ============
+settled_ps            3.467     0.467     3.611     10
+freq_error_ppm        0.805     5.840     0.060     100
+count_error           0         0         0         0
+correction_ratio      1.142     0.840     1.111     0.5 to 2
+power_mw              1.201     0.576     1.729     12 (tt)
+phase_step_pct        3.24      4.16      4.21      20
+freq_step_pct         5.59      6.08      11.52     20
+====================  ========  ========  ========  ============
+
+The inputs that the bench measured for its decks in the same run are
+given below.
+
+============================  ============  ============  ============
+Figure                        tt            ss            ff
+============================  ============  ============  ============
+band                          18            10            33
+lock voltage                  0.373 V       0.349 V       0.361 V
+Kvco at the lock voltage      3.70 GHz/V    4.04 GHz/V    3.72 GHz/V
+calref vhi - vlo              99.7 mV       111.5 mV      85.8 mV
+trim code                     11            9             13
+Icp at the lock voltage       72.6 uA       61.3 uA       89.2 uA
+divider delay                 165.0 ps      228.9 ps      120.1 ps
+inbuf delay                   28.8 ps       34.1 ps       25.0 ps
+============================  ============  ============  ============
+
+The in-lock run holds the regulator and its reference on transistors with
+the ring on vddr, and the prescaler takes its clock at the vddr swing. The
+power at tt fell by 0.38 mW, because the ring draws less on 0.565 V than
+on vdd. The settled phase error at ss fell from 3.60 to 0.47 ps, and the
+cause was not traced. The loop bench took 6.0, 4.8 and 7.4 CPU-minutes of
+ngspice at tt, ss and ff.
