@@ -1196,3 +1196,35 @@ timed the reference deck at 0.461 ms a point and printed 73.4
 CPU-minutes, in 23 minutes of wall time. The two runs' CPU times stand
 in about the ratio of their reference speeds (83.7 / 0.560 against
 73.4 / 0.461 CPU-minutes a millisecond a point, 149 and 159).
+
+1.18 CI with the ring on its regulator
+======================================
+
+``.ci/run`` on a clean clone of revision 1db3348 (empty HOME, 8 cores),
+with the ring on its regulated supply and the supply bench added, ended
+SIGNOFF OPEN with every planted fault caught. It printed 92.1 CPU-minutes,
+children included, with the reference deck at 0.461 ms a point, and took
+27 minutes of wall time. The ngspice CPU time of each bench is given
+below (CPU-minutes; a corner of the osc, pump and supply benches holds
+both temperatures).
+
+==========  ========  ========  ========  ========
+Bench       tt (min)  ss (min)  ff (min)  All
+==========  ========  ========  ========  ========
+loop        6.0       4.8       7.4       18.3
+supply      5.1       4.9       4.5       14.5
+pump        2.4       2.7       2.2       7.3
+divider     2.3       2.3       2.5       7.1
+mismatch    2.3       2.0       2.2       6.5
+osc         2.0       1.6       2.7       6.3
+model       1.1       1.0       1.1       3.2
+==========  ========  ========  ========  ========
+
+The benches took 63.2 CPU-minutes of ngspice. The supply bench is the
+new part, at 14.5; the loop bench fell from 23.4 because the merged
+regulator adds few devices and the ring on 0.565 V takes fewer time points
+at ff. The two sign-off runs before it on this ring stopped on benches
+that failed to start (Design failures met, section 1.11) and printed 88.8
+and 91.4 CPU-minutes. At the 115 CPU-minutes that ran in 60 minutes on 2
+cores (Notes on the kit, the simulator and sign-off, section 4), 92.1
+would take about 48 minutes there, an estimate that was not run.
