@@ -1221,9 +1221,8 @@ model       1.1       1.0       1.1       3.2
 ==========  ========  ========  ========  ========
 
 The benches took 63.2 CPU-minutes of ngspice. The supply bench is the
-new part, at 14.5; the loop bench fell from 23.4 because the merged
-regulator adds few devices and the ring on 0.565 V takes fewer time points
-at ff. The two sign-off runs before it on this ring stopped on benches
+new part, at 14.5. The loop bench fell from 23.4 to 18.3 CPU-minutes, and
+the cause was not traced. The two sign-off runs before it on this ring stopped on benches
 that failed to start (Design failures met, section 1.11) and printed 88.8
 and 91.4 CPU-minutes. At the 115 CPU-minutes that ran in 60 minutes on 2
 cores (Notes on the kit, the simulator and sign-off, section 4), 92.1
