@@ -60,7 +60,9 @@ inbuf delay, so the loop starts in lock. At 40 ns the reference
 edges advance by 0.5 ns. settled_ps is the largest magnitude of fb - ref
 over the last 10 reference cycles before 600 ns, and freq_error_ppm is the
 magnitude of the drift of fb against ref, fitted over the last 40 of those
-cycles. The transient at tt is shown in ``lock_transient.png``.
+cycles. The transient at tt is shown in ``lock_transient.png``, drawn by
+``tools/plots.py --transient --doc`` from the tt settling deck of the
+sign-off run of revision 1db3348.
 
 After 600 ns the reference frequency steps up by 0.5 % (architecture,
 section 11.4) and the deck runs 60 more cycles. The bench writes the error

@@ -227,9 +227,9 @@ held at 0.525 V, the low end of its window (section 1.1). The bottom edge
 binds at ff and -40 C, 4.30 GHz against 5.7 GHz, and 4.88 GHz with vddr
 held at 0.605 V.
 
-``osc_tuning.png`` shows three bands at each corner's own temperature
-(``tools/plots.py --tuning``). It was drawn with the ring of revision
-05e95ac on vdd and has not been redrawn for the ring on vddr.
+``osc_tuning.png`` shows three bands at each corner's own temperature,
+with the ring on its regulator (``tools/plots.py --tuning --doc`` on
+revision 1db3348).
 
 Calibration picks codes 11 at tt, 9 and 10 at ss and 13 at ff over N =
 24 to 32, with the local gain at the lock point from 3.1 to 4.3 GHz/V

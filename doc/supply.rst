@@ -168,7 +168,9 @@ same vdd. The start-up run ramps vdd from 0 V over 1 us, and the settling
 time is counted from the end of the ramp. A negative time means that vddr
 was within 1 % before the ramp ended. Iq is the current from vdd less the
 load current. The noise is the density of vddr from an ngspice noise
-analysis of ringref and ringreg together.
+analysis of ringref and ringreg together. In sign-off the supply bench
+runs the same deck at each corner's own cscale and both temperature ends
+(Supply bench, section 1.3).
 
 The figures at 3 mA are listed below. The phase margin, the rejection at
 250 MHz and the settling time are given at cscale 0.8 and 1.2.
