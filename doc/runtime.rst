@@ -1227,3 +1227,9 @@ that failed to start (Design failures met, section 1.11) and printed 88.8
 and 91.4 CPU-minutes. At the 115 CPU-minutes that ran in 60 minutes on 2
 cores (Notes on the kit, the simulator and sign-off, section 4), 92.1
 would take about 48 minutes there, an estimate that was not run.
+
+A second run of ``.ci/run``, on a clean clone of revision 49c687b, whose
+changes after 1db3348 are documents, plots and the pending list, gave the
+same values.csv and ended SIGNOFF OPEN with every planted fault caught. It
+timed the reference deck at 0.528 ms a point and printed 99.4
+CPU-minutes, in 27 minutes of wall time.
