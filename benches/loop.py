@@ -28,7 +28,7 @@ import cosim                                          # noqa: E402
 import measure                                        # noqa: E402
 import merge                                          # noqa: E402
 import spicerun                                       # noqa: E402
-from spicerun import ROOT, WIRES, SpiceError          # noqa: E402
+from spicerun import ROOT, SpiceError                 # noqa: E402
 
 LEAVES = ["inbuf", "pfd", "cp", "cpamp", "bias", "calref", "lf",
           "osc_stage", "outbuf", "prescaler", "ringref", "ringreg"]
@@ -876,24 +876,15 @@ def read_inputs():
     return header, netlist, folder, vdd
 
 
-CORNERS = {"tt": ("TT", 0.70, 25, 1.0), "ss": ("SS", 0.665, 125, 1.2), "ff": ("FF", 0.735, -40, 0.8)}
+CORNERS = spicerun.CORNERS
 
 
 def standalone_inputs(corner, folder, temp=None):
     """Header and netlist for a run outside sign-off, from the kit and build/netlist."""
-    models, vdd, own_temp, scale = CORNERS[corner]
-    temp = own_temp if temp is None else temp
-    header = "\n".join([f".include {spicerun.model_card(models)}", f".temp {temp}",
-                        f".param vdd={vdd}", f".param rscale={scale}", f".param cscale={scale}",
-                        f".include {WIRES}"])
-    cells = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in LEAVES]
-    absent = [str(path) for path in cells if not path.is_file()]
-    if absent:
-        raise BenchError(f"run make first, missing {', '.join(absent)}")
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = "\n".join(path.read_text() for path in cells)
-    (folder / "header.spice").write_text(header + "\n")
-    (folder / "cells.spice").write_text(netlist + "\n")
+    try:
+        header, netlist, vdd = spicerun.standalone_inputs(corner, folder, LEAVES, temp)
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
     return header, netlist, folder, vdd
 
 

@@ -51,6 +51,31 @@ def model_card(corner):
     return path
 
 
+# The sign-off corners, for runs outside sign-off: model card, vdd, the
+# corner's own temperature and the passive scale.
+CORNERS = {"tt": ("TT", 0.70, 25, 1.0), "ss": ("SS", 0.665, 125, 1.2), "ff": ("FF", 0.735, -40, 0.8)}
+
+
+def standalone_inputs(corner, folder, cells, temp=None):
+    """Header, netlist of cells from build/netlist and vdd for a run outside
+    sign-off, both written into folder as signoff would give them."""
+    models, vdd, own_temp, scale = CORNERS[corner]
+    temp = own_temp if temp is None else temp
+    header = "\n".join([f".include {model_card(models)}", f".temp {temp}",
+                        f".param vdd={vdd}", f".param rscale={scale}", f".param cscale={scale}",
+                        f".include {WIRES}"])
+    paths = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in cells]
+    absent = [str(path) for path in paths if not path.is_file()]
+    if absent:
+        raise SpiceError(f"run make first, missing {', '.join(absent)}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = "\n".join(path.read_text() for path in paths)
+    (folder / "header.spice").write_text(header + "\n")
+    (folder / "cells.spice").write_text(netlist + "\n")
+    return header, netlist, vdd
+
+
 def spiceinit(folder, ascii_raw=False):
     """Make the folder a place where ngspice loads BSIM-CMG on one thread.
 

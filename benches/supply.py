@@ -27,7 +27,6 @@ FORCED_DECK = DECKS / "supply_forced.sp"
 AC_DECK = DECKS / "supply_ac.sp"
 REGULATOR_DECK = DECKS / "ringreg.sp"
 CELLS = ["osc_stage", "outbuf", "ringref", "ringreg"]
-CORNERS = {"tt": ("TT", 0.70, 25, 1.0), "ss": ("SS", 0.665, 125, 1.2), "ff": ("FF", 0.735, -40, 0.8)}
 
 # ------------------------------------------------------------ settings ---
 
@@ -88,29 +87,6 @@ class BenchError(Exception):
 
 
 # ------------------------------------------------------------- inputs ---
-
-def standalone_inputs(corner, folder, extra=None, temp=None):
-    """Header and netlist for a run outside sign-off, from the kit and
-    build/netlist, with cells absent there taken from extra."""
-    models, vdd, own_temp, scale = CORNERS[corner]
-    temp = own_temp if temp is None else temp
-    header = "\n".join([f".include {spicerun.model_card(models)}", f".temp {temp}",
-                        f".param vdd={vdd}", f".param rscale={scale}", f".param cscale={scale}",
-                        f".include {spicerun.WIRES}"])
-    texts = []
-    for cell in CELLS:
-        path = ROOT / "build" / "netlist" / f"{cell}.spice"
-        if not path.is_file() and extra:
-            path = pathlib.Path(extra) / f"{cell}.spice"
-        if not path.is_file():
-            raise BenchError(f"no netlist of {cell}, run make first")
-        texts.append(path.read_text())
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = "\n".join(texts)
-    (folder / "header.spice").write_text(header + "\n")
-    (folder / "cells.spice").write_text(netlist + "\n")
-    return header, netlist, vdd
-
 
 def check_cells(netlist):
     absent = [name for name in CELLS
@@ -708,9 +684,7 @@ def say(text):
 
 def main():
     parser = argparse.ArgumentParser(description="ring supply bench, under sign-off or at one corner")
-    parser.add_argument("--corner", choices=sorted(CORNERS), help="run outside sign-off at this corner")
-    parser.add_argument("--cells", type=pathlib.Path,
-                        help="folder of netlists for cells that build/netlist does not hold")
+    parser.add_argument("--corner", choices=sorted(spicerun.CORNERS), help="run outside sign-off at this corner")
     parser.add_argument("--temp", type=float, help="temperature of --corner, the corner's own by default")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "supply")
     options = parser.parse_args()
@@ -721,7 +695,7 @@ def main():
         if options.corner:
             name = options.corner if options.temp is None else f"{options.corner}_{options.temp:g}"
             folder = (options.out / name).resolve()
-            header, netlist, vdd = standalone_inputs(options.corner, folder, options.cells, options.temp)
+            header, netlist, vdd = spicerun.standalone_inputs(options.corner, folder, CELLS, options.temp)
         else:
             try:
                 header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()

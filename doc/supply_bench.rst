@@ -14,8 +14,7 @@ the band switch gates are driven at vdd. The supply bench
 supply network and measures how far the ring's frequency follows the IP's
 vdd. It runs under sign-off at every corner and at both temperature ends,
 and by hand with ``python3 benches/supply.py --corner tt`` (``--temp`` for
-another temperature, ``--cells DIR`` for netlists that build/netlist does
-not hold).
+another temperature).
 
 1.1 Supply network
 ==================
