@@ -1233,3 +1233,9 @@ changes after 1db3348 are documents, plots and the pending list, gave the
 same values.csv and ended SIGNOFF OPEN with every planted fault caught. It
 timed the reference deck at 0.528 ms a point and printed 99.4
 CPU-minutes, in 27 minutes of wall time.
+
+A third run, on a clean clone of revision eed06f2 (the corner header
+moved into spicerun and the supply bench's stand-in option removed), gave
+the same values.csv and ended SIGNOFF OPEN with every planted fault
+caught, in 99.6 CPU-minutes at 0.501 ms a point and 34 minutes of wall
+time.
