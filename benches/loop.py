@@ -28,6 +28,7 @@ import cosim                                          # noqa: E402
 import measure                                        # noqa: E402
 import merge                                          # noqa: E402
 import spicerun                                       # noqa: E402
+import supply                                         # noqa: E402
 from spicerun import ROOT, SpiceError                 # noqa: E402
 
 LEAVES = ["inbuf", "pfd", "cp", "cpamp", "bias", "calref", "lf",
@@ -458,6 +459,7 @@ CYCLES        = 10
 PRELUDE       = (5e-9, 10e-9)   # pass one at each write time, pump disabled until the write
 ENABLE_PROBES = ["v(xpll.xcore.ref)", "v(fb)", "v(pfd_en)"]
 CODE_PROBES   = [f"v(band{k})" for k in range(6)] + [f"v(trim{k})" for k in range(5)]
+START_PROBES  = ["v(xpll.vddr)", "v(xpll.vctrl)"]
 
 
 def transistor_deck(header, netlist, vdd, logic, vlock, write_at, ref_edges, stop, probes, name,
@@ -531,12 +533,46 @@ def in_lock_run(header, netlist, vdd, logic, vlock, write_at, paired, inbuf_dela
     stop = ref_edges[CYCLES] + TREF / 2
     capacitors = filter_capacitors(netlist)
     probes = " ".join([*ENABLE_PROBES, "v(xpll.p2)", "i(vdd)", *CODE_PROBES,
-                       *(f"@c.xpll.xcore.xlf.{name}[i]" for name in capacitors)])
+                       *(f"@c.xpll.xcore.xlf.{name}[i]" for name in capacitors), *START_PROBES])
     deck = transistor_deck(header, netlist, vdd, logic, vlock, write_at, ref_edges, stop,
                            probes, "in_lock")
     run_with_logic(deck, folder, "in_lock")
-    names = ["ref", "fb", "pfd_en", "ring", "supply", *(p[2:-1] for p in CODE_PROBES), *capacitors]
+    names = ["ref", "fb", "pfd_en", "ring", "supply", *(p[2:-1] for p in CODE_PROBES), *capacitors,
+             "vddr", "vctrl"]
     return measure.read_wrdata(folder / "in_lock.txt", names), stop
+
+
+def ring_supply(header, netlist, band, vctrl, level, folder):
+    """The ring's mean current from vddr, and the level the regulator settles at with it.
+
+    The ring runs on vddr forced at level, the lock band and vctrl, as in
+    the supply bench's forced runs. The regulator's operating point with
+    that current as its load, drawn by a resistor, is its settled level
+    while it carries the running ring.
+    """
+    settings = {"band": band, "vctrl": f"{vctrl:.6f}", "points": 1, "step": f"{supply.FINE_STEP:.4g}",
+                "vddr_0": f"{level:.6f}", "tstop_0": f"{supply.SEARCH_SETTLE_S + supply.DC_WINDOW_S:.6g}"}
+    try:
+        supply.run_deck(supply.FORCED_DECK, folder, header, netlist, settings, {"vddr_", "tstop_"},
+                        1, supply.point_marks(1))
+        (point,) = supply.forced_points(folder, 1)
+        settings = {"ring_current": f"{point['current']:.6g}", "vddr_start": f"{level:.6f}",
+                    "fstart": f"{supply.AC_BAND_HZ[0]:.4g}", "fstop": f"{supply.AC_BAND_HZ[1]:.4g}"}
+        log = supply.run_deck(supply.AC_DECK, folder, header, netlist, settings, {"fstart", "fstop"}, 2,
+                              ["supply_op_done", "supply_analysis_end"])
+    except supply.BenchError as error:
+        raise BenchError(f"ring supply: {error}") from None
+    found = re.findall(r"(?im)^\s*v\(vddr\)\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise BenchError(f"ring supply: the regulator's run prints {len(found)} values of v(vddr)")
+    try:
+        settled = float(found[0])
+    except ValueError:
+        raise BenchError(f"ring supply: v(vddr) reads {found[0]!r}") from None
+    if not abs(settled - level) < 0.02:
+        raise BenchError(f"ring supply: the regulator settles at {settled:.4f} V, "
+                         f"against {level:.4f} V in the tuning-curve run")
+    return {"current": point["current"], "settled": settled}
 
 
 def calref_shift(header, netlist, vdd, folder):
@@ -804,8 +840,17 @@ def step_responses(folder):
     return arrays[0], arrays[1]
 
 
-def in_lock_figures(data, first, stop, vdd, icp, capacitors):
-    """Figures of the cycles from the first paired reference edge at the PFD on."""
+def in_lock_figures(data, first, stop, vdd, icp, capacitors, settled):
+    """Figures of the cycles from the first paired reference edge at the PFD on.
+
+    The window is in lock when vddr over its first cycle sits at the
+    regulator's settled level and vctrl holds over its CYCLES cycles.
+    """
+    start_vddr = measure.window_mean(*data["vddr"], first, first + TREF)
+    drift = measure.cycle_drift(*data["vctrl"], first, first + CYCLES * TREF, TREF)
+    say(f"in-lock run: vddr {start_vddr:.5f} V over the first cycle against {settled:.5f} V settled, "
+        f"vctrl {measure.window_mean(*data['vctrl'], first, first + TREF):.5f} V over it and "
+        f"{drift * 1e3:+.2f} mV by the last of {CYCLES} cycles")
     ref = measure.edge_times(*data["ref"], vdd / 2, "rise")
     fb = measure.edge_times(*data["fb"], vdd / 2, "rise")
     ring = measure.edge_times(*data["ring"], vdd / 2, "rise")
@@ -814,7 +859,9 @@ def in_lock_figures(data, first, stop, vdd, icp, capacitors):
     current = sum(np.interp(t, *data[name]) for name in capacitors)
     return {"count_error": measure.count_error(ring, fb, N),
             "correction_ratio": measure.charge_ratio(t, current, ref, fb, icp),
-            "power_mw": measure.supply_power_mw(*data["supply"], vdd, first - TREF / 4, min(stop, t[-1]))}
+            "power_mw": measure.supply_power_mw(*data["supply"], vdd, first - TREF / 4, min(stop, t[-1])),
+            "start_vddr_mv": (start_vddr - settled) * 1e3,
+            "vctrl_drift_mv": drift * 1e3}
 
 
 # ------------------------------------------------------- model agreement ---
@@ -923,7 +970,8 @@ def main():
     import osc
     volts = [round(0.15 + 0.05 * k, 2) for k in range(9)]
     say(f"ring: tuning curve of band {band}, {volts[0]:.2f} to {volts[-1]:.2f} V")
-    curve = osc.tuning_curve(header, netlist, band, volts, folder / "curve")
+    points = osc.measure_band(header, netlist, band, volts, folder / "curve")
+    curve = [(point["vctrl"], point["frequency"]) for point in points]
     vlock, kvco = lock_point(curve)
     say(f"ring: vlock {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
 
@@ -947,6 +995,12 @@ def main():
         print(line, flush=True)
         sys.exit(0 if locked else 1)
 
+    # The in-lock run reads its start against the level the regulator settles at with the ring.
+    level = float(np.interp(vlock, volts, [point["vddr"] for point in points]))
+    ring_load = ring_supply(header, netlist, band, vlock, level, folder / "ring_supply")
+    say(f"ring supply: {ring_load['current'] * 1e3:.4f} mA on vddr forced at {level:.5f} V, "
+        f"the regulator settles at {ring_load['settled']:.5f} V with it as its load")
+
     if options.full:
         figures = run_full(header, netlist, vdd, band, trim, vlock, folder / "full")
         print(f"run time: {time.time() - started:.0f} s")
@@ -958,7 +1012,7 @@ def main():
         settling = pool.submit(run_settling, header, netlist, vdd, band, trim, curve, delay, buffer, vlock,
                                folder / "settle")
         in_lock = pool.submit(run_in_lock, header, netlist, vdd, band, trim, vlock, icp, buffer,
-                              folder / "in_lock")
+                              ring_load["settled"], folder / "in_lock")
         figures = settling.result() | in_lock.result()
 
     params = model_params(header, drawn, vdd, band, curve, trim, currents, shift, delay, folder / "model")
@@ -1019,14 +1073,14 @@ def run_settling(header, netlist, vdd, band, trim, curve, delay, buffer, vlock, 
         "output_hz": output_frequency(*settled_edges(data, vdd, end, first))}
 
 
-def run_in_lock(header, netlist, vdd, band, trim, vlock, icp, buffer, folder):
+def run_in_lock(header, netlist, vdd, band, trim, vlock, icp, buffer, settled, folder):
     logic = logic_lines(vdd, cosim.build(folder, band, trim), "ref_in", "fb", preset_levels(band, trim))
     write_at, paired = free_run_edges(header, netlist, vdd, logic, vlock, folder)
     say(f"in-lock run: started in {folder}, every block on transistors")
     data, stop = in_lock_run(header, netlist, vdd, logic, vlock, write_at, paired, buffer, folder)
     say(f"in-lock run: finished, {spicerun.step_count((folder / 'in_lock.log').read_text())} time points")
     first = enable_record(data, vdd, preset_levels(band, trim))
-    return in_lock_figures(data, first, stop, vdd, icp, filter_capacitors(netlist))
+    return in_lock_figures(data, first, stop, vdd, icp, filter_capacitors(netlist), settled)
 
 
 if __name__ == "__main__":

@@ -394,6 +394,23 @@ def supply_power_mw(t, i, vdd, t0, t1):
     return -1e3 * vdd * _integral(t, i, t0, t1) / (t1 - t0)
 
 
+
+# --------------------------------------------------------- window means ---
+
+def window_mean(t, v, t0, t1):
+    """Time average of v over [t0, t1]."""
+    t, v = _signal(t, v)
+    return _integral(t, v, t0, t1) / (t1 - t0)
+
+
+def cycle_drift(t, v, start, stop, period):
+    """Mean of v over the last period before stop less its mean over the
+    first period from start: how far v moved across a window of cycles."""
+    period = _positive(period, "period")
+    if not stop - start >= 2 * period:
+        raise MeasureError(f"window [{start}, {stop}] holds fewer than two periods of {period}")
+    return window_mean(t, v, stop - period, stop) - window_mean(t, v, start, start + period)
+
 # ------------------------------------------------------- ripple and spur ---
 
 def fundamental(t, v, period, cycles):

@@ -13,7 +13,7 @@ from measure import (MeasureError, charge_ratio, count_error,  # noqa: E402
                      cycles_per_period, edge_times, frequency_error_ppm,
                      pair_edges, phase_errors, read_raw_ascii, read_wrdata,
                      settled_error,
-                     supply_power_mw)
+                     supply_power_mw, window_mean, cycle_drift)
 
 CASES = Path(__file__).resolve().parent / "cases"
 PROBE = ["v(a)", "v(b)", "i(vsrc)"]
@@ -599,3 +599,55 @@ def test_raw_missing_file_or_vector_fails(tmp_path, raw_file):
         read_raw_ascii(tmp_path / "none.raw", ["a"])
     with pytest.raises(MeasureError):
         read_raw_ascii(raw_file, ["c"])
+
+
+# ------------------------------------------------------------ window means ---
+# A ramp of known slope: its mean over a window is its value at the
+# window's middle, and its drift over n periods is the slope times
+# n - 1 periods, positive rising and negative falling.
+
+RAMP_T = np.linspace(0, 44e-9, 4401)
+
+
+def test_window_mean_of_a_ramp_and_a_step():
+    v = 0.35 + 2e5 * RAMP_T
+    assert window_mean(RAMP_T, v, 4e-9, 8e-9) == pytest.approx(0.35 + 2e5 * 6e-9, abs=1e-12)
+    step = np.where(RAMP_T < 5e-9, 0.566, 0.612)
+    assert window_mean(RAMP_T, step, 4e-9, 8e-9) == pytest.approx(0.566 / 4 + 0.612 * 3 / 4, abs=1e-4)
+
+
+def test_window_mean_of_a_whole_sine_period_is_its_offset():
+    v = 0.566 + 0.01 * np.sin(2 * np.pi * RAMP_T / 4e-9)
+    assert window_mean(RAMP_T, v, 8e-9, 12e-9) == pytest.approx(0.566, abs=1e-9)
+
+
+@pytest.mark.parametrize("slope", [2e5, -2e5])
+def test_cycle_drift_of_a_ramp_in_both_directions(slope):
+    v = 0.35 + slope * RAMP_T
+    drift = cycle_drift(RAMP_T, v, 2e-9, 42e-9, 4e-9)
+    assert drift == pytest.approx(slope * 36e-9, abs=1e-12)
+    assert np.sign(drift) == np.sign(slope)
+
+
+def test_cycle_drift_takes_out_a_whole_cycle_ripple():
+    v = 0.35 + 0.05 * np.sin(2 * np.pi * RAMP_T / 4e-9) + 1e5 * RAMP_T
+    assert cycle_drift(RAMP_T, v, 2e-9, 42e-9, 4e-9) == pytest.approx(1e5 * 36e-9, abs=1e-9)
+
+
+@pytest.mark.parametrize("start, stop, period", [(2e-9, 42e-9, 0), (2e-9, 42e-9, -4e-9),
+                                                 (2e-9, 9e-9, 4e-9), (2e-9, 48e-9, 4e-9),
+                                                 (-2e-9, 42e-9, 4e-9), (np.nan, 42e-9, 4e-9)])
+def test_cycle_drift_bad_window_raises(start, stop, period):
+    with pytest.raises(MeasureError):
+        cycle_drift(RAMP_T, 0.35 + 0 * RAMP_T, start, stop, period)
+
+
+def test_window_means_of_missing_or_garbled_signals_raise():
+    with pytest.raises(MeasureError):
+        window_mean([], [], 0, 1e-9)
+    with pytest.raises(MeasureError, match="NaN"):
+        window_mean(RAMP_T, np.where(RAMP_T > 5e-9, np.nan, 0.5), 4e-9, 8e-9)
+    with pytest.raises(MeasureError):
+        window_mean(RAMP_T, RAMP_T[:-1], 4e-9, 8e-9)
+    with pytest.raises(MeasureError):
+        cycle_drift(RAMP_T[::-1], RAMP_T, 2e-9, 42e-9, 4e-9)
