@@ -11,6 +11,7 @@ import sys
 import time
 import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -454,24 +455,47 @@ def filter_nodes(netlist):
 
 # ---------------------------------------------------- transistor decks ---
 
+class Start(NamedTuple):
+    """The state the transistor decks start from: the lock voltage on the
+    filter, the regulator's settled vddr and the ring's mean current."""
+    vctrl: float
+    vddr: float
+    ring_current: float
+
+
 LATE          = 20e-12    # fb behind ref at the start of the in-lock run
 CYCLES        = 10
 PRELUDE       = (5e-9, 10e-9)   # pass one at each write time, pump disabled until the write
 ENABLE_PROBES = ["v(xpll.xcore.ref)", "v(fb)", "v(pfd_en)"]
 CODE_PROBES   = [f"v(band{k})" for k in range(6)] + [f"v(trim{k})" for k in range(5)]
 START_PROBES  = ["v(xpll.vddr)", "v(xpll.vctrl)"]
+PRIME_TIME    = "20p"     # bprime hands the ring's current over within the first ring stage's delay
 
 
-def transistor_deck(header, netlist, vdd, logic, vlock, write_at, ref_edges, stop, probes, name,
+def transistor_deck(header, netlist, vdd, logic, start, write_at, ref_edges, stop, probes, name,
                     stream=False, chgtol=LOCK_CHGTOL):
     """The whole PLL on transistors, with the logic co-simulated.
 
     The reference pulse at write_at raises pfd_en. A streamed deck has no
     control block, so a batch run writes its rawfile while it runs and a
-    long run can be read before it ends. The ring starts from p1 high and
-    p2 low. With p2 high, the prescaler and counter latches had no
-    operating point at ss.
+    long run can be read before it ends.
+
+    The deck starts where the loop settles. The filter holds the lock
+    voltage. The ring starts from p1 held at vddr's settled level and p2
+    held low, and X3 takes p3 to vddr, so no held node feeds vddr or draws
+    from it. bprime draws the ring's mean current from vddr in the
+    operating point and hands it to the ring over its first 20 ps, so the
+    regulator starts carrying the ring. ngspice names the node xpll.vddr
+    once it flattens the deck, so a top-level element reaches it. A
+    nodeset puts vddr and p3 at the settled level as the operating point's
+    first guess. With p1 held at vdd, p1 fed vddr through X1's PMOS and the
+    regulator started off, 45 mV high at ss. With p2 high, the prescaler
+    and counter latches had no operating point at ss. With p3 held at vddr
+    as well, the first time point failed at tt, and without the nodeset
+    the operating point failed at tt.
     """
+    if not (0 < start.vddr < vdd and 0 < start.ring_current < 0.1):
+        raise BenchError(f"no start from vddr {start.vddr!r} V and a ring current of {start.ring_current!r} A")
     finish = [".end"] if stream else [".control", "run", "rusage traniter tranpoints trantime",
                                       f"wrdata {name}.txt {probes}", ".endc", ".end"]
     return "\n".join([
@@ -485,9 +509,11 @@ def transistor_deck(header, netlist, vdd, logic, vlock, write_at, ref_edges, sto
         "xpll vdd 0 ref_in clk_out fb band0 band1 band2 band3 band4 band5",
         "+ trim0 trim1 trim2 trim3 trim4 cal_en cal_enb sel0 sel1 pfd_en p_sel s0 s1 s2 pll",
         "cload clk_out 0 20f",
-        f".ic v(xpll.vctrl)={vlock:.4f} "
-        + " ".join(f"v(xpll.xcore.xlf.{n})={vlock:.4f}" for n in filter_nodes(netlist))
-        + f" v(xpll.p1)={vdd} v(xpll.p2)=0",
+        f"bprime xpll.vddr 0 I = {start.ring_current:.6g} * max(0, 1 - time / {PRIME_TIME})",
+        f".ic v(xpll.vctrl)={start.vctrl:.4f} "
+        + " ".join(f"v(xpll.xcore.xlf.{n})={start.vctrl:.4f}" for n in filter_nodes(netlist))
+        + f" v(xpll.p1)={start.vddr:.5f} v(xpll.p2)=0",
+        f".nodeset v(xpll.vddr)={start.vddr:.5f} v(xpll.p3)={start.vddr:.5f}",
         f".save {probes}",
         f".tran 1p {stop:.6e} 0 5p",
         *finish,
@@ -501,7 +527,7 @@ def run_with_logic(deck, folder, name, **options):
     return log
 
 
-def free_run_edges(header, netlist, vdd, logic, vlock, folder, chgtol=LOCK_CHGTOL):
+def free_run_edges(header, netlist, vdd, logic, start, folder, chgtol=LOCK_CHGTOL):
     """Pass one: fb edges of the transistor loop, and the write pulse that suits them.
 
     The deck is pass two's up to the first paired reference edge. The write
@@ -511,7 +537,7 @@ def free_run_edges(header, netlist, vdd, logic, vlock, folder, chgtol=LOCK_CHGTO
     that pass, the fallback time is tried.
     """
     for write_at, prelude in zip(WRITE_AT, PRELUDE):
-        deck = transistor_deck(header, netlist, vdd, logic, vlock, write_at, [], prelude,
+        deck = transistor_deck(header, netlist, vdd, logic, start, write_at, [], prelude,
                                " ".join(ENABLE_PROBES), "free_run", chgtol=chgtol)
         run_with_logic(deck, folder, "free_run")
         data = measure.read_wrdata(folder / "free_run.txt", ["ref", "fb", "pfd_en"])
@@ -526,7 +552,7 @@ def free_run_edges(header, netlist, vdd, logic, vlock, folder, chgtol=LOCK_CHGTO
                      f"{', '.join(f'{t * 1e9:.2f} ns' for t in WRITE_AT)}")
 
 
-def in_lock_run(header, netlist, vdd, logic, vlock, write_at, paired, inbuf_delay, folder):
+def in_lock_run(header, netlist, vdd, logic, start, write_at, paired, inbuf_delay, folder):
     """Pass two: the same start, with ref placed LATE ahead of the paired fb edge on."""
     first_ref = paired - LATE - inbuf_delay
     ref_edges = first_ref + TREF * np.arange(CYCLES + 2)
@@ -534,7 +560,7 @@ def in_lock_run(header, netlist, vdd, logic, vlock, write_at, paired, inbuf_dela
     capacitors = filter_capacitors(netlist)
     probes = " ".join([*ENABLE_PROBES, "v(xpll.p2)", "i(vdd)", *CODE_PROBES,
                        *(f"@c.xpll.xcore.xlf.{name}[i]" for name in capacitors), *START_PROBES])
-    deck = transistor_deck(header, netlist, vdd, logic, vlock, write_at, ref_edges, stop,
+    deck = transistor_deck(header, netlist, vdd, logic, start, write_at, ref_edges, stop,
                            probes, "in_lock")
     run_with_logic(deck, folder, "in_lock")
     names = ["ref", "fb", "pfd_en", "ring", "supply", *(p[2:-1] for p in CODE_PROBES), *capacitors,
@@ -667,16 +693,16 @@ def measure_divider_delay(folder, files, vdd):
 FULL_PROBES = ["v(xpll.xcore.ref)", "v(fb)", "v(xpll.vctrl)"]
 
 
-def run_full(header, netlist, vdd, band, trim, vlock, folder):
+def run_full(header, netlist, vdd, band, trim, start, folder):
     """The phase step on the whole transistor loop, started in lock."""
     logic = logic_lines(vdd, cosim.build(folder, band, trim), "ref_in", "fb", preset_levels(band, trim))
-    write_at, paired = free_run_edges(header, netlist, vdd, logic, vlock, folder, CHGTOL)
+    write_at, paired = free_run_edges(header, netlist, vdd, logic, start, folder, CHGTOL)
     count = int(SETTLE_TIME / TREF) + 2
     ref_edges = step_edges(paired - inbuf_delay(header, netlist, vdd, folder), count,
                            paired + STEP_AT, STEP)
     stop = paired + SETTLE_TIME
     ref_edges = ref_edges[ref_edges < stop - TREF / 2]
-    deck = transistor_deck(header, netlist, vdd, logic, vlock, write_at, ref_edges, stop,
+    deck = transistor_deck(header, netlist, vdd, logic, start, write_at, ref_edges, stop,
                            " ".join(FULL_PROBES), "full", stream=True, chgtol=CHGTOL)
     (folder / "plan.txt").write_text(f"paired_fb {paired:.6e}\nstep_at {paired + STEP_AT:.6e}\nstop {stop:.6e}\n")
     run_with_logic(deck, folder, "full", raw="full.raw")
@@ -995,14 +1021,15 @@ def main():
         print(line, flush=True)
         sys.exit(0 if locked else 1)
 
-    # The in-lock run reads its start against the level the regulator settles at with the ring.
+    # The transistor decks start the regulator where it settles with the ring.
     level = float(np.interp(vlock, volts, [point["vddr"] for point in points]))
     ring_load = ring_supply(header, netlist, band, vlock, level, folder / "ring_supply")
     say(f"ring supply: {ring_load['current'] * 1e3:.4f} mA on vddr forced at {level:.5f} V, "
         f"the regulator settles at {ring_load['settled']:.5f} V with it as its load")
+    start = Start(vlock, ring_load["settled"], ring_load["current"])
 
     if options.full:
-        figures = run_full(header, netlist, vdd, band, trim, vlock, folder / "full")
+        figures = run_full(header, netlist, vdd, band, trim, start, folder / "full")
         print(f"run time: {time.time() - started:.0f} s")
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
@@ -1011,8 +1038,8 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         settling = pool.submit(run_settling, header, netlist, vdd, band, trim, curve, delay, buffer, vlock,
                                folder / "settle")
-        in_lock = pool.submit(run_in_lock, header, netlist, vdd, band, trim, vlock, icp, buffer,
-                              ring_load["settled"], folder / "in_lock")
+        in_lock = pool.submit(run_in_lock, header, netlist, vdd, band, trim, start, icp, buffer,
+                              folder / "in_lock")
         figures = settling.result() | in_lock.result()
 
     params = model_params(header, drawn, vdd, band, curve, trim, currents, shift, delay, folder / "model")
@@ -1073,14 +1100,14 @@ def run_settling(header, netlist, vdd, band, trim, curve, delay, buffer, vlock, 
         "output_hz": output_frequency(*settled_edges(data, vdd, end, first))}
 
 
-def run_in_lock(header, netlist, vdd, band, trim, vlock, icp, buffer, settled, folder):
+def run_in_lock(header, netlist, vdd, band, trim, start, icp, buffer, folder):
     logic = logic_lines(vdd, cosim.build(folder, band, trim), "ref_in", "fb", preset_levels(band, trim))
-    write_at, paired = free_run_edges(header, netlist, vdd, logic, vlock, folder)
+    write_at, paired = free_run_edges(header, netlist, vdd, logic, start, folder)
     say(f"in-lock run: started in {folder}, every block on transistors")
-    data, stop = in_lock_run(header, netlist, vdd, logic, vlock, write_at, paired, buffer, folder)
+    data, stop = in_lock_run(header, netlist, vdd, logic, start, write_at, paired, buffer, folder)
     say(f"in-lock run: finished, {spicerun.step_count((folder / 'in_lock.log').read_text())} time points")
     first = enable_record(data, vdd, preset_levels(band, trim))
-    return in_lock_figures(data, first, stop, vdd, icp, filter_capacitors(netlist), settled)
+    return in_lock_figures(data, first, stop, vdd, icp, filter_capacitors(netlist), start.vddr)
 
 
 if __name__ == "__main__":

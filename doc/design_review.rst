@@ -631,3 +631,9 @@ clone of revision d73d330 (schematic netlists with the per-fin load), and
      - The osc_stage netlist in run R. The pump, calref, bias and replica
        amplifier keep their long gates, and the netlist rules do not yet
        refuse them (pending gate_length_blocks).
+   * - 49
+     - The in-lock run held p1 at vdd, which lifted vddr 45 mV.
+     - medium
+     - The regulator starts loaded by the ring's current.
+     - Own rows lock_start_vddr and lock_start_drift at every corner in
+       the datasheet's run L.

@@ -899,3 +899,37 @@ ss and 125 C, so the -70 dBc floor of the repeat tolerance fell to
 next. The filter was still settling: a fourth run at the same offset moved
 95.5 uV over ten cycles, and 2.9 uV over twenty. A fourth run now takes
 the secant through the last two and lasts twenty cycles.
+
+1.12 In-lock run
+================
+
+The figures before the fix are from the loop bench at ss on revision
+0c925bf (``signoff sim signoff/pll.toml loop --corner ss``), and the
+starts that were tried are runs of the loop bench's own deck functions
+outside the tree, on the block figures of run D. All are schematic runs.
+
+**The in-lock run read the PLL's power while vddr sat 45 mV high (ss).**
+The deck held p1 at vdd and p2 low in its operating point. X1's PMOS fed
+vddr from the held p1, the ring drew nothing from vddr, and the regulator's
+pass device was off with its gate at 0.62 V. vddr started 45.0 mV above
+its settled 0.56624 V and fell by about 0.25 mV a nanosecond on COUT alone.
+The ring ran fast on it, vctrl fell 235.7 mV over the ten cycles and fb
+ran 1.97 ns ahead of ref, so the run read 0.58 mW while the loop pulled in.
+Nothing compared vddr or vctrl at the window with a settled value; the rows
+lock_start_vddr and lock_start_drift now do.
+
+Three other starts failed. p1 at vddr's level with p3 free left the ring
+drawing nothing in the operating point, and the pass device's leak floated
+vddr to 0.607 V at ss. p1 and p2 both low loaded vddr with X2's crowbar
+current, and vddr then moved by about 1 mV over 200 ns as the regulator
+settled. p1 high with p2 and p3 low, the osc band deck's start turned by
+one stage, balances a feed through X1 against a crowbar through X3: it
+started within 0.05 mV at ss, but 0.5 mV low at tt and 1.1 mV low at ff,
+settling over about 50 ns. The deck now holds p1 at the settled level and
+p2 low, so that no held node feeds vddr or draws from it, and bprime draws
+the ring's mean current, measured on a forced vddr, from vddr in the
+operating point and hands it to the ring over 20 ps. vddr then starts
+within 0.01 mV of its settled level at every corner. With p3 held at the
+settled level as well, the first time point failed at tt, and with p3 free
+the operating point failed at tt until a nodeset put vddr and p3 at the
+settled level as its first guess.

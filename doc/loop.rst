@@ -81,8 +81,20 @@ the PFD input crossing vdd/2. It was 22.5 ps at tt, 25.1 ps at ss and
 ==============================
 
 Every block is a transistor (about 860 devices, 370 after merging), and
-band, trim and pfd_en come from the co-simulated logic (section 1.6). A
-first pass runs the ring and divider with the PFD held in reset until the
+band, trim and pfd_en come from the co-simulated logic (section 1.6).
+
+Both passes start where the loop settles. The filter holds the lock
+voltage of the tuning curve. Before them the bench runs the ring on a
+forced vddr at the curve's regulated level, at the lock band and voltage,
+and takes its mean current (0.88 mA at ss, 1.12 at tt, 1.42 at ff), then
+the regulator's operating point with that current as its load, which is
+vddr's settled level (0.5662, 0.5692 and 0.5662 V). The deck holds the
+ring's p1 at that level and p2 low in its operating point, so no held
+node feeds vddr or draws from it, and a current source draws the ring's
+mean current from vddr there and hands it to the ring over the first
+20 ps. The regulator thus starts carrying the ring.
+
+A first pass runs the ring and divider with the PFD held in reset until the
 logic enables it, and finds the fb edges. The second pass is the same deck
 with the reference placed 20 ps ahead of the first fb edge after the
 enable at the PFD input (the measured inbuf delay earlier at the source),
@@ -90,7 +102,12 @@ and runs ten reference cycles. count_error is the largest
 magnitude of ring cycles (prescaler clock) per fb period less N.
 correction_ratio is the net charge into C1 and C2 over Icp times the sum
 of the measured fb - ref offsets of the same cycles. power_mw is the mean
-supply power of the whole PLL over the ten cycles.
+supply power of the whole PLL over the ten cycles. start_vddr_mv is vddr's
+mean over the first of the ten cycles less its settled level, and
+vctrl_drift_mv is vctrl's mean over the last cycle less its mean over the
+first. The own rows lock_start_vddr (within 1 mV) and lock_start_drift
+(within 15 mV) hold the window to a start in lock; the sign-off
+configuration gives their reasons.
 
 1.4 Results
 ===========

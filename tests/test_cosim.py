@@ -21,6 +21,7 @@ PS = 1e-12
 WRITE = 1e-9
 LIGHT = 36 * PS      # reset, output delay, bridge edge and RC with 1 fF loads
 CODES = [f"band{k}" for k in range(6)] + [f"trim{k}" for k in range(5)]
+START = loop.Start(0.35, 0.566, 1.1e-3)
 
 
 # ------------------------------------------------------- known answer ---
@@ -243,11 +244,11 @@ DELAYS = {"adc_bridge": ["rise_delay", "fall_delay"], "dac_bridge": ["t_rise", "
 
 
 def pass_decks():
-    first = loop.transistor_deck("", NETLIST, VDD, logic_text(), 0.35, loop.WRITE_AT[0], [],
+    first = loop.transistor_deck("", NETLIST, VDD, logic_text(), START, loop.WRITE_AT[0], [],
                                  loop.PRELUDE[0], " ".join(loop.ENABLE_PROBES), "free_run")
     paired = 3.9e-9
     ref = paired - loop.LATE - 20 * PS + loop.TREF * np.arange(loop.CYCLES + 2)
-    second = loop.transistor_deck("", NETLIST, VDD, logic_text(), 0.35, loop.WRITE_AT[0], ref,
+    second = loop.transistor_deck("", NETLIST, VDD, logic_text(), START, loop.WRITE_AT[0], ref,
                                   ref[loop.CYCLES] + loop.TREF / 2, "v(fb) v(pfd_en) i(vdd)", "in_lock")
     return first, second
 
@@ -284,6 +285,28 @@ def test_decks_take_band_trim_and_pfd_en_from_the_logic_alone():
         assert re.search(rf"(?m)^r{name} {name}_src {name} 1000", first)
     assert re.search(r"(?m)^\.ic v\(trim0\)=0\.7 v\(trim1\)=0\.7 v\(trim2\)=0 v\(trim3\)=0\.7 v\(trim4\)=0 "
                      r"v\(band0\)=0\.7 v\(band1\)=0 v\(band2\)=0\.7 v\(band3\)=0 v\(band4\)=0\.7 v\(band5\)=0$", first)
+
+
+def test_transistor_decks_start_the_ring_inside_vddr_with_the_regulator_loaded():
+    first, second = pass_decks()
+    for deck in (first, second):
+        ic = re.search(r"(?m)^\.ic v\(xpll\.vctrl\).*$", deck)[0]
+        held = dict(re.findall(r"v\((xpll\.p\d)\)=(\S+)", ic))
+        assert held == {"xpll.p1": "0.56600", "xpll.p2": "0"}
+        assert all(float(value) <= START.vddr for value in held.values())
+        prime = re.findall(r"(?m)^bprime xpll\.vddr 0 I = (\S+) \* max\(0, 1 - time / 20p\)$", deck)
+        assert [float(value) for value in prime] == [pytest.approx(1.1e-3)]
+        assert re.search(r"(?m)^\.ic v\(xpll\.vctrl\)=0\.3500 ", deck)
+        assert re.search(r"(?m)^\.nodeset v\(xpll\.vddr\)=0\.56600 v\(xpll\.p3\)=0\.56600$", deck)
+
+
+@pytest.mark.parametrize("start", [loop.Start(0.35, 0.0, 1.1e-3), loop.Start(0.35, 0.75, 1.1e-3),
+                                   loop.Start(0.35, 0.566, 0.0), loop.Start(0.35, 0.566, float("nan")),
+                                   loop.Start(0.35, float("nan"), 1.1e-3)])
+def test_transistor_deck_refuses_a_start_outside_the_supply(start):
+    with pytest.raises(loop.BenchError, match="no start"):
+        loop.transistor_deck("", NETLIST, VDD, logic_text(), start, loop.WRITE_AT[0], [],
+                             loop.PRELUDE[0], " ".join(loop.ENABLE_PROBES), "free_run")
 
 
 def pwl_points(deck):
@@ -337,7 +360,7 @@ def fake_free_run(fb_edges):
 def test_free_run_falls_back_when_an_fb_edge_meets_pfd_en(tmp_path, monkeypatch):
     enable = loop.WRITE_AT[0] + loop.enable_delay()
     monkeypatch.setattr(loop, "run_with_logic", fake_free_run([enable - 20 * PS, 7.9e-9]))
-    write, paired = loop.free_run_edges("", NETLIST, VDD, logic_text(), 0.35, tmp_path)
+    write, paired = loop.free_run_edges("", NETLIST, VDD, logic_text(), START, tmp_path)
     assert write == loop.WRITE_AT[1]
     assert paired == pytest.approx(7.9e-9, abs=1 * PS)
 
@@ -345,14 +368,14 @@ def test_free_run_falls_back_when_an_fb_edge_meets_pfd_en(tmp_path, monkeypatch)
 def test_free_run_falls_back_when_the_first_clear_edge_is_late(tmp_path, monkeypatch):
     late = loop.PRELUDE[0] + 0.5e-9
     monkeypatch.setattr(loop, "run_with_logic", fake_free_run([late, late + loop.TREF]))
-    write, paired = loop.free_run_edges("", NETLIST, VDD, logic_text(), 0.35, tmp_path)
+    write, paired = loop.free_run_edges("", NETLIST, VDD, logic_text(), START, tmp_path)
     assert write == loop.WRITE_AT[1]
     assert paired == pytest.approx(late + loop.TREF, abs=1 * PS)
 
 
 def test_free_run_keeps_the_first_write_time_when_clear(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "run_with_logic", fake_free_run([3.9e-9, 7.9e-9]))
-    write, paired = loop.free_run_edges("", NETLIST, VDD, logic_text(), 0.35, tmp_path)
+    write, paired = loop.free_run_edges("", NETLIST, VDD, logic_text(), START, tmp_path)
     assert write == loop.WRITE_AT[0]
     assert paired == pytest.approx(3.9e-9, abs=1 * PS)
 
@@ -361,4 +384,4 @@ def test_free_run_with_no_clear_edge_raises(tmp_path, monkeypatch):
     edges = [time + loop.enable_delay() + 20 * PS for time in loop.WRITE_AT]
     monkeypatch.setattr(loop, "run_with_logic", fake_free_run(sorted(edges)))
     with pytest.raises(loop.BenchError, match="no write time"):
-        loop.free_run_edges("", NETLIST, VDD, logic_text(), 0.35, tmp_path)
+        loop.free_run_edges("", NETLIST, VDD, logic_text(), START, tmp_path)
