@@ -252,6 +252,10 @@ D    ``.ci/run`` on a clean clone of revision 1db3348 (empty HOME, 8 cores),
      signed off)``, with all four planted faults caught and only the two
      rows of the pending list failing (section 13), in 92.1 CPU-minutes at
      0.461 ms a point of the reference deck
+L    the loop bench at tt, ss and ff (``signoff sim signoff/pll.toml loop
+     --corner C``) on revision bfc2471, with the in-lock run started with
+     the regulator carrying the ring; its settling and model figures equal
+     run D's, and it gives the in-lock figures
 C    ``.ci/run`` on a clean clone of revision d73d330, the ring on vdd
      before its regulator, whose figures are kept where no later run
      replaced them
@@ -267,8 +271,9 @@ B    the block benches named in section 10
 
 Every row of the locked limits and every own row of the sign-off
 configuration is given in the tables below with its figure at each corner
-in run D. Where run D printed a row at both temperatures, the worse is
-given with its temperature.
+in run D, but for the rows of the in-lock run, which come from run L.
+Where run D printed a row at both temperatures, the worse is given with
+its temperature.
 
 The oscillator and pump rows are given in the following table.
 
@@ -343,13 +348,17 @@ lock, lock_tt          at most 10 ps     3.47 ps    0.47 ps    3.61 ps    schema
 lock_frequency,        at most 100 ppm   0.81 ppm   5.84 ppm   0.06 ppm   schematic, settling
 lock_frequency_tt                                                         deck
 lock_count,            0                 0          0          0          schematic, in-lock
-lock_count_tt                                                             run
-lock_correction,       0.5 to 2          1.14       0.84       1.11       schematic, in-lock
-lock_correction_tt                                                        run
-power                  at most 12 mW     1.20 mW    (0.58)     (1.73)     schematic, in-lock
-                                                                          run
-power_stretch          at most 8 mW      1.20 mW    (0.58)     (1.73)     schematic, in-lock
-(stretch)                                                                 run
+lock_count_tt                                                             run L
+lock_correction,       0.5 to 2          0.73       1.11       1.49       schematic, in-lock
+lock_correction_tt                                                        run L
+power                  at most 12 mW     1.42 mW    (1.15)     (1.81)     schematic, in-lock
+                                                                          run L
+power_stretch          at most 8 mW      1.42 mW    (1.15)     (1.81)     schematic, in-lock
+(stretch)                                                                 run L
+lock_start_vddr (own)  within 1 mV       -0.01 mV   +0.01 mV   -0.01 mV   schematic, in-lock
+                                                                          run L
+lock_start_drift       within 15 mV      -0.54 mV   +7.89 mV   -6.33 mV   schematic, in-lock
+(own)                                                                     run L
 model_phase_step       at most 20 %      3.24 %     4.16 %     4.21 %     model against the
                                                                           settling deck
 model_frequency_step   at most 20 %      5.59 %     6.08 %     11.52 %    model against the
@@ -359,7 +368,15 @@ model_frequency_step   at most 20 %      5.59 %     6.08 %     11.52 %    model 
 The power rows are held at tt alone, and the figures in parentheses are
 printed beside them. Power is the mean supply power of the whole pll
 subcircuit over ten reference cycles in lock at N = 28. It holds no
-power of pll_ctrl.
+power of pll_ctrl. The in-lock run starts with the regulator carrying the
+ring (Closed loop, section 1.3). lock_start_vddr reads vddr over its first
+cycle against the regulator's settled level, and lock_start_drift the
+drift of vctrl over its ten cycles. The correction ratio divides the
+pump's charge by Icp times the sum of the ten fb - ref offsets, and in
+lock the loop moves those offsets as it takes out the lock point's own
+error (pending inlock_lock_point), so it reads nearer its limits (0.73 at
+tt, 1.49 at ff) than in run D, where the window was read while the loop
+pulled in.
 
 The model rows are given in the following table. Each is the worst over
 N = 24 to 32 (lock time, jitter and phase margin) or the value with the
@@ -533,21 +550,21 @@ peaking_db and settling_us. They gate nothing.
 
 The figure of merit is 10 log10((jitter / 1 s)^2 x power / 1 mW) in dB,
 where a lower figure is better. It is given in the following table from
-the jitter and power of run D at each corner. The jitter is the model's
-estimate, worst over N, and the power is the
-in-lock run's on transistors at N = 28.
+the jitter of run D and the power of run L at each corner. The jitter is
+the model's estimate, worst over N, and the power is the in-lock run's on
+transistors at N = 28.
 
 ========  ==============  ==========  ===============
 Corner    Jitter (ps)     Power (mW)  FOM (dB)
 ========  ==============  ==========  ===============
-tt        3.42            1.20        -228.5
-ss        4.51            0.58        -229.3
-ff        2.80            1.73        -228.7
+tt        3.42            1.42        -227.8
+ss        4.51            1.15        -226.3
+ff        2.80            1.81        -228.5
 ========  ==============  ==========  ===============
 
 The ring on its regulator draws less power than on vdd (1.58 mW at tt in
 run C), but the regulator's noise raised the jitter from 1.49 ps, so the
-figure of merit fell from -234.5 to -228.5 dB at tt.
+figure of merit is -227.8 dB at tt against -234.5 dB in run C.
 
 9. Wire-load margins
 ====================
@@ -584,7 +601,8 @@ ref_spur              ff, 125 C     -44.89 dBc  -44.84 dBc  9.84 dB
 ==================
 
 The loop's power has not been measured by block. The in-lock run gives
-the whole pll subcircuit only (1.20 mW at tt in run D), and no run splits
+the whole pll subcircuit only (1.42 mW at tt, 1.15 mW at ss and 1.81 mW
+at ff in run L, with the regulator carrying the ring), and no run splits
 the pump, replica amplifier, bias, calref and filter. The blocks that
 their own benches measured (run B) are given in the following table.
 Their conditions differ, so they do not add up to the in-lock figure.

@@ -86,9 +86,9 @@ band, trim and pfd_en come from the co-simulated logic (section 1.6).
 Both passes start where the loop settles. The filter holds the lock
 voltage of the tuning curve. Before them the bench runs the ring on a
 forced vddr at the curve's regulated level, at the lock band and voltage,
-and takes its mean current (0.88 mA at ss, 1.12 at tt, 1.42 at ff), then
-the regulator's operating point with that current as its load, which is
-vddr's settled level (0.5662, 0.5692 and 0.5662 V). The deck holds the
+and takes its mean current, then the regulator's operating point with
+that current as its load, which is vddr's settled level (section 1.6.2
+gives both at each corner). The deck holds the
 ring's p1 at that level and p2 low in its operating point, so no held
 node feeds vddr or draws from it, and a current source draws the ring's
 mean current from vddr there and hands it to the ring over the first
@@ -527,3 +527,27 @@ power at tt fell by 0.38 mW, because the ring draws less on 0.565 V than
 on vdd. The settled phase error at ss fell from 3.60 to 0.47 ps, and the
 cause was not traced. The loop bench took 6.0, 4.8 and 7.4 CPU-minutes of
 ngspice at tt, ss and ff.
+
+In that run the in-lock deck held the ring's p1 at vdd, which lifted vddr
+and left the regulator off, so its count, correction and power were read
+while the loop pulled in (Design failures met, section 1.12). The loop
+bench at each corner on revision bfc2471 (``signoff sim signoff/pll.toml
+loop --corner C``), with the in-lock run started as in section 1.3, read
+the in-lock figures below (schematic). Its settling and model figures
+equal those of the table above.
+
+====================  ========  ========  ========  ============
+Figure                tt        ss        ff        Limit
+====================  ========  ========  ========  ============
+count_error           0         0         0         0
+correction_ratio      0.730     1.106     1.487     0.5 to 2
+power_mw              1.424     1.151     1.809     12 (tt)
+start_vddr_mv         -0.009    +0.005    -0.011    within 1
+vctrl_drift_mv        -0.54     +7.89     -6.33     within 15
+ring current (mA)     1.119     0.884     1.418
+settled vddr (V)      0.56921   0.56624   0.56624
+====================  ========  ========  ========  ============
+
+vctrl moves by up to 7.9 mV over the window because the PLL's own ring
+misses the tuning curve's lock voltage by up to about 0.5 % (pending
+inlock_lock_point), which the loop takes out.

@@ -150,8 +150,9 @@ Rows that are not met, and every part of the specification that is not
 built, are listed in `signoff/pending`, which `.ci/run` prints.
 
 The figures below come from run D, `.ci/run` on a clean clone of revision
-1db3348 (empty HOME, 8 cores), whose sign-off run ended `SIGNOFF OPEN pll
-(not signed off)`, so the design is not signed off. Every locked row is
+1db3348 (empty HOME, 8 cores), but for those of the in-lock run, which
+come from run L (named below the first table). Run D's sign-off run ended
+`SIGNOFF OPEN pll (not signed off)`, so the design is not signed off. Every locked row is
 met, all four planted faults were caught, and the spec check is open on
 the two own rows on the part under the specification's offsets that stand
 in the pending list: the off pump's leak in the lock window
@@ -177,9 +178,9 @@ corner. The first table gives the worst figure of each locked row.
 | ref_spur_stretch (stretch) | spur_dbc | at most -40 dBc | -44.94 dBc | ff 125 C | pump spur runs, schematic | D |
 | lock | settled_ps | at most 10 ps | 3.61 ps | ff | loop settling deck, schematic | D |
 | lock_frequency | freq_error_ppm | at most 100 ppm | 5.84 ppm | ss | loop settling deck, schematic | D |
-| lock_count | count_error | 0 | 0 | every corner | loop in-lock run, transistors | D |
-| lock_correction | correction_ratio | 0.5 to 2 | 0.84 | ss | loop in-lock run, transistors | D |
-| power | power_mw | at most 12 mW | 1.20 mW | tt | loop in-lock run, transistors | D |
+| lock_count | count_error | 0 | 0 | every corner | loop in-lock run, transistors | L |
+| lock_correction | correction_ratio | 0.5 to 2 | 0.73 | tt | loop in-lock run, transistors | L |
+| power | power_mw | at most 12 mW | 1.42 mW | tt | loop in-lock run, transistors | L |
 | model_phase_step | phase_step_pct | at most 20 % | 4.21 % | ff | loop, model against settling deck | D |
 | model_frequency_step | freq_step_pct | at most 20 % | 11.52 % | ff | loop, model against settling deck | D |
 | lock_time | lock_us | at most 2 us | 1.36 us | ss | model | D |
@@ -203,27 +204,36 @@ corner. The first table gives the worst figure of each locked row.
 | regulator_startup (own row) | regulator_startup_ns | at most 1000 ns | 790 ns | ss -40 C | supply, schematic | D |
 | regulator_vddr_low (own row) | regulator_vddr_low_v | at least 0.525 V | 0.557 V | ff 125 C | supply, schematic | D |
 | regulator_vddr_high (own row) | regulator_vddr_high_v | at most 0.605 V | 0.573 V | ss -40 C | supply, schematic | D |
+| lock_start_vddr (own row) | start_vddr_mv | within 1 mV | -0.011 mV | ff | loop in-lock run, transistors | L |
+| lock_start_drift (own row) | vctrl_drift_mv | within 15 mV | +7.89 mV | ss | loop in-lock run, transistors | L |
 
 The loop rows hold at every corner. Both loop decks take band, trim and
 pfd_en from pll_ctrl, co-simulated in Icarus through ngspice's d_cosim
 (Closed loop, section 1.6). The next table gives each corner's figure from
-the same run of the loop bench.
+the loop bench of the same run, and the in-lock figures from run L, the
+loop bench at tt, ss and ff (`signoff sim signoff/pll.toml loop --corner
+C`) on revision bfc2471, whose in-lock run starts with the regulator
+carrying the ring; its settling and model figures equal run D's.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | lock (settled_ps) | at most 10 ps | 3.47 | 0.47 | 3.61 |
 | lock_frequency (freq_error_ppm) | at most 100 ppm | 0.81 | 5.84 | 0.06 |
 | lock_count (count_error) | 0 | 0 | 0 | 0 |
-| lock_correction (correction_ratio) | 0.5 to 2 | 1.14 | 0.84 | 1.11 |
-| power_mw (tt row only) | at most 12 mW | 1.20 | 0.58 | 1.73 |
+| lock_correction (correction_ratio) | 0.5 to 2 | 0.73 | 1.11 | 1.49 |
+| power_mw (tt row only) | at most 12 mW | 1.42 | 1.15 | 1.81 |
+| lock_start_vddr (start_vddr_mv) | within 1 mV | -0.009 | +0.005 | -0.011 |
+| lock_start_drift (vctrl_drift_mv) | within 15 mV | -0.54 | +7.89 | -6.33 |
 | model_phase_step (phase_step_pct) | at most 20 % | 3.24 | 4.16 | 4.21 |
 | model_frequency_step (freq_step_pct) | at most 20 % | 5.59 | 6.08 | 11.52 |
 
 The settled phase error is that of the pump's switches, which couple
 charge into the filter at each reset pulse (Reference Buffer, PFD,
 Calibration Reference, Filter, section 2.4). The loop's power at tt fell
-from 1.58 mW in run C, the ring on vdd, to 1.20 mW, because the ring draws
-less on its regulated supply.
+from 1.58 mW in run C, the ring on vdd, to 1.42 mW in run L, because the
+ring draws less on its regulated supply. vctrl moves by up to 7.9 mV over
+the in-lock window, because the PLL's own ring misses the tuning curve's
+lock voltage by up to about 0.5 % (pending inlock_lock_point).
 
 The model rows hold at every corner and every N from 24 to 32. The model
 bench prints the worst over N (lock time, jitter), the lowest (phase
