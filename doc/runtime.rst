@@ -1239,3 +1239,18 @@ moved into spicerun and the supply bench's stand-in option removed), gave
 the same values.csv and ended SIGNOFF OPEN with every planted fault
 caught, in 99.6 CPU-minutes at 0.501 ms a point and 34 minutes of wall
 time.
+
+1.19 CI with the in-lock run's new start
+========================================
+
+``.ci/run`` on a clean clone of revision 642f321 (empty HOME, 8 cores),
+whose in-lock run starts with the regulator carrying the ring and adds
+the ring-supply runs (a forced-vddr ring run and the regulator's operating
+point, a few CPU-seconds a corner), ended SIGNOFF OPEN with every planted
+fault caught and only cp_leak_offsets and trim_cal_fail failing, both
+pending. It printed 93.4 CPU-minutes, children included, at 0.472 ms a
+point of the reference deck, in 29 minutes of wall time. The benches took
+64.8 CPU-minutes of ngspice, the loop bench 19.4 (8.4 at ff, 4.9 at ss and
+6.2 at tt) against 18.3 in run D, and the slowest deck is the in-lock run
+at ff, 4.5 CPU-minutes for 34,569 time points (7.8 ms a point). The
+loop figures in values.csv equal those of run L (Closed loop, section 1.6.2).

@@ -57,8 +57,8 @@ From the root of a clone, with `PDK_ROOT` naming the folder that holds
 `make test` creates `build/venv` with NumPy, pytest, cocotb and
 matplotlib from PyPI, builds every netlist from the xschem sheets, checks
 the house netlist rules and the device lists of the sheets, and runs the
-tests in `tests`. It ends with pytest's count of passed tests (747 passed
-in the CI run of revision 1db3348). On a fresh clone of revision 2644586,
+tests in `tests`. It ends with pytest's count of passed tests (765 passed
+in the CI run of revision 642f321). On a fresh clone of revision 2644586,
 with 558 tests and an empty HOME, it took 1.3 CPU-minutes and 1.4 minutes
 of wall time, the downloads included.
 
