@@ -469,55 +469,51 @@ PRELUDE       = (5e-9, 10e-9)   # pass one at each write time, pump disabled unt
 ENABLE_PROBES = ["v(xpll.xcore.ref)", "v(fb)", "v(pfd_en)"]
 CODE_PROBES   = [f"v(band{k})" for k in range(6)] + [f"v(trim{k})" for k in range(5)]
 START_PROBES  = ["v(xpll.vddr)", "v(xpll.vctrl)"]
-PRIME_TIME    = "20p"     # bprime hands the ring's current over within the first ring stage's delay
 
 
-def transistor_deck(header, netlist, vdd, logic, start, write_at, ref_edges, stop, probes, name,
-                    stream=False, chgtol=LOCK_CHGTOL):
-    """The whole PLL on transistors, with the logic co-simulated.
+LOCK_DECK = ROOT / "benches" / "decks" / "pll_lock.sp"
 
-    The reference pulse at write_at raises pfd_en. A streamed deck has no
+
+def transistor_include(header, netlist, vdd, logic, start, write_at, ref_edges, stop, probes, name,
+                       stream=False, chgtol=LOCK_CHGTOL):
+    """The include of benches/decks/pll_lock.sp for one run: the whole PLL on
+    transistors, with the logic co-simulated, started where the loop settles.
+
+    The reference pulse at write_at raises pfd_en. A streamed run has no
     control block, so a batch run writes its rawfile while it runs and a
-    long run can be read before it ends.
-
-    The deck starts where the loop settles. The filter holds the lock
-    voltage. The ring starts from p1 held at vddr's settled level and p2
-    held low, and X3 takes p3 to vddr, so no held node feeds vddr or draws
-    from it. bprime draws the ring's mean current from vddr in the
-    operating point and hands it to the ring over its first 20 ps, so the
-    regulator starts carrying the ring. ngspice names the node xpll.vddr
-    once it flattens the deck, so a top-level element reaches it. A
-    nodeset puts vddr and p3 at the settled level as the operating point's
-    first guess. With p1 held at vdd, p1 fed vddr through X1's PMOS and the
-    regulator started off, 45 mV high at ss. With p2 high, the prescaler
-    and counter latches had no operating point at ss. With p3 held at vddr
-    as well, the first time point failed at tt, and without the nodeset
-    the operating point failed at tt.
+    long run can be read before it ends. The deck's comments give the start.
     """
     if not (0 < start.vddr < vdd and 0 < start.ring_current < 0.1):
         raise BenchError(f"no start from vddr {start.vddr!r} V and a ring current of {start.ring_current!r} A")
-    finish = [".end"] if stream else [".control", "run", "rusage traniter tranpoints trantime",
-                                      f"wrdata {name}.txt {probes}", ".endc", ".end"]
+    control = [] if stream else [".control", "run", "rusage traniter tranpoints trantime",
+                                 f"wrdata {name}.txt {probes}", ".endc"]
     return "\n".join([
-        deck_head(f"{name}, every block on transistors", header, netlist, vdd, chgtol),
+        deck_head(f"{name}.inc   Written by benches/loop.py for {LOCK_DECK.name}", header, netlist, vdd, chgtol),
         *(f".include {path}" for path in LEVELS),
-        f"vdd vdd 0 {vdd}",
+        f".param vlock = {start.vctrl:.4f}",
+        f".param vddr_start = {start.vddr:.5f}",
+        f".param ring_current = {start.ring_current:.6g}",
+        f".param stop = {stop:.6e}",
+        f".param source_ohms = {SOURCE_OHMS:g}",
         f"vref ref_src 0 pwl({clock_pwl(ref_edges, vdd, TREF / 2, write_at)})",
-        f"rref ref_src ref_in {SOURCE_OHMS}",
         static_codes(vdd),
         logic,
-        "xpll vdd 0 ref_in clk_out fb band0 band1 band2 band3 band4 band5",
-        "+ trim0 trim1 trim2 trim3 trim4 cal_en cal_enb sel0 sel1 pfd_en p_sel s0 s1 s2 pll",
-        "cload clk_out 0 20f",
-        f"bprime xpll.vddr 0 I = {start.ring_current:.6g} * max(0, 1 - time / {PRIME_TIME})",
-        f".ic v(xpll.vctrl)={start.vctrl:.4f} "
-        + " ".join(f"v(xpll.xcore.xlf.{n})={start.vctrl:.4f}" for n in filter_nodes(netlist))
-        + f" v(xpll.p1)={start.vddr:.5f} v(xpll.p2)=0",
-        f".nodeset v(xpll.vddr)={start.vddr:.5f} v(xpll.p3)={start.vddr:.5f}",
+        ".ic " + " ".join(f"v(xpll.xcore.xlf.{n})={{vlock}}" for n in filter_nodes(netlist)),
         f".save {probes}",
-        f".tran 1p {stop:.6e} 0 5p",
-        *finish,
-    ])
+        *control,
+    ]) + "\n"
+
+
+def run_transistor_deck(include, folder, name, **options):
+    """Run pll_lock.sp as name, beside its include name.inc."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.inc").write_text(include)
+    deck = LOCK_DECK.read_text()
+    line = f".include {LOCK_DECK.stem}.inc"
+    if deck.count(line) != 1:
+        raise BenchError(f"{LOCK_DECK} does not include {LOCK_DECK.stem}.inc once")
+    return run_with_logic(deck.replace(line, f".include {name}.inc"), folder, name, **options)
 
 
 def run_with_logic(deck, folder, name, **options):
@@ -537,9 +533,9 @@ def free_run_edges(header, netlist, vdd, logic, start, folder, chgtol=LOCK_CHGTO
     that pass, the fallback time is tried.
     """
     for write_at, prelude in zip(WRITE_AT, PRELUDE):
-        deck = transistor_deck(header, netlist, vdd, logic, start, write_at, [], prelude,
-                               " ".join(ENABLE_PROBES), "free_run", chgtol=chgtol)
-        run_with_logic(deck, folder, "free_run")
+        include = transistor_include(header, netlist, vdd, logic, start, write_at, [], prelude,
+                                     " ".join(ENABLE_PROBES), "free_run", chgtol=chgtol)
+        run_transistor_deck(include, folder, "free_run")
         data = measure.read_wrdata(folder / "free_run.txt", ["ref", "fb", "pfd_en"])
         enable = enable_time(*data["pfd_en"], vdd)
         fb_edges = measure.edge_times(*data["fb"], vdd / 2, "rise")
@@ -560,9 +556,9 @@ def in_lock_run(header, netlist, vdd, logic, start, write_at, paired, inbuf_dela
     capacitors = filter_capacitors(netlist)
     probes = " ".join([*ENABLE_PROBES, "v(xpll.p2)", "i(vdd)", *CODE_PROBES,
                        *(f"@c.xpll.xcore.xlf.{name}[i]" for name in capacitors), *START_PROBES])
-    deck = transistor_deck(header, netlist, vdd, logic, start, write_at, ref_edges, stop,
-                           probes, "in_lock")
-    run_with_logic(deck, folder, "in_lock")
+    include = transistor_include(header, netlist, vdd, logic, start, write_at, ref_edges, stop,
+                                 probes, "in_lock")
+    run_transistor_deck(include, folder, "in_lock")
     names = ["ref", "fb", "pfd_en", "ring", "supply", *(p[2:-1] for p in CODE_PROBES), *capacitors,
              "vddr", "vctrl"]
     return measure.read_wrdata(folder / "in_lock.txt", names), stop
@@ -576,28 +572,11 @@ def ring_supply(header, netlist, band, vctrl, level, folder):
     that current as its load, drawn by a resistor, is its settled level
     while it carries the running ring.
     """
-    settings = {"band": band, "vctrl": f"{vctrl:.6f}", "points": 1, "step": f"{supply.FINE_STEP:.4g}",
-                "vddr_0": f"{level:.6f}", "tstop_0": f"{supply.SEARCH_SETTLE_S + supply.DC_WINDOW_S:.6g}"}
     try:
-        supply.run_deck(supply.FORCED_DECK, folder, header, netlist, settings, {"vddr_", "tstop_"},
-                        1, supply.point_marks(1))
-        (point,) = supply.forced_points(folder, 1)
-        settings = {"ring_current": f"{point['current']:.6g}", "vddr_start": f"{level:.6f}",
-                    "fstart": f"{supply.AC_BAND_HZ[0]:.4g}", "fstop": f"{supply.AC_BAND_HZ[1]:.4g}"}
-        log = supply.run_deck(supply.AC_DECK, folder, header, netlist, settings, {"fstart", "fstop"}, 2,
-                              ["supply_op_done", "supply_analysis_end"])
+        (point,) = supply.forced_levels(header, netlist, folder, band, vctrl, [level])
+        settled = supply.loaded_regulator(header, netlist, folder, point["current"], level)
     except supply.BenchError as error:
         raise BenchError(f"ring supply: {error}") from None
-    found = re.findall(r"(?im)^\s*v\(vddr\)\s*=\s*(\S+)", log)
-    if len(found) != 1:
-        raise BenchError(f"ring supply: the regulator's run prints {len(found)} values of v(vddr)")
-    try:
-        settled = float(found[0])
-    except ValueError:
-        raise BenchError(f"ring supply: v(vddr) reads {found[0]!r}") from None
-    if not abs(settled - level) < 0.02:
-        raise BenchError(f"ring supply: the regulator settles at {settled:.4f} V, "
-                         f"against {level:.4f} V in the tuning-curve run")
     return {"current": point["current"], "settled": settled}
 
 
@@ -702,10 +681,10 @@ def run_full(header, netlist, vdd, band, trim, start, folder):
                            paired + STEP_AT, STEP)
     stop = paired + SETTLE_TIME
     ref_edges = ref_edges[ref_edges < stop - TREF / 2]
-    deck = transistor_deck(header, netlist, vdd, logic, start, write_at, ref_edges, stop,
-                           " ".join(FULL_PROBES), "full", stream=True, chgtol=CHGTOL)
+    include = transistor_include(header, netlist, vdd, logic, start, write_at, ref_edges, stop,
+                                 " ".join(FULL_PROBES), "full", stream=True, chgtol=CHGTOL)
     (folder / "plan.txt").write_text(f"paired_fb {paired:.6e}\nstep_at {paired + STEP_AT:.6e}\nstop {stop:.6e}\n")
-    run_with_logic(deck, folder, "full", raw="full.raw")
+    run_transistor_deck(include, folder, "full", raw="full.raw")
     return full_figures(folder, vdd, partial=False)
 
 

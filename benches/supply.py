@@ -165,9 +165,10 @@ def window_mean(t, v, start, stop):
     if not (t[0] <= start < stop <= t[-1]):
         raise BenchError(f"window {start:.4g} to {stop:.4g} s is outside the record "
                          f"{t[0]:.4g} to {t[-1]:.4g} s")
-    grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
-    values = np.interp(grid, t, v)
-    return float(np.sum(np.diff(grid) * (values[1:] + values[:-1])) / 2 / (stop - start))
+    try:
+        return measure.window_mean(t, v, start, stop)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 def ring_frequency(rises, minimum=MIN_PERIODS):
@@ -584,29 +585,45 @@ def figures(header, netlist, folder, vdd, log=print):
     }
 
 
-def forced_runs(header, netlist, folder, band, vctrl, vddr, vdd):
-    """The ring's vddr gain from two forced runs, then the regulator's ac
-    transfer with the ring's average current as its load."""
-    levels = [vddr - FORCE_STEP_V, vddr + FORCE_STEP_V]
+def forced_levels(header, netlist, folder, band, vctrl, levels):
+    """The ring on vddr forced at each of levels: frequency, supply and current of each."""
     settings = {"band": band, "vctrl": f"{vctrl:.6f}", "points": len(levels), "step": f"{FINE_STEP:.4g}"}
     for index, level in enumerate(levels):
         settings[f"vddr_{index}"] = f"{level:.6f}"
         settings[f"tstop_{index}"] = f"{SEARCH_SETTLE_S + DC_WINDOW_S:.6g}"
     run_deck(FORCED_DECK, folder, header, netlist, settings, {"vddr_", "tstop_"},
              len(levels), point_marks(len(levels)))
-    below, above = forced_points(folder, len(levels))
+    return forced_points(folder, len(levels))
 
-    current = 0.5 * (below["current"] + above["current"])
+
+def loaded_regulator(header, netlist, folder, current, vddr):
+    """The regulator with a resistor that draws current at vddr: its operating
+    point's vddr, which must lie within 20 mV of vddr, then its ac transfer
+    written to supply_ac.txt."""
     settings = {"ring_current": f"{current:.6g}", "vddr_start": f"{vddr:.6f}",
                 "fstart": f"{AC_BAND_HZ[0]:.4g}", "fstop": f"{AC_BAND_HZ[1]:.4g}"}
-    ac_folder = pathlib.Path(folder) / "ac"
-    log = run_deck(AC_DECK, ac_folder, header, netlist, settings, {"fstart", "fstop"}, 2,
+    log = run_deck(AC_DECK, folder, header, netlist, settings, {"fstart", "fstop"}, 2,
                    ["supply_op_done", "supply_analysis_end"])
     found = re.findall(r"(?im)^\s*v\(vddr\)\s*=\s*(\S+)", log)
     if len(found) != 1:
         raise BenchError(f"ac run prints {len(found)} values of v(vddr)")
-    if abs(float(found[0]) - vddr) > 0.02:
-        raise BenchError(f"ac run puts vddr at {float(found[0]):.4f} V against {vddr:.4f} V in the ring runs")
+    try:
+        level = float(found[0])
+    except ValueError:
+        raise BenchError(f"ac run prints v(vddr) = {found[0]!r}") from None
+    if not abs(level - vddr) <= 0.02:
+        raise BenchError(f"ac run puts vddr at {level:.4f} V against {vddr:.4f} V in the ring runs")
+    return level
+
+
+def forced_runs(header, netlist, folder, band, vctrl, vddr, vdd):
+    """The ring's vddr gain from two forced runs, then the regulator's ac
+    transfer with the ring's average current as its load."""
+    below, above = forced_levels(header, netlist, folder, band, vctrl,
+                                 [vddr - FORCE_STEP_V, vddr + FORCE_STEP_V])
+    current = 0.5 * (below["current"] + above["current"])
+    ac_folder = pathlib.Path(folder) / "ac"
+    loaded_regulator(header, netlist, ac_folder, current, vddr)
     return (below, above), read_ac(ac_folder / "supply_ac.txt")
 
 

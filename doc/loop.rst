@@ -92,7 +92,13 @@ gives both at each corner). The deck holds the
 ring's p1 at that level and p2 low in its operating point, so no held
 node feeds vddr or draws from it, and a current source draws the ring's
 mean current from vddr there and hands it to the ring over the first
-20 ps. The regulator thus starts carrying the ring.
+20 ps. The regulator thus starts carrying the ring. Both passes and the
+full lock run the committed deck ``benches/decks/pll_lock.sp``, whose
+comments give the start, beside an include that the bench writes with the
+corner, the netlists, these settings, the reference source and the
+co-simulated logic. Each run folder holds the deck under the run's name
+(``in_lock.sp``) beside its include (``in_lock.inc``), so ngspice opens it
+there.
 
 A first pass runs the ring and divider with the PFD held in reset until the
 logic enables it, and finds the fb edges. The second pass is the same deck

@@ -113,14 +113,20 @@ rs0      s0_src      s0      1k
 * ------------------------------------------------------- initial state ---
 * d_cosim holds its outputs low through the operating point, so the pins
 * are held at their reset values there, or the bias would start from trim
-* code 0 and take tens of ns to recover. The ring starts from p1 high and
-* p2 low, because with p2 high the prescaler and counter latches had no
-* operating point at ss.
+* code 0 and take tens of ns to recover. The ring starts as in the loop
+* bench's benches/decks/pll_lock.sp: p1 held at vddr's settled level and p2
+* low, and bprime draws the ring's mean current from vddr in the operating
+* point and hands it to the ring, so that the regulator starts carrying the
+* ring. The level (0.5692 V) and current (1.104 mA) are those of band 63 at
+* 0.35 V at tt, from the loop bench's ring_supply run on the netlists of
+* revision bfc2471.
+bprime xpll.vddr 0 I = 1.104m * max(0, 1 - time / 20p)
+.nodeset v(xpll.vddr)=0.5692 v(xpll.p3)=0.5692
 .ic v(band5)={vdd} v(band4)={vdd} v(band3)={vdd} v(band2)={vdd} v(band1)={vdd} v(band0)={vdd}
 +   v(trim4)={vdd} v(trim3)=0 v(trim2)=0 v(trim1)=0 v(trim0)=0
 +   v(cal_en)={vdd} v(cal_enb)=0 v(sel1)=0 v(sel0)=0 v(pfd_en)=0
 +   v(p_sel)={vdd} v(s2)=0 v(s1)=0 v(s0)=0
-+   v(xpll.p1)={vdd} v(xpll.p2)=0
++   v(xpll.p1)=0.5692 v(xpll.p2)=0
 
 * ----------------------------------------------------------- analysis ---
 .tran 1p 4.5n 0 5p

@@ -244,11 +244,11 @@ DELAYS = {"adc_bridge": ["rise_delay", "fall_delay"], "dac_bridge": ["t_rise", "
 
 
 def pass_decks():
-    first = loop.transistor_deck("", NETLIST, VDD, logic_text(), START, loop.WRITE_AT[0], [],
+    first = loop.transistor_include("", NETLIST, VDD, logic_text(), START, loop.WRITE_AT[0], [],
                                  loop.PRELUDE[0], " ".join(loop.ENABLE_PROBES), "free_run")
     paired = 3.9e-9
     ref = paired - loop.LATE - 20 * PS + loop.TREF * np.arange(loop.CYCLES + 2)
-    second = loop.transistor_deck("", NETLIST, VDD, logic_text(), START, loop.WRITE_AT[0], ref,
+    second = loop.transistor_include("", NETLIST, VDD, logic_text(), START, loop.WRITE_AT[0], ref,
                                   ref[loop.CYCLES] + loop.TREF / 2, "v(fb) v(pfd_en) i(vdd)", "in_lock")
     return first, second
 
@@ -288,16 +288,23 @@ def test_decks_take_band_trim_and_pfd_en_from_the_logic_alone():
 
 
 def test_transistor_decks_start_the_ring_inside_vddr_with_the_regulator_loaded():
+    deck = loop.LOCK_DECK.read_text()
+    ic = re.search(r"(?m)^\.ic v\(xpll\.vctrl\).*$", deck)[0]
+    held = dict(re.findall(r"v\((xpll\.p\d)\)=(\S+)", ic))
+    assert held == {"xpll.p1": "{vddr_start}", "xpll.p2": "0"}
+    assert re.search(r"(?m)^bprime xpll\.vddr 0 I = \{ring_current\} \* max\(0, 1 - time / 20p\)$", deck)
+    assert re.search(r"(?m)^\.ic v\(xpll\.vctrl\)=\{vlock\} ", deck)
+    assert re.search(r"(?m)^\.nodeset v\(xpll\.vddr\)=\{vddr_start\} v\(xpll\.p3\)=\{vddr_start\}$", deck)
+    assert re.search(r"(?m)^\.include pll_lock\.inc$", deck)
     first, second = pass_decks()
-    for deck in (first, second):
-        ic = re.search(r"(?m)^\.ic v\(xpll\.vctrl\).*$", deck)[0]
-        held = dict(re.findall(r"v\((xpll\.p\d)\)=(\S+)", ic))
-        assert held == {"xpll.p1": "0.56600", "xpll.p2": "0"}
-        assert all(float(value) <= START.vddr for value in held.values())
-        prime = re.findall(r"(?m)^bprime xpll\.vddr 0 I = (\S+) \* max\(0, 1 - time / 20p\)$", deck)
-        assert [float(value) for value in prime] == [pytest.approx(1.1e-3)]
-        assert re.search(r"(?m)^\.ic v\(xpll\.vctrl\)=0\.3500 ", deck)
-        assert re.search(r"(?m)^\.nodeset v\(xpll\.vddr\)=0\.56600 v\(xpll\.p3\)=0\.56600$", deck)
+    for include in (first, second):
+        settings = dict(re.findall(r"(?m)^\.param (\w+) = (\S+)$", include))
+        assert settings["vddr_start"] == "0.56600"
+        assert float(settings["vddr_start"]) <= START.vddr
+        assert float(settings["ring_current"]) == pytest.approx(1.1e-3)
+        assert settings["vlock"] == "0.3500"
+        assert re.search(r"(?m)^\.ic v\(xpll\.xcore\.xlf\.\w+\)=\{vlock\}", include)
+        assert not re.search(r"(?im)^(bprime|xpll|\.tran|\.nodeset)", include)
 
 
 @pytest.mark.parametrize("start", [loop.Start(0.35, 0.0, 1.1e-3), loop.Start(0.35, 0.75, 1.1e-3),
@@ -305,7 +312,7 @@ def test_transistor_decks_start_the_ring_inside_vddr_with_the_regulator_loaded()
                                    loop.Start(0.35, float("nan"), 1.1e-3)])
 def test_transistor_deck_refuses_a_start_outside_the_supply(start):
     with pytest.raises(loop.BenchError, match="no start"):
-        loop.transistor_deck("", NETLIST, VDD, logic_text(), start, loop.WRITE_AT[0], [],
+        loop.transistor_include("", NETLIST, VDD, logic_text(), start, loop.WRITE_AT[0], [],
                              loop.PRELUDE[0], " ".join(loop.ENABLE_PROBES), "free_run")
 
 
@@ -321,7 +328,8 @@ def test_free_run_and_in_lock_decks_are_one_deck_up_to_the_enable():
     assert len(one) == len(two)
     differing = [(a, b) for a, b in zip(one, two) if a != b]
     kinds = {re.match(r"\S+", a)[0] for a, _ in differing}
-    assert kinds <= {"*", "vref", ".save", ".tran", "wrdata"}, kinds
+    assert kinds <= {"*", "vref", ".save", ".param", "wrdata"}, kinds
+    assert all(a.startswith(".param stop = ") for a, _ in differing if a.startswith(".param"))
 
     points_one, points_two = pwl_points(first), pwl_points(second)
     assert points_two[:len(points_one)] == points_one
@@ -343,8 +351,10 @@ def test_write_pulse_precedes_the_reference_edges():
 def fake_free_run(fb_edges):
     """A free run that writes ref, fb and pfd_en as the deck's write pulse sets them."""
     def run(deck, folder, name):
-        write = float(re.search(r"(?m)^vref ref_src 0 pwl\(0 0 (\S+)", deck)[1])
-        stop = float(re.search(r"(?m)^\.tran 1p (\S+)", deck)[1])
+        include = (Path(folder) / f"{name}.inc").read_text()
+        assert f".include {name}.inc" in deck
+        write = float(re.search(r"(?m)^vref ref_src 0 pwl\(0 0 (\S+)", include)[1])
+        stop = float(re.search(r"(?m)^\.param stop = (\S+)", include)[1])
         t = np.arange(0, stop, 1 * PS)
         enable = write + loop.enable_delay()
         ref = np.where((t >= write) & (t < write + 50 * PS), VDD, 0.0)

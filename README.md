@@ -130,7 +130,10 @@ pushing, the 250 MHz tone spur, the supply-noise jitter estimate and the
 regulator's own deck (Supply bench). It writes the includes of its
 committed decks (`benches/decks/supply_ring.sp`, `supply_forced.sp`,
 `supply_ac.sp` and `ringreg.sp`) into `build/supply`, where each can be
-opened in ngspice. `.ci/run` times the reference deck
+opened in ngspice. The loop bench's transistor runs use the committed deck
+`benches/decks/pll_lock.sp`: each run folder holds the deck as `in_lock.sp`
+(and `free_run.sp`) beside its include `in_lock.inc`, and `ngspice
+in_lock.sp` opens it there. `.ci/run` times the reference deck
 `benches/decks/reference_speed.sp` before any other run and prints its
 milliseconds a point beside its CPU total, so that CPU figures from
 different machines can be compared.
