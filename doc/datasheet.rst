@@ -252,10 +252,12 @@ D    ``.ci/run`` on a clean clone of revision 1db3348 (empty HOME, 8 cores),
      signed off)``, with all four planted faults caught and only the two
      rows of the pending list failing (section 13), in 92.1 CPU-minutes at
      0.461 ms a point of the reference deck
-L    the loop bench at tt, ss and ff (``signoff sim signoff/pll.toml loop
-     --corner C``) on revision bfc2471, with the in-lock run started with
-     the regulator carrying the ring; its settling and model figures equal
-     run D's, and it gives the in-lock figures
+L    ``.ci/run`` on a clean clone of revision c7f1f6b (empty HOME, 8 cores),
+     with the in-lock run started with the regulator carrying the ring. It
+     ended ``SIGNOFF OPEN pll (not signed off)`` with the same two rows
+     failing as run D and all four planted faults caught, in 83.3
+     CPU-minutes at 0.480 ms a point. Its loop settling and model figures
+     equal run D's, and it gives the in-lock figures
 C    ``.ci/run`` on a clean clone of revision d73d330, the ring on vdd
      before its regulator, whose figures are kept where no later run
      replaced them
@@ -349,7 +351,7 @@ lock_frequency,        at most 100 ppm   0.81 ppm   5.84 ppm   0.06 ppm   schema
 lock_frequency_tt                                                         deck
 lock_count,            0                 0          0          0          schematic, in-lock
 lock_count_tt                                                             run L
-lock_correction,       0.5 to 2          0.73       1.11       1.49       schematic, in-lock
+lock_correction,       0.5 to 2          0.72       1.11       1.49       schematic, in-lock
 lock_correction_tt                                                        run L
 power                  at most 12 mW     1.42 mW    (1.15)     (1.81)     schematic, in-lock
                                                                           run L
@@ -357,7 +359,7 @@ power_stretch          at most 8 mW      1.42 mW    (1.15)     (1.81)     schema
 (stretch)                                                                 run L
 lock_start_vddr (own)  within 1 mV       -0.01 mV   +0.01 mV   -0.01 mV   schematic, in-lock
                                                                           run L
-lock_start_drift       within 15 mV      -0.54 mV   +7.89 mV   -6.33 mV   schematic, in-lock
+lock_start_drift       within 15 mV      -0.58 mV   +7.92 mV   -6.35 mV   schematic, in-lock
 (own)                                                                     run L
 model_phase_step       at most 20 %      3.24 %     4.16 %     4.21 %     model against the
                                                                           settling deck
@@ -374,7 +376,7 @@ cycle against the regulator's settled level, and lock_start_drift the
 drift of vctrl over its ten cycles. The correction ratio divides the
 pump's charge by Icp times the sum of the ten fb - ref offsets, and in
 lock the loop moves those offsets as it takes out the lock point's own
-error (pending inlock_lock_point), so it reads nearer its limits (0.73 at
+error (pending inlock_lock_point), so it reads nearer its limits (0.72 at
 tt, 1.49 at ff) than in run D, where the window was read while the loop
 pulled in.
 

@@ -537,19 +537,19 @@ ngspice at tt, ss and ff.
 In that run the in-lock deck held the ring's p1 at vdd, which lifted vddr
 and left the regulator off, so its count, correction and power were read
 while the loop pulled in (Design failures met, section 1.12). The loop
-bench at each corner on revision bfc2471 (``signoff sim signoff/pll.toml
-loop --corner C``), with the in-lock run started as in section 1.3, read
-the in-lock figures below (schematic). Its settling and model figures
-equal those of the table above.
+bench in ``.ci/run`` on a clean clone of revision c7f1f6b, with the
+in-lock run started as in section 1.3, read the in-lock figures below
+(schematic). Its settling and model figures equal those of the table
+above.
 
 ====================  ========  ========  ========  ============
 Figure                tt        ss        ff        Limit
 ====================  ========  ========  ========  ============
 count_error           0         0         0         0
-correction_ratio      0.730     1.106     1.487     0.5 to 2
+correction_ratio      0.718     1.105     1.488     0.5 to 2
 power_mw              1.424     1.151     1.809     12 (tt)
 start_vddr_mv         -0.009    +0.005    -0.011    within 1
-vctrl_drift_mv        -0.54     +7.89     -6.33     within 15
+vctrl_drift_mv        -0.58     +7.92     -6.35     within 15
 ring current (mA)     1.119     0.884     1.418
 settled vddr (V)      0.56921   0.56624   0.56624
 ====================  ========  ========  ========  ============

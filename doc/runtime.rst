@@ -1254,3 +1254,20 @@ point of the reference deck, in 29 minutes of wall time. The benches took
 6.2 at tt) against 18.3 in run D, and the slowest deck is the in-lock run
 at ff, 4.5 CPU-minutes for 34,569 time points (7.8 ms a point). The
 loop figures in values.csv equal those of run L (Closed loop, section 1.6.2).
+
+1.20 CI with the in-lock run on its committed deck
+==================================================
+
+``.ci/run`` on a clean clone of revision c7f1f6b (empty HOME, 8 cores),
+whose loop bench runs its transistor runs on ``benches/decks/pll_lock.sp``
+and its ring-supply runs on the supply bench's decks, ended SIGNOFF OPEN
+with every planted fault caught and only cp_leak_offsets and
+trim_cal_fail failing, both pending. It printed 83.3 CPU-minutes,
+children included, at 0.480 ms a point of the reference deck, in 27
+minutes of wall time. The benches took 57.4 CPU-minutes of ngspice, the
+loop bench 17.0 (6.8 at ff, 4.6 at ss and 5.6 at tt), and the slowest deck
+is the in-lock run at ff, 3.4 CPU-minutes for 34,536 time points (5.8 ms a
+point). The deck's elements now stand in another order, and the in-lock
+figures moved within the solver's tolerance against section 1.19
+(correction ratio 0.718 against 0.730 at tt, power unchanged); the
+datasheet's run L is this run.

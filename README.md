@@ -58,7 +58,7 @@ From the root of a clone, with `PDK_ROOT` naming the folder that holds
 matplotlib from PyPI, builds every netlist from the xschem sheets, checks
 the house netlist rules and the device lists of the sheets, and runs the
 tests in `tests`. It ends with pytest's count of passed tests (765 passed
-in the CI run of revision 642f321). On a fresh clone of revision 2644586,
+in the CI run of revision c7f1f6b). On a fresh clone of revision 2644586,
 with 558 tests and an empty HOME, it took 1.3 CPU-minutes and 1.4 minutes
 of wall time, the downloads included.
 
@@ -182,7 +182,7 @@ corner. The first table gives the worst figure of each locked row.
 | lock | settled_ps | at most 10 ps | 3.61 ps | ff | loop settling deck, schematic | D |
 | lock_frequency | freq_error_ppm | at most 100 ppm | 5.84 ppm | ss | loop settling deck, schematic | D |
 | lock_count | count_error | 0 | 0 | every corner | loop in-lock run, transistors | L |
-| lock_correction | correction_ratio | 0.5 to 2 | 0.73 | tt | loop in-lock run, transistors | L |
+| lock_correction | correction_ratio | 0.5 to 2 | 0.72 | tt | loop in-lock run, transistors | L |
 | power | power_mw | at most 12 mW | 1.42 mW | tt | loop in-lock run, transistors | L |
 | model_phase_step | phase_step_pct | at most 20 % | 4.21 % | ff | loop, model against settling deck | D |
 | model_frequency_step | freq_step_pct | at most 20 % | 11.52 % | ff | loop, model against settling deck | D |
@@ -208,25 +208,26 @@ corner. The first table gives the worst figure of each locked row.
 | regulator_vddr_low (own row) | regulator_vddr_low_v | at least 0.525 V | 0.557 V | ff 125 C | supply, schematic | D |
 | regulator_vddr_high (own row) | regulator_vddr_high_v | at most 0.605 V | 0.573 V | ss -40 C | supply, schematic | D |
 | lock_start_vddr (own row) | start_vddr_mv | within 1 mV | -0.011 mV | ff | loop in-lock run, transistors | L |
-| lock_start_drift (own row) | vctrl_drift_mv | within 15 mV | +7.89 mV | ss | loop in-lock run, transistors | L |
+| lock_start_drift (own row) | vctrl_drift_mv | within 15 mV | +7.92 mV | ss | loop in-lock run, transistors | L |
 
 The loop rows hold at every corner. Both loop decks take band, trim and
 pfd_en from pll_ctrl, co-simulated in Icarus through ngspice's d_cosim
 (Closed loop, section 1.6). The next table gives each corner's figure from
-the loop bench of the same run, and the in-lock figures from run L, the
-loop bench at tt, ss and ff (`signoff sim signoff/pll.toml loop --corner
-C`) on revision bfc2471, whose in-lock run starts with the regulator
-carrying the ring; its settling and model figures equal run D's.
+the loop bench of the same run, and the in-lock figures from run L,
+`.ci/run` on a clean clone of revision c7f1f6b (empty HOME, 8 cores,
+`SIGNOFF OPEN` on the same two pending rows, all four planted faults
+caught), whose in-lock run starts with the regulator carrying the ring;
+its loop settling and model figures equal run D's.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | lock (settled_ps) | at most 10 ps | 3.47 | 0.47 | 3.61 |
 | lock_frequency (freq_error_ppm) | at most 100 ppm | 0.81 | 5.84 | 0.06 |
 | lock_count (count_error) | 0 | 0 | 0 | 0 |
-| lock_correction (correction_ratio) | 0.5 to 2 | 0.73 | 1.11 | 1.49 |
+| lock_correction (correction_ratio) | 0.5 to 2 | 0.72 | 1.11 | 1.49 |
 | power_mw (tt row only) | at most 12 mW | 1.42 | 1.15 | 1.81 |
 | lock_start_vddr (start_vddr_mv) | within 1 mV | -0.009 | +0.005 | -0.011 |
-| lock_start_drift (vctrl_drift_mv) | within 15 mV | -0.54 | +7.89 | -6.33 |
+| lock_start_drift (vctrl_drift_mv) | within 15 mV | -0.58 | +7.92 | -6.35 |
 | model_phase_step (phase_step_pct) | at most 20 % | 3.24 | 4.16 | 4.21 |
 | model_frequency_step (freq_step_pct) | at most 20 % | 5.59 | 6.08 | 11.52 |
 
