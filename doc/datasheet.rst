@@ -772,8 +772,12 @@ entries of ``signoff/pending``.
   0.5 V slows by 9.5 to 11 % and band 63 at 0.2 V by 6.5 to 8.5 %, while
   the bands that calibration picks tune 12.7 to 13.5 % over 0.2 to 0.5 V
   (the ring on vdd, ``make osc-ends`` on revision 9d46f6e). Nothing keeps
-  vctrl centred as the temperature drifts,
-  and pll_supervise recalibrates only once lock is lost (pending
+  vctrl centred as the temperature drifts, and pll_supervise
+  recalibrates only once lock is lost. The trimmed bandwidth is not held
+  either: a loop calibrated at one temperature end and run at the other
+  can leave 7 to 13 MHz, and its phase margin can fall below 50 deg (band
+  and code set at ss and ff at one end, loop run at the other, N = 24, 28
+  and 32; a run outside the committed benches, not repeated here; pending
   temperature_tracking).
 * The supply bench holds the ring, its regulator and the output buffer.
   The pump, bias, calref and filter stay on vdd, and their path from a

@@ -637,3 +637,9 @@ clone of revision d73d330 (schematic netlists with the per-fin load), and
      - The regulator starts loaded by the ring's current.
      - Own rows lock_start_vddr and lock_start_drift at every corner in
        the datasheet's run L.
+   * - 50
+     - Three datasheet claims outran the circuit: a 1.2 divider margin, 40
+       degrees of replica loop margin, a bandwidth held over temperature.
+     - low
+     - Each claim is withdrawn or bounded where it stands.
+     - No run; pending replica_phase_margin and temperature_tracking.

@@ -213,7 +213,7 @@ edge to the fb edge at N = 28.
      - 0.0040
      - 0.0035
      - 0.0047
-   * - highest correct clock (GHz)
+   * - highest correct clock, full swing on vdd (GHz)
      - 31.0
      - 22.0
      - 42.0
@@ -230,8 +230,8 @@ interval to 0.5 GHz. The search used N = 24 (divide by 4 only) and N = 31
 result was then checked for every N from 24 to 32. The tt and ff figures
 rest on N = 24 and 31 alone. The first failures were
 at 22.5 GHz (ss), 31.5 GHz (tt) and 42.5 GHz (ff), where the prescaler
-divides by 6 in place of 5. The highest clock in lock and band search is
-about 12 GHz, so the margin is nearly a factor of two at ss.
+divides by 6 in place of 5. In these runs the bench's clock swung fully
+on vdd (section 1.6).
 
 The timing of mc was measured at ss with N = 31 at 7.75 GHz, in one run of
 the same deck with mc written out as well. mc crossed vdd/2 between 86 and
@@ -257,7 +257,7 @@ count_error_fast               0 / 0               0 / 0               0 / 0
 divider_delay_ps               85.7 / 146.05       118.4 / 206.84      63.7 / 104.26
 prescaler power, 8 GHz (mW)    0.0138 / 0.0232     0.0118 / 0.0200     0.0168 / 0.0269
 counter power, 8 GHz (mW)      0.0040 / 0.0066     0.0035 / 0.0059     0.0047 / 0.0076
-highest correct clock (GHz)    31.0 / at least 18  22.0 / 12           42.0 / at least 25
+highest clock, vdd (GHz)       31.0 / at least 18  22.0 / 12           42.0 / at least 25
 =============================  ==================  ==================  ==================
 
 Both count rows hold at every corner, and the delay rises by 1.6 to 1.75
@@ -265,8 +265,11 @@ times. The highest correct clock was searched with the same bench
 functions at N = 24 and 31 as before, but only at ss, where 12 GHz counted
 right and 13 GHz gave 26 and 32 cycles. At tt only 16 and 18 GHz were run
 and at ff only 22 and 25 GHz, and every count was right, so those two
-figures are lower bounds. The margin at ss over the 10 GHz of the fastest
-band-search trial is thus 1.2 in place of 2.2. With the three per-fin
+figures are lower bounds. These clocks too swung fully on vdd. At the top
+level the prescaler takes its clock from ring node p2, which swings only to
+vddr. Driven that way at ss and 125 C, the divider miscounts with band 0 at
+vctrl = 0.5 V (N = 24, 31 and 32 count 30, 35 and 35 cycles), a frequency
+that neither lock nor the band search reaches. With the three per-fin
 values raised by 30 % at ss, N = 32 at 10 GHz and N = 24 at 7.5 GHz still
 counted 32 and 24, with delays of 239.1 and 230.1 ps. No size was changed.
 
@@ -274,7 +277,10 @@ counted 32 and 24, with delays of 239.1 and 230.1 ps. No size was changed.
 =========
 
 The divider bench drives the prescaler clock from ideal edges through two
-inverters of 2 + 2 fins, so edges and source impedance are real. Two runs
+inverters of 2 + 2 fins, so edges and source impedance are real. The
+inverters run on 0.525 V, the low end of the ring supply's window, where the
+prescaler's clocked PMOS is furthest from off. The figures of sections 1.5
+and 1.5.1 come from runs before that, with the inverters on vdd. Two runs
 side by side step through N = 24 to 28 and N = 29 to 32, with the clock at
 N x 250 MHz, then at 1.25 times that for N = 24 and 32 (the fastest
 band-search trial). The first segment lasts 3.1 fb periods and ignores the

@@ -133,7 +133,10 @@ passed the difference. The input groups stay at four units a side.
 
 **Replica loop margin of 20.6 degrees at ff, -40 C.** The larger
 amplifier's pairs and mirrors loaded vrep and the mirror nodes. CC is now
-8 pF, which gives at least 40 degrees at every corner.
+8 pF, which gave at least 40 degrees at every corner before the per-fin
+device load, with vout at 0.2 and 0.5 V only. The present amplifier falls
+well under 40 degrees at ff, -40 C and code 8 (pending
+replica_phase_margin).
 
 **Off pump leaked 4.3 % of Icp with offsets in the lock window (ss,
 125 C, code 16, 0.43 V, worst of 30 seeds).** The return buffers of

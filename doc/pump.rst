@@ -357,8 +357,8 @@ lengths are 20 nm unless given.
      - keeps x near 0.3 V at TRIM_MAX
    * - CBN, CC, CO
      - 2 pF, 8 pF, 0.5 pF
-     - vbn hold, dominant pole with 40 degrees of replica loop margin
-       at ff and -40 C, vbp hold
+     - vbn hold, dominant pole of the replica loop (section 4.5), vbp
+       hold
    * - NMASTER
      - 96 DN units
      - Icp, offset averaged like the DN group
@@ -896,6 +896,9 @@ for this revision.
      - 57.8
 
 Every smallest margin lies at code 8. The DC loop gain is 42 to 72 dB.
+These figures predate the per-fin device load and held vout at 0.2 and
+0.5 V only. At ff, -40 C and code 8 the margin of the present amplifier is
+lower, lowest near vout = 0.35 V, and well under 40 degrees.
 Start-up and the charge per pulse were measured on the first pump (48
 units a group, no return buffers) and have not been rerun on this
 revision. The loop bench at ss (section 4.6) is the only transient run

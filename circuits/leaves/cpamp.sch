@@ -146,8 +146,8 @@ N 420 0 420 30 {lab=x}
 N 420 0 540 0 {lab=x}
 C {lab_pin.sym} 380 0 0 0 {name=l52 lab=x}
 T {dominant pole of the replica
-loop, 8 pF: 40 deg of margin
-at ff, -40 C} 440 80 0 0 0.2 0.2 {}
+loop, 8 pF (Charge pump, replica
+amplifier and bias, section 4.5)} 440 80 0 0 0.2 0.2 {}
 C {nfet.sym} 560 0 0 0 {name=NO[4..1] model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 580 30 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 580 0 0 1 {name=l54 lab=vss}
