@@ -394,7 +394,6 @@ def supply_power_mw(t, i, vdd, t0, t1):
     return -1e3 * vdd * _integral(t, i, t0, t1) / (t1 - t0)
 
 
-
 # --------------------------------------------------------- window means ---
 
 def window_mean(t, v, t0, t1):
@@ -410,6 +409,7 @@ def cycle_drift(t, v, start, stop, period):
     if not stop - start >= 2 * period:
         raise MeasureError(f"window [{start}, {stop}] holds fewer than two periods of {period}")
     return window_mean(t, v, stop - period, stop) - window_mean(t, v, start, start + period)
+
 
 # ------------------------------------------------------- ripple and spur ---
 

@@ -28,7 +28,9 @@ FMIN_HZ = 6.0e9
 FMAX_HZ = 8.0e9
 # The switched-off band capacitors settle over tens of periods after the
 # kick, and the first periods run fast by up to 1 % in the bands that meet
-# 6-8 GHz. Ten skipped periods bring every point within 0.1 %.
+# 6-8 GHz. Ten skipped periods aim at 0.1 %, but at ss the points near the
+# lock voltage still read 0.21 % fast against the same deck run to 30 ns
+# (pending inlock_lock_point).
 SKIP_RISES = 10
 MIN_PERIODS = 4
 # A 2 ps step gives every point within 0.05 % of a 1 ps step at half the

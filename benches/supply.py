@@ -162,9 +162,6 @@ def read_vectors(path, names):
 
 def window_mean(t, v, start, stop):
     """Time average of v over [start, stop]."""
-    if not (t[0] <= start < stop <= t[-1]):
-        raise BenchError(f"window {start:.4g} to {stop:.4g} s is outside the record "
-                         f"{t[0]:.4g} to {t[-1]:.4g} s")
     try:
         return measure.window_mean(t, v, start, stop)
     except measure.MeasureError as error:

@@ -258,7 +258,7 @@ no flicker parameters of its own. The ring's part holds the noise of its
 regulated supply, which is the largest part at every corner and raised
 the jitter from 1.49 / 3.41 / 0.70 ps in run C (pending regulator_noise).
 Broadband noise of 100 nV/rtHz on the IP's vdd would add 0.28 to 0.51 ps
-rms beside it (supply bench, Supply bench).
+rms beside it (supply bench in run D, Supply bench).
 
 The pump, spur and mismatch figures, at TRIM_MIN (8) and TRIM_MAX (16), are
 given in the next table, from the same run. The spur is the worst over
@@ -296,9 +296,9 @@ units hold the random mismatch within 15 % at every corner (Charge pump,
 section 5.1), with 0.67 % of margin at ss in this draw. pll_ctrl routes in
 the stock OpenROAD flow with no violation and positive slack at both
 Liberty corners with the 5 % derate (Calibration and lock logic, section
-2.3). `.ci/run` took 27 minutes of wall time on 8 cores and printed 92.1
-CPU-minutes, children included, against its budget of 150, with the
-reference deck at 0.461 ms a point. The supply bench took 14.5 of them.
+2.3). In run D, `.ci/run` took 27 minutes of wall time on 8 cores and
+printed 92.1 CPU-minutes, children included, against its budget of 150,
+with the reference deck at 0.461 ms a point. The supply bench took 14.5 of them.
 The CPU time of each bench at each corner is in the run-time datasheet
 (Run time, section 1.18).
 
